@@ -16,8 +16,8 @@ fref=250e6
 ftarget=$(awk -v n=$ndiv -v f=$fref 'BEGIN { printf "%.6e", n*f }')
 step_ps=20                    # initial phase error, feedback late
 hold_cycles=50
-run_cycles=${LOOP_CYCLES:-100}
-preroll=20e-9
+run_cycles=${LOOP_CYCLES:-80}
+preroll=40e-9            # the bias settles from the ring's start kick in about 40 ns
 
 # ngspice, one thread, with its log checked
 spice() {
@@ -42,20 +42,13 @@ else
   vbias=$(figure vbias_v dco_point.txt); vddr=$(figure vddr_v dco_point.txt)
 fi
 
-# GAINS
-# Crossover 4 MHz, zero 1.2 MHz, detector gain sqrt(2/pi)/sigma with sigma = 4 ps (design-review R2).
-read -r kp ki <<< "$(awk -v kdco="$kdco" -v f0="$ftarget" -v fref=$fref 'BEGIN {
-  pi = atan2(0, -1); fu = 4e6; fz = 1.2e6; sigma = 4e-12
-  pm0 = atan2(fu, fz)
-  dfp = fu * 2 * pi * f0 * sin(pm0) * sigma / sqrt(2 / pi)
-  kp = int(8 * dfp / kdco + 0.5)
-  ki = int(kp * 256 * 2 * pi * fz / fref + 0.5)
-  print kp, ki }')"
-
 # LOGIC
-"$root/benches/cosim/build.sh" logic -GRESET_RUN=1 -GRESET_COARSE="$band" -GRESET_FINE="$fine" \
-  -GRESET_KP="$kp" -GRESET_KI="$ki" -GRESET_N=$ndiv >&2
-ln -sf logic/flebo_cosim.so flebo_cosim.so
+# Built with the preset codes as its reset values, so the codes are valid from time zero.
+logic() {
+  "$root/benches/cosim/build.sh" logic -GRESET_RUN=1 -GRESET_COARSE="$band" -GRESET_FINE="$1" \
+    -GRESET_KP="$kp" -GRESET_KI="$ki" -GRESET_N=$ndiv >&2
+  ln -sf logic/flebo_cosim.so flebo_cosim.so
+}
 
 # DECK
 deck() {
@@ -102,17 +95,54 @@ else
   refv='v(ref)'; fbv='v(fb)'; views=""
 fi
 # Stand-ins pass clocks as events, so only a bridge from transistors to a stand-in needs a short step.
-if [[ $standins == *" dco "* && $standins == *" divider "* && $standins == *" detector "* ]]; then tmax=10p; else tmax=2p; fi
+if [[ $standins == *" dco "* && $standins == *" divider "* && $standins == *" detector "* ]]; then
+  tmax=10p
+elif [ -n "${standins// /}" ]; then
+  tmax=2p
+else
+  tmax=5p
+fi
 
 # PRE-ROLL
-# Open loop with no reference; the feedback edges after the pre-roll place the reference.
-deck preroll 1 "$(awk -v p=$preroll 'BEGIN { print p + 12e-9 }')"
-spice preroll.sp
+# Open loop with no reference. The pre-roll's own frequency corrects the fine code until it lands within one LSB,
+# since the DCO sweep runs a different deck; its feedback edges then place the reference.
+tpre=$(awk -v p=$preroll 'BEGIN { print p + 12e-9 }')
+for attempt in 1 2 3 4; do
+  kp=0 ki=0 logic "$fine"
+  deck preroll 1 "$tpre"
+  spice preroll.sp
+  fdco=$("$measure" period --file preroll.dat --signal 'v(clk_loc)' --vdd "$SIGNOFF_VDD" --from "$preroll" | awk '$1 == "freq_ghz" { print $3 * 1e9 }')
+  [ -n "$fdco" ] || { echo "no DCO frequency in the pre-roll" >&2; exit 1; }
+  echo "pre-roll $attempt: fine $fine, $fdco Hz" >&2
+  # After the first pass the gain is the slope between the last two pre-rolls, which ran this very deck.
+  if [ -n "${fine_last:-}" ] && [ "$fine" != "$fine_last" ]; then
+    kdco=$(awk -v a="$fdco" -v b="$fdco_last" -v m="$fine" -v n="$fine_last" 'BEGIN { printf "%.6e", (a - b) / (m - n) }')
+    awk -v k="$kdco" 'BEGIN { exit !(k > 0) }' || { echo "the DCO gain in the pre-roll is not positive" >&2; exit 1; }
+  fi
+  step=$(awk -v t="$ftarget" -v f="$fdco" -v k="$kdco" 'BEGIN { s = (t - f) / k; printf "%d", (s < 0) ? s - 0.5 : s + 0.5 }')
+  [ "${step#-}" -gt 1 ] || break
+  fine_last=$fine fdco_last=$fdco
+  fine=$((fine + step))
+  [ "$fine" -ge 0 ] && [ "$fine" -le 1023 ] || { echo "the pre-roll asks for fine code $fine" >&2; exit 1; }
+done
+[ "${step#-}" -le 1 ] || { echo "the fine code did not converge in the pre-roll" >&2; exit 1; }
 tfb=$(awk -v p=$preroll -v vt="$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')" '
   NR == 1 { for (i = 1; i <= NF; i++) if ($i == "v(fb)") c = i; next }
   prev != "" && prev < vt && $c >= vt && $1 > p { printf "%.6e\n", pt + ($1 - pt) * (vt - prev) / ($c - prev); exit }
   { prev = $c; pt = $1 }' preroll.dat)
 [ -n "$tfb" ] || { echo "no feedback edge after the pre-roll" >&2; exit 1; }
+
+# GAINS
+# Crossover 4 MHz, zero 1.2 MHz, detector gain sqrt(2/pi)/sigma with sigma = 4 ps (design-review R2).
+read -r kp ki <<< "$(awk -v kdco="$kdco" -v f0="$ftarget" -v fref=$fref 'BEGIN {
+  pi = atan2(0, -1); fu = 4e6; fz = 1.2e6; sigma = 4e-12
+  pm0 = atan2(fu, fz)
+  dfp = fu * 2 * pi * f0 * sin(pm0) * sigma / sqrt(2 / pi)
+  kp = int(8 * dfp / kdco + 0.5)
+  ki = int(kp * 256 * 2 * pi * fz / fref + 0.5)
+  print kp, ki }')"
+
+logic "$fine"
 
 # CLOSED LOOP
 # The source's 50 % point lies 10 ps after its start; the reference leads the feedback by step_ps.

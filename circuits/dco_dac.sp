@@ -1,42 +1,51 @@
 .subckt dco_dac vdd vddr en coarse4 coarse3 coarse2 coarse1 coarse0 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 dith vbias
 
 * BASE
-* Base and coarse cells switch their gate, to vbias through an NMOS pass
-* when the code line is high and to vdd through a PMOS when it is low. There
-* is no vss in this block, so each pass NMOS has its bulk on vbias.
-Ncen vddr gen vdd vdd pmos_lvt l=40n nfin=430 ; keeps the lowest band below 2.5 GHz at ff, 125 C, where the bias runs 50 % high
-Nnen gen en vbias vbias nmos_slvt l=20n nfin=2 ; 2 fins settle the 56 fF gate within 1 ns
-Npen gen en vdd vdd pmos_slvt l=20n nfin=2 ; same as Nnen
+* Every cell keeps its gate on vbias and is switched in its drain by an NMOS
+* to vddr. Switching the gates instead moved up to 1312 fins of gate charge
+* onto vbias, which kicked it by 4 to 20 mV on a band step.
+Ncen den vbias vdd vdd pmos_lvt l=40n nfin=390 ; holds the lowest band under 2.3 GHz at ff, 125 C, where the bias runs 50 % high
+Nsen den en vddr vddr nmos_slvt l=20n nfin=3120 ; 8 fins per cell fin, as en is static and any drop here costs top range at ss
 
 * COARSE
-* One step is 0.65 mA at tt and the fine range of 1023 LSB is 1.55 steps,
-* so adjacent bands overlap by 35 %. Near 4 GHz a step is then 3.2 % of the
-* frequency and a fine LSB is 186 kHz.
-Ncc4 vddr gc4 vdd vdd pmos_lvt l=40n nfin=1312 ; 16 steps
-Nnc4 gc4 coarse4 vbias vbias nmos_slvt l=20n nfin=4 ; 4 fins settle the 170 fF gate within 1 ns
-Npc4 gc4 coarse4 vdd vdd pmos_slvt l=20n nfin=4 ; same as Nnc4
-Ncc3 vddr gc3 vdd vdd pmos_lvt l=40n nfin=656 ; 8 steps
-Nnc3 gc3 coarse3 vbias vbias nmos_slvt l=20n nfin=2 ; half of Nnc4 for half the gate
-Npc3 gc3 coarse3 vdd vdd pmos_slvt l=20n nfin=2 ; same as Nnc3
-Ncc2 vddr gc2 vdd vdd pmos_lvt l=40n nfin=328 ; 4 steps
-Nnc2 gc2 coarse2 vbias vbias nmos_slvt l=20n nfin=1 ; one fin is enough below 45 fF
-Npc2 gc2 coarse2 vdd vdd pmos_slvt l=20n nfin=1 ; same as Nnc2
-Ncc1 vddr gc1 vdd vdd pmos_lvt l=40n nfin=164 ; 2 steps
-Nnc1 gc1 coarse1 vbias vbias nmos_slvt l=20n nfin=1 ; one fin is enough below 45 fF
-Npc1 gc1 coarse1 vdd vdd pmos_slvt l=20n nfin=1 ; same as Nnc1
-Ncc0 vddr gc0 vdd vdd pmos_lvt l=40n nfin=82 ; one step, 1023 fine LSB over 1.55
-Nnc0 gc0 coarse0 vbias vbias nmos_slvt l=20n nfin=1 ; one fin is enough below 45 fF
-Npc0 gc0 coarse0 vdd vdd pmos_slvt l=20n nfin=1 ; same as Nnc0
+* One step is 0.64 mA at tt and the fine range of 1023 LSB is 1.56 steps,
+* so adjacent bands overlap by about 35 %. Near 4 GHz a step is then 3.2 %
+* of the frequency and a fine LSB is 190 kHz.
+Ncc4 dc4 vbias vdd vdd pmos_lvt l=40n nfin=1312 ; 16 steps
+Nsc4 dc4 coarse4 vddr vddr nmos_slvt l=20n nfin=2624 ; 2 fins per cell fin, the most one INVx1 line turns on within 1 ns
+Ncc3 dc3 vbias vdd vdd pmos_lvt l=40n nfin=656 ; 8 steps
+Nsc3 dc3 coarse3 vddr vddr nmos_slvt l=20n nfin=1312 ; 2 fins per cell fin, as Nsc4
+Ncc2 dc2 vbias vdd vdd pmos_lvt l=40n nfin=328 ; 4 steps
+Nsc2 dc2 coarse2 vddr vddr nmos_slvt l=20n nfin=656 ; 2 fins per cell fin, as Nsc4
+Ncc1 dc1 vbias vdd vdd pmos_lvt l=40n nfin=164 ; 2 steps
+Nsc1 dc1 coarse1 vddr vddr nmos_slvt l=20n nfin=328 ; 2 fins per cell fin, as Nsc4
+Ncc0 dc0 vbias vdd vdd pmos_lvt l=40n nfin=82 ; one step, 1023 fine LSB over 1.56
+Nsc0 dc0 coarse0 vddr vddr nmos_slvt l=20n nfin=164 ; 2 fins per cell fin, as Nsc4
+
+* CHARGE COMPENSATION
+* A drain-switched cell still pulls about 9 aC a fin from vbias as it turns
+* on, because its channel goes from triode to saturation. A PMOS with its
+* gate on vbias and source and drain on the code line returns the opposite
+* charge. It tracks the overdrive of the cell but not vddr, so up to 1 mV
+* is left on 8-band steps at ss and at ff, 125 C. The smaller fine bits
+* (fine6 to fine3) go without.
+Nqc4 coarse4 vbias coarse4 vdd pmos_lvt l=40n nfin=328 ; a quarter of Ncc4, the best balance at tt
+Nqc3 coarse3 vbias coarse3 vdd pmos_lvt l=40n nfin=164 ; a quarter of Ncc3
+Nqc2 coarse2 vbias coarse2 vdd pmos_lvt l=40n nfin=82 ; a quarter of Ncc2
+Nqc1 coarse1 vbias coarse1 vdd pmos_lvt l=40n nfin=41 ; a quarter of Ncc1
+Nqc0 coarse0 vbias coarse0 vdd pmos_lvt l=40n nfin=20 ; a quarter of Ncc0
+Nqf9 fine9 vbias fine9 vdd pmos_lvt l=40n nfin=16 ; a quarter of Ncf9
+Nqf8 fine8 vbias fine8 vdd pmos_lvt l=40n nfin=8 ; a quarter of Ncf8
+Nqf7 fine7 vbias fine7 vdd pmos_lvt l=40n nfin=4 ; a quarter of Ncf7
+Nqf2 fine2 vbias fine2 vdd pmos_lvt l=430n nfin=1 ; a quarter of the gate area of Ncf2
+Nqf1 fine1 vbias fine1 vdd pmos_lvt l=215n nfin=1 ; a quarter of the gate area of Ncf1
+Nqf0 fine0 vbias fine0 vdd pmos_lvt l=110n nfin=1 ; a quarter of the gate area of Ncf0
+Nqd dith vbias dith vdd pmos_lvt l=110n nfin=1 ; as Nqf0, else each dither edge moves the header by about 2.5 LSB for some 10 ns
 
 * BIAS DECOUPLING
-* Any charge put on vbias comes back multiplied by the whole header
-* transconductance over the bias output resistance, about 375 times. The
-* fine and dither cells therefore keep their gates on vbias and switch in
-* the drain. With their gates switched like the coarse cells, a dither
-* toggling at 500 MHz moved the mean header current by about 100 LSB.
-* Cb spreads what is left. It stays at 1 pF, so a coarse step makes 90 % of
-* its change within 1.5 ns and leaves a tail of about 0.4 % that decays over
-* some 10 ns.
+* Any charge left on vbias returns through the whole header transconductance
+* and decays with the bias output resistance over about 7 ns. Cb stays at
+* 1 pF so the bias still starts within a few ns.
 Cb vbias vdd {1p*cscale}
 
 * FINE, UPPER BITS
@@ -69,12 +78,12 @@ Nsd dd dith vddr vddr nmos_slvt l=20n nfin=1 ; same as Nsf0
 
 * WIRE LOADS
 * No vss here, so the local loads return to vdd.
-Cw_gen gen vdd {0.15f*wire*cscale}
-Cw_gc4 gc4 vdd {0.15f*wire*cscale}
-Cw_gc3 gc3 vdd {0.15f*wire*cscale}
-Cw_gc2 gc2 vdd {0.15f*wire*cscale}
-Cw_gc1 gc1 vdd {0.15f*wire*cscale}
-Cw_gc0 gc0 vdd {0.15f*wire*cscale}
+Cw_den den vdd {0.15f*wire*cscale}
+Cw_dc4 dc4 vdd {0.15f*wire*cscale}
+Cw_dc3 dc3 vdd {0.15f*wire*cscale}
+Cw_dc2 dc2 vdd {0.15f*wire*cscale}
+Cw_dc1 dc1 vdd {0.15f*wire*cscale}
+Cw_dc0 dc0 vdd {0.15f*wire*cscale}
 Cw_df9 df9 vdd {0.15f*wire*cscale}
 Cw_df8 df8 vdd {0.15f*wire*cscale}
 Cw_df7 df7 vdd {0.15f*wire*cscale}

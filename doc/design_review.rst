@@ -1,0 +1,95 @@
+Design review
+=============
+
+The plan was reviewed before design work began. Reviewers worked concrete cases through it at the worst corners and reported only faults they could show. The table keeps each finding, the fix taken into the plan and the test or run that covers it. A second reading of the plan and the specification added the cases S1 to S5 further down.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 25 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - blocker
+     - With the zero at 1.86 MHz and three cycles of latency the phase margin stays near 44 degrees at every loop gain.
+     - Crossover at 4 MHz, zero at 1.2 MHz, at most 2.5 reference cycles from the sampling edge to the DAC.
+     - The PI filter testbench holds the latency at exactly two reference cycles (tb_pi_filter). The phase_margin row of the model bench is still to come.
+   * - R2
+     - blocker
+     - The printed detector gain 1/(sigma sqrt(2 pi)) makes the proportional step about a third too small, so the loop lands near 1.5 MHz and 32 degrees.
+     - Gains from sqrt(2/pi)/sigma and f_u = K_PD df_p / (2 pi f0 sin PM0), with sigma_j taken from the model.
+     - The loop bench computes KP and KI from the measured DCO gain with these equations. The gain trim logic, its known-answer test and the bandwidth row are still to come.
+   * - R3
+     - blocker
+     - KI is below one step of the integrator, so it rounds to zero or to a zero at 6.6 MHz.
+     - Eight guard bits below the three DSM bits.
+     - tb_pi_filter checks guard-bit accumulation (682 steps of 3/2048 give 500 and 7/8). The phase_margin row is still to come.
+   * - R4
+     - blocker
+     - The acquisition gear has KP/KI under the latency, and the relay loop limit-cycles at about 340 ps.
+     - Every gear keeps KP/KI at least three times the latency, and gears step down on the detector's balance.
+     - Still to come with the sequencer and the lock_time row.
+   * - R5
+     - blocker
+     - With no divider restart the first phase error is up to half a reference period and acquisition outlasts 3 us.
+     - restart ports on presc23 and pcount, driven on a reference edge.
+     - The pcount bench shows the restart and its fixed delay to the first fb edge. The lock_time row is still to come.
+   * - R6
+     - blocker
+     - Counting tap cycles alone is too coarse to pick the band and the first code.
+     - The /8 tap is a Johnson counter whose state is sampled with the count, and the search ends on the nearer of the last two bands.
+     - The div8 bench shows the Gray-coded cycle. The frequency counter and the band-search logic bench are still to come.
+   * - R7
+     - blocker
+     - The planned 2.2 to 4.6 GHz at tt does not reach 4.0 GHz at ss or 2.5 GHz at ff.
+     - Range set at the corners: at least 4.4 GHz at ss on the top code and at most 2.3 GHz at ff on the lowest, 32 bands about 4 % apart.
+     - The dco bench at every corner (range_low, range_high, band_overlap).
+   * - R8
+     - major
+     - A ring figure of merit of -144 dB gives 5.1 ps from the DCO alone.
+     - 8.5 mW for the ring and header at -146 dB, and the noise bench sizes the ring first.
+     - The loop bench's power row. The noise bench and the jitter row are still to come.
+   * - R9
+     - major
+     - A 4 ps step makes the agreement figures swing by 41 % with one cycle of latency.
+     - A 20 ps step, a noiseless model and settling judged to three times the limit cycle of the same run.
+     - The loop bench applies a 20 ps step and judges settling to three times its own limit cycle. The agreement rows are still to come.
+   * - R10
+     - major
+     - With the output gate in the logic, an ideal bridge drives the spine.
+     - The kit ICG cell sits in outbuf at transistor level, and the logic drives only en_gate.
+     - outbuf holds ICGx1_ASAP7_75t_SL. The loop deck bridges only code lines into kit inverters, never an outbuf net.
+   * - R11
+     - major
+     - Reference return, warm start or a new N can need tens of thousands of cycles in the tracking gear.
+     - Each of them goes through a frequency check, a divider restart and acquisition, and falls back to band search.
+     - Still to come with the sequencer and the logic bench.
+   * - R12
+     - major
+     - With no reference nothing runs, so fail is never set and the registers cannot be read.
+     - The DCO starts at a preset band once the bias is good, and the tap domain drives the no-reference and fail flags.
+     - flebo_ctrl enables the bias and the DCO out of reset. The flags, the Icarus reset test and the logic bench case are still to come.
+   * - R13
+     - minor
+     - Opposite boosts on neighbouring ring nodes put VDD + 2b across a gate, 1.335 V at b = 0.3 V.
+     - Boost 0.1 to 0.15 V beyond each rail of vddr.
+     - The dco bench reports the swing beyond each rail and the largest voltage across any device at every corner.
+
+Cases from the second reading
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 25 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by

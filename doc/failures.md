@@ -1,0 +1,67 @@
+# Design failures
+
+Each entry gives what failed, its cause and the fix. Runs are schematic simulations at tt unless they say otherwise.
+
+## Ring DCO, header and bias
+
+- **Ring would not start below 0.4 V and tuned only 1.5x.** With only out-gated presets, each boosted level was clamped about one threshold inside its rail. We added presets gated by the front inverter's output (x), LVT varactors and an overlap load, which gave 1.65 to 5.67 GHz at tt.
+- **Ring deadlocked at start.** With only x-gated presets the outputs floated at a mid level from rest. A weaker out-gated preset pair was kept beside the x-gated one.
+- **Small test ring misled the sizing.** Its fixed wire loads made it about 25 % slower per mA than the full-size ring. The full ring was rescaled by 1.45, then by 0.92.
+- **Dither moved the header current by 104 LSB.** Gate-switched fine and dither cells dumped their gate charge onto the high-impedance vbias, which the header multiplies about 375 times. The fine and dither cells now switch in the drain, and the shift is below 0.05 LSB. A 20 kohm, 2.5 pF filter was tried first and slowed the bias settling beyond 200 ns, so vbias carries 1 pF instead.
+- **Bottom band at 2.79 GHz at ff, 125 C.** The weak-inversion bias runs 56 % high there. The base cell went from 540 to 430 fins, giving 2.40 GHz.
+- **Ring bench read 5 % fast.** It measured during start-up. The bench now measures after 5 ns (10 ns on the bottom code).
+- **Inverter chain bench lost its signal.** Its operating point had no static path and a 0 to vddr drive is too small for a bootstrapped stage. The chain now starts from .ic and is driven with boosted levels.
+- **C2 came out at 49100 fins instead of 53400.** A resizing script matched a prefix. C2 is now set by hand.
+- **Coarse steps kick vbias.** A step from band 13 to band 14 raised vbias by about 4 mV, which decayed over about 6 ns and left the frequency 1.5 % off for 10 ns (dco sweep at tt). The gate-switched base and coarse cells put their gate charge on vbias, as the fine cells did.
+
+## Output buffer
+
+- **Spine duty 46.3 % at ss, 5.5 GHz.** The clk_loc driver (2 fins) and the ICG clock driver (1 fin) missed the rail with 39 to 49 ps edges. They went to 3 and 2 fins, giving 48.3 %.
+- **Spine duty 51.4 % at tt.** A 20-fin PMOS in the spine stage, tried to correct ss, overshot at tt and ff. The stage went back to 16/16 fins.
+- **First cycles at 65 to 70 % duty in the bench.** A source starting at -0.12 V put the coupled node 0.25 V off its bias for more than 6 ns. Rf went to 1 Mohm, the source starts at its mean and figures are taken from 8 ns.
+
+## Bang-bang detector
+
+- **Operating point would not converge with the supplies up.** The dynamic nodes are high-impedance and the model has no limiting. The bench ramps both supplies over 200 ps.
+- **Sense amplifier stalled near balance.** At +8.3 ps one output sat at 0.34 V for 1 ns, because the rail-to-rail input turns one input device fully off and its side floats. An always-on 1-fin link between the two internal nodes fixed it (36 to 77 ps to resolve at every corner).
+- **Decision flipped at +8.4 ps.** The sense amplifier's aperture sits behind the clock buffer. A trim load on the data buffers moved the flip point to -0.07 ps.
+- **Trim drifted over corners.** An ideal capacitor alone moved the flip point by -1.6 ps at ss and +0.7 ps at ff, and a gate capacitor alone by +1.2 and -1.2 ps. The trim is split between the two (-0.07, -0.36 and -0.33 ps at tt, ss and ff).
+
+## Feedback divider
+
+- **Operating point failed.** TSPC outputs float while the clock is low. The benches run from uic, and the loop deck from an operating point with a 1 Gohm shunt on every node.
+- **A sagged from 0.70 to 0.53 V in each clock-low phase.** The clock device at the bottom of the stack shared charge. The clock device is now on top in every flop.
+- **a_in rose to 0.27 V and a_pre sagged to 0.35 V.** The b device above mc shared charge. mc now sits above b, and the counter's select enables above their data devices.
+- **A flop output dipped to 0.37 V at ff.** A 1-fin evaluate pair raced stage 3. The evaluate pair went to 2 fins and the stage-3 clock device to RVT (worst dip now 0.45 V, never reaching mc, fb or fbb).
+- **fbb fell 8 ps before fb rose.** The fbb path had one inverter fewer. A pass gate in the fbb path and a 2-fin fb_n brought the skew to +1.1 ps.
+- **clk to fb took 66 ps.** pout went through two inverters after A. pout is now taken from a_pre (48 ps).
+- **Edits did not show in scratch runs.** The scratch decks included an old copy of signoff's cells.spice. They now include only the kit cells.
+- **Invalid Johnson cycles at P = 6 and 8.** The programmable counter only leaves them through restart, so the logic holds restart until the tap clock has released its reset.
+
+## Divide-by-8 tap
+
+- **Plain Johnson counter: 8 of 16 start states failed.** From the invalid states j3 rose three times in 8 clocks. Stage j1 now takes j2 AND (j3 OR j1), which leaves the valid cycle unchanged and reaches it from every state within 5 clocks.
+- **Timestep too small at ff.** A kit inverter driving the bench clock failed on its own parasitic node. The bench drives the clock from a pulse through a resistor.
+- **Operating point went to NaN at ff and at ss, -40 C.** The dynamic nodes float with a forced state. A 1 Gohm shunt on every node (rshunt) fixed it.
+- **Clock load read 0.12 fF.** Averaging v times i under a slow ramp is nearly lossless. The bench integrates the source's charge over one rising half-period.
+
+## Logic
+
+- **Reset missed at time zero in Verilator.** A flop held in reset from time zero saw no negedge. The synchronisers hold 1 while in reset, and the loop deck takes rst_n from high to low after time zero.
+- **vlnggen rejected -G values.** A 32-bit value against a 5-bit parameter is a fatal WIDTHTRUNC. The d_cosim wrapper takes plain integers and sizes them inside.
+- **vlnggen wrote a hidden library.** It names its output after the first argument ending in .v. The build links the wrapper as flebo_cosim.v.
+- **A comment broke the Verilator build.** A comment line starting with the tool's name was read as a pragma. It was reworded.
+- **Icarus printed sorry notes** on constant selects inside always_* blocks. The saturation moved to continuous assigns.
+
+## Measurement code
+
+- **Power read 1.538 mW for 1.54 mW.** The test generator wrote points beyond the end of the record. It now drops them.
+- **Waveform test cases were committed.** The generator and an ngspice probe deck now write them into build/ at test time.
+
+## Closed loop
+
+- **The stand-in DCO never started.** d_osc starts only from an operating point and the first deck ran from uic. The loop decks now start from an operating point with .ic on the ring, the bias and the dividers' state.
+- **The behavioural loop locked 13 ps off.** An adc_bridge on the 20 ps reference ramp fires a step late, while the feedback's crossing came from a dac_bridge midpoint. The stand-in detector now takes the reference as events at the source's 50 % points and the edge error is read from its own view of both edges.
+- **The first behavioural run took 124 s for its 32 ns pre-roll.** The 25 kit inverters on the code lines ran at a 0.5 ps step. The stand-ins pass clocks as events, so the all-behavioural loop runs at a 10 ps step.
+- **A DCO sweep point read 0.94 V on vbias at the start.** Under uic a capacitor starts from the .ic values of its nodes and takes 0 for a node without one, so the 1 pF from vbias to vdd started with vbias above vdd. The sweeps now start from an operating point.
+- **The loop with the transistor DCO did not lock (loop_dco at tt).** The preset fine code from the DCO sweep left the DCO 0.46 % slow in the loop deck, about 136 LSB, and the integral path moves 0.11 LSB a cycle. The pre-roll now measures its own frequency and corrects the fine code until it is within one LSB, and it lasts 40 ns so the bias has settled from the ring's start.
