@@ -16,7 +16,7 @@ fref=250e6
 ftarget=$(awk -v n=$ndiv -v f=$fref 'BEGIN { printf "%.6e", n*f }')
 step_ps=20                    # initial phase error, feedback late
 hold_cycles=50
-run_cycles=${LOOP_CYCLES:-80}
+run_cycles=${LOOP_CYCLES:-100}
 preroll=40e-9            # the bias settles from the ring's start kick in about 40 ns
 
 # ngspice, one thread, with its log checked
@@ -74,7 +74,9 @@ deck() {
     if [[ $standins != *" dco "* && $standins == *" divider "* ]]; then echo "aglue_clk [clk_loc] [dig_clk] bridge_in"; fi
     if [[ $standins != *" divider "* && $standins == *" detector "* ]]; then echo "aglue_fb [fb] [dig_fb] bridge_in"; fi
     cat <<END
-.option method=trap rshunt=1e9
+* Trap with a little damping: plain trap stopped at ff with a time step too small at a code-line
+* inverter when ten code lines switched together.
+.option method=trap rshunt=1e9 xmu=0.4
 .control
 set num_threads=1
 set wr_singlescale

@@ -22,26 +22,6 @@ Nsc1 dc1 coarse1 vddr vddr nmos_slvt l=20n nfin=328 ; 2 fins per cell fin, as Ns
 Ncc0 dc0 vbias vdd vdd pmos_lvt l=40n nfin=82 ; one step, 1023 fine LSB over 1.56
 Nsc0 dc0 coarse0 vddr vddr nmos_slvt l=20n nfin=164 ; 2 fins per cell fin, as Nsc4
 
-* CHARGE COMPENSATION
-* A drain-switched cell still pulls about 9 aC a fin from vbias as it turns
-* on, because its channel goes from triode to saturation. A PMOS with its
-* gate on vbias and source and drain on the code line returns the opposite
-* charge. It tracks the overdrive of the cell but not vddr, so up to 1 mV
-* is left on 8-band steps at ss and at ff, 125 C. The smaller fine bits
-* (fine6 to fine3) go without.
-Nqc4 coarse4 vbias coarse4 vdd pmos_lvt l=40n nfin=328 ; a quarter of Ncc4, the best balance at tt
-Nqc3 coarse3 vbias coarse3 vdd pmos_lvt l=40n nfin=164 ; a quarter of Ncc3
-Nqc2 coarse2 vbias coarse2 vdd pmos_lvt l=40n nfin=82 ; a quarter of Ncc2
-Nqc1 coarse1 vbias coarse1 vdd pmos_lvt l=40n nfin=41 ; a quarter of Ncc1
-Nqc0 coarse0 vbias coarse0 vdd pmos_lvt l=40n nfin=20 ; a quarter of Ncc0
-Nqf9 fine9 vbias fine9 vdd pmos_lvt l=40n nfin=16 ; a quarter of Ncf9
-Nqf8 fine8 vbias fine8 vdd pmos_lvt l=40n nfin=8 ; a quarter of Ncf8
-Nqf7 fine7 vbias fine7 vdd pmos_lvt l=40n nfin=4 ; a quarter of Ncf7
-Nqf2 fine2 vbias fine2 vdd pmos_lvt l=430n nfin=1 ; a quarter of the gate area of Ncf2
-Nqf1 fine1 vbias fine1 vdd pmos_lvt l=215n nfin=1 ; a quarter of the gate area of Ncf1
-Nqf0 fine0 vbias fine0 vdd pmos_lvt l=110n nfin=1 ; a quarter of the gate area of Ncf0
-Nqd dith vbias dith vdd pmos_lvt l=110n nfin=1 ; as Nqf0, else each dither edge moves the header by about 2.5 LSB for some 10 ns
-
 * BIAS DECOUPLING
 * Any charge left on vbias returns through the whole header transconductance
 * and decays with the bias output resistance over about 7 ns. Cb stays at

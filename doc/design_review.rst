@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began. Reviewers worked concrete cases through it at the worst corners and reported only faults they could show. The table keeps each finding, the fix taken into the plan and the test or run that covers it. A second reading of the plan and the specification added the cases S1 to S5 further down.
+The plan was reviewed before design work began. Reviewers worked concrete cases through it at the worst corners and reported only faults they could show. The table keeps each finding, the fix taken into the plan and the test or run that covers it. A second round, one reading of the plan and one of the first landed circuits, added R14 to R23 further down.
 
 Findings on the plan
 --------------------
@@ -81,8 +81,10 @@ Findings on the plan
      - Boost 0.1 to 0.15 V beyond each rail of vddr.
      - The dco bench reports the swing beyond each rail and the largest voltage across any device at every corner.
 
-Cases from the second reading
------------------------------
+Second round
+------------
+
+One reading of the plan alone and one of the first landed circuits, which ran the DCO sweep, the loop's preset search, the header's mismatch deck and the divider benches.
 
 .. list-table::
    :header-rows: 1
@@ -93,3 +95,53 @@ Cases from the second reading
      - Failing case
      - Fix
      - Covered by
+   * - R14
+     - blocker
+     - At a fixed code the ring moves about 0.11 % a degree, so drift in temperature or supply runs the fine code into an end while locked, and the loop falls back to band search.
+     - Tracking handover: near either end of the fine range the logic steps coarse by one unit and moves the integral by the measured band step on the same reference edge, with hysteresis. Fine range of at least 1.8 coarse steps.
+     - Still to come with the handover logic and the model's temperature and supply ramps.
+   * - R15
+     - blocker
+     - A plain four-stage Johnson tap can power up in an invalid cycle and give tap edges 2, 3 and 3 cycles apart.
+     - The j1 stage takes j2 AND (j3 OR j1), which leaves the valid cycle alone and pulls every other state in within five clocks.
+     - The div8 bench starts from all 16 states (run at ss and ff). The divider bench at every corner is still to come.
+   * - R16
+     - major
+     - One stored sigma_j cannot hold 2.5 to 5 MHz, because the jitter that the detector sees moves with temperature, band and N.
+     - The gain trim starts from sigma_j and adapts KP and KI in tracking from the share of equal consecutive decisions.
+     - Still to come with the gain trim and the model's bandwidth rows at identical register values.
+   * - R17
+     - blocker
+     - Single-device binary weights in the header break under 15 mV mismatch: the fine major carry moved by -101 to +100 LSB and 4 of 10 draws opened a gap between bands.
+     - Every weight from equal unit cells: 31 thermometer coarse units of at least 4 instances, thermometer upper fine bits, and a proportional bank of equal cells.
+     - Still to come: the header in the tree is binary. The fixed-seed mismatch bench comes with the rebuilt header.
+   * - R18
+     - major
+     - A relock can put about 5.4 GHz on the spine while band search tries high bands.
+     - The sequencer closes the output gate before every search, gain measurement and relock and opens it only after lock.
+     - Still to come with the sequencer and the logic bench.
+   * - R19
+     - major
+     - Gate-switched coarse cells kicked vbias by about 20 mV, so 5 ns sweep segments read unsettled frequencies.
+     - Every cell switches in its drain with its gate on vbias, and every sweep checks its own settling.
+     - The coarse and fine cells now switch in the drain. The loop's pre-roll measures its own deck after 40 ns of settling. The two-window sweep and the step-settling figures are still to come.
+   * - R20
+     - major
+     - The dco sweep aborted at ff with a time step too small at the dco_en code-line inverter.
+     - Start from a converged operating point with the code lines settled before the ring is released.
+     - The dco bench at ff (see the results table of the README).
+   * - R21
+     - major
+     - The overlap at the coarse major carry read 10 % at tt from unsettled segments, where settled readings give 44 %.
+     - Settled readings, with mismatch as the real threat to overlap.
+     - The dco band_overlap row at every corner. The mismatch run is still to come.
+   * - R22
+     - minor
+     - The output buffer's bench drove the ring node with 1.5 to 1.9 times the ring's real swing.
+     - Drive the buffer bench with the levels that the ring bench measures at the same corner.
+     - Still to come in the outbuf bench.
+   * - R23
+     - blocker
+     - The landed loop bench did not lock at tt, because its preset came from unsettled readings at another step limit and an extrapolated slope, and a noiseless proportional step holds only about 0.5 MHz.
+     - Refine the preset at the loop deck's own step limit on measured codes, with the gains from the same readings.
+     - The loop bench's pre-roll runs the whole deck open loop and corrects the fine code by a secant on its own measured frequencies until it lands within one LSB (row lock_transistors_tt).

@@ -41,7 +41,9 @@ pwl() {
   for bit in 9 8 7 6 5 4 3 2 1 0; do pwl fine $bit; done
   cat "$root/benches/loop/codeline.sp" "$root/benches/dco/point.sp" "$root/benches/loop/dco.sp"
   cat <<END
-.option method=trap
+* Trap with a little damping: plain trap stopped at ff with a time step too small at a code-line
+* inverter when ten code lines switched together.
+.option method=trap xmu=0.4
 .control
 set num_threads=1
 set wr_singlescale

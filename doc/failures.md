@@ -14,6 +14,8 @@ Each entry gives what failed, its cause and the fix. Runs are schematic simulati
 - **C2 came out at 49100 fins instead of 53400.** A resizing script matched a prefix. C2 is now set by hand.
 - **Coarse steps kick vbias.** A step from band 13 to band 14 raised vbias by about 4 mV, which decayed over about 6 ns and left the frequency 1.5 % off for 10 ns (dco sweep at tt). The gate-switched base and coarse cells put their gate charge on vbias, as the fine cells did.
 
+- **DCO sweep stopped at ff on a code step.** With the drain-switched header, the sweep stopped with a time step too small on the first all-lines fine step at 20 ns (plain trap), at 40 ns with gear and at 60 ns with a small trap damping (xmu = 0.4), each time naming the dco_en code-line inverter. A buffer on en did not help. Without the charge-compensation devices (PMOS with source and drain both on a code line) the sweep ran through at ff, so they were removed, and the sweep and the loop deck keep xmu = 0.4. The compensation is left to the equal-unit header.
+
 ## Output buffer
 
 - **Spine duty 46.3 % at ss, 5.5 GHz.** The clk_loc driver (2 fins) and the ICG clock driver (1 fin) missed the rail with 39 to 49 ps edges. They went to 3 and 2 fins, giving 48.3 %.
@@ -65,3 +67,4 @@ Each entry gives what failed, its cause and the fix. Runs are schematic simulati
 - **The first behavioural run took 124 s for its 32 ns pre-roll.** The 25 kit inverters on the code lines ran at a 0.5 ps step. The stand-ins pass clocks as events, so the all-behavioural loop runs at a 10 ps step.
 - **A DCO sweep point read 0.94 V on vbias at the start.** Under uic a capacitor starts from the .ic values of its nodes and takes 0 for a node without one, so the 1 pF from vbias to vdd started with vbias above vdd. The sweeps now start from an operating point.
 - **The loop with the transistor DCO did not lock (loop_dco at tt).** The preset fine code from the DCO sweep left the DCO 0.46 % slow in the loop deck, about 136 LSB, and the integral path moves 0.11 LSB a cycle. The pre-roll now measures its own frequency and corrects the fine code until it is within one LSB, and it lasts 40 ns so the bias has settled from the ring's start.
+- **The transistor loop stopped at 219 ns at tt with a time step too small**, on a reference edge, after 44 cycles in which the edge error fell from 21.5 to 4.5 ps (about 0.45 ps a cycle). The header's charge-compensation devices were removed, as for the ff sweep. At that rate the 20 ps step takes about 40 cycles before the 50 held ones, so the run grew from 80 to 100 reference cycles.
