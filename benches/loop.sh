@@ -122,7 +122,7 @@ for attempt in 1 2 3 4; do
     awk -v k="$kdco" 'BEGIN { exit !(k > 0) }' || { echo "the DCO gain in the pre-roll is not positive" >&2; exit 1; }
   fi
   step=$(awk -v t="$ftarget" -v f="$fdco" -v k="$kdco" 'BEGIN { s = (t - f) / k; printf "%d", (s < 0) ? s - 0.5 : s + 0.5 }')
-  [ "${step#-}" -gt 1 ] || break
+  [ "$step" -ne 0 ] || break
   fine_last=$fine fdco_last=$fdco
   fine=$((fine + step))
   [ "$fine" -ge 0 ] && [ "$fine" -le 1023 ] || { echo "the pre-roll asks for fine code $fine" >&2; exit 1; }

@@ -6,16 +6,15 @@ Nrn clkb ref vss vss nmos_slvt l=20n nfin=4 ; 4 fins: as above
 
 * DATA BUFFERS
 * The trim load on ina and inb delays the data by the clock buffer plus the sense amplifier's
-* aperture (about 6 ps), so the decision flips at the pins' 50 % crossings. Half of it is gate and
-* half ideal capacitance, so the match holds when transistors and passives move apart.
+* aperture (about 6 ps), so the decision flips at the pins' 50 % crossings. It is ideal capacitance
+* only. A gate-capacitor half (PMOS with drain, source and bulk on vdd) tracked the corners better,
+* but it stopped the loop deck with a time step too small at a reference edge.
 Nap ina fb vdd vdd pmos_slvt l=20n nfin=1 ; 1 fin: smallest, the trim sets the delay
 Nan ina fb vss vss nmos_slvt l=20n nfin=1 ; 1 fin: as above
 Nbp inb fbb vdd vdd pmos_slvt l=20n nfin=1 ; 1 fin: mirror of the fb side
 Nbn inb fbb vss vss nmos_slvt l=20n nfin=1 ; 1 fin: mirror of the fb side
-Nca vdd ina vdd vdd pmos_slvt l=20n nfin=6 ; 6 fins: gate part of the trim load
-Ncb vdd inb vdd vdd pmos_slvt l=20n nfin=6 ; 6 fins: gate part of the trim load
-Ct_a ina vss {0.37f*cscale}
-Ct_b inb vss {0.37f*cscale}
+Ct_a ina vss {0.72f*cscale} ; flip point -0.02 ps at tt
+Ct_b inb vss {0.72f*cscale} ; mirror of Ct_a
 
 * SENSE AMPLIFIER
 * Nsh stays on and links pa with pb. Without it a side whose input turns off during evaluation
