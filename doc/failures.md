@@ -29,7 +29,7 @@ Each entry gives what failed, its cause and the fix. Runs are schematic simulati
 - **Decision flipped at +8.4 ps.** The sense amplifier's aperture sits behind the clock buffer. A trim load on the data buffers moved the flip point to -0.07 ps.
 - **Trim drifted over corners.** An ideal capacitor alone moved the flip point by -1.6 ps at ss and +0.7 ps at ff, and a gate capacitor alone by +1.2 and -1.2 ps. The trim is split between the two (-0.07, -0.36 and -0.33 ps at tt, ss and ff).
 
-- **The loop deck stopped at a reference edge.** At tt the whole transistor loop stopped with a time step too small at 86.9 ns, the same time on a second run, with singular-matrix warnings on the trim PMOS of the detector's data buffer (gate on the data node, drain, source and bulk on vdd). With ideal capacitors in place of the two trim PMOS the same deck ran through 130 ns. The trim is now 0.72 fF of ideal capacitance a side (flip point -0.02 ps at tt, bbpd bench), so its corner drift is that of an ideal trim.
+- **The loop deck stopped at a reference edge.** At tt the whole transistor loop stopped with a time step too small at 86.9 ns, the same time on a second run, with singular-matrix warnings on the trim PMOS of the detector's data buffer (gate on the data node, drain, source and bulk on vdd). With ideal capacitors in place of the two trim PMOS the same deck ran through 130 ns. The trim is now 0.72 fF of ideal capacitance a side (flip point -0.02 ps at tt, -1.62 ps at ss and +0.62 ps at ff, bbpd bench), so its corner drift is that of an ideal trim.
 
 ## Feedback divider
 
