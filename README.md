@@ -15,7 +15,30 @@ Every analog block is a hand-written ngspice subcircuit in `circuits/`, and the 
 
 ## Results
 
-RESULTS_TABLE
+Every figure comes from a schematic simulation in ngspice (no block is drawn on ASAP7) and names the run that made it. The CI run is `.ci/run` on a clean clone of commit 255d575 with an empty HOME, which took 75 minutes and ended in SIGNOFF FAIL because the loop rows were not yet on the open list; the tree since differs only in the open list and the documents.
+
+| Row | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| range_low (lowest band and code) | at most 2.5 GHz | 1.534 GHz | 1.626 GHz | 1.476 GHz | bench dco, CI run |
+| range_high (highest band and code) | at least 4.0 GHz | 5.565 GHz | 4.586 GHz | 6.193 GHz | bench dco, CI run |
+| band_overlap (worst adjacent pair) | at least 25 % | 38.4 % | 34.9 % | 39.2 % | bench dco, CI run |
+| lock_transistors_tt (whole loop on transistors) | 1 | no value (ngspice stopped at 283 ns) | | | bench loop, CI run |
+| lock_transistors | 1 | no value | 0 | no value | bench loop, CI run |
+| power at 4.0 GHz in lock | at most 12 mW | not measured in lock | | | bench loop, CI run |
+
+The loop bench measures the DCO at the corner, refines the fine code on the whole deck run open loop, and then closes the loop from that code with the feedback 20 ps late.
+
+The loop has not locked on transistors yet, and both loop rows are open:
+
+- At tt the preset was band 14, fine 655, 12 ppm above 4.0 GHz after three pre-rolls. The first integral steps crossed the binary carry 655 to 656, and the edge error rose from 20.8 to 28.6 ps within five cycles. It then fell at about 0.3 ps a cycle to 11 ps, when ngspice stopped at 283 ns on a reference edge with a time step too small (2135 s of CPU for 283 ns, about 750 s per 100 ns with five simulations sharing the machine). The analog supply drew 8.80 mW from 200 to 280 ns.
+- At ss the run finished its 100 cycles (2570 s of CPU). The error grew to 25 ps while the integral caught up with a slow start, crossed zero at cycle 88 and ended at -5 ps, so locked = 0 (largest error 25.2 ps, output 150 ppm fast over the window).
+- At ff the pre-roll stopped at 36 ps with a time step too small.
+
+Each attempt is kept in the attempts note of the row lock_transistors_tt, and doc/failures.md has the causes found so far.
+
+The first closed loop ran on behavioural stand-ins for the oscillator, the dividers and the detector, with the real logic (bench loop_standin at tt, `signoff sim signoff/flebo.toml loop_standin --corner tt`): locked = 1, largest edge error 1.85 ps over the last 50 cycles, output 6 ppm slow, fine code 510 to 514, settled within three times its limit cycle in 60 ns, 389 s of CPU.
+
+Every other row of the specification is open and listed with its reason in `signoff/pending`.
 
 ## Sign-off
 

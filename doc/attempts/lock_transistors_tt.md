@@ -1,0 +1,17 @@
+# Lock on transistors at tt
+
+The row asks the whole transistor loop, preset from the loop bench's own DCO readings and started with the feedback 20 ps late, to hold every edge error within 5 ps, the output within 200 ppm of 4.0 GHz and the fine code off both ends over its last 50 reference cycles. Every attempt below is a schematic run of bench loop at tt. None has met the row yet.
+
+| Attempt | Preset | Run | Outcome |
+|---|---|---|---|
+| 1 | band 14, fine 80, 135 kHz a LSB from the DCO sweep's unsettled 5 ns readings | landed loop bench (before this note) | DCO 0.46 % slow, 1982 ps of edge error after 100 cycles |
+| 2 | fine 695, refined on the whole deck run open loop (three pre-rolls, 94 kHz off), KP 22, KI 170 | loop bench at tt, header with charge-compensation devices | error fell from 21.5 to 4.5 ps over 44 cycles (about 0.45 ps a cycle), then ngspice stopped at 219 ns with a time step too small on a reference edge |
+| 3 | fine 656, 246 kHz fast, after removing the header's charge-compensation devices | loop bench at tt | error fell from 20.2 to 14.9 ps over 11 cycles, then ngspice stopped at 86.9 ns on a reference edge, at the same time on a second run of the deck |
+| 4 | fine 655, 12 ppm fast, detector trim as ideal capacitance | CI run of the loop bench at tt | the first integral steps cross the fine DAC's carry 655 to 656 (five lines switch), and the error jumped from 20.8 to 28.6 ps within five cycles; it then fell at about 0.3 ps a cycle to 11 ps at cycle 60, where ngspice stopped at 283 ns on a reference edge |
+
+## Analysis
+
+- The loop's sign and gain are right in every run: the error falls at the rate of the designed proportional step (0.48 MHz, about 0.48 ps a cycle) less the integral's lag.
+- The binary fine DAC makes a transient frequency step at each carry, because its drain-switched cells put charge on vbias. A five-bit carry near the preset moved the phase by about 8 ps. The equal-unit header of the plan removes the carries that matter and is being built.
+- ngspice stops on a reference edge at a time that depends on the deck (219, 87 and 283 ns) and repeats for the same deck. With ideal capacitors in the detector's trim the 87 ns stop went away, but the 283 ns stop came with the ideal trim. A gear run of the same deck was ended before it reached 87 ns, so it shows nothing. The cause is not found. The next attempt is a run with gear integration in the pre-roll and the loop alike, so that the preset and the loop still share one deck.
+- At about 7 s of CPU per simulated ns with the machine loaded, a 100-cycle run with its pre-rolls takes about an hour, so the 20 ps step needs about 40 cycles and the hold 50 more. An acquisition gear that steps down before the held cycles would shorten it.
