@@ -122,7 +122,8 @@ for attempt in 1 2 3 4; do
     awk -v k="$kdco" 'BEGIN { exit !(k > 0) }' || { echo "the DCO gain in the pre-roll is not positive" >&2; exit 1; }
   fi
   step=$(awk -v t="$ftarget" -v f="$fdco" -v k="$kdco" 'BEGIN { s = (t - f) / k; printf "%d", (s < 0) ? s - 0.5 : s + 0.5 }')
-  [ "$step" -ne 0 ] || break
+  # The last pass keeps its code, so that the loop starts from a measured code and its feedback edges.
+  [ "$step" -ne 0 ] && [ "$attempt" -lt 4 ] || break
   fine_last=$fine fdco_last=$fdco
   fine=$((fine + step))
   [ "$fine" -ge 0 ] && [ "$fine" -le 1023 ] || { echo "the pre-roll asks for fine code $fine" >&2; exit 1; }
@@ -135,7 +136,7 @@ tfb=$(awk -v p=$preroll -v vt="$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }'
 [ -n "$tfb" ] || { echo "no feedback edge after the pre-roll" >&2; exit 1; }
 
 # GAINS
-# Crossover 4 MHz, zero 1.2 MHz, detector gain sqrt(2/pi)/sigma with sigma = 4 ps (design-review R2).
+# Crossover 4 MHz, zero 1.2 MHz, detector gain sqrt(2/pi)/sigma with sigma = 4 ps (R2 of the design review).
 read -r kp ki <<< "$(awk -v kdco="$kdco" -v f0="$ftarget" -v fref=$fref 'BEGIN {
   pi = atan2(0, -1); fu = 4e6; fz = 1.2e6; sigma = 4e-12
   pm0 = atan2(fu, fz)

@@ -15,7 +15,7 @@ Every analog block is a hand-written ngspice subcircuit in `circuits/`, and the 
 
 ## Results
 
-Every figure comes from a schematic simulation in ngspice (no block is drawn on ASAP7) and names the run that made it. The CI run is `.ci/run` on a clean clone of commit 255d575 with an empty HOME, which took 75 minutes and ended in SIGNOFF FAIL because the loop rows were not yet on the open list; the tree since differs only in the open list and the documents.
+Every figure comes from a schematic simulation in ngspice (no block is drawn on ASAP7) and names the run that made it. The CI run is `.ci/run` on a clean clone of commit 255d575 with an empty HOME, which took 75 minutes and ended in SIGNOFF FAIL because the loop rows were not yet on the open list; the tree since differs in the open list, the documents and one guard in the loop bench's pre-roll, which keeps the last measured code when all four passes are used (the CI run needed three).
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
