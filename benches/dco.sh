@@ -1,25 +1,80 @@
 #!/usr/bin/env bash
-# DCO and buffer over every band at the signoff corner: the range, the overlap of adjacent bands, the boost beyond
-# each rail of vddr and the largest voltage between two nodes of a ring stage.
+# DCO and buffer at the signoff corner: range and overlap over every band, boost beyond each rail of vddr, the largest
+# voltage across a ring device, the settling of a coarse and a fine step, and one code at two step limits.
 set -euo pipefail
 root=$PWD
+measure=$root/build/bin/flebo-measure
 cd "${SIGNOFF_DIR:?run this through signoff}"
+sweep=$root/benches/dco/sweep.sh
+vdd=$SIGNOFF_VDD
 
+# value of name = number in a file
+figure() { awk -v n="$1" '$1 == n && $2 == "=" { v = $3 } END { if (v == "") exit 1; print v }' "$2"; }
+
+# BANDS
+# Up the bands at fine 0, then down at fine 1023, so every change between codes is one coarse unit except the turn.
 codes=()
-for ((c = 0; c < 32; c++)); do codes+=("$c:0" "$c:1023"); done
-"$root/benches/dco/sweep.sh" bands 20e-9 5e-9 "${codes[@]}" > bands.txt
+for ((c = 0; c < 32; c++)); do codes+=("$c:0"); done
+for ((c = 31; c >= 0; c--)); do codes+=("$c:1023"); done
+"$sweep" --step 5e-12 --agree 500 bands 20e-9 4e-9 "${codes[@]}" > bands.txt
 
 awk '$1 == "point" { f[$4, $5] = $6 }
   END {
     for (c = 0; c < 32; c++) if (!((c, 0) in f) || !((c, 1023) in f)) { print "band " c " was not measured" > "/dev/stderr"; exit 1 }
-    worst = 1e9
+    worst = 1e9; least = 1e9
     for (c = 0; c < 31; c++) {
       low = f[c, 1023] - f[c, 0]; high = f[c + 1, 1023] - f[c + 1, 0]
       narrow = (low < high) ? low : high
-      if (narrow <= 0) { print "band " c " or " c + 1 " does not rise with the fine code" > "/dev/stderr"; exit 1 }
+      if (narrow <= 0 || f[c + 1, 0] <= f[c, 0]) { print "bands " c " and " c + 1 " are not monotonic" > "/dev/stderr"; exit 1 }
       share = 100 * (f[c, 1023] - f[c + 1, 0]) / narrow
       if (share < worst) { worst = share; at = c }
+      range = low / (f[c + 1, 0] - f[c, 0])
+      if (range < least) least = range
     }
     printf "fmin_ghz = %.4f\nfmax_ghz = %.4f\noverlap_pct = %.2f\noverlap_worst_band = %d\n", f[0, 0], f[31, 1023], worst, at
+    printf "fine_range_steps_min = %.3f\n", least
   }' bands.txt
-grep -E '^sweep_' bands.txt | sed 's/^sweep_//'
+sed -n 's/^sweep_/swing_/p' bands.txt
+
+# STEPS
+# 16:512 through the warm-up, a coarse step to 17:512, then a fine step of 63 LSB from 17:480 to 17:543, which
+# switches one upper segment on and every lower bit but fl5.
+segment=10e-9
+"$sweep" --step 5e-12 steps 20e-9 "$segment" 16:512 17:512 17:480 17:543 > steps.txt
+
+# settle TIME FINAL TOLERANCE WINDOW: time from the step until every window of the rest of the segment, except the
+# last quarter that gives the final value, reads within TOLERANCE (Hz) of FINAL
+settle() {
+  local t0=$1 final=$2 tolerance=$3 window=$4 t end last=-1 freq
+  end=$(awk -v a="$t0" -v s="$segment" 'BEGIN { printf "%.6e", a + 0.75 * s }')
+  for ((k = 0; ; k++)); do
+    t=$(awk -v a="$t0" -v k=$k 'BEGIN { printf "%.6e", a + k * 0.25e-9 }')
+    awk -v t="$t" -v w="$window" -v e="$end" 'BEGIN { exit !(t + w <= e + 1e-15) }' || break
+    freq=$("$measure" period --file steps.dat --signal 'v(spine)' --vdd "$vdd" --from "$t" \
+      --to "$(awk -v t="$t" -v w="$window" 'BEGIN { printf "%.6e", t + w }')" | awk '$1 == "freq_ghz" { print $3 * 1e9 }')
+    [ -n "$freq" ] || { echo "no frequency in the window from $t s" >&2; exit 1; }
+    if ! awk -v f="$freq" -v g="$final" -v d="$tolerance" 'BEGIN { exit !(f - g <= d && g - f <= d) }'; then last=$k; fi
+  done
+  awk -v k=$last -v w="$window" 'BEGIN { printf "%.3f", (k + 1) * 0.25 + w * 1e9 }'
+}
+f16=$(awk '$1 == "point" && $3 == 0 { print $6 * 1e9 }' steps.txt)
+f17=$(awk '$1 == "point" && $3 == 1 { print $6 * 1e9 }' steps.txt)
+f480=$(awk '$1 == "point" && $3 == 2 { print $6 * 1e9 }' steps.txt)
+f543=$(awk '$1 == "point" && $3 == 3 { print $6 * 1e9 }' steps.txt)
+lsb=$(awk -v a="$f480" -v b="$f543" 'BEGIN { printf "%.6e", (b - a) / 63 }')
+coarse_settle=$(settle 20e-9 "$f17" "$(awk -v f="$f17" 'BEGIN { print f * 1e-3 }')" 1e-9)
+fine_settle=$(settle 40e-9 "$f543" "$lsb" 2e-9)
+echo "coarse_step_pct = $(awk -v a="$f16" -v b="$f17" 'BEGIN { printf "%.3f", 100 * (b - a) / a }')"
+echo "coarse_settle_ns = $coarse_settle"
+echo "fine_lsb_khz = $(awk -v l="$lsb" 'BEGIN { printf "%.2f", l * 1e-3 }')"
+echo "fine_settle_ns = $fine_settle"
+
+# STEP LIMIT
+# 16:512 read after the same warm-up at a 2 ps limit; the steps run gives it at 5 ps.
+"$sweep" --step 2e-12 limit 20e-9 10e-9 16:512 > limit.txt
+echo "code_16_512_5ps_ghz = $(awk '$1 == "point" && $3 == 0 { print $6 }' steps.txt)"
+echo "code_16_512_2ps_ghz = $(awk '$1 == "point" { print $6 }' limit.txt)"
+echo "power_16_512_mw = $(awk '$1 == "point" { print $9 }' limit.txt)"
+
+# CPU time of every simulation and measurement of this bench
+times | awk 'NR == 2 { split($1, u, /[ms]/); split($2, s, /[ms]/); printf "cpu_s = %.0f\n", u[1] * 60 + u[2] + s[1] * 60 + s[2] }'
