@@ -12,6 +12,12 @@ Each entry gives what failed, its cause and the fix. Runs are schematic simulati
 - **Ring bench read 5 % fast.** It measured during start-up. The bench now measures after 5 ns (10 ns on the bottom code).
 - **Inverter chain bench lost its signal.** Its operating point had no static path and a 0 to vddr drive is too small for a bootstrapped stage. The chain now starts from .ic and is driven with boosted levels.
 - **C2 came out at 49100 fins instead of 53400.** A resizing script matched a prefix. C2 is now set by hand.
+- **Binary header weights broke under mismatch.** Ten draws of 15 mV moved the fine major carry by -101 to +100 LSB and left 7 of 10 coarse carries under 25 % overlap. Every weight is now built from equal cells: 31 coarse units of four cells and 15 fine segments of eight, switched in thermometer order, with only the six lower fine bits binary.
+- **Proportional cells kicked vbias.** With their drains steered into the line but no cascode, the 32 cells at l=1700n coupled the drain swing through their gate overlap and the step read 1.2 of 6.9 LSB after 4 ns (dco_dac bench at tt). A cascode with its gate on vddr now holds each cell's drain, which brought it to 5.6 LSB after 4 ns.
+- **Compensating the steered bits made the fine step worse.** Devices on fl5 and fl4 like those of the fine segments raised the error 4 ns after a fine step from 0.4 to 2.3 LSB at tt and from 1.6 to 4.4 LSB at ff. They were removed.
+- **Timestep too small at the en driver at ff.** The base switch had 8 fins per cell fin, and its gate coupled enough of a vddr step into en to stall the kit inverter (dco_dac bench, fine step). It now has 2 fins per cell fin.
+- **Top band at 4.36 GHz at ss.** The 31 units of 68 fins carry less than the old binary coarse cells. The base cell went from 430 to 560 fins.
+- **Sweep readings drifted after the release.** With vddr free in the operating point it settled at 0.52 V under the stopped ring and fell to 0.32 V when the ring started, which coupled about 3 mV onto vbias and left code 16:512 0.6 % off after 10 ns. The operating point now holds vddr near its running level.
 - **Coarse steps kick vbias.** A step from band 13 to band 14 raised vbias by about 4 mV, which decayed over about 6 ns and left the frequency 1.5 % off for 10 ns (dco sweep at tt). The gate-switched base and coarse cells put their gate charge on vbias, as the fine cells did.
 
 ## Output buffer
