@@ -13,14 +13,23 @@ figure() { awk -v n="$1" '$1 == n && $2 == "=" { v = $3 } END { if (v == "") exi
 
 # BANDS
 # Up the bands at fine 0, then down at fine 1023, so every change between codes is one coarse unit except the turn.
+# On the low bands vddr settles with about 1.1 ns (15 ohm of ring into 60 pF at ss), so the two readings of a code are
+# held to 2 % of the width of its band rather than to a fixed share of its frequency.
 codes=()
 for ((c = 0; c < 32; c++)); do codes+=("$c:0"); done
 for ((c = 31; c >= 0; c--)); do codes+=("$c:1023"); done
-"$sweep" --step 5e-12 --agree 500 bands 20e-9 4e-9 "${codes[@]}" > bands.txt
+"$sweep" --step 5e-12 --agree 1e6 bands 20e-9 6e-9 "${codes[@]}" > bands.txt
 
-awk '$1 == "point" { f[$4, $5] = $6 }
+awk '$1 == "point" { f[$4, $5] = $6; g[$4, $5] = $10 }
   END {
     for (c = 0; c < 32; c++) if (!((c, 0) in f) || !((c, 1023) in f)) { print "band " c " was not measured" > "/dev/stderr"; exit 1 }
+    settle = 0
+    for (c = 0; c < 32; c++) for (e = 0; e <= 1023; e += 1023) {
+      share = 100 * (g[c, e] - f[c, e]) / (f[c, 1023] - f[c, 0]); if (share < 0) share = -share
+      if (share > settle) settle = share
+      if (share > 2) { printf "code %d:%d read %s GHz and then %s GHz, %.1f %% of its band apart\n", c, e, g[c, e], f[c, e], share > "/dev/stderr"; bad = 1 }
+    }
+    if (bad) exit 1
     worst = 1e9; least = 1e9
     for (c = 0; c < 31; c++) {
       low = f[c, 1023] - f[c, 0]; high = f[c + 1, 1023] - f[c + 1, 0]
@@ -32,7 +41,7 @@ awk '$1 == "point" { f[$4, $5] = $6 }
       if (range < least) least = range
     }
     printf "fmin_ghz = %.4f\nfmax_ghz = %.4f\noverlap_pct = %.2f\noverlap_worst_band = %d\n", f[0, 0], f[31, 1023], worst, at
-    printf "fine_range_steps_min = %.3f\n", least
+    printf "fine_range_steps_min = %.3f\nreading_spread_pct = %.2f\n", least, settle
   }' bands.txt
 sed -n 's/^sweep_/swing_/p' bands.txt
 
@@ -45,7 +54,7 @@ segment=10e-9
 # settle TIME FINAL TOLERANCE WINDOW: time from the step until every window of the rest of the segment, except the
 # last quarter that gives the final value, reads within TOLERANCE (Hz) of FINAL
 settle() {
-  local t0=$1 final=$2 tolerance=$3 window=$4 t end last=-1 freq
+  local t0=$1 final=$2 tolerance=$3 window=$4 t end last=-1 freq k
   end=$(awk -v a="$t0" -v s="$segment" 'BEGIN { printf "%.6e", a + 0.75 * s }')
   for ((k = 0; ; k++)); do
     t=$(awk -v a="$t0" -v k=$k 'BEGIN { printf "%.6e", a + k * 0.25e-9 }')
@@ -55,6 +64,8 @@ settle() {
     [ -n "$freq" ] || { echo "no frequency in the window from $t s" >&2; exit 1; }
     if ! awk -v f="$freq" -v g="$final" -v d="$tolerance" 'BEGIN { exit !(f - g <= d && g - f <= d) }'; then last=$k; fi
   done
+  # a step still outside the band in its last window is given as the whole segment
+  if [ $last -eq $((k - 1)) ]; then awk -v s="$segment" 'BEGIN { printf "%.3f", s * 1e9 }'; return; fi
   awk -v k=$last -v w="$window" 'BEGIN { printf "%.3f", (k + 1) * 0.25 + w * 1e9 }'
 }
 f16=$(awk '$1 == "point" && $3 == 0 { print $6 * 1e9 }' steps.txt)
@@ -77,4 +88,5 @@ echo "code_16_512_2ps_ghz = $(awk '$1 == "point" { print $6 }' limit.txt)"
 echo "power_16_512_mw = $(awk '$1 == "point" { print $9 }' limit.txt)"
 
 # CPU time of every simulation and measurement of this bench
-times | awk 'NR == 2 { split($1, u, /[ms]/); split($2, s, /[ms]/); printf "cpu_s = %.0f\n", u[1] * 60 + u[2] + s[1] * 60 + s[2] }'
+times > times.txt
+awk 'NR == 2 { split($1, u, /[ms]/); split($2, s, /[ms]/); printf "cpu_s = %.0f\n", u[1] * 60 + u[2] + s[1] * 60 + s[2] }' times.txt

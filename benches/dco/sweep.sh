@@ -3,10 +3,11 @@
 #   sweep.sh [--step LIMIT] [--agree PPM] NAME WARMUP SEGMENT BAND:FINE[:KP[:DITH]] ...
 # BAND is 0 to 31 coarse units, FINE 0 to 1023, KP the number of proportional cells on (0 to 32) and DITH 0 or 1.
 # The first code also holds through the warm-up. Each code is read in the last two quarters of its segment, and the
-# run fails when the two readings differ by more than PPM (default 300). Prints "step_limit_s = LIMIT", then for each
-# code "point = index band fine freq_ghz vddr_v vbias_v power_mw first_ghz kp dith", where freq_ghz is the last
-# quarter, first_ghz the quarter before it, and power_mw that of the ring and header alone, then the sweep's worst
-# boost beyond each rail and its largest voltage between two nodes of a stage.
+# run fails when the two readings differ by more than PPM of the frequency (default 300). Prints "step_limit_s = LIMIT", then for each
+# code "point = index band fine freq_ghz vddr_v vbias_v power_mw first_ghz kp dith low_v high_v", where freq_ghz is
+# the last quarter, first_ghz the quarter before it, power_mw that of the ring and header alone, and low_v and high_v
+# the extremes of ph0 in the last quarter, then the sweep's worst boost beyond each rail and its largest voltage
+# between two nodes of a stage.
 set -euo pipefail
 root=$(cd "$(dirname "$0")/../.." && pwd)
 measure=$root/build/bin/flebo-measure
@@ -102,7 +103,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 tran 1p $tstop 0 $step
-wrdata $name.dat v(spine) v(xdco.vddr) v(vbias) i(vdco)
+wrdata $name.dat v(spine) v(xdco.vddr) v(vbias) i(vdco) v(ph0)
 meas tran ph_low min v(ph0) from=$warmup to=$tstop
 let above = v(ph0)-v(xdco.vddr)
 meas tran ph_high max above from=$warmup to=$tstop
@@ -153,8 +154,10 @@ for code in "${codes[@]}"; do
   freq=$("$measure" period --file "$name.dat" --signal 'v(spine)' --vdd "$vdd" --from "$middle" --to "$to" | awk '$1 == "freq_ghz" { print $3 }')
   power=$("$measure" power --file "$name.dat" --supply 'i(vdco)' --vdd "$vdd" --from "$middle" --to "$to" | awk '$1 == "power_mw" { print $3 }')
   levels=$(awk -v a="$middle" -v b="$to" 'NR == 1 { next } $1 >= a && $1 <= b { r += $3; v += $4; n++ } END { if (n) printf "%.5f %.5f", r / n, v / n }' "$name.dat")
-  [ -n "$first" ] && [ -n "$freq" ] && [ -n "$power" ] && [ -n "$levels" ] || { echo "no figures for code $code" >&2; exit 1; }
-  echo "point = $k $band $fine $freq $levels $power $first $kp $dith"
+  swing=$(awk -v a="$middle" -v b="$to" 'NR == 1 { next } $1 >= a && $1 <= b { if (n == 0 || $6 < lo) lo = $6; if (n == 0 || $6 > hi) hi = $6; n++ }
+    END { if (n) printf "%.5f %.5f", lo, hi }' "$name.dat")
+  [ -n "$first" ] && [ -n "$freq" ] && [ -n "$power" ] && [ -n "$levels" ] && [ -n "$swing" ] || { echo "no figures for code $code" >&2; exit 1; }
+  echo "point = $k $band $fine $freq $levels $power $first $kp $dith $swing"
   if ! awk -v a="$first" -v b="$freq" -v p="$agree" 'BEGIN { d = (a - b) / b * 1e6; exit !(d <= p && d >= -p) }'; then
     echo "code $code read $first GHz and then $freq GHz, more than $agree ppm apart" >&2
     bad=1
