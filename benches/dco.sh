@@ -68,13 +68,45 @@ settle() {
   if [ $last -eq $((k - 1)) ]; then awk -v s="$segment" 'BEGIN { printf "%.3f", s * 1e9 }'; return; fi
   awk -v k=$last -v w="$window" 'BEGIN { printf "%.3f", (k + 1) * 0.25 + w * 1e9 }'
 }
+# vsettle TIME TOLERANCE: the same for vddr averaged over eight whole ring periods, against its mean over the last
+# eight periods before TIME + segment. A fine LSB moves the ring by 40 ppm, which a 5 ps step limit cannot resolve in
+# the period of a few cycles, while the ring follows vddr within a cycle and the average over whole periods drops the
+# ripple. Prints the settle time in ns and the final mean of vddr.
+vsettle() {
+  awk -v t0="$1" -v tolerance="$2" -v span="$segment" -v threshold="$(awk -v v="$vdd" 'BEGIN { print v / 2 }')" '
+    NR == 1 { next }
+    {
+      t = $1; s = $2; v = $3
+      if (t >= t0 && t <= t0 + span) {
+        if (m > 0) { area += (t - tp) * (v + vp) / 2 }
+        if (m > 0 && sp < threshold && s >= threshold) {
+          tc = tp + (threshold - sp) / (s - sp) * (t - tp)
+          n++; edge[n] = tc; integral[n] = area - (t - tc) * (v + (vp + (v - vp) * (tc - tp) / (t - tp))) / 2
+        }
+        m++
+      }
+      tp = t; sp = s; vp = v
+    }
+    END {
+      if (n < 24) { print "too few ring periods after " t0 > "/dev/stderr"; exit 1 }
+      final = (integral[n] - integral[n - 8]) / (edge[n] - edge[n - 8])
+      last = 0
+      for (i = 1; i + 8 <= n - 8; i++) {
+        mean = (integral[i + 8] - integral[i]) / (edge[i + 8] - edge[i])
+        if (mean - final > tolerance || final - mean > tolerance) last = i
+      }
+      printf "%.3f %.7f\n", (edge[last + 1 + 8] - t0) * 1e9, final
+    }' steps.dat
+}
 f16=$(awk '$1 == "point" && $3 == 0 { print $6 * 1e9 }' steps.txt)
 f17=$(awk '$1 == "point" && $3 == 1 { print $6 * 1e9 }' steps.txt)
 f480=$(awk '$1 == "point" && $3 == 2 { print $6 * 1e9 }' steps.txt)
 f543=$(awk '$1 == "point" && $3 == 3 { print $6 * 1e9 }' steps.txt)
 lsb=$(awk -v a="$f480" -v b="$f543" 'BEGIN { printf "%.6e", (b - a) / 63 }')
 coarse_settle=$(settle 20e-9 "$f17" "$(awk -v f="$f17" 'BEGIN { print f * 1e-3 }')" 1e-9)
-fine_settle=$(settle 40e-9 "$f543" "$lsb" 2e-9)
+read -r _ v480 <<< "$(vsettle 30e-9 1)"
+read -r _ v543 <<< "$(vsettle 40e-9 1)"
+read -r fine_settle _ <<< "$(vsettle 40e-9 "$(awk -v a="$v480" -v b="$v543" 'BEGIN { d = (b - a) / 63; print (d < 0) ? -d : d }')")"
 echo "coarse_step_pct = $(awk -v a="$f16" -v b="$f17" 'BEGIN { printf "%.3f", 100 * (b - a) / a }')"
 echo "coarse_settle_ns = $coarse_settle"
 echo "fine_lsb_khz = $(awk -v l="$lsb" 'BEGIN { printf "%.2f", l * 1e-3 }')"
