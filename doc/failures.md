@@ -18,7 +18,10 @@ Each entry gives what failed, its cause and the fix. Runs are schematic simulati
 - **Timestep too small at the en driver at ff.** The base switch had 8 fins per cell fin, and its gate coupled enough of a vddr step into en to stall the kit inverter (dco_dac bench, fine step). It now has 2 fins per cell fin.
 - **Top band at 4.36 GHz at ss.** The 31 units of 68 fins carry less than the old binary coarse cells. The base cell went from 430 to 560 fins.
 - **Sweep readings drifted after the release.** With vddr free in the operating point it settled at 0.52 V under the stopped ring and fell to 0.32 V when the ring started, which coupled about 3 mV onto vbias and left code 16:512 0.6 % off after 10 ns. The operating point now holds vddr near its running level.
-- **Coarse steps kick vbias.** A step from band 13 to band 14 raised vbias by about 4 mV, which decayed over about 6 ns and left the frequency 1.5 % off for 10 ns (dco sweep at tt). The gate-switched base and coarse cells put their gate charge on vbias, as the fine cells did.
+- **Coarse steps kick vbias.** A step from band 13 to band 14 raised vbias by about 4 mV, which decayed over about 6 ns and left the frequency 1.5 % off for 10 ns (dco sweep at tt). The gate-switched base and coarse cells put their gate charge on vbias, as the fine cells did. All cells now switch in the drain with a compensation device on each line, and a one-unit step settles within 0.1 % in 2.0 ns (dco bench at tt).
+- **Band readings on the lowest bands were unsettled.** With 4 ns a code, the two readings of a code differed by up to 4.3 % (ss) and 4.7 % (ff) of the band's width on the lowest bands, where the ring's 15 ohm into 60 pF settles with about 1.1 ns. The sweep now holds each code for 6 ns and the bench holds the readings to 2 % of their band's width.
+- **Fine settling read 7.5 ns at tt.** The frequency over 2 ns windows wanders by about 4 LSB at a 5 ps step limit, from the interpolation of the crossings, so a settled ring looked unsettled. The bench now judges the fine step on vddr averaged over eight whole ring periods, which gives 3.26 ns on the same run.
+- **Mismatch operating points did not converge.** With every line on an ideal source, gmin and source stepping both failed and one operating point took about 4 minutes, and a DC sweep over a code index stopped after its first point. The bench now solves one operating point a seed with every line on through a kit inverter and reads each cell's current from the device.
 
 ## Output buffer
 
