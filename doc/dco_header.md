@@ -40,6 +40,8 @@ All figures are schematic simulations with the wire loads at 1x. "dco" is `signo
 
 The boost at the lowest code is smaller: ph0 swings from -0.082 to 0.338 V at tt around a vddr of 0.249 V, so 0.082 and 0.090 V beyond the rails (sweep.sh over codes 0:0, 15:512 and 31:1023 after a 20 ns warm-up, 6 ns a code, at each corner).
 
+The ring bench (benches/ring.sp, every line through a kit inverter, 2 ps step limit, tt) agrees with the sweep: 5.323 GHz and 14.27 mW on the top code, 4.023 GHz and 8.82 mW on 15:512, 1.985 GHz and 3.16 mW on the lowest code, and at most 0.622 V across a stage device. It took 605 s of CPU.
+
 The output buffer bench (benches/outbuf.sp) is driven with the extremes of ph0 and the frequencies of those three codes at its own corner. Its spine duty cycle lies between 49.1 and 51.0 % and the input-to-spine delay between 35 and 85 ps over the three corners (schematic).
 
 At tt the dco bench gives a coarse step of one unit (16:512 to 17:512, 2.22 %) settled within 0.1 % in 2.0 ns, and a fine step of 63 LSB (17:480 to 17:543) within one LSB (168.6 kHz) in 3.26 ns. Code 16:512 reads 4.1119 GHz at a 5 ps step limit and 4.1160 GHz at 2 ps (0.10 % faster), with 9.16 mW in the ring and header, so a reading that feeds another run must state its step limit. The fine figure is judged on vddr averaged over eight whole ring periods, which the ring follows within a cycle. The frequency read over 2 ns windows wanders by about 4 LSB at a 5 ps step limit, which is the limit of the crossing interpolation and not of the header. That run reported 7.5 ns from the frequency windows before the bench moved to vddr, and the 3.26 ns was computed by the committed analysis on the same run's waveform.
