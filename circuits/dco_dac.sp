@@ -39,7 +39,7 @@ Cw_d d vdd {0.15f*wire*cscale}
 * BASE
 * Every cell keeps its gate on vbias and is switched in its drain, so no code
 * change moves gate charge onto vbias except what the drain swing couples.
-Ncen den vbias vdd vdd pmos_lvt l=40n nfin=560 ; lifts the top band over 4.4 GHz at ss, the lowest stays near 1.9 GHz at ff
+Ncen den vbias vdd vdd pmos_lvt l=40n nfin=560 ; puts the top code at 4.44 GHz at ss while the lowest stays at 1.95 GHz at ff
 Nsen den en vddr vddr nmos_slvt l=20n nfin=1120 ; 2 fins per cell fin as in the coarse units, since 8 coupled enough of vddr into en to stall its kit driver at ff
 
 * COARSE

@@ -40,22 +40,22 @@ All figures are schematic simulations with the wire loads at 1x. "dco" is `signo
 
 The boost at the lowest code is smaller: ph0 swings from -0.082 to 0.338 V at tt around a vddr of 0.249 V, so 0.082 and 0.090 V beyond the rails (sweep.sh over codes 0:0, 15:512 and 31:1023 after a 20 ns warm-up, 6 ns a code, at each corner).
 
-The ring bench (benches/ring.sp, every line through a kit inverter, 2 ps step limit, tt) agrees with the sweep: 5.323 GHz and 14.27 mW on the top code, 4.023 GHz and 8.82 mW on 15:512, 1.985 GHz and 3.16 mW on the lowest code, and at most 0.622 V across a stage device. It took 605 s of CPU.
+The ring bench (benches/ring.sp, every line through a kit inverter, 2 ps step limit, tt) agrees with the sweep: 5.323 GHz and 14.27 mW on the top code, 4.023 GHz and 8.82 mW on 15:512, 1.985 GHz and 3.16 mW on the lowest code, and at most 0.622 V across a stage device. It took 605 s of CPU. At ss the same bench gives 4.438 GHz on the top code, 2.014 GHz on the lowest and at most 0.619 V across a device (594 s).
 
 The output buffer bench (benches/outbuf.sp) is driven with the extremes of ph0 and the frequencies of those three codes at its own corner. Its spine duty cycle lies between 49.1 and 51.0 % and the input-to-spine delay between 35 and 85 ps over the three corners (schematic).
 
 At tt the dco bench gives a coarse step of one unit (16:512 to 17:512, 2.22 %) settled within 0.1 % in 2.0 ns, and a fine step of 63 LSB (17:480 to 17:543) within one LSB (168.6 kHz) in 3.26 ns. Code 16:512 reads 4.1119 GHz at a 5 ps step limit and 4.1160 GHz at 2 ps (0.10 % faster), with 9.16 mW in the ring and header, so a reading that feeds another run must state its step limit. The fine figure is judged on vddr averaged over eight whole ring periods, which the ring follows within a cycle. The frequency read over 2 ns windows wanders by about 4 LSB at a 5 ps step limit, which is the limit of the crossing interpolation and not of the header. That run reported 7.5 ns from the frequency windows before the bench moved to vddr, and the 3.26 ns was computed by the committed analysis on the same run's waveform.
 
-The header bench (benches/dco_dac.sp, ring-like load, base cell at 430 fins) shows the kicks left after a step, in fine LSB of header current 4 ns after it:
+The header bench (benches/dco_dac.sp, ring-like load) shows the error left after a step, in fine LSB of header current 4 ns and 8 ns after it:
 
 | Step | tt | ss | ff |
 |---|---|---|---|
-| one coarse unit, 15 to 16 | -0.38 | -3.42 | +3.31 |
-| 16 units, 8 to 24 | -10.5 | -50.6 | +65.4 |
-| 63 LSB, 480 to 543 | | -0.49 | +0.33 |
-| 32 proportional cells on | -1.34 | -2.15 | -0.58 |
+| one coarse unit, 15 to 16 | -0.95, -0.52 | -3.67, -1.87 | +3.07, +1.45 |
+| 16 units, 8 to 24 | -21.8, -12.5 | -55.3, -32.1 | +58.9, +28.1 |
+| 63 LSB, 480 to 543 | -0.19, -0.10 | -0.53, -0.28 | +0.31, +0.15 |
+| 32 proportional cells on | -1.59, -0.91 | -2.42, -1.48 | -0.71, -0.34 |
 
-An LSB of header current is about 40 ppm of frequency near 4 GHz. A one-unit step is therefore within 0.02 % after 4 ns at every corner, but the 16-unit step of the band search leaves 28 to 31 LSB (about 0.12 %) after 8 ns at ss and ff, because the compensation devices are balanced at tt.
+An LSB of header current is about 40 ppm of frequency near 4 GHz. A one-unit step is therefore within 0.02 % after 4 ns at every corner, but the 16-unit step of the band search leaves 28 to 32 LSB (about 0.12 %) after 8 ns at ss and ff, because the compensation devices are balanced at tt.
 
 ## Mismatch
 
