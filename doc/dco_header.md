@@ -2,7 +2,7 @@
 
 The header is a current DAC from vdd into vddr, the supply of the five-stage ring. Every cell is an LVT PMOS at l=40n, twice the minimum length, with its gate on vbias from the bias reference at about 7.7 uA a fin (tt). No cell ever switches its gate. The coarse units and fine segments switch in the drain through an SLVT NMOS to vddr, and each line carries a PMOS with its gate on vbias that returns the charge the cell's channel gives up as it turns on. The small cells steer their current into their own line while it is low, so they stay saturated and their drains move by a fraction of the supply.
 
-Every weight of 8 LSB or more is built from the same 1-fin cell, and each coarse unit from four 17-fin cells, so 15 mV of threshold mismatch on a device (about 11 % of its current) averages over at least four devices in every step that the loop or the band search makes.
+Every weight of 8 LSB or more is built from the same 1-fin cell, and each coarse unit from four 17-fin cells, so 15 mV of threshold mismatch on a device (about 11 % of its current) averages over at least four devices in every band step and over eight in every fine segment.
 
 ## Cells
 
@@ -31,12 +31,12 @@ All figures are schematic simulations with the wire loads at 1x. "dco" is `signo
 | lowest code (GHz) | 1.984 | 2.012 | 1.948 |
 | top code (GHz) | 5.299 | 4.425 | 5.849 |
 | worst overlap of adjacent bands (%) | 47.5 | 49.7 | 44.8 |
-| least fine range (coarse steps) | 1.84 | 1.91 | 1.76 |
+| least fine range (coarse steps) | 1.84 | 1.91 | 1.76 (unsettled readings) |
 | boost below vss, largest (V) | 0.125 | 0.126 | 0.112 |
 | boost above vddr, largest (V) | 0.125 | 0.105 | 0.129 |
 | largest voltage across a stage device (V) | 0.621 | 0.618 | 0.588 |
 | ring and header at 16:0 (GHz, mW) | 4.022, 8.83 | | |
-| CPU time of the bench (min) | about 50 | 31 (bands only) | 31 (bands only) |
+| CPU time of the bench (min) | about 50 | about 30 (bands only) | about 30 (bands only) |
 
 The boost at the lowest code is smaller: ph0 swings from -0.082 to 0.338 V at tt around a vddr of 0.249 V, so 0.082 and 0.090 V beyond the rails (sweep.sh over codes 0:0, 15:512 and 31:1023 after a 20 ns warm-up, 6 ns a code, at each corner).
 
