@@ -2,7 +2,9 @@ VERILATOR ?= verilator
 IVERILOG  ?= iverilog
 VVP       ?= vvp
 
-RTL_SOURCES := rtl/pi_filter.sv rtl/dsm.sv rtl/flebo_ctrl.sv
+RTL_MODULES := divider freq_count ref_watchdog out_gate dsm lock_detect band_search gain_trim pi_filter \
+               regs sequencer flebo_ctrl
+RTL_SOURCES := $(addprefix rtl/,$(addsuffix .sv,$(RTL_MODULES)))
 RTL_COSIM   := benches/cosim/flebo_cosim.sv
 RTL_BUILD   := build/rtl
 RTL_BENCHES := tb_pi_filter tb_dsm tb_flebo_ctrl
