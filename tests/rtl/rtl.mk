@@ -7,7 +7,8 @@ RTL_MODULES := divider freq_count ref_watchdog out_gate dsm lock_detect band_sea
 RTL_SOURCES := $(addprefix rtl/,$(addsuffix .sv,$(RTL_MODULES)))
 RTL_COSIM   := benches/cosim/flebo_cosim.sv
 RTL_BUILD   := build/rtl
-RTL_BENCHES := tb_pi_filter tb_dsm tb_flebo_ctrl
+RTL_MODELS  := tests/rtl/dco_model.sv
+RTL_BENCHES := tb_freq_count tb_ref_watchdog tb_pi_filter tb_dsm tb_flebo_ctrl
 
 RTL_VERILATOR_RUNS := $(addprefix rtl-verilator-,$(RTL_BENCHES))
 RTL_ICARUS_RUNS    := $(addprefix rtl-icarus-,$(RTL_BENCHES))
@@ -29,15 +30,15 @@ rtl-test: $(RTL_VERILATOR_RUNS) $(RTL_ICARUS_RUNS)
 
 $(RTL_VERILATOR_RUNS): rtl-verilator-%:
 	@mkdir -p $(RTL_BUILD)/verilator
-	$(VERILATOR) --binary --timing --timescale 1ns/1ps --build-jobs 1 --top-module $* \
-	  --Mdir $(RTL_BUILD)/verilator/$* -o $* $(RTL_SOURCES) tests/rtl/$*.sv > $(RTL_BUILD)/verilator/$*.build.log
+	$(VERILATOR) --binary --timing --no-sched-zero-delay --timescale 1ns/1ps --build-jobs 1 --top-module $* \
+	  --Mdir $(RTL_BUILD)/verilator/$* -o $* $(RTL_SOURCES) $(RTL_MODELS) tests/rtl/$*.sv > $(RTL_BUILD)/verilator/$*.build.log
 	@$(RTL_BUILD)/verilator/$*/$* > $(RTL_BUILD)/verilator/$*.log 2>&1; status=$$?; \
 	  cat $(RTL_BUILD)/verilator/$*.log; \
 	  test $$status -eq 0 && ! grep -q '^FAIL' $(RTL_BUILD)/verilator/$*.log
 
 $(RTL_ICARUS_RUNS): rtl-icarus-%:
 	@mkdir -p $(RTL_BUILD)/icarus
-	$(IVERILOG) -g2012 -s $* -o $(RTL_BUILD)/icarus/$*.vvp $(RTL_SOURCES) tests/rtl/$*.sv
+	$(IVERILOG) -g2012 -s $* -o $(RTL_BUILD)/icarus/$*.vvp $(RTL_SOURCES) $(RTL_MODELS) tests/rtl/$*.sv
 	@$(VVP) -n $(RTL_BUILD)/icarus/$*.vvp > $(RTL_BUILD)/icarus/$*.log 2>&1; status=$$?; \
 	  cat $(RTL_BUILD)/icarus/$*.log; \
 	  test $$status -eq 0 && ! grep -q '^FAIL' $(RTL_BUILD)/icarus/$*.log
