@@ -14,6 +14,7 @@ module lock_detect #(
   output logic        count_start,
   output logic [6:0]  count_window,
   output logic        balanced,        // pulse: a balanced 16-cycle window
+  output logic        one_sided,       // pulse: a window of one sign only
   output logic        locked,
   output logic        lost             // pulse
 );
@@ -38,17 +39,20 @@ module lock_detect #(
       balance_cycle <= '0;
       ups           <= '0;
       balanced      <= 1'b0;
+      one_sided     <= 1'b0;
       last_balanced <= 1'b0;
       one_sided_run <= '0;
     end else if (!enable) begin
       balance_cycle <= '0;
       ups           <= '0;
       balanced      <= 1'b0;
+      one_sided     <= 1'b0;
       last_balanced <= 1'b0;
       one_sided_run <= '0;
     end else begin
       balance_cycle <= balance_cycle + 4'd1;
       balanced      <= balance_end && window_balanced;
+      one_sided     <= balance_end && window_one_sided;
       if (balance_end) begin
         ups           <= '0;
         last_balanced <= window_balanced;

@@ -60,6 +60,7 @@ module sequencer #(
   output logic        adapt,
   output logic        lock_enable,
   input  logic        balanced,
+  input  logic        one_sided,
   input  logic        lock_found,
   input  logic        lock_lost,
   input  logic        handover,
@@ -108,6 +109,8 @@ module sequencer #(
   logic        hold_open;      // reference lost while tracking: the gate stays open
   logic        resume_check;   // after a hold, relock through the frequency check
   logic        check_waiting;
+  logic        balanced_before;  // the last balance window was balanced too
+  logic        one_sided_before;
 
   assign state_code = state;
 
@@ -187,6 +190,17 @@ module sequencer #(
     end
   end
 
+  // GEARS
+  // Two balanced windows in a row take the gains one gear down, two one-sided
+  // windows one gear up. One balanced window is not enough, because a loop
+  // slewing through zero phase gives one on its way past. A handover in
+  // tracking starts from gear 2 to absorb the error of the band step.
+  logic gear_down;
+  logic gear_up;
+
+  assign gear_down = run && balanced && balanced_before && gear != 2'd0;
+  assign gear_up   = run && one_sided && one_sided_before && gear != 2'd3;
+
   // FAILED ATTEMPT
   // Another band search, or the fail status with the codes parked at the
   // reset band, where the tap clock keeps the flags alive.
@@ -214,8 +228,10 @@ module sequencer #(
       band_moved    <= 1'b0;
       hold_open     <= 1'b0;
       resume_check  <= 1'b0;
-      check_waiting <= 1'b0;
-      gear          <= '0;
+      check_waiting    <= 1'b0;
+      balanced_before  <= 1'b0;
+      one_sided_before <= 1'b0;
+      gear             <= '0;
       search_start  <= 1'b0;
       trim_start    <= 1'b0;
       trim_band     <= '0;
@@ -229,6 +245,17 @@ module sequencer #(
       load         <= 1'b0;
       load_gains   <= 1'b0;
       timer        <= (timer == '1) ? timer : timer + 11'd1;
+
+      if (balanced || one_sided) begin
+        balanced_before  <= balanced && !gear_down;
+        one_sided_before <= one_sided && !gear_up;
+      end
+      if (gear_down)
+        gear <= gear - 2'd1;
+      else if (gear_up)
+        gear <= gear + 2'd1;
+      else if (state == TRACK && handover && gear < 2'd2)
+        gear <= 2'd2;
 
       if (go_close) begin
         state       <= CLOSE;
@@ -350,6 +377,8 @@ module sequencer #(
           end
 
           RESTART: begin
+            balanced_before  <= 1'b0;
+            one_sided_before <= 1'b0;
             if (timer >= 11'd1) begin
               state <= ACQUIRE;
               gear  <= 2'd3;
@@ -358,19 +387,18 @@ module sequencer #(
           end
 
           ACQUIRE: begin
-            if (balanced) begin
-              gear <= gear - 2'd1;
-              if (gear == 2'd1) begin
-                state <= LOCKING;
-                timer <= '0;
-              end
+            if (gear_down && gear == 2'd1) begin
+              state <= LOCKING;
+              timer <= '0;
             end else if (timer >= 11'(ACQUIRE_LIMIT)) begin
               attempt_failed();
             end
           end
 
           LOCKING: begin
-            if (lock_found) begin
+            if (gear_up) begin
+              state <= ACQUIRE;
+            end else if (lock_found) begin
               state    <= TRACK;
               attempts <= '0;
             end else if (timer >= 11'(LOCK_LIMIT)) begin
@@ -384,10 +412,6 @@ module sequencer #(
               after_close <= CHECK;
               timer       <= '0;
               gear        <= '0;
-            end else if (handover) begin
-              gear <= 2'd2;
-            end else if (balanced && gear != 2'd0) begin
-              gear <= gear - 2'd1;
             end
           end
 

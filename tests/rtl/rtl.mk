@@ -16,9 +16,11 @@ RTL_ICARUS_RUNS    := $(addprefix rtl-icarus-,$(RTL_BENCHES))
 .PHONY: rtl-lint rtl-test $(RTL_VERILATOR_RUNS) $(RTL_ICARUS_RUNS)
 
 # LINT
+# Each module on its own, then the top and the d_cosim wrapper.
 rtl-lint:
-	$(VERILATOR) --lint-only -Wall --top-module pi_filter rtl/pi_filter.sv
-	$(VERILATOR) --lint-only -Wall --top-module dsm rtl/dsm.sv
+	for module in $(filter-out flebo_ctrl,$(RTL_MODULES)); do \
+	  $(VERILATOR) --lint-only -Wall --top-module $$module $(RTL_SOURCES) || exit 1; \
+	done
 	$(VERILATOR) --lint-only -Wall --top-module flebo_ctrl $(RTL_SOURCES)
 	$(VERILATOR) --lint-only -Wall --top-module flebo_cosim $(RTL_COSIM) $(RTL_SOURCES)
 

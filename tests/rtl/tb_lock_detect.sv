@@ -10,12 +10,13 @@ module tb_lock_detect;
   logic [4:0]  ndiv       = 5'd13;
   logic        count_done = 1'b0;
   logic [11:0] count      = '0;
-  logic        count_start, balanced, locked, lost;
+  logic        count_start, balanced, one_sided, locked, lost;
   logic [6:0]  count_window;
   int          failures   = 0;
   int          error      = 0;     // output cycles added to each window
   int          pattern    = 0;     // 0 alternating, 1 all up, 2 all down
   int          balanced_pulses;
+  int          one_sided_pulses;
   int          lost_pulses;
 
   lock_detect dut (
@@ -29,6 +30,7 @@ module tb_lock_detect;
     .count_start  (count_start),
     .count_window (count_window),
     .balanced     (balanced),
+    .one_sided    (one_sided),
     .locked       (locked),
     .lost         (lost)
   );
@@ -56,6 +58,7 @@ module tb_lock_detect;
 
   always @(posedge clk_ref) begin
     if (balanced) balanced_pulses++;
+    if (one_sided) one_sided_pulses++;
     if (lost) lost_pulses++;
   end
 
@@ -77,8 +80,9 @@ module tb_lock_detect;
     enable = 1'b0;
     cycles(40);
     enable = 1'b1;
-    balanced_pulses = 0;
-    lost_pulses     = 0;
+    balanced_pulses  = 0;
+    one_sided_pulses = 0;
+    lost_pulses      = 0;
   endtask
 
   initial begin
@@ -128,6 +132,7 @@ module tb_lock_detect;
     cycles(200);
     check("no lock while all decisions are up", int'(locked), 0);
     check("no balanced window while all up", balanced_pulses, 0);
+    check("a one-sided pulse for every window", int'(one_sided_pulses >= 11 && one_sided_pulses <= 13), 1);
 
     // LOSS BY A ONE-SIDED RUN
     pattern = 0;
