@@ -178,7 +178,7 @@ module flebo_ctrl #(
   logic        load, load_gains, run, handover_enable, adapt, lock_enable;
   logic [4:0]  load_coarse;
   logic [9:0]  load_fine;
-  logic        balanced, one_sided, lock_found, lock_lost, handover;
+  logic        window_end, balanced, one_sided, lock_found, lock_lost, handover;
   logic        dither_enable, restart_request, power_on, gate_request, gate_open;
   logic        calibration_fail;
 
@@ -229,6 +229,7 @@ module flebo_ctrl #(
     .handover_enable,
     .adapt,
     .lock_enable,
+    .window_end,
     .balanced,
     .one_sided,
     .lock_found,
@@ -314,6 +315,7 @@ module flebo_ctrl #(
     .count,
     .count_start  (lock_count_start),
     .count_window (lock_window),
+    .window_end,
     .balanced,
     .one_sided,
     .locked       (lock_found),

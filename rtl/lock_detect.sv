@@ -13,7 +13,8 @@ module lock_detect #(
   input  logic [11:0] count,
   output logic        count_start,
   output logic [6:0]  count_window,
-  output logic        balanced,        // pulse: a balanced 16-cycle window
+  output logic        window_end,      // pulse at the end of every 16-cycle window
+  output logic        balanced,        // pulse: a balanced window
   output logic        one_sided,       // pulse: a window of one sign only
   output logic        locked,
   output logic        lost             // pulse
@@ -38,6 +39,7 @@ module lock_detect #(
     if (!rst_n) begin
       balance_cycle <= '0;
       ups           <= '0;
+      window_end    <= 1'b0;
       balanced      <= 1'b0;
       one_sided     <= 1'b0;
       last_balanced <= 1'b0;
@@ -45,12 +47,14 @@ module lock_detect #(
     end else if (!enable) begin
       balance_cycle <= '0;
       ups           <= '0;
+      window_end    <= 1'b0;
       balanced      <= 1'b0;
       one_sided     <= 1'b0;
       last_balanced <= 1'b0;
       one_sided_run <= '0;
     end else begin
       balance_cycle <= balance_cycle + 4'd1;
+      window_end    <= balance_end;
       balanced      <= balance_end && window_balanced;
       one_sided     <= balance_end && window_one_sided;
       if (balance_end) begin

@@ -59,6 +59,7 @@ module sequencer #(
   output logic        handover_enable,
   output logic        adapt,
   output logic        lock_enable,
+  input  logic        window_end,
   input  logic        balanced,
   input  logic        one_sided,
   input  logic        lock_found,
@@ -246,7 +247,7 @@ module sequencer #(
       load_gains   <= 1'b0;
       timer        <= (timer == '1) ? timer : timer + 11'd1;
 
-      if (balanced || one_sided) begin
+      if (window_end) begin
         balanced_before  <= balanced && !gear_down;
         one_sided_before <= one_sided && !gear_up;
       end

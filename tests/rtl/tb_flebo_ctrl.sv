@@ -178,6 +178,20 @@ module tb_flebo_ctrl;
     value = int'(reg_rdata);
   endtask
 
+  // Output bits that are X or Z. Each bit is tested on its own, because
+  // Icarus 13 gave $isunknown of 1 on a wide concatenation of known bits.
+  function automatic int unknown_outputs();
+    logic [112:0] outputs;
+    int           count;
+    outputs = {reg_rdata, bias_en, dco_en, ct, ft, fl, dith, pp, p, s, restart, en_gate, locked, fail,
+               no_reference};
+    count = 0;
+    for (int bit_index = 0; bit_index < 113; bit_index++)
+      if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1)
+        count++;
+    return count;
+  endfunction
+
   // Waits for the lock flag and returns the time taken in us, or -1.
   task automatic wait_lock(input real limit_us, output real taken_us);
     real started;
@@ -243,13 +257,14 @@ module tb_flebo_ctrl;
   int  coarse_before;
   int  codes;
   int  gains;
+  int  lock_seen;
+  int  gate_seen;
+  real started;
 
   initial begin
     // COLD START AT N = 16
     #0.5 rst_n = 1'b0;
-    #0.1 check("no unknown output in reset",
-               int'($isunknown({reg_rdata, bias_en, dco_en, ct, ft, fl, dith, pp, p, s, restart,
-                                en_gate, locked, fail, no_reference})), 0);
+    #0.1 check("no unknown output in reset", unknown_outputs(), 0);
     check("gate closed in reset", int'(en_gate), 0);
     check("bias on in reset", int'(bias_en && dco_en), 1);
     check("restart held in reset", int'(restart), 1);
@@ -347,6 +362,50 @@ module tb_flebo_ctrl;
     check("lock held through the drift", int'(locked), 1);
     check("band handed over upward", int'($countones(ct) > coarse_before), 1);
     check_frequency("still at 2.5 GHz after the drift", 2.5e9, 0.001);
+
+    // CALIBRATION THAT CANNOT SUCCEED
+    // The whole DCO range now lies above 2.5 GHz, as with a header stuck on.
+    // The logic must set fail, park the codes at the reset band and never
+    // raise lock or open the gate.
+    base = 3.0e9;
+    write_reg(CTRL, 32'h000c);
+    repeat (20) @(negedge clk_ref);
+    lock_seen = 0;
+    gate_seen = 0;
+    started   = $realtime;
+    while (!fail && $realtime - started < 6000.0) begin
+      @(negedge clk_ref);
+      if (locked) lock_seen = 1;
+      if (en_gate) gate_seen = 1;
+    end
+    check("fail status when calibration cannot succeed", int'(fail), 1);
+    $display("fail status %0.3f us after the recalibration", ($realtime - started) / 1000.0 + 0.08);
+    repeat (500) begin
+      @(negedge clk_ref);
+      if (locked) lock_seen = 1;
+      if (en_gate) gate_seen = 1;
+    end
+    check("never locked", lock_seen, 0);
+    check("gate never opened", gate_seen, 0);
+    check("coarse parked at the reset band", $countones(ct), 16);
+    check("fine parked at the reset code", 64 * $countones(ft) + int'(fl), 512);
+    check("fail holds", int'(fail), 1);
+
+    // REFERENCE HELD LOW FROM RESET
+    // The tap runs from the preset band, so the flags come without any
+    // reference edge: no_reference at once and fail from the timeout.
+    base        = 4.0e9 / (1.04 ** 15);
+    drift       = 1.0;
+    ref_running = 1'b0;
+    #10 rst_n = 1'b0;
+    #20 rst_n = 1'b1;
+    #200;
+    check("no_reference with no reference from reset", int'(no_reference), 1);
+    #9000;
+    check("fail from the start-up timeout", int'(fail), 1);
+    check("gate closed with no reference", int'(en_gate), 0);
+    check("no lock with no reference", int'(locked), 0);
+    check("no unknown output with no reference", unknown_outputs(), 0);
 
     check("gate never open during a search or acquisition", gate_violations, 0);
 

@@ -10,13 +10,14 @@ module tb_lock_detect;
   logic [4:0]  ndiv       = 5'd13;
   logic        count_done = 1'b0;
   logic [11:0] count      = '0;
-  logic        count_start, balanced, one_sided, locked, lost;
+  logic        count_start, window_end, balanced, one_sided, locked, lost;
   logic [6:0]  count_window;
   int          failures   = 0;
   int          error      = 0;     // output cycles added to each window
   int          pattern    = 0;     // 0 alternating, 1 all up, 2 all down
   int          balanced_pulses;
   int          one_sided_pulses;
+  int          window_ends;
   int          lost_pulses;
 
   lock_detect dut (
@@ -29,6 +30,7 @@ module tb_lock_detect;
     .count        (count),
     .count_start  (count_start),
     .count_window (count_window),
+    .window_end   (window_end),
     .balanced     (balanced),
     .one_sided    (one_sided),
     .locked       (locked),
@@ -59,6 +61,7 @@ module tb_lock_detect;
   always @(posedge clk_ref) begin
     if (balanced) balanced_pulses++;
     if (one_sided) one_sided_pulses++;
+    if (window_end) window_ends++;
     if (lost) lost_pulses++;
   end
 
@@ -82,6 +85,7 @@ module tb_lock_detect;
     enable = 1'b1;
     balanced_pulses  = 0;
     one_sided_pulses = 0;
+    window_ends      = 0;
     lost_pulses      = 0;
   endtask
 
@@ -132,6 +136,7 @@ module tb_lock_detect;
     cycles(200);
     check("no lock while all decisions are up", int'(locked), 0);
     check("no balanced window while all up", balanced_pulses, 0);
+    check("a window end every 16 cycles", window_ends, 12);
     check("a one-sided pulse for every window", int'(one_sided_pulses >= 11 && one_sided_pulses <= 13), 1);
 
     // LOSS BY A ONE-SIDED RUN
