@@ -64,13 +64,14 @@ module gain_trim #(
   endfunction
 
   // CROSSOVER TERM
-  // g = fu^2 / sqrt(fu^2 + fz^2) is worked out again and again in the
-  // background, so it is ready whatever the register writes did.
+  // g = fu^2 / sqrt(fu^2 + fz^2) is worked out at the start of each trim,
+  // while the first window counts, so it is ready long before the gains.
   logic [25:0] crossover_square;
-  logic [26:0] radicand;
+  logic [27:0] radicand;
+  logic [27:0] radicand_left;        // bit pairs not yet brought down
+  logic [14:0] root_rest;
   logic [13:0] root;
-  logic [13:0] root_bit;
-  logic [26:0] radicand_held;
+  logic [3:0]  root_steps;
   logic        root_busy;
   logic        root_done;
   logic        g_busy;
@@ -79,33 +80,44 @@ module gain_trim #(
   logic [12:0] g;
 
   assign crossover_square = 26'(target_crossover) * 26'(target_crossover);
-  assign radicand         = 27'(crossover_square) + 27'(26'(target_zero) * 26'(target_zero));
+  assign radicand         = 28'(crossover_square) + 28'(26'(target_zero) * 26'(target_zero));
 
-  // digit-by-digit square root, one bit a cycle
-  logic [27:0] root_trial;
-  assign root_trial = 28'({14'd0, root | root_bit} * {14'd0, root | root_bit});
+  // digit-by-digit square root, one bit a cycle, by subtraction only
+  logic [16:0] root_partial;
+  logic [16:0] root_trial;
+
+  assign root_partial = {root_rest, radicand_left[27:26]};
+  assign root_trial   = {1'b0, root, 2'b01};
 
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
-      root       <= '0;
-      root_bit   <= '0;
-      radicand_held <= '0;
-      root_busy  <= 1'b0;
-      root_done <= 1'b0;
-      g          <= '0;
+      root          <= '0;
+      root_rest     <= '0;
+      radicand_left <= '0;
+      root_steps    <= '0;
+      root_busy     <= 1'b0;
+      root_done     <= 1'b0;
+      g             <= '0;
     end else begin
       root_done <= 1'b0;
-      if (!root_busy && !g_busy && !root_done) begin
-        root      <= '0;
-        root_bit  <= 14'h2000;
-        radicand_held <= radicand;
-        root_busy <= 1'b1;
+      if (start && !busy) begin
+        root          <= '0;
+        root_rest     <= '0;
+        radicand_left <= radicand;
+        root_steps    <= 4'd13;
+        root_busy     <= 1'b1;
       end else if (root_busy) begin
-        if (root_trial <= {1'b0, radicand_held})
-          root <= root | root_bit;
-        root_bit <= root_bit >> 1;
-        if (root_bit == 14'd1) begin
-          root_busy  <= 1'b0;
+        radicand_left <= radicand_left << 2;
+        if (root_partial >= root_trial) begin
+          root_rest <= 15'(root_partial - root_trial);
+          root      <= {root[12:0], 1'b1};
+        end else begin
+          root_rest <= root_partial[14:0];
+          root      <= {root[12:0], 1'b0};
+        end
+        root_steps <= root_steps - 4'd1;
+        if (root_steps == '0) begin
+          root_busy <= 1'b0;
           root_done <= 1'b1;
         end
       end
@@ -168,13 +180,17 @@ module gain_trim #(
   );
 
   // PRODUCTS
+  // 768 / 2**20 = 3 / 2**12 and 384 / 2**20 = 3 / 2**13, so the code and
+  // step products need only a multiply by the reciprocal.
   logic signed [14:0] target_gap;    // N * 64 less the low-code count
   logic signed [15:0] step_gap;      // twice (next band less low code) less the span
-  logic signed [46:0] code_product;
-  logic signed [46:0] step_product;
+  logic signed [36:0] code_product;
+  logic signed [37:0] step_product;
   logic [25:0]        kp_operand;
   logic [25:0]        kp_scaled;
   logic [46:0]        kp_product;
+  logic signed [38:0] code_scaled;
+  logic signed [39:0] step_scaled;
   logic signed [26:0] code_offset;
   logic [26:0]        step_size;
   logic [14:0]        kp_rounded;
@@ -191,17 +207,19 @@ module gain_trim #(
       kp_scaled    <= '0;
       kp_product   <= '0;
     end else begin
-      code_product <= 47'(target_gap) * 47'sd768 * signed'({26'd0, reciprocal});
-      step_product <= 47'(step_gap) * 47'sd384 * signed'({26'd0, reciprocal});
+      code_product <= 37'(target_gap) * signed'({16'd0, reciprocal});
+      step_product <= 38'(step_gap) * signed'({17'd0, reciprocal});
       kp_scaled    <= 26'((42'(kp_operand) * 42'(KP_SCALE)) >> 16);
       kp_product   <= 47'(kp_scaled) * 47'(reciprocal);
     end
   end
 
   assign kp_operand   = 26'(ndiv) * 26'(g) * 26'(sigma_j);
-  assign code_offset  = 27'((code_product + 47'sd524288) >>> 20);
-  assign step_size    = (step_product < 0) ? 27'((-step_product + 47'sd524288) >>> 20)
-                                           : 27'((step_product + 47'sd524288) >>> 20);
+  assign code_scaled  = 39'(code_product) * 39'sd3;
+  assign step_scaled  = 40'(step_product) * 40'sd3;
+  assign code_offset  = 27'((code_scaled + 39'sd2048) >>> 12);
+  assign step_size    = (step_scaled < 0) ? 27'((-step_scaled + 40'sd4096) >>> 13)
+                                          : 27'((step_scaled + 40'sd4096) >>> 13);
   assign kp_rounded   = 15'((kp_product + 47'h80000000) >> 32);
   assign first_signed = 28'(code_offset) + 28'sd128;
 
@@ -375,5 +393,9 @@ module gain_trim #(
       end
     end
   end
+
+  // LINT SINK
+  logic unused;
+  assign unused = g_busy;
 
 endmodule

@@ -171,7 +171,6 @@ module tb_gain_trim;
     target    = ratio * FREF;
     gain      = lsb_hz;
     base      = (target - gain * true_code) / (1.04 ** band_code);
-    repeat (40) @(negedge clk_ref);     // the background crossover term
     trim(band_code);
 
     span          = counts[1] - counts[0];
