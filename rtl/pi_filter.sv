@@ -84,7 +84,9 @@ module pi_filter #(
 
   // PATHS
   // The bank carries KP cells while up. In a higher gear the rest of the
-  // proportional step goes into the code word with the same sign convention.
+  // proportional step goes into the code word while up. The word also carries
+  // minus half the whole step at all times, so the DAC swings symmetrically
+  // about the integral and a calibrated first code needs no correction.
   logic [WIDTH-1:0]            integral;
   logic [4:0]                  coarse_stage;
   logic [12:0]                 sum_code;
@@ -102,7 +104,7 @@ module pi_filter #(
   logic                        step_down;
 
   assign integral_step = up ? signed'(23'(ki_total)) : -signed'(23'(ki_total));
-  assign word_step     = up ? signed'(23'(kp_total - 9'(kp_bank)) << 9) : '0;
+  assign word_step     = (up ? signed'(23'(kp_total - 9'(kp_bank)) << 9) : '0) - signed'(23'(kp_total) << 8);
   assign integral_next = saturate(signed'({2'b00, integral}) + integral_step);
 
   // BAND HANDOVER

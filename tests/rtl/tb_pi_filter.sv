@@ -149,7 +149,8 @@ module tb_pi_filter;
     check_lines("load 31/64");
 
     // PROPORTIONAL BANK
-    // KP cells while up, none while down, and no change of the code word.
+    // KP cells while up, none while down, and the word KP/8 LSB under the
+    // integral, so the DAC swings by KP/8 LSB either side of it.
     kp = 6'd5;
     ki = 10'd0;
     load_codes(16, 500);
@@ -157,10 +158,11 @@ module tb_pi_filter;
     run = 1'b1;
     cycles(3);
     check("bank up is KP cells", int'(pp), 32'h1f);
-    check("bank leaves the word alone", word(), 4000);
+    check("word KP/8 LSB under the integral, up", word(), 3995);
     up = 1'b0;
     cycles(3);
     check("bank down is empty", int'(pp), 0);
+    check("word KP/8 LSB under the integral, down", word(), 3995);
     kp = 6'd40;
     up = 1'b1;
     cycles(3);
@@ -190,19 +192,20 @@ module tb_pi_filter;
     ki = 10'd256;
     load_codes(16, 500);
     run_up(8, after);
-    check("integral 8 cycles of +1/8", after, 4008);
+    check("integral 8 cycles of +1/8, less KP/8", after, 4000);
     load_codes(16, 500);
     ki = 10'd3;
     run_up(682, after);
-    check("guard bits 682 x 3/2048", after, 4007);
+    check("guard bits 682 x 3/2048, less KP/8", after, 3999);
     run_up(1, after);
-    check("guard bits 683 x 3/2048", after, 4008);
+    check("guard bits 683 x 3/2048, less KP/8", after, 4000);
 
     // GEARS
     // Each gear's KP/KI ratio, taken from the outputs: KI from the slope of
-    // the word, KP from the word and the bank with the last decision up. The
-    // ratio is the symmetric proportional step over the integral step, in
-    // cycles, and must be at least 3 times the 2.5-cycle latency.
+    // the word, KP from the word and the bank with the last decision up, both
+    // in 1/8 LSB. The ratio is the proportional step either side of the
+    // integral over the integral step, in cycles, and must be at least 3
+    // times the 2.5-cycle latency.
     kp = 6'd16;
     ki = 10'd128;
     for (int g = 0; g < 4; g++) begin
@@ -212,11 +215,11 @@ module tb_pi_filter;
       load_codes(16, 400);
       run_up(40, long_word);
       ki_effective = (long_word - short_word) * 8;
-      kp_total     = short_word - 3200 - ki_effective / 32 + 2 * 16;
+      kp_total     = short_word + 2 * 16 - 3200 - ki_effective / 32;
       check($sformatf("gear %0d: KI step in 1/2048 LSB", g), ki_effective, (g == 0) ? 128 : (g == 1) ? 512 : (g == 2) ? 2048 : 4096);
-      check($sformatf("gear %0d: KP step in 1/8 LSB", g), kp_total, 2 * (16 << g));
-      check($sformatf("gear %0d: KP/KI of at least 7.5 cycles", g), int'(128 * kp_total >= 7.5 * ki_effective), 1);
-      $display("gear %0d: KP/KI = %0.1f cycles", g, 128.0 * kp_total / ki_effective);
+      check($sformatf("gear %0d: KP step in 1/8 LSB", g), kp_total, 16 << g);
+      check($sformatf("gear %0d: KP/KI of at least 7.5 cycles", g), int'(256 * kp_total >= 7.5 * ki_effective), 1);
+      $display("gear %0d: KP/KI = %0.1f cycles", g, 256.0 * kp_total / ki_effective);
     end
 
     // KI LIMIT
@@ -257,7 +260,7 @@ module tb_pi_filter;
     run = 1'b0;
     check("handover up: coarse", int'(coarse), 11);
     check("handover up: fine moved on the same edge", changed_together, 1);
-    check("handover up: fine lands 300 LSB lower", int'(word() < 8 * 896 - 8 * 300 + 8 && word() >= 8 * 596 - 8), 1);
+    check("handover up: fine lands 300 LSB lower", int'(fine >= 10'd590 && fine <= 10'd597), 1);
     check("handover up: lands 128 LSB or more from the bottom", int'(fine >= 10'd128), 1);
     cycles(2);
 
@@ -269,7 +272,7 @@ module tb_pi_filter;
       cycles(1);
     run = 1'b0;
     check("handover down: coarse", int'(coarse), 9);
-    check("handover down: fine lands 300 LSB higher", int'(fine >= 10'd420 && fine < 10'd428), 1);
+    check("handover down: fine lands 300 LSB higher", int'(fine >= 10'd416 && fine < 10'd428), 1);
     check("handover down: lands 128 LSB or more from the top", int'(fine < 10'd896), 1);
     check_lines("after handover");
 
@@ -283,7 +286,7 @@ module tb_pi_filter;
     load_codes(31, 880);
     run_up(300, after);
     check("no handover from the top band", int'(coarse), 31);
-    check("top band saturates", int'(fine), 1023);
+    check("top band saturates, KP/8 under the top", int'(fine), 1019);
     handover_enable = 1'b0;
 
     // HOLD

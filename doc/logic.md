@@ -21,7 +21,7 @@ Two clocks run it. The reference domain (250 MHz) holds the registers, the seque
 
 ## Start-up
 
-After reset the sequencer waits 32 reference cycles for the bias and the ring, closes the gate, searches the band, trims the gains, restarts the divider on a reference edge and acquires lock in falling gears. The plan budgets 538 cycles (2.15 us). A cold start in the closed-loop testbench took 560, mostly because the gain trim measures a third window for the band step.
+After reset the sequencer waits 32 reference cycles for the bias and the ring, closes the gate, searches the band, trims the gains, restarts the divider on a reference edge and acquires lock in falling gears. The plan budgets 538 cycles (2.15 us). A cold start in the closed-loop testbench took 526. The trim's third window, for the band step, is paid back by a shorter acquisition.
 
 | Step | Planned cycles | Cold start in tb_flebo_ctrl |
 |---|---|---|
@@ -30,11 +30,11 @@ After reset the sequencer waits 32 reference cycles for the bias and the ring, c
 | band search | 122 | 145, each step waits 4 cycles (2 for the DAC, 2 for the counter's sampling pipeline) |
 | gain measurement, first code, KP and KI | 132 + 28 | 239, three 64-cycle windows and a 21-cycle reciprocal |
 | divider restart | | 2 |
-| acquisition and gear-down | 160 | 129 |
+| acquisition and gear-down | 160 | 97 |
 | lock detector | 64 | 1, its windows ran during the gear-down |
-| total | 538 | 560 |
+| total | 538 | 526 |
 
-The closed-loop testbench has a behavioural DCO, divider and detector and no noise, and at N = 16 it took 2.24 us from reset to lock. This is an RTL figure, not one from the loop model.
+The closed-loop testbench has a behavioural DCO, divider and detector and no noise, and at N = 16 it took 2.11 us from reset to lock. This is an RTL figure, not one from the loop model.
 
 ## Frequency count
 
@@ -66,7 +66,7 @@ The integral word has 10 integer, 3 DSM and 8 guard bits. The detector's decisio
 | 1 | 2 KP | 4 KI | 16.6 cycles |
 | 0 | KP | KI | 33.2 cycles |
 
-The bank carries KP cells in every gear and the rest of a geared proportional step goes into the code word. KI is held to at most KP_total × 32, so KP/KI never falls below 8 cycles whatever the registers hold. Acquisition starts in gear 3. Two balanced 16-cycle windows in a row (4 to 12 decisions up) take the loop down a gear, and two one-sided windows take it up again. One balanced window is not enough, because a loop slewing through zero phase gives one on its way past.
+The bank carries KP cells in every gear and the rest of a geared proportional step goes into the code word. The word also sits half the whole step under the integral, so the DAC swings by KP/8 LSB (times the gear's factor) either side of the integral and the calibrated first code holds without correction. KI is held to at most KP_total × 32, so KP/KI never falls below 8 cycles whatever the registers hold. Acquisition starts in gear 3. Two balanced 16-cycle windows in a row (4 to 12 decisions up) take the loop down a gear, and two one-sided windows take it up again. One balanced window is not enough, because a loop slewing through zero phase gives one on its way past.
 
 When the integral reaches the top eighth of the fine range (896) the filter steps coarse up by one and takes the band step off the integral on the same edge. The bottom eighth (128) does the reverse. Landing lies at least 128 LSB from the other end, which is the hysteresis. A handover puts the loop in gear 2, which absorbs the error of the band step estimate within a few tens of cycles.
 
@@ -150,7 +150,7 @@ STATUS reads the tap-domain flags directly, so it can be read with no reference.
 | tb_pi_filter | bank, latency of 2 cycles, guard bits, each gear's KP/KI (32, 16, 8, 8 cycles), KI limit, handover both ways, hold, saturation | pass |
 | tb_ref_watchdog | flag and freeze after the first missing edge at N = 10, 13 and 16, no false flag at 7 GHz, release on a reference edge, timeout | 3.71 reference periods at worst |
 | tb_lock_detect, tb_out_gate, tb_regs, tb_divider, tb_dsm, tb_sequencer | the module's own rules, every sequencer path in the events table | pass |
-| tb_flebo_ctrl | cold start, write of N, reference loss and return, warm start, a 4 % drift through a handover, gate closed in every search and acquisition | lock 2.24 us after reset, relocks 0.83 to 2.03 us, output held at 2.4995 GHz against 2.5000 GHz |
+| tb_flebo_ctrl | cold start, write of N, reference loss and return, warm start, a 4 % drift through a handover, a DCO range above the target, the reference held low from reset, gate closed in every search and acquisition | lock 2.11 us after reset, relocks 0.83 to 2.03 us, output held at 2.4995 GHz against 2.5000 GHz, fail status 3.1 us after a recalibration that cannot succeed |
 
 The Icarus reset test (bench logic, benches/logic_reset.sh) counts output bits ever unknown after reset, once with both clocks running and once with the reference held low from reset. It gave 0 (signoff sim, run /tmp/runs/logic-reset). With the reference held low, no_reference and fail were both set and the gate stayed closed.
 
