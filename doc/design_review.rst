@@ -69,7 +69,7 @@ Findings on the plan
      - major
      - Reference return, warm start or a new N can need tens of thousands of cycles in the tracking gear.
      - Each of them goes through a frequency check, a divider restart and acquisition, and falls back to band search.
-     - tb_flebo_ctrl relocks after a write of N (2.03 us), a reference return (0.83 us) and a warm start (1.12 us), and tb_sequencer walks every path to the fail status. The logic bench on the model is still to come.
+     - tb_flebo_ctrl relocks after a write of N (2.03 us), a reference return (0.83 us), a warm start (1.12 us) and a 300 ns outage inside a band-search window (2.31 us), and tb_sequencer walks every path to the fail status. The logic bench on the model is still to come.
    * - R12
      - major
      - With no reference nothing runs, so fail is never set and the registers cannot be read.

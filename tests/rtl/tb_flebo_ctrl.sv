@@ -350,6 +350,23 @@ module tb_flebo_ctrl;
     check_lock("warm start", 1.5);
     check_frequency("locked at 2.5 GHz after the warm start", 2.5e9, 0.001);
 
+    // REFERENCE LOST IN A SEARCH
+    // A write of N = 12 starts a band search. The reference stops for 300 ns
+    // inside a search window, which would read far too many cycles. The
+    // watchdog cancels the window, and the calibration runs again.
+    write_reg(NDIV, 12);
+    while (state_now != SEARCH) @(negedge clk_ref);
+    repeat (30) @(negedge clk_ref);
+    ref_running = 1'b0;
+    #300;
+    ref_running = 1'b1;
+    check_lock("relock at N = 12 after an outage in the search", 3.0);
+    check_frequency("locked at 3.0 GHz", 3.0e9, 0.001);
+    write_reg(NDIV, 10);
+    repeat (4) @(negedge clk_ref);
+    check("lock drops on a write of N", int'(locked), 0);
+    check_lock("relock at N = 10", 3.0);
+
     // TEMPERATURE DRIFT
     // The curve falls 4 % slowly, so the fine code climbs through its top
     // eighth and the loop must hand over to the next band without a relock.

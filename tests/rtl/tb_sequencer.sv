@@ -353,6 +353,20 @@ module tb_sequencer;
     check("bias and DCO on", int'(power_on), 1);
     expect_state("then searches", SEARCH, 50);
 
+    // REFERENCE LOST IN A SEARCH
+    // The search window is cancelled, and the search starts again from the
+    // top once the reference is back.
+    search_starts = 0;
+    freeze = 1'b1;
+    cycles(2);
+    check("hold from a search", int'(state), HOLD);
+    check("search cancelled", int'(cancel), 1);
+    check("gate closed in a hold from a search", int'(gate_request), 0);
+    freeze = 1'b0;
+    expect_state("search again after the return", SEARCH, 20);
+    cycles(1);
+    check("a new search start", search_starts, 1);
+
     if (failures == 0) begin
       $display("tb_sequencer: all checks passed");
       $finish;

@@ -150,7 +150,7 @@ STATUS reads the tap-domain flags directly, so it can be read with no reference.
 | tb_pi_filter | bank, latency of 2 cycles, guard bits, each gear's KP/KI (32, 16, 8, 8 cycles), KI limit, handover both ways, hold, saturation | pass |
 | tb_ref_watchdog | flag and freeze after the first missing edge at N = 10, 13 and 16, no false flag at 7 GHz, release on a reference edge, timeout | 3.71 reference periods at worst |
 | tb_lock_detect, tb_out_gate, tb_regs, tb_divider, tb_dsm, tb_sequencer | the module's own rules, every sequencer path in the events table | pass |
-| tb_flebo_ctrl | cold start, write of N, reference loss and return, warm start, a 4 % drift through a handover, a DCO range above the target, the reference held low from reset, gate closed in every search and acquisition | lock 2.11 us after reset, relocks 0.83 to 2.03 us, output held at 2.4995 GHz against 2.5000 GHz, fail status 3.1 us after a recalibration that cannot succeed |
+| tb_flebo_ctrl | cold start, write of N, reference loss and return, warm start, an outage inside a band-search window, a 4 % drift through a handover, a DCO range above the target, the reference held low from reset, gate closed in every search and acquisition | lock 2.11 us after reset, relocks 0.83 to 2.31 us, output held at 2.4995 GHz against 2.5000 GHz, fail status 3.1 us after a recalibration that cannot succeed |
 
 The Icarus reset test (bench logic, benches/logic_reset.sh) counts output bits ever unknown after reset, once with both clocks running and once with the reference held low from reset. It gave 0 (signoff sim, run /tmp/runs/logic-reset). With the reference held low, no_reference and fail were both set and the gate stayed closed.
 
