@@ -13,8 +13,9 @@ module freq_count (
 );
 
   // TAP COUNTERS
-  // One counter steps on each tap edge. Each is read only in the half of the
-  // Johnson cycle where it is at rest, so neither is sampled while it moves.
+  // One counter steps on the rising tap edge and one on the falling edge.
+  // Each is read only in the half of the Johnson cycle where it is at rest,
+  // so neither is sampled while it moves.
   logic [11:0] rise_count;
   logic [11:0] fall_count;
 

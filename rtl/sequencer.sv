@@ -159,9 +159,9 @@ module sequencer #(
   assign locked = tracking && !freeze;
 
   // EVENTS
-  // A register event closes the gate before anything else moves. The frozen
-  // states only wait for the reference.
-  logic quiet;     // states that ignore register events
+  // A register event closes the gate before anything else moves. Settling,
+  // the preset start and power-down take no event but a power down.
+  logic quiet;
   logic go_close;
   state_t event_target;
 

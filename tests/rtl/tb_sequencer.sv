@@ -356,6 +356,7 @@ module tb_sequencer;
     // REFERENCE LOST IN A SEARCH
     // The search window is cancelled, and the search starts again from the
     // top once the reference is back.
+    cycles(2);
     search_starts = 0;
     freeze = 1'b1;
     cycles(2);
