@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began. Reviewers worked concrete cases through it at the worst corners and reported only faults they could show. The table keeps each finding, the fix taken into the plan and the test or run that covers it. A second reading of the plan and the specification added the cases S1 to S5 further down.
+The plan was reviewed before design work began. Reviewers worked concrete cases through it at the worst corners and reported only faults they could show. The table keeps each finding, the fix taken into the plan and the test or run that covers it. A second reading of the plan and a review of the first circuits added the cases from R14 on, further down.
 
 Findings on the plan
 --------------------
