@@ -8,7 +8,7 @@ RTL_SOURCES := $(addprefix rtl/,$(addsuffix .sv,$(RTL_MODULES)))
 RTL_COSIM   := benches/cosim/flebo_cosim.sv
 RTL_BUILD   := build/rtl
 RTL_MODELS  := tests/rtl/dco_model.sv
-RTL_BENCHES := tb_sequencer tb_regs tb_divider tb_out_gate tb_freq_count tb_ref_watchdog tb_gain_trim tb_band_search tb_lock_detect tb_pi_filter tb_dsm tb_flebo_ctrl
+RTL_BENCHES := tb_preset tb_sequencer tb_regs tb_divider tb_out_gate tb_freq_count tb_ref_watchdog tb_gain_trim tb_band_search tb_lock_detect tb_pi_filter tb_dsm tb_flebo_ctrl
 
 RTL_VERILATOR_RUNS := $(addprefix rtl-verilator-,$(RTL_BENCHES))
 RTL_ICARUS_RUNS    := $(addprefix rtl-icarus-,$(RTL_BENCHES))
