@@ -102,7 +102,7 @@ Cases from the second reading
      - major
      - One stored sigma_j cannot hold 2.5 to 5 MHz over temperature, band and N.
      - In tracking, gain_trim moves KP by an eighth towards a target share of equal consecutive decisions, and KI follows.
-     - tb_gain_trim checks the 4096-cycle window, the step and the dead band. The target share for the real loop and the bandwidth rows at every corner with one set of registers are still to come with the model.
+     - tb_gain_trim checks the 4096-cycle window, the step and the dead band. In tb_flebo_ctrl, doubling the ring's period jitter takes KP from 12 to 20 with lock held. The target share for the real loop and the bandwidth rows at every corner with one set of registers are still to come with the model.
    * - R18
      - major
      - A relock can put about 5.4 GHz on the spine during a band search.

@@ -2,7 +2,7 @@
 module lock_detect #(
   parameter int LOCK_TOLERANCE = 1,    // output cycles in a 32-cycle window
   parameter int LOSS_TOLERANCE = 4,
-  parameter int LOSS_ONE_SIDED = 4     // 16-cycle windows of one sign in a row
+  parameter int LOSS_ONE_SIDED = 16    // 16-cycle windows of one sign in a row
 ) (
   input  logic        clk_ref,
   input  logic        rst_n,
@@ -28,7 +28,7 @@ module lock_detect #(
   logic       window_balanced;
   logic       window_one_sided;
   logic       last_balanced;
-  logic [2:0] one_sided_run;
+  logic [4:0] one_sided_run;
 
   assign ups_next         = ups + 5'(up);
   assign balance_end      = balance_cycle == 4'd15;
@@ -62,8 +62,8 @@ module lock_detect #(
         last_balanced <= window_balanced;
         if (!window_one_sided)
           one_sided_run <= '0;
-        else if (one_sided_run != 3'd7)
-          one_sided_run <= one_sided_run + 3'd1;
+        else if (one_sided_run != '1)
+          one_sided_run <= one_sided_run + 5'd1;
       end else begin
         ups <= ups_next;
       end
@@ -107,7 +107,10 @@ module lock_detect #(
   // LOCK FLAG
   logic loss;
 
-  assign loss = far_run >= 2'd2 || one_sided_run >= 3'(LOSS_ONE_SIDED);
+  // Random jitter alone gives runs of one sign a few tens of cycles long in
+  // a 4 MHz loop, so a one-sided loss needs 256 cycles. A frequency error
+  // shows up sooner in the count.
+  assign loss = far_run >= 2'd2 || one_sided_run >= 5'(LOSS_ONE_SIDED);
 
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin

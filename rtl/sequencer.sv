@@ -111,7 +111,7 @@ module sequencer #(
   logic        resume_check;   // after a hold, relock through the frequency check
   logic        check_waiting;
   logic        balanced_before;  // the last balance window was balanced too
-  logic        one_sided_before;
+  logic [1:0]  one_sided_before; // one-sided windows just before this one
 
   assign state_code = state;
 
@@ -192,15 +192,18 @@ module sequencer #(
   end
 
   // GEARS
-  // Two balanced windows in a row take the gains one gear down, two one-sided
-  // windows one gear up. One balanced window is not enough, because a loop
-  // slewing through zero phase gives one on its way past. A handover in
-  // tracking starts from gear 2 to absorb the error of the band step.
+  // Two balanced windows in a row take the gains one gear down, and three
+  // one-sided windows in a row one gear up while acquiring. One balanced
+  // window is not enough, because a loop slewing through zero phase gives one
+  // on its way past. Tracking never gears up, because random jitter alone
+  // gives one-sided windows there. A handover in tracking starts from gear 2
+  // to absorb the error of the band step.
   logic gear_down;
   logic gear_up;
 
   assign gear_down = run && balanced && balanced_before && gear != 2'd0;
-  assign gear_up   = run && one_sided && one_sided_before && gear != 2'd3;
+  assign gear_up   = (state == ACQUIRE || state == LOCKING) && one_sided && one_sided_before >= 2'd2
+                     && gear != 2'd3;
 
   // FAILED ATTEMPT
   // Another band search, or the fail status with the codes parked at the
@@ -231,7 +234,7 @@ module sequencer #(
       resume_check  <= 1'b0;
       check_waiting    <= 1'b0;
       balanced_before  <= 1'b0;
-      one_sided_before <= 1'b0;
+      one_sided_before <= '0;
       gear             <= '0;
       search_start  <= 1'b0;
       trim_start    <= 1'b0;
@@ -249,7 +252,8 @@ module sequencer #(
 
       if (window_end) begin
         balanced_before  <= balanced && !gear_down;
-        one_sided_before <= one_sided && !gear_up;
+        one_sided_before <= (!one_sided || gear_up) ? 2'd0
+                            : (one_sided_before == 2'd3) ? one_sided_before : one_sided_before + 2'd1;
       end
       if (gear_down)
         gear <= gear - 2'd1;
@@ -379,7 +383,7 @@ module sequencer #(
 
           RESTART: begin
             balanced_before  <= 1'b0;
-            one_sided_before <= 1'b0;
+            one_sided_before <= '0;
             if (timer >= 11'd1) begin
               state <= ACQUIRE;
               gear  <= 2'd3;

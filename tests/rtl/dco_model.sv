@@ -9,9 +9,12 @@ module dco_model (
   timeprecision 1ps;
 
   // Edge times are kept in a real and rounded only when waited for, so the
-  // 1 ps grid never pulls the mean frequency.
+  // 1 ps grid never pulls the mean frequency. Period jitter goes on each
+  // rising edge, so the phase of the ring wanders as a random walk.
   real frequency;
   real next_edge;
+  int  jitter_fs = 0;     // rms period jitter of each output cycle, set by a testbench
+  int  jitter_seed = 5;
 
   initial begin
     clock     = 1'b0;
@@ -24,6 +27,8 @@ module dco_model (
         next_edge = $realtime;
       end else begin
         next_edge = next_edge + 0.5e9 / frequency;
+        if (!clock && jitter_fs > 0)
+          next_edge = next_edge + $dist_normal(jitter_seed, 0, jitter_fs) * 1.0e-6;
         #(next_edge - $realtime);
         clock = !clock;
         if (clock)

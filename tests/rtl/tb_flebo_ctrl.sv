@@ -380,6 +380,35 @@ module tb_flebo_ctrl;
     check("band handed over upward", int'($countones(ct) > coarse_before), 1);
     check_frequency("still at 2.5 GHz after the drift", 2.5e9, 0.001);
 
+    // DRIFT BACK
+    // 8 % the other way crosses at least two band boundaries downward.
+    coarse_before = $countones(ct);
+    for (int step = 0; step < 800; step++) begin
+      drift = drift * (1.0 + 0.0001);
+      repeat (50) @(negedge clk_ref);
+      if (!locked) break;
+    end
+    check("lock held through the drift back", int'(locked), 1);
+    check("two bands handed over downward", int'($countones(ct) <= coarse_before - 2), 1);
+    check_frequency("still at 2.5 GHz after the drift back", 2.5e9, 0.001);
+
+    // ADAPTATION
+    // The ring gets random period jitter, so its phase wanders as a random
+    // walk that the loop follows. Twice the jitter lowers the detector gain,
+    // and with it the bandwidth, so equal consecutive decisions grow more
+    // common and KP must climb by eighths, with lock held throughout.
+    dco.jitter_fs = 400;
+    repeat (4 * 4096) @(negedge clk_ref);
+    read_reg(GAINS, gains);
+    $display("KP %0d after 4 windows with 0.4 ps of period jitter", gains & 63);
+    dco.jitter_fs = 800;
+    repeat (6 * 4096) @(negedge clk_ref);
+    read_reg(GAINS, codes);
+    $display("KP %0d after 6 more windows with 0.8 ps of period jitter", codes & 63);
+    check("KP climbs by at least three steps with twice the jitter", int'((codes & 63) >= (gains & 63) + 3), 1);
+    check("lock held while adapting", int'(locked), 1);
+    dco.jitter_fs = 0;
+
     // CALIBRATION THAT CANNOT SUCCEED
     // The whole DCO range now lies above 2.5 GHz, as with a header stuck on.
     // The logic must set fail, park the codes at the reset band and never
@@ -407,6 +436,15 @@ module tb_flebo_ctrl;
     check("coarse parked at the reset band", $countones(ct), 16);
     check("fine parked at the reset code", 64 * $countones(ft) + int'(fl), 512);
     check("fail holds", int'(fail), 1);
+
+    // COLD START WITH JITTER
+    base          = 4.0e9 / (1.04 ** 15);
+    dco.jitter_fs = 400;
+    rst_n = 1'b0;
+    #20 rst_n = 1'b1;
+    check_lock("cold start at N = 16 with 0.4 ps of period jitter", 3.0);
+    check_frequency("locked at 4.0 GHz with jitter", 4.0e9, 0.001);
+    dco.jitter_fs = 0;
 
     // REFERENCE HELD LOW FROM RESET
     // The tap runs from the preset band, so the flags come without any

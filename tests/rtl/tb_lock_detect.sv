@@ -143,13 +143,13 @@ module tb_lock_detect;
     pattern = 0;
     cycles(100);
     check("locked again", int'(locked), 1);
-    // Windows of 16 run from the enable, so 48 cycles hold two or three
-    // whole one-sided windows and 88 cycles at least four.
+    // Windows of 16 run from the enable, so 240 cycles hold at most 15
+    // whole one-sided windows and 272 cycles at least 16.
     pattern = 2;
-    cycles(48);
-    check("48 one-sided cycles keep lock", int'(locked), 1);
-    cycles(40);
-    check("88 one-sided cycles drop lock", int'(locked), 0);
+    cycles(240);
+    check("240 one-sided cycles keep lock", int'(locked), 1);
+    cycles(32);
+    check("272 one-sided cycles drop lock", int'(locked), 0);
     check("loss pulse from a one-sided run", lost_pulses, 1);
 
     // DISABLE

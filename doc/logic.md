@@ -66,13 +66,13 @@ The integral word has 10 integer, 3 DSM and 8 guard bits. The detector's decisio
 | 1 | 2 KP | 4 KI | 16.6 cycles |
 | 0 | KP | KI | 33.2 cycles |
 
-The bank carries KP cells in every gear and the rest of a geared proportional step goes into the code word. The word also sits half the whole step under the integral, so the DAC swings by KP/8 LSB (times the gear's factor) either side of the integral and the calibrated first code holds without correction. KI is held to at most KP_total × 32, so KP/KI never falls below 8 cycles whatever the registers hold. Acquisition starts in gear 3. Two balanced 16-cycle windows in a row (4 to 12 decisions up) take the loop down a gear, and two one-sided windows take it up again. One balanced window is not enough, because a loop slewing through zero phase gives one on its way past.
+The bank carries KP cells in every gear and the rest of a geared proportional step goes into the code word. The word also sits half the whole step under the integral, so the DAC swings by KP/8 LSB (times the gear's factor) either side of the integral and the calibrated first code holds without correction. KI is held to at most KP_total × 32, so KP/KI never falls below 8 cycles whatever the registers hold. Acquisition starts in gear 3. Two balanced 16-cycle windows in a row (4 to 12 decisions up) take the loop down a gear, and three one-sided windows in a row take it up again while it is still acquiring. One balanced window is not enough, because a loop slewing through zero phase gives one on its way past. Tracking never gears up, because random jitter alone gives one-sided windows there.
 
 When the integral reaches the top eighth of the fine range (896) the filter steps coarse up by one and takes the band step off the integral on the same edge. The bottom eighth (128) does the reverse. Landing lies at least 128 LSB from the other end, which is the hysteresis. A handover puts the loop in gear 2, which absorbs the error of the band step estimate within a few tens of cycles.
 
 ## Lock, watchdog and gate
 
-The lock detector counts 32-cycle frequency windows and 16-cycle balance windows. Lock needs two windows within one output cycle of 32 N and a balanced last window. Lock is lost after two windows more than four cycles off, or four one-sided windows in a row.
+The lock detector counts 32-cycle frequency windows and 16-cycle balance windows. Lock needs two windows within one output cycle of 32 N and a balanced last window. Lock is lost after two windows more than four cycles off, or 16 one-sided windows in a row (256 cycles). The one-sided limit is long because a 4 MHz loop that follows random jitter shows runs of one sign a few tens of cycles long, and a frequency error shows up sooner in the count.
 
 The watchdog divides the reference by 2 and watches that toggle in the tap domain through a two-flop synchroniser. Without an edge for 3 tap cycles in lock (8 before lock, when the DCO may run near 7 GHz) it raises no_reference. That flag sets freeze in the reference domain asynchronously, and freeze is released on the second reference edge after the reference returns. The filter holds every code while freeze is high. A start-up timeout of 4095 tap cycles without lock raises fail from a tap flop, so both flags work with no reference at all.
 
@@ -150,7 +150,8 @@ STATUS reads the tap-domain flags directly, so it can be read with no reference.
 | tb_pi_filter | bank, latency of 2 cycles, guard bits, each gear's KP/KI (32, 16, 8, 8 cycles), KI limit, handover both ways, hold, saturation | pass |
 | tb_ref_watchdog | flag and freeze after the first missing edge at N = 10, 13 and 16, no false flag at 7 GHz, release on a reference edge, timeout | 3.71 reference periods at worst |
 | tb_lock_detect, tb_out_gate, tb_regs, tb_divider, tb_dsm, tb_sequencer | the module's own rules, every sequencer path in the events table | pass |
-| tb_flebo_ctrl | cold start, write of N, reference loss and return, warm start, an outage inside a band-search window, a 4 % drift through a handover, a DCO range above the target, the reference held low from reset, gate closed in every search and acquisition | lock 2.11 us after reset, relocks 0.83 to 2.31 us, output held at 2.4995 GHz against 2.5000 GHz, fail status 3.1 us after a recalibration that cannot succeed |
+| tb_flebo_ctrl | cold start, write of N, reference loss and return, warm start, an outage inside a band-search window, a 4 % drift one way and 8 % back through three handovers, KP adaptation with ring period jitter of 0.4 and 0.8 ps, a cold start with jitter, a DCO range above the target, the reference held low from reset, gate closed in every search and acquisition | lock 2.11 us after reset (2.69 us with 0.4 ps of period jitter), relocks 0.83 to 2.31 us, output held at 2.4995 GHz against 2.5000 GHz, KP from 12 to 20 when the jitter doubles, fail status 3.1 us after a recalibration that cannot succeed |
+| tb_preset | RESET_RUN start as in the transistor loop deck: 40 ns pre-roll without reference, then the reference 20 ps ahead of the feedback | lock raised within 8 cycles, phase held within 2 ps (the model's 1 ps edge grid) after 80 cycles |
 
 The Icarus reset test (bench logic, benches/logic_reset.sh) counts output bits ever unknown after reset, once with both clocks running and once with the reference held low from reset. It gave 0 (signoff sim, run /tmp/runs/logic-reset). With the reference held low, no_reference and fail were both set and the gate stayed closed.
 
