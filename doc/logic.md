@@ -51,7 +51,7 @@ The gain trim then counts 64 cycles at fine codes 128 and 896 in that band and a
 - KP = 8 Δf_p / K_DCO in cells of a quarter LSB, with Δf_p = 2π N f_ref f_u sin(PM0) σ_j / sqrt(2/π), PM0 = atan(f_u / f_z) and K_DCO = Δcount f_ref / (64 × 768)
 - KI = KP × 256 × 2π f_z / f_ref in steps of 1/2048 LSB, so the zero sits at f_z with the KP actually applied
 
-f_ref cancels out of KP, so the logic computes KP = 51951 N g σ_j / (2^28 Δcount), with g = f_u² / sqrt(f_u² + f_z²) in kHz and σ_j in 1/16 ps. g is recomputed in the background from the registers. A first code outside 0 to 1023 moves the band by one and measures again. A second miss, or no gain at all, ends the attempt.
+f_ref cancels out of KP, so the logic computes KP = 51951 N g σ_j / (2^28 Δcount), with g = f_u² / sqrt(f_u² + f_z²) in kHz and σ_j in 1/16 ps. g is worked out from the registers at the start of each trim, while the first window counts. A first code outside 0 to 1023 moves the band by one and measures again. A second miss, or no gain at all, ends the attempt.
 
 In tracking, gain_trim counts equal consecutive decisions over 4096 reference cycles. Above ADAPT_TARGET + 32 the loop is too slow and KP rises by an eighth (at least one cell). Below ADAPT_TARGET - 32 it falls by an eighth. KI is recomputed from the new KP. Adaptation runs only in gear 0 and can be turned off in CTRL.
 
@@ -151,7 +151,7 @@ STATUS reads the tap-domain flags directly, so it can be read with no reference.
 | tb_ref_watchdog | flag and freeze after the first missing edge at N = 10, 13 and 16, no false flag at 7 GHz, release on a reference edge, timeout | 3.71 reference periods at worst |
 | tb_lock_detect, tb_out_gate, tb_regs, tb_divider, tb_dsm, tb_sequencer | the module's own rules, every sequencer path in the events table | pass |
 | tb_flebo_ctrl | cold start, write of N, reference loss and return, warm start, an outage inside a band-search window, a 4 % drift one way and 8 % back through three handovers, KP adaptation with ring period jitter of 0.4 and 0.8 ps, a cold start with jitter, a DCO range above the target, the reference held low from reset, gate closed in every search and acquisition | lock 2.11 us after reset (2.69 us with 0.4 ps of period jitter), relocks 0.83 to 2.31 us, output held at 2.4995 GHz against 2.5000 GHz, KP from 12 to 20 when the jitter doubles, fail status 3.1 us after a recalibration that cannot succeed |
-| tb_preset | RESET_RUN start as in the transistor loop deck: 40 ns pre-roll without reference, then the reference 20 ps ahead of the feedback | lock raised within 8 cycles, phase held within 2 ps (the model's 1 ps edge grid) after 80 cycles |
+| tb_preset | RESET_RUN start as in the transistor loop deck: 40 ns pre-roll without reference, then the reference 20 ps ahead of the feedback | lock raised within 8 cycles, phase held within 2 ps after 80 cycles, on the behavioural DCO's 1 ps edge grid |
 
 The Icarus reset test (bench logic, benches/logic_reset.sh) counts output bits ever unknown after reset, once with both clocks running and once with the reference held low from reset. It gave 0 (signoff sim, run /tmp/runs/logic-reset). With the reference held low, no_reference and fail were both set and the gate stayed closed.
 
