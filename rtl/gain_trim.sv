@@ -181,7 +181,9 @@ module gain_trim #(
 
   // PRODUCTS
   // 768 / 2**20 = 3 / 2**12 and 384 / 2**20 = 3 / 2**13, so the code and
-  // step products need only a multiply by the reciprocal.
+  // step products need only a multiply by the reciprocal. Each wide product
+  // has a register of its own to keep the paths short, and their inputs are
+  // steady long before the gains are taken.
   logic signed [14:0] target_gap;    // N * 64 less the low-code count
   logic signed [15:0] step_gap;      // twice (next band less low code) less the span
   logic signed [36:0] code_product;
@@ -204,17 +206,18 @@ module gain_trim #(
     if (!rst_n) begin
       code_product <= '0;
       step_product <= '0;
+      kp_operand   <= '0;
       kp_scaled    <= '0;
       kp_product   <= '0;
     end else begin
       code_product <= 37'(target_gap) * signed'({16'd0, reciprocal});
       step_product <= 38'(step_gap) * signed'({17'd0, reciprocal});
+      kp_operand   <= 26'(ndiv) * 26'(g) * 26'(sigma_j);
       kp_scaled    <= 26'((42'(kp_operand) * 42'(KP_SCALE)) >> 16);
       kp_product   <= 47'(kp_scaled) * 47'(reciprocal);
     end
   end
 
-  assign kp_operand   = 26'(ndiv) * 26'(g) * 26'(sigma_j);
   assign code_scaled  = 39'(code_product) * 39'sd3;
   assign step_scaled  = 40'(step_product) * 40'sd3;
   assign code_offset  = 27'((code_scaled + 39'sd2048) >>> 12);
@@ -367,8 +370,8 @@ module gain_trim #(
         kp <= load_kp;
         ki <= load_ki;
       end else if (state == GAINS) begin
-        kp <= kp_trimmed;
-        ki <= integral_gain(kp_trimmed, target_zero);
+        kp           <= kp_trimmed;
+        recompute_ki <= 1'b1;
       end else if (recompute_ki) begin
         ki <= integral_gain(kp, target_zero);
       end
