@@ -8,6 +8,7 @@
 #include <stdexcept>
 
 #include "measure.hpp"
+#include "spur.hpp"
 #include "waveform.hpp"
 
 namespace flebo::measure {
@@ -26,6 +27,7 @@ const char* const usage_text =
     "              [--cycles N] [--band S --start S --hold N] [--code-hold S]\n"
     "                                                        locked max_error_ps mean_error_ps freq_ppm\n"
     "                                                        fine_min fine_max power_mw [settle_ns]\n"
+    "  spur        --signal V --offset HZ                    spur_dbc carrier_ghz spur_periods\n"
     "\n"
     "  --vdd VOLTS        supply voltage, needed by power, code and lock\n"
     "  --threshold VOLTS  crossing threshold, vdd/2 by default\n"
@@ -311,6 +313,22 @@ void lock(const Options& options, std::ostream& out)
     }
 }
 
+void spur(const Options& options, std::ostream& out)
+{
+    const std::string signal = options.text("signal");
+    const double threshold = threshold_of(options);
+    const double offset = positive(options, "offset");
+    const Waveforms record = read_wrdata(options.text("file"), {signal});
+    const Window window = window_of(options, record);
+
+    const Spur result = spur_level(within(crossings(record.trace(signal), threshold, Edge::rising), window), offset);
+    if (!std::isfinite(result.dbc))
+        throw MeasureError("no sideband above the numerical floor at the offset");
+    figure(out, "spur_dbc", result.dbc, 3);
+    figure(out, "carrier_ghz", result.carrier * 1e-9, 9);
+    figure(out, "spur_periods", static_cast<double>(result.periods), 0);
+}
+
 }  // namespace
 
 int run_command(const std::vector<std::string>& args, std::ostream& out, std::ostream& err)
@@ -334,6 +352,7 @@ int run_command(const std::vector<std::string>& args, std::ostream& out, std::os
             {"lock", {with({"ref", "fb", "out", "supply", "code", "target", "cycles", "band", "start", "hold",
                             "code-hold"}),
                       lock}},
+            {"spur", {with({"signal", "offset"}), spur}},
         };
 
     try {
