@@ -1,0 +1,54 @@
+#pragma once
+
+#include <deque>
+#include <memory>
+#include <utility>
+
+#include "dco.hpp"
+
+class Vflebo_ctrl;
+class VerilatedContext;
+
+namespace flebo::model {
+
+struct Gains {
+    int kp;  // proportional step, 1/8 fine LSB
+    int ki;  // integral step, 1/2048 fine LSB
+};
+
+struct LogicOutputs {
+    DcoCode code;
+    int ratio;     // N = 2P + S
+    bool restart;
+    bool locked;
+};
+
+// The only place that knows the ports and registers of flebo_ctrl. When the logic's ports change,
+// this adapter changes and the loop around it does not.
+class Logic {
+public:
+    Logic();
+    ~Logic();
+    Logic(const Logic&) = delete;
+    Logic& operator=(const Logic&) = delete;
+
+    void reset(bool asserted);
+    void reference(bool level);
+    void tap(bool level, int johnson);
+    void detector(bool up);
+
+    // Register writes go out one a reference cycle, in order.
+    void configure(int ratio, const Gains& gains, const DcoCode& preset);
+    void close_loop();
+    bool idle() const { return writes_.empty(); }
+
+    LogicOutputs outputs() const;
+    bool has_lock_flag() const { return false; }
+
+private:
+    std::unique_ptr<VerilatedContext> context_;
+    std::unique_ptr<Vflebo_ctrl> top_;
+    std::deque<std::pair<int, int>> writes_;
+};
+
+}  // namespace flebo::model
