@@ -172,6 +172,7 @@ DcoSettings dco_settings(const Parameters& parameters)
     DcoSettings settings;
     settings.tau = parameters.get("dco.tau_ps") * 1e-12;
     settings.cell_hz = parameters.get("dco.cell_hz", 0.0);
+    settings.table_cells = parameters.get_int("dco.table_cells", 0);
     settings.table_temperature = parameters.get("dco.table_temp_c");
     settings.table_supply = parameters.get("dco.table_vdd");
     settings.temperature_slope = parameters.get("dco.temp_slope_per_c");
@@ -204,7 +205,8 @@ Dco::Dco(const DcoTable& table, const DcoSettings& settings, std::uint64_t seed)
 
 double Dco::target() const
 {
-    const double hz = table_.frequency(code_.band, code_.fine + code_.dith) + code_.cells * settings_.cell_hz;
+    const double cells = (code_.cells - settings_.table_cells) * settings_.cell_hz;
+    const double hz = table_.frequency(code_.band, code_.fine + code_.dith) + cells;
     return hz * (1 + settings_.temperature_slope * (temperature_ - settings_.table_temperature)) *
            (1 + settings_.supply_slope * (supply_ - settings_.table_supply));
 }

@@ -75,6 +75,7 @@ private:
 struct DcoSettings {
     double tau;                 // s, first-order settling after a code change
     double cell_hz;             // one proportional cell
+    int table_cells;            // proportional cells on while the table was measured
     double table_temperature;   // C
     double table_supply;        // V
     double temperature_slope;   // per C, fractional

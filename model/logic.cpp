@@ -20,6 +20,25 @@ constexpr int control_warm = 0x2;
 
 }  // namespace
 
+DcoCode segmented_code(std::uint32_t coarse_units, std::uint32_t fine_units, std::uint32_t fine_low, bool dith,
+                       std::uint32_t cells)
+{
+    if (coarse_units >> 31 || fine_units >> 15 || fine_low >> 6)
+        throw ModelError("a segmented code has bits beyond its port");
+    auto ones = [](std::uint32_t word) {
+        int count = 0;
+        for (; word != 0; word &= word - 1)
+            ++count;
+        return count;
+    };
+    DcoCode code;
+    code.band = ones(coarse_units);
+    code.fine = 64 * ones(fine_units) + static_cast<int>(fine_low);
+    code.dith = dith ? 1 : 0;
+    code.cells = ones(cells);
+    return code;
+}
+
 Logic::Logic() : context_(std::make_unique<VerilatedContext>())
 {
     top_ = std::make_unique<Vflebo_ctrl>(context_.get());

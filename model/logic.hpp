@@ -1,5 +1,6 @@
 #pragma once
 
+#include <cstdint>
 #include <deque>
 #include <memory>
 #include <utility>
@@ -22,6 +23,12 @@ struct LogicOutputs {
     bool restart;
     bool locked;
 };
+
+// Header code from segmented ports: 31 equal coarse units, 15 fine units of 64 LSB beside six binary
+// fine bits, the DSM bit and the proportional cells. Every unit is equal, so only the count of ones
+// matters. Bits beyond a port's width are an error.
+DcoCode segmented_code(std::uint32_t coarse_units, std::uint32_t fine_units, std::uint32_t fine_low, bool dith,
+                       std::uint32_t cells);
 
 // The only place that knows the ports and registers of flebo_ctrl. When the logic's ports change,
 // this adapter changes and the loop around it does not.

@@ -23,8 +23,9 @@ const char* const usage_text =
     "  spur       spur_dbc                                               with the file's pd.offset_ps\n"
     "  settle     warm_settle_us over ratios and start phases            noiseless warm start\n"
     "  ramp       fine and band range, edge error under env ramps\n"
+    "  loss       loss_drift_pct                                        output while the reference is missing\n"
     "  cpu        cpu_s_per_us\n"
-    "  all        every figure above except ramp\n";
+    "  all        every figure above except ramp and loss\n";
 
 class UsageError : public std::runtime_error {
 public:
@@ -77,7 +78,7 @@ Options parse(int argc, char** argv)
         throw UsageError("no command");
     Options options;
     options.command = argv[1];
-    const std::vector<std::string> known{"step", "bandwidth", "jitter", "spur", "settle", "ramp", "cpu", "all", "help"};
+    const std::vector<std::string> known{"step", "bandwidth", "jitter", "spur", "settle", "ramp", "loss", "cpu", "all", "help"};
     if (std::find(known.begin(), known.end(), options.command) == known.end())
         throw UsageError("unknown command " + options.command);
     if (options.command == "help")
@@ -167,8 +168,11 @@ void run(const Options& options, const Setup& setup)
     }
 
     if (command == "spur" || all)
-        for (int ratio : ratios_or({16}))
-            figure("spur_dbc", reference_spur(setup, ratio), 2);
+        for (int ratio : ratios_or({16})) {
+            const SpurResult result = reference_spur(setup, ratio);
+            figure("spur_dbc", result.level, 2);
+            figure("spur_floor_dbc", result.floor, 2);
+        }
 
     if (command == "settle" || all) {
         const Settling result = warm_settling(setup, ratios_or({10, 11, 12, 13, 14, 15, 16}), options.phases);
@@ -189,6 +193,13 @@ void run(const Options& options, const Setup& setup)
             figure("ramp_band_min", result.band_min, 0);
             figure("ramp_band_max", result.band_max, 0);
             figure("ramp_max_error_ps", result.max_error * 1e12, 3);
+        }
+
+    if (command == "loss")
+        for (int ratio : ratios_or({default_ratio})) {
+            const Loss result = reference_loss(setup, ratio);
+            figure("loss_drift_pct", result.drift * 100, 4);
+            figure("loss_windows", result.windows, 0);
         }
 
     if (command == "cpu" || all)

@@ -106,9 +106,9 @@ StepResult step_response(const Setup& setup, int ratio, double step, int cycles)
 Bandwidth bandwidth(const Setup& setup, int ratio, const std::vector<double>& tones)
 {
     const Parameters& parameters = setup.parameters;
-    const double amplitude = parameters.get("bw.amplitude_ps", 1.0) * ps;
+    const double amplitude = parameters.get("bw.amplitude_ps", 1.5) * ps;
     const int settle = count_of(parameters, "bw.settle_cycles", 2000);
-    const int cycles = count_of(parameters, "bw.cycles", 20000);
+    const int cycles = count_of(parameters, "bw.cycles", 100000);
     const Start start = prepare(setup, ratio);
     const double period = 1.0 / setup.loop.reference.frequency;
     if (!setup.loop.dco.noise)
@@ -207,7 +207,8 @@ Jitter jitter(const Setup& setup, int ratio, const LoopFit& fit)
 
 // REFERENCE SPUR
 
-double reference_spur(const Setup& setup, int ratio)
+// The floor is the mean sideband power at eight offsets beside the reference, from the same record.
+SpurResult reference_spur(const Setup& setup, int ratio)
 {
     const Parameters& parameters = setup.parameters;
     const int settle = count_of(parameters, "spur.settle_cycles", 2000);
@@ -218,10 +219,15 @@ double reference_spur(const Setup& setup, int ratio)
     const Record& record = loop.record();
     const auto first = std::lower_bound(record.output.begin(), record.output.end(), record.reference[settle]);
     const std::vector<double> edges(first, record.output.end());
-    const double level = measure::spur_level(edges, setup.loop.reference.frequency).dbc;
-    if (!std::isfinite(level))
+    const double reference = setup.loop.reference.frequency;
+    SpurResult result{measure::spur_level(edges, reference).dbc, 0.0};
+    if (!std::isfinite(result.level))
         throw ModelError("no reference sideband above the numerical floor");
-    return level;
+    double power = 0.0;
+    for (int j : {-4, -3, -2, -1, 1, 2, 3, 4})
+        power += std::pow(10.0, measure::spur_level(edges, reference * (1 + 0.002 * j)).dbc / 10) / 8;
+    result.floor = 10 * std::log10(power);
+    return result;
 }
 
 // WARM START
@@ -284,6 +290,39 @@ Ramp ramp(const Setup& setup, int ratio)
     }
     for (std::size_t k = static_cast<std::size_t>(settle); k < errors.error.size(); ++k)
         result.max_error = std::max(result.max_error, std::fabs(errors.error[k]));
+    return result;
+}
+
+// REFERENCE LOSS
+
+Loss reference_loss(const Setup& setup, int ratio)
+{
+    const Parameters& parameters = setup.parameters;
+    const int settle = count_of(parameters, "loss.settle_cycles", 2000);
+    const int missing = count_of(parameters, "loss.cycles", 64);
+    const double period = 1.0 / setup.loop.reference.frequency;
+    const Start start = prepare(setup, ratio);
+
+    LoopSettings settings = setup.loop;
+    settings.reference.loss_time = settle * period;
+    settings.reference.loss_cycles = missing;
+    Loop loop(settings, setup.table, ratio, start.gains, start.preset, 0.0, true);
+    loop.run(settle + 16);
+    const Record& record = loop.record();
+
+    Loss result{0.0, 0};
+    const double begin = record.closed + settle * period;
+    for (int window = 0; window + 8 <= missing; window += 8) {
+        const auto first = std::lower_bound(record.output.begin(), record.output.end(), begin + window * period);
+        const auto last = std::lower_bound(first, record.output.end(), begin + (window + 8) * period) - 1;
+        if (last - first < 8)
+            throw ModelError("too few output edges in a window of the reference loss");
+        const double frequency = static_cast<double>(last - first) / (*last - *first);
+        result.drift = std::max(result.drift, std::fabs(frequency / start.target - 1));
+        ++result.windows;
+    }
+    if (result.windows == 0)
+        throw ModelError("loss.cycles must cover at least one window of eight reference periods");
     return result;
 }
 

@@ -67,7 +67,12 @@ Jitter jitter(const Setup& setup, int ratio, const LoopFit& fit);
 
 // REFERENCE SPUR
 
-double reference_spur(const Setup& setup, int ratio);
+struct SpurResult {
+    double level;  // dBc at the reference offset
+    double floor;  // dBc, the same reading beside it
+};
+
+SpurResult reference_spur(const Setup& setup, int ratio);
 
 // WARM START
 
@@ -92,6 +97,16 @@ struct Ramp {
 };
 
 Ramp ramp(const Setup& setup, int ratio);
+
+// REFERENCE LOSS
+
+// Output frequency while the reference is missing, in windows of eight reference periods.
+struct Loss {
+    double drift;  // largest |f/f_target - 1|, as a share
+    int windows;
+};
+
+Loss reference_loss(const Setup& setup, int ratio);
 
 // CPU TIME
 

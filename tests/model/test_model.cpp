@@ -13,6 +13,7 @@
 #include <vector>
 
 #include "dco.hpp"
+#include "logic.hpp"
 #include "parameters.hpp"
 #include "response.hpp"
 #include "runs.hpp"
@@ -303,6 +304,45 @@ void dco_cases()
     });
 }
 
+// ADAPTER
+
+void adapter_cases()
+{
+    test("segmented code: units counted wherever they lie, binary lower bits, ports bounded", [](Check& check) {
+        const DcoCode code = segmented_code(0x000FFFFF, 0x007F, 33, true, 0x0001FFFF);
+        check.that(code.band == 20, "band " + std::to_string(code.band) + ", expected 20");
+        check.that(code.fine == 7 * 64 + 33, "fine " + std::to_string(code.fine) + ", expected 481");
+        check.that(code.dith == 1 && code.cells == 17, "dith or cells wrong");
+        const DcoCode scattered = segmented_code(0x40000001, 0x4001, 0, false, 0x80000000);
+        check.that(scattered.band == 2 && scattered.fine == 128 && scattered.cells == 1, "scattered units miscounted");
+        check.throws("coarse bit 31", "beyond its port", [] { segmented_code(0x80000000, 0, 0, false, 0); });
+        check.throws("fine unit 15", "beyond its port", [] { segmented_code(0, 0x8000, 0, false, 0); });
+        check.throws("fine low bit 6", "beyond its port", [] { segmented_code(0, 0, 64, false, 0); });
+    });
+
+    test("DCO: proportional cells move the frequency from the table's own count, dith by one LSB", [](Check& check) {
+        Parameters parameters = typical();
+        parameters.set("dco.cell_hz", 50e3);
+        parameters.set("dco.table_cells", 16);
+        const DcoTable table(parameters);
+        const DcoSettings settings = dco_settings(parameters);
+        Dco dco(table, settings, 1);
+        DcoCode code{16, 500, 0, 16};
+        dco.set_code(0.0, code);
+        const double base = dco.frequency(0.0);
+        check.near("table cells", base, table.frequency(16, 500), 1e-3);
+        code.cells = 20;
+        dco.set_code(1e-9, code);
+        check.near("four cells after settling", dco.frequency(1e-9 + 50 * settings.tau) - base, 200e3, 1.0);
+        check.near("one tau after the step", dco.frequency(1e-9 + settings.tau) - base, 200e3 * (1 - std::exp(-1.0)), 1.0);
+        code.cells = 16;
+        code.dith = 1;
+        dco.set_code(2e-9, code);
+        check.near("dith", dco.frequency(2e-9 + 50 * settings.tau) - base, table.frequency(16, 501) - table.frequency(16, 500),
+                   1e-3);
+    });
+}
+
 // LOOP RESPONSE
 
 // A sampled loop of known gains: e = ref - fb, u = kp e + sum ki e, fb moves by T u after a latency of
@@ -519,6 +559,7 @@ int main(int argc, char** argv)
 
     parameter_cases();
     dco_cases();
+    adapter_cases();
     response_cases();
     jitter_cases();
     loop_cases();
