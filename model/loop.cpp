@@ -17,6 +17,12 @@ LoopSettings loop_settings(const Parameters& parameters)
 {
     LoopSettings settings;
     settings.reference.frequency = parameters.get("ref.frequency_hz");
+    settings.reference.step = parameters.get("ref.step_ps", 0.0) * ps;
+    settings.reference.step_time = parameters.get("ref.step_us", 0.0) * 1e-6;
+    settings.reference.amplitude = parameters.get("ref.pm_ps", 0.0) * ps;
+    settings.reference.modulation = parameters.get("ref.pm_hz", 0.0);
+    settings.reference.loss_time = parameters.get("ref.loss_us", -1.0) * 1e-6;
+    settings.reference.loss_cycles = parameters.get_int("ref.loss_cycles", 0);
 
     settings.detector.offset = parameters.get("pd.offset_ps") * ps;
     settings.detector.window = parameters.get("pd.window_ps") * ps;
@@ -42,6 +48,8 @@ LoopSettings loop_settings(const Parameters& parameters)
         throw ModelError("ref.frequency_hz must be positive");
     if (settings.detector.window < 0.0 || settings.detector.noise < 0.0)
         throw ModelError("pd.window_ps and pd.noise_ps must not be negative");
+    if (settings.reference.loss_cycles < 0 || settings.reference.step_time < 0.0)
+        throw ModelError("ref.loss_cycles and ref.step_us must not be negative");
     if (settings.settle_cycles < 4)
         throw ModelError("loop.settle_cycles must be at least 4");
     return settings;
@@ -183,6 +191,8 @@ void Loop::reference_fall(double t)
     if (std::fabs(error - detector.offset) < 0.5 * detector.window)
         up = coin_(random_) == 1;
 
+    if (closed_index_ >= 0 && s >= record_.closed)
+        record_.decisions.push_back(up);
     pending_ups_.push_back(up);
     schedule(t + detector.clock_to_q, Kind::up_change);
     logic_.reference(false);

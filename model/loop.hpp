@@ -64,6 +64,7 @@ struct Record {
     std::vector<double> output;      // rising DCO edges, when asked for
     std::vector<int> fine;           // fine code at each reference edge
     std::vector<int> band;
+    std::vector<bool> decisions;     // detector's up, loop closed
     double closed = -1.0;            // first reference edge of the closed loop
 };
 

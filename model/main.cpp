@@ -143,6 +143,7 @@ void run(const Options& options, const Setup& setup)
             figure("pm_deg", result.margin, 2);
             figure("bw_ratio", ratio, 0);
             figure("bw_peaking_db", result.peaking, 2);
+            figure("bw_equal_share", result.equal_share, 4);
             figure("bw_latency_ns", result.fit.delay * 1e9, 3);
             figure("bw_fit_residual", result.fit.residual, 4);
             for (const Tone& tone : result.tones) {

@@ -116,6 +116,8 @@ Bandwidth bandwidth(const Setup& setup, int ratio, const std::vector<double>& to
 
     Bandwidth result;
     result.peaking = -INFINITY;
+    long equal = 0;
+    long pairs = 0;
     for (double requested : tones) {
         // whole modulation periods in the measured record
         const double span = cycles * period;
@@ -136,6 +138,9 @@ Bandwidth bandwidth(const Setup& setup, int ratio, const std::vector<double>& to
             reference.push_back(drift);
             feedback.push_back(drift + errors.error[k]);
         }
+        for (std::size_t k = settle + 1; k < record.decisions.size(); ++k, ++pairs)
+            equal += record.decisions[k] == record.decisions[k - 1];
+
         const Tone tone{frequency, tone_response(time, reference, feedback, frequency)};
         result.tones.push_back(tone);
         result.peaking = std::max(result.peaking, 20 * std::log10(std::abs(tone.response)));
@@ -143,6 +148,7 @@ Bandwidth bandwidth(const Setup& setup, int ratio, const std::vector<double>& to
 
     const LoopFit guess = loop_guess(parameters.get("trim.fu_hz", 4e6), parameters.get("trim.fz_hz", 1.2e6),
                                      2.5 * period);
+    result.equal_share = static_cast<double>(equal) / static_cast<double>(pairs);
     result.fit = fit_loop(result.tones, guess);
     result.crossover = crossover(result.fit);
     result.margin = phase_margin(result.fit);

@@ -52,6 +52,7 @@ struct Bandwidth {
     double crossover;  // Hz
     double margin;     // degrees
     double peaking;    // dB, largest measured closed-loop gain
+    double equal_share;  // consecutive detector decisions that agree, over every tone
 };
 
 Bandwidth bandwidth(const Setup& setup, int ratio, const std::vector<double>& tones);
