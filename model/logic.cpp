@@ -104,7 +104,7 @@ void Logic::close_loop()
     writes_.emplace_back(address_control, control_run);
 }
 
-// The tree's logic drives a binary coarse code into 31 thermometer units and sends the proportional
+// flebo_ctrl as it stands drives a binary coarse code into 31 thermometer units and sends the proportional
 // step through the fine code, so no proportional cell is switched.
 LogicOutputs Logic::outputs() const
 {

@@ -65,3 +65,13 @@ Each entry gives what failed, its cause and the fix. Runs are schematic simulati
 - **The first behavioural run took 124 s for its 32 ns pre-roll.** The 25 kit inverters on the code lines ran at a 0.5 ps step. The stand-ins pass clocks as events, so the all-behavioural loop runs at a 10 ps step.
 - **A DCO sweep point read 0.94 V on vbias at the start.** Under uic a capacitor starts from the .ic values of its nodes and takes 0 for a node without one, so the 1 pF from vbias to vdd started with vbias above vdd. The sweeps now start from an operating point.
 - **The loop with the transistor DCO did not lock (loop_dco at tt).** The preset fine code from the DCO sweep left the DCO 0.46 % slow in the loop deck, about 136 LSB, and the integral path moves 0.11 LSB a cycle. The pre-roll now measures its own frequency and corrects the fine code until it is within one LSB, and it lasts 40 ns so the bias has settled from the ring's start.
+
+## Loop model
+
+Runs are model runs at tt with the DCO table of the dco bench and assumed figures for the other blocks, as the model's README lists them.
+
+- **Closed-loop response scattered.** With a 1 ps tone over 20000 reference cycles, the gain read +1.6 dB at 2 MHz and +0.5 dB at 3 MHz, with the phase jumping from -7 to -36 degrees, and the fit's residual was 0.11. The loop's own noise in one bin of that record was about 0.14 ps against the 1 ps tone. Each tone now runs 1.5 ps over 100000 cycles, which gives a residual of 0.03 to 0.05.
+- **Flicker noise cost most of the run time.** Nineteen first-order processes drew a Gaussian number on every DCO cycle, 6.5 ms of CPU per simulated microsecond. The flicker part now moves once every eight cycles and stops at 100 MHz, where it is far below the white part, giving 1.8 to 2.5 ms.
+- **Spur read at the noise floor.** Over 20000 reference cycles the noise near 250 MHz in one bin is about -90 dBc, so the reference spur of about -88 dBc is a bound. The floor is printed beside the spur. A noiseless run reads -89 dBc against a floor of -118 dBc.
+- **A temperature ramp pushed the fine code to 0.** From 25 to 60 C over 400 us the ring gains 3.9 %, more than the 376 LSB left below the warm code, and the loop lost lock (edge error near 2 ns). flebo_ctrl has no tracking handover yet, and that handover is the fix.
+- **Warm start took up to 17 us.** From half a reference period of start error, the present logic slews the phase at its tracking gains. The divider restart on a reference edge and the acquisition gear are the fix, and neither is in the logic yet.
