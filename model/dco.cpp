@@ -178,12 +178,27 @@ DcoSettings dco_settings(const Parameters& parameters)
     settings.temperature_slope = parameters.get("dco.temp_slope_per_c");
     settings.supply_slope = parameters.get("dco.vdd_slope_per_v");
 
-    // L(f) = f0^2 D / f^2 for white frequency noise, read at one offset and carrier.
-    const double level = std::pow(10.0, parameters.get("dco.pn_white_dbc") / 10.0);
-    const double offset = parameters.get("dco.pn_offset_hz");
+    // L(f) = f0^2 D / f^2 for white frequency noise. The level comes either as L at one offset or as
+    // the noise bench's S_phi = white / f^2 + flicker / f^3, both at a given carrier.
     const double carrier = parameters.get("dco.pn_carrier_hz");
-    settings.white_level = level * offset * offset / (carrier * carrier);
-    settings.flicker_corner = parameters.get("dco.pn_flicker_corner_hz");
+    if (parameters.has("dco.pn_white_rad2hz") == parameters.has("dco.pn_white_dbc"))
+        throw ModelError("give exactly one of dco.pn_white_rad2hz and dco.pn_white_dbc");
+    if (parameters.has("dco.pn_flicker_rad2hz2") == parameters.has("dco.pn_flicker_corner_hz"))
+        throw ModelError("give exactly one of dco.pn_flicker_rad2hz2 and dco.pn_flicker_corner_hz");
+    if (parameters.has("dco.pn_white_rad2hz")) {
+        const double white = parameters.get("dco.pn_white_rad2hz");
+        settings.white_level = white / (2 * carrier * carrier);
+    } else {
+        const double level = std::pow(10.0, parameters.get("dco.pn_white_dbc") / 10.0);
+        const double offset = parameters.get("dco.pn_offset_hz");
+        settings.white_level = level * offset * offset / (carrier * carrier);
+    }
+    if (parameters.has("dco.pn_flicker_rad2hz2"))
+        settings.flicker_corner = parameters.get("dco.pn_flicker_rad2hz2") / (2 * carrier * carrier * settings.white_level);
+    else
+        settings.flicker_corner = parameters.get("dco.pn_flicker_corner_hz");
+    if (!(settings.white_level > 0.0))
+        throw ModelError("the DCO's white noise level must be positive");
     settings.noise = parameters.get_int("noise.on", 1) != 0;
     if (!(settings.tau > 0.0))
         throw ModelError("dco.tau_ps must be positive");

@@ -7,7 +7,7 @@ MODEL_BIN := build/bin/flebo-model
 MODEL_TEST_BIN := $(MODEL_BUILD)/model-test
 MODEL_VERILATED := $(MODEL_BUILD)/verilated
 MODEL_VERILATOR_ROOT = $(shell $(VERILATOR) --getenv VERILATOR_ROOT)
-MODEL_RTL := rtl/pi_filter.sv rtl/dsm.sv rtl/flebo_ctrl.sv
+MODEL_RTL := $(wildcard rtl/*.sv)
 
 MODEL_CXXFLAGS = -std=c++17 -O2 -Wall -Wextra -Werror -Imodel -Isrc/measure -I$(MODEL_VERILATED) \
 	-isystem $(MODEL_VERILATOR_ROOT)/include -isystem $(MODEL_VERILATOR_ROOT)/include/vltstd

@@ -304,6 +304,27 @@ void dco_cases()
     });
 }
 
+void noise_form_cases()
+{
+    test("DCO noise: the noise bench's S_phi gives the same levels as L(f) and a corner", [](Check& check) {
+        // L(1 MHz) = -84 dBc/Hz and a 300 kHz corner at 4 GHz: white = 2 L f^2, flicker = white x corner
+        std::string text = typical_text();
+        const double white = 2 * std::pow(10.0, -8.4) * 1e12;
+        std::ostringstream form;
+        form.precision(12);
+        form << "dco.pn_white_rad2hz = " << white << "\ndco.pn_flicker_rad2hz2 = " << white * 300e3 << "\n";
+        for (const char* line : {"dco.pn_white_dbc = -84\n", "dco.pn_offset_hz = 1e6\n", "dco.pn_flicker_corner_hz = 300e3\n"})
+            text.erase(text.find(line), std::string(line).size());
+        const DcoSettings bench = dco_settings(Parameters::from_file(write_case("bench_noise.txt", text + form.str())));
+        const DcoSettings plain = dco_settings(typical());
+        check.near("white level, share", bench.white_level / plain.white_level, 1.0, 1e-9);
+        check.near("corner Hz", bench.flicker_corner, plain.flicker_corner, 1e-6);
+        check.throws("both forms", "exactly one", [&] {
+            dco_settings(Parameters::from_file(write_case("both.txt", typical_text() + form.str())));
+        });
+    });
+}
+
 // ADAPTER
 
 void adapter_cases()
@@ -559,6 +580,7 @@ int main(int argc, char** argv)
 
     parameter_cases();
     dco_cases();
+    noise_form_cases();
     adapter_cases();
     response_cases();
     jitter_cases();

@@ -48,8 +48,11 @@ Parameters come from a file of `name = number` lines, one a line, with `#` start
 | `dco.cell_hz`, `dco.table_cells` | Hz, cells | 0, 0 | one proportional cell, and the cells on while the table was read |
 | `dco.table_temp_c`, `dco.table_vdd` | C, V | required | conditions of the table |
 | `dco.temp_slope_per_c`, `dco.vdd_slope_per_v` | 1/C, 1/V | required | fractional frequency change |
-| `dco.pn_white_dbc`, `dco.pn_offset_hz`, `dco.pn_carrier_hz` | dBc/Hz, Hz, Hz | required | white-noise part of L(f) at one offset and carrier |
-| `dco.pn_flicker_corner_hz` | Hz | required | corner of the 1/f^3 part, 0 for none |
+| `dco.pn_carrier_hz` | Hz | required | carrier at which the noise levels were read |
+| `dco.pn_white_dbc`, `dco.pn_offset_hz` | dBc/Hz, Hz | one form required | white-noise part of L(f) at one offset |
+| `dco.pn_white_rad2hz` | rad^2 Hz | one form required | the same as the noise bench gives it, S_phi = white/f^2 |
+| `dco.pn_flicker_corner_hz` | Hz | one form required | corner of the 1/f^3 part, 0 for none |
+| `dco.pn_flicker_rad2hz2` | rad^2 Hz^2 | one form required | the same as the noise bench gives it, S_phi = flicker/f^3 |
 | `env.temp_c`, `env.temp_end_c` | C | table's | temperature at the start and the end of a ramp |
 | `env.vdd`, `env.vdd_end` | V | table's | supply at the start and the end of a ramp |
 | `env.ramp_us` | us | 0 | ramp length from the loop closing, 0 for none |
