@@ -99,6 +99,12 @@ void Logic::configure(int ratio, const Gains& gains, const DcoCode& preset)
     writes_.emplace_back(address_control, control_warm);
 }
 
+void Logic::start_cold(int ratio)
+{
+    (void)ratio;
+    throw ModelError("flebo_ctrl has no start-up sequencer and no lock flag yet, so it cannot start cold");
+}
+
 void Logic::close_loop()
 {
     writes_.emplace_back(address_control, control_run);

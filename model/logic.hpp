@@ -46,11 +46,12 @@ public:
 
     // Register writes go out one a reference cycle, in order.
     void configure(int ratio, const Gains& gains, const DcoCode& preset);
+    void start_cold(int ratio);  // calibration from reset, for logic with a sequencer
     void close_loop();
     bool idle() const { return writes_.empty(); }
 
     LogicOutputs outputs() const;
-    bool has_lock_flag() const { return false; }
+    static bool has_lock_flag() { return false; }
 
 private:
     std::unique_ptr<VerilatedContext> context_;

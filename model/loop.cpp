@@ -85,6 +85,18 @@ Loop::Loop(const LoopSettings& settings, const DcoTable& table, int ratio, const
     schedule(reference_edge(0), Kind::reference_rise);
 }
 
+Loop::Loop(const LoopSettings& settings, const DcoTable& table, int ratio, double start_phase)
+    : Loop(settings, table, ratio, Gains{0, 0}, DcoCode{}, 0.0, false)
+{
+    cold_ = true;
+    origin_ += start_phase;
+    closed_index_ = 0;
+    record_.closed = reference_edge(0);
+    events_ = {};
+    schedule(dco_.next_edge(0.0), Kind::dco_edge);
+    schedule(reference_edge(0), Kind::reference_rise);
+}
+
 void Loop::schedule(double time, Kind kind)
 {
     events_.push({time, order_++, kind});
@@ -143,11 +155,17 @@ void Loop::reference_rise(double t)
     // The register writes wait for the reset synchronisers. Once the warm codes have settled, the
     // reference is moved so that its next edge leads the feedback by the start error, as the
     // transistor bench starts, and the loop closes on that edge.
-    if (k == configure_edge)
-        logic_.configure(ratio_, gains_, preset_);
+    if (k == configure_edge) {
+        if (cold_)
+            logic_.start_cold(ratio_);
+        else
+            logic_.configure(ratio_, gains_, preset_);
+    }
     if (configured_index_ < 0 && k > configure_edge && logic_.idle())
         configured_index_ = k;
-    if (closed_index_ < 0 && configured_index_ >= 0 && k == configured_index_ + settings_.settle_cycles) {
+    if (record_.locked < 0.0 && logic_.outputs().locked)
+        record_.locked = t;
+    if (!cold_ && closed_index_ < 0 && configured_index_ >= 0 && k == configured_index_ + settings_.settle_cycles) {
         if (feedback_window_.empty())
             throw ModelError("no feedback edge before the loop closes; the divider never left restart");
         const double period = 1.0 / settings_.reference.frequency;
@@ -274,11 +292,13 @@ void Loop::handle(const Event& event)
     }
 }
 
-void Loop::run(int cycles)
+void Loop::run(int cycles, bool stop_at_lock)
 {
     const long budget = (static_cast<long>(cycles) + settings_.settle_cycles + 64) * (3L * ratio_ + 16);
     for (long count = 0; count < budget; ++count) {
         if (closed_index_ >= 0 && static_cast<long>(record_.reference.size()) >= cycles)
+            return;
+        if (stop_at_lock && record_.locked >= 0.0)
             return;
         const Event event = events_.top();
         events_.pop();

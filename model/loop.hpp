@@ -66,6 +66,7 @@ struct Record {
     std::vector<int> band;
     std::vector<bool> decisions;     // detector's up, loop closed
     double closed = -1.0;            // first reference edge of the closed loop
+    double locked = -1.0;            // first reference edge that finds the lock flag up
 };
 
 // LOOP
@@ -75,8 +76,13 @@ public:
     Loop(const LoopSettings& settings, const DcoTable& table, int ratio, const Gains& gains,
          const DcoCode& preset, double start_error, bool keep_output);
 
-    // Runs until the loop has been closed for the given number of reference cycles.
-    void run(int cycles);
+    // From reset with no warm codes: the logic calibrates itself, and the reference starts the given
+    // time after its usual phase. The record starts at the first reference edge.
+    Loop(const LoopSettings& settings, const DcoTable& table, int ratio, double start_phase);
+
+    // Runs until the loop has been closed for the given number of reference cycles, or until the lock
+    // flag rises when asked to stop there.
+    void run(int cycles, bool stop_at_lock = false);
 
     const Record& record() const { return record_; }
     double reference_period() const { return 1.0 / settings_.reference.frequency; }
@@ -108,6 +114,7 @@ private:
     Dco dco_;
     Logic logic_;
     int ratio_;
+    bool cold_ = false;
     Gains gains_;
     DcoCode preset_;
     double start_error_;

@@ -175,7 +175,18 @@ void run(const Options& options, const Setup& setup)
             figure("spur_floor_dbc", result.floor, 2);
         }
 
-    if (command == "settle" || all) {
+    if ((command == "settle" || all) && Logic::has_lock_flag()) {
+        const LockTimes result = lock_times(setup, ratios_or({10, 11, 12, 13, 14, 15, 16}), options.phases);
+        figure("lock_cases", result.cases, 0);
+        figure("lock_failed", result.failed, 0);
+        if (result.failed < result.cases) {
+            figure("lock_time_us", result.worst * 1e6, 4);
+            figure("lock_worst_ratio", result.worst_ratio, 0);
+            figure("lock_worst_phase_ps", result.worst_phase * 1e12, 1);
+        }
+    }
+
+    if ((command == "settle" || all) && !Logic::has_lock_flag()) {
         const Settling result = warm_settling(setup, ratios_or({10, 11, 12, 13, 14, 15, 16}), options.phases);
         figure("warm_cases", result.cases, 0);
         figure("warm_unsettled", result.unsettled, 0);

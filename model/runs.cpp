@@ -272,6 +272,31 @@ Settling warm_settling(const Setup& setup, const std::vector<int>& ratios, int p
     return result;
 }
 
+// COLD START
+
+LockTimes lock_times(const Setup& setup, const std::vector<int>& ratios, int phases)
+{
+    const int cycles = count_of(setup.parameters, "settle.max_cycles", 10000);
+    const double period = 1.0 / setup.loop.reference.frequency;
+    LockTimes result{0, 0, 0.0, 0, 0.0};
+    for (int ratio : ratios)
+        for (int phase = 0; phase < phases; ++phase) {
+            const double start = period * phase / phases;
+            Loop loop(setup.loop, setup.table, ratio, start);
+            loop.run(cycles, true);
+            ++result.cases;
+            const double time = loop.record().locked;
+            if (time < 0.0) {
+                ++result.failed;
+            } else if (time > result.worst) {
+                result.worst = time;
+                result.worst_ratio = ratio;
+                result.worst_phase = start;
+            }
+        }
+    return result;
+}
+
 // TEMPERATURE AND SUPPLY RAMP
 
 Ramp ramp(const Setup& setup, int ratio)

@@ -87,6 +87,20 @@ struct Settling {
 
 Settling warm_settling(const Setup& setup, const std::vector<int>& ratios, int phases);
 
+// COLD START
+
+// From reset to the lock flag, with the noise on, over every ratio and reference phases spread over one
+// period. A case that has not locked within settle.max_cycles counts as failed.
+struct LockTimes {
+    int cases;
+    int failed;
+    double worst;  // s, among the cases that locked
+    int worst_ratio;
+    double worst_phase;  // s
+};
+
+LockTimes lock_times(const Setup& setup, const std::vector<int>& ratios, int phases);
+
 // TEMPERATURE AND SUPPLY RAMP
 
 struct Ramp {

@@ -559,6 +559,16 @@ void loop_cases()
         check.that(forward.worst_ratio == backward.worst_ratio, "worst ratio differs");
     });
 
+    test("cold start: the present logic has no sequencer, so the run fails rather than waits", [](Check& check) {
+        const Parameters parameters = typical();
+        const Setup setup(parameters);
+        check.that(!Logic::has_lock_flag(), "the adapter claims a lock flag");
+        check.throws("cold start", "cannot start cold", [&] {
+            Loop loop(setup.loop, setup.table, 16, 0.0);
+            loop.run(100, true);
+        });
+    });
+
     test("binary: step prints its figures", [](Check& check) {
         const Run result = run_binary("step --params " + write_case("typical.txt", typical_text()));
         check.that(result.status == 0, "status " + std::to_string(result.status) + ": " + result.errors);

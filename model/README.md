@@ -79,7 +79,7 @@ Figures are printed as `name = number`. Exit status 0 means every figure was mea
 | `bandwidth` | for each ratio: `ugb_mhz`, `pm_deg`, `bw_ratio`, `bw_peaking_db`, `bw_equal_share`, `bw_latency_ns`, `bw_fit_residual`, and `bw_tone_mhz`, `bw_gain_db`, `bw_phase_deg`, `bw_fit_gain_db` for each tone |
 | `jitter` | `jitter_ps`, `jitter_dco_white_ps`, `jitter_dco_flicker_ps`, `jitter_detector_ps`, `jitter_other_ps` |
 | `spur` | `spur_dbc`, `spur_floor_dbc` |
-| `settle` | `warm_cases`, `warm_unsettled`, and `warm_settle_us`, `warm_worst_ratio`, `warm_worst_start_ps` when any case settled |
+| `settle` | with a lock flag in the logic: `lock_cases`, `lock_failed`, and `lock_time_us`, `lock_worst_ratio`, `lock_worst_phase_ps` when any case locked; without one: `warm_cases`, `warm_unsettled`, and `warm_settle_us`, `warm_worst_ratio`, `warm_worst_start_ps` when any case settled |
 | `ramp` | `ramp_fine_min`, `ramp_fine_max`, `ramp_band_min`, `ramp_band_max`, `ramp_max_error_ps` |
 | `loss` | `loss_drift_pct`, `loss_windows` |
 | `cpu` | `cpu_s_per_us` |
@@ -93,7 +93,8 @@ Figures are printed as `name = number`. Exit status 0 means every figure was mea
 - **Bandwidth and phase margin.** Each tone runs its own loop with the noise on, the reference phase-modulated by `bw.amplitude_ps` at that tone (rounded to whole periods of the record). The loop's own noise keeps the sign detector linear, and the small modulation adds about 1 ps rms to it. After `bw.settle_cycles`, the feedback's phase is correlated with the reference's over `bw.cycles`, which gives the closed-loop response H at the tone. G(s) = K (1 + s/w_z) e^(-s tau) / s^2 is fitted to all tones by least squares on G/(1 + G), and the crossover and margin are read from the fitted G. The bandwidth therefore never comes from the trim registers. The share of equal consecutive detector decisions is printed beside it for the gain trim's target.
 - **Random jitter.** At N = 16 (4.0 GHz) with every noise source on, the excess time of every DCO edge against 1/(N f_ref) gives a Welch spectrum (Hann window, half-overlapped segments of 2^19 samples, a straight line removed from each). It is integrated from 10 kHz to 125 MHz. The lowest bin is 7.6 kHz wide at 4 GHz. The parts come from each source's open-loop spectrum through the fitted loop of the same ratio, the DCO's through 1/(1 + G) and the detector's input noise through G/(1 + G). Whatever the total holds beyond them is printed as `jitter_other_ps`, which covers the bang-bang dither and the DSM. This is an estimate from device noise, and the reference is noiseless.
 - **Reference spur.** With the noise on and the file's detector offset, the output's rising edges over `spur.cycles` go to `spur_level` in src/measure at an offset of f_ref. The floor is the mean of the same reading at eight offsets within 0.8 % of f_ref. A spur within a few dB of its floor is a bound, not a level.
-- **Warm start.** Noiseless, over every ratio and start errors spread evenly from -T/2 to T/2. A case has settled when every edge error stays within `settle.band_ps` for `settle.hold` edges, and the time is counted from the loop closing. The present logic has no lock flag, so this stands in for the lock time until the flag exists.
+- **Lock time.** With a lock flag in the logic, each case starts from reset with the noise on and no warm codes, and the logic calibrates itself. The reference phase is spread over one period, and the time runs from reset to the first reference edge that finds the flag up. A case that has not locked within `settle.max_cycles` counts as failed. The present logic has neither a sequencer nor a flag, so a cold start fails with a message.
+- **Warm start.** Noiseless, over every ratio and start errors spread evenly from -T/2 to T/2. A case has settled when every edge error stays within `settle.band_ps` for `settle.hold` edges, and the time is counted from the loop closing. This stands in for the lock time while the logic has no lock flag.
 - **CPU time.** Processor time of one noisy run of `cpu.us`, warm start included, over its length in microseconds.
 
 ## Tests
