@@ -34,6 +34,9 @@ DcoTable::DcoTable(const Parameters& parameters)
     }
     if (points.empty())
         throw ModelError("the parameters hold no measured DCO code (dco.f.BAND.FINE)");
+    gain_scale_ = parameters.get("dco.gain_scale", 1.0);
+    if (!(gain_scale_ > 0.0))
+        throw ModelError("dco.gain_scale must be positive");
 
     for (const auto& [band, codes] : points) {
         if (codes.size() < 2)
@@ -83,6 +86,13 @@ double DcoTable::Curve::at(double fine) const
 }
 
 double DcoTable::frequency(int band, double fine) const
+{
+    if (gain_scale_ != 1.0)
+        return measured(band, 512) + gain_scale_ * (measured(band, fine) - measured(band, 512));
+    return measured(band, fine);
+}
+
+double DcoTable::measured(int band, double fine) const
 {
     const auto exact = bands_.find(band);
     if (exact != bands_.end())

@@ -47,7 +47,10 @@ private:
         std::vector<double> slope;  // Hz per LSB at each code
         double at(double fine) const;
     };
+    double measured(int band, double fine) const;
+
     std::map<int, Curve> bands_;
+    double gain_scale_ = 1.0;  // sensitivity runs scale every band's slope about its middle code
 };
 
 // FLICKER SOURCE

@@ -17,7 +17,7 @@ namespace {
 const char* const usage_text =
     "usage: flebo-model COMMAND --params FILE [--ratio N,...] [--tones MHZ,...] [--phases N] [name=number]...\n"
     "\n"
-    "  step       settle_ns excursion_ps overshoot_ps limit_cycle_ps   noiseless 20 ps start error\n"
+    "  step       step_settle_ns step_excursion_ps step_overshoot_ps    noiseless 20 ps start error\n"
     "  bandwidth  ugb_mhz pm_deg for each ratio                          phase-modulated reference\n"
     "  jitter     jitter_ps and each source's part                       at ratio 16 unless given\n"
     "  spur       spur_dbc                                               with the file's pd.offset_ps\n"
@@ -125,6 +125,12 @@ void run(const Options& options, const Setup& setup)
     if (command == "step" || all) {
         const double step = setup.parameters.get("step.ps", 20.0) * 1e-12;
         for (int ratio : ratios_or({default_ratio})) {
+            const Start start = prepare(setup, ratio);
+            figure("step_band", start.preset.band, 0);
+            figure("step_fine", start.preset.fine, 0);
+            figure("step_kdco_khz", start.kdco * 1e-3, 3);
+            figure("step_kp", start.gains.kp, 0);
+            figure("step_ki", start.gains.ki, 0);
             const StepResult result = step_response(setup, ratio, step, setup.parameters.get_int("step.cycles", 400));
             figure("step_settle_ns", result.settle * 1e9, 3);
             figure("step_excursion_ps", result.excursion * 1e12, 3);

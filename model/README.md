@@ -43,6 +43,7 @@ Parameters come from a file of `name = number` lines, one a line, with `#` start
 | `ref.pm_ps`, `ref.pm_hz` | ps, Hz | 0 | sinusoidal phase modulation of the reference |
 | `ref.loss_us`, `ref.loss_cycles` | us, periods | none | missing reference edges, from a time after the loop closes |
 | `dco.f.BAND.FINE` | Hz | required | measured frequency of a code, at least two codes in every measured band |
+| `dco.gain_scale` | | 1 | scales every band's slope about its middle code, for sensitivity runs |
 | `dco.tau_ps` | ps | required | time constant of the frequency after a code change |
 | `dco.code_delay_ps` | ps | required | logic clock edge to the header |
 | `dco.cell_hz`, `dco.table_cells` | Hz, cells | 0, 0 | one proportional cell, and the cells on while the table was read |
@@ -75,7 +76,7 @@ Figures are printed as `name = number`. Exit status 0 means every figure was mea
 
 | Command | Figures |
 |---|---|
-| `step` | `step_settle_ns`, `step_excursion_ps`, `step_overshoot_ps`, `step_limit_cycle_ps` |
+| `step` | `step_band`, `step_fine`, `step_kdco_khz`, `step_kp`, `step_ki` (the warm start), `step_settle_ns`, `step_excursion_ps`, `step_overshoot_ps`, `step_limit_cycle_ps` |
 | `bandwidth` | for each ratio: `ugb_mhz`, `pm_deg`, `bw_ratio`, `bw_peaking_db`, `bw_equal_share`, `bw_latency_ns`, `bw_fit_residual`, and `bw_tone_mhz`, `bw_gain_db`, `bw_phase_deg`, `bw_fit_gain_db` for each tone |
 | `jitter` | `jitter_ps`, `jitter_dco_white_ps`, `jitter_dco_flicker_ps`, `jitter_detector_ps`, `jitter_other_ps` |
 | `spur` | `spur_dbc`, `spur_floor_dbc` |
