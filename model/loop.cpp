@@ -191,7 +191,7 @@ void Loop::reference_rise(double t)
 // DETECTOR
 
 // The decision is taken on the falling reference edge, when both neighbours of the sampling instant
-// are known. The nearest feedback edge gives the timing error; one farther than half a reference
+// are known. The nearest feedback edge gives the timing error, and one farther than half a reference
 // period reads as late.
 void Loop::reference_fall(double t)
 {

@@ -116,7 +116,7 @@ double profile_jitter(const std::vector<ProfilePoint>& profile, double carrier, 
     if (from < profile.front().offset || to > profile.back().offset || !(to > from))
         throw ModelError("the integration band lies outside the profile");
 
-    // L = L0 (f/f0)^a on each piece; the phase variance is twice the integral of L.
+    // L = L0 (f/f0)^a on each piece, and the phase variance is twice the integral of L.
     double variance = 0.0;
     for (std::size_t k = 1; k < profile.size(); ++k) {
         const double f0 = profile[k - 1].offset;

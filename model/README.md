@@ -26,9 +26,9 @@ Every run starts the same way. The logic is reset, and the model writes N, KP, K
 
 Without `logic.kp` and `logic.ki`, the gains come from the trim equations with the gain at the preset code:
 
-- the sign detector's gain is K_PD = sqrt(2/pi)/sigma, with sigma from `trim.sigma_ps`;
-- the proportional step is df_p = 2 pi f_u f0 sin(PM0) / K_PD, with PM0 = atan(f_u/f_z);
-- KP = 8 df_p / K_DCO and KI = 256 KP 2 pi f_z / f_ref, both rounded.
+- the sign detector's gain is K_PD = sqrt(2/pi)/sigma, with sigma from `trim.sigma_ps`
+- the proportional step is df_p = 2 pi f_u f0 sin(PM0) / K_PD, with PM0 = atan(f_u/f_z)
+- KP = 8 df_p / K_DCO and KI = 256 KP 2 pi f_z / f_ref, both rounded
 
 These gains only start the loop. Bandwidth and margin are always measured from the loop's own timing error.
 
@@ -39,7 +39,7 @@ Parameters come from a file of `name = number` lines, one a line, with `#` start
 | Name | Unit | Default | Meaning |
 |---|---|---|---|
 | `ref.frequency_hz` | Hz | required | reference frequency |
-| `ref.step_ps`, `ref.step_us` | ps, us | 0 | reference phase step and its time after the loop closes; positive delays the reference |
+| `ref.step_ps`, `ref.step_us` | ps, us | 0 | reference phase step and its time after the loop closes, positive when it delays the reference |
 | `ref.pm_ps`, `ref.pm_hz` | ps, Hz | 0 | sinusoidal phase modulation of the reference |
 | `ref.loss_us`, `ref.loss_cycles` | us, periods | none | missing reference edges, from a time after the loop closes |
 | `dco.f.BAND.FINE` | Hz | required | measured frequency of a code, at least two codes in every measured band |
@@ -63,7 +63,7 @@ Parameters come from a file of `name = number` lines, one a line, with `#` start
 | `pd.noise_ps` | ps rms | required | input-referred noise of the detector |
 | `pd.clk_to_q_ps` | ps | required | falling reference edge to up |
 | `logic.kp`, `logic.ki` | register words | from the trim | loop gains, both or neither |
-| `trim.sigma_ps`, `trim.fu_hz`, `trim.fz_hz` | ps, Hz, Hz | required without `logic.kp` | trim targets; f_u and f_z also seed the loop fit |
+| `trim.sigma_ps`, `trim.fu_hz`, `trim.fz_hz` | ps, Hz, Hz | required without `logic.kp` | trim targets, whose f_u and f_z also seed the loop fit |
 | `loop.n` | | 16 | ratio for step, ramp, loss and cpu |
 | `loop.settle_cycles` | periods | 16 | from the warm codes to the loop closing |
 | `noise.on`, `noise.seed` | | 1, 1 | noise sources on, and the seed of every random stream |
@@ -80,7 +80,7 @@ Figures are printed as `name = number`. Exit status 0 means every figure was mea
 | `bandwidth` | for each ratio: `ugb_mhz`, `pm_deg`, `bw_ratio`, `bw_peaking_db`, `bw_equal_share`, `bw_latency_ns`, `bw_fit_residual`, and `bw_tone_mhz`, `bw_gain_db`, `bw_phase_deg`, `bw_fit_gain_db` for each tone |
 | `jitter` | `jitter_ps`, `jitter_dco_white_ps`, `jitter_dco_flicker_ps`, `jitter_detector_ps`, `jitter_other_ps` |
 | `spur` | `spur_dbc`, `spur_floor_dbc` |
-| `settle` | with a lock flag in the logic: `lock_cases`, `lock_failed`, and `lock_time_us`, `lock_worst_ratio`, `lock_worst_phase_ps` when any case locked; without one: `warm_cases`, `warm_unsettled`, and `warm_settle_us`, `warm_worst_ratio`, `warm_worst_start_ps` when any case settled |
+| `settle` | with a lock flag in the logic: `lock_cases`, `lock_failed`, and `lock_time_us`, `lock_worst_ratio`, `lock_worst_phase_ps` when any case locked, and without one `warm_cases`, `warm_unsettled`, and `warm_settle_us`, `warm_worst_ratio`, `warm_worst_start_ps` when any case settled |
 | `ramp` | `ramp_fine_min`, `ramp_fine_max`, `ramp_band_min`, `ramp_band_max`, `ramp_max_error_ps` |
 | `loss` | `loss_drift_pct`, `loss_windows` |
 | `cpu` | `cpu_s_per_us` |
@@ -102,13 +102,13 @@ Figures are printed as `name = number`. Exit status 0 means every figure was mea
 
 `make model-test` writes its parameter files into build/model/cases and runs these cases with known answers:
 
-- parameter files that are missing, empty, garbled (a letter in a number, nan, two numbers, no equals sign, a bad name, a name twice), a missing block figure, a bad table entry, and a misspelt override, each of which must fail with its message;
-- the table through its measured codes and between them, a band interpolated from its neighbours, and the preset within half an LSB of its target;
-- the free-running DCO's phase spectrum within 1 dB of its white and flicker levels in three bands;
-- the segmented adapter, proportional cells and the DSM bit;
-- a sampled linear loop of known gains (crossover 2.5, 4 and 8 MHz, latency 2 and 3 cycles) measured through a noisy reference, whose fitted crossover must match the exact value within 3 % and its margin within 1.5 degrees, and a swapped reference and feedback that must not match;
-- the crossover and margin of a known G(s) against their closed form;
-- the integral of phase-noise profiles with 1/f^2, 1/f^3 and flat pieces, and Welch spectra of white time jitter and of a random walk against their known integrals;
+- parameter files that are missing, empty, garbled (a letter in a number, nan, two numbers, no equals sign, a bad name, a name twice), a missing block figure, a bad table entry, and a misspelt override, each of which must fail with its message
+- the table through its measured codes and between them, a band interpolated from its neighbours, and the preset within half an LSB of its target
+- the free-running DCO's phase spectrum within 1 dB of its white and flicker levels in three bands
+- the segmented adapter, proportional cells and the DSM bit
+- a sampled linear loop of known gains (crossover 2.5, 4 and 8 MHz, latency 2 and 3 cycles) measured through a noisy reference, whose fitted crossover must match the exact value within 3 % and its margin within 1.5 degrees, and a swapped reference and feedback that must not match
+- the crossover and margin of a known G(s) against their closed form
+- the integral of phase-noise profiles with 1/f^2, 1/f^3 and flat pieces, and Welch spectra of white time jitter and of a random walk against their known integrals
 - the closed loop pulling in a late and an early feedback, the measured bandwidth falling as the DCO noise rises, and the worst warm start found in both orders of the ratios.
 
 The spur measurement has its own tests in tests/measure.
