@@ -131,7 +131,7 @@ void run(const Options& options, const Setup& setup)
             figure("step_kdco_khz", start.kdco * 1e-3, 3);
             figure("step_kp", start.gains.kp, 0);
             figure("step_ki", start.gains.ki, 0);
-            const StepResult result = step_response(setup, ratio, step, setup.parameters.get_int("step.cycles", 400));
+            const StepResult result = step_response(setup, ratio, step, setup.parameters.get_int("step.cycles", 82));
             figure("step_settle_ns", result.settle * 1e9, 3);
             figure("step_excursion_ps", result.excursion * 1e12, 3);
             figure("step_overshoot_ps", result.overshoot * 1e12, 3);

@@ -79,8 +79,8 @@ Start prepare(const Setup& setup, int ratio)
 
 StepResult step_response(const Setup& setup, int ratio, double step, int cycles)
 {
-    if (cycles < 100)
-        throw ModelError("a step run needs at least 100 reference cycles");
+    if (cycles < 62)
+        throw ModelError("a step run needs at least 62 reference cycles, 51 edges of them for the limit cycle");
     const Start start = prepare(setup, ratio);
     Loop loop(quiet(setup.loop), setup.table, ratio, start.gains, start.preset, step, false);
     loop.run(cycles);
@@ -89,7 +89,7 @@ StepResult step_response(const Setup& setup, int ratio, double step, int cycles)
 
     StepResult result{};
     const std::size_t count = errors.error.size();
-    for (std::size_t k = count - 50; k < count; ++k)
+    for (std::size_t k = count - 51; k < count; ++k)
         result.limit_cycle = std::max(result.limit_cycle, std::fabs(errors.error[k]));
     const double band = std::max(3 * result.limit_cycle, 1 * ps);
     result.settle = measure::settling_time(errors, band, record.closed, 10);

@@ -39,7 +39,7 @@ struct StepResult {
     double settle;       // s, to a band of three times the limit cycle, at least 1 ps
     double excursion;    // s, largest edge error
     double overshoot;    // s, largest edge error against the step's sign
-    double limit_cycle;  // s, largest edge error in the last 50 cycles
+    double limit_cycle;  // s, largest edge error over the last 50 cycles (51 edges)
 };
 
 StepResult step_response(const Setup& setup, int ratio, double step, int cycles);

@@ -68,7 +68,7 @@ Parameters come from a file of `name = number` lines, one a line, with `#` start
 | `loop.settle_cycles` | periods | 16 | from the warm codes to the loop closing |
 | `noise.on`, `noise.seed` | | 1, 1 | noise sources on, and the seed of every random stream |
 
-Run lengths have defaults that the bench can override: `step.ps` (20), `step.cycles` (400), `bw.amplitude_ps` (1.5), `bw.settle_cycles` (2000), `bw.cycles` (100000), `jitter.settle_cycles` (2000), `jitter.cycles` (100000), `jitter.segment` (2^19 samples), `spur.settle_cycles` (2000), `spur.cycles` (20000), `settle.max_cycles` (10000), `settle.band_ps` (5), `settle.hold` (50), `ramp.settle_cycles` (2000), `loss.settle_cycles` (2000), `loss.cycles` (64) and `cpu.us` (10).
+Run lengths have defaults that the bench can override: `step.ps` (20), `step.cycles` (82), `bw.amplitude_ps` (1.5), `bw.settle_cycles` (2000), `bw.cycles` (100000), `jitter.settle_cycles` (2000), `jitter.cycles` (100000), `jitter.segment` (2^19 samples), `spur.settle_cycles` (2000), `spur.cycles` (20000), `settle.max_cycles` (10000), `settle.band_ps` (5), `settle.hold` (50), `ramp.settle_cycles` (2000), `loss.settle_cycles` (2000), `loss.cycles` (64) and `cpu.us` (10).
 
 ## Commands and figures
 
@@ -90,7 +90,7 @@ Figures are printed as `name = number`. Exit status 0 means every figure was mea
 
 ### Definitions
 
-- **Step.** Noiseless, from the warm start with the feedback `step.ps` late. The edge errors t_fb - t_ref of every reference edge come from `edge_errors` in src/measure, as in the transistor loop bench. The limit cycle is the largest error in the last 50 cycles, the settling band is three times that and at least 1 ps, and the settling time from the loop closing is `settling_time` with a hold of 10 edges. The excursion is the largest error of either sign, which includes the step itself, and the overshoot the largest error against the step's sign.
+- **Step.** Noiseless, from the warm start with the feedback `step.ps` late. The edge errors t_fb - t_ref of every reference edge come from `edge_errors` in src/measure, as in the transistor loop bench. The limit cycle is the largest error over the last 50 cycles (51 edges), the settling band is three times that and at least 1 ps, and the settling time from the loop closing is `settling_time` with a hold of 10 edges. The excursion is the largest error of either sign, which includes the step itself, and the overshoot the largest error against the step's sign. The limit cycle, and so the band, depends on how long the run lasts, so `step.cycles` must match the transistor run. The default of 82 edges matches the loop bench's 80 cycles after its step, whose lock window holds the last 51 edges.
 - **Bandwidth and phase margin.** Each tone runs its own loop with the noise on, the reference phase-modulated by `bw.amplitude_ps` at that tone (rounded to whole periods of the record). The loop's own noise keeps the sign detector linear, and the small modulation adds about 1 ps rms to it. After `bw.settle_cycles`, the feedback's phase is correlated with the reference's over `bw.cycles`, which gives the closed-loop response H at the tone. G(s) = K (1 + s/w_z) e^(-s tau) / s^2 is fitted to all tones by least squares on G/(1 + G), and the crossover and margin are read from the fitted G. The bandwidth therefore never comes from the trim registers. The share of equal consecutive detector decisions is printed beside it for the gain trim's target.
 - **Random jitter.** At N = 16 (4.0 GHz) with every noise source on, the excess time of every DCO edge against 1/(N f_ref) gives a Welch spectrum (Hann window, half-overlapped segments of 2^19 samples, a straight line removed from each). It is integrated from 10 kHz to 125 MHz. The lowest bin is 7.6 kHz wide at 4 GHz. The parts come from each source's open-loop spectrum through the fitted loop of the same ratio, the DCO's through 1/(1 + G) and the detector's input noise through G/(1 + G). Whatever the total holds beyond them is printed as `jitter_other_ps`, which covers the bang-bang dither and the DSM. This is an estimate from device noise, and the reference is noiseless.
 - **Reference spur.** With the noise on and the file's detector offset, the output's rising edges over `spur.cycles` go to `spur_level` in src/measure at an offset of f_ref. The floor is the mean of the same reading at eight offsets within 0.8 % of f_ref. A spur within a few dB of its floor is a bound, not a level.
