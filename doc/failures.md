@@ -75,4 +75,4 @@ Runs are model runs at tt with the DCO table of the dco bench and assumed figure
 - **Spur read at the noise floor.** Over 20000 reference cycles the noise near 250 MHz in one bin is about -90 dBc, so the reference spur of about -88 dBc is a bound. The floor is printed beside the spur. A noiseless run reads -89 dBc against a floor of -118 dBc.
 - **A temperature ramp pushed the fine code to 0.** From 25 to 60 C over 400 us the ring gains 3.9 %, more than the 376 LSB left below the warm code, and the loop lost lock (edge error near 2 ns). flebo_ctrl has no tracking handover yet, and that handover is the fix.
 - **Warm start took up to 17 us.** From half a reference period of start error, the present logic slews the phase at its tracking gains. The divider restart on a reference edge and the acquisition gear are the fix, and neither is in the logic yet.
-- **Settling after the step moved 20 % with the DCO gain.** With KP and KI held at 21 and 162, scaling every band's slope by 0.95 moved the settling time from 100 to 120 ns, and by 1.05 to 104 ns, while the excursion moved under 1 %. The band is three times the limit cycle of the same run, which itself moved from 1.29 to 1.69 ps, and settling is counted in whole reference cycles. Moving the code delay by a whole nanosecond moved settling by only 4 %. There is no fix yet, and the agreement rows must be judged with the DCO gain measured at the loop's own step limit.
+- **Settling after the step moved 20 % with the DCO gain.** Over 400 cycles, with KP and KI held at 21 and 162, scaling every band's slope by 0.95 moved the settling time from 100 to 120 ns, while the excursion moved under 1 %. The band was three times a limit cycle read long after the step (1.29 to 1.69 ps), so a small change in it moved the settling edge by whole cycles. The step run now lasts 82 edges like the loop bench, whose window still holds the first overshoot, and the same scaling moves settling from 84 to 84 and 88 ns (0.95 and 1.05). A code delay 1 ns longer does not move it.

@@ -124,7 +124,7 @@ These figures come from the model on this branch at tt. The DCO table is the 64 
 | random jitter at 4.0 GHz | 2.89 ps rms | at most 5 |
 | reference spur | -87.7 dBc, floor -89.7 dBc | at most -35 |
 | warm start, worst of 112 cases | 16.9 us | none |
-| 20 ps step, settling and excursion | 100 ns, 20.0 ps | none |
+| 20 ps step, settling and excursion, 82 edges | 84 ns, 20.0 ps | none |
 | CPU time | 2.3 ms for 1 us | none |
 
 The crossover sits above the row because the detector sees less jitter than the 4 ps that the trim assumes, which is the case that the gain trim's adaptation must correct. The warm start takes up to 17 us from half a period of start error because the present logic has no divider restart on a reference edge and no acquisition gear.
