@@ -187,6 +187,7 @@ DcoSettings dco_settings(const Parameters& parameters)
     settings.table_supply = parameters.get("dco.table_vdd");
     settings.temperature_slope = parameters.get("dco.temp_slope_per_c");
     settings.supply_slope = parameters.get("dco.vdd_slope_per_v");
+    settings.offset = parameters.get("dco.offset_ppm", 0.0) * 1e-6;
 
     // L(f) = f0^2 D / f^2 for white frequency noise. The level comes either as L at one offset or as
     // the noise bench's S_phi = white / f^2 + flicker / f^3, both at a given carrier.
@@ -232,7 +233,7 @@ double Dco::target() const
 {
     const double cells = (code_.cells - settings_.table_cells) * settings_.cell_hz;
     const double hz = table_.frequency(code_.band, code_.fine + code_.dith) + cells;
-    return hz * (1 + settings_.temperature_slope * (temperature_ - settings_.table_temperature)) *
+    return hz * (1 + settings_.offset) * (1 + settings_.temperature_slope * (temperature_ - settings_.table_temperature)) *
            (1 + settings_.supply_slope * (supply_ - settings_.table_supply));
 }
 

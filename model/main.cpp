@@ -15,7 +15,8 @@ using namespace flebo::model;
 namespace {
 
 const char* const usage_text =
-    "usage: flebo-model COMMAND --params FILE [--ratio N,...] [--tones MHZ,...] [--phases N] [name=number]...\n"
+    "usage: flebo-model COMMAND --params FILE [--ratio N,...] [--tones MHZ,...] [--phases N] [--trace]\n"
+    "                   [name=number]...\n"
     "\n"
     "  step       step_settle_ns step_excursion_ps step_overshoot_ps    noiseless 20 ps start error\n"
     "  bandwidth  ugb_mhz pm_deg for each ratio                          phase-modulated reference\n"
@@ -69,6 +70,7 @@ struct Options {
     std::vector<int> ratios;
     std::vector<double> tones{0.5e6, 1e6, 2e6, 3e6, 4e6, 5e6, 6e6, 8e6, 12e6, 20e6};
     int phases = 16;
+    bool trace = false;
     std::vector<std::string> overrides;
 };
 
@@ -85,7 +87,9 @@ Options parse(int argc, char** argv)
         return options;
     for (int i = 2; i < argc; ++i) {
         const std::string word = argv[i];
-        if (word.compare(0, 2, "--") == 0) {
+        if (word == "--trace") {
+            options.trace = true;
+        } else if (word.compare(0, 2, "--") == 0) {
             if (i + 1 >= argc)
                 throw UsageError("option " + word + " needs a value");
             const std::string value = argv[++i];
@@ -136,6 +140,9 @@ void run(const Options& options, const Setup& setup)
             figure("step_excursion_ps", result.excursion * 1e12, 3);
             figure("step_overshoot_ps", result.overshoot * 1e12, 3);
             figure("step_limit_cycle_ps", result.limit_cycle * 1e12, 3);
+            if (options.trace)
+                for (double error : result.errors)
+                    figure("step_error_ps", error * 1e12, 3);
         }
     }
 

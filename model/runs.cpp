@@ -94,6 +94,7 @@ StepResult step_response(const Setup& setup, int ratio, double step, int cycles)
     const double band = std::max(3 * result.limit_cycle, 1 * ps);
     result.settle = measure::settling_time(errors, band, record.closed, 10);
     result.excursion = errors.max_abs;
+    result.errors = errors.error;
     for (double error : errors.error)
         result.overshoot = std::max(result.overshoot, step > 0 ? -error : error);
     return result;

@@ -40,6 +40,7 @@ struct StepResult {
     double excursion;    // s, largest edge error
     double overshoot;    // s, largest edge error against the step's sign
     double limit_cycle;  // s, largest edge error over the last 50 cycles (51 edges)
+    std::vector<double> errors;  // s, every edge from the loop closing
 };
 
 StepResult step_response(const Setup& setup, int ratio, double step, int cycles);

@@ -361,6 +361,11 @@ void adapter_cases()
         dco.set_code(2e-9, code);
         check.near("dith", dco.frequency(2e-9 + 50 * settings.tau) - base, table.frequency(16, 501) - table.frequency(16, 500),
                    1e-3);
+
+        parameters.set("dco.offset_ppm", -115);
+        Dco slow(table, dco_settings(parameters), 1);
+        slow.set_code(0.0, DcoCode{16, 500, 0, 16});
+        check.near("offset ppm", (slow.frequency(0.0) / base - 1) * 1e6, -115, 1e-6);
     });
 }
 

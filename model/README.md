@@ -44,6 +44,7 @@ Parameters come from a file of `name = number` lines, one a line, with `#` start
 | `ref.loss_us`, `ref.loss_cycles` | us, periods | none | missing reference edges, from a time after the loop closes |
 | `dco.f.BAND.FINE` | Hz | required | measured frequency of a code, at least two codes in every measured band |
 | `dco.gain_scale` | | 1 | scales every band's slope about its middle code, for sensitivity runs |
+| `dco.offset_ppm` | ppm | 0 | frequency error of the whole table in the run, so the warm codes miss their target as a transistor preset can |
 | `dco.tau_ps` | ps | required | time constant of the frequency after a code change |
 | `dco.code_delay_ps` | ps | required | logic clock edge to the header |
 | `dco.cell_hz`, `dco.table_cells` | Hz, cells | 0, 0 | one proportional cell, and the cells on while the table was read |
@@ -86,7 +87,7 @@ Figures are printed as `name = number`. Exit status 0 means every figure was mea
 | `cpu` | `cpu_s_per_us` |
 | `all` | step, bandwidth at N = 10, 13 and 16, jitter, spur, settle and cpu |
 
-`--ratio` gives the ratios (bandwidth defaults to 10, 13 and 16, settle to 10 to 16, jitter and spur to 16), `--tones` the modulation frequencies in MHz (0.5 to 20 MHz in ten steps by default) and `--phases` the start phases of the settle run (16).
+`--ratio` gives the ratios (bandwidth defaults to 10, 13 and 16, settle to 10 to 16, jitter and spur to 16), `--tones` the modulation frequencies in MHz (0.5 to 20 MHz in ten steps by default) and `--phases` the start phases of the settle run (16). `--trace` adds `step_error_ps` for every edge of the step run.
 
 ### Definitions
 
