@@ -129,3 +129,5 @@ These figures come from the model on this branch at tt. The DCO table is the 64 
 | CPU time | 2.3 ms for 1 us | none |
 
 The crossover sits above the row because the detector sees less jitter than the 4 ps that the trim assumes, which is the case that the gain trim's adaptation must correct. The warm start takes up to 17 us from half a period of start error because the present logic has no divider restart on a reference edge and no acquisition gear.
+
+We also ran the transistor loop bench at tt (`signoff sim signoff/flebo.toml loop --corner tt`, schematic). It aborted 219 ns into its 365 ns with a time step too small inside the detector, 43 cycles after the 20 ps step, so it gave no settling time. Over those cycles its edge error rose to 21.6 ps and fell to 5.4 ps. The model with the bench's KP and KI (22 and 170) and the table 115 ppm slow follows it within 1 ps from cycle 8 on. From an exact preset the model crosses zero after 29 cycles, so the start's frequency error dominates the comparison.
