@@ -116,18 +116,26 @@ The spur measurement has its own tests in tests/measure.
 
 ## First runs
 
-These figures come from the model on this branch at tt. The DCO table is the 64 codes of the dco bench at tt (`signoff sim signoff/flebo.toml dco --corner tt`, schematic, bands read 5 ns after a 20 ns warm-up, which R19 of the design review found unsettled). Every other block figure was assumed, since no bench writes them yet: white noise of -83.3 dBc/Hz at 1 MHz from 4 GHz (the ring figure of merit of -146 dB at 8.5 mW), a 300 kHz flicker corner, a detector flip point of -0.07 ps with 0.5 ps of noise, a 0.2 ps window and 60 ps from the falling reference edge, 300 ps for the DCO's time constant, 40 ps from a logic edge to the header, 45 ps and 40 ps for the divider and tap delays, and the trim targets of 4 ps, 4 MHz and 1.2 MHz.
+These figures come from the model on this branch. Each corner's DCO table is the 64 codes of the dco bench at that corner (`signoff sim signoff/flebo.toml dco --corner tt`, and the same at ss, schematic), read 5 ns after each code change following a 20 ns warm-up, which R19 of the design review found unsettled. The dco bench aborted at ff with a time step too small at the dco_en code line, so there is no ff table. Every other block figure was assumed, since no bench writes them yet:
 
-| Figure | Value | Row |
-|---|---|---|
-| crossover at N = 10, 13, 16 | 5.27, 5.10, 5.06 MHz | 2.5 to 5 MHz |
-| phase margin at N = 10, 13, 16 | 61.2, 61.9, 62.2 degrees | at least 50 |
-| random jitter at 4.0 GHz | 2.89 ps rms | at most 5 |
-| reference spur | -87.7 dBc, floor -89.7 dBc | at most -35 |
-| warm start, worst of 112 cases | 16.9 us | none |
-| 20 ps step, settling and excursion, 82 edges | 84 ns, 20.0 ps | none |
-| CPU time | 2.3 ms for 1 us | none |
+- white DCO noise of -83.3 dBc/Hz at 1 MHz from 4 GHz at tt (the ring figure of merit of -146 dB at 8.5 mW), and -82.0 dBc/Hz at ss for its higher temperature, with a 300 kHz flicker corner at both
+- a detector flip point of -0.07 ps at tt and -0.36 ps at ss (the detector's trim results), 0.5 ps of noise, a 0.2 ps window and 60 ps from the falling reference edge
+- 300 ps for the DCO's time constant, 40 ps from a logic edge to the header, and 45 ps and 40 ps for the divider and tap delays
+- the trim targets of 4 ps, 4 MHz and 1.2 MHz
 
-The crossover sits above the row because the detector sees less jitter than the 4 ps that the trim assumes, which is the case that the gain trim's adaptation must correct. The warm start takes up to 17 us from half a period of start error because the present logic has no divider restart on a reference edge and no acquisition gear.
+| Figure | tt | ss | Row |
+|---|---|---|---|
+| DCO gain at the 4 GHz preset | 184.6 kHz (band 14, fine 713) | 99.0 kHz (band 20, fine 258) | none |
+| KP, KI from the trim | 21, 162 | 39, 301 | none |
+| crossover at N = 10, 13, 16 | 5.27, 5.10, 5.06 MHz | 4.44, 4.19, 4.18 MHz | 2.5 to 5 MHz |
+| phase margin at N = 10, 13, 16 | 61.2, 61.9, 62.2 degrees | 62.8, 63.3, 63.3 degrees | at least 50 |
+| equal consecutive decisions at N = 16 | 0.846 | 0.857 | none |
+| random jitter at 4.0 GHz | 2.89 ps rms | 3.70 ps rms | at most 5 |
+| reference spur, against its floor | -87.7 dBc, floor -89.7 dBc | -87.3 dBc, floor -88.4 dBc | at most -35 |
+| warm start, worst of 112 cases | 16.9 us | 17.2 us | none |
+| 20 ps step over 82 edges, settling and excursion | 84 ns, 20.0 ps | 100 ns, 20.1 ps | none |
+| CPU time for 1 us | 2.3 ms | 2.6 ms | none |
+
+The crossover at tt sits above the row because the detector sees less jitter than the 4 ps that the trim assumes, which is the case that the gain trim's adaptation must correct. The warm start takes up to 17 us from half a period of start error because the present logic has no divider restart on a reference edge and no acquisition gear.
 
 We also ran the transistor loop bench at tt (`signoff sim signoff/flebo.toml loop --corner tt`, schematic). It aborted 219 ns into its 365 ns with a time step too small inside the detector, 43 cycles after the 20 ps step, so it gave no settling time. Over those cycles its edge error rose to 21.6 ps and fell to 5.4 ps. The model with the bench's KP and KI (22 and 170) and the table 115 ppm slow follows it within 1 ps from cycle 8 on. From an exact preset the model crosses zero after 29 cycles, so the start's frequency error dominates the comparison.
