@@ -68,7 +68,7 @@ Each entry gives what failed, its cause and the fix. Runs are schematic simulati
 
 ## Loop model
 
-Runs are model runs at tt with the DCO table of the dco bench and assumed figures for the other blocks, as the model's README lists them.
+Runs are model runs at N = 16, either with the parameter set of the model's tests (the first three notes) or with the DCO table of the dco bench at tt and the assumed figures that the model's README lists.
 
 - **Closed-loop response scattered.** With a 1 ps tone over 20000 reference cycles, the gain read +1.6 dB at 2 MHz and +0.5 dB at 3 MHz, with the phase jumping from -7 to -36 degrees, and the fit's residual was 0.11. The loop's own noise in one bin of that record was about 0.14 ps against the 1 ps tone. Each tone now runs 1.5 ps over 100000 cycles, which gives a residual of 0.03 to 0.05.
 - **Flicker noise cost most of the run time.** Nineteen first-order processes drew a Gaussian number on every DCO cycle, 6.5 ms of CPU per simulated microsecond. The flicker part now moves once every eight cycles and stops at 100 MHz, where it is far below the white part, giving 1.8 to 2.5 ms.
