@@ -72,7 +72,7 @@ Runs are model runs at N = 16, either with the parameter set of the model's test
 
 - **Closed-loop response scattered.** With a 1 ps tone over 20000 reference cycles, the gain read +1.6 dB at 2 MHz and +0.5 dB at 3 MHz, with the phase jumping from -7 to -36 degrees, and the fit's residual was 0.11. The loop's own noise in one bin of that record was about 0.14 ps against the 1 ps tone. Each tone now runs 1.5 ps over 100000 cycles, which gives a residual of 0.03 to 0.05.
 - **Flicker noise cost most of the run time.** Nineteen first-order processes drew a Gaussian number on every DCO cycle, 6.5 ms of CPU per simulated microsecond. The flicker part now moves once every eight cycles and stops at 100 MHz, where it is far below the white part, giving 1.8 to 2.5 ms.
-- **Spur read at the noise floor.** Over 20000 reference cycles the noise near 250 MHz in one bin is about -90 dBc, so the reference spur of about -88 dBc is a bound. The floor is printed beside the spur. A noiseless run reads -89 dBc against a floor of -118 dBc.
+- **Spur read at the noise floor.** Over 20000 reference cycles the noise near 250 MHz in one bin is about -90 dBc, so the reference spur read there (-89.2 dBc against a floor of -90.5 dBc) is a bound. The floor is printed beside the spur. A noiseless run reads -89 dBc against a floor of -118 dBc.
 - **A temperature ramp pushed the fine code to 0.** With the tt table at N = 16, a ramp from 25 to 35 C over 2 ms was followed (fine code 715 down to 474, edge error within 1.9 ps), but a ramp from 25 to 125 C drove the fine code to 0 and the loop lost lock (edge error near 2 ns). The ring gains about 0.11 % a degree, and flebo_ctrl has no tracking handover yet. That handover is the fix.
 - **Warm start took up to 17 us.** From half a reference period of start error, the present logic slews the phase at its tracking gains. The divider restart on a reference edge and the acquisition gear are the fix, and neither is in the logic yet.
 - **Settling after the step moved 20 % with the DCO gain.** Over 400 cycles, with KP and KI held at 21 and 162, scaling every band's slope by 0.95 moved the settling time from 100 to 120 ns, while the excursion moved under 1 %. The band was three times a limit cycle read long after the step (1.29 to 1.69 ps), so a small change in it moved the settling edge by whole cycles. The step run now lasts 82 edges like the loop bench, whose window still holds the first overshoot, and the same scaling moves settling from 84 to 84 and 88 ns (0.95 and 1.05). A code delay 1 ns longer does not move it.
