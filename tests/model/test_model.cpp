@@ -553,6 +553,22 @@ void loop_cases()
                                                              std::to_string(low.crossover));
     });
 
+    test("loop jitter: the simulated total holds the DCO's parts through the fitted loop, and not twice them", [](Check& check) {
+        Parameters parameters = typical();
+        parameters.set("bw.cycles", 30000);
+        parameters.set("jitter.cycles", 70000);
+        const Setup setup(parameters);
+        const Bandwidth response = bandwidth(setup, 16, {1e6, 2e6, 4e6, 6e6, 10e6});
+        const Jitter result = jitter(setup, 16, response.fit);
+        double parts = 0.0;
+        for (const auto& [name, value] : result.parts)
+            if (name != "other")
+                parts += value * value;
+        const double share = result.total / std::sqrt(parts);
+        check.that(share > 1.0 && share < 1.5, "total over the linear parts is " + std::to_string(share));
+        check.that(result.total > 1 * ps && result.total < 5 * ps, "total " + std::to_string(result.total / ps) + " ps");
+    });
+
     test("warm start: the worst case is the same in both orders of the ratios", [](Check& check) {
         Parameters parameters = typical();
         parameters.set("settle.max_cycles", 3000);

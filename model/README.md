@@ -110,7 +110,7 @@ Figures are printed as `name = number`. Exit status 0 means every figure was mea
 - a sampled linear loop of known gains (crossover 2.5, 4 and 8 MHz, latency 2 and 3 cycles) measured through a noisy reference, whose fitted crossover must match the exact value within 3 % and its margin within 1.5 degrees, and a swapped reference and feedback that must not match
 - the crossover and margin of a known G(s) against their closed form
 - the integral of phase-noise profiles with 1/f^2, 1/f^3 and flat pieces, and Welch spectra of white time jitter and of a random walk against their known integrals
-- the closed loop pulling in a late and an early feedback, the measured bandwidth falling as the DCO noise rises, and the worst warm start found in both orders of the ratios.
+- the closed loop pulling in a late and an early feedback, the measured bandwidth falling as the DCO noise rises, the simulated jitter between 1 and 1.5 times its linear parts through the fitted loop, the worst warm start found in both orders of the ratios, and a cold start that fails while the logic has no sequencer.
 
 The spur measurement has its own tests in tests/measure.
 
