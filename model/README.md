@@ -18,11 +18,11 @@ Every block is a small class, and events pass between them through one time-orde
 - **Detector.** On each rising reference edge the detector compares the nearest feedback edge with the reference. It decides up when t_fb - t_ref exceeds its flip point (`pd.offset_ps`), adds its own input noise first, and tosses a seeded coin inside its metastable window. The decision reaches the logic `pd.clk_to_q_ps` after the falling reference edge, as the retiming flop gives it.
 - **Logic.** flebo_ctrl runs on the reference and tap clocks. Its code outputs reach the DCO `dco.code_delay_ps` after the clock edge. The DSM is the RTL's own.
 
-`model/logic.cpp` is the only file that knows the logic's ports and registers. The present flebo_ctrl drives a binary coarse code and a ten-bit fine code, and sends the proportional step through the fine code, so the adapter switches no proportional cell. For the segmented ports (ct, ft, fl, pp) the adapter already holds `segmented_code()`, which counts the units of each port. Only `Logic::outputs()` and the register writes change when the new logic lands.
+`model/logic.cpp` is the only file that knows the logic's ports and registers. The present flebo_ctrl drives a binary coarse code and a ten-bit fine code, and sends the proportional step through the fine code, so the adapter switches no proportional cell. For the segmented ports (ct, ft, fl, pp) the adapter already holds `segmented_code()`, which counts the units of each port. When the new logic lands, only `Logic::outputs()`, the register writes, `start_cold()` and `has_lock_flag()` change.
 
 ## Warm start
 
-Every run starts the same way. The logic is reset, and the model writes N, KP, KI and the warm codes through the register port once the reset synchronisers have released. The warm codes are the band and fine code nearest the target in the table, with the fine code nearest the middle of its range. After `loop.settle_cycles` reference cycles the reference is moved so that its next edge leads the feedback by the start error, and the loop closes on that edge. The transistor loop bench starts the same way, from preset codes with the feedback late.
+Every run except a cold start begins the same way. The logic is reset, and the model writes N, KP, KI and the warm codes through the register port once the reset synchronisers have released. The warm codes are the band and fine code nearest the target in the table, with the fine code nearest the middle of its range. After `loop.settle_cycles` reference cycles the reference is moved so that its next edge leads the feedback by the start error, and the loop closes on that edge. The transistor loop bench starts the same way, from preset codes with the feedback late.
 
 Without `logic.kp` and `logic.ki`, the gains come from the trim equations with the gain at the preset code:
 
