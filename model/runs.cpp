@@ -107,9 +107,9 @@ StepResult step_response(const Setup& setup, int ratio, double step, int cycles)
 Bandwidth bandwidth(const Setup& setup, int ratio, const std::vector<double>& tones)
 {
     const Parameters& parameters = setup.parameters;
-    const double amplitude = parameters.get("bw.amplitude_ps", 1.5) * ps;
+    const double amplitude = parameters.get("bw.amplitude_ps", 0.75) * ps;
     const int settle = count_of(parameters, "bw.settle_cycles", 2000);
-    const int cycles = count_of(parameters, "bw.cycles", 100000);
+    const int cycles = count_of(parameters, "bw.cycles", 200000);
     const Start start = prepare(setup, ratio);
     const double period = 1.0 / setup.loop.reference.frequency;
     if (!setup.loop.dco.noise)

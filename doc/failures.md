@@ -70,7 +70,8 @@ Each entry gives what failed, its cause and the fix. Runs are schematic simulati
 
 Runs are model runs at N = 16, either with the parameter set of the model's tests (the first three notes) or with the DCO table of the dco bench at tt and the assumed figures that the model's README lists.
 
-- **Closed-loop response scattered.** With a 1 ps tone over 20000 reference cycles, the gain read +1.6 dB at 2 MHz and +0.5 dB at 3 MHz, with the phase jumping from -7 to -36 degrees, and the fit's residual was 0.11. The loop's own noise in one bin of that record was about 0.14 ps against the 1 ps tone. Each tone now runs 1.5 ps over 100000 cycles, which gives a residual of 0.03 to 0.05.
+- **Closed-loop response scattered.** With a 1 ps tone over 20000 reference cycles, the gain read +1.6 dB at 2 MHz and +0.5 dB at 3 MHz, with the phase jumping from -7 to -36 degrees, and the fit's residual was 0.11. The loop's own noise in one bin of that record was about 0.14 ps against the 1 ps tone. Each tone first ran 1.5 ps over 100000 cycles, which gave a residual of 0.03 to 0.05.
+- **The tone lowered the bandwidth it measured.** With the tt table at N = 16 the crossover read 5.37 MHz with a 0.75 ps tone, 5.06 MHz with 1.5 ps and 4.47 MHz with 3 ps, because the tone adds to the jitter that the sign detector sees. Each tone now runs 0.75 ps over 200000 cycles, about 1.5 % below the small-signal value by the same trend.
 - **Flicker noise cost most of the run time.** Nineteen first-order processes drew a Gaussian number on every DCO cycle, 6.5 ms of CPU per simulated microsecond. The flicker part now moves once every eight cycles and stops at 100 MHz, where it is far below the white part, giving 1.8 to 2.5 ms.
 - **Spur read at the noise floor.** Over 20000 reference cycles the noise near 250 MHz in one bin is about -90 dBc, so the reference spur read there (-89.2 dBc against a floor of -90.5 dBc) is a bound. The floor is printed beside the spur. A noiseless run reads -89 dBc against a floor of -118 dBc.
 - **A temperature ramp pushed the fine code to 0.** With the tt table at N = 16, a ramp from 25 to 35 C over 2 ms was followed (fine code 715 down to 474, edge error within 1.9 ps), but a ramp from 25 to 125 C drove the fine code to 0 and the loop lost lock (edge error near 2 ns). The ring gains about 0.11 % a degree, and flebo_ctrl has no tracking handover yet. That handover is the fix.

@@ -69,7 +69,7 @@ Parameters come from a file of `name = number` lines, one a line, with `#` start
 | `loop.settle_cycles` | periods | 16 | from the warm codes to the loop closing |
 | `noise.on`, `noise.seed` | | 1, 1 | noise sources on, and the seed of every random stream |
 
-Run lengths have defaults that the bench can override: `step.ps` (20), `step.cycles` (82), `bw.amplitude_ps` (1.5), `bw.settle_cycles` (2000), `bw.cycles` (100000), `jitter.settle_cycles` (2000), `jitter.cycles` (100000), `jitter.segment` (2^19 samples), `spur.settle_cycles` (2000), `spur.cycles` (20000), `settle.max_cycles` (10000), `settle.band_ps` (5), `settle.hold` (50), `ramp.settle_cycles` (2000), `loss.settle_cycles` (2000), `loss.cycles` (64) and `cpu.us` (10).
+Run lengths have defaults that the bench can override: `step.ps` (20), `step.cycles` (82), `bw.amplitude_ps` (0.75), `bw.settle_cycles` (2000), `bw.cycles` (200000), `jitter.settle_cycles` (2000), `jitter.cycles` (100000), `jitter.segment` (2^19 samples), `spur.settle_cycles` (2000), `spur.cycles` (20000), `settle.max_cycles` (10000), `settle.band_ps` (5), `settle.hold` (50), `ramp.settle_cycles` (2000), `loss.settle_cycles` (2000), `loss.cycles` (64) and `cpu.us` (10).
 
 ## Commands and figures
 
@@ -92,7 +92,7 @@ Figures are printed as `name = number`. Exit status 0 means every figure was mea
 ### Definitions
 
 - **Step.** Noiseless, from the warm start with the feedback `step.ps` late. The edge errors t_fb - t_ref of every reference edge come from `edge_errors` in src/measure, as in the transistor loop bench. The limit cycle is the largest error over the last 50 cycles (51 edges), the settling band is three times that and at least 1 ps, and the settling time from the loop closing is `settling_time` with a hold of 10 edges. The excursion is the largest error of either sign, which includes the step itself, and the overshoot the largest error against the step's sign. The limit cycle, and so the band, depends on how long the run lasts, so `step.cycles` must match the transistor run. The default of 82 edges matches the loop bench's 80 cycles after its step, whose lock window holds the last 51 edges.
-- **Bandwidth and phase margin.** Each tone runs its own loop with the noise on, the reference phase-modulated by `bw.amplitude_ps` at that tone (rounded to whole periods of the record). The loop's own noise keeps the sign detector linear, and the small modulation adds about 1 ps rms to it. After `bw.settle_cycles`, the feedback's phase is correlated with the reference's over `bw.cycles`, which gives the closed-loop response H at the tone. G(s) = K (1 + s/w_z) e^(-s tau) / s^2 is fitted to all tones by least squares on G/(1 + G), and the crossover and margin are read from the fitted G. The bandwidth therefore never comes from the trim registers. The share of equal consecutive detector decisions is printed beside it for the gain trim's target.
+- **Bandwidth and phase margin.** Each tone runs its own loop with the noise on, the reference phase-modulated by `bw.amplitude_ps` at that tone (rounded to whole periods of the record). The loop's own noise keeps the sign detector linear. The modulation adds to the jitter that the detector sees and so lowers its gain, which is why it is small: at tt and N = 16 the crossover read 5.37 MHz with 0.75 ps, 5.06 MHz with 1.5 ps and 4.47 MHz with 3 ps. After `bw.settle_cycles`, the feedback's phase is correlated with the reference's over `bw.cycles`, which gives the closed-loop response H at the tone. G(s) = K (1 + s/w_z) e^(-s tau) / s^2 is fitted to all tones by least squares on G/(1 + G), and the crossover and margin are read from the fitted G. The bandwidth therefore never comes from the trim registers. The share of equal consecutive detector decisions is printed beside it for the gain trim's target.
 - **Random jitter.** At N = 16 (4.0 GHz) with every noise source on, the excess time of every DCO edge against 1/(N f_ref) gives a Welch spectrum (Hann window, half-overlapped segments of 2^19 samples, a straight line removed from each). It is integrated from 10 kHz to 125 MHz. The lowest bin is 7.6 kHz wide at 4 GHz. The parts come from each source's open-loop spectrum through the fitted loop of the same ratio, the DCO's through 1/(1 + G) and the detector's input noise through G/(1 + G). Whatever the total holds beyond them is printed as `jitter_other_ps`, which covers the bang-bang dither and the DSM. This is an estimate from device noise, and the reference is noiseless.
 - **Reference spur.** With the noise on and the file's detector offset, the output's rising edges over `spur.cycles` go to `spur_level` in src/measure at an offset of f_ref. The floor is the mean of the same reading at eight offsets within 0.8 % of f_ref. A spur within a few dB of its floor is a bound, not a level.
 - **Lock time.** With a lock flag in the logic, each case starts from reset with the noise on and no warm codes, and the logic calibrates itself. The reference phase is spread over one period, and the time runs from reset to the first reference edge that finds the flag up. A case that has not locked within `settle.max_cycles` counts as failed. The present logic has neither a sequencer nor a flag, so a cold start fails with a message.
@@ -127,9 +127,9 @@ These figures come from the model on this branch. Each corner's DCO table is the
 |---|---|---|---|
 | DCO gain at the 4 GHz preset | 184.6 kHz (band 14, fine 713) | 99.0 kHz (band 20, fine 258) | none |
 | KP, KI from the trim | 21, 162 | 39, 301 | none |
-| crossover at N = 10, 13, 16 | 5.27, 5.10, 5.06 MHz | 4.44, 4.19, 4.18 MHz | 2.5 to 5 MHz |
-| phase margin at N = 10, 13, 16 | 61.2, 61.9, 62.2 degrees | 62.8, 63.3, 63.3 degrees | at least 50 |
-| equal consecutive decisions at N = 16 | 0.846 | 0.857 | none |
+| crossover at N = 10, 13, 16 | 5.55, 5.38, 5.37 MHz | 4.68, 4.39, 4.43 MHz | 2.5 to 5 MHz |
+| phase margin at N = 10, 13, 16 | 61.0, 61.0, 62.4 degrees | 63.1, 62.6, 63.9 degrees | at least 50 |
+| equal consecutive decisions at N = 16 | 0.838 | 0.851 | none |
 | random jitter at 4.0 GHz | 2.89 ps rms | 3.70 ps rms | at most 5 |
 | reference spur, against its floor | -87.7 dBc, floor -89.7 dBc | -87.3 dBc, floor -88.4 dBc | at most -35 |
 | warm start, worst of 112 cases | 16.9 us | 17.2 us | none |
