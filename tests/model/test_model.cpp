@@ -447,8 +447,8 @@ void response_cases()
 
     const std::vector<double> tones{0.5e6, 1e6, 2e6, 3e6, 4e6, 5e6, 6e6, 8e6, 12e6, 20e6};
     for (const auto& [crossover_hz, latency] : {std::pair{4e6, 2}, std::pair{8e6, 2}, std::pair{2.5e6, 3}})
-        test("linear loop of known gains: f_u " + std::to_string(crossover_hz * 1e-6) + " MHz, latency " +
-                 std::to_string(latency) + ", measured through a noisy reference",
+        test("linear loop of known gains: f_u " + std::to_string(static_cast<int>(crossover_hz / 1e5) / 10.0).substr(0, 3) +
+                 " MHz, latency " + std::to_string(latency) + ", measured through a noisy reference",
              [&, crossover_hz = crossover_hz, latency = latency](Check& check) {
                  const LinearLoop loop = designed(crossover_hz, 1.2e6, latency);
                  std::vector<Tone> measured;
