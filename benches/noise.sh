@@ -5,7 +5,10 @@ set -euo pipefail
 root=$PWD
 measure=$root/build/bin/flebo-measure
 [ -x "$measure" ] || { echo "flebo-measure is missing; run make measure" >&2; exit 1; }
-cd "${SIGNOFF_DIR:?run this through signoff}"
+# An argument names another folder to work in, so that the loop model can run this bench within its own.
+work=${1:-${SIGNOFF_DIR:?run this through signoff}}
+mkdir -p "$work"
+cd "$work"
 source "$root/benches/noise/dco.sh"
 started=$SECONDS
 
@@ -55,6 +58,7 @@ set wr_vecnames
 set numdgt=12
 tran 1p $tstop 0 $tmax
 wrdata $name.dat v(ph2) v(ph1) v($stage.x) v($stage.p) v($stage.q) v(${stage_ports[vddr]}) v(vbias) i(vdco)
+rusage time
 .endc
 .end
 END
@@ -148,6 +152,8 @@ echo "noise bench: band $band fine $fine, $freq Hz, $SECONDS s so far" >&2
 # One fixture a device of the probed stage and a bias point, with every terminal held at its voltage at that point of
 # the cycle. The noise current is read in the drain, or in the gate where source and drain are one node (varactors,
 # load). Each fixture's source and drain nodes name the ISF nodes that its current leaves and enters.
+# Ring spectra are fitted up to 100 MHz only. Above that the gate noise of the varactors rises as f^2, but stays
+# below 1e-25 A^2/Hz up to 10 GHz, four orders under the switching devices.
 awk -v points=$bias_points -v sources=sources.txt -v fixtures=ring_fixtures.sp -v runs=ring_runs.sp '
   FNR == NR && FNR == 1 { for (i = 1; i <= NF; i++) column[$i] = i; next }
   FNR == NR { m = FNR - 2; phase[m] = $1; for (c in column) volt[m, c] = $column[c]; next }
@@ -158,7 +164,7 @@ awk -v points=$bias_points -v sources=sources.txt -v fixtures=ring_fixtures.sp -
     measured = (d == s) ? g : d; other = (d == s) ? d : s
     split(d " " g " " s " " b, term, " ")
     for (i = 1; i <= 4; i++) if (term[i] != "vss" && !(term[i] in column)) { print "no bias for node " term[i] > "/dev/stderr"; exit 1 }
-    printf "source ring_%s ring %s %s 5 1e3 1e10\n", name, (measured == "vss") ? "0" : measured, (other == "vss") ? "0" : other > sources
+    printf "source ring_%s ring %s %s 5 1e3 1e8\n", name, (measured == "vss") ? "0" : measured, (other == "vss") ? "0" : other > sources
     for (m = 0; m < points; m++) {
       f = name "_" m
       printf "N%s", f > fixtures
@@ -193,6 +199,7 @@ set wr_vecnames
 set appendwrite
 END
     cat "$runs"
+    echo "rusage time"
     echo ".endc"
     echo ".end"
   } > "$name.sp"
@@ -218,9 +225,9 @@ spice header_alone.sp
 wait $ring_job || exit 1
 
 cat >> sources.txt <<END
-source header header vddr 0 1 1e3 1e7
+source header header vddr 0 1 1e3 3e6
 spectrum h_alone
-source bias bias vddr 0 1 1e3 1e7
+source bias bias vddr 0 1 1e3 3e6
 difference h_total h_alone
 END
 
@@ -234,5 +241,9 @@ echo "fine = $fine"
 echo "power_mw = $(awk -v p="$power" 'BEGIN { printf "%.4f", p * 1e3 }')"
 echo "vddr_v = $vddr"
 cat isf_figures.txt phase_noise.txt
+# ring and header without the bias reference, against the plan's budget for the ring
+awk -v f="$freq" -v p="$power" '$1 == "pn_ring_1mhz_dbc" { r = $3 } $1 == "pn_header_1mhz_dbc" { h = $3 }
+  END { if (r == "" || h == "") exit 1
+        printf "fom_ring_header_db = %.2f\n", 10 * log(10^(r / 10) + 10^(h / 10)) / log(10) + 10 * log(p / 1e-3) / log(10) - 20 * log(f / 1e6) / log(10) }' phase_noise.txt
 echo "cpu_s = $(cat ./*.log | awk '/Total analysis time/ { s += $NF } END { printf "%.0f", s }')"
 echo "wall_s = $((SECONDS - started))"

@@ -33,8 +33,9 @@ const char* const usage_text =
     "              --isf-out F --bias-out F [--threshold V --count N --points N --settle S]\n"
     "                                                        freq_ghz and, a node, h_rms h_dc c_ff swing_mv\n"
     "                                                        gamma_rms gamma_dc\n"
-    "  phasenoise  --isf F --spectra F,... --sources F --carrier HZ --power W [--fit-error X]\n"
+    "  phasenoise  --isf F --spectra F,... --sources F --carrier HZ --power W [--fit-error X --highpass HZ]\n"
     "                                                        pn_*_dbc fom_db white flicker corner_khz\n"
+    "                                                        jitter_highpass_ps\n"
     "                                                        period_jitter_fs, a group, pn_1mhz_dbc share_pct\n"
     "\n"
     "  --vdd VOLTS        supply voltage, needed by power, code and lock\n"
@@ -466,6 +467,7 @@ void phasenoise(const Options& options, std::ostream& out)
     const double carrier = positive(options, "carrier");
     const double power = positive(options, "power");
     const double fit_limit = options.has("fit-error") ? positive(options, "fit-error") : 0.25;
+    const double highpass = options.has("highpass") ? positive(options, "highpass") : 4e6;
 
     std::map<std::string, Spectrum> spectra;
     for (const std::string& path : options.list("spectra"))
@@ -482,55 +484,72 @@ void phasenoise(const Options& options, std::ostream& out)
     };
 
     // SOURCES
+    // Cyclostationary sources enter through their fits. Stationary ones keep their spectra for the
+    // phase noise at each offset, and their fits only give the coefficients.
+    struct Group {
+        PhaseNoiseTerms coefficients{0.0, 0.0};
+        PhaseNoiseTerms fitted{0.0, 0.0};
+        std::vector<StationaryTerm> stationary;
+    };
     std::vector<std::string> groups;
-    std::map<std::string, PhaseNoiseTerms> by_group;
-    PhaseNoiseTerms total{0.0, 0.0};
+    std::map<std::string, Group> by_group;
+    Group all;
     double worst_fit = 0.0;
     for (const SourceSpec& spec : read_sources(options.text("sources"))) {
         NoiseSource source{spec.name, spec.group, spec.node_a, spec.node_b, spec.phase, {}, spec.count};
+        std::vector<Spectrum> own;
         for (const std::string& name : spec.spectrum) {
-            const Spectrum spectrum =
-                spec.less.empty() ? spectrum_of(name) : difference(spectrum_of(name), spectrum_of(spec.less), 1e-3);
-            const NoiseFit fit = fit_noise(spectrum, spec.fit_from, spec.fit_to);
-            if (fit.worst_error > fit_limit)
-                throw MeasureError("spectrum " + spectrum.name + " of source " + spec.name + " is " +
-                                   std::to_string(100 * fit.worst_error) + " % off its white plus 1/f fit");
-            worst_fit = std::max(worst_fit, fit.worst_error);
-            source.fit.push_back(fit);
+            own.push_back(spec.less.empty() ? spectrum_of(name)
+                                            : difference(spectrum_of(name), spectrum_of(spec.less), 1e-3));
+            source.fit.push_back(fit_noise(own.back(), spec.fit_from, spec.fit_to));
         }
-        const PhaseNoiseTerms terms = phase_noise_terms(source, isf_of);
-        if (!by_group.count(spec.group)) {
+        const double misfit = source_misfit(own, source.fit, spec.fit_from, spec.fit_to);
+        if (misfit > fit_limit)
+            throw MeasureError("source " + spec.name + " is " + std::to_string(100 * misfit) +
+                               " % of its peak density off its white plus 1/f fit");
+        worst_fit = std::max(worst_fit, misfit);
+
+        if (!by_group.count(spec.group))
             groups.push_back(spec.group);
-            by_group[spec.group] = {0.0, 0.0};
+        const PhaseNoiseTerms terms = phase_noise_terms(source, isf_of);
+        for (Group* group : {&by_group[spec.group], &all}) {
+            group->coefficients.white += terms.white;
+            group->coefficients.flicker += terms.flicker;
+            if (spec.phase.empty()) {
+                group->stationary.push_back(stationary_term(source, own.front(), isf_of));
+            } else {
+                group->fitted.white += terms.white;
+                group->fitted.flicker += terms.flicker;
+            }
         }
-        by_group[spec.group].white += terms.white;
-        by_group[spec.group].flicker += terms.flicker;
-        total.white += terms.white;
-        total.flicker += terms.flicker;
     }
-    if (!(total.white > 0.0) || !(total.flicker > 0.0))
+    if (!(all.coefficients.white > 0.0) || !(all.coefficients.flicker > 0.0))
         throw MeasureError("the sources add up to no white or no flicker phase noise");
+    const auto pn = [](const Group& group, double offset) {
+        return ssb_dbc(phase_density(group.fitted, group.stationary, offset));
+    };
 
     // FIGURES
-    const double pn_1mhz = ssb_dbc(total, 1e6);
-    figure(out, "pn_100khz_dbc", ssb_dbc(total, 1e5), 2);
-    figure(out, "pn_1mhz_dbc", pn_1mhz, 2);
-    figure(out, "pn_10mhz_dbc", ssb_dbc(total, 1e7), 2);
+    const PhaseNoiseTerms& total = all.coefficients;
+    figure(out, "pn_100khz_dbc", pn(all, 1e5), 2);
+    figure(out, "pn_1mhz_dbc", pn(all, 1e6), 2);
+    figure(out, "pn_10mhz_dbc", pn(all, 1e7), 2);
     figure(out, "pn_white_1mhz_dbc", ssb_dbc({total.white, 0.0}, 1e6), 2);
     figure(out, "pn_flicker_1mhz_dbc", ssb_dbc({0.0, total.flicker}, 1e6), 2);
-    figure(out, "fom_db", figure_of_merit(pn_1mhz, power, carrier, 1e6), 2);
+    figure(out, "fom_db", figure_of_merit(pn(all, 1e6), power, carrier, 1e6), 2);
     figure(out, "fom_white_db", figure_of_merit(ssb_dbc({total.white, 0.0}, 1e6), power, carrier, 1e6), 2);
     figure(out, "white_rad2hz", total.white, 6);
     figure(out, "flicker_rad2hz2", total.flicker, 3);
     figure(out, "corner_khz", total.flicker / total.white * 1e-3, 2);
     figure(out, "period_jitter_fs", period_jitter(total, carrier) * 1e15, 3);
+    figure(out, "jitter_highpass_ps",
+           high_passed_jitter(all.fitted, all.stationary, carrier, highpass, 1e4, 1.25e8) * 1e12, 3);
     figure(out, "fit_error_pct", 100.0 * worst_fit, 1);
     for (const std::string& group : groups) {
-        const PhaseNoiseTerms& own = by_group[group];
-        if (own.white + own.flicker > 0.0)
-            figure(out, ("pn_" + group + "_1mhz_dbc").c_str(), ssb_dbc(own, 1e6), 2);
-        figure(out, ("share_" + group + "_white_pct").c_str(), 100.0 * by_group[group].white / total.white, 2);
-        figure(out, ("share_" + group + "_flicker_pct").c_str(), 100.0 * by_group[group].flicker / total.flicker,
+        const Group& own = by_group[group];
+        figure(out, ("pn_" + group + "_1mhz_dbc").c_str(), pn(own, 1e6), 2);
+        figure(out, ("share_" + group + "_white_pct").c_str(), 100.0 * own.coefficients.white / total.white, 2);
+        figure(out, ("share_" + group + "_flicker_pct").c_str(), 100.0 * own.coefficients.flicker / total.flicker,
                2);
     }
 }
@@ -561,7 +580,7 @@ int run_command(const std::vector<std::string>& args, std::ostream& out, std::os
             {"isf", {{"plus", "minus", "signal", "threshold", "kicks", "charge", "nodes", "count", "points",
                       "settle", "isf-out", "bias-out"},
                      isf}},
-            {"phasenoise", {{"isf", "spectra", "sources", "carrier", "power", "fit-error"}, phasenoise}},
+            {"phasenoise", {{"isf", "spectra", "sources", "carrier", "power", "fit-error", "highpass"}, phasenoise}},
         };
 
     try {

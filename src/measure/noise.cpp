@@ -469,6 +469,32 @@ NoiseFit fit_noise(const Spectrum& spectrum, double from, double to)
     return fit;
 }
 
+double source_misfit(const std::vector<Spectrum>& spectra, const std::vector<NoiseFit>& fits, double from, double to)
+{
+    if (spectra.empty() || spectra.size() != fits.size())
+        throw MeasureError("one fit a spectrum is needed");
+    for (const Spectrum& spectrum : spectra)
+        if (spectrum.frequency != spectra.front().frequency)
+            throw MeasureError("spectra " + spectrum.name + " and " + spectra.front().name +
+                               " have different frequencies");
+    double worst = 0.0;
+    const std::vector<double>& frequency = spectra.front().frequency;
+    for (std::size_t i = 0; i < frequency.size(); ++i) {
+        if (frequency[i] < from || frequency[i] > to)
+            continue;
+        double peak = 0.0;
+        for (const Spectrum& spectrum : spectra)
+            peak = std::max(peak, spectrum.density[i]);
+        if (!(peak > 0.0))
+            continue;
+        for (std::size_t k = 0; k < spectra.size(); ++k) {
+            const double fitted = fits[k].white + fits[k].flicker / frequency[i];
+            worst = std::max(worst, std::fabs(fitted - spectra[k].density[i]) / peak);
+        }
+    }
+    return worst;
+}
+
 // PHASE NOISE
 
 PhaseNoiseTerms phase_noise_terms(const NoiseSource& source, const std::map<std::string, std::vector<IsfPoint>>& isf)
@@ -519,10 +545,68 @@ PhaseNoiseTerms phase_noise_terms(const NoiseSource& source, const std::map<std:
     return {source.count * square / (4.0 * pi * pi), source.count * mean * mean / (4.0 * pi * pi)};
 }
 
+StationaryTerm stationary_term(const NoiseSource& source, const Spectrum& spectrum,
+                               const std::map<std::string, std::vector<IsfPoint>>& isf)
+{
+    if (!source.phase.empty() || source.fit.size() != 1)
+        throw MeasureError("source " + source.name + " is not stationary");
+    // The terms of a unit white source and of a unit 1/f source give the mean square and the
+    // squared mean of the ISF.
+    NoiseSource unit = source;
+    unit.fit = {NoiseFit{1.0, 0.0, 0.0}};
+    const double square = phase_noise_terms(unit, isf).white;
+    unit.fit = {NoiseFit{0.0, 1.0, 0.0}};
+    const double mean = phase_noise_terms(unit, isf).flicker;
+    return {spectrum, mean, std::max(square - mean, 0.0) * source.fit[0].white};
+}
+
+double phase_density(const PhaseNoiseTerms& fitted, const std::vector<StationaryTerm>& stationary, double offset)
+{
+    double density = fitted.white / (offset * offset) + fitted.flicker / (offset * offset * offset);
+    for (const StationaryTerm& term : stationary) {
+        const std::vector<double>& f = term.spectrum.frequency;
+        const std::vector<double>& s = term.spectrum.density;
+        if (offset < f.front() || offset > f.back())
+            throw MeasureError("spectrum " + term.spectrum.name + " does not reach " + std::to_string(offset) + " Hz");
+        const std::size_t k = std::max<std::size_t>(
+            1, static_cast<std::size_t>(std::lower_bound(f.begin(), f.end(), offset) - f.begin()));
+        const double share = std::log(offset / f[k - 1]) / std::log(f[k] / f[k - 1]);
+        const double value = (s[k - 1] > 0.0 && s[k] > 0.0)
+                                 ? std::exp(std::log(s[k - 1]) + share * (std::log(s[k]) - std::log(s[k - 1])))
+                                 : s[k - 1] + share * (s[k] - s[k - 1]);
+        density += (term.gain * value + term.harmonic) / (offset * offset);
+    }
+    return density;
+}
+
+double ssb_dbc(double density)
+{
+    return 10.0 * std::log10(0.5 * density);
+}
+
 double ssb_dbc(const PhaseNoiseTerms& terms, double offset)
 {
-    const double density = terms.white / (offset * offset) + terms.flicker / (offset * offset * offset);
-    return 10.0 * std::log10(0.5 * density);
+    return ssb_dbc(phase_density(terms, {}, offset));
+}
+
+double high_passed_jitter(const PhaseNoiseTerms& fitted, const std::vector<StationaryTerm>& stationary,
+                          double carrier, double corner, double low, double high)
+{
+    if (!(low > 0.0 && high > low && corner > 0.0 && carrier > 0.0))
+        throw MeasureError("jitter band and corner must be positive and ordered");
+    // Trapezoids in log f: the integrand times f is smooth on a log grid.
+    const std::size_t steps = 4000;
+    const double ratio = std::log(high / low) / steps;
+    double variance = 0.0;
+    double previous = 0.0;
+    for (std::size_t i = 0; i <= steps; ++i) {
+        const double f = low * std::exp(ratio * i);
+        const double value = phase_density(fitted, stationary, f) * f * f / (f * f + corner * corner) * f;
+        if (i > 0)
+            variance += 0.5 * (value + previous) * ratio;
+        previous = value;
+    }
+    return std::sqrt(variance) / (2.0 * pi * carrier);
 }
 
 double figure_of_merit(double ssb, double power, double carrier, double offset)

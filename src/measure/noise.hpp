@@ -97,6 +97,11 @@ struct NoiseFit {
 // Least squares of S(f) = white + flicker/f in relative error over from..to Hz.
 NoiseFit fit_noise(const Spectrum& spectrum, double from, double to);
 
+// Largest misfit over from..to Hz of one fit a spectrum, taken against the highest density that
+// any of the spectra shows at that frequency. A device that is off for part of the cycle then
+// cannot fail its fit on a density that adds nothing.
+double source_misfit(const std::vector<Spectrum>& spectra, const std::vector<NoiseFit>& fits, double from, double to);
+
 // PHASE NOISE
 
 // A source injects current from node_a to node_b (exactly as a channel noise source in a
@@ -145,8 +150,29 @@ struct PhaseNoiseTerms {
 // weighted by the noise amplitude at each bias point before either is taken.
 PhaseNoiseTerms phase_noise_terms(const NoiseSource& source, const std::map<std::string, std::vector<IsfPoint>>& isf);
 
+// A stationary source seen through its own spectrum rather than its fit, so that a roll-off
+// within the offsets (the bias filter) is kept. Its low-frequency noise passes the ISF's mean,
+// and its white noise near the harmonics the rest of the ISF's mean square.
+struct StationaryTerm {
+    Spectrum spectrum;  // A^2/Hz
+    double gain;        // count h_dc^2 / (4 pi^2), in (rad/C)^2
+    double harmonic;    // rad^2 Hz, the white fit through count (h_rms^2 - h_dc^2) / (4 pi^2)
+};
+
+StationaryTerm stationary_term(const NoiseSource& source, const Spectrum& spectrum,
+                               const std::map<std::string, std::vector<IsfPoint>>& isf);
+
+// S_phi at an offset from fitted terms and stationary sources, rad^2/Hz single-sided. A spectrum
+// is interpolated in log-log and fails outside its frequencies.
+double phase_density(const PhaseNoiseTerms& fitted, const std::vector<StationaryTerm>& stationary, double offset);
+
 // Single-sideband phase noise in dBc/Hz.
 double ssb_dbc(const PhaseNoiseTerms& terms, double offset);
+double ssb_dbc(double density);
+
+// RMS jitter of the phase noise through a first-order high-pass at corner, from low to high.
+double high_passed_jitter(const PhaseNoiseTerms& fitted, const std::vector<StationaryTerm>& stationary,
+                          double carrier, double corner, double low, double high);
 
 // L(offset) + 10 log10(P / 1 mW) - 20 log10(f0 / offset), in dB.
 double figure_of_merit(double ssb, double power, double carrier, double offset);

@@ -243,6 +243,19 @@ void fit_cases()
         check.that(fit_noise(steep, 1e3, 1e10).worst_error > 0.5, "a 1/f^2 spectrum fitted within 50 %");
     });
 
+    test("fit: misfit is judged against the source's peak density", [&](Check& check) {
+        Spectrum off = both;
+        for (std::size_t i = 0; i < off.density.size(); ++i)
+            off.density[i] = 1e-28 * (1.0 + off.frequency[i] * off.frequency[i] / 1e18);
+        const std::vector<Spectrum> spectra{both, off};
+        const std::vector<NoiseFit> fits{fit_noise(both, 1e3, 1e10), fit_noise(off, 1e3, 1e10)};
+        check.that(fits[1].worst_error > 0.5, "the rising spectrum fitted within 50 % of itself");
+        check.that(source_misfit(spectra, fits, 1e3, 1e10) < 1e-3, "a negligible spectrum counted");
+        Spectrum bent = both;
+        bent.density[5] *= 1.5;
+        check.relative("misfit at the peak", source_misfit({bent}, {fits[0]}, 1e3, 1e10), 1.0 / 3.0, 0.02);
+    });
+
     test("fit fails: too few points in the band", [&](Check& check) {
         check.throws("band 1 to 2 kHz", "fewer than 3 points", [&] { fit_noise(both, 1e3, 2e3); });
     });
@@ -311,6 +324,31 @@ void phase_noise_cases()
         check.throws("unknown node", "has no ISF", [&] { phase_noise_terms(source, isf); });
     });
 
+    test("stationary source: its own spectrum at each offset", [&](Check& check) {
+        // a white source rolled off by a pole at 10 MHz, on the flat ISF
+        Spectrum rolled{"rolled", {}, {}};
+        for (double f = 1e3; f <= 1.01e10; f *= std::sqrt(10.0)) {
+            rolled.frequency.push_back(f);
+            rolled.density.push_back(1e-22 / (1.0 + f * f / 1e14));
+        }
+        const NoiseSource source{"a", "g", "flat", "0", {}, {fit_noise(rolled, 1e3, 1e6)}, 1.0};
+        const StationaryTerm term = stationary_term(source, rolled, isf);
+        check.relative("gain", term.gain, 1e24 / (4 * pi * pi), 1e-9);
+        check.near("harmonic part of a flat ISF", term.harmonic, 0.0, 1e-9);
+        const double at_100mhz = phase_density({0.0, 0.0}, {term}, 1e8);
+        check.relative("S_phi at 100 MHz", at_100mhz, 1e24 * 1e-22 / 101.0 / (4 * pi * pi * 1e16), 1e-6);
+        check.throws("offset beyond the spectrum", "does not reach", [&] { phase_density({0.0, 0.0}, {term}, 2e10); });
+    });
+
+    test("jitter through a first-order high-pass", [](Check& check) {
+        // S_phi = a/f^2 gives (a/fc)(atan(f2/fc) - atan(f1/fc)) in rad^2
+        const double a = 100.0;
+        const double fc = 4e6;
+        const double expected = std::sqrt(a / fc * (std::atan(1.25e8 / fc) - std::atan(1e4 / fc))) / (2 * pi * 4e9);
+        check.relative("jitter", high_passed_jitter({a, 0.0}, {}, 4e9, fc, 1e4, 1.25e8), expected, 1e-4);
+        check.throws("inverted band", "ordered", [] { high_passed_jitter({1.0, 0.0}, {}, 4e9, 4e6, 1e8, 1e4); });
+    });
+
     test("figure of merit and period jitter", [](Check& check) {
         check.near("FOM", figure_of_merit(-90.0, 8.5e-3, 4e9, 1e6), -90.0 + 9.2942 - 72.0412, 1e-3);
         // S_phi = 2 f0^3 sigma^2 / f^2 for white FM
@@ -322,8 +360,10 @@ void phase_noise_cases()
 
 void file_cases()
 {
-    write("good.spectra", " frequency         s_a\n 1e3 2e-20\n 1e4 3e-21\n 1e5 1e-21\n"
-                          " frequency         s_b\n 1e3 1e-22\n 1e4 1e-22\n 1e5 1e-22\n");
+    write("good.spectra", " frequency         s_a\n 1e3 2e-20\n 1e4 3e-21\n 1e5 1e-21\n 1e6 8e-22\n 1e7 8e-22\n"
+                          " 1e8 8e-22\n 1e9 8e-22\n"
+                          " frequency         s_b\n 1e3 1e-22\n 1e4 1e-22\n 1e5 1e-22\n 1e6 1e-22\n 1e7 1e-22\n"
+                          " 1e8 1e-22\n 1e9 1e-22\n");
     test("spectra: two blocks", [](Check& check) {
         const std::vector<Spectrum> spectra = read_spectra(path("good.spectra"));
         check.that(spectra.size() == 2 && spectra[1].name == "s_b", "two spectra, the second s_b");
