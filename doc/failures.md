@@ -65,3 +65,9 @@ Each entry gives what failed, its cause and the fix. Runs are schematic simulati
 - **The first behavioural run took 124 s for its 32 ns pre-roll.** The 25 kit inverters on the code lines ran at a 0.5 ps step. The stand-ins pass clocks as events, so the all-behavioural loop runs at a 10 ps step.
 - **A DCO sweep point read 0.94 V on vbias at the start.** Under uic a capacitor starts from the .ic values of its nodes and takes 0 for a node without one, so the 1 pF from vbias to vdd started with vbias above vdd. The sweeps now start from an operating point.
 - **The loop with the transistor DCO did not lock (loop_dco at tt).** The preset fine code from the DCO sweep left the DCO 0.46 % slow in the loop deck, about 136 LSB, and the integral path moves 0.11 LSB a cycle. The pre-roll now measures its own frequency and corrects the fine code until it is within one LSB, and it lasts 40 ns so the bias has settled from the ring's start.
+
+## Noise bench
+
+- **The bench stopped on its first code search run.** The log check took the operating point's note of a singular matrix at the thermal node of the dither compensation device (Nqd, no self-heating) for an error. The check now looks only for errors, aborts and a step too small, and reads the last time point of every transient.
+- **Ring device fits failed by 98 %.** The varactors' gate current noise, measured in the gate because their source and drain are one node, rises as f^2 above about 100 MHz. It stays below 1e-25 A^2/Hz up to 10 GHz, four orders under the switching devices, so the ring spectra are now fitted up to 100 MHz, and a misfit is judged against the highest density the source shows over the cycle.
+- **A ring transient cost 7.3 s of CPU a simulated ns.** The output buffer took a third and the kit inverters on the code lines half of the rest at a 1 ps step. The bench leaves the buffer out, puts its 0.23 fF input load on ph0 and runs at a 2 ps step, which gives about 2.4 s a ns at tt.
