@@ -186,13 +186,17 @@ std::vector<IsfPoint> kick_sensitivities(const KickRuns& runs, const std::vector
         const double after = timing_difference(plus, minus, kicks[k].time + period, next - guard, runs.count,
                                                period);
 
+        // The minus run's crossing is the one matching the plus run's, which may fall after a kick
+        // placed just behind the plus crossing.
         const long i = last_before(plus.rising, kicks[k].time);
-        const long j = last_before(minus.rising, kicks[k].time);
-        if (i < 0 || j < 0)
+        if (i < 0)
             throw MeasureError("no rising crossing before the kick at " + ns(kicks[k].time));
-        const double anchor = 0.5 * (plus.rising[i] + minus.rising[j]);
+        const double matching = nearest(minus.rising, plus.rising[i]);
+        if (!(std::fabs(matching - plus.rising[i]) < 0.25 * period))
+            throw MeasureError("the kicked runs no longer match before the kick at " + ns(kicks[k].time));
+        const double anchor = 0.5 * (plus.rising[i] + matching);
         double phase = (kicks[k].time - anchor) / period;
-        if (!(phase >= 0.0 && phase < 1.5))
+        if (!(phase > -0.25 && phase < 1.5))
             throw MeasureError("the oscillation stopped before the kick at " + ns(kicks[k].time));
         phase -= std::floor(phase);
 

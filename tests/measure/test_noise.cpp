@@ -127,11 +127,12 @@ struct Synthetic {
     std::vector<Kick> kicks;
 };
 
-Synthetic synthetic_runs(int count, double sign)
+Synthetic synthetic_runs(int count, double sign, int total = 0, double offset = 0.3)
 {
     Synthetic runs;
-    for (int k = 0; k < count; ++k) {
-        const double x = (k + 0.3) / count;
+    for (int k = 0; k < (total ? total : count); ++k) {
+        double x = (k + offset) / count;
+        x -= std::floor(x);
         runs.kicks.push_back({"out", 2e-9 + k * 6 * period + x * period});
     }
     const auto phase_at = [&](double t, double s) {
@@ -168,6 +169,20 @@ void isf_cases()
         const IsfSummary summary = summarize(points);
         check.relative("dc", summary.dc, 1e12, 0.02);
         check.relative("rms", summary.rms, std::sqrt(5.5) * 1e12, 0.01);
+    });
+
+    test("isf: a kick just behind the crossing keeps its phase", [](Check& check) {
+        // after 24 kicks the runs are about 4.6 ps apart, and kick 24 lies 0.1 ps after the unkicked crossing
+        const Synthetic runs = synthetic_runs(24, 1.0, 30, 0.01);
+        const KickRuns inputs{{runs.time, runs.plus}, {runs.time, runs.minus}, 0.0, charge, 4};
+        const std::vector<IsfPoint> points = kick_sensitivities(inputs, runs.kicks, period);
+        for (std::size_t k = 0; k < points.size(); ++k) {
+            double x = (k + 0.01) / 24.0;
+            x -= std::floor(x);
+            const double error = std::remainder(points[k].phase - x, 1.0);
+            check.near("phase of kick " + std::to_string(k), error, 0.0, 2e-3);
+            check.relative("sensitivity of kick " + std::to_string(k), points[k].sensitivity, known_isf(x), 0.01);
+        }
     });
 
     test("isf: swapped runs give the opposite sign", [](Check& check) {
