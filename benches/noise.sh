@@ -57,7 +57,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 tran 1p $tstop 0 $tmax
-wrdata $name.dat v(ph2) v(ph1) v($stage.x) v($stage.p) v($stage.q) v(${stage_ports[vddr]}) v(vbias) i(vdco)
+wrdata $name.dat v(${stage_ports[out]}) v(${stage_ports[in]}) v($stage.x) v($stage.p) v($stage.q) v(${stage_ports[vddr]}) v(vbias) i(vdco)
 rusage time
 .endc
 .end
@@ -68,14 +68,17 @@ END
 # mean of a column over the last 8 ns
 tail_mean() { awk -v c="$2" -v t="$3" 'NR == 1 { for (i = 1; i <= NF; i++) if ($i == c) k = i; next } $1 >= t - 8e-9 { s += $k; n++ } END { if (!n) exit 1; printf "%.5f\n", s / n }' "$1"; }
 
-frequency() { "$measure" period --file "$1" --signal 'v(ph2)' --threshold "$2" --from "$3" --to "$4" | awk '$1 == "freq_ghz" { printf "%.6e\n", $3 * 1e9 }'; }
+frequency() { "$measure" period --file "$1" --signal "v(${stage_ports[out]})" --threshold "$2" --from "$3" --to "$4" | awk '$1 == "freq_ghz" { printf "%.6e\n", $3 * 1e9 }'; }
 
 # CODE SEARCH
 # Bands are about 3.5 % apart and the fine range spans about 1.6 bands. The band is set at mid fine code, then the
-# fine code by secant steps, each in a 16 ns run. A code within 0.1 % of the target is taken.
+# fine code by secant steps. A code within 0.25 % of the target is taken, which moves no noise figure.
+# Each run starts from the last one's vddr and vbias, yet at ss the frequency still rose by 0.45 % within one 16 ns
+# run, so a secant slope far from the expected one is taken as drift and the expected slope is used instead.
 band=14 fine=512
 ic_vddr=$(awk -v v="$vdd" 'BEGIN { print 0.46 * v }') ic_vbias=$(awk -v v="$vdd" 'BEGIN { print 0.34 * v }')
-search_ns=16
+search_ns=20
+near() { awk -v f="$1" -v t="$target" 'BEGIN { exit !((f - t)^2 < (2.5e-3 * t)^2) }'; }
 last_fine="" last_freq=""
 for attempt in 1 2 3 4 5 6 7; do
   transient "search$attempt" "$band" "$fine" "${search_ns}e-9"
@@ -86,12 +89,11 @@ for attempt in 1 2 3 4 5 6 7; do
   freq=$(frequency "search$attempt.dat" "$threshold" "$((search_ns - 8))e-9" "${search_ns}e-9")
   [ -n "$freq" ] || { echo "no oscillation in search run $attempt" >&2; exit 1; }
   echo "search $attempt: band $band, fine $fine, $freq Hz" >&2
-  awk -v f="$freq" -v t="$target" 'BEGIN { exit !((f - t)^2 < (1e-3 * t)^2) }' && break
+  near "$freq" && break
+  slope=$(awk -v f="$freq" 'BEGIN { printf "%.6e", f * 0.035 * 1.6 / 1023 }')
   if [ -n "$last_fine" ] && [ "$last_fine" != "$fine" ]; then
-    slope=$(awk -v a="$freq" -v b="$last_freq" -v m="$fine" -v n="$last_fine" 'BEGIN { printf "%.6e", (a - b) / (m - n) }')
-    awk -v k="$slope" 'BEGIN { exit !(k > 0) }' || { echo "the frequency does not rise with the fine code" >&2; exit 1; }
-  else
-    slope=$(awk -v f="$freq" 'BEGIN { printf "%.6e", f * 0.035 * 1.6 / 1023 }')
+    slope=$(awk -v a="$freq" -v b="$last_freq" -v m="$fine" -v n="$last_fine" -v e="$slope" \
+      'BEGIN { k = (a - b) / (m - n); printf "%.6e", (k > e / 3 && k < 3 * e) ? k : e }')
   fi
   next=$(awk -v t="$target" -v f="$freq" -v k="$slope" -v c="$fine" 'BEGIN { printf "%d", c + (t - f) / k + ((t > f) ? 0.5 : -0.5) }')
   if [ "$next" -lt 32 ] || [ "$next" -gt 991 ]; then
@@ -103,8 +105,7 @@ for attempt in 1 2 3 4 5 6 7; do
     last_fine=$fine last_freq=$freq fine=$next
   fi
 done
-awk -v f="$freq" -v t="$target" 'BEGIN { exit !((f - t)^2 < (1e-3 * t)^2) }' ||
-  { echo "the code search ended $freq Hz from the target" >&2; exit 1; }
+near "$freq" || { echo "the code search ended at $freq Hz" >&2; exit 1; }
 
 # KICK SCHEDULE
 # Each kick is a 2 ps current pulse with 0.5 ps ramps. Successive kicks on a node step through the cycle.
@@ -120,7 +121,7 @@ tstop=$(awk '{ print $2 }' kick_end.txt)
 kick_sources() {
   local sign=$1 node net
   for node in out x p q vddr; do
-    case $node in out) net=ph2 ;; vddr) net=${stage_ports[vddr]} ;; *) net=$stage.$node ;; esac
+    case $node in out | vddr) net=${stage_ports[$node]} ;; *) net=$stage.$node ;; esac
     awk -v n=$node -v net="$net" -v q=$charge -v s="$sign" '
       BEGIN { i = s * q / 2e-12; printf "Ik_%s 0 %s PWL(0 0", n, net }
       $1 == n { printf " %.7e 0 %.7e %g %.7e %g %.7e 0", $2 - 1.25e-12, $2 - 0.75e-12, i, $2 + 0.75e-12, i, $2 + 1.25e-12 }
@@ -139,8 +140,9 @@ spice minus.sp "$tstop" & minus_job=$!
 wait $plus_job || exit 1
 wait $minus_job || exit 1
 
-nodes="out=v(ph2),x=v($stage.x),p=v($stage.p),q=v($stage.q),vddr=v(${stage_ports[vddr]}),in=v(ph1)"
-"$measure" isf --plus plus.dat --minus minus.dat --signal 'v(ph2)' --kicks kicks.txt --charge $charge \
+nodes="out=v(${stage_ports[out]}),x=v($stage.x),p=v($stage.p),q=v($stage.q),vddr=v(${stage_ports[vddr]})"
+nodes="$nodes,in=v(${stage_ports[in]})"
+"$measure" isf --plus plus.dat --minus minus.dat --signal "v(${stage_ports[out]})" --kicks kicks.txt --charge $charge \
   --nodes "$nodes" --points $bias_points --isf-out isf.txt --bias-out bias.txt > isf_figures.txt
 vddr=$(awk -v w="$warmup" 'NR == 1 { for (i = 1; i <= NF; i++) if ($i == "vddr") k = i; next } { s += $k; n++ } END { printf "%.5f", s / n }' bias.txt)
 power=$("$measure" power --file plus.dat --supply 'i(vdco)' --vdd "$vdd" --from 2e-9 --to "$warmup" | awk '$1 == "power_mw" { printf "%.6e", $3 * 1e-3 }')
@@ -232,7 +234,9 @@ difference h_total h_alone
 END
 
 # PHASE NOISE
-"$measure" phasenoise --isf isf.txt --spectra ring.spectra,header.spectra --sources sources.txt --carrier "$freq" \
+# The carrier is the kicked runs' own frequency before the first kick.
+carrier=$(awk '$1 == "freq_ghz" { printf "%.7e", $3 * 1e9 }' isf_figures.txt)
+"$measure" phasenoise --isf isf.txt --spectra ring.spectra,header.spectra --sources sources.txt --carrier "$carrier" \
   --power "$power" > phase_noise.txt
 
 # FIGURES
@@ -242,7 +246,7 @@ echo "power_mw = $(awk -v p="$power" 'BEGIN { printf "%.4f", p * 1e3 }')"
 echo "vddr_v = $vddr"
 cat isf_figures.txt phase_noise.txt
 # ring and header without the bias reference, against the plan's budget for the ring
-awk -v f="$freq" -v p="$power" '$1 == "pn_ring_1mhz_dbc" { r = $3 } $1 == "pn_header_1mhz_dbc" { h = $3 }
+awk -v f="$carrier" -v p="$power" '$1 == "pn_ring_1mhz_dbc" { r = $3 } $1 == "pn_header_1mhz_dbc" { h = $3 }
   END { if (r == "" || h == "") exit 1
         printf "fom_ring_header_db = %.2f\n", 10 * log(10^(r / 10) + 10^(h / 10)) / log(10) + 10 * log(p / 1e-3) / log(10) - 20 * log(f / 1e6) / log(10) }' phase_noise.txt
 echo "cpu_s = $(cat ./*.log | awk '/Total analysis time/ { s += $NF } END { printf "%.0f", s }')"
