@@ -133,7 +133,7 @@ Synthetic synthetic_runs(int count, double sign, int total = 0, double offset = 
     for (int k = 0; k < (total ? total : count); ++k) {
         double x = (k + offset) / count;
         x -= std::floor(x);
-        runs.kicks.push_back({"out", 2e-9 + k * 6 * period + x * period});
+        runs.kicks.push_back({"out", 4e-9 + k * 6 * period + x * period});
     }
     const auto phase_at = [&](double t, double s) {
         double phase = 2.0 * pi * t / period;
@@ -172,7 +172,7 @@ void isf_cases()
     });
 
     test("isf: a kick just behind the crossing keeps its phase", [](Check& check) {
-        // after 24 kicks the runs are about 4.6 ps apart, and kick 24 lies 0.1 ps after the unkicked crossing
+        // after 24 kicks each run is about 4.8 ps off the unkicked wave, and kick 24 lies 0.1 ps after its crossing
         const Synthetic runs = synthetic_runs(24, 1.0, 30, 0.01);
         const KickRuns inputs{{runs.time, runs.plus}, {runs.time, runs.minus}, 0.0, charge, 4};
         const std::vector<IsfPoint> points = kick_sensitivities(inputs, runs.kicks, period);
@@ -417,6 +417,45 @@ void file_cases()
         check.throws("sources", "no mix", [] { read_sources(path("bad_sources.txt")); });
         write("empty_sources.txt", "source a ring out 0 5 1e3 1e10\n");
         check.throws("sources", "has no spectrum", [] { read_sources(path("empty_sources.txt")); });
+    });
+
+    test("isf command: known sensitivities from wrdata files, and missing inputs", [](Check& check) {
+        const Synthetic runs = synthetic_runs(24, 1.0);
+        for (const auto& [name, values] : {std::pair{"isf_plus.dat", &runs.plus}, std::pair{"isf_minus.dat", &runs.minus}}) {
+            std::ofstream file(path(name));
+            file.precision(12);
+            file << " time v(out)\n";
+            for (std::size_t i = 0; i < runs.time.size(); ++i)
+                file << " " << runs.time[i] << " " << (*values)[i] << "\n";
+        }
+        {
+            std::ofstream file(path("isf_kicks.txt"));
+            file.precision(12);
+            for (const Kick& kick : runs.kicks)
+                file << kick.node << " " << kick.time << "\n";
+        }
+        const std::vector<std::string> args{"isf", "--plus", path("isf_plus.dat"), "--minus", path("isf_minus.dat"),
+                                            "--signal", "v(out)", "--threshold", "0", "--kicks",
+                                            path("isf_kicks.txt"), "--charge", "5e-15", "--nodes", "out=v(out)",
+                                            "--isf-out", path("isf_out.txt"), "--bias-out", path("isf_bias.txt")};
+        const Run result = run(args);
+        const auto value = [&](const std::string& name) {
+            return result.figures.count(name) ? result.figures.at(name) : NAN;
+        };
+        check.that(result.status == 0, "exit " + std::to_string(result.status) + " " + result.errors);
+        check.relative("freq_ghz", value("freq_ghz"), 4.0, 1e-4);
+        check.relative("h_out_dc_rad_pc", value("h_out_dc_rad_pc"), 1.0, 0.02);
+        check.relative("h_out_rms_rad_pc", value("h_out_rms_rad_pc"), std::sqrt(5.5), 0.01);
+        check.that(read_isf(path("isf_out.txt")).at("out").size() == 24, "24 ISF points written");
+        std::vector<std::string> missing = args;
+        missing[2] = path("no_such.dat");
+        const Run gone = run(missing);
+        check.that(gone.status == 1 && gone.figures.empty(), "missing run: exit " + std::to_string(gone.status));
+        write("isf_bad_kicks.txt", "out 2e-9\nout 3.5e-9 x\n");
+        std::vector<std::string> garbled = args;
+        garbled[10] = path("isf_bad_kicks.txt");
+        const Run bad = run(garbled);
+        check.that(bad.status == 1 && bad.figures.empty(), "garbled kicks: exit " + std::to_string(bad.status));
     });
 
     test("phasenoise command: missing and garbled inputs exit 1", [](Check& check) {
