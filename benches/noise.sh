@@ -212,16 +212,20 @@ spice ring.sp & ring_job=$!
 
 # HEADER AND BIAS NOISE
 # The header with vddr held at its running level, once with the bias reference and once with a noiseless vbias at
-# the same voltage. The difference is the bias reference's share.
-vbias=$(awk -v w="$warmup" 'NR == 1 { for (i = 1; i <= NF; i++) if ($i == "v(vbias)") k = i; next } $1 >= 2e-9 && $1 <= w { s += $k; n++ } END { if (n) printf "%.5f", s / n }' plus.dat)
+# the bias reference's own operating point, so that both decks bias the header alike. The difference is the bias
+# reference's share. It stops at 1 GHz: above that the bias reference only loads vbias, and the header alone reads up
+# to 0.5 % higher than with it at 10 GHz (ss).
 header_lines "$band" "$fine" "$vddr" > header_total_body.sp
-header_lines "$band" "$fine" "$vddr" "$vbias" > header_alone_body.sp
-for part in total alone; do
-  echo "H$part o_$part 0 Vring 1" >> "header_${part}_body.sp"
-  printf 'noise v(o_%s) Vring dec 4 1e3 1e10\nsetplot previous\nlet h_%s = onoise_spectrum\nwrdata header.spectra h_%s\ndestroy all\n' $part $part $part > "header_${part}_runs.sp"
-done
+echo "Htotal o_total 0 Vring 1" >> header_total_body.sp
+printf 'op\nprint v(vbias)\nnoise v(o_total) Vring dec 4 1e3 1e9\nsetplot previous\nlet h_total = onoise_spectrum\nwrdata header.spectra h_total\ndestroy all\n' > header_total_runs.sp
 noise_deck header_total header_total_body.sp header_total_runs.sp
 spice header_total.sp
+vbias=$(awk '$1 == "v(vbias)" && $2 == "=" { print $3 }' header_total.log)
+[ -n "$vbias" ] || { echo "no vbias operating point in header_total.log" >&2; exit 1; }
+
+header_lines "$band" "$fine" "$vddr" "$vbias" > header_alone_body.sp
+echo "Halone o_alone 0 Vring 1" >> header_alone_body.sp
+printf 'noise v(o_alone) Vring dec 4 1e3 1e9\nsetplot previous\nlet h_alone = onoise_spectrum\nwrdata header.spectra h_alone\ndestroy all\n' > header_alone_runs.sp
 noise_deck header_alone header_alone_body.sp header_alone_runs.sp
 spice header_alone.sp
 wait $ring_job || exit 1
