@@ -70,4 +70,5 @@ Each entry gives what failed, its cause and the fix. Runs are schematic simulati
 
 - **The bench stopped on its first code search run.** The log check took the operating point's note of a singular matrix at the thermal node of the dither compensation device (Nqd, no self-heating) for an error. The check now looks only for errors, aborts and a step too small, and reads the last time point of every transient.
 - **Ring device fits failed by 98 %.** The varactors' gate current noise, measured in the gate because their source and drain are one node, rises as f^2 above about 100 MHz. It stays below 1e-25 A^2/Hz up to 10 GHz, four orders under the switching devices, so the ring spectra are now fitted up to 100 MHz, and a misfit is judged against the highest density the source shows over the cycle.
-- **A ring transient cost 7.3 s of CPU a simulated ns.** The output buffer took a third and the kit inverters on the code lines half of the rest at a 1 ps step. The bench leaves the buffer out, puts its 0.23 fF input load on ph0 and runs at a 2 ps step, which gives about 2.4 s a ns at tt.
+- **A ring transient cost 7.3 s of CPU a simulated ns.** The output buffer took a third and the kit inverters on the code lines half of the rest at a 1 ps step. The bench leaves the buffer out, puts its 0.23 fF input load on ph0 and runs at a 2 ps step, which gave about 2.4 s a ns in a 5 ns trial at tt.
+- **Figure of merit -133.8 dB at tt against the plan's -146 dB.** The bias reference puts about 23 nV/rtHz on vbias at 1 MHz, which the header turns into 2 nA/rtHz of ring current. That is 99.8 % of the white and of the 1/f phase noise, while the ring and header devices alone give -161.3 dB. Not fixed in the circuits yet: the bias path needs about 12 dB less noise, and *Ring DCO phase noise* lists how.

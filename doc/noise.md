@@ -8,7 +8,7 @@ The bench runs in three steps at the signoff corner.
 
 - **Code.** Short transients (20 ns each, at most seven) find a band and fine code within 0.25 % of 4.0 GHz. The band is chosen at mid fine code, then the fine code by secant steps.
 - **Impulse sensitivity.** Two transients at that code differ only in the sign of 104 charge kicks of 5 fC, each a 2 ps current pulse, about 1 % of q_max on a ring node. Stage 2 is probed: its output (ph2), the front inverter node (x) and both boost nodes (p, q) get 24 kicks each, 6 cycles apart and stepping through the cycle, and vddr gets 8 kicks 16 cycles apart. The two runs match up to the first kick, and the growth of their timing difference across each kick gives that kick's phase step. Using both signs cancels the even-order part of the response.
-- **Device noise.** Each of the 11 devices of stage 2 is copied into a fixture for each of 24 bias points of the cycle, with every terminal held by a source at its voltage from the transient, and `.noise` gives its noise current (in the drain, or in the gate where source and drain are one node, as in the varactors and the load). The header is run through `.noise` with vddr held at its running level, once with the bias reference and once with a noiseless vbias at the same voltage. The difference is the bias reference's share. These runs use the default sparse solver.
+- **Device noise.** Each of the 11 devices of stage 2 is copied into a fixture for each of 24 bias points of the cycle, with every terminal held by a source at its voltage from the transient, and `.noise` gives its noise current (in the drain, or in the gate where source and drain are one node, as in the varactors and the load). The header is run through `.noise` up to 1 GHz with vddr held at its running level, once with the bias reference and once with a noiseless vbias at the bias reference's own operating point. The difference is the bias reference's share. These runs use the default sparse solver.
 
 The C++ code (`flebo-measure isf` and `phasenoise`, see `src/measure/README.md`) fits each spectrum with a white and a 1/f term and combines them with the ISF after Hajimiri and Lee (*A General Theory of Phase Noise in Electrical Oscillators*, the sections on the impulse sensitivity function, cyclostationary sources and 1/f upconversion). White noise passes through the ISF's mean square and 1/f noise through its mean, both weighted at each phase by the noise at that bias point. Stage 2 stands for all five stages. The header and bias noise enters vddr, whose ISF is flat.
 
@@ -16,18 +16,65 @@ The figure of merit is FOM = L(1 MHz) + 10 log10(P / 1 mW) - 20 log10(f0 / 1 MHz
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic, in runs of `signoff sim signoff/flebo.toml noise --corner C --out /tmp/runs/noise-C-3` (C = tt, ss, ff) on this branch. They are estimates from device noise, as described above.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Code (band, fine) | 14, 663 | 19, 785 | 13, 430 |
+| Frequency (GHz) | 3.998 | 3.999 | 4.003 |
+| Ring and header power (mW) | 8.69 | 9.02 | 8.96 |
+| L at 100 kHz (dBc/Hz) | -45.3 | -52.2 | -44.3 |
+| L at 1 MHz (dBc/Hz) | -71.2 | -78.3 | -69.6 |
+| L at 10 MHz (dBc/Hz) | -93.7 | -101.4 | -91.2 |
+| Figure of merit (dB) | -133.8 | -140.8 | -132.1 |
+| Figure of merit, ring and header devices alone (dB) | -161.3 | -160.5 | -160.6 |
+| L at 1 MHz from the ring devices (dBc/Hz) | -100.4 | -99.5 | -100.8 |
+| L at 1 MHz from the header devices (dBc/Hz) | -103.5 | -103.2 | -101.4 |
+| L at 1 MHz from the bias reference (dBc/Hz) | -71.2 | -78.4 | -69.6 |
+| White coefficient (rad^2 Hz) | 1.03e5 | 1.90e4 | 1.63e5 |
+| Flicker coefficient (rad^2 Hz^2) | 4.88e10 | 1.02e10 | 5.77e10 |
+| 1/f^3 corner (kHz) | 474 | 537 | 355 |
+| Period jitter of the white part (fs rms) | 898 | 386 | 1126 |
+| DCO noise through a 4 MHz high-pass, 10 kHz to 125 MHz (ps rms) | 9.06 | 3.94 | 11.08 |
+| White share: ring, header, bias (%) | 0.16, 0.04, 99.80 | 1.05, 0.41, 98.53 | 0.10, 0.05, 99.85 |
+| Flicker share: ring, header, bias (%) | 0.03, 0.10, 99.87 | 0.21, 0.18, 99.61 | 0.02, 0.10, 99.88 |
+| Gamma rms (ph2, x, p, q) | 1.02, 0.29, 0.26, 0.12 | 1.00, 0.18, 0.18, 0.11 | 1.01, 0.39, 0.31, 0.15 |
+| Gamma dc (ph2, x, p, q) | 0.41, 0.15, 0.21, 0.05 | 0.34, 0.07, 0.13, 0.04 | 0.32, 0.25, 0.25, 0.04 |
+| ISF of vddr (rad/pC) | 1.20 | 0.75 | 1.41 |
+| Worst fit error (% of a source's peak) | 10.8 | 4.0 | 14.0 |
+| CPU, sum of the ngspice runs (s) | 1234 | 1793 | 1176 |
+| Wall time with two runs side by side (s) | 705 | 1090 | 713 |
+
+The loop model takes the white and flicker coefficients, S_phi(f) = white/f^2 + flicker/f^3, and the shares. Note that from about 10 MHz up the bias reference's noise is rolled off by the 1 pF on vbias, which the coefficients do not follow, so a model built on them overstates the DCO noise there. The L and jitter figures use the bias spectrum itself.
+
+Two checks hold the ISF to the DC behaviour of the DCO. The ISF of vddr is flat, as a node with 60 pF of decoupling should be: at tt seven of its eight kicks read 1.17 to 1.20 rad/pC, and the first reads 1.31 rad/pC because it also carries the tail of the last kick on q. At tt it also matches the fine code: the search read 189 kHz per LSB between codes 512 and 663 of band 14, and with an LSB of about 0.95 uA that is 2 pi x 2.0e11 Hz/A, or 1.25 rad/pC against the 1.20 rad/pC from the kicks.
 
 ## Against the budget
 
-BUDGET_TEXT
+The ring as built, with its header and bias reference, misses the plan's budget of -146 dB at every corner: -133.8 dB at tt, -140.8 dB at ss and -132.1 dB at ff. The DCO's own noise through a 4 MHz high-pass is 9.1 ps at tt against the 3.9 ps that the jitter budget gives it, so the jitter row would miss as built too.
+
+The ring is not the cause. Its devices and the header's give -161.3 dB at tt without the bias reference, 15 dB better than the budget, and -160.5 dB at ss and -160.6 dB at ff. The bias reference carries 99.8 % of the white and of the 1/f phase noise at tt.
+
+- The header with the bias reference puts 2.0 nA/rtHz at 1 MHz and 1.5 nA/rtHz at 10 MHz into a ring current of 12.4 mA (run noise-tt-3).
+- A separate `.noise` of the same header deck at tt (band 14, fine 200), with v(vbias) as its output, gave 23 nV/rtHz on vbias at 1 MHz and 17 nV/rtHz at 10 MHz. The ratio of the two spectra puts the header's transconductance at about 87 mS.
+- At 1.20 rad/pC on vddr, 2.0 nA/rtHz gives -71.2 dBc/Hz at 1 MHz.
+
+To meet -146 dB at 8.7 mW and 4.0 GHz, L(1 MHz) must reach -83.4 dBc/Hz. With the ring and header devices at -98.7 dBc/Hz, the bias reference may add at most -83.5 dBc/Hz, which is 12.3 dB below its present share. The same cut is needed from 4 to 20 MHz, where the loop passes the DCO noise, so a filter corner near 1 MHz does not do it alone.
+
+We would not resize the ring. We would change the bias path instead, in this order. These are first-order estimates and were not simulated.
+
+- Feed the header from its own mirror branch at a higher current. For the same header current, the noise current that the bias puts into the ring scales with the mirror ratio, now about 375. A branch at 16 times the present 32 uA (about 0.36 mW at 0.7 V), with its devices 16 times wider, cuts both the white and the 1/f share by about 12 dB.
+- Lengthen the bias reference's devices, now at l = 40 nm, for the 1/f share.
+- Add an RC filter on vbias only if the fine step still settles to one LSB within a reference cycle, since the code-line compensation leaves some charge on vbias. The filter's own resistor noise, after the filter, must also stay under about 5.5 nV/rtHz from 1 to 20 MHz.
+
+Once the bias noise is down, the ring and header leave about 15 dB of margin, so the 8.5 mW of the ring and header could be revisited rather than raised.
 
 ## Caveats
 
 - The kit's model cards carry no noise parameters, so BSIM-CMG's defaults set every device's noise: flicker from NOIA = 6.25e39, NOIB = 3.125e24, NOIC = 8.75e7 and EF = 1, and thermal noise from the charge-based model (TNOIMOD = 0) without short-channel excess noise. The flicker figures are therefore not calibrated to any process, and the thermal figures are likely optimistic for 20 nm gates.
 - The header and bias noise is taken with vddr held by a source. In the ring the 60 pF decoupling and the ring's 10 to 13.5 ohm roll it off above about 200 MHz, beyond the 125 MHz jitter band, which the estimate ignores.
-- The noise at each bias point is treated as one process whose amplitude follows the cycle, which is the usual assumption for 1/f noise in a switching device.
-- Ring spectra are fitted up to 100 MHz. The varactors' gate noise rises as f^2 above that but stays under 1e-25 A^2/Hz up to 10 GHz, four orders below the switching devices, and is dropped at the harmonics.
+- The noise at each bias point is treated as one process whose amplitude follows the cycle, as Hajimiri and Lee treat cyclostationary sources. For 1/f noise in a device that switches, this is an approximation.
+- Ring spectra are fitted up to 100 MHz. The varactors' gate noise rises as f^2 above that but stays under 1e-25 A^2/Hz up to 10 GHz at tt, four orders below the switching devices, and is dropped at the harmonics.
 - A kick on a ring node leaves a slow tail of about 1 ns through vddr. The 6-cycle spacing catches most of it and the rest falls into the next kick's step, so the ISF's mean holds while its shape is smoothed by about one kick.
 - The output buffer is not simulated. Its input load of 0.23 fF is placed on ph0, and the probed stage 2 does not see it.
 - The reference and the loop are not in this bench. `jitter_highpass_ps` only puts the DCO's own noise through a first-order 4 MHz high-pass from 10 kHz to 125 MHz, as the plan's jitter budget does.
@@ -36,4 +83,4 @@ BUDGET_TEXT
 
 `signoff sim signoff/flebo.toml noise --corner tt --out DIR` runs the bench at one corner. An argument to `benches/noise.sh` names another folder to work in, so the loop model's script can run it inside its own run. The header's code lines and the DCO instance are written by `benches/noise/dco.sh` alone.
 
-CPU_TEXT
+The bench takes about 12 to 18 minutes of wall time a corner (CPU 1234 s at tt, 1793 s at ss, 1176 s at ff), almost all in the two kicked transients of about 180 ns each at a 2 ps step, which cost about 2.9 s of CPU a simulated ns at tt. The code search adds 75 s a run and the `.noise` decks under 25 s.
