@@ -35,8 +35,6 @@ spice() {
   fi
 }
 
-figure() { awk -v n="$1" '$1 == n && $2 == "=" { v = $3 } END { if (v == "") exit 1; print v }' "$2"; }
-
 # TRANSIENT DECK
 # transient NAME BAND FINE TSTOP [KICK SOURCES]; the ring starts from alternating levels, vddr and vbias from ic_*.
 transient() {
@@ -144,7 +142,7 @@ nodes="out=v(${stage_ports[out]}),x=v($stage.x),p=v($stage.p),q=v($stage.q),vddr
 nodes="$nodes,in=v(${stage_ports[in]})"
 "$measure" isf --plus plus.dat --minus minus.dat --signal "v(${stage_ports[out]})" --kicks kicks.txt --charge $charge \
   --nodes "$nodes" --points $bias_points --isf-out isf.txt --bias-out bias.txt > isf_figures.txt
-vddr=$(awk -v w="$warmup" 'NR == 1 { for (i = 1; i <= NF; i++) if ($i == "vddr") k = i; next } { s += $k; n++ } END { printf "%.5f", s / n }' bias.txt)
+vddr=$(awk 'NR == 1 { for (i = 1; i <= NF; i++) if ($i == "vddr") k = i; next } { s += $k; n++ } END { printf "%.5f", s / n }' bias.txt)
 power=$("$measure" power --file plus.dat --supply 'i(vdco)' --vdd "$vdd" --from 2e-9 --to "$warmup" | awk '$1 == "power_mw" { printf "%.6e", $3 * 1e-3 }')
 [ -n "$power" ] || { echo "no power figure" >&2; exit 1; }
 
@@ -213,8 +211,8 @@ spice ring.sp & ring_job=$!
 # HEADER AND BIAS NOISE
 # The header with vddr held at its running level, once with the bias reference and once with a noiseless vbias at
 # the bias reference's own operating point, so that both decks bias the header alike. The difference is the bias
-# reference's share. It stops at 1 GHz: above that the bias reference only loads vbias, and the header alone reads up
-# to 0.5 % higher than with it at 10 GHz (ss).
+# reference's share. The runs stop at 1 GHz, because above that the bias reference only loads vbias, and at ss the
+# header alone read 0.5 % above the total at 10 GHz.
 header_lines "$band" "$fine" "$vddr" > header_total_body.sp
 echo "Htotal o_total 0 Vring 1" >> header_total_body.sp
 printf 'op\nprint v(vbias)\nnoise v(o_total) Vring dec 4 1e3 1e9\nsetplot previous\nlet h_total = onoise_spectrum\nwrdata header.spectra h_total\ndestroy all\n' > header_total_runs.sp
