@@ -147,17 +147,6 @@ double mean_value(const Trace& trace, Window window)
     return area / (window.to - window.from);
 }
 
-// OSCILLATION REFERENCE
-
-Cycle reference_cycle(const std::vector<double>& rising, Window window)
-{
-    const std::vector<double> inside = within(rising, window);
-    if (inside.size() < 3)
-        throw MeasureError("fewer than three rising crossings before the first kick");
-    const double period = (inside.back() - inside.front()) / static_cast<double>(inside.size() - 1);
-    return {inside.back(), period};
-}
-
 // IMPULSE SENSITIVITY
 
 std::vector<IsfPoint> kick_sensitivities(const KickRuns& runs, const std::vector<Kick>& kicks, double period)

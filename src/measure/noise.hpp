@@ -22,9 +22,6 @@ struct Cycle {
     double period;  // s
 };
 
-// Mean period over the rising crossings in the window, anchored at the last one.
-Cycle reference_cycle(const std::vector<double>& rising, Window window);
-
 // IMPULSE SENSITIVITY
 
 struct Kick {
