@@ -119,4 +119,4 @@ The noise code has its own test binary (`tests/measure/test_noise.cpp`), which w
 
 Every case prints a PASS or FAIL line, and any failure fails the target. The cases check the factor of 2 in the period, swapped edges, the sign of the edge error and of the supply current, the worst value in both orders, and every malformed file listed above.
 
-The tool has been run on these cases, on a small ngspice 45 deck and on a synthetic 241 MB file (one million rows, 15 vectors), which `lock` read in 3.7 s. It has not yet been run on the output of a loop or DCO bench.
+The tool has been run on these cases, on a small ngspice 45 deck and on a synthetic 241 MB file (one million rows, 15 vectors), which `lock` read in 3.7 s. It has not yet been run on the output of a loop or DCO bench. The noise bench has run `period`, `power`, `isf` and `phasenoise` on its own runs at tt, ss and ff.
