@@ -29,7 +29,7 @@ code_ports="coarse4 coarse3 coarse2 coarse1 coarse0 fine9 fine8 fine7 fine6 fine
 
 # Running DCO: dco_lines BAND FINE
 # The DCO has its own supply, so i(vdco) is the ring and header alone. The output buffer is left out
-# to halve the run time; its coupling capacitor puts about 0.23 fF on ph0, which Cbuf stands in for.
+# to halve the run time. Its coupling capacitor loads ph0 with about 0.23 fF, which Cbuf keeps.
 dco_lines() {
   echo "Vana vdd 0 {vdd}"
   echo "Vdco vdd_dco 0 {vdd}"

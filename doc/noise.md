@@ -49,6 +49,16 @@ The loop model takes the white and flicker coefficients, S_phi(f) = white/f^2 + 
 
 Two checks hold the ISF to the DC behaviour of the DCO. The ISF of vddr is flat, as a node with 60 pF of decoupling should be: at tt seven of its eight kicks read 1.17 to 1.20 rad/pC, and the first reads 1.31 rad/pC because it also carries the tail of the last kick on q. At tt it also matches the fine code: the search read 189 kHz per LSB between codes 512 and 663 of band 14, and with an LSB of about 0.95 uA that is 2 pi x 2.0e11 Hz/A, or 1.25 rad/pC against the 1.20 rad/pC from the kicks.
 
+Two more runs at tt, from copies of the bench with one setting changed, test the kicks themselves. They are not part of the bench.
+
+| Setting | FOM (dB) | Ring and header alone (dB) | L at 1 MHz, ring devices (dBc/Hz) | ISF rms, ph2 and q (rad/pC) |
+|---|---|---|---|---|
+| Bench as committed (5 fC, 2 ps step) | -133.84 | -161.32 | -100.39 | 2.047, 0.795 |
+| Kicks halved to 2.5 fC | -133.87 | -161.44 | -100.56 | 2.060, 0.850 |
+| Step limit 1 ps | STEP_FOM | STEP_FOMRH | STEP_RING | STEP_ISF |
+
+With half the charge every ISF mean moves by under 0.6 %, while the rms values rise by up to 7 % (q), which is the timing noise of the runs growing against a smaller step. The phase noise figures move by 0.2 dB at most.
+
 ## Against the budget
 
 The ring as built, with its header and bias reference, misses the plan's budget of -146 dB at every corner: -133.8 dB at tt, -140.8 dB at ss and -132.1 dB at ff. The DCO's own noise through a 4 MHz high-pass is 9.1 ps at tt against the 3.9 ps that the jitter budget gives it, so the jitter row would miss as built too.
