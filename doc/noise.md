@@ -55,9 +55,9 @@ Two more runs at tt, from copies of the bench with one setting changed, test the
 |---|---|---|---|---|
 | Bench as committed (5 fC, 2 ps step) | -133.84 | -161.32 | -100.39 | 2.047, 0.795 |
 | Kicks halved to 2.5 fC | -133.87 | -161.44 | -100.56 | 2.060, 0.850 |
-| Step limit 1 ps | STEP_FOM | STEP_FOMRH | STEP_RING | STEP_ISF |
+| Step limit 1 ps (the search took fine code 661) | -133.85 | -161.31 | -100.38 | 2.048, 0.796 |
 
-With half the charge every ISF mean moves by under 0.6 %, while the rms values rise by up to 7 % (q), which is the timing noise of the runs growing against a smaller step. The phase noise figures move by 0.2 dB at most.
+With half the charge every ISF mean moves by under 0.6 %, while the rms values rise by up to 7 % (q), which is the timing noise of the runs growing against a smaller step. The phase noise figures move by 0.2 dB at most. Halving the step limit moves nothing by more than 0.1 % and costs 60 % more CPU (1977 s). The check runs are in /tmp/runs/noise-check-q and /tmp/runs/noise-check-step.
 
 ## Against the budget
 
