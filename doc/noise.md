@@ -69,15 +69,27 @@ The ring is not the cause. Its devices and the header's give -161.3 dB at tt wit
 - A separate `.noise` of the same header deck at tt (band 14, fine 200), with v(vbias) as its output, gave 23 nV/rtHz on vbias at 1 MHz and 17 nV/rtHz at 10 MHz. The ratio of the two spectra puts the header's transconductance at about 87 mS.
 - At 1.20 rad/pC on vddr, 2.0 nA/rtHz gives -71.2 dBc/Hz at 1 MHz.
 
-To meet -146 dB at 8.7 mW and 4.0 GHz, L(1 MHz) must reach -83.4 dBc/Hz. With the ring and header devices at -98.7 dBc/Hz, the bias reference may add at most -83.5 dBc/Hz, which is 12.3 dB below its present share. The same cut is needed from 4 to 20 MHz, where the loop passes the DCO noise, so a filter corner near 1 MHz does not do it alone.
+To meet -146 dB at 8.7 mW and 4.0 GHz, L(1 MHz) must reach -83.4 dBc/Hz. With the ring and header devices at -98.7 dBc/Hz, the bias reference may add at most -83.5 dBc/Hz, which is 12.3 dB below its present share. The same cut is needed from 4 to 20 MHz, where the loop passes the DCO noise.
 
-We would not resize the ring. We would change the bias path instead, in this order. These are first-order estimates and were not simulated.
+We would not resize the ring. We would change the bias reference instead. To see how far that goes, we reran only the two header `.noise` decks of noise-tt-3 with edited copies of the bias reference in the run's own netlist, and combined them with that run's ISF and ring noise. Its beta multiplier was scaled by k in every fin count and by 1/k in its resistor, which keeps vbias within 0.02 mV of the original and so leaves the header as it was. These are scratch runs outside the bench (/tmp/runs/noise-bias-*), at tt only.
 
-- Feed the header from its own mirror branch at a higher current. For the same header current, the noise current that the bias puts into the ring scales with the mirror ratio, now about 375. A branch at 16 times the present 32 uA (about 0.36 mW at 0.7 V), with its devices 16 times wider, cuts both the white and the 1/f share by about 12 dB.
-- Lengthen the bias reference's devices, now at l = 40 nm, for the 1/f share.
-- Add an RC filter on vbias only if the fine step still settles to one LSB within a reference cycle, since the code-line compensation leaves some charge on vbias. The filter's own resistor noise, after the filter, must also stay under about 5.5 nV/rtHz from 1 to 20 MHz.
+| Bias reference | Its power (mW) | L at 1 MHz (dBc/Hz) | Figure of merit (dB) | DCO noise through 4 MHz high-pass (ps) |
+|---|---|---|---|---|
+| As built (k = 1, Cb = 1 pF) | 0.045 | -71.2 | -133.8 | 9.06 |
+| Cb = 20 pF | 0.045 | -73.2 | -135.9 | 6.19 |
+| k = 8 | 0.36 | -80.2 | -142.8 | 3.40 |
+| k = 8, Cb = 10 pF | 0.36 | -80.2 | -142.8 | 3.23 |
+| k = 16 | 0.72 | -83.1 | -145.8 | 2.43 |
+| k = 24 | 1.08 | -84.8 | -147.5 | 2.00 |
+| k = 32 | 1.43 | -86.0 | -148.7 | 1.74 |
 
-Once the bias noise is down, the ring and header leave about 15 dB of margin, so the 8.5 mW of the ring and header could be revisited rather than raised.
+The bias share falls by 10 log10(k), as its noise current into the ring scales with the mirror ratio for the same header current. A larger Cb alone does little at 1 MHz, which 20 pF barely reaches, and still leaves 6.2 ps. So the budget of -146 dB needs k of about 17, which costs about 0.7 mW over the plan's 0.1 mW for the bias, while k = 8 already brings the DCO's share of the jitter under the 3.9 ps it is given. We would therefore:
+
+- scale the bias reference by 8 to 16 and settle k against the power row (12 mW) and the jitter row together, checking its start-up and its corners, which these runs did not;
+- lengthen the header and bias mirror devices together if the 1/f share then matters, since both sit at l = 40 nm and must keep their ratio;
+- leave Cb at 1 pF unless the loop's jitter calls for the last 0.2 ps, because a larger Cb also slows the bias after a code step.
+
+With the bias noise down, the ring and header devices leave about 15 dB of margin, so the 8.5 mW of the ring and header could be revisited rather than raised.
 
 ## Caveats
 
