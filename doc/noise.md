@@ -103,6 +103,17 @@ With the bias noise down, the ring and header devices leave about 15 dB of margi
 
 ## Running it
 
-`signoff sim signoff/flebo.toml noise --corner tt --out DIR` runs the bench at one corner. An argument to `benches/noise.sh` names another folder to work in, so the loop model's script can run it inside its own run. The header's code lines and the DCO instance are written by `benches/noise/dco.sh` alone.
+`signoff sim signoff/flebo.toml noise --corner tt --out DIR` (or `make noise-tt`) runs the bench at one corner. In `signoff run` it runs at tt for the row ring_fom, which is listed in signoff/pending while it misses. An argument to `benches/noise.sh` names another folder to work in, so the loop model's script can run it inside its own run. The header's code lines and the DCO instance are written by `benches/noise/dco.sh` alone.
+
+The figures that the loop model needs are these, all as `noise.NAME`.
+
+| Figure | Meaning |
+|---|---|
+| `white_rad2hz`, `flicker_rad2hz2` | coefficients of S_phi(f) = white/f^2 + flicker/f^3, single-sided |
+| `share_ring_white_pct`, `share_header_white_pct`, `share_bias_white_pct` | each group's share of the white coefficient |
+| `share_ring_flicker_pct`, `share_header_flicker_pct`, `share_bias_flicker_pct` | each group's share of the flicker coefficient |
+| `period_jitter_fs` | rms period jitter of the white part |
+| `freq_ghz`, `power_mw` | carrier and ring and header power of the run |
+| `fom_db`, `pn_1mhz_dbc`, `jitter_highpass_ps` | figure of merit, L at 1 MHz and the high-passed DCO jitter, from the spectra themselves |
 
 The bench takes about 12 to 18 minutes of wall time a corner (CPU 1234 s at tt, 1793 s at ss, 1176 s at ff), almost all in the two kicked transients of about 180 ns each at a 2 ps step, which cost about 2.9 s of CPU a simulated ns at tt. The code search adds 75 s a run and the `.noise` decks under 25 s.
