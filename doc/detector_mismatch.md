@@ -27,4 +27,4 @@ Schematic run at tt, `signoff sim signoff/flebo.toml bbpd_mismatch --corner tt`.
 | 97 | +0.011 | 0.094 |
 | 101 | -0.084 | 0.095 |
 
-The worst untrimmed offset is 1.245 ps (seed 53), and the ten flip points have a mean of -0.16 ps and a sample standard deviation of 0.53 ps. Without mismatch the detector bench reads -0.07 ps at tt. The run took 1730 s of CPU, 166 to 184 s a seed, while the machine ran about ten simulations at once. The bench has not been run at ss or ff.
+The worst untrimmed offset is 1.245 ps (seed 53), and the ten flip points have a mean of -0.16 ps and a sample standard deviation of 0.53 ps. Without mismatch the detector bench gave -0.07 ps at tt, as the design failures note records; we did not rerun it. The run took 1730 s of CPU, 166 to 184 s a seed, while the machine ran about ten simulations at once. The bench has not been run at ss or ff.
