@@ -14,6 +14,7 @@ band_step=656                 # fine LSB a coarse step, the handover offset (102
 top=895                       # an eighth of the fine range below full scale, where the handover steps up
 bottom=128                    # and above zero, where it steps down
 carry=15                      # coarse 01111 to 10000
+search_warmup=12e-9           # the bias and vddr settle from the operating point
 warmup=10e-9                  # with vbias and vddr preset from the search
 hold=4e-9                     # each code after a crossing
 settle=8e-9                   # after the jump to the major carry, which is no crossing and is not measured
@@ -48,41 +49,13 @@ codelines() {
   echo "Xdco vdd 0 dco_en ${coarse_lines[*]} ${fine_lines[*]} dith vbias ph4 ph3 ph2 ph1 ph0 dco"
 }
 
-# BOUNDARY NEAREST THE TARGET
-# Every fourth band at the upper handover code, then ln f interpolated over the bands between.
-search=()
-for c in 0 4 8 12 16 20 24 28 31; do search+=("$c:$top"); done
-"$root/benches/dco/sweep.sh" search 20e-9 3e-9 "${search[@]}" > search.txt
-read -r band vbias vddr <<< "$(awk -v t=$target '$1 == "point" { c[n] = $4; f[n] = log($6 * 1e9); r[n] = $7; v[n] = $8; n++ }
-  END {
-    if (n < 9) exit 1
-    for (k = 1; k < n; k++) if (f[k] <= f[k - 1]) exit 1
-    best = -1
-    for (b = 0; b < 31; b++) {
-      k = 0; while (k < n - 2 && c[k + 1] < b) k++
-      m = f[k] + (f[k + 1] - f[k]) * (b - c[k]) / (c[k + 1] - c[k])
-      if (best < 0 || (m - log(t))^2 < dist) { best = b; dist = (m - log(t))^2; near = (b - c[k] < c[k + 1] - b) ? k : k + 1 }
-    }
-    printf "%d %.5f %.5f\n", best, v[near], r[near] }' search.txt)" \
-  || { echo "the band search read no rising set of frequencies" >&2; exit 1; }
-
-# CROSSING DECK
-# Upward handover, a fine step down to the lower handover code, downward handover; then the same at the major carry
-# unless the boundary near the target is the carry itself.
-tabulate() { awk -v w=$warmup -v h=$hold -v s=$settle "BEGIN { printf \"%.6e\", $1 }"; }
-segments=("0:$band:$top" "$(tabulate w):$((band + 1)):$((top - band_step))"
-  "$(tabulate w+h):$((band + 1)):$bottom" "$(tabulate w+2*h):$band:$((bottom + band_step))")
-windows=("up_near $(tabulate w-1e-9) $(tabulate w+h)" "down_near $(tabulate w+2*h-1e-9) $(tabulate w+3*h)")
-tstop=$(tabulate w+3*h)
-if [ "$band" -ne $carry ]; then
-  segments+=("$(tabulate w+3*h):$carry:$top" "$(tabulate w+3*h+s):$((carry + 1)):$((top - band_step))"
-    "$(tabulate w+4*h+s):$((carry + 1)):$bottom" "$(tabulate w+5*h+s):$carry:$((bottom + band_step))")
-  windows+=("up_carry $(tabulate w+3*h+s-1e-9) $(tabulate w+4*h+s)" "down_carry $(tabulate w+5*h+s-1e-9) $(tabulate w+6*h+s)")
-  tstop=$(tabulate w+6*h+s)
-fi
-
-{
-  echo "* FLEBO band crossing"
+# DECK
+# deck NAME TSTOP PRESET SEGMENT... writes NAME.sp. PRESET holds extra .ic terms, and the transient writes the spine,
+# vddr and vbias to NAME.dat.
+deck() {
+  local name=$1 tstop=$2 preset=$3
+  shift 3
+  echo "* FLEBO band crossing, $name"
   echo ".include $SIGNOFF_HEADER"
   echo ".include $SIGNOFF_NETLIST"
   cat <<END
@@ -105,7 +78,7 @@ Xl_bias_en n_bias_en bias_en vddi 0 codeline
 Xl_en_gate n_en_gate en_gate vddi 0 codeline
 
 END
-  codelines "${segments[@]}"
+  codelines "$@"
   cat <<END
 
 * BIAS AND OUTPUT BUFFER
@@ -117,9 +90,10 @@ Cloc clk_loc 0 {2.9f*cscale}
 Cspine spine 0 {20f*cscale}
 
 * START
-* The ring starts from a kick, with vbias and vddr at the levels that the search read near this band.
-.ic v(ph0)=0 v(ph1)={vdd} v(ph2)=0 v(ph3)={vdd} v(xbuf.x)={vdd/2} v(vbias)=$vbias v(xdco.vddr)=$vddr
+* The ring starts from a kick after the operating point.
+.ic v(ph0)=0 v(ph1)={vdd} v(ph2)=0 v(ph3)={vdd} v(xbuf.x)={vdd/2} $preset
 
+* At ff, -40 C the DCO sweep's deck, with a 5 ps step limit, stopped on the dco_en line driver. 2 ps runs on.
 .option method=trap
 .control
 set num_threads=1
@@ -129,18 +103,73 @@ set numdgt=12
 tran 1p $tstop 0 2p
 let complete = time[length(time) - 1] ge 0.999*$tstop
 echo "run_complete = \$&complete"
-wrdata crossing.dat v(spine) v(xdco.vddr) v(vbias)
+wrdata $name.dat v(spine) v(xdco.vddr) v(vbias)
 .endc
 .end
 END
-} > crossing.sp
+}
 
-{ TIMEFORMAT='%3U %3S'; time ngspice -b crossing.sp > crossing.log 2>&1; } 2> crossing.cpu \
-  || { echo "ngspice failed on crossing.sp" >&2; tail -5 crossing.log >&2; exit 1; }
-if grep -Eiq '^(error|fatal)|simulation\(s\) aborted|timestep too small' crossing.log; then
-  echo "ngspice reported an error in crossing.sp" >&2; grep -Ei '^(error|fatal)|aborted|too small' crossing.log | head -3 >&2; exit 1
+# ngspice, one thread, with its log checked and its CPU time kept
+spice() {
+  local name=$1
+  local TIMEFORMAT='%3U %3S'
+  { time ngspice -b "$name.sp" > "$name.log" 2>&1; } 2> "$name.cpu" \
+    || { echo "ngspice failed on $name.sp" >&2; tail -5 "$name.log" >&2; exit 1; }
+  if grep -Eiq '^(error|fatal)|simulation\(s\) aborted|timestep too small' "$name.log"; then
+    echo "ngspice reported an error in $name.sp" >&2; grep -Ei '^(error|fatal)|aborted|too small' "$name.log" | head -3 >&2; exit 1
+  fi
+  grep -q '^run_complete = 1' "$name.log" || { echo "the transient of $name.sp stopped before its end" >&2; exit 1; }
+}
+
+# value of a column of NAME.dat at the last row before a time
+sample() { awk -v t="$3" -v c="$2" 'NR == 1 { for (i = 1; i <= NF; i++) if ($i == c) k = i; next } $1 <= t { v = $k } END { if (!k || v == "") exit 1; print v }' "$1.dat"; }
+
+# BOUNDARY NEAREST THE TARGET
+# Every fourth band at the upper handover code, 3 ns a code after the warm-up, each read over its last 1.2 ns.
+# ln f is interpolated over the bands between.
+probe=(0 4 8 12 16 20 24 28 31)
+segments=()
+for ((k = 0; k < ${#probe[@]}; k++)); do
+  segments+=("$(awk -v w=$search_warmup -v k=$k 'BEGIN { printf "%.6e", (k == 0) ? 0 : w + (k - 1) * 3e-9 }'):${probe[k]}:$top")
+done
+search_stop=$(awk -v w=$search_warmup -v n=${#probe[@]} 'BEGIN { printf "%.6e", w + (n - 1) * 3e-9 }')
+deck search "$search_stop" "" "${segments[@]}" > search.sp
+spice search
+for ((k = 0; k < ${#probe[@]}; k++)); do
+  read -r from to <<< "$(awk -v w=$search_warmup -v k=$k 'BEGIN { e = w + k * 3e-9; printf "%.6e %.6e", e - 1.2e-9, e }')"
+  freq=$("$measure" period --file search.dat --signal 'v(spine)' --vdd "$vdd" --from "$from" --to "$to" | awk '$1 == "freq_ghz" { print $3 }')
+  [ -n "$freq" ] || { echo "no frequency for band ${probe[k]} in the search" >&2; exit 1; }
+  echo "${probe[k]} $freq $(sample search 'v(vbias)' "$to") $(sample search 'v(xdco.vddr)' "$to")"
+done > search.txt
+read -r band vbias vddr <<< "$(awk -v t=$target '{ c[n] = $1; f[n] = log($2 * 1e9); v[n] = $3; r[n] = $4; n++ }
+  END {
+    if (n < 9) exit 1
+    for (k = 1; k < n; k++) if (f[k] <= f[k - 1]) exit 1
+    best = -1
+    for (b = 0; b < 31; b++) {
+      k = 0; while (k < n - 2 && c[k + 1] < b) k++
+      m = f[k] + (f[k + 1] - f[k]) * (b - c[k]) / (c[k + 1] - c[k])
+      if (best < 0 || (m - log(t))^2 < dist) { best = b; dist = (m - log(t))^2; near = (b - c[k] < c[k + 1] - b) ? k : k + 1 }
+    }
+    printf "%d %.5f %.5f\n", best, v[near], r[near] }' search.txt)" \
+  || { echo "the band search read no rising set of frequencies" >&2; exit 1; }
+
+# CROSSING
+# Upward handover, a fine step down to the lower handover code, downward handover; then the same at the major carry
+# unless the boundary near the target is the carry itself. vbias and vddr start where the search read them.
+tabulate() { awk -v w=$warmup -v h=$hold -v s=$settle "BEGIN { printf \"%.6e\", $1 }"; }
+segments=("0:$band:$top" "$(tabulate w):$((band + 1)):$((top - band_step))"
+  "$(tabulate w+h):$((band + 1)):$bottom" "$(tabulate w+2*h):$band:$((bottom + band_step))")
+windows=("up_near $(tabulate w-1e-9) $(tabulate w+h)" "down_near $(tabulate w+2*h-1e-9) $(tabulate w+3*h)")
+tstop=$(tabulate w+3*h)
+if [ "$band" -ne $carry ]; then
+  segments+=("$(tabulate w+3*h):$carry:$top" "$(tabulate w+3*h+s):$((carry + 1)):$((top - band_step))"
+    "$(tabulate w+4*h+s):$((carry + 1)):$bottom" "$(tabulate w+5*h+s):$carry:$((bottom + band_step))")
+  windows+=("up_carry $(tabulate w+3*h+s-1e-9) $(tabulate w+4*h+s)" "down_carry $(tabulate w+5*h+s-1e-9) $(tabulate w+6*h+s)")
+  tstop=$(tabulate w+6*h+s)
 fi
-grep -q '^run_complete = 1' crossing.log || { echo "the crossing transient stopped before its end" >&2; exit 1; }
+deck crossing "$tstop" "v(vbias)=$vbias v(xdco.vddr)=$vddr" "${segments[@]}" > crossing.sp
+spice crossing
 
 # FIGURES
 worst=""
@@ -156,5 +185,5 @@ for window in "${windows[@]}"; do
 done
 echo "half_period_pct = $worst"
 echo "boundary_band = $band"
-grep '^point = ' search.txt | awk '{ printf "search_ghz_band%d = %s\n", $4, $6 }'
-echo "cpu_s = $(awk '{ print $1 + $2 }' crossing.cpu)"
+awk '{ printf "search_ghz_band%d = %s\n", $1, $2 }' search.txt
+echo "cpu_s = $(cat search.cpu crossing.cpu | awk '{ s += $1 + $2 } END { print s }')"

@@ -22,7 +22,7 @@ spice() {
   local TIMEFORMAT='%3U %3S'
   { time ngspice -b "$deck" > "$log" 2>&1; } 2> "${deck%.sp}.cpu" || { echo "ngspice failed on $deck" >&2; tail -5 "$log" >&2; exit 1; }
   # A measure that finds no edge is a reading of -1, not an error of the run.
-  if grep -Ev '^Error: measure |^ meas tran .* failed!$' "$log" | grep -Eiq '^(error|fatal)|simulation\(s\) aborted|timestep too small'; then
+  if grep -Ev '^Error: measure |^ meas tran .* failed!$' "$log" | grep -Ei '^(error|fatal)|simulation\(s\) aborted|timestep too small' > /dev/null; then
     echo "ngspice reported an error in $deck" >&2; grep -Ei '^(error|fatal)|aborted|too small' "$log" | head -3 >&2; exit 1
   fi
   grep -q '^run_complete = 1' "$log" || { echo "the transient of $deck stopped before its end" >&2; exit 1; }
@@ -34,7 +34,8 @@ spice() {
 clock() {
   local net=$1 sibling=$2
   cat <<END
-Rck_$net ckin ckg_$net {200*rscale}
+Rck_$net ckin ckg_$net {1k*rscale}
+Cw_ckg_$net ckg_$net 0 {0.15f*wire*cscale}
 Nckn_$net $net ckg_$net 0 0 nmos_slvt l=20n nfin=3
 Nckp_$net $net ckg_$net vclk vclk pmos_slvt l=20n nfin=3
 Cw_$net $net 0 {0.5f*wire*cscale}
@@ -50,7 +51,9 @@ END
   echo ".include $SIGNOFF_HEADER"
   echo ".include $SIGNOFF_NETLIST"
   cat <<END
-.option method=trap
+* The deck starts from an operating point with restart asserted. The dynamic nodes float there, and a 1 Gohm
+* shunt on every node lets it converge.
+.option method=trap rshunt=1e9
 .param tclk=$tclk trelease=$trelease
 
 * SUPPLIES
@@ -96,8 +99,9 @@ END
 .csparam half={vdd/2}
 .control
 set num_threads=1
-* A 5 ps step limit gave the same counts as 2 ps at tt for 58 % of the CPU time; 4 ps keeps 57 points a clock.
-tran 1p $chain_stop 0 4p uic
+* At ff, -40 C a 4 ps step limit stopped the transient at the first reference edge, with singular-matrix
+* warnings from the detector's trim capacitors, so the chain keeps 2 ps.
+tran 1p $chain_stop 0 2p
 let complete = time[length(time) - 1] ge 0.999*$chain_stop
 echo "run_complete = \$&complete"
 let tclock = $tclk
@@ -139,13 +143,14 @@ END
 
 # TAP DECK
 # One Johnson tap a start state, all in one transient. The prescaler on the same branch is its clock pin charge
-# (1.4 fF, 15 clock fins). The state is set on the third-stage nodes, which hold it while clk is low, and on j.
+# (1.4 fF, 15 clock fins). The state is set on the third-stage nodes, which hold it while clk is low, and on j,
+# and the operating point keeps it with the same shunt as the chain deck.
 {
   echo "* FLEBO Johnson tap from every start state"
   echo ".include $SIGNOFF_HEADER"
   echo ".include $SIGNOFF_NETLIST"
   cat <<END
-.option method=trap
+.option method=trap rshunt=1e9
 .param tclk=$tclk
 
 * SUPPLIES
@@ -173,7 +178,7 @@ END
 .csparam half={vdd/2}
 .control
 set num_threads=1
-tran 1p $tap_stop 0 4p uic
+tran 1p $tap_stop 0 4p
 let complete = time[length(time) - 1] ge 0.999*$tap_stop
 echo "run_complete = \$&complete"
 let tclock = $tclk

@@ -65,3 +65,13 @@ Each entry gives what failed, its cause and the fix. Runs are schematic simulati
 - **The first behavioural run took 124 s for its 32 ns pre-roll.** The 25 kit inverters on the code lines ran at a 0.5 ps step. The stand-ins pass clocks as events, so the all-behavioural loop runs at a 10 ps step.
 - **A DCO sweep point read 0.94 V on vbias at the start.** Under uic a capacitor starts from the .ic values of its nodes and takes 0 for a node without one, so the 1 pF from vbias to vdd started with vbias above vdd. The sweeps now start from an operating point.
 - **The loop with the transistor DCO did not lock (loop_dco at tt).** The preset fine code from the DCO sweep left the DCO 0.46 % slow in the loop deck, about 136 LSB, and the integral path moves 0.11 LSB a cycle. The pre-roll now measures its own frequency and corrects the fine code until it is within one LSB, and it lasts 40 ns so the bias has settled from the ring's start.
+
+## Divider bench
+
+- **Chain deck stopped at ff, -40 C.** Started from uic, the transient stopped at 5 ps with a time step too small on a clock node and singular-matrix warnings from the detector's trim capacitors (Nca and Ncb, whose drain, source and bulk share one node). From an operating point with a 1 Gohm shunt on every node it ran to the first reference edge and stopped there with a 4 ps step limit. The chain deck now starts from the operating point with restart asserted, keeps a 2 ps limit, and feeds each clock driver through 1 kohm with a wire load on its gate.
+- **The log check passed an aborted run.** Under pipefail, `grep -q` at the end of a pipe closes it early, so the filter before it fails and the check reads false. The aborted run still failed the bench because ngspice exited with an error. The check now reads the whole pipe.
+
+## Band crossing
+
+- **The upward coarse major carry costs about 150 ps of phase.** At tt the handover from band 15 to band 16 dips vddr by 32 mV for about 1 ns and stretches the spine half-periods for about 3 ns, the longest by 28 %, and at ss by 43 mV and 25 %. The likely cause, not probed, is the skew between the coarse lines, since the coarse4 switch turns on more slowly than the four smaller ones turn off. The half_period row still holds. The thermometer coarse code, which steps one unit a band, removes the carry.
+- **The band search stopped at ff, -40 C.** It ran through the DCO sweep script, whose deck (5 ps step limit) stopped on the dco_en line driver, as in R20 of the design review. The bench now writes its own search deck with a 2 ps limit, which runs at ff.
