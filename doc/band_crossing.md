@@ -30,20 +30,22 @@ Schematic runs, `signoff sim signoff/flebo.toml crossing --corner CORNER`.
 | Corner | Boundary | half_period_pct | Near b, up and down (%) | Carry, up and down (%) | CPU, search and crossing (s) |
 |---|---|---|---|---|---|
 | tt | 14 to 15 | 48.14 | 49.92, 49.94 | 48.25, 48.14 | 175, 208 |
+| ss | 19 to 20 | 46.72 | 49.06, 49.15 | 46.72, 49.11 | 177, 214 |
 | ff | 12 to 13 | 43.60 | 49.73, 49.75 | 48.69, 43.60 | 186, 203 |
 
 The CPU times were taken while the machine ran about ten simulations at once.
 
 ## Phase step at the coarse major carry
 
-The handover across the coarse major carry (15 to 16) moves vddr by tens of millivolts for about a nanosecond, and the spine period follows for about 3 ns. The boundary near 4 GHz switches one coarse line and shows no visible step at tt or ff. We read these figures from the waveforms of the tt and ff runs above with a one-off script, and the bench does not print them. Phase is the sum of the half-periods over 3.5 ns after the handover less the same count at the mean before it, positive when the spine falls behind.
+The handover across the coarse major carry (15 to 16) moves vddr by tens of millivolts for about a nanosecond, and the spine period follows for about 3 ns. The boundary near 4 GHz switches one coarse line and shows no visible step at tt or ff, and a step under 2 % in the half-periods at ss. We read these figures from the waveforms of the runs above with a one-off script, and the bench does not print them. Phase is the sum of the half-periods over 3.5 ns after the handover less the same count at the mean before it, positive when the spine falls behind.
 
 | Corner | Upward: longest half-period against before (ps) | Upward: phase (ps) | Downward: shortest half-period against before (ps) | Downward: phase (ps) |
 |---|---|---|---|---|
 | tt | 153.9 against 120.4 | +160 | 116.0 against 121.1 | -25 |
+| ss | 168.4 against 134.0 | +238 | 133.0 against 134.7 | +23 |
 | ff | 140.9 against 114.1 | +90 | 98.8 against 115.0 | -69 |
 
-A step of 90 to 160 ps is many times the 5 ps edge error that the loop bench accepts in lock, and the proportional path removes about 0.2 ps of it a reference cycle. The downward step at ff also sets the ff figure of the half_period row. The likely cause, which we did not probe, is the skew between the coarse lines: the large coarse4 switch (2624 fins on one INVx1 line) changes state more slowly than coarse3 to coarse0, so the header current dips on the way up and overshoots on the way down. The thermometer coarse code, which steps one unit a band, removes the carry.
+At ss part of the upward figure is the frequency step of the handover itself, because 656 LSB is not the band step there. A step of 90 to 240 ps is many times the 5 ps edge error that the loop bench accepts in lock, and the proportional path removes about 0.2 ps of it a reference cycle. The downward step at ff also sets the ff figure of the half_period row. The likely cause, which we did not probe, is the skew between the coarse lines: the large coarse4 switch (2624 fins on one INVx1 line) changes state more slowly than coarse3 to coarse0, so the header current dips on the way up and overshoots on the way down. The thermometer coarse code, which steps one unit a band, removes the carry.
 
 ## Moving to the thermometer header
 
