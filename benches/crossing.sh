@@ -26,7 +26,7 @@ settle=8e-9                   # after the jump to the major carry, which is no c
 coarse_lines=(coarse4 coarse3 coarse2 coarse1 coarse0)
 fine_lines=(fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0)
 codelines() {
-  local line bit width value level previous out segment start coarse fine
+  local line bit value level previous out segment start coarse fine
   for line in "${coarse_lines[@]}" "${fine_lines[@]}"; do
     bit=${line//[a-z]/}
     out="" previous=""
