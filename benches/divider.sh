@@ -2,7 +2,6 @@
 # Feedback divider and Johnson tap at the signoff corner: every ratio N = 10 to 16 after a restart, and the tap
 # period from all 16 start states. Prints ratio_errors, the count of wrong or missing periods.
 set -euo pipefail
-root=$PWD
 cd "${SIGNOFF_DIR:?run this through signoff}"
 
 fclk=4.4e9
