@@ -23,13 +23,16 @@ The bench gives no figure and fails when ngspice exits with an error, prints an 
 
 ## Results
 
-Schematic runs with the bench as committed, `signoff sim signoff/flebo.toml divider --corner CORNER`.
+Schematic runs of the bench as committed, `signoff sim signoff/flebo.toml divider --corner CORNER`. The chain deck runs with a 2 ps step limit and the tap deck with 4 ps.
 
 | Corner | ratio_errors | Restart latency (clocks) | CPU, chain and tap (s) |
 |---|---|---|---|
-| tt | 0 | 1.953 | 590 and 195 |
+| tt | 0 | 1.955 | 711, 157 |
+| ss | 0 | 2.061 | 641, 122 |
+| ff | 0 | 1.891 | 695, 149 |
+| ss at -40 C (`--at temp=-40`) | 0 | 2.013 | 646, 132 |
 
-The tt run used a 2 ps step limit. A copy of its chain deck with a 5 ps limit gave the same counts for 344 s of CPU, so the bench now runs at 4 ps. The CPU times were taken while the machine ran about ten simulations at once.
+The restart latency varies by under 0.001 clock over N at each corner. The CPU times were taken while the machine ran about ten simulations at once.
 
 ## Planted fault
 
