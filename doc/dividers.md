@@ -36,4 +36,4 @@ The restart latency varies by under 0.001 clock over N at each corner. The CPU t
 
 ## Planted fault
 
-The fault `div8_correction` (`tests/faults/div8_correction.patch`) gives two devices of the j1 stage the gate j2 in place of j3, a slip of copying the j2 stage. The stage then takes plain j2, and the tap keeps an invalid cycle that it never leaves. In the tap deck at tt with the patch applied by hand to the netlist, 8 of the 16 start states (2 to 7, 10 and 11) gave 96 wrong periods. The signoff fault check reruns the whole bench at every corner.
+The fault `div8_correction` (`tests/faults/div8_correction.patch`) gives two devices of the j1 stage the gate j2 in place of j3, a slip of copying the j2 stage. The stage then takes plain j2, and the tap keeps an invalid cycle that it never leaves. The signoff fault check reruns the whole bench at every corner on a patched copy (`signoff run signoff/flebo.toml --only faults -j 2`). There, 8 of the 16 start states (2, 4, 5, 6, 9, 10, 11 and 13, the ones that a plain Johnson counter never brings into its cycle) gave 96 wrong periods at tt, ss and ff, while the chain deck counted no error. The same check then starts a clean run of every row, which includes the whole loop at each corner, and that run was stopped, so the check has not given its own verdict here.
