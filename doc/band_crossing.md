@@ -32,6 +32,7 @@ Schematic runs, `signoff sim signoff/flebo.toml crossing --corner CORNER`.
 | tt | 14 to 15 | 48.14 | 49.92, 49.94 | 48.25, 48.14 | 175, 208 |
 | ss | 19 to 20 | 46.72 | 49.06, 49.15 | 46.72, 49.11 | 177, 214 |
 | ff | 12 to 13 | 43.60 | 49.73, 49.75 | 48.69, 43.60 | 186, 203 |
+| ff at 125 C and 0.665 V (`--at temp=125 --at vdd=0.665`) | 7 to 8 | 48.20 | 49.01, 48.29 | 48.20, 49.20 | 157, 199 |
 
 The CPU times were taken while the machine ran about ten simulations at once.
 
