@@ -33,6 +33,7 @@ Schematic runs of the bench as committed, `signoff sim signoff/flebo.toml divide
 | ss at -40 C (`--at temp=-40`) | 0 | 2.013 | 646, 132 |
 | ff at 125 C and 0.665 V (`--at temp=125 --at vdd=0.665`) | 0 | 1.932 | 696, 146 |
 | ff with the passives of ss (`--at cscale=1.2 --at rscale=1.2`) | 0 | 1.916 | 683, 137 |
+| ss with the passives of ff (`--at cscale=0.8 --at rscale=0.8`) | 0 | 2.007 | 712, 137 |
 
 The last rows are the crossings of the corner ranges, run once outside CI. The restart latency varies by under 0.001 clock over N in every run. The CPU times were taken while the machine ran about ten simulations at once.
 
