@@ -68,7 +68,7 @@ Each entry gives what failed, its cause and the fix. Runs are schematic simulati
 
 ## Divider bench
 
-- **Chain deck stopped at ff, -40 C.** Started from uic, the transient stopped at 5 ps with a time step too small on a clock node and singular-matrix warnings from the detector's trim capacitors (Nca and Ncb, whose drain, source and bulk share one node). From an operating point with a 1 Gohm shunt on every node it ran to the first reference edge and stopped there with a 4 ps step limit. The chain deck now starts from the operating point with restart asserted, keeps a 2 ps limit, and feeds each clock driver through 1 kohm with a wire load on its gate.
+- **Chain deck stopped at ff, -40 C.** Started from uic, the transient stopped at 5 ps with a time step too small on a clock node and singular-matrix warnings from the detector's trim capacitors (Nca and Ncb, whose drain, source and bulk share one node). From an operating point with a 1 Gohm shunt on every node it stopped at 25 ps on a clock driver's gate, fed through 200 ohm with no wire load. With 1 kohm and a wire load there it ran to the first reference edge and stopped at that edge with a 4 ps step limit, and with 2 ps it ran on. The chain deck now starts from the operating point with restart asserted, feeds each clock driver through 1 kohm with a wire load on its gate, and keeps a 2 ps limit.
 - **The log check could pass an aborted run.** Under pipefail, `grep -q` at the end of a pipe may close it while the filter before it still writes, and the pipe then reads false even on a match. It came to light after the aborted run at ff, which failed on ngspice's exit status before the check. The check now reads the whole pipe.
 
 ## Band crossing
