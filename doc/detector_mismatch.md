@@ -1,6 +1,6 @@
 # Detector mismatch
 
-ASAP7 ships no mismatch models, so the detector's offset comes from a command bench (`benches/bbpd_mismatch.sh`, bench `bbpd_mismatch`) that draws a threshold shift for every device of the bbpd cell. It prints the flip point for each seed and `offset_worst_ps`, the largest magnitude over the seeds. The loop model's reference_spur row takes its untrimmed detector offset from that figure.
+ASAP7 ships no mismatch models, so the detector's offset comes from a command bench (`benches/bbpd_mismatch.sh`, bench `bbpd_mismatch`) that draws a threshold shift for every device of the bbpd cell. It prints the flip point for each seed and `offset_worst_ps`, the largest magnitude over the seeds. The loop model's reference_spur row is to take its untrimmed detector offset from that figure, once the model is built.
 
 ## Draws
 
