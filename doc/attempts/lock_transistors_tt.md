@@ -8,11 +8,12 @@ The row asks the whole transistor loop, preset from the loop bench's own DCO rea
 | 2 | fine 695, refined on the whole deck run open loop (three pre-rolls, 94 kHz off), KP 22, KI 170 | loop bench at tt, header with charge-compensation devices | error fell from 21.5 to 4.5 ps over 44 cycles (about 0.45 ps a cycle), then ngspice stopped at 219 ns with a time step too small on a reference edge |
 | 3 | fine 656, 246 kHz fast, after removing the header's charge-compensation devices | loop bench at tt | error fell from 20.2 to 14.9 ps over 11 cycles, then ngspice stopped at 86.9 ns on a reference edge, at the same time on a second run of the deck |
 | 4 | fine 655, 12 ppm fast, detector trim as ideal capacitance | CI run of the loop bench at tt | the first integral steps cross the fine DAC's carry 655 to 656 (five lines switch), and the error jumped from 20.8 to 28.6 ps within five cycles; it then fell at about 0.3 ps a cycle to 11 ps at cycle 60, where ngspice stopped at 283 ns on a reference edge |
+| 5 | gear integration in the sweep and the loop deck, otherwise as attempt 4 (the sweep then gave fine 837) | loop bench at tt on a scratch copy | the first pre-roll stopped at 36 ps with a time step too small, when the logic's outputs first switch after reset; the ff loop in attempt 4's CI run stopped at the same time with trap |
 
 ## Analysis
 
 - The loop's sign and gain are right in every run: the error falls at the rate of the designed proportional step (0.48 MHz, about 0.48 ps a cycle) less the integral's lag.
 - The binary fine DAC makes a transient frequency step at each carry, because its drain-switched cells put charge on vbias. A five-bit carry near the preset moved the phase by about 8 ps. In attempt 4 the output read 3.99979 GHz over 44 to 52 ns at code 655. When the code went to 657 (fine4 on, fine3 to fine1 off) it read 3.99785 GHz over 52 to 60 ns, 2.3 MHz below what two LSB up should give, and it took until about 100 ns to come back (4.00015 GHz over 100 to 120 ns at code 658). The equal-unit header of the plan removes the carries that matter and is being built.
-- ngspice stops on a reference edge at a time that depends on the deck (219, 87 and 283 ns) and repeats for the same deck. With ideal capacitors in the detector's trim the 87 ns stop went away, but the 283 ns stop came with the ideal trim. A gear run of the same deck was ended before it reached 87 ns, so it shows nothing. The cause is not found. The next attempt is a run with gear integration in the pre-roll and the loop alike, so that the preset and the loop still share one deck.
+- ngspice stops on a reference edge at a time that depends on the deck (219, 87 and 283 ns) and repeats for the same deck. With ideal capacitors in the detector's trim the 87 ns stop went away, but the 283 ns stop came with the ideal trim. A gear run of the same deck was ended before it reached 87 ns, so it shows nothing. The cause is not found, and gear integration (attempt 5) stops earlier still, at the first switching of the code lines after reset.
 - The same CI run at ss ran its 100 cycles without a stop. Its pre-roll put the preset 0.3 ppm above 4.0 GHz, yet the error grew from 19.6 to 25 ps over the first 20 cycles, so the closed loop runs the DCO slower than the open-loop pre-roll at the same code. A likely cause, not probed, is the charge that the binary fine lines and the dither line put on vbias each time the proportional path and the dither toggle them. The error then crossed zero at cycle 88. In the plan the proportional path has its own bank of equal cells, so the fine lines stay still between integral steps.
 - At about 7 s of CPU per simulated ns with the machine loaded, a 100-cycle run with its pre-rolls takes about an hour, so the 20 ps step needs about 40 cycles and the hold 50 more. An acquisition gear that steps down before the held cycles would shorten it.
