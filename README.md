@@ -67,4 +67,4 @@ Other targets: `make dco-tt` runs the DCO sweep at tt, and `make signoff` runs t
 | `src/measure/` | waveform measurement tool (C++17) |
 | `tests/` | logic testbenches, measurement tests and their cases |
 | `signoff/` | sign-off configuration, locked limits and the open list |
-| `doc/` | design review and design failures |
+| `doc/` | design review, design failures and the attempts on open rows |
