@@ -74,8 +74,8 @@ deck() {
     if [[ $standins != *" dco "* && $standins == *" divider "* ]]; then echo "aglue_clk [clk_loc] [dig_clk] bridge_in"; fi
     if [[ $standins != *" divider "* && $standins == *" detector "* ]]; then echo "aglue_fb [fb] [dig_fb] bridge_in"; fi
     cat <<END
-* Trap with a little damping: plain trap stopped at ff with a time step too small at a code-line
-* inverter when ten code lines switched together.
+* Trap with a little damping (xmu). It did not by itself cure the stop at ff on an all-lines code step,
+* which went away with the header's compensation devices, but it was kept in every deck since.
 .option method=trap rshunt=1e9 xmu=0.4
 .control
 set num_threads=1

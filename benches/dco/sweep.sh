@@ -41,8 +41,8 @@ pwl() {
   for bit in 9 8 7 6 5 4 3 2 1 0; do pwl fine $bit; done
   cat "$root/benches/loop/codeline.sp" "$root/benches/dco/point.sp" "$root/benches/loop/dco.sp"
   cat <<END
-* Trap with a little damping: plain trap stopped at ff with a time step too small at a code-line
-* inverter when ten code lines switched together.
+* Trap with a little damping (xmu). It did not by itself cure the stop at ff on an all-lines code step,
+* which went away with the header's compensation devices, but it was kept in every deck since.
 .option method=trap xmu=0.4
 .control
 set num_threads=1

@@ -15,7 +15,7 @@ Every analog block is a hand-written ngspice subcircuit in `circuits/`, and the 
 
 ## Results
 
-Every figure comes from a schematic simulation in ngspice (no block is drawn on ASAP7) and names the run that made it. The CI run is `.ci/run` on a clean clone of commit 255d575 with an empty HOME, which took 75 minutes and ended in SIGNOFF FAIL because the loop rows were not yet on the open list; the tree since differs in the open list, the documents and one guard in the loop bench's pre-roll, which keeps the last measured code when all four passes are used (the CI run needed three).
+Every figure comes from a schematic simulation in ngspice (no block is drawn on ASAP7) and names the run that made it. The CI run is `.ci/run` on a clean clone of commit 255d575 with an empty HOME, which took 75 minutes and ended in SIGNOFF FAIL because the loop rows were not yet on the open list; the tree since differs in the open list, the documents, two deck comments and one guard in the loop bench's pre-roll, which keeps the last measured code when all four passes are used (the CI run needed three).
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -26,7 +26,7 @@ Every figure comes from a schematic simulation in ngspice (no block is drawn on 
 | lock_transistors | 1 | no value | 0 | no value | bench loop, CI run |
 | power at 4.0 GHz in lock | at most 12 mW | not measured in lock | | | bench loop, CI run |
 
-The loop bench measures the DCO at the corner, refines the fine code on the whole deck run open loop, and then closes the loop from that code with the feedback 20 ps late.
+The dco figures come from the sweep's 5 ns a code, which R19 of the design review found too short for the frequency to settle, so they are not yet read in two agreeing windows. The loop bench measures the DCO at the corner, refines the fine code on the whole deck run open loop, and then closes the loop from that code with the feedback 20 ps late.
 
 The loop has not locked on transistors yet, and both loop rows are open:
 
