@@ -39,7 +39,7 @@ Findings on the plan
      - blocker
      - With no divider restart the first phase error is up to half a reference period and acquisition outlasts 3 us.
      - restart ports on presc23 and pcount, driven on a reference edge.
-     - The pcount bench shows the restart and its fixed delay to the first fb edge. The lock_time row is still to come.
+     - The pcount bench shows the restart and its fixed delay to the first fb edge. The divider bench counts every ratio from 10 to 16 after a restart at 4.4 GHz and prints the restart latency at each corner. The lock_time row is still to come.
    * - R6
      - blocker
      - Counting tap cycles alone is too coarse to pick the band and the first code.
@@ -64,7 +64,7 @@ Findings on the plan
      - major
      - With the output gate in the logic, an ideal bridge drives the spine.
      - The kit ICG cell sits in outbuf at transistor level, and the logic drives only en_gate.
-     - outbuf holds ICGx1_ASAP7_75t_SL. The loop deck bridges only code lines into kit inverters, never an outbuf net.
+     - outbuf holds ICGx1_ASAP7_75t_SL. The loop deck bridges only code lines into kit inverters, never an outbuf net. The crossing bench measures the half-period at the spine, behind the ICG cell.
    * - R11
      - major
      - Reference return, warm start or a new N can need tens of thousands of cycles in the tracking gear.

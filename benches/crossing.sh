@@ -1,0 +1,189 @@
+#!/usr/bin/env bash
+# DCO, bias and output buffer while the code crosses a coarse band boundary upward and downward, at the boundary
+# nearest 4 GHz and at the coarse major carry. Prints half_period_pct, the shortest spine half-period in any
+# crossing window as a share of the mean period in that window.
+set -euo pipefail
+root=$PWD
+measure=$root/build/bin/flebo-measure
+[ -x "$measure" ] || { echo "flebo-measure is missing; run make measure" >&2; exit 1; }
+cd "${SIGNOFF_DIR:?run this through signoff}"
+vdd=$SIGNOFF_VDD
+
+target=4e9
+band_step=656                 # fine LSB a coarse step, the handover offset (1023 LSB are 1.56 steps)
+top=895                       # an eighth of the fine range below full scale, where the handover steps up
+bottom=128                    # and above zero, where it steps down
+carry=15                      # coarse 01111 to 10000
+search_warmup=12e-9           # the bias and vddr settle from the operating point
+warmup=10e-9                  # with vbias and vddr preset from the search
+hold=4e-9                     # each code after a crossing
+settle=8e-9                   # after the jump to the major carry, which is no crossing and is not measured
+
+# CODE LINES
+# Everything that depends on the header's code lines is in this section. codelines START:COARSE:FINE ...
+# writes a PWL source a line that holds its complement, switching in 10 ps at each start time, the kit
+# inverter that drives the line as in the loop deck, and the DCO instance.
+coarse_lines=(coarse4 coarse3 coarse2 coarse1 coarse0)
+fine_lines=(fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0)
+codelines() {
+  local line bit value level previous out segment start coarse fine
+  for line in "${coarse_lines[@]}" "${fine_lines[@]}"; do
+    bit=${line//[a-z]/}
+    out="" previous=""
+    for segment in "$@"; do
+      IFS=: read -r start coarse fine <<< "$segment"
+      if [[ $line == coarse* ]]; then value=$coarse; else value=$fine; fi
+      level=$(awk -v v="$value" -v b="$bit" -v s="$vdd" 'BEGIN { print (int(v / 2^b) % 2) ? 0 : s }')
+      if [ -z "$previous" ]; then
+        out="0 $level"
+      elif [ "$level" != "$previous" ]; then
+        out="$out $start $previous $(awk -v t="$start" 'BEGIN { printf "%.6e", t + 10e-12 }') $level"
+      fi
+      previous=$level
+    done
+    echo "Vn_$line n_$line 0 PWL($out)"
+    echo "Xl_$line n_$line $line vddi 0 codeline"
+  done
+  echo "Vn_dith n_dith 0 {vdd}"
+  echo "Xl_dith n_dith dith vddi 0 codeline"
+  echo "Xdco vdd 0 dco_en ${coarse_lines[*]} ${fine_lines[*]} dith vbias ph4 ph3 ph2 ph1 ph0 dco"
+}
+
+# DECK
+# deck NAME TSTOP PRESET SEGMENT... writes NAME.sp. PRESET holds extra .ic terms, and the transient writes the spine,
+# vddr and vbias to NAME.dat.
+deck() {
+  local name=$1 tstop=$2 preset=$3
+  shift 3
+  echo "* FLEBO band crossing, $name"
+  echo ".include $SIGNOFF_HEADER"
+  echo ".include $SIGNOFF_NETLIST"
+  cat <<END
+.subckt codeline in out vddi vss
+Xinv vss vddi in out INVx1_ASAP7_75t_SL
+Cw_out out vss {1f*wire*cscale}
+.ends
+
+* SUPPLIES
+* vdd feeds the analog blocks, vddi the code-line drivers.
+Vana vdd 0 {vdd}
+Vif vddi 0 {vdd}
+
+* STATIC LINES
+Vn_dco_en n_dco_en 0 0
+Vn_bias_en n_bias_en 0 0
+Vn_en_gate n_en_gate 0 0
+Xl_dco_en n_dco_en dco_en vddi 0 codeline
+Xl_bias_en n_bias_en bias_en vddi 0 codeline
+Xl_en_gate n_en_gate en_gate vddi 0 codeline
+
+END
+  codelines "$@"
+  cat <<END
+
+* BIAS AND OUTPUT BUFFER
+* Cloc is the clock pin charge of the prescaler and the divide-by-8 tap on clk_loc.
+.include $root/circuits/dco.sp
+Xbias vdd 0 bias_en vbias bias
+Xbuf vdd 0 ph0 en_gate clk_loc spine outbuf
+Cloc clk_loc 0 {2.9f*cscale}
+Cspine spine 0 {20f*cscale}
+
+* START
+* The ring starts from a kick after the operating point.
+.ic v(ph0)=0 v(ph1)={vdd} v(ph2)=0 v(ph3)={vdd} v(xbuf.x)={vdd/2} $preset
+
+* At ff, -40 C the DCO sweep's deck, with a 5 ps step limit, stopped on the dco_en line driver. 2 ps runs on.
+.option method=trap
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+tran 1p $tstop 0 2p
+let complete = time[length(time) - 1] ge 0.999*$tstop
+echo "run_complete = \$&complete"
+wrdata $name.dat v(spine) v(xdco.vddr) v(vbias)
+.endc
+.end
+END
+}
+
+# ngspice, one thread, with its log checked and its CPU time kept
+spice() {
+  local name=$1
+  local TIMEFORMAT='%3U %3S'
+  { time ngspice -b "$name.sp" > "$name.log" 2>&1; } 2> "$name.cpu" \
+    || { echo "ngspice failed on $name.sp" >&2; tail -5 "$name.log" >&2; exit 1; }
+  if grep -Eiq '^(error|fatal)|simulation\(s\) aborted|timestep too small' "$name.log"; then
+    echo "ngspice reported an error in $name.sp" >&2; grep -Ei '^(error|fatal)|aborted|too small' "$name.log" | head -3 >&2; exit 1
+  fi
+  grep -q '^run_complete = 1' "$name.log" || { echo "the transient of $name.sp stopped before its end" >&2; exit 1; }
+}
+
+# value of a column of NAME.dat at the last row before a time
+sample() { awk -v t="$3" -v c="$2" 'NR == 1 { for (i = 1; i <= NF; i++) if ($i == c) k = i; next } $1 <= t { v = $k } END { if (!k || v == "") exit 1; print v }' "$1.dat"; }
+
+# BOUNDARY NEAREST THE TARGET
+# Every fourth band at the upper handover code, 3 ns a code after the warm-up, each read over its last 1.2 ns.
+# ln f is interpolated over the bands between.
+probe=(0 4 8 12 16 20 24 28 31)
+segments=()
+for ((k = 0; k < ${#probe[@]}; k++)); do
+  segments+=("$(awk -v w=$search_warmup -v k=$k 'BEGIN { printf "%.6e", (k == 0) ? 0 : w + (k - 1) * 3e-9 }'):${probe[k]}:$top")
+done
+search_stop=$(awk -v w=$search_warmup -v n=${#probe[@]} 'BEGIN { printf "%.6e", w + (n - 1) * 3e-9 }')
+deck search "$search_stop" "" "${segments[@]}" > search.sp
+spice search
+for ((k = 0; k < ${#probe[@]}; k++)); do
+  read -r from to <<< "$(awk -v w=$search_warmup -v k=$k 'BEGIN { e = w + k * 3e-9; printf "%.6e %.6e", e - 1.2e-9, e }')"
+  freq=$("$measure" period --file search.dat --signal 'v(spine)' --vdd "$vdd" --from "$from" --to "$to" | awk '$1 == "freq_ghz" { print $3 }')
+  [ -n "$freq" ] || { echo "no frequency for band ${probe[k]} in the search" >&2; exit 1; }
+  echo "${probe[k]} $freq $(sample search 'v(vbias)' "$to") $(sample search 'v(xdco.vddr)' "$to")"
+done > search.txt
+read -r band vbias vddr <<< "$(awk -v t=$target '{ c[n] = $1; f[n] = log($2 * 1e9); v[n] = $3; r[n] = $4; n++ }
+  END {
+    if (n < 9) exit 1
+    for (k = 1; k < n; k++) if (f[k] <= f[k - 1]) exit 1
+    best = -1
+    for (b = 0; b < 31; b++) {
+      k = 0; while (k < n - 2 && c[k + 1] < b) k++
+      m = f[k] + (f[k + 1] - f[k]) * (b - c[k]) / (c[k + 1] - c[k])
+      if (best < 0 || (m - log(t))^2 < dist) { best = b; dist = (m - log(t))^2; near = (b - c[k] < c[k + 1] - b) ? k : k + 1 }
+    }
+    printf "%d %.5f %.5f\n", best, v[near], r[near] }' search.txt)" \
+  || { echo "the band search read no rising set of frequencies" >&2; exit 1; }
+
+# CROSSING
+# Upward handover, a fine step down to the lower handover code, downward handover; then the same at the major carry
+# unless the boundary near the target is the carry itself. vbias and vddr start where the search read them.
+tabulate() { awk -v w=$warmup -v h=$hold -v s=$settle "BEGIN { printf \"%.6e\", $1 }"; }
+segments=("0:$band:$top" "$(tabulate w):$((band + 1)):$((top - band_step))"
+  "$(tabulate w+h):$((band + 1)):$bottom" "$(tabulate w+2*h):$band:$((bottom + band_step))")
+windows=("up_near $(tabulate w-1e-9) $(tabulate w+h)" "down_near $(tabulate w+2*h-1e-9) $(tabulate w+3*h)")
+tstop=$(tabulate w+3*h)
+if [ "$band" -ne $carry ]; then
+  segments+=("$(tabulate w+3*h):$carry:$top" "$(tabulate w+3*h+s):$((carry + 1)):$((top - band_step))"
+    "$(tabulate w+4*h+s):$((carry + 1)):$bottom" "$(tabulate w+5*h+s):$carry:$((bottom + band_step))")
+  windows+=("up_carry $(tabulate w+3*h+s-1e-9) $(tabulate w+4*h+s)" "down_carry $(tabulate w+5*h+s-1e-9) $(tabulate w+6*h+s)")
+  tstop=$(tabulate w+6*h+s)
+fi
+deck crossing "$tstop" "v(vbias)=$vbias v(xdco.vddr)=$vddr" "${segments[@]}" > crossing.sp
+spice crossing
+
+# FIGURES
+worst=""
+for window in "${windows[@]}"; do
+  read -r name from to <<< "$window"
+  "$measure" halfperiod --file crossing.dat --signal 'v(spine)' --vdd "$vdd" --from "$from" --to "$to" > "$name.txt"
+  share=$(awk '$1 == "half_min_pct" { print $3 }' "$name.txt")
+  period=$(awk '$1 == "period_ps" { print $3 }' "$name.txt")
+  [ -n "$share" ] && [ -n "$period" ] || { echo "no half-period in window $name" >&2; exit 1; }
+  echo "half_period_pct_$name = $share"
+  echo "period_ps_$name = $period"
+  worst=$(awk -v a="$share" -v b="$worst" 'BEGIN { print (b == "" || a < b) ? a : b }')
+done
+echo "half_period_pct = $worst"
+echo "boundary_band = $band"
+awk '{ printf "search_ghz_band%d = %s\n", $1, $2 }' search.txt
+echo "cpu_s = $(cat search.cpu crossing.cpu | awk '{ s += $1 + $2 } END { print s }')"

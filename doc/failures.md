@@ -71,3 +71,13 @@ Each entry gives what failed, its cause and the fix. Runs are schematic simulati
 - **The loop with the transistor DCO did not lock (loop_dco at tt).** The preset fine code from the DCO sweep left the DCO 0.46 % slow in the loop deck, about 136 LSB, and the integral path moves 0.11 LSB a cycle. The pre-roll now measures its own frequency and corrects the fine code until it is within one LSB, and it lasts 40 ns so the bias has settled from the ring's start.
 - **The transistor loop stopped at 219 ns at tt with a time step too small**, on a reference edge, after 44 cycles in which the edge error fell from 21.5 to 4.5 ps (about 0.45 ps a cycle). The header's charge-compensation devices were removed, as for the ff sweep. At that rate the 20 ps step takes about 40 cycles before the 50 held ones, so the run grew from 80 to 100 reference cycles.
 - **The transistor loop still does not lock at tt.** In the CI run of the loop bench the first integral steps from the preset fine code 655 crossed the carry to 656, where five binary lines switch, and the edge error jumped from 20.8 to 28.6 ps within five cycles. The drain-switched binary cells put their channel charge on vbias, and without the compensation devices the carry makes a transient frequency step. The error then fell at about 0.3 ps a cycle until ngspice stopped at 283 ns on a reference edge with a time step too small. The equal-unit header removes the large carries. The stop on reference edges is not understood yet, and the attempts note of the row lock_transistors_tt keeps every run.
+
+## Divider bench
+
+- **Chain deck stopped at ff, -40 C.** Started from uic, the transient stopped at 5 ps with a time step too small on a clock node and singular-matrix warnings from the detector's trim capacitors (Nca and Ncb, whose drain, source and bulk share one node). From an operating point with a 1 Gohm shunt on every node it stopped at 25 ps on a clock driver's gate, fed through 200 ohm with no wire load. With 1 kohm and a wire load there it ran to the first reference edge and stopped at that edge with a 4 ps step limit, and with 2 ps it ran on. The chain deck now starts from the operating point with restart asserted, feeds each clock driver through 1 kohm with a wire load on its gate, and keeps a 2 ps limit.
+- **The log check could pass an aborted run.** Under pipefail, `grep -q` at the end of a pipe may close it while the filter before it still writes, and the pipe then reads false even on a match. It came to light after the aborted run at ff, which failed on ngspice's exit status before the check. The check now reads the whole pipe.
+
+## Band crossing
+
+- **The coarse major carry steps the phase by 90 to 240 ps.** At tt the handover from band 15 to band 16 dips vddr by about 30 mV for about 1 ns and stretches the spine half-periods for about 3 ns, the longest by 28 %, which adds up to 160 ps. At ff the way down shortens a half-period by 14 % (69 ps of phase), and that sets the ff figure of the half_period row (43.6 %). The likely cause, not probed, is the skew between the coarse lines, since the large coarse4 switch changes state more slowly than the four smaller ones. The row still holds. The thermometer coarse code, which steps one unit a band, removes the carry.
+- **The band search stopped at ff, -40 C.** It ran through the DCO sweep script, whose deck (5 ps step limit) stopped on the dco_en line driver, as in R20 of the design review. The bench now writes its own search deck with a 2 ps limit, which runs at ff.
