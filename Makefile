@@ -3,7 +3,7 @@
 SIGNOFF ?= signoff
 CONFIG  := signoff/flebo.toml
 
-.PHONY: all test loop-tt dco-tt signoff clean
+.PHONY: all test loop-tt dco-tt noise-tt signoff clean
 
 all: measure cosim-check
 
@@ -28,6 +28,9 @@ loop-tt: measure
 
 dco-tt: measure
 	$(SIGNOFF) sim $(CONFIG) dco --corner tt
+
+noise-tt: measure
+	$(SIGNOFF) sim $(CONFIG) noise --corner tt
 
 signoff: all
 	cat signoff/pending

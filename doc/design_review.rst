@@ -54,7 +54,7 @@ Findings on the plan
      - major
      - A ring figure of merit of -144 dB gives 5.1 ps from the DCO alone.
      - 8.5 mW for the ring and header at -146 dB, and the noise bench sizes the ring first.
-     - The loop bench's power row. The noise bench and the jitter row are still to come.
+     - The loop bench's power row and the noise bench's ring_fom row at tt. The noise bench gives -133.8 dB at tt, set by the bias reference, with -161.3 dB from the ring and header devices alone. The jitter row is still to come.
    * - R9
      - major
      - A 4 ps step makes the agreement figures swing by 41 % with one cycle of latency.

@@ -3,11 +3,14 @@
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
+#include <algorithm>
+#include <fstream>
 #include <map>
 #include <set>
 #include <stdexcept>
 
 #include "measure.hpp"
+#include "noise.hpp"
 #include "waveform.hpp"
 
 namespace flebo::measure {
@@ -26,6 +29,14 @@ const char* const usage_text =
     "              [--cycles N] [--band S --start S --hold N] [--code-hold S]\n"
     "                                                        locked max_error_ps mean_error_ps freq_ppm\n"
     "                                                        fine_min fine_max power_mw [settle_ns]\n"
+    "  isf         --plus F --minus F --signal V --kicks F --charge C --nodes NODE=V,...\n"
+    "              --isf-out F --bias-out F [--threshold V --count N --points N --settle S]\n"
+    "                                                        freq_ghz and, a node, h_rms h_dc c_ff swing_mv\n"
+    "                                                        gamma_rms gamma_dc\n"
+    "  phasenoise  --isf F --spectra F,... --sources F --carrier HZ --power W [--fit-error X --highpass HZ]\n"
+    "                                                        pn_*_dbc fom_db white flicker corner_khz\n"
+    "                                                        jitter_highpass_ps\n"
+    "                                                        period_jitter_fs, a group, pn_1mhz_dbc share_pct\n"
     "\n"
     "  --vdd VOLTS        supply voltage, needed by power, code and lock\n"
     "  --threshold VOLTS  crossing threshold, vdd/2 by default\n"
@@ -311,6 +322,238 @@ void lock(const Options& options, std::ostream& out)
     }
 }
 
+// NOISE
+
+// Pairs NAME=VECTOR, separated by commas outside parentheses.
+std::vector<std::pair<std::string, std::string>> pairs_of(const Options& options, const std::string& key)
+{
+    std::vector<std::pair<std::string, std::string>> pairs;
+    for (const std::string& item : options.list(key)) {
+        const std::size_t equals = item.find('=');
+        if (equals == std::string::npos || equals == 0 || equals + 1 == item.size())
+            throw UsageError("option --" + key + " needs NAME=VECTOR items, got " + item);
+        pairs.emplace_back(item.substr(0, equals), item.substr(equals + 1));
+    }
+    return pairs;
+}
+
+std::ofstream output_file(const Options& options, const std::string& key)
+{
+    std::ofstream file(options.text(key));
+    if (!file)
+        throw MeasureError("cannot write " + options.text(key));
+    file.precision(10);
+    return file;
+}
+
+double median(std::vector<double> values)
+{
+    std::sort(values.begin(), values.end());
+    const std::size_t n = values.size();
+    return (n % 2) ? values[n / 2] : 0.5 * (values[n / 2 - 1] + values[n / 2]);
+}
+
+void isf(const Options& options, std::ostream& out)
+{
+    const std::string signal = options.text("signal");
+    const auto nodes = pairs_of(options, "nodes");
+    const double charge = positive(options, "charge");
+    const std::size_t count = options.count_or("count", 4);
+    const std::size_t points = options.count_or("points", 24);
+    const double settle = options.has("settle") ? positive(options, "settle") : 1.25e-12;
+    const std::vector<Kick> kicks = read_kicks(options.text("kicks"));
+
+    std::vector<std::string> vectors{signal};
+    for (const auto& node : nodes)
+        if (std::find(vectors.begin(), vectors.end(), node.second) == vectors.end())
+            vectors.push_back(node.second);
+    const Waveforms plus = read_wrdata(options.text("plus"), vectors);
+    const Waveforms minus = read_wrdata(options.text("minus"), vectors);
+    const auto vector_of = [&](const std::string& node) {
+        for (const auto& pair : nodes)
+            if (pair.first == node)
+                return pair.second;
+        throw MeasureError("kicked node " + node + " is not in --nodes");
+    };
+
+    // REFERENCE CYCLE
+    // The last whole cycle before the first kick sets the period, the phase origin and the bias points.
+    // Without --threshold the signal's mean over the second half of the warm-up is taken.
+    const double first = kicks.front().time;
+    const double threshold = options.has("threshold")
+                                 ? options.number("threshold")
+                                 : mean_value(plus.trace(signal), {0.5 * (plus.start() + first), first});
+    const std::vector<double> edges = crossings(plus.trace(signal), threshold, Edge::rising);
+    std::vector<double> settled;
+    for (double t : edges)
+        if (t < first)
+            settled.push_back(t);
+    if (settled.size() < 10)
+        throw MeasureError("fewer than ten rising crossings of " + signal + " before the first kick");
+    const std::vector<double> last(settled.end() - 9, settled.end());
+    const Cycle cycle{last[7], (last[8] - last[0]) / 8.0};
+
+    // KICKS
+    const KickRuns runs{plus.trace(signal), minus.trace(signal), threshold, charge, count};
+    const std::vector<IsfPoint> sensitivity = kick_sensitivities(runs, kicks, cycle.period);
+
+    std::ofstream isf_file = output_file(options, "isf-out");
+    figure(out, "freq_ghz", 1e-9 / cycle.period, 6);
+    std::vector<std::string> order;
+    for (const Kick& kick : kicks)
+        if (std::find(order.begin(), order.end(), kick.node) == order.end())
+            order.push_back(kick.node);
+    for (const std::string& node : order) {
+        const std::string vector = vector_of(node);
+        std::vector<IsfPoint> own;
+        std::vector<double> steps;
+        for (std::size_t k = 0; k < kicks.size(); ++k)
+            if (kicks[k].node == node) {
+                own.push_back(sensitivity[k]);
+                steps.push_back(kick_step(plus.trace(vector), minus.trace(vector), kicks[k].time,
+                                          sensitivity[k].shift, settle));
+            }
+        for (const IsfPoint& point : own)
+            isf_file << node << " " << point.phase << " " << point.sensitivity << "\n";
+        const IsfSummary summary = summarize(own);
+
+        const Trace trace = plus.trace(vector);
+        double low = INFINITY;
+        double high = -INFINITY;
+        for (std::size_t i = 0; i < trace.time.size(); ++i)
+            if (trace.time[i] >= cycle.start && trace.time[i] <= cycle.start + cycle.period) {
+                low = std::min(low, trace.value[i]);
+                high = std::max(high, trace.value[i]);
+            }
+        const double step = median(steps);
+        if (!(step > 0.0))
+            throw MeasureError("the kicks on " + node + " did not raise it");
+        const double capacitance = 2.0 * charge / step;
+
+        figure(out, ("h_" + node + "_rms_rad_pc").c_str(), summary.rms * 1e-12, 5);
+        figure(out, ("h_" + node + "_dc_rad_pc").c_str(), summary.dc * 1e-12, 5);
+        figure(out, ("c_" + node + "_ff").c_str(), capacitance * 1e15, 1);
+        figure(out, ("swing_" + node + "_mv").c_str(), (high - low) * 1e3, 1);
+        // A node that barely moves (vddr) has no meaningful q_max, so it has no normalised ISF.
+        if (high - low > 0.05) {
+            const double qmax = capacitance * (high - low);
+            figure(out, ("gamma_" + node + "_rms").c_str(), summary.rms * qmax, 4);
+            figure(out, ("gamma_" + node + "_dc").c_str(), summary.dc * qmax, 4);
+        }
+    }
+    if (!isf_file)
+        throw MeasureError("cannot write " + options.text("isf-out"));
+
+    // BIAS POINTS
+    std::ofstream bias_file = output_file(options, "bias-out");
+    bias_file << "phase";
+    for (const auto& node : nodes)
+        bias_file << " " << node.first;
+    bias_file << "\n";
+    for (std::size_t m = 0; m < points; ++m) {
+        const double phase = static_cast<double>(m) / static_cast<double>(points);
+        bias_file << phase;
+        for (const auto& node : nodes)
+            bias_file << " " << value_at(plus.trace(node.second), cycle.start + phase * cycle.period);
+        bias_file << "\n";
+    }
+    if (!bias_file)
+        throw MeasureError("cannot write " + options.text("bias-out"));
+}
+
+void phasenoise(const Options& options, std::ostream& out)
+{
+    const auto isf_of = read_isf(options.text("isf"));
+    const double carrier = positive(options, "carrier");
+    const double power = positive(options, "power");
+    const double fit_limit = options.has("fit-error") ? positive(options, "fit-error") : 0.25;
+    const double highpass = options.has("highpass") ? positive(options, "highpass") : 4e6;
+
+    std::map<std::string, Spectrum> spectra;
+    for (const std::string& path : options.list("spectra"))
+        for (Spectrum& spectrum : read_spectra(path)) {
+            const std::string name = spectrum.name;
+            if (!spectra.emplace(name, std::move(spectrum)).second)
+                throw MeasureError("spectrum " + name + " is given twice");
+        }
+    const auto spectrum_of = [&](const std::string& name) -> const Spectrum& {
+        const auto found = spectra.find(name);
+        if (found == spectra.end())
+            throw MeasureError("no spectrum " + name);
+        return found->second;
+    };
+
+    // SOURCES
+    // Cyclostationary sources enter through their fits. Stationary ones keep their spectra for the
+    // phase noise at each offset, and their fits only give the coefficients.
+    struct Group {
+        PhaseNoiseTerms coefficients{0.0, 0.0};
+        PhaseNoiseTerms fitted{0.0, 0.0};
+        std::vector<StationaryTerm> stationary;
+    };
+    std::vector<std::string> groups;
+    std::map<std::string, Group> by_group;
+    Group all;
+    double worst_fit = 0.0;
+    for (const SourceSpec& spec : read_sources(options.text("sources"))) {
+        NoiseSource source{spec.name, spec.group, spec.node_a, spec.node_b, spec.phase, {}, spec.count};
+        std::vector<Spectrum> own;
+        for (const std::string& name : spec.spectrum) {
+            own.push_back(spec.less.empty() ? spectrum_of(name)
+                                            : difference(spectrum_of(name), spectrum_of(spec.less), 1e-3));
+            source.fit.push_back(fit_noise(own.back(), spec.fit_from, spec.fit_to));
+        }
+        const double misfit = source_misfit(own, source.fit, spec.fit_from, spec.fit_to);
+        if (misfit > fit_limit)
+            throw MeasureError("source " + spec.name + " is " + std::to_string(100 * misfit) +
+                               " % of its peak density off its white plus 1/f fit");
+        worst_fit = std::max(worst_fit, misfit);
+
+        if (!by_group.count(spec.group))
+            groups.push_back(spec.group);
+        const PhaseNoiseTerms terms = phase_noise_terms(source, isf_of);
+        for (Group* group : {&by_group[spec.group], &all}) {
+            group->coefficients.white += terms.white;
+            group->coefficients.flicker += terms.flicker;
+            if (spec.phase.empty()) {
+                group->stationary.push_back(stationary_term(source, own.front(), isf_of));
+            } else {
+                group->fitted.white += terms.white;
+                group->fitted.flicker += terms.flicker;
+            }
+        }
+    }
+    if (!(all.coefficients.white > 0.0) || !(all.coefficients.flicker > 0.0))
+        throw MeasureError("the sources add up to no white or no flicker phase noise");
+    const auto pn = [](const Group& group, double offset) {
+        return ssb_dbc(phase_density(group.fitted, group.stationary, offset));
+    };
+
+    // FIGURES
+    const PhaseNoiseTerms& total = all.coefficients;
+    figure(out, "pn_100khz_dbc", pn(all, 1e5), 2);
+    figure(out, "pn_1mhz_dbc", pn(all, 1e6), 2);
+    figure(out, "pn_10mhz_dbc", pn(all, 1e7), 2);
+    figure(out, "pn_white_1mhz_dbc", ssb_dbc({total.white, 0.0}, 1e6), 2);
+    figure(out, "pn_flicker_1mhz_dbc", ssb_dbc({0.0, total.flicker}, 1e6), 2);
+    figure(out, "fom_db", figure_of_merit(pn(all, 1e6), power, carrier, 1e6), 2);
+    figure(out, "fom_white_db", figure_of_merit(ssb_dbc({total.white, 0.0}, 1e6), power, carrier, 1e6), 2);
+    figure(out, "white_rad2hz", total.white, 6);
+    figure(out, "flicker_rad2hz2", total.flicker, 3);
+    figure(out, "corner_khz", total.flicker / total.white * 1e-3, 2);
+    figure(out, "period_jitter_fs", period_jitter(total, carrier) * 1e15, 3);
+    figure(out, "jitter_highpass_ps",
+           high_passed_jitter(all.fitted, all.stationary, carrier, highpass, 1e4, 1.25e8) * 1e12, 3);
+    figure(out, "fit_error_pct", 100.0 * worst_fit, 1);
+    for (const std::string& group : groups) {
+        const Group& own = by_group[group];
+        figure(out, ("pn_" + group + "_1mhz_dbc").c_str(), pn(own, 1e6), 2);
+        figure(out, ("share_" + group + "_white_pct").c_str(), 100.0 * own.coefficients.white / total.white, 2);
+        figure(out, ("share_" + group + "_flicker_pct").c_str(), 100.0 * own.coefficients.flicker / total.flicker,
+               2);
+    }
+}
+
 }  // namespace
 
 int run_command(const std::vector<std::string>& args, std::ostream& out, std::ostream& err)
@@ -334,6 +577,10 @@ int run_command(const std::vector<std::string>& args, std::ostream& out, std::os
             {"lock", {with({"ref", "fb", "out", "supply", "code", "target", "cycles", "band", "start", "hold",
                             "code-hold"}),
                       lock}},
+            {"isf", {{"plus", "minus", "signal", "threshold", "kicks", "charge", "nodes", "count", "points",
+                      "settle", "isf-out", "bias-out"},
+                     isf}},
+            {"phasenoise", {{"isf", "spectra", "sources", "carrier", "power", "fit-error", "highpass"}, phasenoise}},
         };
 
     try {

@@ -41,8 +41,10 @@ By default `wrdata` prints nine significant digits, so near 1 us two time points
 | `power` | `--supply`, `--vdd` | `power_mw` |
 | `code` | `--code`, `--vdd` | `code_min`, `code_max` |
 | `lock` | `--ref`, `--fb`, `--out`, `--supply`, `--code`, `--vdd`, `--target` | `locked`, `max_error_ps`, `mean_error_ps`, `freq_ppm`, `fine_min`, `fine_max`, `power_mw`, and `settle_ns` with `--band` |
+| `isf` | `--plus`, `--minus`, `--signal`, `--kicks`, `--charge`, `--nodes`, `--isf-out`, `--bias-out` | `freq_ghz`, and for each kicked node `h_NODE_rms_rad_pc`, `h_NODE_dc_rad_pc`, `c_NODE_ff`, `swing_NODE_mv`, `gamma_NODE_rms`, `gamma_NODE_dc` |
+| `phasenoise` | `--isf`, `--spectra`, `--sources`, `--carrier`, `--power` | `pn_100khz_dbc`, `pn_1mhz_dbc`, `pn_10mhz_dbc`, `pn_white_1mhz_dbc`, `pn_flicker_1mhz_dbc`, `fom_db`, `fom_white_db`, `white_rad2hz`, `flicker_rad2hz2`, `corner_khz`, `period_jitter_fs`, `jitter_highpass_ps`, `fit_error_pct`, and for each group `pn_GROUP_1mhz_dbc`, `share_GROUP_white_pct`, `share_GROUP_flicker_pct` |
 
-Every command also needs `--file`. Lists (`--supply`, `--code`) are separated by commas, and a comma inside parentheses stays in the name, as in `v(a,b)`. Code lines are listed MSB first.
+Every command except `isf` and `phasenoise` also needs `--file`. Lists (`--supply`, `--code`) are separated by commas, and a comma inside parentheses stays in the name, as in `v(a,b)`. Code lines are listed MSB first.
 
 | Option | Unit | Default | Meaning |
 |---|---|---|---|
@@ -85,10 +87,36 @@ The lock window covers the last 50 reference cycles of the run. It ends at the l
 
 `freq_ppm` is signed, positive when the output is fast. `power_mw` is averaged over the same window. `settle_ns` uses every reference edge from `--start` to the end of the window. A record with fewer than 50 complete reference cycles fails.
 
+## Oscillator phase noise
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the phase noise is estimated from the impulse sensitivity function (ISF) of each ring node and the noise of each device at bias points of the cycle, after Hajimiri and Lee (*A General Theory of Phase Noise in Electrical Oscillators*, the sections on the impulse sensitivity function, cyclostationary sources and the upconversion of 1/f noise). Every figure is such an estimate.
+
+`isf` reads two transient runs that are identical except for the sign of a train of small charge kicks, and a kick list with one line `NODE TIME` for each kick, in time order. Both runs match up to the first kick, and at every later crossing of `--signal` their timing difference has grown by twice the phase step of each kick so far. The difference is averaged over the last `--count` crossings (both edges, 4 by default) before the next kick, so each kick's step is
+
+    h = 2 pi (D_after - D_before) / (2 q T)    in rad/C, positive when charge put into the node advances the phase
+
+The kick's phase is its time after the last rising crossing of the signal, averaged over both runs, as a fraction of the period T. The period and the phase origin come from the last eight periods before the first kick. The threshold is `--threshold`, or the mean of the signal over the second half of the warm-up.
+
+- `h_NODE_rms` and `h_NODE_dc` are the root mean square and the mean of h over the cycle, by periodic trapezoids.
+- `c_NODE_ff` is twice the kick charge over the median voltage step that the kicks leave on the node, with the minus run read shifted by the runs' timing difference so that their drift cancels. `gamma_NODE_*` is h times q_max = C times the node's swing over the reference cycle, and is printed only for nodes that swing more than 50 mV.
+- `--isf-out` receives the lines `NODE PHASE H`. `--bias-out` receives the voltage of every node of `--nodes` at `--points` evenly spaced phases (24 by default) of the reference cycle, with a header line `phase NODE...`.
+
+`phasenoise` reads the ISF file, spectra written by ngspice `.noise` runs (with `set sqrnoise`, `wr_vecnames` and `appendwrite`, so a file holds blocks of a `frequency NAME` header and rows of frequency and density), and a source list. A source line `source NAME GROUP NODE_A NODE_B COUNT FROM TO` is followed by either one `point PHASE SPECTRUM` line for each bias point (a cyclostationary device), one `spectrum SPECTRUM` line, or one `difference SPECTRUM SPECTRUM` line (the part of the first that the second lacks). The current flows from NODE_A to NODE_B, and node `0` has no ISF.
+
+- Each spectrum is fitted with S(f) = W + K/f in relative least squares over FROM to TO. The fits of a source fail when any of them misses a point by more than `--fit-error` (0.25 by default) of the highest density that the source shows at that frequency, so a device that is off for part of the cycle cannot fail on a density that adds nothing.
+- The ISF of a source is h_a - h_b. On a fine grid over the cycle the white term is the mean of h^2 W and the flicker term the square of the mean of h sqrt(K), each times COUNT, which treats the noise at every bias point as one process with a phase-dependent amplitude.
+- The coefficients `white_rad2hz` and `flicker_rad2hz2` add these terms over every source, so S_phi(f) = white / f^2 + flicker / f^3 in rad^2/Hz, single-sided. L(f) = S_phi(f)/2.
+- The phase noise at an offset (`pn_*`) takes stationary sources from their own spectrum instead of their fit, interpolated in log-log, through the mean of their ISF, with the rest of the ISF's mean square on their white fit. A roll-off within the offsets (a bias filter) is then kept. A spectrum that does not reach an offset fails.
+- `jitter_highpass_ps` integrates S_phi from 10 kHz to 125 MHz through a first-order high-pass at `--highpass` (4 MHz by default), as a stand-in for the loop's rejection of the oscillator's noise.
+- The figure of merit is L(1 MHz) + 10 log10(P / 1 mW) - 20 log10(f0 / 1 MHz), so lower is better.
+- `period_jitter_fs` is the rms period jitter of the white part, sqrt(white / (2 f0^3)).
+
 ## Tests
 
 `make measure-test` builds the tests in `tests/measure`, writes the waveform cases into `build/measure/cases/` and runs the tests on them. The cases are made afresh on every run and are not kept in the repository. All but one come from the generator in `tests/measure/cases.cpp`. The other (`ngspice_probe.dat`) is written by `ngspice -b` from the deck `tests/cases/measure/ngspice_probe.sp`, and a missing or failed ngspice run fails the target. The known answers are listed in the note beside that deck.
 
+The noise code has its own test binary (`tests/measure/test_noise.cpp`), which writes its small files into `build/measure/cases/noise/`. Its known answers are kicked sine waves whose phase steps follow h = 1e12 + 3e12 cos(2 pi x) rad/C (every step within 1 %, dc and rms within 2 %, and the opposite sign with the runs swapped), a white plus 1/f spectrum, a flat ISF of 1e12 rad/C on a white source of 1e-22 A^2/Hz (L(1 MHz) = -118.97 dBc/Hz), a cosine ISF that passes white but not 1/f noise, noise confined to the ISF's zero crossings, a stationary source with a pole at 10 MHz, the jitter of a/f^2 through a first-order high-pass, the figure of merit and the period jitter. Garbled, short, negative or missing spectra, kick lists, ISF files and source lists fail.
+
 Every case prints a PASS or FAIL line, and any failure fails the target. The cases check the factor of 2 in the period, swapped edges, the sign of the edge error and of the supply current, the worst value in both orders, and every malformed file listed above.
 
-The tool has been run on these cases, on a small ngspice 45 deck and on a synthetic 241 MB file (one million rows, 15 vectors), which `lock` read in 3.7 s. It has not yet been run on the output of a loop or DCO bench.
+The tool has been run on these cases, on a small ngspice 45 deck and on a synthetic 241 MB file (one million rows, 15 vectors), which `lock` read in 3.7 s. It has not yet been run on the output of a loop or DCO bench. The noise bench has run `period`, `power`, `isf` and `phasenoise` on its own runs at tt, ss and ff.
