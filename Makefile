@@ -5,12 +5,13 @@ CONFIG  := signoff/flebo.toml
 
 .PHONY: all test loop-tt dco-tt noise-tt signoff clean
 
-all: measure cosim-check
+all: measure model cosim-check
 
-test: rtl-lint rtl-test measure-test
+test: rtl-lint rtl-test measure-test model-test
 
 include src/measure/measure.mk
 include tests/rtl/rtl.mk
+include model/model.mk
 
 # COSIM
 # The loop bench builds its own d_cosim library with the corner's preset codes;

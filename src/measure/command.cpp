@@ -11,6 +11,7 @@
 
 #include "measure.hpp"
 #include "noise.hpp"
+#include "spur.hpp"
 #include "waveform.hpp"
 
 namespace flebo::measure {
@@ -37,6 +38,7 @@ const char* const usage_text =
     "                                                        pn_*_dbc fom_db white flicker corner_khz\n"
     "                                                        jitter_highpass_ps\n"
     "                                                        period_jitter_fs, a group, pn_1mhz_dbc share_pct\n"
+    "  spur        --signal V --offset HZ                    spur_dbc carrier_ghz spur_periods\n"
     "\n"
     "  --vdd VOLTS        supply voltage, needed by power, code and lock\n"
     "  --threshold VOLTS  crossing threshold, vdd/2 by default\n"
@@ -552,6 +554,20 @@ void phasenoise(const Options& options, std::ostream& out)
         figure(out, ("share_" + group + "_flicker_pct").c_str(), 100.0 * own.coefficients.flicker / total.flicker,
                2);
     }
+void spur(const Options& options, std::ostream& out)
+{
+    const std::string signal = options.text("signal");
+    const double threshold = threshold_of(options);
+    const double offset = positive(options, "offset");
+    const Waveforms record = read_wrdata(options.text("file"), {signal});
+    const Window window = window_of(options, record);
+
+    const Spur result = spur_level(within(crossings(record.trace(signal), threshold, Edge::rising), window), offset);
+    if (!std::isfinite(result.dbc))
+        throw MeasureError("no sideband above the numerical floor at the offset");
+    figure(out, "spur_dbc", result.dbc, 3);
+    figure(out, "carrier_ghz", result.carrier * 1e-9, 9);
+    figure(out, "spur_periods", static_cast<double>(result.periods), 0);
 }
 
 }  // namespace
@@ -581,6 +597,7 @@ int run_command(const std::vector<std::string>& args, std::ostream& out, std::os
                       "settle", "isf-out", "bias-out"},
                      isf}},
             {"phasenoise", {{"isf", "spectra", "sources", "carrier", "power", "fit-error", "highpass"}, phasenoise}},
+            {"spur", {with({"signal", "offset"}), spur}},
         };
 
     try {

@@ -9,7 +9,8 @@ NOISE_TEST_BIN := $(MEASURE_BUILD)/noise-test
 MEASURE_CASES := $(MEASURE_BUILD)/cases
 MEASURE_PROBE := tests/cases/measure/ngspice_probe.sp
 
-MEASURE_LIB_SOURCES := src/measure/waveform.cpp src/measure/measure.cpp src/measure/noise.cpp src/measure/command.cpp
+MEASURE_LIB_SOURCES := src/measure/waveform.cpp src/measure/measure.cpp src/measure/noise.cpp src/measure/command.cpp \
+	src/measure/spur.cpp
 MEASURE_TEST_SOURCES := tests/measure/test_measure.cpp tests/measure/cases.cpp
 MEASURE_LIB_OBJECTS := $(MEASURE_LIB_SOURCES:%.cpp=$(MEASURE_BUILD)/%.o)
 MEASURE_TEST_OBJECTS := $(MEASURE_TEST_SOURCES:%.cpp=$(MEASURE_BUILD)/%.o)

@@ -1,6 +1,7 @@
 #include "cases.hpp"
 
 #include <algorithm>
+#include <cmath>
 #include <cstdio>
 #include <utility>
 
@@ -283,6 +284,31 @@ std::string lock_case()
     return wrdata(names, signals);
 }
 
+// A 4 GHz clock phase-modulated at 250 MHz, 0.02 rad on one line and 0.04 rad on the other, with a
+// 62.5 MHz tone of 0.05 rad on both that the measurement at 250 MHz must ignore.
+std::string spur_case()
+{
+    constexpr double pi = 3.14159265358979323846;
+    const double period = 250 * ps;
+    const double end = 100 * ns;
+    std::vector<std::string> names{"v(clk_a)", "v(clk_b)"};
+    std::vector<Pwl> signals;
+    for (double deviation : {0.02, 0.04}) {
+        std::vector<double> rising, falling;
+        for (int k = 0; 25 * ps + (k + 1) * period < end; ++k) {
+            const double t = 25 * ps + k * period;
+            auto excess = [&](double at) {
+                return (deviation * std::sin(2 * pi * 250e6 * at) + 0.05 * std::cos(2 * pi * 62.5e6 * at)) * period /
+                       (2 * pi);
+            };
+            rising.push_back(t + excess(t));
+            falling.push_back(t + 0.5 * period + excess(t + 0.5 * period));
+        }
+        signals.push_back(clock(rising, falling, 10 * ps, end));
+    }
+    return wrdata(names, signals);
+}
+
 }  // namespace
 
 std::vector<CaseFile> generated()
@@ -303,6 +329,7 @@ std::vector<CaseFile> generated()
         {"code_a.dat", code_case({512, 300, 700, 120, 900, 450})},
         {"code_b.dat", code_case({450, 900, 120, 700, 300, 512})},
         {"lock.dat", lock_case()},
+        {"spur.dat", spur_case()},
 
         // MALFORMED FILES
         {"empty.dat", ""},

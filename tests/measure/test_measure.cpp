@@ -5,6 +5,7 @@
 #include <functional>
 #include <iostream>
 #include <map>
+#include <random>
 #include <sstream>
 #include <string>
 #include <sys/wait.h>
@@ -13,6 +14,7 @@
 #include "cases.hpp"
 #include "command.hpp"
 #include "measure.hpp"
+#include "spur.hpp"
 #include "waveform.hpp"
 
 using namespace flebo::measure;
@@ -502,7 +504,7 @@ void usage_cases()
 {
     const std::vector<std::pair<std::vector<std::string>, std::string>> cases{
         {{}, "usage"},
-        {{"spur"}, "unknown command spur"},
+        {{"jitter"}, "unknown command jitter"},
         {{"period", "--file", "x.dat", "--signal", "v(a)"}, "give --vdd or --threshold"},
         {{"period", "--file", "x.dat", "--signal", "v(a)", "--vdd"}, "needs a value"},
         {{"period", "--file", "x.dat", "--signal", "v(a)", "--vdd", "0.7V"}, "needs a number"},
@@ -544,6 +546,92 @@ void binary_cases()
     });
 }
 
+// SPUR LEVEL
+
+// Rising edges of a clock at carrier Hz whose phase carries tones of (offset Hz, deviation rad).
+std::vector<double> modulated(double carrier, const std::vector<std::pair<double, double>>& tones, double span,
+                              double jitter = 0.0)
+{
+    constexpr double pi = 3.14159265358979323846;
+    std::mt19937_64 random(5);
+    std::normal_distribution<double> gauss;
+    std::vector<double> edges;
+    for (long k = 0; k < static_cast<long>(span * carrier); ++k) {
+        const double t = 3e-12 + k / carrier;
+        double phase = 0.0;
+        for (const auto& [offset, deviation] : tones)
+            phase += deviation * std::sin(2 * pi * offset * t + 0.3);
+        edges.push_back(t + phase / (2 * pi * carrier) + jitter * gauss(random));
+    }
+    return edges;
+}
+
+double sideband_dbc(double deviation)
+{
+    return 20 * std::log10(std::cyl_bessel_j(1.0, deviation) / std::cyl_bessel_j(0.0, deviation));
+}
+
+void spur_cases()
+{
+    test("spur: -40 dBc at 250 MHz on a carrier off its nominal", [](Check& check) {
+        const Spur spur = spur_level(modulated(4.0013e9, {{250e6, 0.02}}, 200e-9), 250e6);
+        check.near("spur dBc", spur.dbc, sideband_dbc(0.02), 0.02);
+        check.near("carrier GHz", spur.carrier * 1e-9, 4.0013, 1e-6);
+        check.that(spur.periods == 49, "the edges span just under 50 periods, got " + std::to_string(spur.periods));
+    });
+
+    test("spur: twice the deviation reads 6 dB higher", [](Check& check) {
+        const double small = spur_level(modulated(4e9, {{250e6, 0.02}}, 200e-9), 250e6).dbc;
+        const double large = spur_level(modulated(4e9, {{250e6, 0.04}}, 200e-9), 250e6).dbc;
+        check.near("large minus small", large - small, sideband_dbc(0.04) - sideband_dbc(0.02), 0.02);
+        check.that(large - small > 5.9, "the larger spur must read about 6 dB higher");
+    });
+
+    test("spur: a larger tone at another offset is left out, read in both orders", [](Check& check) {
+        const std::vector<double> edges = modulated(2.5e9, {{250e6, 0.01}, {62.5e6, 0.06}}, 400e-9);
+        check.near("at 250 MHz", spur_level(edges, 250e6).dbc, sideband_dbc(0.01), 0.05);
+        check.near("at 62.5 MHz", spur_level(edges, 62.5e6).dbc, sideband_dbc(0.06), 0.05);
+        const std::vector<double> swapped = modulated(2.5e9, {{250e6, 0.06}, {62.5e6, 0.01}}, 400e-9);
+        check.near("swapped, at 250 MHz", spur_level(swapped, 250e6).dbc, sideband_dbc(0.06), 0.05);
+        check.near("swapped, at 62.5 MHz", spur_level(swapped, 62.5e6).dbc, sideband_dbc(0.01), 0.05);
+    });
+
+    test("spur: random edge jitter moves a -35 dBc spur by under 0.3 dB", [](Check& check) {
+        const double deviation = 2 * std::pow(10.0, -35.0 / 20.0);
+        const Spur spur = spur_level(modulated(4e9, {{250e6, deviation}}, 400e-9, 0.3e-12), 250e6);
+        check.near("spur dBc", spur.dbc, sideband_dbc(deviation), 0.3);
+    });
+
+    test("spur: fails on too short a record, unordered edges or a zero offset", [](Check& check) {
+        const std::vector<double> edges = modulated(4e9, {{250e6, 0.02}}, 200e-9);
+        check.throws("three periods", [] { spur_level(modulated(4e9, {{250e6, 0.02}}, 14e-9), 250e6); });
+        check.throws("ten edges", [&] { spur_level(std::vector<double>(edges.begin(), edges.begin() + 10), 1e3); });
+        std::vector<double> unordered = edges;
+        std::swap(unordered[20], unordered[21]);
+        check.throws("unordered edges", [&] { spur_level(unordered, 250e6); });
+        check.throws("zero offset", [&] { spur_level(edges, 0.0); });
+    });
+
+    test("spur command: 0.02 and 0.04 rad lines beside a 62.5 MHz tone", [](Check& check) {
+        const Run a = run({"spur", "--file", path("spur.dat"), "--signal", "v(clk_a)", "--vdd", "0.7",
+                           "--offset", "250e6"});
+        const Run b = run({"spur", "--file", path("spur.dat"), "--signal", "v(clk_b)", "--vdd", "0.7",
+                           "--offset", "250e6"});
+        check.near("clk_a spur_dbc", figure(check, a, "spur_dbc"), sideband_dbc(0.02), 0.1);
+        check.near("clk_b spur_dbc", figure(check, b, "spur_dbc"), sideband_dbc(0.04), 0.1);
+        check.near("carrier_ghz", figure(check, a, "carrier_ghz"), 4.0, 1e-5);
+    });
+
+    test("spur command: missing offset is a usage error, a garbled file fails", [](Check& check) {
+        const Run missing = run({"spur", "--file", path("spur.dat"), "--signal", "v(clk_a)", "--vdd", "0.7"});
+        fails(check, missing, 2, "--offset is required");
+        const Run garbled = run({"spur", "--file", path("garbled.dat"), "--signal", "v(a)", "--vdd", "0.7",
+                                 "--offset", "250e6"});
+        fails(check, garbled, 1, "not a finite number");
+        no_figures(check, garbled);
+    });
+}
+
 int write_cases(const std::string& directory)
 {
     for (const auto& file : flebo::measure::cases::generated()) {
@@ -580,6 +668,7 @@ int main(int argc, char** argv)
     lock_cases();
     usage_cases();
     binary_cases();
+    spur_cases();
 
     std::cout << "measure tests: " << passed << " passed, " << failed << " failed\n";
     return failed == 0 ? 0 : 1;

@@ -1,0 +1,62 @@
+#pragma once
+
+#include <cstdint>
+#include <deque>
+#include <memory>
+#include <utility>
+
+#include "dco.hpp"
+
+class Vflebo_ctrl;
+class VerilatedContext;
+
+namespace flebo::model {
+
+struct Gains {
+    int kp;  // proportional step, 1/8 fine LSB
+    int ki;  // integral step, 1/2048 fine LSB
+};
+
+struct LogicOutputs {
+    DcoCode code;
+    int ratio;     // N = 2P + S
+    bool restart;
+    bool locked;
+};
+
+// Header code from segmented ports: 31 equal coarse units, 15 fine units of 64 LSB beside six binary
+// fine bits, the DSM bit and the proportional cells. Every unit is equal, so only the count of ones
+// matters. Bits beyond a port's width are an error.
+DcoCode segmented_code(std::uint32_t coarse_units, std::uint32_t fine_units, std::uint32_t fine_low, bool dith,
+                       std::uint32_t cells);
+
+// The only place that knows the ports and registers of flebo_ctrl. When the logic's ports change,
+// this adapter changes and the loop around it does not.
+class Logic {
+public:
+    Logic();
+    ~Logic();
+    Logic(const Logic&) = delete;
+    Logic& operator=(const Logic&) = delete;
+
+    void reset(bool asserted);
+    void reference(bool level);
+    void tap(bool level, int johnson);
+    void detector(bool up);
+
+    // Register writes go out one a reference cycle, in order.
+    void configure(int ratio, const Gains& gains, const DcoCode& preset);
+    void start_cold(int ratio);  // calibration from reset, for logic with a sequencer
+    void close_loop();
+    bool idle() const { return writes_.empty(); }
+
+    LogicOutputs outputs() const;
+    static bool has_lock_flag() { return false; }
+
+private:
+    std::unique_ptr<VerilatedContext> context_;
+    std::unique_ptr<Vflebo_ctrl> top_;
+    std::deque<std::pair<int, int>> writes_;
+};
+
+}  // namespace flebo::model

@@ -1,0 +1,311 @@
+#include "loop.hpp"
+
+#include <algorithm>
+#include <cmath>
+
+namespace flebo::model {
+
+namespace {
+
+constexpr double pi = 3.14159265358979323846;
+constexpr double ps = 1e-12;
+constexpr long configure_edge = 4;  // reference edges before the first register write
+
+}  // namespace
+
+LoopSettings loop_settings(const Parameters& parameters)
+{
+    LoopSettings settings;
+    settings.reference.frequency = parameters.get("ref.frequency_hz");
+    settings.reference.step = parameters.get("ref.step_ps", 0.0) * ps;
+    settings.reference.step_time = parameters.get("ref.step_us", 0.0) * 1e-6;
+    settings.reference.amplitude = parameters.get("ref.pm_ps", 0.0) * ps;
+    settings.reference.modulation = parameters.get("ref.pm_hz", 0.0);
+    settings.reference.loss_time = parameters.get("ref.loss_us", -1.0) * 1e-6;
+    settings.reference.loss_cycles = parameters.get_int("ref.loss_cycles", 0);
+
+    settings.detector.offset = parameters.get("pd.offset_ps") * ps;
+    settings.detector.window = parameters.get("pd.window_ps") * ps;
+    settings.detector.noise = parameters.get("pd.noise_ps") * ps;
+    settings.detector.clock_to_q = parameters.get("pd.clk_to_q_ps") * ps;
+
+    settings.dco = dco_settings(parameters);
+    settings.environment.temperature = parameters.get("env.temp_c", settings.dco.table_temperature);
+    settings.environment.temperature_end = parameters.get("env.temp_end_c", settings.environment.temperature);
+    settings.environment.supply = parameters.get("env.vdd", settings.dco.table_supply);
+    settings.environment.supply_end = parameters.get("env.vdd_end", settings.environment.supply);
+    settings.environment.ramp = parameters.get("env.ramp_us", 0.0) * 1e-6;
+
+    settings.divider_delay = parameters.get("div.delay_ps") * ps;
+    settings.tap_delay = parameters.get("tap.delay_ps") * ps;
+    settings.code_delay = parameters.get("dco.code_delay_ps") * ps;
+    settings.settle_cycles = parameters.get_int("loop.settle_cycles", 16);
+    settings.seed = static_cast<std::uint64_t>(parameters.get_int("noise.seed", 1));
+
+    if (!settings.dco.noise)
+        settings.detector.noise = 0.0;
+    if (!(settings.reference.frequency > 0.0))
+        throw ModelError("ref.frequency_hz must be positive");
+    if (settings.detector.window < 0.0 || settings.detector.noise < 0.0)
+        throw ModelError("pd.window_ps and pd.noise_ps must not be negative");
+    if (settings.reference.loss_cycles < 0 || settings.reference.step_time < 0.0)
+        throw ModelError("ref.loss_cycles and ref.step_us must not be negative");
+    if (settings.settle_cycles < 4)
+        throw ModelError("loop.settle_cycles must be at least 4");
+    return settings;
+}
+
+Loop::Loop(const LoopSettings& settings, const DcoTable& table, int ratio, const Gains& gains,
+           const DcoCode& preset, double start_error, bool keep_output)
+    : settings_(settings),
+      dco_(table, settings.dco, settings.seed),
+      ratio_(ratio),
+      start_error_(start_error),
+      keep_output_(keep_output),
+      active_ratio_(ratio),
+      random_(settings.seed * 7919 + 17)
+{
+    if (ratio < 10 || ratio > 16)
+        throw ModelError("the division ratio must be 10 to 16, got " + std::to_string(ratio));
+
+    // RESET
+    logic_.reset(true);
+    logic_.reset(false);
+    applied_ = logic_.outputs().code;
+    dco_.set_code(0.0, applied_);
+    const EnvironmentSettings& environment = settings_.environment;
+    dco_.set_environment(0.0, environment.temperature, environment.supply);
+    pending_codes_.clear();
+    preset_ = preset;
+    gains_ = gains;
+
+    // FIRST EDGES
+    origin_ = 0.5 / settings_.reference.frequency;
+    schedule(dco_.next_edge(0.0), Kind::dco_edge);
+    schedule(reference_edge(0), Kind::reference_rise);
+}
+
+Loop::Loop(const LoopSettings& settings, const DcoTable& table, int ratio, double start_phase)
+    : Loop(settings, table, ratio, Gains{0, 0}, DcoCode{}, 0.0, false)
+{
+    cold_ = true;
+    origin_ += start_phase;
+    closed_index_ = 0;
+    record_.closed = reference_edge(0);
+    events_ = {};
+    schedule(dco_.next_edge(0.0), Kind::dco_edge);
+    schedule(reference_edge(0), Kind::reference_rise);
+}
+
+void Loop::schedule(double time, Kind kind)
+{
+    events_.push({time, order_++, kind});
+}
+
+// REFERENCE
+
+bool Loop::reference_missing(long k) const
+{
+    const ReferenceSettings& reference = settings_.reference;
+    if (closed_index_ < 0 || reference.loss_time < 0.0)
+        return false;
+    const long first = closed_index_ + static_cast<long>(std::ceil(reference.loss_time * reference.frequency));
+    return k >= first && k < first + reference.loss_cycles;
+}
+
+double Loop::ideal_edge(long k) const
+{
+    return origin_ + static_cast<double>(k) / settings_.reference.frequency;
+}
+
+double Loop::reference_edge(long k) const
+{
+    const ReferenceSettings& reference = settings_.reference;
+    double t = ideal_edge(k);
+    if (closed_index_ < 0 || k < closed_index_)
+        return t;
+    const double since = static_cast<double>(k - closed_index_) / reference.frequency;
+    if (since >= reference.step_time)
+        t += reference.step;
+    return t + reference.amplitude * std::sin(2 * pi * reference.modulation * since);
+}
+
+void Loop::reference_rise(double t)
+{
+    const long k = reference_index_;
+    logic_.reference(true);
+    sample_logic(t);
+    sample_time_ = t;
+
+    // RECORD
+    if (closed_index_ >= 0 && k >= closed_index_) {
+        record_.reference.push_back(t);
+        record_.ideal.push_back(ideal_edge(k));
+        record_.fine.push_back(applied_.fine);
+        record_.band.push_back(applied_.band);
+        const EnvironmentSettings& environment = settings_.environment;
+        if (environment.ramp > 0.0) {
+            const double share = std::min(1.0, (t - record_.closed) / environment.ramp);
+            dco_.set_environment(t, environment.temperature + share * (environment.temperature_end - environment.temperature),
+                                 environment.supply + share * (environment.supply_end - environment.supply));
+        }
+    }
+
+    // WARM START
+    // The register writes wait for the reset synchronisers. Once the warm codes have settled, the
+    // reference is moved so that its next edge leads the feedback by the start error, as the
+    // transistor bench starts, and the loop closes on that edge.
+    if (k == configure_edge) {
+        if (cold_)
+            logic_.start_cold(ratio_);
+        else
+            logic_.configure(ratio_, gains_, preset_);
+    }
+    if (configured_index_ < 0 && k > configure_edge && logic_.idle())
+        configured_index_ = k;
+    if (record_.locked < 0.0 && logic_.outputs().locked)
+        record_.locked = t;
+    if (!cold_ && closed_index_ < 0 && configured_index_ >= 0 && k == configured_index_ + settings_.settle_cycles) {
+        if (feedback_window_.empty())
+            throw ModelError("no feedback edge before the loop closes; the divider never left restart");
+        const double period = 1.0 / settings_.reference.frequency;
+        const double feedback_period = ratio_ / dco_.frequency(t);
+        double next = feedback_window_.back();
+        for (int step = 0; step < 64 && next - start_error_ < t + 0.75 * period; ++step)
+            next += feedback_period;
+        origin_ = next - start_error_ - static_cast<double>(k + 1) * period;
+        closed_index_ = k + 1;
+        logic_.close_loop();
+    }
+
+    schedule(t + 0.5 / settings_.reference.frequency, Kind::reference_fall);
+    long next = k + 1;
+    for (int step = 0; step < 1 << 20 && reference_missing(next); ++step)
+        ++next;
+    reference_index_ = next;
+    if (closed_index_ == next)
+        record_.closed = reference_edge(next);
+    schedule(reference_edge(next), Kind::reference_rise);
+}
+
+// DETECTOR
+
+// The decision is taken on the falling reference edge, when both neighbours of the sampling instant
+// are known. The nearest feedback edge gives the timing error, and one farther than half a reference
+// period reads as late.
+void Loop::reference_fall(double t)
+{
+    const double s = sample_time_;
+    const double half = 0.5 / settings_.reference.frequency;
+    double error = half;
+    for (double edge : feedback_window_)
+        if (std::fabs(edge - s) < std::fabs(error))
+            error = edge - s;
+
+    const DetectorSettings& detector = settings_.detector;
+    if (detector.noise > 0.0)
+        error += detector.noise * gauss_(random_);
+    bool up = error > detector.offset;
+    if (std::fabs(error - detector.offset) < 0.5 * detector.window)
+        up = coin_(random_) == 1;
+
+    if (closed_index_ >= 0 && s >= record_.closed)
+        record_.decisions.push_back(up);
+    pending_ups_.push_back(up);
+    schedule(t + detector.clock_to_q, Kind::up_change);
+    logic_.reference(false);
+    sample_logic(t);
+}
+
+// LOGIC OUTPUTS
+
+void Loop::sample_logic(double t)
+{
+    const DcoCode code = logic_.outputs().code;
+    const DcoCode& latest = pending_codes_.empty() ? applied_ : pending_codes_.back();
+    if (code != latest) {
+        pending_codes_.push_back(code);
+        schedule(t + settings_.code_delay, Kind::code_change);
+    }
+}
+
+// DCO, DIVIDER AND TAP
+
+void Loop::dco_edge(double t)
+{
+    if (keep_output_ && closed_index_ >= 0 && t >= record_.closed)
+        record_.output.push_back(t);
+
+    const int old_tap = (johnson_ >> 3) & 1;
+    johnson_ = ((johnson_ << 1) | (old_tap ^ 1)) & 0xF;
+    const int new_tap = (johnson_ >> 3) & 1;
+    if (new_tap != old_tap)
+        schedule(t + settings_.tap_delay, new_tap ? Kind::tap_rise : Kind::tap_fall);
+
+    const LogicOutputs outputs = logic_.outputs();
+    if (outputs.restart) {
+        count_ = 0;
+        active_ratio_ = outputs.ratio;
+    } else if (++count_ >= active_ratio_) {
+        count_ = 0;
+        active_ratio_ = outputs.ratio;
+        schedule(t + settings_.divider_delay, Kind::feedback_rise);
+    }
+
+    schedule(dco_.next_edge(t), Kind::dco_edge);
+}
+
+void Loop::handle(const Event& event)
+{
+    const double t = event.time;
+    switch (event.kind) {
+    case Kind::dco_edge:
+        dco_edge(t);
+        break;
+    case Kind::feedback_rise:
+        feedback_window_.push_back(t);
+        if (feedback_window_.size() > 4)
+            feedback_window_.erase(feedback_window_.begin());
+        if (closed_index_ >= 0 && t >= record_.closed - 0.5 / settings_.reference.frequency)
+            record_.feedback.push_back(t);
+        break;
+    case Kind::tap_rise:
+    case Kind::tap_fall:
+        logic_.tap(event.kind == Kind::tap_rise, johnson_);
+        sample_logic(t);
+        break;
+    case Kind::reference_rise:
+        reference_rise(t);
+        break;
+    case Kind::reference_fall:
+        reference_fall(t);
+        break;
+    case Kind::up_change:
+        logic_.detector(pending_ups_.front());
+        pending_ups_.pop_front();
+        break;
+    case Kind::code_change:
+        applied_ = pending_codes_.front();
+        pending_codes_.pop_front();
+        dco_.set_code(t, applied_);
+        break;
+    }
+}
+
+void Loop::run(int cycles, bool stop_at_lock)
+{
+    const long budget = (static_cast<long>(cycles) + settings_.settle_cycles + 64) * (3L * ratio_ + 16);
+    for (long count = 0; count < budget; ++count) {
+        if (closed_index_ >= 0 && static_cast<long>(record_.reference.size()) >= cycles)
+            return;
+        if (stop_at_lock && record_.locked >= 0.0)
+            return;
+        const Event event = events_.top();
+        events_.pop();
+        handle(event);
+    }
+    throw ModelError("the loop did not reach " + std::to_string(cycles) + " closed reference cycles within " +
+                     std::to_string(budget) + " events");
+}
+
+}  // namespace flebo::model

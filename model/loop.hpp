@@ -1,0 +1,149 @@
+#pragma once
+
+#include <cstdint>
+#include <deque>
+#include <queue>
+#include <random>
+#include <vector>
+
+#include "dco.hpp"
+#include "logic.hpp"
+#include "parameters.hpp"
+
+namespace flebo::model {
+
+// REFERENCE
+
+// Edge k lies at origin + k T, plus a phase step after step_time, plus a sinusoidal phase modulation.
+// Edges from loss_time on are missing for loss_cycles periods.
+struct ReferenceSettings {
+    double frequency;
+    double step = 0.0;        // s, positive delays the reference
+    double step_time = 0.0;   // s, after the loop closes
+    double amplitude = 0.0;   // s, phase modulation
+    double modulation = 0.0;  // Hz
+    double loss_time = -1.0;  // s, after the loop closes; negative for none
+    int loss_cycles = 0;
+};
+
+struct DetectorSettings {
+    double offset;      // s, flip point: up when t_fb - t_ref exceeds it
+    double window;      // s, metastable width around the flip point
+    double noise;       // s rms, input-referred
+    double clock_to_q;  // s, after the falling reference edge
+};
+
+struct EnvironmentSettings {
+    double temperature;
+    double temperature_end;
+    double supply;
+    double supply_end;
+    double ramp;  // s, from loop closing; zero for none
+};
+
+struct LoopSettings {
+    ReferenceSettings reference;
+    DetectorSettings detector;
+    EnvironmentSettings environment;
+    DcoSettings dco;
+    double divider_delay;  // s, DCO edge to fb
+    double tap_delay;      // s, DCO edge to the tap clock
+    double code_delay;     // s, logic clock edge to the header
+    int settle_cycles;     // reference cycles from warm load to loop closing
+    std::uint64_t seed;
+};
+
+LoopSettings loop_settings(const Parameters& parameters);
+
+// RECORD
+
+struct Record {
+    std::vector<double> reference;   // rising edges as sent, loop closed
+    std::vector<double> ideal;       // the same edges without step and modulation
+    std::vector<double> feedback;    // rising fb edges
+    std::vector<double> output;      // rising DCO edges, when asked for
+    std::vector<int> fine;           // fine code at each reference edge
+    std::vector<int> band;
+    std::vector<bool> decisions;     // detector's up, loop closed
+    double closed = -1.0;            // first reference edge of the closed loop
+    double locked = -1.0;            // first reference edge that finds the lock flag up
+};
+
+// LOOP
+
+class Loop {
+public:
+    Loop(const LoopSettings& settings, const DcoTable& table, int ratio, const Gains& gains,
+         const DcoCode& preset, double start_error, bool keep_output);
+
+    // From reset with no warm codes: the logic calibrates itself, and the reference starts the given
+    // time after its usual phase. The record starts at the first reference edge.
+    Loop(const LoopSettings& settings, const DcoTable& table, int ratio, double start_phase);
+
+    // Runs until the loop has been closed for the given number of reference cycles, or until the lock
+    // flag rises when asked to stop there.
+    void run(int cycles, bool stop_at_lock = false);
+
+    const Record& record() const { return record_; }
+    double reference_period() const { return 1.0 / settings_.reference.frequency; }
+
+private:
+    enum class Kind { dco_edge, feedback_rise, tap_rise, tap_fall, reference_rise,
+                      reference_fall, up_change, code_change };
+    struct Event {
+        double time;
+        std::uint64_t order;
+        Kind kind;
+        bool operator>(const Event& other) const
+        {
+            return time != other.time ? time > other.time : order > other.order;
+        }
+    };
+
+    void schedule(double time, Kind kind);
+    void handle(const Event& event);
+    void dco_edge(double t);
+    void reference_rise(double t);
+    void reference_fall(double t);
+    void sample_logic(double t);
+    double reference_edge(long k) const;
+    double ideal_edge(long k) const;
+    bool reference_missing(long k) const;
+
+    LoopSettings settings_;
+    Dco dco_;
+    Logic logic_;
+    int ratio_;
+    bool cold_ = false;
+    Gains gains_;
+    DcoCode preset_;
+    double start_error_;
+    bool keep_output_;
+    Record record_;
+
+    std::priority_queue<Event, std::vector<Event>, std::greater<Event>> events_;
+    std::uint64_t order_ = 0;
+    std::deque<DcoCode> pending_codes_;
+    std::deque<bool> pending_ups_;
+    DcoCode applied_;
+
+    // reference
+    long reference_index_ = 0;
+    double origin_ = 0.0;
+    long closed_index_ = -1;    // first edge of the closed loop
+    long configured_index_ = -1;
+    double sample_time_ = 0.0;
+
+    // divider and tap
+    int count_ = 0;
+    int johnson_ = 0;
+    int active_ratio_;
+    std::vector<double> feedback_window_;  // recent fb rises for the detector
+
+    // detector
+    std::mt19937_64 random_;
+    std::normal_distribution<double> gauss_;
+    std::uniform_int_distribution<int> coin_{0, 1};
+};
+
+}  // namespace flebo::model

@@ -88,3 +88,16 @@ Each entry gives what failed, its cause and the fix. Runs are schematic simulati
 - **Ring device fits failed by 98 %.** The varactors' gate current noise, measured in the gate because their source and drain are one node, rises as f^2 above about 100 MHz. It stays below 1e-25 A^2/Hz up to 10 GHz, four orders under the switching devices, so the ring spectra are now fitted up to 100 MHz, and a misfit is judged against the highest density the source shows over the cycle.
 - **A ring transient cost 7.3 s of CPU a simulated ns.** The output buffer took a third and the kit inverters on the code lines half of the rest at a 1 ps step. The bench leaves the buffer out, puts its 0.23 fF input load on ph0 and runs at a 2 ps step, which gave about 2.4 s a ns in a 5 ns trial at tt.
 - **Figure of merit -133.8 dB at tt against the plan's -146 dB.** The bias reference puts about 23 nV/rtHz on vbias at 1 MHz, which the header turns into 2 nA/rtHz of ring current. That is 99.8 % of the white and of the 1/f phase noise, while the ring and header devices alone give -161.3 dB. Not fixed in the circuits yet: the bias path needs about 12 dB less noise, and *Ring DCO phase noise* lists how.
+
+## Loop model
+
+Runs are model runs at N = 16, either with the parameter set of the model's tests (the first three notes) or with the DCO table of the dco bench at tt and the assumed figures that the model's README lists.
+
+- **Closed-loop response scattered.** With a 1 ps tone over 20000 reference cycles, the gain read +1.6 dB at 2 MHz and +0.5 dB at 3 MHz, with the phase jumping from -7 to -36 degrees, and the fit's residual was 0.11. The loop's own noise in one bin of that record was about 0.14 ps against the 1 ps tone. Each tone first ran 1.5 ps over 100000 cycles, which gave a residual of 0.03 to 0.05.
+- **The tone lowered the bandwidth it measured.** With the tt table at N = 16 the crossover read 5.37 MHz with a 0.75 ps tone, 5.06 MHz with 1.5 ps and 4.47 MHz with 3 ps, because the tone adds to the jitter that the sign detector sees. Each tone now runs 0.75 ps over 200000 cycles, about 1.5 % below the small-signal value by the same trend.
+- **Flicker noise cost most of the run time.** Nineteen first-order processes drew a Gaussian number on every DCO cycle, 6.5 ms of CPU per simulated microsecond. The flicker part now moves once every eight cycles and stops at 100 MHz, where it is far below the white part, giving 1.8 to 2.5 ms.
+- **Spur read at the noise floor.** Over 20000 reference cycles the noise near 250 MHz in one bin is about -90 dBc, so the reference spur read there (-89.2 dBc against a floor of -90.5 dBc) is a bound. The floor is printed beside the spur. A noiseless run reads -89 dBc against a floor of -118 dBc.
+- **A temperature ramp pushed the fine code to 0.** With the tt table at N = 16, a ramp from 25 to 35 C over 2 ms was followed (fine code 715 down to 474, edge error within 1.9 ps), but a ramp from 25 to 125 C drove the fine code to 0 and the loop lost lock (edge error near 2 ns). The ring gains about 0.11 % a degree, and flebo_ctrl has no tracking handover yet. That handover is the fix.
+- **Warm start took up to 17 us.** From half a reference period of start error, the present logic slews the phase at its tracking gains. The divider restart on a reference edge and the acquisition gear are the fix, and neither is in the logic yet.
+- **Settling after the step moved 20 % with the DCO gain.** Over 400 cycles, with KP and KI held at 21 and 162, scaling every band's slope by 0.95 moved the settling time from 100 to 120 ns, while the excursion moved under 1 %. The band was three times a limit cycle read long after the step (1.29 to 1.69 ps), so a small change in it moved the settling edge by whole cycles. The step run now lasts 82 edges like the loop bench, whose window still holds the first overshoot, and the same scaling moves settling from 84 to 84 and 88 ns (0.95 and 1.05). A code delay 1 ns longer does not move it.
+- **The model pulled in the step far sooner than the transistor loop.** In the transistor loop at tt (loop bench, KP 22, KI 170, preset band 14 and fine 695) the edge error rose from 20.0 to 21.6 ps over five cycles and was still 5.4 ps after 42 cycles, where the run aborted. The model from its own exact preset crossed zero after 29 cycles. The transistor DCO ran about 115 ppm below its target in the loop deck, although its pre-roll had read it 23 ppm low. With `dco.offset_ppm = -115` the model follows the transistor run within 1 ps from cycle 8 to cycle 42 (13.3 against 13.2 ps at cycle 29, 5.0 against 5.4 ps at cycle 42). The loop bench must hand the model the frequency error of its own start.

@@ -1,0 +1,141 @@
+# Loop model
+
+`flebo-model` is an event-driven simulator of the closed loop. The logic is the RTL itself, built by Verilator from rtl/, and everything around it is a behavioural block fitted to the block benches of one corner. The model gives the loop figures that ngspice cannot reach in reasonable time: bandwidth and phase margin, random jitter, reference spur, start-up and the response to a phase step. `make model` builds `build/bin/flebo-model`, and `make model-test` runs its tests.
+
+```
+flebo-model all --params tt.txt
+flebo-model bandwidth --params tt.txt --ratio 10,13,16 bw.cycles=200000
+```
+
+## Blocks
+
+Every block is a small class, and events pass between them through one time-ordered queue. The events are DCO edges, the divider's feedback edges, tap edges, reference edges, the detector's retimed output and code changes at the header.
+
+- **Reference.** Edge k lies at t0 + k T, plus an optional phase step, a sinusoidal phase modulation, and a run of missing edges. The reference is taken as noiseless.
+- **DCO.** The frequency comes from a table of measured codes. Within a band, a monotone cubic passes through the measured points, so the local gain follows the measurement rather than one slope. A band with no measured code is interpolated in log frequency between its neighbours. The DSM bit adds one fine LSB at the local slope, and each proportional cell adds `dco.cell_hz`. After a code change the frequency moves to its new value with a first-order response of time constant `dco.tau_ps`. Temperature and supply scale the whole table by linear slopes, and both can ramp during a run.
+- **DCO noise.** White frequency noise gives L(f) = f0^2 D / f^2, and each cycle gets an independent period error of variance D T. Flicker frequency noise, with its 1/f^3 corner at `dco.pn_flicker_corner_hz`, is a sum of first-order processes spaced three to a decade from 1 kHz to 100 MHz, updated every eight cycles. Both are seeded.
+- **Divider and tap.** The divider counts DCO edges and gives a feedback edge every N = 2P + S of them, a fixed delay after the DCO edge. It reads P and S at each wrap and holds its count at zero while restart is asserted. The Johnson tap steps j[3:0] on every DCO edge, and j3 is the tap clock, again after a fixed delay.
+- **Detector.** On each rising reference edge the detector compares the nearest feedback edge with the reference. It decides up when t_fb - t_ref exceeds its flip point (`pd.offset_ps`), adds its own input noise first, and tosses a seeded coin inside its metastable window. The decision reaches the logic `pd.clk_to_q_ps` after the falling reference edge, as the retiming flop gives it.
+- **Logic.** flebo_ctrl runs on the reference and tap clocks. Its code outputs reach the DCO `dco.code_delay_ps` after the clock edge. The DSM is the RTL's own.
+
+`model/logic.cpp` is the only file that knows the logic's ports and registers. The present flebo_ctrl drives a binary coarse code and a ten-bit fine code, and sends the proportional step through the fine code, so the adapter switches no proportional cell. For the segmented ports (ct, ft, fl, pp) the adapter already holds `segmented_code()`, which counts the units of each port. When the new logic lands, only `Logic::outputs()`, the register writes, `start_cold()` and `has_lock_flag()` change.
+
+## Warm start
+
+Every run except a cold start begins the same way. The logic is reset, and the model writes N, KP, KI and the warm codes through the register port once the reset synchronisers have released. The warm codes are the band and fine code nearest the target in the table, with the fine code nearest the middle of its range. After `loop.settle_cycles` reference cycles the reference is moved so that its next edge leads the feedback by the start error, and the loop closes on that edge. The transistor loop bench starts the same way, from preset codes with the feedback late.
+
+Without `logic.kp` and `logic.ki`, the gains come from the trim equations with the gain at the preset code:
+
+- the sign detector's gain is K_PD = sqrt(2/pi)/sigma, with sigma from `trim.sigma_ps`
+- the proportional step is df_p = 2 pi f_u f0 sin(PM0) / K_PD, with PM0 = atan(f_u/f_z)
+- KP = 8 df_p / K_DCO and KI = 256 KP 2 pi f_z / f_ref, both rounded
+
+These gains only start the loop. Bandwidth and margin are always measured from the loop's own timing error.
+
+## Parameters
+
+Parameters come from a file of `name = number` lines, one a line, with `#` starting a comment. Assignments on the command line (`name=number`) override the file. A missing file, a line that is not `name = number`, a value that is not a finite number, a name given twice, or a parameter that a run needs and does not find, fails the run with exit status 1 and a message. An override that the command never reads also fails, because it is most likely misspelt.
+
+| Name | Unit | Default | Meaning |
+|---|---|---|---|
+| `ref.frequency_hz` | Hz | required | reference frequency |
+| `ref.step_ps`, `ref.step_us` | ps, us | 0 | reference phase step and its time after the loop closes, positive when it delays the reference |
+| `ref.pm_ps`, `ref.pm_hz` | ps, Hz | 0 | sinusoidal phase modulation of the reference |
+| `ref.loss_us`, `ref.loss_cycles` | us, periods | none | missing reference edges, from a time after the loop closes |
+| `dco.f.BAND.FINE` | Hz | required | measured frequency of a code, at least two codes in every measured band |
+| `dco.gain_scale` | | 1 | scales every band's slope about its middle code, for sensitivity runs |
+| `dco.offset_ppm` | ppm | 0 | frequency error of the whole table in the run, so the warm codes miss their target as a transistor preset can |
+| `dco.tau_ps` | ps | required | time constant of the frequency after a code change |
+| `dco.code_delay_ps` | ps | required | logic clock edge to the header |
+| `dco.cell_hz`, `dco.table_cells` | Hz, cells | 0, 0 | one proportional cell, and the cells on while the table was read |
+| `dco.table_temp_c`, `dco.table_vdd` | C, V | required | conditions of the table |
+| `dco.temp_slope_per_c`, `dco.vdd_slope_per_v` | 1/C, 1/V | required | fractional frequency change |
+| `dco.pn_carrier_hz` | Hz | required | carrier at which the noise levels were read |
+| `dco.pn_white_dbc`, `dco.pn_offset_hz` | dBc/Hz, Hz | one form required | white-noise part of L(f) at one offset |
+| `dco.pn_white_rad2hz` | rad^2 Hz | one form required | the same as the noise bench gives it, S_phi = white/f^2 |
+| `dco.pn_flicker_corner_hz` | Hz | one form required | corner of the 1/f^3 part, 0 for none |
+| `dco.pn_flicker_rad2hz2` | rad^2 Hz^2 | one form required | the same as the noise bench gives it, S_phi = flicker/f^3 |
+| `env.temp_c`, `env.temp_end_c` | C | table's | temperature at the start and the end of a ramp |
+| `env.vdd`, `env.vdd_end` | V | table's | supply at the start and the end of a ramp |
+| `env.ramp_us` | us | 0 | ramp length from the loop closing, 0 for none |
+| `div.delay_ps`, `tap.delay_ps` | ps | required | DCO edge to fb, and to the tap clock |
+| `pd.offset_ps` | ps | required | flip point of the detector, as t_fb - t_ref |
+| `pd.window_ps` | ps | required | metastable window around the flip point |
+| `pd.noise_ps` | ps rms | required | input-referred noise of the detector |
+| `pd.clk_to_q_ps` | ps | required | falling reference edge to up |
+| `logic.kp`, `logic.ki` | register words | from the trim | loop gains, both or neither |
+| `trim.sigma_ps`, `trim.fu_hz`, `trim.fz_hz` | ps, Hz, Hz | required without `logic.kp` | trim targets, whose f_u and f_z also seed the loop fit |
+| `loop.n` | | 16 | ratio for step, ramp, loss and cpu |
+| `loop.settle_cycles` | periods | 16 | from the warm codes to the loop closing |
+| `noise.on`, `noise.seed` | | 1, 1 | noise sources on, and the seed of every random stream |
+
+Run lengths have defaults that the bench can override: `step.ps` (20), `step.cycles` (82), `bw.amplitude_ps` (0.75), `bw.settle_cycles` (2000), `bw.cycles` (200000), `jitter.settle_cycles` (2000), `jitter.cycles` (100000), `jitter.segment` (2^19 samples), `spur.settle_cycles` (2000), `spur.cycles` (20000), `settle.max_cycles` (10000), `settle.band_ps` (5), `settle.hold` (50), `ramp.settle_cycles` (2000), `loss.settle_cycles` (2000), `loss.cycles` (64) and `cpu.us` (10).
+
+## Commands and figures
+
+Figures are printed as `name = number`. Exit status 0 means every figure was measured, 1 a failed run, 2 a usage error.
+
+| Command | Figures |
+|---|---|
+| `step` | `step_band`, `step_fine`, `step_kdco_khz`, `step_kp`, `step_ki` (the warm start), `step_settle_ns`, `step_excursion_ps`, `step_overshoot_ps`, `step_limit_cycle_ps` |
+| `bandwidth` | for each ratio: `ugb_mhz`, `pm_deg`, `bw_ratio`, `bw_peaking_db`, `bw_equal_share`, `bw_latency_ns`, `bw_fit_residual`, and `bw_tone_mhz`, `bw_gain_db`, `bw_phase_deg`, `bw_fit_gain_db` for each tone |
+| `jitter` | `jitter_ps`, `jitter_dco_white_ps`, `jitter_dco_flicker_ps`, `jitter_detector_ps`, `jitter_other_ps` |
+| `spur` | `spur_dbc`, `spur_floor_dbc` |
+| `settle` | with a lock flag in the logic: `lock_cases`, `lock_failed`, and `lock_time_us`, `lock_worst_ratio`, `lock_worst_phase_ps` when any case locked, and without one `warm_cases`, `warm_unsettled`, and `warm_settle_us`, `warm_worst_ratio`, `warm_worst_start_ps` when any case settled |
+| `ramp` | `ramp_fine_min`, `ramp_fine_max`, `ramp_band_min`, `ramp_band_max`, `ramp_max_error_ps` |
+| `loss` | `loss_drift_pct`, `loss_windows` |
+| `cpu` | `cpu_s_per_us` |
+| `all` | step, bandwidth at N = 10, 13 and 16, jitter, spur, settle and cpu |
+
+`--ratio` gives the ratios (bandwidth defaults to 10, 13 and 16, settle to 10 to 16, jitter and spur to 16), `--tones` the modulation frequencies in MHz (0.5 to 20 MHz in ten steps by default) and `--phases` the start phases of the settle run (16). `--trace` adds `step_error_ps` for every edge of the step run.
+
+### Definitions
+
+- **Step.** Noiseless, from the warm start with the feedback `step.ps` late. The edge errors t_fb - t_ref of every reference edge come from `edge_errors` in src/measure, as in the transistor loop bench. The limit cycle is the largest error over the last 50 cycles (51 edges), the settling band is three times that and at least 1 ps, and the settling time from the loop closing is `settling_time` with a hold of 10 edges. The excursion is the largest error of either sign, which includes the step itself, and the overshoot the largest error against the step's sign. The limit cycle, and so the band, depends on how long the run lasts, so `step.cycles` must match the transistor run. The default of 82 edges matches the loop bench's 80 cycles after its step, whose lock window holds the last 51 edges.
+- **Bandwidth and phase margin.** Each tone runs its own loop with the noise on, the reference phase-modulated by `bw.amplitude_ps` at that tone (rounded to whole periods of the record). The loop's own noise keeps the sign detector linear. The modulation adds to the jitter that the detector sees and so lowers its gain, which is why it is small: at tt and N = 16 the crossover read 5.37 MHz with 0.75 ps, 5.06 MHz with 1.5 ps and 4.47 MHz with 3 ps. After `bw.settle_cycles`, the feedback's phase is correlated with the reference's over `bw.cycles`, which gives the closed-loop response H at the tone. G(s) = K (1 + s/w_z) e^(-s tau) / s^2 is fitted to all tones by least squares on G/(1 + G), and the crossover and margin are read from the fitted G. The bandwidth therefore never comes from the trim registers. The share of equal consecutive detector decisions is printed beside it for the gain trim's target.
+- **Random jitter.** At N = 16 (4.0 GHz) with every noise source on, the excess time of every DCO edge against 1/(N f_ref) gives a Welch spectrum (Hann window, half-overlapped segments of 2^19 samples, a straight line removed from each). It is integrated from 10 kHz to 125 MHz. The lowest bin is 7.6 kHz wide at 4 GHz. The parts come from each source's open-loop spectrum through the fitted loop of the same ratio, the DCO's through 1/(1 + G) and the detector's input noise through G/(1 + G). Whatever the total holds beyond them is printed as `jitter_other_ps`, which covers the bang-bang dither and the DSM. This is an estimate from device noise, and the reference is noiseless.
+- **Reference spur.** With the noise on and the file's detector offset, the output's rising edges over `spur.cycles` go to `spur_level` in src/measure at an offset of f_ref. The floor is the mean of the same reading at eight offsets within 0.8 % of f_ref. A spur within a few dB of its floor is a bound, not a level.
+- **Lock time.** With a lock flag in the logic, each case starts from reset with the noise on and no warm codes, and the logic calibrates itself. The reference phase is spread over one period, and the time runs from reset to the first reference edge that finds the flag up. A case that has not locked within `settle.max_cycles` counts as failed. The present logic has neither a sequencer nor a flag, so a cold start fails with a message.
+- **Warm start.** Noiseless, over every ratio and start errors spread evenly from -T/2 to T/2. A case has settled when every edge error stays within `settle.band_ps` for `settle.hold` edges, and the time is counted from the loop closing. This stands in for the lock time while the logic has no lock flag.
+- **CPU time.** Processor time of one noisy run of `cpu.us`, warm start included, over its length in microseconds.
+
+## Tests
+
+`make model-test` writes its parameter files into build/model/cases and runs these cases with known answers:
+
+- parameter files that are missing, empty, garbled (a letter in a number, nan, two numbers, no equals sign, a bad name, a name twice), a missing block figure, a bad table entry, and a misspelt override, each of which must fail with its message
+- the table through its measured codes and between them, a band interpolated from its neighbours, and the preset within half an LSB of its target
+- the free-running DCO's phase spectrum within 1 dB of its white and flicker levels in three bands
+- the segmented adapter, proportional cells and the DSM bit
+- a sampled linear loop of known gains (crossover 2.5, 4 and 8 MHz, latency 2 and 3 cycles) measured through a noisy reference, whose fitted crossover must match the exact value within 3 % and its margin within 1.5 degrees, and a swapped reference and feedback that must not match
+- the crossover and margin of a known G(s) against their closed form
+- the integral of phase-noise profiles with 1/f^2, 1/f^3 and flat pieces, and Welch spectra of white time jitter and of a random walk against their known integrals
+- the closed loop pulling in a late and an early feedback, the measured bandwidth falling as the DCO noise rises, the simulated jitter between 1 and 1.5 times its linear parts through the fitted loop, the worst warm start found in both orders of the ratios, and a cold start that fails while the logic has no sequencer.
+
+The spur measurement has its own tests in tests/measure.
+
+## First runs
+
+These figures come from the model on this branch. Each corner's DCO table is the 64 codes of the dco bench at that corner (`signoff sim signoff/flebo.toml dco --corner tt`, and the same at ss, schematic), read 5 ns after each code change following a 20 ns warm-up, which R19 of the design review found unsettled. The dco bench aborted at ff with a time step too small at the dco_en code line, so there is no ff table. Every other block figure was assumed, since no bench writes them yet:
+
+- white DCO noise of -83.3 dBc/Hz at 1 MHz from 4 GHz at tt (the ring figure of merit of -146 dB at 8.5 mW), and -82.0 dBc/Hz at ss for its higher temperature, with a 300 kHz flicker corner at both
+- a detector flip point of -0.07 ps at tt and -0.36 ps at ss (the detector's trim results), 0.5 ps of noise, a 0.2 ps window and 60 ps from the falling reference edge
+- 300 ps for the DCO's time constant, 40 ps from a logic edge to the header, and 45 ps and 40 ps for the divider and tap delays
+- the trim targets of 4 ps, 4 MHz and 1.2 MHz
+
+| Figure | tt | ss | Row |
+|---|---|---|---|
+| DCO gain at the 4 GHz preset | 184.6 kHz (band 14, fine 713) | 99.0 kHz (band 20, fine 258) | none |
+| KP, KI from the trim | 21, 162 | 39, 301 | none |
+| crossover at N = 10, 13, 16 | 5.55, 5.38, 5.37 MHz | 4.68, 4.39, 4.43 MHz | 2.5 to 5 MHz |
+| phase margin at N = 10, 13, 16 | 61.0, 61.0, 62.4 degrees | 63.1, 62.6, 63.9 degrees | at least 50 |
+| equal consecutive decisions at N = 16 | 0.838 | 0.851 | none |
+| random jitter at 4.0 GHz | 2.89 ps rms | 3.70 ps rms | at most 5 |
+| reference spur, against its floor | -87.7 dBc, floor -89.7 dBc | -87.3 dBc, floor -88.4 dBc | at most -35 |
+| warm start, worst of 112 cases | 16.9 us | 17.2 us | none |
+| 20 ps step over 82 edges, settling and excursion | 84 ns, 20.0 ps | 100 ns, 20.1 ps | none |
+| CPU time for 1 us | 2.3 ms | 2.6 ms | none |
+
+The crossover at tt sits above the row because the detector sees less jitter than the 4 ps that the trim assumes, which is the case that the gain trim's adaptation must correct. The warm start takes up to 17 us from half a period of start error because the present logic has no divider restart on a reference edge and no acquisition gear.
+
+We also ran the transistor loop bench at tt (`signoff sim signoff/flebo.toml loop --corner tt`, schematic). It aborted 219 ns into its 365 ns with a time step too small inside the detector, 43 cycles after the 20 ps step, so it gave no settling time. Over those cycles its edge error rose to 21.6 ps and fell to 5.4 ps. The model with the bench's KP and KI (22 and 170) and the table 115 ppm slow follows it within 1 ps from cycle 8 on. From an exact preset the model crosses zero after 29 cycles, so the start's frequency error dominates the comparison.
