@@ -554,6 +554,8 @@ void phasenoise(const Options& options, std::ostream& out)
         figure(out, ("share_" + group + "_flicker_pct").c_str(), 100.0 * own.coefficients.flicker / total.flicker,
                2);
     }
+}
+
 void spur(const Options& options, std::ostream& out)
 {
     const std::string signal = options.text("signal");
