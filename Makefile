@@ -19,7 +19,7 @@ include model/model.mk
 COSIM_DIR := build/cosim
 cosim-check: $(COSIM_DIR)/flebo_cosim.so
 
-$(COSIM_DIR)/flebo_cosim.so: benches/cosim/flebo_cosim.sv benches/cosim/build.sh rtl/flebo_ctrl.sv rtl/pi_filter.sv rtl/dsm.sv
+$(COSIM_DIR)/flebo_cosim.so: benches/cosim/flebo_cosim.sv benches/cosim/build.sh $(RTL_SOURCES)
 	mkdir -p $(COSIM_DIR)
 	benches/cosim/build.sh $(COSIM_DIR)
 

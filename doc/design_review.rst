@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began. Reviewers worked concrete cases through it at the worst corners and reported only faults they could show. The table keeps each finding, the fix taken into the plan and the test or run that covers it. A second round, one reading of the plan and one of the first landed circuits, added R14 to R23 further down.
+The plan was reviewed before design work began. Reviewers worked concrete cases through it at the worst corners and reported only faults they could show. The table keeps each finding, the fix taken into the plan and the test or run that covers it. A second reading of the plan and a review of the first circuits added the cases from R14 on, further down.
 
 Findings on the plan
 --------------------
@@ -19,32 +19,32 @@ Findings on the plan
      - blocker
      - With the zero at 1.86 MHz and three cycles of latency the phase margin stays near 44 degrees at every loop gain.
      - Crossover at 4 MHz, zero at 1.2 MHz, at most 2.5 reference cycles from the sampling edge to the DAC.
-     - The PI filter testbench holds the latency at exactly two reference cycles (tb_pi_filter). The phase_margin row of the model bench is still to come.
+     - tb_pi_filter holds the latency at exactly two reference cycles for the code word and the proportional bank. The phase_margin row of the model bench is still to come.
    * - R2
      - blocker
      - The printed detector gain 1/(sigma sqrt(2 pi)) makes the proportional step about a third too small, so the loop lands near 1.5 MHz and 32 degrees.
      - Gains from sqrt(2/pi)/sigma and f_u = K_PD df_p / (2 pi f0 sin PM0), with sigma_j taken from the model.
-     - The loop bench computes KP and KI from the measured DCO gain with these equations. The gain trim logic, its known-answer test and the bandwidth row are still to come.
+     - gain_trim computes KP and KI from the measured DCO gain with these equations, and tb_gain_trim compares its words with a double-precision calculation in seven cases. The bandwidth row of the model bench is still to come.
    * - R3
      - blocker
      - KI is below one step of the integrator, so it rounds to zero or to a zero at 6.6 MHz.
      - Eight guard bits below the three DSM bits.
-     - tb_pi_filter checks guard-bit accumulation (682 steps of 3/2048 give 500 and 7/8). The phase_margin row is still to come.
+     - tb_pi_filter checks guard-bit accumulation (682 steps of 3/2048 give 500 and 7/8), and tb_gain_trim checks the KI word. The phase_margin row is still to come.
    * - R4
      - blocker
      - The acquisition gear has KP/KI under the latency, and the relay loop limit-cycles at about 340 ps.
      - Every gear keeps KP/KI at least three times the latency, and gears step down on the detector's balance.
-     - Still to come with the sequencer and the lock_time row.
+     - tb_pi_filter measures KP/KI in each gear from the outputs (32, 16, 8 and 8 cycles) and the limit of 8 cycles on any KI. tb_sequencer checks that gears step on two balanced windows in a row. The lock_time row is still to come.
    * - R5
      - blocker
      - With no divider restart the first phase error is up to half a reference period and acquisition outlasts 3 us.
      - restart ports on presc23 and pcount, driven on a reference edge.
-     - The pcount bench shows the restart and its fixed delay to the first fb edge. The divider bench counts every ratio from 10 to 16 after a restart at 4.4 GHz and prints the restart latency at each corner. The lock_time row is still to come.
+     - The pcount bench shows the restart and its fixed delay to the first fb edge. The sequencer restarts the divider for two reference cycles before every acquisition (tb_sequencer, tb_flebo_ctrl). The lock_time row is still to come.
    * - R6
      - blocker
      - Counting tap cycles alone is too coarse to pick the band and the first code.
      - The /8 tap is a Johnson counter whose state is sampled with the count, and the search ends on the nearer of the last two bands.
-     - The div8 bench shows the Gray-coded cycle. The frequency counter and the band-search logic bench are still to come.
+     - The div8 bench shows the Gray-coded cycle. tb_freq_count holds every count within one output cycle from 2.3 to 7 GHz. tb_band_search puts targets within 1 % of both ends of six bands at N = 10 and 16: the nearer band every time and the first code within 21 LSB.
    * - R7
      - blocker
      - The planned 2.2 to 4.6 GHz at tt does not reach 4.0 GHz at ss or 2.5 GHz at ff.
@@ -69,12 +69,12 @@ Findings on the plan
      - major
      - Reference return, warm start or a new N can need tens of thousands of cycles in the tracking gear.
      - Each of them goes through a frequency check, a divider restart and acquisition, and falls back to band search.
-     - Still to come with the sequencer and the logic bench.
+     - tb_flebo_ctrl relocks after a write of N (2.03 us), a reference return (0.83 us), a warm start (1.12 us) and a 300 ns outage inside a band-search window (2.31 us), and tb_sequencer walks every path to the fail status. The logic bench on the model is still to come.
    * - R12
      - major
      - With no reference nothing runs, so fail is never set and the registers cannot be read.
      - The DCO starts at a preset band once the bias is good, and the tap domain drives the no-reference and fail flags.
-     - flebo_ctrl enables the bias and the DCO out of reset. The flags, the Icarus reset test and the logic bench case are still to come.
+     - flebo_ctrl enables the bias and the DCO out of reset. The Icarus reset test (bench logic) finds no unknown output with the reference held low from reset, and no_reference and fail are set. The logic bench case on the model is still to come.
    * - R13
      - minor
      - Opposite boosts on neighbouring ring nodes put VDD + 2b across a gate, 1.335 V at b = 0.3 V.
@@ -97,9 +97,9 @@ One reading of the plan alone and one of the first landed circuits, which ran th
      - Covered by
    * - R14
      - blocker
-     - At a fixed code the ring moves about 0.11 % a degree, so drift in temperature or supply runs the fine code into an end while locked, and the loop falls back to band search.
-     - Tracking handover: near either end of the fine range the logic steps coarse by one unit and moves the integral by the measured band step on the same reference edge, with hysteresis. Fine range of at least 1.8 coarse steps.
-     - Still to come with the handover logic and the model's temperature and supply ramps.
+     - A locked loop cannot change band, so a drift of about 22 C from mid-code ends lock.
+     - Near either end of the fine range the filter steps coarse by one and moves the integral by the measured band step on the same edge, landing at least 128 LSB from the other end.
+     - tb_pi_filter checks both directions and the landing. tb_flebo_ctrl drifts the DCO by 4 % and keeps lock through a handover. The model runs with temperature and supply ramps are still to come.
    * - R15
      - blocker
      - A plain four-stage Johnson tap can power up in an invalid cycle and give tap edges 2, 3 and 3 cycles apart.
@@ -107,9 +107,9 @@ One reading of the plan alone and one of the first landed circuits, which ran th
      - The div8 bench starts from all 16 states (run at ss and ff). The divider bench at every corner is still to come.
    * - R16
      - major
-     - One stored sigma_j cannot hold 2.5 to 5 MHz, because the jitter that the detector sees moves with temperature, band and N.
-     - The gain trim starts from sigma_j and adapts KP and KI in tracking from the share of equal consecutive decisions.
-     - Still to come with the gain trim and the model's bandwidth rows at identical register values.
+     - One stored sigma_j cannot hold 2.5 to 5 MHz over temperature, band and N.
+     - In tracking, gain_trim moves KP by an eighth towards a target share of equal consecutive decisions, and KI follows.
+     - tb_gain_trim checks the 4096-cycle window, the step and the dead band. In tb_flebo_ctrl, doubling the ring's period jitter takes KP from 12 to 20 with lock held. The target share for the real loop and the bandwidth rows at every corner with one set of registers are still to come with the model.
    * - R17
      - blocker
      - Single-device binary weights in the header break under 15 mV mismatch: the fine major carry moved by -101 to +100 LSB and 4 of 10 draws opened a gap between bands.
@@ -117,9 +117,9 @@ One reading of the plan alone and one of the first landed circuits, which ran th
      - Still to come: the header in the tree is binary. The fixed-seed mismatch bench comes with the rebuilt header.
    * - R18
      - major
-     - A relock can put about 5.4 GHz on the spine while band search tries high bands.
-     - The sequencer closes the output gate before every search, gain measurement and relock and opens it only after lock.
-     - Still to come with the sequencer and the logic bench.
+     - A relock can put about 5.4 GHz on the spine during a band search.
+     - The gate closes before every band search, gain measurement and relock, opens only in tracking and stays open through a reference-loss hold.
+     - tb_flebo_ctrl finds en_gate low in every search, trim, check and acquisition cycle and high through a reference-loss hold. tb_sequencer checks the request in each state.
    * - R19
      - major
      - Gate-switched coarse cells kicked vbias by about 20 mV, so 5 ns sweep segments read unsettled frequencies.

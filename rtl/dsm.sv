@@ -2,22 +2,36 @@
 module dsm (
   input  logic       clk_tap,
   input  logic       rst_n,
+  input  logic       enable,  // from the reference domain
   input  logic [2:0] frac,    // from the reference domain
   output logic       dith
 );
 
+  // ENABLE SYNCHRONISER
+  logic [1:0] enable_sync;
+
+  always_ff @(posedge clk_tap or negedge rst_n) begin
+    if (!rst_n)
+      enable_sync <= '0;
+    else
+      enable_sync <= {enable_sync[0], enable};
+  end
+
+  // ACCUMULATOR
+  // frac is sampled here with no synchroniser. A tap edge that meets a change
+  // of frac can add one mixed word, a dither error below one fine LSB for a
+  // single tap cycle, which the loop absorbs like any other phase step.
   logic [2:0] accumulator;
   logic [2:0] sum;
   logic       carry;
 
   assign {carry, sum} = {1'b0, accumulator} + {1'b0, frac};
 
-  // ACCUMULATOR
-  // frac is sampled here with no synchroniser. A tap edge that meets a change
-  // of frac can add one mixed word, a dither error below one fine LSB for a
-  // single tap cycle, which the loop absorbs like any other phase step.
   always_ff @(posedge clk_tap or negedge rst_n) begin
     if (!rst_n) begin
+      accumulator <= '0;
+      dith        <= 1'b0;
+    end else if (!enable_sync[1]) begin
       accumulator <= '0;
       dith        <= 1'b0;
     end else begin

@@ -1,25 +1,40 @@
-// Proportional-integral loop filter with a retimed, saturating code word.
+// Proportional-integral loop filter with gears, band handover and retimed thermometer codes.
 module pi_filter #(
-  parameter logic [9:0] RESET_FINE = 10'd512
+  parameter logic [4:0] RESET_COARSE = 5'd16,
+  parameter logic [9:0] RESET_FINE   = 10'd512
 ) (
-  input  logic       clk_ref,
-  input  logic       rst_n,
-  input  logic       run,
-  input  logic       load,
-  input  logic [9:0] load_code,
-  input  logic       up,         // feedback late: raise the code
-  input  logic [7:0] kp,         // one DSM LSB, 1/8 of a fine LSB
-  input  logic [9:0] ki,         // one guard LSB, 1/2048 of a fine LSB
-  output logic [9:0] fine,
-  output logic [2:0] frac
+  input  logic        clk_ref,
+  input  logic        rst_n,
+  input  logic        hold,             // reference lost: every code stays as it is
+  input  logic        run,
+  input  logic        load,
+  input  logic [4:0]  load_coarse,
+  input  logic [9:0]  load_fine,
+  input  logic        up,               // feedback late: raise the frequency
+  input  logic [1:0]  gear,             // 0 in tracking, 3 at the start of acquisition
+  input  logic [5:0]  kp,               // proportional cells of 1/4 fine LSB, at most 32
+  input  logic [9:0]  ki,               // integral steps of 1/2048 fine LSB
+  input  logic        handover_enable,
+  input  logic [9:0]  band_step,        // fine LSB, 128 to 768
+  output logic        handover,         // pulse
+  output logic [4:0]  coarse,
+  output logic [9:0]  fine,
+  output logic [2:0]  frac,
+  output logic [30:0] ct,               // band b drives ct[b-1:0]
+  output logic [14:0] ft,               // fine[9:6] as 64-LSB units
+  output logic [5:0]  fl,
+  output logic [31:0] pp                // proportional bank
 );
 
   // WORD FORMAT
-  // The word is fine[9:0], frac[2:0] and 8 guard bits, unsigned. Sums are
+  // The integral is fine[9:0], frac[2:0] and 8 guard bits, unsigned. Sums are
   // formed two bits wider and signed so that both ends saturate.
   localparam int WIDTH = 21;
   localparam int SUM_WIDTH = WIDTH + 2;
   localparam logic signed [SUM_WIDTH-1:0] TOP = {2'b00, {WIDTH{1'b1}}};
+
+  localparam logic [9:0] HANDOVER_HIGH = 10'd896;   // an eighth of the range from either end
+  localparam logic [9:0] HANDOVER_LOW  = 10'd128;
 
   function automatic logic [WIDTH-1:0] saturate(input logic signed [SUM_WIDTH-1:0] value);
     if (value < 0)
@@ -30,45 +45,143 @@ module pi_filter #(
       return value[WIDTH-1:0];
   endfunction
 
-  logic [WIDTH-1:0] integral;
-  logic [WIDTH-1:0] integral_next;
-  /* verilator lint_off UNUSEDSIGNAL */
-  logic [WIDTH-1:0] sum_next;       // guard bits stay in the integral
-  /* verilator lint_on UNUSEDSIGNAL */
-  logic [12:0]      sum_code;       // first stage, guard bits dropped
-  logic [12:0]      code;           // retiming stage
+  function automatic logic [31:0] bank_units(input logic [5:0] cells);
+    return (cells >= 6'd32) ? '1 : (32'd1 << cells) - 32'd1;
+  endfunction
+
+  function automatic logic [30:0] coarse_units(input logic [4:0] band);
+    return 31'((32'd1 << band) - 32'd1);
+  endfunction
+
+  function automatic logic [14:0] fine_units(input logic [3:0] upper);
+    return 15'((16'd1 << upper) - 16'd1);
+  endfunction
+
+  // GEARS
+  // Gear g multiplies KP by 2**g and KI by 1, 4, 16 or 32. KI is also held to
+  // at most 1/8 of the proportional step, so KP/KI never falls below
+  // 8 cycles, over three times the 2.5-cycle latency.
+  logic [5:0]  kp_bank;
+  logic [8:0]  kp_total;
+  logic [14:0] ki_geared;
+  logic [14:0] ki_limit;
+  logic [14:0] ki_total;
+
+  assign kp_bank  = (kp > 6'd32) ? 6'd32 : kp;
+  assign kp_total = 9'(kp_bank) << gear;
+
+  always_comb begin
+    case (gear)
+      2'd0:    ki_geared = 15'(ki);
+      2'd1:    ki_geared = 15'(ki) << 2;
+      2'd2:    ki_geared = 15'(ki) << 4;
+      default: ki_geared = 15'(ki) << 5;
+    endcase
+  end
+
+  assign ki_limit = 15'(kp_total) << 5;
+  assign ki_total = (ki_geared > ki_limit) ? ki_limit : ki_geared;
 
   // PATHS
+  // The bank carries KP cells while up. In a higher gear the rest of the
+  // proportional step goes into the code word while up. The word also carries
+  // minus half the whole step at all times, so the DAC swings symmetrically
+  // about the integral and a calibrated first code needs no correction.
+  logic [WIDTH-1:0]            integral;
+  logic [4:0]                  coarse_stage;
+  logic [12:0]                 sum_code;
+  logic                        bank_on;
+
   logic signed [SUM_WIDTH-1:0] integral_step;
-  logic signed [SUM_WIDTH-1:0] proportional_step;
+  logic signed [SUM_WIDTH-1:0] word_step;
+  logic [WIDTH-1:0]            integral_next;
+  logic [WIDTH-1:0]            integral_moved;
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [WIDTH-1:0]            word_next;       // guard bits stay in the integral
+  /* verilator lint_on UNUSEDSIGNAL */
+  logic signed [SUM_WIDTH-1:0] band_move;
+  logic                        step_up;
+  logic                        step_down;
 
-  assign integral_step     = up ? signed'({13'd0, ki}) : -signed'({13'd0, ki});
-  assign proportional_step = up ? signed'({7'd0, kp, 8'd0}) : -signed'({7'd0, kp, 8'd0});
-  assign integral_next     = saturate(signed'({2'b00, integral}) + integral_step);
-  assign sum_next          = saturate(signed'({2'b00, integral_next}) + proportional_step);
+  assign integral_step = up ? signed'(23'(ki_total)) : -signed'(23'(ki_total));
+  assign word_step     = (up ? signed'(23'(kp_total - 9'(kp_bank)) << 9) : '0) - signed'(23'(kp_total) << 8);
+  assign integral_next = saturate(signed'({2'b00, integral}) + integral_step);
 
-  // REGISTERS
-  // Latency is 2 reference cycles: up is summed on the first rising edge
-  // after it settles, and the code leaves the retiming stage on the second.
+  // BAND HANDOVER
+  // Coarse moves one band and the integral moves by the measured band step
+  // on the same edge, so the loop only sees the error of that estimate.
+  assign band_move = signed'({2'd0, band_step, 11'd0});
+  assign step_up   = handover_enable && integral_next[20:11] >= HANDOVER_HIGH && coarse_stage != 5'd31;
+  assign step_down = handover_enable && integral_next[20:11] < HANDOVER_LOW && coarse_stage != 5'd0;
+
+  logic signed [SUM_WIDTH-1:0] move;
+
+  assign move           = step_up ? -band_move : step_down ? band_move : '0;
+  assign integral_moved = saturate(signed'({2'b00, integral_next}) + move);
+
+  assign word_next = saturate(signed'({2'b00, integral_moved}) + word_step);
+
+  // FIRST STAGE
+  // up is taken on the first rising edge after the detector's retiming flop
+  // and the codes leave the second stage on the next edge, 2 cycles in all.
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
-      integral <= {RESET_FINE, 11'd0};
-      sum_code <= {RESET_FINE, 3'd0};
-      code     <= {RESET_FINE, 3'd0};
-    end else if (load) begin
-      integral <= {load_code, 11'd0};
-      sum_code <= {load_code, 3'd0};
-      code     <= {load_code, 3'd0};
-    end else begin
-      if (run) begin
-        integral <= integral_next;
-        sum_code <= sum_next[20:8];
+      integral     <= {RESET_FINE, 11'd0};
+      coarse_stage <= RESET_COARSE;
+      sum_code     <= {RESET_FINE, 3'd0};
+      bank_on      <= 1'b0;
+      handover     <= 1'b0;
+    end else if (!hold) begin
+      handover <= 1'b0;
+      if (load) begin
+        integral     <= {load_fine, 11'd0};
+        coarse_stage <= load_coarse;
+        sum_code     <= {load_fine, 3'd0};
+        bank_on      <= 1'b0;
+      end else if (run) begin
+        integral     <= integral_moved;
+        sum_code     <= word_next[20:8];
+        bank_on      <= up;
+        handover     <= step_up || step_down;
+        if (step_up)
+          coarse_stage <= coarse_stage + 5'd1;
+        else if (step_down)
+          coarse_stage <= coarse_stage - 5'd1;
+      end else begin
+        bank_on <= 1'b0;
       end
-      code <= sum_code;
     end
   end
 
-  assign fine = code[12:3];
-  assign frac = code[2:0];
+  // RETIMING STAGE
+  // A load reaches the outputs on its own edge.
+  logic [4:0]  coarse_source;
+  logic [12:0] code_source;
+  logic        bank_source;
+
+
+  assign coarse_source = load ? load_coarse : coarse_stage;
+  assign code_source   = load ? {load_fine, 3'd0} : sum_code;
+  assign bank_source   = load ? 1'b0 : bank_on;
+
+  always_ff @(posedge clk_ref or negedge rst_n) begin
+    if (!rst_n) begin
+      coarse <= RESET_COARSE;
+      fine   <= RESET_FINE;
+      frac   <= '0;
+      ct     <= coarse_units(RESET_COARSE);
+      ft     <= fine_units(RESET_FINE[9:6]);
+      fl     <= RESET_FINE[5:0];
+      pp     <= '0;
+    end else if (!hold) begin
+      coarse <= coarse_source;
+      fine   <= code_source[12:3];
+      frac   <= code_source[2:0];
+      ct     <= coarse_units(coarse_source);
+      ft     <= fine_units(code_source[12:9]);
+      fl     <= code_source[8:3];
+      pp     <= bank_source ? bank_units(kp_bank) : '0;
+    end
+  end
 
 endmodule

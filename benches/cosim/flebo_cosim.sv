@@ -1,4 +1,4 @@
-// Two-vector wrapper of the loop logic for d_cosim in the loop deck.
+// Wrapper of the loop logic for d_cosim in the loop deck.
 module flebo_cosim #(
   // Plain integers, so that -G values need no size on the command line
   parameter int unsigned RESET_COARSE = 16,
@@ -8,9 +8,16 @@ module flebo_cosim #(
   parameter int unsigned RESET_N      = 16,
   parameter int unsigned RESET_RUN    = 0
 ) (
-  input  logic [7:0]  din,     // {j[3:0], up, clk_tap, clk_ref, rst_n}
-  output logic [24:0] dout     // {en_gate, restart, s, p[3:0], dith, fine[9:0], coarse[4:0], dco_en, bias_en}
+  input  logic [7:0]  din,      // {j[3:0], up, clk_tap, clk_ref, rst_n}
+  output logic [31:0] dout_0,   // pp[31:0]
+  output logic [31:0] dout_1,   // {dith, ct[30:0]}
+  output logic [29:0] dout_2    // {en_gate, restart, s, p[3:0], dco_en, bias_en, ft[14:0], fl[5:0]}
 );
+
+  // PORT WIDTHS
+  // The ngspice shim handles ports of at most 32 bits, and vlnggen lists them
+  // by Verilator's size class before declaration order. All three outputs are
+  // 17 to 32 bits wide, so the deck sees them in the order declared here.
 
   // INPUTS
   // Every flop starts at 0 in this two-state model, and an input that is
@@ -28,21 +35,28 @@ module flebo_cosim #(
   // OUTPUTS
   logic        bias_en;
   logic        dco_en;
-  logic [4:0]  coarse;
-  logic [9:0]  fine;
+  logic [30:0] ct;
+  logic [14:0] ft;
+  logic [5:0]  fl;
   logic        dith;
+  logic [31:0] pp;
   logic [3:0]  p;
   logic        s;
   logic        restart;
   logic        en_gate;
   logic [15:0] unused_rdata;
+  logic        unused_locked;
+  logic        unused_fail;
+  logic        unused_no_reference;
 
-  assign dout = {en_gate, restart, s, p, dith, fine, coarse, dco_en, bias_en};
+  assign dout_0 = pp;
+  assign dout_1 = {dith, ct};
+  assign dout_2 = {en_gate, restart, s, p, dco_en, bias_en, ft, fl};
 
   flebo_ctrl #(
     .RESET_COARSE (5'(RESET_COARSE)),
     .RESET_FINE   (10'(RESET_FINE)),
-    .RESET_KP     (8'(RESET_KP)),
+    .RESET_KP     (6'(RESET_KP)),
     .RESET_KI     (10'(RESET_KI)),
     .RESET_N      (5'(RESET_N)),
     .RESET_RUN    (1'(RESET_RUN))
@@ -58,13 +72,18 @@ module flebo_cosim #(
     .reg_rdata (unused_rdata),
     .bias_en,
     .dco_en,
-    .coarse,
-    .fine,
+    .ct,
+    .ft,
+    .fl,
     .dith,
+    .pp,
     .p,
     .s,
     .restart,
-    .en_gate
+    .en_gate,
+    .locked       (unused_locked),
+    .fail         (unused_fail),
+    .no_reference (unused_no_reference)
   );
 
 endmodule

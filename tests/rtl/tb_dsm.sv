@@ -6,12 +6,14 @@ module tb_dsm;
   logic       clk_tap;
   logic       rst_n    = 1'b1;
   logic [2:0] frac     = '0;
+  logic       enable   = 1'b1;
   logic       dith;
   int         failures = 0;
 
   dsm dut (
     .clk_tap (clk_tap),
     .rst_n   (rst_n),
+    .enable  (enable),
     .frac    (frac),
     .dith    (dith)
   );
@@ -88,6 +90,20 @@ module tb_dsm;
       longest_run = (run_length > longest_run) ? run_length : longest_run;
     end
     check("longest run of zeros, frac = 7", longest_run, 1);
+
+    // ENABLE
+    // Off, the dither is low whatever frac holds. It starts again within the
+    // two synchroniser cycles, from an empty accumulator.
+    frac   = 3'd7;
+    enable = 1'b0;
+    repeat (3) @(negedge clk_tap);
+    count_ones(64, ones);
+    check("no dither while disabled, frac = 7", ones, 0);
+    frac   = 3'd4;
+    enable = 1'b1;
+    repeat (2) @(negedge clk_tap);
+    count_ones(8, ones);
+    check("ones in the first 8 cycles after enable, frac = 4", ones, 4);
 
     if (failures == 0) begin
       $display("tb_dsm: all checks passed");

@@ -3,169 +3,342 @@ module tb_pi_filter;
   timeunit 1ns;
   timeprecision 1ps;
 
-  localparam logic [9:0] RESET_FINE = 10'd300;
+  localparam logic [4:0] RESET_COARSE = 5'd12;
+  localparam logic [9:0] RESET_FINE   = 10'd300;
 
-  logic       clk_ref   = 1'b0;
-  logic       rst_n     = 1'b1;
-  logic       run       = 1'b0;
-  logic       load      = 1'b0;
-  logic [9:0] load_code = '0;
-  logic       up        = 1'b0;
-  logic [7:0] kp        = '0;
-  logic [9:0] ki        = '0;
-  logic [9:0] fine;
-  logic [2:0] frac;
-  int         failures  = 0;
+  logic        clk_ref         = 1'b0;
+  logic        rst_n           = 1'b1;
+  logic        hold            = 1'b0;
+  logic        run             = 1'b0;
+  logic        load            = 1'b0;
+  logic [4:0]  load_coarse     = '0;
+  logic [9:0]  load_fine       = '0;
+  logic        up              = 1'b0;
+  logic [1:0]  gear            = '0;
+  logic [5:0]  kp              = '0;
+  logic [9:0]  ki              = '0;
+  logic        handover_enable = 1'b0;
+  logic [9:0]  band_step       = '0;
+  logic        handover;
+  logic [4:0]  coarse;
+  logic [9:0]  fine;
+  logic [2:0]  frac;
+  logic [30:0] ct;
+  logic [14:0] ft;
+  logic [5:0]  fl;
+  logic [31:0] pp;
+  int          failures        = 0;
 
   pi_filter #(
-    .RESET_FINE (RESET_FINE)
+    .RESET_COARSE (RESET_COARSE),
+    .RESET_FINE   (RESET_FINE)
   ) dut (
-    .clk_ref   (clk_ref),
-    .rst_n     (rst_n),
-    .run       (run),
-    .load      (load),
-    .load_code (load_code),
-    .up        (up),
-    .kp        (kp),
-    .ki        (ki),
-    .fine      (fine),
-    .frac      (frac)
+    .clk_ref         (clk_ref),
+    .rst_n           (rst_n),
+    .hold            (hold),
+    .run             (run),
+    .load            (load),
+    .load_coarse     (load_coarse),
+    .load_fine       (load_fine),
+    .up              (up),
+    .gear            (gear),
+    .kp              (kp),
+    .ki              (ki),
+    .handover_enable (handover_enable),
+    .band_step       (band_step),
+    .handover        (handover),
+    .coarse          (coarse),
+    .fine            (fine),
+    .frac            (frac),
+    .ct              (ct),
+    .ft              (ft),
+    .fl              (fl),
+    .pp              (pp)
   );
 
   always #2 clk_ref = !clk_ref;
 
   // HELPERS
   // Inputs change on the falling edge, as they do behind the BBPD retiming
-  // flop, and the code is read on the falling edge before that.
-  task automatic check(input string name, input int want_fine, input int want_frac);
-    if (fine === want_fine[9:0] && frac === want_frac[2:0]) begin
-      $display("PASS %s: %0d + %0d/8", name, fine, frac);
+  // flop, and the outputs are read on the falling edge before that.
+  task automatic check(input string name, input int got, input int want);
+    if (got == want) begin
+      $display("PASS %s: %0d", name, got);
     end else begin
-      $display("FAIL %s: %0d + %0d/8, expected %0d + %0d/8",
-               name, fine, frac, want_fine, want_frac);
+      $display("FAIL %s: %0d, expected %0d", name, got, want);
       failures++;
     end
   endtask
+
+  // The thermometer lines must always agree with the binary codes.
+  task automatic check_lines(input string name);
+    int units;
+    units = $countones(ft);
+    check({name, ": ct is a thermometer of coarse"}, int'(ct == 31'((32'd1 << coarse) - 1)), 1);
+    check({name, ": ft is a thermometer of fine[9:6]"}, int'(ft == 15'((32'd1 << units) - 1)), 1);
+    check({name, ": ft and fl rebuild fine"}, 64 * units + int'(fl), int'(fine));
+  endtask
+
+  // fine and frac as one number of 1/8 LSB
+  function automatic int word();
+    return 8 * int'(fine) + int'(frac);
+  endfunction
 
   task automatic cycles(input int count);
     repeat (count) @(negedge clk_ref);
   endtask
 
-  task automatic load_word(input int code);
-    run       = 1'b0;
-    load_code = code[9:0];
-    load      = 1'b1;
+  task automatic load_codes(input int band, input int code);
+    run         = 1'b0;
+    load_coarse = band[4:0];
+    load_fine   = code[9:0];
+    load        = 1'b1;
     cycles(1);
-    load      = 1'b0;
+    load        = 1'b0;
   endtask
 
-  // Run for a number of cycles, then stop and let the retiming stage settle.
-  task automatic run_for(input logic direction, input int count);
-    up  = direction;
+  // Runs up for a number of cycles and returns the code word with the last
+  // decision still applied.
+  task automatic run_up(input int count, output int result);
+    up  = 1'b1;
     run = 1'b1;
     cycles(count);
     run = 1'b0;
-    cycles(2);
+    cycles(1);
+    result = word();
+    cycles(1);
   endtask
+
+  int previous;
+  int after;
+  int short_word;
+  int long_word;
+  int ki_effective;
+  int kp_cells;
+  int kp_total;
+  int changed_together;
 
   initial begin
     // RESET
     #1 rst_n = 1'b0;
-    #0.5 check("asynchronous reset", 300, 0);
+    #0.5;
+    check("reset coarse", int'(coarse), 12);
+    check("reset fine", int'(fine), 300);
+    check("reset bank off", int'(pp), 0);
+    check_lines("reset");
     @(negedge clk_ref);
     rst_n = 1'b1;
     cycles(2);
-    check("reset code held", 300, 0);
 
     // HOLD WITH RUN LOW
-    kp = 8'd8;
+    kp = 6'd8;
     ki = 10'd256;
     up = 1'b1;
     cycles(4);
-    check("run low holds the code", 300, 0);
+    check("run low holds the code", word(), 2400);
+    check("run low keeps the bank off", int'(pp), 0);
 
-    // WARM LOAD
-    load_word(500);
-    check("load on the next edge", 500, 0);
-    cycles(3);
-    check("load held", 500, 0);
+    // LOAD
+    load_codes(21, 1000);
+    check("load coarse on the next edge", int'(coarse), 21);
+    check("load fine on the next edge", int'(fine), 1000);
+    check_lines("load 21/1000");
+    load_codes(0, 63);
+    check_lines("load 0/63");
+    load_codes(31, 64);
+    check_lines("load 31/64");
 
-    // PROPORTIONAL PATH
-    kp  = 8'd5;
-    ki  = 10'd0;
+    // PROPORTIONAL BANK
+    // KP cells while up, none while down, and the word KP/8 LSB under the
+    // integral, so the DAC swings by KP/8 LSB either side of it.
+    kp = 6'd5;
+    ki = 10'd0;
+    load_codes(16, 500);
     up  = 1'b1;
     run = 1'b1;
     cycles(3);
-    check("proportional up is +5/8", 500, 5);
+    check("bank up is KP cells", int'(pp), 32'h1f);
+    check("word KP/8 LSB under the integral, up", word(), 3995);
     up = 1'b0;
     cycles(3);
-    check("proportional down is -5/8", 499, 3);
+    check("bank down is empty", int'(pp), 0);
+    check("word KP/8 LSB under the integral, down", word(), 3995);
+    kp = 6'd40;
+    up = 1'b1;
+    cycles(3);
+    check("bank holds at most 32 cells", int'($countones(pp)), 32);
+    kp = 6'd8;
 
     // LATENCY
-    kp = 8'd8;
+    // up set after a falling edge reaches the bank on the second rising edge.
+    up = 1'b0;
     cycles(3);
-    check("latency start", 499, 0);
     up = 1'b1;
     cycles(1);
-    check("latency up, first edge", 499, 0);
+    check("latency, first edge", int'(pp), 0);
     cycles(1);
-    check("latency up, second edge", 501, 0);
+    check("latency, second edge", int'(pp), 32'hff);
     up = 1'b0;
     cycles(1);
-    check("latency down, first edge", 501, 0);
+    check("latency down, first edge", int'(pp), 32'hff);
     cycles(1);
-    check("latency down, second edge", 499, 0);
+    check("latency down, second edge", int'(pp), 0);
     run = 1'b0;
 
     // INTEGRAL PATH
-    kp = 8'd0;
+    // In gear 0 the proportional step is all in the bank, so the word only
+    // shows the integral.
+    kp = 6'd8;
     ki = 10'd256;
-    load_word(500);
-    run_for(1'b1, 8);
-    check("integral 8 cycles of +1/8", 501, 0);
-    run_for(1'b0, 3);
-    check("integral 3 cycles of -1/8", 500, 5);
-
-    load_word(500);
+    load_codes(16, 500);
+    run_up(8, after);
+    check("integral 8 cycles of +1/8, less KP/8", after, 4000);
+    load_codes(16, 500);
     ki = 10'd3;
-    run_for(1'b1, 682);
-    check("guard bits 682 x 3/2048", 500, 7);
-    run_for(1'b1, 1);
-    check("guard bits 683 x 3/2048", 501, 0);
+    run_up(682, after);
+    check("guard bits 682 x 3/2048, less KP/8", after, 3999);
+    run_up(1, after);
+    check("guard bits 683 x 3/2048, less KP/8", after, 4000);
 
-    // PROPORTIONAL ON THE UPDATED INTEGRAL
-    kp = 8'd8;
+    // GEARS
+    // Each gear's KP/KI ratio, taken from the outputs: KI from the slope of
+    // the word, KP from the word and the bank with the last decision up, both
+    // in 1/8 LSB. The ratio is the proportional step either side of the
+    // integral over the integral step, in cycles, and must be at least 3
+    // times the 2.5-cycle latency.
+    kp = 6'd16;
+    ki = 10'd128;
+    for (int g = 0; g < 4; g++) begin
+      gear = g[1:0];
+      load_codes(16, 400);
+      run_up(8, short_word);
+      load_codes(16, 400);
+      run_up(40, long_word);
+      ki_effective = (long_word - short_word) * 8;
+      kp_total     = short_word + 2 * 16 - 3200 - ki_effective / 32;
+      check($sformatf("gear %0d: KI step in 1/2048 LSB", g), ki_effective, (g == 0) ? 128 : (g == 1) ? 512 : (g == 2) ? 2048 : 4096);
+      check($sformatf("gear %0d: KP step in 1/8 LSB", g), kp_total, 16 << g);
+      check($sformatf("gear %0d: KP/KI of at least 7.5 cycles", g), int'(256 * kp_total >= 7.5 * ki_effective), 1);
+      $display("gear %0d: KP/KI = %0.1f cycles", g, 256.0 * kp_total / ki_effective);
+    end
+
+    // KI LIMIT
+    // A KI too large for its KP is held at 8 cycles, and KP = 0 stops the
+    // integral as well.
+    gear = 2'd0;
+    kp   = 6'd4;
+    ki   = 10'd1000;
+    load_codes(16, 400);
+    run_up(8, short_word);
+    load_codes(16, 400);
+    run_up(40, long_word);
+    check("KI held to KP/8", (long_word - short_word) * 8, 128);
+    kp = 6'd0;
+    load_codes(16, 400);
+    run_up(8, short_word);
+    check("no integral with KP = 0", short_word, 3200);
+
+    // HANDOVER UP
+    // Near the top, coarse steps up and the integral drops by the band step
+    // on the same output edge, landing at least 128 LSB from the bottom.
+    kp              = 6'd32;
+    ki              = 10'd1023;
+    gear            = 2'd0;
+    band_step       = 10'd300;
+    handover_enable = 1'b1;
+    load_codes(10, 880);
+    up  = 1'b1;
+    run = 1'b1;
+    changed_together = 1;
+    previous = word();
+    for (int n = 0; n < 40 && coarse == 5'd10; n++) begin
+      previous = word();
+      cycles(1);
+      if (coarse != 5'd10 && word() >= previous)
+        changed_together = 0;
+    end
+    run = 1'b0;
+    check("handover up: coarse", int'(coarse), 11);
+    check("handover up: fine moved on the same edge", changed_together, 1);
+    check("handover up: fine lands 300 LSB lower", int'(fine >= 10'd590 && fine <= 10'd597), 1);
+    check("handover up: lands 128 LSB or more from the bottom", int'(fine >= 10'd128), 1);
+    cycles(2);
+
+    // HANDOVER DOWN
+    load_codes(10, 140);
+    up  = 1'b0;
+    run = 1'b1;
+    for (int n = 0; n < 40 && coarse == 5'd10; n++)
+      cycles(1);
+    run = 1'b0;
+    check("handover down: coarse", int'(coarse), 9);
+    check("handover down: fine lands 300 LSB higher", int'(fine >= 10'd416 && fine < 10'd428), 1);
+    check("handover down: lands 128 LSB or more from the top", int'(fine < 10'd896), 1);
+    check_lines("after handover");
+
+    // NO HANDOVER
+    // Not when disabled, and never past the top band.
+    handover_enable = 1'b0;
+    load_codes(10, 880);
+    run_up(40, after);
+    check("no handover when disabled", int'(coarse), 10);
+    handover_enable = 1'b1;
+    load_codes(31, 880);
+    run_up(300, after);
+    check("no handover from the top band", int'(coarse), 31);
+    check("top band saturates, KP/8 under the top", int'(fine), 1019);
+    handover_enable = 1'b0;
+
+    // HOLD
+    // Nothing moves while the reference is lost, loads included.
+    kp = 6'd8;
     ki = 10'd256;
-    load_word(500);
-    run_for(1'b1, 1);
-    check("one cycle up, both paths", 501, 1);
-    run_for(1'b0, 1);
-    check("one cycle down, both paths", 499, 0);
+    load_codes(16, 500);
+    up  = 1'b1;
+    run = 1'b1;
+    cycles(4);
+    previous = word();
+    kp_cells = int'(pp);
+    hold = 1'b1;
+    up   = 1'b0;
+    cycles(10);
+    load = 1'b1;
+    cycles(1);
+    load = 1'b0;
+    check("hold keeps the word", word(), previous);
+    check("hold keeps the bank", int'(pp), kp_cells);
+    check("hold keeps coarse", int'(coarse), 16);
+    hold = 1'b0;
+    run  = 1'b0;
+    cycles(2);
 
     // SATURATION
-    kp = 8'd255;
-    ki = 10'd1023;
-    load_word(1023);
-    run_for(1'b1, 10);
-    check("top end", 1023, 7);
-    run_for(1'b0, 1);
-    check("first step down from the top", 991, 5);
-
-    load_word(0);
-    run_for(1'b0, 10);
-    check("bottom end", 0, 0);
-    run_for(1'b1, 1);
-    check("first step up from the bottom", 32, 2);
+    kp   = 6'd32;
+    ki   = 10'd1023;
+    gear = 2'd3;
+    load_codes(16, 1023);
+    run_up(10, after);
+    check("top end", after, 8191);
+    load_codes(16, 0);
+    up  = 1'b0;
+    run = 1'b1;
+    cycles(10);
+    run = 1'b0;
+    cycles(1);
+    check("bottom end", word(), 0);
+    gear = 2'd0;
 
     // LOAD OVER RUN
-    up        = 1'b1;
-    run       = 1'b1;
-    load_code = 10'd700;
-    load      = 1'b1;
+    up          = 1'b1;
+    run         = 1'b1;
+    load_coarse = 5'd3;
+    load_fine   = 10'd700;
+    load        = 1'b1;
     cycles(1);
-    load      = 1'b0;
-    run       = 1'b0;
-    check("load wins over run", 700, 0);
+    load        = 1'b0;
+    run         = 1'b0;
+    check("load wins over run", word(), 5600);
+    check("load clears the bank", int'(pp), 0);
 
     if (failures == 0) begin
       $display("tb_pi_filter: all checks passed");

@@ -56,6 +56,12 @@ Each entry gives what failed, its cause and the fix. Runs are schematic simulati
 - **vlnggen wrote a hidden library.** It names its output after the first argument ending in .v. The build links the wrapper as flebo_cosim.v.
 - **A comment broke the Verilator build.** A comment line starting with the tool's name was read as a pragma. It was reworded.
 - **Icarus printed sorry notes** on constant selects inside always_* blocks. The saturation moved to continuous assigns.
+- **Icarus rejected a part select of a function's result** in the filter's thermometer lines. Each line now has its own function of the exact width.
+- **The relock after a warm start lost lock twice (tb_flebo_ctrl).** Acquisition stepped down a gear on the first balanced window, which a loop slewing through zero phase gives on its way past, while the integral had wound up. The loop then ran one-sided for ten windows in gear 1. Gears now step down on two balanced windows in a row and back up on two one-sided windows.
+- **Adaptation ran KP the wrong way and stopped under jitter (tb_flebo_ctrl).** White noise on the detector gave nearly independent decisions, which is not what the arcsine rule describes, so the testbench now puts random period jitter on the ring. With that jitter, runs of one sign two windows long raised the gear in tracking, which stops the adaptation, and four one-sided windows could end lock. Tracking no longer gears up, acquisition gears up after three one-sided windows, and a one-sided loss of lock takes 16 windows.
+- **vlnggen could not build a 97-bit output vector.** Its shim handles ports of at most 32 bits. The d_cosim wrapper has three output vectors of 17 to 32 bits, which Verilator keeps in declaration order, and leaves out the status flags.
+- **Icarus 13 called known outputs unknown.** $isunknown gave 1 on a 54-bit concatenation whose bits were each 0 or 1. The testbenches test each output bit with !== instead.
+- **A stale tap count went unseen in the counter test.** In zero-delay simulation the counters step in the same instant as j, so a copy of freq_count that always read the rising counter still passed. The test now delays the tap by 60 ps, and that copy fails it.
 
 ## Measurement code
 

@@ -1,0 +1,160 @@
+# Loop logic
+
+The loop logic is synthesisable SystemVerilog in rtl/, one module a file, with flebo_ctrl as its top. It calibrates the DCO from reset, closes the loop with a PI filter and a 3-bit delta-sigma dither, follows temperature across coarse bands, watches the reference and drives the enable of the output clock gate. Every clock of the output path stays in transistors.
+
+Two clocks run it. The reference domain (250 MHz) holds the registers, the sequencer, the band search, the gain trim, the lock detector and the PI filter. The tap domain (j3 of the divide-by-8 tap, up to about 700 MHz in lock) holds the tap counters, the dither, the watchdog, the start-up timeout and the gate enable. The DCO starts at the preset band as soon as reset is released, so the tap domain runs and can flag a missing reference before any reference edge arrives.
+
+| Module | Job |
+|---|---|
+| flebo_ctrl | top, reset synchronisers, frequency-counter sharing |
+| regs | register block |
+| sequencer | start-up, calibration, acquisition gears, tracking, hold and relock |
+| freq_count | output cycles over a window of reference cycles |
+| band_search | 5-step binary search, then the nearer of the two bands around the target |
+| gain_trim | DCO gain, first fine code, band step, KP and KI, and KP adaptation in tracking |
+| divider | sequential divider used by gain_trim |
+| pi_filter | integral path, proportional bank, gears, band handover, retimed thermometer codes |
+| dsm | first-order 3-bit delta-sigma on the fractional bits, on the tap clock |
+| lock_detect | lock and loss of lock from the frequency count and the detector balance |
+| ref_watchdog | reference loss, freeze of the codes and the start-up timeout |
+| out_gate | en_gate for the ICG cell in the output buffer |
+
+## Start-up
+
+After reset the sequencer waits 32 reference cycles for the bias and the ring, closes the gate, searches the band, trims the gains, restarts the divider on a reference edge and acquires lock in falling gears. The plan budgets 538 cycles (2.15 us). A cold start in the closed-loop testbench took 526. The trim's third window, for the band step, is paid back by a shorter acquisition.
+
+| Step | Planned cycles | Cold start in tb_flebo_ctrl |
+|---|---|---|
+| reset synchronisers, bias settle | 32 | 35 |
+| gate closed and confirmed | | 7 |
+| band search | 122 | 145, each step waits 4 cycles (2 for the DAC, 2 for the counter's sampling pipeline) |
+| gain measurement, first code, KP and KI | 132 + 28 | 239, three 64-cycle windows and a 21-cycle reciprocal |
+| divider restart | | 2 |
+| acquisition and gear-down | 160 | 97 |
+| lock detector | 64 | 1, its windows ran during the gear-down |
+| total | 538 | 526 |
+
+The closed-loop testbench has a behavioural DCO, divider and detector and no noise, and at N = 16 it took 2.11 us from reset to lock. This is an RTL figure, not one from the loop model.
+
+## Frequency count
+
+Each tap edge steps one of two counters, the rising one on j3 rising and the falling one on j3 falling. On a reference edge the logic samples both counters and j[3:0], then synchronises them. The Johnson state gives the output cycle within the tap cycle (j3 rises entering 1000). Only the counter that has been at rest for at least two output cycles is used, so a count is never read while it moves, and one count is one output cycle. A window is the difference of two such totals W reference cycles apart.
+
+## Band search and gain trim
+
+The search measures the band under trial at fine code 512 for 16 cycles on bits 4 to 2 and for 32 cycles on bits 1 and 0, keeping the largest band below the target. The band just above the result was always the last one rejected, so both neighbours of the target have a count, and the search ends on the one whose mid-code count is nearer.
+
+The gain trim then counts 64 cycles at fine codes 128 and 896 in that band and at code 512 in the next band up (band 30 for band 31). With Δcount the count difference of the two codes and T = 64 N:
+
+- first code = 128 + (T - count at 128) × 768 / Δcount
+- band step = |2 (count of the next band - count at 128) - Δcount| × 384 / Δcount, valid from 128 to 768 LSB
+- KP = 8 Δf_p / K_DCO in cells of a quarter LSB, with Δf_p = 2π N f_ref f_u sin(PM0) σ_j / sqrt(2/π), PM0 = atan(f_u / f_z) and K_DCO = Δcount f_ref / (64 × 768)
+- KI = KP × 256 × 2π f_z / f_ref in steps of 1/2048 LSB, so the zero sits at f_z with the KP actually applied
+
+f_ref cancels out of KP, so the logic computes KP = 51951 N g σ_j / (2^28 Δcount), with g = f_u² / sqrt(f_u² + f_z²) in kHz and σ_j in 1/16 ps. g is worked out from the registers at the start of each trim, while the first window counts. A first code outside 0 to 1023 moves the band by one and measures again. A second miss, or no gain at all, ends the attempt.
+
+In tracking, gain_trim counts equal consecutive decisions over 4096 reference cycles. Above ADAPT_TARGET + 32 the loop is too slow and KP rises by an eighth (at least one cell). Below ADAPT_TARGET - 32 it falls by an eighth. KI is recomputed from the new KP. Adaptation runs only in gear 0 and can be turned off in CTRL.
+
+## Loop filter
+
+The integral word has 10 integer, 3 DSM and 8 guard bits. The detector's decision is taken on the rising edge after its retiming flop, and the codes leave a retiming stage on the next edge, so the latency from the sampling edge is 2 reference cycles. The proportional bank has 32 equal cells of a quarter LSB. The first KP cells are on while up is high, and all are off otherwise. The thermometer lines ct, ft and pp come straight from the retiming flops.
+
+| Gear | KP | KI | KP/KI with the trimmed gains |
+|---|---|---|---|
+| 3 | 8 KP | 32 KI | 8.3 cycles |
+| 2 | 4 KP | 16 KI | 8.3 cycles |
+| 1 | 2 KP | 4 KI | 16.6 cycles |
+| 0 | KP | KI | 33.2 cycles |
+
+The bank carries KP cells in every gear and the rest of a geared proportional step goes into the code word. The word also sits half the whole step under the integral, so the DAC swings by KP/8 LSB (times the gear's factor) either side of the integral and the calibrated first code holds without correction. KI is held to at most KP_total × 32, so KP/KI never falls below 8 cycles whatever the registers hold. Acquisition starts in gear 3. Two balanced 16-cycle windows in a row (4 to 12 decisions up) take the loop down a gear, and three one-sided windows in a row take it up again while it is still acquiring. One balanced window is not enough, because a loop slewing through zero phase gives one on its way past. Tracking never gears up, because random jitter alone gives one-sided windows there.
+
+When the integral reaches the top eighth of the fine range (896) the filter steps coarse up by one and takes the band step off the integral on the same edge. The bottom eighth (128) does the reverse. Landing lies at least 128 LSB from the other end, which is the hysteresis. A handover puts the loop in gear 2, which absorbs the error of the band step estimate within a few tens of cycles.
+
+## Lock, watchdog and gate
+
+The lock detector counts 32-cycle frequency windows and 16-cycle balance windows. Lock needs two windows within one output cycle of 32 N and a balanced last window. Lock is lost after two windows more than four cycles off, or 16 one-sided windows in a row (256 cycles). The one-sided limit is long because a 4 MHz loop that follows random jitter shows runs of one sign a few tens of cycles long, and a frequency error shows up sooner in the count.
+
+The watchdog divides the reference by 2 and watches that toggle in the tap domain through a two-flop synchroniser. Without an edge for 3 tap cycles in lock (8 before lock, when the DCO may run near 7 GHz) it raises no_reference. That flag sets freeze in the reference domain asynchronously, and freeze is released on the second reference edge after the reference returns. The filter holds every code while freeze is high. A start-up timeout of 4095 tap cycles without lock raises fail from a tap flop, so both flags work with no reference at all.
+
+en_gate comes from a tap-domain flop behind a two-flop synchroniser. The sequencer closes it before every band search, gain measurement and relock, waits until the closed state has come back into the reference domain, and opens it only in tracking. It stays open through a reference-loss hold.
+
+## Events
+
+| Event | Path |
+|---|---|
+| reset | settle, band search, gain trim, restart, acquisition |
+| reference lost | hold with codes frozen; gate open if it was tracking |
+| reference back, loss of lock, write of N | gate closed, one 32-cycle frequency check, restart and acquisition; band search if the check is more than 3 cycles off |
+| warm start | gate closed, warm codes and gains loaded, then as above |
+| failed attempt (trim, acquisition over 1024 cycles, lock over 512) | band search again; after the second attempt the fail status |
+| override | gate closed, codes from OVERRIDE, loop open |
+| power down | gate closed, bias and DCO off |
+
+In fail the codes are parked at the reset band and fine code, and lock is never raised. With RESET_RUN set the logic starts in tracking from its reset codes, with lock raised as soon as the watchdog has seen the reference. The transistor loop deck uses this mode.
+
+## Ports
+
+| Port | Direction | Width | Meaning |
+|---|---|---|---|
+| clk_ref | in | 1 | 250 MHz reference |
+| rst_n | in | 1 | asynchronous reset, active low |
+| clk_tap | in | 1 | j3 of the divide-by-8 tap |
+| j | in | 4 | Johnson state of the tap |
+| up | in | 1 | retimed detector decision, high when feedback is late |
+| reg_write, reg_addr, reg_wdata | in | 1, 4, 16 | register port, reference domain |
+| reg_rdata | out | 16 | read data, combinational from the address |
+| bias_en, dco_en | out | 1 | bias reference and ring enables |
+| ct | out | 31 | coarse band b as ct[b-1:0] high |
+| ft | out | 15 | fine[9:6] as units of 64 LSB |
+| fl | out | 6 | fine[5:0] |
+| dith | out | 1 | dither unit of one fine LSB |
+| pp | out | 32 | proportional bank |
+| p, s | out | 4, 1 | divider ratio N = 2P + S |
+| restart | out | 1 | divider restart, held until the tap leaves reset |
+| en_gate | out | 1 | enable of the output ICG cell |
+| locked, fail, no_reference | out | 1 | status flags |
+
+The reset codes, gains and N, and RESET_RUN, are parameters.
+
+## Registers
+
+| Address | Name | Bits | Access | Reset |
+|---|---|---|---|---|
+| 0x0 | CTRL | [0] power down, [1] warm start, [2] recalibrate, [3] adapt, [4] override | [1] and [2] are pulses and read 0 | adapt 1 |
+| 0x1 | NDIV | [4:0] N, clamped to 10 to 16; a write starts a relock | read and write | RESET_N |
+| 0x2 | CROSSOVER | [12:0] target crossover in kHz | read and write | 4000 |
+| 0x3 | ZERO | [12:0] target zero in kHz | read and write | 1200 |
+| 0x4 | SIGMA_J | [7:0] detector jitter in 1/16 ps | read and write | 64 |
+| 0x5 | ADAPT_TARGET | [11:0] equal consecutive decisions in 4096 | read and write | 3523 |
+| 0x6 | WARM_COARSE | [4:0] | read and write | RESET_COARSE |
+| 0x7 | WARM_FINE | [9:0] | read and write | RESET_FINE |
+| 0x8 | WARM_GAINS | [5:0] KP, [15:6] KI | read and write | RESET_KP, RESET_KI |
+| 0x9 | OVERRIDE | [4:0] coarse, [14:5] fine | read and write | reset codes |
+| 0xA | STATUS | [0] lock, [1] fail, [2] no reference, [3] en_gate, [7:4] state, [9:8] gear | read only | |
+| 0xB | CODES | [4:0] coarse, [14:5] fine | read only | |
+| 0xC | GAINS | [5:0] KP, [15:6] KI | read only | |
+| 0xD | BAND_STEP | [9:0] band step in LSB, [10] valid | read only | |
+| 0xE | COUNT | [11:0] last frequency count | read only | |
+
+STATUS reads the tap-domain flags directly, so it can be read with no reference.
+
+## Verification
+
+`make test` lints every module with Verilator -Wall and runs each testbench in tests/rtl/ in Verilator and Icarus. The figures below come from those RTL runs with behavioural DCO, divider and detector models. None comes from the loop model or a schematic.
+
+| Testbench | What it checks | Result |
+|---|---|---|
+| tb_freq_count | counts against the exact cycle count from 2.3 to 7 GHz, windows of 16, 32 and 64, the sampling phase swept, tap 60 ps behind j | every count within one cycle |
+| tb_band_search | targets within 1 % of the bottom and top of six bands at N = 10 and 16, window phase moved | nearer band every time, first code within 21 LSB of the true code |
+| tb_gain_trim | KP, KI, first code and band step against a double-precision calculation from the same counts, seven cases; out of range and no gain; adaptation steps | every word within rounding |
+| tb_pi_filter | bank, latency of 2 cycles, guard bits, each gear's KP/KI (32, 16, 8, 8 cycles), KI limit, handover both ways, hold, saturation | pass |
+| tb_ref_watchdog | flag and freeze after the first missing edge at N = 10, 13 and 16, no false flag at 7 GHz, release on a reference edge, timeout | 3.71 reference periods at worst |
+| tb_lock_detect, tb_out_gate, tb_regs, tb_divider, tb_dsm, tb_sequencer | the module's own rules, every sequencer path in the events table | pass |
+| tb_flebo_ctrl | cold start, write of N, reference loss and return, warm start, an outage inside a band-search window, a 4 % drift one way and 8 % back through three handovers, KP adaptation with ring period jitter of 0.4 and 0.8 ps, a cold start with jitter, a DCO range above the target, the reference held low from reset, gate closed in every search and acquisition | lock 2.11 us after reset (2.69 us with 0.4 ps of period jitter), relocks 0.83 to 2.31 us, output held at 2.4995 GHz against 2.5000 GHz, KP from 12 to 20 when the jitter doubles, fail status 3.1 us after a recalibration that cannot succeed |
+| tb_preset | RESET_RUN start as in the transistor loop deck: 40 ns pre-roll without reference, then the reference 20 ps ahead of the feedback | lock raised within 8 cycles, phase held within 2 ps after 80 cycles, on the behavioural DCO's 1 ps edge grid |
+
+The Icarus reset test (bench logic, benches/logic_reset.sh) counts output bits ever unknown after reset, once with both clocks running and once with the reference held low from reset. It gave 0 (signoff sim, run /tmp/runs/logic-reset). With the reference held low, no_reference and fail were both set and the gate stayed closed.
+
+## What the loop model needs
+
+The model runs the Verilated flebo_ctrl with the ports above, clk_tap equal to j[3], and j stepping once per output cycle in the order 0000, 1000, 1100, 1110, 1111, 0111, 0011, 0001. It reads ct, ft, fl, dith and pp as the header does: one band per ct line, 64 LSB per ft line, fl binary, one LSB for dith and a quarter LSB per pp cell. It must restart its divider while restart is high and count N output cycles from the falling edge. It writes CROSSOVER, ZERO, SIGMA_J and ADAPT_TARGET through the register port, and the exact ADAPT_TARGET for 4 MHz has to come from its own runs. The logic bench on the model then prints failures, refloss_periods and refloss_drift_pct beside the reset test in bench logic.
