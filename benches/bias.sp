@@ -17,20 +17,17 @@ Cw_en en 0 {1f*wire*cscale}
 Xbias vdd 0 en vbias bias
 
 * HEADER AS LOAD
-* Band 15 and fine code 511, the middle of the range.
+* Band 15 and fine code 511, the middle of the range, with the dither cell on.
+* One kit inverter holds every line that is on and another every line that is off.
 Vlo lo 0 0
 Vhi hi 0 PWL(0 0 20n {vdd})
-Xic4 0 vdd lo coarse4 INVx1_ASAP7_75t_SL
-Xic3 0 vdd hi coarse3 INVx1_ASAP7_75t_SL
-Xif9 0 vdd lo fine9 INVx1_ASAP7_75t_SL
-Xif8 0 vdd hi fine8 INVx1_ASAP7_75t_SL
-Xidi 0 vdd hi dith INVx1_ASAP7_75t_SL
-Cw_c4 coarse4 0 {1f*wire*cscale}
-Cw_c3 coarse3 0 {1f*wire*cscale}
-Cw_f9 fine9 0 {1f*wire*cscale}
-Cw_f8 fine8 0 {1f*wire*cscale}
-Cw_di dith 0 {1f*wire*cscale}
-Xdac vdd_dac vddr en coarse4 coarse3 coarse3 coarse3 coarse3 fine9 fine8 fine8 fine8 fine8 fine8 fine8 fine8 fine8 fine8 dith vbias dco_dac
+Xion 0 vdd lo on INVx1_ASAP7_75t_SL
+Xioff 0 vdd hi off INVx1_ASAP7_75t_SL
+Cw_on on 0 {1f*wire*cscale}
+Cw_off off 0 {1f*wire*cscale}
+Xdac vdd_dac vddr en on on on on on on on on on on on on on on on off off off off off off off off off off off off off
++ off off off on on on on on on on off off off off off off off off on on on on on on on off off off off off off off off
++ off off off off off off off off off off off off off off off off off off off off off off off off vbias dco_dac
 
 .option method=trap
 .control

@@ -1,25 +1,124 @@
 #!/usr/bin/env bash
-# DCO and buffer over every band at the signoff corner: the range, the overlap of adjacent bands, the boost beyond
-# each rail of vddr and the largest voltage between two nodes of a ring stage.
+# DCO and buffer at the signoff corner: range and overlap over every band, boost beyond each rail of vddr, the largest
+# voltage across a ring device, the settling of a coarse and a fine step, and one code at two step limits.
 set -euo pipefail
 root=$PWD
+measure=$root/build/bin/flebo-measure
 cd "${SIGNOFF_DIR:?run this through signoff}"
+sweep=$root/benches/dco/sweep.sh
+vdd=$SIGNOFF_VDD
 
+# value of name = number in a file
+figure() { awk -v n="$1" '$1 == n && $2 == "=" { v = $3 } END { if (v == "") exit 1; print v }' "$2"; }
+
+# BANDS
+# Up the bands at fine 0, then down at fine 1023, so every change between codes is one coarse unit except the turn.
+# On the low bands vddr settles with about 1.1 ns (15 ohm of ring into 60 pF at ss), so the two readings of a code are
+# held to 2 % of the width of its band rather than to a fixed share of its frequency.
 codes=()
-for ((c = 0; c < 32; c++)); do codes+=("$c:0" "$c:1023"); done
-"$root/benches/dco/sweep.sh" bands 20e-9 5e-9 "${codes[@]}" > bands.txt
+for ((c = 0; c < 32; c++)); do codes+=("$c:0"); done
+for ((c = 31; c >= 0; c--)); do codes+=("$c:1023"); done
+"$sweep" --step 5e-12 --agree 1e6 bands 20e-9 6e-9 "${codes[@]}" > bands.txt
 
-awk '$1 == "point" { f[$4, $5] = $6 }
+awk '$1 == "point" { f[$4, $5] = $6; g[$4, $5] = $10 }
   END {
     for (c = 0; c < 32; c++) if (!((c, 0) in f) || !((c, 1023) in f)) { print "band " c " was not measured" > "/dev/stderr"; exit 1 }
-    worst = 1e9
+    settle = 0
+    for (c = 0; c < 32; c++) for (e = 0; e <= 1023; e += 1023) {
+      share = 100 * (g[c, e] - f[c, e]) / (f[c, 1023] - f[c, 0]); if (share < 0) share = -share
+      if (share > settle) settle = share
+      if (share > 2) { printf "code %d:%d read %s GHz and then %s GHz, %.1f %% of its band apart\n", c, e, g[c, e], f[c, e], share > "/dev/stderr"; bad = 1 }
+    }
+    if (bad) exit 1
+    worst = 1e9; least = 1e9
     for (c = 0; c < 31; c++) {
       low = f[c, 1023] - f[c, 0]; high = f[c + 1, 1023] - f[c + 1, 0]
       narrow = (low < high) ? low : high
-      if (narrow <= 0) { print "band " c " or " c + 1 " does not rise with the fine code" > "/dev/stderr"; exit 1 }
+      if (narrow <= 0 || f[c + 1, 0] <= f[c, 0]) { print "bands " c " and " c + 1 " are not monotonic" > "/dev/stderr"; exit 1 }
       share = 100 * (f[c, 1023] - f[c + 1, 0]) / narrow
       if (share < worst) { worst = share; at = c }
+      range = low / (f[c + 1, 0] - f[c, 0])
+      if (range < least) least = range
     }
     printf "fmin_ghz = %.4f\nfmax_ghz = %.4f\noverlap_pct = %.2f\noverlap_worst_band = %d\n", f[0, 0], f[31, 1023], worst, at
+    printf "fine_range_steps_min = %.3f\nreading_spread_pct = %.2f\n", least, settle
   }' bands.txt
-grep -E '^sweep_' bands.txt | sed 's/^sweep_//'
+sed -n 's/^sweep_/swing_/p' bands.txt
+
+# STEPS
+# 16:512 through the warm-up, a coarse step to 17:512, then a fine step of 63 LSB from 17:480 to 17:543, which
+# switches one upper segment on and every lower bit but fl5.
+segment=10e-9
+"$sweep" --step 5e-12 steps 20e-9 "$segment" 16:512 17:512 17:480 17:543 > steps.txt
+
+# settle TIME FINAL TOLERANCE WINDOW: time from the step until every window of the rest of the segment, except the
+# last quarter that gives the final value, reads within TOLERANCE (Hz) of FINAL
+settle() {
+  local t0=$1 final=$2 tolerance=$3 window=$4 t end last=-1 freq k
+  end=$(awk -v a="$t0" -v s="$segment" 'BEGIN { printf "%.6e", a + 0.75 * s }')
+  for ((k = 0; ; k++)); do
+    t=$(awk -v a="$t0" -v k=$k 'BEGIN { printf "%.6e", a + k * 0.25e-9 }')
+    awk -v t="$t" -v w="$window" -v e="$end" 'BEGIN { exit !(t + w <= e + 1e-15) }' || break
+    freq=$("$measure" period --file steps.dat --signal 'v(spine)' --vdd "$vdd" --from "$t" \
+      --to "$(awk -v t="$t" -v w="$window" 'BEGIN { printf "%.6e", t + w }')" | awk '$1 == "freq_ghz" { print $3 * 1e9 }')
+    [ -n "$freq" ] || { echo "no frequency in the window from $t s" >&2; exit 1; }
+    if ! awk -v f="$freq" -v g="$final" -v d="$tolerance" 'BEGIN { exit !(f - g <= d && g - f <= d) }'; then last=$k; fi
+  done
+  # a step still outside the band in its last window is given as the whole segment
+  if [ $last -eq $((k - 1)) ]; then awk -v s="$segment" 'BEGIN { printf "%.3f", s * 1e9 }'; return; fi
+  awk -v k=$last -v w="$window" 'BEGIN { printf "%.3f", (k + 1) * 0.25 + w * 1e9 }'
+}
+# vsettle TIME TOLERANCE: the same for vddr averaged over eight whole ring periods, against its mean over the last
+# eight periods before TIME + segment. A fine LSB moves the ring by 40 ppm, which a 5 ps step limit cannot resolve in
+# the period of a few cycles, while the ring follows vddr within a cycle and the average over whole periods drops the
+# ripple. Prints the settle time in ns and the final mean of vddr.
+vsettle() {
+  awk -v t0="$1" -v tolerance="$2" -v span="$segment" -v threshold="$(awk -v v="$vdd" 'BEGIN { print v / 2 }')" '
+    NR == 1 { next }
+    {
+      t = $1; s = $2; v = $3
+      if (t >= t0 && t <= t0 + span) {
+        if (m > 0) { area += (t - tp) * (v + vp) / 2 }
+        if (m > 0 && sp < threshold && s >= threshold) {
+          tc = tp + (threshold - sp) / (s - sp) * (t - tp)
+          n++; edge[n] = tc; integral[n] = area - (t - tc) * (v + (vp + (v - vp) * (tc - tp) / (t - tp))) / 2
+        }
+        m++
+      }
+      tp = t; sp = s; vp = v
+    }
+    END {
+      if (n < 24) { print "too few ring periods after " t0 > "/dev/stderr"; exit 1 }
+      final = (integral[n] - integral[n - 8]) / (edge[n] - edge[n - 8])
+      last = 0
+      for (i = 1; i + 8 <= n - 8; i++) {
+        mean = (integral[i + 8] - integral[i]) / (edge[i + 8] - edge[i])
+        if (mean - final > tolerance || final - mean > tolerance) last = i
+      }
+      printf "%.3f %.7f\n", (edge[last + 1 + 8] - t0) * 1e9, final
+    }' steps.dat
+}
+f16=$(awk '$1 == "point" && $3 == 0 { print $6 * 1e9 }' steps.txt)
+f17=$(awk '$1 == "point" && $3 == 1 { print $6 * 1e9 }' steps.txt)
+f480=$(awk '$1 == "point" && $3 == 2 { print $6 * 1e9 }' steps.txt)
+f543=$(awk '$1 == "point" && $3 == 3 { print $6 * 1e9 }' steps.txt)
+lsb=$(awk -v a="$f480" -v b="$f543" 'BEGIN { printf "%.6e", (b - a) / 63 }')
+coarse_settle=$(settle 20e-9 "$f17" "$(awk -v f="$f17" 'BEGIN { print f * 1e-3 }')" 1e-9)
+read -r _ v480 <<< "$(vsettle 30e-9 1)"
+read -r _ v543 <<< "$(vsettle 40e-9 1)"
+read -r fine_settle _ <<< "$(vsettle 40e-9 "$(awk -v a="$v480" -v b="$v543" 'BEGIN { d = (b - a) / 63; print (d < 0) ? -d : d }')")"
+echo "coarse_step_pct = $(awk -v a="$f16" -v b="$f17" 'BEGIN { printf "%.3f", 100 * (b - a) / a }')"
+echo "coarse_settle_ns = $coarse_settle"
+echo "fine_lsb_khz = $(awk -v l="$lsb" 'BEGIN { printf "%.2f", l * 1e-3 }')"
+echo "fine_settle_ns = $fine_settle"
+
+# STEP LIMIT
+# 16:512 read after the same warm-up at a 2 ps limit; the steps run gives it at 5 ps.
+"$sweep" --step 2e-12 limit 20e-9 10e-9 16:512 > limit.txt
+echo "code_16_512_5ps_ghz = $(awk '$1 == "point" && $3 == 0 { print $6 }' steps.txt)"
+echo "code_16_512_2ps_ghz = $(awk '$1 == "point" { print $6 }' limit.txt)"
+echo "power_16_512_mw = $(awk '$1 == "point" { print $9 }' limit.txt)"
+
+# CPU time of every simulation and measurement of this bench
+times > times.txt
+awk 'NR == 2 { split($1, u, /[ms]/); split($2, s, /[ms]/); printf "cpu_s = %.0f\n", u[1] * 60 + u[2] + s[1] * 60 + s[2] }' times.txt

@@ -2,8 +2,8 @@ FLEBO output buffer testbench
 
 .option method=trap
 
-.param fclk=4g vddr=0.6 toff=1
-.param period={1/fclk} edge={0.2/fclk} low=-0.12 high={vddr+0.12} mid={vddr/2}
+.param fclk=4g low=-0.1 high=0.43 toff=1
+.param period={1/fclk} edge={0.2/fclk} mid={(low+high)/2}
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -29,35 +29,66 @@ Xdut vdd 0 in en_gate clk_loc spine outbuf
 Cdiv clk_loc 0 {3f*cscale}
 Cspine spine 0 {20f*cscale}
 
+.csparam passive={cscale}
 .control
 set num_threads=1
 
 * CASES
-* The ring spans 1.8 to 5.5 GHz at tt. The 7 GHz case stands for the top of the band at ff.
-foreach k 1 2 3 4
+* Frequency and the extremes of ph0 at codes 0:0, 15:512 and 31:1023 of the DCO sweep at each corner
+* (schematic, 5 ps step limit). The corner is told apart by its passive scale.
+foreach k 1 2 3
   if $k = 1
     set case = lo
-    set fc = 1.8e9
-    set vr = 0.45
+    set fc = 1.984e+09
+    set lo = -0.082
+    set hi = 0.338
+    if passive > 1.1
+      set fc = 2.013e+09
+      set lo = -0.076
+      set hi = 0.315
+    end
+    if passive < 0.9
+      set fc = 1.948e+09
+      set lo = -0.088
+      set hi = 0.341
+    end
   end
   if $k = 2
     set case = mid
-    set fc = 4e9
-    set vr = 0.6
+    set fc = 4.02e+09
+    set lo = -0.107
+    set hi = 0.433
+    if passive > 1.1
+      set fc = 3.61e+09
+      set lo = -0.11
+      set hi = 0.429
+    end
+    if passive < 0.9
+      set fc = 4.239e+09
+      set lo = -0.1
+      set hi = 0.425
+    end
   end
   if $k = 3
-    set case = hi
-    set fc = 5.5e9
-    set vr = 0.68
-  end
-  if $k = 4
     set case = top
-    set fc = 7e9
-    set vr = 0.68
+    set fc = 5.292e+09
+    set lo = -0.125
+    set hi = 0.504
+    if passive > 1.1
+      set fc = 4.417e+09
+      set lo = -0.126
+      set hi = 0.497
+    end
+    if passive < 0.9
+      set fc = 5.855e+09
+      set lo = -0.112
+      set hi = 0.489
+    end
   end
 
   alterparam fclk = $fc
-  alterparam vddr = $vr
+  alterparam low = $lo
+  alterparam high = $hi
 
   * Scalars are kept in the const plot, where they outlive the next tran.
   setplot const
@@ -79,7 +110,7 @@ foreach k 1 2 3 4
   tran 0.5p $&tstop
 
   let vh = 0.5*v(vdd)[0]
-  let vm = 0.5*$vr
+  let vm = 0.5*($lo+$hi)
 
   * duty cycle
   meas tran sr when v(spine)=$&vh rise=1 td=$&tm > /dev/null

@@ -1,78 +1,190 @@
-.subckt dco_dac vdd vddr en coarse4 coarse3 coarse2 coarse1 coarse0 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 dith vbias
+.subckt dco_dac_coarse vdd vddr vbias on
+Nc0 d vbias vdd vdd pmos_lvt l=40n nfin=17 ; 17 fins: 31 units of 68 fins put the fine range at 1.88 steps
+Nc1 d vbias vdd vdd pmos_lvt l=40n nfin=17 ; as Nc0
+Nc2 d vbias vdd vdd pmos_lvt l=40n nfin=17 ; as Nc0
+Nc3 d vbias vdd vdd pmos_lvt l=40n nfin=17 ; as Nc0
+Ns d on vddr vddr nmos_slvt l=20n nfin=136 ; 2 fins per cell fin, the most one INVx1 line turns on within 1 ns
+Nq on vbias on vdd pmos_lvt l=40n nfin=17 ; a quarter of the unit, the best balance at tt
+Cw_d d vdd {0.15f*wire*cscale}
+.ends dco_dac_coarse
+
+.subckt dco_dac_fine vdd vddr vbias on
+Nc0 d vbias vdd vdd pmos_lvt l=40n nfin=1 ; 8 LSB, the smallest cell at l=40n
+Nc1 d vbias vdd vdd pmos_lvt l=40n nfin=1 ; as Nc0
+Nc2 d vbias vdd vdd pmos_lvt l=40n nfin=1 ; as Nc0
+Nc3 d vbias vdd vdd pmos_lvt l=40n nfin=1 ; as Nc0
+Nc4 d vbias vdd vdd pmos_lvt l=40n nfin=1 ; as Nc0
+Nc5 d vbias vdd vdd pmos_lvt l=40n nfin=1 ; as Nc0
+Nc6 d vbias vdd vdd pmos_lvt l=40n nfin=1 ; as Nc0
+Nc7 d vbias vdd vdd pmos_lvt l=40n nfin=1 ; as Nc0
+Ns d on vddr vddr nmos_slvt l=20n nfin=32 ; 4 fins per cell fin, under 40 mV across it on the top band at ss
+Nq on vbias on vdd pmos_lvt l=40n nfin=2 ; a quarter of the unit, as in the coarse unit
+Cw_d d vdd {0.15f*wire*cscale}
+.ends dco_dac_fine
+
+.subckt dco_dac_prop vdd vddr vbias on
+Nc m vbias vdd vdd pmos_lvt l=1640n nfin=1 ; a quarter LSB, 1/32 of a fin at l=40n at every corner
+Nk d vddr m vdd pmos_slvt l=20n nfin=1 ; cascode on vddr, holds m so the steering edge never reaches vbias
+Ns d on vddr vddr nmos_slvt l=20n nfin=1 ; smallest switch
+Nd d on on vdd pmos_slvt l=20n nfin=1 ; dump to the line while it is low
+Cw_m m vdd {0.15f*wire*cscale}
+Cw_d d vdd {0.15f*wire*cscale}
+.ends dco_dac_prop
+
+.subckt dco_dac vdd vddr en ct0 ct1 ct2 ct3 ct4 ct5 ct6 ct7 ct8 ct9 ct10 ct11 ct12 ct13 ct14 ct15 ct16 ct17 ct18 ct19
++ ct20 ct21 ct22 ct23 ct24 ct25 ct26 ct27 ct28 ct29 ct30 ft0 ft1 ft2 ft3 ft4 ft5 ft6 ft7 ft8 ft9 ft10 ft11 ft12 ft13
++ ft14 fl5 fl4 fl3 fl2 fl1 fl0 dith pp0 pp1 pp2 pp3 pp4 pp5 pp6 pp7 pp8 pp9 pp10 pp11 pp12 pp13 pp14 pp15 pp16 pp17 pp18
++ pp19 pp20 pp21 pp22 pp23 pp24 pp25 pp26 pp27 pp28 pp29 pp30 pp31 vbias
 
 * BASE
-* Every cell keeps its gate on vbias and is switched in its drain by an NMOS
-* to vddr. Switching the gates instead moved up to 1312 fins of gate charge
-* onto vbias, which kicked it by 4 to 20 mV on a band step.
-Ncen den vbias vdd vdd pmos_lvt l=40n nfin=390 ; holds the lowest band under 2.3 GHz at ff, 125 C, where the bias runs 50 % high
-Nsen den en vddr vddr nmos_slvt l=20n nfin=3120 ; 8 fins per cell fin, as en is static and any drop here costs top range at ss
+* Every cell keeps its gate on vbias and is switched in its drain, so no code
+* change moves gate charge onto vbias except what the drain swing couples.
+Ncen den vbias vdd vdd pmos_lvt l=40n nfin=560 ; puts the top code at 4.44 GHz at ss while the lowest stays at 1.95 GHz at ff
+Nsen den en vddr vddr nmos_slvt l=20n nfin=1120 ; 2 fins per cell fin as in the coarse units, since 8 coupled enough of vddr into en to stall its kit driver at ff
 
 * COARSE
-* One step is 0.64 mA at tt and the fine range of 1023 LSB is 1.56 steps,
-* so adjacent bands overlap by about 35 %. Near 4 GHz a step is then 3.2 %
-* of the frequency and a fine LSB is 190 kHz.
-Ncc4 dc4 vbias vdd vdd pmos_lvt l=40n nfin=1312 ; 16 steps
-Nsc4 dc4 coarse4 vddr vddr nmos_slvt l=20n nfin=2624 ; 2 fins per cell fin, the most one INVx1 line turns on within 1 ns
-Ncc3 dc3 vbias vdd vdd pmos_lvt l=40n nfin=656 ; 8 steps
-Nsc3 dc3 coarse3 vddr vddr nmos_slvt l=20n nfin=1312 ; 2 fins per cell fin, as Nsc4
-Ncc2 dc2 vbias vdd vdd pmos_lvt l=40n nfin=328 ; 4 steps
-Nsc2 dc2 coarse2 vddr vddr nmos_slvt l=20n nfin=656 ; 2 fins per cell fin, as Nsc4
-Ncc1 dc1 vbias vdd vdd pmos_lvt l=40n nfin=164 ; 2 steps
-Nsc1 dc1 coarse1 vddr vddr nmos_slvt l=20n nfin=328 ; 2 fins per cell fin, as Nsc4
-Ncc0 dc0 vbias vdd vdd pmos_lvt l=40n nfin=82 ; one step, 1023 fine LSB over 1.56
-Nsc0 dc0 coarse0 vddr vddr nmos_slvt l=20n nfin=164 ; 2 fins per cell fin, as Nsc4
+* 31 equal units in thermometer order, ct0 first. A unit is four cells with a
+* shared drain switch and a charge-compensation device on its line.
+Xct0 vdd vddr vbias ct0 dco_dac_coarse
+Xct1 vdd vddr vbias ct1 dco_dac_coarse
+Xct2 vdd vddr vbias ct2 dco_dac_coarse
+Xct3 vdd vddr vbias ct3 dco_dac_coarse
+Xct4 vdd vddr vbias ct4 dco_dac_coarse
+Xct5 vdd vddr vbias ct5 dco_dac_coarse
+Xct6 vdd vddr vbias ct6 dco_dac_coarse
+Xct7 vdd vddr vbias ct7 dco_dac_coarse
+Xct8 vdd vddr vbias ct8 dco_dac_coarse
+Xct9 vdd vddr vbias ct9 dco_dac_coarse
+Xct10 vdd vddr vbias ct10 dco_dac_coarse
+Xct11 vdd vddr vbias ct11 dco_dac_coarse
+Xct12 vdd vddr vbias ct12 dco_dac_coarse
+Xct13 vdd vddr vbias ct13 dco_dac_coarse
+Xct14 vdd vddr vbias ct14 dco_dac_coarse
+Xct15 vdd vddr vbias ct15 dco_dac_coarse
+Xct16 vdd vddr vbias ct16 dco_dac_coarse
+Xct17 vdd vddr vbias ct17 dco_dac_coarse
+Xct18 vdd vddr vbias ct18 dco_dac_coarse
+Xct19 vdd vddr vbias ct19 dco_dac_coarse
+Xct20 vdd vddr vbias ct20 dco_dac_coarse
+Xct21 vdd vddr vbias ct21 dco_dac_coarse
+Xct22 vdd vddr vbias ct22 dco_dac_coarse
+Xct23 vdd vddr vbias ct23 dco_dac_coarse
+Xct24 vdd vddr vbias ct24 dco_dac_coarse
+Xct25 vdd vddr vbias ct25 dco_dac_coarse
+Xct26 vdd vddr vbias ct26 dco_dac_coarse
+Xct27 vdd vddr vbias ct27 dco_dac_coarse
+Xct28 vdd vddr vbias ct28 dco_dac_coarse
+Xct29 vdd vddr vbias ct29 dco_dac_coarse
+Xct30 vdd vddr vbias ct30 dco_dac_coarse
 
-* BIAS DECOUPLING
-* Any charge left on vbias returns through the whole header transconductance
-* and decays with the bias output resistance over about 7 ns. Cb stays at
-* 1 pF so the bias still starts within a few ns.
-Cb vbias vdd {1p*cscale}
-
-* FINE, UPPER BITS
-Ncf9 df9 vbias vdd vdd pmos_lvt l=40n nfin=64 ; 512 LSB
-Nsf9 df9 fine9 vddr vddr nmos_slvt l=20n nfin=256 ; 4 fins per cell fin: under 40 mV across it on the top band at ss
-Ncf8 df8 vbias vdd vdd pmos_lvt l=40n nfin=32 ; 256 LSB
-Nsf8 df8 fine8 vddr vddr nmos_slvt l=20n nfin=128 ; 4 fins per cell fin, as Nsf9
-Ncf7 df7 vbias vdd vdd pmos_lvt l=40n nfin=16 ; 128 LSB
-Nsf7 df7 fine7 vddr vddr nmos_slvt l=20n nfin=64 ; 4 fins per cell fin, as Nsf9
-Ncf6 df6 vbias vdd vdd pmos_lvt l=40n nfin=8 ; 64 LSB
-Nsf6 df6 fine6 vddr vddr nmos_slvt l=20n nfin=32 ; 4 fins per cell fin, as Nsf9
-Ncf5 df5 vbias vdd vdd pmos_lvt l=40n nfin=4 ; 32 LSB
-Nsf5 df5 fine5 vddr vddr nmos_slvt l=20n nfin=16 ; 4 fins per cell fin, as Nsf9
-Ncf4 df4 vbias vdd vdd pmos_lvt l=40n nfin=2 ; 16 LSB
-Nsf4 df4 fine4 vddr vddr nmos_slvt l=20n nfin=8 ; 4 fins per cell fin, as Nsf9
-Ncf3 df3 vbias vdd vdd pmos_lvt l=40n nfin=1 ; 8 LSB, the smallest cell at l=40n
-Nsf3 df3 fine3 vddr vddr nmos_slvt l=20n nfin=4 ; 4 fins per cell fin, as Nsf9
+* FINE, UPPER SEGMENTS
+* 15 equal units of 64 LSB in thermometer order, ft0 first, each eight cells
+* of 8 LSB.
+Xft0 vdd vddr vbias ft0 dco_dac_fine
+Xft1 vdd vddr vbias ft1 dco_dac_fine
+Xft2 vdd vddr vbias ft2 dco_dac_fine
+Xft3 vdd vddr vbias ft3 dco_dac_fine
+Xft4 vdd vddr vbias ft4 dco_dac_fine
+Xft5 vdd vddr vbias ft5 dco_dac_fine
+Xft6 vdd vddr vbias ft6 dco_dac_fine
+Xft7 vdd vddr vbias ft7 dco_dac_fine
+Xft8 vdd vddr vbias ft8 dco_dac_fine
+Xft9 vdd vddr vbias ft9 dco_dac_fine
+Xft10 vdd vddr vbias ft10 dco_dac_fine
+Xft11 vdd vddr vbias ft11 dco_dac_fine
+Xft12 vdd vddr vbias ft12 dco_dac_fine
+Xft13 vdd vddr vbias ft13 dco_dac_fine
+Xft14 vdd vddr vbias ft14 dco_dac_fine
 
 * FINE, LOWER BITS AND DITHER
-* One fin at l=40n is eight LSB, so these cells use l=430n, which carries
-* about one eighth of its current at every corner.
-Ncf2 df2 vbias vdd vdd pmos_lvt l=430n nfin=4 ; 4 LSB
-Nsf2 df2 fine2 vddr vddr nmos_slvt l=20n nfin=2 ; 4 uA needs no more
-Ncf1 df1 vbias vdd vdd pmos_lvt l=430n nfin=2 ; 2 LSB
-Nsf1 df1 fine1 vddr vddr nmos_slvt l=20n nfin=1 ; smallest switch
-Ncf0 df0 vbias vdd vdd pmos_lvt l=430n nfin=1 ; 1 LSB, 0.95 uA
-Nsf0 df0 fine0 vddr vddr nmos_slvt l=20n nfin=1 ; smallest switch
-Ncd dd vbias vdd vdd pmos_lvt l=430n nfin=1 ; dither cell, equal to fine0
-Nsd dd dith vddr vddr nmos_slvt l=20n nfin=1 ; same as Nsf0
+* These cells steer their current into their own line while it is low, so the
+* cell stays saturated and its drain moves only between vddr and a threshold
+* above ground. A drain-switched cell at l=390n would put about 40 times the
+* gate charge of a 40 nm fin on vbias at every edge.
+Nc5a d5 vbias vdd vdd pmos_lvt l=40n nfin=1 ; 8 LSB, the fine unit cell
+Nc5b d5 vbias vdd vdd pmos_lvt l=40n nfin=1 ; as Nc5a
+Nc5c d5 vbias vdd vdd pmos_lvt l=40n nfin=1 ; as Nc5a
+Nc5d d5 vbias vdd vdd pmos_lvt l=40n nfin=1 ; as Nc5a
+Ns5 d5 fl5 vddr vddr nmos_slvt l=20n nfin=16 ; 4 fins per cell fin, as the fine units
+Nd5 d5 fl5 fl5 vdd pmos_slvt l=20n nfin=4 ; dump, 1 fin per cell fin
+Nc4a d4 vbias vdd vdd pmos_lvt l=40n nfin=1 ; as Nc5a
+Nc4b d4 vbias vdd vdd pmos_lvt l=40n nfin=1 ; as Nc5a
+Ns4 d4 fl4 vddr vddr nmos_slvt l=20n nfin=8 ; as Ns5
+Nd4 d4 fl4 fl4 vdd pmos_slvt l=20n nfin=2 ; as Nd5
+Nc3 d3 vbias vdd vdd pmos_lvt l=40n nfin=1 ; as Nc5a
+Ns3 d3 fl3 vddr vddr nmos_slvt l=20n nfin=4 ; as Ns5
+Nd3 d3 fl3 fl3 vdd pmos_slvt l=20n nfin=1 ; as Nd5
+Nc2a m2 vbias vdd vdd pmos_lvt l=390n nfin=1 ; 1 LSB, an eighth of a fin at l=40n at every corner
+Nc2b m2 vbias vdd vdd pmos_lvt l=390n nfin=1 ; as Nc2a
+Nc2c m2 vbias vdd vdd pmos_lvt l=390n nfin=1 ; as Nc2a
+Nc2d m2 vbias vdd vdd pmos_lvt l=390n nfin=1 ; as Nc2a
+Nk2 d2 vddr m2 vdd pmos_slvt l=20n nfin=4 ; cascode on vddr, 1 fin per cell
+Ns2 d2 fl2 vddr vddr nmos_slvt l=20n nfin=2 ; 4 uA needs no more
+Nd2 d2 fl2 fl2 vdd pmos_slvt l=20n nfin=1 ; smallest dump
+Nc1a m1 vbias vdd vdd pmos_lvt l=390n nfin=1 ; as Nc2a
+Nc1b m1 vbias vdd vdd pmos_lvt l=390n nfin=1 ; as Nc2a
+Nk1 d1 vddr m1 vdd pmos_slvt l=20n nfin=2 ; as Nk2
+Ns1 d1 fl1 vddr vddr nmos_slvt l=20n nfin=1 ; smallest switch
+Nd1 d1 fl1 fl1 vdd pmos_slvt l=20n nfin=1 ; smallest dump
+Nc0 m0 vbias vdd vdd pmos_lvt l=390n nfin=1 ; as Nc2a
+Nk0 d0 vddr m0 vdd pmos_slvt l=20n nfin=1 ; as Nk2
+Ns0 d0 fl0 vddr vddr nmos_slvt l=20n nfin=1 ; smallest switch
+Nd0 d0 fl0 fl0 vdd pmos_slvt l=20n nfin=1 ; smallest dump
+Ncd md vbias vdd vdd pmos_lvt l=390n nfin=1 ; dither cell, equal to Nc0
+Nkd dd vddr md vdd pmos_slvt l=20n nfin=1 ; as Nk2
+Nsd dd dith vddr vddr nmos_slvt l=20n nfin=1 ; as Ns0
+Ndd dd dith dith vdd pmos_slvt l=20n nfin=1 ; as Nd0
+
+* PROPORTIONAL BANK
+* 32 equal cells of a quarter LSB, steered like the lower bits.
+Xpp0 vdd vddr vbias pp0 dco_dac_prop
+Xpp1 vdd vddr vbias pp1 dco_dac_prop
+Xpp2 vdd vddr vbias pp2 dco_dac_prop
+Xpp3 vdd vddr vbias pp3 dco_dac_prop
+Xpp4 vdd vddr vbias pp4 dco_dac_prop
+Xpp5 vdd vddr vbias pp5 dco_dac_prop
+Xpp6 vdd vddr vbias pp6 dco_dac_prop
+Xpp7 vdd vddr vbias pp7 dco_dac_prop
+Xpp8 vdd vddr vbias pp8 dco_dac_prop
+Xpp9 vdd vddr vbias pp9 dco_dac_prop
+Xpp10 vdd vddr vbias pp10 dco_dac_prop
+Xpp11 vdd vddr vbias pp11 dco_dac_prop
+Xpp12 vdd vddr vbias pp12 dco_dac_prop
+Xpp13 vdd vddr vbias pp13 dco_dac_prop
+Xpp14 vdd vddr vbias pp14 dco_dac_prop
+Xpp15 vdd vddr vbias pp15 dco_dac_prop
+Xpp16 vdd vddr vbias pp16 dco_dac_prop
+Xpp17 vdd vddr vbias pp17 dco_dac_prop
+Xpp18 vdd vddr vbias pp18 dco_dac_prop
+Xpp19 vdd vddr vbias pp19 dco_dac_prop
+Xpp20 vdd vddr vbias pp20 dco_dac_prop
+Xpp21 vdd vddr vbias pp21 dco_dac_prop
+Xpp22 vdd vddr vbias pp22 dco_dac_prop
+Xpp23 vdd vddr vbias pp23 dco_dac_prop
+Xpp24 vdd vddr vbias pp24 dco_dac_prop
+Xpp25 vdd vddr vbias pp25 dco_dac_prop
+Xpp26 vdd vddr vbias pp26 dco_dac_prop
+Xpp27 vdd vddr vbias pp27 dco_dac_prop
+Xpp28 vdd vddr vbias pp28 dco_dac_prop
+Xpp29 vdd vddr vbias pp29 dco_dac_prop
+Xpp30 vdd vddr vbias pp30 dco_dac_prop
+Xpp31 vdd vddr vbias pp31 dco_dac_prop
+
+* BIAS DECOUPLING
+Cb vbias vdd {1p*cscale}
 
 * WIRE LOADS
 * No vss here, so the local loads return to vdd.
 Cw_den den vdd {0.15f*wire*cscale}
-Cw_dc4 dc4 vdd {0.15f*wire*cscale}
-Cw_dc3 dc3 vdd {0.15f*wire*cscale}
-Cw_dc2 dc2 vdd {0.15f*wire*cscale}
-Cw_dc1 dc1 vdd {0.15f*wire*cscale}
-Cw_dc0 dc0 vdd {0.15f*wire*cscale}
-Cw_df9 df9 vdd {0.15f*wire*cscale}
-Cw_df8 df8 vdd {0.15f*wire*cscale}
-Cw_df7 df7 vdd {0.15f*wire*cscale}
-Cw_df6 df6 vdd {0.15f*wire*cscale}
-Cw_df5 df5 vdd {0.15f*wire*cscale}
-Cw_df4 df4 vdd {0.15f*wire*cscale}
-Cw_df3 df3 vdd {0.15f*wire*cscale}
-Cw_df2 df2 vdd {0.15f*wire*cscale}
-Cw_df1 df1 vdd {0.15f*wire*cscale}
-Cw_df0 df0 vdd {0.15f*wire*cscale}
+Cw_d5 d5 vdd {0.15f*wire*cscale}
+Cw_d4 d4 vdd {0.15f*wire*cscale}
+Cw_d3 d3 vdd {0.15f*wire*cscale}
+Cw_m2 m2 vdd {0.15f*wire*cscale}
+Cw_d2 d2 vdd {0.15f*wire*cscale}
+Cw_m1 m1 vdd {0.15f*wire*cscale}
+Cw_d1 d1 vdd {0.15f*wire*cscale}
+Cw_m0 m0 vdd {0.15f*wire*cscale}
+Cw_d0 d0 vdd {0.15f*wire*cscale}
+Cw_md md vdd {0.15f*wire*cscale}
 Cw_dd dd vdd {0.15f*wire*cscale}
 .ends dco_dac

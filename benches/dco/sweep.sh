@@ -1,45 +1,100 @@
 #!/usr/bin/env bash
-# Run the DCO and buffer through a list of codes in one transient: sweep.sh NAME WARMUP SEGMENT COARSE:FINE ...
-# The first code also holds through the warm-up. Prints, for each code, "point = index coarse fine freq_ghz vddr_v
-# vbias_v power_mw", then the sweep's worst boost beyond each rail and its largest voltage between two nodes of a stage.
+# Run the DCO and buffer through a list of codes in one transient:
+#   sweep.sh [--step LIMIT] [--agree PPM] NAME WARMUP SEGMENT BAND:FINE[:KP[:DITH]] ...
+# BAND is 0 to 31 coarse units, FINE 0 to 1023, KP the number of proportional cells on (0 to 32) and DITH 0 or 1.
+# The first code also holds through the warm-up. Each code is read in the last two quarters of its segment, and the
+# run fails when the two readings differ by more than PPM of the frequency (default 300). Prints "step_limit_s = LIMIT", then for each
+# code "point = index band fine freq_ghz vddr_v vbias_v power_mw first_ghz kp dith low_v high_v", where freq_ghz is
+# the last quarter, first_ghz the quarter before it, power_mw that of the ring and header alone, and low_v and high_v
+# the extremes of ph0 in the last quarter, then the sweep's worst boost beyond each rail and its largest voltage
+# between two nodes of a stage.
 set -euo pipefail
 root=$(cd "$(dirname "$0")/../.." && pwd)
 measure=$root/build/bin/flebo-measure
+[ -x "$measure" ] || { echo "flebo-measure is missing; run make measure" >&2; exit 1; }
+
+step=5e-12
+agree=300
+while [ $# -gt 0 ]; do
+  case $1 in
+    --step) step=$2; shift 2 ;;
+    --agree) agree=$2; shift 2 ;;
+    *) break ;;
+  esac
+done
+[ $# -ge 4 ] || { echo "usage: sweep.sh [--step LIMIT] [--agree PPM] NAME WARMUP SEGMENT BAND:FINE[:KP[:DITH]] ..." >&2; exit 2; }
 name=$1 warmup=$2 segment=$3
 shift 3
-codes=("$@")
-vdd=$SIGNOFF_VDD
+codes=()
+for code in "$@"; do
+  IFS=: read -r band fine kp dith <<< "$code"
+  kp=${kp:-0} dith=${dith:-0}
+  if ! [[ $band =~ ^[0-9]+$ && $fine =~ ^[0-9]+$ && $kp =~ ^[0-9]+$ && $dith =~ ^[01]$ ]] ||
+    [ "$band" -gt 31 ] || [ "$fine" -gt 1023 ] || [ "$kp" -gt 32 ]; then
+    echo "bad code $code" >&2; exit 2
+  fi
+  codes+=("$band:$fine:$kp:$dith")
+done
+vdd=${SIGNOFF_VDD:?run this through signoff}
 count=${#codes[@]}
 tstop=$(awk -v w="$warmup" -v s="$segment" -v n="$count" 'BEGIN { printf "%.6e", w + n * s }')
 
-# CODE SOURCES
-# Segment k runs from warmup + (k-1)*segment (0 for the first) and its lines switch in 10 ps.
-pwl() {
-  local line=$1 bit=$2 out="" k=0 level previous=""
-  for code in "${codes[@]}"; do
-    local c=${code%%:*} f=${code##*:} value
-    if [ "$line" = coarse ]; then value=$c; else value=$f; fi
-    level=$(awk -v v="$value" -v b="$bit" -v s="$vdd" 'BEGIN { print (int(v / 2^b) % 2) ? 0 : s }')
-    if [ $k -eq 0 ]; then
-      out="0 $level"
-    elif [ "$level" != "$previous" ]; then
-      out="$out $(awk -v w="$warmup" -v s="$segment" -v k=$k 'BEGIN { t = w + (k - 1) * s; printf "%.6e", t }') $previous"
-      out="$out $(awk -v w="$warmup" -v s="$segment" -v k=$k 'BEGIN { t = w + (k - 1) * s + 10e-12; printf "%.6e", t }') $level"
-    fi
-    previous=$level
-    k=$((k + 1))
-  done
-  echo "Vn_$line$bit n_$line$bit 0 PWL($out)"
+# LINE LEVELS
+# level LINE CODE gives 1 when the line is high for that code.
+level() {
+  local line=$1 band fine kp dith
+  IFS=: read -r band fine kp dith <<< "$2"
+  case $line in
+    ct*) (( ${line#ct} < band )) && echo 1 || echo 0 ;;
+    ft*) (( ${line#ft} < fine / 64 )) && echo 1 || echo 0 ;;
+    fl*) echo $(( (fine >> ${line#fl}) & 1 )) ;;
+    pp*) (( ${line#pp} < kp )) && echo 1 || echo 0 ;;
+    dith) echo "$dith" ;;
+  esac
 }
 
+lines=()
+for ((i = 0; i < 31; i++)); do lines+=("ct$i"); done
+for ((i = 0; i < 15; i++)); do lines+=("ft$i"); done
+for i in 5 4 3 2 1 0; do lines+=("fl$i"); done
+lines+=(dith)
+for ((i = 0; i < 32; i++)); do lines+=("pp$i"); done
+
+# CODE SOURCES
+# Each line is driven from a PWL source through 2 kohm, about a kit inverter's output resistance; a kit inverter on
+# each of the 85 lines would double the CPU time of a sweep. Segment k starts at warmup + (k-1)*segment, and a line
+# that changes there switches in 20 ps.
+source_line() {
+  local line=$1 out="" k=0 previous="" value changed=0
+  for code in "${codes[@]}"; do
+    value=$(level "$line" "$code")
+    if [ $k -eq 0 ]; then
+      out="0 $(awk -v a="$value" -v v="$vdd" 'BEGIN { print a * v }')"
+    elif [ "$value" != "$previous" ]; then
+      changed=1
+      out="$out $(awk -v w="$warmup" -v s="$segment" -v k=$k -v a="$previous" -v b="$value" -v v="$vdd" \
+        'BEGIN { t = w + (k - 1) * s; printf "%.6e %g %.6e %g", t, a * v, t + 20e-12, b * v }')"
+    fi
+    previous=$value
+    k=$((k + 1))
+  done
+  if [ $changed -eq 1 ]; then echo "Vs_$line s_$line 0 PWL($out)"; else echo "Vs_$line s_$line 0 {$previous*vdd}"; fi
+  echo "Rs_$line s_$line $line {2k*rscale}"
+  echo "Cw_$line $line 0 {1f*wire*cscale}"
+}
+
+ports="dco_en ${lines[*]} vbias ph4 ph3 ph2 ph1 ph0"
 {
   echo "* DCO sweep $name"
   echo ".include $SIGNOFF_HEADER"
   echo ".include $SIGNOFF_NETLIST"
   echo ".include $root/circuits/dco.sp"
-  for bit in 4 3 2 1 0; do pwl coarse $bit; done
-  for bit in 9 8 7 6 5 4 3 2 1 0; do pwl fine $bit; done
-  cat "$root/benches/loop/codeline.sp" "$root/benches/dco/point.sp" "$root/benches/loop/dco.sp"
+  # vddr of the first code, from the header current into the ring at tt, so the release does not move vbias
+  IFS=: read -r band fine kp dith <<< "${codes[0]}"
+  awk -v b="$band" -v f="$fine" 'BEGIN { printf ".param vring=%.3f\n", 0.23 + 0.0075 * (4.5 + 0.533 * b + 0.00098 * f) }'
+  cat "$root/benches/dco/blocks.sp"
+  for line in "${lines[@]}"; do source_line "$line"; done
+  echo "Xdco vdco 0 $ports dco" | fold -s -w 118 | sed '2,$s/^/+ /'
   cat <<END
 * Trap with a little damping (xmu). It did not by itself cure the stop at ff on an all-lines code step,
 * which went away with the header's compensation devices, but it was kept in every deck since.
@@ -49,16 +104,15 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-tran 1p $tstop 0 5p
-wrdata $name.dat v(spine) v(xdco.vddr) v(vbias) i(vana)
+tran 1p $tstop 0 $step
+wrdata $name.dat v(spine) v(xdco.vddr) v(vbias) i(vdco) v(ph0)
 meas tran ph_low min v(ph0) from=$warmup to=$tstop
+let above = v(ph0)-v(xdco.vddr)
+meas tran ph_high max above from=$warmup to=$tstop
+let boost_low_v = -ph_low
+let boost_high_v = ph_high
 END
-  # boost: the lowest excursion below vss and above vddr, over the sweep
-  echo "let above = v(ph0)-v(xdco.vddr)"
-  echo "meas tran ph_high max above from=$warmup to=$tstop"
-  echo "let boost_low_v = -ph_low"
-  echo "let boost_high_v = ph_high"
-  # every pair of stage-0 nodes bounds the voltage across any ring device
+  # Every pair of stage-0 nodes bounds the voltage across any ring device.
   nodes=("v(ph4)" "v(ph0)" "v(xdco.xs0.x)" "v(xdco.xs0.p)" "v(xdco.xs0.q)" "v(xdco.vddr)" "0")
   k=0
   for ((i = 0; i < ${#nodes[@]}; i++)); do
@@ -71,6 +125,8 @@ END
   echo "let device_v = vpair0"
   for ((n = 1; n < k; n++)); do printf 'if vpair%d > device_v\nlet device_v = vpair%d\nend\n' $n $n; done
   cat <<END
+let t_end = time[length(time)-1]
+echo "sweep_end_s = \$&t_end"
 echo "sweep_boost_low_v = \$&boost_low_v"
 echo "sweep_boost_high_v = \$&boost_high_v"
 echo "sweep_device_v = \$&device_v"
@@ -85,18 +141,30 @@ if grep -Eiq '^(error|fatal)|aborted|timestep too small| failed!' "$name.log"; t
   grep -Ei '^(error|fatal)|aborted|too small| failed!' "$name.log" | head -3 >&2
   exit 1
 fi
+awk -v t="$tstop" '$1 == "sweep_end_s" { if ($3 < t * (1 - 1e-6)) bad = 1; seen = 1 }
+  END { exit !(seen && !bad) }' "$name.log" || { echo "the DCO sweep $name stopped before $tstop s" >&2; exit 1; }
 
 # FIGURES A CODE
-# Each code is measured over the last 40 % of its segment.
+echo "step_limit_s = $step"
 k=0
+bad=0
 for code in "${codes[@]}"; do
-  read -r from to <<< "$(awk -v w="$warmup" -v s="$segment" -v k=$k 'BEGIN {
-    end = (k == 0) ? w : w + k * s; printf "%.6e %.6e", end - 0.4 * s, end }')"
-  freq=$("$measure" period --file "$name.dat" --signal 'v(spine)' --vdd "$vdd" --from "$from" --to "$to" | awk '$1 == "freq_ghz" { print $3 }')
-  power=$("$measure" power --file "$name.dat" --supply 'i(vana)' --vdd "$vdd" --from "$from" --to "$to" | awk '$1 == "power_mw" { print $3 }')
-  levels=$(awk -v a="$from" -v b="$to" 'NR == 1 { next } $1 >= a && $1 <= b { r += $3; v += $4; n++ } END { if (n) printf "%.5f %.5f", r / n, v / n }' "$name.dat")
-  [ -n "$freq" ] && [ -n "$power" ] && [ -n "$levels" ] || { echo "no figures for code $code" >&2; exit 1; }
-  echo "point = $k ${code%%:*} ${code##*:} $freq $levels $power"
+  IFS=: read -r band fine kp dith <<< "$code"
+  read -r from middle to <<< "$(awk -v w="$warmup" -v s="$segment" -v k=$k 'BEGIN {
+    end = (k == 0) ? w : w + k * s; printf "%.6e %.6e %.6e", end - 0.5 * s, end - 0.25 * s, end }')"
+  first=$("$measure" period --file "$name.dat" --signal 'v(spine)' --vdd "$vdd" --from "$from" --to "$middle" | awk '$1 == "freq_ghz" { print $3 }')
+  freq=$("$measure" period --file "$name.dat" --signal 'v(spine)' --vdd "$vdd" --from "$middle" --to "$to" | awk '$1 == "freq_ghz" { print $3 }')
+  power=$("$measure" power --file "$name.dat" --supply 'i(vdco)' --vdd "$vdd" --from "$middle" --to "$to" | awk '$1 == "power_mw" { print $3 }')
+  levels=$(awk -v a="$middle" -v b="$to" 'NR == 1 { next } $1 >= a && $1 <= b { r += $3; v += $4; n++ } END { if (n) printf "%.5f %.5f", r / n, v / n }' "$name.dat")
+  swing=$(awk -v a="$middle" -v b="$to" 'NR == 1 { next } $1 >= a && $1 <= b { if (n == 0 || $6 < lo) lo = $6; if (n == 0 || $6 > hi) hi = $6; n++ }
+    END { if (n) printf "%.5f %.5f", lo, hi }' "$name.dat")
+  [ -n "$first" ] && [ -n "$freq" ] && [ -n "$power" ] && [ -n "$levels" ] && [ -n "$swing" ] || { echo "no figures for code $code" >&2; exit 1; }
+  echo "point = $k $band $fine $freq $levels $power $first $kp $dith $swing"
+  if ! awk -v a="$first" -v b="$freq" -v p="$agree" 'BEGIN { d = (a - b) / b * 1e6; exit !(d <= p && d >= -p) }'; then
+    echo "code $code read $first GHz and then $freq GHz, more than $agree ppm apart" >&2
+    bad=1
+  fi
   k=$((k + 1))
 done
 grep -E '^sweep_(boost_low_v|boost_high_v|device_v) = ' "$name.log"
+exit $bad

@@ -12,7 +12,16 @@ Each entry gives what failed, its cause and the fix. Runs are schematic simulati
 - **Ring bench read 5 % fast.** It measured during start-up. The bench now measures after 5 ns (10 ns on the bottom code).
 - **Inverter chain bench lost its signal.** Its operating point had no static path and a 0 to vddr drive is too small for a bootstrapped stage. The chain now starts from .ic and is driven with boosted levels.
 - **C2 came out at 49100 fins instead of 53400.** A resizing script matched a prefix. C2 is now set by hand.
-- **Coarse steps kick vbias.** A step from band 13 to band 14 raised vbias by about 4 mV, which decayed over about 6 ns and left the frequency 1.5 % off for 10 ns (dco sweep at tt). The gate-switched base and coarse cells put their gate charge on vbias, as the fine cells did.
+- **Binary header weights broke under mismatch.** Ten draws of 15 mV moved the fine major carry by -101 to +100 LSB and left 7 of 10 coarse carries under 25 % overlap. Every weight is now built from equal cells: 31 coarse units of four cells and 15 fine segments of eight, switched in thermometer order, with only the six lower fine bits binary.
+- **Proportional cells kicked vbias.** With their drains steered into the line but no cascode, the 32 cells at l=1700n coupled the drain swing through their gate overlap and the step read 1.2 of 6.9 LSB after 4 ns (dco_dac bench at tt). A cascode with its gate on vddr now holds each cell's drain, which brought it to 5.6 LSB after 4 ns.
+- **Compensating the steered bits made the fine step worse.** Devices on fl5 and fl4 like those of the fine segments raised the error 4 ns after a fine step from 0.4 to 2.3 LSB at tt and from 1.6 to 4.4 LSB at ff. They were removed.
+- **Timestep too small at the en driver at ff.** The base switch had 8 fins per cell fin, and its gate coupled enough of a vddr step into en to stall the kit inverter (dco_dac bench, fine step). It now has 2 fins per cell fin.
+- **Top band at 4.36 GHz at ss.** The 31 units of 68 fins carry less than the old binary coarse cells. The base cell went from 430 to 560 fins.
+- **Sweep readings drifted after the release.** With vddr free in the operating point it settled at 0.52 V under the stopped ring and fell to 0.32 V when the ring started, which coupled about 3 mV onto vbias and left code 16:512 0.6 % off after 10 ns. The operating point now holds vddr near its running level.
+- **Coarse steps kick vbias.** A step from band 13 to band 14 raised vbias by about 4 mV, which decayed over about 6 ns and left the frequency 1.5 % off for 10 ns (dco sweep at tt). The gate-switched base and coarse cells put their gate charge on vbias, as the fine cells did. All cells now switch in the drain with a compensation device on each line, and a one-unit step settles within 0.1 % in 2.0 ns (dco bench at tt).
+- **Band readings on the lowest bands were unsettled.** With 4 ns a code, the two readings of a code differed by up to 4.3 % (ss) and 4.7 % (ff) of the band's width on the lowest bands, where the ring's 15 ohm into 60 pF settles with about 1.1 ns. The sweep now holds each code for 6 ns and the bench holds the readings to 2 % of their band's width.
+- **Fine settling read 7.5 ns at tt.** The frequency over 2 ns windows wanders by about 4 LSB at a 5 ps step limit, from the interpolation of the crossings, so a settled ring looked unsettled. The bench now judges the fine step on vddr averaged over eight whole ring periods, which gives 3.26 ns on the same run.
+- **Mismatch operating points did not converge.** With every line on an ideal source, gmin and source stepping both failed and one operating point took about 4 minutes, and a DC sweep over a code index stopped after its first point. The bench now solves one operating point a seed with every line on through a kit inverter and reads each cell's current from the device.
 
 - **DCO sweep stopped at ff on a code step.** With the drain-switched header, the sweep stopped with a time step too small on the first all-lines fine step at 20 ns (plain trap), at 40 ns with gear and at 60 ns with a small trap damping (xmu = 0.4), each time naming the dco_en code-line inverter. A buffer on en did not help. Without the charge-compensation devices (PMOS with source and drain both on a code line) the sweep ran through at ff, so they were removed, and the sweep and the loop deck keep xmu = 0.4. The compensation is left to the equal-unit header.
 

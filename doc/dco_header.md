@@ -1,0 +1,83 @@
+# DCO header
+
+The header is a current DAC from vdd into vddr, the supply of the five-stage ring. Every cell is an LVT PMOS at l=40n, twice the minimum length, with its gate on vbias from the bias reference at about 7.7 uA a fin (tt). No cell ever switches its gate. The coarse units and fine segments switch in the drain through an SLVT NMOS to vddr, and each line carries a PMOS with its gate on vbias that returns the charge the cell's channel gives up as it turns on. The small cells steer their current into their own line while it is low, so they stay saturated and their drains move by a fraction of the supply.
+
+Every weight of 8 LSB or more is built from the same 1-fin cell, and each coarse unit from four 17-fin cells, so 15 mV of threshold mismatch on a device (about 11 % of its current) averages over at least four devices in every band step and over eight in every fine segment.
+
+## Cells
+
+| Lines | Weight | Cells | Switching |
+|---|---|---|---|
+| en | base, 560 fins | one device | drain switch |
+| ct0 to ct30 | one band, 68 fins | 4 x 17 fins | drain switch and compensation, thermometer |
+| ft0 to ft14 | 64 LSB | 8 x 1 fin | drain switch and compensation, thermometer |
+| fl5, fl4, fl3 | 32, 16, 8 LSB | 4, 2, 1 x 1 fin | steered into the line |
+| fl2, fl1, fl0 | 4, 2, 1 LSB | 4, 2, 1 x 1 fin at l=390n | steered, cascode on vddr |
+| dith | 1 LSB | 1 fin at l=390n | steered, cascode on vddr |
+| pp0 to pp31 | a quarter LSB each | 1 fin at l=1640n | steered, cascode on vddr |
+
+A high line turns its cell on. Band b has ct0 to ct(b-1) high, and fine code f has ft0 to ft(f/64 - 1) high with its six lower bits on fl5 to fl0. The LSB is an eighth of a 40 nm fin. The 1-LSB cells hold that ratio within 3 % at tt, ss and ff because their current scales with length at the same gate voltage, while a proportional cell reads 0.25 LSB at tt and ff and 0.29 LSB at ss. The fine range is 1023 LSB, 1.88 coarse units.
+
+We steer the small cells rather than switch them because a drain-switched cell at l=390n or l=1640n carries tens of times the gate charge of a 40 nm fin, and vbias multiplies any charge it takes by the whole header transconductance. A cell that is off dumps its current through a diode-connected SLVT PMOS into its own line, which the line driver sinks. Even then the drain swing coupled through the gate overlap, and the proportional step of 32 cells read only a fifth of its value 4 ns after the edge (see the failures note). The cascodes on the long cells hold their drains at a threshold above vddr, which brings the step to about 80 % of its value after 4 ns and 89 % after 8 ns at tt.
+
+The base cell sets the lowest band and is sized so that the top code reaches 4.4 GHz at ss while the lowest code stays under 2.3 GHz at ff. Its switch has 2 fins per cell fin like the coarse units, because 8 coupled enough of a vddr step into en to stall its kit driver at ff.
+
+## Results
+
+All figures are schematic simulations with the wire loads at 1x. "dco" is `signoff sim signoff/flebo.toml dco --corner C`, which sweeps every band at both ends of the fine code in one transient at a 5 ps step limit. The ss and ff rows come from an earlier form of the same bench with 4 ns a code, whose two readings of a code on the lowest bands differed by up to 4.3 % (ss) and 4.7 % (ff) of the band's width. The tt row used 6 ns a code, with the readings within 1.97 % of a band.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| lowest code (GHz) | 1.984 | 2.012 | 1.948 |
+| top code (GHz) | 5.299 | 4.425 | 5.849 |
+| worst overlap of adjacent bands (%) | 47.5 | 49.7 | 44.8 |
+| least fine range (coarse steps) | 1.84 | 1.91 | 1.76 (unsettled readings) |
+| boost below vss, largest (V) | 0.125 | 0.126 | 0.112 |
+| boost above vddr, largest (V) | 0.125 | 0.105 | 0.129 |
+| largest voltage across a stage device (V) | 0.621 | 0.618 | 0.588 |
+| ring and header at 16:0 (GHz, mW) | 4.022, 8.83 | | |
+| CPU time of the bench (min) | about 50 | about 30 (bands only) | about 30 (bands only) |
+
+The boost at the lowest code is smaller: ph0 swings from -0.082 to 0.338 V at tt around a vddr of 0.249 V, so 0.082 and 0.090 V beyond the rails (sweep.sh over codes 0:0, 15:512 and 31:1023 after a 20 ns warm-up, 6 ns a code, at each corner).
+
+The ring bench (benches/ring.sp, every line through a kit inverter, 2 ps step limit, tt) agrees with the sweep: 5.323 GHz and 14.27 mW on the top code, 4.023 GHz and 8.82 mW on 15:512, 1.985 GHz and 3.16 mW on the lowest code, and at most 0.622 V across a stage device. It took 605 s of CPU. At ss the same bench gives 4.438 GHz on the top code, 2.014 GHz on the lowest and at most 0.619 V across a device (594 s).
+
+The output buffer bench (benches/outbuf.sp) is driven with the extremes of ph0 and the frequencies of those three codes at its own corner. Its spine duty cycle lies between 49.1 and 51.0 % and the input-to-spine delay between 35 and 85 ps over the three corners (schematic).
+
+At tt the dco bench gives a coarse step of one unit (16:512 to 17:512, 2.22 %) settled within 0.1 % in 2.0 ns, and a fine step of 63 LSB (17:480 to 17:543) within one LSB (168.6 kHz) in 3.26 ns. Code 16:512 reads 4.1119 GHz at a 5 ps step limit and 4.1160 GHz at 2 ps (0.10 % faster), with 9.16 mW in the ring and header, so a reading that feeds another run must state its step limit. The fine figure is judged on vddr averaged over eight whole ring periods, which the ring follows within a cycle. The frequency read over 2 ns windows wanders by about 4 LSB at a 5 ps step limit, which is the limit of the crossing interpolation and not of the header. That run reported 7.5 ns from the frequency windows before the bench moved to vddr, and the 3.26 ns was computed by the committed analysis on the same run's waveform.
+
+The header bench (benches/dco_dac.sp, ring-like load) shows the error left after a step, in fine LSB of header current 4 ns and 8 ns after it:
+
+| Step | tt | ss | ff |
+|---|---|---|---|
+| one coarse unit, 15 to 16 | -0.95, -0.52 | -3.67, -1.87 | +3.07, +1.45 |
+| 16 units, 8 to 24 | -21.8, -12.5 | -55.3, -32.1 | +58.9, +28.1 |
+| 63 LSB, 480 to 543 | -0.19, -0.10 | -0.53, -0.28 | +0.31, +0.15 |
+| 32 proportional cells on | -1.59, -0.91 | -2.42, -1.48 | -0.71, -0.34 |
+
+An LSB of header current is about 40 ppm of frequency near 4 GHz. A one-unit step is therefore within 0.02 % after 4 ns at every corner, but the 16-unit step of the band search leaves 28 to 32 LSB (about 0.12 %) after 8 ns at ss and ff, because the compensation devices are balanced at tt.
+
+## Mismatch
+
+The dco_mismatch bench gives every one of the 499 devices of the header its own delvtrand, drawn for eight named seeds from a normal distribution of 15 mV sigma, and reads every cell's current at the top code into the ring-like load. Codes are sums of the cells that they turn on. The overlap and steps are in header current, which maps to frequency through a slope that is the same for two neighbouring codes.
+
+| Figure (tt, 8 seeds) | Value |
+|---|---|
+| nominal fine range (coarse units) | 1.911 |
+| worst overlap of adjacent bands | 38.4 % (seed 4, band 3) |
+| every band above the one below | yes |
+| every fine step positive | no |
+| worst fine step | -5.16 LSB at code 896 (seed 7) |
+| largest fine step | 9.04 LSB at code 832 (seed 8) |
+| proportional bank, 32 cells | 7.28 to 7.70 LSB |
+| dither cell | 0.68 to 0.99 LSB |
+
+The fine code is not monotonic at its segment boundaries. At code 64k the six lower bits (seven devices of 8 LSB and seven long devices) hand over to one segment of eight devices, and with 11 % current sigma a device the difference has a sigma of a few LSB. The loop model should take its fine DAC from the steps of this bench.
+
+## Sweep script
+
+benches/dco/sweep.sh runs the DCO and buffer through a list of codes in one transient and is the way to read the frequency of any code:
+
+    sweep.sh [--step LIMIT] [--agree PPM] NAME WARMUP SEGMENT BAND:FINE[:KP[:DITH]] ...
+
+The transient starts from an operating point with every line at its first code, the ring held at alternate levels and vddr near its running level. Each code is read over the last two quarters of its segment, and the script fails when the two readings differ by more than PPM of the frequency (300 by default). The step limit is 5 ps unless given, and every output starts with the step limit that made it.
