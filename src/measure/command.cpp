@@ -25,9 +25,10 @@ const char* const usage_text =
     "  halfperiod  --signal V                                period_ps high_min_pct low_min_pct half_min_pct\n"
     "  edges       --ref V --fb V [--band S --hold N]        edges max_error_ps mean_error_ps [settle_ns]\n"
     "  power       --supply I[,I...]                         power_mw\n"
-    "  code        --code V,... [--code-hold S]              code_min code_max\n"
+    "  code        --code V,... [--code-weights W,...] [--code-hold S]\n"
+    "                                                        code_min code_max\n"
     "  lock        --ref V --fb V --out V --supply I[,I...] --code V,... --target HZ\n"
-    "              [--cycles N] [--band S --start S --hold N] [--code-hold S]\n"
+    "              [--cycles N] [--band S --start S --hold N] [--code-weights W,...] [--code-hold S]\n"
     "                                                        locked max_error_ps mean_error_ps freq_ppm\n"
     "                                                        fine_min fine_max power_mw [settle_ns]\n"
     "  isf         --plus F --minus F --signal V --kicks F --charge C --nodes NODE=V,...\n"
@@ -143,6 +144,29 @@ double threshold_of(const Options& options)
     if (options.has("vdd"))
         return 0.5 * positive(options, "vdd");
     throw UsageError("give --vdd or --threshold");
+}
+
+// Each code line's weight, in the order of --code; none means binary lines.
+std::vector<long> code_weights_of(const Options& options, std::size_t lines)
+{
+    std::vector<long> weights;
+    if (!options.has("code-weights"))
+        return weights;
+    for (const std::string& item : options.list("code-weights")) {
+        std::size_t used = 0;
+        long weight = 0;
+        try {
+            weight = std::stol(item, &used);
+        } catch (const std::exception&) {
+            used = 0;
+        }
+        if (used != item.size() || weight <= 0)
+            throw UsageError("option --code-weights needs positive whole numbers, got " + item);
+        weights.push_back(weight);
+    }
+    if (weights.size() != lines)
+        throw UsageError("option --code-weights needs one weight for each --code line");
+    return weights;
 }
 
 double code_hold_of(const Options& options)
@@ -271,7 +295,8 @@ void code(const Options& options, std::ostream& out)
     const Waveforms record = read_wrdata(options.text("file"), bits);
     const Window window = window_of(options, record);
 
-    const CodeRange range = code_range(record.time, columns_of(record, bits), vdd, window, hold);
+    const CodeRange range =
+        code_range(record.time, columns_of(record, bits), vdd, window, hold, code_weights_of(options, bits.size()));
     figure(out, "code_min", static_cast<double>(range.minimum), 0);
     figure(out, "code_max", static_cast<double>(range.maximum), 0);
 }
@@ -303,7 +328,7 @@ void lock(const Options& options, std::ostream& out)
         supply_traces.push_back(record.trace(supply));
     const LockInputs inputs{record.trace(reference_name), record.trace(feedback_name), record.trace(output_name),
                             supply_traces, columns_of(record, fine), vdd, threshold, target,
-                            code_hold_of(options)};
+                            code_hold_of(options), code_weights_of(options, fine.size())};
     const LockResult result = decide_lock(inputs, limits);
 
     figure(out, "locked", result.locked ? 1.0 : 0.0, 0);
@@ -591,9 +616,9 @@ int run_command(const std::vector<std::string>& args, std::ostream& out, std::os
             {"halfperiod", {with({"signal"}), halfperiod}},
             {"edges", {with({"ref", "fb", "band", "hold"}), edges}},
             {"power", {with({"supply"}), power}},
-            {"code", {with({"code", "code-hold"}), code}},
+            {"code", {with({"code", "code-weights", "code-hold"}), code}},
             {"lock", {with({"ref", "fb", "out", "supply", "code", "target", "cycles", "band", "start", "hold",
-                            "code-hold"}),
+                            "code-weights", "code-hold"}),
                       lock}},
             {"isf", {{"plus", "minus", "signal", "threshold", "kicks", "charge", "nodes", "count", "points",
                       "settle", "isf-out", "bias-out"},

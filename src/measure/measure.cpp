@@ -204,18 +204,35 @@ double average_power(const Trace& current, double vdd, Window window)
 
 // DIGITAL CODE
 
-CodeRange code_range(const std::vector<double>& time, const std::vector<const std::vector<double>*>& bits,
-                     double vdd, Window window, double hold)
+long code_full_scale(std::size_t lines, const std::vector<long>& weights)
 {
-    if (bits.empty() || bits.size() > 30)
-        throw MeasureError("a code needs 1 to 30 bit lines");
+    if (weights.empty())
+        return (1L << lines) - 1;
+    long sum = 0;
+    for (const long weight : weights)
+        sum += weight;
+    return sum;
+}
+
+CodeRange code_range(const std::vector<double>& time, const std::vector<const std::vector<double>*>& bits,
+                     double vdd, Window window, double hold, const std::vector<long>& weights)
+{
+    if (weights.empty() && (bits.empty() || bits.size() > 30))
+        throw MeasureError("a binary code needs 1 to 30 bit lines");
+    if (!weights.empty() && (bits.empty() || weights.size() != bits.size()))
+        throw MeasureError("a weighted code needs one weight for each line");
+    for (const long weight : weights)
+        if (weight <= 0)
+            throw MeasureError("a code line's weight must be positive");
     check_window(window, record_window(time));
 
     const double threshold = 0.5 * vdd;
     auto code_at = [&](std::size_t k) {
         long code = 0;
-        for (const std::vector<double>* bit : bits)
-            code = 2 * code + ((*bit)[k] > threshold ? 1 : 0);
+        for (std::size_t line = 0; line < bits.size(); ++line) {
+            const bool high = (*bits[line])[k] > threshold;
+            code = weights.empty() ? 2 * code + (high ? 1 : 0) : code + (high ? weights[line] : 0);
+        }
         return code;
     };
 
@@ -267,13 +284,13 @@ LockResult decide_lock(const LockInputs& inputs, const LockLimits& limits)
 
     LockResult result{false, window, edge_errors(reference, feedback, window, record),
                       mean_period(output, window), 0.0,
-                      code_range(inputs.reference.time, inputs.fine, inputs.vdd, window, inputs.code_hold),
+                      code_range(inputs.reference.time, inputs.fine, inputs.vdd, window, inputs.code_hold, inputs.weights),
                       0.0};
     result.ppm = (result.output.frequency - inputs.target) / inputs.target * 1e6;
     for (const Trace& supply : inputs.supplies)
         result.power += average_power(supply, inputs.vdd, window);
 
-    const long full_scale = (1L << inputs.fine.size()) - 1;
+    const long full_scale = code_full_scale(inputs.fine.size(), inputs.weights);
     result.locked = result.errors.max_abs <= limits.max_error &&
                     std::fabs(result.ppm) <= limits.max_ppm &&
                     result.fine.minimum > 0 && result.fine.maximum < full_scale;

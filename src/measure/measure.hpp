@@ -78,8 +78,13 @@ struct CodeRange {
 
 // Bits are given MSB first and read high above vdd/2. A code value counts only when it
 // holds for at least hold seconds, which drops the short codes seen while bits switch.
+// Without weights the lines are binary; with them each line adds its own weight, so a
+// thermometer segment is a run of equal weights.
 CodeRange code_range(const std::vector<double>& time, const std::vector<const std::vector<double>*>& bits,
-                     double vdd, Window window, double hold);
+                     double vdd, Window window, double hold, const std::vector<long>& weights = {});
+
+// Largest code of the lines: 2^n - 1 for n binary lines, else the sum of the weights.
+long code_full_scale(std::size_t lines, const std::vector<long>& weights);
 
 // LOCK DECISION
 
@@ -99,6 +104,7 @@ struct LockInputs {
     double threshold;
     double target;     // Hz
     double code_hold;  // s
+    std::vector<long> weights;  // empty for binary lines
 };
 
 struct LockResult {

@@ -388,6 +388,33 @@ void code_cases()
         check.near("code_max", figure(check, result, "code_max"), 1020, 0);
     });
 
+    test("code: binary weights read as the binary code", [&](Check& check) {
+        const Run result = run({"code", "--file", path("code_a.dat"), "--code", fine, "--vdd", "0.7",
+                                "--code-weights", "512,256,128,64,32,16,8,4,2,1"});
+        check.near("code_min", figure(check, result, "code_min"), 120, 0);
+        check.near("code_max", figure(check, result, "code_max"), 900, 0);
+    });
+
+    // Weights rising from the first line read each code bit-reversed: 512 as 1, 450 as 270.
+    test("code: weights follow the order of the lines", [&](Check& check) {
+        const Run result = run({"code", "--file", path("code_a.dat"), "--code", fine, "--vdd", "0.7",
+                                "--code-weights", "1,2,4,8,16,32,64,128,256,512"});
+        check.near("code_min", figure(check, result, "code_min"), 1, 0);
+        check.near("code_max", figure(check, result, "code_max"), 270, 0);
+    });
+
+    test("code fails: a weight missing", [&](Check& check) {
+        const Run result = run({"code", "--file", path("code_a.dat"), "--code", fine, "--vdd", "0.7",
+                                "--code-weights", "512,256,128,64,32,16,8,4,2"});
+        fails(check, result, 2, "one weight for each");
+    });
+
+    test("code fails: a weight of zero", [&](Check& check) {
+        const Run result = run({"code", "--file", path("code_a.dat"), "--code", fine, "--vdd", "0.7",
+                                "--code-weights", "512,256,128,64,32,16,8,4,2,0"});
+        fails(check, result, 2, "positive whole numbers");
+    });
+
     test("code fails: no code holds long enough", [&](Check& check) {
         const Run result = run({"code", "--file", path("code_a.dat"), "--code", fine, "--vdd", "0.7",
                                 "--code-hold", "5e-9"});

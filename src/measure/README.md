@@ -56,6 +56,7 @@ Every command except `isf` and `phasenoise` also needs `--file`. Lists (`--suppl
 | `--start` | s | record start | start of the settling series for `lock` (for `edges` it is `--from`) |
 | `--hold` | edges | 10 | in-band edges needed after the settling edge |
 | `--code-hold` | s | 100e-12 | shortest time a code value must hold to count |
+| `--code-weights` | list | binary | weight of each `--code` line in the same order; the full scale is their sum |
 | `--cycles` | reference cycles | 50 | length of the lock window |
 | `--target` | Hz | none | output frequency that `lock` judges against |
 | `--offset` | Hz | none | offset from the carrier at which `spur` reads the sideband |
@@ -78,7 +79,7 @@ Crossings are interpolated linearly between samples. A sample exactly at the thr
 - The settling time runs from the start time to the first reference edge after which every error stays within the band. At least `--hold` in-band edges must follow that edge, or the series fails as unsettled, because a loop that only enters the band at the end of a run has not been shown to settle.
 - ngspice gives the current of a voltage source as flowing into its positive node, so a supply that delivers power reads negative. Power is vdd times the negated current, averaged over the window by the trapezoidal rule on the simulator's own time steps, with the window ends interpolated. A supply whose average power comes out negative fails, since that means a reversed source or the wrong vector. Several supplies are summed.
 - The spur level is read from the rising edges in the window. A least-squares line through the edge times gives the carrier period, and each edge's distance from the line gives its excess phase. The window is cut to a whole number of periods of the offset (at least four), and the Hann-windowed Fourier component of the excess phase at the offset gives the peak phase deviation b. A sinusoidal phase modulation puts J1(b)/J0(b) of the carrier into each first sideband, which is printed in dBc. A clock has no amplitude modulation at its edges, so only phase sidebands are seen.
-- A code bit is high above vdd/2. Bits that switch a few picoseconds apart give short false codes (0111111111 to 1000000000 can pass through 1111111111), so a code value counts only when it holds for `--code-hold`.
+- A code bit is high above vdd/2. Bits that switch a few picoseconds apart give short false codes (0111111111 to 1000000000 can pass through 1111111111), so a code value counts only when it holds for `--code-hold`. A thermometer segment is given as a run of equal weights (64 for each ft line of the header).
 
 ## Lock decision
 
@@ -86,7 +87,7 @@ The lock window covers the last 50 reference cycles of the run. It ends at the l
 
 - every one of the 51 edge errors is within +-5 ps;
 - the mean output frequency is within +-200 ppm of `--target`;
-- the fine code never reaches 0 or full scale (1023 for ten lines).
+- the fine code never reaches 0 or full scale (1023 for ten binary lines, or the sum of `--code-weights`).
 
 `freq_ppm` is signed, positive when the output is fast. `power_mw` is averaged over the same window. `settle_ns` uses every reference edge from `--start` to the end of the window. A record with fewer than 50 complete reference cycles fails.
 
