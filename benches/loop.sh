@@ -33,8 +33,8 @@ figure() { awk -v n="$1" '$1 == n && $2 == "=" { v = $3 } END { if (v == "") exi
 
 # DCO OPERATING POINT
 if [[ $standins == *" dco "* ]]; then
-  # stand-in: 160 MHz bands, 250 kHz fine LSB, 4 GHz at coarse 16 and fine 511.85
-  dco_f0=4.0e9; dco_kc=160e6; dco_kf=250e3; dco_c0=16; dco_fc=511.85
+  # stand-in: 90 MHz bands, 170 kHz fine LSB, 4 GHz at coarse 16 and fine 511.85
+  dco_f0=4.0e9; dco_kc=90e6; dco_kf=170e3; dco_c0=16; dco_fc=511.85
   band=16; fine=512; kdco=$dco_kf
 else
   "$root/benches/loop_dco.sh" "$ftarget" > dco_point.txt
@@ -50,6 +50,31 @@ logic() {
   ln -sf logic/flebo_cosim.so flebo_cosim.so
 }
 
+# LOGIC AND CODE LINES
+# The wrapper's three output words, each MSB first: pp[31:0], {dith, ct[30:0]} and
+# {en_gate, restart, s, p[3:0], dco_en, bias_en, ft[14:0], fl[5:0]}.
+outputs=()
+for ((i = 31; i >= 0; i--)); do outputs+=("pp$i"); done
+outputs+=(dith)
+for ((i = 30; i >= 0; i--)); do outputs+=("ct$i"); done
+outputs+=(en_gate restart s p3 p2 p1 p0 dco_en bias_en)
+for ((i = 14; i >= 0; i--)); do outputs+=("ft$i"); done
+for ((i = 5; i >= 0; i--)); do outputs+=("fl$i"); done
+
+code_lines() {
+  local digital=() inverted=() line
+  for line in "${outputs[@]}"; do digital+=("d_$line"); inverted+=("n_$line"); done
+  echo "alogic [dj3 dj2 dj1 dj0 dup dtap dref drst] [${digital[*]}] logic" | fold -s -w 118 | sed '2,$s/^/+ /'
+  echo '.model logic d_cosim simulation="./flebo_cosim.so" delay=5p'
+  echo "adac_out [${digital[*]}] [${inverted[*]}] bridge_out" | fold -s -w 118 | sed '2,$s/^/+ /'
+  for line in "${outputs[@]}"; do echo "Xl_$line n_$line $line vddi 0 codeline"; done
+}
+
+# fine code lines for the lock measurement, MSB first, and their weights
+fine_lines=() fine_weights=()
+for ((i = 14; i >= 0; i--)); do fine_lines+=("v(ft$i)"); fine_weights+=(64); done
+for ((i = 5; i >= 0; i--)); do fine_lines+=("v(fl$i)"); fine_weights+=($((1 << i))); done
+
 # DECK
 deck() {
   local name=$1 tref=$2 tstop=$3
@@ -64,9 +89,10 @@ deck() {
     else
       echo ".include $root/circuits/dco.sp"
       echo "* The ring starts from a kick, the bias and vddr at their running levels."
-      echo ".ic v(ph0)=0 v(ph1)={vdd} v(ph2)=0 v(ph3)={vdd} v(vbias)=$vbias v(xdco.vddr)=$vddr v(xbuf.x)={vdd/2}"
+      echo ".ic v(ph0)=0 v(ph1)=$vddr v(ph2)=0 v(ph3)=$vddr v(vbias)=$vbias v(xdco.vddr)=$vddr v(xbuf.x)={vdd/2}"
     fi
     cat "$root/benches/loop/codeline.sp" "$root/benches/loop/top.sp"
+    code_lines
     for block in dco divider detector; do
       if [[ $standins == *" $block "* ]]; then cat "$root/benches/loop/standin_$block.sp"; else cat "$root/benches/loop/$block.sp"; fi
     done
@@ -83,7 +109,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 tran 1p $tstop 0 $tmax
-wrdata $name.dat $views v(ref) v(fb) v(clk_loc) v(spine) i(vana) v(fine9) v(fine8) v(fine7) v(fine6) v(fine5) v(fine4) v(fine3) v(fine2) v(fine1) v(fine0)
+wrdata $name.dat $views v(ref) v(fb) v(clk_loc) v(spine) i(vana) ${fine_lines[*]} v(dith) v(pp0) v(up) $supply_views
 rusage time
 .endc
 .end
@@ -96,6 +122,8 @@ if [[ $standins == *" detector "* ]]; then
 else
   refv='v(ref)'; fbv='v(fb)'; views=""
 fi
+# the ring's own supply and bias, where the ring is transistors
+if [[ $standins == *" dco "* ]]; then supply_views=""; else supply_views="v(xdco.vddr) v(vbias)"; fi
 # Stand-ins pass clocks as events, so only a bridge from transistors to a stand-in needs a short step.
 if [[ $standins == *" dco "* && $standins == *" divider "* && $standins == *" detector "* ]]; then
   tmax=10p
@@ -105,45 +133,76 @@ else
   tmax=5p
 fi
 
-# PRE-ROLL
-# Open loop with no reference. The pre-roll's own frequency corrects the fine code until it lands within one LSB,
-# since the DCO sweep runs a different deck; its feedback edges then place the reference.
-tpre=$(awk -v p=$preroll 'BEGIN { print p + 12e-9 }')
-for attempt in 1 2 3 4; do
-  kp=0 ki=0 logic "$fine"
-  deck preroll 1 "$tpre"
-  spice preroll.sp
-  fdco=$("$measure" period --file preroll.dat --signal 'v(clk_loc)' --vdd "$SIGNOFF_VDD" --from "$preroll" | awk '$1 == "freq_ghz" { print $3 * 1e9 }')
-  [ -n "$fdco" ] || { echo "no DCO frequency in the pre-roll" >&2; exit 1; }
-  echo "pre-roll $attempt: fine $fine, $fdco Hz" >&2
-  # After the first pass the gain is the slope between the last two pre-rolls, which ran this very deck.
-  if [ -n "${fine_last:-}" ] && [ "$fine" != "$fine_last" ]; then
-    kdco=$(awk -v a="$fdco" -v b="$fdco_last" -v m="$fine" -v n="$fine_last" 'BEGIN { printf "%.6e", (a - b) / (m - n) }')
-    awk -v k="$kdco" 'BEGIN { exit !(k > 0) }' || { echo "the DCO gain in the pre-roll is not positive" >&2; exit 1; }
-  fi
-  step=$(awk -v t="$ftarget" -v f="$fdco" -v k="$kdco" 'BEGIN { s = (t - f) / k; printf "%d", (s < 0) ? s - 0.5 : s + 0.5 }')
-  # The last pass keeps its code, so that the loop starts from a measured code and its feedback edges.
-  [ "$step" -ne 0 ] && [ "$attempt" -lt 4 ] || break
-  fine_last=$fine fdco_last=$fdco
-  fine=$((fine + step))
-  [ "$fine" -ge 0 ] && [ "$fine" -le 1023 ] || { echo "the pre-roll asks for fine code $fine" >&2; exit 1; }
-done
-[ "${step#-}" -le 1 ] || { echo "the fine code did not converge in the pre-roll" >&2; exit 1; }
-tfb=$(awk -v p=$preroll -v vt="$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')" '
-  NR == 1 { for (i = 1; i <= NF; i++) if ($i == "v(fb)") c = i; next }
-  prev != "" && prev < vt && $c >= vt && $1 > p { printf "%.6e\n", pt + ($1 - pt) * (vt - prev) / ($c - prev); exit }
-  { prev = $c; pt = $1 }' preroll.dat)
-[ -n "$tfb" ] || { echo "no feedback edge after the pre-roll" >&2; exit 1; }
-
 # GAINS
 # Crossover 4 MHz, zero 1.2 MHz, detector gain sqrt(2/pi)/sigma with sigma = 4 ps (R2 of the design review).
-read -r kp ki <<< "$(awk -v kdco="$kdco" -v f0="$ftarget" -v fref=$fref 'BEGIN {
-  pi = atan2(0, -1); fu = 4e6; fz = 1.2e6; sigma = 4e-12
-  pm0 = atan2(fu, fz)
-  dfp = fu * 2 * pi * f0 * sin(pm0) * sigma / sqrt(2 / pi)
-  kp = int(8 * dfp / kdco + 0.5)
-  ki = int(kp * 256 * 2 * pi * fz / fref + 0.5)
-  print kp, ki }')"
+gains() {
+  awk -v kdco="$1" -v f0="$ftarget" -v fref=$fref 'BEGIN {
+    pi = atan2(0, -1); fu = 4e6; fz = 1.2e6; sigma = 4e-12
+    pm0 = atan2(fu, fz)
+    dfp = fu * 2 * pi * f0 * sin(pm0) * sigma / sqrt(2 / pi)
+    kp = int(8 * dfp / kdco + 0.5)
+    ki = int(kp * 256 * 2 * pi * fz / fref + 0.5)
+    print kp, ki }'
+}
+read -r kp ki <<< "$(gains "$kdco")"
+
+# PRE-ROLL
+# The loop deck itself, open loop with no reference. The gains act only from the first reference edge, so up to
+# tref a pre-roll is the loop run at its code. Three codes run side by side around the sweep's estimate, and the
+# code that meets the target is interpolated between the two measured codes that bracket it, since the sweep runs
+# another deck. Their feedback edges, interpolated the same way, place the reference.
+tpre=$(awk -v p=$preroll 'BEGIN { print p + 12e-9 }')
+vt=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
+preroll_at() {
+  mkdir -p "pre_$1"
+  (
+    cd "pre_$1"
+    logic "$1"
+    deck preroll 1 "$tpre"
+    spice preroll.sp
+    "$measure" period --file preroll.dat --signal 'v(clk_loc)' --vdd "$SIGNOFF_VDD" --from "$preroll" |
+      awk '$1 == "freq_ghz" { printf "%.6f\n", $3 * 1e9 }' > freq.txt
+    [ -s freq.txt ] || { echo "no DCO frequency in the pre-roll at fine $1" >&2; exit 1; }
+    awk -v vt="$vt" 'NR == 1 { for (i = 1; i <= NF; i++) if ($i == "v(fb)") c = i; next }
+      prev != "" && prev < vt && $c >= vt { printf "%.6e\n", pt + ($1 - pt) * (vt - prev) / ($c - prev) }
+      { prev = $c; pt = $1 }' preroll.dat > fb_edges.txt
+  )
+}
+
+center=$fine spread=24 bracket=""
+for round in 1 2 3; do
+  pids=()
+  for code in $((center - spread)) "$center" $((center + spread)); do
+    [ "$code" -ge 0 ] && [ "$code" -le 1023 ] || { echo "the pre-roll asks for fine code $code" >&2; exit 1; }
+    [ -s "pre_$code/freq.txt" ] && continue
+    preroll_at "$code" &
+    pids+=($!)
+  done
+  for pid in "${pids[@]}"; do wait "$pid" || { echo "a pre-roll failed" >&2; exit 1; }; done
+  for dir in pre_*; do echo "${dir#pre_} $(cat "$dir/freq.txt")"; done | sort -n > prerolls.txt
+  sed 's/^/pre-roll: fine /; s/$/ Hz/' prerolls.txt >&2
+  bracket=$(awk -v t="$ftarget" '{ c[n] = $1; f[n] = $2; n++ }
+    END { for (i = 0; i + 1 < n; i++) if (f[i] <= t && t <= f[i + 1] && f[i + 1] > f[i]) { print c[i], f[i], c[i + 1], f[i + 1]; exit } }' prerolls.txt)
+  [ -z "$bracket" ] || break
+  # Not bracketed yet: move by the slope of the measured codes nearest the target.
+  center=$(awk -v t="$ftarget" '{ c[n] = $1; f[n] = $2; n++ }
+    END { i = (f[0] > t) ? 0 : n - 2; k = (f[i + 1] - f[i]) / (c[i + 1] - c[i]); if (k <= 0) exit 1
+          s = (f[0] > t) ? f[0] : f[n - 1]; e = (f[0] > t) ? c[0] : c[n - 1]; printf "%d", e + (t - s) / k + 0.5 }' prerolls.txt) ||
+    { echo "the DCO gain in the pre-roll is not positive" >&2; exit 1; }
+done
+[ -n "$bracket" ] || { echo "three pre-roll rounds did not bracket $ftarget Hz" >&2; exit 1; }
+read -r code_low freq_low code_high freq_high <<< "$bracket"
+fine=$(awk -v t="$ftarget" -v a="$code_low" -v fa="$freq_low" -v b="$code_high" -v fb="$freq_high" \
+  'BEGIN { printf "%d", a + (t - fa) / (fb - fa) * (b - a) + 0.5 }')
+kdco=$(awk -v a="$code_low" -v fa="$freq_low" -v b="$code_high" -v fb="$freq_high" 'BEGIN { printf "%.6e", (fb - fa) / (b - a) }')
+read -r kp ki <<< "$(gains "$kdco")"
+# the first feedback edge after the pre-roll in the lower run, and the same edge in the upper one
+tfb=$(awk -v p=$preroll -v a="$code_low" -v b="$code_high" -v m="$fine" '
+  FNR == 1 { file++ }
+  file == 1 { ta[FNR] = $1; if (!i && $1 > p) i = FNR }
+  file == 2 { tb[FNR] = $1 }
+  END { if (!i || !(i in tb) || (tb[i] - ta[i])^2 > 1e-18) exit 1; printf "%.6e", ta[i] + (m - a) / (b - a) * (tb[i] - ta[i]) }' \
+  "pre_$code_low/fb_edges.txt" "pre_$code_high/fb_edges.txt") || { echo "no matching feedback edges after the pre-roll" >&2; exit 1; }
 
 logic "$fine"
 
@@ -154,8 +213,9 @@ tstop=$(awk -v t="$tref" -v n=$run_cycles 'BEGIN { printf "%.6e", t + (n + 0.5) 
 deck loop "$tref" "$tstop"
 spice loop.sp
 
-codes='v(fine9),v(fine8),v(fine7),v(fine6),v(fine5),v(fine4),v(fine3),v(fine2),v(fine1),v(fine0)'
-"$measure" lock --file loop.dat --ref "$refv" --fb "$fbv" --out 'v(spine)' --supply 'i(vana)' --code "$codes" \
+codes=$(IFS=,; echo "${fine_lines[*]}")
+weights=$(IFS=,; echo "${fine_weights[*]}")
+"$measure" lock --file loop.dat --ref "$refv" --fb "$fbv" --out 'v(spine)' --supply 'i(vana)' --code "$codes" --code-weights "$weights" \
   --vdd "$SIGNOFF_VDD" --target "$ftarget" --cycles $hold_cycles > lock.txt
 limit_ps=$(figure max_error_ps lock.txt)
 band_s=$(awk -v l="$limit_ps" 'BEGIN { b = 3 * l; if (b < 1) b = 1; printf "%.4e", b * 1e-12 }')
@@ -164,6 +224,9 @@ band_s=$(awk -v l="$limit_ps" 'BEGIN { b = 3 * l; if (b < 1) b = 1; printf "%.4e
 # FIGURES
 if [[ $standins == *" dco "* ]]; then grep -v '^power_mw' lock.txt; else cat lock.txt; fi
 echo "settle_ns = $(figure settle_ns settle.txt || echo nan)"
+preset_hz=$("$measure" period --file loop.dat --signal 'v(clk_loc)' --vdd "$SIGNOFF_VDD" --from "$preroll" --to "$tref" |
+  awk '$1 == "freq_ghz" { printf "%.6f", $3 * 1e9 }')
+echo "preset_ppm = $(awk -v f="$preset_hz" -v t="$ftarget" 'BEGIN { printf "%.1f", (f - t) / t * 1e6 }')"
 echo "band = $band"
 echo "fine_preset = $fine"
 echo "kdco_khz = $(awk -v k="$kdco" 'BEGIN { print k / 1e3 }')"

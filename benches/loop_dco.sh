@@ -1,39 +1,42 @@
 #!/usr/bin/env bash
 # Preset band, fine code and DCO gain for a target frequency at the signoff corner: loop_dco.sh TARGET_HZ
-# Prints band, fine, kdco_hz, vbias_v and vddr_v.
+# Prints band, fine, kdco_hz, vbias_v and vddr_v, all read at the loop deck's 5 ps step limit.
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 target=$1
 
 # BANDS
-# Even bands at mid code; the band whose interpolated mid frequency lies nearest the target is taken.
+# Every fourth band at mid code; the band whose interpolated mid frequency lies nearest the target is taken.
+# A step of four units has not settled to 300 ppm in 6 ns, which does not matter for the choice of a band.
 codes=()
-for ((c = 0; c < 32; c += 2)); do codes+=("$c:512"); done
-"$root/benches/dco/sweep.sh" bands 20e-9 5e-9 "${codes[@]}" > bands.txt
+for ((c = 0; c < 32; c += 4)); do codes+=("$c:512"); done
+codes+=("31:512")
+"$root/benches/dco/sweep.sh" --agree 3000 bands 20e-9 6e-9 "${codes[@]}" > bands.txt
 band=$(awk -v t="$target" '$1 == "point" { c[n] = $4; f[n] = $6 * 1e9; n++ }
   END {
     best = -1
     for (b = 0; b < 32; b++) {
-      k = int(b / 2); if (k >= n - 1) k = n - 2
+      k = 0; while (k < n - 2 && c[k + 1] < b) k++
       m = f[k] + (f[k + 1] - f[k]) * (b - c[k]) / (c[k + 1] - c[k])
       if (best < 0 || (m - t)^2 < (mbest - t)^2) { best = b; mbest = m }
     }
     print best }' bands.txt)
 
 # FINE CODE AND GAIN
-# Three codes in the chosen band; the slope of the outer two is the DCO gain there.
+# Three measured codes in the chosen band; the slope of the two that bracket the target is the DCO gain there.
 fine_code() {
   "$root/benches/dco/sweep.sh" "fine$1" 20e-9 8e-9 "$1:384" "$1:512" "$1:640" > "fine$1.txt"
   awk -v t="$target" '$1 == "point" { f[$5] = $6 * 1e9; r = $7; v = $8 }
     END {
-      k = (f[640] - f[384]) / 256
+      if (t < f[512]) { lo = 384; hi = 512 } else { lo = 512; hi = 640 }
+      k = (f[hi] - f[lo]) / (hi - lo)
       if (k <= 0) { print "none"; exit }
-      printf "%d %.6e %.5f %.5f\n", 512 + (t - f[512]) / k + 0.5, k, v, r }' "fine$1.txt"
+      printf "%d %.6e %.5f %.5f\n", lo + (t - f[lo]) / k + 0.5, k, v, r }' "fine$1.txt"
 }
 read -r fine kdco vbias vddr <<< "$(fine_code "$band")"
 [ "$fine" != none ] || { echo "the DCO gain in band $band is not positive" >&2; exit 1; }
-if [ "$fine" -lt 32 ] || [ "$fine" -gt 991 ]; then
-  if [ "$fine" -lt 32 ]; then band=$((band - 1)); else band=$((band + 1)); fi
+if [ "$fine" -lt 160 ] || [ "$fine" -gt 863 ]; then
+  if [ "$fine" -lt 160 ]; then band=$((band - 1)); else band=$((band + 1)); fi
   read -r fine kdco vbias vddr <<< "$(fine_code "$band")"
 fi
 if [ "$fine" = none ] || [ "$fine" -lt 0 ] || [ "$fine" -gt 1023 ]; then

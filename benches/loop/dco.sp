@@ -1,6 +1,8 @@
 * DCO, BIAS AND OUTPUT BUFFER
-Xdco vdd 0 dco_en coarse4 coarse3 coarse2 coarse1 coarse0 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 dith vbias
-+ ph4 ph3 ph2 ph1 ph0 dco
+Xdco vdd 0 dco_en ct0 ct1 ct2 ct3 ct4 ct5 ct6 ct7 ct8 ct9 ct10 ct11 ct12 ct13 ct14 ct15 ct16 ct17 ct18 ct19 ct20 ct21
++ ct22 ct23 ct24 ct25 ct26 ct27 ct28 ct29 ct30 ft0 ft1 ft2 ft3 ft4 ft5 ft6 ft7 ft8 ft9 ft10 ft11 ft12 ft13 ft14 fl5 fl4
++ fl3 fl2 fl1 fl0 dith pp0 pp1 pp2 pp3 pp4 pp5 pp6 pp7 pp8 pp9 pp10 pp11 pp12 pp13 pp14 pp15 pp16 pp17 pp18 pp19 pp20
++ pp21 pp22 pp23 pp24 pp25 pp26 pp27 pp28 pp29 pp30 pp31 vbias ph4 ph3 ph2 ph1 ph0 dco
 Xbias vdd 0 bias_en vbias bias
 Xbuf vdd 0 ph0 en_gate clk_loc spine outbuf
 Cspine spine 0 {20f*cscale}
