@@ -181,11 +181,11 @@ for round in 1 2 3; do
   for pid in "${pids[@]}"; do wait "$pid" || { echo "a pre-roll failed" >&2; exit 1; }; done
   for dir in pre_*; do echo "${dir#pre_} $(cat "$dir/freq.txt")"; done | sort -n > prerolls.txt
   sed 's/^/pre-roll: fine /; s/$/ Hz/' prerolls.txt >&2
-  bracket=$(awk -v t="$ftarget" '{ c[n] = $1; f[n] = $2; n++ }
+  bracket=$(awk -v t="$ftarget" 'BEGIN { n = 0 } { c[n] = $1; f[n] = $2; n++ }
     END { for (i = 0; i + 1 < n; i++) if (f[i] <= t && t <= f[i + 1] && f[i + 1] > f[i]) { print c[i], f[i], c[i + 1], f[i + 1]; exit } }' prerolls.txt)
   [ -z "$bracket" ] || break
   # Not bracketed yet: move by the slope of the measured codes nearest the target.
-  center=$(awk -v t="$ftarget" '{ c[n] = $1; f[n] = $2; n++ }
+  center=$(awk -v t="$ftarget" 'BEGIN { n = 0 } { c[n] = $1; f[n] = $2; n++ }
     END { i = (f[0] > t) ? 0 : n - 2; k = (f[i + 1] - f[i]) / (c[i + 1] - c[i]); if (k <= 0) exit 1
           s = (f[0] > t) ? f[0] : f[n - 1]; e = (f[0] > t) ? c[0] : c[n - 1]; printf "%d", e + (t - s) / k + 0.5 }' prerolls.txt) ||
     { echo "the DCO gain in the pre-roll is not positive" >&2; exit 1; }

@@ -12,7 +12,7 @@ codes=()
 for ((c = 0; c < 32; c += 4)); do codes+=("$c:512"); done
 codes+=("31:512")
 "$root/benches/dco/sweep.sh" --agree 3000 bands 20e-9 6e-9 "${codes[@]}" > bands.txt
-band=$(awk -v t="$target" '$1 == "point" { c[n] = $4; f[n] = $6 * 1e9; n++ }
+band=$(awk -v t="$target" 'BEGIN { n = 0 } $1 == "point" { c[n] = $4; f[n] = $6 * 1e9; n++ }
   END {
     best = -1
     for (b = 0; b < 32; b++) {
