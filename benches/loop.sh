@@ -224,7 +224,9 @@ band_s=$(awk -v l="$limit_ps" 'BEGIN { b = 3 * l; if (b < 1) b = 1; printf "%.4e
 # FIGURES
 if [[ $standins == *" dco "* ]]; then grep -v '^power_mw' lock.txt; else cat lock.txt; fi
 echo "settle_ns = $(figure settle_ns settle.txt || echo nan)"
-preset_hz=$("$measure" period --file loop.dat --signal 'v(clk_loc)' --vdd "$SIGNOFF_VDD" --from "$preroll" --to "$tref" |
+# the open-loop frequency over the 12 ns before the first reference edge
+preset_hz=$("$measure" period --file loop.dat --signal 'v(clk_loc)' --vdd "$SIGNOFF_VDD" \
+  --from "$(awk -v t="$tref" 'BEGIN { print t - 12e-9 }')" --to "$tref" |
   awk '$1 == "freq_ghz" { printf "%.6f", $3 * 1e9 }')
 echo "preset_ppm = $(awk -v f="$preset_hz" -v t="$ftarget" 'BEGIN { printf "%.1f", (f - t) / t * 1e6 }')"
 echo "band = $band"
