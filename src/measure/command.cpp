@@ -23,7 +23,9 @@ const char* const usage_text =
     "\n"
     "  period      --signal V                                period_ps freq_ghz periods\n"
     "  halfperiod  --signal V                                period_ps high_min_pct low_min_pct half_min_pct\n"
-    "  edges       --ref V --fb V [--band S --hold N]        edges max_error_ps mean_error_ps [settle_ns]\n"
+    "  edges       --ref V --fb V [--band S --hold N]        edges max_error_ps mean_error_ps first_error_ps\n"
+    "                                                        last_error_ps [settle_ns]\n"
+    "  ratio       --out V --fb V                            ratio_min ratio_max ratio_periods\n"
     "  power       --supply I[,I...]                         power_mw\n"
     "  code        --code V,... [--code-weights W,...] [--code-hold S]\n"
     "                                                        code_min code_max\n"
@@ -270,8 +272,25 @@ void edges(const Options& options, std::ostream& out)
     figure(out, "edges", static_cast<double>(errors.time.size()), 0);
     figure(out, "max_error_ps", errors.max_abs * 1e12, 3);
     figure(out, "mean_error_ps", errors.mean * 1e12, 3);
+    figure(out, "first_error_ps", errors.error.front() * 1e12, 3);
+    figure(out, "last_error_ps", errors.error.back() * 1e12, 3);
     if (options.has("band"))
         figure(out, "settle_ns", settling_time(errors, band, window.from, hold) * 1e9, 3);
+}
+
+void ratio(const Options& options, std::ostream& out)
+{
+    const std::string output_name = options.text("out");
+    const std::string feedback_name = options.text("fb");
+    const double threshold = threshold_of(options);
+    const Waveforms record = read_wrdata(options.text("file"), {output_name, feedback_name});
+    const Window window = window_of(options, record);
+
+    const EdgeRatio result = edge_ratio(crossings(record.trace(output_name), threshold, Edge::rising),
+                                        crossings(record.trace(feedback_name), threshold, Edge::rising), window);
+    figure(out, "ratio_min", static_cast<double>(result.minimum), 0);
+    figure(out, "ratio_max", static_cast<double>(result.maximum), 0);
+    figure(out, "ratio_periods", static_cast<double>(result.periods), 0);
 }
 
 void power(const Options& options, std::ostream& out)
@@ -615,6 +634,7 @@ int run_command(const std::vector<std::string>& args, std::ostream& out, std::os
             {"period", {with({"signal"}), period}},
             {"halfperiod", {with({"signal"}), halfperiod}},
             {"edges", {with({"ref", "fb", "band", "hold"}), edges}},
+            {"ratio", {with({"out", "fb"}), ratio}},
             {"power", {with({"supply"}), power}},
             {"code", {with({"code", "code-weights", "code-hold"}), code}},
             {"lock", {with({"ref", "fb", "out", "supply", "code", "target", "cycles", "band", "start", "hold",

@@ -154,6 +154,23 @@ EdgeErrors edge_errors(const std::vector<double>& reference, const std::vector<d
     return result;
 }
 
+EdgeRatio edge_ratio(const std::vector<double>& fast, const std::vector<double>& slow, Window window)
+{
+    const std::vector<double> edges = within(slow, window);
+    if (edges.size() < 2)
+        throw MeasureError("fewer than two slow edges in " + span(window) + ", so no whole period to count");
+    EdgeRatio result{0, 0, 0};
+    for (std::size_t k = 0; k + 1 < edges.size(); ++k) {
+        const auto first = std::lower_bound(fast.begin(), fast.end(), edges[k]);
+        const auto last = std::lower_bound(fast.begin(), fast.end(), edges[k + 1]);
+        const long count = static_cast<long>(last - first);
+        result.minimum = (k == 0) ? count : std::min(result.minimum, count);
+        result.maximum = (k == 0) ? count : std::max(result.maximum, count);
+        ++result.periods;
+    }
+    return result;
+}
+
 double settling_time(const EdgeErrors& errors, double band, double start, std::size_t hold)
 {
     if (!(band > 0.0))

@@ -60,6 +60,16 @@ EdgeErrors edge_errors(const std::vector<double>& reference, const std::vector<d
 
 // Time from start to the first reference edge after which every error stays within
 // +-band. At least hold in-band errors must follow that edge, or it fails as unsettled.
+// Rising edges of a fast clock in each whole period of a slow one, counted from each slow edge
+// in the window up to the next; the window must hold at least two slow edges.
+struct EdgeRatio {
+    long minimum;
+    long maximum;
+    std::size_t periods;
+};
+
+EdgeRatio edge_ratio(const std::vector<double>& fast, const std::vector<double>& slow, Window window);
+
 double settling_time(const EdgeErrors& errors, double band, double start, std::size_t hold);
 
 // SUPPLY POWER

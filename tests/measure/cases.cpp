@@ -284,6 +284,26 @@ std::string lock_case()
     return wrdata(names, signals);
 }
 
+// A 4 GHz clock with a divided clock of 16 output periods, and one whose third period holds 17.
+std::string ratio_case()
+{
+    const double period = 250 * ps;
+    const double end = 30 * ns;
+    std::vector<double> fb_rising, fb_falling, slip_rising, slip_falling;
+    for (int k = 0; k < 6; ++k) {
+        const double t = 0.2 * ns + 16 * k * period;
+        fb_rising.push_back(t);
+        fb_falling.push_back(t + 8 * period);
+        const double slip = t + (k >= 3 ? period : 0.0);
+        slip_rising.push_back(slip);
+        slip_falling.push_back(slip + 8 * period);
+    }
+    std::vector<std::string> names{"v(out)", "v(fb)", "v(fb_slip)"};
+    std::vector<Pwl> signals{square(0.1 * ns, period, 0.5 * period, 110, 10 * ps, end),
+                             clock(fb_rising, fb_falling, 20 * ps, end), clock(slip_rising, slip_falling, 20 * ps, end)};
+    return wrdata(names, signals);
+}
+
 // A 4 GHz clock phase-modulated at 250 MHz, 0.02 rad on one line and 0.04 rad on the other, with a
 // 62.5 MHz tone of 0.05 rad on both that the measurement at 250 MHz must ignore.
 std::string spur_case()
@@ -330,6 +350,7 @@ std::vector<CaseFile> generated()
         {"code_b.dat", code_case({450, 900, 120, 700, 300, 512})},
         {"lock.dat", lock_case()},
         {"spur.dat", spur_case()},
+        {"ratio.dat", ratio_case()},
 
         // MALFORMED FILES
         {"empty.dat", ""},

@@ -279,6 +279,15 @@ void edge_cases()
             check.near("mean_error_ps", figure(check, result, "mean_error_ps"), -0.4, 1e-3);
         });
 
+    test("edges: first and last error in the order of the edges", [](Check& check) {
+        const Run a = run({"edges", "--file", path("errors_a.dat"), "--ref", "v(ref)", "--fb", "v(fb)", "--vdd", "0.7"});
+        const Run b = run({"edges", "--file", path("errors_b.dat"), "--ref", "v(ref)", "--fb", "v(fb)", "--vdd", "0.7"});
+        check.near("first_error_ps a", figure(check, a, "first_error_ps"), -6.0, 1e-3);
+        check.near("last_error_ps a", figure(check, a, "last_error_ps"), 4.0, 1e-3);
+        check.near("first_error_ps b", figure(check, b, "first_error_ps"), 4.0, 1e-3);
+        check.near("last_error_ps b", figure(check, b, "last_error_ps"), -6.0, 1e-3);
+    });
+
     test("edges fails: nearer feedback edge could lie past the record", [](Check& check) {
         const std::vector<double> reference{1.0e-9}, feedback{0.2e-9};
         check.throws("edge 0.8 ns from its feedback edge, 0.5 ns before the end",
@@ -527,6 +536,34 @@ void lock_cases()
     });
 }
 
+void ratio_cases()
+{
+    test("ratio: 16 output periods in every feedback period", [](Check& check) {
+        const Run result = run({"ratio", "--file", path("ratio.dat"), "--out", "v(out)", "--fb", "v(fb)", "--vdd", "0.7"});
+        check.near("ratio_min", figure(check, result, "ratio_min"), 16, 0);
+        check.near("ratio_max", figure(check, result, "ratio_max"), 16, 0);
+        check.near("ratio_periods", figure(check, result, "ratio_periods"), 5, 0);
+    });
+
+    test("ratio: one slipped period reads 17", [](Check& check) {
+        const Run result = run({"ratio", "--file", path("ratio.dat"), "--out", "v(out)", "--fb", "v(fb_slip)", "--vdd", "0.7"});
+        check.near("ratio_min", figure(check, result, "ratio_min"), 16, 0);
+        check.near("ratio_max", figure(check, result, "ratio_max"), 17, 0);
+    });
+
+    test("ratio: swapped clocks read at most one edge a period", [](Check& check) {
+        const Run result = run({"ratio", "--file", path("ratio.dat"), "--out", "v(fb)", "--fb", "v(out)", "--vdd", "0.7"});
+        check.near("ratio_max", figure(check, result, "ratio_max"), 1, 0);
+    });
+
+    test("ratio fails: a window with one feedback edge", [](Check& check) {
+        const Run result = run({"ratio", "--file", path("ratio.dat"), "--out", "v(out)", "--fb", "v(fb)", "--vdd", "0.7", "--from",
+                                "1e-9", "--to", "5e-9"});
+        fails(check, result, 1, "fewer than two slow edges");
+        no_figures(check, result);
+    });
+}
+
 void usage_cases()
 {
     const std::vector<std::pair<std::vector<std::string>, std::string>> cases{
@@ -696,6 +733,7 @@ int main(int argc, char** argv)
     usage_cases();
     binary_cases();
     spur_cases();
+    ratio_cases();
 
     std::cout << "measure tests: " << passed << " passed, " << failed << " failed\n";
     return failed == 0 ? 0 : 1;

@@ -37,7 +37,8 @@ By default `wrdata` prints nine significant digits, so near 1 us two time points
 |---|---|---|
 | `period` | `--signal` | `period_ps`, `freq_ghz`, `periods` |
 | `halfperiod` | `--signal` | `period_ps`, `high_min_pct`, `low_min_pct`, `half_min_pct` |
-| `edges` | `--ref`, `--fb` | `edges`, `max_error_ps`, `mean_error_ps`, and `settle_ns` with `--band` |
+| `edges` | `--ref`, `--fb` | `edges`, `max_error_ps`, `mean_error_ps`, `first_error_ps`, `last_error_ps`, and `settle_ns` with `--band` |
+| `ratio` | `--out`, `--fb` | `ratio_min`, `ratio_max`, `ratio_periods` |
 | `power` | `--supply`, `--vdd` | `power_mw` |
 | `code` | `--code`, `--vdd` | `code_min`, `code_max` |
 | `lock` | `--ref`, `--fb`, `--out`, `--supply`, `--code`, `--vdd`, `--target` | `locked`, `max_error_ps`, `mean_error_ps`, `freq_ppm`, `fine_min`, `fine_max`, `power_mw`, and `settle_ns` with `--band` |
@@ -120,7 +121,7 @@ The kick's phase is its time after the last rising crossing of the signal, avera
 `make measure-test` builds the tests in `tests/measure`, writes the waveform cases into `build/measure/cases/` and runs the tests on them. The cases are made afresh on every run and are not kept in the repository. All but one come from the generator in `tests/measure/cases.cpp`. The other (`ngspice_probe.dat`) is written by `ngspice -b` from the deck `tests/cases/measure/ngspice_probe.sp`, and a missing or failed ngspice run fails the target. The known answers are listed in the note beside that deck.
 
 The noise code has its own test binary (`tests/measure/test_noise.cpp`), which writes its small files into `build/measure/cases/noise/`. Its known answers are kicked sine waves whose phase steps follow h = 1e12 + 3e12 cos(2 pi x) rad/C (every step within 1 %, dc and rms within 2 %, and the opposite sign with the runs swapped), a white plus 1/f spectrum, a flat ISF of 1e12 rad/C on a white source of 1e-22 A^2/Hz (L(1 MHz) = -118.97 dBc/Hz), a cosine ISF that passes white but not 1/f noise, noise confined to the ISF's zero crossings, a stationary source with a pole at 10 MHz, the jitter of a/f^2 through a first-order high-pass, the figure of merit and the period jitter. Garbled, short, negative or missing spectra, kick lists, ISF files and source lists fail.
-The spur cases are a clock modulated at 250 MHz by 0.02 and 0.04 rad beside a larger tone at 62.5 MHz, read from a waveform file and from edge lists, with the two tones swapped, with random edge jitter, and with too short or unordered records.
+The ratio cases are a 4 GHz clock against a divided clock of 16 periods, against one that slips a period once (17), with the two swapped, and with a window that holds one feedback edge. The spur cases are a clock modulated at 250 MHz by 0.02 and 0.04 rad beside a larger tone at 62.5 MHz, read from a waveform file and from edge lists, with the two tones swapped, with random edge jitter, and with too short or unordered records.
 
 Every case prints a PASS or FAIL line, and any failure fails the target. The cases check the factor of 2 in the period, swapped edges, the sign of the edge error and of the supply current, the worst value in both orders, and every malformed file listed above.
 
