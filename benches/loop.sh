@@ -8,6 +8,18 @@ dir=${SIGNOFF_DIR:?run this through signoff}
 measure=$root/build/bin/flebo-measure
 [ -x "$measure" ] || { echo "flebo-measure is missing; run make measure" >&2; exit 1; }
 standins=" $* "
+
+# FORM
+# The whole transistor loop runs at tt. At another corner it would take hours, so two runs serve in its place:
+# ten reference cycles on transistors, started in lock with the feedback a little late, and the settling run with
+# behavioural oscillator and dividers fitted to this corner's DCO readings, with the detector and logic as in the
+# whole deck. LOOP_FORM=full or two-run overrides the choice.
+form=${LOOP_FORM:-}
+if [ -z "$form" ]; then
+  if [ -z "${standins// /}" ] && [ "${SIGNOFF_CORNER:-tt}" != tt ]; then form=two-run; else form=full; fi
+fi
+[ "$form" = full ] || [ "$form" = two-run ] || { echo "LOOP_FORM must be full or two-run" >&2; exit 2; }
+[ "$form" = full ] || [ -z "${standins// /}" ] || { echo "the two-run form takes no stand-ins" >&2; exit 2; }
 cd "$dir"
 
 # LOOP TARGETS
@@ -17,6 +29,8 @@ ftarget=$(awk -v n=$ndiv -v f=$fref 'BEGIN { printf "%.6e", n*f }')
 step_ps=20                    # initial phase error, feedback late
 hold_cycles=50
 run_cycles=${LOOP_CYCLES:-100}
+check_cycles=10               # transistor cycles of the two-run form
+check_step_ps=5
 preroll=40e-9            # the bias settles from the ring's start kick in about 40 ns
 
 # ngspice, one thread, with its log checked
@@ -40,6 +54,9 @@ else
   "$root/benches/loop_dco.sh" "$ftarget" > dco_point.txt
   band=$(figure band dco_point.txt); fine=$(figure fine dco_point.txt); kdco=$(figure kdco_hz dco_point.txt)
   vbias=$(figure vbias_v dco_point.txt); vddr=$(figure vddr_v dco_point.txt)
+  # band spacing next to the chosen band, for a fitted stand-in
+  kband=$(awk -v b="$band" 'BEGIN { n = 0 } $1 == "point" { c[n] = $4; f[n] = $6 * 1e9; n++ }
+    END { k = 0; while (k < n - 2 && c[k + 1] < b) k++; printf "%.6e", (f[k + 1] - f[k]) / (c[k + 1] - c[k]) }' bands.txt)
 fi
 
 # LOGIC
@@ -116,22 +133,28 @@ rusage time
 END
   } > "$name.sp"
 }
-# A stand-in detector's edge error is taken from its own view of both edges, free of bridge timing.
-if [[ $standins == *" detector "* ]]; then
-  refv='v(pd_ref_view)'; fbv='v(pd_fb_view)'; views="$refv $fbv"
-else
-  refv='v(ref)'; fbv='v(fb)'; views=""
-fi
-# the ring's own supply and bias, where the ring is transistors
-if [[ $standins == *" dco "* ]]; then supply_views=""; else supply_views="v(xdco.vddr) v(vbias)"; fi
-# Stand-ins pass clocks as events, so only a bridge from transistors to a stand-in needs a short step.
-if [[ $standins == *" dco "* && $standins == *" divider "* && $standins == *" detector "* ]]; then
-  tmax=10p
-elif [ -n "${standins// /}" ]; then
-  tmax=2p
-else
-  tmax=5p
-fi
+# VIEWS AND STEP LIMIT
+views_for() {
+  # A stand-in detector's edge error is taken from its own view of both edges, free of bridge timing.
+  if [[ $standins == *" detector "* ]]; then
+    refv='v(pd_ref_view)'; fbv='v(pd_fb_view)'; views="$refv $fbv"
+  else
+    refv='v(ref)'; fbv='v(fb)'; views=""
+  fi
+  # the ring's own supply and bias, where the ring is transistors
+  if [[ $standins == *" dco "* ]]; then supply_views=""; else supply_views="v(xdco.vddr) v(vbias)"; fi
+  # Stand-ins pass clocks as events, so only a bridge from transistors into a stand-in needs a short step.
+  if [[ $standins == *" dco "* && $standins == *" divider "* && $standins == *" detector "* ]]; then
+    tmax=10p
+  elif [[ $standins == *" dco "* && $standins == *" divider "* ]]; then
+    tmax=5p
+  elif [ -n "${standins// /}" ]; then
+    tmax=2p
+  else
+    tmax=5p
+  fi
+}
+views_for
 
 # GAINS
 # Crossover 4 MHz, zero 1.2 MHz, detector gain sqrt(2/pi)/sigma with sigma = 4 ps (R2 of the design review).
@@ -169,69 +192,136 @@ preroll_at() {
   )
 }
 
-center=$fine spread=24 bracket=""
-for round in 1 2 3; do
-  pids=()
-  for code in $((center - spread)) "$center" $((center + spread)); do
-    [ "$code" -ge 0 ] && [ "$code" -le 1023 ] || { echo "the pre-roll asks for fine code $code" >&2; exit 1; }
-    [ -s "pre_$code/freq.txt" ] && continue
-    preroll_at "$code" &
-    pids+=($!)
+# The code that meets the target, its gains, and the feedback edge that places the reference
+preset() {
+  local center=$fine spread=24 bracket="" round code pid pids
+  for round in 1 2 3; do
+    pids=()
+    for code in $((center - spread)) "$center" $((center + spread)); do
+      [ "$code" -ge 0 ] && [ "$code" -le 1023 ] || { echo "the pre-roll asks for fine code $code" >&2; exit 1; }
+      [ -s "pre_$code/freq.txt" ] && continue
+      preroll_at "$code" &
+      pids+=($!)
+    done
+    for pid in "${pids[@]}"; do wait "$pid" || { echo "a pre-roll failed" >&2; exit 1; }; done
+    for folder in pre_*; do echo "${folder#pre_} $(cat "$folder/freq.txt")"; done | sort -n > prerolls.txt
+    sed 's/^/pre-roll: fine /; s/$/ Hz/' prerolls.txt >&2
+    bracket=$(awk -v t="$ftarget" 'BEGIN { n = 0 } { c[n] = $1; f[n] = $2; n++ }
+      END { for (i = 0; i + 1 < n; i++) if (f[i] <= t && t <= f[i + 1] && f[i + 1] > f[i]) { print c[i], f[i], c[i + 1], f[i + 1]; exit } }' prerolls.txt)
+    [ -z "$bracket" ] || break
+    # Not bracketed yet: move by the slope of the measured codes nearest the target.
+    center=$(awk -v t="$ftarget" 'BEGIN { n = 0 } { c[n] = $1; f[n] = $2; n++ }
+      END { i = (f[0] > t) ? 0 : n - 2; k = (f[i + 1] - f[i]) / (c[i + 1] - c[i]); if (k <= 0) exit 1
+            s = (f[0] > t) ? f[0] : f[n - 1]; e = (f[0] > t) ? c[0] : c[n - 1]; printf "%d", e + (t - s) / k + 0.5 }' prerolls.txt) ||
+      { echo "the DCO gain in the pre-roll is not positive" >&2; exit 1; }
   done
-  for pid in "${pids[@]}"; do wait "$pid" || { echo "a pre-roll failed" >&2; exit 1; }; done
-  for dir in pre_*; do echo "${dir#pre_} $(cat "$dir/freq.txt")"; done | sort -n > prerolls.txt
-  sed 's/^/pre-roll: fine /; s/$/ Hz/' prerolls.txt >&2
-  bracket=$(awk -v t="$ftarget" 'BEGIN { n = 0 } { c[n] = $1; f[n] = $2; n++ }
-    END { for (i = 0; i + 1 < n; i++) if (f[i] <= t && t <= f[i + 1] && f[i + 1] > f[i]) { print c[i], f[i], c[i + 1], f[i + 1]; exit } }' prerolls.txt)
-  [ -z "$bracket" ] || break
-  # Not bracketed yet: move by the slope of the measured codes nearest the target.
-  center=$(awk -v t="$ftarget" 'BEGIN { n = 0 } { c[n] = $1; f[n] = $2; n++ }
-    END { i = (f[0] > t) ? 0 : n - 2; k = (f[i + 1] - f[i]) / (c[i + 1] - c[i]); if (k <= 0) exit 1
-          s = (f[0] > t) ? f[0] : f[n - 1]; e = (f[0] > t) ? c[0] : c[n - 1]; printf "%d", e + (t - s) / k + 0.5 }' prerolls.txt) ||
-    { echo "the DCO gain in the pre-roll is not positive" >&2; exit 1; }
-done
-[ -n "$bracket" ] || { echo "three pre-roll rounds did not bracket $ftarget Hz" >&2; exit 1; }
-read -r code_low freq_low code_high freq_high <<< "$bracket"
-fine=$(awk -v t="$ftarget" -v a="$code_low" -v fa="$freq_low" -v b="$code_high" -v fb="$freq_high" \
-  'BEGIN { printf "%d", a + (t - fa) / (fb - fa) * (b - a) + 0.5 }')
-kdco=$(awk -v a="$code_low" -v fa="$freq_low" -v b="$code_high" -v fb="$freq_high" 'BEGIN { printf "%.6e", (fb - fa) / (b - a) }')
-read -r kp ki <<< "$(gains "$kdco")"
-# the first feedback edge after the pre-roll in the lower run, and the same edge in the upper one
-tfb=$(awk -v p=$preroll -v a="$code_low" -v b="$code_high" -v m="$fine" '
-  FNR == 1 { file++ }
-  file == 1 { ta[FNR] = $1; if (!i && $1 > p) i = FNR }
-  file == 2 { tb[FNR] = $1 }
-  END { if (!i || !(i in tb) || (tb[i] - ta[i])^2 > 1e-18) exit 1; printf "%.6e", ta[i] + (m - a) / (b - a) * (tb[i] - ta[i]) }' \
-  "pre_$code_low/fb_edges.txt" "pre_$code_high/fb_edges.txt") || { echo "no matching feedback edges after the pre-roll" >&2; exit 1; }
+  [ -n "$bracket" ] || { echo "three pre-roll rounds did not bracket $ftarget Hz" >&2; exit 1; }
+  read -r code_low freq_low code_high freq_high <<< "$bracket"
+  fine=$(awk -v t="$ftarget" -v a="$code_low" -v fa="$freq_low" -v b="$code_high" -v fb="$freq_high" \
+    'BEGIN { printf "%d", a + (t - fa) / (fb - fa) * (b - a) + 0.5 }')
+  kdco=$(awk -v a="$code_low" -v fa="$freq_low" -v b="$code_high" -v fb="$freq_high" 'BEGIN { printf "%.6e", (fb - fa) / (b - a) }')
+  read -r kp ki <<< "$(gains "$kdco")"
+  # the first feedback edge after the pre-roll in the lower run, and the same edge in the upper one
+  tfb=$(awk -v p=$preroll -v a="$code_low" -v b="$code_high" -v m="$fine" '
+    FNR == 1 { file++ }
+    file == 1 { ta[FNR] = $1; if (!i && $1 > p) i = FNR }
+    file == 2 { tb[FNR] = $1 }
+    END { if (!i || !(i in tb) || (tb[i] - ta[i])^2 > 1e-18) exit 1; printf "%.6e", ta[i] + (m - a) / (b - a) * (tb[i] - ta[i]) }' \
+    "pre_$code_low/fb_edges.txt" "pre_$code_high/fb_edges.txt") || { echo "no matching feedback edges after the pre-roll" >&2; exit 1; }
+  fine_exact=$(awk -v t="$ftarget" -v a="$code_low" -v fa="$freq_low" -v b="$code_high" -v fb="$freq_high" \
+    'BEGIN { printf "%.3f", a + (t - fa) / (fb - fa) * (b - a) }')
+}
 
-logic "$fine"
+# Closed loop from the preset, the feedback step_ps late: close_loop NAME CYCLES STEP_PS
+close_loop() {
+  tref=$(awk -v t="$tfb" -v s="$3" 'BEGIN { printf "%.6e", t - s * 1e-12 - 10e-12 }')
+  tstop=$(awk -v t="$tref" -v n="$2" 'BEGIN { printf "%.6e", t + (n + 0.5) * 4e-9 }')
+  deck "$1" "$tref" "$tstop"
+  spice "$1.sp"
+}
 
-# CLOSED LOOP
-# The source's 50 % point lies 10 ps after its start; the reference leads the feedback by step_ps.
-tref=$(awk -v t="$tfb" -v s=$step_ps 'BEGIN { printf "%.6e", t - s * 1e-12 - 10e-12 }')
-tstop=$(awk -v t="$tref" -v n=$run_cycles 'BEGIN { printf "%.6e", t + (n + 0.5) * 4e-9 }')
-deck loop "$tref" "$tstop"
-spice loop.sp
-
+# Lock and settling of a closed-loop record: lock_figures NAME, into lock.txt and settle.txt
 codes=$(IFS=,; echo "${fine_lines[*]}")
 weights=$(IFS=,; echo "${fine_weights[*]}")
-"$measure" lock --file loop.dat --ref "$refv" --fb "$fbv" --out 'v(spine)' --supply 'i(vana)' --code "$codes" --code-weights "$weights" \
-  --vdd "$SIGNOFF_VDD" --target "$ftarget" --cycles $hold_cycles > lock.txt
-limit_ps=$(figure max_error_ps lock.txt)
-band_s=$(awk -v l="$limit_ps" 'BEGIN { b = 3 * l; if (b < 1) b = 1; printf "%.4e", b * 1e-12 }')
-"$measure" edges --file loop.dat --ref "$refv" --fb "$fbv" --vdd "$SIGNOFF_VDD" --from "$tref" --band "$band_s" > settle.txt || true
+lock_figures() {
+  "$measure" lock --file "$1.dat" --ref "$refv" --fb "$fbv" --out 'v(spine)' --supply 'i(vana)' --code "$codes" \
+    --code-weights "$weights" --vdd "$SIGNOFF_VDD" --target "$ftarget" --cycles $hold_cycles > lock.txt
+  local limit_ps band_s
+  limit_ps=$(figure max_error_ps lock.txt)
+  band_s=$(awk -v l="$limit_ps" 'BEGIN { b = 3 * l; if (b < 1) b = 1; printf "%.4e", b * 1e-12 }')
+  "$measure" edges --file "$1.dat" --ref "$refv" --fb "$fbv" --vdd "$SIGNOFF_VDD" --from "$tref" --band "$band_s" > settle.txt ||
+    echo "no settling time: the error never stays within three times its limit cycle" >&2
+}
 
-# FIGURES
-if [[ $standins == *" dco "* ]]; then grep -v '^power_mw' lock.txt; else cat lock.txt; fi
-echo "settle_ns = $(figure settle_ns settle.txt || echo nan)"
-# the open-loop frequency over the 12 ns before the first reference edge
-preset_hz=$("$measure" period --file loop.dat --signal 'v(clk_loc)' --vdd "$SIGNOFF_VDD" \
-  --from "$(awk -v t="$tref" 'BEGIN { print t - 12e-9 }')" --to "$tref" |
-  awk '$1 == "freq_ghz" { printf "%.6f", $3 * 1e9 }')
-echo "preset_ppm = $(awk -v f="$preset_hz" -v t="$ftarget" 'BEGIN { printf "%.1f", (f - t) / t * 1e6 }')"
+# FULL FORM
+if [ "$form" = full ]; then
+  preset
+  logic "$fine"
+  close_loop loop "$run_cycles" "$step_ps"
+  lock_figures loop
+  if [[ $standins == *" dco "* ]]; then grep -v '^power_mw' lock.txt; else cat lock.txt; fi
+  echo "settle_ns = $(figure settle_ns settle.txt || echo nan)"
+  # the open-loop frequency over the 12 ns before the first reference edge
+  preset_hz=$("$measure" period --file loop.dat --signal 'v(clk_loc)' --vdd "$SIGNOFF_VDD" \
+    --from "$(awk -v t="$tref" 'BEGIN { print t - 12e-9 }')" --to "$tref" | awk '$1 == "freq_ghz" { printf "%.6f", $3 * 1e9 }')
+  echo "preset_ppm = $(awk -v f="$preset_hz" -v t="$ftarget" 'BEGIN { printf "%.1f", (f - t) / t * 1e6 }')"
+  echo "band = $band"
+  echo "fine_preset = $fine"
+  echo "kdco_khz = $(awk -v k="$kdco" 'BEGIN { print k / 1e3 }')"
+  echo "kp = $kp"
+  echo "ki = $ki"
+  echo "cpu_s = $(awk '/Total analysis time/ { print $NF }' loop.log | tail -1)"
+  exit 0
+fi
+
+# TWO-RUN FORM
+# Both runs start from the same transistor pre-rolls and go side by side.
+preset
+logic "$fine"
+close_loop check "$check_cycles" "$check_step_ps" &
+check_pid=$!
+check_tref=$(awk -v t="$tfb" -v s="$check_step_ps" 'BEGIN { printf "%.6e", t - s * 1e-12 - 10e-12 }')
+
+mkdir -p settle
+(
+  cd settle
+  standins=" dco divider "
+  views_for
+  dco_f0=$ftarget dco_kc=$kband dco_kf=$kdco dco_c0=$band dco_fc=$fine_exact
+  fine=$(awk -v f="$fine_exact" 'BEGIN { printf "%d", f + 0.5 }')
+  preset
+  logic "$fine"
+  close_loop loop "$run_cycles" "$step_ps"
+  lock_figures loop
+) &
+settle_pid=$!
+wait "$check_pid" || { echo "the transistor run of the two-run form failed" >&2; exit 1; }
+wait "$settle_pid" || { echo "the settling run of the two-run form failed" >&2; exit 1; }
+
+# Ten cycles on transistors: N output periods in every feedback period, and the late feedback pulled in.
+"$measure" ratio --file check.dat --out 'v(clk_loc)' --fb 'v(fb)' --vdd "$SIGNOFF_VDD" --from "$check_tref" > ratio.txt
+"$measure" edges --file check.dat --ref 'v(ref)' --fb 'v(fb)' --vdd "$SIGNOFF_VDD" --from "$check_tref" > check_edges.txt
+"$measure" power --file check.dat --supply 'i(vana)' --vdd "$SIGNOFF_VDD" --from "$check_tref" > check_power.txt
+read -r ratio_min ratio_max first_ps last_ps <<< "$(figure ratio_min ratio.txt) $(figure ratio_max ratio.txt) \
+  $(figure first_error_ps check_edges.txt) $(figure last_error_ps check_edges.txt)"
+count_ok=$(( ratio_min == ndiv && ratio_max == ndiv ))
+sign_ok=$(awk -v a="$first_ps" -v b="$last_ps" 'BEGIN { print (a > 0 && a - b > 1) ? 1 : 0 }')
+settle_locked=$(figure locked settle/lock.txt)
+
+echo "locked = $(( settle_locked && count_ok && sign_ok ))"
+echo "settle_locked = $settle_locked"
+sed -n 's/^\(max_error_ps\|mean_error_ps\|freq_ppm\|fine_min\|fine_max\) /settle_\1 /p' settle/lock.txt
+echo "settle_ns = $(figure settle_ns settle/settle.txt || echo nan)"
+echo "check_ratio_min = $ratio_min"
+echo "check_ratio_max = $ratio_max"
+echo "check_first_error_ps = $first_ps"
+echo "check_last_error_ps = $last_ps"
+cat check_power.txt
 echo "band = $band"
 echo "fine_preset = $fine"
+echo "fine_fit = $fine_exact"
 echo "kdco_khz = $(awk -v k="$kdco" 'BEGIN { print k / 1e3 }')"
+echo "kband_mhz = $(awk -v k="$kband" 'BEGIN { print k / 1e6 }')"
 echo "kp = $kp"
 echo "ki = $ki"
-echo "cpu_s = $(awk '/Total analysis time/ { print $NF }' loop.log | tail -1)"
+echo "cpu_s = $(cat check.log settle/loop.log | awk '/Total analysis time/ { s += $NF } END { print s }')"
