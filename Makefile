@@ -3,7 +3,7 @@
 SIGNOFF ?= signoff
 CONFIG  := signoff/flebo.toml
 
-.PHONY: all test loop-tt dco-tt noise-tt signoff clean
+.PHONY: all test loop-tt loop-full dco-tt noise-tt signoff clean
 
 all: measure model cosim-check
 
@@ -26,6 +26,12 @@ $(COSIM_DIR)/flebo_cosim.so: benches/cosim/flebo_cosim.sv benches/cosim/build.sh
 # BENCHES
 loop-tt: measure
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
+
+# The whole transistor loop at another corner, which sign-off replaces by the two-run form
+# (make loop-full CORNER=ss); it takes some hours.
+CORNER ?= ss
+loop-full: measure
+	LOOP_FORM=full $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) --out build/loop-full-$(CORNER)
 
 dco-tt: measure
 	$(SIGNOFF) sim $(CONFIG) dco --corner tt
