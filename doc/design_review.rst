@@ -114,7 +114,7 @@ One reading of the plan alone and one of the first landed circuits, which ran th
      - blocker
      - Single-device binary weights in the header break under 15 mV mismatch: the fine major carry moved by -101 to +100 LSB and 4 of 10 draws opened a gap between bands.
      - Every weight from equal unit cells: 31 thermometer coarse units of at least 4 instances, thermometer upper fine bits, and a proportional bank of equal cells.
-     - Still to come: the header in the tree is binary. The fixed-seed mismatch bench comes with the rebuilt header.
+     - The header is built from equal units (31 coarse units of four 17-fin cells, 15 fine segments of eight 1-fin cells, a bank of 32 proportional cells). The dco_mismatch bench, eight fixed seeds of 15 mV, gives a worst band overlap of 38.4 % with every band above the one below. The fine code is not monotonic where the six lower bits hand over to a segment (worst step -5.16 LSB), which stays open as the row dco_mismatch_monotonic.
    * - R18
      - major
      - A relock can put about 5.4 GHz on the spine during a band search.
@@ -124,7 +124,7 @@ One reading of the plan alone and one of the first landed circuits, which ran th
      - major
      - Gate-switched coarse cells kicked vbias by about 20 mV, so 5 ns sweep segments read unsettled frequencies.
      - Every cell switches in its drain with its gate on vbias, and every sweep checks its own settling.
-     - The coarse and fine cells now switch in the drain. The loop's pre-roll measures its own deck after 40 ns of settling. The two-window sweep and the step-settling figures are still to come.
+     - Every cell switches in its drain or steers its current. The sweep reads each code in two quarters of its segment and fails when they differ by more than 300 ppm, and the dco bench times a one-unit coarse step and a 63-LSB fine step (rows dco_coarse_settle and dco_fine_settle).
    * - R20
      - major
      - The dco sweep aborted at ff with a time step too small at the dco_en code-line inverter.
@@ -134,12 +134,12 @@ One reading of the plan alone and one of the first landed circuits, which ran th
      - major
      - The overlap at the coarse major carry read 10 % at tt from unsettled segments, where settled readings give 44 %.
      - Settled readings, with mismatch as the real threat to overlap.
-     - The dco band_overlap row at every corner. The mismatch run is still to come.
+     - The dco band_overlap row at every corner, from settled readings, and the dco_mismatch bench.
    * - R22
      - minor
      - The output buffer's bench drove the ring node with 1.5 to 1.9 times the ring's real swing.
      - Drive the buffer bench with the levels that the ring bench measures at the same corner.
-     - Still to come in the outbuf bench.
+     - The outbuf bench drives the buffer with the extremes of ph0 that the sweep reads at its own corner.
    * - R23
      - blocker
      - The landed loop bench did not lock at tt, because its preset came from unsettled readings at another step limit and an extrapolated slope, and a noiseless proportional step holds only about 0.5 MHz.
