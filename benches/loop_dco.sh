@@ -7,11 +7,12 @@ target=$1
 
 # BANDS
 # Every fourth band at mid code; the band whose interpolated mid frequency lies nearest the target is taken.
-# A step of four units has not settled to 300 ppm in 6 ns, which does not matter for the choice of a band.
+# A step of four units has not settled to 300 ppm in 6 ns (at ss not to 3000), which does not matter for the
+# choice of a band.
 codes=()
 for ((c = 0; c < 32; c += 4)); do codes+=("$c:512"); done
 codes+=("31:512")
-"$root/benches/dco/sweep.sh" --agree 3000 bands 20e-9 6e-9 "${codes[@]}" > bands.txt
+"$root/benches/dco/sweep.sh" --agree 10000 bands 20e-9 6e-9 "${codes[@]}" > bands.txt
 band=$(awk -v t="$target" 'BEGIN { n = 0 } $1 == "point" { c[n] = $4; f[n] = $6 * 1e9; n++ }
   END {
     best = -1

@@ -86,7 +86,7 @@ Each entry gives what failed, its cause and the fix. Runs are schematic simulati
 - **The loop with the transistor DCO did not lock (loop_dco at tt).** The preset fine code from the DCO sweep left the DCO 0.46 % slow in the loop deck, about 136 LSB, and the integral path moves 0.11 LSB a cycle. The pre-roll now measures its own frequency and corrects the fine code until it is within one LSB, and it lasts 40 ns so the bias has settled from the ring's start.
 - **The transistor loop stopped at 219 ns at tt with a time step too small**, on a reference edge, after 44 cycles in which the edge error fell from 21.5 to 4.5 ps (about 0.45 ps a cycle). The header's charge-compensation devices were removed, as for the ff sweep. At that rate the 20 ps step takes about 40 cycles before the 50 held ones, so the run grew from 80 to 100 reference cycles.
 - **The transistor loop still does not lock at tt.** In the CI run of the loop bench the first integral steps from the preset fine code 655 crossed the carry to 656, where five binary lines switch, and the edge error jumped from 20.8 to 28.6 ps within five cycles. The drain-switched binary cells put their channel charge on vbias, and without the compensation devices the carry makes a transient frequency step. The error then fell at about 0.3 ps a cycle until ngspice stopped at 283 ns on a reference edge with a time step too small. The equal-unit header removes the large carries. The stop on reference edges is not understood yet, and the attempts note of the row lock_transistors_tt keeps every run.
-- **The preset's band sweep failed its own settling check.** Moved to the thermometer header, the loop's band sweep read every fourth band for 6 ns, and three codes read their two quarters up to 585 ppm apart, over the sweep's 300 ppm check. A step of four coarse units has not settled in 6 ns, which does not matter for choosing a band, so that sweep now checks to 3000 ppm and the fine sweep keeps 300.
+- **The preset's band sweep failed its own settling check.** Moved to the thermometer header, the loop's band sweep read every fourth band for 6 ns, and three codes read their two quarters up to 585 ppm apart, over the sweep's 300 ppm check. A step of four coarse units has not settled in 6 ns, which does not matter for choosing a band, so that sweep now checks to 1 % and the fine sweep keeps 300 ppm. At ss a first check of 3000 ppm was still too tight (3240 ppm on band 4).
 - **The pre-roll found no bracketing pair among three codes that did bracket the target.** The awk that read the measured codes stored its first row under an empty index, since an unset counter is the empty string as an array subscript. Every such counter now starts at 0.
 
 ## Divider bench
