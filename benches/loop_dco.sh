@@ -25,8 +25,11 @@ band=$(awk -v t="$target" 'BEGIN { n = 0 } $1 == "point" { c[n] = $4; f[n] = $6 
 
 # FINE CODE AND GAIN
 # Three measured codes in the chosen band; the slope of the two that bracket the target is the DCO gain there.
+# The first code is still drifting by some hundred ppm at the end of the 20 ns warm-up, as the bias settles,
+# so the check is 2000 ppm: these readings only centre the loop deck's own pre-rolls.
 fine_code() {
-  "$root/benches/dco/sweep.sh" "fine$1" 20e-9 8e-9 "$1:384" "$1:512" "$1:640" > "fine$1.txt"
+  "$root/benches/dco/sweep.sh" --agree 2000 "fine$1" 20e-9 8e-9 "$1:384" "$1:512" "$1:640" > "fine$1.txt" ||
+    { echo "the fine sweep of band $1 failed" >&2; echo none; return; }
   awk -v t="$target" '$1 == "point" { f[$5] = $6 * 1e9; r = $7; v = $8 }
     END {
       if (t < f[512]) { lo = 384; hi = 512 } else { lo = 512; hi = 640 }
@@ -35,7 +38,7 @@ fine_code() {
       printf "%d %.6e %.5f %.5f\n", lo + (t - f[lo]) / k + 0.5, k, v, r }' "fine$1.txt"
 }
 read -r fine kdco vbias vddr <<< "$(fine_code "$band")"
-[ "$fine" != none ] || { echo "the DCO gain in band $band is not positive" >&2; exit 1; }
+[ "$fine" != none ] || { echo "no fine code from band $band" >&2; exit 1; }
 if [ "$fine" -lt 160 ] || [ "$fine" -gt 863 ]; then
   if [ "$fine" -lt 160 ]; then band=$((band - 1)); else band=$((band + 1)); fi
   read -r fine kdco vbias vddr <<< "$(fine_code "$band")"
