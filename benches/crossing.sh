@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
-# DCO, bias and output buffer while the code crosses a coarse band boundary upward and downward, at the boundary
-# nearest 4 GHz and at the coarse major carry. Prints half_period_pct, the shortest spine half-period in any
-# crossing window as a share of the mean period in that window.
+# DCO, bias and output buffer while the code crosses a coarse band boundary upward and downward, at the boundaries
+# nearest 4.0 GHz and 2.5 GHz. Prints half_period_pct, the shortest spine half-period in any crossing window as a
+# share of the mean period in that window.
 set -euo pipefail
 root=$PWD
 measure=$root/build/bin/flebo-measure
@@ -9,44 +9,64 @@ measure=$root/build/bin/flebo-measure
 cd "${SIGNOFF_DIR:?run this through signoff}"
 vdd=$SIGNOFF_VDD
 
-target=4e9
-band_step=656                 # fine LSB a coarse step, the handover offset (1023 LSB are 1.56 steps)
-top=895                       # an eighth of the fine range below full scale, where the handover steps up
-bottom=128                    # and above zero, where it steps down
-carry=15                      # coarse 01111 to 10000
+targets=(4.0e9 2.5e9)         # the ends of the output range, the first one crossed first
+band_step=544                 # fine LSB a coarse unit: 68 fins against an eighth of a fin
+top=895                       # the last code before the handover up, which the integral takes at 896
+bottom=128                    # the last code before the handover down, at 127
 search_warmup=12e-9           # the bias and vddr settle from the operating point
 warmup=10e-9                  # with vbias and vddr preset from the search
 hold=4e-9                     # each code after a crossing
-settle=8e-9                   # after the jump to the major carry, which is no crossing and is not measured
+settle=8e-9                   # after the jump to the second boundary, which is no crossing and is not measured
 
 # CODE LINES
-# Everything that depends on the header's code lines is in this section. codelines START:COARSE:FINE ...
-# writes a PWL source a line that holds its complement, switching in 10 ps at each start time, the kit
-# inverter that drives the line as in the loop deck, and the DCO instance.
-coarse_lines=(coarse4 coarse3 coarse2 coarse1 coarse0)
-fine_lines=(fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0)
+# Everything that depends on the header's code lines is in this section. codelines START:BAND:FINE ... writes, for a
+# line that changes between segments, a PWL source that holds its complement and switches in 10 ps at each start time
+# into the kit inverter that drives the line in the loop deck. A line that holds one level throughout is a DC source
+# through 2 kohm, about that inverter's output resistance, as in the DCO sweep, because 85 kit inverters would double
+# the CPU time. The proportional bank and the dither cell stay off.
+lines=()
+for ((i = 0; i < 31; i++)); do lines+=("ct$i"); done
+for ((i = 0; i < 15; i++)); do lines+=("ft$i"); done
+for i in 5 4 3 2 1 0; do lines+=("fl$i"); done
+lines+=(dith)
+for ((i = 0; i < 32; i++)); do lines+=("pp$i"); done
+
+# level LINE BAND FINE gives 1 when the line is high
+level() {
+  case $1 in
+    ct*) (( ${1#ct} < $2 )) && echo 1 || echo 0 ;;
+    ft*) (( ${1#ft} < $3 / 64 )) && echo 1 || echo 0 ;;
+    fl*) echo $(( ($3 >> ${1#fl}) & 1 )) ;;
+    *) echo 0 ;;
+  esac
+}
+
 codelines() {
-  local line bit value level previous out segment start coarse fine
-  for line in "${coarse_lines[@]}" "${fine_lines[@]}"; do
-    bit=${line//[a-z]/}
-    out="" previous=""
+  local line value out previous segment start band fine changed
+  for line in "${lines[@]}"; do
+    out="" previous="" changed=0
     for segment in "$@"; do
-      IFS=: read -r start coarse fine <<< "$segment"
-      if [[ $line == coarse* ]]; then value=$coarse; else value=$fine; fi
-      level=$(awk -v v="$value" -v b="$bit" -v s="$vdd" 'BEGIN { print (int(v / 2^b) % 2) ? 0 : s }')
+      IFS=: read -r start band fine <<< "$segment"
+      value=$(level "$line" "$band" "$fine")
       if [ -z "$previous" ]; then
-        out="0 $level"
-      elif [ "$level" != "$previous" ]; then
-        out="$out $start $previous $(awk -v t="$start" 'BEGIN { printf "%.6e", t + 10e-12 }') $level"
+        out="0 $(awk -v a="$value" -v s="$vdd" 'BEGIN { print (1 - a) * s }')"
+      elif [ "$value" != "$previous" ]; then
+        changed=1
+        out="$out $(awk -v t="$start" -v a="$previous" -v b="$value" -v s="$vdd" \
+          'BEGIN { printf "%.6e %g %.6e %g", t, (1 - a) * s, t + 10e-12, (1 - b) * s }')"
       fi
-      previous=$level
+      previous=$value
     done
-    echo "Vn_$line n_$line 0 PWL($out)"
-    echo "Xl_$line n_$line $line vddi 0 codeline"
+    if [ $changed -eq 1 ]; then
+      echo "Vn_$line n_$line 0 PWL($out)"
+      echo "Xl_$line n_$line $line vddi 0 codeline"
+    else
+      echo "Vs_$line s_$line 0 {$previous*vdd}"
+      echo "Rs_$line s_$line $line {2k*rscale}"
+      echo "Cw_$line $line 0 {1f*wire*cscale}"
+    fi
   done
-  echo "Vn_dith n_dith 0 {vdd}"
-  echo "Xl_dith n_dith dith vddi 0 codeline"
-  echo "Xdco vdd 0 dco_en ${coarse_lines[*]} ${fine_lines[*]} dith vbias ph4 ph3 ph2 ph1 ph0 dco"
+  echo "Xdco vdd 0 dco_en ${lines[*]} vbias ph4 ph3 ph2 ph1 ph0 dco" | fold -s -w 118 | sed '2,$s/^/+ /'
 }
 
 # DECK
@@ -124,7 +144,7 @@ spice() {
 # value of a column of NAME.dat at the last row before a time
 sample() { awk -v t="$3" -v c="$2" 'NR == 1 { for (i = 1; i <= NF; i++) if ($i == c) k = i; next } $1 <= t { v = $k } END { if (!k || v == "") exit 1; print v }' "$1.dat"; }
 
-# BOUNDARY NEAREST THE TARGET
+# BOUNDARIES NEAREST THE TARGETS
 # Every fourth band at the upper handover code, 3 ns a code after the warm-up, each read over its last 1.2 ns.
 # ln f is interpolated over the bands between.
 probe=(0 4 8 12 16 20 24 28 31)
@@ -141,33 +161,39 @@ for ((k = 0; k < ${#probe[@]}; k++)); do
   [ -n "$freq" ] || { echo "no frequency for band ${probe[k]} in the search" >&2; exit 1; }
   echo "${probe[k]} $freq $(sample search 'v(vbias)' "$to") $(sample search 'v(xdco.vddr)' "$to")"
 done > search.txt
-read -r band vbias vddr <<< "$(awk -v t=$target '{ c[n] = $1; f[n] = log($2 * 1e9); v[n] = $3; r[n] = $4; n++ }
-  END {
-    if (n < 9) exit 1
-    for (k = 1; k < n; k++) if (f[k] <= f[k - 1]) exit 1
-    best = -1
-    for (b = 0; b < 31; b++) {
-      k = 0; while (k < n - 2 && c[k + 1] < b) k++
-      m = f[k] + (f[k + 1] - f[k]) * (b - c[k]) / (c[k + 1] - c[k])
-      if (best < 0 || (m - log(t))^2 < dist) { best = b; dist = (m - log(t))^2; near = (b - c[k] < c[k + 1] - b) ? k : k + 1 }
-    }
-    printf "%d %.5f %.5f\n", best, v[near], r[near] }' search.txt)" \
-  || { echo "the band search read no rising set of frequencies" >&2; exit 1; }
+boundaries=()
+for target in "${targets[@]}"; do
+  boundary=$(awk -v t="$target" 'BEGIN { n = 0 } { c[n] = $1; f[n] = log($2 * 1e9); v[n] = $3; r[n] = $4; n++ }
+    END {
+      if (n < 9) exit 1
+      for (k = 1; k < n; k++) if (f[k] <= f[k - 1]) exit 1
+      best = -1
+      for (b = 0; b < 31; b++) {
+        k = 0; while (k < n - 2 && c[k + 1] < b) k++
+        m = f[k] + (f[k + 1] - f[k]) * (b - c[k]) / (c[k + 1] - c[k])
+        if (best < 0 || (m - log(t))^2 < dist) { best = b; dist = (m - log(t))^2; near = (b - c[k] < c[k + 1] - b) ? k : k + 1 }
+      }
+      printf "%d %.5f %.5f\n", best, v[near], r[near] }' search.txt) \
+    || { echo "the band search read no rising set of frequencies" >&2; exit 1; }
+  boundaries+=("$boundary")
+done
+read -r band_high vbias vddr <<< "${boundaries[0]}"
+read -r band_low _ _ <<< "${boundaries[1]}"
+[ "$band_high" -ne "$band_low" ] || { echo "both targets fall at boundary $band_high" >&2; exit 1; }
 
 # CROSSING
-# Upward handover, a fine step down to the lower handover code, downward handover; then the same at the major carry
-# unless the boundary near the target is the carry itself. vbias and vddr start where the search read them.
+# At each boundary b: the upward handover from b:895 to b+1:352, a fine step down to the lower handover code, and
+# the downward handover from b+1:128 to b:671. The boundary near 4.0 GHz comes first, with vbias and vddr preset
+# where the search read them, and the jump to the other boundary is given time to settle.
 tabulate() { awk -v w=$warmup -v h=$hold -v s=$settle "BEGIN { printf \"%.6e\", $1 }"; }
-segments=("0:$band:$top" "$(tabulate w):$((band + 1)):$((top - band_step))"
-  "$(tabulate w+h):$((band + 1)):$bottom" "$(tabulate w+2*h):$band:$((bottom + band_step))")
-windows=("up_near $(tabulate w-1e-9) $(tabulate w+h)" "down_near $(tabulate w+2*h-1e-9) $(tabulate w+3*h)")
-tstop=$(tabulate w+3*h)
-if [ "$band" -ne $carry ]; then
-  segments+=("$(tabulate w+3*h):$carry:$top" "$(tabulate w+3*h+s):$((carry + 1)):$((top - band_step))"
-    "$(tabulate w+4*h+s):$((carry + 1)):$bottom" "$(tabulate w+5*h+s):$carry:$((bottom + band_step))")
-  windows+=("up_carry $(tabulate w+3*h+s-1e-9) $(tabulate w+4*h+s)" "down_carry $(tabulate w+5*h+s-1e-9) $(tabulate w+6*h+s)")
-  tstop=$(tabulate w+6*h+s)
-fi
+up=$((top + 1 - band_step)) down=$((bottom - 1 + band_step))
+segments=("0:$band_high:$top" "$(tabulate w):$((band_high + 1)):$up"
+  "$(tabulate w+h):$((band_high + 1)):$bottom" "$(tabulate w+2*h):$band_high:$down"
+  "$(tabulate w+3*h):$band_low:$top" "$(tabulate w+3*h+s):$((band_low + 1)):$up"
+  "$(tabulate w+4*h+s):$((band_low + 1)):$bottom" "$(tabulate w+5*h+s):$band_low:$down")
+windows=("up_high $(tabulate w-1e-9) $(tabulate w+h)" "down_high $(tabulate w+2*h-1e-9) $(tabulate w+3*h)"
+  "up_low $(tabulate w+3*h+s-1e-9) $(tabulate w+4*h+s)" "down_low $(tabulate w+5*h+s-1e-9) $(tabulate w+6*h+s)")
+tstop=$(tabulate w+6*h+s)
 deck crossing "$tstop" "v(vbias)=$vbias v(xdco.vddr)=$vddr" "${segments[@]}" > crossing.sp
 spice crossing
 
@@ -184,6 +210,7 @@ for window in "${windows[@]}"; do
   worst=$(awk -v a="$share" -v b="$worst" 'BEGIN { print (b == "" || a < b) ? a : b }')
 done
 echo "half_period_pct = $worst"
-echo "boundary_band = $band"
+echo "boundary_band_high = $band_high"
+echo "boundary_band_low = $band_low"
 awk '{ printf "search_ghz_band%d = %s\n", $1, $2 }' search.txt
 echo "cpu_s = $(cat search.cpu crossing.cpu | awk '{ s += $1 + $2 } END { print s }')"
