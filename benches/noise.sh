@@ -69,11 +69,11 @@ tail_mean() { awk -v c="$2" -v t="$3" 'NR == 1 { for (i = 1; i <= NF; i++) if ($
 frequency() { "$measure" period --file "$1" --signal "v(${stage_ports[out]})" --threshold "$2" --from "$3" --to "$4" | awk '$1 == "freq_ghz" { printf "%.6e\n", $3 * 1e9 }'; }
 
 # CODE SEARCH
-# Bands are about 3.5 % apart and the fine range spans about 1.6 bands. The band is set at mid fine code, then the
+# Bands are about 2.3 % apart near 4 GHz and a band is 544 fine LSB. The band is set at mid fine code, then the
 # fine code by secant steps. A code within 0.25 % of the target is taken, which moves no noise figure.
 # Each run starts from the last one's vddr and vbias, yet at ss the frequency still rose by 0.45 % within one 16 ns
 # run, so a secant slope far from the expected one is taken as drift and the expected slope is used instead.
-band=14 fine=512
+band=15 fine=512
 ic_vddr=$(awk -v v="$vdd" 'BEGIN { print 0.46 * v }') ic_vbias=$(awk -v v="$vdd" 'BEGIN { print 0.34 * v }')
 search_ns=20
 near() { awk -v f="$1" -v t="$target" 'BEGIN { exit !((f - t)^2 < (2.5e-3 * t)^2) }'; }
@@ -88,14 +88,14 @@ for attempt in 1 2 3 4 5 6 7; do
   [ -n "$freq" ] || { echo "no oscillation in search run $attempt" >&2; exit 1; }
   echo "search $attempt: band $band, fine $fine, $freq Hz" >&2
   near "$freq" && break
-  slope=$(awk -v f="$freq" 'BEGIN { printf "%.6e", f * 0.035 * 1.6 / 1023 }')
+  slope=$(awk -v f="$freq" 'BEGIN { printf "%.6e", f * 0.023 / 544 }')
   if [ -n "$last_fine" ] && [ "$last_fine" != "$fine" ]; then
     slope=$(awk -v a="$freq" -v b="$last_freq" -v m="$fine" -v n="$last_fine" -v e="$slope" \
       'BEGIN { k = (a - b) / (m - n); printf "%.6e", (k > e / 3 && k < 3 * e) ? k : e }')
   fi
   next=$(awk -v t="$target" -v f="$freq" -v k="$slope" -v c="$fine" 'BEGIN { printf "%d", c + (t - f) / k + ((t > f) ? 0.5 : -0.5) }')
   if [ "$next" -lt 32 ] || [ "$next" -gt 991 ]; then
-    shift_bands=$(awk -v t="$target" -v f="$freq" -v c="$fine" 'BEGIN { b = log(t / f) / log(1.035) - (512 - c) / 640; printf "%d", (b > 0) ? b + 0.5 : b - 0.5 }')
+    shift_bands=$(awk -v t="$target" -v f="$freq" -v c="$fine" 'BEGIN { b = log(t / f) / log(1.023) - (512 - c) / 544; printf "%d", (b > 0) ? b + 0.5 : b - 0.5 }')
     [ "$shift_bands" -ne 0 ] || shift_bands=$(( next < 32 ? -1 : 1 ))
     band=$((band + shift_bands)) fine=512 last_fine="" last_freq=""
     [ "$band" -ge 0 ] && [ "$band" -le 31 ] || { echo "no band reaches $target Hz" >&2; exit 1; }

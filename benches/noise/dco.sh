@@ -5,27 +5,46 @@
 stage=xdco.xs2
 declare -A stage_ports=([in]=ph1 [out]=ph2 [vddr]=xdco.vddr [vss]=0)
 
-# One static source and kit inverter a code line, each source holding the complement of its bit.
+# HEADER LINES
+# Every code line holds one level, so each is a DC source through 2 kohm, about the output resistance of the kit
+# inverter that drives it in the loop deck, as in the DCO sweep. 85 kit inverters would cost more CPU time than the
+# ring. The enables keep their kit inverters. The proportional bank and the dither cell are off.
+code_ports=""
+for ((i = 0; i < 31; i++)); do code_ports+="ct$i "; done
+for ((i = 0; i < 15; i++)); do code_ports+="ft$i "; done
+for i in 5 4 3 2 1 0; do code_ports+="fl$i "; done
+code_ports+="dith"
+for ((i = 0; i < 32; i++)); do code_ports+=" pp$i"; done
+
+# level LINE BAND FINE gives 1 when the line is high
+code_level() {
+  case $1 in
+    ct*) (( ${1#ct} < $2 )) && echo 1 || echo 0 ;;
+    ft*) (( ${1#ft} < $3 / 64 )) && echo 1 || echo 0 ;;
+    fl*) echo $(( ($3 >> ${1#fl}) & 1 )) ;;
+    *) echo 0 ;;
+  esac
+}
+
 code_lines() {
-  local band=$1 fine=$2 bit
-  line() {
-    local level='{vdd}'
-    [ "$2" -eq 1 ] && level=0
-    echo "Vn_$1 n_$1 0 $level"
-    echo "Xl_$1 n_$1 $1 vddi 0 noise_codeline"
-  }
+  local band=$1 fine=$2 line
   echo ".subckt noise_codeline in out vddi vss"
   echo "Xinv vss vddi in out INVx1_ASAP7_75t_SL"
   echo "Cw_out out vss {1f*wire*cscale}"
   echo ".ends"
-  line dco_en 1
-  line bias_en 1
-  line dith 0
-  for bit in 4 3 2 1 0; do line "coarse$bit" $(((band >> bit) & 1)); done
-  for bit in 9 8 7 6 5 4 3 2 1 0; do line "fine$bit" $(((fine >> bit) & 1)); done
+  for line in dco_en bias_en; do
+    echo "Vn_$line n_$line 0 0"
+    echo "Xl_$line n_$line $line vddi 0 noise_codeline"
+  done
+  for line in $code_ports; do
+    echo "Vs_$line s_$line 0 {$(code_level "$line" "$band" "$fine")*vdd}"
+    echo "Rs_$line s_$line $line {2k*rscale}"
+    echo "Cw_$line $line 0 {1f*wire*cscale}"
+  done
 }
 
-code_ports="coarse4 coarse3 coarse2 coarse1 coarse0 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 dith"
+# an instance line folded to the deck's width
+folded() { echo "$1" | fold -s -w 118 | sed '2,$s/^/+ /'; }
 
 # Running DCO: dco_lines BAND FINE
 # The DCO has its own supply, so i(vdco) is the ring and header alone. The output buffer is left out
@@ -35,7 +54,7 @@ dco_lines() {
   echo "Vdco vdd_dco 0 {vdd}"
   echo "Vif vddi 0 {vdd}"
   code_lines "$1" "$2"
-  echo "Xdco vdd_dco 0 dco_en $code_ports vbias ph4 ph3 ph2 ph1 ph0 dco"
+  folded "Xdco vdd_dco 0 dco_en $code_ports vbias ph4 ph3 ph2 ph1 ph0 dco"
   echo "Xbias vdd 0 bias_en vbias bias"
   echo "Cbuf ph0 0 {0.23f*cscale}"
 }
@@ -46,7 +65,7 @@ header_lines() {
   echo "Vana vdd 0 {vdd}"
   echo "Vif vddi 0 {vdd}"
   code_lines "$1" "$2"
-  echo "Xdac vdd vddr dco_en $code_ports vbias dco_dac"
+  folded "Xdac vdd vddr dco_en $code_ports vbias dco_dac"
   echo "Vring vddr 0 $3 ac 1"
   if [ -n "${4:-}" ]; then
     echo "Vbias vbias 0 $4"
