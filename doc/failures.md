@@ -97,12 +97,16 @@ Each entry gives what failed, its cause and the fix. Runs are schematic simulati
 - **The coarse major carry steps the phase by 90 to 240 ps.** At tt the handover from band 15 to band 16 dips vddr by about 30 mV for about 1 ns and stretches the spine half-periods for about 3 ns, the longest by 28 %, which adds up to 160 ps. At ff the way down shortens a half-period by 14 % (69 ps of phase), and that sets the ff figure of the half_period row (43.6 %). The likely cause, not probed, is the skew between the coarse lines, since the large coarse4 switch changes state more slowly than the four smaller ones. The row still holds. The thermometer coarse code, which steps one unit a band, removes the carry.
 - **The band search stopped at ff, -40 C.** It ran through the DCO sweep script, whose deck (5 ps step limit) stopped on the dco_en line driver, as in R20 of the design review. The bench now writes its own search deck with a 2 ps limit, which runs at ff.
 
+- **The bench could not run on the equal-unit header.** It drove the binary lines coarse4 to coarse0 and fine9 to fine0, which the header no longer has. It now drives ct0 to ct30, ft0 to ft14, fl5 to fl0, dith and pp0 to pp31, with a kit inverter only on the lines that switch in the deck. The handover offset went from 656 to 544 LSB, and since the major carry is gone the second pair of crossings moved to the boundary nearest 2.5 GHz.
+- **The boundary search dropped the band 0 probe.** Its awk script stored the probes under a counter that started unset, so the first one went under an empty key and band 0 read as 0 Hz. Near 4 GHz nothing changed, but the first run at tt took boundary 4 for 2.5 GHz where band 2 is nearest (band 4 at fine 895 is 2.85 GHz). The counter now starts at 0.
+
 ## Noise bench
 
 - **The bench stopped on its first code search run.** The log check took the operating point's note of a singular matrix at the thermal node of the dither compensation device (Nqd, no self-heating) for an error. The check now looks only for errors, aborts and a step too small, and reads the last time point of every transient.
 - **Ring device fits failed by 98 %.** The varactors' gate current noise, measured in the gate because their source and drain are one node, rises as f^2 above about 100 MHz. It stays below 1e-25 A^2/Hz up to 10 GHz, four orders under the switching devices, so the ring spectra are now fitted up to 100 MHz, and a misfit is judged against the highest density the source shows over the cycle.
 - **A ring transient cost 7.3 s of CPU a simulated ns.** The output buffer took a third and the kit inverters on the code lines half of the rest at a 1 ps step. The bench leaves the buffer out, puts its 0.23 fF input load on ph0 and runs at a 2 ps step, which gave about 2.4 s a ns in a 5 ns trial at tt.
 - **Figure of merit -133.8 dB at tt against the plan's -146 dB.** The bias reference puts about 23 nV/rtHz on vbias at 1 MHz, which the header turns into 2 nA/rtHz of ring current. That is 99.8 % of the white and of the 1/f phase noise, while the ring and header devices alone give -161.3 dB. Not fixed in the circuits yet: the bias path needs about 12 dB less noise, and *Ring DCO phase noise* lists how.
+- **The bench could not run on the equal-unit header.** It drove the binary lines of the first header. It now holds every code line of the new header at its level through 2 kohm, as the DCO sweep does, and its code search starts from band 15 with bands 2.3 % and 544 LSB apart instead of 3.5 % and 640 LSB. The new header made the ring transients 3.6 times slower (10.4 s of CPU a simulated ns at tt), so the run took 40 minutes of wall time on a loaded machine and the bench's time-out went from 60 to 90 minutes. The figure of merit at tt moved from -133.8 to -133.9 dB.
 
 ## Loop model
 

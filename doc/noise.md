@@ -1,12 +1,12 @@
 # Ring DCO phase noise
 
-The noise bench (bench `noise`, `benches/noise.sh`) estimates the phase noise of the ring DCO near 4.0 GHz from the schematic of the ring, the current-DAC header and the bias reference. ngspice has no periodic noise analysis and its devices are silent in a transient, so every figure here is an estimate from simulated impulse sensitivities and device noise. None is a measurement of random jitter.
+The noise bench (bench `noise`, `benches/noise.sh`) estimates the phase noise of the ring DCO near 4.0 GHz from the schematic of the ring, the equal-unit current-DAC header and the bias reference. ngspice has no periodic noise analysis and its devices are silent in a transient, so every figure here is an estimate from simulated impulse sensitivities and device noise. None is a measurement of random jitter.
 
 ## Method
 
 The bench runs in three steps at the signoff corner.
 
-- **Code.** Short transients (20 ns each, at most seven) find a band and fine code within 0.25 % of 4.0 GHz. The band is chosen at mid fine code, then the fine code by secant steps.
+- **Code.** Short transients (20 ns each, at most seven) find a band and fine code within 0.25 % of 4.0 GHz. The band is chosen at mid fine code, then the fine code by secant steps. Every header code line is a DC source through 2 kohm with its 1 fF wire load, as in the DCO sweep, and the proportional bank and the dither cell are off. The enables keep their kit inverters.
 - **Impulse sensitivity.** Two transients at that code differ only in the sign of 104 charge kicks of 5 fC, each a 2 ps current pulse, about 1 % of q_max on a ring node. Stage 2 is probed: its output (ph2), the front inverter node (x) and both boost nodes (p, q) get 24 kicks each, 6 cycles apart and stepping through the cycle, and vddr gets 8 kicks 16 cycles apart. The two runs match up to the first kick, and the growth of their timing difference across each kick gives that kick's phase step. Using both signs cancels the even-order part of the response.
 - **Device noise.** Each of the 11 devices of stage 2 is copied into a fixture for each of 24 bias points of the cycle, with every terminal held by a source at its voltage from the transient, and `.noise` gives its noise current (in the drain, or in the gate where source and drain are one node, as in the varactors and the load). The header is run through `.noise` up to 1 GHz with vddr held at its running level, once with the bias reference and once with a noiseless vbias at the bias reference's own operating point. The difference is the bias reference's share. These runs use the default sparse solver.
 
@@ -16,40 +16,42 @@ The figure of merit is FOM = L(1 MHz) + 10 log10(P / 1 mW) - 20 log10(f0 / 1 MHz
 
 ## Results
 
-All figures come from the schematic, in runs of `signoff sim signoff/flebo.toml noise --corner C --out /tmp/runs/noise-C-3` (C = tt, ss, ff) on this branch. They are estimates from device noise, as described above.
+All figures come from the schematic and are estimates from device noise, as described above. The first column is the equal-unit header, in the run `signoff sim signoff/flebo.toml noise --corner tt --out /tmp/runs/ports-noise-tt`. The other three come from the first header, with binary coarse and fine codes, in runs `--out /tmp/runs/noise-C-3` (C = tt, ss, ff). That header's lines no longer exist, so those runs cannot be repeated. The ss and ff corners have not been run on the equal-unit header.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| Code (band, fine) | 14, 663 | 19, 785 | 13, 430 |
-| Frequency (GHz) | 3.998 | 3.999 | 4.003 |
-| Ring and header power (mW) | 8.69 | 9.02 | 8.96 |
-| L at 100 kHz (dBc/Hz) | -45.3 | -52.2 | -44.3 |
-| L at 1 MHz (dBc/Hz) | -71.2 | -78.3 | -69.6 |
-| L at 10 MHz (dBc/Hz) | -93.7 | -101.4 | -91.2 |
-| Figure of merit (dB) | -133.8 | -140.8 | -132.1 |
-| Figure of merit, ring and header devices alone (dB) | -161.3 | -160.5 | -160.6 |
-| L at 1 MHz from the ring devices (dBc/Hz) | -100.4 | -99.5 | -100.8 |
-| L at 1 MHz from the header devices (dBc/Hz) | -103.5 | -103.2 | -101.4 |
-| L at 1 MHz from the bias reference (dBc/Hz) | -71.2 | -78.4 | -69.6 |
-| White coefficient (rad^2 Hz) | 1.03e5 | 1.90e4 | 1.63e5 |
-| Flicker coefficient (rad^2 Hz^2) | 4.88e10 | 1.02e10 | 5.77e10 |
-| 1/f^3 corner (kHz) | 474 | 537 | 355 |
-| Period jitter of the white part (fs rms) | 898 | 386 | 1126 |
-| DCO noise through a 4 MHz high-pass, 10 kHz to 125 MHz (ps rms) | 9.06 | 3.94 | 11.08 |
-| White share: ring, header, bias (%) | 0.16, 0.04, 99.80 | 1.05, 0.41, 98.53 | 0.10, 0.05, 99.85 |
-| Flicker share: ring, header, bias (%) | 0.03, 0.10, 99.87 | 0.21, 0.18, 99.61 | 0.02, 0.10, 99.88 |
-| Gamma rms (ph2, x, p, q) | 1.02, 0.29, 0.26, 0.12 | 1.00, 0.18, 0.18, 0.11 | 1.01, 0.39, 0.31, 0.15 |
-| Gamma dc (ph2, x, p, q) | 0.41, 0.15, 0.21, 0.05 | 0.34, 0.07, 0.13, 0.04 | 0.32, 0.25, 0.25, 0.04 |
-| ISF of vddr (rad/pC) | 1.20 | 0.75 | 1.41 |
-| Worst fit error (% of a source's peak) | 10.8 | 4.0 | 14.0 |
-| CPU, sum of the ngspice runs (s) | 1234 | 1793 | 1176 |
-| Wall time with two runs side by side (s) | 705 | 1090 | 713 |
+| Figure | tt | tt, binary header | ss, binary header | ff, binary header |
+|---|---|---|---|---|
+| Code (band, fine) | 15, 395 | 14, 663 | 19, 785 | 13, 430 |
+| Frequency (GHz) | 4.003 | 3.998 | 3.999 | 4.003 |
+| Ring and header power (mW) | 8.74 | 8.69 | 9.02 | 8.96 |
+| L at 100 kHz (dBc/Hz) | -45.4 | -45.3 | -52.2 | -44.3 |
+| L at 1 MHz (dBc/Hz) | -71.3 | -71.2 | -78.3 | -69.6 |
+| L at 10 MHz (dBc/Hz) | -93.8 | -93.7 | -101.4 | -91.2 |
+| Figure of merit (dB) | -133.9 | -133.8 | -140.8 | -132.1 |
+| Figure of merit, ring and header devices alone (dB) | -161.3 | -161.3 | -160.5 | -160.6 |
+| L at 1 MHz from the ring devices (dBc/Hz) | -100.4 | -100.4 | -99.5 | -100.8 |
+| L at 1 MHz from the header devices (dBc/Hz) | -103.6 | -103.5 | -103.2 | -101.4 |
+| L at 1 MHz from the bias reference (dBc/Hz) | -71.3 | -71.2 | -78.4 | -69.6 |
+| White coefficient (rad^2 Hz) | 1.01e5 | 1.03e5 | 1.90e4 | 1.63e5 |
+| Flicker coefficient (rad^2 Hz^2) | 4.81e10 | 4.88e10 | 1.02e10 | 5.77e10 |
+| 1/f^3 corner (kHz) | 474 | 474 | 537 | 355 |
+| Period jitter of the white part (fs rms) | 889 | 898 | 386 | 1126 |
+| DCO noise through a 4 MHz high-pass, 10 kHz to 125 MHz (ps rms) | 8.96 | 9.06 | 3.94 | 11.08 |
+| White share: ring, header, bias (%) | 0.17, 0.04, 99.79 | 0.16, 0.04, 99.80 | 1.05, 0.41, 98.53 | 0.10, 0.05, 99.85 |
+| Flicker share: ring, header, bias (%) | 0.03, 0.10, 99.87 | 0.03, 0.10, 99.87 | 0.21, 0.18, 99.61 | 0.02, 0.10, 99.88 |
+| Gamma rms (ph2, x, p, q) | 1.03, 0.27, 0.26, 0.12 | 1.02, 0.29, 0.26, 0.12 | 1.00, 0.18, 0.18, 0.11 | 1.01, 0.39, 0.31, 0.15 |
+| Gamma dc (ph2, x, p, q) | 0.41, 0.15, 0.21, 0.05 | 0.41, 0.15, 0.21, 0.05 | 0.34, 0.07, 0.13, 0.04 | 0.32, 0.25, 0.25, 0.04 |
+| ISF of vddr (rad/pC) | 1.20 | 1.20 | 0.75 | 1.41 |
+| Worst fit error (% of a source's peak) | 10.9 | 10.8 | 4.0 | 14.0 |
+| CPU, sum of the ngspice runs (s) | 4296 | 1234 | 1793 | 1176 |
+| Wall time with two runs side by side (s) | 2367 | 705 | 1090 | 713 |
+
+At tt the equal-unit header moves no phase noise figure by more than 0.1 dB and no coefficient or jitter figure by more than 2 %. Its devices give the same share as the binary header's, and the bias reference still sets the phase noise.
 
 The loop model takes the white and flicker coefficients, S_phi(f) = white/f^2 + flicker/f^3, and the shares. Note that from about 10 MHz up the bias reference's noise is rolled off by the 1 pF on vbias, which the coefficients do not follow, so a model built on them overstates the DCO noise there. The L and jitter figures use the bias spectrum itself.
 
-Two checks hold the ISF to the DC behaviour of the DCO. The ISF of vddr is flat, as a node with 60 pF of decoupling should be: at tt seven of its eight kicks read 1.17 to 1.20 rad/pC, and the first reads 1.31 rad/pC because it also carries the tail of the last kick on q. At tt it also matches the fine code: the search read 189 kHz per LSB between codes 512 and 663 of band 14, and with an LSB of about 0.95 uA that is 2 pi x 2.0e11 Hz/A, or 1.25 rad/pC against the 1.20 rad/pC from the kicks.
+Two checks hold the ISF to the DC behaviour of the DCO. The ISF of vddr is flat, as a node with 60 pF of decoupling should be: on the binary header at tt seven of its eight kicks read 1.17 to 1.20 rad/pC, and the first reads 1.31 rad/pC because it also carries the tail of the last kick on q. It also matches the fine code. In the equal-unit run at tt the two search transients read 4.0196 GHz at 15:512 and 4.0001 GHz at 15:395, and their mean supply currents over the last 8 ns differ by 109.1 uA (0.93 uA an LSB). That is 2 pi x 1.79e11 Hz/A, or 1.13 rad/pC against the 1.20 rad/pC from the kicks. We computed this from the run's search waveforms by hand, and the bench does not print it.
 
-Two more runs at tt, from copies of the bench with one setting changed, test the kicks themselves. They are not part of the bench.
+Two more runs at tt on the binary header, from copies of the bench with one setting changed, test the kicks themselves. They are not part of the bench.
 
 | Setting | FOM (dB) | Ring and header alone (dB) | L at 1 MHz, ring devices (dBc/Hz) | ISF rms, ph2 and q (rad/pC) |
 |---|---|---|---|---|
@@ -61,17 +63,17 @@ With half the charge every ISF mean moves by under 0.6 %, while the rms values r
 
 ## Against the budget
 
-The ring as built, with its header and bias reference, misses the plan's budget of -146 dB at every corner: -133.8 dB at tt, -140.8 dB at ss and -132.1 dB at ff. The DCO's own noise through a 4 MHz high-pass is 9.1 ps at tt against the 3.9 ps that the jitter budget gives it, so the jitter row would miss as built too.
+The ring as built, with its header and bias reference, misses the plan's budget of -146 dB: -133.9 dB at tt with the equal-unit header, and -133.8 dB at tt, -140.8 dB at ss and -132.1 dB at ff with the binary one. The DCO's own noise through a 4 MHz high-pass is 9.0 ps at tt against the 3.9 ps that the jitter budget gives it, so the jitter row would miss as built too.
 
-The ring is not the cause. Its devices and the header's give -161.3 dB at tt without the bias reference, 15 dB better than the budget, and -160.5 dB at ss and -160.6 dB at ff. The bias reference carries 99.8 % of the white and of the 1/f phase noise at tt.
+The ring is not the cause. Its devices and the header's give -161.3 dB at tt without the bias reference, 15 dB better than the budget (and -160.5 dB at ss and -160.6 dB at ff on the binary header). The bias reference carries 99.8 % of the white and 99.9 % of the 1/f phase noise at tt.
 
-- The header with the bias reference puts 2.0 nA/rtHz at 1 MHz and 1.5 nA/rtHz at 10 MHz into a ring current of 12.4 mA (run noise-tt-3).
-- A separate `.noise` of the same header deck at tt (band 14, fine 200), with v(vbias) as its output, gave 23 nV/rtHz on vbias at 1 MHz and 17 nV/rtHz at 10 MHz. The ratio of the two spectra puts the header's transconductance at about 87 mS.
+- The header with the bias reference puts 2.0 nA/rtHz at 1 MHz and 1.5 nA/rtHz at 10 MHz into a ring current of 12.5 mA (run ports-noise-tt, and the same on the binary header in noise-tt-3). The header alone puts 49 pA/rtHz at 1 MHz.
+- A separate `.noise` of the binary header's deck at tt (band 14, fine 200), with v(vbias) as its output, gave 23 nV/rtHz on vbias at 1 MHz and 17 nV/rtHz at 10 MHz. The ratio of the two spectra puts the header's transconductance at about 87 mS.
 - At 1.20 rad/pC on vddr, 2.0 nA/rtHz gives -71.2 dBc/Hz at 1 MHz.
 
-To meet -146 dB at 8.7 mW and 4.0 GHz, L(1 MHz) must reach -83.4 dBc/Hz. With the ring and header devices at -98.7 dBc/Hz, the bias reference may add at most -83.5 dBc/Hz, which is 12.3 dB below its present share. The same cut is needed from 4 to 20 MHz, where the loop passes the DCO noise.
+To meet -146 dB at 8.7 mW and 4.0 GHz, L(1 MHz) must reach -83.4 dBc/Hz. With the ring and header devices at -98.7 dBc/Hz, the bias reference may add at most -83.5 dBc/Hz, which is 12.2 dB below its present share at tt. The same cut is needed from 4 to 20 MHz, where the loop passes the DCO noise.
 
-We would not resize the ring. We would change the bias reference instead. To see how far that goes, we reran only the two header `.noise` decks of noise-tt-3 with edited copies of the bias reference in the run's own netlist, and combined them with that run's ISF and ring noise. Its beta multiplier was scaled by k in every fin count and by 1/k in its resistor, which keeps vbias within 0.02 mV of the original and so leaves the header as it was. These are scratch runs outside the bench (/tmp/runs/noise-bias-*), at tt only.
+We would not resize the ring. We would change the bias reference instead. To see how far that goes, we reran only the two header `.noise` decks of noise-tt-3, on the binary header, with edited copies of the bias reference in the run's own netlist, and combined them with that run's ISF and ring noise. Its beta multiplier was scaled by k in every fin count and by 1/k in its resistor, which keeps vbias within 0.02 mV of the original and so leaves the header as it was. These are scratch runs outside the bench (/tmp/runs/noise-bias-*), at tt only.
 
 | Bias reference | Its power (mW) | L at 1 MHz (dBc/Hz) | Figure of merit (dB) | DCO noise through 4 MHz high-pass (ps) |
 |---|---|---|---|---|
@@ -116,4 +118,4 @@ The figures that the loop model needs are these, all as `noise.NAME`.
 | `freq_ghz`, `power_mw` | carrier and ring and header power of the run |
 | `fom_db`, `pn_1mhz_dbc`, `jitter_highpass_ps` | figure of merit, L at 1 MHz and the high-passed DCO jitter, from the spectra themselves |
 
-The bench takes about 12 to 18 minutes of wall time a corner (CPU 1234 s at tt, 1793 s at ss, 1176 s at ff), almost all in the two kicked transients of about 180 ns each at a 2 ps step, which cost about 2.9 s of CPU a simulated ns at tt. The code search adds 75 s a run and the `.noise` decks under 25 s.
+On the equal-unit header the bench took 40 minutes of wall time at tt (CPU 4296 s) with the machine running about eight simulations at once, almost all in the two kicked transients of 183 ns each at a 2 ps step, which cost 10.4 s of CPU a simulated ns. The code search adds 209 s a run and the `.noise` decks under 25 s each. The binary header cost 2.9 s a simulated ns and 12 to 18 minutes a corner.
