@@ -3,7 +3,7 @@
 SIGNOFF ?= signoff
 CONFIG  := signoff/flebo.toml
 
-.PHONY: all test loop-tt dco-tt noise-tt signoff clean
+.PHONY: all test loop-tt dco-tt noise-tt flow signoff clean
 
 all: measure model cosim-check
 
@@ -32,6 +32,11 @@ dco-tt: measure
 
 noise-tt: measure
 	$(SIGNOFF) sim $(CONFIG) noise --corner tt
+
+# LOGIC THROUGH THE OPENROAD FLOW
+# Synthesis to GDS in build/flow; prints the slack and routing figures.
+flow:
+	flow/run.sh
 
 signoff: all
 	cat signoff/pending

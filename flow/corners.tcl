@@ -1,0 +1,11 @@
+# Worst slack of each path group at each library corner, after the flow's own extraction.
+set report $::env(REPORTS_DIR)/6_corners.rpt
+file delete $report
+foreach corner $::env(CORNERS) {
+  foreach kind {max min} {
+    set channel [open $report a]
+    puts $channel "corner $corner $kind"
+    close $channel
+    report_checks -scenes $corner -path_delay $kind -format slack_only >> $report
+  }
+}
