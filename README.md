@@ -55,7 +55,7 @@ The kit is found through `$PDK_ROOT` (ASAP7 models, BSIM-CMG OSDI and the standa
 | `make loop-tt` | builds the measurement tool and runs the closed loop on transistors at tt |
 | `make test` | lints the logic, runs its testbenches in Verilator and Icarus, and runs the measurement tests |
 
-Other targets: `make dco-tt` runs the DCO sweep at tt, and `make signoff` runs the whole sign-off.
+Other targets: `make dco-tt` runs the DCO sweep at tt, `make flow` takes the logic through the stock OpenROAD flow (doc/flow.md), and `make signoff` runs the whole sign-off.
 
 ## Tree
 

@@ -72,6 +72,11 @@ Each entry gives what failed, its cause and the fix. Runs are schematic simulati
 - **Icarus 13 called known outputs unknown.** $isunknown gave 1 on a 54-bit concatenation whose bits were each 0 or 1. The testbenches test each output bit with !== instead.
 - **A stale tap count went unseen in the counter test.** In zero-delay simulation the counters step in the same instant as j, so a copy of freq_count that always read the rising counter still passed. The test now delays the tap by 60 ps, and that copy fails it.
 
+## Logic through the OpenROAD flow
+
+- **Yosys's ABC pass inside synth did not finish.** On the flattened logic (about 22,000 generic cells, 16,000 of them in the multipliers of gain_trim) it had run for over 13 minutes of CPU when it was stopped. The flow's synthesis now skips that pass (`SYNTH_ARGS = -noabc`) and maps with the flow's own ABC script, and the whole synthesis takes about 2 minutes.
+- **A cell pattern found no register.** In OpenSTA the synthesised names keep their brackets escaped, so a pattern with `?` in place of a bracket matched nothing. The SDC writes the brackets escaped, and its pattern helper stops the flow on an empty match.
+
 ## Measurement code
 
 - **Power read 1.538 mW for 1.54 mW.** The test generator wrote points beyond the end of the record. It now drops them.
