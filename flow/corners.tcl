@@ -1,4 +1,5 @@
-# Worst slack of each path group at each library corner, after the flow's own extraction.
+# WORST SLACK BY CORNER
+# Runs after the final report, so the routed nets carry their extracted parasitics.
 set report $::env(REPORTS_DIR)/6_corners.rpt
 file delete $report
 foreach corner $::env(CORNERS) {

@@ -74,7 +74,7 @@ Each entry gives what failed, its cause and the fix. Runs are schematic simulati
 
 ## Logic through the OpenROAD flow
 
-- **Yosys's ABC pass inside synth did not finish.** On the flattened logic (about 22,000 generic cells, 16,000 of them in the multipliers of gain_trim) it had run for over 13 minutes of CPU when it was stopped. The flow's synthesis now skips that pass (`SYNTH_ARGS = -noabc`) and maps with the flow's own ABC script, and the whole synthesis takes about 2 minutes.
+- **Yosys's ABC pass inside synth did not finish.** On the flattened logic (about 22,000 generic cells, 16,000 of them in the multipliers of gain_trim) it had run for over 13 minutes of CPU when it was stopped (run folder /tmp/runs/flow-try1). The flow's synthesis now skips that pass (`SYNTH_ARGS = -noabc`) and maps with the flow's own ABC script, and the whole synthesis took 2 minutes (run folder /tmp/runs/flow-synA).
 - **A cell pattern found no register.** In OpenSTA the synthesised names keep their brackets escaped, so a pattern with `?` in place of a bracket matched nothing. The SDC writes the brackets escaped, and its pattern helper stops the flow on an empty match.
 
 ## Measurement code

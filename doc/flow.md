@@ -6,7 +6,7 @@ The run covers the logic alone. The DCO, header, dividers, detector and buffer a
 
 ## Setup
 
-- Synthesis reads the RTL with read_slang, flattens it and maps it to the RVT cells at the slow library corner (`CORNER = WC`). Yosys's own ABC pass inside synth is skipped (`SYNTH_ARGS = -noabc`), because it had run for over 13 minutes without finishing on the multipliers of gain_trim. The flow's ABC pass then maps the whole design.
+- Synthesis reads the RTL with read_slang, flattens it and maps it to the RVT cells at the slow library corner (`CORNER = WC`). Yosys's own ABC pass inside synth is skipped (`SYNTH_ARGS = -noabc`), because it had run for over 13 minutes of CPU without finishing on the multipliers of gain_trim (run folder /tmp/runs/flow-try1). The flow's ABC pass then maps the whole design, and synthesis takes about 2 minutes.
 - Placement, clock-tree synthesis, repair and routing time two library corners at once (`CORNERS = slow fast`): slow is the platform's WC libraries (SS, 0.63 V, 100 C) and fast its BC libraries (FF, 0.77 V, 25 C).
 - The core is sized for 40 % utilisation, with the platform's default grid, tap cells and pin layers. Hold is repaired to 20 ps.
 - The final report extracts the routed nets with the platform's RCX rules. `flow/corners.tcl`, hooked after that report, writes the worst slack of each path group at each corner to 6_corners.rpt.
@@ -18,7 +18,7 @@ Times are in ps, as the ASAP7 libraries give them.
 | Clock | Port | Period | Reason |
 |---|---|---|---|
 | clk_ref | clk_ref | 4000 ps | 250 MHz reference |
-| clk_tap | clk_tap | 1250 ps | j3 of the divide-by-8 tap with the DCO at 6.4 GHz, above the top band at ff (6.19 GHz) |
+| clk_tap | clk_tap | 1250 ps | j3 of the divide-by-8 tap with the DCO at 6.4 GHz, above the 6.19 GHz that the dco bench read on the top band at ff |
 
 Every delay is derated by 5 % (1.05 late, 0.95 early), clock trees included. The register port gets 20 % of the reference period on each side. up is launched by the detector's retiming flop on the falling reference edge, so its input delay is 100 ps after that edge, an allowance for the flop and its wire. The code lines (ct, ft, fl, pp), p, s, restart and reg_rdata must arrive 20 % of the reference period before the next edge, and dith and en_gate 20 % of the tap period before theirs. bias_en, dco_en, locked, fail and no_reference are levels that are read asynchronously and get no output delay. The flow reports them as five unconstrained endpoints.
 
