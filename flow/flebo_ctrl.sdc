@@ -86,9 +86,11 @@ set_false_path -from [get_clocks clk_tap] -to [get_ports {reg_rdata[*]}]
 # FREQUENCY COUNTER
 # A tap counter is used only when the sampled Johnson state shows it has been
 # at rest for two output cycles. It must therefore reach its sample flop within
-# two output cycles of its tap edge, clock trees included. The next count
-# comes three output cycles after the last phase that reads it, so hold
-# cannot fail and is not checked across the clocks.
+# two output cycles of its tap edge, tap clock tree included. The max delay
+# also credits the reference tree in front of the sample flops, which the
+# j_sample flops share, so read the routed path without that credit too. The
+# next count comes three output cycles after the last phase that reads it, so
+# hold cannot fail and is not checked across the clocks.
 set count_budget [expr {2.0 * $output_cycle}]
 
 set_false_path -from [get_ports {j[*]}] -to [registers counter.j_sample*]
