@@ -72,4 +72,4 @@ Other figures of the same run:
 - 6992 s of CPU (6720 s user, 272 s system) and 4131 s of elapsed time, 2834 s of it in detailed routing. The router started from 2710 violations and ended at 0. Peak memory was 4.95 GB.
 - The flow's vectorless power report, at its default activity on every net, gives 8.8 mW at the slow corner and 14.5 mW at the fast corner. It is not a figure for the power row, which needs the activity of a locked loop.
 
-The flow ran once, with the configuration, constraints and hook as committed, except for two comments of the SDC and the hook's label, which were reworded after the run. The script's reading part was rewritten after that run, because the first version looked in 6_finish.rpt for a worst hold slack, which the report does not print (it stopped on a syntax error before it got there, since the script file was edited while the flow ran). The reports of the same run folder were then read with `flow/run.sh --reports`, which skips the flow and runs the committed reading code. Bench flow has not yet been run whole through `signoff sim` or `signoff run`. A temporary configuration whose bench ran `flow/run.sh --reports` on a copy of those reports, through `signoff sim` (run folder /tmp/runs/flow-sigout), printed the three figures above and judged the three rows met.
+The flow ran once, with the configuration, constraints and hook as committed, except for one comment of the SDC and the hook's label, which were reworded after the run. The script's reading part was rewritten after that run, because the first version looked in 6_finish.rpt for a worst hold slack, which the report does not print (it stopped on a syntax error before it got there, since the script file was edited while the flow ran). The reports of the same run folder were then read with `flow/run.sh --reports`, which skips the flow and runs the committed reading code. Bench flow has not yet been run whole through `signoff sim` or `signoff run`. A temporary configuration whose bench ran `flow/run.sh --reports` on a copy of those reports, through `signoff sim` (run folder /tmp/runs/flow-sigout), printed the three figures above and judged the three rows met.
