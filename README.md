@@ -64,6 +64,7 @@ Other targets: `make dco-tt` runs the DCO sweep at tt, `make flow` takes the log
 | `circuits/` | analog blocks, one subcircuit a file |
 | `rtl/` | loop logic |
 | `benches/` | block benches, the DCO sweep, the loop bench and its deck pieces, the d_cosim wrapper |
+| `flow/` | the logic's script, configuration and constraints for the stock OpenROAD flow |
 | `src/measure/` | waveform measurement tool (C++17) |
 | `tests/` | logic testbenches, measurement tests and their cases |
 | `signoff/` | sign-off configuration, locked limits and the open list |
