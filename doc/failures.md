@@ -94,7 +94,7 @@ Each entry gives what failed, its cause and the fix. Runs are schematic simulati
 
 ## Band crossing
 
-- **The coarse major carry steps the phase by 90 to 240 ps.** At tt the handover from band 15 to band 16 dips vddr by about 30 mV for about 1 ns and stretches the spine half-periods for about 3 ns, the longest by 28 %, which adds up to 160 ps. At ff the way down shortens a half-period by 14 % (69 ps of phase), and that sets the ff figure of the half_period row (43.6 %). The likely cause, not probed, is the skew between the coarse lines, since the large coarse4 switch changes state more slowly than the four smaller ones. The row still holds. The thermometer coarse code, which steps one unit a band, removes the carry.
+- **The coarse major carry steps the phase by 90 to 240 ps.** At tt the handover from band 15 to band 16 dips vddr by about 30 mV for about 1 ns and stretches the spine half-periods for about 3 ns, the longest by 28 %, which adds up to 160 ps. At ff the way down shortens a half-period by 14 % (69 ps of phase), and that sets the ff figure of the half_period row (43.6 %). The likely cause, not probed, is the skew between the coarse lines, since the large coarse4 switch changes state more slowly than the four smaller ones. The row still holds. The thermometer coarse code, which steps one unit a band, removes the carry. On the equal-unit header the largest phase after a handover is 8.3 ps (ss, band 2 to 3), almost all the frequency step of the fixed 544 LSB offset.
 - **The band search stopped at ff, -40 C.** It ran through the DCO sweep script, whose deck (5 ps step limit) stopped on the dco_en line driver, as in R20 of the design review. The bench now writes its own search deck with a 2 ps limit, which runs at ff.
 
 - **The bench could not run on the equal-unit header.** It drove the binary lines coarse4 to coarse0 and fine9 to fine0, which the header no longer has. It now drives ct0 to ct30, ft0 to ft14, fl5 to fl0, dith and pp0 to pp31, with a kit inverter only on the lines that switch in the deck. The handover offset went from 656 to 544 LSB, and since the major carry is gone the second pair of crossings moved to the boundary nearest 2.5 GHz.
