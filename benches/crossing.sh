@@ -9,7 +9,7 @@ measure=$root/build/bin/flebo-measure
 cd "${SIGNOFF_DIR:?run this through signoff}"
 vdd=$SIGNOFF_VDD
 
-targets=(4.0e9 2.5e9)         # the ends of the output range, the first one crossed first
+targets=(4.0e9 2.5e9)         # the ends of the output range, crossed in this order
 band_step=544                 # fine LSB a coarse unit: 68 fins against an eighth of a fin
 top=895                       # the last code before the handover up, which the integral takes at 896
 bottom=128                    # the last code before the handover down, at 127
