@@ -181,7 +181,7 @@ DcoSettings dco_settings(const Parameters& parameters)
 {
     DcoSettings settings;
     settings.tau = parameters.get("dco.tau_ps") * 1e-12;
-    settings.cell_hz = parameters.get("dco.cell_hz", 0.0);
+    settings.cell_hz = parameters.get("dco.cell_hz");
     settings.table_cells = parameters.get_int("dco.table_cells", 0);
     settings.table_temperature = parameters.get("dco.table_temp_c");
     settings.table_supply = parameters.get("dco.table_vdd");

@@ -9,14 +9,27 @@ namespace {
 
 // REGISTERS
 constexpr int address_control = 0x0;
-constexpr int address_warm_coarse = 0x1;
-constexpr int address_warm_fine = 0x2;
-constexpr int address_kp = 0x3;
-constexpr int address_ki = 0x4;
-constexpr int address_ratio = 0x5;
+constexpr int address_ratio = 0x1;
+constexpr int address_crossover = 0x2;
+constexpr int address_zero = 0x3;
+constexpr int address_sigma = 0x4;
+constexpr int address_adapt_target = 0x5;
+constexpr int address_warm_coarse = 0x6;
+constexpr int address_warm_fine = 0x7;
+constexpr int address_warm_gains = 0x8;
+constexpr int address_status = 0xA;
+constexpr int address_gains = 0xC;
 
-constexpr int control_run = 0x1;
 constexpr int control_warm = 0x2;
+constexpr int control_adapt = 0x8;
+
+int ones(std::uint32_t word)
+{
+    int count = 0;
+    for (; word != 0; word &= word - 1)
+        ++count;
+    return count;
+}
 
 }  // namespace
 
@@ -25,12 +38,6 @@ DcoCode segmented_code(std::uint32_t coarse_units, std::uint32_t fine_units, std
 {
     if (coarse_units >> 31 || fine_units >> 15 || fine_low >> 6)
         throw ModelError("a segmented code has bits beyond its port");
-    auto ones = [](std::uint32_t word) {
-        int count = 0;
-        for (; word != 0; word &= word - 1)
-            ++count;
-        return count;
-    };
     DcoCode code;
     code.band = ones(coarse_units);
     code.fine = 64 * ones(fine_units) + static_cast<int>(fine_low);
@@ -45,6 +52,7 @@ Logic::Logic() : context_(std::make_unique<VerilatedContext>())
     top_->rst_n = 1;
     top_->clk_ref = 0;
     top_->clk_tap = 0;
+    top_->j = 0;
     top_->eval();
 }
 
@@ -76,11 +84,16 @@ void Logic::reference(bool level)
     }
 }
 
-void Logic::tap(bool level, int johnson)
+// j is only sampled on clock edges, so a step that leaves j3 alone needs no evaluation.
+bool Logic::johnson(int state)
 {
-    top_->j = johnson & 0xF;
-    top_->clk_tap = level;
+    top_->j = state & 0xF;
+    const int tap = (state >> 3) & 1;
+    if (tap == top_->clk_tap)
+        return false;
+    top_->clk_tap = tap;
     top_->eval();
+    return true;
 }
 
 void Logic::detector(bool up)
@@ -89,40 +102,65 @@ void Logic::detector(bool up)
     top_->eval();
 }
 
+// The sequencer ignores register events while it settles after reset, so the warm codes and gains are
+// written first and the warm start itself comes later from warm_start().
 void Logic::configure(int ratio, const Gains& gains, const DcoCode& preset)
 {
     writes_.emplace_back(address_ratio, ratio);
-    writes_.emplace_back(address_kp, gains.kp);
-    writes_.emplace_back(address_ki, gains.ki);
+    writes_.emplace_back(address_warm_gains, (gains.ki << 6) | gains.kp);
     writes_.emplace_back(address_warm_coarse, preset.band);
     writes_.emplace_back(address_warm_fine, preset.fine);
+    writes_.emplace_back(address_control, 0);
+}
+
+void Logic::warm_start()
+{
     writes_.emplace_back(address_control, control_warm);
 }
 
-void Logic::start_cold(int ratio)
+void Logic::start_cold(int ratio, const TrimRegisters& trim)
 {
-    (void)ratio;
-    throw ModelError("flebo_ctrl has no start-up sequencer and no lock flag yet, so it cannot start cold");
+    writes_.emplace_back(address_ratio, ratio);
+    writes_.emplace_back(address_crossover, trim.crossover_khz);
+    writes_.emplace_back(address_zero, trim.zero_khz);
+    writes_.emplace_back(address_sigma, trim.sigma_j);
+    writes_.emplace_back(address_adapt_target, trim.adapt_target);
+    writes_.emplace_back(address_control, trim.adapt ? control_adapt : 0);
 }
 
-void Logic::close_loop()
-{
-    writes_.emplace_back(address_control, control_run);
-}
-
-// flebo_ctrl as it stands drives a binary coarse code into 31 thermometer units and sends the proportional
-// step through the fine code, so no proportional cell is switched.
 LogicOutputs Logic::outputs() const
 {
     LogicOutputs result;
-    result.code.band = top_->coarse;
-    result.code.fine = top_->fine;
-    result.code.dith = top_->dith;
-    result.code.cells = 0;
+    result.code = segmented_code(top_->ct, top_->ft, top_->fl, top_->dith != 0, top_->pp);
     result.ratio = 2 * top_->p + top_->s;
     result.restart = top_->restart != 0;
-    result.locked = false;
+    result.locked = top_->locked != 0;
     return result;
+}
+
+int Logic::read(int address)
+{
+    if (top_->reg_write)
+        throw ModelError("a register read during a write");
+    top_->reg_addr = address;
+    top_->eval();
+    return top_->reg_rdata;
+}
+
+Gains Logic::gains()
+{
+    const int word = read(address_gains);
+    return {word & 0x3F, (word >> 6) & 0x3FF};
+}
+
+int Logic::state()
+{
+    return (read(address_status) >> 4) & 0xF;
+}
+
+int Logic::gear()
+{
+    return (read(address_status) >> 8) & 0x3;
 }
 
 }  // namespace flebo::model

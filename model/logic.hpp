@@ -13,8 +13,17 @@ class VerilatedContext;
 namespace flebo::model {
 
 struct Gains {
-    int kp;  // proportional step, 1/8 fine LSB
+    int kp;  // proportional bank cells of a quarter fine LSB, so the DAC swings by KP/8 LSB each way
     int ki;  // integral step, 1/2048 fine LSB
+};
+
+// Trim targets and adaptation, as written to CROSSOVER, ZERO, SIGMA_J, ADAPT_TARGET and CTRL.
+struct TrimRegisters {
+    int crossover_khz = 4000;
+    int zero_khz = 1200;
+    int sigma_j = 64;  // 1/16 ps
+    int adapt_target = 3523;  // equal consecutive decisions in 4096
+    bool adapt = true;
 };
 
 struct LogicOutputs {
@@ -41,19 +50,23 @@ public:
 
     void reset(bool asserted);
     void reference(bool level);
-    void tap(bool level, int johnson);
+    bool johnson(int state);  // true when j3, the tap clock, moved
     void detector(bool up);
 
     // Register writes go out one a reference cycle, in order.
     void configure(int ratio, const Gains& gains, const DcoCode& preset);
-    void start_cold(int ratio);  // calibration from reset, for logic with a sequencer
-    void close_loop();
+    void warm_start();
+    void start_cold(int ratio, const TrimRegisters& trim);
     bool idle() const { return writes_.empty(); }
 
     LogicOutputs outputs() const;
-    static bool has_lock_flag() { return false; }
+    Gains gains();
+    int state();
+    int gear();
 
 private:
+    int read(int address);
+
     std::unique_ptr<VerilatedContext> context_;
     std::unique_ptr<Vflebo_ctrl> top_;
     std::deque<std::pair<int, int>> writes_;

@@ -10,6 +10,8 @@ namespace {
 constexpr double pi = 3.14159265358979323846;
 constexpr double ps = 1e-12;
 constexpr long configure_edge = 4;  // reference edges before the first register write
+constexpr long warm_edge = 40;      // after the sequencer's 32 settling cycles, which ignore register events
+constexpr long lock_limit = 10000;  // reference edges from reset to the lock flag
 
 }  // namespace
 
@@ -85,13 +87,17 @@ Loop::Loop(const LoopSettings& settings, const DcoTable& table, int ratio, const
     schedule(reference_edge(0), Kind::reference_rise);
 }
 
-Loop::Loop(const LoopSettings& settings, const DcoTable& table, int ratio, double start_phase)
-    : Loop(settings, table, ratio, Gains{0, 0}, DcoCode{}, 0.0, false)
+Loop::Loop(const LoopSettings& settings, const DcoTable& table, int ratio, const ColdStart& cold,
+           double start_error, bool keep_output)
+    : Loop(settings, table, ratio, Gains{0, 0}, DcoCode{}, start_error, keep_output)
 {
     cold_ = true;
-    origin_ += start_phase;
-    closed_index_ = 0;
-    record_.closed = reference_edge(0);
+    cold_start_ = cold;
+    origin_ += cold.phase;
+    if (cold.from_reset) {
+        closed_index_ = 0;
+        record_.closed = reference_edge(0);
+    }
     events_ = {};
     schedule(dco_.next_edge(0.0), Kind::dco_edge);
     schedule(reference_edge(0), Kind::reference_rise);
@@ -151,21 +157,25 @@ void Loop::reference_rise(double t)
         }
     }
 
-    // WARM START
-    // The register writes wait for the reset synchronisers. Once the warm codes have settled, the
-    // reference is moved so that its next edge leads the feedback by the start error, as the
-    // transistor bench starts, and the loop closes on that edge.
+    // START
+    // The register writes wait for the reset synchronisers. Once the lock flag has been up for the
+    // settling cycles, the reference is moved so that its next edge leads the feedback by the start
+    // error, as the transistor bench starts, and the record starts on that edge.
     if (k == configure_edge) {
         if (cold_)
-            logic_.start_cold(ratio_);
+            logic_.start_cold(ratio_, cold_start_.trim);
         else
             logic_.configure(ratio_, gains_, preset_);
     }
-    if (configured_index_ < 0 && k > configure_edge && logic_.idle())
-        configured_index_ = k;
-    if (record_.locked < 0.0 && logic_.outputs().locked)
+    if (!cold_ && k == warm_edge)
+        logic_.warm_start();
+    if (record_.locked < 0.0 && logic_.outputs().locked) {
         record_.locked = t;
-    if (!cold_ && closed_index_ < 0 && configured_index_ >= 0 && k == configured_index_ + settings_.settle_cycles) {
+        locked_index_ = k;
+    }
+    if (closed_index_ < 0 && locked_index_ < 0 && k >= lock_limit)
+        throw ModelError("the logic raised no lock flag within " + std::to_string(lock_limit) + " reference cycles");
+    if (closed_index_ < 0 && locked_index_ >= 0 && k == locked_index_ + settings_.settle_cycles) {
         if (feedback_window_.empty())
             throw ModelError("no feedback edge before the loop closes; the divider never left restart");
         const double period = 1.0 / settings_.reference.frequency;
@@ -175,7 +185,6 @@ void Loop::reference_rise(double t)
             next += feedback_period;
         origin_ = next - start_error_ - static_cast<double>(k + 1) * period;
         closed_index_ = k + 1;
-        logic_.close_loop();
     }
 
     schedule(t + 0.5 / settings_.reference.frequency, Kind::reference_fall);
@@ -236,11 +245,10 @@ void Loop::dco_edge(double t)
     if (keep_output_ && closed_index_ >= 0 && t >= record_.closed)
         record_.output.push_back(t);
 
-    const int old_tap = (johnson_ >> 3) & 1;
-    johnson_ = ((johnson_ << 1) | (old_tap ^ 1)) & 0xF;
-    const int new_tap = (johnson_ >> 3) & 1;
-    if (new_tap != old_tap)
-        schedule(t + settings_.tap_delay, new_tap ? Kind::tap_rise : Kind::tap_fall);
+    // Johnson order 0000, 1000, 1100, 1110, 1111, 0111, 0011, 0001, with j3 as the tap clock
+    johnson_ = ((johnson_ >> 1) | ((~johnson_ & 1) << 3)) & 0xF;
+    pending_johnson_.push_back(johnson_);
+    schedule(t + settings_.tap_delay, Kind::johnson_change);
 
     const LogicOutputs outputs = logic_.outputs();
     if (outputs.restart) {
@@ -269,10 +277,10 @@ void Loop::handle(const Event& event)
         if (closed_index_ >= 0 && t >= record_.closed - 0.5 / settings_.reference.frequency)
             record_.feedback.push_back(t);
         break;
-    case Kind::tap_rise:
-    case Kind::tap_fall:
-        logic_.tap(event.kind == Kind::tap_rise, johnson_);
-        sample_logic(t);
+    case Kind::johnson_change:
+        if (logic_.johnson(pending_johnson_.front()))
+            sample_logic(t);
+        pending_johnson_.pop_front();
         break;
     case Kind::reference_rise:
         reference_rise(t);
@@ -294,7 +302,7 @@ void Loop::handle(const Event& event)
 
 void Loop::run(int cycles, bool stop_at_lock)
 {
-    const long budget = (static_cast<long>(cycles) + settings_.settle_cycles + 64) * (3L * ratio_ + 16);
+    const long budget = (static_cast<long>(cycles) + settings_.settle_cycles + lock_limit + 64) * (3L * ratio_ + 16);
     for (long count = 0; count < budget; ++count) {
         if (closed_index_ >= 0 && static_cast<long>(record_.reference.size()) >= cycles)
             return;

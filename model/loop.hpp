@@ -71,24 +71,35 @@ struct Record {
 
 // LOOP
 
+// From reset with no warm codes: the logic calibrates itself from its trim registers.
+struct ColdStart {
+    TrimRegisters trim;
+    double phase = 0.0;       // s, reference delay after its usual first edge
+    bool from_reset = false;  // record from the first reference edge and close at once, for the lock time
+};
+
 class Loop {
 public:
+    // Warm codes and gains through the register port, then the logic's own warm start. Once the lock
+    // flag has been up for settle_cycles, the reference is moved so that its next edge leads the
+    // feedback by the start error, and the record starts there.
     Loop(const LoopSettings& settings, const DcoTable& table, int ratio, const Gains& gains,
          const DcoCode& preset, double start_error, bool keep_output);
 
-    // From reset with no warm codes: the logic calibrates itself, and the reference starts the given
-    // time after its usual phase. The record starts at the first reference edge.
-    Loop(const LoopSettings& settings, const DcoTable& table, int ratio, double start_phase);
+    // The same after a cold start, unless the record runs from reset.
+    Loop(const LoopSettings& settings, const DcoTable& table, int ratio, const ColdStart& cold,
+         double start_error, bool keep_output);
 
     // Runs until the loop has been closed for the given number of reference cycles, or until the lock
     // flag rises when asked to stop there.
     void run(int cycles, bool stop_at_lock = false);
 
     const Record& record() const { return record_; }
+    Gains gains() { return logic_.gains(); }
     double reference_period() const { return 1.0 / settings_.reference.frequency; }
 
 private:
-    enum class Kind { dco_edge, feedback_rise, tap_rise, tap_fall, reference_rise,
+    enum class Kind { dco_edge, feedback_rise, johnson_change, reference_rise,
                       reference_fall, up_change, code_change };
     struct Event {
         double time;
@@ -115,6 +126,7 @@ private:
     Logic logic_;
     int ratio_;
     bool cold_ = false;
+    ColdStart cold_start_;
     Gains gains_;
     DcoCode preset_;
     double start_error_;
@@ -125,13 +137,14 @@ private:
     std::uint64_t order_ = 0;
     std::deque<DcoCode> pending_codes_;
     std::deque<bool> pending_ups_;
+    std::deque<int> pending_johnson_;
     DcoCode applied_;
 
     // reference
     long reference_index_ = 0;
     double origin_ = 0.0;
     long closed_index_ = -1;    // first edge of the closed loop
-    long configured_index_ = -1;
+    long locked_index_ = -1;   // first edge that found the lock flag up
     double sample_time_ = 0.0;
 
     // divider and tap

@@ -22,11 +22,12 @@ const char* const usage_text =
     "  bandwidth  ugb_mhz pm_deg for each ratio                          phase-modulated reference\n"
     "  jitter     jitter_ps and each source's part                       at ratio 16 unless given\n"
     "  spur       spur_dbc                                               with the file's pd.offset_ps\n"
-    "  settle     warm_settle_us over ratios and start phases            noiseless warm start\n"
+    "  settle     lock_time_us over ratios and start phases              cold start with noise\n"
+    "  warm       warm_settle_us over ratios and start errors            noiseless warm start\n"
     "  ramp       fine and band range, edge error under env ramps\n"
     "  loss       loss_drift_pct                                        output while the reference is missing\n"
     "  cpu        cpu_s_per_us\n"
-    "  all        every figure above except ramp and loss\n";
+    "  all        every figure above except warm, ramp and loss\n";
 
 class UsageError : public std::runtime_error {
 public:
@@ -80,7 +81,7 @@ Options parse(int argc, char** argv)
         throw UsageError("no command");
     Options options;
     options.command = argv[1];
-    const std::vector<std::string> known{"step", "bandwidth", "jitter", "spur", "settle", "ramp", "loss", "cpu", "all", "help"};
+    const std::vector<std::string> known{"step", "bandwidth", "jitter", "spur", "settle", "warm", "ramp", "loss", "cpu", "all", "help"};
     if (std::find(known.begin(), known.end(), options.command) == known.end())
         throw UsageError("unknown command " + options.command);
     if (options.command == "help")
@@ -159,6 +160,8 @@ void run(const Options& options, const Setup& setup)
             figure("bw_equal_share", result.equal_share, 4);
             figure("bw_latency_ns", result.fit.delay * 1e9, 3);
             figure("bw_fit_residual", result.fit.residual, 4);
+            figure("bw_kp", result.gains.kp, 0);
+            figure("bw_ki", result.gains.ki, 0);
             for (const Tone& tone : result.tones) {
                 figure("bw_tone_mhz", tone.frequency * 1e-6, 4);
                 figure("bw_gain_db", 20 * std::log10(std::abs(tone.response)), 3);
@@ -188,7 +191,7 @@ void run(const Options& options, const Setup& setup)
             figure("spur_floor_dbc", result.floor, 2);
         }
 
-    if ((command == "settle" || all) && Logic::has_lock_flag()) {
+    if (command == "settle" || all) {
         const LockTimes result = lock_times(setup, ratios_or({10, 11, 12, 13, 14, 15, 16}), options.phases);
         figure("lock_cases", result.cases, 0);
         figure("lock_failed", result.failed, 0);
@@ -199,7 +202,7 @@ void run(const Options& options, const Setup& setup)
         }
     }
 
-    if ((command == "settle" || all) && !Logic::has_lock_flag()) {
+    if (command == "warm") {
         const Settling result = warm_settling(setup, ratios_or({10, 11, 12, 13, 14, 15, 16}), options.phases);
         figure("warm_cases", result.cases, 0);
         figure("warm_unsettled", result.unsettled, 0);

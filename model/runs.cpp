@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <cmath>
 #include <ctime>
+#include <memory>
 
 #include "measure.hpp"
 #include "spectrum.hpp"
@@ -33,6 +34,17 @@ measure::EdgeErrors loop_errors(const Record& record, double period)
     return measure::edge_errors(record.reference, record.feedback, window, seen);
 }
 
+// Warm codes and gains from the table unless loop.cold is set, when the logic calibrates itself from
+// its trim registers.
+std::unique_ptr<Loop> start_loop(const Setup& setup, const LoopSettings& settings, const Start& start, double error,
+                                 bool keep_output)
+{
+    if (setup.parameters.get_int("loop.cold", 0) != 0)
+        return std::make_unique<Loop>(settings, setup.table, start.ratio, ColdStart{trim_registers(setup.parameters)},
+                                      error, keep_output);
+    return std::make_unique<Loop>(settings, setup.table, start.ratio, start.gains, start.preset, error, keep_output);
+}
+
 int count_of(const Parameters& parameters, const std::string& name, int fallback)
 {
     const int value = parameters.get_int(name, fallback);
@@ -45,6 +57,23 @@ int count_of(const Parameters& parameters, const std::string& name, int fallback
 
 Setup::Setup(const Parameters& parameters) : parameters(parameters), table(parameters), loop(loop_settings(parameters))
 {
+}
+
+TrimRegisters trim_registers(const Parameters& parameters)
+{
+    TrimRegisters trim;
+    trim.crossover_khz = static_cast<int>(std::lround(parameters.get("trim.fu_hz") / 1e3));
+    trim.zero_khz = static_cast<int>(std::lround(parameters.get("trim.fz_hz") / 1e3));
+    trim.sigma_j = static_cast<int>(std::lround(parameters.get("trim.sigma_ps") * 16));
+    trim.adapt_target = parameters.get_int("logic.adapt_target", trim.adapt_target);
+    trim.adapt = parameters.get_int("logic.adapt", 1) != 0;
+    if (trim.crossover_khz < 1 || trim.crossover_khz > 8191 || trim.zero_khz < 1 || trim.zero_khz > 8191)
+        throw ModelError("trim.fu_hz and trim.fz_hz must lie within 1 kHz to 8.191 MHz");
+    if (trim.sigma_j < 1 || trim.sigma_j > 255)
+        throw ModelError("trim.sigma_ps must lie within 1/16 ps to 15.9 ps");
+    if (trim.adapt_target < 0 || trim.adapt_target > 4095)
+        throw ModelError("logic.adapt_target must lie within 0 to 4095");
+    return trim;
 }
 
 Start prepare(const Setup& setup, int ratio)
@@ -69,7 +98,7 @@ Start prepare(const Setup& setup, int ratio)
         const int ki = static_cast<int>(std::lround(kp * 256 * 2 * pi * zero / setup.loop.reference.frequency));
         start.gains = {kp, ki};
     }
-    if (start.gains.kp < 0 || start.gains.kp > 255 || start.gains.ki < 0 || start.gains.ki > 1023)
+    if (start.gains.kp < 0 || start.gains.kp > 63 || start.gains.ki < 0 || start.gains.ki > 1023)
         throw ModelError("KP " + std::to_string(start.gains.kp) + " or KI " + std::to_string(start.gains.ki) +
                          " does not fit its register");
     return start;
@@ -82,10 +111,10 @@ StepResult step_response(const Setup& setup, int ratio, double step, int cycles)
     if (cycles < 62)
         throw ModelError("a step run needs at least 62 reference cycles, 51 edges of them for the limit cycle");
     const Start start = prepare(setup, ratio);
-    Loop loop(quiet(setup.loop), setup.table, ratio, start.gains, start.preset, step, false);
-    loop.run(cycles);
-    const Record& record = loop.record();
-    const measure::EdgeErrors errors = loop_errors(record, loop.reference_period());
+    const std::unique_ptr<Loop> loop = start_loop(setup, quiet(setup.loop), start, step, false);
+    loop->run(cycles);
+    const Record& record = loop->record();
+    const measure::EdgeErrors errors = loop_errors(record, loop->reference_period());
 
     StepResult result{};
     const std::size_t count = errors.error.size();
@@ -127,9 +156,10 @@ Bandwidth bandwidth(const Setup& setup, int ratio, const std::vector<double>& to
         LoopSettings settings = setup.loop;
         settings.reference.amplitude = amplitude;
         settings.reference.modulation = frequency;
-        Loop loop(settings, setup.table, ratio, start.gains, start.preset, 0.0, false);
-        loop.run(settle + cycles + 2);
-        const Record& record = loop.record();
+        const std::unique_ptr<Loop> loop = start_loop(setup, settings, start, 0.0, false);
+        loop->run(settle + cycles + 2);
+        result.gains = loop->gains();
+        const Record& record = loop->record();
         const measure::EdgeErrors errors = loop_errors(record, period);
 
         std::vector<double> time, reference, feedback;
@@ -173,9 +203,9 @@ Jitter jitter(const Setup& setup, int ratio, const LoopFit& fit)
         throw ModelError("random jitter needs the noise sources (noise.on = 1)");
 
     const Start start = prepare(setup, ratio);
-    Loop loop(setup.loop, setup.table, ratio, start.gains, start.preset, 0.0, true);
-    loop.run(settle + cycles);
-    const Record& record = loop.record();
+    const std::unique_ptr<Loop> loop = start_loop(setup, setup.loop, start, 0.0, true);
+    loop->run(settle + cycles);
+    const Record& record = loop->record();
 
     const double begin = record.reference[settle];
     const auto first = std::lower_bound(record.output.begin(), record.output.end(), begin);
@@ -221,9 +251,9 @@ SpurResult reference_spur(const Setup& setup, int ratio)
     const int settle = count_of(parameters, "spur.settle_cycles", 2000);
     const int cycles = count_of(parameters, "spur.cycles", 20000);
     const Start start = prepare(setup, ratio);
-    Loop loop(setup.loop, setup.table, ratio, start.gains, start.preset, 0.0, true);
-    loop.run(settle + cycles);
-    const Record& record = loop.record();
+    const std::unique_ptr<Loop> loop = start_loop(setup, setup.loop, start, 0.0, true);
+    loop->run(settle + cycles);
+    const Record& record = loop->record();
     const auto first = std::lower_bound(record.output.begin(), record.output.end(), record.reference[settle]);
     const std::vector<double> edges(first, record.output.end());
     const double reference = setup.loop.reference.frequency;
@@ -279,11 +309,12 @@ LockTimes lock_times(const Setup& setup, const std::vector<int>& ratios, int pha
 {
     const int cycles = count_of(setup.parameters, "settle.max_cycles", 10000);
     const double period = 1.0 / setup.loop.reference.frequency;
+    const TrimRegisters trim = trim_registers(setup.parameters);
     LockTimes result{0, 0, 0.0, 0, 0.0};
     for (int ratio : ratios)
         for (int phase = 0; phase < phases; ++phase) {
             const double start = period * phase / phases;
-            Loop loop(setup.loop, setup.table, ratio, start);
+            Loop loop(setup.loop, setup.table, ratio, ColdStart{trim, start, true}, 0.0, false);
             loop.run(cycles, true);
             ++result.cases;
             const double time = loop.record().locked;
@@ -308,10 +339,10 @@ Ramp ramp(const Setup& setup, int ratio)
     const int settle = count_of(setup.parameters, "ramp.settle_cycles", 2000);
     const int cycles = settle + static_cast<int>(std::ceil(span * setup.loop.reference.frequency));
     const Start start = prepare(setup, ratio);
-    Loop loop(quiet(setup.loop), setup.table, ratio, start.gains, start.preset, 0.0, false);
-    loop.run(cycles);
-    const Record& record = loop.record();
-    const measure::EdgeErrors errors = loop_errors(record, loop.reference_period());
+    const std::unique_ptr<Loop> loop = start_loop(setup, quiet(setup.loop), start, 0.0, false);
+    loop->run(cycles);
+    const Record& record = loop->record();
+    const measure::EdgeErrors errors = loop_errors(record, loop->reference_period());
 
     Ramp result{1 << 30, -1, 1 << 30, -1, 0.0};
     for (std::size_t k = 0; k < record.fine.size(); ++k) {
@@ -338,9 +369,9 @@ Loss reference_loss(const Setup& setup, int ratio)
     LoopSettings settings = setup.loop;
     settings.reference.loss_time = settle * period;
     settings.reference.loss_cycles = missing;
-    Loop loop(settings, setup.table, ratio, start.gains, start.preset, 0.0, true);
-    loop.run(settle + 16);
-    const Record& record = loop.record();
+    const std::unique_ptr<Loop> loop = start_loop(setup, settings, start, 0.0, true);
+    loop->run(settle + 16);
+    const Record& record = loop->record();
 
     Loss result{0.0, 0};
     const double begin = record.closed + settle * period;
@@ -366,8 +397,8 @@ double cpu_per_microsecond(const Setup& setup, int ratio)
     const int cycles = static_cast<int>(std::ceil(span * setup.loop.reference.frequency));
     const Start start = prepare(setup, ratio);
     const std::clock_t begin = std::clock();
-    Loop loop(setup.loop, setup.table, ratio, start.gains, start.preset, 0.0, false);
-    loop.run(cycles);
+    const std::unique_ptr<Loop> loop = start_loop(setup, setup.loop, start, 0.0, false);
+    loop->run(cycles);
     const double seconds = static_cast<double>(std::clock() - begin) / CLOCKS_PER_SEC;
     return seconds / (cycles / setup.loop.reference.frequency * 1e6);
 }

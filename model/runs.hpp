@@ -32,6 +32,10 @@ struct Start {
 
 Start prepare(const Setup& setup, int ratio);
 
+// CROSSOVER, ZERO and SIGMA_J from the trim targets, and the adaptation from logic.adapt and
+// logic.adapt_target. Runs with loop.cold = 1 start from reset with these and nothing else.
+TrimRegisters trim_registers(const Parameters& parameters);
+
 // STEP RESPONSE
 
 // Noiseless, from preset codes with the feedback late by the step, judged as the transistor loop is.
@@ -54,6 +58,7 @@ struct Bandwidth {
     double margin;     // degrees
     double peaking;    // dB, largest measured closed-loop gain
     double equal_share;  // consecutive detector decisions that agree, over every tone
+    Gains gains;         // the logic's KP and KI at the end of the last tone
 };
 
 Bandwidth bandwidth(const Setup& setup, int ratio, const std::vector<double>& tones);

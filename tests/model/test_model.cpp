@@ -103,6 +103,7 @@ std::string typical_text()
     text << "ref.frequency_hz = 250e6\n"
             "dco.tau_ps = 300\n"
             "dco.code_delay_ps = 40\n"
+            "dco.cell_hz = 67e3\n"
             "dco.table_temp_c = 25\n"
             "dco.table_vdd = 0.7\n"
             "dco.temp_slope_per_c = 0.0011\n"
@@ -580,14 +581,14 @@ void loop_cases()
         check.that(forward.worst_ratio == backward.worst_ratio, "worst ratio differs");
     });
 
-    test("cold start: the present logic has no sequencer, so the run fails rather than waits", [](Check& check) {
+    test("cold start: from reset the logic calibrates itself and raises its lock flag within 3 us", [](Check& check) {
         const Parameters parameters = typical();
         const Setup setup(parameters);
-        check.that(!Logic::has_lock_flag(), "the adapter claims a lock flag");
-        check.throws("cold start", "cannot start cold", [&] {
-            Loop loop(setup.loop, setup.table, 16, 0.0);
-            loop.run(100, true);
-        });
+        const LockTimes result = lock_times(setup, {10, 16}, 2);
+        check.that(result.cases == 4, "four cases");
+        check.that(result.failed == 0, std::to_string(result.failed) + " cases without the lock flag");
+        check.that(result.worst > 1e-6 && result.worst < 3e-6,
+                   "worst lock time " + std::to_string(result.worst * 1e6) + " us");
     });
 
     test("binary: step prints its figures", [](Check& check) {

@@ -14,11 +14,11 @@ Every block is a small class, and events pass between them through one time-orde
 - **Reference.** Edge k lies at t0 + k T, plus an optional phase step, a sinusoidal phase modulation, and a run of missing edges. The reference is taken as noiseless.
 - **DCO.** The frequency comes from a table of measured codes. Within a band, a monotone cubic passes through the measured points, so the local gain follows the measurement rather than one slope. A band with no measured code is interpolated in log frequency between its neighbours. The DSM bit adds one fine LSB at the local slope, and each proportional cell adds `dco.cell_hz`. After a code change the frequency moves to its new value with a first-order response of time constant `dco.tau_ps`. Temperature and supply scale the whole table by linear slopes, and both can ramp during a run.
 - **DCO noise.** White frequency noise gives L(f) = f0^2 D / f^2, and each cycle gets an independent period error of variance D T. Flicker frequency noise, with its 1/f^3 corner at `dco.pn_flicker_corner_hz`, is a sum of first-order processes spaced three to a decade from 1 kHz to 100 MHz, updated every eight cycles. Both are seeded.
-- **Divider and tap.** The divider counts DCO edges and gives a feedback edge every N = 2P + S of them, a fixed delay after the DCO edge. It reads P and S at each wrap and holds its count at zero while restart is asserted. The Johnson tap steps j[3:0] on every DCO edge, and j3 is the tap clock, again after a fixed delay.
+- **Divider and tap.** The divider counts DCO edges and gives a feedback edge every N = 2P + S of them, a fixed delay after the DCO edge. It reads P and S at each wrap, holds its count at zero while restart is asserted and counts N output cycles from restart falling. The Johnson tap steps j[3:0] on every DCO edge in the order 0000, 1000, 1100, 1110, 1111, 0111, 0011, 0001, and j3 is the tap clock, all a fixed delay after the DCO edge.
 - **Detector.** On each rising reference edge the detector compares the nearest feedback edge with the reference. It decides up when t_fb - t_ref exceeds its flip point (`pd.offset_ps`), adds its own input noise first, and tosses a seeded coin inside its metastable window. The decision reaches the logic `pd.clk_to_q_ps` after the falling reference edge, as the retiming flop gives it.
 - **Logic.** flebo_ctrl runs on the reference and tap clocks. Its code outputs reach the DCO `dco.code_delay_ps` after the clock edge. The DSM is the RTL's own.
 
-`model/logic.cpp` is the only file that knows the logic's ports and registers. The present flebo_ctrl drives a binary coarse code and a ten-bit fine code, and sends the proportional step through the fine code, so the adapter switches no proportional cell. For the segmented ports (ct, ft, fl, pp) the adapter already holds `segmented_code()`, which counts the units of each port. When the new logic lands, only `Logic::outputs()`, the register writes, `start_cold()` and `has_lock_flag()` change.
+`model/logic.cpp` is the only file that knows the logic's ports and registers. It reads the header code as the header does: one band per ct line, 64 LSB per ft line, fl binary, one LSB for dith and one proportional cell of `dco.cell_hz` per pp line. Every unit is equal, so only the count of ones on each port matters.
 
 ## Warm start
 
