@@ -181,7 +181,11 @@ DcoSettings dco_settings(const Parameters& parameters)
 {
     DcoSettings settings;
     settings.tau = parameters.get("dco.tau_ps") * 1e-12;
-    settings.cell_hz = parameters.get("dco.cell_hz");
+    // A cell is given in Hz, or as a share of the fine LSB's current, which moves with the local slope.
+    if (parameters.has("dco.cell_hz") == parameters.has("dco.cell_lsb"))
+        throw ModelError("give exactly one of dco.cell_hz and dco.cell_lsb");
+    settings.cell_hz = parameters.get("dco.cell_hz", 0.0);
+    settings.cell_lsb = parameters.get("dco.cell_lsb", 0.0);
     settings.table_cells = parameters.get_int("dco.table_cells", 0);
     settings.table_temperature = parameters.get("dco.table_temp_c");
     settings.table_supply = parameters.get("dco.table_vdd");
@@ -231,7 +235,8 @@ Dco::Dco(const DcoTable& table, const DcoSettings& settings, std::uint64_t seed)
 
 double Dco::target() const
 {
-    const double cells = (code_.cells - settings_.table_cells) * settings_.cell_hz;
+    const double cell = settings_.cell_hz + settings_.cell_lsb * table_.gain(code_.band, code_.fine);
+    const double cells = (code_.cells - settings_.table_cells) * cell;
     const double hz = table_.frequency(code_.band, code_.fine + code_.dith) + cells;
     return hz * (1 + settings_.offset) * (1 + settings_.temperature_slope * (temperature_ - settings_.table_temperature)) *
            (1 + settings_.supply_slope * (supply_ - settings_.table_supply));

@@ -78,6 +78,7 @@ private:
 struct DcoSettings {
     double tau;                 // s, first-order settling after a code change
     double cell_hz;             // one proportional cell
+    double cell_lsb;            // or one cell as a share of the local fine LSB
     int table_cells;            // proportional cells on while the table was measured
     double table_temperature;   // C
     double table_supply;        // V

@@ -1,0 +1,366 @@
+#!/usr/bin/env bash
+# Loop model at the signoff corner, from the block runs that it needs.
+set -euo pipefail
+root=$PWD
+model=$root/build/bin/flebo-model
+[ -x "$model" ] || { echo "flebo-model is missing; run make model" >&2; exit 1; }
+cd "${SIGNOFF_DIR:?run this through signoff}"
+sweep=$root/benches/dco/sweep.sh
+vdd=$SIGNOFF_VDD
+step=5e-12
+started=$SECONDS
+
+spice() {
+  local deck=$1 log=${1%.sp}.log
+  ngspice -b "$deck" > "$log" 2>&1 || { echo "ngspice failed on $deck" >&2; tail -5 "$log" >&2; exit 1; }
+  if grep -Eiq '^(error|fatal)|simulation\(s\) aborted|timestep too small| failed!$|no such|not found' "$log"; then
+    echo "ngspice reported an error in $deck" >&2
+    grep -Ei '^(error|fatal)|aborted|too small| failed!$|no such|not found' "$log" | head -3 >&2
+    exit 1
+  fi
+}
+
+# value of name = number in a file, which must be there
+figure() { awk -v n="$1" '$1 == n && $2 == "=" { v = $3 } END { if (v == "") exit 1; print v }' "$2" ||
+  { echo "no $1 in $2" >&2; exit 1; }; }
+
+# DETECTOR
+# The bbpd bench's drive: the flip point is bisected after a late and after an early decision in cycle 0, 9 steps
+# from +-16 ps, and the latency runs from the falling reference edge to up at half supply behind a kit inverter.
+{
+  echo "* FLEBO detector runs for the loop model"
+  echo ".include $SIGNOFF_HEADER"
+  echo ".include $SIGNOFF_NETLIST"
+  cat <<'END'
+.param per=4n t0=1n edge=20p width=1n
+.param o0=100p o1=0
+Vdd vdd 0 PWL(0 0 200p {vdd})
+Vload vddl 0 PWL(0 0 200p {vdd})
+Vref refs 0 PULSE(0 {vdd} {t0} {edge} {edge} {per/2-edge} {per})
+Rref refs ref {200*rscale}
+Cw_ref ref 0 {1f*wire*cscale}
+Vfb fbs 0 PWL(0 0
++ {t0+o0} 0 {t0+o0+edge} {vdd} {t0+o0+width} {vdd} {t0+o0+width+edge} 0
++ {t0+per+o1} 0 {t0+per+o1+edge} {vdd} {t0+per+o1+width} {vdd} {t0+per+o1+width+edge} 0)
+Vfbb fbbs 0 PWL(0 {vdd}
++ {t0+o0} {vdd} {t0+o0+edge} 0 {t0+o0+width} 0 {t0+o0+width+edge} {vdd}
++ {t0+per+o1} {vdd} {t0+per+o1+edge} 0 {t0+per+o1+width} 0 {t0+per+o1+width+edge} {vdd})
+Rfb fbs fb {200*rscale}
+Rfbb fbbs fbb {200*rscale}
+Cw_fb fb 0 {1f*wire*cscale}
+Cw_fbb fbb 0 {1f*wire*cscale}
+Xdut vdd 0 ref fb fbb up bbpd
+Xload 0 vddl up upb INVx1_ASAP7_75t_SL
+Cw_up up 0 {1f*wire*cscale}
+.option method=trap
+.csparam half={vdd/2}
+.control
+set num_threads=1
+let pass = 1
+let lo = 0
+let hi = 0
+let mid = 0
+let flip_late = 0
+let flip_early = 0
+let latency = 0
+let latency_rise = 0
+let latency_fall = 0
+let edge_hit = 0
+while pass le 2
+  if pass eq 1
+    alterparam o0 = 100p
+  else
+    alterparam o0 = -100p
+  end
+  let lo = -16e-12
+  let hi = 16e-12
+  let step = 0
+  let skew_lo = -99
+  let skew_hi = 99
+  while step lt 9
+    let mid = 0.5*(lo + hi)
+    alterparam o1 = $&mid
+    reset
+    tran 0.1p 9.5n 0 1p
+    meas tran tref when v(ref)=$&half rise=2
+    meas tran tfb when v(fb)=$&half rise=2
+    meas tran vup find v(up) when v(ref)=$&half rise=3
+    if vup gt half
+      let hi = mid
+      let skew_hi = (tfb - tref)*1e12
+    else
+      let lo = mid
+      let skew_lo = (tfb - tref)*1e12
+    end
+    destroy all
+    let step = step + 1
+  end
+  if (skew_lo eq -99) or (skew_hi eq 99)
+    let edge_hit = 1
+  end
+  if pass eq 1
+    let flip_late = 0.5*(skew_lo + skew_hi)
+  else
+    let flip_early = 0.5*(skew_lo + skew_hi)
+  end
+  let pass = pass + 1
+end
+* LATENCY
+* Early then late gives a rising up on the second falling reference edge, late then early a falling one.
+alterparam o0 = -100p
+alterparam o1 = 16p
+reset
+tran 0.1p 9.5n 0 1p
+meas tran tfall when v(ref)=$&half fall=2
+meas tran trise_up when v(up)=$&half rise=last
+let latency_rise = trise_up - tfall
+destroy all
+alterparam o0 = 100p
+alterparam o1 = -16p
+reset
+tran 0.1p 9.5n 0 1p
+meas tran tfall when v(ref)=$&half fall=2
+meas tran tfall_up when v(up)=$&half fall=last
+let latency_fall = tfall_up - tfall
+destroy all
+let latency = 0.5*(latency_rise + latency_fall)*1e12
+let flip = 0.5*(flip_late + flip_early)
+let hysteresis = abs(flip_late - flip_early)
+echo "detector_flip_ps = $&flip"
+echo "detector_hysteresis_ps = $&hysteresis"
+echo "detector_latency_ps = $&latency"
+echo "detector_edge_hit = $&edge_hit"
+.endc
+.end
+END
+} > detector.sp
+spice detector.sp
+flip=$(figure detector_flip_ps detector.log)
+hysteresis=$(figure detector_hysteresis_ps detector.log)
+latency=$(figure detector_latency_ps detector.log)
+awk -v l="$latency" 'BEGIN { exit !(l > 0 && l < 1000) }' || { echo "up did not follow the second falling reference edge ($latency ps)" >&2; exit 1; }
+[ "$(figure detector_edge_hit detector.log)" = 0 ] || { echo "the flip point lies outside +-16 ps" >&2; exit 1; }
+
+# DCO BANDS
+# Every fourth band and the top one, up at fine 0 and down at fine 1023. The bands between are interpolated by the
+# model. Each step is four coarse units, so the two readings of a code are held to 2 % of its band as in the dco bench.
+bands=(0 4 8 12 16 20 24 28 31)
+codes=()
+for band in "${bands[@]}"; do codes+=("$band:0"); done
+for ((k = ${#bands[@]} - 1; k >= 0; k--)); do codes+=("${bands[k]}:1023"); done
+"$sweep" --step $step --agree 1e6 bands 20e-9 6e-9 "${codes[@]}" > bands.txt
+
+check_readings() {
+  awk '$1 == "point" { f[$3] = $6; g[$3] = $10; band[$3] = $4; fine[$3] = $5; lo[$4, $5] = $6; n++ }
+    END {
+      if (n == 0) { print "no codes read" > "/dev/stderr"; exit 1 }
+      for (k = 0; k < n; k++) {
+        b = band[k]
+        if (!((b, 0) in lo) || !((b, 1023) in lo)) continue
+        width = lo[b, 1023] - lo[b, 0]
+        share = 100 * (g[k] - f[k]) / width; if (share < 0) share = -share
+        if (share > 2) { printf "code %d:%d read %s GHz and then %s GHz, %.1f %% of its band apart\n", b, fine[k], g[k], f[k], share > "/dev/stderr"; bad = 1 }
+      }
+      exit bad
+    }' "$1"
+}
+check_readings bands.txt
+
+# OPERATING BANDS
+# For N = 10, 13 and 16, the band whose middle lies nearest the target and the band above it, read at three fine
+# codes each. Band frequencies between the measured ones are interpolated in log frequency, as the model does.
+operating=$(awk -v list="10 13 16" '$1 == "point" { f[$4, $5] = $6 * 1e9; if (!($4 in seen)) { seen[$4] = 1; b[++n] = $4 } }
+  END {
+    for (i = 1; i <= n; i++) for (j = i + 1; j <= n; j++) if (b[j] < b[i]) { t = b[i]; b[i] = b[j]; b[j] = t }
+    for (c = 0; c < 32; c++) {
+      for (i = 1; i < n && b[i + 1] < c; i++) ;
+      if (c == b[i]) { low = f[c, 0]; high = f[c, 1023] }
+      else {
+        s = (c - b[i]) / (b[i + 1] - b[i])
+        low = exp((1 - s) * log(f[b[i], 0]) + s * log(f[b[i + 1], 0]))
+        high = exp((1 - s) * log(f[b[i], 1023]) + s * log(f[b[i + 1], 1023]))
+      }
+      middle[c] = sqrt(low * high)
+    }
+    m = split(list, ratios, " ")
+    for (r = 1; r <= m; r++) {
+      target = ratios[r] * 250e6; best = -1
+      for (c = 0; c < 31; c++) {
+        d = log(middle[c] / target); if (d < 0) d = -d
+        if (best < 0 || d < bestd) { best = c; bestd = d }
+      }
+      print best; print best + 1
+    }
+  }' bands.txt | sort -n -u)
+codes=()
+for band in $operating; do codes+=("$band:0" "$band:512" "$band:1023"); done
+"$sweep" --step $step --agree 1e6 operating 20e-9 6e-9 "${codes[@]}" > operating.txt
+check_readings operating.txt
+
+# The band at N = 16, read at its middle code, carries the header's runs and the noise carrier.
+read -r top_band f0 f512 f1023 <<< "$(awk '$1 == "point" { f[$4, $5] = $6 * 1e9; b[$4] = 1 }
+  END {
+    for (c in b) { d = log(f[c, 512] / 4e9); if (d < 0) d = -d; if (best == "" || d < bestd) { best = c; bestd = d } }
+    printf "%d %.6e %.6e %.6e\n", best, f[best, 0], f[best, 512], f[best, 1023]
+  }' operating.txt)"
+[ -n "$top_band" ] || { echo "no operating band for N = 16" >&2; exit 1; }
+
+# HEADER
+# The dco_dac bench's header and ring-like load, at the band of N = 16: the fine range and one proportional cell from
+# operating points, the current noise into vddr from .noise, and the settling of the proportional bank's 32 cells
+# switched on at 2 ns. Its control block is our own.
+{
+  echo "* FLEBO header runs for the loop model"
+  echo ".include $SIGNOFF_HEADER"
+  echo ".include $SIGNOFF_NETLIST"
+  sed -n '2,/^\.control/p' "$root/benches/dco_dac.sp" | sed '$d'
+  cat <<END
+Hconv inoise 0 Vmeas 1
+Vnin nin 0 dc 0 ac 1
+Rnin nin 0 {1k*rscale}
+.option sparse
+.control
+set num_threads=1
+set sqrnoise
+set wr_singlescale
+set wr_vecnames
+alterparam b0=$top_band
+alterparam f0=0
+reset
+op
+let i_low = i(vmeas)
+alterparam f0=1023
+reset
+op
+let i_high = i(vmeas)
+alterparam f0=512
+reset
+op
+let i_mid = i(vmeas)
+alterparam k0=32
+reset
+op
+let i_cells = i(vmeas)
+alterparam k0=0
+reset
+noise v(inoise) Vnin dec 10 1e4 1e8
+setplot previous
+let s_i = onoise_spectrum
+wrdata header_noise.txt s_i
+setplot const
+let tau = 0
+alterparam b1=$top_band
+alterparam f1=512
+alterparam k1=32
+alterparam ts=2n
+reset
+tran 1p 22n 0 5p
+let i_load = i(vmeas)
+meas tran i_start find i_load at=1.9n
+meas tran i_end find i_load at=22n
+let i_tau = i_start + 0.6321*(i_end - i_start)
+meas tran t_tau when i_load=\$&i_tau cross=1
+let tau = (t_tau - 2n)*1e12
+setplot const
+let lsb_a = (op2.i_high - op1.i_low)/1023
+let cell_lsb = (op4.i_cells - op3.i_mid)/32/lsb_a
+print lsb_a
+echo "header_cell_lsb = \$&cell_lsb"
+echo "header_tau_ps = \$&tau"
+.endc
+.end
+END
+} > header.sp
+spice header.sp
+lsb_a=$(awk '$1 == "lsb_a" && $2 == "=" { print $3 }' header.log)
+cell_lsb=$(figure header_cell_lsb header.log)
+tau_ps=$(figure header_tau_ps header.log)
+[ -n "$lsb_a" ] || { echo "no fine LSB current in header.log" >&2; exit 1; }
+
+# Frequency per ampere into vddr over the band's whole fine range, and the current noise fitted as a + b/f from
+# 100 kHz to 10 MHz, where the loop passes the DCO's noise. S_phi = (K a)/f^2 + (K b)/f^3 with K in Hz per A squared.
+read -r white flicker <<< "$(awk -v low="$f0" -v high="$f1023" -v lsb="$lsb_a" 'NR > 1 && $1 >= 1e5 && $1 <= 1e7 {
+    x = 1 / $1; w = 1 / ($2 * $2); n++; sw += w; sx += w * x; sxx += w * x * x; sy += w * $2; sxy += w * x * $2 }
+  END {
+    if (n < 10) { print "too few noise points" > "/dev/stderr"; exit 1 }
+    d = sw * sxx - sx * sx; b = (sw * sxy - sx * sy) / d; a = (sy - b * sx) / sw
+    if (a <= 0 || b < 0) { printf "the header noise fit failed (a %g, b %g)\n", a, b > "/dev/stderr"; exit 1 }
+    k = (high - low) / (1023 * lsb)
+    printf "%.6e %.6e\n", k * k * a, k * k * b
+  }' header_noise.txt)"
+
+# PARAMETER FILE
+{
+  echo "# block runs at $SIGNOFF_CORNER, $vdd V, $SIGNOFF_TEMP C"
+  echo "ref.frequency_hz = 250e6"
+  # a code read in both sweeps keeps the operating sweep's reading
+  awk '$1 == "point" { f["dco.f." $4 "." $5] = $6 * 1e9 } END { for (k in f) printf "%s = %.6e\n", k, f[k] }' \
+    bands.txt operating.txt | sort -t. -k3,3n -k4,4n
+  echo "dco.tau_ps = $tau_ps"
+  echo "dco.cell_lsb = $cell_lsb"
+  echo "dco.table_cells = 0"
+  echo "dco.table_temp_c = $SIGNOFF_TEMP"
+  echo "dco.table_vdd = $vdd"
+  echo "# no ramp runs here, so the slopes are not read into any figure"
+  echo "dco.temp_slope_per_c = 0"
+  echo "dco.vdd_slope_per_v = 0"
+  echo "dco.pn_carrier_hz = $f512"
+  echo "dco.pn_white_rad2hz = $white"
+  echo "dco.pn_flicker_rad2hz2 = $flicker"
+  echo "# assumed, not measured by this bench"
+  echo "dco.code_delay_ps = 40"
+  echo "div.delay_ps = 45"
+  echo "tap.delay_ps = 40"
+  echo "pd.noise_ps = 0.5"
+  echo "# detector"
+  echo "pd.offset_ps = $flip"
+  echo "pd.window_ps = $hysteresis"
+  echo "pd.clk_to_q_ps = $latency"
+  echo "# reset values of CROSSOVER, ZERO, SIGMA_J and ADAPT_TARGET at every corner, adaptation on"
+  echo "trim.fu_hz = 4e6"
+  echo "trim.fz_hz = 1.2e6"
+  echo "trim.sigma_ps = 4"
+  echo "logic.adapt = 1"
+  echo "logic.adapt_target = 3523"
+  echo "loop.cold = 1"
+  echo "noise.seed = 1"
+  echo "bw.settle_cycles = 40000"
+  echo "jitter.settle_cycles = 40000"
+  echo "spur.settle_cycles = 40000"
+} > params.txt
+
+# LOOP MODEL
+# Lock time over N = 10 to 16, bandwidth and margin at N = 10, 13 and 16, jitter and the step response, all from
+# cold starts at the same register values.
+run_model() { "$model" "$@" --params params.txt 2>> model.err || { echo "the loop model failed: $*" >&2; cat model.err >&2; exit 1; }; }
+run_model all | grep -v '^spur_' > model.txt
+
+# REFERENCE SPUR
+# The worst spur over detector flip points from 2 ps early to 2 ps late of the measured one. The fixed-seed mismatch
+# run of the detector (bench bbpd_mismatch) spread its flip points over -1.25 to +0.57 ps at tt, and costs about half
+# an hour of CPU, so this bench bounds its offset rather than rerunning it.
+for shift in -2 -1 0 1 2; do
+  offset=$(awk -v f="$flip" -v s="$shift" 'BEGIN { printf "%.4f", f + s }')
+  run_model spur "pd.offset_ps=$offset" | sed "s/^/$shift /"
+done > spur.txt
+awk 'NF == 4 && $2 == "spur_dbc" { if (n == 0 || $4 > worst) { worst = $4; at = $1 } n++ }
+  NF == 4 && $2 == "spur_floor_dbc" { floor[$1] = $4 }
+  END {
+    if (n != 5) { print "the spur was read at " n " of 5 offsets" > "/dev/stderr"; exit 1 }
+    printf "spur_dbc = %s\nspur_floor_dbc = %s\nspur_offset_shift_ps = %s\n", worst, floor[at], at
+  }' spur.txt >> model.txt
+
+# FIGURES
+echo "operating_band = $top_band"
+echo "operating_ghz = $(awk -v f="$f512" 'BEGIN { printf "%.5f", f * 1e-9 }')"
+echo "header_cell_lsb = $cell_lsb"
+echo "header_tau_ps = $tau_ps"
+echo "dco_white_rad2hz = $white"
+echo "dco_flicker_rad2hz2 = $flicker"
+echo "detector_flip_ps = $flip"
+echo "detector_hysteresis_ps = $hysteresis"
+echo "detector_latency_ps = $latency"
+cat model.txt
+times > times.txt
+awk 'NR == 2 { split($1, u, /[ms]/); split($2, s, /[ms]/); printf "cpu_s = %.0f\n", u[1] * 60 + u[2] + s[1] * 60 + s[2] }' times.txt
+echo "wall_s = $((SECONDS - started))"

@@ -20,17 +20,22 @@ Every block is a small class, and events pass between them through one time-orde
 
 `model/logic.cpp` is the only file that knows the logic's ports and registers. It reads the header code as the header does: one band per ct line, 64 LSB per ft line, fl binary, one LSB for dith and one proportional cell of `dco.cell_hz` per pp line. Every unit is equal, so only the count of ones on each port matters.
 
-## Warm start
+## Starts
 
-Every run except a cold start begins the same way. The logic is reset, and the model writes N, KP, KI and the warm codes through the register port once the reset synchronisers have released. The warm codes are the band and fine code nearest the target in the table, with the fine code nearest the middle of its range. After `loop.settle_cycles` reference cycles the reference is moved so that its next edge leads the feedback by the start error, and the loop closes on that edge. The transistor loop bench starts the same way, from preset codes with the feedback late.
+Every run begins with a reset of the logic. A run then starts in one of two ways.
+
+- **Cold start** (`loop.cold = 1`). The model writes NDIV, CROSSOVER, ZERO, SIGMA_J, ADAPT_TARGET and CTRL once the reset synchronisers have released, and the logic settles, searches the band, trims its gains, restarts the divider and acquires lock by itself. The trim registers come from `trim.fu_hz`, `trim.fz_hz` and `trim.sigma_ps`, so a bench that keeps these fixed runs every corner at identical register values.
+- **Warm start** (the default). The model writes NDIV, WARM_GAINS, WARM_COARSE and WARM_FINE with adaptation off, and pulses the warm bit of CTRL 40 reference cycles after reset, because the sequencer ignores register events while it settles. The logic then checks the frequency, restarts the divider and acquires lock from those codes and gains. The warm codes are the band and fine code nearest the target in the table, with the fine code nearest the middle of its range.
+
+Either way, once the lock flag has been up for `loop.settle_cycles` reference cycles, the reference is moved so that its next edge leads the feedback by the start error, and the record starts on that edge. The transistor loop bench starts the same way, in tracking with the feedback late.
 
 Without `logic.kp` and `logic.ki`, the gains come from the trim equations with the gain at the preset code:
 
 - the sign detector's gain is K_PD = sqrt(2/pi)/sigma, with sigma from `trim.sigma_ps`
 - the proportional step is df_p = 2 pi f_u f0 sin(PM0) / K_PD, with PM0 = atan(f_u/f_z)
-- KP = 8 df_p / K_DCO and KI = 256 KP 2 pi f_z / f_ref, both rounded
+- KP = 8 df_p / K_DCO and KI = 256 KP 2 pi f_z / f_ref, both rounded, with KP in cells of a quarter LSB
 
-These gains only start the loop. Bandwidth and margin are always measured from the loop's own timing error.
+A cold start takes its gains from the logic's own trim instead. These gains only start the loop. Bandwidth and margin are always measured from the loop's own timing error.
 
 ## Parameters
 
@@ -47,7 +52,8 @@ Parameters come from a file of `name = number` lines, one a line, with `#` start
 | `dco.offset_ppm` | ppm | 0 | frequency error of the whole table in the run, so the warm codes miss their target as a transistor preset can |
 | `dco.tau_ps` | ps | required | time constant of the frequency after a code change |
 | `dco.code_delay_ps` | ps | required | logic clock edge to the header |
-| `dco.cell_hz`, `dco.table_cells` | Hz, cells | 0, 0 | one proportional cell, and the cells on while the table was read |
+| `dco.cell_hz` or `dco.cell_lsb` | Hz, LSB | one required | one proportional cell, in Hz or as a share of the local fine LSB |
+| `dco.table_cells` | cells | 0 | proportional cells on while the table was read |
 | `dco.table_temp_c`, `dco.table_vdd` | C, V | required | conditions of the table |
 | `dco.temp_slope_per_c`, `dco.vdd_slope_per_v` | 1/C, 1/V | required | fractional frequency change |
 | `dco.pn_carrier_hz` | Hz | required | carrier at which the noise levels were read |
@@ -64,7 +70,9 @@ Parameters come from a file of `name = number` lines, one a line, with `#` start
 | `pd.noise_ps` | ps rms | required | input-referred noise of the detector |
 | `pd.clk_to_q_ps` | ps | required | falling reference edge to up |
 | `logic.kp`, `logic.ki` | register words | from the trim | loop gains, both or neither |
-| `trim.sigma_ps`, `trim.fu_hz`, `trim.fz_hz` | ps, Hz, Hz | required without `logic.kp` | trim targets, whose f_u and f_z also seed the loop fit |
+| `trim.sigma_ps`, `trim.fu_hz`, `trim.fz_hz` | ps, Hz, Hz | required without `logic.kp` and for a cold start | trim targets, written to SIGMA_J, CROSSOVER and ZERO on a cold start, whose f_u and f_z also seed the loop fit |
+| `logic.adapt`, `logic.adapt_target` | , in 4096 | 1, 3523 | KP adaptation in tracking after a cold start, and its target |
+| `loop.cold` | | 0 | 1 starts every closed-loop run from reset with the logic's own calibration |
 | `loop.n` | | 16 | ratio for step, ramp, loss and cpu |
 | `loop.settle_cycles` | periods | 16 | from the warm codes to the loop closing |
 | `noise.on`, `noise.seed` | | 1, 1 | noise sources on, and the seed of every random stream |
@@ -78,10 +86,11 @@ Figures are printed as `name = number`. Exit status 0 means every figure was mea
 | Command | Figures |
 |---|---|
 | `step` | `step_band`, `step_fine`, `step_kdco_khz`, `step_kp`, `step_ki` (the warm start), `step_settle_ns`, `step_excursion_ps`, `step_overshoot_ps`, `step_limit_cycle_ps` |
-| `bandwidth` | for each ratio: `ugb_mhz`, `pm_deg`, `bw_ratio`, `bw_peaking_db`, `bw_equal_share`, `bw_latency_ns`, `bw_fit_residual`, and `bw_tone_mhz`, `bw_gain_db`, `bw_phase_deg`, `bw_fit_gain_db` for each tone |
+| `bandwidth` | for each ratio: `ugb_mhz`, `pm_deg`, `bw_ratio`, `bw_peaking_db`, `bw_equal_share`, `bw_latency_ns`, `bw_fit_residual`, `bw_kp` and `bw_ki` (the logic's gains at the end of the last tone), and `bw_tone_mhz`, `bw_gain_db`, `bw_phase_deg`, `bw_fit_gain_db` for each tone |
 | `jitter` | `jitter_ps`, `jitter_dco_white_ps`, `jitter_dco_flicker_ps`, `jitter_detector_ps`, `jitter_other_ps` |
 | `spur` | `spur_dbc`, `spur_floor_dbc` |
-| `settle` | with a lock flag in the logic: `lock_cases`, `lock_failed`, and `lock_time_us`, `lock_worst_ratio`, `lock_worst_phase_ps` when any case locked, and without one `warm_cases`, `warm_unsettled`, and `warm_settle_us`, `warm_worst_ratio`, `warm_worst_start_ps` when any case settled |
+| `settle` | `lock_cases`, `lock_failed`, and `lock_time_us`, `lock_worst_ratio`, `lock_worst_phase_ps` when any case locked |
+| `warm` | `warm_cases`, `warm_unsettled`, and `warm_settle_us`, `warm_worst_ratio`, `warm_worst_start_ps` when any case settled |
 | `ramp` | `ramp_fine_min`, `ramp_fine_max`, `ramp_band_min`, `ramp_band_max`, `ramp_max_error_ps` |
 | `loss` | `loss_drift_pct`, `loss_windows` |
 | `cpu` | `cpu_s_per_us` |
@@ -95,8 +104,8 @@ Figures are printed as `name = number`. Exit status 0 means every figure was mea
 - **Bandwidth and phase margin.** Each tone runs its own loop with the noise on, the reference phase-modulated by `bw.amplitude_ps` at that tone (rounded to whole periods of the record). The loop's own noise keeps the sign detector linear. The modulation adds to the jitter that the detector sees and so lowers its gain, which is why it is small: at tt and N = 16 the crossover read 5.37 MHz with 0.75 ps, 5.06 MHz with 1.5 ps and 4.47 MHz with 3 ps. After `bw.settle_cycles`, the feedback's phase is correlated with the reference's over `bw.cycles`, which gives the closed-loop response H at the tone. G(s) = K (1 + s/w_z) e^(-s tau) / s^2 is fitted to all tones by least squares on G/(1 + G), and the crossover and margin are read from the fitted G. The bandwidth therefore never comes from the trim registers. The share of equal consecutive detector decisions is printed beside it for the gain trim's target.
 - **Random jitter.** At N = 16 (4.0 GHz) with every noise source on, the excess time of every DCO edge against 1/(N f_ref) gives a Welch spectrum (Hann window, half-overlapped segments of 2^19 samples, a straight line removed from each). It is integrated from 10 kHz to 125 MHz. The lowest bin is 7.6 kHz wide at 4 GHz. The parts come from each source's open-loop spectrum through the fitted loop of the same ratio, the DCO's through 1/(1 + G) and the detector's input noise through G/(1 + G). Whatever the total holds beyond them is printed as `jitter_other_ps`, which covers the bang-bang dither and the DSM. This is an estimate from device noise, and the reference is noiseless.
 - **Reference spur.** With the noise on and the file's detector offset, the output's rising edges over `spur.cycles` go to `spur_level` in src/measure at an offset of f_ref. The floor is the mean of the same reading at eight offsets within 0.8 % of f_ref. A spur within a few dB of its floor is a bound, not a level.
-- **Lock time.** With a lock flag in the logic, each case starts from reset with the noise on and no warm codes, and the logic calibrates itself. The reference phase is spread over one period, and the time runs from reset to the first reference edge that finds the flag up. A case that has not locked within `settle.max_cycles` counts as failed. The present logic has neither a sequencer nor a flag, so a cold start fails with a message.
-- **Warm start.** Noiseless, over every ratio and start errors spread evenly from -T/2 to T/2. A case has settled when every edge error stays within `settle.band_ps` for `settle.hold` edges, and the time is counted from the loop closing. This stands in for the lock time while the logic has no lock flag.
+- **Lock time.** Each case starts cold from reset with the noise on, and the logic calibrates itself. The reference phase is spread over one period, and the time runs from reset to the first reference edge that finds the flag up. A case that has not locked within `settle.max_cycles` counts as failed.
+- **Warm start.** Noiseless, over every ratio and start errors spread evenly from -T/2 to T/2, each applied once the lock flag has been up for `loop.settle_cycles`. A case has settled when every edge error stays within `settle.band_ps` for `settle.hold` edges, and the time is counted from the reference move.
 - **CPU time.** Processor time of one noisy run of `cpu.us`, warm start included, over its length in microseconds.
 
 ## Tests
@@ -110,7 +119,7 @@ Figures are printed as `name = number`. Exit status 0 means every figure was mea
 - a sampled linear loop of known gains (crossover 2.5, 4 and 8 MHz, latency 2 and 3 cycles) measured through a noisy reference, whose fitted crossover must match the exact value within 3 % and its margin within 1.5 degrees, and a swapped reference and feedback that must not match
 - the crossover and margin of a known G(s) against their closed form
 - the integral of phase-noise profiles with 1/f^2, 1/f^3 and flat pieces, and Welch spectra of white time jitter and of a random walk against their known integrals
-- the closed loop pulling in a late and an early feedback, the measured bandwidth falling as the DCO noise rises, the simulated jitter between 1 and 1.5 times its linear parts through the fitted loop, the worst warm start found in both orders of the ratios, and a cold start that fails while the logic has no sequencer.
+- the closed loop pulling in a late and an early feedback, the measured bandwidth falling as the DCO noise rises, the simulated jitter between 1 and 1.5 times its linear parts through the fitted loop, the worst warm start found in both orders of the ratios, and cold starts at N = 10 and 16 that must all raise the lock flag within 1 to 3 us of reset.
 
 The spur measurement has its own tests in tests/measure.
 
