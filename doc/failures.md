@@ -117,3 +117,4 @@ Runs are model runs at N = 16, either with the parameter set of the model's test
 - **Settling after the step moved 20 % with the DCO gain.** Over 400 cycles, with KP and KI held at 21 and 162, scaling every band's slope by 0.95 moved the settling time from 100 to 120 ns, while the excursion moved under 1 %. The band was three times a limit cycle read long after the step (1.29 to 1.69 ps), so a small change in it moved the settling edge by whole cycles. The step run now lasts 82 edges like the loop bench, whose window still holds the first overshoot, and the same scaling moves settling from 84 to 84 and 88 ns (0.95 and 1.05). A code delay 1 ns longer does not move it.
 - **The model pulled in the step far sooner than the transistor loop.** In the transistor loop at tt (loop bench, KP 22, KI 170, preset band 14 and fine 695) the edge error rose from 20.0 to 21.6 ps over five cycles and was still 5.4 ps after 42 cycles, where the run aborted. The model from its own exact preset crossed zero after 29 cycles. The transistor DCO ran about 115 ppm below its target in the loop deck, although its pre-roll had read it 23 ppm low. With `dco.offset_ppm = -115` the model follows the transistor run within 1 ps from cycle 8 to cycle 42 (13.3 against 13.2 ps at cycle 29, 5.0 against 5.4 ps at cycle 42). The loop bench must hand the model the frequency error of its own start.
 - **The proportional path did nothing on the segmented ports.** The first run of the model on the new logic pulled a 20 ps step in at 0.13 ps a cycle and overshot to -23 ps, and the jitter test read 94 ps. The new logic carries the proportional step in the pp bank alone, and `dco.cell_hz` defaulted to 0, so only the integral moved the DCO. A cell is now a required parameter, given in Hz or as a share of the local fine LSB (`dco.cell_lsb`), which follows the slope of the band as the header's cells do.
+- **Lock time, bandwidth and jitter missed at tt on the measured blocks.** The model bench at tt read 4.80 us to lock, crossovers of 5.34, 3.45 and 1.62 MHz at N = 10, 13 and 16, and 17.4 ps of jitter. The header and bias reference put 9.1e4 rad^2 Hz of white and 5.0e10 rad^2 Hz^2 of flicker phase noise on the DCO, so the detector sees about 17 ps of jitter, its gain falls, KP saturates at the 32 cells of the bank, and balanced acquisition windows come late. With both coefficients 12 dB lower, the cut that the noise note asks of the bias reference, the same runs read 3.0 to 3.3 MHz, 2.69 us and 3.21 ps. The fix is the bias reference's noise, not the loop.

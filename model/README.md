@@ -123,28 +123,43 @@ Figures are printed as `name = number`. Exit status 0 means every figure was mea
 
 The spur measurement has its own tests in tests/measure.
 
-## First runs
+## Model bench
 
-These figures come from the model on this branch. Each corner's DCO table is the 64 codes of the dco bench at that corner (`signoff sim signoff/flebo.toml dco --corner tt`, and the same at ss, schematic), read 5 ns after each code change following a 20 ns warm-up, which R19 of the design review found unsettled. The dco bench aborted at ff with a time step too small at the dco_en code line, so there is no ff table. Every other block figure was assumed, since no bench writes them yet:
+The model bench (`benches/model.sh`, bench `model`) measures at the signoff corner every block figure that the model needs, writes `params.txt` in its own run folder and runs the model there. Nothing is shared with another bench.
 
-- white DCO noise of -83.3 dBc/Hz at 1 MHz from 4 GHz at tt (the ring figure of merit of -146 dB at 8.5 mW), and -82.0 dBc/Hz at ss for its higher temperature, with a 300 kHz flicker corner at both
-- a detector flip point of -0.07 ps at tt and -0.36 ps at ss (the detector's trim results), 0.5 ps of noise, a 0.2 ps window and 60 ps from the falling reference edge
-- 300 ps for the DCO's time constant, 40 ps from a logic edge to the header, and 45 ps and 40 ps for the divider and tap delays
-- the trim targets of 4 ps, 4 MHz and 1.2 MHz
+| Parameters | Block run |
+|---|---|
+| `dco.f.BAND.FINE` | two sweeps of benches/dco/sweep.sh at a 5 ps step limit, 6 ns a code after a 20 ns warm-up: every fourth band and band 31 at fine 0 and 1023, then for N = 10, 13 and 16 the band whose middle lies nearest the target and the band above it, at fine 0, 512 and 1023 |
+| `dco.cell_lsb` | operating points of the header into the dco_dac bench's ring-like load at the N = 16 band: 32 proportional cells against the band's mean fine LSB |
+| `dco.tau_ps` | the same header with its 32 proportional cells switched on, time to 63.2 % of the current step after 20 ns |
+| `dco.pn_white_rad2hz`, `dco.pn_flicker_rad2hz2` | `.noise` of the header and bias reference into vddr at fine 512 of that band, fitted as a + b/f from 100 kHz to 10 MHz and scaled by the band's frequency per ampere |
+| `pd.offset_ps`, `pd.window_ps` | the bbpd cell driven as in the detector bench, flip point bisected in 9 steps from +-16 ps after a late and after an early decision, their mean and their difference |
+| `pd.clk_to_q_ps` | the same deck, falling reference edge to up at half supply behind a kit inverter, mean of a rising and a falling up |
 
-| Figure | tt | ss | Row |
-|---|---|---|---|
-| DCO gain at the 4 GHz preset | 184.6 kHz (band 14, fine 713) | 99.0 kHz (band 20, fine 258) | none |
-| KP, KI from the trim | 21, 162 | 39, 301 | none |
-| crossover at N = 10, 13, 16 | 5.55, 5.38, 5.37 MHz | 4.68, 4.39, 4.43 MHz | 2.5 to 5 MHz |
-| phase margin at N = 10, 13, 16 | 61.0, 61.0, 62.4 degrees | 63.1, 62.6, 63.9 degrees | at least 50 |
-| equal consecutive decisions at N = 16 | 0.838 | 0.851 | none |
-| random jitter at 4.0 GHz | 2.89 ps rms | 3.70 ps rms | at most 5 |
-| reference spur, against its floor | -87.7 dBc, floor -89.7 dBc | -87.3 dBc, floor -88.4 dBc | at most -35 |
-| warm start, worst of 112 cases | 16.9 us | 17.2 us | none |
-| 20 ps step over 82 edges, settling and excursion | 84 ns, 20.0 ps | 100 ns, 20.1 ps | none |
-| CPU time for 1 us | 2.3 ms | 2.6 ms | none |
+The noise comes from the header and the bias reference alone. The noise bench gives those 99.8 % of the DCO's phase noise at tt, and the ring's own devices are left out. The code delay (40 ps), the divider and tap delays (45 and 40 ps) and the detector's input noise (0.5 ps) are assumed, since no block bench measures them yet.
 
-The crossover at tt sits above the row because the detector sees less jitter than the 4 ps that the trim assumes, which is the case that the gain trim's adaptation must correct. The warm start takes up to 17 us from half a period of start error because the present logic has no divider restart on a reference edge and no acquisition gear.
+Every run starts cold with CROSSOVER, ZERO, SIGMA_J and ADAPT_TARGET at their reset values (4 MHz, 1.2 MHz, 4 ps, 3523) and adaptation on, so every corner runs at identical register values. Runs that measure the loop wait 40000 reference cycles after lock, which covers about ten adaptation windows. The bench prints `lock_time_us`, `ugb_mhz` and `pm_deg` at N = 10, 13 and 16, `jitter_ps` and `spur_dbc` for the rows. The spur is the worst of five model runs with the detector's flip point moved by -2, -1, 0, +1 and +2 ps. This stands in for the fixed-seed mismatch run of the detector, whose flip points spread over -1.25 to +0.57 ps at tt and whose CPU time (about 29 minutes) does not fit in this bench.
 
-We also ran the transistor loop bench at tt (`signoff sim signoff/flebo.toml loop --corner tt`, schematic). It aborted 219 ns into its 365 ns with a time step too small inside the detector, 43 cycles after the 20 ps step, so it gave no settling time. Over those cycles its edge error rose to 21.6 ps and fell to 5.4 ps. The model with the bench's KP and KI (22 and 170) and the table 115 ppm slow follows it within 1 ps from cycle 8 on. From an exact preset the model crosses zero after 29 cycles, so the start's frequency error dominates the comparison.
+## Results
+
+Figures from `signoff sim signoff/flebo.toml model --corner tt --out /tmp/runs/model2-tt3`, on the schematic block runs of that corner and the model.
+
+| Figure | tt | Row |
+|---|---|---|
+| band of N = 16, frequency at fine 512 | 15, 4.0274 GHz | |
+| fine LSB at that band, and one proportional cell | 184.7 kHz, 0.246 LSB | |
+| header time constant | 943 ps | |
+| DCO noise, white and flicker (rad^2 Hz, rad^2 Hz^2) | 9.08e4, 5.04e10 | |
+| detector flip point, hysteresis and latency | -0.024 ps, 0.064 ps, 31.8 ps | |
+| lock time, worst of 112 cold starts (N = 10 to 16) | 4.80 us at N = 10 | at most 3 us |
+| crossover at N = 10, 13, 16 | 5.34, 3.45, 1.62 MHz | 2.5 to 5 MHz |
+| phase margin at N = 10, 13, 16 | 61.6, 73.1, 81.2 degrees | at least 50 |
+| KP and KI after adaptation at N = 10, 13, 16 | 24 and 185, 32 and 247, 32 and 247 | |
+| equal consecutive decisions at N = 10, 13, 16 | 0.862, 0.881, 0.909 | |
+| random jitter at 4.0 GHz | 17.4 ps | at most 5 ps |
+| reference spur, worst over the flip points, and its floor | -87.8 dBc, -79.3 dBc | at most -35 dBc |
+| CPU time of the bench | | under 40 minutes |
+
+The noise figures agree with the noise bench at tt (1.03e5 and 4.88e10 in its run noise-tt-3), which takes them from the ISF and the device noise of the whole ring.
+
+The DCO's noise sets every miss at tt. With 17 ps of jitter at the detector, the sign detector's gain is low and KP saturates at the 32 cells of the bank at N = 13 and 16, so adaptation cannot lift the crossover to its target there. At N = 10 the trimmed KP of 24 overshoots to 5.34 MHz. The noise also makes the balanced windows of acquisition rare, so the worst cold start took 4.80 us, against 2.37 us for the same ratio without noise over eight phases. The spur lies under its own noise floor and is a bound. We reran the model at tt with both noise coefficients 12 dB lower, the cut that the noise note asks of the bias reference (scratch run, not a row): the crossover read 3.27, 3.03 and 3.11 MHz with margins of 66.8, 63.4 and 64.5 degrees, the worst lock time over 56 cold starts was 2.69 us, and the jitter read 3.21 ps. Adaptation then holds the share of equal decisions at 0.861, the reset ADAPT_TARGET, which gives about 3.1 MHz rather than the 4 MHz that the register's reset value was chosen for.
