@@ -147,7 +147,7 @@ Figures from `signoff sim signoff/flebo.toml model --corner tt --out /tmp/runs/m
 | Figure | tt | Row |
 |---|---|---|
 | band of N = 16, frequency at fine 512 | 15, 4.0274 GHz | |
-| fine LSB at that band, and one proportional cell | 184.7 kHz, 0.246 LSB | |
+| fine LSB, mean over that band, and one proportional cell | 179.9 kHz, 0.246 LSB | |
 | header time constant | 943 ps | |
 | DCO noise, white and flicker (rad^2 Hz, rad^2 Hz^2) | 9.08e4, 5.04e10 | |
 | detector flip point, hysteresis and latency | -0.024 ps, 0.064 ps, 31.8 ps | |
@@ -157,8 +157,8 @@ Figures from `signoff sim signoff/flebo.toml model --corner tt --out /tmp/runs/m
 | KP and KI after adaptation at N = 10, 13, 16 | 24 and 185, 32 and 247, 32 and 247 | |
 | equal consecutive decisions at N = 10, 13, 16 | 0.862, 0.881, 0.909 | |
 | random jitter at 4.0 GHz | 17.4 ps | at most 5 ps |
-| reference spur, worst over the flip points, and its floor | -87.8 dBc, -79.3 dBc | at most -35 dBc |
-| CPU time of the bench | | under 40 minutes |
+| reference spur, worst over the flip points (at +2 ps), and its floor | -87.1 dBc, -79.4 dBc | at most -35 dBc |
+| CPU time of the bench, and wall time | 1832 s, 1941 s | |
 
 The noise figures agree with the noise bench at tt (1.03e5 and 4.88e10 in its run noise-tt-3), which takes them from the ISF and the device noise of the whole ring.
 
