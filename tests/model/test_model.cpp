@@ -368,6 +368,29 @@ void adapter_cases()
         slow.set_code(0.0, DcoCode{16, 500, 0, 16});
         check.near("offset ppm", (slow.frequency(0.0) / base - 1) * 1e6, -115, 1e-6);
     });
+
+    test("DCO: a cell given in LSB follows the local slope, and exactly one form is required", [](Check& check) {
+        check.throws("both forms", "exactly one of", [&] {
+            Parameters both = typical();
+            both.set("dco.cell_lsb", 0.25);
+            dco_settings(both);
+        });
+        const std::string text = typical_text();
+        std::string without = text;
+        without.erase(without.find("dco.cell_hz"), std::string("dco.cell_hz = 67e3\n").size());
+        check.throws("neither form", "exactly one of", [&] { dco_settings(Parameters::from_file(write_case("no_cell.txt", without))); });
+        const Parameters quarter = Parameters::from_file(write_case("cell_lsb.txt", without + "dco.cell_lsb = 0.25\n"));
+        const DcoTable table(quarter);
+        const DcoSettings settings = dco_settings(quarter);
+        for (int band : {4, 20}) {
+            Dco dco(table, settings, 1);
+            dco.set_code(0.0, DcoCode{band, 500, 0, 0});
+            const double base = dco.frequency(0.0);
+            dco.set_code(1e-9, DcoCode{band, 500, 0, 8});
+            check.near("eight cells in band " + std::to_string(band) + ", in LSB",
+                       (dco.frequency(1e-9 + 50 * settings.tau) - base) / table.gain(band, 500), 2.0, 1e-6);
+        }
+    });
 }
 
 // LOOP RESPONSE

@@ -12,7 +12,7 @@ flebo-model bandwidth --params tt.txt --ratio 10,13,16 bw.cycles=200000
 Every block is a small class, and events pass between them through one time-ordered queue. The events are DCO edges, the divider's feedback edges, tap edges, reference edges, the detector's retimed output and code changes at the header.
 
 - **Reference.** Edge k lies at t0 + k T, plus an optional phase step, a sinusoidal phase modulation, and a run of missing edges. The reference is taken as noiseless.
-- **DCO.** The frequency comes from a table of measured codes. Within a band, a monotone cubic passes through the measured points, so the local gain follows the measurement rather than one slope. A band with no measured code is interpolated in log frequency between its neighbours. The DSM bit adds one fine LSB at the local slope, and each proportional cell adds `dco.cell_hz`. After a code change the frequency moves to its new value with a first-order response of time constant `dco.tau_ps`. Temperature and supply scale the whole table by linear slopes, and both can ramp during a run.
+- **DCO.** The frequency comes from a table of measured codes. Within a band, a monotone cubic passes through the measured points, so the local gain follows the measurement rather than one slope. A band with no measured code is interpolated in log frequency between its neighbours. The DSM bit adds one fine LSB at the local slope, and each proportional cell adds `dco.cell_hz`, or `dco.cell_lsb` of the local fine LSB. After a code change the frequency moves to its new value with a first-order response of time constant `dco.tau_ps`. Temperature and supply scale the whole table by linear slopes, and both can ramp during a run.
 - **DCO noise.** White frequency noise gives L(f) = f0^2 D / f^2, and each cycle gets an independent period error of variance D T. Flicker frequency noise, with its 1/f^3 corner at `dco.pn_flicker_corner_hz`, is a sum of first-order processes spaced three to a decade from 1 kHz to 100 MHz, updated every eight cycles. Both are seeded.
 - **Divider and tap.** The divider counts DCO edges and gives a feedback edge every N = 2P + S of them, a fixed delay after the DCO edge. It reads P and S at each wrap, holds its count at zero while restart is asserted and counts N output cycles from restart falling. The Johnson tap steps j[3:0] on every DCO edge in the order 0000, 1000, 1100, 1110, 1111, 0111, 0011, 0001, and j3 is the tap clock, all a fixed delay after the DCO edge.
 - **Detector.** On each rising reference edge the detector compares the nearest feedback edge with the reference. It decides up when t_fb - t_ref exceeds its flip point (`pd.offset_ps`), adds its own input noise first, and tosses a seeded coin inside its metastable window. The decision reaches the logic `pd.clk_to_q_ps` after the falling reference edge, as the retiming flop gives it.
@@ -115,7 +115,7 @@ Figures are printed as `name = number`. Exit status 0 means every figure was mea
 - parameter files that are missing, empty, garbled (a letter in a number, nan, two numbers, no equals sign, a bad name, a name twice), a missing block figure, a bad table entry, and a misspelt override, each of which must fail with its message
 - the table through its measured codes and between them, a band interpolated from its neighbours, and the preset within half an LSB of its target
 - the free-running DCO's phase spectrum within 1 dB of its white and flicker levels in three bands
-- the segmented adapter, proportional cells and the DSM bit
+- the segmented adapter, proportional cells in Hz and in LSB of the local slope (one form required), and the DSM bit
 - a sampled linear loop of known gains (crossover 2.5, 4 and 8 MHz, latency 2 and 3 cycles) measured through a noisy reference, whose fitted crossover must match the exact value within 3 % and its margin within 1.5 degrees, and a swapped reference and feedback that must not match
 - the crossover and margin of a known G(s) against their closed form
 - the integral of phase-noise profiles with 1/f^2, 1/f^3 and flat pieces, and Welch spectra of white time jitter and of a random walk against their known integrals
