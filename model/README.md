@@ -160,6 +160,8 @@ Figures from `signoff sim signoff/flebo.toml model --corner tt --out /tmp/runs/m
 | reference spur, worst over the flip points (at +2 ps), and its floor | -87.1 dBc, -79.4 dBc | at most -35 dBc |
 | CPU time of the bench, and wall time | 1832 s, 1941 s | |
 
+The bench has not given figures at ss or ff. At ss (`--out /tmp/runs/model2-ss1`) it stopped in its band sweep, because the four-unit coarse steps on the low bands had not settled within 6 ns: the two readings of 4:0 lay 4.3 % of the band apart, against 2 %. Its detector run had finished and gave a flip point of -1.65 ps, a hysteresis of 0.063 ps and a latency of 46.6 ps. It was not run at ff.
+
 The noise figures agree with the noise bench at tt (1.03e5 and 4.88e10 in its run noise-tt-3), which takes them from the ISF and the device noise of the whole ring.
 
 The DCO's noise sets every miss at tt. With 17 ps of jitter at the detector, the sign detector's gain is low and KP saturates at the 32 cells of the bank at N = 13 and 16, so adaptation cannot lift the crossover to its target there. At N = 10 the trimmed KP of 24 overshoots to 5.34 MHz. The noise also makes the balanced windows of acquisition rare, so the worst cold start took 4.80 us, against 2.37 us for the same ratio without noise over eight phases. The spur lies under its own noise floor and is a bound. We reran the model at tt with both noise coefficients 12 dB lower, the cut that the noise note asks of the bias reference (scratch run, not a row): the crossover read 3.27, 3.03 and 3.11 MHz with margins of 66.8, 63.4 and 64.5 degrees, the worst lock time over 56 cold starts was 2.69 us, and the jitter read 3.21 ps. Adaptation then holds the share of equal decisions at 0.861, the reset ADAPT_TARGET, which gives about 3.1 MHz rather than the 4 MHz that the register's reset value was chosen for. In the same scratch runs at N = 16, ADAPT_TARGET values of 3400, 3450, 3470 and 3490 gave 6.64, 4.54, 4.10 and 3.72 MHz with margins of 57.7 to 64.1 degrees, so about 3475 gives 4 MHz. The adaptation's dead band of 32 either side spans about 0.65 MHz either side there.
