@@ -12,7 +12,7 @@ flebo-model bandwidth --params tt.txt --ratio 10,13,16 bw.cycles=200000
 Every block is a small class, and events pass between them through one time-ordered queue. The events are DCO edges, the divider's feedback edges, tap edges, reference edges, the detector's retimed output and code changes at the header.
 
 - **Reference.** Edge k lies at t0 + k T, plus an optional phase step, a sinusoidal phase modulation, and a run of missing edges. The reference is taken as noiseless.
-- **DCO.** The frequency comes from a table of measured codes. Within a band, a monotone cubic passes through the measured points, so the local gain follows the measurement rather than one slope. A band with no measured code is interpolated in log frequency between its neighbours. The DSM bit adds one fine LSB at the local slope, and each proportional cell adds `dco.cell_hz`. After a code change the frequency moves to its new value with a first-order response of time constant `dco.tau_ps`. Temperature and supply scale the whole table by linear slopes, and both can ramp during a run.
+- **DCO.** The frequency comes from a table of measured codes. Within a band, a monotone cubic passes through the measured points, so the local gain follows the measurement rather than one slope. A band with no measured code is interpolated in log frequency between its neighbours. The DSM bit adds one fine LSB at the local slope, and each proportional cell adds `dco.cell_hz`, or `dco.cell_lsb` of the local fine LSB. After a code change the frequency moves to its new value with a first-order response of time constant `dco.tau_ps`. Temperature and supply scale the whole table by linear slopes, and both can ramp during a run.
 - **DCO noise.** White frequency noise gives L(f) = f0^2 D / f^2, and each cycle gets an independent period error of variance D T. Flicker frequency noise, with its 1/f^3 corner at `dco.pn_flicker_corner_hz`, is a sum of first-order processes spaced three to a decade from 1 kHz to 100 MHz, updated every eight cycles. Both are seeded.
 - **Divider and tap.** The divider counts DCO edges and gives a feedback edge every N = 2P + S of them, a fixed delay after the DCO edge. It reads P and S at each wrap, holds its count at zero while restart is asserted and counts N output cycles from restart falling. The Johnson tap steps j[3:0] on every DCO edge in the order 0000, 1000, 1100, 1110, 1111, 0111, 0011, 0001, and j3 is the tap clock, all a fixed delay after the DCO edge.
 - **Detector.** On each rising reference edge the detector compares the nearest feedback edge with the reference. It decides up when t_fb - t_ref exceeds its flip point (`pd.offset_ps`), adds its own input noise first, and tosses a seeded coin inside its metastable window. The decision reaches the logic `pd.clk_to_q_ps` after the falling reference edge, as the retiming flop gives it.
@@ -20,17 +20,22 @@ Every block is a small class, and events pass between them through one time-orde
 
 `model/logic.cpp` is the only file that knows the logic's ports and registers. It reads the header code as the header does: one band per ct line, 64 LSB per ft line, fl binary, one LSB for dith and one proportional cell of `dco.cell_hz` per pp line. Every unit is equal, so only the count of ones on each port matters.
 
-## Warm start
+## Starts
 
-Every run except a cold start begins the same way. The logic is reset, and the model writes N, KP, KI and the warm codes through the register port once the reset synchronisers have released. The warm codes are the band and fine code nearest the target in the table, with the fine code nearest the middle of its range. After `loop.settle_cycles` reference cycles the reference is moved so that its next edge leads the feedback by the start error, and the loop closes on that edge. The transistor loop bench starts the same way, from preset codes with the feedback late.
+Every run begins with a reset of the logic. A run then starts in one of two ways.
+
+- **Cold start** (`loop.cold = 1`). The model writes NDIV, CROSSOVER, ZERO, SIGMA_J, ADAPT_TARGET and CTRL once the reset synchronisers have released, and the logic settles, searches the band, trims its gains, restarts the divider and acquires lock by itself. The trim registers come from `trim.fu_hz`, `trim.fz_hz` and `trim.sigma_ps`, so a bench that keeps these fixed runs every corner at identical register values.
+- **Warm start** (the default). The model writes NDIV, WARM_GAINS, WARM_COARSE and WARM_FINE with adaptation off, and pulses the warm bit of CTRL 40 reference cycles after reset, because the sequencer ignores register events while it settles. The logic then checks the frequency, restarts the divider and acquires lock from those codes and gains. The warm codes are the band and fine code nearest the target in the table, with the fine code nearest the middle of its range.
+
+Either way, once the lock flag has been up for `loop.settle_cycles` reference cycles, the reference is moved so that its next edge leads the feedback by the start error, and the record starts on that edge. The transistor loop bench starts the same way, in tracking with the feedback late.
 
 Without `logic.kp` and `logic.ki`, the gains come from the trim equations with the gain at the preset code:
 
 - the sign detector's gain is K_PD = sqrt(2/pi)/sigma, with sigma from `trim.sigma_ps`
 - the proportional step is df_p = 2 pi f_u f0 sin(PM0) / K_PD, with PM0 = atan(f_u/f_z)
-- KP = 8 df_p / K_DCO and KI = 256 KP 2 pi f_z / f_ref, both rounded
+- KP = 8 df_p / K_DCO and KI = 256 KP 2 pi f_z / f_ref, both rounded, with KP in cells of a quarter LSB
 
-These gains only start the loop. Bandwidth and margin are always measured from the loop's own timing error.
+A cold start takes its gains from the logic's own trim instead. These gains only start the loop. Bandwidth and margin are always measured from the loop's own timing error.
 
 ## Parameters
 
@@ -47,7 +52,8 @@ Parameters come from a file of `name = number` lines, one a line, with `#` start
 | `dco.offset_ppm` | ppm | 0 | frequency error of the whole table in the run, so the warm codes miss their target as a transistor preset can |
 | `dco.tau_ps` | ps | required | time constant of the frequency after a code change |
 | `dco.code_delay_ps` | ps | required | logic clock edge to the header |
-| `dco.cell_hz`, `dco.table_cells` | Hz, cells | 0, 0 | one proportional cell, and the cells on while the table was read |
+| `dco.cell_hz` or `dco.cell_lsb` | Hz, LSB | one required | one proportional cell, in Hz or as a share of the local fine LSB |
+| `dco.table_cells` | cells | 0 | proportional cells on while the table was read |
 | `dco.table_temp_c`, `dco.table_vdd` | C, V | required | conditions of the table |
 | `dco.temp_slope_per_c`, `dco.vdd_slope_per_v` | 1/C, 1/V | required | fractional frequency change |
 | `dco.pn_carrier_hz` | Hz | required | carrier at which the noise levels were read |
@@ -64,7 +70,9 @@ Parameters come from a file of `name = number` lines, one a line, with `#` start
 | `pd.noise_ps` | ps rms | required | input-referred noise of the detector |
 | `pd.clk_to_q_ps` | ps | required | falling reference edge to up |
 | `logic.kp`, `logic.ki` | register words | from the trim | loop gains, both or neither |
-| `trim.sigma_ps`, `trim.fu_hz`, `trim.fz_hz` | ps, Hz, Hz | required without `logic.kp` | trim targets, whose f_u and f_z also seed the loop fit |
+| `trim.sigma_ps`, `trim.fu_hz`, `trim.fz_hz` | ps, Hz, Hz | required without `logic.kp` and for a cold start | trim targets, written to SIGMA_J, CROSSOVER and ZERO on a cold start, whose f_u and f_z also seed the loop fit |
+| `logic.adapt`, `logic.adapt_target` | , in 4096 | 1, 3523 | KP adaptation in tracking after a cold start, and its target |
+| `loop.cold` | | 0 | 1 starts every closed-loop run from reset with the logic's own calibration |
 | `loop.n` | | 16 | ratio for step, ramp, loss and cpu |
 | `loop.settle_cycles` | periods | 16 | from the warm codes to the loop closing |
 | `noise.on`, `noise.seed` | | 1, 1 | noise sources on, and the seed of every random stream |
@@ -78,10 +86,11 @@ Figures are printed as `name = number`. Exit status 0 means every figure was mea
 | Command | Figures |
 |---|---|
 | `step` | `step_band`, `step_fine`, `step_kdco_khz`, `step_kp`, `step_ki` (the warm start), `step_settle_ns`, `step_excursion_ps`, `step_overshoot_ps`, `step_limit_cycle_ps` |
-| `bandwidth` | for each ratio: `ugb_mhz`, `pm_deg`, `bw_ratio`, `bw_peaking_db`, `bw_equal_share`, `bw_latency_ns`, `bw_fit_residual`, and `bw_tone_mhz`, `bw_gain_db`, `bw_phase_deg`, `bw_fit_gain_db` for each tone |
+| `bandwidth` | for each ratio: `ugb_mhz`, `pm_deg`, `bw_ratio`, `bw_peaking_db`, `bw_equal_share`, `bw_latency_ns`, `bw_fit_residual`, `bw_kp` and `bw_ki` (the logic's gains at the end of the last tone), and `bw_tone_mhz`, `bw_gain_db`, `bw_phase_deg`, `bw_fit_gain_db` for each tone |
 | `jitter` | `jitter_ps`, `jitter_dco_white_ps`, `jitter_dco_flicker_ps`, `jitter_detector_ps`, `jitter_other_ps` |
 | `spur` | `spur_dbc`, `spur_floor_dbc` |
-| `settle` | with a lock flag in the logic: `lock_cases`, `lock_failed`, and `lock_time_us`, `lock_worst_ratio`, `lock_worst_phase_ps` when any case locked, and without one `warm_cases`, `warm_unsettled`, and `warm_settle_us`, `warm_worst_ratio`, `warm_worst_start_ps` when any case settled |
+| `settle` | `lock_cases`, `lock_failed`, and `lock_time_us`, `lock_worst_ratio`, `lock_worst_phase_ps` when any case locked |
+| `warm` | `warm_cases`, `warm_unsettled`, and `warm_settle_us`, `warm_worst_ratio`, `warm_worst_start_ps` when any case settled |
 | `ramp` | `ramp_fine_min`, `ramp_fine_max`, `ramp_band_min`, `ramp_band_max`, `ramp_max_error_ps` |
 | `loss` | `loss_drift_pct`, `loss_windows` |
 | `cpu` | `cpu_s_per_us` |
@@ -95,8 +104,8 @@ Figures are printed as `name = number`. Exit status 0 means every figure was mea
 - **Bandwidth and phase margin.** Each tone runs its own loop with the noise on, the reference phase-modulated by `bw.amplitude_ps` at that tone (rounded to whole periods of the record). The loop's own noise keeps the sign detector linear. The modulation adds to the jitter that the detector sees and so lowers its gain, which is why it is small: at tt and N = 16 the crossover read 5.37 MHz with 0.75 ps, 5.06 MHz with 1.5 ps and 4.47 MHz with 3 ps. After `bw.settle_cycles`, the feedback's phase is correlated with the reference's over `bw.cycles`, which gives the closed-loop response H at the tone. G(s) = K (1 + s/w_z) e^(-s tau) / s^2 is fitted to all tones by least squares on G/(1 + G), and the crossover and margin are read from the fitted G. The bandwidth therefore never comes from the trim registers. The share of equal consecutive detector decisions is printed beside it for the gain trim's target.
 - **Random jitter.** At N = 16 (4.0 GHz) with every noise source on, the excess time of every DCO edge against 1/(N f_ref) gives a Welch spectrum (Hann window, half-overlapped segments of 2^19 samples, a straight line removed from each). It is integrated from 10 kHz to 125 MHz. The lowest bin is 7.6 kHz wide at 4 GHz. The parts come from each source's open-loop spectrum through the fitted loop of the same ratio, the DCO's through 1/(1 + G) and the detector's input noise through G/(1 + G). Whatever the total holds beyond them is printed as `jitter_other_ps`, which covers the bang-bang dither and the DSM. This is an estimate from device noise, and the reference is noiseless.
 - **Reference spur.** With the noise on and the file's detector offset, the output's rising edges over `spur.cycles` go to `spur_level` in src/measure at an offset of f_ref. The floor is the mean of the same reading at eight offsets within 0.8 % of f_ref. A spur within a few dB of its floor is a bound, not a level.
-- **Lock time.** With a lock flag in the logic, each case starts from reset with the noise on and no warm codes, and the logic calibrates itself. The reference phase is spread over one period, and the time runs from reset to the first reference edge that finds the flag up. A case that has not locked within `settle.max_cycles` counts as failed. The present logic has neither a sequencer nor a flag, so a cold start fails with a message.
-- **Warm start.** Noiseless, over every ratio and start errors spread evenly from -T/2 to T/2. A case has settled when every edge error stays within `settle.band_ps` for `settle.hold` edges, and the time is counted from the loop closing. This stands in for the lock time while the logic has no lock flag.
+- **Lock time.** Each case starts cold from reset with the noise on, and the logic calibrates itself. The reference phase is spread over one period, and the time runs from reset to the first reference edge that finds the flag up. A case that has not locked within `settle.max_cycles` counts as failed.
+- **Warm start.** Noiseless, over every ratio and start errors spread evenly from -T/2 to T/2, each applied once the lock flag has been up for `loop.settle_cycles`. A case has settled when every edge error stays within `settle.band_ps` for `settle.hold` edges, and the time is counted from the reference move.
 - **CPU time.** Processor time of one noisy run of `cpu.us`, warm start included, over its length in microseconds.
 
 ## Tests
@@ -106,36 +115,53 @@ Figures are printed as `name = number`. Exit status 0 means every figure was mea
 - parameter files that are missing, empty, garbled (a letter in a number, nan, two numbers, no equals sign, a bad name, a name twice), a missing block figure, a bad table entry, and a misspelt override, each of which must fail with its message
 - the table through its measured codes and between them, a band interpolated from its neighbours, and the preset within half an LSB of its target
 - the free-running DCO's phase spectrum within 1 dB of its white and flicker levels in three bands
-- the segmented adapter, proportional cells and the DSM bit
+- the segmented adapter, proportional cells in Hz and in LSB of the local slope (one form required), and the DSM bit
 - a sampled linear loop of known gains (crossover 2.5, 4 and 8 MHz, latency 2 and 3 cycles) measured through a noisy reference, whose fitted crossover must match the exact value within 3 % and its margin within 1.5 degrees, and a swapped reference and feedback that must not match
 - the crossover and margin of a known G(s) against their closed form
 - the integral of phase-noise profiles with 1/f^2, 1/f^3 and flat pieces, and Welch spectra of white time jitter and of a random walk against their known integrals
-- the closed loop pulling in a late and an early feedback, the measured bandwidth falling as the DCO noise rises, the simulated jitter between 1 and 1.5 times its linear parts through the fitted loop, the worst warm start found in both orders of the ratios, and a cold start that fails while the logic has no sequencer.
+- the closed loop pulling in a late and an early feedback, the measured bandwidth falling as the DCO noise rises, the simulated jitter between 1 and 1.5 times its linear parts through the fitted loop, the worst warm start found in both orders of the ratios, and cold starts at N = 10 and 16 that must all raise the lock flag within 1 to 3 us of reset.
 
 The spur measurement has its own tests in tests/measure.
 
-## First runs
+## Model bench
 
-These figures come from the model on this branch. Each corner's DCO table is the 64 codes of the dco bench at that corner (`signoff sim signoff/flebo.toml dco --corner tt`, and the same at ss, schematic), read 5 ns after each code change following a 20 ns warm-up, which R19 of the design review found unsettled. The dco bench aborted at ff with a time step too small at the dco_en code line, so there is no ff table. Every other block figure was assumed, since no bench writes them yet:
+The model bench (`benches/model.sh`, bench `model`) measures at the signoff corner every block figure that the model needs, writes `params.txt` in its own run folder and runs the model there. Nothing is shared with another bench.
 
-- white DCO noise of -83.3 dBc/Hz at 1 MHz from 4 GHz at tt (the ring figure of merit of -146 dB at 8.5 mW), and -82.0 dBc/Hz at ss for its higher temperature, with a 300 kHz flicker corner at both
-- a detector flip point of -0.07 ps at tt and -0.36 ps at ss (the detector's trim results), 0.5 ps of noise, a 0.2 ps window and 60 ps from the falling reference edge
-- 300 ps for the DCO's time constant, 40 ps from a logic edge to the header, and 45 ps and 40 ps for the divider and tap delays
-- the trim targets of 4 ps, 4 MHz and 1.2 MHz
+| Parameters | Block run |
+|---|---|
+| `dco.f.BAND.FINE` | two sweeps of benches/dco/sweep.sh at a 5 ps step limit, 6 ns a code after a 20 ns warm-up: every fourth band and band 31 at fine 0 and 1023, then for N = 10, 13 and 16 the band whose middle lies nearest the target and the band above it, at fine 0, 512 and 1023 |
+| `dco.cell_lsb` | operating points of the header into the dco_dac bench's ring-like load at the N = 16 band: 32 proportional cells against the band's mean fine LSB |
+| `dco.tau_ps` | the same header with its 32 proportional cells switched on, time to 63.2 % of the current step after 20 ns |
+| `dco.pn_white_rad2hz`, `dco.pn_flicker_rad2hz2` | `.noise` of the header and bias reference into vddr at fine 512 of that band, fitted as a + b/f from 100 kHz to 10 MHz and scaled by the band's frequency per ampere |
+| `pd.offset_ps`, `pd.window_ps` | the bbpd cell driven as in the detector bench, flip point bisected in 9 steps from +-16 ps after a late and after an early decision, their mean and their difference |
+| `pd.clk_to_q_ps` | the same deck, falling reference edge to up at half supply behind a kit inverter, mean of a rising and a falling up |
 
-| Figure | tt | ss | Row |
-|---|---|---|---|
-| DCO gain at the 4 GHz preset | 184.6 kHz (band 14, fine 713) | 99.0 kHz (band 20, fine 258) | none |
-| KP, KI from the trim | 21, 162 | 39, 301 | none |
-| crossover at N = 10, 13, 16 | 5.55, 5.38, 5.37 MHz | 4.68, 4.39, 4.43 MHz | 2.5 to 5 MHz |
-| phase margin at N = 10, 13, 16 | 61.0, 61.0, 62.4 degrees | 63.1, 62.6, 63.9 degrees | at least 50 |
-| equal consecutive decisions at N = 16 | 0.838 | 0.851 | none |
-| random jitter at 4.0 GHz | 2.89 ps rms | 3.70 ps rms | at most 5 |
-| reference spur, against its floor | -87.7 dBc, floor -89.7 dBc | -87.3 dBc, floor -88.4 dBc | at most -35 |
-| warm start, worst of 112 cases | 16.9 us | 17.2 us | none |
-| 20 ps step over 82 edges, settling and excursion | 84 ns, 20.0 ps | 100 ns, 20.1 ps | none |
-| CPU time for 1 us | 2.3 ms | 2.6 ms | none |
+The noise comes from the header and the bias reference alone. The noise bench gives those 99.8 % of the DCO's phase noise at tt, and the ring's own devices are left out. The code delay (40 ps), the divider and tap delays (45 and 40 ps) and the detector's input noise (0.5 ps) are assumed, since no block bench measures them yet.
 
-The crossover at tt sits above the row because the detector sees less jitter than the 4 ps that the trim assumes, which is the case that the gain trim's adaptation must correct. The warm start takes up to 17 us from half a period of start error because the present logic has no divider restart on a reference edge and no acquisition gear.
+Every run starts cold with CROSSOVER, ZERO, SIGMA_J and ADAPT_TARGET at their reset values (4 MHz, 1.2 MHz, 4 ps, 3523) and adaptation on, so every corner runs at identical register values. Runs that measure the loop wait 40000 reference cycles after lock, which covers about ten adaptation windows. The bench prints `lock_time_us`, `ugb_mhz` and `pm_deg` at N = 10, 13 and 16, `jitter_ps` and `spur_dbc` for the rows. The spur is the worst of five model runs with the detector's flip point moved by -2, -1, 0, +1 and +2 ps. This stands in for the fixed-seed mismatch run of the detector, whose flip points spread over -1.25 to +0.57 ps at tt and whose CPU time (about 29 minutes) does not fit in this bench.
 
-We also ran the transistor loop bench at tt (`signoff sim signoff/flebo.toml loop --corner tt`, schematic). It aborted 219 ns into its 365 ns with a time step too small inside the detector, 43 cycles after the 20 ps step, so it gave no settling time. Over those cycles its edge error rose to 21.6 ps and fell to 5.4 ps. The model with the bench's KP and KI (22 and 170) and the table 115 ppm slow follows it within 1 ps from cycle 8 on. From an exact preset the model crosses zero after 29 cycles, so the start's frequency error dominates the comparison.
+## Results
+
+Figures from `signoff sim signoff/flebo.toml model --corner tt --out /tmp/runs/model2-tt3`, on the schematic block runs of that corner and the model.
+
+| Figure | tt | Row |
+|---|---|---|
+| band of N = 16, frequency at fine 512 | 15, 4.0274 GHz | |
+| fine LSB, mean over that band, and one proportional cell | 179.9 kHz, 0.246 LSB | |
+| header time constant | 943 ps | |
+| DCO noise, white and flicker (rad^2 Hz, rad^2 Hz^2) | 9.08e4, 5.04e10 | |
+| detector flip point, hysteresis and latency | -0.024 ps, 0.064 ps, 31.8 ps | |
+| lock time, worst of 112 cold starts (N = 10 to 16) | 4.80 us at N = 10 | at most 3 us |
+| crossover at N = 10, 13, 16 | 5.34, 3.45, 1.62 MHz | 2.5 to 5 MHz |
+| phase margin at N = 10, 13, 16 | 61.6, 73.1, 81.2 degrees | at least 50 |
+| KP and KI after adaptation at N = 10, 13, 16 | 24 and 185, 32 and 247, 32 and 247 | |
+| equal consecutive decisions at N = 10, 13, 16 | 0.862, 0.881, 0.909 | |
+| random jitter at 4.0 GHz | 17.4 ps | at most 5 ps |
+| reference spur, worst over the flip points (at +2 ps), and its floor | -87.1 dBc, -79.4 dBc | at most -35 dBc |
+| CPU time of the bench, and wall time | 1832 s, 1941 s | |
+
+The bench has not given figures at ss or ff. At ss (`--out /tmp/runs/model2-ss1`) it stopped in its band sweep, because the four-unit coarse steps on the low bands had not settled within 6 ns: the two readings of 4:0 lay 4.3 % of the band apart, against 2 %. Its detector run had finished and gave a flip point of -1.65 ps, a hysteresis of 0.063 ps and a latency of 46.6 ps. It was not run at ff.
+
+The noise figures agree with the noise bench at tt (1.03e5 and 4.88e10 in its run noise-tt-3), which takes them from the ISF and the device noise of the whole ring.
+
+The DCO's noise sets every miss at tt. With 17 ps of jitter at the detector, the sign detector's gain is low and KP saturates at the 32 cells of the bank at N = 13 and 16, so adaptation cannot lift the crossover to its target there. At N = 10 the trimmed KP of 24 overshoots to 5.34 MHz. The noise also makes the balanced windows of acquisition rare, so the worst cold start took 4.80 us, against 2.37 us for the same ratio without noise over eight phases. The spur lies under its own noise floor and is a bound. We reran the model at tt with both noise coefficients 12 dB lower, the cut that the noise note asks of the bias reference (scratch run, not a row): the crossover read 3.27, 3.03 and 3.11 MHz with margins of 66.8, 63.4 and 64.5 degrees, the worst lock time over 56 cold starts was 2.69 us, and the jitter read 3.21 ps. Adaptation then holds the share of equal decisions at 0.861, the reset ADAPT_TARGET, which gives about 3.1 MHz rather than the 4 MHz that the register's reset value was chosen for. In the same scratch runs at N = 16, ADAPT_TARGET values of 3400, 3450, 3470 and 3490 gave 6.64, 4.54, 4.10 and 3.72 MHz with margins of 57.7 to 64.1 degrees, so about 3475 gives 4 MHz. The adaptation's dead band of 32 either side spans about 0.65 MHz either side there.
