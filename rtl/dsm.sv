@@ -17,15 +17,27 @@ module dsm (
       enable_sync <= {enable_sync[0], enable};
   end
 
-  // ACCUMULATOR
+  // FRACTION SAMPLE
   // frac is sampled here with no synchroniser. A tap edge that meets a change
-  // of frac can add one mixed word, a dither error below one fine LSB for a
-  // single tap cycle, which the loop absorbs like any other phase step.
+  // of frac can take one mixed word, a dither error below one fine LSB for a
+  // single tap cycle, which the loop absorbs like any other phase step. The
+  // sample can go metastable, so it only feeds the accumulator and never the
+  // dither line itself.
+  logic [2:0] frac_sample;
+
+  always_ff @(posedge clk_tap or negedge rst_n) begin
+    if (!rst_n)
+      frac_sample <= '0;
+    else
+      frac_sample <= frac;
+  end
+
+  // ACCUMULATOR
   logic [2:0] accumulator;
   logic [2:0] sum;
   logic       carry;
 
-  assign {carry, sum} = {1'b0, accumulator} + {1'b0, frac};
+  assign {carry, sum} = {1'b0, accumulator} + {1'b0, frac_sample};
 
   always_ff @(posedge clk_tap or negedge rst_n) begin
     if (!rst_n) begin

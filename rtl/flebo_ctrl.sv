@@ -152,6 +152,7 @@ module flebo_ctrl #(
   // WATCHDOG
   logic freeze;
   logic timeout;
+  logic tracking;
 
   ref_watchdog watchdog (
     .rst_n,
@@ -159,6 +160,7 @@ module flebo_ctrl #(
     .ref_rst_n,
     .clk_tap,
     .tap_rst_n,
+    .tracking,
     .locked,
     .freeze,
     .no_reference,
@@ -240,7 +242,7 @@ module flebo_ctrl #(
     .power_on,
     .gate_request,
     .gate_open,
-    .locked,
+    .tracking,
     .calibration_fail,
     .state_code
   );

@@ -9,7 +9,8 @@ module ref_watchdog #(
   input  logic ref_rst_n,
   input  logic clk_tap,
   input  logic tap_rst_n,
-  input  logic locked,                 // reference domain
+  input  logic tracking,               // reference domain, from a flop
+  output logic locked,                 // reference domain, cleared asynchronously
   output logic freeze,                 // reference domain, set asynchronously
   output logic no_reference,           // tap domain
   output logic timeout                 // tap domain
@@ -104,5 +105,16 @@ module ref_watchdog #(
   end
 
   assign freeze = freeze_sync[1];
+
+  // LOCK FLAG
+  // A flop, because the tap-domain synchroniser above samples it. It falls
+  // with freeze_set, with no reference edge, and rises on the first edge
+  // after freeze is released.
+  always_ff @(posedge clk_ref or posedge freeze_set) begin
+    if (freeze_set)
+      locked <= 1'b0;
+    else
+      locked <= tracking && !freeze;
+  end
 
 endmodule

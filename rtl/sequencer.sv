@@ -72,7 +72,7 @@ module sequencer #(
   output logic        power_on,
   output logic        gate_request,
   input  logic        gate_open,
-  output logic        locked,
+  output logic        tracking,
   output logic        calibration_fail,
   output logic [3:0]  state_code
 );
@@ -136,8 +136,6 @@ module sequencer #(
   // REGISTERED OUTPUTS
   // These leave the logic or cross into the tap domain, so they come
   // straight from flops and never carry a decoding glitch.
-  logic tracking;
-
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
       dither_enable    <= 1'b0;
@@ -155,8 +153,6 @@ module sequencer #(
       calibration_fail <= state == FAIL;
     end
   end
-
-  assign locked = tracking && !freeze;
 
   // EVENTS
   // A register event closes the gate before anything else moves. Settling,

@@ -7,12 +7,12 @@ module tb_ref_watchdog;
   logic        ref_running    = 1'b0;
   logic        ref_level      = 1'b0;     // level held while the reference is stopped
   logic        rst_n          = 1'b1;
-  logic        locked         = 1'b0;
+  logic        tracking       = 1'b0;
   logic [63:0] frequency_bits = $realtobits(4.0e9);
   logic        dco_clock, clk_tap;
   logic [3:0]  j;
   logic [1:0]  ref_sync, tap_sync;
-  logic        freeze, no_reference, timeout;
+  logic        locked, freeze, no_reference, timeout;
   int          failures       = 0;
   real         last_ref_edge  = 0.0;
   real         worst_periods  = 0.0;
@@ -35,6 +35,7 @@ module tb_ref_watchdog;
     .ref_rst_n    (ref_sync[1]),
     .clk_tap      (clk_tap),
     .tap_rst_n    (tap_sync[1]),
+    .tracking     (tracking),
     .locked       (locked),
     .freeze       (freeze),
     .no_reference (no_reference),
@@ -85,7 +86,7 @@ module tb_ref_watchdog;
     real missing_edge;
     real periods;
     frequency_bits = $realtobits(frequency);
-    locked = 1'b1;
+    tracking = 1'b1;
     run_clean(name, 64);
     #(offset + 0.01);
     @(posedge clk_ref);
@@ -105,6 +106,7 @@ module tb_ref_watchdog;
     periods = ($realtime - missing_edge) / 4.0;
     if (periods > worst_periods)
       worst_periods = periods;
+    check({name, ": lock flag down with freeze"}, int'(locked), 0);
     if (freeze && no_reference && periods <= 4.0) begin
       $display("PASS %s: freeze %0.2f periods after the first missing edge", name, periods);
     end else begin
@@ -125,6 +127,10 @@ module tb_ref_watchdog;
       failures++;
     end
     check({name, ": no_reference clear on return"}, int'(no_reference), 0);
+    check({name, ": lock flag still down on release"}, int'(locked), 0);
+    @(posedge clk_ref);
+    #0.1;
+    check({name, ": lock flag back one edge after release"}, int'(locked), 1);
   endtask
 
   initial begin
@@ -150,7 +156,7 @@ module tb_ref_watchdog;
     repeat (6) @(negedge clk_ref);
     check("freeze released once the reference runs", int'(freeze), 0);
     check("no_reference released", int'(no_reference), 0);
-    locked = 1'b1;
+    tracking = 1'b1;
     repeat (4) @(negedge clk_ref);
     check("timeout cleared by lock", int'(timeout), 0);
 
@@ -162,7 +168,7 @@ module tb_ref_watchdog;
     run_clean("N = 16, locked", 500);
     frequency_bits = $realtobits(5.5e9);
     run_clean("5.5 GHz, locked", 500);
-    locked = 1'b0;
+    tracking = 1'b0;
     frequency_bits = $realtobits(7.0e9);
     run_clean("7.0 GHz, searching", 500);
 

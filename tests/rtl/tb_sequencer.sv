@@ -63,7 +63,7 @@ module tb_sequencer;
     .band_step_valid (1'b1),
     .count_start, .count_window, .count_done, .count, .load, .load_coarse, .load_fine, .load_gains,
     .run, .gear, .handover_enable, .adapt, .lock_enable, .window_end, .balanced, .one_sided, .lock_found,
-    .lock_lost, .handover, .dither_enable, .restart, .power_on, .gate_request, .gate_open, .locked,
+    .lock_lost, .handover, .dither_enable, .restart, .power_on, .gate_request, .gate_open, .tracking (locked),
     .calibration_fail,
     .state_code      (state)
   );
@@ -84,7 +84,7 @@ module tb_sequencer;
     .load (), .load_coarse (), .load_fine (), .load_gains (), .run (preset_run), .gear (),
     .handover_enable (), .adapt (), .lock_enable (), .window_end (1'b0), .balanced (1'b0), .one_sided (1'b0),
     .lock_found (1'b0), .lock_lost (1'b0), .handover (1'b0), .dither_enable (), .restart (),
-    .power_on (), .gate_request (), .gate_open (1'b0), .locked (preset_locked),
+    .power_on (), .gate_request (), .gate_open (1'b0), .tracking (preset_locked),
     .calibration_fail (), .state_code (preset_state)
   );
 
