@@ -265,6 +265,12 @@ void Dco::set_environment(double t, double temperature, double supply)
     retarget(t);
 }
 
+void Dco::set_offset(double t, double offset)
+{
+    settings_.offset = offset;
+    retarget(t);
+}
+
 double Dco::frequency(double t) const
 {
     return to_hz_ + (from_hz_ - to_hz_) * std::exp(-(t - changed_) / settings_.tau);

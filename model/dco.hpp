@@ -98,6 +98,7 @@ public:
 
     void set_code(double t, const DcoCode& code);
     void set_environment(double t, double temperature, double supply);
+    void set_offset(double t, double offset);
     double frequency(double t) const;  // noiseless, Hz
     double next_edge(double t);        // rising edge after the one at t
 

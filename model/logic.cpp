@@ -21,6 +21,7 @@ constexpr int address_status = 0xA;
 constexpr int address_gains = 0xC;
 
 constexpr int control_warm = 0x2;
+constexpr int control_recalibrate = 0x4;
 constexpr int control_adapt = 0x8;
 
 int ones(std::uint32_t word)
@@ -128,6 +129,16 @@ void Logic::start_cold(int ratio, const TrimRegisters& trim)
     writes_.emplace_back(address_control, trim.adapt ? control_adapt : 0);
 }
 
+void Logic::write_ratio(int ratio)
+{
+    writes_.emplace_back(address_ratio, ratio);
+}
+
+void Logic::recalibrate(bool adapt)
+{
+    writes_.emplace_back(address_control, control_recalibrate | (adapt ? control_adapt : 0));
+}
+
 LogicOutputs Logic::outputs() const
 {
     LogicOutputs result;
@@ -135,6 +146,9 @@ LogicOutputs Logic::outputs() const
     result.ratio = 2 * top_->p + top_->s;
     result.restart = top_->restart != 0;
     result.locked = top_->locked != 0;
+    result.en_gate = top_->en_gate != 0;
+    result.fail = top_->fail != 0;
+    result.no_reference = top_->no_reference != 0;
     return result;
 }
 
@@ -145,6 +159,13 @@ int Logic::read(int address)
     top_->reg_addr = address;
     top_->eval();
     return top_->reg_rdata;
+}
+
+LogicStatus Logic::status()
+{
+    const int word = read(address_status);
+    const Gains now = gains();
+    return {(word >> 4) & 0xF, (word >> 8) & 0x3, now.kp, now.ki};
 }
 
 Gains Logic::gains()

@@ -31,7 +31,24 @@ struct LogicOutputs {
     int ratio;     // N = 2P + S
     bool restart;
     bool locked;
+    bool en_gate;
+    bool fail;
+    bool no_reference;
 };
+
+// STATUS and GAINS as the register port reads them.
+struct LogicStatus {
+    int state;
+    int gear;
+    int kp;
+    int ki;
+};
+
+// Sequencer states of the STATUS register.
+namespace sequencer_state {
+constexpr int settle = 0, close = 1, search = 2, trim = 3, check = 4, restart = 5, acquire = 6, locking = 7,
+              track = 8, hold = 9, fail = 10, override = 11, preset = 12, warm = 13, power_down = 14;
+}
 
 // Header code from segmented ports: 31 equal coarse units, 15 fine units of 64 LSB beside six binary
 // fine bits, the DSM bit and the proportional cells. Every unit is equal, so only the count of ones
@@ -57,9 +74,12 @@ public:
     void configure(int ratio, const Gains& gains, const DcoCode& preset);
     void warm_start();
     void start_cold(int ratio, const TrimRegisters& trim);
+    void write_ratio(int ratio);
+    void recalibrate(bool adapt);
     bool idle() const { return writes_.empty(); }
 
     LogicOutputs outputs() const;
+    LogicStatus status();
     Gains gains();
     int state();
     int gear();

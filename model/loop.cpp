@@ -112,6 +112,9 @@ void Loop::schedule(double time, Kind kind)
 
 bool Loop::reference_missing(long k) const
 {
+    for (const auto& [first, back] : outages_)
+        if (k >= first && k < back)
+            return true;
     const ReferenceSettings& reference = settings_.reference;
     if (closed_index_ < 0 || reference.loss_time < 0.0)
         return false;
@@ -139,9 +142,15 @@ double Loop::reference_edge(long k) const
 void Loop::reference_rise(double t)
 {
     const long k = reference_index_;
+    if (reference_missing(k)) {
+        schedule_next_reference(k + 1);
+        return;
+    }
     logic_.reference(true);
     sample_logic(t);
     sample_time_ = t;
+    if (watching_ && closed_index_ >= 0 && k >= closed_index_)
+        watch_.edges.push_back({t, k, logic_.status(), logic_.outputs().ratio});
 
     // RECORD
     if (closed_index_ >= 0 && k >= closed_index_) {
@@ -188,7 +197,11 @@ void Loop::reference_rise(double t)
     }
 
     schedule(t + 0.5 / settings_.reference.frequency, Kind::reference_fall);
-    long next = k + 1;
+    schedule_next_reference(k + 1);
+}
+
+void Loop::schedule_next_reference(long next)
+{
     for (int step = 0; step < 1 << 20 && reference_missing(next); ++step)
         ++next;
     reference_index_ = next;
@@ -236,6 +249,52 @@ void Loop::sample_logic(double t)
         pending_codes_.push_back(code);
         schedule(t + settings_.code_delay, Kind::code_change);
     }
+    if (watching_)
+        note(t);
+}
+
+void Loop::note(double t)
+{
+    const LogicOutputs outputs = logic_.outputs();
+    const Watch::Flags flags{t, outputs.en_gate, outputs.locked, outputs.fail, outputs.no_reference};
+    if (watch_.flags.empty() || watch_.flags.back().en_gate != flags.en_gate ||
+        watch_.flags.back().locked != flags.locked || watch_.flags.back().fail != flags.fail ||
+        watch_.flags.back().no_reference != flags.no_reference)
+        watch_.flags.push_back(flags);
+    DcoCode held = outputs.code;
+    held.dith = 0;
+    if (watch_.codes.empty() || watch_.codes.back().code != held)
+        watch_.codes.push_back({t, held});
+}
+
+// LOGIC BENCH HOOKS
+
+void Loop::advance(double until)
+{
+    const long budget = static_cast<long>((until - now_) * 40e9) + 1000;
+    for (long count = 0; count < budget; ++count) {
+        if (events_.top().time > until) {
+            now_ = until;
+            return;
+        }
+        const Event event = events_.top();
+        events_.pop();
+        handle(event);
+    }
+    throw ModelError("the loop did not reach " + std::to_string(until * 1e9) + " ns within " +
+                     std::to_string(budget) + " events");
+}
+
+void Loop::drop_reference(long first, int count)
+{
+    if (first < reference_index_ || count < 1)
+        throw ModelError("a reference outage must start at or after the next edge due and last at least one edge");
+    outages_.emplace_back(first, first + count);
+}
+
+void Loop::shift_dco(double fraction)
+{
+    dco_.set_offset(now_, fraction);
 }
 
 // DCO, DIVIDER AND TAP
@@ -266,6 +325,7 @@ void Loop::dco_edge(double t)
 void Loop::handle(const Event& event)
 {
     const double t = event.time;
+    now_ = t;
     switch (event.kind) {
     case Kind::dco_edge:
         dco_edge(t);

@@ -69,6 +69,32 @@ struct Record {
     double locked = -1.0;            // first reference edge that finds the lock flag up
 };
 
+// What the logic bench watches, from the loop closing: the status at every reference edge, and the
+// time of every change of the flags and of the held code (band, fine code and cells; the dither bit
+// moves every tap cycle and is left out).
+struct Watch {
+    struct Edge {
+        double time;
+        long index;
+        LogicStatus status;
+        int ratio;
+    };
+    struct Flags {
+        double time;
+        bool en_gate;
+        bool locked;
+        bool fail;
+        bool no_reference;
+    };
+    struct Code {
+        double time;
+        DcoCode code;
+    };
+    std::vector<Edge> edges;
+    std::vector<Flags> flags;
+    std::vector<Code> codes;
+};
+
 // LOOP
 
 // From reset with no warm codes: the logic calibrates itself from its trim registers.
@@ -98,6 +124,19 @@ public:
     Gains gains() { return logic_.gains(); }
     double reference_period() const { return 1.0 / settings_.reference.frequency; }
 
+    // HOOKS FOR THE LOGIC BENCH
+    // Runs every event up to a time. Reference edges from first on, count of them, never come, and
+    // first must not lie before the next edge due. shift_dco moves the whole table from now on.
+    void advance(double until);
+    double now() const { return now_; }
+    long next_reference() const { return reference_index_; }
+    double ideal_reference(long k) const { return ideal_edge(k); }
+    void drop_reference(long first, int count);
+    void shift_dco(double fraction);
+    void watch() { watching_ = true; }
+    const Watch& watched() const { return watch_; }
+    Logic& logic() { return logic_; }
+
 private:
     enum class Kind { dco_edge, feedback_rise, johnson_change, reference_rise,
                       reference_fall, up_change, code_change };
@@ -116,7 +155,9 @@ private:
     void dco_edge(double t);
     void reference_rise(double t);
     void reference_fall(double t);
+    void schedule_next_reference(long next);
     void sample_logic(double t);
+    void note(double t);
     double reference_edge(long k) const;
     double ideal_edge(long k) const;
     bool reference_missing(long k) const;
@@ -132,6 +173,10 @@ private:
     double start_error_;
     bool keep_output_;
     Record record_;
+    bool watching_ = false;
+    Watch watch_;
+    double now_ = 0.0;
+    std::vector<std::pair<long, long>> outages_;  // first missing edge and the first one back
 
     std::priority_queue<Event, std::vector<Event>, std::greater<Event>> events_;
     std::uint64_t order_ = 0;

@@ -14,6 +14,7 @@
 
 #include "dco.hpp"
 #include "logic.hpp"
+#include "logic_bench.hpp"
 #include "parameters.hpp"
 #include "response.hpp"
 #include "runs.hpp"
@@ -622,6 +623,79 @@ void loop_cases()
     });
 }
 
+// LOGIC BENCH
+
+void logic_bench_cases()
+{
+    test("logic bench: flag delay from the first missing edge, an earlier flag left out", [](Check& check) {
+        const std::vector<Watch::Flags> flags{{1e-9, true, true, false, false},
+                                              {2.5e-9, true, false, false, true},
+                                              {2.8e-9, true, false, false, false},
+                                              {5e-9, true, false, false, true},
+                                              {9e-9, true, false, false, true}};
+        check.near("periods", flag_delay(flags, 3e-9, 4e-9), 0.5, 1e-12);
+        check.near("periods from 2 ns", flag_delay(flags, 2e-9, 4e-9), 0.125, 1e-12);
+        check.throws("no flag after the missing edge", "never raised", [&] { flag_delay(flags, 9.5e-9, 4e-9); });
+        check.throws("no record at all", "never raised", [&] { flag_delay({}, 0.0, 4e-9); });
+    });
+
+    // Three 50 ns windows holding 45 ns of edges each, at 4 GHz, 1 % fast and 0.5 % slow, in both orders.
+    test("logic bench: worst hold drift over windows, in both orders", [](Check& check) {
+        auto edges_of = [](const std::vector<double>& frequencies) {
+            std::vector<double> edges;
+            for (std::size_t j = 0; j < frequencies.size(); ++j)
+                for (int k = 0; k < static_cast<int>(45e-9 * frequencies[j]); ++k)
+                    edges.push_back(50e-9 * j + 1e-9 + k / frequencies[j]);
+            return edges;
+        };
+        const std::vector<double> rising = edges_of({4e9, 4.04e9, 3.98e9});
+        const std::vector<double> falling = edges_of({3.98e9, 4.04e9, 4e9});
+        check.near("worst, fast window second", worst_drift(rising, 0.0, 150e-9, 50e-9, 4e9), 0.01, 1e-9);
+        check.near("worst, in reverse order", worst_drift(falling, 0.0, 150e-9, 50e-9, 4e9), 0.01, 1e-9);
+        check.near("slow window alone", worst_drift(rising, 100e-9, 150e-9, 50e-9, 4e9), 0.005, 1e-9);
+        check.near("first window alone", worst_drift(rising, 0.0, 50e-9, 50e-9, 4e9), 0.0, 1e-9);
+        check.throws("no edges", "too few output edges", [&] { worst_drift({}, 0.0, 64e-9, 32e-9, 4e9); });
+        check.throws("span under one window", "no whole window", [&] { worst_drift(rising, 0.0, 16e-9, 32e-9, 4e9); });
+    });
+
+    test("loop hooks: a reference outage skips its edges, raises the flag, and cannot start in the past", [](Check& check) {
+        const Parameters parameters = typical();
+        const Setup setup(parameters);
+        const double period = 4e-9;
+        Loop loop(setup.loop, setup.table, 16, ColdStart{trim_registers(parameters), 0.0, true}, 0.0, false);
+        loop.watch();
+        loop.advance(3e-6);
+        check.near("now after advance, ns", loop.now() * 1e9, 3000.0, 1e-9);
+        check.that(loop.record().reference.back() <= 3e-6, "an edge after the time advanced to");
+        const long first = loop.next_reference() + 2;
+        const double missing = loop.ideal_reference(first);
+        const double back = loop.ideal_reference(first + 16);
+        loop.drop_reference(first, 16);
+        check.throws("outage before the next edge", "next edge due", [&] { loop.drop_reference(first - 3, 4); });
+        loop.advance(back + 2 * period);
+        int inside = 0;
+        for (double edge : loop.record().reference)
+            inside += edge > missing - 1e-12 && edge < back - 1e-12;
+        check.that(inside == 0, std::to_string(inside) + " reference edges inside the outage");
+        check.that(loop.record().reference.back() > back - 1e-12, "the reference did not return");
+        const double periods = flag_delay(loop.watched().flags, missing, period);
+        check.that(periods > 0.0 && periods < 4.0, "flag " + std::to_string(periods) + " periods after the first missing edge");
+    });
+
+    test("DCO: an offset moves the whole table by that share", [](Check& check) {
+        Parameters parameters = typical();
+        parameters.set("noise.on", 0);
+        const DcoTable table(parameters);
+        Dco dco(table, dco_settings(parameters), 1);
+        dco.set_code(0.0, table.preset(3e9));
+        const double before = dco.frequency(0.0);
+        dco.set_offset(0.0, 0.35);
+        check.near("frequency share after 100 time constants", dco.frequency(100 * 300e-12) / before, 1.35, 1e-9);
+        dco.set_offset(100 * 300e-12, -0.1);
+        check.near("frequency share after a second move", dco.frequency(200 * 300e-12) / before, 0.9, 1e-9);
+    });
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -640,6 +714,7 @@ int main(int argc, char** argv)
     response_cases();
     jitter_cases();
     loop_cases();
+    logic_bench_cases();
 
     std::cout << "model tests: " << passed << " passed, " << failed << " failed\n";
     return failed == 0 ? 0 : 1;
