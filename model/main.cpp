@@ -6,6 +6,7 @@
 #include <string>
 #include <vector>
 
+#include "logic_bench.hpp"
 #include "parameters.hpp"
 #include "runs.hpp"
 #include "waveform.hpp"
@@ -27,6 +28,7 @@ const char* const usage_text =
     "  ramp       fine and band range, edge error under env ramps\n"
     "  loss       loss_drift_pct                                        output while the reference is missing\n"
     "  cpu        cpu_s_per_us\n"
+    "  logic      failures refloss_periods refloss_drift_pct             self-checking bench of the logic\n"
     "  all        every figure above except warm, ramp and loss\n";
 
 class UsageError : public std::runtime_error {
@@ -81,7 +83,7 @@ Options parse(int argc, char** argv)
         throw UsageError("no command");
     Options options;
     options.command = argv[1];
-    const std::vector<std::string> known{"step", "bandwidth", "jitter", "spur", "settle", "warm", "ramp", "loss", "cpu", "all", "help"};
+    const std::vector<std::string> known{"step", "bandwidth", "jitter", "spur", "settle", "warm", "ramp", "loss", "cpu", "logic", "all", "help"};
     if (std::find(known.begin(), known.end(), options.command) == known.end())
         throw UsageError("unknown command " + options.command);
     if (options.command == "help")
@@ -229,6 +231,21 @@ void run(const Options& options, const Setup& setup)
             figure("loss_drift_pct", result.drift * 100, 4);
             figure("loss_windows", result.windows, 0);
         }
+
+    if (command == "logic") {
+        const LogicBenchResult result = logic_bench(setup);
+        for (const BenchCheck& check : result.checks)
+            std::printf("%s %s%s%s\n", check.passed ? "PASS" : "FAIL", check.name.c_str(),
+                        check.detail.empty() ? "" : ": ", check.detail.c_str());
+        figure("checks", static_cast<double>(result.checks.size()), 0);
+        figure("failures", result.failures(), 0);
+        figure("outages", result.outages, 0);
+        figure("searches", result.searches, 0);
+        figure("lock_worst_us", result.lock_worst * 1e6, 3);
+        figure("relock_worst_us", result.relock_worst * 1e6, 3);
+        figure("refloss_periods", result.refloss_periods, 3);
+        figure("refloss_drift_pct", result.refloss_drift * 100, 4);
+    }
 
     if (command == "cpu" || all)
         figure("cpu_s_per_us", cpu_per_microsecond(setup, default_ratio), 4);

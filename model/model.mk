@@ -13,7 +13,7 @@ MODEL_CXXFLAGS = -std=c++17 -O2 -Wall -Wextra -Werror -Imodel -Isrc/measure -I$(
 	-isystem $(MODEL_VERILATOR_ROOT)/include -isystem $(MODEL_VERILATOR_ROOT)/include/vltstd
 
 MODEL_SOURCES := model/parameters.cpp model/dco.cpp model/logic.cpp model/loop.cpp model/response.cpp \
-	model/spectrum.cpp model/runs.cpp
+	model/spectrum.cpp model/runs.cpp model/logic_bench.cpp
 MODEL_OBJECTS := $(MODEL_SOURCES:%.cpp=$(MODEL_BUILD)/%.o)
 MODEL_MAIN_OBJECT := $(MODEL_BUILD)/model/main.o
 MODEL_TEST_OBJECTS := $(MODEL_BUILD)/tests/model/test_model.o

@@ -1,0 +1,536 @@
+#include "logic_bench.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <memory>
+#include <sstream>
+
+namespace flebo::model {
+
+namespace {
+
+constexpr double pi = 3.14159265358979323846;
+constexpr double us = 1e-6;
+constexpr double relock_limit = 3 * us;  // the specification's lock time, held for every relock too
+constexpr double late_limit = 20 * us;   // a relock that misses 3 us is still awaited, so later cases start in lock
+constexpr double flag_limit = 4;         // reference periods
+constexpr double hold_limit = 0.02;
+constexpr double dco_fault = 0.35;       // a DCO 35 % fast cannot reach 2.5 GHz from its lowest code
+constexpr int parked_band = 16;          // reset codes of flebo_ctrl
+constexpr int parked_fine = 512;
+
+std::string fixed(double value, int decimals)
+{
+    std::ostringstream text;
+    text.setf(std::ios::fixed);
+    text.precision(decimals);
+    text << value;
+    return text.str();
+}
+
+bool gate_must_be_closed(int state)
+{
+    namespace s = sequencer_state;
+    return state != s::track && state != s::hold && state != s::close;
+}
+
+// ONE RUN OF THE LOOP
+
+// A cold start from reset with every output watched. Cases run one after another on the same loop,
+// so each starts from what the last one left.
+class Scenario {
+public:
+    Scenario(const Setup& setup, LogicBenchResult& result, const std::string& name, int ratio, double phase,
+             double dco_offset = 0.0)
+        : setup_(setup), result_(result), name_(name), ratio_(ratio), period_(1.0 / setup.loop.reference.frequency)
+    {
+        LoopSettings settings = setup.loop;
+        settings.dco.offset = dco_offset;
+        offset_ = dco_offset;
+        loop_ = std::make_unique<Loop>(settings, setup.table, ratio,
+                                       ColdStart{trim_registers(setup.parameters), phase * period_, true}, 0.0, true);
+        loop_->watch();
+    }
+
+    void check(const std::string& name, bool passed, const std::string& detail)
+    {
+        result_.checks.push_back({name_ + ", " + name, passed, detail});
+    }
+
+    Loop& loop() { return *loop_; }
+    double now() const { return loop_->now(); }
+    LogicOutputs outputs() const { return loop_->logic().outputs(); }
+    int state() const { return loop_->watched().edges.empty() ? -1 : loop_->watched().edges.back().status.state; }
+
+    void run_for(double span) { loop_->advance(now() + span); }
+
+    // Steps one reference period at a time until the condition holds or the limit has passed.
+    template <typename Condition>
+    bool run_until(Condition condition, double limit)
+    {
+        const double end = now() + limit;
+        while (!condition()) {
+            if (now() >= end)
+                return false;
+            loop_->advance(std::min(end, now() + period_));
+        }
+        return true;
+    }
+
+    // Time of the latest rise of the lock flag, or -1 when it is down.
+    double lock_rise() const
+    {
+        const auto& flags = loop_->watched().flags;
+        if (flags.empty() || !flags.back().locked)
+            return -1.0;
+        std::size_t k = flags.size() - 1;
+        while (k > 0 && flags[k - 1].locked)
+            --k;
+        return flags[k].time;
+    }
+
+    double wait_lock(double limit)
+    {
+        run_until([&] { return outputs().locked; }, limit);
+        return lock_rise();
+    }
+
+    // CASES
+
+    void cold_start()
+    {
+        const double rise = wait_lock(relock_limit + late_limit);
+        check("cold start: lock flag within 3 us of reset", rise >= 0.0 && rise <= relock_limit,
+              rise < 0 ? "no lock within 23 us" : fixed(rise / us, 3) + " us");
+        if (rise < 0.0)
+            return;
+        calibration("cold start");
+        frequency_after_lock("cold start", rise);
+        run_for(64 * period_);
+        check("cold start: gate open 64 periods after lock", outputs().en_gate, "");
+        result_.lock_worst = std::max(result_.lock_worst, rise);
+    }
+
+    // Band and first code against the table, and KP and KI against a double-precision trim, at the
+    // first acquisition edge after the last gain measurement.
+    void calibration(const std::string& label)
+    {
+        namespace s = sequencer_state;
+        const auto& edges = loop_->watched().edges;
+        std::size_t first = edges.size();
+        for (std::size_t k = edges.size(); k-- > 1;)
+            if (edges[k].status.state == s::acquire && edges[k - 1].status.state == s::restart) {
+                first = k;
+                break;
+            }
+        if (first == edges.size()) {
+            check(label + ": calibration reached acquisition", false, "no restart followed by acquisition");
+            return;
+        }
+        const DcoCode code = code_at(edges[first].time);
+        const double target = ratio_ * setup_.loop.reference.frequency;
+        const double scale = 1 + offset_;
+        const double low = setup_.table.frequency(code.band, 0) * scale;
+        const double high = setup_.table.frequency(code.band, 1023) * scale;
+        const bool holds = low <= target && target <= high;
+        check(label + ": band holds the target", holds,
+              "band " + std::to_string(code.band) + ", " + fixed(low / 1e9, 4) + " to " + fixed(high / 1e9, 4) + " GHz");
+
+        double lo = 0.0, hi = 1023.0;
+        for (int step = 0; step < 40; ++step) {
+            const double mid = 0.5 * (lo + hi);
+            (setup_.table.frequency(code.band, mid) * scale < target ? lo : hi) = mid;
+        }
+        const double error = code.fine - 0.5 * (lo + hi);
+        check(label + ": first code within 32 LSB of the table's code", holds && std::fabs(error) <= 32,
+              "code " + std::to_string(code.fine) + ", " + fixed(error, 1) + " LSB off");
+
+        const TrimRegisters trim = trim_registers(setup_.parameters);
+        const double crossover = trim.crossover_khz * 1e3;
+        const double zero = trim.zero_khz * 1e3;
+        const double sigma = trim.sigma_j / 16.0 * 1e-12;
+        const double gain = (setup_.table.frequency(code.band, 896) - setup_.table.frequency(code.band, 128)) * scale / 768;
+        const double step_hz = 2 * pi * target * crossover * std::sin(std::atan2(crossover, zero)) * sigma / std::sqrt(2 / pi);
+        const double kp = 8 * step_hz / gain;
+        const LogicStatus status = edges[first].status;
+        check(label + ": KP within 6 % and one cell of the double-precision trim", std::fabs(status.kp - kp) <= 0.06 * kp + 1,
+              "KP " + std::to_string(status.kp) + " against " + fixed(kp, 2));
+        const double ki = std::min(1023.0, status.kp * 256 * 2 * pi * zero / setup_.loop.reference.frequency);
+        check(label + ": KI sets the zero with the KP applied", std::fabs(status.ki - ki) <= 0.01 * ki + 1,
+              "KI " + std::to_string(status.ki) + " against " + fixed(ki, 2));
+    }
+
+    // Mean output frequency over the 64 periods after the lock flag, within one output cycle in the
+    // lock detector's 32-period window.
+    void frequency_after_lock(const std::string& label, double rise)
+    {
+        loop_->advance(std::max(now(), rise + 64 * period_));
+        const double target = ratio_ * setup_.loop.reference.frequency;
+        const double measured = mean_frequency(rise, rise + 64 * period_);
+        const double error = measured / target - 1;
+        check(label + ": output at N f_ref after lock", std::fabs(error) <= 1.0 / (32 * ratio_),
+              fixed(measured / 1e9, 5) + " GHz, " + fixed(error * 1e6, 0) + " ppm");
+    }
+
+    // Reference edges first to first + count - 1 never come. The codes must hold from the first missing
+    // edge until the sequencer leaves its hold after the return, the gate must stay open and the lock
+    // flag down, and the loop must lock again within 3 us of the return.
+    void outage(int count, int offset)
+    {
+        namespace s = sequencer_state;
+        const std::string label = "outage of " + std::to_string(count) + " periods at offset " + std::to_string(offset);
+        const long first = loop_->next_reference() + 1 + offset;
+        const double missing = loop_->ideal_reference(first);
+        const double back = loop_->ideal_reference(first + count);
+        const bool tracking = state() == s::track && outputs().locked;
+        const bool gate_open = outputs().en_gate;
+        const std::size_t edge_mark = loop_->watched().edges.size();
+        check(label + ": starts in tracking with the gate open", tracking && gate_open, "");
+        loop_->drop_reference(first, count);
+        loop_->advance(back - 0.25 * period_);
+
+        // FLAG
+        const auto& flags = loop_->watched().flags;
+        bool flagged = true;
+        double periods = count;
+        try {
+            periods = flag_delay(flags, missing, period_);
+        } catch (const ModelError&) {
+            flagged = false;
+        }
+        const double raised = missing + periods * period_;
+        bool lock_down = true;
+        bool gate_held = true;
+        for (const Watch::Flags& entry : flags) {
+            if (entry.time < missing)
+                continue;
+            if (entry.time >= raised && entry.locked)
+                lock_down = false;
+            if (!entry.en_gate)
+                gate_held = false;
+        }
+        check(label + ": flag and freeze within 4 periods of the first missing edge", flagged && periods <= flag_limit,
+              flagged ? fixed(periods, 2) + " periods" : "no flag");
+        check(label + ": lock flag down from the flag to the return", flagged && lock_down && !outputs().locked, "");
+        check(label + ": gate held open", gate_held && outputs().en_gate, "");
+        result_.refloss_periods = std::max(result_.refloss_periods, periods);
+        ++result_.outages;
+
+        // HOLD
+        const double drift = worst_drift(loop_->record().output, missing, back, 8 * period_,
+                                         ratio_ * setup_.loop.reference.frequency);
+        check(label + ": output within 2 % of the locked frequency", drift <= hold_limit, fixed(drift * 100, 4) + " %");
+        result_.refloss_drift = std::max(result_.refloss_drift, drift);
+
+        // RETURN
+        bool hold_seen = false;
+        const bool left = run_until([&] {
+            const auto& edges = loop_->watched().edges;
+            for (std::size_t k = edge_mark; k < edges.size(); ++k)
+                if (edges[k].time > back - 0.5 * period_ && edges[k].status.state == s::hold)
+                    hold_seen = true;
+            return hold_seen && state() != s::hold;
+        }, 64 * period_);
+        const double released = loop_->watched().edges.back().time;
+        bool frozen = left;
+        for (const Watch::Code& entry : loop_->watched().codes)
+            if (entry.time >= missing && entry.time < released)
+                frozen = false;
+        check(label + ": codes frozen through the hold", hold_seen && frozen,
+              hold_seen ? (left ? "" : "the hold did not end within 64 periods") : "no hold after the return");
+
+        double rise = wait_lock(relock_limit - (now() - back));
+        check(label + ": relock within 3 us of the return", rise >= 0.0,
+              rise < 0.0 ? "no lock" : fixed((rise - back) / us, 3) + " us");
+        if (rise < 0.0)
+            rise = wait_lock(late_limit);
+        if (rise >= 0.0) {
+            result_.relock_worst = std::max(result_.relock_worst, rise - back);
+            run_for(64 * period_);
+        }
+    }
+
+    void write_ratio(int ratio)
+    {
+        const std::string label = "write of the ratio from " + std::to_string(ratio_) + " to " + std::to_string(ratio);
+        loop_->logic().write_ratio(ratio);
+        const double written = now();
+        const bool dropped = run_until([&] { return !outputs().locked; }, 16 * period_);
+        check(label + ": lock flag drops", dropped, "");
+        ratio_ = ratio;
+        double rise = wait_lock(relock_limit - (now() - written));
+        check(label + ": relock within 3 us of the write", rise >= 0.0,
+              rise < 0.0 ? "no lock" : fixed((rise - written) / us, 3) + " us");
+        if (rise < 0.0)
+            rise = wait_lock(late_limit);
+        if (rise < 0.0)
+            return;
+        result_.relock_worst = std::max(result_.relock_worst, rise - written);
+        bool searched = false;
+        for (const Watch::Edge& edge : loop_->watched().edges)
+            searched = searched || (edge.time > written && edge.status.state == sequencer_state::search);
+        if (searched)
+            calibration(label);
+        frequency_after_lock(label, rise);
+        run_for(64 * period_);
+    }
+
+    // Once the gate has closed for the recalibration, the DCO moves 35 % fast, so no band reaches 2.5 GHz.
+    // The attempt must end in the fail status with the gate closed, the lock flag down and the codes
+    // parked at the reset band and fine code.
+    void failed_recalibration()
+    {
+        const std::string label = "recalibration that cannot succeed";
+        loop_->logic().recalibrate(true);
+        const double asked = now();
+        const bool closed = run_until([&] { return !outputs().en_gate; }, 16 * period_);
+        check(label + ": gate closes before the search", closed && state() == sequencer_state::close, "");
+        loop_->shift_dco(dco_fault);
+        offset_ = dco_fault;
+        expect_fail(label, asked);
+    }
+
+    void expect_fail(const std::string& label, double since)
+    {
+        namespace s = sequencer_state;
+        const bool failed = run_until([&] { return state() == s::fail; }, 40 * us);
+        const double reached = now();
+        run_for(64 * period_);
+        check(label + ": fail status and flag", failed && state() == s::fail && outputs().fail,
+              failed ? fixed((reached - since) / us, 3) + " us" : "no fail status within 40 us");
+        bool lock_seen = false;
+        bool gate_seen = false;
+        for (const Watch::Flags& entry : loop_->watched().flags)
+            if (entry.time > since + 8 * period_) {
+                lock_seen = lock_seen || entry.locked;
+                gate_seen = gate_seen || entry.en_gate;
+            }
+        check(label + ": lock flag never raised", !lock_seen && !outputs().locked, "");
+        check(label + ": gate closed", !gate_seen && !outputs().en_gate, "");
+        const DcoCode code = outputs().code;
+        check(label + ": codes parked at the reset band and fine code", code.band == parked_band && code.fine == parked_fine && code.cells == 0,
+              "band " + std::to_string(code.band) + ", fine " + std::to_string(code.fine) + ", cells " + std::to_string(code.cells));
+    }
+
+    // GLOBAL CHECKS
+
+    // Over the whole run: the gate is closed at every reference edge of a band search, gain measurement,
+    // frequency check, restart or acquisition, and while it is open the output stays within 2 % of the
+    // frequency locked before it opened.
+    void finish()
+    {
+        namespace s = sequencer_state;
+        const Watch& watch = loop_->watched();
+        int searches = 0, search_open = 0, other_open = 0, previous = -1;
+        for (const Watch::Edge& edge : watch.edges) {
+            const int state = edge.status.state;
+            if (state == s::search && previous != s::search)
+                ++searches;
+            previous = state;
+            if (gate_must_be_closed(state) && gate_at(edge.time))
+                ++((state == s::search || state == s::trim) ? search_open : other_open);
+        }
+        result_.searches += searches;
+        check("gate closed at every edge of every band search and gain measurement", search_open == 0,
+              std::to_string(searches) + " searches, " + std::to_string(search_open) + " edges open");
+        check("gate closed at every other edge outside tracking and hold", other_open == 0,
+              std::to_string(other_open) + " edges open");
+
+        double worst = 0.0;
+        const std::vector<double>& output = loop_->record().output;
+        for (std::size_t k = 0; k < watch.flags.size(); ++k) {
+            if (!watch.flags[k].en_gate || (k > 0 && watch.flags[k - 1].en_gate))
+                continue;
+            const double opened = watch.flags[k].time;
+            double closed = now();
+            for (std::size_t j = k + 1; j < watch.flags.size(); ++j)
+                if (!watch.flags[j].en_gate) {
+                    closed = watch.flags[j].time;
+                    break;
+                }
+            const int ratio = ratio_at(opened);
+            const double locked = ratio * setup_.loop.reference.frequency;
+            auto edge = std::lower_bound(output.begin(), output.end(), opened);
+            for (; edge + ratio < output.end() && *(edge + ratio) <= closed; edge += ratio)
+                worst = std::max(worst, std::fabs(ratio / (*(edge + ratio) - *edge) / locked - 1));
+        }
+        check("output within 2 % of the locked frequency whenever the gate is open", worst <= hold_limit,
+              fixed(worst * 100, 4) + " % worst over one reference period");
+    }
+
+private:
+    double mean_frequency(double from, double to) const
+    {
+        const std::vector<double>& output = loop_->record().output;
+        const auto first = std::lower_bound(output.begin(), output.end(), from);
+        const auto last = std::lower_bound(first, output.end(), to);
+        if (last - first < 3)
+            throw ModelError("too few output edges to measure a frequency");
+        return static_cast<double>(last - first - 1) / (*(last - 1) - *first);
+    }
+
+    bool gate_at(double t) const
+    {
+        bool open = false;
+        for (const Watch::Flags& entry : loop_->watched().flags) {
+            if (entry.time > t)
+                break;
+            open = entry.en_gate;
+        }
+        return open;
+    }
+
+    DcoCode code_at(double t) const
+    {
+        DcoCode code;
+        for (const Watch::Code& entry : loop_->watched().codes) {
+            if (entry.time > t)
+                break;
+            code = entry.code;
+        }
+        return code;
+    }
+
+    int ratio_at(double t) const
+    {
+        int ratio = ratio_;
+        for (const Watch::Edge& edge : loop_->watched().edges) {
+            if (edge.time > t)
+                break;
+            ratio = edge.ratio;
+        }
+        return ratio;
+    }
+
+    const Setup& setup_;
+    LogicBenchResult& result_;
+    std::string name_;
+    int ratio_;
+    double period_;
+    double offset_ = 0.0;
+    std::unique_ptr<Loop> loop_;
+};
+
+}  // namespace
+
+double flag_delay(const std::vector<Watch::Flags>& flags, double missing, double period)
+{
+    for (const Watch::Flags& entry : flags)
+        if (entry.time >= missing && entry.no_reference)
+            return (entry.time - missing) / period;
+    throw ModelError("no_reference was never raised after the first missing edge");
+}
+
+double worst_drift(const std::vector<double>& edges, double start, double end, double window, double target)
+{
+    if (!(window > 0.0) || !(target > 0.0) || start + window > end * (1 + 1e-12))
+        throw ModelError("the span holds no whole window");
+    double worst = 0.0;
+    for (double from = start; from + window <= end * (1 + 1e-12); from += window) {
+        const auto first = std::lower_bound(edges.begin(), edges.end(), from);
+        const auto last = std::lower_bound(first, edges.end(), from + window);
+        if (last - first < 3)
+            throw ModelError("too few output edges in a window of the hold");
+        const double frequency = static_cast<double>(last - first - 1) / (*(last - 1) - *first);
+        worst = std::max(worst, std::fabs(frequency / target - 1));
+    }
+    return worst;
+}
+
+int LogicBenchResult::failures() const
+{
+    return static_cast<int>(std::count_if(checks.begin(), checks.end(), [](const BenchCheck& c) { return !c.passed; }));
+}
+
+LogicBenchResult logic_bench(const Setup& setup)
+{
+    LogicBenchResult result;
+    const double period = 1.0 / setup.loop.reference.frequency;
+    const int outages = setup.parameters.get_int("logic.outages", 8);
+    const int long_outage = setup.parameters.get_int("logic.long_outage", 2500);
+    if (outages < 1 || long_outage < 16)
+        throw ModelError("logic.outages must be at least 1 and logic.long_outage at least 16");
+
+    // LOCK, REFERENCE LOSS AND WRITES OF N
+    // Every ratio from its own start phase. The losses step the first missing edge through eight
+    // positions against the tap.
+    const struct {
+        int ratio;
+        double phase;  // reference periods
+        int next_ratio;
+        bool fail_after;
+    } runs[] = {{16, 0.0, 10, true},    {15, 0.13, 11, false}, {14, 0.29, 12, false}, {13, 0.37, 16, false},
+                {12, 0.52, 14, false}, {11, 0.66, 13, false}, {10, 0.71, 15, false}};
+    for (const auto& run : runs) {
+        Scenario scenario(setup, result, "ratio " + std::to_string(run.ratio), run.ratio, run.phase);
+        scenario.cold_start();
+        if (scenario.outputs().locked) {
+            for (int offset = 0; offset < outages && scenario.outputs().locked; ++offset)
+                scenario.outage(16, offset);
+            if (scenario.outputs().locked)
+                scenario.outage(long_outage, 0);
+            scenario.write_ratio(run.next_ratio);
+            if (run.fail_after)
+                scenario.failed_recalibration();
+        }
+        scenario.finish();
+    }
+
+    // COLD START THAT CANNOT SUCCEED
+    {
+        Scenario scenario(setup, result, "cold start at ratio 10 with the DCO 35 % fast", 10, 0.2, dco_fault);
+        scenario.expect_fail("from reset", 0.0);
+        scenario.finish();
+    }
+
+    // REFERENCE HELD LOW FROM RESET, THEN STARTED
+    {
+        Scenario scenario(setup, result, "no reference from reset at ratio 16", 16, 0.5);
+        const int missing = 3000;
+        scenario.loop().drop_reference(0, missing);
+        scenario.run_for(0.2 * us);
+        scenario.check("no_reference within 0.2 us of reset", scenario.outputs().no_reference, "");
+        scenario.run_until([&] { return scenario.outputs().fail; }, 11 * us);
+        scenario.check("fail from the start-up timeout without a reference", scenario.outputs().fail,
+                       fixed(scenario.now() / us, 3) + " us");
+        const double back = scenario.loop().ideal_reference(missing);
+        scenario.loop().advance(back - 0.25 * period);
+        bool touched = false;
+        for (const Watch::Flags& entry : scenario.loop().watched().flags)
+            touched = touched || entry.en_gate || entry.locked;
+        scenario.check("gate and lock flag down without a reference", !touched, "");
+        const double rise = scenario.wait_lock(relock_limit);
+        scenario.check("lock within 3 us of the first reference edge", rise >= 0.0,
+                       rise < 0.0 ? "no lock" : fixed((rise - back) / us, 3) + " us");
+        scenario.run_for(64 * period);
+        scenario.check("fail cleared in lock", !scenario.outputs().fail, "");
+        scenario.finish();
+    }
+
+    // OUTAGE INSIDE THE BAND SEARCH
+    {
+        namespace s = sequencer_state;
+        Scenario scenario(setup, result, "outage in the band search at ratio 13", 13, 0.6);
+        const long first = 100;
+        const int count = 16;
+        scenario.loop().drop_reference(first, count);
+        const double back = scenario.loop().ideal_reference(first + count);
+        scenario.loop().advance(back - 0.25 * period);
+        const auto& edges = scenario.loop().watched().edges;
+        const bool in_search = !edges.empty() && (edges.back().status.state == s::search || edges.back().status.state == s::trim);
+        scenario.check("outage starts in the band search", in_search, "state " + std::to_string(scenario.state()));
+        const double rise = scenario.wait_lock(relock_limit);
+        bool search_again = false;
+        for (const Watch::Edge& edge : scenario.loop().watched().edges)
+            search_again = search_again || (edge.time > back && edge.status.state == s::search);
+        scenario.check("search starts again after the return", search_again, "");
+        scenario.check("lock within 3 us of the return", rise >= 0.0,
+                       rise < 0.0 ? "no lock" : fixed((rise - back) / us, 3) + " us");
+        if (rise >= 0.0)
+            scenario.calibration("after the return");
+        scenario.finish();
+    }
+    return result;
+}
+
+}  // namespace flebo::model

@@ -1,0 +1,45 @@
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "runs.hpp"
+
+namespace flebo::model {
+
+// SELF-CHECKING BENCH OF THE LOGIC
+
+// The logic closed around the model, from cold starts at N = 10, 13 and 16 through reference loss,
+// writes of N and calibrations that cannot succeed. Every check is kept, passed or not.
+struct BenchCheck {
+    std::string name;
+    bool passed;
+    std::string detail;
+};
+
+struct LogicBenchResult {
+    std::vector<BenchCheck> checks;
+    double refloss_periods = 0.0;  // worst, first missing reference edge to the flag with the codes frozen
+    double refloss_drift = 0.0;    // worst |f/f_locked - 1| in windows of 8 periods while the reference is missing
+    double lock_worst = 0.0;       // s, reset to the lock flag, among the cold starts that locked
+    double relock_worst = 0.0;     // s, return or write of N to the lock flag, among the relocks that came
+    int outages = 0;               // reference losses while locked
+    int searches = 0;              // band searches seen
+
+    int failures() const;
+};
+
+LogicBenchResult logic_bench(const Setup& setup);
+
+// MEASUREMENTS
+
+// Reference periods from the first missing edge to the first record, at or after it, with no_reference
+// raised. Throws when no such record exists.
+double flag_delay(const std::vector<Watch::Flags>& flags, double missing, double period);
+
+// Largest |f/target - 1| over consecutive windows of the given length from start to end, each frequency
+// from the first and last rising output edge inside it. Throws when a window holds fewer than three edges
+// or the span holds no whole window.
+double worst_drift(const std::vector<double>& edges, double start, double end, double window, double target);
+
+}  // namespace flebo::model
