@@ -69,12 +69,12 @@ Findings on the plan
      - major
      - Reference return, warm start or a new N can need tens of thousands of cycles in the tracking gear.
      - Each of them goes through a frequency check, a divider restart and acquisition, and falls back to band search.
-     - tb_flebo_ctrl relocks after a write of N (2.03 us), a reference return (0.83 us), a warm start (1.12 us) and a 300 ns outage inside a band-search window (2.31 us), and tb_sequencer walks every path to the fail status. The logic bench on the model is still to come.
+     - tb_flebo_ctrl relocks after a write of N (2.03 us), a reference return (0.71 us), a warm start (1.13 us) and a 300 ns outage inside a band-search window (2.31 us), and tb_sequencer walks every path to the fail status. The logic bench on the model (bench logic, typical parameters) relocks after 63 reference outages, seven writes of N and an outage inside a band search, and ends a recalibration that cannot succeed in the fail status. Three of its lock times exceed 3 us under the DCO's noise, which the logic_bench row lists.
    * - R12
      - major
      - With no reference nothing runs, so fail is never set and the registers cannot be read.
      - The DCO starts at a preset band once the bias is good, and the tap domain drives the no-reference and fail flags.
-     - flebo_ctrl enables the bias and the DCO out of reset. The Icarus reset test (bench logic) finds no unknown output with the reference held low from reset, and no_reference and fail are set. The logic bench case on the model is still to come.
+     - flebo_ctrl enables the bias and the DCO out of reset. The Icarus reset test (bench logic) finds no unknown output with the reference held low from reset, and no_reference and fail are set. In the logic bench on the model, with the reference held low for 12 us from reset, no_reference rises within 0.2 us and fail at 7.96 us, and the loop locks 2.43 us after the reference starts.
    * - R13
      - minor
      - Opposite boosts on neighbouring ring nodes put VDD + 2b across a gate, 1.335 V at b = 0.3 V.
@@ -119,7 +119,7 @@ One reading of the plan alone and one of the first landed circuits, which ran th
      - major
      - A relock can put about 5.4 GHz on the spine during a band search.
      - The gate closes before every band search, gain measurement and relock, opens only in tracking and stays open through a reference-loss hold.
-     - tb_flebo_ctrl finds en_gate low in every search, trim, check and acquisition cycle and high through a reference-loss hold. tb_sequencer checks the request in each state.
+     - tb_flebo_ctrl finds en_gate low in every search, trim, check and acquisition cycle and high through a reference-loss hold. tb_sequencer checks the request in each state. The logic bench on the model finds the gate closed at every reference edge of 21 band searches and their gain measurements, open through every reference-loss hold, and the output within 2 % of the locked frequency whenever it is open.
    * - R19
      - major
      - Gate-switched coarse cells kicked vbias by about 20 mV, so 5 ns sweep segments read unsettled frequencies.

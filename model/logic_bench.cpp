@@ -45,8 +45,8 @@ public:
         : setup_(setup), result_(result), name_(name), ratio_(ratio), period_(1.0 / setup.loop.reference.frequency)
     {
         LoopSettings settings = setup.loop;
-        settings.dco.offset = dco_offset;
-        offset_ = dco_offset;
+        settings.dco.offset += dco_offset;
+        offset_ = settings.dco.offset;
         loop_ = std::make_unique<Loop>(settings, setup.table, ratio,
                                        ColdStart{trim_registers(setup.parameters), phase * period_, true}, 0.0, true);
         loop_->watch();
@@ -285,8 +285,8 @@ public:
         const double asked = now();
         const bool closed = run_until([&] { return !outputs().en_gate; }, 16 * period_);
         check(label + ": gate closes before the search", closed && state() == sequencer_state::close, "");
-        loop_->shift_dco(dco_fault);
-        offset_ = dco_fault;
+        offset_ += dco_fault;
+        loop_->shift_dco(offset_);
         expect_fail(label, asked);
     }
 

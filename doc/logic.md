@@ -66,6 +66,8 @@ The integral word has 10 integer, 3 DSM and 8 guard bits. The detector's decisio
 | 1 | 2 KP | 4 KI | 16.6 cycles |
 | 0 | KP | KI | 33.2 cycles |
 
+The dither samples frac on the tap clock with a single flop and no synchroniser. A tap edge that meets a change of frac can take one mixed word, an error under one fine LSB for one tap cycle. The accumulator and a second flop follow the sample, and dith comes from that second flop, so a metastable sample never reaches the header's dither line. A change of frac reaches dith after two tap cycles, which is 4 ns at N = 16 and 6.4 ns at N = 10. Only the three fractional bits take this path.
+
 The bank carries KP cells in every gear and the rest of a geared proportional step goes into the code word. The word also sits half the whole step under the integral, so the DAC swings by KP/8 LSB (times the gear's factor) either side of the integral and the calibrated first code holds without correction. KI is held to at most KP_total × 32, so KP/KI never falls below 8 cycles whatever the registers hold. Acquisition starts in gear 3. Two balanced 16-cycle windows in a row (4 to 12 decisions up) take the loop down a gear, and three one-sided windows in a row take it up again while it is still acquiring. One balanced window is not enough, because a loop slewing through zero phase gives one on its way past. Tracking never gears up, because random jitter alone gives one-sided windows there.
 
 When the integral reaches the top eighth of the fine range (896) the filter steps coarse up by one and takes the band step off the integral on the same edge. The bottom eighth (128) does the reverse. Landing lies at least 128 LSB from the other end, which is the hysteresis. A handover puts the loop in gear 2, which absorbs the error of the band step estimate within a few tens of cycles.
@@ -74,7 +76,9 @@ When the integral reaches the top eighth of the fine range (896) the filter step
 
 The lock detector counts 32-cycle frequency windows and 16-cycle balance windows. Lock needs two windows within one output cycle of 32 N and a balanced last window. Lock is lost after two windows more than four cycles off, or 16 one-sided windows in a row (256 cycles). The one-sided limit is long because a 4 MHz loop that follows random jitter shows runs of one sign a few tens of cycles long, and a frequency error shows up sooner in the count.
 
-The watchdog divides the reference by 2 and watches that toggle in the tap domain through a two-flop synchroniser. Without an edge for 3 tap cycles in lock (8 before lock, when the DCO may run near 7 GHz) it raises no_reference. That flag sets freeze in the reference domain asynchronously, and freeze is released on the second reference edge after the reference returns. The filter holds every code while freeze is high. A start-up timeout of 4095 tap cycles without lock raises fail from a tap flop, so both flags work with no reference at all.
+The watchdog divides the reference by 2 and watches that toggle in the tap domain through a two-flop synchroniser. Without an edge for 3 tap cycles in lock (8 before lock, when the DCO may run near 7 GHz) it raises no_reference. That flag sets freeze in the reference domain asynchronously, and freeze is released on the second reference edge after the reference returns. The filter holds every code while freeze is high.
+
+The lock flag is a reference-domain flop in the watchdog, because the watchdog's own tap-domain synchroniser samples it to choose between the two limits. The flop follows the sequencer's tracking flop, is cleared at once by whatever sets freeze, and rises on the first reference edge after freeze is released. The flag therefore drops with no_reference, with no reference edge needed, and stays down through the hold. A start-up timeout of 4095 tap cycles without lock raises fail from a tap flop, so both flags work with no reference at all.
 
 en_gate comes from a tap-domain flop behind a two-flop synchroniser. The sequencer closes it before every band search, gain measurement and relock, waits until the closed state has come back into the reference domain, and opens it only in tracking. It stays open through a reference-loss hold.
 
@@ -140,7 +144,7 @@ STATUS reads the tap-domain flags directly, so it can be read with no reference.
 
 ## Verification
 
-`make test` lints every module with Verilator -Wall and runs each testbench in tests/rtl/ in Verilator and Icarus. The figures below come from those RTL runs with behavioural DCO, divider and detector models. None comes from the loop model or a schematic.
+`make test` lints every module with Verilator -Wall and runs each testbench in tests/rtl/ in Verilator and Icarus. The figures in the first table come from those RTL runs with behavioural DCO, divider and detector models, not from the loop model or a schematic.
 
 | Testbench | What it checks | Result |
 |---|---|---|
@@ -148,13 +152,48 @@ STATUS reads the tap-domain flags directly, so it can be read with no reference.
 | tb_band_search | targets within 1 % of the bottom and top of six bands at N = 10 and 16, window phase moved | nearer band every time, first code within 21 LSB of the true code |
 | tb_gain_trim | KP, KI, first code and band step against a double-precision calculation from the same counts, seven cases; out of range and no gain; adaptation steps | every word within rounding |
 | tb_pi_filter | bank, latency of 2 cycles, guard bits, each gear's KP/KI (32, 16, 8, 8 cycles), KI limit, handover both ways, hold, saturation | pass |
-| tb_ref_watchdog | flag and freeze after the first missing edge at N = 10, 13 and 16, no false flag at 7 GHz, release on a reference edge, timeout | 3.71 reference periods at worst |
+| tb_ref_watchdog | flag, freeze and lock flag after the first missing edge at N = 10, 13 and 16, no false flag at 7 GHz, release on a reference edge, lock flag back one edge after the release, timeout | 3.78 reference periods at worst |
 | tb_lock_detect, tb_out_gate, tb_regs, tb_divider, tb_dsm, tb_sequencer | the module's own rules, every sequencer path in the events table | pass |
-| tb_flebo_ctrl | cold start, write of N, reference loss and return, warm start, an outage inside a band-search window, a 4 % drift one way and 8 % back through three handovers, KP adaptation with ring period jitter of 0.4 and 0.8 ps, a cold start with jitter, a DCO range above the target, the reference held low from reset, gate closed in every search and acquisition | lock 2.11 us after reset (2.69 us with 0.4 ps of period jitter), relocks 0.83 to 2.31 us, output held at 2.4995 GHz against 2.5000 GHz, KP from 12 to 20 when the jitter doubles, fail status 3.1 us after a recalibration that cannot succeed |
+| tb_flebo_ctrl | cold start, write of N, reference loss and return, warm start, an outage inside a band-search window, a 4 % drift one way and 8 % back through three handovers, KP adaptation with ring period jitter of 0.4 and 0.8 ps, a cold start with jitter, a DCO range above the target, the reference held low from reset, gate closed in every search and acquisition | lock 2.12 us after reset (2.69 us with 0.4 ps of period jitter), relocks 0.71 to 2.31 us, output held at 2.4995 GHz against 2.5010 GHz in lock, KP from 13 to 20 when the jitter doubles, fail status 3.1 us after a recalibration that cannot succeed |
 | tb_preset | RESET_RUN start as in the transistor loop deck: 40 ns pre-roll without reference, then the reference 20 ps ahead of the feedback | lock raised within 8 cycles, phase held within 2 ps after 80 cycles, on the behavioural DCO's 1 ps edge grid |
 
-The Icarus reset test (bench logic, benches/logic_reset.sh) counts output bits ever unknown after reset, once with both clocks running and once with the reference held low from reset. It gave 0 (signoff sim, run /tmp/runs/logic-reset). With the reference held low, no_reference and fail were both set and the gate stayed closed.
+The Icarus reset test (benches/logic_reset.sh) counts output bits ever unknown after reset, once with both clocks running and once with the reference held low from reset. It gave 0 (bench logic, signoff sim run /tmp/runs/logic-bench-tt1). With the reference held low, no_reference and fail were both set and the gate stayed closed.
+
+### Logic bench on the model
+
+Bench logic (benches/logic.sh) runs the reset test and then `flebo-model logic`, which closes the Verilated flebo_ctrl around the loop model and checks what it does. Its parameters are the typical corner's, in tests/cases/logic/tt_params.txt. That file is the parameter file that the model bench wrote from its block runs at tt (run /tmp/runs/model2-tt3), copied unchanged, so every figure below comes from the model with those typical parameters and the DCO's noise on, not from a schematic. Because the bench closes its loops around fixed parameters, no corner bears on it. The model bench itself needs ngspice, so the file is renewed only when that bench is run again.
+
+Each ratio from 10 to 16 starts cold from reset at its own reference phase, and then goes through these cases in order:
+
+- eight reference outages of 16 periods, whose first missing edge steps through eight positions against the tap, then one of 2500 periods (10 us)
+- a write of N to another ratio (16 to 10, 15 to 11, 14 to 12, 13 to 16, 12 to 14, 11 to 13, 10 to 15)
+- at 16 only, after the write to 10, a recalibration during which the DCO moves 35 % fast once the gate has closed, so that no band reaches 2.5 GHz
+
+Three more runs follow: a cold start at N = 10 with the DCO 35 % fast from reset, the reference held low for 12 us from reset and then started, and an outage of 16 periods inside the band search of a cold start at N = 13.
+
+| Check | Rule |
+|---|---|
+| lock | lock flag within 3 us of reset, of the first reference edge after an outage, or of a write of N |
+| calibration | the chosen band holds N f_ref, the first code lies within 32 LSB of the code that the model's table gives, KP lies within 6 % and one cell of a double-precision trim from the table's gain, KI sets the zero with the KP applied |
+| frequency | mean output over 64 periods after lock within one cycle in 32 N of N f_ref |
+| reference loss | no_reference and freeze within 4 periods of the first missing edge, lock flag down from then to the return, gate held open, output within 2 % of N f_ref in every window of 8 periods, codes unchanged from the first missing edge until the sequencer leaves its hold |
+| calibration that cannot succeed | fail status and flag, lock flag never raised, gate closed, codes parked at band 16 and fine code 512 |
+| no reference from reset | no_reference within 0.2 us, fail from the start-up timeout, gate and lock flag down, lock within 3 us once the reference starts, fail cleared in lock |
+| gate | closed at every reference edge of every band search and gain measurement, and of every other state but tracking, hold and the closing itself; while open, every reference period of output within 2 % of the frequency locked before it opened |
+
+The bench prints failures (failed checks), refloss_periods (worst time from the first missing edge to the flag, with the codes frozen) and refloss_drift_pct (worst window of the held output against N f_ref). A failed check stays in the count. Results of `signoff sim signoff/flebo.toml logic --corner tt --out /tmp/runs/logic-bench-tt1`:
+
+| Figure | Result | Row |
+|---|---|---|
+| checks, failed | 590, 3 | logic_bench, at most 0 |
+| reference outages in lock, band searches | 63, 21 | |
+| flag after the first missing edge, worst | 3.80 periods | reference_loss_flag, at most 4 |
+| held output against N f_ref, worst | 0.136 % | reference_loss_hold, at most 2 % |
+| slowest cold start that locked, slowest relock | 3.40 us, 3.33 us | |
+| reset test, unknown output bits | 0 | logic_reset, at most 0 |
+
+The three failed checks are all lock times. The cold starts at N = 16 and 12 raised the lock flag after 3.14 and 3.40 us, and after the write of N from 10 to 15 the lock flag came after more than 3 us. The DCO's noise in these parameters (17.4 ps of jitter at 4 GHz in the model bench) makes the balanced windows that gear the loop down rare, as the model bench's lock_time row shows. Every reference-loss, gate and calibration check passed.
 
 ## What the loop model needs
 
-The model runs the Verilated flebo_ctrl with the ports above, clk_tap equal to j[3], and j stepping once per output cycle in the order 0000, 1000, 1100, 1110, 1111, 0111, 0011, 0001. It reads ct, ft, fl, dith and pp as the header does: one band per ct line, 64 LSB per ft line, fl binary, one LSB for dith and a quarter LSB per pp cell. It must restart its divider while restart is high and count N output cycles from the falling edge. It writes CROSSOVER, ZERO, SIGMA_J and ADAPT_TARGET through the register port, and the exact ADAPT_TARGET for 4 MHz has to come from its own runs. The logic bench on the model then prints failures, refloss_periods and refloss_drift_pct beside the reset test in bench logic.
+The model runs the Verilated flebo_ctrl with the ports above, clk_tap equal to j[3], and j stepping once per output cycle in the order 0000, 1000, 1100, 1110, 1111, 0111, 0011, 0001. It reads ct, ft, fl, dith and pp as the header does: one band per ct line, 64 LSB per ft line, fl binary, one LSB for dith and a quarter LSB per pp cell. It must restart its divider while restart is high and count N output cycles from the falling edge. It writes CROSSOVER, ZERO, SIGMA_J and ADAPT_TARGET through the register port, and the exact ADAPT_TARGET for 4 MHz has to come from its own runs.

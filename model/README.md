@@ -94,6 +94,7 @@ Figures are printed as `name = number`. Exit status 0 means every figure was mea
 | `ramp` | `ramp_fine_min`, `ramp_fine_max`, `ramp_band_min`, `ramp_band_max`, `ramp_max_error_ps` |
 | `loss` | `loss_drift_pct`, `loss_windows` |
 | `cpu` | `cpu_s_per_us` |
+| `logic` | a PASS or FAIL line for every check of the logic bench, then `checks`, `failures`, `outages`, `searches`, `lock_worst_us`, `relock_worst_us`, `refloss_periods`, `refloss_drift_pct` |
 | `all` | step, bandwidth at N = 10, 13 and 16, jitter, spur, settle and cpu |
 
 `--ratio` gives the ratios (bandwidth defaults to 10, 13 and 16, settle to 10 to 16, jitter and spur to 16), `--tones` the modulation frequencies in MHz (0.5 to 20 MHz in ten steps by default) and `--phases` the start phases of the settle run (16). `--trace` adds `step_error_ps` for every edge of the step run.
@@ -107,6 +108,7 @@ Figures are printed as `name = number`. Exit status 0 means every figure was mea
 - **Lock time.** Each case starts cold from reset with the noise on, and the logic calibrates itself. The reference phase is spread over one period, and the time runs from reset to the first reference edge that finds the flag up. A case that has not locked within `settle.max_cycles` counts as failed.
 - **Warm start.** Noiseless, over every ratio and start errors spread evenly from -T/2 to T/2, each applied once the lock flag has been up for `loop.settle_cycles`. A case has settled when every edge error stays within `settle.band_ps` for `settle.hold` edges, and the time is counted from the reference move.
 - **CPU time.** Processor time of one noisy run of `cpu.us`, warm start included, over its length in microseconds.
+- **Logic bench.** Cold starts from reset with the noise on, one run for each ratio and a few special runs, each case following the last on the same loop. doc/logic.md lists the cases and their rules. The bench drives the loop through hooks that no other command uses: it advances the loop to a given time, drops any run of reference edges from the next one due onwards (the reference then stays low), moves the whole DCO table by a share during a run, writes N and the recalibration bit, and watches STATUS and GAINS at every reference edge and every change of en_gate, locked, fail, no_reference and the held code (band, fine code and cells). The flag delay counts reference periods from the time that the first missing edge would have come to the first record with no_reference raised. The hold drift is the largest |f/(N f_ref) - 1| over windows of eight periods from that edge to the return, each frequency taken from the first and last output edge inside its window. `logic.outages` (8) sets the short outages per ratio and `logic.long_outage` (2500) the length of the long one in periods. A failed check is printed and counted, and never stops the run.
 
 ## Tests
 
@@ -120,6 +122,9 @@ Figures are printed as `name = number`. Exit status 0 means every figure was mea
 - the crossover and margin of a known G(s) against their closed form
 - the integral of phase-noise profiles with 1/f^2, 1/f^3 and flat pieces, and Welch spectra of white time jitter and of a random walk against their known integrals
 - the closed loop pulling in a late and an early feedback, the measured bandwidth falling as the DCO noise rises, the simulated jitter between 1 and 1.5 times its linear parts through the fitted loop, the worst warm start found in both orders of the ratios, and cold starts at N = 10 and 16 that must all raise the lock flag within 1 to 3 us of reset.
+
+- the logic bench's flag delay with an earlier flag to be left out, its hold drift over windows of 1 % fast and 0.5 % slow output in both orders, and both with missing records, which must fail
+- the loop hooks: no reference edge inside an outage, the flag within 4 periods, an outage that starts before the next edge due must fail, and a DCO offset moving the frequency by exactly its share
 
 The spur measurement has its own tests in tests/measure.
 
