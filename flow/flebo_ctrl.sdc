@@ -67,17 +67,18 @@ set_false_path -from [registers tap_reset_sync*] -to [get_ports restart]
 
 # REFERENCE TO TAP SYNCHRONISERS
 set_false_path -from [registers watchdog.ref_half*] -to [registers watchdog.half_sync\[0\]*]
-set_false_path -from [registers control.tracking*]  -to [registers watchdog.locked_sync\[0\]*]
-set_false_path -from [registers watchdog.freeze_sync*] -to [registers watchdog.locked_sync\[0\]*]
+set_false_path -from [registers {watchdog.locked$*}] -to [registers watchdog.locked_sync\[0\]*]
 set_false_path -from [registers control.dither_enable*] -to [registers dither.enable_sync\[0\]*]
 set_false_path -from [registers control.gate_request*] -to [registers gate.request_meta*]
 
 # TAP TO REFERENCE SYNCHRONISERS
 set_false_path -from [registers gate.en_gate*] -to [registers gate.open_meta*]
 
-# no_reference sets freeze asynchronously, and freeze is released through its
-# own two flops on the reference clock.
-set_false_path -from [registers watchdog.no_reference*] -to [registers watchdog.freeze_sync*]
+# no_reference sets freeze and clears the lock flag asynchronously, and freeze
+# is released through its own two flops on the reference clock. The lock
+# flag's clear can end at any time, but its D input is held low by freeze for
+# two more reference edges, so the release never meets a change.
+set_false_path -from [registers watchdog.no_reference*] -to [registers {watchdog.freeze_sync* watchdog.locked$*}]
 
 # The flags of STATUS come straight from tap flops and the reader synchronises
 # them, as the register map states.
@@ -100,9 +101,9 @@ set_false_path -hold -from [registers counter.rise_count*] -to [registers counte
 set_false_path -hold -from [registers counter.fall_count*] -to [registers counter.fall_sample*]
 
 # DITHER
-# frac enters the tap domain without a synchroniser. A tap edge that meets a
-# change takes one mixed word, which costs less than one fine LSB for one tap
-# cycle only if every bit settles within a tap period.
+# frac enters the tap domain through one sample flop without a synchroniser. A
+# tap edge that meets a change takes one mixed word, which costs less than one
+# fine LSB for one tap cycle only if every bit settles within a tap period.
 set_max_delay $tap_period -ignore_clock_latency -from [registers filter.frac*] \
-  -to [registers {dither.accumulator* dither.dith*}]
-set_false_path -hold -from [registers filter.frac*] -to [registers {dither.accumulator* dither.dith*}]
+  -to [registers dither.frac_sample*]
+set_false_path -hold -from [registers filter.frac*] -to [registers dither.frac_sample*]

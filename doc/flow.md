@@ -29,19 +29,21 @@ The two clocks are asynchronous, but they are not declared as clock groups. Each
 | reset | rst_n | ref_reset_sync, tap_reset_sync, watchdog.ref_half | false path |
 | reset level | tap_reset_sync | restart | false path |
 | reference toggle | watchdog.ref_half | watchdog.half_sync[0] | false path |
-| lock state | control.tracking, watchdog.freeze_sync | watchdog.locked_sync[0] | false path |
+| lock state | watchdog.locked | watchdog.locked_sync[0] | false path |
 | dither enable | control.dither_enable | dither.enable_sync[0] | false path |
 | gate request | control.gate_request | gate.request_meta | false path |
 | gate state | gate.en_gate | gate.open_meta | false path |
-| freeze | watchdog.no_reference | watchdog.freeze_sync (set) | false path |
+| freeze | watchdog.no_reference | watchdog.freeze_sync (set), watchdog.locked (clear) | false path |
 | STATUS flags | clk_tap | reg_rdata | false path |
 | Johnson state | j | counter.j_sample | false path |
 | tap counts | counter.rise_count, counter.fall_count | counter.rise_sample, counter.fall_sample | max delay of 312.5 ps with clock latency, no hold check |
-| fractional bits | filter.frac | dither.accumulator, dither.dith | max delay of 1250 ps without clock latency, no hold check |
+| fractional bits | filter.frac | dither.frac_sample | max delay of 1250 ps without clock latency, no hold check |
 
 The tap counts are not synchronised in the usual sense. The frequency counter reads a counter only when the sampled Johnson state shows that it has been at rest for two output cycles, so the count must reach its sample flop within two output cycles of its tap edge, tap clock tree included. At 6.4 GHz that is 312.5 ps. The next change of that counter comes at least three output cycles after the last phase that reads it, so a hold check across the clocks would say nothing.
 
-frac enters the tap domain with no synchroniser. The dsm module accepts one mixed word when a tap edge meets a change, which is an error below one fine LSB for one tap cycle, but only while all three bits settle within one tap period. The max delay holds them to that.
+frac enters the tap domain through one sample flop with no synchroniser. The dsm module accepts one mixed word when a tap edge meets a change, which is an error below one fine LSB for one tap cycle, but only while all three bits settle within one tap period. The max delay holds them to that.
+
+The lock flag's clear from no_reference can end at any time against the reference clock. Its D input is tracking && !freeze, and freeze stays high for two more reference edges after no_reference falls, so the flop's input and output are both low when the clear ends, and no recovery check is needed there.
 
 Every exception finds its cells through a pattern, and the SDC stops the flow if a pattern finds nothing. `flow/run.sh` also fails if the derate is missing from the final SDC, if any step's log is missing, if the final report does not give exactly one worst setup and one worst hold slack, or if the router's violation count is missing or disagrees with its DRC report.
 
@@ -72,4 +74,6 @@ Other figures of the same run:
 - 6992 s of CPU (6720 s user, 272 s system) and 4131 s of elapsed time, 2834 s of it in detailed routing. The router started from 2710 violations and ended at 0. Peak memory was 4.95 GB.
 - The flow's vectorless power report, at its default activity on every net, gives 8.8 mW at the slow corner and 14.5 mW at the fast corner. It is not a figure for the power row, which needs the activity of a locked loop.
 
-The flow ran once, with the configuration, constraints and hook as committed, except for one comment of the SDC and the hook's label, which were reworded after the run. The script's reading part was rewritten after that run, because the first version looked in 6_finish.rpt for a worst hold slack, which the report does not print (it stopped on a syntax error before it got there, since the script file was edited while the flow ran). The reports of the same run folder were then read with `flow/run.sh --reports`, which skips the flow and runs the committed reading code. Bench flow has not yet been run whole through `signoff sim` or `signoff run`. A temporary configuration whose bench ran `flow/run.sh --reports` on a copy of those reports, through `signoff sim` (run folder /tmp/runs/flow-sigout), printed the three figures above and judged the three rows met.
+The flow ran once, with the configuration, constraints and hook as committed, except for one comment of the SDC and the hook's label, which were reworded after the run. The script's reading part was rewritten after that run, because the first version looked in 6_finish.rpt for a worst hold slack, which the report does not print (it stopped on a syntax error before it got there, since the script file was edited while the flow ran). The reports of the same run folder were then read with `flow/run.sh --reports`, which skips the flow and runs the committed reading code. Bench flow has not yet been run whole through `signoff sim` or `signoff run`.
+
+The logic changed after that run. The lock flag became a flop in the watchdog, and the dither gained a sample flop in front of its accumulator, with the SDC's exceptions moved to the new cells. A synthesis and floorplan of the changed logic with one thread (run folder /tmp/runs/logic-flow-syn) read the SDC with every pattern matched. OpenSTA on that unplaced netlist, at both library corners, found the fraction's max-delay path to dither.frac_sample as the only timed path from clk_ref to clk_tap, and no timed path from the lock flag to its synchroniser. The placed and routed flow has not been run on the changed logic, so the figures above are those of the earlier logic. A temporary configuration whose bench ran `flow/run.sh --reports` on a copy of those reports, through `signoff sim` (run folder /tmp/runs/flow-sigout), printed the three figures above and judged the three rows met.
