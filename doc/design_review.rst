@@ -69,7 +69,7 @@ Findings on the plan
      - major
      - Reference return, warm start or a new N can need tens of thousands of cycles in the tracking gear.
      - Each of them goes through a frequency check, a divider restart and acquisition, and falls back to band search.
-     - tb_flebo_ctrl relocks after a write of N (2.03 us), a reference return (0.71 us), a warm start (1.13 us) and a 300 ns outage inside a band-search window (2.31 us), and tb_sequencer walks every path to the fail status. The logic bench on the model (bench logic, typical parameters) relocks after 63 reference outages, seven writes of N and an outage inside a band search, and ends a recalibration that cannot succeed in the fail status. Three of its lock times exceed 3 us under the DCO's noise, which the logic_bench row lists.
+     - tb_flebo_ctrl relocks after a write of N (2.03 us), a reference return (0.71 us), a warm start (1.13 us) and a 300 ns outage inside a band-search window (2.31 us), and tb_sequencer walks every path to the fail status. The logic bench on the model (bench logic, typical parameters) relocks after 63 reference outages, seven writes of N and an outage inside a band search, and ends a recalibration that cannot succeed in the fail status. Two of its cold starts take over 3 us under the DCO's noise, which the logic_bench row lists.
    * - R12
      - major
      - With no reference nothing runs, so fail is never set and the registers cannot be read.

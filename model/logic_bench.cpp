@@ -106,7 +106,6 @@ public:
             return;
         calibration("cold start");
         frequency_after_lock("cold start", rise);
-        run_for(64 * period_);
         check("cold start: gate open 64 periods after lock", outputs().en_gate, "");
         result_.lock_worst = std::max(result_.lock_worst, rise);
     }

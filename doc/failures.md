@@ -73,7 +73,7 @@ Each entry gives what failed, its cause and the fix. Runs are schematic simulati
 - **A stale tap count went unseen in the counter test.** In zero-delay simulation the counters step in the same instant as j, so a copy of freq_count that always read the rising counter still passed. The test now delays the tap by 60 ps, and that copy fails it.
 - **The watchdog's synchroniser sampled a combinational lock flag.** locked was tracking && !freeze, where freeze is set from the tap domain at any time, so a change of both on one edge could put a glitch into the tap-domain synchroniser. The lock flag is now a flop in the watchdog, cleared by whatever sets freeze and rising one reference edge after freeze is released, and the synchroniser samples that flop.
 - **A metastable sample could reach the dither line.** dsm sampled frac from the reference domain in the same flop that drove dith, so a sample that went metastable drove the header directly. frac now has its own sampling flop, and dith comes from a second flop behind the accumulator, which adds one tap cycle to the fractional bits only.
-- **Cold starts and relocks over 3 us in the logic bench on the model.** With the typical parameters and the DCO's noise on, the cold starts at N = 16 and 12 locked after 3.14 and 3.40 us, and the relock after a write of N from 10 to 15 took over 3 us (bench logic, run /tmp/runs/logic-bench-tt1). The cause is the DCO's noise from the bias reference, which keeps the acquisition's balanced windows rare, as in the model bench's lock_time row. There is no fix in the logic yet, and the three checks stay in the bench as failures.
+- **Cold starts and relocks over 3 us in the logic bench on the model.** With the typical parameters and the DCO's noise on, the cold starts at N = 16 and 12 locked after 3.14 and 3.40 us (bench logic, run /tmp/runs/logic-bench-tt1), and other noise seeds also gave relocks after a write of N that took over 3 us. The cause is the DCO's noise from the bias reference, which keeps the acquisition's balanced windows rare, as in the model bench's lock_time row. With that noise 12 dB lower every check passed. There is no fix in the logic, and the checks stay in the bench as failures.
 
 ## Logic through the OpenROAD flow
 

@@ -185,14 +185,16 @@ The bench prints failures (failed checks), refloss_periods (worst time from the 
 
 | Figure | Result | Row |
 |---|---|---|
-| checks, failed | 590, 3 | logic_bench, at most 0 |
+| checks, failed | 590, 2 | logic_bench, at most 0 |
 | reference outages in lock, band searches | 63, 21 | |
-| flag after the first missing edge, worst | 3.80 periods | reference_loss_flag, at most 4 |
-| held output against N f_ref, worst | 0.136 % | reference_loss_hold, at most 2 % |
-| slowest cold start that locked, slowest relock | 3.40 us, 3.33 us | |
+| flag after the first missing edge, worst | 3.80 periods, at N = 10 | reference_loss_flag, at most 4 |
+| held output against N f_ref, worst | 0.129 %, at N = 16 in the 10 us outage | reference_loss_hold, at most 2 % |
+| slowest cold start that locked, slowest relock | 3.40 us, 2.75 us | |
 | reset test, unknown output bits | 0 | logic_reset, at most 0 |
 
-The three failed checks are all lock times. The cold starts at N = 16 and 12 raised the lock flag after 3.14 and 3.40 us, and after the write of N from 10 to 15 the lock flag came after more than 3 us. The DCO's noise in these parameters (17.4 ps of jitter at 4 GHz in the model bench) makes the balanced windows that gear the loop down rare, as the model bench's lock_time row shows. Every reference-loss, gate and calibration check passed.
+The two failed checks are lock times. The cold starts at N = 16 and 12 raised the lock flag after 3.14 and 3.40 us. The DCO's noise in these parameters (17.4 ps of jitter at 4 GHz in the model bench) makes the balanced windows that gear the loop down rare, as the model bench's lock_time row shows. Every reference-loss, gate and calibration check passed.
+
+We also ran the same bench by hand with other noise seeds, and with the DCO's noise cut by 12 dB. These are scratch runs and no row reads them. Seeds 2 to 5 failed 2 to 5 checks each, every one a cold start or a relock after a write of N that took over 3 us, with flags at 3.61 to 3.80 periods and holds within 0.151 %. With both noise coefficients cut by 12 dB (white 5.673e3 rad^2 Hz, flicker 3.151e9 rad^2 Hz^2), seeds 1 to 3 passed all 590 checks, with cold starts within 2.76 us and relocks within 2.63 us.
 
 ## What the loop model needs
 
