@@ -196,6 +196,15 @@ The two failed checks are lock times. The cold starts at N = 16 and 12 raised th
 
 We also ran the same bench by hand with other noise seeds, and with the DCO's noise cut by 12 dB. These are scratch runs and no row reads them. Seeds 2 to 5 failed 2 to 5 checks each, every one a cold start or a relock after a write of N that took over 3 us, with flags at 3.61 to 3.80 periods and holds within 0.151 %. With both noise coefficients cut by 12 dB (white 5.673e3 rad^2 Hz, flicker 3.151e9 rad^2 Hz^2), seeds 1 to 3 passed all 590 checks, with cold starts within 2.76 us and relocks within 2.63 us.
 
+### Planted faults
+
+Two faults in signoff/flebo.toml plant a slip in a copy of the logic:
+
+- `logic_gate_reset` takes the reset off the gate-enable flops of out_gate. In a patched copy run by hand, bench logic gave reset_unknowns = 2, against 0 on the clean logic.
+- `watchdog_limit` lets the watchdog wait four tap cycles in lock instead of three, and the copy rebuilds the model. In a patched copy run by hand, the logic bench gave refloss_periods = 4.60 at N = 10 and failed seven flag checks, against 3.80 and none on the clean logic.
+
+The signoff fault check itself has not been run on either, because it also reruns the divider's transistor bench.
+
 ## What the loop model needs
 
 The model runs the Verilated flebo_ctrl with the ports above, clk_tap equal to j[3], and j stepping once per output cycle in the order 0000, 1000, 1100, 1110, 1111, 0111, 0011, 0001. It reads ct, ft, fl, dith and pp as the header does: one band per ct line, 64 LSB per ft line, fl binary, one LSB for dith and a quarter LSB per pp cell. It must restart its divider while restart is high and count N output cycles from the falling edge. It writes CROSSOVER, ZERO, SIGMA_J and ADAPT_TARGET through the register port, and the exact ADAPT_TARGET for 4 MHz has to come from its own runs.
