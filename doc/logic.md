@@ -201,7 +201,7 @@ We also ran the same bench by hand with other noise seeds, and with the DCO's no
 Two faults in signoff/flebo.toml plant a slip in a copy of the logic:
 
 - `logic_gate_reset` takes the reset off the gate-enable flops of out_gate. In a patched copy run by hand, bench logic gave reset_unknowns = 2, against 0 on the clean logic.
-- `watchdog_limit` lets the watchdog wait four tap cycles in lock instead of three, and the copy rebuilds the model. In a patched copy run by hand, the logic bench gave refloss_periods = 4.60 at N = 10 and failed seven flag checks, against 3.80 and none on the clean logic.
+- `watchdog_limit` lets the watchdog wait four tap cycles in lock instead of three, and the copy rebuilds the model. In a patched copy run by hand, the logic bench gave refloss_periods = 4.60 at N = 10 and failed five flag checks, all at N = 10, against 3.80 and none on the clean logic.
 
 The signoff fault check itself has not been run on either, because it also reruns the divider's transistor bench.
 
