@@ -11,6 +11,7 @@
 #include <sys/wait.h>
 #include <vector>
 
+#include "../check.hpp"
 #include "cases.hpp"
 #include "command.hpp"
 #include "measure.hpp"
@@ -23,8 +24,7 @@ namespace {
 
 std::string case_directory;
 std::string binary;
-int passed = 0;
-int failed = 0;
+flebo::testing::Tally tally;
 
 std::string path(const std::string& name)
 {
@@ -33,55 +33,11 @@ std::string path(const std::string& name)
 
 // CHECKS
 
-class Check {
-public:
-    std::vector<std::string> problems;
-
-    void that(bool condition, const std::string& what)
-    {
-        if (!condition)
-            problems.push_back(what);
-    }
-
-    void near(const std::string& what, double got, double expected, double tolerance)
-    {
-        if (!(std::fabs(got - expected) <= tolerance)) {
-            std::ostringstream text;
-            text.precision(10);
-            text << what << " is " << got << ", expected " << expected << " +- " << tolerance;
-            problems.push_back(text.str());
-        }
-    }
-
-    template <typename Body>
-    void throws(const std::string& what, Body body)
-    {
-        try {
-            body();
-            problems.push_back(what + " did not fail");
-        } catch (const MeasureError&) {
-        }
-    }
-};
+using Check = flebo::testing::Check<MeasureError>;
 
 void test(const std::string& name, const std::function<void(Check&)>& body)
 {
-    Check check;
-    try {
-        body(check);
-    } catch (const std::exception& error) {
-        check.problems.push_back(std::string("unexpected exception: ") + error.what());
-    }
-    if (check.problems.empty()) {
-        ++passed;
-        std::cout << "PASS " << name << "\n";
-        return;
-    }
-    ++failed;
-    std::cout << "FAIL " << name;
-    for (const std::string& problem : check.problems)
-        std::cout << "\n     " << problem;
-    std::cout << "\n";
+    flebo::testing::run_test(tally, name, body);
 }
 
 // COMMAND RUNS
@@ -735,6 +691,6 @@ int main(int argc, char** argv)
     spur_cases();
     ratio_cases();
 
-    std::cout << "measure tests: " << passed << " passed, " << failed << " failed\n";
-    return failed == 0 ? 0 : 1;
+    std::cout << "measure tests: " << tally.passed << " passed, " << tally.failed << " failed\n";
+    return tally.failed == 0 ? 0 : 1;
 }

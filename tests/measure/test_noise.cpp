@@ -7,6 +7,7 @@
 #include <string>
 #include <vector>
 
+#include "../check.hpp"
 #include "command.hpp"
 #include "noise.hpp"
 
@@ -17,8 +18,7 @@ namespace {
 const double pi = 3.14159265358979323846;
 
 std::string case_directory;
-int passed = 0;
-int failed = 0;
+flebo::testing::Tally tally;
 
 std::string path(const std::string& name)
 {
@@ -32,62 +32,11 @@ void write(const std::string& name, const std::string& text)
 
 // CHECKS
 
-class Check {
-public:
-    std::vector<std::string> problems;
-
-    void that(bool condition, const std::string& what)
-    {
-        if (!condition)
-            problems.push_back(what);
-    }
-
-    void near(const std::string& what, double got, double expected, double tolerance)
-    {
-        if (!(std::fabs(got - expected) <= tolerance)) {
-            std::ostringstream text;
-            text.precision(10);
-            text << what << " is " << got << ", expected " << expected << " +- " << tolerance;
-            problems.push_back(text.str());
-        }
-    }
-
-    void relative(const std::string& what, double got, double expected, double share)
-    {
-        near(what, got, expected, std::fabs(expected) * share);
-    }
-
-    template <typename Body>
-    void throws(const std::string& what, const std::string& message, Body body)
-    {
-        try {
-            body();
-            problems.push_back(what + " did not fail");
-        } catch (const MeasureError& error) {
-            if (std::string(error.what()).find(message) == std::string::npos)
-                problems.push_back(what + " failed with \"" + error.what() + "\", expected \"" + message + "\"");
-        }
-    }
-};
+using Check = flebo::testing::Check<MeasureError>;
 
 void test(const std::string& name, const std::function<void(Check&)>& body)
 {
-    Check check;
-    try {
-        body(check);
-    } catch (const std::exception& error) {
-        check.problems.push_back(std::string("unexpected exception: ") + error.what());
-    }
-    if (check.problems.empty()) {
-        ++passed;
-        std::cout << "PASS " << name << "\n";
-        return;
-    }
-    ++failed;
-    std::cout << "FAIL " << name;
-    for (const std::string& problem : check.problems)
-        std::cout << "\n     " << problem;
-    std::cout << "\n";
+    flebo::testing::run_test(tally, name, body);
 }
 
 struct Run {
@@ -494,6 +443,6 @@ int main(int argc, char** argv)
     phase_noise_cases();
     file_cases();
 
-    std::cout << "noise tests: " << passed << " passed, " << failed << " failed\n";
-    return failed == 0 ? 0 : 1;
+    std::cout << "noise tests: " << tally.passed << " passed, " << tally.failed << " failed\n";
+    return tally.failed == 0 ? 0 : 1;
 }

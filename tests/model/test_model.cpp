@@ -12,6 +12,7 @@
 #include <sys/wait.h>
 #include <vector>
 
+#include "../check.hpp"
 #include "dco.hpp"
 #include "logic.hpp"
 #include "logic_bench.hpp"
@@ -29,62 +30,15 @@ constexpr double ps = 1e-12;
 
 std::string case_directory;
 std::string binary;
-int passed = 0;
-int failed = 0;
+flebo::testing::Tally tally;
 
 // CHECKS
 
-class Check {
-public:
-    std::vector<std::string> problems;
-
-    void that(bool condition, const std::string& what)
-    {
-        if (!condition)
-            problems.push_back(what);
-    }
-
-    void near(const std::string& what, double got, double expected, double tolerance)
-    {
-        if (!(std::fabs(got - expected) <= tolerance)) {
-            std::ostringstream text;
-            text.precision(8);
-            text << what << " is " << got << ", expected " << expected << " +- " << tolerance;
-            problems.push_back(text.str());
-        }
-    }
-
-    template <typename Body>
-    void throws(const std::string& what, const std::string& message, Body body)
-    {
-        try {
-            body();
-            problems.push_back(what + " did not fail");
-        } catch (const ModelError& error) {
-            if (std::string(error.what()).find(message) == std::string::npos)
-                problems.push_back(what + " failed with \"" + error.what() + "\", which lacks \"" + message + "\"");
-        }
-    }
-};
+using Check = flebo::testing::Check<ModelError>;
 
 void test(const std::string& name, const std::function<void(Check&)>& body)
 {
-    Check check;
-    try {
-        body(check);
-    } catch (const std::exception& error) {
-        check.problems.push_back(std::string("unexpected exception: ") + error.what());
-    }
-    if (check.problems.empty()) {
-        ++passed;
-        std::cout << "PASS " << name << "\n" << std::flush;
-        return;
-    }
-    ++failed;
-    std::cout << "FAIL " << name;
-    for (const std::string& problem : check.problems)
-        std::cout << "\n     " << problem;
-    std::cout << "\n" << std::flush;
+    flebo::testing::run_test(tally, name, body);
 }
 
 // CASE FILES
@@ -716,6 +670,6 @@ int main(int argc, char** argv)
     loop_cases();
     logic_bench_cases();
 
-    std::cout << "model tests: " << passed << " passed, " << failed << " failed\n";
-    return failed == 0 ? 0 : 1;
+    std::cout << "model tests: " << tally.passed << " passed, " << tally.failed << " failed\n";
+    return tally.failed == 0 ? 0 : 1;
 }

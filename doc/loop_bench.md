@@ -1,0 +1,38 @@
+# Loop bench
+
+The loop bench (benches/loop.sh, bench loop) closes FLEBO's loop in ngspice at one corner, N = 16 at 4.0 GHz from a 250 MHz reference. The deck holds every analog block as transistors: the ring and header, the bias reference, the output buffer with its 20 fF spine, the 2/3 prescaler, the programmable counter, the Johnson tap and the StrongARM detector. The logic (flebo_ctrl) runs inside ngspice through d_cosim, built by vlnggen with RESET_RUN set, so it starts in tracking from its reset codes. Each of its 94 outputs leaves it inverted through a dac_bridge and is restored by a kit INVx1 with a wire load, so every code line has a real edge. The reference is a 20 ps pulse source behind 50 ohm.
+
+## Preset
+
+The loop must start within about one fine LSB of 4.0 GHz, because the noiseless proportional step holds only about 0.5 MHz. The bench therefore reads the DCO at the loop deck's own 5 ps step limit in three stages:
+
+1. A DCO sweep of every fourth band at fine code 512 picks the band whose interpolated frequency lies nearest the target. The readings of a four-unit step have not settled (up to 0.3 % apart at ss), which does not matter for the choice of a band, so this sweep checks its two readings to 1 %.
+2. A sweep of codes 384, 512 and 640 in that band gives a first fine code and the slope. If the code falls outside 160 to 863, the next band is taken, so the tracking handover at 128 and 896 stays out of reach.
+3. Three pre-rolls of the whole loop deck run side by side, open loop, at the first code and 24 LSB either side. The reference starts only after them, and the gains act only from the first reference edge, so up to that edge a pre-roll is the loop run at its code. The code that meets the target is interpolated between the two measured codes that bracket it, and the loop's KP and KI come from the slope between those two. The first feedback edge after 40 ns, interpolated the same way, places the first reference edge 20 ps ahead of it.
+
+The pre-rolls last 52 ns. The bias reference recovers from the ring's start kick with a time constant of about 10 ns, and the frequency is read from 40 to 52 ns.
+
+## Forms
+
+At tt the whole deck runs 100 reference cycles from the preset with the feedback 20 ps late. At ss and ff that would take some hours of CPU, so two runs serve in its place:
+
+- Ten reference cycles on the whole transistor deck, from the same pre-rolls, with the feedback 5 ps late. They must show 16 output periods in every feedback period and an error that falls by more than 1 ps.
+- The settling run, 100 cycles from a 20 ps step, with a behavioural oscillator and dividers fitted to the corner (the band spacing of the band sweep, the slope and the interpolated code of the pre-rolls) and the detector and logic as in the whole deck.
+
+locked is 1 in the two-run form only when the settling run locks and the ten transistor cycles show both. `LOOP_FORM=full` or `two-run` overrides the choice, and `make loop-full CORNER=ss` runs the whole deck at another corner.
+
+## Figures
+
+| Figure | Meaning |
+|---|---|
+| locked | every edge error within 5 ps, the output within 200 ppm of 4.0 GHz and the fine code off both ends over the last 50 reference cycles |
+| max_error_ps, mean_error_ps, freq_ppm, fine_min, fine_max | the same window |
+| power_mw | supply of every analog block and the buffer over the window (whole deck), or over the ten transistor cycles |
+| settle_ns | from the first reference edge until the error stays within three times the window's largest error (at least 1 ps) |
+| preset_ppm | the open-loop frequency over the 12 ns before the first reference edge |
+| check_ratio_min, check_ratio_max, check_first_error_ps, check_last_error_ps | the ten transistor cycles of the two-run form |
+| band, fine_preset, kdco_khz, kp, ki, cpu_s | the preset, the gains and the CPU time of the closed-loop runs |
+
+## Cost
+
+The whole deck has about a thousand BSIM-CMG devices, half of them in the header, and 6312 equations. Device evaluation takes four fifths of the time. A 2 ns slice at tt took 48 s of CPU for 748 time points with 3.4 iterations each, and a 52 ns pre-roll took about 1400 s with seven simulations sharing the machine, so a 100-cycle run at tt takes about two hours.
