@@ -14,11 +14,12 @@ figure() { awk -v n="$1" '$1 == n && $2 == "=" { v = $3 } END { if (v == "") exi
 # BANDS
 # Up the bands at fine 0, then down at fine 1023, so every change between codes is one coarse unit except the turn.
 # On the low bands vddr settles with about 1.1 ns (15 ohm of ring into 60 pF at ss), so the two readings of a code are
-# held to 2 % of the width of its band rather than to a fixed share of its frequency.
+# held to 2 % of the width of its band rather than to a fixed share of its frequency. At ff 6 ns a code left bands 23
+# to 25 up to 2.7 % apart, so each code holds 8 ns.
 codes=()
 for ((c = 0; c < 32; c++)); do codes+=("$c:0"); done
 for ((c = 31; c >= 0; c--)); do codes+=("$c:1023"); done
-"$sweep" --step 5e-12 --agree 1e6 bands 20e-9 6e-9 "${codes[@]}" > bands.txt
+"$sweep" --step 5e-12 --agree 1e6 bands 20e-9 8e-9 "${codes[@]}" > bands.txt
 
 awk '$1 == "point" { f[$4, $5] = $6; g[$4, $5] = $10 }
   END {

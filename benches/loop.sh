@@ -29,7 +29,8 @@ ftarget=$(awk -v n=$ndiv -v f=$fref 'BEGIN { printf "%.6e", n*f }')
 step_ps=20                    # initial phase error, feedback late
 hold_cycles=50
 run_cycles=${LOOP_CYCLES:-100}
-check_cycles=10               # transistor cycles of the two-run form
+check_cycles=10               # transistor cycles of the two-run form, judged after the hold below
+check_hold_cycles=8           # the logic leaves its reference-loss hold a few cycles after the reference starts
 check_step_ps=5
 preroll=40e-9            # the bias settles from the ring's start kick in about 40 ns
 
@@ -278,9 +279,12 @@ fi
 # Both runs start from the same transistor pre-rolls and go side by side.
 preset
 logic "$fine"
-close_loop check "$check_cycles" "$check_step_ps" &
+close_loop check $((check_hold_cycles + check_cycles)) "$check_step_ps" &
 check_pid=$!
 check_tref=$(awk -v t="$tfb" -v s="$check_step_ps" 'BEGIN { printf "%.6e", t - s * 1e-12 - 10e-12 }')
+# The pre-roll ran without a reference, so the logic starts frozen and acts only once its watchdog has seen the
+# reference again; the ten cycles are judged from the first reference edge after that hold.
+check_from=$(awk -v t="$check_tref" -v n="$check_hold_cycles" 'BEGIN { printf "%.6e", t + (n - 0.5) * 4e-9 }')
 
 mkdir -p settle
 (
@@ -300,8 +304,8 @@ wait "$settle_pid" || { echo "the settling run of the two-run form failed" >&2; 
 
 # Ten cycles on transistors: N output periods in every feedback period, and the late feedback pulled in.
 "$measure" ratio --file check.dat --out 'v(clk_loc)' --fb 'v(fb)' --vdd "$SIGNOFF_VDD" --from "$check_tref" > ratio.txt
-"$measure" edges --file check.dat --ref 'v(ref)' --fb 'v(fb)' --vdd "$SIGNOFF_VDD" --from "$check_tref" > check_edges.txt
-"$measure" power --file check.dat --supply 'i(vana)' --vdd "$SIGNOFF_VDD" --from "$check_tref" > check_power.txt
+"$measure" edges --file check.dat --ref 'v(ref)' --fb 'v(fb)' --vdd "$SIGNOFF_VDD" --from "$check_from" > check_edges.txt
+"$measure" power --file check.dat --supply 'i(vana)' --vdd "$SIGNOFF_VDD" --from "$check_from" > check_power.txt
 read -r ratio_min ratio_max first_ps last_ps <<< "$(figure ratio_min ratio.txt) $(figure ratio_max ratio.txt) \
   $(figure first_error_ps check_edges.txt) $(figure last_error_ps check_edges.txt)"
 count_ok=$(( ratio_min == ndiv && ratio_max == ndiv ))
@@ -316,6 +320,7 @@ echo "check_ratio_min = $ratio_min"
 echo "check_ratio_max = $ratio_max"
 echo "check_first_error_ps = $first_ps"
 echo "check_last_error_ps = $last_ps"
+echo "check_edges = $(figure edges check_edges.txt)"
 cat check_power.txt
 echo "band = $band"
 echo "fine_preset = $fine"
