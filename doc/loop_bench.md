@@ -16,7 +16,7 @@ The pre-rolls last 52 ns. The bias reference recovers from the ring's start kick
 
 At tt the whole deck runs 100 reference cycles from the preset with the feedback 20 ps late. At ss and ff that would take some hours of CPU, so two runs serve in its place:
 
-- Ten reference cycles on the whole transistor deck, from the same pre-rolls, with the feedback 5 ps late. They must show 16 output periods in every feedback period and an error that falls by more than 1 ps.
+- Ten reference cycles on the whole transistor deck, from the same pre-rolls, with the feedback 5 ps late. The pre-roll runs without a reference, so the logic starts in its reference-loss hold with the codes frozen and leaves it a few cycles after the reference starts (about six at ss). The run therefore lasts 18 cycles and the last ten are judged. They must show 16 output periods in every feedback period and an error that falls by more than 1 ps.
 - The settling run, 100 cycles from a 20 ps step, with a behavioural oscillator and dividers fitted to the corner (the band spacing of the band sweep, the slope and the interpolated code of the pre-rolls) and the detector and logic as in the whole deck.
 
 locked is 1 in the two-run form only when the settling run locks and the ten transistor cycles show both. `LOOP_FORM=full` or `two-run` overrides the choice, and `make loop-full CORNER=ss` runs the whole deck at another corner.
