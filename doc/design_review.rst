@@ -144,4 +144,4 @@ One reading of the plan alone and one of the first landed circuits, which ran th
      - blocker
      - The landed loop bench did not lock at tt, because its preset came from unsettled readings at another step limit and an extrapolated slope, and a noiseless proportional step holds only about 0.5 MHz.
      - Refine the preset at the loop deck's own step limit on measured codes, with the gains from the same readings.
-     - The loop bench's pre-roll runs the whole deck open loop and corrects the fine code by a secant on its own measured frequencies until the rounded correction is zero. The row lock_transistors_tt is not met yet (a carry of the binary fine DAC and a numerical stop on a reference edge), so this row stays open.
+     - The loop bench runs three pre-rolls of the whole deck side by side and interpolates the code and the gains between the two measured codes that bracket 4.0 GHz. At tt that put the preset within a few ppm of the pre-rolls' reading, but the DCO was still drifting as the bias settled, and ngspice stopped at 170.9 ns on a reference edge, so the row lock_transistors_tt is not met and this row stays open.

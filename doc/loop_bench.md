@@ -10,7 +10,7 @@ The loop must start within about one fine LSB of 4.0 GHz, because the noiseless 
 2. A sweep of codes 384, 512 and 640 in that band gives a first fine code and the slope. If the code falls outside 160 to 863, the next band is taken, so the tracking handover at 128 and 896 stays out of reach.
 3. Three pre-rolls of the whole loop deck run side by side, open loop, at the first code and 24 LSB either side. The reference starts only after them, and the gains act only from the first reference edge, so up to that edge a pre-roll is the loop run at its code. The code that meets the target is interpolated between the two measured codes that bracket it, and the loop's KP and KI come from the slope between those two. The first feedback edge after 40 ns, interpolated the same way, places the first reference edge 20 ps ahead of it.
 
-The pre-rolls last 52 ns. The bias reference recovers from the ring's start kick with a time constant of about 10 ns, and the frequency is read from 40 to 52 ns.
+The pre-rolls last 52 ns and read the frequency from 40 to 52 ns. The bias reference is still settling then: in the tt run of the loop bench the DCO read 4.00055 GHz over 31 to 43 ns and 3.99963 GHz over 43 to 66 ns at one code, so the loop starts up to about 90 ppm off.
 
 ## Forms
 
@@ -35,4 +35,4 @@ locked is 1 in the two-run form only when the settling run locks and the ten tra
 
 ## Cost
 
-The whole deck has about a thousand BSIM-CMG devices, half of them in the header, and 6312 equations. Device evaluation takes four fifths of the time. A 2 ns slice at tt took 48 s of CPU for 748 time points with 3.4 iterations each, and a 52 ns pre-roll took about 1400 s with seven simulations sharing the machine, so a 100-cycle run at tt takes about two hours.
+The whole deck has about a thousand BSIM-CMG devices, half of them in the header, and 6312 equations. Device evaluation takes four fifths of the time: a 2 ns slice of the pre-roll deck at tt (a scratch copy run with `.option acct`) took 48 s of CPU for 748 time points with 3.4 iterations each. In the loop bench at tt a 52 ns pre-roll took about 1400 s of CPU with seven simulations sharing the machine, and the closed loop reached 170.9 ns in 3268 s, so a 100-cycle run at tt takes about two hours.

@@ -9,8 +9,12 @@ The row asks the whole transistor loop, preset from the loop bench's own DCO rea
 | 3 | fine 656, 246 kHz fast, after removing the header's charge-compensation devices | loop bench at tt | error fell from 20.2 to 14.9 ps over 11 cycles, then ngspice stopped at 86.9 ns on a reference edge, at the same time on a second run of the deck |
 | 4 | fine 655, 12 ppm fast, detector trim as ideal capacitance | CI run of the loop bench at tt | the first integral steps cross the fine DAC's carry 655 to 656 (five lines switch), and the error jumped from 20.8 to 28.6 ps within five cycles; it then fell at about 0.3 ps a cycle to 11 ps at cycle 60, where ngspice stopped at 283 ns on a reference edge |
 | 5 | gear integration in the sweep and the loop deck, otherwise as attempt 4 (the sweep then gave fine 837) | loop bench at tt on a scratch copy | the first pre-roll stopped at 36 ps with a time step too small, when the logic's outputs first switch after reset; the ff loop in attempt 4's CI run stopped at the same time with trap |
+| 6 | equal-unit header and the whole calibration logic in RESET_RUN; band 15, fine 367 interpolated between three side-by-side pre-rolls (fine 366 read 3999.798 MHz, 390 read 4004.128 MHz over 40 to 52 ns), KP 21, KI 162 | loop bench at tt (run folder /tmp/runs/main-loop-tt) | the codes stayed frozen for six cycles after the reference started, while the logic left its reference-loss hold, and the error rose from 20.0 to 21.7 ps; the DCO read 4.00055 GHz over 31 to 43 ns but 3.99963 GHz over 43 to 66 ns, so it was still slowing as the bias settled; once the loop acted the error held near 22 ps for some 10 cycles and then fell, ever faster as the integral grew, to 16.8 ps at cycle 32, where ngspice stopped at 170.9 ns with a time step too small (cause unrecorded), 6 ps after a reference edge, as the logic's outputs switched; 3268 s of CPU |
 
 ## Analysis
+
+- Attempt 6 removed the binary carries and ran the loop from a preset interpolated between measured codes of the loop deck itself. Two things kept it from locking within its 100 cycles, and a third stopped it. The logic starts in its reference-loss hold, because the pre-roll has no reference, and acts only about six cycles after the reference starts. The bias reference was still settling after 40 ns, which moved the DCO by about 230 ppm between 31 to 43 ns and 43 to 66 ns, several proportional steps. And the proportional bank's step did not show as a slope of the error while up stayed high, so most of the correction came from the integral. The low-noise bias reference, which settles in 25.6 ns at tt in its own bench and recovers from a coarse step within 0.01 LSB in 8 ns, has been designed but not yet taken into the tree. The bank's weight in the running loop was not measured.
+- The stop in attempt 6 came at a d_cosim output event, like the stops of attempts 2 to 5. A pre-roll at ff (fine 533) stopped the same way at 0.538 ns, which takes a minute to reproduce. On that deck, a tenfold itl4, minbreak of 10 fs, gmin of 1e-10, reltol of 2e-3, gear integration, 2 ps adc_bridge delays and 20 ps dac_bridge edges did not help (gear and the 2 ps delays stopped at 36 ps, the first output event). With the d_cosim delay at 10 ps instead of 5 the deck ran through 3 ns. Whether that also moves the tt stop at 170.9 ns was being run when this note was written, so it is not recorded here, and the bench keeps 5 ps until it is.
 
 - The loop's sign and gain are right in every run: the error falls at the rate of the designed proportional step (0.48 MHz, about 0.48 ps a cycle) less the integral's lag.
 - The binary fine DAC makes a transient frequency step at each carry, because its drain-switched cells put charge on vbias. A five-bit carry near the preset moved the phase by about 8 ps. In attempt 4 the output read 3.99979 GHz over 44 to 52 ns at code 655. When the code went to 657 (fine4 on, fine3 to fine1 off) it read 3.99785 GHz over 52 to 60 ns, 2.3 MHz below what two LSB up should give, and it took until about 100 ns to come back (4.00015 GHz over 100 to 120 ns at code 658). The equal-unit header of the plan removes the carries that matter and is being built.
