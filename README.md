@@ -1,61 +1,82 @@
 # FLEBO
 
-FLEBO is the core clock PLL of a many-core accelerator. It is an integer-N digital bang-bang PLL on ASAP7 at 0.7 V that multiplies a 250 MHz reference by N = 10 to 16 to give 2.5 to 4.0 GHz on a 20 fF clock spine. Its oscillator is a five-stage ring of bootstrapped inverters whose boost capacitors are FinFET gate varactors, after *A Low Supply Voltage All-Digital Phase-Locked Loop With a Bootstrapped and Forward Interpolation Digitally Controlled Oscillator* (Section II). A current-DAC header tunes the ring in 32 coarse bands and a 10-bit fine code with a 3-bit delta-sigma dither. A sense-amplifier bang-bang detector compares the reference with the divided clock, and the logic closes the loop with a PI filter.
+FLEBO is the core clock PLL of a many-core accelerator. It is an integer-N digital bang-bang PLL on ASAP7 at 0.7 V that multiplies a 250 MHz reference by N = 10 to 16 to give 2.5 to 4.0 GHz on a 20 fF clock spine. Its oscillator is a five-stage ring of bootstrapped inverters whose boost capacitors are FinFET gate varactors, after *A Low Supply Voltage All-Digital Phase-Locked Loop With a Bootstrapped and Forward Interpolation Digitally Controlled Oscillator* (Section II). A current-DAC header of equal unit cells tunes the ring: 31 thermometer coarse units, a 10-bit fine code as 15 thermometer segments of 64 LSB and six steered binary bits, a one-LSB dither cell driven by a 3-bit delta-sigma modulator, and a bank of 32 quarter-LSB cells for the proportional path. A sense-amplifier bang-bang detector compares the reference with the divided clock. The logic calibrates the DCO from reset (band search, gain trim), closes the loop with a PI filter, follows drift across bands, detects lock and reference loss and gates the output.
 
 ```
-ref_in ─► BBPD (StrongARM, SR latch, retiming flop) ─ up ─► PI filter ─► fine[9:0] ──────────┐
-            ▲ fb, fbb                                       └─ frac[2:0] ─► DSM ─► dith ──────┤
-            │                                                  coarse[4:0] ───────────────────┤
-  pcount ◄─ 2/3 prescaler ◄─┐                                                                 ▼
+ref_in ─► BBPD (StrongARM, SR latch, retiming flop) ─ up ─► logic: PI filter ─► ft[14:0], fl[5:0] ────┐
+            ▲ fb, fbb                                        │         └─ frac ─► DSM ─► dith ───────┤
+            │                                                ├─ ct[30:0] ────────────────────────────┤
+            │                                                └─ pp[31:0] (proportional bank) ────────┤
+  pcount ◄─ 2/3 prescaler ◄─┐                                                                        ▼
   Johnson /8 tap ─► j[3:0] ◄┴── clk_loc ◄── level-restoring buffer ◄── bootstrapped ring ◄── DAC header ◄── bias
-                                               └─► ICG (en_gate) ─► spine driver ─► 20 fF
+       (to the logic)                          └─► ICG (en_gate) ─► spine driver ─► 20 fF
 ```
 
-Every analog block is a hand-written ngspice subcircuit in `circuits/`, and the logic is SystemVerilog in `rtl/`. In the loop deck the logic runs inside ngspice through d_cosim, and every code line leaves it through a kit inverter.
+Every analog block is a hand-written ngspice subcircuit in `circuits/`, and the logic is SystemVerilog in `rtl/`. In the loop deck the logic runs inside ngspice through d_cosim, and every one of its 94 outputs reaches its line through a kit inverter. The loop model in `model/` runs the same logic, Verilated, in an event-driven C++17 simulation of the loop.
 
 ## Results
 
-Every figure comes from a schematic simulation in ngspice (no block is drawn on ASAP7) and names the run that made it. The CI run is `.ci/run` on a clean clone of commit 255d575 with an empty HOME, which took 75 minutes and ended in SIGNOFF FAIL because the loop rows were not yet on the open list; the tree since differs in the open list, the documents, two deck comments and one guard in the loop bench's pre-roll, which keeps the last measured code when all four passes are used (the CI run needed three).
+Every figure is a schematic simulation in ngspice (no block is drawn on ASAP7), except where a row says it comes from the loop model or the flow. Each names its run: "bench X at C" is `signoff sim signoff/flebo.toml X --corner C` on the tree as committed with this README unless a note says otherwise. `.ci/run` runs all of them again; it has not been run whole on this tree.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| range_low (lowest band and code) | at most 2.5 GHz | 1.534 GHz | 1.626 GHz | 1.476 GHz | bench dco, CI run |
-| range_high (highest band and code) | at least 4.0 GHz | 5.565 GHz | 4.586 GHz | 6.193 GHz | bench dco, CI run |
-| band_overlap (worst adjacent pair) | at least 25 % | 38.4 % | 34.9 % | 39.2 % | bench dco, CI run |
-| lock_transistors_tt (whole loop on transistors) | 1 | no value (ngspice stopped at 283 ns) | | | bench loop, CI run |
-| lock_transistors | 1 | no value | 0 | no value | bench loop, CI run |
-| power at 4.0 GHz in lock | at most 12 mW | not measured in lock | | | bench loop, CI run |
+| range_low (lowest code) | at most 2.5 GHz | 1.984 GHz | 2.015 GHz | 1.950 GHz * | bench dco |
+| range_high (highest code) | at least 4.0 GHz | 5.299 GHz | 4.443 GHz | 5.868 GHz * | bench dco |
+| band_overlap (worst adjacent pair) | at least 25 % | 47.5 % | 49.4 % | 45.9 % * | bench dco |
+| dco_coarse_settle (one unit, to 0.1 %) | at most 8 ns | 2.0 ns | 2.5 ns | no value | bench dco |
+| dco_fine_settle (63 LSB, to one LSB) | at most 4 ns | 3.26 ns | 4.87 ns, open | no value | bench dco |
+| dco_device_voltage | at most 1.0 V | 0.621 V | 0.615 V | 0.585 V * | bench dco |
+| dco_boost_low, dco_boost_high | at most 0.15 V | 0.125, 0.125 V | 0.124, 0.103 V | 0.109, 0.126 V * | bench dco |
+| dco_mismatch_overlap (8 seeds, 15 mV) | at least 25 % | 38.4 % | | | bench dco_mismatch at tt |
+| dco_mismatch_monotonic | 1 | 0, open (worst fine step -5.16 LSB) | | | bench dco_mismatch at tt |
+| half_period (across a band handover) | at least 40 % | 49.78 % | 49.18 % | 49.53 % | bench crossing |
+| divider_ratio (errors over N = 10 to 16 at 4.4 GHz) | 0 | 0 | 0 | 0 | bench divider (*Divider bench*) |
+| lock_transistors_tt (whole loop on transistors) | 1 | no value, open (stopped at 170.9 ns) | | | bench loop at tt |
+| lock_transistors (two-run form at ss and ff) | 1 | as above | 1 | no value, open (stopped at 0.538 ns) | bench loop |
+| power at 4.0 GHz | at most 12 mW | 8.82 mW unlocked, open | | | bench loop at tt, 120 to 170 ns |
+| ring_fom | at most -146 dB | -133.89 dB, open | | | bench noise at tt |
+| lock_time (model) | at most 3 us | 4.80 us, open | | | bench model at tt |
+| bandwidth at N = 10, 13, 16 (model) | 2.5 to 5 MHz | 5.34, 3.45, 1.62 MHz, open | | | bench model at tt |
+| phase_margin (model) | at least 50 degrees | 61.6, 73.1, 81.2 | | | bench model at tt |
+| jitter (model, estimate from device noise) | at most 5 ps | 17.4 ps, open | | | bench model at tt |
+| reference_spur (model) | at most -35 dBc | -87.1 dBc | | | bench model at tt |
+| logic_reset (Icarus) | 0 | 0 | | | bench logic |
+| logic_bench (model) | 0 failures | 2 of 590, open | | | bench logic |
+| reference_loss_flag, reference_loss_hold (model) | at most 4 periods, 2 % | 3.80, 0.129 % | | | bench logic |
+| flow_setup, flow_hold, flow_routing (flow on the RTL) | no negative slack, no violation | 23.7 ps, 22.1 ps, 0 | | | bench flow, before the last two logic fixes |
 
-The dco figures come from the sweep's 5 ns a code, which R19 of the design review found too short for the frequency to settle, so they are not yet read in two agreeing windows. The loop bench measures the DCO at the corner, refines the fine code on the whole deck run open loop, and then closes the loop from that code with the feedback 20 ps late.
+The tt column of the dco rows is the run of the bench with 6 ns a code in *DCO header*, and the ss column this tree's run with 6 ns a code (/tmp/runs/main-dco-ss). The bench now holds each code 8 ns, because at ff 6 ns left three bands unsettled. At ff (run /tmp/runs/main-dco-ff, 8 ns a code) the band sweep ran, but the step deck that follows stopped at 0.389 ns with a time step too small at the dco_en line inverter, so the bench printed nothing for the rows; the figures marked * are read from its band sweep, and every dco row stays open at ff. The crossing, noise, model, logic and flow figures are from the runs named in *Band-crossing bench*, *Ring DCO phase noise*, *Loop model*, *Loop logic* and *Logic through the OpenROAD flow*. Every open row is listed with its reason in `signoff/pending`.
 
-The loop has not locked on transistors yet, and both loop rows are open:
+## Loop on transistors
 
-- At tt the preset was band 14, fine 655, 12 ppm above 4.0 GHz after three pre-rolls. The first integral steps crossed the binary carry 655 to 656, and the edge error rose from 20.8 to 28.6 ps within five cycles. It then fell at about 0.3 ps a cycle to 11 ps, when ngspice stopped at 283 ns on a reference edge with a time step too small (2135 s of CPU for 283 ns, about 750 s per 100 ns with five simulations sharing the machine). The analog supply drew 8.80 mW from 200 to 280 ns.
-- At ss the run finished its 100 cycles (2570 s of CPU). The error grew to 25 ps while the integral caught up with a slow start, crossed zero at cycle 88 and ended at -5 ps, so locked = 0 (largest error 25.2 ps, output 150 ppm fast over the window).
-- At ff the pre-roll stopped at 36 ps with a time step too small.
+The loop bench (*Loop bench*) finds the preset from the loop deck itself: a band sweep, a fine sweep and three pre-rolls of the whole deck side by side, interpolating the code, the gains and the first reference edge between the two measured codes that bracket 4.0 GHz. It then closes the loop with the feedback 20 ps late. At tt the whole deck runs 100 cycles. At ss and ff, where that would take hours, ten transistor cycles started in lock and a settling run with a fitted behavioural oscillator and dividers serve in its place.
 
-Each attempt is kept in the attempts note of the row lock_transistors_tt, and doc/failures.md has the causes found so far.
+The loop has not locked on transistors yet:
 
-The first closed loop ran on behavioural stand-ins for the oscillator, the dividers and the detector, with the real logic (bench loop_standin at tt, `signoff sim signoff/flebo.toml loop_standin --corner tt`): locked = 1, largest edge error 1.85 ps over the last 50 cycles, output 6 ppm slow, fine code 510 to 514, settled within three times its limit cycle in 60 ns, 389 s of CPU.
+- At tt (run /tmp/runs/main-loop-tt) the preset was band 15, fine 367, KP 21, KI 162. The codes stayed frozen for six cycles while the logic left its reference-loss hold, the DCO ran about 90 ppm slow as the bias reference settled, and the error rose from 20.0 to 22.2 ps. It then fell, ever faster as the integral grew, to 16.8 ps at cycle 32, when ngspice stopped at 170.9 ns with a time step too small as the logic's outputs switched (3268 s of CPU).
+- At ss (run /tmp/runs/main-loop-ss, two-run form) the settling run locked with a largest error of 4.32 ps, 14.9 ppm slow, settled in 76 ns, and the ten transistor cycles showed 16 output periods in every feedback period and the error falling from 4.40 to 0.15 ps, so locked = 1 there (3029 s of CPU, 9.16 mW over the ten cycles).
+- At ff (run /tmp/runs/main-loop-ff) the pre-roll at fine 533 stopped at 0.538 ns with a time step too small as the logic's outputs switched. The same stop ended the tt run, and a longer d_cosim delay got past it on the ff deck in a scratch run, which the bench has not taken up yet.
 
-Every other row of the specification is open and listed with its reason in `signoff/pending`.
+*Lock on transistors at tt* in doc/attempts keeps every run, and *Design failures* the causes found so far.
+
+The loop on behavioural stand-ins for the oscillator, the dividers and the detector, with the same logic and code lines, locks: largest edge error 1.72 ps over the last 50 cycles, output 2.3 ppm slow, fine code 508 to 509, settled in 76 ns, 1111 s of CPU (bench loop_standin at tt, run /tmp/runs/main-standin, with the pre-roll of the previous commit, a single pass at fine 512).
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off tool installed on the design machines, and judges every figure with it: `signoff run signoff/flebo.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the open list in `signoff/pending`, which holds every row not met yet with its best figure and every part of the specification not built yet. `signoff/flebo.limits.toml` is the specification's locked limits file, copied unchanged.
 
-`.ci/run` is the CI script. It installs the compilers, builds everything from source, runs the tests, prints the open list and then runs the whole sign-off.
+`.ci/run` is the CI script. It installs the compilers, builds everything from source, runs the tests, prints the open list and then runs the whole sign-off. With the whole transistor loop at tt it takes some hours.
 
 ## Use
 
-The kit is found through `$PDK_ROOT` (ASAP7 models, BSIM-CMG OSDI and the standard-cell netlists). ngspice 45 with d_cosim, Verilator, Icarus Verilog and signoff must be on the path.
+The kit is found through `$PDK_ROOT` (ASAP7 models, BSIM-CMG OSDI and the standard-cell netlists). ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys, OpenROAD with its flow (`$FLOW_HOME`), KLayout and signoff must be on the path.
 
 | Command | What it does |
 |---|---|
 | `make loop-tt` | builds the measurement tool and runs the closed loop on transistors at tt |
-| `make test` | lints the logic, runs its testbenches in Verilator and Icarus, and runs the measurement tests |
+| `make test` | lints the logic, runs its testbenches in Verilator and Icarus, and runs the measurement and model tests |
 
-Other targets: `make dco-tt` runs the DCO sweep at tt, `make flow` takes the logic through the stock OpenROAD flow (doc/flow.md), and `make signoff` runs the whole sign-off.
+Other targets: `make dco-tt` runs the DCO bench at tt, `make loop-full CORNER=ss` the whole transistor loop at another corner, `make flow` takes the logic through the stock OpenROAD flow, and `make signoff` runs the whole sign-off.
 
 ## Tree
 
@@ -63,9 +84,10 @@ Other targets: `make dco-tt` runs the DCO sweep at tt, `make flow` takes the log
 |---|---|
 | `circuits/` | analog blocks, one subcircuit a file |
 | `rtl/` | loop logic |
-| `benches/` | block benches, the DCO sweep, the loop bench and its deck pieces, the d_cosim wrapper |
+| `model/` | event-driven loop model around the Verilated logic (C++17) |
+| `benches/` | block benches, the DCO sweep, the loop bench and its deck pieces, the d_cosim wrapper, the model and logic benches |
 | `flow/` | the logic's script, configuration and constraints for the stock OpenROAD flow |
 | `src/measure/` | waveform measurement tool (C++17) |
-| `tests/` | logic testbenches, measurement tests and their cases |
+| `tests/` | logic testbenches, measurement and model tests, their cases and the planted faults |
 | `signoff/` | sign-off configuration, locked limits and the open list |
-| `doc/` | design review, design failures and the attempts on open rows |
+| `doc/` | design notes, design review, design failures and the attempts on open rows |
