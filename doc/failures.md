@@ -99,6 +99,7 @@ Each entry gives what failed, its cause and the fix. Runs are schematic simulati
 - **The loop at tt started on a drifting DCO.** The pre-rolls read the frequency from 40 to 52 ns, but the bias reference was still settling, and the DCO was about 90 ppm slow over the first cycles of the loop. Not fixed yet; the low-noise bias reference settles in 25.6 ns at tt in its own bench.
 - **The ten transistor cycles at ss showed almost no correction** (bench loop at ss, two-run form). The error went from 4.5 to 3.9 ps although the detector said up from the first edge. The codes did not move until about 25 ns after the reference started, because the pre-roll runs without a reference and the logic sits in its reference-loss hold until its watchdog has seen the reference again. The run now lasts 18 cycles and judges the last ten.
 - **The dco bench stopped at ff on its own settling check.** With 6 ns a code, bands 23 to 25 read their two quarters up to 2.7 % of a band apart, over the 2 % check. Each code now holds 8 ns.
+- **The dco bench's step deck stopped at ff** at 0.389 ns with a time step too small at the dco_en line inverter, after its band sweep had run with 8 ns a code. It is the stop of R20 in the design review, which the sweep's start from an operating point had cured for the band sweep. Not fixed yet, so every dco row is open at ff.
 - **The pre-roll found no bracketing pair among three codes that did bracket the target.** The awk that read the measured codes stored its first row under an empty index, since an unset counter is the empty string as an array subscript. Every such counter now starts at 0.
 
 ## Divider bench
