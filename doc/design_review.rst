@@ -129,7 +129,7 @@ One reading of the plan alone and one of the first landed circuits, which ran th
      - major
      - The dco sweep aborted at ff with a time step too small at the dco_en code-line inverter.
      - Start from a converged operating point with the code lines settled before the ring is released.
-     - The dco bench at ff (see the results table of the README).
+     - The dco bench's band sweep now runs at ff, but its step deck stopped at 0.389 ns at the same inverter, so this row stays open.
    * - R21
      - major
      - The overlap at the coarse major carry read 10 % at tt from unsettled segments, where settled readings give 44 %.
