@@ -14,7 +14,7 @@ The row asks the whole transistor loop, preset from the loop bench's own DCO rea
 ## Analysis
 
 - Attempt 6 removed the binary carries and ran the loop from a preset interpolated between measured codes of the loop deck itself. Two things kept it from locking within its 100 cycles, and a third stopped it. The logic starts in its reference-loss hold, because the pre-roll has no reference, and acts only about six cycles after the reference starts. The bias reference was still settling after 40 ns, which moved the DCO by about 230 ppm between 31 to 43 ns and 43 to 66 ns, several proportional steps. And the proportional bank's step did not show as a slope of the error while up stayed high, so most of the correction came from the integral. The low-noise bias reference, which settles in 25.6 ns at tt in its own bench and recovers from a coarse step within 0.01 LSB in 8 ns, has been designed but not yet taken into the tree. The bank's weight in the running loop was not measured.
-- The stop in attempt 6 came at a d_cosim output event, like the stops of attempts 2 to 5. A pre-roll at ff (fine 533) stopped the same way at 0.538 ns, which takes a minute to reproduce. On that deck, a tenfold itl4, minbreak of 10 fs, gmin of 1e-10, reltol of 2e-3, gear integration, 2 ps adc_bridge delays and 20 ps dac_bridge edges did not help (gear and the 2 ps delays stopped at 36 ps, the first output event). With the d_cosim delay at 10 ps instead of 5 the deck ran through 3 ns. Whether that also moves the tt stop at 170.9 ns was being run when this note was written, so it is not recorded here, and the bench keeps 5 ps until it is.
+- The stop in attempt 6 came at a d_cosim output event, like the stops of attempts 2 to 5. A pre-roll at ff (fine 533) stopped the same way at 0.538 ns, which takes a minute to reproduce. On that deck, a tenfold itl4, minbreak of 10 fs, gmin of 1e-10, reltol of 2e-3, gear integration, 2 ps adc_bridge delays and 20 ps dac_bridge edges did not help (gear and the 2 ps delays stopped at 36 ps, the first output event). With the d_cosim delay at 10 ps instead of 5 the deck ran through 3 ns. On the tt loop deck of attempt 6 (scratch copies run to 176 ns) a delay of 8 ps only moved the stop, to 158.9 ns, again just after a reference edge, so the delay is no cure. The copy with 10 ps had passed 55 minutes of CPU without a stop when this note was written, and its end is not recorded. The bench keeps 5 ps.
 
 - The loop's sign and gain are right in every run: the error falls at the rate of the designed proportional step (0.48 MHz, about 0.48 ps a cycle) less the integral's lag.
 - The binary fine DAC makes a transient frequency step at each carry, because its drain-switched cells put charge on vbias. A five-bit carry near the preset moved the phase by about 8 ps. In attempt 4 the output read 3.99979 GHz over 44 to 52 ns at code 655. When the code went to 657 (fine4 on, fine3 to fine1 off) it read 3.99785 GHz over 52 to 60 ns, 2.3 MHz below what two LSB up should give, and it took until about 100 ns to come back (4.00015 GHz over 100 to 120 ns at code 658). The equal-unit header of the plan removes the carries that matter and is being built.
