@@ -218,8 +218,8 @@ preset() {
   done
   [ -n "$bracket" ] || { echo "three pre-roll rounds did not bracket $ftarget Hz" >&2; exit 1; }
   read -r code_low freq_low code_high freq_high <<< "$bracket"
-  fine=$(awk -v t="$ftarget" -v a="$code_low" -v fa="$freq_low" -v b="$code_high" -v fb="$freq_high" \
-    'BEGIN { printf "%d", a + (t - fa) / (fb - fa) * (b - a) + 0.5 }')
+  read -r fine_exact fine <<< "$(awk -v t="$ftarget" -v a="$code_low" -v fa="$freq_low" -v b="$code_high" -v fb="$freq_high" \
+    'BEGIN { x = a + (t - fa) / (fb - fa) * (b - a); printf "%.3f %d", x, x + 0.5 }')"
   kdco=$(awk -v a="$code_low" -v fa="$freq_low" -v b="$code_high" -v fb="$freq_high" 'BEGIN { printf "%.6e", (fb - fa) / (b - a) }')
   read -r kp ki <<< "$(gains "$kdco")"
   # the first feedback edge after the pre-roll in the lower run, and the same edge in the upper one
@@ -229,13 +229,14 @@ preset() {
     file == 2 { tb[FNR] = $1 }
     END { if (!i || !(i in tb) || (tb[i] - ta[i])^2 > 1e-18) exit 1; printf "%.6e", ta[i] + (m - a) / (b - a) * (tb[i] - ta[i]) }' \
     "pre_$code_low/fb_edges.txt" "pre_$code_high/fb_edges.txt") || { echo "no matching feedback edges after the pre-roll" >&2; exit 1; }
-  fine_exact=$(awk -v t="$ftarget" -v a="$code_low" -v fa="$freq_low" -v b="$code_high" -v fb="$freq_high" \
-    'BEGIN { printf "%.3f", a + (t - fa) / (fb - fa) * (b - a) }')
 }
+
+# First reference edge with the feedback STEP_PS late; the source's 50 % point lies 10 ps after its start
+ref_start() { awk -v t="$tfb" -v s="$1" 'BEGIN { printf "%.6e", t - s * 1e-12 - 10e-12 }'; }
 
 # Closed loop from the preset, the feedback step_ps late: close_loop NAME CYCLES STEP_PS
 close_loop() {
-  tref=$(awk -v t="$tfb" -v s="$3" 'BEGIN { printf "%.6e", t - s * 1e-12 - 10e-12 }')
+  tref=$(ref_start "$3")
   tstop=$(awk -v t="$tref" -v n="$2" 'BEGIN { printf "%.6e", t + (n + 0.5) * 4e-9 }')
   deck "$1" "$tref" "$tstop"
   spice "$1.sp"
@@ -281,7 +282,7 @@ preset
 logic "$fine"
 close_loop check $((check_hold_cycles + check_cycles)) "$check_step_ps" &
 check_pid=$!
-check_tref=$(awk -v t="$tfb" -v s="$check_step_ps" 'BEGIN { printf "%.6e", t - s * 1e-12 - 10e-12 }')
+check_tref=$(ref_start "$check_step_ps")
 # The pre-roll ran without a reference, so the logic starts frozen and acts only once its watchdog has seen the
 # reference again; the ten cycles are judged from the first reference edge after that hold.
 check_from=$(awk -v t="$check_tref" -v n="$check_hold_cycles" 'BEGIN { printf "%.6e", t + (n - 0.5) * 4e-9 }')
