@@ -27,9 +27,9 @@ $(COSIM_DIR)/flebo_cosim.so: benches/cosim/flebo_cosim.sv benches/cosim/build.sh
 loop-tt: measure
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
 
-# The whole transistor loop at another corner, which sign-off replaces by the two-run form
-# (make loop-full CORNER=ss); it takes some hours.
-CORNER ?= ss
+# The whole transistor loop at one corner, which sign-off replaces by the two-run form
+# (make loop-full CORNER=ss); it takes about two hours.
+CORNER ?= tt
 loop-full: measure
 	LOOP_FORM=full $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) --out build/loop-full-$(CORNER)
 

@@ -10,13 +10,13 @@ measure=$root/build/bin/flebo-measure
 standins=" $* "
 
 # FORM
-# The whole transistor loop runs at tt. At another corner it would take hours, so two runs serve in its place:
+# The whole transistor loop takes about two hours a corner, so two runs serve in its place at every corner:
 # ten reference cycles on transistors, started in lock with the feedback a little late, and the settling run with
 # behavioural oscillator and dividers fitted to this corner's DCO readings, with the detector and logic as in the
-# whole deck. LOOP_FORM=full or two-run overrides the choice.
+# whole deck. Stand-in decks run whole. LOOP_FORM=full or two-run overrides the choice (make loop-full).
 form=${LOOP_FORM:-}
 if [ -z "$form" ]; then
-  if [ -z "${standins// /}" ] && [ "${SIGNOFF_CORNER:-tt}" != tt ]; then form=two-run; else form=full; fi
+  if [ -z "${standins// /}" ]; then form=two-run; else form=full; fi
 fi
 [ "$form" = full ] || [ "$form" = two-run ] || { echo "LOOP_FORM must be full or two-run" >&2; exit 2; }
 [ "$form" = full ] || [ -z "${standins// /}" ] || { echo "the two-run form takes no stand-ins" >&2; exit 2; }
@@ -83,7 +83,8 @@ code_lines() {
   local digital=() inverted=() line
   for line in "${outputs[@]}"; do digital+=("d_$line"); inverted+=("n_$line"); done
   echo "alogic [dj3 dj2 dj1 dj0 dup dtap dref drst] [${digital[*]}] logic" | fold -s -w 118 | sed '2,$s/^/+ /'
-  echo '.model logic d_cosim simulation="./flebo_cosim.so" delay=5p'
+  # At 5 ps ngspice stopped with a time step too small as the outputs switched (tt at 170.9 ns, ff at 0.538 ns).
+  echo '.model logic d_cosim simulation="./flebo_cosim.so" delay=10p'
   echo "adac_out [${digital[*]}] [${inverted[*]}] bridge_out" | fold -s -w 118 | sed '2,$s/^/+ /'
   for line in "${outputs[@]}"; do echo "Xl_$line n_$line $line vddi 0 codeline"; done
 }
