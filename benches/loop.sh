@@ -80,12 +80,15 @@ for ((i = 14; i >= 0; i--)); do outputs+=("ft$i"); done
 for ((i = 5; i >= 0; i--)); do outputs+=("fl$i"); done
 
 code_lines() {
-  local digital=() inverted=() line
-  for line in "${outputs[@]}"; do digital+=("d_$line"); inverted+=("n_$line"); done
+  local digital=() complement=() inverted=() line
+  for line in "${outputs[@]}"; do digital+=("d_$line"); complement+=("c_$line"); inverted+=("n_$line"); done
   echo "alogic [dj3 dj2 dj1 dj0 dup dtap dref drst] [${digital[*]}] logic" | fold -s -w 118 | sed '2,$s/^/+ /'
-  # At 5 ps ngspice stopped with a time step too small as the outputs switched (tt at 170.9 ns, ff at 0.538 ns).
+  # A delay no longer than the 5 ps step limit lets d_cosim cut steps short to place an output.
   echo '.model logic d_cosim simulation="./flebo_cosim.so" delay=10p'
-  echo "adac_out [${digital[*]}] [${inverted[*]}] bridge_out" | fold -s -w 118 | sed '2,$s/^/+ /'
+  # A dac_bridge with out_low above out_high steps at once instead of ramping, so the complement is digital.
+  for line in "${outputs[@]}"; do echo "ainv_$line d_$line c_$line complement"; done
+  echo '.model complement d_inverter rise_delay=1p fall_delay=1p'
+  echo "adac_out [${complement[*]}] [${inverted[*]}] bridge_out" | fold -s -w 118 | sed '2,$s/^/+ /'
   for line in "${outputs[@]}"; do echo "Xl_$line n_$line $line vddi 0 codeline"; done
 }
 

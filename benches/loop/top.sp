@@ -18,5 +18,5 @@ aadc_in [j3 j2 j1 j0 up j3 ref rstsrc] [dj3 dj2 dj1 dj0 dup dtap dref drst] brid
 .model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 
 * CODE LINES
-* Each output leaves the logic inverted through a bridge and is restored by a kit inverter, so every line has a real edge.
-.model bridge_out dac_bridge out_low={vdd} out_high=0 out_undef={vdd/2} t_rise=15p t_fall=15p
+* Each output is complemented in the digital domain, ramped by a bridge and restored by a kit inverter.
+.model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=15p t_fall=15p

@@ -1,6 +1,6 @@
 # Loop bench
 
-The loop bench (benches/loop.sh, bench loop) closes FLEBO's loop in ngspice at one corner, N = 16 at 4.0 GHz from a 250 MHz reference. The deck holds every analog block as transistors: the ring and header, the bias reference, the output buffer with its 20 fF spine, the 2/3 prescaler, the programmable counter, the Johnson tap and the StrongARM detector. The logic (flebo_ctrl) runs inside ngspice through d_cosim, built by vlnggen with RESET_RUN set, so it starts in tracking from its reset codes. Each of its 94 outputs leaves it inverted through a dac_bridge and is restored by a kit INVx1 with a wire load, so every code line has a real edge. The reference is a 20 ps pulse source behind 50 ohm.
+The loop bench (benches/loop.sh, bench loop) closes FLEBO's loop in ngspice at one corner, N = 16 at 4.0 GHz from a 250 MHz reference. The deck holds every analog block as transistors: the ring and header, the bias reference, the output buffer with its 20 fF spine, the 2/3 prescaler, the programmable counter, the Johnson tap and the StrongARM detector. The logic (flebo_ctrl) runs inside ngspice through d_cosim, built by vlnggen with RESET_RUN set, so it starts in tracking from its reset codes. Each of its 94 outputs is complemented by a d_inverter, ramped in 15 ps by a dac_bridge and restored by a kit INVx1 with a wire load, so every code line has a real edge. The reference is a 20 ps pulse source behind 50 ohm.
 
 ## Preset
 
@@ -14,12 +14,14 @@ The pre-rolls last 52 ns and read the frequency from 40 to 52 ns. The bias refer
 
 ## Forms
 
-At tt the whole deck runs 100 reference cycles from the preset with the feedback 20 ps late. At ss and ff that would take some hours of CPU, so two runs serve in its place:
+The whole deck from the preset, 100 reference cycles with the feedback 20 ps late, takes about two hours of CPU a corner, so two runs serve in its place at every corner:
 
 - Ten reference cycles on the whole transistor deck, from the same pre-rolls, with the feedback 5 ps late. The pre-roll runs without a reference, so the logic starts in its reference-loss hold with the codes frozen and leaves it a few cycles after the reference starts (about six at ss). The run therefore lasts 18 cycles and the last ten are judged. They must show 16 output periods in every feedback period and an error that falls by more than 1 ps.
 - The settling run, 100 cycles from a 20 ps step, with a behavioural oscillator and dividers fitted to the corner (the band spacing of the band sweep, the slope and the interpolated code of the pre-rolls) and the detector and logic as in the whole deck.
 
-locked is 1 in the two-run form only when the settling run locks and the ten transistor cycles show both. `LOOP_FORM=full` or `two-run` overrides the choice, and `make loop-full CORNER=ss` runs the whole deck at another corner.
+locked is 1 only when the settling run locks and the ten transistor cycles show both. `make loop-full CORNER=tt` runs the whole deck (`LOOP_FORM=full`), and its result is kept in *Lock on transistors at tt* in doc/attempts. The stand-in benches (loop_standin, loop_dco, loop_divider) always run whole.
+
+The bridges first ran from vdd down to 0 so that the kit inverter restored each line's sense. A dac_bridge whose out_low lies above its out_high never ramps but steps its output at once, so every line inverter saw an ideal step. ngspice stopped on that deck with a time step too small, cause unrecorded, as the logic's outputs switched: at 170.9 ns in the whole deck at tt, at 0.538 ns in a pre-roll at ff, and at 16.6 ns in another ff pre-roll with a 10 ps d_cosim delay (run /tmp/runs/s11-loop-ff). With the complement taken by a d_inverter and a bridge from 0 to vdd, a scratch copy of the 0.538 ns deck ran its whole 3 ns at the old 5 ps delay (/tmp/s11_ramp), which is why we take the ideal steps as the cause. The d_cosim delay stays at 10 ps, above the 5 ps step limit, since at or under the step limit d_cosim may cut a step short to place an output.
 
 ## Figures
 
