@@ -281,8 +281,14 @@ if [ "$form" = full ]; then
 fi
 
 # TWO-RUN FORM
-# Both runs start from the same transistor pre-rolls and go side by side.
-preset
+# One pre-roll at the sweep's code places the reference, the feedback 5 ps late at that very code, and its reading
+# moves the fitted stand-in to the code that meets the target. The sweep reads the loop deck's frequency within
+# about one fine LSB at every corner, which the ten cycles do not need bettered.
+preroll_at "$fine"
+fine_exact=$(awk -v t="$ftarget" -v c="$fine" -v k="$kdco" -v f="$(cat "pre_$fine/freq.txt")" 'BEGIN { printf "%.3f", c + (t - f) / k }')
+tfb=$(awk -v p=$preroll '$1 > p { printf "%.6e", $1; exit }' "pre_$fine/fb_edges.txt")
+[ -n "$tfb" ] || { echo "no feedback edge after the pre-roll" >&2; exit 1; }
+read -r kp ki <<< "$(gains "$kdco")"
 logic "$fine"
 close_loop check $((check_hold_cycles + check_cycles)) "$check_step_ps" &
 check_pid=$!
@@ -329,9 +335,10 @@ echo "check_edges = $(figure edges check_edges.txt)"
 cat check_power.txt
 echo "band = $band"
 echo "fine_preset = $fine"
+echo "preset_ppm = $(awk -v f="$(cat "pre_$fine/freq.txt")" -v t="$ftarget" 'BEGIN { printf "%.1f", (f - t) / t * 1e6 }')"
 echo "fine_fit = $fine_exact"
 echo "kdco_khz = $(awk -v k="$kdco" 'BEGIN { print k / 1e3 }')"
 echo "kband_mhz = $(awk -v k="$kband" 'BEGIN { print k / 1e6 }')"
 echo "kp = $kp"
 echo "ki = $ki"
-echo "cpu_s = $(cat check.log settle/loop.log | awk '/Total analysis time/ { s += $NF } END { print s }')"
+echo "cpu_s = $(cat pre_*/preroll.log check.log settle/loop.log | awk '/Total analysis time/ { s += $NF } END { print s }')"
