@@ -1,5 +1,6 @@
 * BEHAVIOURAL DCO, BIAS AND OUTPUT BUFFER
 * f = dco_f0 + dco_kc*(band - dco_c0) + dco_kf*(fine + dith + pp/4 - dco_fc), given to d_osc in GHz
+* The codes reach d_osc through 10 ps of RC: stepped at once, they stopped ngspice with a time step too small.
 Bband dco_band 0 V = u(v(ct0)-vdd/2) + u(v(ct1)-vdd/2) + u(v(ct2)-vdd/2) + u(v(ct3)-vdd/2) + u(v(ct4)-vdd/2) + u(v(ct5)-vdd/2) +
 + u(v(ct6)-vdd/2) + u(v(ct7)-vdd/2) + u(v(ct8)-vdd/2) + u(v(ct9)-vdd/2) + u(v(ct10)-vdd/2) + u(v(ct11)-vdd/2) +
 + u(v(ct12)-vdd/2) + u(v(ct13)-vdd/2) + u(v(ct14)-vdd/2) + u(v(ct15)-vdd/2) + u(v(ct16)-vdd/2) + u(v(ct17)-vdd/2)
@@ -7,6 +8,7 @@ Bband dco_band 0 V = u(v(ct0)-vdd/2) + u(v(ct1)-vdd/2) + u(v(ct2)-vdd/2) + u(v(c
 + u(v(ct23)-vdd/2) + u(v(ct24)-vdd/2) + u(v(ct25)-vdd/2) + u(v(ct26)-vdd/2) + u(v(ct27)-vdd/2) + u(v(ct28)-vdd/2)
 + + u(v(ct29)-vdd/2) + u(v(ct30)-vdd/2)
 Rband dco_band 0 1meg
+Cband dco_band 0 0.01f
 Bfine dco_fine 0 V = 64*(u(v(ft0)-vdd/2) + u(v(ft1)-vdd/2) + u(v(ft2)-vdd/2) + u(v(ft3)-vdd/2) + u(v(ft4)-vdd/2) + u(v(ft5)-vdd/2) +
 + u(v(ft6)-vdd/2) + u(v(ft7)-vdd/2) + u(v(ft8)-vdd/2) + u(v(ft9)-vdd/2) + u(v(ft10)-vdd/2) + u(v(ft11)-vdd/2) +
 + u(v(ft12)-vdd/2) + u(v(ft13)-vdd/2) + u(v(ft14)-vdd/2)) + 32*u(v(fl5)-vdd/2) + 16*u(v(fl4)-vdd/2) +
@@ -18,6 +20,7 @@ Bfine dco_fine 0 V = 64*(u(v(ft0)-vdd/2) + u(v(ft1)-vdd/2) + u(v(ft2)-vdd/2) + u
 + u(v(pp23)-vdd/2) + u(v(pp24)-vdd/2) + u(v(pp25)-vdd/2) + u(v(pp26)-vdd/2) + u(v(pp27)-vdd/2) + u(v(pp28)-vdd/2)
 + + u(v(pp29)-vdd/2) + u(v(pp30)-vdd/2) + u(v(pp31)-vdd/2))
 Rfine dco_fine 0 1meg
+Cfine dco_fine 0 0.01f
 Bdco_f dco_ghz 0 V = max(0.5, (dco_f0 + dco_kc*(v(dco_band) - dco_c0) + dco_kf*(v(dco_fine) - dco_fc)) / 1e9)
 Rdco_f dco_ghz 0 1meg
 adco dco_ghz dig_clk dco_osc
