@@ -17,12 +17,14 @@ Ct_a ina vss {0.72f*cscale} ; flip point -0.02 ps at tt
 Ct_b inb vss {0.72f*cscale} ; mirror of Ct_a
 
 * SENSE AMPLIFIER
-* Nsh stays on and links pa with pb. Without it a side whose input turns off during evaluation
-* floats, and near balance both outputs can stall at mid-rail until the input changes again.
+* Rsh links pa with pb. Without a link a side whose input turns off during evaluation floats,
+* and near balance both outputs can stall at mid-rail until the input changes again. The link was
+* an always-on PMOS, but at balance it sat at zero drain-source voltage, where the loop deck
+* stopped with a time step too small on reference edges in lock.
 Nt tail clkb vdd vdd pmos_slvt l=20n nfin=3 ; 3 fins: decision in about 25 ps
 Nia pa ina tail vdd pmos_slvt l=20n nfin=2 ; 2 fins: input pair, light load on the data buffers
 Nib pb inb tail vdd pmos_slvt l=20n nfin=2 ; 2 fins: as above
-Nsh pa vss pb vdd pmos_slvt l=20n nfin=1 ; 1 fin: weak link, 0.1 ps of hysteresis
+Rsh pa pb {20k*rscale} ; weak link, the 1-fin PMOS's resistance with its source near 0.3 V
 Nxpa oa ob pa vdd pmos_slvt l=20n nfin=2 ; 2 fins: latch, matched to the input pair
 Nxpb ob oa pb vdd pmos_slvt l=20n nfin=2 ; 2 fins: as above
 Nxna oa ob vss vss nmos_slvt l=20n nfin=2 ; 2 fins: latch pull-down
