@@ -57,16 +57,87 @@ module gain_trim #(
   // KI = KP * zero * KI_SCALE / 2**24, with 256 * 2 pi * 1e3 / 250 MHz.
   localparam logic [16:0] KI_SCALE = 17'd107945;
 
-  function automatic logic [9:0] integral_gain(input logic [5:0] proportional, input logic [12:0] zero);
-    logic [11:0] whole;
-    whole = 12'((36'(proportional) * 36'(zero) * 36'(KI_SCALE) + 36'd8388608) >> 24);
-    return (whole > 12'd1023) ? 10'd1023 : whole[9:0];
-  endfunction
+  // MEASUREMENT SEQUENCE
+  typedef enum logic [2:0] {IDLE, SETTLE, COUNT, ARITHMETIC, FINISH} state_t;
 
-  // CROSSOVER TERM
-  // g = fu^2 / sqrt(fu^2 + fz^2) is worked out at the start of each trim,
-  // while the first window counts, so it is ready long before the gains.
+  state_t      state;
+  logic [1:0]  point;                // 0: low code, 1: high code, 2: next band
+  logic [2:0]  settle;
+  logic [11:0] count_low;
+  logic [11:0] count_high;
+  logic [11:0] count_next;
+  logic [4:0]  next_band;
+  logic [12:0] count_span;           // high minus low code, 64 cycles
+  logic        no_gain;
+  logic        trim_start;
+
+  assign next_band    = (band == 5'd31) ? 5'd30 : band + 5'd1;
+  assign busy         = state != IDLE;
+  assign count_start  = state == SETTLE && settle == '0;
+  assign count_window = count_start ? 7'd64 : 7'd0;
+  assign count_span   = 13'(count_high) - 13'(count_low);
+  assign no_gain      = count_span[12] || count_span < 13'd4;
+  assign trim_start   = start && !busy && !cancel;
+
+  // SHARED MULTIPLIER
+  // Two bits of the multiplier a cycle, LSB first, with 3A taken when the
+  // operands load. Every product takes 11 steps after its start cycle.
+  localparam int A_WIDTH       = 30;
+  localparam int B_WIDTH       = 22;
+  localparam int PRODUCT_WIDTH = A_WIDTH + B_WIDTH;
+
+  logic                     multiply_start;
+  logic [A_WIDTH-1:0]       multiplicand;
+  logic [B_WIDTH-1:0]       multiplier;
+  logic [A_WIDTH-1:0]       held_a;
+  logic [A_WIDTH+1:0]       held_a3;
+  logic [A_WIDTH+1:0]       addend;
+  logic [A_WIDTH+1:0]       partial;
+  logic [PRODUCT_WIDTH-1:0] product;
+  logic [3:0]               digits_left;
+  logic                     multiply_done;
+  logic [1:0]               digit;
+
+  assign digit = product[1:0];
+
+  always_comb begin
+    case (digit)
+      2'd0:    addend = '0;
+      2'd1:    addend = {2'b00, held_a};
+      2'd2:    addend = {1'b0, held_a, 1'b0};
+      default: addend = held_a3;
+    endcase
+  end
+
+  assign partial = {2'b00, product[PRODUCT_WIDTH-1:B_WIDTH]} + addend;
+
+  always_ff @(posedge clk_ref or negedge rst_n) begin
+    if (!rst_n) begin
+      held_a        <= '0;
+      held_a3       <= '0;
+      product       <= '0;
+      digits_left   <= '0;
+      multiply_done <= 1'b0;
+    end else begin
+      multiply_done <= 1'b0;
+      if (multiply_start) begin
+        held_a      <= multiplicand;
+        held_a3     <= {2'b00, multiplicand} + {1'b0, multiplicand, 1'b0};
+        product     <= {{A_WIDTH{1'b0}}, multiplier};
+        digits_left <= 4'(B_WIDTH / 2);
+      end else if (digits_left != '0) begin
+        product     <= {partial, product[B_WIDTH-1:2]};
+        digits_left <= digits_left - 4'd1;
+        if (digits_left == 4'd1)
+          multiply_done <= 1'b1;
+      end
+    end
+  end
+
+  // SQUARE ROOT
+  // Digit by digit, one bit a cycle, by subtraction only.
   logic [25:0] crossover_square;
+  logic        root_start;
   logic [27:0] radicand;
   logic [27:0] radicand_left;        // bit pairs not yet brought down
   logic [14:0] root_rest;
@@ -74,15 +145,6 @@ module gain_trim #(
   logic [3:0]  root_steps;
   logic        root_busy;
   logic        root_done;
-  logic        g_busy;
-  logic        g_done;
-  logic [25:0] g_quotient;
-  logic [12:0] g;
-
-  assign crossover_square = 26'(target_crossover) * 26'(target_crossover);
-  assign radicand         = 28'(crossover_square) + 28'(26'(target_zero) * 26'(target_zero));
-
-  // digit-by-digit square root, one bit a cycle, by subtraction only
   logic [16:0] root_partial;
   logic [16:0] root_trial;
 
@@ -97,10 +159,9 @@ module gain_trim #(
       root_steps    <= '0;
       root_busy     <= 1'b0;
       root_done     <= 1'b0;
-      g             <= '0;
     end else begin
       root_done <= 1'b0;
-      if (start && !busy) begin
+      if (root_start) begin
         root          <= '0;
         root_rest     <= '0;
         radicand_left <= radicand;
@@ -121,132 +182,300 @@ module gain_trim #(
           root_done <= 1'b1;
         end
       end
-      if (g_done)
-        g <= (g_quotient[25:13] != '0) ? '1 : g_quotient[12:0];
     end
   end
+
+  // SHARED DIVIDER
+  // g = fu^2 / sqrt(fu^2 + fz^2) first, then the reciprocal 2**20 / count
+  // span once the second window is in.
+  typedef enum logic [3:0] {
+    CALC_IDLE, CALC_CROSSOVER_SQUARE, CALC_ZERO_SQUARE, CALC_ROOT, CALC_G, CALC_NG, CALC_OPERAND,
+    CALC_SPAN, CALC_RECIPROCAL, CALC_KP, CALC_ZERO_GAIN, CALC_KI, CALC_CODE, CALC_NEXT, CALC_STEP
+  } calc_t;
+
+  calc_t       calc;
+  logic        divide_start;
+  logic        divide_busy;
+  logic        divide_done;
+  logic [25:0] numerator;
+  logic [13:0] divisor;
+  logic [25:0] quotient;
+  logic [12:0] g;
+  logic [20:0] reciprocal;
+
+  assign numerator  = (calc == CALC_G) ? crossover_square : 26'h100000;
+  assign divisor    = (calc == CALC_G) ? ((root == '0) ? 14'd1 : root) : {2'b00, count_span[11:0]};
+  assign g          = (quotient[25:13] != '0) ? '1 : quotient[12:0];
+  assign reciprocal = quotient[20:0];
 
   divider #(
     .WIDTH         (26),
     .DIVISOR_WIDTH (14)
-  ) crossover_divider (
+  ) shared_divider (
     .clk_ref,
     .rst_n,
-    .start     (root_done),
-    .numerator (crossover_square),
-    .divisor   (root == '0 ? 14'd1 : root),
-    .busy      (g_busy),
-    .done      (g_done),
-    .quotient  (g_quotient)
+    .start     (divide_start),
+    .numerator,
+    .divisor,
+    .busy      (divide_busy),
+    .done      (divide_done),
+    .quotient
   );
 
-  // MEASUREMENT SEQUENCE
-  typedef enum logic [2:0] {IDLE, SETTLE, COUNT, RECIPROCAL, PRODUCTS, GAINS, FINISH} state_t;
-
-  state_t      state;
-  logic [1:0]  point;                // 0: low code, 1: high code, 2: next band
-  logic [2:0]  settle;
-  logic [11:0] count_low;
-  logic [11:0] count_high;
-  logic [11:0] count_next;
-  logic [4:0]  next_band;
-
-  assign next_band    = (band == 5'd31) ? 5'd30 : band + 5'd1;
-  assign busy         = state != IDLE;
-  assign count_start  = state == SETTLE && settle == '0;
-  assign count_window = count_start ? 7'd64 : 7'd0;
-
-  // RECIPROCAL OF THE GAIN
-  logic [12:0] count_span;           // high minus low code, 64 cycles
-  logic        reciprocal_start;
-  logic        reciprocal_busy;
-  logic        reciprocal_done;
-  logic [20:0] reciprocal;           // 2**20 / count_span
-
-  assign count_span = 13'(count_high) - 13'(count_low);
-
-  divider #(
-    .WIDTH         (21),
-    .DIVISOR_WIDTH (12)
-  ) gain_divider (
-    .clk_ref,
-    .rst_n,
-    .start     (reciprocal_start),
-    .numerator (21'h100000),
-    .divisor   (count_span[11:0]),
-    .busy      (reciprocal_busy),
-    .done      (reciprocal_done),
-    .quotient  (reciprocal)
-  );
-
-  // PRODUCTS
-  // 768 / 2**20 = 3 / 2**12 and 384 / 2**20 = 3 / 2**13, so the code and
-  // step products need only a multiply by the reciprocal. Each wide product
-  // has a register of its own to keep the paths short, and their inputs are
-  // steady long before the gains are taken.
+  // OPERANDS
+  // 768 / 2**20 = 3 / 2**12 and 384 / 2**20 = 3 / 2**13, so the code and step
+  // products are three times a count gap by the reciprocal. The gap goes in as
+  // its magnitude and the code product takes its sign back afterwards.
   logic signed [14:0] target_gap;    // N * 64 less the low-code count
   logic signed [15:0] step_gap;      // twice (next band less low code) less the span
-  logic signed [36:0] code_product;
-  logic signed [37:0] step_product;
-  logic [25:0]        kp_operand;
+  logic signed [15:0] gap;
+  logic [15:0]        gap_magnitude;
+  logic [16:0]        gap_tripled;
+  logic               tracking_ki;   // KI for an adapted KP, not a calibration
+  logic [5:0]         kp_trimmed;
+  logic [5:0]         kp_for_ki;
+
+  assign target_gap    = signed'({4'd0, ndiv, 6'd0}) - signed'({3'd0, count_low});
+  assign step_gap      = signed'({3'd0, count_next, 1'b0}) - signed'({3'd0, count_low, 1'b0})
+                         - signed'({3'd0, count_span});
+  assign gap           = (calc == CALC_STEP) ? step_gap : 16'(target_gap);
+  assign gap_magnitude = gap[15] ? 16'(-gap) : gap;
+  assign gap_tripled   = {1'b0, gap_magnitude} + {gap_magnitude, 1'b0};
+  assign kp_for_ki     = tracking_ki ? kp : kp_trimmed;
+
+  // Products that feed the next step straight from the product register.
+  logic [A_WIDTH-1:0] chained;
   logic [25:0]        kp_scaled;
-  logic [46:0]        kp_product;
+
+  assign chained   = product[A_WIDTH-1:0];
+  assign kp_scaled = product[41:16];
+
+  always_comb begin
+    case (calc)
+      CALC_CROSSOVER_SQUARE: begin multiplicand = 30'(target_crossover);  multiplier = 22'(target_crossover); end
+      CALC_ZERO_SQUARE:      begin multiplicand = 30'(target_zero);       multiplier = 22'(target_zero);      end
+      CALC_NG:               begin multiplicand = 30'(g);                 multiplier = 22'(ndiv);             end
+      CALC_OPERAND:          begin multiplicand = chained;                multiplier = 22'(sigma_j);          end
+      CALC_RECIPROCAL:       begin multiplicand = chained;                multiplier = 22'(KP_SCALE);         end
+      CALC_KP:               begin multiplicand = 30'(kp_scaled);         multiplier = 22'(reciprocal);       end
+      CALC_ZERO_GAIN:        begin multiplicand = 30'(target_zero);       multiplier = 22'(KI_SCALE);         end
+      CALC_KI:               begin multiplicand = chained;                multiplier = 22'(kp_for_ki);        end
+      CALC_CODE, CALC_STEP:  begin multiplicand = 30'(gap_tripled);       multiplier = 22'(reciprocal);       end
+      default:               begin multiplicand = '0;                     multiplier = '0;                    end
+    endcase
+  end
+
+  // RESULTS
+  // Each word is rounded as the loop gains and codes have always been, from
+  // exact products.
+  logic [47:0]        kp_rounded;
+  logic [11:0]        ki_whole;
+  logic [9:0]         ki_value;
   logic signed [38:0] code_scaled;
-  logic signed [39:0] step_scaled;
   logic signed [26:0] code_offset;
-  logic [26:0]        step_size;
-  logic [14:0]        kp_rounded;
   logic signed [27:0] first_signed;
+  logic [26:0]        step_size;
+  logic               code_negative;
+  logic [9:0]         ki_trimmed;
+  logic [1:0]         code_result;
+  logic [9:0]         code_first;
+  logic               gains_ready;
+  logic               ki_ready;
+  logic               ki_pending;
+  logic               kp_adapted;
 
-  assign target_gap = signed'({4'd0, ndiv, 6'd0}) - signed'({3'd0, count_low});
-  assign step_gap   = signed'({3'd0, count_next, 1'b0}) - signed'({3'd0, count_low, 1'b0})
-                      - signed'({3'd0, count_span});
+  assign kp_rounded   = (product[47:0] + 48'h80000000) >> 32;
+  assign ki_whole     = 12'((product[35:0] + 36'd8388608) >> 24);
+  assign ki_value     = (ki_whole > 12'd1023) ? 10'd1023 : ki_whole[9:0];
+  assign code_scaled  = code_negative ? -signed'(product[38:0]) : signed'(product[38:0]);
+  assign code_offset  = 27'((code_scaled + 39'sd2048) >>> 12);
+  assign first_signed = 28'(code_offset) + 28'sd128;
+  assign step_size    = 27'((product[39:0] + 40'd4096) >> 13);
+  assign gains_ready  = calc == CALC_STEP && multiply_done;
+  assign ki_ready     = calc == CALC_KI && multiply_done && tracking_ki;
 
+  // ARITHMETIC SEQUENCE
+  // The terms that need only the registers are worked out while the first two
+  // windows count, and those that need the first two counts while the third
+  // counts, so only the band step is left when the last count comes in.
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
-      code_product <= '0;
-      step_product <= '0;
-      kp_operand   <= '0;
-      kp_scaled    <= '0;
-      kp_product   <= '0;
+      calc             <= CALC_IDLE;
+      multiply_start   <= 1'b0;
+      divide_start     <= 1'b0;
+      crossover_square <= '0;
+      tracking_ki      <= 1'b0;
+      ki_pending       <= 1'b0;
+      code_negative    <= 1'b0;
+      kp_trimmed       <= '0;
+      ki_trimmed       <= '0;
+      code_result      <= RESULT_GOOD;
+      code_first       <= '0;
     end else begin
-      code_product <= 37'(target_gap) * signed'({16'd0, reciprocal});
-      step_product <= 38'(step_gap) * signed'({17'd0, reciprocal});
-      kp_operand   <= 26'(ndiv) * 26'(g) * 26'(sigma_j);
-      kp_scaled    <= 26'((42'(kp_operand) * 42'(KP_SCALE)) >> 16);
-      kp_product   <= 47'(kp_scaled) * 47'(reciprocal);
+      multiply_start <= 1'b0;
+      divide_start   <= 1'b0;
+
+      if (trim_start) begin
+        calc           <= CALC_CROSSOVER_SQUARE;
+        multiply_start <= 1'b1;
+        tracking_ki    <= 1'b0;
+        ki_pending     <= 1'b0;
+      end else if (calc != CALC_IDLE && ((cancel && !tracking_ki) || (load_gains && tracking_ki))) begin
+        calc <= CALC_IDLE;
+      end else begin
+        case (calc)
+          CALC_IDLE: begin
+            if (ki_pending && !load_gains) begin
+              calc           <= CALC_ZERO_GAIN;
+              multiply_start <= 1'b1;
+              tracking_ki    <= 1'b1;
+              ki_pending     <= 1'b0;
+            end
+          end
+
+          CALC_CROSSOVER_SQUARE: begin
+            if (multiply_done) begin
+              crossover_square <= product[25:0];
+              calc             <= CALC_ZERO_SQUARE;
+              multiply_start   <= 1'b1;
+            end
+          end
+
+          CALC_ZERO_SQUARE: if (multiply_done) calc <= CALC_ROOT;
+
+          CALC_ROOT: begin
+            if (root_done) begin
+              calc         <= CALC_G;
+              divide_start <= 1'b1;
+            end
+          end
+
+          CALC_G: begin
+            if (divide_done) begin
+              calc           <= CALC_NG;
+              multiply_start <= 1'b1;
+            end
+          end
+
+          CALC_NG: begin
+            if (multiply_done) begin
+              calc           <= CALC_OPERAND;
+              multiply_start <= 1'b1;
+            end
+          end
+
+          CALC_OPERAND: if (multiply_done) calc <= CALC_SPAN;
+
+          // The product of N, g and sigma_j waits here for the second count.
+          CALC_SPAN: begin
+            if (point == 2'd2) begin
+              if (no_gain) begin
+                calc <= CALC_IDLE;
+              end else begin
+                calc           <= CALC_RECIPROCAL;
+                divide_start   <= 1'b1;
+                multiply_start <= 1'b1;
+              end
+            end
+          end
+
+          // The scale product takes 12 cycles and the division 27, so the
+          // multiplier is free again when the reciprocal is ready.
+          CALC_RECIPROCAL: begin
+            if (divide_done) begin
+              calc           <= CALC_KP;
+              multiply_start <= 1'b1;
+            end
+          end
+
+          CALC_KP: begin
+            if (multiply_done) begin
+              kp_trimmed     <= (kp_rounded > 48'd32) ? 6'd32 : (kp_rounded == '0) ? 6'd1 : kp_rounded[5:0];
+              calc           <= CALC_ZERO_GAIN;
+              multiply_start <= 1'b1;
+            end
+          end
+
+          CALC_ZERO_GAIN: begin
+            if (multiply_done) begin
+              calc           <= CALC_KI;
+              multiply_start <= 1'b1;
+            end
+          end
+
+          CALC_KI: begin
+            if (multiply_done) begin
+              ki_trimmed <= ki_value;
+              if (tracking_ki) begin
+                calc <= CALC_IDLE;
+              end else begin
+                calc           <= CALC_CODE;
+                multiply_start <= 1'b1;
+                code_negative  <= target_gap < 0;
+              end
+            end
+          end
+
+          CALC_CODE: begin
+            if (multiply_done) begin
+              calc <= CALC_NEXT;
+              if (first_signed < 0) begin
+                code_result <= RESULT_BELOW;
+                code_first  <= '0;
+              end else if (first_signed > 28'sd1023) begin
+                code_result <= RESULT_ABOVE;
+                code_first  <= '1;
+              end else begin
+                code_result <= RESULT_GOOD;
+                code_first  <= first_signed[9:0];
+              end
+            end
+          end
+
+          CALC_NEXT: begin
+            if (state == ARITHMETIC) begin
+              calc           <= CALC_STEP;
+              multiply_start <= 1'b1;
+            end
+          end
+
+          CALC_STEP: if (multiply_done) calc <= CALC_IDLE;
+
+          default: calc <= CALC_IDLE;
+        endcase
+      end
+
+      if (load_gains)
+        ki_pending <= 1'b0;
+      if (kp_adapted)
+        ki_pending <= 1'b1;
     end
   end
 
-  assign code_scaled  = 39'(code_product) * 39'sd3;
-  assign step_scaled  = 40'(step_product) * 40'sd3;
-  assign code_offset  = 27'((code_scaled + 39'sd2048) >>> 12);
-  assign step_size    = (step_scaled < 0) ? 27'((-step_scaled + 40'sd4096) >>> 13)
-                                          : 27'((step_scaled + 40'sd4096) >>> 13);
-  assign kp_rounded   = 15'((kp_product + 47'h80000000) >> 32);
-  assign first_signed = 28'(code_offset) + 28'sd128;
+  // The square root starts as the second square comes out.
+  assign root_start = calc == CALC_ZERO_SQUARE && multiply_done;
+  assign radicand   = 28'(product[25:0]) + 28'(crossover_square);
 
+  // MEASUREMENT
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
-      state            <= IDLE;
-      point            <= '0;
-      settle           <= '0;
-      count_low        <= '0;
-      count_high       <= '0;
-      count_next       <= '0;
-      apply            <= 1'b0;
-      coarse           <= '0;
-      fine             <= '0;
-      done             <= 1'b0;
-      result           <= RESULT_GOOD;
-      first_code       <= '0;
-      band_step        <= '0;
-      band_step_valid  <= 1'b0;
-      reciprocal_start <= 1'b0;
+      state           <= IDLE;
+      point           <= '0;
+      settle          <= '0;
+      count_low       <= '0;
+      count_high      <= '0;
+      count_next      <= '0;
+      apply           <= 1'b0;
+      coarse          <= '0;
+      fine            <= '0;
+      done            <= 1'b0;
+      result          <= RESULT_GOOD;
+      first_code      <= '0;
+      band_step       <= '0;
+      band_step_valid <= 1'b0;
     end else begin
-      apply            <= 1'b0;
-      done             <= 1'b0;
-      reciprocal_start <= 1'b0;
+      apply <= 1'b0;
+      done  <= 1'b0;
       if (cancel) begin
         state <= IDLE;
       end else begin
@@ -290,40 +519,23 @@ module gain_trim #(
                 end
                 default: begin
                   count_next <= count;
-                  state      <= RECIPROCAL;
+                  state      <= ARITHMETIC;
                 end
               endcase
             end
           end
 
-          RECIPROCAL: begin
-            if (count_span[12] || count_span < 13'd4) begin
+          ARITHMETIC: begin
+            if (no_gain) begin
               result <= RESULT_NO_GAIN;
               state  <= FINISH;
-            end else if (!reciprocal_busy && !reciprocal_start && !reciprocal_done) begin
-              reciprocal_start <= 1'b1;
-            end else if (reciprocal_done) begin
-              state <= PRODUCTS;
+            end else if (gains_ready) begin
+              result          <= code_result;
+              first_code      <= code_first;
+              band_step       <= (step_size > 27'd1023) ? 10'd1023 : step_size[9:0];
+              band_step_valid <= step_size >= 27'd128 && step_size <= 27'd768;
+              state           <= FINISH;
             end
-          end
-
-          // one cycle for the products to settle in their registers
-          PRODUCTS: state <= GAINS;
-
-          GAINS: begin
-            state <= FINISH;
-            if (first_signed < 0) begin
-              result     <= RESULT_BELOW;
-              first_code <= '0;
-            end else if (first_signed > 28'sd1023) begin
-              result     <= RESULT_ABOVE;
-              first_code <= '1;
-            end else begin
-              result     <= RESULT_GOOD;
-              first_code <= first_signed[9:0];
-            end
-            band_step       <= (step_size > 27'd1023) ? 10'd1023 : step_size[9:0];
-            band_step_valid <= step_size >= 27'd128 && step_size <= 27'd768;
           end
 
           FINISH: begin
@@ -339,41 +551,39 @@ module gain_trim #(
 
   // GAINS AND ADAPTATION
   // Once tracking, KP steps by an eighth towards the share of equal
-  // consecutive decisions set in adapt_target, and KI follows it.
+  // consecutive decisions set in adapt_target, and KI follows it from the
+  // shared multiplier about 30 cycles later.
   logic [11:0] adapt_cycle;
   logic [12:0] equal_pairs;
   logic        previous_up;
   logic [5:0]  kp_step;
-  logic        recompute_ki;
   logic [12:0] adapt_high;
   logic [12:0] adapt_low;
-  logic [5:0]  kp_trimmed;
 
   assign kp_step    = (kp[5:3] == '0) ? 6'd1 : {3'd0, kp[5:3]};
   assign adapt_high = 13'(adapt_target) + 13'(ADAPT_DEADBAND);
   assign adapt_low  = (adapt_target > 12'(ADAPT_DEADBAND)) ? 13'(adapt_target) - 13'(ADAPT_DEADBAND) : '0;
-  assign kp_trimmed = (kp_rounded > 15'd32) ? 6'd32 : (kp_rounded == '0) ? 6'd1 : kp_rounded[5:0];
+  assign kp_adapted = adapt && !load_gains && adapt_cycle == '1
+                      && (equal_pairs > adapt_high || equal_pairs < adapt_low);
 
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
-      kp           <= RESET_KP;
-      ki           <= RESET_KI;
-      adapt_cycle  <= '0;
-      equal_pairs  <= '0;
-      previous_up  <= 1'b0;
-      recompute_ki <= 1'b0;
+      kp          <= RESET_KP;
+      ki          <= RESET_KI;
+      adapt_cycle <= '0;
+      equal_pairs <= '0;
+      previous_up <= 1'b0;
     end else begin
-      recompute_ki <= 1'b0;
-      previous_up  <= up;
+      previous_up <= up;
 
       if (load_gains) begin
         kp <= load_kp;
         ki <= load_ki;
-      end else if (state == GAINS) begin
-        kp           <= kp_trimmed;
-        recompute_ki <= 1'b1;
-      end else if (recompute_ki) begin
-        ki <= integral_gain(kp, target_zero);
+      end else if (gains_ready) begin
+        kp <= kp_trimmed;
+        ki <= ki_trimmed;
+      end else if (ki_ready) begin
+        ki <= ki_value;
       end
 
       if (!adapt || load_gains) begin
@@ -383,13 +593,10 @@ module gain_trim #(
         adapt_cycle <= adapt_cycle + 12'd1;
         if (adapt_cycle == '1) begin
           equal_pairs <= '0;
-          if (equal_pairs > adapt_high) begin
-            kp           <= (kp + kp_step > 6'd32) ? 6'd32 : kp + kp_step;
-            recompute_ki <= 1'b1;
-          end else if (equal_pairs < adapt_low) begin
-            kp           <= (kp <= kp_step) ? 6'd1 : kp - kp_step;
-            recompute_ki <= 1'b1;
-          end
+          if (equal_pairs > adapt_high)
+            kp <= (kp + kp_step > 6'd32) ? 6'd32 : kp + kp_step;
+          else if (equal_pairs < adapt_low)
+            kp <= (kp <= kp_step) ? 6'd1 : kp - kp_step;
         end else if (adapt_cycle != '0 && up == previous_up) begin
           equal_pairs <= equal_pairs + 13'd1;
         end
@@ -399,6 +606,6 @@ module gain_trim #(
 
   // LINT SINK
   logic unused;
-  assign unused = g_busy;
+  assign unused = ^{divide_busy, product[PRODUCT_WIDTH-1:48], kp_rounded[47:6], ki_whole[11:10]};
 
 endmodule
