@@ -214,6 +214,13 @@ module tb_gain_trim;
     end
   endtask
 
+  // Cycles from start to done, and how much sooner done comes than the
+  // reference's.
+  realtime begun, finished, reference_finished;
+  int      trim_cycles, reference_cycles;
+  int      earliest = 1000;
+  int      latest   = -1000;
+
   task automatic trim(input int band_code);
     band        = band_code[4:0];
     count_index = 0;
@@ -221,10 +228,23 @@ module tb_gain_trim;
     start = 1'b1;
     @(negedge clk_ref);
     start = 1'b0;
+    begun = $realtime;
     fork
-      @(posedge done);
-      @(posedge reference_done);
+      begin
+        @(posedge done);
+        finished = $realtime;
+      end
+      begin
+        @(posedge reference_done);
+        reference_finished = $realtime;
+      end
     join
+    trim_cycles      = int'((finished - begun) / 4.0);
+    reference_cycles = int'((reference_finished - begun) / 4.0);
+    if (reference_cycles - trim_cycles < earliest)
+      earliest = reference_cycles - trim_cycles;
+    if (reference_cycles - trim_cycles > latest)
+      latest = reference_cycles - trim_cycles;
     @(negedge clk_ref);
   endtask
 
@@ -293,6 +313,7 @@ module tb_gain_trim;
     check_near({name, ": KP from the counts"}, kp_word, (kp_exact > 32.0) ? 32.0 : kp_exact, 0.52);
     check_near({name, ": KI for KP"}, int'(ki), (ki_exact > 1023.0) ? 1023.0 : ki_exact, 0.52);
     compare({name, ": words against the reference"});
+    $display("%s: trim of %0d cycles, reference %0d", name, trim_cycles, reference_cycles);
     $display("%s: KP %0d (%0.3f), KI %0d (%0.3f), first %0d, step %0d (true %0.1f)",
              name, kp, kp_exact, ki, ki_exact, first_code, band_step, step_true);
   endtask
@@ -480,7 +501,8 @@ module tb_gain_trim;
       @(negedge clk_ref);
       cancel = 1'b0;
       compare($sformatf("cancelled trim %0d, after %0d cycles", index, cut));
-      repeat (draw(0, 3) * 40) @(negedge clk_ref);
+      // let a window that was counting at the cancel run out first
+      repeat (100 + draw(0, 3) * 40) @(negedge clk_ref);
       draw_case();
       windows(64, 80);
       trim(int'(band));
@@ -507,6 +529,8 @@ module tb_gain_trim;
     end
 
     check("lockstep of windows and trial codes", lockstep_errors, 0);
+    check("done never later than the reference's", int'(earliest >= 0), 1);
+    $display("done came %0d to %0d cycles before the reference's", earliest, latest);
     $display("%0d word sets matched the reference", compared);
 
     if (failures == 0) begin
