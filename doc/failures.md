@@ -73,7 +73,10 @@ Each entry gives what failed, its cause and the fix. Runs are schematic simulati
 - **A stale tap count went unseen in the counter test.** In zero-delay simulation the counters step in the same instant as j, so a copy of freq_count that always read the rising counter still passed. The test now delays the tap by 60 ps, and that copy fails it.
 - **The watchdog's synchroniser sampled a combinational lock flag.** locked was tracking && !freeze, where freeze is set from the tap domain at any time, so a change of both on one edge could put a glitch into the tap-domain synchroniser. The lock flag is now a flop in the watchdog, cleared by whatever sets freeze and rising one reference edge after freeze is released, and the synchroniser samples that flop.
 - **A metastable sample could reach the dither line.** dsm sampled frac from the reference domain in the same flop that drove dith, so a sample that went metastable drove the header directly. frac now has its own sampling flop, and dith comes from a second flop behind the accumulator, which adds one tap cycle to the fractional bits only.
-- **Cold starts and relocks over 3 us in the logic bench on the model.** With the typical parameters and the DCO's noise on, the cold starts at N = 16 and 12 locked after 3.14 and 3.40 us (bench logic, run /tmp/runs/logic-bench-tt1), and other noise seeds also gave relocks after a write of N that took over 3 us. The cause is the DCO's noise from the bias reference, which keeps the acquisition's balanced windows rare, as in the model bench's lock_time row. With that noise 12 dB lower every check passed. There is no fix in the logic, and the checks stay in the bench as failures.
+- **Cold starts and relocks over 3 us in the logic bench on the model.** With the typical parameters and the DCO's noise on, the cold starts at N = 16 and 12 locked after 3.14 and 3.40 us (bench logic, run /tmp/runs/logic-bench-tt1), and other noise seeds also gave relocks after a write of N that took over 3 us. The cause is the DCO's noise from the bias reference, which keeps the acquisition's balanced windows rare, as in the model bench's lock_time row. With that noise 12 dB lower every check passed. There is no fix in the logic, and the checks stay in the bench as failures. With the shared datapath of the gain trim the bench again failed two cold starts, at N = 16 and 14 after 3.13 and 3.52 us (run /tmp/runs/trim-logic).
+- **Icarus printed sorry notes on the shared multiplier.** The operand select read slices of the product register inside always_comb. The slices are now continuous assigns.
+- **A cancelled trim handed its window to the next one (tb_gain_trim).** The testbench's counter was still counting the cancelled window when the next trim started, so that trim took an early count, and its done came 4 cycles after the reference's. The testbench now lets the window run out before it starts again.
+- **The cold start in tb_flebo_ctrl slowed from 2.12 to 2.37 us with a trim one cycle shorter.** The words were unchanged, but the restart came one cycle earlier, and the acquisition's gears, which step on 16-cycle balance windows, took 161 cycles instead of 97. A copy whose trim waits that cycle locked at 2.12 us again. The cold start stays within 3 us and nothing was changed.
 
 ## Logic through the OpenROAD flow
 

@@ -12,7 +12,7 @@ Two clocks run it. The reference domain (250 MHz) holds the registers, the seque
 | freq_count | output cycles over a window of reference cycles |
 | band_search | 5-step binary search, then the nearer of the two bands around the target |
 | gain_trim | DCO gain, first fine code, band step, KP and KI, and KP adaptation in tracking |
-| divider | sequential divider used by gain_trim |
+| divider | sequential divider, shared by the two divisions of gain_trim |
 | pi_filter | integral path, proportional bank, gears, band handover, retimed thermometer codes |
 | dsm | first-order 3-bit delta-sigma on the fractional bits, on the tap clock |
 | lock_detect | lock and loss of lock from the frequency count and the detector balance |
@@ -21,20 +21,22 @@ Two clocks run it. The reference domain (250 MHz) holds the registers, the seque
 
 ## Start-up
 
-After reset the sequencer waits 32 reference cycles for the bias and the ring, closes the gate, searches the band, trims the gains, restarts the divider on a reference edge and acquires lock in falling gears. The plan budgets 538 cycles (2.15 us). A cold start in the closed-loop testbench took 526. The trim's third window, for the band step, is paid back by a shorter acquisition.
+After reset the sequencer waits 32 reference cycles for the bias and the ring, closes the gate, searches the band, trims the gains, restarts the divider on a reference edge and acquires lock in falling gears. The plan budgets 538 cycles (2.15 us). A cold start in the closed-loop testbench took 589, 2.37 us against the 3 us of the lock_time row.
 
 | Step | Planned cycles | Cold start in tb_flebo_ctrl |
 |---|---|---|
 | reset synchronisers, bias settle | 32 | 35 |
 | gate closed and confirmed | | 7 |
 | band search | 122 | 145, each step waits 4 cycles (2 for the DAC, 2 for the counter's sampling pipeline) |
-| gain measurement, first code, KP and KI | 132 + 28 | 239, three 64-cycle windows and a 21-cycle reciprocal |
+| gain measurement, first code, KP and KI | 132 + 28 | 238, three 64-cycle windows and 27 cycles after the last count |
 | divider restart | | 2 |
-| acquisition and gear-down | 160 | 97 |
+| acquisition and gear-down | 160 | 161 |
 | lock detector | 64 | 1, its windows ran during the gear-down |
-| total | 538 | 526 |
+| total | 538 | 589 |
 
-The closed-loop testbench has a behavioural DCO, divider and detector and no noise, and at N = 16 it took 2.11 us from reset to lock. This is an RTL figure, not one from the loop model.
+The closed-loop testbench has a behavioural DCO, divider and detector and no noise, and at N = 16 it took 2.37 us from reset to lock. This is an RTL figure, not one from the loop model.
+
+The acquisition is sensitive to the cycle of the restart. The gears step on 16-cycle balance windows, so a restart one cycle earlier can cost or save whole windows. With the first datapath the trim took one cycle more, and the same cold start acquired in 97 cycles and locked at 2.12 us. A scratch copy of the shared datapath whose done waits that one cycle gave 97 cycles and 2.12 us again.
 
 ## Frequency count
 
@@ -51,9 +53,19 @@ The gain trim then counts 64 cycles at fine codes 128 and 896 in that band and a
 - KP = 8 Δf_p / K_DCO in cells of a quarter LSB, with Δf_p = 2π N f_ref f_u sin(PM0) σ_j / sqrt(2/π), PM0 = atan(f_u / f_z) and K_DCO = Δcount f_ref / (64 × 768)
 - KI = KP × 256 × 2π f_z / f_ref in steps of 1/2048 LSB, so the zero sits at f_z with the KP actually applied
 
-f_ref cancels out of KP, so the logic computes KP = 51951 N g σ_j / (2^28 Δcount), with g = f_u² / sqrt(f_u² + f_z²) in kHz and σ_j in 1/16 ps. g is worked out from the registers at the start of each trim, while the first window counts. A first code outside 0 to 1023 moves the band by one and measures again. A second miss, or no gain at all, ends the attempt.
+f_ref cancels out of KP, so the logic computes KP = 51951 N g σ_j / (2^28 Δcount), with g = f_u² / sqrt(f_u² + f_z²) in kHz and σ_j in 1/16 ps. A first code outside 0 to 1023 moves the band by one and measures again. A second miss, or no gain at all, ends the attempt.
 
-In tracking, gain_trim counts equal consecutive decisions over 4096 reference cycles. Above ADAPT_TARGET + 32 the loop is too slow and KP rises by an eighth (at least one cell). Below ADAPT_TARGET - 32 it falls by an eighth. KI is recomputed from the new KP. Adaptation runs only in gear 0 and can be turned off in CTRL.
+None of this arithmetic is needed within a cycle, so it shares one multiplier and one divider. The multiplier is 30 by 22 bits. It takes two bits of its second operand a cycle, with three times the first operand formed as the operands load, so every product takes 12 cycles. The divider is the 26-bit restoring divider of the divider module. The steps run while the windows count:
+
+| Step | Work | While |
+|---|---|---|
+| registers | f_u², f_z², the square root (14 cycles), g = f_u² / root, N g, N g σ_j | first and second windows |
+| first two counts | 2^20 / Δcount beside N g σ_j × 51951, then KP, f_z × 107945, KI and the first code | third window |
+| third count | band step | after the last count |
+
+Every product is exact and each word is rounded as before, so result, first code, band step, KP and KI are the same words that the first datapath gave, which had a multiplier for every product. done now comes 27 cycles after the last count, one cycle sooner than before. Each term reads N and the registers as it starts, so a register written during a trim can reach some terms and not others.
+
+In tracking, gain_trim counts equal consecutive decisions over 4096 reference cycles. Above ADAPT_TARGET + 32 the loop is too slow and KP rises by an eighth (at least one cell). Below ADAPT_TARGET - 32 it falls by an eighth. KI is recomputed from the new KP on the shared multiplier and follows it 27 cycles later. Adaptation runs only in gear 0 and can be turned off in CTRL.
 
 ## Loop filter
 
@@ -150,11 +162,11 @@ STATUS reads the tap-domain flags directly, so it can be read with no reference.
 |---|---|---|
 | tb_freq_count | counts against the exact cycle count from 2.3 to 7 GHz, windows of 16, 32 and 64, the sampling phase swept, tap 60 ps behind j | every count within one cycle |
 | tb_band_search | targets within 1 % of the bottom and top of six bands at N = 10 and 16, window phase moved | nearer band every time, first code within 21 LSB of the true code |
-| tb_gain_trim | KP, KI, first code and band step against a double-precision calculation from the same counts, seven cases; out of range and no gain; adaptation steps | every word within rounding |
+| tb_gain_trim | KP, KI, first code and band step against a double-precision calculation from the same counts, seven cases; out of range and no gain; adaptation steps. The first datapath runs beside the shared one as a reference: 2000 random trims (registers over their whole range, counts near a real trim, anywhere in 12 bits or around the no-gain limit, windows of 64 to 80 cycles), 100 trims cancelled before their last count and followed by another, 40 adaptations from loaded gains, and 100 trims repeated with windows of 0 to 6 cycles | every word within rounding; 2352 sets of words equal to the reference's, and the same words with short windows; windows and trial codes in the same cycles; done 0 to 12 cycles before the reference's |
 | tb_pi_filter | bank, latency of 2 cycles, guard bits, each gear's KP/KI (32, 16, 8, 8 cycles), KI limit, handover both ways, hold, saturation | pass |
 | tb_ref_watchdog | flag, freeze and lock flag after the first missing edge at N = 10, 13 and 16, no false flag at 7 GHz, release on a reference edge, lock flag back one edge after the release, timeout | 3.78 reference periods at worst |
 | tb_lock_detect, tb_out_gate, tb_regs, tb_divider, tb_dsm, tb_sequencer | the module's own rules, every sequencer path in the events table | pass |
-| tb_flebo_ctrl | cold start, write of N, reference loss and return, warm start, an outage inside a band-search window, a 4 % drift one way and 8 % back through three handovers, KP adaptation with ring period jitter of 0.4 and 0.8 ps, a cold start with jitter, a DCO range above the target, the reference held low from reset, gate closed in every search and acquisition | lock 2.12 us after reset (2.69 us with 0.4 ps of period jitter), relocks 0.71 to 2.31 us, output held at 2.4995 GHz against 2.5010 GHz in lock, KP from 13 to 20 when the jitter doubles, fail status 3.1 us after a recalibration that cannot succeed |
+| tb_flebo_ctrl | cold start, write of N, reference loss and return, warm start, an outage inside a band-search window, a 4 % drift one way and 8 % back through three handovers, KP adaptation with ring period jitter of 0.4 and 0.8 ps, a cold start with jitter, a DCO range above the target, the reference held low from reset, gate closed in every search and acquisition | lock 2.37 us after reset (2.69 us with 0.4 ps of period jitter), relocks 0.77 to 2.48 us, output held at 2.5000 GHz against 2.4990 GHz in lock, KP from 13 to 20 when the jitter doubles, fail status 3.1 us after a recalibration that cannot succeed (Icarus) |
 | tb_preset | RESET_RUN start as in the transistor loop deck: 40 ns pre-roll without reference, then the reference 20 ps ahead of the feedback | lock raised within 8 cycles, phase held within 2 ps after 80 cycles, on the behavioural DCO's 1 ps edge grid |
 
 The Icarus reset test (benches/logic_reset.sh) counts output bits ever unknown after reset, once with both clocks running and once with the reference held low from reset. It gave 0 (bench logic, signoff sim run /tmp/runs/logic-bench-tt1). With the reference held low, no_reference and fail were both set and the gate stayed closed.
@@ -181,20 +193,22 @@ Three more runs follow: a cold start at N = 10 with the DCO 35 % fast from reset
 | no reference from reset | no_reference within 0.2 us, fail from the start-up timeout, gate and lock flag down, lock within 3 us once the reference starts, fail cleared in lock |
 | gate | closed at every reference edge of every band search and gain measurement, and of every other state but tracking, hold and the closing itself; while open, every reference period of output within 2 % of the frequency locked before it opened |
 
-The bench prints failures (failed checks), refloss_periods (worst time from the first missing edge to the flag, with the codes frozen) and refloss_drift_pct (worst window of the held output against N f_ref). A failed check stays in the count. Results of `signoff sim signoff/flebo.toml logic --corner tt --out /tmp/runs/logic-bench-tt1`:
+The bench prints failures (failed checks), refloss_periods (worst time from the first missing edge to the flag, with the codes frozen) and refloss_drift_pct (worst window of the held output against N f_ref). A failed check stays in the count. The results below come from `signoff sim signoff/flebo.toml logic --out /tmp/runs/trim-logic` on the shared datapath of the gain trim, and from run /tmp/runs/logic-bench-tt1 on the first datapath:
 
-| Figure | Result | Row |
-|---|---|---|
-| checks, failed | 590, 2 | logic_bench, at most 0 |
-| reference outages in lock, band searches | 63, 21 | |
-| flag after the first missing edge, worst | 3.80 periods, at N = 10 | reference_loss_flag, at most 4 |
-| held output against N f_ref, worst | 0.129 %, at N = 16 in the 10 us outage | reference_loss_hold, at most 2 % |
-| slowest cold start that locked, slowest relock | 3.40 us, 2.75 us | |
-| reset test, unknown output bits | 0 | logic_reset, at most 0 |
+| Figure | Shared datapath | First datapath | Row |
+|---|---|---|---|
+| checks, failed | 590, 2 | 590, 2 | logic_bench, at most 0 |
+| reference outages in lock, band searches | 63, 21 | 63, 21 | |
+| flag after the first missing edge, worst | 3.70 periods, at N = 10 | 3.80 periods, at N = 10 | reference_loss_flag, at most 4 |
+| held output against N f_ref, worst | 0.118 %, at N = 13 in the 10 us outage | 0.129 %, at N = 16 in the 10 us outage | reference_loss_hold, at most 2 % |
+| slowest cold start that locked, slowest relock | 3.52 us, 2.81 us | 3.40 us, 2.75 us | |
+| reset test, unknown output bits | 0 | 0 | logic_reset, at most 0 |
 
-The two failed checks are lock times. The cold starts at N = 16 and 12 raised the lock flag after 3.14 and 3.40 us. The DCO's noise in these parameters (17.4 ps of jitter at 4 GHz in the model bench) makes the balanced windows that gear the loop down rare, as the model bench's lock_time row shows. Every reference-loss, gate and calibration check passed.
+The two failed checks are lock times in both. On the shared datapath the cold starts at N = 16 and 14 raised the lock flag after 3.13 and 3.52 us, and on the first one those at N = 16 and 12 after 3.14 and 3.40 us. The DCO's noise in these parameters (17.4 ps of jitter at 4 GHz in the model bench) makes the balanced windows that gear the loop down rare, as the model bench's lock_time row shows. Every reference-loss, gate and calibration check passed.
 
-We also ran the same bench by hand with other noise seeds, and with the DCO's noise cut by 12 dB. These are scratch runs and no row reads them. Seeds 2 to 5 failed 2 to 5 checks each, every one a cold start or a relock after a write of N that took over 3 us, with flags at 3.61 to 3.80 periods and holds within 0.151 %. With both noise coefficients cut by 12 dB (white 5.673e3 rad^2 Hz, flicker 3.151e9 rad^2 Hz^2), seeds 1 to 3 passed all 590 checks, with cold starts within 2.76 us and relocks within 2.63 us.
+The shared datapath ends each trim one cycle sooner, and from then on every event meets the model's noise at another point, so the lock times move. A scratch copy whose done waits that one cycle gave a bench log identical line for line to that of the first datapath, 590 checks and every figure.
+
+On the first datapath we also ran the same bench by hand with other noise seeds, and with the DCO's noise cut by 12 dB. These are scratch runs and no row reads them. Seeds 2 to 5 failed 2 to 5 checks each, every one a cold start or a relock after a write of N that took over 3 us, with flags at 3.61 to 3.80 periods and holds within 0.151 %. With both noise coefficients cut by 12 dB (white 5.673e3 rad^2 Hz, flicker 3.151e9 rad^2 Hz^2), seeds 1 to 3 passed all 590 checks, with cold starts within 2.76 us and relocks within 2.63 us.
 
 ### Planted faults
 
