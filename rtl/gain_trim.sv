@@ -266,8 +266,7 @@ module gain_trim #(
   end
 
   // RESULTS
-  // Each word is rounded as the loop gains and codes have always been, from
-  // exact products.
+  // Every word is rounded from an exact product.
   logic [47:0]        kp_rounded;
   logic [11:0]        ki_whole;
   logic [9:0]         ki_value;
