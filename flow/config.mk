@@ -12,8 +12,12 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY    = 0.60
+# A sparser core and placement, so that detailed routing starts from fewer
+# pin-access violations, and a setup margin for the step from global-route
+# estimates to extracted wires.
+export CORE_UTILIZATION   = 30
+export PLACE_DENSITY      = 0.45
+export SETUP_SLACK_MARGIN = 40
 
 export SYNTH_ARGS        = -noabc
 export HOLD_SLACK_MARGIN = 20

@@ -47,6 +47,29 @@ The lock flag's clear from no_reference can end at any time against the referenc
 
 Every exception finds its cells through a pattern, and the SDC stops the flow if a pattern finds nothing. `flow/run.sh` also fails if the derate is missing from the final SDC, if any step's log is missing, if the final report does not give exactly one worst setup and one worst hold slack, or if the router's violation count is missing or disagrees with its DRC report.
 
+## Cell counts
+
+The gain trim first had a multiplier for every product and now shares one multiplier and one divider (see the logic notes). `flow/cell_count.sh` counts the generic cells of each module before technology mapping, with Yosys's synth and no ABC, the hierarchy kept. It was run on the RTL of commit fe1e369, the last with the parallel products, and on the shared datapath. The counts are of each module's own cells, without those of its submodules.
+
+| Module | Instance | Parallel products | Shared datapath |
+|---|---|---|---|
+| gain_trim | trim | 16,008 | 4,133 |
+| divider | trim's dividers | 274 + 318 | 318 |
+| pi_filter | filter | 2007 | 2007 |
+| sequencer | control | 1566 | 1566 |
+| regs | registers | 620 | 620 |
+| freq_count | counter | 500 | 500 |
+| band_search | search | 457 | 457 |
+| lock_detect | lock | 361 | 361 |
+| ref_watchdog | watchdog | 138 | 138 |
+| dsm | dither | 25 | 25 |
+| out_gate | gate | 4 | 4 |
+| flebo_ctrl | top | 32 | 32 |
+| total | | 22,310 | 10,161 |
+| flip-flops in the total | | 1035 | 989 |
+
+The trim with its dividers fell from 16,600 to 4451 generic cells. After the flow's own synthesis and mapping the logic has 8070 cells (1071 um²), against 17,486 before (run folders /tmp/runs/trim-flow and /tmp/runs/flow-run1).
+
 ## Results
 
 One run of `flow/run.sh` in the run folder /tmp/runs/flow-run1 with two threads. The figures come from the stock flow on the RTL, with the routed nets extracted by the flow's RCX rules. They are not from a layout of the analog blocks, which have none.
