@@ -82,6 +82,8 @@ Each entry gives what failed, its cause and the fix. Runs are schematic simulati
 
 - **Yosys's ABC pass inside synth did not finish.** On the flattened logic (about 22,000 generic cells, 16,000 of them in the multipliers of gain_trim) it had run for over 13 minutes of CPU when it was stopped (run folder /tmp/runs/flow-try1). The flow's synthesis now skips that pass (`SYNTH_ARGS = -noabc`) and maps with the flow's own ABC script, and the whole synthesis took 2 minutes (run folder /tmp/runs/flow-synA).
 - **A cell pattern found no register.** In OpenSTA the synthesised names keep their brackets escaped, so a pattern with `?` in place of a bracket matched nothing. The SDC writes the brackets escaped, and its pattern helper stops the flow on an empty match.
+- **Setup missed by 7.9 ps after the gain trim shrank.** With the core at 40 % and the placement density at 0.60, the path from up through the sums of pi_filter to filter.sum_code[12] closed at -7.9 ps at the slow corner (run /tmp/runs/trim-flow), where the earlier logic had 23.7 ps. The repair works on global-route estimates and the extracted wires came out slower. The flow now repairs setup to a 40 ps margin, with the core at 30 % and the density at 0.45, and the same path closed at +0.7 ps (run /tmp/runs/trim-flow2).
+- **A sparser placement did not shorten detailed routing much.** The router's first pass left 1860 violations at density 0.60 and 1824 at 0.45 on a core at 30 %, nearly all on M2 around the cells' pins, and detailed routing took 2146 and 1955 s.
 
 ## Measurement code
 

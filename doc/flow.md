@@ -6,9 +6,9 @@ The run covers the logic alone. The DCO, header, dividers, detector and buffer a
 
 ## Setup
 
-- Synthesis reads the RTL with read_slang, flattens it and maps it to the RVT cells at the slow library corner (`CORNER = WC`). Yosys's own ABC pass inside synth is skipped (`SYNTH_ARGS = -noabc`), because it had run for over 13 minutes of CPU without finishing on the multipliers of gain_trim (run folder /tmp/runs/flow-try1). The flow's ABC pass then maps the whole design, and synthesis takes about 2 minutes.
+- Synthesis reads the RTL with read_slang, flattens it and maps it to the RVT cells at the slow library corner (`CORNER = WC`). Yosys's own ABC pass inside synth is skipped (`SYNTH_ARGS = -noabc`), because it had run for over 13 minutes of CPU without finishing on the multipliers that gain_trim then had (run folder /tmp/runs/flow-try1). The flow's ABC pass then maps the whole design, and synthesis takes about 2 minutes.
 - Placement, clock-tree synthesis, repair and routing time two library corners at once (`CORNERS = slow fast`): slow is the platform's WC libraries (SS, 0.63 V, 100 C) and fast its BC libraries (FF, 0.77 V, 25 C).
-- The core is sized for 40 % utilisation, with the platform's default grid, tap cells and pin layers. Hold is repaired to 20 ps.
+- The core is sized for 30 % utilisation and placed at a density of 0.45, with the platform's default grid, tap cells and pin layers. Setup is repaired to a margin of 40 ps and hold to 20 ps.
 - The final report extracts the routed nets with the platform's RCX rules. `flow/corners.tcl`, hooked after that report, writes the worst slack of each path group at each corner to 6_corners.rpt.
 
 ## Constraints
@@ -72,31 +72,38 @@ The trim with its dividers fell from 16,600 to 4451 generic cells. After the flo
 
 ## Results
 
-One run of `flow/run.sh` in the run folder /tmp/runs/flow-run1 with two threads. The figures come from the stock flow on the RTL, with the routed nets extracted by the flow's RCX rules. They are not from a layout of the analog blocks, which have none.
+The figures come from the stock flow on the RTL, with the routed nets extracted by the flow's RCX rules, through `FLOW_THREADS=2 signoff sim signoff/flebo.toml flow`. They are not from a layout of the analog blocks, which have none. The shared datapath of the gain trim went through the flow twice: first with the configuration that the earlier logic had (core at 40 %, placement density 0.60), then with a sparser core and placement and a setup margin (core at 30 %, density 0.45, `SETUP_SLACK_MARGIN = 40`), which is the one committed. The run of the earlier logic with parallel products (/tmp/runs/flow-run1, read with `flow/run.sh --reports`) is given beside them.
 
-| Row | Limit | Figure | Where it was read |
-|---|---|---|---|
-| flow_setup | at least 0 ns | 0.0237 ns (slow corner, up to filter.sum_code[4]) | 6_report.json, finish__timing__setup__ws, and the worst slack of 6_finish.rpt |
-| flow_hold | at least 0 ns | 0.0221 ns (fast corner, a clk_ref path) | 6_report.json, finish__timing__hold__ws |
-| flow_routing | at most 0 | 0 | the router's last "Number of violations" in 5_2_route.log, with an empty 5_route_drc.rpt |
+| Figure | Parallel products, 40 %, 0.60 | Shared datapath, 40 %, 0.60 | Shared datapath, 30 %, 0.45, margin 40 ps | Row |
+|---|---|---|---|---|
+| run folder | /tmp/runs/flow-run1 | /tmp/runs/trim-flow | /tmp/runs/trim-flow2 | |
+| worst setup slack | 23.7 ps | -7.9 ps | 0.7 ps | flow_setup, at least 0 |
+| worst hold slack | 22.1 ps | 20.0 ps | 20.1 ps | flow_hold, at least 0 |
+| routing violations | 0 | 0 | 0 | flow_routing, at most 0 |
+| cells after synthesis | 17,486 | 8070 | 8070 | |
+| instances at the end, cell area | 19,225, 2021 um² | 9672, 1160 um² | 9801, 1171 um² | |
+| die | 71.4 um square | 53.7 um square | 61.8 um square | |
+| wall time of the bench | 4131 s | 3065 s | 2957 s | |
+| CPU time of the flow | 6992 s | 5228 s | 5028 s | |
+| detailed routing, wall | 2834 s | 2146 s | 1955 s | |
+| violations after the router's first pass | 2710 | 1860 | 1824 | |
+| peak memory | 4.95 GB | 3.85 GB | 3.63 GB | |
 
-Worst slack of each path group from 6_corners.rpt, in ps:
+Worst slack of each path group from 6_corners.rpt of the committed configuration (/tmp/runs/trim-flow2), in ps:
 
 | Group | Setup at slow | Setup at fast | Hold at slow | Hold at fast |
 |---|---|---|---|---|
-| clk_ref | 23.67 | 262.20 | 51.29 | 22.14 |
-| clk_tap | 656.93 | 859.68 | 54.14 | 23.36 |
-| path delay (frac) | 937.04 | 1107.04 | | |
-| asynchronous (reset recovery and removal) | 387.93 | 524.53 | 68.83 | 28.41 |
+| clk_ref | 0.74 | 266.28 | 47.04 | 20.14 |
+| clk_tap | 659.61 | 862.87 | 54.48 | 22.96 |
+| path delay (frac) | 1096.21 | 1182.11 | | |
+| asynchronous (reset recovery and removal) | 494.50 | 567.20 | 67.79 | 29.71 |
 
-Other figures of the same run:
+Notes on these runs:
 
-- 17,486 cells after synthesis and 19,225 instances at the end, 2021 um² of cells in a 71.4 um square die (42 % utilisation).
-- The tightest path starts at up, launched on the falling reference edge, and runs through the proportional and integral sums of pi_filter to sum_code. It has 1.9 ns at the slow corner and is met by 23.7 ps.
-- The worst tap count path (counter.rise_count[6] to counter.rise_sample[6]) arrives at 277.2 ps at the slow corner, tap clock tree included, with 31.9 ps of setup. The max delay also credits the 184 ps of reference clock tree in front of the sample flop, which the j_sample flops share, so that credit is optimistic. Without it the path still fits in 312.5 ps by 3.3 ps, read from a separate OpenSTA session on 6_final.odb, 6_final.sdc and 6_final.spef.
-- 6992 s of CPU (6720 s user, 272 s system) and 4131 s of elapsed time, 2834 s of it in detailed routing. The router started from 2710 violations and ended at 0. Peak memory was 4.95 GB.
-- The flow's vectorless power report, at its default activity on every net, gives 8.8 mW at the slow corner and 14.5 mW at the fast corner. It is not a figure for the power row, which needs the activity of a locked loop.
-
-The flow ran once, with the configuration, constraints and hook as committed, except for one comment of the SDC and the hook's label, which were reworded after the run. The script's reading part was rewritten after that run, because the first version looked in 6_finish.rpt for a worst hold slack, which the report does not print (it stopped on a syntax error before it got there, since the script file was edited while the flow ran). The reports of the same run folder were then read with `flow/run.sh --reports`, which skips the flow and runs the committed reading code. Bench flow has not yet been run whole through `signoff sim` or `signoff run`.
-
-The logic changed after that run. The lock flag became a flop in the watchdog, and the dither gained a sample flop in front of its accumulator, with the SDC's exceptions moved to the new cells. A synthesis and floorplan of the changed logic with one thread (run folder /tmp/runs/logic-flow-syn) read the SDC with every pattern matched. OpenSTA on that unplaced netlist, at both library corners, found the fraction's max-delay path to dither.frac_sample as the only timed path from clk_ref to clk_tap, and no timed path from the lock flag to its synchroniser. The placed and routed flow has not been run on the changed logic, so the figures above are those of the earlier logic. A temporary configuration whose bench ran `flow/run.sh --reports` on a copy of those reports, through `signoff sim` (run folder /tmp/runs/flow-sigout), printed the three figures above and judged the three rows met.
+- On the shared datapath with the earlier configuration, setup failed by 7.9 ps at the slow corner on the same path that limited the earlier logic. It starts at up, launched on the falling reference edge, and runs through the proportional and integral sums of pi_filter to filter.sum_code[12], in 1.9 ns. The path does not touch the gain trim, and on the earlier logic it had 23.7 ps. Hold was limited at the fast corner by counter.fall_sample[10] to counter.fall_sync[10], at the 20 ps that the hold repair aims for.
+- With the committed configuration every row is met. Setup is met by only 0.7 ps, on the same path from up to filter.sum_code[10], so the 40 ps margin that the repair aimed for was mostly lost between the global-route estimates and the extracted wires. Hold is limited at the fast corner by watchdog.freeze_sync, at the repair's 20 ps.
+- Detailed routing still takes most of the time. In the run at 40 % its passes took 644, 721, 283 and 58 s, going from 1860 violations to 157, 62 and 1, and a last pass on stubborn tiles cleared the last one in 216 s. Most violations after the first pass are on M2 (657 end-of-line keep-out, 397 recheck, 143 shorts), around the cells' pins. With the core at 30 % and the density at 0.45 the first pass left 1824, of the same kinds on the same layers, and took 718 s, so the sparser placement did not change what the router has to mend. Its passes took 718, 682, 279 and 57 s (1824, 154, 77, then 0 violations) and it needed no pass on stubborn tiles, so detailed routing fell by 191 s and the bench by 108 s. The violations scale with the number of cells and their pins rather than with how tightly they are packed. Halving the logic cut the bench from 4131 to about 3000 s, and a further cut would have to come from the router's own settings or from fewer cells.
+- The machine was fully loaded during the first of the two runs (a load of about 8 on 8 cores), and the router used about 1.9 of its two threads in both.
+- The flow's vectorless power report, at its default activity on every net, gives 1.27 mW at the slow corner and 2.04 mW at the fast corner for the shared datapath at 40 %, against 8.8 and 14.5 mW for the earlier logic. It is not a figure for the power row, which needs the activity of a locked loop.
+- The tap count paths were not read again in a separate OpenSTA session on these runs. Their max delay is met in both (clk_tap and path delay groups above).
+- `SYNTH_ARGS = -noabc` was kept, although the multipliers that made Yosys's ABC pass hang are gone, so that synthesis is the same as in the earlier run.
