@@ -42,8 +42,8 @@ Every figure is a schematic simulation in ngspice (no block is drawn on ASAP7), 
 | reference_spur (model) | at most -35 dBc | -87.1 dBc | | | bench model at tt |
 | logic_reset (Icarus) | 0 | 0 | | | bench logic |
 | logic_bench (model) | 0 failures | 2 of 590, open | | | bench logic |
-| reference_loss_flag, reference_loss_hold (model) | at most 4 periods, 2 % | 3.80, 0.129 % | | | bench logic |
-| flow_setup, flow_hold, flow_routing (flow on the RTL) | no negative slack, no violation | 23.7 ps, 22.1 ps, 0 | | | bench flow, before the last two logic fixes |
+| reference_loss_flag, reference_loss_hold (model) | at most 4 periods, 2 % | 3.70, 0.118 % | | | bench logic |
+| flow_setup, flow_hold, flow_routing (flow on the RTL) | no negative slack, no violation | 0.7 ps, 20.1 ps, 0 | | | bench flow (/tmp/runs/trim-flow2) |
 
 The tt column of the dco rows is the run of the bench with 6 ns a code in *DCO header*, and the ss column a run of the bench from this stop, still with 6 ns a code (/tmp/runs/main-dco-ss). The bench now holds each code 8 ns, because at ff 6 ns left three bands unsettled. At ff (run /tmp/runs/main-dco-ff, 8 ns a code) the band sweep ran, but the step deck that follows stopped at 0.389 ns with a time step too small at the dco_en line inverter, so the bench printed nothing for the rows; the figures marked * are read from its band sweep, and every dco row stays open at ff. The crossing, noise, model, logic and flow figures are from the runs named in *Band-crossing bench*, *Ring DCO phase noise*, *Loop model*, *Loop logic* and *Logic through the OpenROAD flow*. Every open row is listed with its reason in `signoff/pending`.
 

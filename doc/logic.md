@@ -36,7 +36,7 @@ After reset the sequencer waits 32 reference cycles for the bias and the ring, c
 
 The closed-loop testbench has a behavioural DCO, divider and detector and no noise, and at N = 16 it took 2.37 us from reset to lock. This is an RTL figure, not one from the loop model.
 
-The acquisition is sensitive to the cycle of the restart. The gears step on 16-cycle balance windows, so a restart one cycle earlier can cost or save whole windows. With the first datapath the trim took one cycle more, and the same cold start acquired in 97 cycles and locked at 2.12 us. A scratch copy of the shared datapath whose done waits that one cycle gave 97 cycles and 2.12 us again, and its testbench log matched that of the first datapath line for line except for two frequency readings after the temperature drifts (2.5010 and 2.5000 GHz against 2.4990 GHz twice), where KI now follows an adapted KP 27 cycles later.
+The acquisition is sensitive to the cycle of the restart. The gears step on 16-cycle balance windows, so a restart one cycle earlier can cost or save whole windows. With the first datapath the trim took one cycle more, and the same cold start acquired in 97 cycles and locked at 2.12 us. A scratch copy of the shared datapath whose done waits that one cycle gave 97 cycles and 2.12 us again, and its testbench log matched that of the first datapath line for line except for two frequency readings after the DCO drifts (2.5010 and 2.5000 GHz against 2.4990 GHz twice), where KI now follows an adapted KP 27 cycles later.
 
 ## Frequency count
 
