@@ -73,12 +73,17 @@ Each entry gives what failed, its cause and the fix. Runs are schematic simulati
 - **A stale tap count went unseen in the counter test.** In zero-delay simulation the counters step in the same instant as j, so a copy of freq_count that always read the rising counter still passed. The test now delays the tap by 60 ps, and that copy fails it.
 - **The watchdog's synchroniser sampled a combinational lock flag.** locked was tracking && !freeze, where freeze is set from the tap domain at any time, so a change of both on one edge could put a glitch into the tap-domain synchroniser. The lock flag is now a flop in the watchdog, cleared by whatever sets freeze and rising one reference edge after freeze is released, and the synchroniser samples that flop.
 - **A metastable sample could reach the dither line.** dsm sampled frac from the reference domain in the same flop that drove dith, so a sample that went metastable drove the header directly. frac now has its own sampling flop, and dith comes from a second flop behind the accumulator, which adds one tap cycle to the fractional bits only.
-- **Cold starts and relocks over 3 us in the logic bench on the model.** With the typical parameters and the DCO's noise on, the cold starts at N = 16 and 12 locked after 3.14 and 3.40 us (bench logic, run /tmp/runs/logic-bench-tt1), and other noise seeds also gave relocks after a write of N that took over 3 us. The cause is the DCO's noise from the bias reference, which keeps the acquisition's balanced windows rare, as in the model bench's lock_time row. With that noise 12 dB lower every check passed. There is no fix in the logic, and the checks stay in the bench as failures.
+- **Cold starts and relocks over 3 us in the logic bench on the model.** With the typical parameters and the DCO's noise on, the cold starts at N = 16 and 12 locked after 3.14 and 3.40 us (bench logic, run /tmp/runs/logic-bench-tt1), and other noise seeds also gave relocks after a write of N that took over 3 us. The cause is the DCO's noise from the bias reference, which keeps the acquisition's balanced windows rare, as in the model bench's lock_time row. With that noise 12 dB lower every check passed. There is no fix in the logic, and the checks stay in the bench as failures. With the shared datapath of the gain trim the bench again failed two cold starts, at N = 16 and 14 after 3.13 and 3.52 us (run /tmp/runs/trim-logic).
+- **Icarus printed sorry notes on the shared multiplier.** The operand select read slices of the product register inside always_comb. The slices are now continuous assigns.
+- **A cancelled trim handed its window to the next one (tb_gain_trim).** The testbench's counter was still counting the cancelled window when the next trim started, so that trim took an early count, and its done came 4 cycles after the reference's. The testbench now lets the window run out before it starts again.
+- **The cold start in tb_flebo_ctrl slowed from 2.12 to 2.37 us with a trim one cycle shorter.** The words were unchanged, but the restart came one cycle earlier, and the acquisition's gears, which step on 16-cycle balance windows, took 161 cycles instead of 97. A copy whose trim waits that cycle locked at 2.12 us again. The cold start stays within 3 us and nothing was changed.
 
 ## Logic through the OpenROAD flow
 
 - **Yosys's ABC pass inside synth did not finish.** On the flattened logic (about 22,000 generic cells, 16,000 of them in the multipliers of gain_trim) it had run for over 13 minutes of CPU when it was stopped (run folder /tmp/runs/flow-try1). The flow's synthesis now skips that pass (`SYNTH_ARGS = -noabc`) and maps with the flow's own ABC script, and the whole synthesis took 2 minutes (run folder /tmp/runs/flow-synA).
 - **A cell pattern found no register.** In OpenSTA the synthesised names keep their brackets escaped, so a pattern with `?` in place of a bracket matched nothing. The SDC writes the brackets escaped, and its pattern helper stops the flow on an empty match.
+- **Setup missed by 7.9 ps after the gain trim shrank.** With the core at 40 % and the placement density at 0.60, the path from up through the sums of pi_filter to filter.sum_code[12] closed at -7.9 ps at the slow corner (run /tmp/runs/trim-flow), where the earlier logic had 23.7 ps. The repair works on global-route estimates and the extracted wires came out slower. The flow now repairs setup to a 40 ps margin, with the core at 30 % and the density at 0.45, and the same path closed at +0.7 ps (run /tmp/runs/trim-flow2).
+- **A sparser placement did not shorten detailed routing much.** The router's first pass left 1860 violations at density 0.60 and 1824 at 0.45 on a core at 30 %, nearly all on M2 around the cells' pins, and detailed routing took 2146 and 1955 s.
 
 ## Measurement code
 
