@@ -281,12 +281,17 @@ if [ "$form" = full ]; then
 fi
 
 # TWO-RUN FORM
-# One pre-roll at the sweep's code places the reference, the feedback 5 ps late at that very code, and its reading
-# moves the fitted stand-in to the code that meets the target. The sweep reads the loop deck's frequency within
-# about one fine LSB at every corner, which the ten cycles do not need bettered.
+# One pre-roll at the sweep's code, which reads the loop deck within about two fine LSB of the target at every
+# corner. Its reading and the sweep's slope give the code that meets the target, which both runs take. The first
+# feedback edge after 40 ns, moved by the ring's start-to-edge time scaled by the frequency change of the code
+# change, places the reference with the feedback 5 ps late.
 preroll_at "$fine"
-fine_exact=$(awk -v t="$ftarget" -v c="$fine" -v k="$kdco" -v f="$(cat "pre_$fine/freq.txt")" 'BEGIN { printf "%.3f", c + (t - f) / k }')
-tfb=$(awk -v p=$preroll '$1 > p { printf "%.6e", $1; exit }' "pre_$fine/fb_edges.txt")
+swept=$fine
+freq_swept=$(cat "pre_$swept/freq.txt")
+fine_exact=$(awk -v t="$ftarget" -v c="$swept" -v k="$kdco" -v f="$freq_swept" 'BEGIN { printf "%.3f", c + (t - f) / k }')
+fine=$(awk -v f="$fine_exact" 'BEGIN { c = int(f + 0.5); if (c < 0) c = 0; if (c > 1023) c = 1023; print c }')
+tfb=$(awk -v p=$preroll -v f="$freq_swept" -v d="$((fine - swept))" -v k="$kdco" \
+  '$1 > p { printf "%.6e", $1 * f / (f + d * k); exit }' "pre_$swept/fb_edges.txt")
 [ -n "$tfb" ] || { echo "no feedback edge after the pre-roll" >&2; exit 1; }
 read -r kp ki <<< "$(gains "$kdco")"
 logic "$fine"
@@ -335,7 +340,8 @@ echo "check_edges = $(figure edges check_edges.txt)"
 cat check_power.txt
 echo "band = $band"
 echo "fine_preset = $fine"
-echo "preset_ppm = $(awk -v f="$(cat "pre_$fine/freq.txt")" -v t="$ftarget" 'BEGIN { printf "%.1f", (f - t) / t * 1e6 }')"
+echo "swept_fine = $swept"
+echo "swept_ppm = $(awk -v f="$freq_swept" -v t="$ftarget" 'BEGIN { printf "%.1f", (f - t) / t * 1e6 }')"
 echo "fine_fit = $fine_exact"
 echo "kdco_khz = $(awk -v k="$kdco" 'BEGIN { print k / 1e3 }')"
 echo "kband_mhz = $(awk -v k="$kband" 'BEGIN { print k / 1e6 }')"
