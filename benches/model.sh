@@ -143,12 +143,13 @@ awk -v l="$latency" 'BEGIN { exit !(l > 0 && l < 1000) }' || { echo "up did not 
 
 # DCO BANDS
 # Every fourth band and the top one, up at fine 0 and down at fine 1023. The bands between are interpolated by the
-# model. Each step is four coarse units, so the two readings of a code are held to 2 % of its band as in the dco bench.
+# model. The two readings of a code are held to 2 % of its band as in the dco bench. Each step is four coarse units,
+# and at ss 6 ns a code left the low bands 2.6 to 4.3 % of a band apart, so each code holds 10 ns.
 bands=(0 4 8 12 16 20 24 28 31)
 codes=()
 for band in "${bands[@]}"; do codes+=("$band:0"); done
 for ((k = ${#bands[@]} - 1; k >= 0; k--)); do codes+=("${bands[k]}:1023"); done
-"$sweep" --step $step --agree 1e6 bands 20e-9 6e-9 "${codes[@]}" > bands.txt
+"$sweep" --step $step --agree 1e6 bands 20e-9 10e-9 "${codes[@]}" > bands.txt
 
 check_readings() {
   awk '$1 == "point" { f[$3] = $6; g[$3] = $10; band[$3] = $4; fine[$3] = $5; lo[$4, $5] = $6; n++ }
@@ -169,6 +170,7 @@ check_readings bands.txt
 # OPERATING BANDS
 # For N = 10, 13 and 16, the band whose middle lies nearest the target and the band above it, read at three fine
 # codes each. Band frequencies between the measured ones are interpolated in log frequency, as the model does.
+# The step between the bands of two ratios is up to four coarse units, so these codes hold 10 ns as well.
 operating=$(awk -v list="10 13 16" '$1 == "point" { f[$4, $5] = $6 * 1e9; if (!($4 in seen)) { seen[$4] = 1; b[++n] = $4 } }
   END {
     for (i = 1; i <= n; i++) for (j = i + 1; j <= n; j++) if (b[j] < b[i]) { t = b[i]; b[i] = b[j]; b[j] = t }
@@ -194,7 +196,7 @@ operating=$(awk -v list="10 13 16" '$1 == "point" { f[$4, $5] = $6 * 1e9; if (!(
   }' bands.txt | sort -n -u)
 codes=()
 for band in $operating; do codes+=("$band:0" "$band:512" "$band:1023"); done
-"$sweep" --step $step --agree 1e6 operating 20e-9 6e-9 "${codes[@]}" > operating.txt
+"$sweep" --step $step --agree 1e6 operating 20e-9 10e-9 "${codes[@]}" > operating.txt
 check_readings operating.txt
 
 # The band at N = 16, read at its middle code, carries the header's runs and the noise carrier.
