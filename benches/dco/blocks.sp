@@ -26,5 +26,5 @@ Cspine spine 0 {20f*cscale}
 
 * START
 * The operating point holds the ring at alternate levels and vddr near its running level, with every line at the
-* lowest code, so only the ring moves when it is released.
+* first code of the walk, so only the ring moves when it is released.
 .ic v(ph0)=0 v(ph1)={vring} v(ph2)=0 v(ph3)={vring} v(xdco.vddr)={vring} v(xbuf.x)={vdd/2}

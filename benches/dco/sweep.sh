@@ -2,10 +2,10 @@
 # Run the DCO and buffer through a list of codes in one transient:
 #   sweep.sh [--step LIMIT] [--agree PPM] NAME WARMUP SEGMENT BAND:FINE[:KP[:DITH]] ...
 # BAND is 0 to 31 coarse units, FINE 0 to 1023, KP the number of proportional cells on (0 to 32) and DITH 0 or 1.
-# The warm-up walks up from the lowest code to the first code, which then holds. Each code is read in the last two
-# quarters of its segment, and the run fails when the two readings differ by more than PPM of the frequency (default
-# 300). Prints "step_limit_s = LIMIT", then for each
-# code "point = index band fine freq_ghz vddr_v vbias_v power_mw first_ghz kp dith low_v high_v", where freq_ghz is
+# The warm-up walks the coarse code up from band 0 to the first code, which then holds. Each code is read in the last
+# two quarters of its segment, and the run fails when the two readings differ by more than PPM of the frequency
+# (default 300). Prints "step_limit_s = LIMIT", then for each code
+# "point = index band fine freq_ghz vddr_v vbias_v power_mw first_ghz kp dith low_v high_v", where freq_ghz is
 # the last quarter, first_ghz the quarter before it, power_mw that of the ring and header alone, and low_v and high_v
 # the extremes of ph0 in the last quarter, then the sweep's worst boost beyond each rail and its largest voltage
 # between two nodes of a stage.
@@ -62,22 +62,25 @@ lines+=(dith)
 for ((i = 0; i < 32; i++)); do lines+=("pp$i"); done
 
 # START
-# The ring is released from rest at the lowest code and the lines walk up to the first code, one coarse unit every
-# 0.25 ns, then the fine and proportional lines. Released at a high code, the stopped ring let the whole header
-# current charge vddr 75 mV over its running level before it started, with 0.2 V of boost beyond the rails, and at ff
-# the step deck stopped there at 0.39 ns with a time step too small.
-walk_step=0.25e-9
+# The ring is released from rest in band 0 with the first code's fine, proportional and dither lines and with vddr at
+# the first code's running level. Once it runs, the coarse lines walk up to the first band, one unit every 25 ps,
+# which is quicker than vddr can follow, so vddr ends near where it started and the release does not move vbias.
+# Released in a high band, the stopped ring let the whole header current charge vddr 75 mV over its running level
+# before it started, with 0.2 V of boost beyond the rails, and at ff the step deck stopped there at 0.39 ns with a
+# time step too small. A walk from the level of band 0 with 0.25 ns a unit ran, but lifted vbias 0.5 mV as vddr rose
+# at ss, and the bias reference took tens of ns to take it back.
+walk_start=0.5e-9
+walk_step=25e-12
 IFS=: read -r band fine kp dith <<< "${codes[0]}"
 walk=()
-for ((c = 0; c <= band; c++)); do walk+=("$c:0:0:0"); done
-[ "${codes[0]}" = "$band:0:0:0" ] || walk+=("${codes[0]}")
-awk -v n=${#walk[@]} -v d=$walk_step -v w="$warmup" 'BEGIN { exit !(n * d <= w / 2) }' ||
+for ((c = 0; c <= band; c++)); do walk+=("$c:$fine:$kp:$dith"); done
+awk -v n=${#walk[@]} -v a=$walk_start -v d=$walk_step -v w="$warmup" 'BEGIN { exit !(a + n * d <= w / 2) }' ||
   { echo "the warm-up of $warmup s is too short for the walk to ${codes[0]}" >&2; exit 2; }
 
 # CODE SOURCES
 # Each line is driven from a PWL source through 2 kohm, about a kit inverter's output resistance; a kit inverter on
-# each of the 85 lines would double the CPU time of a sweep. Step j of the walk starts at j*walk_step, segment k at
-# warmup + (k-1)*segment, and a line that changes there switches in 20 ps.
+# each of the 85 lines would double the CPU time of a sweep. Step j of the walk starts at walk_start + (j-1)*walk_step,
+# segment k at warmup + (k-1)*segment, and a line that changes there switches in 20 ps.
 edge() {
   awk -v t="$1" -v a="$2" -v b="$3" -v v="$vdd" 'BEGIN { printf "%.6e %g %.6e %g", t, a * v, t + 20e-12, b * v }'
 }
@@ -89,7 +92,8 @@ source_line() {
       out="0 $(awk -v a="$value" -v v="$vdd" 'BEGIN { print a * v }')"
     elif [ "$value" != "$previous" ]; then
       changed=1
-      out="$out $(edge "$(awk -v j=$j -v d=$walk_step 'BEGIN { printf "%.6e", j * d }')" "$previous" "$value")"
+      out="$out $(edge "$(awk -v j=$j -v a=$walk_start -v d=$walk_step 'BEGIN { printf "%.6e", a + (j - 1) * d }')" \
+        "$previous" "$value")"
     fi
     previous=$value
     j=$((j + 1))
@@ -115,8 +119,9 @@ ports="dco_en ${lines[*]} vbias ph4 ph3 ph2 ph1 ph0"
   echo ".include $SIGNOFF_HEADER"
   echo ".include $SIGNOFF_NETLIST"
   echo ".include $root/circuits/dco.sp"
-  # vddr of the lowest code, from the header current into the ring at tt, so the release does not move vbias
-  echo ".param vring=$(awk 'BEGIN { printf "%.3f", 0.23 + 0.0075 * 4.5 }')"
+  # vddr of the first code, from the header current into the ring at tt
+  IFS=: read -r band fine kp dith <<< "${codes[0]}"
+  awk -v b="$band" -v f="$fine" 'BEGIN { printf ".param vring=%.3f\n", 0.23 + 0.0075 * (4.5 + 0.533 * b + 0.00098 * f) }'
   cat "$root/benches/dco/blocks.sp"
   for line in "${lines[@]}"; do source_line "$line"; done
   echo "Xdco vdco 0 $ports dco" | fold -s -w 118 | sed '2,$s/^/+ /'
