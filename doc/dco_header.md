@@ -80,4 +80,4 @@ benches/dco/sweep.sh runs the DCO and buffer through a list of codes in one tran
 
     sweep.sh [--step LIMIT] [--agree PPM] NAME WARMUP SEGMENT BAND:FINE[:KP[:DITH]] ...
 
-The transient starts from an operating point with every line at its first code, the ring held at alternate levels and vddr near its running level. Each code is read over the last two quarters of its segment, and the script fails when the two readings differ by more than PPM of the frequency (300 by default). The step limit is 5 ps unless given, and every output starts with the step limit that made it.
+The transient starts from an operating point with the ring held at alternate levels, vddr near the running level of the first code, and every line at the first code except the coarse lines, which are low. Half a nanosecond after the release, when the ring runs, the coarse lines walk up to the first band one unit every 25 ps. A ring released in a high band cannot take the header current until it has started, and at ff that start stopped ngspice (see the failures note). Each code is read over the last two quarters of its segment, and the script fails when the two readings differ by more than PPM of the frequency (300 by default). The step limit is 5 ps unless given, and every output starts with the step limit that made it.

@@ -24,6 +24,9 @@ Each entry gives what failed, its cause and the fix. Runs are schematic simulati
 - **Mismatch operating points did not converge.** With every line on an ideal source, gmin and source stepping both failed and one operating point took about 4 minutes, and a DC sweep over a code index stopped after its first point. The bench now solves one operating point a seed with every line on through a kit inverter and reads each cell's current from the device.
 
 - **DCO sweep stopped at ff on a code step.** With the drain-switched header, the sweep stopped with a time step too small on the first all-lines fine step at 20 ns (plain trap), at 40 ns with gear and at 60 ns with a small trap damping (xmu = 0.4), each time naming the dco_en code-line inverter. A buffer on en did not help. Without the charge-compensation devices (PMOS with source and drain both on a code line) the sweep ran through at ff, so they were removed, and the sweep and the loop deck keep xmu = 0.4. The compensation is left to the equal-unit header.
+- **The DCO sweep stopped at ff when it started in a high band.** The step deck released the stopped ring from its operating point at 16:512. The ring takes about 0.35 ns to start, and meanwhile the whole header current (about 14 mA at ff) charged vddr from 0.331 to 0.405 V, so the ring started with ph0 at -0.2 V and ph4 0.21 V above vddr, twice the running boost. ngspice stopped at 0.389 ns in that start. A scratch copy cut to 1 ns stopped at the same time point with an ideal source and 2 kohm in place of the kit inverter on dco_en, so the inverter was not the cause. It ran through with a 4 ps step limit or with vddr started at 0.29 V, so the stop sat on a knife edge of that start. The band sweep, which starts in band 0, never stopped. The sweep now releases the ring in band 0 with the first code's fine lines and vddr at the first code's level, and once it runs, walks the coarse lines up one unit every 25 ps. The ff step deck then runs through (scratch run /tmp/runs/dcoff-s6ff), with vddr peaking at 0.377 V.
+- **A slow walk to the first band lifted vbias at ss.** A first walk started from vddr at the level of band 0 and stepped a unit every 0.25 ns. It ran at ff, but at ss vddr rose about 60 mV with it, which lifted vbias by about 0.6 mV through the gate overlap of the header cells, and the bias reference took it back with about 10 ns. The fine step then read 5.61 ns with the fine lines walked as well and 5.47 ns with them held, against 4.87 ns from the old start (scratch runs /tmp/runs/dcoff-s3 and /tmp/runs/dcoff-s5). Starting vddr at the first code's level and walking a unit every 25 ps, quicker than vddr follows, leaves vbias within 0.03 mV of its final value by 6 ns, and the fine step reads 4.84 ns (scratch run /tmp/runs/dcoff-s6ss).
+- **Fine step settles in 4.87 ns at ss.** The step deck's fine step (17:480 to 17:543) must bring vddr, averaged over eight ring periods, within one LSB (7.4 uV) of its final value in 4 ns. In the ss run (/tmp/runs/main-dco-ss) the averaged vddr approaches with a time constant of 0.75 to 0.86 ns, the ring's 10.6 ohm into the 72 pF of decoupling at ss (0.44 ns at tt), and that exponential alone, extrapolated, would read about 4.3 ns by the bench's measure. On top of it the step lifts vbias by about 10 uV, which the bias reference returns over about 5 ns, and that keeps vddr 3 to 5 uV low from 2.5 to 5 ns and gives 4.87 ns. A scratch probe with 36 pF of decoupling cut the fast part (42 uV left after 1.4 ns against 94 uV) but read 5.17 ns against 5.61 ns on the same start, because the vbias tail then sets the figure (scratch runs /tmp/runs/dcoff-s4 and /tmp/runs/dcoff-s3). Not fixed: the tail is the bias reference's recovery, and the decoupling alone cannot meet the row.
 
 ## Output buffer
 
@@ -99,7 +102,7 @@ Each entry gives what failed, its cause and the fix. Runs are schematic simulati
 - **The loop at tt started on a drifting DCO.** The pre-rolls read the frequency from 40 to 52 ns, but the bias reference was still settling, and the DCO was about 90 ppm slow over the first cycles of the loop. Not fixed yet; the low-noise bias reference settles in 25.6 ns at tt in its own bench.
 - **The ten transistor cycles at ss showed almost no correction** (bench loop at ss, two-run form). The error went from 4.5 to 3.9 ps although the detector said up from the first edge. The codes did not move until about 25 ns after the reference started, because the pre-roll runs without a reference and the logic sits in its reference-loss hold until its watchdog has seen the reference again. The run now lasts 18 cycles and judges the last ten.
 - **The dco bench stopped at ff on its own settling check.** With 6 ns a code, bands 23 to 25 read their two quarters up to 2.7 % of a band apart, over the 2 % check. Each code now holds 8 ns.
-- **The dco bench's step deck stopped at ff** at 0.389 ns with a time step too small at the dco_en line inverter, after its band sweep had run with 8 ns a code. It is the stop of R20 in the design review, which the sweep's start from an operating point had cured for the band sweep. Not fixed yet, so every dco row is open at ff.
+- **The dco bench's step deck stopped at ff** at 0.389 ns with a time step too small at the dco_en line inverter, after its band sweep had run with 8 ns a code. It is the stop of R20 in the design review. The cause was the deck's start, and the fix is in the DCO sweep (see *Ring DCO, header and bias*).
 - **The pre-roll found no bracketing pair among three codes that did bracket the target.** The awk that read the measured codes stored its first row under an empty index, since an unset counter is the empty string as an array subscript. Every such counter now starts at 0.
 
 ## Divider bench
