@@ -20,13 +20,13 @@ Every figure is a schematic simulation in ngspice (no block is drawn on ASAP7), 
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| range_low (lowest code) | at most 2.5 GHz | 1.984 GHz | 2.015 GHz | 1.950 GHz * | bench dco |
-| range_high (highest code) | at least 4.0 GHz | 5.299 GHz | 4.443 GHz | 5.868 GHz * | bench dco |
-| band_overlap (worst adjacent pair) | at least 25 % | 47.5 % | 49.4 % | 45.9 % * | bench dco |
-| dco_coarse_settle (one unit, to 0.1 %) | at most 8 ns | 2.0 ns | 2.5 ns | no value | bench dco |
-| dco_fine_settle (63 LSB, to one LSB) | at most 4 ns | 3.26 ns | 4.87 ns, open | no value | bench dco |
-| dco_device_voltage | at most 1.0 V | 0.621 V | 0.615 V | 0.585 V * | bench dco |
-| dco_boost_low, dco_boost_high | at most 0.15 V | 0.125, 0.125 V | 0.124, 0.103 V | 0.109, 0.126 V * | bench dco |
+| range_low (lowest code) | at most 2.5 GHz | 1.984 GHz | 2.015 GHz | 1.950 GHz | bench dco |
+| range_high (highest code) | at least 4.0 GHz | 5.299 GHz | 4.444 GHz | 5.868 GHz | bench dco |
+| band_overlap (worst adjacent pair) | at least 25 % | 47.5 % | 49.0 % | 45.9 % | bench dco |
+| dco_coarse_settle (one unit, to 0.1 %) | at most 8 ns | 2.0 ns | 2.5 ns | 1.5 ns | bench dco |
+| dco_fine_settle (63 LSB, to one LSB) | at most 4 ns | 3.26 ns | 4.84 ns, open | 2.47 ns | bench dco |
+| dco_device_voltage | at most 1.0 V | 0.621 V | 0.615 V | 0.585 V | bench dco |
+| dco_boost_low, dco_boost_high | at most 0.15 V | 0.125, 0.125 V | 0.124, 0.103 V | 0.109, 0.126 V | bench dco |
 | dco_mismatch_overlap (8 seeds, 15 mV) | at least 25 % | 38.4 % | | | bench dco_mismatch at tt |
 | dco_mismatch_monotonic | 1 | 0, open (worst fine step -5.16 LSB) | | | bench dco_mismatch at tt |
 | half_period (across a band handover) | at least 40 % | 49.78 % | 49.18 % | 49.53 % | bench crossing |
@@ -45,7 +45,7 @@ Every figure is a schematic simulation in ngspice (no block is drawn on ASAP7), 
 | reference_loss_flag, reference_loss_hold (model) | at most 4 periods, 2 % | 3.80, 0.129 % | | | bench logic |
 | flow_setup, flow_hold, flow_routing (flow on the RTL) | no negative slack, no violation | 23.7 ps, 22.1 ps, 0 | | | bench flow, before the last two logic fixes |
 
-The tt column of the dco rows is the run of the bench with 6 ns a code in *DCO header*, and the ss column a run of the bench from this stop, still with 6 ns a code (/tmp/runs/main-dco-ss). The bench now holds each code 8 ns, because at ff 6 ns left three bands unsettled. At ff (run /tmp/runs/main-dco-ff, 8 ns a code) the band sweep ran, but the step deck that follows stopped at 0.389 ns with a time step too small at the dco_en line inverter, so the bench printed nothing for the rows; the figures marked * are read from its band sweep, and every dco row stays open at ff. The crossing, noise, model, logic and flow figures are from the runs named in *Band-crossing bench*, *Ring DCO phase noise*, *Loop model*, *Loop logic* and *Logic through the OpenROAD flow*. Every open row is listed with its reason in `signoff/pending`.
+The tt column of the dco rows is the run of the bench with 6 ns a code in *DCO header*, from before the DCO sweep walked its coarse lines up at the start. The ss column is a run with 8 ns a code (/tmp/runs/dcoff-dco-ss) that was stopped after its band sweep, and its step figures come from the same step deck run outside sign-off (/tmp/runs/dcoff-s6ss). The ff column is a whole run of the bench (/tmp/runs/dcoff-dco-ff). The step deck used to stop at ff at 0.389 ns, because it released the stopped ring in a high band, and *DCO header* gives the cause and the new start. The crossing, noise, model, logic and flow figures are from the runs named in *Band-crossing bench*, *Ring DCO phase noise*, *Loop model*, *Loop logic* and *Logic through the OpenROAD flow*. Every open row is listed with its reason in `signoff/pending`.
 
 ## Loop on transistors
 
