@@ -24,19 +24,23 @@ The base cell sets the lowest band and is sized so that the top code reaches 4.4
 
 ## Results
 
-All figures are schematic simulations with the wire loads at 1x. "dco" is `signoff sim signoff/flebo.toml dco --corner C`, which sweeps every band at both ends of the fine code in one transient at a 5 ps step limit. The ss and ff rows come from an earlier form of the same bench with 4 ns a code, whose two readings of a code on the lowest bands differed by up to 4.3 % (ss) and 4.7 % (ff) of the band's width. The tt row used 6 ns a code, with the readings within 1.97 % of a band.
+All figures are schematic simulations with the wire loads at 1x and a 5 ps step limit unless a column says otherwise. "dco" is `signoff sim signoff/flebo.toml dco --corner C`. Its band sweep runs every band at both ends of the fine code in one transient, one coarse unit a step, and reads each code over two quarters of its segment, which must agree within 2 % of the band's width. Its step deck then runs 16:512 through the warm-up, a coarse step to 17:512 and a fine step from 17:480 to 17:543, and a third deck reads 16:512 at a 2 ps limit.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| lowest code (GHz) | 1.984 | 2.012 | 1.948 |
-| top code (GHz) | 5.299 | 4.425 | 5.849 |
-| worst overlap of adjacent bands (%) | 47.5 | 49.7 | 44.8 |
-| least fine range (coarse steps) | 1.84 | 1.91 | 1.76 (unsettled readings) |
-| boost below vss, largest (V) | 0.125 | 0.126 | 0.112 |
-| boost above vddr, largest (V) | 0.125 | 0.105 | 0.129 |
-| largest voltage across a stage device (V) | 0.621 | 0.618 | 0.588 |
-| ring and header at 16:0 (GHz, mW) | 4.022, 8.83 | | |
-| CPU time of the bench (min) | about 50 | about 30 (bands only) | about 30 (bands only) |
+| Corner | Run | Lowest code (GHz) | Top code (GHz) | Worst overlap (%) | Least fine range (steps) | Reading spread (% of a band) | Boost below vss (V) | Boost above vddr (V) | Largest stage voltage (V) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | /tmp/runs/header-dco-tt, 6 ns a code | 1.984 | 5.299 | 47.5 | 1.84 | 1.97 | 0.125 | 0.125 | 0.621 |
+| ss | /tmp/runs/dcoff-dco-ss, 8 ns a code | 2.015 | 4.444 | 49.0 | 1.87 | 0.79 | 0.124 | 0.103 | 0.615 |
+| ff | /tmp/runs/dcoff-dco-ff, 8 ns a code | 1.950 | 5.868 | 45.9 | 1.83 | 1.59 | 0.109 | 0.126 | 0.585 |
+
+| Corner | Run | Coarse step (%) | Coarse settle to 0.1 % (ns) | Fine LSB (kHz) | Fine settle to one LSB (ns) | 16:512 at 5 ps and 2 ps (GHz) | Ring and header at 16:512 (mW) |
+|---|---|---|---|---|---|---|---|
+| tt | /tmp/runs/header-dco-tt | 2.222 | 2.0 | 168.6 | 3.26 | 4.1119, 4.1160 | 9.16 |
+| ss | /tmp/runs/dcoff-s6ss (step deck alone), 2 ps reading and power from /tmp/runs/main-dco-ss | 1.723 | 2.5 | 113.1 | 4.84 | 3.6922, 3.6898 | 7.80 |
+| ff | /tmp/runs/dcoff-dco-ff | 2.520 | 1.5 | 192.2 | 2.47 | 4.3493, 4.3478 | 10.16 |
+
+The tt rows come from the bench as it stood before the sweep's start walked the coarse lines (see *Sweep script*), with 6 ns a code. At ss the bench was stopped after its band sweep to free the machine for the model bench, so its step figures come from the committed sweep script running the same step deck outside sign-off against the same netlists, and its 2 ps reading from the older start. The ff rows are the first whole run of the bench at ff. It used 5069 s of CPU on a loaded machine, about 4100 s of it in the band sweep, and at ff the 2 ps reading of 16:512 lies 0.03 % below the 5 ps one where at tt it lies 0.10 % above.
+
+The fine step misses its 4 ns at ss. The ring's resistance into the decoupling (10.6 ohm into 72 pF at ss) gives vddr a time constant of about 0.8 ns, and the step lifts vbias by about 10 uV, which the bias reference returns over about 5 ns and which holds vddr half an LSB low until about 5 ns. The failures note has the probe.
 
 The boost at the lowest code is smaller: ph0 swings from -0.082 to 0.338 V at tt around a vddr of 0.249 V, so 0.082 and 0.090 V beyond the rails (sweep.sh over codes 0:0, 15:512 and 31:1023 after a 20 ns warm-up, 6 ns a code, at each corner).
 
@@ -44,7 +48,7 @@ The ring bench (benches/ring.sp, every line through a kit inverter, 2 ps step li
 
 The output buffer bench (benches/outbuf.sp) is driven with the extremes of ph0 and the frequencies of those three codes at its own corner. Its spine duty cycle lies between 49.1 and 51.0 % and the input-to-spine delay between 35 and 85 ps over the three corners (schematic).
 
-At tt the dco bench gives a coarse step of one unit (16:512 to 17:512, 2.22 %) settled within 0.1 % in 2.0 ns, and a fine step of 63 LSB (17:480 to 17:543) within one LSB (168.6 kHz) in 3.26 ns. Code 16:512 reads 4.1119 GHz at a 5 ps step limit and 4.1160 GHz at 2 ps (0.10 % faster), with 9.16 mW in the ring and header, so a reading that feeds another run must state its step limit. The fine figure is judged on vddr averaged over eight whole ring periods, which the ring follows within a cycle. The frequency read over 2 ns windows wanders by about 4 LSB at a 5 ps step limit, which is the limit of the crossing interpolation and not of the header. That run reported 7.5 ns from the frequency windows before the bench moved to vddr, and the 3.26 ns was computed by the committed analysis on the same run's waveform.
+At tt code 16:512 reads 0.10 % faster at a 2 ps step limit than at 5 ps, so a reading that feeds another run must state its step limit. The fine step is judged on vddr averaged over eight whole ring periods, which the ring follows within a cycle, because the frequency read over 2 ns windows wanders by about 4 LSB at a 5 ps step limit from the crossing interpolation. The tt run reported 7.5 ns from the frequency windows before the bench moved to vddr, and its 3.26 ns was computed by the committed analysis on the same run's waveform.
 
 The header bench (benches/dco_dac.sp, ring-like load) shows the error left after a step, in fine LSB of header current 4 ns and 8 ns after it:
 
