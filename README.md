@@ -35,11 +35,11 @@ Every figure is a schematic simulation in ngspice (no block is drawn on ASAP7), 
 | lock_transistors (two-run form at ss and ff) | 1 | as above | 1 | no value, open (stopped at 0.538 ns) | bench loop |
 | power at 4.0 GHz | at most 12 mW | 8.82 mW unlocked, open | | | bench loop at tt, 120 to 170 ns |
 | ring_fom | at most -146 dB | -133.89 dB, open | | | bench noise at tt |
-| lock_time (model) | at most 3 us | 4.80 us, open | | | bench model at tt |
-| bandwidth at N = 10, 13, 16 (model) | 2.5 to 5 MHz | 5.34, 3.45, 1.62 MHz, open | | | bench model at tt |
-| phase_margin (model) | at least 50 degrees | 61.6, 73.1, 81.2 | | | bench model at tt |
-| jitter (model, estimate from device noise) | at most 5 ps | 17.4 ps, open | | | bench model at tt |
-| reference_spur (model) | at most -35 dBc | -87.1 dBc | | | bench model at tt |
+| lock_time (model) | at most 3 us | 4.80 us, open | 3.40 us, open | | bench model at tt and ss (/tmp/runs/dcoff-model-ss) |
+| bandwidth at N = 10, 13, 16 (model) | 2.5 to 5 MHz | 5.34, 3.45, 1.62 MHz, open | 8.97, 5.99, 2.56 MHz, open | | bench model at tt and ss (/tmp/runs/dcoff-model-ss) |
+| phase_margin (model) | at least 50 degrees | 61.6, 73.1, 81.2 | 33.9, 47.6, 64.9, open | | bench model at tt and ss (/tmp/runs/dcoff-model-ss) |
+| jitter (model, estimate from device noise) | at most 5 ps | 17.4 ps, open | 6.35 ps, open | | bench model at tt and ss (/tmp/runs/dcoff-model-ss) |
+| reference_spur (model) | at most -35 dBc | -87.1 dBc | -93.7 dBc | | bench model at tt and ss (/tmp/runs/dcoff-model-ss) |
 | logic_reset (Icarus) | 0 | 0 | | | bench logic |
 | logic_bench (model) | 0 failures | 2 of 590, open | | | bench logic |
 | reference_loss_flag, reference_loss_hold (model) | at most 4 periods, 2 % | 3.80, 0.129 % | | | bench logic |
