@@ -24,6 +24,9 @@ Each entry gives what failed, its cause and the fix. Runs are schematic simulati
 - **Mismatch operating points did not converge.** With every line on an ideal source, gmin and source stepping both failed and one operating point took about 4 minutes, and a DC sweep over a code index stopped after its first point. The bench now solves one operating point a seed with every line on through a kit inverter and reads each cell's current from the device.
 
 - **DCO sweep stopped at ff on a code step.** With the drain-switched header, the sweep stopped with a time step too small on the first all-lines fine step at 20 ns (plain trap), at 40 ns with gear and at 60 ns with a small trap damping (xmu = 0.4), each time naming the dco_en code-line inverter. A buffer on en did not help. Without the charge-compensation devices (PMOS with source and drain both on a code line) the sweep ran through at ff, so they were removed, and the sweep and the loop deck keep xmu = 0.4. The compensation is left to the equal-unit header.
+- **The DCO sweep stopped at ff when it started in a high band.** The step deck released the stopped ring from its operating point at 16:512. The ring takes about 0.35 ns to start, and meanwhile the whole header current (about 14 mA at ff) charged vddr from 0.331 to 0.405 V, so the ring started with ph0 at -0.2 V and ph4 0.21 V above vddr, twice the running boost. ngspice stopped at 0.389 ns in that start. A scratch copy cut to 1 ns stopped at the same time point with an ideal source and 2 kohm in place of the kit inverter on dco_en, so the inverter was not the cause. It ran through with a 4 ps step limit or with vddr started at 0.29 V, so the stop sat on a knife edge of that start. The band sweep, which starts in band 0, never stopped. The sweep now releases the ring in band 0 with the first code's fine lines and vddr at the first code's level, and once it runs, walks the coarse lines up one unit every 25 ps. The ff step deck then runs through (scratch run /tmp/runs/dcoff-s6ff), with vddr peaking at 0.377 V.
+- **A slow walk to the first band lifted vbias at ss.** A first walk started from vddr at the level of band 0 and stepped a unit every 0.25 ns. It ran at ff, but at ss vddr rose about 60 mV with it, which lifted vbias by about 0.6 mV through the gate overlap of the header cells, and the bias reference took it back with about 10 ns. The fine step then read 5.61 ns with the fine lines walked as well and 5.47 ns with them held, against 4.87 ns from the old start (scratch runs /tmp/runs/dcoff-s3 and /tmp/runs/dcoff-s5). Starting vddr at the first code's level and walking a unit every 25 ps, quicker than vddr follows, leaves vbias within 0.03 mV of its final value by 6 ns, and the fine step reads 4.84 ns (scratch run /tmp/runs/dcoff-s6ss).
+- **Fine step settles in 4.87 ns at ss.** The step deck's fine step (17:480 to 17:543) must bring vddr, averaged over eight ring periods, within one LSB (7.4 uV) of its final value in 4 ns. In the ss run (/tmp/runs/main-dco-ss) the averaged vddr approaches with a time constant of 0.75 to 0.86 ns, the ring's 10.6 ohm into the 72 pF of decoupling at ss (0.44 ns at tt), and that exponential alone, extrapolated, would read about 4.3 ns by the bench's measure. On top of it the step lifts vbias by about 10 uV, which the bias reference returns over about 5 ns, and that keeps vddr 3 to 5 uV low from 2.5 to 5 ns and gives 4.87 ns. A scratch probe with 36 pF of decoupling cut the fast part (42 uV left after 1.4 ns against 94 uV) but read 5.17 ns against 5.61 ns on the same start, because the vbias tail then sets the figure (scratch runs /tmp/runs/dcoff-s4 and /tmp/runs/dcoff-s3). Not fixed: the tail is the bias reference's recovery, and the decoupling alone cannot meet the row.
 
 ## Output buffer
 
@@ -106,7 +109,7 @@ Each entry gives what failed, its cause and the fix. Runs are schematic simulati
 - **The loop at tt started on a drifting DCO.** The pre-rolls read the frequency from 40 to 52 ns, but the bias reference was still settling, and the DCO was about 90 ppm slow over the first cycles of the loop. Not fixed yet; the low-noise bias reference settles in 25.6 ns at tt in its own bench.
 - **The ten transistor cycles at ss showed almost no correction** (bench loop at ss, two-run form). The error went from 4.5 to 3.9 ps although the detector said up from the first edge. The codes did not move until about 25 ns after the reference started, because the pre-roll runs without a reference and the logic sits in its reference-loss hold until its watchdog has seen the reference again. The run now lasts 18 cycles and judges the last ten.
 - **The dco bench stopped at ff on its own settling check.** With 6 ns a code, bands 23 to 25 read their two quarters up to 2.7 % of a band apart, over the 2 % check. Each code now holds 8 ns.
-- **The dco bench's step deck stopped at ff** at 0.389 ns with a time step too small at the dco_en line inverter, after its band sweep had run with 8 ns a code. It is the stop of R20 in the design review, which the sweep's start from an operating point had cured for the band sweep. Not fixed yet, so every dco row is open at ff.
+- **The dco bench's step deck stopped at ff** at 0.389 ns with a time step too small at the dco_en line inverter, after its band sweep had run with 8 ns a code. It is the stop of R20 in the design review. The cause was the deck's start, and the fix is in the DCO sweep (see *Ring DCO, header and bias*).
 - **The pre-roll found no bracketing pair among three codes that did bracket the target.** The awk that read the measured codes stored its first row under an empty index, since an unset counter is the empty string as an array subscript. Every such counter now starts at 0.
 
 ## Divider bench
@@ -144,4 +147,4 @@ Runs are model runs at N = 16, either with the parameter set of the model's test
 - **The model pulled in the step far sooner than the transistor loop.** In the transistor loop at tt (loop bench, KP 22, KI 170, preset band 14 and fine 695) the edge error rose from 20.0 to 21.6 ps over five cycles and was still 5.4 ps after 42 cycles, where the run aborted. The model from its own exact preset crossed zero after 29 cycles. The transistor DCO ran about 115 ppm below its target in the loop deck, although its pre-roll had read it 23 ppm low. With `dco.offset_ppm = -115` the model follows the transistor run within 1 ps from cycle 8 to cycle 42 (13.3 against 13.2 ps at cycle 29, 5.0 against 5.4 ps at cycle 42). The loop bench must hand the model the frequency error of its own start.
 - **The proportional path did nothing on the segmented ports.** The first run of the model on the new logic pulled a 20 ps step in at 0.13 ps a cycle and overshot to -23 ps, and the jitter test read 94 ps. The new logic carries the proportional step in the pp bank alone, and `dco.cell_hz` defaulted to 0, so only the integral moved the DCO. A cell is now a required parameter, given in Hz or as a share of the local fine LSB (`dco.cell_lsb`), which follows the slope of the band as the header's cells do.
 - **Lock time, bandwidth and jitter missed at tt on the measured blocks.** The model bench at tt read 4.80 us to lock, crossovers of 5.34, 3.45 and 1.62 MHz at N = 10, 13 and 16, and 17.4 ps of jitter. The header and bias reference put 9.1e4 rad^2 Hz of white and 5.0e10 rad^2 Hz^2 of flicker phase noise on the DCO, so the detector sees about 17 ps of jitter, its gain falls, KP saturates at the 32 cells of the bank, and balanced acquisition windows come late. With both coefficients 12 dB lower, the cut that the noise note asks of the bias reference, the same runs read 3.0 to 3.3 MHz, 2.69 us and 3.21 ps. The fix is the bias reference's noise, not the loop.
-- **The model bench stopped at ss in its band sweep.** Its first sweep steps four coarse units between codes and reads each code over the last two quarters of a 6 ns segment. At ss the two readings of 4:0, 8:0, 4:1023 and 0:1023 differed by 2.6 to 4.3 % of their band, against the 2 % that the dco bench allows (run /tmp/runs/model2-ss1). On the low bands vddr settles with about 1.1 ns at ss, and a four-unit step leaves about four times the error of the dco bench's one-unit steps. At tt every reading agreed. The fix is 10 ns segments for the four-unit steps, which puts about 0.7 % of a band between the readings by the same time constant, or steps of one unit; neither has been run yet.
+- **The model bench stopped at ss in its band sweep.** Its first sweep steps four coarse units between codes and reads each code over the last two quarters of a 6 ns segment. At ss the two readings of 4:0, 8:0, 4:1023 and 0:1023 differed by 2.6 to 4.3 % of their band, against the 2 % that the dco bench allows (run /tmp/runs/model2-ss1). On the low bands vddr settles with about 1.1 ns at ss, and a four-unit step leaves about four times the error of the dco bench's one-unit steps. At tt every reading agreed. Both sweeps of the bench now hold each code 10 ns, and at ss the two readings of every code in the band sweep then agreed within 0.87 % of a band (run /tmp/runs/dcoff-model-ss). That run read 3.40 us to lock, crossovers of 8.97, 5.99 and 2.56 MHz with 33.9, 47.6 and 64.9 degrees at N = 10, 13 and 16, and 6.35 ps of jitter. Its header run gave the proportional bank a settling time of 6.1 ns against 0.94 ns at tt, which has not been probed.
