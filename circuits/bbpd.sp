@@ -13,8 +13,8 @@ Nap ina fb vdd vdd pmos_slvt l=20n nfin=1 ; 1 fin: smallest, the trim sets the d
 Nan ina fb vss vss nmos_slvt l=20n nfin=1 ; 1 fin: as above
 Nbp inb fbb vdd vdd pmos_slvt l=20n nfin=1 ; 1 fin: mirror of the fb side
 Nbn inb fbb vss vss nmos_slvt l=20n nfin=1 ; 1 fin: mirror of the fb side
-Ct_a ina vss {0.72f*cscale} ; flip point -0.02 ps at tt
-Ct_b inb vss {0.72f*cscale} ; mirror of Ct_a
+Ct_a ina vss {0.85f*cscale} ; flip point within -0.59 to +0.41 ps at tt
+Ct_b inb vss {0.85f*cscale} ; mirror of Ct_a
 
 * SENSE AMPLIFIER
 * Rsh links pa with pb. Without a link a side whose input turns off during evaluation floats,
