@@ -1,6 +1,6 @@
 # Lock on transistors at tt
 
-The row asks the whole transistor loop, preset from the loop bench's own DCO readings and started with the feedback 20 ps late, to hold every edge error within 5 ps, the output within 200 ppm of 4.0 GHz and the fine code off both ends over its last 50 reference cycles. Every attempt below is a schematic run of bench loop at tt. None has met the row yet.
+The row asks the whole transistor loop, preset from the loop bench's own DCO readings and started with the feedback 20 ps late, to hold every edge error within 5 ps, the output within 200 ppm of 4.0 GHz and the fine code off both ends over its last 50 reference cycles. From attempt 7 the bench judges the row in the specification's two-run form, because the whole form takes about two hours a corner: the settling run with a behavioural oscillator and dividers fitted to the corner, and ten reference cycles on transistors started in lock with the feedback 5 ps late, which must show 16 output periods in every feedback period and an error that falls by more than 1 ps. `make loop-full CORNER=tt` still runs the whole form. Every attempt below is a schematic run of bench loop at tt.
 
 | Attempt | Preset | Run | Outcome |
 |---|---|---|---|
@@ -10,9 +10,11 @@ The row asks the whole transistor loop, preset from the loop bench's own DCO rea
 | 4 | fine 655, 12 ppm fast, detector trim as ideal capacitance | CI run of the loop bench at tt | the first integral steps cross the fine DAC's carry 655 to 656 (five lines switch), and the error jumped from 20.8 to 28.6 ps within five cycles; it then fell at about 0.3 ps a cycle to 11 ps at cycle 60, where ngspice stopped at 283 ns on a reference edge |
 | 5 | gear integration in the sweep and the loop deck, otherwise as attempt 4 (the sweep then gave fine 837) | loop bench at tt on a scratch copy | the first pre-roll stopped at 36 ps with a time step too small, when the logic's outputs first switch after reset; the ff loop in attempt 4's CI run stopped at the same time with trap |
 | 6 | equal-unit header and the whole calibration logic in RESET_RUN; band 15, fine 367 interpolated between three side-by-side pre-rolls (fine 366 read 3999.798 MHz, 390 read 4004.128 MHz over 40 to 52 ns), KP 21, KI 162 | loop bench at tt (run folder /tmp/runs/main-loop-tt) | the codes stayed frozen for six cycles after the reference started, while the logic left its reference-loss hold, and the error rose from 20.0 to 21.7 ps; the DCO read 4.00055 GHz over 31 to 43 ns but 3.99963 GHz over 43 to 66 ns, so it was still slowing as the bias settled; once the loop acted the error held near 22 ps for some 10 cycles and then fell, ever faster as the integral grew, to 16.8 ps at cycle 32, where ngspice stopped at 170.9 ns with a time step too small (cause unrecorded), 6 ps after a reference edge, as the logic's outputs switched; 3268 s of CPU |
+| 7 | two-run form (the whole form takes about two hours a corner); logic outputs complemented by d_inverters so the bridges ramp; one pre-roll at the sweep's code, band 15, fine 366, which read 3999.712 MHz (72 ppm slow) | loop bench at tt (run folder /tmp/runs/s11-loop-tt3) | the ten transistor cycles ran from the feedback 5.2 ps late, and the error grew to 8.4 ps over 11 cycles while the logic sat in its reference-loss hold with the DCO 72 ppm slow; ngspice stopped at 86.96 ns, 14 ps after a reference edge with the feedback edge arriving at the same time; the settling run stopped at 44.1 ns the same way (its stand-in DCO stepped its control at once), and with 10 ps of RC on that control at 148.1 ns, again on a reference edge in lock |
 
 ## Analysis
 
+- The stops with a time step too small and the cause unrecorded had two causes that attempt 7 brought out. First, the output bridges ran from vdd down to 0, and a dac_bridge with out_low above out_high steps its output at once, so every line inverter was driven by an ideal step; a scratch copy of the 0.538 ns ff pre-roll ran through once the complement was taken in the digital domain. Second, the stops that were left came 13 to 14 ps after a reference edge with the feedback edge at the same time, where the StrongARM decides near balance. A scratch settling deck that stopped there ran through with up held fixed, and with the always-on PMOS between pa and pb replaced by 20 kohm, but not with the link removed. The detector now has the resistor, with its data trim reset to 0.85 fF.
 - Attempt 6 removed the binary carries and ran the loop from a preset interpolated between measured codes of the loop deck itself. Two things kept it from locking within its 100 cycles, and a third stopped it. The logic starts in its reference-loss hold, because the pre-roll has no reference, and acts only about six cycles after the reference starts. The bias reference was still settling after 40 ns, which moved the DCO by about 230 ppm between 31 to 43 ns and 43 to 66 ns, several proportional steps. And the proportional bank's step did not show as a slope of the error while up stayed high, so most of the correction came from the integral. The low-noise bias reference, which settles in 25.6 ns at tt in its own bench and recovers from a coarse step within 0.01 LSB in 8 ns, has been designed but not yet taken into the tree. The bank's weight in the running loop was not measured.
 - The stop in attempt 6 came at a d_cosim output event, like the stops of attempts 2 to 5. A pre-roll at ff (fine 533) stopped the same way at 0.538 ns, which takes a minute to reproduce. On that deck, a tenfold itl4, minbreak of 10 fs, gmin of 1e-10, reltol of 2e-3, gear integration, 2 ps adc_bridge delays and 20 ps dac_bridge edges did not help (gear and the 2 ps delays stopped at 36 ps, the first output event). With the d_cosim delay at 10 ps instead of 5 the deck ran through 3 ns. On the tt loop deck of attempt 6 (scratch copies run to 176 ns) a delay of 8 ps only moved the stop, to 158.9 ns, again just after a reference edge, so the delay is no cure. The copy with 10 ps had passed 55 minutes of CPU without a stop when this note was written, and its end is not recorded. The bench keeps 5 ps.
 
