@@ -76,7 +76,7 @@ The kit is found through `$PDK_ROOT` (ASAP7 models, BSIM-CMG OSDI and the standa
 | `make loop-tt` | builds the measurement tool and runs the closed loop on transistors at tt |
 | `make test` | lints the logic, runs its testbenches in Verilator and Icarus, and runs the measurement and model tests |
 
-Other targets: `make dco-tt` runs the DCO bench at tt, `make loop-full CORNER=ss` the whole transistor loop at another corner, `make flow` takes the logic through the stock OpenROAD flow, and `make signoff` runs the whole sign-off.
+Other targets: `make dco-tt` runs the DCO bench at tt, `make loop-full CORNER=tt` the whole transistor loop in place of the two-run form (about two hours a corner), `make flow` takes the logic through the stock OpenROAD flow, and `make signoff` runs the whole sign-off.
 
 ## Tree
 

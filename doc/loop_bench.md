@@ -35,7 +35,8 @@ The bridges first ran from vdd down to 0 so that the kit inverter restored each 
 | settle_ns | from the first reference edge until the error stays within three times the window's largest error (at least 1 ps) |
 | preset_ppm | the open-loop frequency over the 12 ns before the first reference edge |
 | check_ratio_min, check_ratio_max, check_first_error_ps, check_last_error_ps | the ten transistor cycles of the two-run form |
-| band, fine_preset, kdco_khz, kp, ki, cpu_s | the preset, the gains and the CPU time of the closed-loop runs |
+| swept_fine, swept_ppm, fine_fit | the fine sweep's code, its pre-roll reading against 4.0 GHz, and the code that meets the target (two-run form) |
+| band, fine_preset, kdco_khz, kp, ki, cpu_s | the preset, the gains and the CPU time of the pre-roll and the closed-loop runs |
 
 ## Cost
 
