@@ -281,17 +281,29 @@ if [ "$form" = full ]; then
 fi
 
 # TWO-RUN FORM
-# One pre-roll at the sweep's code, which reads the loop deck within about two fine LSB of the target at every
-# corner. Its reading and the sweep's slope give the code that meets the target, which both runs take. The first
-# feedback edge after 40 ns, moved by the ring's start-to-edge time scaled by the frequency change of the code
-# change, places the reference with the feedback 5 ps late.
-preroll_at "$fine"
+# Pre-rolls one after another, from the sweep's code, each at the code that the last two measured codes (the first
+# with the sweep's slope) put on the target, until one reads within one fine LSB of it. Both runs take that code,
+# and its own first feedback edge after 40 ns places the reference with the feedback 5 ps late.
 swept=$fine
+code=$fine prev_code="" prev_freq="" slope=$kdco
+for ((round = 1; round <= 3; round++)); do
+  [ -s "pre_$code/freq.txt" ] || preroll_at "$code"
+  freq=$(cat "pre_$code/freq.txt")
+  if [ -n "$prev_code" ]; then
+    slope=$(awk -v a="$prev_code" -v fa="$prev_freq" -v b="$code" -v fb="$freq" 'BEGIN { printf "%.6e", (fb - fa) / (b - a) }')
+    awk -v k="$slope" 'BEGIN { exit !(k > 0) }' || { echo "the DCO gain between pre-rolls is not positive" >&2; exit 1; }
+  fi
+  fine_exact=$(awk -v t="$ftarget" -v c="$code" -v k="$slope" -v f="$freq" 'BEGIN { printf "%.3f", c + (t - f) / k }')
+  awk -v x="$fine_exact" -v c="$code" 'BEGIN { exit !((x - c)^2 <= 1) }' && break
+  [ "$round" -lt 3 ] || { echo "three pre-rolls did not come within one fine LSB of $ftarget Hz" >&2; exit 1; }
+  prev_code=$code prev_freq=$freq
+  code=$(awk -v x="$fine_exact" 'BEGIN { c = int(x + 0.5); if (c < 0) c = 0; if (c > 1023) c = 1023; print c }')
+  [ "$code" != "$prev_code" ] || { echo "the pre-roll search stalled at fine $code" >&2; exit 1; }
+done
+fine=$code
 freq_swept=$(cat "pre_$swept/freq.txt")
-fine_exact=$(awk -v t="$ftarget" -v c="$swept" -v k="$kdco" -v f="$freq_swept" 'BEGIN { printf "%.3f", c + (t - f) / k }')
-fine=$(awk -v f="$fine_exact" 'BEGIN { c = int(f + 0.5); if (c < 0) c = 0; if (c > 1023) c = 1023; print c }')
-tfb=$(awk -v p=$preroll -v f="$freq_swept" -v d="$((fine - swept))" -v k="$kdco" \
-  '$1 > p { printf "%.6e", $1 * f / (f + d * k); exit }' "pre_$swept/fb_edges.txt")
+kdco=$slope
+tfb=$(awk -v p=$preroll '$1 > p { printf "%.6e", $1; exit }' "pre_$fine/fb_edges.txt")
 [ -n "$tfb" ] || { echo "no feedback edge after the pre-roll" >&2; exit 1; }
 read -r kp ki <<< "$(gains "$kdco")"
 logic "$fine"
