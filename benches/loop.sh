@@ -61,11 +61,45 @@ else
 fi
 
 # LOGIC
-# Built with the preset codes as its reset values, so the codes are valid from time zero.
+# Built with the preset codes as its reset values. A first build, run alone on its reset, gives the level of every
+# output after reset. The second sends those that are 1 inverted, and the deck restores them, so the operating point
+# already holds every code line at its reset level (see code_lines).
 logic() {
-  "$root/benches/cosim/build.sh" logic -GRESET_RUN=1 -GRESET_COARSE="$band" -GRESET_FINE="$1" \
-    -GRESET_KP="$kp" -GRESET_KI="$ki" -GRESET_N=$ndiv >&2
+  local gains=(-GRESET_RUN=1 -GRESET_COARSE="$band" -GRESET_FINE="$1" -GRESET_KP="$kp" -GRESET_KI="$ki" -GRESET_N=$ndiv)
+  "$root/benches/cosim/build.sh" logic/plain "${gains[@]}" >&2
+  reset_levels logic/plain > logic/levels.txt
+  read -r flip0 flip1 flip2 <<< "$(awk '{ b[NR] = $1 } END {
+    for (w = 0; w < 3; w++) { v = 0; lo = (w == 0) ? 1 : (w == 1) ? 33 : 65; hi = (w == 2) ? 94 : lo + 31
+      for (i = lo; i <= hi; i++) v = v * 2 + b[i]; printf "%d ", v }
+    print "" }' logic/levels.txt)"
+  "$root/benches/cosim/build.sh" logic "${gains[@]}" -GFLIP_0="$flip0" -GFLIP_1="$flip1" -GFLIP_2="$flip2" >&2
   ln -sf logic/flebo_cosim.so flebo_cosim.so
+}
+
+# Output levels after reset of the library in folder $1, one line each in the order of outputs[], with no clock
+reset_levels() {
+  local folder=$1 line digital=() analog=() views=()
+  for line in "${outputs[@]}"; do digital+=("d_$line"); analog+=("a_$line"); views+=("v(a_$line)"); done
+  {
+    echo "* FLEBO logic, levels after reset"
+    echo "Vrst rstsrc 0 PWL(0 0.7 5p 0.7 6p 0 30p 0 31p 0.7)"
+    echo "Vlow low 0 0"
+    echo "aadc_in [low low low low low low low rstsrc] [dj3 dj2 dj1 dj0 dup dtap dref drst] bridge_in"
+    echo ".model bridge_in adc_bridge in_low=0.35 in_high=0.35 rise_delay=1p fall_delay=1p"
+    echo "alogic [dj3 dj2 dj1 dj0 dup dtap dref drst] [${digital[*]}] logic" | fold -s -w 118 | sed '2,$s/^/+ /'
+    echo ".model logic d_cosim simulation=\"$folder/flebo_cosim.so\" delay=10p"
+    echo "adac [${digital[*]}] [${analog[*]}] bridge_out" | fold -s -w 118 | sed '2,$s/^/+ /'
+    echo ".model bridge_out dac_bridge out_low=0 out_high=1 t_rise=1p t_fall=1p"
+    for line in "${outputs[@]}"; do echo "Ra_$line a_$line 0 1meg"; done
+    echo ".control"
+    echo "tran 1p 200p"
+    echo "wrdata $folder/levels.dat ${views[*]}" | fold -s -w 118 | sed '2,$s/^/+ /'
+    echo ".endc"
+    echo ".end"
+  } > "$folder/levels.sp"
+  ngspice -b "$folder/levels.sp" > "$folder/levels.log" 2>&1 || { echo "ngspice failed on $folder/levels.sp" >&2; exit 1; }
+  awk 'END { if (NF != 2 * 94) exit 1; for (i = 2; i <= NF; i += 2) print ($i > 0.5) ? 1 : 0 }' "$folder/levels.dat" ||
+    { echo "no output levels after reset in $folder/levels.dat" >&2; exit 1; }
 }
 
 # LOGIC AND CODE LINES
@@ -85,9 +119,13 @@ code_lines() {
   echo "alogic [dj3 dj2 dj1 dj0 dup dtap dref drst] [${digital[*]}] logic" | fold -s -w 118 | sed '2,$s/^/+ /'
   # A delay no longer than the 5 ps step limit lets d_cosim cut steps short to place an output.
   echo '.model logic d_cosim simulation="./flebo_cosim.so" delay=10p'
-  # A dac_bridge with out_low above out_high steps at once instead of ramping, so the complement is digital.
-  for line in "${outputs[@]}"; do echo "ainv_$line d_$line c_$line complement"; done
+  # A dac_bridge with out_low above out_high steps at once instead of ramping, so the kit inverter's complement is
+  # taken in the digital domain, where a line whose bit comes inverted (level 1 after reset) takes a buffer instead.
+  paste -d ' ' <(printf '%s\n' "${outputs[@]}") logic/levels.txt | while read -r line level; do
+    if [ "$level" = 1 ]; then echo "abuf_$line d_$line c_$line restore"; else echo "ainv_$line d_$line c_$line complement"; fi
+  done
   echo '.model complement d_inverter rise_delay=1p fall_delay=1p'
+  echo '.model restore d_buffer rise_delay=1p fall_delay=1p'
   echo "adac_out [${complement[*]}] [${inverted[*]}] bridge_out" | fold -s -w 118 | sed '2,$s/^/+ /'
   for line in "${outputs[@]}"; do echo "Xl_$line n_$line $line vddi 0 codeline"; done
 }

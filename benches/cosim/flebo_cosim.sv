@@ -6,7 +6,11 @@ module flebo_cosim #(
   parameter int unsigned RESET_KP     = 16,
   parameter int unsigned RESET_KI     = 124,
   parameter int unsigned RESET_N      = 16,
-  parameter int unsigned RESET_RUN    = 0
+  parameter int unsigned RESET_RUN    = 0,
+  // Output bits sent inverted, so that every word reads 0 after reset (see OUTPUTS)
+  parameter int unsigned FLIP_0       = 0,
+  parameter int unsigned FLIP_1       = 0,
+  parameter int unsigned FLIP_2       = 0
 ) (
   input  logic [7:0]  din,      // {j[3:0], up, clk_tap, clk_ref, rst_n}
   output logic [31:0] dout_0,   // pp[31:0]
@@ -49,9 +53,12 @@ module flebo_cosim #(
   logic        unused_fail;
   logic        unused_no_reference;
 
-  assign dout_0 = pp;
-  assign dout_1 = {dith, ct};
-  assign dout_2 = {en_gate, restart, s, p, dco_en, bias_en, ft, fl};
+  // d_cosim holds every output at 0 until the logic first runs, so the deck's operating point sees 0 on every
+  // word. A bit that is 1 after reset is sent inverted and restored by the deck, which then starts with every line
+  // already at its reset level instead of moving them all at once after reset.
+  assign dout_0 = pp ^ FLIP_0;
+  assign dout_1 = {dith, ct} ^ FLIP_1;
+  assign dout_2 = {en_gate, restart, s, p, dco_en, bias_en, ft, fl} ^ 30'(FLIP_2);
 
   flebo_ctrl #(
     .RESET_COARSE (5'(RESET_COARSE)),

@@ -1,6 +1,6 @@
 # Loop bench
 
-The loop bench (benches/loop.sh, bench loop) closes FLEBO's loop in ngspice at one corner, N = 16 at 4.0 GHz from a 250 MHz reference. The deck holds every analog block as transistors: the ring and header, the bias reference, the output buffer with its 20 fF spine, the 2/3 prescaler, the programmable counter, the Johnson tap and the StrongARM detector. The logic (flebo_ctrl) runs inside ngspice through d_cosim, built by vlnggen with RESET_RUN set, so it starts in tracking from its reset codes. Each of its 94 outputs is complemented by a d_inverter, ramped in 15 ps by a dac_bridge and restored by a kit INVx1 with a wire load, so every code line has a real edge. The reference is a 20 ps pulse source behind 50 ohm.
+The loop bench (benches/loop.sh, bench loop) closes FLEBO's loop in ngspice at one corner, N = 16 at 4.0 GHz from a 250 MHz reference. The deck holds every analog block as transistors: the ring and header, the bias reference, the output buffer with its 20 fF spine, the 2/3 prescaler, the programmable counter, the Johnson tap and the StrongARM detector. The logic (flebo_ctrl) runs inside ngspice through d_cosim, built by vlnggen with RESET_RUN set, so it starts in tracking from its reset codes. Each of its 94 outputs is complemented by a d_inverter, ramped in 15 ps by a dac_bridge and restored by a kit INVx1 with a wire load, so every code line has a real edge. d_cosim holds its outputs at 0 until the logic first runs, so the logic is built twice: a first build run alone on its reset gives each output's level after reset, and the second sends the bits that are 1 inverted, which the deck restores with a d_buffer in place of the d_inverter. The operating point then holds every line at its reset level, and no line moves after reset. The reference is a 20 ps pulse source behind 50 ohm.
 
 ## Preset
 
