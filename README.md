@@ -16,7 +16,7 @@ Every analog block is a hand-written ngspice subcircuit in `circuits/`, and the 
 
 ## Results
 
-Every figure is a schematic simulation in ngspice (no block is drawn on ASAP7), except where a row says it comes from the loop model or the flow. Unless a note says otherwise, each comes from one whole run of `.ci/run` on a clean clone of commit 6192b2b (folder /tmp/ci2, started 14:50 UTC on 2026-12-21), and "bench X" is `signoff sim signoff/flebo.toml X --corner C`. The tree has changed since in the loop bench's pre-roll search and in documents only.
+Every figure is a schematic simulation in ngspice (no block is drawn on ASAP7), except where a row says it comes from the loop model or the flow. Unless a note says otherwise, each was read from the bench logs of one run of `.ci/run` on a clean clone of commit 6192b2b (folder /tmp/ci2, started 14:50 UTC on 2026-12-21), which had not ended when this table was written; "bench X" is `signoff sim signoff/flebo.toml X --corner C`. Since that commit the loop bench's pre-roll search and the start of its deck have changed, and nothing else but documents.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
