@@ -129,7 +129,7 @@ One reading of the plan alone and one of the first landed circuits, which ran th
      - major
      - The dco sweep aborted at ff with a time step too small at the dco_en code-line inverter.
      - Start from a converged operating point with the code lines settled before the ring is released.
-     - The dco bench's band sweep now runs at ff, but its step deck stopped at 0.389 ns at the same inverter, so this row stays open.
+     - The stop came from releasing a stopped ring in a high band, where the whole header current lifted vddr before the ring ran. Every sweep now releases the ring in band 0 and walks the coarse lines up once it runs, and the dco bench runs whole at ff (run /tmp/runs/dcoff-dco-ff). The model bench's operating sweep still stopped at 0.95 ns during that walk at ff in a CI run, so this row stays open.
    * - R21
      - major
      - The overlap at the coarse major carry read 10 % at tt from unsettled segments, where settled readings give 44 %.
@@ -144,4 +144,4 @@ One reading of the plan alone and one of the first landed circuits, which ran th
      - blocker
      - The landed loop bench did not lock at tt, because its preset came from unsettled readings at another step limit and an extrapolated slope, and a noiseless proportional step holds only about 0.5 MHz.
      - Refine the preset at the loop deck's own step limit on measured codes, with the gains from the same readings.
-     - The loop bench runs three pre-rolls of the whole deck side by side and interpolates the code and the gains between the two measured codes that bracket 4.0 GHz. At tt that put the preset within a few ppm of the pre-rolls' reading, but the DCO was still drifting as the bias settled, and ngspice stopped at 170.9 ns on a reference edge, so the row lock_transistors_tt is not met and this row stays open.
+     - In the whole form the loop bench runs three pre-rolls of the whole deck side by side and interpolates the code and the gains between the two measured codes that bracket 4.0 GHz. In the two-run form, which sign-off now runs at every corner, pre-rolls run one after another on measured codes until one reads within one fine LSB. ngspice still stops the transistor loop with a time step too small, so the row lock_transistors_tt is not met and this row stays open.
