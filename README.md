@@ -23,8 +23,8 @@ Every figure is a schematic simulation in ngspice (no block is drawn on ASAP7), 
 | range_low (lowest code) | at most 2.5 GHz | 1.986 GHz | 2.015 GHz | 1.950 GHz | bench dco |
 | range_high (highest code) | at least 4.0 GHz | 5.325 GHz | 4.444 GHz | 5.868 GHz | bench dco |
 | band_overlap (worst adjacent pair) | at least 25 % | 47.7 % | 49.0 % | 45.9 % | bench dco |
-| dco_coarse_settle (one unit, to 0.1 %) | at most 8 ns | 2.0 ns | 2.5 ns | 1.5 ns * | bench dco |
-| dco_fine_settle (63 LSB, to one LSB) | at most 4 ns | 3.17 ns | 4.84 ns, open | 2.47 ns * | bench dco |
+| dco_coarse_settle (one unit, to 0.1 %) | at most 8 ns | 2.0 ns | 2.5 ns | 1.5 ns | bench dco |
+| dco_fine_settle (63 LSB, to one LSB) | at most 4 ns | 3.17 ns | 4.84 ns, open | 2.47 ns | bench dco |
 | dco_device_voltage | at most 1.0 V | 0.618 V | 0.615 V | 0.585 V | bench dco |
 | dco_boost_low, dco_boost_high | at most 0.15 V | 0.123, 0.122 V | 0.124, 0.103 V | 0.109, 0.126 V | bench dco |
 | dco_mismatch_overlap (8 seeds, 15 mV) | at least 25 % | 38.4 % | | | bench dco_mismatch at tt |
@@ -45,7 +45,7 @@ Every figure is a schematic simulation in ngspice (no block is drawn on ASAP7), 
 | reference_loss_flag, reference_loss_hold (model) | at most 4 periods, 2 % | 3.70, 0.118 % | | | bench logic |
 | flow_setup, flow_hold, flow_routing (flow on the RTL) | no negative slack, no violation | 0.7 ps, 20.1 ps, 0 ** | | | bench flow |
 
-\* from a run of the dco bench on the same sweep (/tmp/runs/dcoff-dco-ff), because the CI run had not finished the ff step deck when this table was written. \*\* from earlier runs: the loop at ss in /tmp/runs/main-loop-ss (before the detector's link and the bridges changed), the noise bench in *Ring DCO phase noise*, the flow in /tmp/runs/trim-flow2. The model bench stopped at ff in its operating sweep at 0.95 ns, during the walk up from band 0, so it gives no ff figure. Every open row is listed with its reason in `signoff/pending`.
+\*\* from earlier runs: the loop at ss in /tmp/runs/main-loop-ss (before the detector's link and the bridges changed), the noise bench in *Ring DCO phase noise*, the flow in /tmp/runs/trim-flow2. The model bench stopped at ff in its operating sweep at 0.95 ns, during the walk up from band 0, so it gives no ff figure. Every open row is listed with its reason in `signoff/pending`.
 
 ## Loop on transistors
 
