@@ -11,7 +11,7 @@ The row asks the whole transistor loop, preset from the loop bench's own DCO rea
 | 5 | gear integration in the sweep and the loop deck, otherwise as attempt 4 (the sweep then gave fine 837) | loop bench at tt on a scratch copy | the first pre-roll stopped at 36 ps with a time step too small, when the logic's outputs first switch after reset; the ff loop in attempt 4's CI run stopped at the same time with trap |
 | 6 | equal-unit header and the whole calibration logic in RESET_RUN; band 15, fine 367 interpolated between three side-by-side pre-rolls (fine 366 read 3999.798 MHz, 390 read 4004.128 MHz over 40 to 52 ns), KP 21, KI 162 | loop bench at tt (run folder /tmp/runs/main-loop-tt) | the codes stayed frozen for six cycles after the reference started, while the logic left its reference-loss hold, and the error rose from 20.0 to 21.7 ps; the DCO read 4.00055 GHz over 31 to 43 ns but 3.99963 GHz over 43 to 66 ns, so it was still slowing as the bias settled; once the loop acted the error held near 22 ps for some 10 cycles and then fell, ever faster as the integral grew, to 16.8 ps at cycle 32, where ngspice stopped at 170.9 ns with a time step too small (cause unrecorded), 6 ps after a reference edge, as the logic's outputs switched; 3268 s of CPU |
 | 7 | two-run form (the whole form takes about two hours a corner); logic outputs complemented by d_inverters so the bridges ramp; one pre-roll at the sweep's code, band 15, fine 366, which read 3999.712 MHz (72 ppm slow) | loop bench at tt (run folder /tmp/runs/s11-loop-tt3) | the ten transistor cycles ran from the feedback 5.2 ps late, and the error grew to 8.4 ps over 11 cycles while the logic sat in its reference-loss hold with the DCO 72 ppm slow; ngspice stopped at 86.96 ns, 14 ps after a reference edge with the feedback edge arriving at the same time; the settling run stopped at 44.1 ns the same way (its stand-in DCO stepped its control at once), and with 10 ps of RC on that control at 148.1 ns, again on a reference edge in lock |
-| 8 | as attempt 7 with the detector's resistor link (data trim 0.85 fF) and the stand-in's RC; sweep code 340 read 3995.04 MHz, 1240 ppm slow, after the DCO sweep's start changed, so the ten cycles ran at fine 372 with the reference placed by the sweep's slope | whole CI run of commit 6192b2b (/tmp/ci2) | the settling run stopped at 172.1 ns with a time step too small on a reference edge, so the bench gave no figure; the ff pre-roll of the same CI run stopped at 36 ps, which the PMOS link does not do on that deck |
+| 8 | as attempt 7 with the detector's resistor link (data trim 0.85 fF) and the stand-in's RC; sweep code 340 read 3995.04 MHz, 1240 ppm slow, after the DCO sweep's start changed, so the ten cycles ran at fine 372 with the reference placed by the sweep's slope | whole CI run of commit 6192b2b (/tmp/ci2) | the ten transistor cycles ran through with 16 output periods in every feedback period and the error going from -6.51 to -4.43 ps, the feedback early because the reference was placed by the sweep's slope over 32 LSB, and 8.82 mW; the settling run stopped at 172.1 ns with a time step too small on a reference edge, so the bench gave no figure; in the same CI run ss locked in the two-run form, and the ff pre-roll stopped at 36 ps, which the PMOS link does not do on that deck |
 
 ## Analysis
 
