@@ -32,8 +32,8 @@ Every figure is a schematic simulation in ngspice (no block is drawn on ASAP7), 
 | half_period (across a band handover) | at least 40 % | 49.78 % | 49.18 % | 49.53 % | bench crossing |
 | divider_ratio (errors over N = 10 to 16 at 4.4 GHz) | 0 | 0 | 0 | 0 | bench divider |
 | lock_transistors_tt (two-run form) | 1 | no value, open (settling run stopped at 172.1 ns) | | | bench loop |
-| lock_transistors (two-run form) | 1 | as above | 1 ** | no value, open (pre-roll stopped at 36 ps) | bench loop |
-| power at 4.0 GHz | at most 12 mW | no value, open | 9.16 mW ** | | bench loop |
+| lock_transistors (two-run form) | 1 | as above | 1 | no value, open (pre-roll stopped at 36 ps) | bench loop |
+| power at 4.0 GHz | at most 12 mW | 8.82 mW over the ten cycles, no value printed, open | 9.16 mW | | bench loop |
 | ring_fom | at most -146 dB | -133.89 dB, open ** | | | bench noise |
 | lock_time (model) | at most 3 us | 4.67 us, open | 3.33 us, open | no value | bench model |
 | bandwidth at N = 10, 13, 16 (model) | 2.5 to 5 MHz | 5.57, 3.04, 1.31 MHz, open | 9.15, 5.76, 2.65 MHz, open | no value | bench model |
@@ -45,7 +45,7 @@ Every figure is a schematic simulation in ngspice (no block is drawn on ASAP7), 
 | reference_loss_flag, reference_loss_hold (model) | at most 4 periods, 2 % | 3.70, 0.118 % | | | bench logic |
 | flow_setup, flow_hold, flow_routing (flow on the RTL) | no negative slack, no violation | 0.7 ps, 20.1 ps, 0 ** | | | bench flow |
 
-\*\* from earlier runs: the loop at ss in /tmp/runs/main-loop-ss (before the detector's link and the bridges changed), the noise bench in *Ring DCO phase noise*, the flow in /tmp/runs/trim-flow2. The model bench stopped at ff in its operating sweep at 0.95 ns, during the walk up from band 0, so it gives no ff figure. Every open row is listed with its reason in `signoff/pending`.
+\*\* from earlier runs: the noise bench in *Ring DCO phase noise*, the flow in /tmp/runs/trim-flow2. The model bench stopped at ff in its operating sweep at 0.95 ns, during the walk up from band 0, so it gives no ff figure. Every open row is listed with its reason in `signoff/pending`.
 
 ## Loop on transistors
 
@@ -53,7 +53,7 @@ The loop bench (*Loop bench*) runs the specification's two-run form at every cor
 
 The loop has not locked on transistors at tt yet. ngspice stops with a time step too small and the cause unrecorded, and this session found three causes of such stops: the output bridges stepped at once because they ran from vdd down to 0, the stand-in DCO stepped its control at once, and the detector's always-on PMOS link sat at zero drain-source voltage at balance. Each is mended, but the whole CI run still stopped twice, at 172.1 ns in the tt settling run and at 36 ps in an ff pre-roll. *Lock on transistors at tt* in doc/attempts keeps every run, and *Design failures* the causes.
 
-At ss an earlier run of the two-run form locked (run /tmp/runs/main-loop-ss): the settling run locked with a largest error of 4.32 ps, and the ten transistor cycles showed 16 output periods in every feedback period and the error falling from 4.40 to 0.15 ps, with 9.16 mW over the ten cycles.
+At ss the two-run form locked in the CI run: the settling run locked with a largest error of 4.65 ps, and the ten transistor cycles showed 16 output periods in every feedback period and the error falling from 6.07 to 2.16 ps, with 9.16 mW over the ten cycles. At tt the ten cycles ran through with 16 periods in every feedback period and the error going from -6.51 to -4.43 ps, the feedback early because the reference was placed by the sweep's slope over 32 LSB (since replaced by pre-rolls on measured codes), with 8.82 mW.
 
 ## Sign-off
 
