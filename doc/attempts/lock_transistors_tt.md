@@ -15,6 +15,7 @@ The row asks the whole transistor loop, preset from the loop bench's own DCO rea
 
 ## Analysis
 
+- After attempt 8 the transistor cycles run through at tt and ss, and what stops the tt row is the settling run, whose stand-in oscillator and dividers drive the transistor detector through 15 ps bridge ramps. Its stops (44.1, 148.1 and 172.1 ns) all came on a reference edge in lock, with either link in the detector. Not tried yet: smoother stand-in edges into the detector, and the tree's two changes since the CI run (pre-rolls on measured codes, and the deck's reset-level start) on the whole bench.
 - The stops with a time step too small and the cause unrecorded had two causes that attempt 7 brought out. First, the output bridges ran from vdd down to 0, and a dac_bridge with out_low above out_high steps its output at once, so every line inverter was driven by an ideal step; a scratch copy of the 0.538 ns ff pre-roll ran through once the complement was taken in the digital domain. Second, the stops that were left came 13 to 14 ps after a reference edge with the feedback edge at the same time, where the StrongARM decides near balance. A scratch settling deck that stopped there ran through with up held fixed, and with the always-on PMOS between pa and pb replaced by 20 kohm, but not with the link removed. The detector now has the resistor, with its data trim reset to 0.85 fF.
 - Attempt 6 removed the binary carries and ran the loop from a preset interpolated between measured codes of the loop deck itself. Two things kept it from locking within its 100 cycles, and a third stopped it. The logic starts in its reference-loss hold, because the pre-roll has no reference, and acts only about six cycles after the reference starts. The bias reference was still settling after 40 ns, which moved the DCO by about 230 ppm between 31 to 43 ns and 43 to 66 ns, several proportional steps. And the proportional bank's step did not show as a slope of the error while up stayed high, so most of the correction came from the integral. The low-noise bias reference, which settles in 25.6 ns at tt in its own bench and recovers from a coarse step within 0.01 LSB in 8 ns, has been designed but not yet taken into the tree. The bank's weight in the running loop was not measured.
 - The stop in attempt 6 came at a d_cosim output event, like the stops of attempts 2 to 5. A pre-roll at ff (fine 533) stopped the same way at 0.538 ns, which takes a minute to reproduce. On that deck, a tenfold itl4, minbreak of 10 fs, gmin of 1e-10, reltol of 2e-3, gear integration, 2 ps adc_bridge delays and 20 ps dac_bridge edges did not help (gear and the 2 ps delays stopped at 36 ps, the first output event). With the d_cosim delay at 10 ps instead of 5 the deck ran through 3 ns. On the tt loop deck of attempt 6 (scratch copies run to 176 ns) a delay of 8 ps only moved the stop, to 158.9 ns, again just after a reference edge, so the delay is no cure. The copy with 10 ps had passed 55 minutes of CPU without a stop when this note was written, and its end is not recorded. The bench keeps 5 ps.
