@@ -69,7 +69,7 @@ logic() {
   "$root/benches/cosim/build.sh" logic/plain "${gains[@]}" >&2
   reset_levels logic/plain > logic/levels.txt
   read -r flip0 flip1 flip2 <<< "$(awk '{ b[NR] = $1 } END {
-    for (w = 0; w < 3; w++) { v = 0; lo = (w == 0) ? 1 : (w == 1) ? 33 : 65; hi = (w == 2) ? 94 : lo + 31
+    for (w = 0; w < 3; w++) { v = 0; lo = 32 * w + 1; hi = (w == 2) ? NR : lo + 31
       for (i = lo; i <= hi; i++) v = v * 2 + b[i]; printf "%d ", v }
     print "" }' logic/levels.txt)"
   "$root/benches/cosim/build.sh" logic "${gains[@]}" -GFLIP_0="$flip0" -GFLIP_1="$flip1" -GFLIP_2="$flip2" >&2
@@ -98,7 +98,7 @@ reset_levels() {
     echo ".end"
   } > "$folder/levels.sp"
   ngspice -b "$folder/levels.sp" > "$folder/levels.log" 2>&1 || { echo "ngspice failed on $folder/levels.sp" >&2; exit 1; }
-  awk 'END { if (NF != 2 * 94) exit 1; for (i = 2; i <= NF; i += 2) print ($i > 0.5) ? 1 : 0 }' "$folder/levels.dat" ||
+  awk -v n=${#outputs[@]} 'END { if (NF != 2 * n) exit 1; for (i = 2; i <= NF; i += 2) print ($i > 0.5) ? 1 : 0 }' "$folder/levels.dat" ||
     { echo "no output levels after reset in $folder/levels.dat" >&2; exit 1; }
 }
 
