@@ -3,7 +3,7 @@
 SIGNOFF ?= signoff
 CONFIG  := signoff/flebo.toml
 
-.PHONY: all test loop-tt loop-full dco-tt noise-tt flow signoff clean
+.PHONY: all test loop-tt loop-full dco-tt dco-limit noise-tt flow signoff clean
 
 all: measure model cosim-check
 
@@ -35,6 +35,10 @@ loop-full: measure
 
 dco-tt: measure
 	$(SIGNOFF) sim $(CONFIG) dco --corner tt
+
+# The DCO bench with one code also read at a 2 ps step limit (make dco-limit CORNER=ss)
+dco-limit: measure
+	DCO_STEP_LIMIT=1 $(SIGNOFF) sim $(CONFIG) dco --corner $(CORNER) --out build/dco-limit-$(CORNER)
 
 noise-tt: measure
 	$(SIGNOFF) sim $(CONFIG) noise --corner tt

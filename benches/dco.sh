@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
 # DCO and buffer at the signoff corner: range and overlap over every band, boost beyond each rail of vddr, the largest
-# voltage across a ring device, the settling of a coarse and a fine step, and one code at two step limits.
+# voltage across a ring device, and the settling of a coarse and a fine step. DCO_STEP_LIMIT=1 (make dco-limit) also
+# reads one code at a 2 ps step limit.
 set -euo pipefail
 root=$PWD
 measure=$root/build/bin/flebo-measure
@@ -12,14 +13,22 @@ vdd=$SIGNOFF_VDD
 figure() { awk -v n="$1" '$1 == n && $2 == "=" { v = $3 } END { if (v == "") exit 1; print v }' "$2"; }
 
 # BANDS
-# Up the bands at fine 0, then down at fine 1023, so every change between codes is one coarse unit except the turn.
+# Up the bands at fine 0 and again at fine 1023, each in its own transient from band 0, so every change between
+# codes is one coarse unit and neither sweep walks to its first code. At ff a walk up from band 0 has stopped ngspice.
 # On the low bands vddr settles with about 1.1 ns (15 ohm of ring into 60 pF at ss), so the two readings of a code are
 # held to 2 % of the width of its band rather than to a fixed share of its frequency. At ff 6 ns a code left bands 23
 # to 25 up to 2.7 % apart, so each code holds 8 ns.
-codes=()
-for ((c = 0; c < 32; c++)); do codes+=("$c:0"); done
-for ((c = 31; c >= 0; c--)); do codes+=("$c:1023"); done
-"$sweep" --step 5e-12 --agree 1e6 bands 20e-9 8e-9 "${codes[@]}" > bands.txt
+# The two directions and the step deck run side by side.
+low=() high=()
+for ((c = 0; c < 32; c++)); do low+=("$c:0"); high+=("$c:1023"); done
+"$sweep" --step 5e-12 --agree 1e6 bands_low 20e-9 8e-9 "${low[@]}" > bands_low.txt & low_job=$!
+"$sweep" --step 5e-12 --agree 1e6 bands_high 20e-9 8e-9 "${high[@]}" > bands_high.txt & high_job=$!
+segment=10e-9
+"$sweep" --step 5e-12 steps 20e-9 "$segment" 16:512 17:512 17:480 17:543 > steps.txt & steps_job=$!
+status=0
+for job in $low_job $high_job $steps_job; do wait "$job" || status=1; done
+[ "$status" -eq 0 ] || { echo "a DCO sweep of this bench failed" >&2; exit 1; }
+cat bands_low.txt bands_high.txt > bands.txt
 
 awk '$1 == "point" { f[$4, $5] = $6; g[$4, $5] = $10 }
   END {
@@ -44,13 +53,12 @@ awk '$1 == "point" { f[$4, $5] = $6; g[$4, $5] = $10 }
     printf "fmin_ghz = %.4f\nfmax_ghz = %.4f\noverlap_pct = %.2f\noverlap_worst_band = %d\n", f[0, 0], f[31, 1023], worst, at
     printf "fine_range_steps_min = %.3f\nreading_spread_pct = %.2f\n", least, settle
   }' bands.txt
-sed -n 's/^sweep_/swing_/p' bands.txt
+awk '$1 ~ /^sweep_/ { k = $1; sub(/^sweep_/, "swing_", k); if (!(k in v) || $3 > v[k]) v[k] = $3; if (!(k in seen)) { seen[k] = 1; order[++n] = k } }
+  END { for (i = 1; i <= n; i++) print order[i] " = " v[order[i]] }' bands.txt
 
 # STEPS
 # 16:512 through the warm-up, a coarse step to 17:512, then a fine step of 63 LSB from 17:480 to 17:543, which
 # switches one upper segment on and every lower bit but fl5.
-segment=10e-9
-"$sweep" --step 5e-12 steps 20e-9 "$segment" 16:512 17:512 17:480 17:543 > steps.txt
 
 # settle TIME FINAL TOLERANCE WINDOW: time from the step until every window of the rest of the segment, except the
 # last quarter that gives the final value, reads within TOLERANCE (Hz) of FINAL
@@ -113,12 +121,16 @@ echo "coarse_settle_ns = $coarse_settle"
 echo "fine_lsb_khz = $(awk -v l="$lsb" 'BEGIN { printf "%.2f", l * 1e-3 }')"
 echo "fine_settle_ns = $fine_settle"
 
-# STEP LIMIT
-# 16:512 read after the same warm-up at a 2 ps limit; the steps run gives it at 5 ps.
-"$sweep" --step 2e-12 limit 20e-9 10e-9 16:512 > limit.txt
 echo "code_16_512_5ps_ghz = $(awk '$1 == "point" && $3 == 0 { print $6 }' steps.txt)"
-echo "code_16_512_2ps_ghz = $(awk '$1 == "point" { print $6 }' limit.txt)"
-echo "power_16_512_mw = $(awk '$1 == "point" { print $9 }' limit.txt)"
+echo "power_16_512_mw = $(awk '$1 == "point" && $3 == 0 { print $9 }' steps.txt)"
+
+# STEP LIMIT
+# 16:512 after the same warm-up at a 2 ps limit, against the steps run's 5 ps reading (make dco-limit)
+if [ "${DCO_STEP_LIMIT:-0}" = 1 ]; then
+  "$sweep" --step 2e-12 limit 20e-9 10e-9 16:512 > limit.txt
+  echo "code_16_512_2ps_ghz = $(awk '$1 == "point" { print $6 }' limit.txt)"
+  echo "power_16_512_2ps_mw = $(awk '$1 == "point" { print $9 }' limit.txt)"
+fi
 
 # CPU time of every simulation and measurement of this bench
 times > times.txt

@@ -42,11 +42,12 @@ Csib_$net $net 0 {$sibling*cscale}
 END
 }
 
-# CHAIN DECK
-# Prescaler, counter and the detector as the counter's load, one chain a ratio, all in one transient.
+# CHAIN DECKS
+# Prescaler, counter and the detector as the counter's load, one deck a ratio, all decks side by side.
 # The divide-by-8 tap on the same clk_loc branch is its clock pin charge (1.5 fF, 16 clock fins).
-{
-  echo "* FLEBO divider chain, N = 10 to 16"
+chain_deck() {
+  local n=$1 p s b k bits sline edges line dir
+  echo "* FLEBO divider chain, N = $n"
   echo ".include $SIGNOFF_HEADER"
   echo ".include $SIGNOFF_NETLIST"
   cat <<END
@@ -67,7 +68,7 @@ Vref refin 0 PULSE(0 {vdd} 0.5n 20p 20p 1.98n 4n)
 Vhi hiin 0 0
 Vlo loin 0 {vdd}
 END
-  for n in "${ratios[@]}"; do
+  {
     p=$((n / 2)) s=$((n % 2))
     bits=()
     for b in 3 2 1 0; do if (( (p >> b) & 1 )); then bits+=(hiin); else bits+=(loin); fi; done
@@ -92,7 +93,7 @@ END
     echo "Xpd_$n vaux 0 ref_$n fb_$n fbb_$n up_$n bbpd"
     echo "Xup_$n 0 vaux up_$n upl_$n INVx1_ASAP7_75t_SL"
     echo "Cw_upl_$n upl_$n 0 {0.15f*wire*cscale}"
-  done
+  }
   cat <<END
 
 .csparam half={vdd/2}
@@ -106,11 +107,11 @@ echo "run_complete = \$&complete"
 let tclock = $tclk
 let count = 0
 let x = 0
-meas tran trs when v(restart_10)=\$&half fall=1
+meas tran trs when v(restart_$n)=\$&half fall=1
 END
   # Each rising fb and falling fbb edge after the restart is timed; a missing edge keeps the -1 set before its
   # measure, and an interval off the clock grid by over a quarter period reads -2.
-  for n in "${ratios[@]}"; do
+  {
     edges=$(awk -v n=$n -v p=$periods 'BEGIN { print int(16 * p / n) + 1 }')
     for line in fb fbb; do
       if [ $line = fb ]; then dir=rise; else dir=fall; fi
@@ -135,10 +136,11 @@ END
     echo "  let x = (fb${n}_1 - trs)/tclock"
     echo "end"
     echo "echo \"restart_latency $n = \$&x\""
-  done
+  }
   echo ".endc"
   echo ".end"
-} > chain.sp
+}
+for n in "${ratios[@]}"; do chain_deck "$n" > "chain_$n.sp"; done
 
 # TAP DECK
 # One Johnson tap a start state, all in one transient. The prescaler on the same branch is its clock pin charge
@@ -208,8 +210,14 @@ END
   echo ".end"
 } > tap.sp
 
-spice chain.sp
-spice tap.sp
+jobs=()
+for n in "${ratios[@]}"; do spice "chain_$n.sp" & jobs+=($!); done
+spice tap.sp & jobs+=($!)
+status=0
+for job in "${jobs[@]}"; do wait "$job" || status=1; done
+[ "$status" -eq 0 ] || exit 1
+for n in "${ratios[@]}"; do cat "chain_$n.log"; done > chain.log
+for n in "${ratios[@]}"; do cat "chain_$n.cpu"; done | awk '{ u += $1; s += $2 } END { printf "%.3f %.3f\n", u, s }' > chain.cpu
 
 # COUNTS
 # Every expected line must be in the log; a wrong or missing period is one error.

@@ -320,10 +320,54 @@ fi
 
 # TWO-RUN FORM
 # Pre-rolls one after another, from the sweep's code, each at the code that the last two measured codes (the first
-# with the sweep's slope) put on the target, until one reads within one fine LSB of it. Both runs take that code,
-# and its own first feedback edge after 40 ns places the reference with the feedback 5 ps late.
+# with the sweep's slope) put on the target, until one reads within one fine LSB of it. Both runs take that code.
+# From the second pre-roll on, the ten transistor cycles at the same code run beside it, with the reference placed
+# 5 ps ahead of the feedback edge that the measured pre-rolls predict for that code, so the search costs no extra
+# stage when its second code lands. The check's own record gives the error it started from.
+check_length=$((check_hold_cycles + check_cycles))
+
+# feedback edge after the pre-roll window at code $1, from pre-roll $2 (and $3), by the measured codes' edges
+predict_fb() {
+  local code=$1 a=$2 b=${3:-}
+  if [ -n "$b" ]; then
+    awk -v p=$preroll -v a="$a" -v b="$b" -v m="$code" '
+      FNR == 1 { file++ }
+      file == 1 { ta[FNR] = $1; if (!i && $1 > p) i = FNR }
+      file == 2 { tb[FNR] = $1 }
+      END { if (!i || !(i in tb) || (tb[i] - ta[i])^2 > 1e-18) exit 1; printf "%.6e", ta[i] + (m - a) / (b - a) * (tb[i] - ta[i]) }' \
+      "pre_$a/fb_edges.txt" "pre_$b/fb_edges.txt"
+  else
+    # every edge of the one measured code scaled by its frequency over that of the new code
+    awk -v p=$preroll -v ratio="$(awk -v f="$(cat "pre_$a/freq.txt")" -v k="$slope" -v d=$((code - a)) 'BEGIN { printf "%.9f", f / (f + k * d) }')" '
+      FNR == 1 { t1 = $1 } $1 > p { printf "%.6e", t1 + ($1 - t1) * ratio; found = 1; exit }
+      END { if (!found) exit 1 }' "pre_$a/fb_edges.txt"
+  fi
+}
+
+# the ten transistor cycles at code $1 with the feedback edge $2, in folder check_$1
+check_at() {
+  local code=$1
+  mkdir -p "check_$code"
+  (
+    cd "check_$code"
+    tfb=$2
+    read -r kp ki <<< "$(gains "$slope")"
+    echo "$tfb $kp $ki" > placed.txt
+    logic "$code"
+    close_loop check "$check_length" "$check_step_ps"
+  )
+}
+
+# stop a process and everything it started
+stop_tree() {
+  local child
+  for child in $(pgrep -P "$1"); do stop_tree "$child"; done
+  kill "$1" 2> /dev/null || true
+}
+
 swept=$fine
 code=$fine prev_code="" prev_freq="" slope=$kdco
+declare -A check_pids=()
 for ((round = 1; round <= 3; round++)); do
   [ -s "pre_$code/freq.txt" ] || preroll_at "$code"
   freq=$(cat "pre_$code/freq.txt")
@@ -334,23 +378,24 @@ for ((round = 1; round <= 3; round++)); do
   fine_exact=$(awk -v t="$ftarget" -v c="$code" -v k="$slope" -v f="$freq" 'BEGIN { printf "%.3f", c + (t - f) / k }')
   awk -v x="$fine_exact" -v c="$code" 'BEGIN { exit !((x - c)^2 <= 1) }' && break
   [ "$round" -lt 3 ] || { echo "three pre-rolls did not come within one fine LSB of $ftarget Hz" >&2; exit 1; }
-  prev_code=$code prev_freq=$freq
-  code=$(awk -v x="$fine_exact" 'BEGIN { c = int(x + 0.5); if (c < 0) c = 0; if (c > 1023) c = 1023; print c }')
-  [ "$code" != "$prev_code" ] || { echo "the pre-roll search stalled at fine $code" >&2; exit 1; }
+  next=$(awk -v x="$fine_exact" 'BEGIN { c = int(x + 0.5); if (c < 0) c = 0; if (c > 1023) c = 1023; print c }')
+  [ "$next" != "$code" ] || { echo "the pre-roll search stalled at fine $code" >&2; exit 1; }
+  predicted=$(predict_fb "$next" "$code" "$prev_code") || { echo "no feedback edge to place the reference at fine $next" >&2; exit 1; }
+  # a check at the code that just missed is not needed
+  [ -z "${check_pids[$code]:-}" ] || { stop_tree "${check_pids[$code]}"; unset "check_pids[$code]"; }
+  check_at "$next" "$predicted" > "check_$next.out" 2>&1 &
+  check_pids[$next]=$!
+  prev_code=$code prev_freq=$freq code=$next
 done
 fine=$code
 freq_swept=$(cat "pre_$swept/freq.txt")
 kdco=$slope
-tfb=$(awk -v p=$preroll '$1 > p { printf "%.6e", $1; exit }' "pre_$fine/fb_edges.txt")
-[ -n "$tfb" ] || { echo "no feedback edge after the pre-roll" >&2; exit 1; }
-read -r kp ki <<< "$(gains "$kdco")"
-logic "$fine"
-close_loop check $((check_hold_cycles + check_cycles)) "$check_step_ps" &
-check_pid=$!
-check_tref=$(ref_start "$check_step_ps")
-# The pre-roll ran without a reference, so the logic starts frozen and acts only once its watchdog has seen the
-# reference again; the ten cycles are judged from the first reference edge after that hold.
-check_from=$(awk -v t="$check_tref" -v n="$check_hold_cycles" 'BEGIN { printf "%.6e", t + (n - 0.5) * 4e-9 }')
+if [ -z "${check_pids[$fine]:-}" ]; then
+  tfb=$(awk -v p=$preroll '$1 > p { printf "%.6e", $1; exit }' "pre_$fine/fb_edges.txt")
+  [ -n "$tfb" ] || { echo "no feedback edge after the pre-roll" >&2; exit 1; }
+  check_at "$fine" "$tfb" > "check_$fine.out" 2>&1 &
+  check_pids[$fine]=$!
+fi
 
 mkdir -p settle
 (
@@ -365,8 +410,15 @@ mkdir -p settle
   lock_figures loop
 ) &
 settle_pid=$!
-wait "$check_pid" || { echo "the transistor run of the two-run form failed" >&2; exit 1; }
+wait "${check_pids[$fine]}" || { echo "the transistor run of the two-run form failed; see check_$fine.out" >&2; cat "check_$fine.out" >&2; exit 1; }
 wait "$settle_pid" || { echo "the settling run of the two-run form failed" >&2; exit 1; }
+read -r tfb kp ki < "check_$fine/placed.txt"
+check_tref=$(ref_start "$check_step_ps")
+# The pre-roll ran without a reference, so the logic starts frozen and acts only once its watchdog has seen the
+# reference again; the ten cycles are judged from the first reference edge after that hold.
+check_from=$(awk -v t="$check_tref" -v n="$check_hold_cycles" 'BEGIN { printf "%.6e", t + (n - 0.5) * 4e-9 }')
+ln -sf "check_$fine/check.dat" check.dat
+ln -sf "check_$fine/check.log" check.log
 
 # Ten cycles on transistors: N output periods in every feedback period, and the late feedback pulled in.
 "$measure" ratio --file check.dat --out 'v(clk_loc)' --fb 'v(fb)' --vdd "$SIGNOFF_VDD" --from "$check_tref" > ratio.txt

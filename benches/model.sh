@@ -134,25 +134,26 @@ echo "detector_edge_hit = $&edge_hit"
 .end
 END
 } > detector.sp
-spice detector.sp
-flip=$(figure detector_flip_ps detector.log)
-hysteresis=$(figure detector_hysteresis_ps detector.log)
-latency=$(figure detector_latency_ps detector.log)
-awk -v l="$latency" 'BEGIN { exit !(l > 0 && l < 1000) }' || { echo "up did not follow the second falling reference edge ($latency ps)" >&2; exit 1; }
-[ "$(figure detector_edge_hit detector.log)" = 0 ] || { echo "the flip point lies outside +-16 ps" >&2; exit 1; }
+# The detector runs beside the band sweep below.
+spice detector.sp & detector_job=$!
+
 
 # DCO BANDS
-# Every fourth band and the top one, up at fine 0 and down at fine 1023. The bands between are interpolated by the
-# model. The two readings of a code are held to 2 % of its band as in the dco bench. Each step is four coarse units,
-# and at ss 6 ns a code left the low bands 2.6 to 4.3 % of a band apart, so each code holds 10 ns.
+# Every fourth band and the top one, up at fine 0 and again at fine 1023, the two sweeps side by side from band 0.
+# The bands between are interpolated by the model. The two readings of a code are held to 2 % of its band as in the
+# dco bench. Each step is four coarse units, and at ss 6 ns a code left the low bands 2.6 to 4.3 % of a band apart,
+# so each code holds 10 ns.
 bands=(0 4 8 12 16 20 24 28 31)
-codes=()
-for band in "${bands[@]}"; do codes+=("$band:0"); done
-for ((k = ${#bands[@]} - 1; k >= 0; k--)); do codes+=("${bands[k]}:1023"); done
-"$sweep" --step $step --agree 1e6 bands 20e-9 10e-9 "${codes[@]}" > bands.txt
+low=() high=()
+for band in "${bands[@]}"; do low+=("$band:0"); high+=("$band:1023"); done
+"$sweep" --step $step --agree 1e6 bands_low 20e-9 10e-9 "${low[@]}" > bands_low.txt & low_job=$!
+"$sweep" --step $step --agree 1e6 bands_high 20e-9 10e-9 "${high[@]}" > bands_high.txt & high_job=$!
+wait "$low_job" || exit 1
+wait "$high_job" || exit 1
+cat bands_low.txt bands_high.txt > bands.txt
 
 check_readings() {
-  awk '$1 == "point" { f[$3] = $6; g[$3] = $10; band[$3] = $4; fine[$3] = $5; lo[$4, $5] = $6; n++ }
+  awk '$1 == "point" { f[n] = $6; g[n] = $10; band[n] = $4; fine[n] = $5; lo[$4, $5] = $6; n++ }
     END {
       if (n == 0) { print "no codes read" > "/dev/stderr"; exit 1 }
       for (k = 0; k < n; k++) {
@@ -166,6 +167,12 @@ check_readings() {
     }' "$1"
 }
 check_readings bands.txt
+wait "$detector_job" || exit 1
+flip=$(figure detector_flip_ps detector.log)
+hysteresis=$(figure detector_hysteresis_ps detector.log)
+latency=$(figure detector_latency_ps detector.log)
+awk -v l="$latency" 'BEGIN { exit !(l > 0 && l < 1000) }' || { echo "up did not follow the second falling reference edge ($latency ps)" >&2; exit 1; }
+[ "$(figure detector_edge_hit detector.log)" = 0 ] || { echo "the flip point lies outside +-16 ps" >&2; exit 1; }
 
 # OPERATING BANDS
 # For N = 10, 13 and 16, the band whose middle lies nearest the target and the band above it, read at three fine

@@ -13,7 +13,8 @@ source "$root/benches/noise/dco.sh"
 started=$SECONDS
 
 target=4.0e9
-tmax=2p                     # step limit of every transient
+tmax=2p                     # step limit of the kicked transients
+search_tmax=5p              # the code search needs 0.25 %, and 5 ps reads 4 GHz about 0.1 % slow
 charge=5e-15                # each kick, about 1 % of q_max on a ring node
 ring_kicks=24               # a ring node, 6 cycles apart
 ring_spacing=6
@@ -38,7 +39,7 @@ spice() {
 # TRANSIENT DECK
 # transient NAME BAND FINE TSTOP [KICK SOURCES]; the ring starts from alternating levels, vddr and vbias from ic_*.
 transient() {
-  local name=$1 band=$2 fine=$3 tstop=$4 kicks=${5:-}
+  local name=$1 band=$2 fine=$3 tstop=$4 kicks=${5:-} step=${6:-$tmax}
   {
     echo "* ring DCO noise bench, $name"
     echo ".include $SIGNOFF_HEADER"
@@ -54,7 +55,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-tran 1p $tstop 0 $tmax
+tran 1p $tstop 0 $step
 wrdata $name.dat v(${stage_ports[out]}) v(${stage_ports[in]}) v($stage.x) v($stage.p) v($stage.q) v(${stage_ports[vddr]}) v(vbias) i(vdco)
 rusage time
 .endc
@@ -79,7 +80,7 @@ search_ns=20
 near() { awk -v f="$1" -v t="$target" 'BEGIN { exit !((f - t)^2 < (2.5e-3 * t)^2) }'; }
 last_fine="" last_freq=""
 for attempt in 1 2 3 4 5 6 7; do
-  transient "search$attempt" "$band" "$fine" "${search_ns}e-9"
+  transient "search$attempt" "$band" "$fine" "${search_ns}e-9" "" "$search_tmax"
   spice "search$attempt.sp" "${search_ns}e-9"
   ic_vddr=$(tail_mean "search$attempt.dat" "v(${stage_ports[vddr]})" "${search_ns}e-9")
   ic_vbias=$(tail_mean "search$attempt.dat" 'v(vbias)' "${search_ns}e-9")
@@ -106,44 +107,69 @@ done
 near "$freq" || { echo "the code search ended at $freq Hz" >&2; exit 1; }
 
 # KICK SCHEDULE
-# Each kick is a 2 ps current pulse with 0.5 ps ramps. Successive kicks on a node step through the cycle.
+# Each kick is a 2 ps current pulse with 0.5 ps ramps. Successive kicks on a node step through the cycle. The nodes
+# are kicked in three groups, each group's pair of runs side by side with the others from the same start, so the
+# three pairs share the phase origin that the runs set before their first kick.
 period=$(awk -v f="$freq" 'BEGIN { printf "%.6e", 1 / f }')
 warmup=6e-9
-awk -v T="$period" -v t0="$warmup" -v nr=$ring_kicks -v sr=$ring_spacing -v ns=$supply_kicks -v ss=$supply_spacing '
-  BEGIN {
-    t = t0; split("out x p q", ring)
-    for (n = 1; n <= 4; n++) for (k = 0; k < nr; k++) { printf "%s %.6e\n", ring[n], t; t += sr * T + T / nr }
-    for (k = 0; k < ns; k++) { printf "vddr %.6e\n", t; t += ss * T + T / ns }
-    printf "end %.6e\n", t > "kick_end.txt" }' > kicks.txt
-tstop=$(awk '{ print $2 }' kick_end.txt)
+groups=("out x" "p q" "vddr")
+for ((g = 0; g < ${#groups[@]}; g++)); do
+  awk -v T="$period" -v t0="$warmup" -v nr=$ring_kicks -v sr=$ring_spacing -v ns=$supply_kicks -v ss=$supply_spacing \
+    -v nodes="${groups[g]}" -v end="kick_end_$g.txt" '
+    BEGIN {
+      t = t0; n = split(nodes, list, " ")
+      for (i = 1; i <= n; i++) {
+        if (list[i] == "vddr") for (k = 0; k < ns; k++) { printf "vddr %.6e\n", t; t += ss * T + T / ns }
+        else for (k = 0; k < nr; k++) { printf "%s %.6e\n", list[i], t; t += sr * T + T / nr }
+      }
+      printf "%.6e\n", t > end }' > "kicks_$g.txt"
+done
 kick_sources() {
-  local sign=$1 node net
+  local sign=$1 list=$2 node net
   for node in out x p q vddr; do
     case $node in out | vddr) net=${stage_ports[$node]} ;; *) net=$stage.$node ;; esac
     awk -v n=$node -v net="$net" -v q=$charge -v s="$sign" '
       BEGIN { i = s * q / 2e-12; printf "Ik_%s 0 %s PWL(0 0", n, net }
       $1 == n { printf " %.7e 0 %.7e %g %.7e %g %.7e 0", $2 - 1.25e-12, $2 - 0.75e-12, i, $2 + 0.75e-12, i, $2 + 1.25e-12 }
-      END { print ")" }' kicks.txt
+      END { print ")" }' "$list"
   done
 }
 
 # KICKED RUNS
-# Identical but for the sign of every kick, run side by side.
-kick_sources 1 > kicks_plus.sp
-kick_sources -1 > kicks_minus.sp
-transient plus "$band" "$fine" "$tstop" kicks_plus.sp
-transient minus "$band" "$fine" "$tstop" kicks_minus.sp
-spice plus.sp "$tstop" & plus_job=$!
-spice minus.sp "$tstop" & minus_job=$!
-wait $plus_job || exit 1
-wait $minus_job || exit 1
+# Each group's two runs are identical but for the sign of every kick. All six run side by side.
+jobs=()
+for ((g = 0; g < ${#groups[@]}; g++)); do
+  tstop_g=$(cat "kick_end_$g.txt")
+  kick_sources 1 "kicks_$g.txt" > "kicks_plus_$g.sp"
+  kick_sources -1 "kicks_$g.txt" > "kicks_minus_$g.sp"
+  transient "plus_$g" "$band" "$fine" "$tstop_g" "kicks_plus_$g.sp"
+  transient "minus_$g" "$band" "$fine" "$tstop_g" "kicks_minus_$g.sp"
+  spice "plus_$g.sp" "$tstop_g" & jobs+=($!)
+  spice "minus_$g.sp" "$tstop_g" & jobs+=($!)
+done
+for job in "${jobs[@]}"; do wait "$job" || exit 1; done
 
 nodes="out=v(${stage_ports[out]}),x=v($stage.x),p=v($stage.p),q=v($stage.q),vddr=v(${stage_ports[vddr]})"
 nodes="$nodes,in=v(${stage_ports[in]})"
-"$measure" isf --plus plus.dat --minus minus.dat --signal "v(${stage_ports[out]})" --kicks kicks.txt --charge $charge \
-  --nodes "$nodes" --points $bias_points --isf-out isf.txt --bias-out bias.txt > isf_figures.txt
+rm -f isf.txt
+for ((g = 0; g < ${#groups[@]}; g++)); do
+  "$measure" isf --plus "plus_$g.dat" --minus "minus_$g.dat" --signal "v(${stage_ports[out]})" --kicks "kicks_$g.txt" \
+    --charge $charge --nodes "$nodes" --points $bias_points --isf-out "isf_$g.txt" --bias-out "bias_$g.txt" > "isf_figures_$g.txt"
+  cat "isf_$g.txt" >> isf.txt
+done
+# the carrier and the bias points from the first group, each node's figures from its own group
+cp bias_0.txt bias.txt
+{
+  grep '^freq_ghz ' isf_figures_0.txt
+  for ((g = 0; g < ${#groups[@]}; g++)); do
+    for node in ${groups[g]}; do grep -E "^[a-z]+_${node}_[a-z_]+ = " "isf_figures_$g.txt" || true; done
+  done
+} > isf_figures.txt
+for node in out x p q vddr; do
+  grep -q "^h_${node}_rms_rad_pc " isf_figures.txt || { echo "no ISF figures for node $node" >&2; exit 1; }
+done
 vddr=$(awk 'NR == 1 { for (i = 1; i <= NF; i++) if ($i == "vddr") k = i; next } { s += $k; n++ } END { printf "%.5f", s / n }' bias.txt)
-power=$("$measure" power --file plus.dat --supply 'i(vdco)' --vdd "$vdd" --from 2e-9 --to "$warmup" | awk '$1 == "power_mw" { printf "%.6e", $3 * 1e-3 }')
+power=$("$measure" power --file plus_0.dat --supply 'i(vdco)' --vdd "$vdd" --from 2e-9 --to "$warmup" | awk '$1 == "power_mw" { printf "%.6e", $3 * 1e-3 }')
 [ -n "$power" ] || { echo "no power figure" >&2; exit 1; }
 
 echo "noise bench: band $band fine $fine, $freq Hz, $SECONDS s so far" >&2

@@ -23,7 +23,7 @@ The bench gives no figure and fails when ngspice exits with an error, prints an 
 
 ## Results
 
-Schematic runs of the bench as committed, `signoff sim signoff/flebo.toml divider --corner CORNER`. The chain deck runs with a 2 ps step limit and the tap deck with 4 ps.
+Schematic runs of the bench as committed, `signoff sim signoff/flebo.toml divider --corner CORNER`. The chain deck runs with a 2 ps step limit and the tap deck with 4 ps. The runs below held the seven chains in one transient. The bench now writes one chain deck a ratio and runs the seven and the tap deck side by side, which shortens the divider fault's rerun at the end of the CI. At ff the split bench gave no error in 146 s of wall time and 387 s of CPU (run /tmp/s/divff2). The seven chains in one transient took 397 s of CPU at ff in a run beside it on the same machine (/tmp/s/divff, which then stopped on an edit of the script).
 
 | Corner | ratio_errors | Restart latency (clocks) | CPU, chain and tap (s) |
 |---|---|---|---|

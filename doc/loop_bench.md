@@ -10,7 +10,7 @@ The loop must start within about one fine LSB of 4.0 GHz, because the noiseless 
 2. A sweep of codes 512, 384, 512 and 640 in that band gives a first fine code and the slope. The first reading is still drifting with the bias (0.1 % high at tt in the CI run of 6192b2b, which read 384 first), so code 512 is read first and again, and its later reading counts; in a scratch run at tt the sweep's code moved from 340 to 361 (/tmp/s11_fine), against 367 to 368 that the pre-rolls found. If the code falls outside 160 to 863, the next band is taken, so the tracking handover at 128 and 896 stays out of reach.
 3. In the whole form, three pre-rolls of the whole loop deck run side by side, open loop, at the first code and 24 LSB either side. The reference starts only after them, and the gains act only from the first reference edge, so up to that edge a pre-roll is the loop run at its code. The code that meets the target is interpolated between the two measured codes that bracket it, and the loop's KP and KI come from the slope between those two. The first feedback edge after 40 ns, interpolated the same way, places the first reference edge 20 ps ahead of it.
 
-The two-run form runs its pre-rolls one after another, from the fine sweep's code. Each next code is the one that the last two measured codes (the first with the sweep's slope) put on the target, and the search stops at the first pre-roll that reads within one fine LSB of 4.0 GHz, at most three. Both runs take that code, and its own first feedback edge after 40 ns places the reference with the feedback 5 ps late. The sweep's code read 72 ppm slow at tt and 61 ppm fast at ss in earlier runs (/tmp/runs/s11-loop-tt3, /tmp/runs/main-loop-ss), but 1240 ppm slow at tt in a whole CI run of commit 6192b2b (/tmp/ci2), after the sweep's start changed and its first reading at code 384 lay 0.1 % high, so a single pre-roll with the sweep's slope cannot be trusted to place the code.
+The two-run form runs its pre-rolls one after another, from the fine sweep's code. Each next code is the one that the last two measured codes (the first with the sweep's slope) put on the target, and the search stops at the first pre-roll that reads within one fine LSB of 4.0 GHz, at most three. Both runs take that code. The ten transistor cycles at a new code start beside its pre-roll, with the reference 5 ps ahead of the feedback edge that the measured pre-rolls predict for that code (interpolated between two measured codes, or the one measured code's edges scaled by the frequency ratio), and a check at a code that the search passes over is stopped. When the first code lands, the check takes that pre-roll's own feedback edge. This saves a whole pre-roll stage on the bench's longest path, which sets the CI's run time at ff. The sweep's code read 72 ppm slow at tt and 61 ppm fast at ss in earlier runs (/tmp/runs/s11-loop-tt3, /tmp/runs/main-loop-ss), but 1240 ppm slow at tt in a whole CI run of commit 6192b2b (/tmp/ci2), after the sweep's start changed and its first reading at code 384 lay 0.1 % high, so a single pre-roll with the sweep's slope cannot be trusted to place the code.
 
 The pre-rolls last 52 ns and read the frequency from 40 to 52 ns. The bias reference is still settling then: in the tt run of the loop bench the DCO read 4.00055 GHz over 31 to 43 ns and 3.99963 GHz over 43 to 66 ns at one code, so the loop starts up to about 90 ppm off.
 
