@@ -165,6 +165,9 @@ deck() {
 .option method=trap rshunt=1e9 xmu=0.4
 .control
 set num_threads=1
+* XSPICE cuts trtol to 1 for a deck with A devices. The DCO sweeps that centre the preset run at the default 7, and
+* at 1 a tt pre-roll took 1.46 times the CPU time and read 290 ppm slower than at 7.
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 set numdgt=12

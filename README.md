@@ -59,7 +59,7 @@ At ss the two-run form locked in the CI run: the settling run locked with a larg
 
 The project needs `signoff`, the sign-off tool installed on the design machines, and judges every figure with it: `signoff run signoff/flebo.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the open list in `signoff/pending`, which holds every row not met yet with its best figure and every part of the specification not built yet. `signoff/flebo.limits.toml` is the specification's locked limits file, copied unchanged.
 
-`.ci/run` is the CI script. It installs the compilers, builds everything from source, runs the tests, prints the open list and then runs the whole sign-off. On 8 cores it takes well over two hours: the benches on the thousand-device DCO deck (dco, model, loop and noise at their corners) need about 50,000 s of CPU between them.
+`.ci/run` is the CI script. It installs the compilers, builds everything from source, runs the tests, prints the open list and then runs the whole sign-off. Most of its time goes to the benches on the DCO deck, whose header alone holds some 500 BSIM-CMG devices, at every corner. To fit the CI's two hours on 8 cores, the benches run their independent transients side by side (the DCO bench's two band sweeps and step deck, the model bench's two band sweeps and detector runs, the divider's seven chain decks, the noise bench's three pairs of kicked runs), and the loop bench starts its ten transistor cycles beside its last pre-roll. Readings that no row needs are make targets: `make dco-limit CORNER=C` reads one code at a 2 ps step limit, and `make loop-full CORNER=C` runs the whole transistor loop.
 
 ## Use
 
@@ -70,7 +70,7 @@ The kit is found through `$PDK_ROOT` (ASAP7 models, BSIM-CMG OSDI and the standa
 | `make loop-tt` | builds the measurement tool and runs the closed loop on transistors at tt |
 | `make test` | lints the logic, runs its testbenches in Verilator and Icarus, and runs the measurement and model tests |
 
-Other targets: `make dco-tt` runs the DCO bench at tt, `make loop-full CORNER=tt` the whole transistor loop in place of the two-run form (about two hours a corner), `make flow` takes the logic through the stock OpenROAD flow, and `make signoff` runs the whole sign-off.
+Other targets: `make dco-tt` runs the DCO bench at tt, `make dco-limit CORNER=tt` the same bench with one code also read at a 2 ps step limit, `make loop-full CORNER=tt` the whole transistor loop in place of the two-run form (about two hours a corner), `make flow` takes the logic through the stock OpenROAD flow, and `make signoff` runs the whole sign-off.
 
 ## Tree
 

@@ -16,7 +16,7 @@ The figure of merit is FOM = L(1 MHz) + 10 log10(P / 1 mW) - 20 log10(f0 / 1 MHz
 
 ## Results
 
-All figures come from the schematic and are estimates from device noise, as described above. The first column is the equal-unit header, in the run `signoff sim signoff/flebo.toml noise --corner tt --out /tmp/runs/ports-noise-tt`. The other three come from the first header, with binary coarse and fine codes, in runs `--out /tmp/runs/noise-C-3` (C = tt, ss, ff). That header's lines no longer exist, so those runs cannot be repeated. The ss and ff corners have not been run on the equal-unit header.
+All figures come from the schematic and are estimates from device noise, as described above. The first column is the equal-unit header, in the run `signoff sim signoff/flebo.toml noise --corner tt --out /tmp/runs/ports-noise-tt`. The other three come from the first header, with binary coarse and fine codes, in runs `--out /tmp/runs/noise-C-3` (C = tt, ss, ff). That header's lines no longer exist, so those runs cannot be repeated. The ss and ff corners have not been run on the equal-unit header. The bench with its kicks split into three pairs and its search at 5 ps, run at tt (`--out /tmp/s/noise`), chose 15:417 at 4.007 GHz and read a figure of merit of -134.09 dB, -161.54 dB for the ring and header devices alone, -100.62 and -103.77 dBc/Hz at 1 MHz from the ring and the header devices, and the same shares, against the first column below. It took 926 s of wall time and 2897 s of CPU on a loaded machine.
 
 | Figure | tt | tt, binary header | ss, binary header | ff, binary header |
 |---|---|---|---|---|
