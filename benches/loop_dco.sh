@@ -27,9 +27,10 @@ band=$(awk -v t="$target" 'BEGIN { n = 0 } $1 == "point" { c[n] = $4; f[n] = $6 
 # Three measured codes in the chosen band; the slope of the two that bracket the target is the DCO gain there.
 # The first code read is still drifting by some hundred ppm after the 20 ns warm-up, as the bias settles (0.1 %
 # at tt after the walk up from band 0), so code 512 is read first and again after 384, and its later reading
-# counts. The check is 2000 ppm: these readings only centre the loop deck's own pre-rolls.
+# counts. The check is 2000 ppm: these readings only centre the loop deck's own pre-rolls. The walk to the band takes
+# 0.25 ns a unit, because at ff the default 25 ps walk to 13:512 stopped ngspice at the header's enable switch.
 fine_code() {
-  "$root/benches/dco/sweep.sh" --agree 2000 "fine$1" 20e-9 8e-9 "$1:512" "$1:384" "$1:512" "$1:640" > "fine$1.txt" ||
+  "$root/benches/dco/sweep.sh" --agree 2000 --walk 250e-12 "fine$1" 20e-9 8e-9 "$1:512" "$1:384" "$1:512" "$1:640" > "fine$1.txt" ||
     { echo "the fine sweep of band $1 failed" >&2; echo none; return; }
   awk -v t="$target" '$1 == "point" { f[$5] = $6 * 1e9; r = $7; v = $8 }
     END {

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # Run the DCO and buffer through a list of codes in one transient:
-#   sweep.sh [--step LIMIT] [--agree PPM] NAME WARMUP SEGMENT BAND:FINE[:KP[:DITH]] ...
+#   sweep.sh [--step LIMIT] [--agree PPM] [--walk STEP] NAME WARMUP SEGMENT BAND:FINE[:KP[:DITH]] ...
 # BAND is 0 to 31 coarse units, FINE 0 to 1023, KP the number of proportional cells on (0 to 32) and DITH 0 or 1.
 # The warm-up walks the coarse code up from band 0 to the first code, which then holds. Each code is read in the last
 # two quarters of its segment, and the run fails when the two readings differ by more than PPM of the frequency
@@ -16,10 +16,12 @@ measure=$root/build/bin/flebo-measure
 
 step=5e-12
 agree=300
+walk_step=25e-12
 while [ $# -gt 0 ]; do
   case $1 in
     --step) step=$2; shift 2 ;;
     --agree) agree=$2; shift 2 ;;
+    --walk) walk_step=$2; shift 2 ;;
     *) break ;;
   esac
 done
@@ -63,14 +65,13 @@ for ((i = 0; i < 32; i++)); do lines+=("pp$i"); done
 
 # START
 # The ring is released from rest in band 0 with the first code's fine, proportional and dither lines and with vddr at
-# the first code's running level. Once it runs, the coarse lines walk up to the first band, one unit every 25 ps,
-# which is quicker than vddr can follow, so vddr ends near where it started and the release does not move vbias.
+# the first code's running level. Once it runs, the coarse lines walk up to the first band, by default one unit every
+# 25 ps, which is quicker than vddr can follow, so vddr ends near where it started and the release does not move vbias.
 # Released in a high band, the stopped ring let the whole header current charge vddr 75 mV over its running level
 # before it started, with 0.2 V of boost beyond the rails, and at ff the step deck stopped there at 0.39 ns with a
 # time step too small. A walk from the level of band 0 with 0.25 ns a unit ran, but lifted vbias 0.5 mV as vddr rose
 # at ss, and the bias reference took tens of ns to take it back.
 walk_start=0.5e-9
-walk_step=25e-12
 IFS=: read -r band fine kp dith <<< "${codes[0]}"
 walk=()
 for ((c = 0; c <= band; c++)); do walk+=("$c:$fine:$kp:$dith"); done
