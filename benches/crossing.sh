@@ -3,6 +3,8 @@
 # nearest 4.0 GHz and 2.5 GHz. Prints half_period_pct, the shortest spine half-period in any crossing window as a
 # share of the mean period in that window.
 set -euo pipefail
+# The loop bench sets the CI's longest path, so this bench gives way to it when every core is busy.
+renice -n 10 $$ > /dev/null
 root=$PWD
 measure=$root/build/bin/flebo-measure
 [ -x "$measure" ] || { echo "flebo-measure is missing; run make measure" >&2; exit 1; }

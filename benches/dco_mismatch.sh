@@ -2,6 +2,8 @@
 # Header under threshold mismatch at the signoff corner, for each named seed. Every device of dco_dac gets its own
 # delvtrand.
 set -euo pipefail
+# The loop bench sets the CI's longest path, so this bench gives way to it when every core is busy.
+renice -n 10 $$ > /dev/null
 root=$PWD
 cd "${SIGNOFF_DIR:?run this through signoff}"
 

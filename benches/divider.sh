@@ -2,6 +2,8 @@
 # Feedback divider and Johnson tap at the signoff corner: every ratio N = 10 to 16 after a restart, and the tap
 # period from all 16 start states. Prints ratio_errors, the count of wrong or missing periods.
 set -euo pipefail
+# The loop bench sets the CI's longest path, so this bench gives way to it when every core is busy.
+renice -n 10 $$ > /dev/null
 cd "${SIGNOFF_DIR:?run this through signoff}"
 
 fclk=4.4e9

@@ -151,6 +151,11 @@ deck() {
       echo "* The ring starts from a kick, the bias and vddr at their running levels."
       echo ".ic v(ph0)=0 v(ph1)=$vddr v(ph2)=0 v(ph3)=$vddr v(vbias)=$vbias v(xdco.vddr)=$vddr v(xbuf.x)={vdd/2}"
     fi
+    if [[ $standins != *" detector "* ]]; then
+      echo "* The detector's SR latch starts set. Left to the operating point it sat at mid-rail, and at ss the"
+      echo "* operating point then failed to converge."
+      echo ".ic v(xpd.qa)={vdd} v(xpd.qb)=0"
+    fi
     cat "$root/benches/loop/codeline.sp" "$root/benches/loop/top.sp"
     code_lines
     for block in dco divider detector; do
@@ -165,9 +170,6 @@ deck() {
 .option method=trap rshunt=1e9 xmu=0.4
 .control
 set num_threads=1
-* XSPICE cuts trtol to 1 for a deck with A devices. The DCO sweeps that centre the preset run at the default 7, and
-* at 1 a tt pre-roll took 1.46 times the CPU time and read 290 ppm slower than at 7.
-set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 set numdgt=12

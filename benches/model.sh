@@ -1,6 +1,8 @@
 #!/usr/bin/env bash
 # Loop model at the signoff corner, from the block runs that it needs.
 set -euo pipefail
+# The loop bench sets the CI's longest path, so this bench gives way to it when every core is busy.
+renice -n 10 $$ > /dev/null
 root=$PWD
 model=$root/build/bin/flebo-model
 [ -x "$model" ] || { echo "flebo-model is missing; run make model" >&2; exit 1; }

@@ -2,6 +2,8 @@
 # Phase noise of the ring DCO near 4.0 GHz at the signoff corner, estimated from the impulse sensitivity of the ring
 # nodes (charge kicks in a transient) and the device noise at bias points of the cycle (.noise).
 set -euo pipefail
+# The loop bench sets the CI's longest path, so this bench gives way to it when every core is busy.
+renice -n 10 $$ > /dev/null
 root=$PWD
 measure=$root/build/bin/flebo-measure
 [ -x "$measure" ] || { echo "flebo-measure is missing; run make measure" >&2; exit 1; }
