@@ -1,26 +1,24 @@
 * BEHAVIOURAL DCO, BIAS AND OUTPUT BUFFER
 * f = dco_f0 + dco_kc*(band - dco_c0) + dco_kf*(fine + dith + pp/4 - dco_fc), given to d_osc in GHz
-* The codes reach d_osc through 10 ps of RC: stepped at once, they stopped ngspice with a time step too small.
-Bband dco_band 0 V = u(v(ct0)-vdd/2) + u(v(ct1)-vdd/2) + u(v(ct2)-vdd/2) + u(v(ct3)-vdd/2) + u(v(ct4)-vdd/2) + u(v(ct5)-vdd/2) +
-+ u(v(ct6)-vdd/2) + u(v(ct7)-vdd/2) + u(v(ct8)-vdd/2) + u(v(ct9)-vdd/2) + u(v(ct10)-vdd/2) + u(v(ct11)-vdd/2) +
-+ u(v(ct12)-vdd/2) + u(v(ct13)-vdd/2) + u(v(ct14)-vdd/2) + u(v(ct15)-vdd/2) + u(v(ct16)-vdd/2) + u(v(ct17)-vdd/2)
-+ + u(v(ct18)-vdd/2) + u(v(ct19)-vdd/2) + u(v(ct20)-vdd/2) + u(v(ct21)-vdd/2) + u(v(ct22)-vdd/2) +
-+ u(v(ct23)-vdd/2) + u(v(ct24)-vdd/2) + u(v(ct25)-vdd/2) + u(v(ct26)-vdd/2) + u(v(ct27)-vdd/2) + u(v(ct28)-vdd/2)
-+ + u(v(ct29)-vdd/2) + u(v(ct30)-vdd/2)
-Rband dco_band 0 1meg
-Cband dco_band 0 0.01f
-Bfine dco_fine 0 V = 64*(u(v(ft0)-vdd/2) + u(v(ft1)-vdd/2) + u(v(ft2)-vdd/2) + u(v(ft3)-vdd/2) + u(v(ft4)-vdd/2) + u(v(ft5)-vdd/2) +
-+ u(v(ft6)-vdd/2) + u(v(ft7)-vdd/2) + u(v(ft8)-vdd/2) + u(v(ft9)-vdd/2) + u(v(ft10)-vdd/2) + u(v(ft11)-vdd/2) +
-+ u(v(ft12)-vdd/2) + u(v(ft13)-vdd/2) + u(v(ft14)-vdd/2)) + 32*u(v(fl5)-vdd/2) + 16*u(v(fl4)-vdd/2) +
-+ 8*u(v(fl3)-vdd/2) + 4*u(v(fl2)-vdd/2) + 2*u(v(fl1)-vdd/2) + 1*u(v(fl0)-vdd/2) + u(v(dith)-vdd/2) +
-+ 0.25*(u(v(pp0)-vdd/2) + u(v(pp1)-vdd/2) + u(v(pp2)-vdd/2) + u(v(pp3)-vdd/2) + u(v(pp4)-vdd/2) + u(v(pp5)-vdd/2)
-+ + u(v(pp6)-vdd/2) + u(v(pp7)-vdd/2) + u(v(pp8)-vdd/2) + u(v(pp9)-vdd/2) + u(v(pp10)-vdd/2) + u(v(pp11)-vdd/2) +
-+ u(v(pp12)-vdd/2) + u(v(pp13)-vdd/2) + u(v(pp14)-vdd/2) + u(v(pp15)-vdd/2) + u(v(pp16)-vdd/2) + u(v(pp17)-vdd/2)
-+ + u(v(pp18)-vdd/2) + u(v(pp19)-vdd/2) + u(v(pp20)-vdd/2) + u(v(pp21)-vdd/2) + u(v(pp22)-vdd/2) +
-+ u(v(pp23)-vdd/2) + u(v(pp24)-vdd/2) + u(v(pp25)-vdd/2) + u(v(pp26)-vdd/2) + u(v(pp27)-vdd/2) + u(v(pp28)-vdd/2)
-+ + u(v(pp29)-vdd/2) + u(v(pp30)-vdd/2) + u(v(pp31)-vdd/2))
-Rfine dco_fine 0 1meg
-Cfine dco_fine 0 0.01f
+* Each line counts through a smoothstep over its swing, so the sums stay continuous while a line moves and
+* give the same weights at the rails. A step function would jump inside the Newton iterations at vdd/2.
+.func line_level(v) {u2(v/vdd)*u2(v/vdd)*(3-2*u2(v/vdd))}
+Bband dco_band 0 V = line_level(v(ct0)) + line_level(v(ct1)) + line_level(v(ct2)) + line_level(v(ct3)) + line_level(v(ct4)) + line_level(v(ct5)) +
++ line_level(v(ct6)) + line_level(v(ct7)) + line_level(v(ct8)) + line_level(v(ct9)) + line_level(v(ct10)) + line_level(v(ct11)) +
++ line_level(v(ct12)) + line_level(v(ct13)) + line_level(v(ct14)) + line_level(v(ct15)) + line_level(v(ct16)) + line_level(v(ct17))
++ + line_level(v(ct18)) + line_level(v(ct19)) + line_level(v(ct20)) + line_level(v(ct21)) + line_level(v(ct22)) +
++ line_level(v(ct23)) + line_level(v(ct24)) + line_level(v(ct25)) + line_level(v(ct26)) + line_level(v(ct27)) + line_level(v(ct28))
++ + line_level(v(ct29)) + line_level(v(ct30))
+Bfine dco_fine 0 V = 64*(line_level(v(ft0)) + line_level(v(ft1)) + line_level(v(ft2)) + line_level(v(ft3)) + line_level(v(ft4)) + line_level(v(ft5)) +
++ line_level(v(ft6)) + line_level(v(ft7)) + line_level(v(ft8)) + line_level(v(ft9)) + line_level(v(ft10)) + line_level(v(ft11)) +
++ line_level(v(ft12)) + line_level(v(ft13)) + line_level(v(ft14))) + 32*line_level(v(fl5)) + 16*line_level(v(fl4)) +
++ 8*line_level(v(fl3)) + 4*line_level(v(fl2)) + 2*line_level(v(fl1)) + 1*line_level(v(fl0)) + line_level(v(dith)) +
++ 0.25*(line_level(v(pp0)) + line_level(v(pp1)) + line_level(v(pp2)) + line_level(v(pp3)) + line_level(v(pp4)) + line_level(v(pp5))
++ + line_level(v(pp6)) + line_level(v(pp7)) + line_level(v(pp8)) + line_level(v(pp9)) + line_level(v(pp10)) + line_level(v(pp11)) +
++ line_level(v(pp12)) + line_level(v(pp13)) + line_level(v(pp14)) + line_level(v(pp15)) + line_level(v(pp16)) + line_level(v(pp17))
++ + line_level(v(pp18)) + line_level(v(pp19)) + line_level(v(pp20)) + line_level(v(pp21)) + line_level(v(pp22)) +
++ line_level(v(pp23)) + line_level(v(pp24)) + line_level(v(pp25)) + line_level(v(pp26)) + line_level(v(pp27)) + line_level(v(pp28))
++ + line_level(v(pp29)) + line_level(v(pp30)) + line_level(v(pp31)))
 Bdco_f dco_ghz 0 V = max(0.5, (dco_f0 + dco_kc*(v(dco_band) - dco_c0) + dco_kf*(v(dco_fine) - dco_fc)) / 1e9)
 Rdco_f dco_ghz 0 1meg
 adco dco_ghz dig_clk dco_osc

@@ -9,6 +9,18 @@ Vrefsrc refsrc 0 PULSE(0 {vdd} {tref} 20p 20p 1.98n 4n)
 Rref refsrc ref {50*rscale}
 Cw_ref ref 0 {1f*wire*cscale}
 
+* STEP LIMIT AT REFERENCE EDGES
+* These sources only set time points, every 2 ps from 2 ps before to 30 ps after each reference edge. With steps
+* growing to 5 ps while the detector's reference buffer switched, ngspice stopped with a time step too small.
+Vstep0 step0 0 PULSE(0 1 {tref-2p} 2p 2p 2p 4n)
+Vstep1 step1 0 PULSE(0 1 {tref+6p} 2p 2p 2p 4n)
+Vstep2 step2 0 PULSE(0 1 {tref+14p} 2p 2p 2p 4n)
+Vstep3 step3 0 PULSE(0 1 {tref+22p} 2p 2p 2p 4n)
+Rstep0 step0 0 {1k*rscale}
+Rstep1 step1 0 {1k*rscale}
+Rstep2 step2 0 {1k*rscale}
+Rstep3 step3 0 {1k*rscale}
+
 * RESET
 * Verilator needs rst_n to fall after time zero to see the reset.
 Vrst rstsrc 0 PWL(0 {vdd} 5p {vdd} 6p 0 30p 0 31p {vdd})
