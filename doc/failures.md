@@ -107,6 +107,8 @@ Each entry gives what failed, its cause and the fix. Runs are schematic simulati
 - **The settling run of the two-run form stopped at 44.1 ns at tt** with a time step too small (cause unrecorded), on a reference edge, after the bridges were mended. Its stand-in DCO sums the code lines through step functions into the control of d_osc, so each line crossing stepped the control at once. Scratch copies with a 20 ps d_cosim delay or 3 ps adc_bridge delays stopped at 40.1 and 48.1 ns, while 10 ps of RC on the two sums (0.01 fF on their 1 Mohm loads) ran through (/tmp/s11_setA to D). The stand-in now has that RC.
 - **The two-run form still stopped on reference edges in lock**, with a time step too small and the cause unrecorded: the tt transistor cycles at 86.96 ns, the ff ones at 50.94 ns (runs /tmp/runs/s11-loop-tt3 and s11-loop-ff3), and the settling run with the RC in its stand-in at 148.1 ns. Every stop came 13 to 14 ps after a reference edge with the feedback edge arriving at the same time, where the StrongARM decides near balance. A scratch settling deck with a smooth reference, which stopped at 40.12 ns, ran through with up held fixed in place of the detector, and with the PMOS link between pa and pb replaced by 20 kohm, but not with the link removed (/tmp/s11_e2, s11_f2, s11_f1). The always-on PMOS link sits at zero drain-source voltage at balance, and it is now a resistor of about its resistance.
 - **With the resistor link an ff pre-roll stopped at 36 ps** (whole CI run of commit 6192b2b, /tmp/ci2), as the code lines first move from their operating-point levels to the preset after reset. A 0.2 ns scratch copy of that deck stopped at the same time with 20 kohm, 5 kohm, or 20 kohm with 0.05 fF across it, and ran through with the PMOS link back (/tmp/s11_36A, R5, C, N). The settling run at tt of the same CI run, with the resistor link and the stand-in's RC, stopped at 172.1 ns on a reference edge. The resistor stays because the PMOS stopped three decks in lock. At that time every code line sat at 0 in the operating point, since d_cosim holds its outputs at 0 until the logic first runs, and all of them moved to the preset at once about 30 ps later. The wrapper now sends each bit that is 1 after reset inverted and the deck restores it, so the operating point holds every line at its reset level and nothing moves after reset. The same 0.2 ns scratch deck then ran through with the resistor link (/tmp/s11_rl). The whole loop has not been run with it.
+- **The stand-in DCO summed its code lines through step functions.** Each line counted through u(v - vdd/2), and the 10 ps RC after the two sums filtered nothing, because the B sources drive their nodes directly. Each line now counts through a smoothstep over its swing, which keeps the weights and the frequency at the rails (a pre-roll at fine 367 read 3999.98 MHz with either form, scratch runs /tmp/loop/s_old and /tmp/loop/s_new). It did not cure the stops. The same scratch settling run stopped at 192.1 ns with the step functions and at 296.1 ns with the smoothstep, each a few ps after a reference edge while no code line moved.
+- **The settling run stopped where the time step grew to 5 ps at a reference edge.** The detector alone, driven by the loop's reference source (20 ps edges behind 50 ohm and 1 fF) and by 15 ps feedback ramps, stopped ngspice with a time step too small on one edge in 64 of 251 runs with the feedback ramp starting 9.5 to 4.5 ps before the reference (0.02 ps apart), and in a second window 7 to 8 ps after it (scratch folder /tmp/loop/bb). Every stop came 5.04 ps after a corner of the fbb ramp. From that corner the step doubled from 0.08 to 2.56 ps while the reference buffer's output fell, and the next step then failed at every size down to the minimum. Gear, gmin of 1e-10, trtol of 1, pure trap, no rshunt, a 5 or 200 kohm link, no link and an itl4 of 200 all still stopped. A step limit of 2 ps left no stop from -12 to +12 ps in 0.25 ps steps or in either window in 0.02 ps steps, and 3 ps none in the coarse sweep or the first window. A stop of the same kind ended the ten transistor cycles of the bench run at tt at 98.99 ns, 14.3 ps after a reference edge, and its settling run at 164.1 ns, 13.1 ps after one (/tmp/loop/tt1). The transistor deck keeps 5 ps because its preset is read at that step. Every loop deck therefore carries four pulse sources on nodes of their own that place a time point every 2 ps from 2 ps before to 30 ps after each reference edge, and with them the detector alone at 5 ps did not stop from -12 to +12 ps in 0.1 ps steps. With them the bench at tt ran both of its runs through and locked (/tmp/loop/tt2), and the settling deck of /tmp/loop/tt1, which had stopped at 164.1 ns, ran its 100 cycles to the same figures at 5 ps as at 2 ps (/tmp/loop/s_tt2_5p).
 - **The loop at tt started on a drifting DCO.** The pre-rolls read the frequency from 40 to 52 ns, but the bias reference was still settling, and the DCO was about 90 ppm slow over the first cycles of the loop. Not fixed yet; the low-noise bias reference settles in 25.6 ns at tt in its own bench.
 - **The ten transistor cycles at ss showed almost no correction** (bench loop at ss, two-run form). The error went from 4.5 to 3.9 ps although the detector said up from the first edge. The codes did not move until about 25 ns after the reference started, because the pre-roll runs without a reference and the logic sits in its reference-loss hold until its watchdog has seen the reference again. The run now lasts 18 cycles and judges the last ten.
 - **The dco bench stopped at ff on its own settling check.** With 6 ns a code, bands 23 to 25 read their two quarters up to 2.7 % of a band apart, over the 2 % check. Each code now holds 8 ns.

@@ -1,6 +1,6 @@
 # Loop bench
 
-The loop bench (benches/loop.sh, bench loop) closes FLEBO's loop in ngspice at one corner, N = 16 at 4.0 GHz from a 250 MHz reference. The deck holds every analog block as transistors: the ring and header, the bias reference, the output buffer with its 20 fF spine, the 2/3 prescaler, the programmable counter, the Johnson tap and the StrongARM detector. The logic (flebo_ctrl) runs inside ngspice through d_cosim, built by vlnggen with RESET_RUN set, so it starts in tracking from its reset codes. Each of its 94 outputs is complemented by a d_inverter, ramped in 15 ps by a dac_bridge and restored by a kit INVx1 with a wire load, so every code line has a real edge. d_cosim holds its outputs at 0 until the logic first runs, so the logic is built twice: a first build run alone on its reset gives each output's level after reset, and the second sends the bits that are 1 inverted, which the deck restores with a d_buffer in place of the d_inverter. The operating point then holds every line at its reset level, and no line moves after reset. The reference is a 20 ps pulse source behind 50 ohm.
+The loop bench (benches/loop.sh, bench loop) closes FLEBO's loop in ngspice at one corner, N = 16 at 4.0 GHz from a 250 MHz reference. The deck holds every analog block as transistors: the ring and header, the bias reference, the output buffer with its 20 fF spine, the 2/3 prescaler, the programmable counter, the Johnson tap and the StrongARM detector. The logic (flebo_ctrl) runs inside ngspice through d_cosim, built by vlnggen with RESET_RUN set, so it starts in tracking from its reset codes. Each of its 94 outputs is complemented by a d_inverter, ramped in 15 ps by a dac_bridge and restored by a kit INVx1 with a wire load, so every code line has a real edge. d_cosim holds its outputs at 0 until the logic first runs, so the logic is built twice: a first build run alone on its reset gives each output's level after reset, and the second sends the bits that are 1 inverted, which the deck restores with a d_buffer in place of the d_inverter. The operating point then holds every line at its reset level, and no line moves after reset. The reference is a 20 ps pulse source behind 50 ohm. Four pulse sources on nodes of their own place a time point every 2 ps from 2 ps before to 30 ps after each reference edge, because ngspice stopped with a time step too small where the step grew to 5 ps while the detector's reference buffer switched (see Design failures, Closed loop).
 
 ## Preset
 
@@ -19,7 +19,7 @@ The pre-rolls last 52 ns and read the frequency from 40 to 52 ns. The bias refer
 The whole deck from the preset, 100 reference cycles with the feedback 20 ps late, takes about two hours of CPU a corner, so two runs serve in its place at every corner:
 
 - Ten reference cycles on the whole transistor deck, from the same pre-rolls, with the feedback 5 ps late. The pre-roll runs without a reference, so the logic starts in its reference-loss hold with the codes frozen and leaves it a few cycles after the reference starts (about six at ss). The run therefore lasts 18 cycles and the last ten are judged. They must show 16 output periods in every feedback period and an error that falls by more than 1 ps.
-- The settling run, 100 cycles from a 20 ps step, with a behavioural oscillator and dividers fitted to the corner (the band spacing of the band sweep, the slope and the interpolated code of the pre-rolls) and the detector and logic as in the whole deck.
+- The settling run, 100 cycles from a 20 ps step, with a behavioural oscillator and dividers fitted to the corner (the band spacing of the band sweep, the slope and the interpolated code of the pre-rolls) and the detector and logic as in the whole deck. The oscillator counts each code line through a smoothstep over its swing.
 
 locked is 1 only when the settling run locks and the ten transistor cycles show both. `make loop-full CORNER=tt` runs the whole deck (`LOOP_FORM=full`), and its result is kept in *Lock on transistors at tt* in doc/attempts. The stand-in benches (loop_standin, loop_dco, loop_divider) always run whole.
 
@@ -41,3 +41,17 @@ The bridges first ran from vdd down to 0 so that the kit inverter restored each 
 ## Cost
 
 The whole deck has about a thousand BSIM-CMG devices, half of them in the header, and 6312 equations. Device evaluation takes four fifths of the time: a 2 ns slice of the pre-roll deck at tt (a scratch copy run with `.option acct`) took 48 s of CPU for 748 time points with 3.4 iterations each. In the loop bench at tt a 52 ns pre-roll took about 1400 s of CPU with seven simulations sharing the machine, and the closed loop reached 170.9 ns in 3268 s, so a 100-cycle run at tt takes about two hours.
+
+The whole two-run bench at tt took 52 minutes of wall time in run /tmp/loop/tt2, on three cores shared with a second bench and scratch runs. ngspice's analysis time of each run, which the bench adds up as cpu_s, followed the wall clock there. The stages took:
+
+| Stage | Time |
+|---|---|
+| band sweep | 4.3 min (/tmp/loop/tt1), 9.2 min (/tmp/loop/tt2) |
+| fine sweep | 3.6 min (tt1), 4.1 min (tt2) |
+| pre-roll at the sweep's code 360 | 677 s (tt1), 664 s (tt2) |
+| pre-roll at fine 369 | 768 s (tt1), 475 s (tt2) |
+| ten transistor cycles, 18 cycles run | 1003 s (tt2) |
+| three stand-in pre-rolls of the settling run, side by side | 264 to 278 s each (tt1) |
+| settling run, 100 cycles | 538 s (the deck of tt2 at 5 ps, scratch run /tmp/loop/s_tt2_5p) |
+
+Run tt2 took the settling run at a 2 ps step limit, which cost 206 to 214 s for its pre-rolls and 847 s for the loop and gave the same figures. The check run and the settling run go side by side, so the check run sets the end, and a corner takes about 50 minutes on one to four cores.
