@@ -14,10 +14,11 @@ The row asks the whole transistor loop, preset from the loop bench's own DCO rea
 | 8 | as attempt 7 with the detector's resistor link (data trim 0.85 fF) and the stand-in's RC; sweep code 340 read 3995.04 MHz, 1240 ppm slow, after the DCO sweep's start changed, so the ten cycles ran at fine 372 with the reference placed by the sweep's slope | whole CI run of commit 6192b2b (/tmp/ci2) | the ten transistor cycles ran through with 16 output periods in every feedback period and the error going from -6.51 to -4.43 ps, the feedback early because the reference was placed by the sweep's slope over 32 LSB, and 8.82 mW; the settling run stopped at 172.1 ns with a time step too small on a reference edge, so the bench gave no figure; in the same CI run ss locked in the two-run form, and the ff pre-roll stopped at 36 ps, which the PMOS link does not do on that deck |
 | 9 | two-run form with the stand-in's code lines counted through a smoothstep; band 15, the pre-roll at the sweep's code 360 read 3998.464 MHz (384 ppm slow), the second pre-roll at fine 369 read 4000.060 MHz (15 ppm fast) and was taken | loop bench at tt (run folder /tmp/loop/tt1) | both runs stopped with a time step too small, 13 to 15 ps after a reference edge: the ten transistor cycles at 98.99 ns (cycle 14), with 16 output periods in each of the 14 feedback periods and the error falling from 4.44 to 1.88 ps over the 7 judged edges it reached, and the settling run at 164.1 ns (cycle 31), so the bench gave no figure; scratch settling runs had stopped at 192.1 ns with the step functions and at 296.1 ns with the smoothstep |
 | 10 | as attempt 9 with four pulse sources that place a time point every 2 ps from 2 ps before to 30 ps after each reference edge, and the settling run at a 2 ps step limit; the same pre-rolls (fine 369, 15 ppm fast), a fitted code of 368.66, 177.33 kHz a LSB, 99.43 MHz a band, KP 22, KI 170 | loop bench at tt on a copy of the tree with these changes (run folder /tmp/loop/tt2) | locked = 1: the ten transistor cycles ran through with 16 output periods in every feedback period, the error falling from 4.25 to -0.02 ps over 11 edges, and 8.82 mW; the settling run locked with at most 1.765 ps and a mean of -0.117 ps of edge error, -0.6 ppm and fine codes 366 to 367 over the last 50 cycles, and settled in 108.01 ns; the tree keeps the settling run at 5 ps, and the same settling deck at 5 ps gave exactly these figures (scratch run /tmp/loop/s_tt2_5p) |
+| 11 | band 15, fine 369 from two pre-rolls (the sweep's fine 364 read 3999.136 MHz, fine 369 4000.077 MHz), the ten transistor cycles started beside the second pre-roll with the reference placed by the edges that the first predicted, the detector's SR latch set at the start, KP 22, KI 170 | whole CI run of commit 878bc04 (/tmp/ci3) | met: the settling run locked with a largest error of 1.65 ps and settled in 108 ns, and the ten transistor cycles showed 16 output periods in every feedback period with the error falling from 3.16 to -0.39 ps, at 8.82 mW; ss locked in the same run, and ff's second pre-roll stopped at 20.6 ns |
 
 ## Analysis
 
-- Attempt 10 met the row in the two-run form at tt. The stops on reference edges came from the time stepping, not from the logic, the bridges or the balance of the StrongARM. The detector alone, driven like the loop deck, stopped ngspice where the step grew to 5 ps just as the reference buffer's output fell, and time points every 2 ps around each reference edge removed the stops from every run made since (see Design failures, Closed loop). The smoothstep in the stand-in oscillator only moved the settling run's stop. Not run yet with these sources: ss, ff and the whole form.
+- Attempts 10 and 11 met the row in the two-run form at tt, attempt 11 in a whole CI run. The stops on reference edges came from the time stepping, not from the logic, the bridges or the balance of the StrongARM. The detector alone, driven like the loop deck, stopped ngspice where the step grew to 5 ps just as the reference buffer's output fell, and time points every 2 ps around each reference edge removed the stops from every run made since (see Design failures, Closed loop). The smoothstep in the stand-in oscillator only moved the settling run's stop. Not run yet with these sources: ss, ff and the whole form.
 - The stops with a time step too small and the cause unrecorded had two causes that attempt 7 brought out. First, the output bridges ran from vdd down to 0, and a dac_bridge with out_low above out_high steps its output at once, so every line inverter was driven by an ideal step; a scratch copy of the 0.538 ns ff pre-roll ran through once the complement was taken in the digital domain. Second, the stops that were left came 13 to 14 ps after a reference edge with the feedback edge at the same time, where the StrongARM decides near balance. A scratch settling deck that stopped there ran through with up held fixed, and with the always-on PMOS between pa and pb replaced by 20 kohm, but not with the link removed. The detector now has the resistor, with its data trim reset to 0.85 fF. Attempts 9 and 10 showed that the second kind came from the time step instead, and the link makes no difference to it.
 - Attempt 6 removed the binary carries and ran the loop from a preset interpolated between measured codes of the loop deck itself. Two things kept it from locking within its 100 cycles, and a third stopped it. The logic starts in its reference-loss hold, because the pre-roll has no reference, and acts only about six cycles after the reference starts. The bias reference was still settling after 40 ns, which moved the DCO by about 230 ppm between 31 to 43 ns and 43 to 66 ns, several proportional steps. And the proportional bank's step did not show as a slope of the error while up stayed high, so most of the correction came from the integral. The low-noise bias reference, which settles in 25.6 ns at tt in its own bench and recovers from a coarse step within 0.01 LSB in 8 ns, has been designed but not yet taken into the tree. The bank's weight in the running loop was not measured.
 - The stop in attempt 6 came at a d_cosim output event, like the stops of attempts 2 to 5. A pre-roll at ff (fine 533) stopped the same way at 0.538 ns, which takes a minute to reproduce. On that deck, a tenfold itl4, minbreak of 10 fs, gmin of 1e-10, reltol of 2e-3, gear integration, 2 ps adc_bridge delays and 20 ps dac_bridge edges did not help (gear and the 2 ps delays stopped at 36 ps, the first output event). With the d_cosim delay at 10 ps instead of 5 the deck ran through 3 ns. On the tt loop deck of attempt 6 (scratch copies run to 176 ns) a delay of 8 ps only moved the stop, to 158.9 ns, again just after a reference edge, so the delay is no cure. The copy with 10 ps had passed 55 minutes of CPU without a stop when this note was written, and its end is not recorded. The bench keeps 5 ps.
