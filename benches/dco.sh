@@ -20,11 +20,13 @@ figure() { awk -v n="$1" '$1 == n && $2 == "=" { v = $3 } END { if (v == "") exi
 # On the low bands vddr settles with about 1.1 ns (15 ohm of ring into 60 pF at ss), so the two readings of a code are
 # held to 2 % of the width of its band rather than to a fixed share of its frequency. At ff 6 ns a code left bands 23
 # to 25 up to 2.7 % apart, so each code holds 8 ns.
-# The two directions and the step deck run side by side.
+# The two sweeps and the step deck below run side by side.
 low=() high=()
 for ((c = 0; c < 32; c++)); do low+=("$c:0"); high+=("$c:1023"); done
 "$sweep" --step 5e-12 --agree 1e6 bands_low 20e-9 8e-9 "${low[@]}" > bands_low.txt & low_job=$!
 "$sweep" --step 5e-12 --agree 1e6 bands_high 20e-9 8e-9 "${high[@]}" > bands_high.txt & high_job=$!
+# 16:512 through the warm-up, a coarse step to 17:512, then a fine step of 63 LSB from 17:480 to 17:543, which
+# switches one upper segment on and every lower bit but fl5.
 segment=10e-9
 "$sweep" --step 5e-12 steps 20e-9 "$segment" 16:512 17:512 17:480 17:543 > steps.txt & steps_job=$!
 status=0
@@ -59,9 +61,6 @@ awk '$1 ~ /^sweep_/ { k = $1; sub(/^sweep_/, "swing_", k); if (!(k in v) || $3 >
   END { for (i = 1; i <= n; i++) print order[i] " = " v[order[i]] }' bands.txt
 
 # STEPS
-# 16:512 through the warm-up, a coarse step to 17:512, then a fine step of 63 LSB from 17:480 to 17:543, which
-# switches one upper segment on and every lower bit but fl5.
-
 # settle TIME FINAL TOLERANCE WINDOW: time from the step until every window of the rest of the segment, except the
 # last quarter that gives the final value, reads within TOLERANCE (Hz) of FINAL
 settle() {

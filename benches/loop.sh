@@ -240,6 +240,24 @@ preroll_at() {
   )
 }
 
+# feedback edge after the pre-roll window at code $1, from pre-roll $2 (and $3), by the measured codes' edges
+predict_fb() {
+  local code=$1 a=$2 b=${3:-}
+  if [ -n "$b" ]; then
+    awk -v p=$preroll -v a="$a" -v b="$b" -v m="$code" '
+      FNR == 1 { file++ }
+      file == 1 { ta[FNR] = $1; if (!i && $1 > p) i = FNR }
+      file == 2 { tb[FNR] = $1 }
+      END { if (!i || !(i in tb) || (tb[i] - ta[i])^2 > 1e-18) exit 1; printf "%.6e", ta[i] + (m - a) / (b - a) * (tb[i] - ta[i]) }' \
+      "pre_$a/fb_edges.txt" "pre_$b/fb_edges.txt"
+  else
+    # every edge of the one measured code scaled by its frequency over that of the new code
+    awk -v p=$preroll -v ratio="$(awk -v f="$(cat "pre_$a/freq.txt")" -v k="$slope" -v d=$((code - a)) 'BEGIN { printf "%.9f", f / (f + k * d) }')" '
+      FNR == 1 { t1 = $1 } $1 > p { printf "%.6e", t1 + ($1 - t1) * ratio; found = 1; exit }
+      END { if (!found) exit 1 }' "pre_$a/fb_edges.txt"
+  fi
+}
+
 # The code that meets the target, its gains, and the feedback edge that places the reference
 preset() {
   local center=$fine spread=24 bracket="" round code pid pids
@@ -269,13 +287,8 @@ preset() {
     'BEGIN { x = a + (t - fa) / (fb - fa) * (b - a); printf "%.3f %d", x, x + 0.5 }')"
   kdco=$(awk -v a="$code_low" -v fa="$freq_low" -v b="$code_high" -v fb="$freq_high" 'BEGIN { printf "%.6e", (fb - fa) / (b - a) }')
   read -r kp ki <<< "$(gains "$kdco")"
-  # the first feedback edge after the pre-roll in the lower run, and the same edge in the upper one
-  tfb=$(awk -v p=$preroll -v a="$code_low" -v b="$code_high" -v m="$fine" '
-    FNR == 1 { file++ }
-    file == 1 { ta[FNR] = $1; if (!i && $1 > p) i = FNR }
-    file == 2 { tb[FNR] = $1 }
-    END { if (!i || !(i in tb) || (tb[i] - ta[i])^2 > 1e-18) exit 1; printf "%.6e", ta[i] + (m - a) / (b - a) * (tb[i] - ta[i]) }' \
-    "pre_$code_low/fb_edges.txt" "pre_$code_high/fb_edges.txt") || { echo "no matching feedback edges after the pre-roll" >&2; exit 1; }
+  # the first feedback edge after the pre-roll, between the same edge of the two runs
+  tfb=$(predict_fb "$fine" "$code_low" "$code_high") || { echo "no matching feedback edges after the pre-roll" >&2; exit 1; }
 }
 
 # First reference edge with the feedback STEP_PS late; the source's 50 % point lies 10 ps after its start
@@ -330,24 +343,6 @@ fi
 # 5 ps ahead of the feedback edge that the measured pre-rolls predict for that code, so the search costs no extra
 # stage when its second code lands. The check's own record gives the error it started from.
 check_length=$((check_hold_cycles + check_cycles))
-
-# feedback edge after the pre-roll window at code $1, from pre-roll $2 (and $3), by the measured codes' edges
-predict_fb() {
-  local code=$1 a=$2 b=${3:-}
-  if [ -n "$b" ]; then
-    awk -v p=$preroll -v a="$a" -v b="$b" -v m="$code" '
-      FNR == 1 { file++ }
-      file == 1 { ta[FNR] = $1; if (!i && $1 > p) i = FNR }
-      file == 2 { tb[FNR] = $1 }
-      END { if (!i || !(i in tb) || (tb[i] - ta[i])^2 > 1e-18) exit 1; printf "%.6e", ta[i] + (m - a) / (b - a) * (tb[i] - ta[i]) }' \
-      "pre_$a/fb_edges.txt" "pre_$b/fb_edges.txt"
-  else
-    # every edge of the one measured code scaled by its frequency over that of the new code
-    awk -v p=$preroll -v ratio="$(awk -v f="$(cat "pre_$a/freq.txt")" -v k="$slope" -v d=$((code - a)) 'BEGIN { printf "%.9f", f / (f + k * d) }')" '
-      FNR == 1 { t1 = $1 } $1 > p { printf "%.6e", t1 + ($1 - t1) * ratio; found = 1; exit }
-      END { if (!found) exit 1 }' "pre_$a/fb_edges.txt"
-  fi
-}
 
 # the ten transistor cycles at code $1 with the feedback edge $2, in folder check_$1
 check_at() {

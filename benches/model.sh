@@ -139,7 +139,6 @@ END
 # The detector runs beside the band sweep below.
 spice detector.sp & detector_job=$!
 
-
 # DCO BANDS
 # Every fourth band and the top one, up at fine 0 and again at fine 1023, the two sweeps side by side from band 0.
 # The bands between are interpolated by the model. The two readings of a code are held to 2 % of its band as in the
