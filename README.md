@@ -51,7 +51,7 @@ The model bench stopped at ff in its operating sweep at 0.95 ns, during the walk
 
 The loop bench (*Loop bench*) runs the specification's two-run form at every corner, because the whole deck takes about two hours of CPU a corner: ten reference cycles on the whole transistor deck, started near lock with the feedback 5 ps late, and a settling run of 100 cycles from a 20 ps step with a behavioural oscillator and dividers fitted to the corner. It reads its preset from the loop deck itself, with pre-rolls of the whole deck, and starts the ten cycles beside the pre-roll of each new code. `make loop-full CORNER=tt` runs the whole deck instead.
 
-In the CI run above the loop locked at tt and at ss. At tt the preset was band 15 and fine 369, found by two pre-rolls from the sweep's fine 364 (216 ppm slow), and read 4000.077 MHz. The settling run locked with a largest edge error of 1.65 ps over its last 50 cycles and settled in 108 ns, and the ten transistor cycles showed 16 output periods in every feedback period with the error falling from 3.16 to -0.39 ps, at 8.82 mW. At ss (band 21, fine 645) the settling run locked with 3.76 ps and the transistor cycles went from 6.40 to 1.96 ps. At ff the second pre-roll stopped at 20.6 ns with a time step too small, so ff has no figure.
+In the CI run above the loop locked at tt and at ss (locked = 1 at both). At tt (bench loop, cpu_s = 2962 s of ngspice analysis over the pre-rolls, the ten cycles and the settling run) the preset was band 15 and fine 369, found by two pre-rolls from the sweep's fine 364 (216 ppm slow), and read 4000.077 MHz. The settling run locked with a largest edge error of 1.65 ps over its last 50 cycles (max_error_ps) and settled in 108 ns, and the ten transistor cycles showed 16 output periods in every feedback period with the error falling from 3.16 to -0.39 ps, at 8.82 mW. At ss (band 21, fine 645) the settling run locked with 3.76 ps and the transistor cycles went from 6.40 to 1.96 ps. At ff the second pre-roll stopped at 20.6 ns with a time step too small, so ff has no figure.
 
 The stops that kept the loop from locking came from ngspice's time stepping at the detector's reference edge: where the step grew to 5 ps while the detector's reference buffer switched, no smaller step converged. Four pulse sources on nodes of their own now place a time point every 2 ps around each reference edge. *Lock on transistors at tt* in doc/attempts keeps every run, and *Design failures* the causes.
 
