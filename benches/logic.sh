@@ -22,18 +22,20 @@ SIGNOFF_DIR=$dir "$root/benches/logic_reset.sh"
 }
 
 # Every figure exactly once, and every check line read.
-for name in checks failures outages searches lock_worst_us relock_worst_us refloss_periods refloss_drift_pct; do
+figures="checks failures outages searches lock_worst_us relock_worst_us refloss_periods refloss_drift_pct edge_starts
+  gear_ratio_worst handovers"
+for name in $figures; do
   found=$(grep -Ec "^$name = [0-9.]+$" "$dir/logic_bench.log" || true)
   [ "$found" -eq 1 ] || { echo "expected one $name line from the model, found $found" >&2; exit 1; }
 done
 lines=$(wc -l < "$dir/logic_bench.log")
 checks=$(awk '$1 == "checks" { print $3 }' "$dir/logic_bench.log")
 results=$(grep -Ec '^(PASS|FAIL) ' "$dir/logic_bench.log" || true)
-[ "$results" -eq "$checks" ] && [ "$lines" -eq $((checks + 8)) ] ||
+[ "$results" -eq "$checks" ] && [ "$lines" -eq $((checks + $(echo $figures | wc -w))) ] ||
   { echo "the model printed $results check lines for $checks checks in $lines lines" >&2; exit 1; }
 failed=$(grep -c '^FAIL ' "$dir/logic_bench.log" || true)
 [ "$failed" -eq "$(awk '$1 == "failures" { print $3 }' "$dir/logic_bench.log")" ] ||
   { echo "the failures figure does not match the FAIL lines" >&2; exit 1; }
 
 grep '^FAIL ' "$dir/logic_bench.log" | sed 's/^/# /' || true
-grep -E '^(checks|failures|outages|searches|lock_worst_us|relock_worst_us|refloss_periods|refloss_drift_pct) = ' "$dir/logic_bench.log"
+grep -E "^($(echo $figures | tr ' ' '|')) = " "$dir/logic_bench.log"

@@ -114,9 +114,17 @@ void Logic::configure(int ratio, const Gains& gains, const DcoCode& preset)
     writes_.emplace_back(address_control, 0);
 }
 
-void Logic::warm_start()
+// Without NDIV, so that a loop in lock sees no write of N before the warm bit.
+void Logic::store_warm(const Gains& gains, const DcoCode& preset)
 {
-    writes_.emplace_back(address_control, control_warm);
+    writes_.emplace_back(address_warm_gains, (gains.ki << 6) | gains.kp);
+    writes_.emplace_back(address_warm_coarse, preset.band);
+    writes_.emplace_back(address_warm_fine, preset.fine);
+}
+
+void Logic::warm_start(bool adapt)
+{
+    writes_.emplace_back(address_control, control_warm | (adapt ? control_adapt : 0));
 }
 
 void Logic::start_cold(int ratio, const TrimRegisters& trim)

@@ -72,7 +72,8 @@ public:
 
     // Register writes go out one a reference cycle, in order.
     void configure(int ratio, const Gains& gains, const DcoCode& preset);
-    void warm_start();
+    void store_warm(const Gains& gains, const DcoCode& preset);
+    void warm_start(bool adapt = false);
     void start_cold(int ratio, const TrimRegisters& trim);
     void write_ratio(int ratio);
     void recalibrate(bool adapt);

@@ -18,6 +18,13 @@ constexpr double hold_limit = 0.02;
 constexpr double dco_fault = 0.35;       // a DCO 35 % fast cannot reach 2.5 GHz from its lowest code
 constexpr int parked_band = 16;          // reset codes of flebo_ctrl
 constexpr int parked_fine = 512;
+constexpr double latency = 2.5;          // reference cycles from the sampling edge to the DAC, at most
+constexpr double warm_near = 0.003;      // inside the frequency check's 3 cycles in 32 N at every N
+constexpr double warm_far = 0.06;        // about 55 C of the ring's slope
+constexpr double ring_slope = 0.0011;    // per C at a fixed code, where the parameters give none
+constexpr double cold_c = -40.0;
+constexpr double hot_c = 125.0;
+constexpr int ramp_settle = 10000;       // reference periods in lock before the ramp, over two adaptation windows
 
 std::string fixed(double value, int decimals)
 {
@@ -28,11 +35,57 @@ std::string fixed(double value, int decimals)
     return text.str();
 }
 
+std::string percent(double share)
+{
+    return (share > 0 ? "+" : "") + fixed(share * 100, 1) + " %";
+}
+
 bool gate_must_be_closed(int state)
 {
     namespace s = sequencer_state;
     return state != s::track && state != s::hold && state != s::close;
 }
+
+bool running(int state)
+{
+    namespace s = sequencer_state;
+    return state == s::acquire || state == s::locking || state == s::track;
+}
+
+std::string state_name(int state)
+{
+    static const char* const names[] = {"settle", "close", "search", "trim", "check", "restart", "acquire", "locking",
+                                        "track", "hold", "fail", "override", "preset", "warm", "power down"};
+    return state >= 0 && state < 15 ? names[state] : "state " + std::to_string(state);
+}
+
+// KP/KI in reference cycles as pi_filter applies it: KP shifted left by the gear, KI by 0, 2, 4 or 5
+// bits and held to 32 times the geared KP. The proportional step is KP/8 LSB either side of the
+// integral and the integral step KI/2048 LSB, so the ratio is 256 KP/KI.
+double geared_ratio(const LogicStatus& status)
+{
+    static const int shifts[] = {0, 2, 4, 5};
+    const long kp = static_cast<long>(std::min(status.kp, 32)) << status.gear;
+    const long ki = std::min(static_cast<long>(status.ki) << shifts[status.gear & 3], 32 * kp);
+    return ki == 0 ? HUGE_VAL : 256.0 * kp / ki;
+}
+
+LoopSettings shifted(LoopSettings settings, double dco_offset)
+{
+    settings.dco.offset += dco_offset;
+    return settings;
+}
+
+// Band and first code at the first acquisition edge, against the table.
+struct FirstCode {
+    bool found = false;
+    DcoCode code;
+    double low = 0.0;    // Hz, the band's range in this run
+    double high = 0.0;
+    bool holds = false;
+    double error = 0.0;  // LSB from the table's code
+    LogicStatus status{};
+};
 
 // ONE RUN OF THE LOOP
 
@@ -42,11 +95,15 @@ class Scenario {
 public:
     Scenario(const Setup& setup, LogicBenchResult& result, const std::string& name, int ratio, double phase,
              double dco_offset = 0.0)
-        : setup_(setup), result_(result), name_(name), ratio_(ratio), period_(1.0 / setup.loop.reference.frequency)
+        : Scenario(setup, result, name, ratio, phase, shifted(setup.loop, dco_offset))
     {
-        LoopSettings settings = setup.loop;
-        settings.dco.offset += dco_offset;
-        offset_ = settings.dco.offset;
+    }
+
+    Scenario(const Setup& setup, LogicBenchResult& result, const std::string& name, int ratio, double phase,
+             const LoopSettings& settings)
+        : setup_(setup), result_(result), name_(name), ratio_(ratio), period_(1.0 / setup.loop.reference.frequency),
+          offset_(settings.dco.offset), supply_(settings.environment.supply)
+    {
         loop_ = std::make_unique<Loop>(settings, setup.table, ratio,
                                        ColdStart{trim_registers(setup.parameters), phase * period_, true}, 0.0, true);
         loop_->watch();
@@ -105,44 +162,57 @@ public:
         if (rise < 0.0)
             return;
         calibration("cold start");
+        gear_ratios("cold start", 0.0);
         frequency_after_lock("cold start", rise);
         check("cold start: gate open 64 periods after lock", outputs().en_gate, "");
         result_.lock_worst = std::max(result_.lock_worst, rise);
+    }
+
+    FirstCode first_code() const
+    {
+        namespace s = sequencer_state;
+        FirstCode first;
+        const auto& edges = loop_->watched().edges;
+        std::size_t k = edges.size();
+        while (k-- > 1)
+            if (edges[k].status.state == s::acquire && edges[k - 1].status.state == s::restart)
+                break;
+        if (k == 0 || k >= edges.size())
+            return first;
+        first.found = true;
+        first.code = code_at(edges[k].time);
+        first.status = edges[k].status;
+        const double target = ratio_ * setup_.loop.reference.frequency;
+        const double scale = 1 + offset_;
+        first.low = setup_.table.frequency(first.code.band, 0) * scale;
+        first.high = setup_.table.frequency(first.code.band, 1023) * scale;
+        first.holds = first.low <= target && target <= first.high;
+
+        double lo = 0.0, hi = 1023.0;
+        for (int step = 0; step < 40; ++step) {
+            const double mid = 0.5 * (lo + hi);
+            (setup_.table.frequency(first.code.band, mid) * scale < target ? lo : hi) = mid;
+        }
+        first.error = first.code.fine - 0.5 * (lo + hi);
+        return first;
     }
 
     // Band and first code against the table, and KP and KI against a double-precision trim, at the
     // first acquisition edge after the last gain measurement.
     void calibration(const std::string& label)
     {
-        namespace s = sequencer_state;
-        const auto& edges = loop_->watched().edges;
-        std::size_t first = edges.size();
-        for (std::size_t k = edges.size(); k-- > 1;)
-            if (edges[k].status.state == s::acquire && edges[k - 1].status.state == s::restart) {
-                first = k;
-                break;
-            }
-        if (first == edges.size()) {
+        const FirstCode first = first_code();
+        if (!first.found) {
             check(label + ": calibration reached acquisition", false, "no restart followed by acquisition");
             return;
         }
-        const DcoCode code = code_at(edges[first].time);
+        const DcoCode code = first.code;
         const double target = ratio_ * setup_.loop.reference.frequency;
         const double scale = 1 + offset_;
-        const double low = setup_.table.frequency(code.band, 0) * scale;
-        const double high = setup_.table.frequency(code.band, 1023) * scale;
-        const bool holds = low <= target && target <= high;
-        check(label + ": band holds the target", holds,
-              "band " + std::to_string(code.band) + ", " + fixed(low / 1e9, 4) + " to " + fixed(high / 1e9, 4) + " GHz");
-
-        double lo = 0.0, hi = 1023.0;
-        for (int step = 0; step < 40; ++step) {
-            const double mid = 0.5 * (lo + hi);
-            (setup_.table.frequency(code.band, mid) * scale < target ? lo : hi) = mid;
-        }
-        const double error = code.fine - 0.5 * (lo + hi);
-        check(label + ": first code within 32 LSB of the table's code", holds && std::fabs(error) <= 32,
-              "code " + std::to_string(code.fine) + ", " + fixed(error, 1) + " LSB off");
+        check(label + ": band holds the target", first.holds,
+              "band " + std::to_string(code.band) + ", " + fixed(first.low / 1e9, 4) + " to " + fixed(first.high / 1e9, 4) + " GHz");
+        check(label + ": first code within 32 LSB of the table's code", first.holds && std::fabs(first.error) <= 32,
+              "code " + std::to_string(code.fine) + ", " + fixed(first.error, 1) + " LSB off");
 
         const TrimRegisters trim = trim_registers(setup_.parameters);
         const double crossover = trim.crossover_khz * 1e3;
@@ -151,7 +221,7 @@ public:
         const double gain = (setup_.table.frequency(code.band, 896) - setup_.table.frequency(code.band, 128)) * scale / 768;
         const double step_hz = 2 * pi * target * crossover * std::sin(std::atan2(crossover, zero)) * sigma / std::sqrt(2 / pi);
         const double kp = 8 * step_hz / gain;
-        const LogicStatus status = edges[first].status;
+        const LogicStatus status = first.status;
         check(label + ": KP within 6 % and one cell of the double-precision trim", std::fabs(status.kp - kp) <= 0.06 * kp + 1,
               "KP " + std::to_string(status.kp) + " against " + fixed(kp, 2));
         const double ki = std::min(1023.0, status.kp * 256 * 2 * pi * zero / setup_.loop.reference.frequency);
@@ -311,6 +381,187 @@ public:
               "band " + std::to_string(code.band) + ", fine " + std::to_string(code.fine) + ", cells " + std::to_string(code.cells));
     }
 
+    // At the first edge of acquisition or tracking and at every change of gear, KP or KI there, from a
+    // time on. KP/KI must stay at least three times the latency in every gear.
+    void gear_ratios(const std::string& label, double since)
+    {
+        double worst[4] = {HUGE_VAL, HUGE_VAL, HUGE_VAL, HUGE_VAL};
+        int changes = 0;
+        LogicStatus previous{-1, -1, -1, -1};
+        for (const Watch::Edge& edge : loop_->watched().edges) {
+            if (edge.time < since)
+                continue;
+            const LogicStatus& status = edge.status;
+            if (running(status.state) && (!running(previous.state) || status.gear != previous.gear ||
+                                          status.kp != previous.kp || status.ki != previous.ki)) {
+                ++changes;
+                worst[status.gear & 3] = std::min(worst[status.gear & 3], geared_ratio(status));
+            }
+            previous = status;
+        }
+        bool held = changes > 0;
+        std::string detail;
+        for (int gear = 3; gear >= 0; --gear) {
+            result_.gear_ratio_worst = std::min(result_.gear_ratio_worst, worst[gear]);
+            held = held && worst[gear] >= 3 * latency;
+            detail += "gear " + std::to_string(gear) + " " +
+                      (worst[gear] == HUGE_VAL ? std::string("not used") : fixed(worst[gear], 1)) + ", ";
+        }
+        check(label + ": KP/KI of every gear at least 3 times the 2.5-cycle latency", held,
+              detail + "in cycles over " + std::to_string(changes) + " changes");
+    }
+
+    // Warm codes from the table for the DCO as it runs now, with the gains in use. Once the gate has
+    // closed, the DCO moves by the share given, as it would if the codes had been stored at another
+    // temperature. Codes inside the frequency check must go straight to the restart, and codes
+    // beyond it through a band search.
+    void warm_start(double shift, bool search_expected)
+    {
+        namespace s = sequencer_state;
+        const std::string label = shift == 0.0 ? std::string("warm start from the table's codes")
+                                                : "warm start from codes " + fixed(std::fabs(shift) * 100, 1) +
+                                                      " % " + (shift > 0 ? "fast" : "slow");
+        const double target = ratio_ * setup_.loop.reference.frequency;
+        check(label + ": starts in tracking", state() == s::track && outputs().locked, "");
+        loop_->logic().store_warm(loop_->gains(), setup_.table.preset(target / (1 + offset_)));
+        loop_->logic().warm_start(trim_registers(setup_.parameters).adapt);
+        const double asked = now();
+        const std::size_t edge_mark = loop_->watched().edges.size();
+
+        const bool closed = run_until([&] { return !outputs().en_gate && !outputs().locked; }, 16 * period_);
+        check(label + ": gate closes and lock flag drops", closed, "");
+        if (shift != 0.0) {
+            offset_ += shift;
+            loop_->shift_dco(offset_);
+        }
+        double rise = wait_lock(relock_limit - (now() - asked));
+        check(label + ": lock within 3 us", rise >= 0.0, rise < 0.0 ? "no lock" : fixed((rise - asked) / us, 3) + " us");
+        if (rise < 0.0)
+            rise = wait_lock(late_limit);
+
+        // PATH
+        std::string path;
+        int last = -1;
+        bool checked = false, searched = false, restarted = false;
+        const auto& edges = loop_->watched().edges;
+        for (std::size_t k = edge_mark; k < edges.size(); ++k) {
+            const int state = edges[k].status.state;
+            if (state == last)
+                continue;
+            path += (path.empty() ? "" : ", ") + state_name(state);
+            checked = checked || state == s::check;
+            searched = searched || (checked && state == s::search);
+            restarted = restarted || (checked && !searched && state == s::restart);
+            last = state;
+        }
+        if (search_expected)
+            check(label + ": band search after the frequency check", searched, path);
+        else
+            check(label + ": restart after the frequency check, no band search", restarted && !searched, path);
+        if (rise < 0.0)
+            return;
+
+        result_.relock_worst = std::max(result_.relock_worst, rise - asked);
+        if (searched)
+            calibration(label);
+        gear_ratios(label, asked);
+        frequency_after_lock(label, rise);
+        run_for(64 * period_);
+    }
+
+    // From the fail status, with the DCO still too fast for any band and the codes that the table gives
+    // without the fault: the warm start must go back to the fail status.
+    void failed_warm_start()
+    {
+        const std::string label = "warm start that cannot succeed";
+        const double target = ratio_ * setup_.loop.reference.frequency;
+        loop_->logic().store_warm(loop_->gains(), setup_.table.preset(target));
+        loop_->logic().warm_start(trim_registers(setup_.parameters).adapt);
+        const double asked = now();
+        const bool left = run_until([&] { return state() != sequencer_state::fail; }, 16 * period_);
+        check(label + ": leaves the fail status", left, left ? state_name(state()) : "");
+        expect_fail(label, asked);
+    }
+
+    // In lock at -40 C, then a linear ramp to 125 C and back, the temperature set at every reference
+    // period. The loop must follow in tracking across the bands by handover alone.
+    void temperature_ramp(double span)
+    {
+        namespace s = sequencer_state;
+        const std::string label = "ramp from -40 to 125 C and back";
+        const double rise = wait_lock(relock_limit + late_limit);
+        check("lock at -40 C", rise >= 0.0, rise < 0.0 ? "no lock within 23 us" : fixed(rise / us, 3) + " us");
+        if (rise < 0.0)
+            return;
+        run_for(ramp_settle * period_);
+        check(label + ": starts in tracking", state() == s::track && outputs().locked,
+              "band " + std::to_string(outputs().code.band) + ", KP " + std::to_string(loop_->gains().kp));
+
+        const Watch& watch = loop_->watched();
+        const std::size_t edge_mark = watch.edges.size();
+        const std::size_t flag_mark = watch.flags.size();
+        const std::size_t code_mark = watch.codes.size();
+        const double start = now();
+        const long steps = std::lround(span / period_);
+        for (long k = 1; k <= 2 * steps; ++k) {
+            const double share = static_cast<double>(k <= steps ? k : 2 * steps - k) / steps;
+            loop_->set_environment(cold_c + share * (hot_c - cold_c), supply_);
+            loop_->advance(start + k * period_);
+        }
+        const double end = now();
+
+        // LOCK AND STATE
+        double dropped = -1.0;
+        for (std::size_t k = flag_mark; k < watch.flags.size() && dropped < 0.0; ++k)
+            if (!watch.flags[k].locked)
+                dropped = watch.flags[k].time;
+        check(label + ": lock flag held", dropped < 0.0 && outputs().locked,
+              dropped < 0.0 ? "" : "down at " + fixed((dropped - start) / us, 1) + " us into the ramp");
+        int outside = 0, searches = 0, previous = s::track;
+        std::string first_outside;
+        for (std::size_t k = edge_mark; k < watch.edges.size(); ++k) {
+            const int state = watch.edges[k].status.state;
+            if (state != s::track && outside++ == 0)
+                first_outside = ", first " + state_name(state) + " at " + fixed((watch.edges[k].time - start) / us, 1) + " us";
+            if (state == s::search && previous != s::search)
+                ++searches;
+            previous = state;
+        }
+        check(label + ": tracking at every reference edge, no relock", outside == 0,
+              std::to_string(outside) + " edges out of tracking" + first_outside);
+        check(label + ": no band search", searches == 0, std::to_string(searches) + " searches");
+
+        // FREQUENCY
+        const double target = ratio_ * setup_.loop.reference.frequency;
+        const double drift = worst_drift(loop_->record().output, start, end, 32 * period_, target);
+        check(label + ": output within the lock detector's window of one cycle in 32 N", drift * 32 * ratio_ <= 1.0,
+              fixed(drift * 32 * ratio_, 3) + " cycles worst over 32 periods");
+
+        // HANDOVER
+        int band = code_at(start).band;
+        int changes = 0, jumps = 0, highest = band, lowest = band, hot_band = band;
+        const int first_band = band;
+        for (std::size_t k = code_mark; k < watch.codes.size(); ++k) {
+            const int next = watch.codes[k].code.band;
+            if (next == band)
+                continue;
+            ++changes;
+            if (std::abs(next - band) != 1 || state_at(watch.codes[k].time) != s::track)
+                ++jumps;
+            band = next;
+            highest = std::max(highest, band);
+            lowest = std::min(lowest, band);
+            if (watch.codes[k].time <= start + span * (1 + 1e-9))
+                hot_band = band;
+        }
+        result_.handovers += changes;
+        check(label + ": band moves by single steps in tracking across at least 3 bands",
+              jumps == 0 && highest - lowest >= 2,
+              "band " + std::to_string(first_band) + " to " + std::to_string(hot_band) + " and back to " +
+                  std::to_string(band) + ", " + std::to_string(changes) + " changes, " + std::to_string(jumps) + " not single steps in tracking");
+        gear_ratios(label, start);
+    }
+
     // GLOBAL CHECKS
 
     // Over the whole run: the gate is closed at every reference edge of a band search, gain measurement,
@@ -390,6 +641,17 @@ private:
         return code;
     }
 
+    int state_at(double t) const
+    {
+        int state = -1;
+        for (const Watch::Edge& edge : loop_->watched().edges) {
+            if (edge.time > t)
+                break;
+            state = edge.status.state;
+        }
+        return state;
+    }
+
     int ratio_at(double t) const
     {
         int ratio = ratio_;
@@ -406,7 +668,8 @@ private:
     std::string name_;
     int ratio_;
     double period_;
-    double offset_ = 0.0;
+    double offset_;
+    double supply_;
     std::unique_ptr<Loop> loop_;
 };
 
@@ -435,6 +698,99 @@ double worst_drift(const std::vector<double>& edges, double start, double end, d
     }
     return worst;
 }
+
+namespace {
+
+// TARGETS AT THE BAND EDGES
+
+// The table is scaled so that N f_ref lies a share away from one edge of one band, and each cold start
+// is judged at its first acquisition edge. The phase of the reference, and so of every counting
+// window, steps by a quarter of an output cycle at the target from one start to the next. A target
+// beyond the whole range must end in the fail status instead.
+void band_edges(const Setup& setup, LogicBenchResult& result, int ratio)
+{
+    namespace s = sequencer_state;
+    const double target = ratio * setup.loop.reference.frequency;
+    const DcoTable& table = setup.table;
+    const double shares[] = {-0.01, -0.005, -0.002, 0.0, 0.002, 0.005, 0.01};
+    const int phases = 4;
+
+    for (int band = table.lowest_band(); band <= table.highest_band(); ++band)
+        for (const int edge : {0, 1023}) {
+            const std::string name = "band edges at ratio " + std::to_string(ratio) + ", " +
+                                     (edge == 0 ? "bottom" : "top") + " of band " + std::to_string(band);
+            int starts = 0, wrong = 0, far = 0, beyond = 0, unfailed = 0, low_band = 99, high_band = -1;
+            double worst = 0.0;
+            std::string worst_at = "none", first_wrong, first_unfailed;
+            for (const double share : shares)
+                for (int step = 0; step < phases; ++step) {
+                    const double phase = std::fmod(step * (ratio + 1.0) / (phases * ratio), 1.0);
+                    const double scale = target / (table.frequency(band, edge) * (1 + share));
+                    const std::string where = percent(share) + " and phase " + fixed(phase, 3);
+                    bool reachable = false;
+                    for (int other = table.lowest_band(); other <= table.highest_band(); ++other)
+                        reachable = reachable || (table.frequency(other, 0) * scale <= target &&
+                                                  target <= table.frequency(other, 1023) * scale);
+
+                    LogicBenchResult scratch;
+                    Scenario scenario(setup, scratch, name, ratio, phase, scale - 1 - setup.loop.dco.offset);
+                    ++result.edge_starts;
+                    if (!reachable) {
+                        ++beyond;
+                        const bool failed = scenario.run_until([&] { return scenario.state() == s::fail; }, 40 * us);
+                        scenario.run_for(16 / setup.loop.reference.frequency);
+                        bool lock_seen = false;
+                        for (const Watch::Flags& entry : scenario.loop().watched().flags)
+                            lock_seen = lock_seen || entry.locked;
+                        const DcoCode code = scenario.outputs().code;
+                        const bool parked = code.band == parked_band && code.fine == parked_fine;
+                        if ((!failed || lock_seen || !parked) && unfailed++ == 0)
+                            first_unfailed = ", first at " + where + ": " + state_name(scenario.state()) +
+                                             (lock_seen ? ", lock raised" : "");
+                        continue;
+                    }
+
+                    ++starts;
+                    scenario.run_until([&] { return running(scenario.state()) || scenario.state() == s::fail; }, 40 * us);
+                    const FirstCode first = scenario.first_code();
+                    if (!first.found || !first.holds) {
+                        ++wrong;
+                        ++far;
+                        if (first_wrong.empty())
+                            first_wrong = ", first at " + where + ": " +
+                                          (first.found ? "band " + std::to_string(first.code.band) + ", " +
+                                                             fixed(first.low / 1e9, 4) + " to " + fixed(first.high / 1e9, 4) + " GHz"
+                                                       : state_name(scenario.state()) + " without acquisition");
+                        continue;
+                    }
+                    low_band = std::min(low_band, first.code.band);
+                    high_band = std::max(high_band, first.code.band);
+                    if (std::fabs(first.error) > 32)
+                        ++far;
+                    if (std::fabs(first.error) >= std::fabs(worst)) {
+                        worst = first.error;
+                        worst_at = where;
+                    }
+                }
+
+            const std::string count = " of " + std::to_string(starts) + " starts";
+            if (starts > 0) {
+                result.checks.push_back({name + ": band holds the target", wrong == 0,
+                                         wrong == 0 ? std::to_string(starts) + " starts, bands " + std::to_string(low_band) +
+                                                          " to " + std::to_string(high_band)
+                                                    : std::to_string(wrong) + count + " missed" + first_wrong});
+                result.checks.push_back({name + ": first code within 32 LSB of the table's code", far == 0,
+                                         std::to_string(far) + count + " beyond, worst " + fixed(worst, 1) +
+                                             " LSB at " + worst_at});
+            }
+            if (beyond > 0)
+                result.checks.push_back({name + ": fail status with the target beyond every band", unfailed == 0,
+                                         std::to_string(unfailed) + " of " + std::to_string(beyond) +
+                                             " starts without it" + first_unfailed});
+        }
+}
+
+}  // namespace
 
 int LogicBenchResult::failures() const
 {
@@ -469,8 +825,14 @@ LogicBenchResult logic_bench(const Setup& setup)
             if (scenario.outputs().locked)
                 scenario.outage(long_outage, 0);
             scenario.write_ratio(run.next_ratio);
-            if (run.fail_after)
+            scenario.warm_start(0.0, false);
+            scenario.warm_start(warm_near, false);
+            scenario.warm_start(-warm_far, true);
+            scenario.warm_start(warm_far, true);
+            if (run.fail_after) {
                 scenario.failed_recalibration();
+                scenario.failed_warm_start();
+            }
         }
         scenario.finish();
     }
@@ -527,6 +889,26 @@ LogicBenchResult logic_bench(const Setup& setup)
                        rise < 0.0 ? "no lock" : fixed((rise - back) / us, 3) + " us");
         if (rise >= 0.0)
             scenario.calibration("after the return");
+        scenario.finish();
+    }
+
+    // BAND EDGES
+    for (const int ratio : {10, 16})
+        band_edges(setup, result, ratio);
+
+    // TEMPERATURE RAMP IN LOCK
+    // The ring's slope of the architecture stands in while the parameters carry none.
+    const double ramp = setup.parameters.get("logic.ramp_us", 1000.0) * us;
+    if (!(ramp >= 10 * us))
+        throw ModelError("logic.ramp_us must be at least 10");
+    for (const int ratio : {10, 16}) {
+        LoopSettings settings = setup.loop;
+        if (settings.dco.temperature_slope == 0.0)
+            settings.dco.temperature_slope = ring_slope;
+        settings.environment.temperature = cold_c;
+        settings.environment.ramp = 0.0;
+        Scenario scenario(setup, result, "temperature ramp at ratio " + std::to_string(ratio), ratio, 0.4, settings);
+        scenario.temperature_ramp(ramp);
         scenario.finish();
     }
     return result;

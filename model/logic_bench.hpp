@@ -1,5 +1,6 @@
 #pragma once
 
+#include <cmath>
 #include <string>
 #include <vector>
 
@@ -9,8 +10,9 @@ namespace flebo::model {
 
 // SELF-CHECKING BENCH OF THE LOGIC
 
-// The logic closed around the model, from cold starts at N = 10, 13 and 16 through reference loss,
-// writes of N and calibrations that cannot succeed. Every check is kept, passed or not.
+// The logic closed around the model, from cold starts at N = 10 to 16 through reference loss, writes of
+// N, warm starts and calibrations that cannot succeed, then targets at every band edge and temperature
+// ramps in lock. Every check is kept, passed or not.
 struct BenchCheck {
     std::string name;
     bool passed;
@@ -22,9 +24,12 @@ struct LogicBenchResult {
     double refloss_periods = 0.0;  // worst, first missing reference edge to the flag with the codes frozen
     double refloss_drift = 0.0;    // worst |f/f_locked - 1| in windows of 8 periods while the reference is missing
     double lock_worst = 0.0;       // s, reset to the lock flag, among the cold starts that locked
-    double relock_worst = 0.0;     // s, return or write of N to the lock flag, among the relocks that came
+    double relock_worst = 0.0;     // s, return, write of N or warm start to the lock flag, among the relocks that came
     int outages = 0;               // reference losses while locked
     int searches = 0;              // band searches seen
+    int edge_starts = 0;           // cold starts with the target near a band edge
+    double gear_ratio_worst = HUGE_VAL;  // reference cycles, lowest geared KP/KI in acquisition and tracking
+    int handovers = 0;             // band changes under the temperature ramps
 
     int failures() const;
 };

@@ -297,6 +297,11 @@ void Loop::shift_dco(double fraction)
     dco_.set_offset(now_, fraction);
 }
 
+void Loop::set_environment(double temperature, double supply)
+{
+    dco_.set_environment(now_, temperature, supply);
+}
+
 // DCO, DIVIDER AND TAP
 
 void Loop::dco_edge(double t)

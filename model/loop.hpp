@@ -126,13 +126,15 @@ public:
 
     // HOOKS FOR THE LOGIC BENCH
     // Runs every event up to a time. Reference edges from first on, count of them, never come, and
-    // first must not lie before the next edge due. shift_dco moves the whole table from now on.
+    // first must not lie before the next edge due. shift_dco moves the whole table from now on, and
+    // set_environment sets the temperature and supply from now on, over the table's slopes.
     void advance(double until);
     double now() const { return now_; }
     long next_reference() const { return reference_index_; }
     double ideal_reference(long k) const { return ideal_edge(k); }
     void drop_reference(long first, int count);
     void shift_dco(double fraction);
+    void set_environment(double temperature, double supply);
     void watch() { watching_ = true; }
     const Watch& watched() const { return watch_; }
     Logic& logic() { return logic_; }

@@ -245,6 +245,9 @@ void run(const Options& options, const Setup& setup)
         figure("relock_worst_us", result.relock_worst * 1e6, 3);
         figure("refloss_periods", result.refloss_periods, 3);
         figure("refloss_drift_pct", result.refloss_drift * 100, 4);
+        figure("edge_starts", result.edge_starts, 0);
+        figure("gear_ratio_worst", result.gear_ratio_worst, 2);
+        figure("handovers", result.handovers, 0);
     }
 
     if (command == "cpu" || all)

@@ -112,6 +112,7 @@ module sequencer #(
   logic        check_waiting;
   logic        balanced_before;  // the last balance window was balanced too
   logic [1:0]  one_sided_before; // one-sided windows just before this one
+  logic        window_stale;     // a handover fell in the balance window under way
 
   assign state_code = state;
 
@@ -193,7 +194,9 @@ module sequencer #(
   // window is not enough, because a loop slewing through zero phase gives one
   // on its way past. Tracking never gears up, because random jitter alone
   // gives one-sided windows there. A handover in tracking starts from gear 2
-  // to absorb the error of the band step.
+  // to absorb the error of the band step, and the count of balanced windows
+  // starts again after it. The window that the handover falls in is mostly
+  // the balance from before the step, so it counts for nothing.
   logic gear_down;
   logic gear_up;
 
@@ -231,6 +234,7 @@ module sequencer #(
       check_waiting    <= 1'b0;
       balanced_before  <= 1'b0;
       one_sided_before <= '0;
+      window_stale     <= 1'b0;
       gear             <= '0;
       search_start  <= 1'b0;
       trim_start    <= 1'b0;
@@ -247,16 +251,19 @@ module sequencer #(
       timer        <= (timer == '1) ? timer : timer + 11'd1;
 
       if (window_end) begin
-        balanced_before  <= balanced && !gear_down;
+        balanced_before  <= balanced && !gear_down && !window_stale;
         one_sided_before <= (!one_sided || gear_up) ? 2'd0
                             : (one_sided_before == 2'd3) ? one_sided_before : one_sided_before + 2'd1;
+        window_stale     <= 1'b0;
       end
-      if (gear_down)
+      if (state == TRACK && handover) begin
+        balanced_before <= 1'b0;
+        window_stale    <= !window_end;
+        gear            <= (gear < 2'd2) ? 2'd2 : gear;
+      end else if (gear_down)
         gear <= gear - 2'd1;
       else if (gear_up)
         gear <= gear + 2'd1;
-      else if (state == TRACK && handover && gear < 2'd2)
-        gear <= 2'd2;
 
       if (go_close) begin
         state       <= CLOSE;
@@ -380,6 +387,7 @@ module sequencer #(
           RESTART: begin
             balanced_before  <= 1'b0;
             one_sided_before <= '0;
+            window_stale     <= 1'b0;
             if (timer >= 11'd1) begin
               state <= ACQUIRE;
               gear  <= 2'd3;

@@ -648,6 +648,19 @@ void logic_bench_cases()
         dco.set_offset(100 * 300e-12, -0.1);
         check.near("frequency share after a second move", dco.frequency(200 * 300e-12) / before, 0.9, 1e-9);
     });
+
+    test("DCO: a temperature moves the whole table by its slope", [](Check& check) {
+        Parameters parameters = typical();
+        parameters.set("noise.on", 0);
+        const DcoTable table(parameters);
+        Dco dco(table, dco_settings(parameters), 1);
+        dco.set_code(0.0, table.preset(3e9));
+        const double before = dco.frequency(0.0);
+        dco.set_environment(0.0, -40.0, 0.7);
+        check.near("share at -40 C", dco.frequency(100 * 300e-12) / before, 1 - 65 * 0.0011, 1e-9);
+        dco.set_environment(100 * 300e-12, 125.0, 0.7);
+        check.near("share at 125 C", dco.frequency(200 * 300e-12) / before, 1 + 100 * 0.0011, 1e-9);
+    });
 }
 
 }  // namespace

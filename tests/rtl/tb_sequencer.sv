@@ -158,6 +158,17 @@ module tb_sequencer;
     cycles(15);
   endtask
 
+  task automatic window_and_handover();
+    window_end = 1'b1;
+    balanced   = 1'b1;
+    handover   = 1'b1;
+    cycles(1);
+    window_end = 1'b0;
+    balanced   = 1'b0;
+    handover   = 1'b0;
+    cycles(15);
+  endtask
+
   task automatic answer_check(input int got);
     @(posedge count_start);
     cycles(33);
@@ -270,11 +281,23 @@ module tb_sequencer;
     check("no gear up in tracking", int'(gear), 0);
 
     // HANDOVER
+    window(1'b1, 1'b0);
     pulse_handover();
     cycles(1);
     check("handover: gear 2", int'(gear), 2);
     check("no adaptation above gear 0", int'(adapt), 0);
-    repeat (4) window(1'b1, 1'b0);
+    window(1'b1, 1'b0);
+    check("handover: the window under way counts for nothing", int'(gear), 2);
+    window(1'b1, 1'b0);
+    check("handover: one balanced window keeps gear 2", int'(gear), 2);
+    window(1'b1, 1'b0);
+    check("handover: two balanced windows take gear 1", int'(gear), 1);
+    window(1'b1, 1'b0);
+    window_and_handover();
+    check("handover on a gear-down window: gear 2", int'(gear), 2);
+    repeat (2) window(1'b1, 1'b0);
+    check("handover on a window end: two more windows take gear 1", int'(gear), 1);
+    repeat (2) window(1'b1, 1'b0);
     check("back to gear 0", int'(gear), 0);
 
     // REFERENCE LOSS AND RETURN

@@ -82,7 +82,7 @@ The dither samples frac on the tap clock with a single flop and no synchroniser.
 
 The bank carries KP cells in every gear and the rest of a geared proportional step goes into the code word. The word also sits half the whole step under the integral, so the DAC swings by KP/8 LSB (times the gear's factor) either side of the integral and the calibrated first code holds without correction. KI is held to at most KP_total × 32, so KP/KI never falls below 8 cycles whatever the registers hold. Acquisition starts in gear 3. Two balanced 16-cycle windows in a row (4 to 12 decisions up) take the loop down a gear, and three one-sided windows in a row take it up again while it is still acquiring. One balanced window is not enough, because a loop slewing through zero phase gives one on its way past. Tracking never gears up, because random jitter alone gives one-sided windows there.
 
-When the integral reaches the top eighth of the fine range (896) the filter steps coarse up by one and takes the band step off the integral on the same edge. The bottom eighth (128) does the reverse. Landing lies at least 128 LSB from the other end, which is the hysteresis. A handover puts the loop in gear 2, which absorbs the error of the band step estimate within a few tens of cycles.
+When the integral reaches the top eighth of the fine range (896) the filter steps coarse up by one and takes the band step off the integral on the same edge. The bottom eighth (128) does the reverse. Landing lies at least 128 LSB from the other end, which is the hysteresis. A handover puts the loop in gear 2, which absorbs the error of the band step estimate within a few tens of cycles. The count of balanced windows starts again at the handover, and the balance window that the handover falls in counts for nothing, because most of it comes from before the step. Gear 2 therefore lasts at least two whole balance windows (32 cycles) after a handover. A handover on the same edge as a gear-down still leaves gear 2.
 
 ## Lock, watchdog and gate
 
@@ -179,36 +179,64 @@ Each ratio from 10 to 16 starts cold from reset at its own reference phase, and 
 
 - eight reference outages of 16 periods, whose first missing edge steps through eight positions against the tap, then one of 2500 periods (10 us)
 - a write of N to another ratio (16 to 10, 15 to 11, 14 to 12, 13 to 16, 12 to 14, 11 to 13, 10 to 15)
-- at 16 only, after the write to 10, a recalibration during which the DCO moves 35 % fast once the gate has closed, so that no band reaches 2.5 GHz
+- four warm starts at the new ratio, each from the table's band and fine code for N f_ref with the gains in use. The first keeps the DCO as it is. For the other three the DCO moves by +0.3 %, -6 % and +6 % once the gate has closed, as it would if the codes had been stored at another temperature (6 % is about 55 C of the ring's slope). The frequency check takes 0.3 % at every N and rejects 6 %.
+- at 16 only, after the write to 10, a recalibration during which the DCO moves 35 % fast once the gate has closed, so that no band reaches 2.5 GHz, and then a warm start from that fail status with the DCO still 35 % fast
 
 Three more runs follow: a cold start at N = 10 with the DCO 35 % fast from reset, the reference held low for 12 us from reset and then started, and an outage of 16 periods inside the band search of a cold start at N = 13.
 
+Band edges are swept at N = 10 and 16. For the bottom (fine 0) and the top (fine 1023) of each of the 32 bands, the whole table is scaled so that N f_ref lies -1, -0.5, -0.2, 0, +0.2, +0.5 or +1 % from that edge. Each of these targets starts cold at four reference phases, which step the counting windows by a quarter of an output cycle at the target (phase k (N + 1)/(4 N) of a period, k = 0 to 3). That gives 3584 cold starts, each judged at its first acquisition edge. The scales run from 0.47 to 2.0, far beyond the 0.79 to 1.24 of tt that the corners give, because every edge is swept.
+
+Two temperature ramps close the bench, at N = 10 and 16. Each starts cold at -40 C, stays in lock for 10000 periods (40 us), and then ramps linearly to 125 C in 1 ms and back to -40 C in 1 ms, with the temperature set at every reference period. The parameter file carries no temperature slope, so the ramp uses the ring's 0.11 % a degree (*FLEBO architecture*, Analog blocks), which moves the DCO by 19.5 % over the range. The loop then has to cross about five bands each way by handover.
+
 | Check | Rule |
 |---|---|
-| lock | lock flag within 3 us of reset, of the first reference edge after an outage, or of a write of N |
+| lock | lock flag within 3 us of reset, of the first reference edge after an outage, of a write of N, or of a warm start |
 | calibration | the chosen band holds N f_ref, the first code lies within 32 LSB of the code that the model's table gives, KP lies within 6 % and one cell of a double-precision trim from the table's gain, KI sets the zero with the KP applied |
 | frequency | mean output over 64 periods after lock within one cycle in 32 N of N f_ref |
 | reference loss | no_reference and freeze within 4 periods of the first missing edge, lock flag down from then to the return, gate held open, output within 2 % of N f_ref in every window of 8 periods, codes unchanged from the first missing edge until the sequencer leaves its hold |
-| calibration that cannot succeed | fail status and flag, lock flag never raised, gate closed, codes parked at band 16 and fine code 512 |
+| warm start | starts in tracking, gate closed and lock flag down, then the frequency check and the restart without a band search for codes within the check, or a band search after the check for codes beyond it, with calibration and frequency as above |
+| calibration that cannot succeed | fail status and flag, lock flag never raised, gate closed, codes parked at band 16 and fine code 512; a warm start from the fail status must leave it and come back to it in the same way |
+| gears | after every cold start and warm start, and through each ramp, KP/KI of the gear in use at least 7.5 reference cycles (three times the latency of 2.5 cycles), at the first edge of acquisition or tracking and at every change of gear, KP or KI |
+| band edges | for each edge and N, every chosen band holds N f_ref and every first code lies within 32 LSB of the table's code; a target beyond every band must end in the fail status, with the lock flag never raised and the codes parked |
+| temperature ramp | lock flag held, tracking at every reference edge, no band search, output within one cycle in 32 N of N f_ref in every window of 32 periods, every band change a single step in tracking, at least three bands crossed, and the gear rule above |
 | no reference from reset | no_reference within 0.2 us, fail from the start-up timeout, gate and lock flag down, lock within 3 us once the reference starts, fail cleared in lock |
 | gate | closed at every reference edge of every band search and gain measurement, and of every other state but tracking, hold and the closing itself; while open, every reference period of output within 2 % of the frequency locked before it opened |
 
-The bench prints failures (failed checks), refloss_periods (worst time from the first missing edge to the flag, with the codes frozen) and refloss_drift_pct (worst window of the held output against N f_ref). A failed check stays in the count. The results below come from `signoff sim signoff/flebo.toml logic --out /tmp/runs/trim-logic` on the shared datapath of the gain trim, and from run /tmp/runs/logic-bench-tt1 on the first datapath:
+The geared KP/KI is read from STATUS and GAINS with the gear rule of the filter. The proportional step is KP_g/8 LSB either side of the integral and the integral step KI_g/2048 LSB, so KP/KI in reference cycles is 256 KP_g/KI_g, with KP_g = KP shifted left by the gear and KI_g = KI shifted left by 0, 2, 4 or 5 bits and held to 32 KP_g.
 
-| Figure | Shared datapath | First datapath | Row |
-|---|---|---|---|
-| checks, failed | 590, 2 | 590, 2 | logic_bench, at most 0 |
-| reference outages in lock, band searches | 63, 21 | 63, 21 | |
-| flag after the first missing edge, worst | 3.70 periods, at N = 10 | 3.80 periods, at N = 10 | reference_loss_flag, at most 4 |
-| held output against N f_ref, worst | 0.118 %, at N = 13 in the 10 us outage | 0.129 %, at N = 16 in the 10 us outage | reference_loss_hold, at most 2 % |
-| slowest cold start that locked, slowest relock | 3.52 us, 2.81 us | 3.40 us, 2.75 us | |
-| reset test, unknown output bits | 0 | 0 | logic_reset, at most 0 |
+The bench prints failures (failed checks), refloss_periods (worst time from the first missing edge to the flag, with the codes frozen), refloss_drift_pct (worst window of the held output against N f_ref), edge_starts, gear_ratio_worst (lowest geared KP/KI seen, in cycles) and handovers (band changes under the ramps). A failed check stays in the count. The results below come from `signoff sim signoff/flebo.toml logic --out /tmp/logicbench/logic2`, on the model with the typical parameters:
 
-The two failed checks are lock times in both. On the shared datapath the cold starts at N = 16 and 14 raised the lock flag after 3.13 and 3.52 us, and on the first one those at N = 16 and 12 after 3.14 and 3.40 us. The DCO's noise in these parameters (17.4 ps of jitter at 4 GHz in the model bench) makes the balanced windows that gear the loop down rare, as the model bench's lock_time row shows. Every reference-loss, gate and calibration check passed.
+| Figure | Result | Row |
+|---|---|---|
+| checks, failed | 1108, 41 | logic_bench, at most 0 |
+| reference outages in lock, band searches | 63, 39 | |
+| flag after the first missing edge, worst | 3.70 periods, at N = 10 | reference_loss_flag, at most 4 |
+| held output against N f_ref, worst | 0.118 %, at N = 13 in the 10 us outage | reference_loss_hold, at most 2 % |
+| slowest cold start that locked, slowest relock | 3.52 us, 3.93 us | |
+| cold starts at band edges | 3584 | |
+| lowest KP/KI of a gear | 8.26 cycles | |
+| band changes under the two ramps | 19 | |
+| reset test, unknown output bits | 0 | logic_reset, at most 0 |
 
-The shared datapath ends each trim one cycle sooner, and from then on every event meets the model's noise at another point, so the lock times move. A scratch copy whose done waits that one cycle gave a bench log identical line for line to that of the first datapath, 590 checks and every figure.
+| Failed checks | Count | Cause |
+|---|---|---|
+| cold starts at N = 16 and 14, lock after 3.13 and 3.52 us | 2 | the DCO's noise, as before |
+| warm start at N = 11 from codes 6 % fast, relock through the band search after 3.93 us | 1 | the same noise; the relock is a band search and acquisition like a cold start |
+| first code more than 32 LSB from the table's code | 35 | one count of the 64-cycle gain windows in the narrow upper bands, at N = 10 in bands 14 to 31 and at N = 16 in bands 29 to 31 |
+| top of band 31 with the target on the top code, band holds the target (N = 10 and 16) | 2 | the first code lands past 1023 by its own error, and with no band above, the logic sets the fail status |
+| ramp at N = 10, output within one cycle in 32 N | 1 | the band step error at the handovers, 4.03 cycles at worst |
 
-On the first datapath we also ran the same bench by hand with other noise seeds, and with the DCO's noise cut by 12 dB. These are scratch runs and no row reads them. Seeds 2 to 5 failed 2 to 5 checks each, every one a cold start or a relock after a write of N that took over 3 us, with flags at 3.61 to 3.80 periods and holds within 0.151 %. With both noise coefficients cut by 12 dB (white 5.673e3 rad^2 Hz, flicker 3.151e9 rad^2 Hz^2), seeds 1 to 3 passed all 590 checks, with cold starts within 2.76 us and relocks within 2.63 us.
+Every reference-loss, gate, warm-start path, gear and fail-status check passed, and so did every band choice below the top code of band 31. The band edge sweep sets the first code within 32 LSB in every band at N = 16 up to band 28 and at N = 10 up to band 13. The first-code error grows as the fine range narrows, since one count moves the code by 768 LSB over the count difference of the two gain windows. At N = 16 the fine range of band 30 spans about 2.3 % and one count is 0.1 %, which is 43 LSB, and the worst error read 41 LSB. The bands that miss at N = 16 lie at scales of 0.75 to 0.78, at and just beyond the 0.79 of the ss corner, so a part at ss can start up to about 40 LSB from its code. The misses at N = 10 lie at scales of 0.47 to 0.68, which no corner reaches.
+
+The ramps crossed bands 4 to 1 and back to 3 at N = 10, and 18 to 11 and back to 18 at N = 16, without a relock. At N = 10 the output left the lock window after handovers, by up to 4.03 cycles in a 32-period window. The band step comes from bands 4 and 5 during calibration at -40 C, where the table's band 5 is interpolated between the measured bands 4 and 8. The step between the measured bands 3 and 4 is about 540 LSB at the handover's code, and the handover moved the integral by about 465 LSB, so the loop landed about 0.8 % slow. It slipped cycles against the reference until the integral caught up, and the lock detector, which drops lock only after two windows more than four cycles off, held the flag.
+
+Three scratch runs of the same bench, which no row reads, bear on the ramps:
+
+- Before the fix to the gear count at a handover (*Design failures*, Logic), run /tmp/logicbench/run1 lost lock at N = 16 1693 us into the ramp and read 4.34 cycles at N = 10. That run also had two faults of the bench itself, since mended.
+- With both DCO noise coefficients 12 dB lower (white 5.673e3 rad^2 Hz, flicker 3.151e9 rad^2 Hz^2, run /tmp/logicbench/scratch-lownoise), N = 10 lost lock at its first handover from band 4 to band 3, 86 us into the ramp, and relocked through a band search. Adaptation had taken KP down to 6 in the quieter loop, so gear 2 had a proportional step of 3 LSB against a landing error of about 75 LSB, and the loop grew into a relay oscillation. N = 16 held lock with 1.47 cycles at worst. Both cold-start lock times and the warm start then passed, and 30 band-edge checks failed.
+- A copy of the bench with the temperature held at -40 C (run /tmp/logicbench/scratch-flat-cold) lost lock at N = 16 after 667 us with no handover at all, so the DCO's noise alone can end lock in tracking at N = 16. The loss in run /tmp/logicbench/run1 came the same way, between handovers. There the runs of equal decisions grew from 10 to 25 cycles to over 150 within about 1 us, with KP at the 32 cells of the bank and KI at 247. Beyond about 66 cycles (512 KP/KI) a run moves the integral further than the whole proportional swing, and the loop ended in 16 one-sided windows. The N = 16 ramp above held lock, but that pass rests on the noise seed.
+
+On the first datapath of the gain trim, before these cases were added, we also ran the 590-check bench by hand with other noise seeds, and with the DCO's noise cut by 12 dB. These are scratch runs and no row reads them. Seeds 2 to 5 failed 2 to 5 checks each, every one a cold start or a relock after a write of N that took over 3 us, with flags at 3.61 to 3.80 periods and holds within 0.151 %. With both noise coefficients cut by 12 dB (white 5.673e3 rad^2 Hz, flicker 3.151e9 rad^2 Hz^2), seeds 1 to 3 passed all 590 checks, with cold starts within 2.76 us and relocks within 2.63 us. That bench gave 590 checks and 2 failures on both datapaths (runs /tmp/runs/trim-logic and /tmp/runs/logic-bench-tt1), the cold starts at N = 16 and 14 on the shared datapath.
 
 ### Planted faults
 

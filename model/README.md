@@ -94,7 +94,7 @@ Figures are printed as `name = number`. Exit status 0 means every figure was mea
 | `ramp` | `ramp_fine_min`, `ramp_fine_max`, `ramp_band_min`, `ramp_band_max`, `ramp_max_error_ps` |
 | `loss` | `loss_drift_pct`, `loss_windows` |
 | `cpu` | `cpu_s_per_us` |
-| `logic` | a PASS or FAIL line for every check of the logic bench, then `checks`, `failures`, `outages`, `searches`, `lock_worst_us`, `relock_worst_us`, `refloss_periods`, `refloss_drift_pct` |
+| `logic` | a PASS or FAIL line for every check of the logic bench, then `checks`, `failures`, `outages`, `searches`, `lock_worst_us`, `relock_worst_us`, `refloss_periods`, `refloss_drift_pct`, `edge_starts`, `gear_ratio_worst`, `handovers` |
 | `all` | step, bandwidth at N = 10, 13 and 16, jitter, spur, settle and cpu |
 
 `--ratio` gives the ratios (bandwidth defaults to 10, 13 and 16, settle to 10 to 16, jitter and spur to 16), `--tones` the modulation frequencies in MHz (0.5 to 20 MHz in ten steps by default) and `--phases` the start phases of the settle run (16). `--trace` adds `step_error_ps` for every edge of the step run.
@@ -108,7 +108,7 @@ Figures are printed as `name = number`. Exit status 0 means every figure was mea
 - **Lock time.** Each case starts cold from reset with the noise on, and the logic calibrates itself. The reference phase is spread over one period, and the time runs from reset to the first reference edge that finds the flag up. A case that has not locked within `settle.max_cycles` counts as failed.
 - **Warm start.** Noiseless, over every ratio and start errors spread evenly from -T/2 to T/2, each applied once the lock flag has been up for `loop.settle_cycles`. A case has settled when every edge error stays within `settle.band_ps` for `settle.hold` edges, and the time is counted from the reference move.
 - **CPU time.** Processor time of one noisy run of `cpu.us`, warm start included, over its length in microseconds.
-- **Logic bench.** Cold starts from reset with the noise on, one run for each ratio and a few special runs, each case following the last on the same loop. doc/logic.md lists the cases and their rules. The bench drives the loop through hooks that no other command uses: it advances the loop to a given time, drops any run of reference edges from the next one due onwards (the reference then stays low), moves the whole DCO table by a share during a run, writes N and the recalibration bit, and watches STATUS and GAINS at every reference edge and every change of en_gate, locked, fail, no_reference and the held code (band, fine code and cells). The flag delay counts reference periods from the time that the first missing edge would have come to the first record with no_reference raised. The hold drift is the largest |f/(N f_ref) - 1| over windows of eight periods from that edge to the return, each frequency taken from the first and last output edge inside its window. `logic.outages` (8) sets the short outages per ratio and `logic.long_outage` (2500) the length of the long one in periods. A failed check is printed and counted, and never stops the run.
+- **Logic bench.** Cold starts from reset with the noise on, one run for each ratio and a few special runs, each case following the last on the same loop. doc/logic.md lists the cases and their rules. The bench drives the loop through hooks that no other command uses: it advances the loop to a given time, drops any run of reference edges from the next one due onwards (the reference then stays low), moves the whole DCO table by a share during a run, sets the temperature during a run, writes N, the warm registers, the warm bit and the recalibration bit, and watches STATUS and GAINS at every reference edge and every change of en_gate, locked, fail, no_reference and the held code (band, fine code and cells). The flag delay counts reference periods from the time that the first missing edge would have come to the first record with no_reference raised. The hold drift is the largest |f/(N f_ref) - 1| over windows of eight periods from that edge to the return, each frequency taken from the first and last output edge inside its window. `logic.outages` (8) sets the short outages per ratio, `logic.long_outage` (2500) the length of the long one in periods and `logic.ramp_us` (1000) each half of the temperature ramp. The ramp uses `dco.temp_slope_per_c`, or 0.11 % a degree when the file gives 0. A failed check is printed and counted, and never stops the run.
 
 ## Tests
 
