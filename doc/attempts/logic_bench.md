@@ -12,4 +12,4 @@ The row asks the self-checking logic bench on the model to fail no check. The be
 
 - The cold starts and the warm start fail from the DCO's noise, which is 12 dB above its target in these parameters. With that noise 12 dB lower they pass (scratch run /tmp/logicbench/scratch-lownoise).
 - The first-code misses come from the resolution of the 64-cycle gain windows where the fine range is narrow. At N = 16 they start at band 29, at the ss corner's scale. They need longer gain windows or a wider fine range in the upper bands.
-- The handover at N = 10 lands about 0.8 % off, because one band step, measured upward from the calibrated band, serves every handover. With the quieter DCO it loses lock there. A band step measured in the direction of each handover would remove most of it.
+- The handover at N = 10 lands about 0.8 % off, because one band step, measured upward from the calibrated band into the model's interpolated band 5, serves every handover. With the quieter DCO it loses lock there. Measured bands in the ramp's range would show whether the header has the error too.
