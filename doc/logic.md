@@ -184,7 +184,7 @@ Each ratio from 10 to 16 starts cold from reset at its own reference phase, and 
 
 Three more runs follow: a cold start at N = 10 with the DCO 35 % fast from reset, the reference held low for 12 us from reset and then started, and an outage of 16 periods inside the band search of a cold start at N = 13.
 
-Band edges are swept at N = 10 and 16. For the bottom (fine 0) and the top (fine 1023) of each of the 32 bands, the whole table is scaled so that N f_ref lies -1, -0.5, -0.2, 0, +0.2, +0.5 or +1 % from that edge. Each of these targets starts cold at four reference phases, which step the counting windows by a quarter of an output cycle at the target (phase k (N + 1)/(4 N) of a period, k = 0 to 3). That gives 3584 cold starts, each judged at its first acquisition edge. The scales run from 0.47 to 2.0, far beyond the 0.79 to 1.24 of tt that the corners give, because every edge is swept.
+Band edges are swept at N = 10 and 16. For the bottom (fine 0) and the top (fine 1023) of each of the 32 bands, the whole table is scaled so that N f_ref lies -1, -0.5, -0.2, 0, +0.2, +0.5 or +1 % from that edge. Each of these targets starts cold at four reference phases, which step the counting windows by a quarter of an output cycle at the target (phase k (N + 1)/(4 N) of a period, k = 0 to 3). That gives 3584 cold starts, each judged at its first acquisition edge. The scales run from about 0.46 to 2.0, far beyond the 0.79 to 1.24 of tt that the corners give, because every edge is swept.
 
 Two temperature ramps close the bench, at N = 10 and 16. Each starts cold at -40 C, stays in lock for 10000 periods (40 us), and then ramps linearly to 125 C in 1 ms and back to -40 C in 1 ms, with the temperature set at every reference period. The parameter file carries no temperature slope, so the ramp uses the ring's 0.11 % a degree (*FLEBO architecture*, Analog blocks), which moves the DCO by 19.5 % over the range. The loop then has to cross about five bands each way by handover.
 
@@ -226,9 +226,9 @@ The bench prints failures (failed checks), refloss_periods (worst time from the 
 | top of band 31 with the target on the top code, band holds the target (N = 10 and 16) | 2 | the first code lands past 1023 by its own error, and with no band above, the logic sets the fail status |
 | ramp at N = 10, output within one cycle in 32 N | 1 | the band step error at the handovers, 4.03 cycles at worst |
 
-Every reference-loss, gate, warm-start path, gear and fail-status check passed, and so did every band choice below the top code of band 31. The band edge sweep sets the first code within 32 LSB in every band at N = 16 up to band 28 and at N = 10 up to band 13. The first-code error grows as the fine range narrows, since one count moves the code by 768 LSB over the count difference of the two gain windows. At N = 16 the fine range of band 30 spans about 2.3 % and one count is 0.1 %, which is 43 LSB, and the worst error read 41 LSB. The bands that miss at N = 16 lie at scales of 0.75 to 0.78, at and just beyond the 0.79 of the ss corner, so a part at ss can start up to about 40 LSB from its code. The misses at N = 10 lie at scales of 0.47 to 0.68, which no corner reaches.
+Every reference-loss, gate, warm-start path, gear and fail-status check passed, and so did every band choice below the top code of band 31. The band edge sweep sets the first code within 32 LSB in every band at N = 16 up to band 28 and at N = 10 up to band 13. The first-code error grows as the fine range narrows, since one count moves the code by 768 LSB over the count difference of the two gain windows. At N = 16 the fine range of band 30 spans about 2.3 % and one count is 0.1 %, which is 43 LSB, and the worst error read 41 LSB. The bands that miss at N = 16 lie at scales of 0.75 to 0.78, at and just beyond the 0.79 of the ss corner, so a part at ss can start up to about 40 LSB from its code. The misses at N = 10 lie at scales of 0.46 to 0.68, which no corner reaches.
 
-The ramps crossed bands 4 to 1 and back to 3 at N = 10, and 18 to 11 and back to 18 at N = 16, without a relock. At N = 10 the output left the lock window after handovers, by up to 4.03 cycles in a 32-period window. The band step comes from bands 4 and 5 during calibration at -40 C, where the table's band 5 is interpolated between the measured bands 4 and 8. The step between the measured bands 3 and 4 is about 540 LSB at the handover's code, and the handover moved the integral by about 465 LSB, so the loop landed about 0.8 % slow. Between the measured bands 15 and 16 the step reads 536 LSB, close to that of bands 3 and 4, while the table's log-frequency interpolation gives about 480 LSB between bands 4 and 5. The error may therefore come from the table's interpolated bands rather than from the header, whose equal coarse and fine cells should give one step in LSB everywhere. It slipped cycles against the reference until the integral caught up, and the lock detector, which drops lock only after two windows more than four cycles off, held the flag.
+The ramps crossed bands 4 to 1 and back to 3 at N = 10, and 18 to 11 and back to 18 at N = 16, without a relock. At N = 10 the output left the lock window after handovers, by up to 4.03 cycles in a 32-period window. The band step comes from bands 4 and 5 during calibration at -40 C, where the table's band 5 is interpolated between the measured bands 4 and 8. The step between the measured bands 3 and 4 is about 540 LSB at the handover's code, and the handover moved the integral by about 465 LSB, so the loop landed about 0.8 % slow. It slipped cycles against the reference until the integral caught up, and the lock detector, which drops lock only after two windows more than four cycles off, held the flag. Between the measured bands 15 and 16 the step reads 536 LSB, close to that of bands 3 and 4, while the table's log-frequency interpolation gives about 480 LSB between bands 4 and 5. The error may therefore come from the table's interpolated bands rather than from the header, whose equal coarse and fine cells should give one step in LSB everywhere.
 
 Three scratch runs of the same bench, which no row reads, bear on the ramps:
 
