@@ -81,7 +81,7 @@ Each entry gives what failed, its cause and the fix. Runs are schematic simulati
 - **Gear 2 after a band handover lasted one balance window.** The sequencer put the loop in gear 2 at a handover but kept the balance flag of the window before, so the first balanced window after the step took it to gear 1. In the logic bench's temperature ramp at N = 10 (run /tmp/logicbench/run1) gear 2 lasted 11 cycles after the handover from band 3 to band 2, and the loop then spent about 8 us slipping cycles in gear 1 with the output up to 4.3 cycles off in a 32-period window. The count of balanced windows now starts again at a handover, the window that the handover falls in counts for nothing, and a handover on the same edge as a gear-down still sets gear 2. tb_sequencer checks all three. With the fix the N = 10 ramp still read 4.03 cycles (run /tmp/logicbench/logic2), because the band step itself is off (below).
 - **The handover lands about 0.8 % off at N = 10 (logic bench on the model, open).** The band step is measured once, between the calibrated band and the next one up, and used for every handover in both directions. In the ramp at N = 10 the step came from bands 4 and 5 at -40 C, where the model's band 5 is interpolated between the measured bands 4 and 8, and the handover moved the integral by about 465 LSB where the measured bands 3 and 4 need about 540 (run /tmp/logicbench/logic2). With the DCO's noise at the typical parameters the loop held lock but left the lock window for a few microseconds. With both noise coefficients 12 dB lower, adaptation had taken KP down to 6, and the loop lost lock at that handover and relocked through a band search (scratch run /tmp/logicbench/scratch-lownoise). Not fixed. The measured pairs of bands 3 and 4 and of 15 and 16 both give about 540 LSB, so the interpolated band 5 rather than the header may set the error, and a table with the bands of the ramp measured would tell. If the header shows it too, a band step measured in the direction of the handover would remove most of the error.
 - **Lock lost in tracking at N = 16 with the DCO's noise alone (logic bench on the model, open).** With the temperature held at -40 C, N = 16 lost lock after 667 us with no handover (scratch run /tmp/logicbench/scratch-flat-cold). Runs of equal decisions grew beyond 512 KP/KI, about 66 cycles with KP held at the 32 cells of the bank, where the integral outruns the proportional path. The noise is 12 dB above its target in these parameters, as for the cold starts above.
-- **First codes up to 65 LSB off in the narrow upper bands (logic bench on the model, open).** The band edge sweep missed the 32 LSB rule in 35 of 128 band edges: at N = 10 in bands 14 to 31 and at N = 16 in bands 29 to 31 (run /tmp/logicbench/logic2). One count of a 64-cycle gain window moves the first code by 768 LSB over the count difference, which is 43 LSB at N = 16 in band 30, where the fine range spans about 2.3 %. The N = 16 misses lie at table scales of 0.75 to 0.78, at and just beyond the ss corner's 0.79. Longer gain windows would halve the error at the cost of 128 cycles of the lock time.
+- **First codes up to 65 LSB off in the narrow upper bands (logic bench on the model, open).** The band edge sweep missed the 32 LSB rule in 35 of 128 band edges: at N = 10 in bands 14 to 31 and at N = 16 in bands 29 to 31 (run /tmp/logicbench/logic2). One count of a 64-cycle gain window moves the first code by 768 LSB over the count difference, which is 43 LSB at N = 16 in band 30, where the fine range spans about 2.3 %. The N = 16 misses lie at table scales of 0.74 to 0.79, at and just beyond the ss corner's 0.79. Longer gain windows would halve the error at the cost of 128 cycles of the lock time.
 - **A target on the top code of band 31 ends in the fail status (logic bench on the model, open).** With N f_ref exactly on the top code of the highest band, the interpolated first code lands past 1023 by its own error in 4 of 16 starts at each of N = 10 and 16, and with no band above, the logic gives up. The range rows keep every target well inside the range at every corner, so this only shows in the sweep.
 - **Icarus printed sorry notes on the shared multiplier.** The operand select read slices of the product register inside always_comb. The slices are now continuous assigns.
 - **A cancelled trim handed its window to the next one (tb_gain_trim).** The testbench's counter was still counting the cancelled window when the next trim started, so that trim took an early count, and its done came 4 cycles after the reference's. The testbench now lets the window run out before it starts again.

@@ -226,7 +226,7 @@ The bench prints failures (failed checks), refloss_periods (worst time from the 
 | top of band 31 with the target on the top code, band holds the target (N = 10 and 16) | 2 | the first code lands past 1023 by its own error, and with no band above, the logic sets the fail status |
 | ramp at N = 10, output within one cycle in 32 N | 1 | the band step error at the handovers, 4.03 cycles at worst |
 
-Every reference-loss, gate, warm-start path, gear and fail-status check passed, and so did every band choice below the top code of band 31. The band edge sweep sets the first code within 32 LSB in every band at N = 16 up to band 28 and at N = 10 up to band 13. The first-code error grows as the fine range narrows, since one count moves the code by 768 LSB over the count difference of the two gain windows. At N = 16 the fine range of band 30 spans about 2.3 % and one count is 0.1 %, which is 43 LSB, and the worst error read 41 LSB. The bands that miss at N = 16 lie at scales of 0.75 to 0.78, at and just beyond the 0.79 of the ss corner, so a part at ss can start up to about 40 LSB from its code. The misses at N = 10 lie at scales of 0.46 to 0.68, which no corner reaches.
+Every reference-loss, gate, warm-start path, gear and fail-status check passed, and so did every band choice below the top code of band 31. The band edge sweep sets the first code within 32 LSB in every band at N = 16 up to band 28 and at N = 10 up to band 13. The first-code error grows as the fine range narrows, since one count moves the code by 768 LSB over the count difference of the two gain windows. At N = 16 the fine range of band 30 spans about 2.3 % and one count is 0.1 %, which is 43 LSB, and the worst error read 41 LSB. The bands that miss at N = 16 lie at scales of 0.74 to 0.79, at and just beyond the 0.79 of the ss corner, so a part at ss can start up to about 40 LSB from its code. The misses at N = 10 lie at scales of 0.47 to 0.63, which no corner reaches.
 
 The ramps crossed bands 4 to 1 and back to 3 at N = 10, and 18 to 11 and back to 18 at N = 16, without a relock. At N = 10 the output left the lock window after handovers, by up to 4.03 cycles in a 32-period window. The band step comes from bands 4 and 5 during calibration at -40 C, where the table's band 5 is interpolated between the measured bands 4 and 8. The step between the measured bands 3 and 4 is about 540 LSB at the handover's code, and the handover moved the integral by about 465 LSB, so the loop landed about 0.8 % slow. It slipped cycles against the reference until the integral caught up, and the lock detector, which drops lock only after two windows more than four cycles off, held the flag. Between the measured bands 15 and 16 the step reads 536 LSB, close to that of bands 3 and 4, while the table's log-frequency interpolation gives about 480 LSB between bands 4 and 5. The error may therefore come from the table's interpolated bands rather than from the header, whose equal coarse and fine cells should give one step in LSB everywhere.
 
