@@ -215,6 +215,20 @@ read -r top_band f0 f512 f1023 <<< "$(awk '$1 == "point" { f[$4, $5] = $6 * 1e9;
   }' operating.txt)"
 [ -n "$top_band" ] || { echo "no operating band for N = 16" >&2; exit 1; }
 
+# TEMPERATURE AND SUPPLY SLOPES
+# The code of N = 16 read alone at the corner, 20 C towards the middle of the range and 5 % below the supply, each
+# from the signoff header with one line changed. The three run beside the header runs below.
+temp=$SIGNOFF_TEMP
+temp_shifted=$(awk -v t="$temp" 'BEGIN { print (t > 42.5) ? t - 20 : t + 20 }')
+vdd_low=$(awk -v v="$vdd" 'BEGIN { printf "%.4f", 0.95 * v }')
+sed "s/^\.temp .*/.temp $temp_shifted/" "$SIGNOFF_HEADER" > header_temp.spice
+sed "s/^\.param vdd=.*/.param vdd=$vdd_low/" "$SIGNOFF_HEADER" > header_vdd.spice
+grep -q "^\.temp $temp_shifted\$" header_temp.spice && grep -q "^\.param vdd=$vdd_low\$" header_vdd.spice ||
+  { echo "the signoff header has no .temp or .param vdd line to change" >&2; exit 1; }
+"$sweep" --step $step --agree 1e6 slope_base 20e-9 10e-9 "$top_band:512" > slope_base.txt & base_job=$!
+SIGNOFF_HEADER=$PWD/header_temp.spice "$sweep" --step $step --agree 1e6 slope_temp 20e-9 10e-9 "$top_band:512" > slope_temp.txt & temp_job=$!
+SIGNOFF_HEADER=$PWD/header_vdd.spice SIGNOFF_VDD=$vdd_low "$sweep" --step $step --agree 1e6 slope_vdd 20e-9 10e-9 "$top_band:512" > slope_vdd.txt & vdd_job=$!
+
 # HEADER
 # The dco_dac bench's header and ring-like load, at the band of N = 16: the fine range and one proportional cell from
 # operating points, the current noise into vddr from .noise, and the settling of the proportional bank's 32 cells
@@ -282,6 +296,14 @@ echo "header_tau_ps = \$&tau"
 END
 } > header.sp
 spice header.sp
+for job in "$base_job" "$temp_job" "$vdd_job"; do wait "$job" || exit 1; done
+reading() { awk '$1 == "point" { print $6 * 1e9 }' "$1" | tail -1; }
+read -r temp_slope vdd_slope <<< "$(awk -v b="$(reading slope_base.txt)" -v t="$(reading slope_temp.txt)" \
+  -v u="$(reading slope_vdd.txt)" -v t0="$temp" -v t1="$temp_shifted" -v v0="$vdd" -v v1="$vdd_low" 'BEGIN {
+    if (b <= 0 || t <= 0 || u <= 0) { print "a slope run read no frequency" > "/dev/stderr"; exit 1 }
+    printf "%.6e %.6e\n", (t / b - 1) / (t1 - t0), (u / b - 1) / (v1 - v0)
+  }')"
+[ -n "$vdd_slope" ] || { echo "no temperature or supply slope" >&2; exit 1; }
 lsb_a=$(awk '$1 == "lsb_a" && $2 == "=" { print $3 }' header.log)
 cell_lsb=$(figure header_cell_lsb header.log)
 tau_ps=$(figure header_tau_ps header.log)
@@ -311,9 +333,8 @@ read -r white flicker <<< "$(awk -v low="$f0" -v high="$f1023" -v lsb="$lsb_a" '
   echo "dco.table_cells = 0"
   echo "dco.table_temp_c = $SIGNOFF_TEMP"
   echo "dco.table_vdd = $vdd"
-  echo "# no ramp runs here, so the slopes are not read into any figure"
-  echo "dco.temp_slope_per_c = 0"
-  echo "dco.vdd_slope_per_v = 0"
+  echo "dco.temp_slope_per_c = $temp_slope"
+  echo "dco.vdd_slope_per_v = $vdd_slope"
   echo "dco.pn_carrier_hz = $f512"
   echo "dco.pn_white_rad2hz = $white"
   echo "dco.pn_flicker_rad2hz2 = $flicker"
@@ -360,8 +381,32 @@ awk 'NF == 4 && $2 == "spur_dbc" { if (n == 0 || $4 > worst) { worst = $4; at = 
     printf "spur_dbc = %s\nspur_floor_dbc = %s\nspur_offset_shift_ps = %s\n", worst, floor[at], at
   }' spur.txt >> model.txt
 
+# TEMPERATURE AND SUPPLY RAMPS
+# In lock at N = 10 and 16, the temperature runs over -40 to 125 C and back and the supply over 0.735 to 0.665 V
+# and back, each in 2 ms, with the slopes above taken as linear from the corner. The loop must follow by band
+# handovers alone: the lock flag never falls and no band search starts.
+for ratio in 10 16; do
+  for ramp in "env.temp_c=-40 env.temp_end_c=125" "env.temp_c=125 env.temp_end_c=-40" \
+    "env.vdd=0.735 env.vdd_end=0.665" "env.vdd=0.665 env.vdd_end=0.735"; do
+    # shellcheck disable=SC2086
+    run_model ramp --ratio "$ratio" $ramp env.ramp_us=2000 | sed "s/^/$ratio ${ramp// /,} /"
+  done
+done > ramp.txt
+awk 'NF == 5 && $4 == "=" { v[$3] = $5; n[$3]++
+    if ($3 == "ramp_lock_drops" || $3 == "ramp_searches") relocks += $5
+    if ($3 == "ramp_handovers" && (h == "" || $5 < h)) h = $5
+    if ($3 == "ramp_window_cycles" && $5 > w) w = $5
+    if ($3 == "ramp_max_error_ps" && $5 > e) e = $5 }
+  END {
+    if (n["ramp_lock_drops"] != 8 || n["ramp_searches"] != 8 || n["ramp_handovers"] != 8 || n["ramp_window_cycles"] != 8) {
+      print "the ramp runs gave " n["ramp_lock_drops"] + 0 " of 8 results" > "/dev/stderr"; exit 1 }
+    printf "ramp_relocks = %d\nramp_handovers_min = %d\nramp_window_cycles = %.4f\nramp_max_error_ps = %.3f\n", relocks, h, w, e
+  }' ramp.txt >> model.txt
+
 # FIGURES
 echo "operating_band = $top_band"
+echo "temp_slope_per_c = $temp_slope"
+echo "vdd_slope_per_v = $vdd_slope"
 echo "operating_ghz = $(awk -v f="$f512" 'BEGIN { printf "%.5f", f * 1e-9 }')"
 echo "header_cell_lsb = $cell_lsb"
 echo "header_tau_ps = $tau_ps"

@@ -223,6 +223,10 @@ void run(const Options& options, const Setup& setup)
             figure("ramp_band_min", result.band_min, 0);
             figure("ramp_band_max", result.band_max, 0);
             figure("ramp_max_error_ps", result.max_error * 1e12, 3);
+            figure("ramp_lock_drops", result.lock_drops, 0);
+            figure("ramp_searches", result.searches, 0);
+            figure("ramp_handovers", result.handovers, 0);
+            figure("ramp_window_cycles", result.window_cycles, 4);
         }
 
     if (command == "loss")

@@ -330,29 +330,54 @@ LockTimes lock_times(const Setup& setup, const std::vector<int>& ratios, int pha
 }
 
 // TEMPERATURE AND SUPPLY RAMP
+// The loop runs with its noise, because the gain adaptation drives KP to its floor in a noiseless
+// loop and the handover's landing error then takes hundreds of cycles to work off.
 
 Ramp ramp(const Setup& setup, int ratio)
 {
+    namespace state = sequencer_state;
     const double span = setup.loop.environment.ramp;
     if (!(span > 0.0))
         throw ModelError("a ramp run needs env.ramp_us");
     const int settle = count_of(setup.parameters, "ramp.settle_cycles", 2000);
     const int cycles = settle + static_cast<int>(std::ceil(span * setup.loop.reference.frequency));
     const Start start = prepare(setup, ratio);
-    const std::unique_ptr<Loop> loop = start_loop(setup, quiet(setup.loop), start, 0.0, false);
+    const std::unique_ptr<Loop> loop = start_loop(setup, setup.loop, start, 0.0, false);
+    loop->watch();
     loop->run(cycles);
     const Record& record = loop->record();
     const measure::EdgeErrors errors = loop_errors(record, loop->reference_period());
 
-    Ramp result{1 << 30, -1, 1 << 30, -1, 0.0};
+    Ramp result{1 << 30, -1, 1 << 30, -1, 0.0, 0, 0, 0, 0.0};
     for (std::size_t k = 0; k < record.fine.size(); ++k) {
         result.fine_min = std::min(result.fine_min, record.fine[k]);
         result.fine_max = std::max(result.fine_max, record.fine[k]);
         result.band_min = std::min(result.band_min, record.band[k]);
         result.band_max = std::max(result.band_max, record.band[k]);
+        if (k > 0 && record.band[k] != record.band[k - 1])
+            ++result.handovers;
     }
     for (std::size_t k = static_cast<std::size_t>(settle); k < errors.error.size(); ++k)
         result.max_error = std::max(result.max_error, std::fabs(errors.error[k]));
+
+    // LOCK HELD
+    // A window of 32 reference periods counts the output cycles as the lock detector does, so the
+    // drift of the edge error across it, times the output frequency, is the count's error.
+    const Watch& watch = loop->watched();
+    bool was_locked = false;
+    for (const Watch::Flags& entry : watch.flags) {
+        if (entry.time < record.closed)
+            continue;
+        if (was_locked && !entry.locked)
+            ++result.lock_drops;
+        was_locked = entry.locked;
+    }
+    for (const Watch::Edge& edge : watch.edges)
+        if (edge.time >= record.closed && (edge.status.state == state::search || edge.status.state == state::trim))
+            ++result.searches;
+    const double output = ratio * setup.loop.reference.frequency;
+    for (std::size_t k = 0; k + 32 < errors.error.size(); ++k)
+        result.window_cycles = std::max(result.window_cycles, std::fabs(errors.error[k + 32] - errors.error[k]) * output);
     return result;
 }
 

@@ -114,7 +114,11 @@ struct Ramp {
     int fine_max;
     int band_min;
     int band_max;
-    double max_error;  // s, after the first settling
+    double max_error;      // s, after the first settling
+    int lock_drops;        // falls of the lock flag once the loop has closed
+    int searches;          // reference edges in band search or gain measurement once closed
+    int handovers;         // band changes in tracking
+    double window_cycles;  // worst output-cycle error in a 32-period window, the lock detector's
 };
 
 Ramp ramp(const Setup& setup, int ratio);
