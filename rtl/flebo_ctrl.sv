@@ -178,6 +178,7 @@ module flebo_ctrl #(
   logic [1:0]  trim_result;
   logic [9:0]  first_code;
   logic        load, load_gains, run, handover_enable, adapt, lock_enable;
+  logic [1:0]  landing;
   logic [4:0]  load_coarse;
   logic [9:0]  load_fine;
   logic        window_end, balanced, one_sided, lock_found, lock_lost, handover;
@@ -228,6 +229,7 @@ module flebo_ctrl #(
     .load_gains,
     .run,
     .gear,
+    .landing,
     .handover_enable,
     .adapt,
     .lock_enable,
@@ -340,6 +342,7 @@ module flebo_ctrl #(
     .load_fine,
     .up,
     .gear,
+    .landing,
     .kp,
     .ki,
     .handover_enable,

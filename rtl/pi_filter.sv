@@ -12,10 +12,11 @@ module pi_filter #(
   input  logic [9:0]  load_fine,
   input  logic        up,               // feedback late: raise the frequency
   input  logic [1:0]  gear,             // 0 in tracking, 3 at the start of acquisition
+  input  logic [1:0]  landing,          // fixed landing gains after a handover, 2 then 1
   input  logic [5:0]  kp,               // proportional cells of 1/4 fine LSB, at most 32
   input  logic [9:0]  ki,               // integral steps of 1/2048 fine LSB
   input  logic        handover_enable,
-  input  logic [9:0]  band_step,        // fine LSB, 128 to 768
+  input  logic [9:0]  band_step,        // fine LSB, 128 to 768, taken on every load
   output logic        handover,         // pulse
   output logic [4:0]  coarse,
   output logic [9:0]  fine,
@@ -35,6 +36,18 @@ module pi_filter #(
 
   localparam logic [9:0] HANDOVER_HIGH = 10'd896;   // an eighth of the range from either end
   localparam logic [9:0] HANDOVER_LOW  = 10'd128;
+  localparam logic [9:0] STEP_MINIMUM  = 10'd128;
+  localparam logic [9:0] STEP_MAXIMUM  = 10'd768;
+
+  // The landing gains do not scale with the trimmed KP. The error they must
+  // absorb is the band step's, up to about 100 fine LSB, however far the
+  // adaptation has taken KP. The first pair takes up the step within tens of
+  // cycles, and the second brings the ripple of the integral down to a few
+  // LSB, which the smallest gear 2 can take without a slew.
+  localparam logic [9:0]  LANDING_KP_FIRST  = 10'd512;    // cells, 64 LSB either side
+  localparam logic [14:0] LANDING_KI_FIRST  = 15'd8192;   // 4 LSB a cycle
+  localparam logic [9:0]  LANDING_KP_SECOND = 10'd128;    // 16 LSB either side
+  localparam logic [14:0] LANDING_KI_SECOND = 15'd1024;   // 1/2 LSB a cycle
 
   function automatic logic [WIDTH-1:0] saturate(input logic signed [SUM_WIDTH-1:0] value);
     if (value < 0)
@@ -62,13 +75,14 @@ module pi_filter #(
   // at most 1/8 of the proportional step, so KP/KI never falls below
   // 8 cycles, over three times the 2.5-cycle latency.
   logic [5:0]  kp_bank;
-  logic [8:0]  kp_total;
+  logic [9:0]  kp_geared;
+  logic [9:0]  kp_total;
   logic [14:0] ki_geared;
   logic [14:0] ki_limit;
   logic [14:0] ki_total;
 
-  assign kp_bank  = (kp > 6'd32) ? 6'd32 : kp;
-  assign kp_total = 9'(kp_bank) << gear;
+  assign kp_bank   = (kp > 6'd32) ? 6'd32 : kp;
+  assign kp_geared = 10'(kp_bank) << gear;
 
   always_comb begin
     case (gear)
@@ -79,8 +93,24 @@ module pi_filter #(
     endcase
   end
 
-  assign ki_limit = 15'(kp_total) << 5;
-  assign ki_total = (ki_geared > ki_limit) ? ki_limit : ki_geared;
+  assign ki_limit = 15'(kp_geared) << 5;
+
+  always_comb begin
+    case (landing)
+      2'd0: begin
+        kp_total = kp_geared;
+        ki_total = (ki_geared > ki_limit) ? ki_limit : ki_geared;
+      end
+      2'd1: begin
+        kp_total = LANDING_KP_SECOND;
+        ki_total = LANDING_KI_SECOND;
+      end
+      default: begin
+        kp_total = LANDING_KP_FIRST;
+        ki_total = LANDING_KI_FIRST;
+      end
+    endcase
+  end
 
   // PATHS
   // The bank carries KP cells while up. In a higher gear the rest of the
@@ -104,15 +134,20 @@ module pi_filter #(
   logic                        step_down;
 
   assign integral_step = up ? signed'(23'(ki_total)) : -signed'(23'(ki_total));
-  assign word_step     = (up ? signed'(23'(kp_total - 9'(kp_bank)) << 9) : '0) - signed'(23'(kp_total) << 8);
+  assign word_step     = (up ? signed'(23'(kp_total - 10'(kp_bank)) << 9) : '0) - signed'(23'(kp_total) << 8);
   assign integral_next = saturate(signed'({2'b00, integral}) + integral_step);
 
   // BAND HANDOVER
-  // Coarse moves one band and the integral moves by the measured band step
-  // on the same edge, so the loop only sees the error of that estimate.
-  assign band_move = signed'({2'd0, band_step, 11'd0});
+  // Coarse moves one band and the integral moves by the band step on the
+  // same edge, so the loop only sees the error of that estimate. Each
+  // direction keeps its own step, because the two start from opposite ends
+  // of the fine curve.
+  logic [9:0] step_rise;
+  logic [9:0] step_fall;
+
   assign step_up   = handover_enable && integral_next[20:11] >= HANDOVER_HIGH && coarse_stage != 5'd31;
   assign step_down = handover_enable && integral_next[20:11] < HANDOVER_LOW && coarse_stage != 5'd0;
+  assign band_move = signed'({2'd0, step_up ? step_rise : step_fall, 11'd0});
 
   logic signed [SUM_WIDTH-1:0] move;
 
@@ -120,6 +155,58 @@ module pi_filter #(
   assign integral_moved = saturate(signed'({2'b00, integral_next}) + move);
 
   assign word_next = saturate(signed'({2'b00, integral_moved}) + word_step);
+
+  // BAND STEP LEARNING
+  // The calibrated step is measured once, in one band and with a coarse
+  // count, and the steps differ from band to band. After each handover the
+  // integral is read again once the loop has spent LEARN_CYCLES in gear 0,
+  // and the distance it has really moved replaces that direction's step.
+  // A reading outside the calibration's own limits is dropped.
+  localparam int LEARN_CYCLES = 256;
+
+  logic               learning;
+  logic               learning_rise;
+  logic [7:0]         learn_count;
+  logic [9:0]         code_before;     // integral code on the handover edge
+  logic signed [10:0] moved;
+  logic               moved_valid;
+
+  assign moved       = learning_rise ? signed'({1'b0, code_before}) - signed'({1'b0, integral[20:11]})
+                                     : signed'({1'b0, integral[20:11]}) - signed'({1'b0, code_before});
+  assign moved_valid = moved >= signed'({1'b0, STEP_MINIMUM}) && moved <= signed'({1'b0, STEP_MAXIMUM});
+
+  always_ff @(posedge clk_ref or negedge rst_n) begin
+    if (!rst_n) begin
+      step_rise     <= '0;
+      step_fall     <= '0;
+      learning      <= 1'b0;
+      learning_rise <= 1'b0;
+      learn_count   <= '0;
+      code_before   <= '0;
+    end else if (!hold) begin
+      if (load) begin
+        step_rise <= band_step;
+        step_fall <= band_step;
+        learning  <= 1'b0;
+      end else if (!run) begin
+        learning <= 1'b0;
+      end else if (step_up || step_down) begin
+        learning      <= 1'b1;
+        learning_rise <= step_up;
+        learn_count   <= '0;
+        code_before   <= integral_next[20:11];
+      end else if (learning && gear == 2'd0 && landing == 2'd0) begin
+        learn_count <= learn_count + 8'd1;
+        if (learn_count == 8'(LEARN_CYCLES - 1)) begin
+          learning <= 1'b0;
+          if (moved_valid && learning_rise)
+            step_rise <= moved[9:0];
+          else if (moved_valid)
+            step_fall <= moved[9:0];
+        end
+      end
+    end
+  end
 
   // FIRST STAGE
   // up is taken on the first rising edge after the detector's retiming flop

@@ -7,7 +7,8 @@ module sequencer #(
   parameter int         CHECK_TOLERANCE = 3,      // output cycles in a 32-cycle window
   parameter int         ACQUIRE_LIMIT   = 1024,
   parameter int         LOCK_LIMIT      = 512,
-  parameter int         ATTEMPTS        = 2       // calibrations before the fail status
+  parameter int         ATTEMPTS        = 2,      // calibrations before the fail status
+  parameter int         LANDING_CYCLES  = 64      // least time in each pair of landing gains
 ) (
   input  logic        clk_ref,
   input  logic        rst_n,
@@ -56,6 +57,7 @@ module sequencer #(
   output logic        load_gains,
   output logic        run,
   output logic [1:0]  gear,
+  output logic [1:0]  landing,
   output logic        handover_enable,
   output logic        adapt,
   output logic        lock_enable,
@@ -112,6 +114,7 @@ module sequencer #(
   logic        check_waiting;
   logic        balanced_before;  // the last balance window was balanced too
   logic [1:0]  one_sided_before; // one-sided windows just before this one
+  logic [1:0]  landing_stage;    // landing gains left since the last handover
 
   assign state_code = state;
 
@@ -130,6 +133,7 @@ module sequencer #(
   assign run             = state == ACQUIRE || state == LOCKING || state == TRACK;
   assign lock_enable     = run;
   assign handover_enable = state == TRACK && band_step_valid;
+  assign landing         = (state == TRACK) ? landing_stage : 2'd0;
   assign adapt           = state == TRACK && adapt_enable && gear == 2'd0;
   assign cancel          = state != SEARCH && state != TRIM;
 
@@ -192,14 +196,20 @@ module sequencer #(
   // one-sided windows in a row one gear up while acquiring. One balanced
   // window is not enough, because a loop slewing through zero phase gives one
   // on its way past. Tracking never gears up, because random jitter alone
-  // gives one-sided windows there. A handover in tracking starts from gear 2
-  // to absorb the error of the band step.
+  // gives one-sided windows there.
+  //
+  // A handover in tracking lands with the filter's two pairs of fixed landing
+  // gains, which absorb the error of the band step without a long slew. Each
+  // pair holds for LANDING_CYCLES and until two fresh balanced windows, and
+  // gear 2 follows. Windows from before the handover never count.
   logic gear_down;
   logic gear_up;
+  logic landing_end;
 
-  assign gear_down = run && balanced && balanced_before && gear != 2'd0;
-  assign gear_up   = (state == ACQUIRE || state == LOCKING) && one_sided && one_sided_before >= 2'd2
-                     && gear != 2'd3;
+  assign gear_down   = run && balanced && balanced_before && gear != 2'd0 && landing == 2'd0;
+  assign gear_up     = (state == ACQUIRE || state == LOCKING) && one_sided && one_sided_before >= 2'd2
+                       && gear != 2'd3;
+  assign landing_end = landing != 2'd0 && balanced && balanced_before && timer >= 11'(LANDING_CYCLES);
 
   // FAILED ATTEMPT
   // Another band search, or the fail status with the codes parked at the
@@ -232,6 +242,7 @@ module sequencer #(
       balanced_before  <= 1'b0;
       one_sided_before <= '0;
       gear             <= '0;
+      landing_stage    <= '0;
       search_start  <= 1'b0;
       trim_start    <= 1'b0;
       trim_band     <= '0;
@@ -247,7 +258,7 @@ module sequencer #(
       timer        <= (timer == '1) ? timer : timer + 11'd1;
 
       if (window_end) begin
-        balanced_before  <= balanced && !gear_down;
+        balanced_before  <= balanced && !gear_down && !landing_end;
         one_sided_before <= (!one_sided || gear_up) ? 2'd0
                             : (one_sided_before == 2'd3) ? one_sided_before : one_sided_before + 2'd1;
       end
@@ -255,8 +266,20 @@ module sequencer #(
         gear <= gear - 2'd1;
       else if (gear_up)
         gear <= gear + 2'd1;
-      else if (state == TRACK && handover && gear < 2'd2)
-        gear <= 2'd2;
+
+      // HANDOVER LANDING
+      if (state != TRACK) begin
+        landing_stage <= '0;
+      end else if (landing_end) begin
+        landing_stage <= landing_stage - 2'd1;
+        timer         <= '0;
+      end
+      if (state == TRACK && handover) begin
+        landing_stage   <= 2'd2;
+        gear            <= 2'd2;
+        timer           <= '0;
+        balanced_before <= 1'b0;
+      end
 
       if (go_close) begin
         state       <= CLOSE;

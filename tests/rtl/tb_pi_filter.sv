@@ -15,6 +15,7 @@ module tb_pi_filter;
   logic [9:0]  load_fine       = '0;
   logic        up              = 1'b0;
   logic [1:0]  gear            = '0;
+  logic [1:0]  landing         = '0;
   logic [5:0]  kp              = '0;
   logic [9:0]  ki              = '0;
   logic        handover_enable = 1'b0;
@@ -42,6 +43,7 @@ module tb_pi_filter;
     .load_fine       (load_fine),
     .up              (up),
     .gear            (gear),
+    .landing         (landing),
     .kp              (kp),
     .ki              (ki),
     .handover_enable (handover_enable),
@@ -109,6 +111,7 @@ module tb_pi_filter;
     cycles(1);
   endtask
 
+  int kp_cells_list[2] = '{4, 32};
   int previous;
   int after;
   int short_word;
@@ -117,6 +120,7 @@ module tb_pi_filter;
   int kp_cells;
   int kp_total;
   int changed_together;
+  int jump;
 
   initial begin
     // RESET
@@ -222,6 +226,26 @@ module tb_pi_filter;
       $display("gear %0d: KP/KI = %0.1f cycles", g, 256.0 * kp_total / ki_effective);
     end
 
+    // LANDING GAINS
+    // Fixed after a handover, whatever KP and KI the trim has left: 64 LSB
+    // either side and 4 LSB a cycle first, then 16 LSB and 1/2 LSB.
+    for (int stage = 2; stage >= 1; stage--) begin
+      foreach (kp_cells_list[n]) begin
+        kp      = kp_cells_list[n][5:0];
+        ki      = 10'(8 * kp_cells_list[n]);
+        landing = stage[1:0];
+        load_codes(16, 400);
+        run_up(8, short_word);
+        load_codes(16, 400);
+        run_up(40, long_word);
+        ki_effective = (long_word - short_word) * 8;
+        kp_total     = short_word + 2 * int'(kp) - 3200 - ki_effective / 32;
+        check($sformatf("landing %0d, KP %0d: KI step in 1/2048 LSB", stage, kp), ki_effective, (stage == 2) ? 8192 : 1024);
+        check($sformatf("landing %0d, KP %0d: KP step in 1/8 LSB", stage, kp), kp_total, (stage == 2) ? 512 : 128);
+      end
+    end
+    landing = 2'd0;
+
     // KI LIMIT
     // A KI too large for its KP is held at 8 cycles, and KP = 0 stops the
     // integral as well.
@@ -275,6 +299,79 @@ module tb_pi_filter;
     check("handover down: fine lands 300 LSB higher", int'(fine >= 10'd416 && fine < 10'd428), 1);
     check("handover down: lands 128 LSB or more from the top", int'(fine < 10'd896), 1);
     check_lines("after handover");
+
+    // BAND STEP LEARNING
+    // The integral settles 350 LSB below the code it left, so after 256
+    // cycles in gear 0 the next handover up moves by 350. A handover down
+    // keeps the calibrated 300, and a load restores it for both.
+    kp              = 6'd32;
+    ki              = 10'd1023;
+    band_step       = 10'd300;
+    handover_enable = 1'b1;
+    load_codes(10, 880);
+    up  = 1'b1;
+    run = 1'b1;
+    while (coarse == 5'd10)
+      cycles(1);
+    up = 1'b0;
+    cycles(100);
+    for (int n = 0; n < 300; n++) begin
+      up = n[0];
+      cycles(1);
+    end
+    up = 1'b1;
+    for (int n = 0; n < 2000 && coarse == 5'd11; n++) begin
+      previous = word();
+      cycles(1);
+    end
+    jump = (previous - word()) / 8;
+    check("learned rise: coarse", int'(coarse), 12);
+    check("learned rise: integral drops by the settled step", int'(jump >= 348 && jump <= 351), 1);
+    up = 1'b0;
+    for (int n = 0; n < 2000 && coarse == 5'd12; n++) begin
+      previous = word();
+      cycles(1);
+    end
+    jump = (word() - previous) / 8;
+    check("fall keeps the calibrated step", int'(jump >= 299 && jump <= 301), 1);
+    run = 1'b0;
+    load_codes(10, 880);
+    up  = 1'b1;
+    run = 1'b1;
+    for (int n = 0; n < 40 && coarse == 5'd10; n++) begin
+      previous = word();
+      cycles(1);
+    end
+    run  = 1'b0;
+    jump = (previous - word()) / 8;
+    check("a load restores the calibrated step", int'(jump >= 299 && jump <= 301), 1);
+
+    // NO LEARNING ABOVE GEAR 0
+    // The same settling in gear 2 leaves the step as calibrated. The next
+    // handover comes in gear 2 as well, whose 2 LSB of integral a cycle
+    // show in the jump.
+    load_codes(10, 880);
+    up  = 1'b1;
+    run = 1'b1;
+    while (coarse == 5'd10)
+      cycles(1);
+    gear = 2'd2;
+    up   = 1'b0;
+    cycles(25);
+    for (int n = 0; n < 300; n++) begin
+      up = n[0];
+      cycles(1);
+    end
+    up = 1'b1;
+    for (int n = 0; n < 2000 && coarse == 5'd11; n++) begin
+      previous = word();
+      cycles(1);
+    end
+    run  = 1'b0;
+    gear = 2'd0;
+    jump = (previous - word()) / 8;
+    check("no learning in gear 2", int'(jump >= 297 && jump <= 299), 1);
+    cycles(2);
 
     // NO HANDOVER
     // Not when disabled, and never past the top band.

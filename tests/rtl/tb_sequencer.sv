@@ -39,6 +39,7 @@ module tb_sequencer;
   logic [9:0]  load_fine;
   logic [6:0]  count_window;
   logic [1:0]  gear;
+  logic [1:0]  landing;
   logic [3:0]  state, preset_state;
   int          failures        = 0;
   int          search_starts, trim_starts, restart_cycles;
@@ -62,8 +63,9 @@ module tb_sequencer;
     .trim_done, .trim_result, .first_code,
     .band_step_valid (1'b1),
     .count_start, .count_window, .count_done, .count, .load, .load_coarse, .load_fine, .load_gains,
-    .run, .gear, .handover_enable, .adapt, .lock_enable, .window_end, .balanced, .one_sided, .lock_found,
-    .lock_lost, .handover, .dither_enable, .restart, .power_on, .gate_request, .gate_open, .tracking (locked),
+    .run, .gear, .landing, .handover_enable, .adapt, .lock_enable, .window_end, .balanced, .one_sided,
+    .lock_found, .lock_lost, .handover, .dither_enable, .restart, .power_on, .gate_request, .gate_open,
+    .tracking (locked),
     .calibration_fail,
     .state_code      (state)
   );
@@ -81,7 +83,7 @@ module tb_sequencer;
     .trim_apply (1'b0), .trim_coarse ('0), .trim_fine ('0), .trim_done (1'b0), .trim_result ('0),
     .first_code ('0), .band_step_valid (1'b0),
     .count_start (), .count_window (), .count_done (1'b0), .count ('0),
-    .load (), .load_coarse (), .load_fine (), .load_gains (), .run (preset_run), .gear (),
+    .load (), .load_coarse (), .load_fine (), .load_gains (), .run (preset_run), .gear (), .landing (),
     .handover_enable (), .adapt (), .lock_enable (), .window_end (1'b0), .balanced (1'b0), .one_sided (1'b0),
     .lock_found (1'b0), .lock_lost (1'b0), .handover (1'b0), .dither_enable (), .restart (),
     .power_on (), .gate_request (), .gate_open (1'b0), .tracking (preset_locked),
@@ -270,12 +272,40 @@ module tb_sequencer;
     check("no gear up in tracking", int'(gear), 0);
 
     // HANDOVER
+    // Each pair of landing gains holds for 64 cycles and two balanced
+    // windows, the first of them after the handover, and gear 2 follows.
+    check("no landing before a handover", int'(landing), 0);
     pulse_handover();
     cycles(1);
+    check("handover: first landing gains", int'(landing), 2);
     check("handover: gear 2", int'(gear), 2);
-    check("no adaptation above gear 0", int'(adapt), 0);
+    check("no adaptation while landing", int'(adapt), 0);
+    repeat (4) window(1'b1, 1'b0);
+    check("first landing gains hold 64 cycles", int'(landing), 2);
+    window(1'b1, 1'b0);
+    check("second landing gains", int'(landing), 1);
+    repeat (4) window(1'b1, 1'b0);
+    window(1'b0, 1'b1);
+    window(1'b1, 1'b0);
+    check("a one-sided window restarts the count", int'(landing), 1);
+    window(1'b1, 1'b0);
+    check("landing over", int'(landing), 0);
+    check("gear 2 after landing", int'(gear), 2);
     repeat (4) window(1'b1, 1'b0);
     check("back to gear 0", int'(gear), 0);
+
+    // LOSS WHILE LANDING
+    pulse_handover();
+    cycles(1);
+    check("second handover lands", int'(landing), 2);
+    pulse_lock_lost();
+    check("landing ends with tracking", int'(landing), 0);
+    fork
+      answer_check(32 * 12);
+      expect_state("relock after a loss while landing", CHECK, 20);
+    join
+    reach_track();
+    check("tracking again without landing", int'(landing), 0);
 
     // REFERENCE LOSS AND RETURN
     freeze = 1'b1;

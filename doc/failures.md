@@ -80,6 +80,7 @@ Each entry gives what failed, its cause and the fix. Runs are schematic simulati
 - **Cold starts and relocks over 3 us in the logic bench on the model.** With the typical parameters and the DCO's noise on, the cold starts at N = 16 and 12 locked after 3.14 and 3.40 us (bench logic, run /tmp/runs/logic-bench-tt1), and other noise seeds also gave relocks after a write of N that took over 3 us. The cause is the DCO's noise from the bias reference, which keeps the acquisition's balanced windows rare, as in the model bench's lock_time row. With that noise 12 dB lower every check passed. There is no fix in the logic, and the checks stay in the bench as failures. With the shared datapath of the gain trim the bench again failed two cold starts, at N = 16 and 14 after 3.13 and 3.52 us (run /tmp/runs/trim-logic).
 - **Icarus printed sorry notes on the shared multiplier.** The operand select read slices of the product register inside always_comb. The slices are now continuous assigns.
 - **A cancelled trim handed its window to the next one (tb_gain_trim).** The testbench's counter was still counting the cancelled window when the next trim started, so that trim took an early count, and its done came 4 cycles after the reference's. The testbench now lets the window run out before it starts again.
+- **The band handover lost lock under temperature and supply ramps (model).** In the model's ramp runs with the 12 dB quieter DCO and the measured slopes, five of the eight ramps at N = 10 and 16 lost lock (run /tmp/handover/basecount). A handover from band 12 to 13 landed 78 LSB from where the integral settled, because the model's band steps differ by up to 70 LSB between neighbours and the calibrated step comes from one band. Gear 2 scales with the adapted KP (KP 10 gave 5 LSB of proportional step, and KP 4 only 2 LSB), so the loop slewed for about 230 cycles to 800 ps, swung back, and the lock detector saw 16 one-sided windows. At N = 10 with KP 4 the loop slipped cycles. The filter now learns each direction's band step from where the integral settles after a handover, and lands with two pairs of fixed gains that do not depend on KP. The same runs then held lock with 47 to 138 ps of edge error at worst (run /tmp/handover/final-count).
 - **The cold start in tb_flebo_ctrl slowed from 2.12 to 2.37 us with a trim one cycle shorter.** The words were unchanged, but the restart came one cycle earlier, and the acquisition's gears, which step on 16-cycle balance windows, took 161 cycles instead of 97. A copy whose trim waits that cycle locked at 2.12 us again. The cold start stays within 3 us and nothing was changed.
 
 ## Logic through the OpenROAD flow

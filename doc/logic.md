@@ -82,7 +82,18 @@ The dither samples frac on the tap clock with a single flop and no synchroniser.
 
 The bank carries KP cells in every gear and the rest of a geared proportional step goes into the code word. The word also sits half the whole step under the integral, so the DAC swings by KP/8 LSB (times the gear's factor) either side of the integral and the calibrated first code holds without correction. KI is held to at most KP_total × 32, so KP/KI never falls below 8 cycles whatever the registers hold. Acquisition starts in gear 3. Two balanced 16-cycle windows in a row (4 to 12 decisions up) take the loop down a gear, and three one-sided windows in a row take it up again while it is still acquiring. One balanced window is not enough, because a loop slewing through zero phase gives one on its way past. Tracking never gears up, because random jitter alone gives one-sided windows there.
 
-When the integral reaches the top eighth of the fine range (896) the filter steps coarse up by one and takes the band step off the integral on the same edge. The bottom eighth (128) does the reverse. Landing lies at least 128 LSB from the other end, which is the hysteresis. A handover puts the loop in gear 2, which absorbs the error of the band step estimate within a few tens of cycles.
+When the integral reaches the top eighth of the fine range (896) the filter steps coarse up by one and takes the band step off the integral on the same edge. The bottom eighth (128) does the reverse. Landing lies at least 128 LSB from the other end, which is the hysteresis.
+
+The filter keeps one band step for each direction, because a step up always leaves from the top of the fine curve and a step down from the bottom. Both are set to the calibrated band step on every load. After each handover the filter keeps the integral code it left, and once the loop has spent 256 cycles in gear 0 it reads the integral again. The distance the integral has really moved replaces the step for that direction if it lies within 128 to 768 LSB. The error left at the next handover is then the difference between neighbouring band steps, plus the few LSB that the ramp moves the integral while the reading waits.
+
+A band step estimate can still be about 70 LSB off, which in gear 2 takes hundreds of cycles to slew out when KP has adapted low. The landing therefore uses two pairs of fixed gains, chosen for a step error of up to about 100 LSB whatever KP and KI hold:
+
+| Landing | Proportional step | Integral step | KP/KI |
+|---|---|---|---|
+| first | 64 LSB either side | 4 LSB a cycle | 16 cycles |
+| second | 16 LSB either side | 1/2 LSB a cycle | 32 cycles |
+
+An error below the first pair's proportional step never slews. The second pair brings the ripple of the integral down to a few LSB, so that gear 2 takes over without a slew even at KP = 4. Each pair holds for at least 64 cycles and until two balanced windows in a row, counted from the handover, and the loop then gears down from gear 2 as in acquisition. STATUS shows gear 2 during the landing. Adaptation and the band step reading wait for gear 0.
 
 ## Lock, watchdog and gate
 
@@ -163,13 +174,32 @@ STATUS reads the tap-domain flags directly, so it can be read with no reference.
 | tb_freq_count | counts against the exact cycle count from 2.3 to 7 GHz, windows of 16, 32 and 64, the sampling phase swept, tap 60 ps behind j | every count within one cycle |
 | tb_band_search | targets within 1 % of the bottom and top of six bands at N = 10 and 16, window phase moved | nearer band every time, first code within 21 LSB of the true code |
 | tb_gain_trim | KP, KI, first code and band step against a double-precision calculation from the same counts, seven cases; out of range and no gain; adaptation steps. The first datapath runs beside the shared one as a reference: 2000 random trims (registers over their whole range, counts near a real trim, anywhere in 12 bits or around the no-gain limit, windows of 64 to 80 cycles), 100 trims cancelled before their last count and followed by another, 40 adaptations from loaded gains, and 100 trims repeated with windows of 0 to 6 cycles | every word within rounding; 2352 sets of words equal to the reference's, and the same words with short windows; windows and trial codes in the same cycles; done 0 to 12 cycles before the reference's |
-| tb_pi_filter | bank, latency of 2 cycles, guard bits, each gear's KP/KI (32, 16, 8, 8 cycles), KI limit, handover both ways, hold, saturation | pass |
+| tb_pi_filter | bank, latency of 2 cycles, guard bits, each gear's KP/KI (32, 16, 8, 8 cycles), both landing gains at KP = 4 and 32, KI limit, handover both ways, a learned step up of 350 LSB against a calibrated 300 while the step down keeps 300, the calibrated step back after a load, no learning in gear 2, hold, saturation | pass |
 | tb_ref_watchdog | flag, freeze and lock flag after the first missing edge at N = 10, 13 and 16, no false flag at 7 GHz, release on a reference edge, lock flag back one edge after the release, timeout | 3.78 reference periods at worst |
 | tb_lock_detect, tb_out_gate, tb_regs, tb_divider, tb_dsm, tb_sequencer | the module's own rules, every sequencer path in the events table | pass |
 | tb_flebo_ctrl | cold start, write of N, reference loss and return, warm start, an outage inside a band-search window, a 4 % drift one way and 8 % back through three handovers, KP adaptation with ring period jitter of 0.4 and 0.8 ps, a cold start with jitter, a DCO range above the target, the reference held low from reset, gate closed in every search and acquisition | lock 2.37 us after reset (2.69 us with 0.4 ps of period jitter), relocks 0.77 to 2.48 us, output held at 2.5000 GHz against 2.4990 GHz in lock, KP from 13 to 20 when the jitter doubles, fail status 3.1 us after a recalibration that cannot succeed (Icarus) |
 | tb_preset | RESET_RUN start as in the transistor loop deck: 40 ns pre-roll without reference, then the reference 20 ps ahead of the feedback | lock raised within 8 cycles, phase held within 2 ps after 80 cycles, on the behavioural DCO's 1 ps edge grid |
 
 The Icarus reset test (benches/logic_reset.sh) counts output bits ever unknown after reset, once with both clocks running and once with the reference held low from reset. It gave 0 (bench logic, signoff sim run /tmp/runs/logic-bench-tt1). With the reference held low, no_reference and fail were both set and the gate stayed closed.
+
+### Band handover on the model
+
+The model's ramp run (`flebo-model ramp`, each ramp over 2 ms) closes the Verilated logic around the loop model with its noise on. We ran it with the DCO table of tests/cases/logic/tt_params.txt, the DCO phase noise 12 dB lower and slopes of 0.0011 per degree and 1.4 per volt (parameter file /tmp/ramps/quiet12db_params.txt). The figures below are model figures, before the landing gains and the learned band step (run /tmp/handover/basecount) and after them (run /tmp/handover/final-count). A drop counts every fall of the lock flag after the loop closed.
+
+| N | Ramp | Handovers | Drops and searches, before | Drops and searches, after | Worst edge error after, ps |
+|---|---|---|---|---|---|
+| 10 | -40 to 125 C | 3 | 3 and 383 | 0 and 0 | 138 |
+| 10 | 125 to -40 C | 3 | 2 and 0 | 0 and 0 | 114 |
+| 10 | 0.735 to 0.665 V | 1 | 0 and 0 | 0 and 0 | 101 |
+| 10 | 0.665 to 0.735 V | 1 | 1 and 0 | 0 and 0 | 115 |
+| 16 | -40 to 125 C | 7 | 0 and 0 | 0 and 0 | 65 |
+| 16 | 125 to -40 C | 7 | 1 and 0 | 0 and 0 | 49 |
+| 16 | 0.735 to 0.665 V | 4 | 1 and 0 | 0 and 0 | 48 |
+| 16 | 0.665 to 0.735 V | 4 | 0 and 0 | 0 and 0 | 47 |
+
+Noise seeds 2 and 3 gave no drop and no search in any of these runs, with 122 ps of edge error at worst (run /tmp/handover/final-count/seeds). The landings missed by 3 to 78 LSB, which is the difference between neighbouring band steps of the model's table. In the same runs with the lock detector's counters read out (run /tmp/handover/v2), the detector saw at most 7 one-sided windows in a row within 1500 cycles of a handover, against its limit of 16, and no frequency window more than four cycles off.
+
+With the DCO noise of tt_params.txt itself, seven of the eight ramps still drop lock once (run /tmp/handover/final-count). Each of these drops comes before the first handover or at least 25000 cycles after one, and the same file drops lock at 25 C with no ramp at all (run /tmp/handover/v1, N = 10 and 16, noise seed 1). They belong to the noise of the bias reference and not to the handover.
 
 ### Logic bench on the model
 
