@@ -364,11 +364,10 @@ Ramp ramp(const Setup& setup, int ratio)
     // A window of 32 reference periods counts the output cycles as the lock detector does, so the
     // drift of the edge error across it, times the output frequency, is the count's error.
     const Watch& watch = loop->watched();
+    // The flags are kept only when one changes, so the state at closing comes from the entries before it.
     bool was_locked = false;
     for (const Watch::Flags& entry : watch.flags) {
-        if (entry.time < record.closed)
-            continue;
-        if (was_locked && !entry.locked)
+        if (entry.time >= record.closed && was_locked && !entry.locked)
             ++result.lock_drops;
         was_locked = entry.locked;
     }
