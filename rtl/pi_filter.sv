@@ -129,7 +129,8 @@ module pi_filter #(
   /* verilator lint_off UNUSEDSIGNAL */
   logic [WIDTH-1:0]            word_next;       // guard bits stay in the integral
   /* verilator lint_on UNUSEDSIGNAL */
-  logic signed [SUM_WIDTH-1:0] band_move;
+  logic signed [SUM_WIDTH-1:0] rise_move;
+  logic signed [SUM_WIDTH-1:0] fall_move;
   logic                        step_up;
   logic                        step_down;
 
@@ -141,17 +142,19 @@ module pi_filter #(
   // Coarse moves one band and the integral moves by the band step on the
   // same edge, so the loop only sees the error of that estimate. Each
   // direction keeps its own step, because the two start from opposite ends
-  // of the fine curve.
+  // of the fine curve. Both moves come straight from flops, so the path from
+  // up through step_up is no longer than it was with a single step.
   logic [9:0] step_rise;
   logic [9:0] step_fall;
 
   assign step_up   = handover_enable && integral_next[20:11] >= HANDOVER_HIGH && coarse_stage != 5'd31;
   assign step_down = handover_enable && integral_next[20:11] < HANDOVER_LOW && coarse_stage != 5'd0;
-  assign band_move = signed'({2'd0, step_up ? step_rise : step_fall, 11'd0});
+  assign rise_move = -signed'({2'd0, step_rise, 11'd0});
+  assign fall_move = signed'({2'd0, step_fall, 11'd0});
 
   logic signed [SUM_WIDTH-1:0] move;
 
-  assign move           = step_up ? -band_move : step_down ? band_move : '0;
+  assign move           = step_up ? rise_move : step_down ? fall_move : '0;
   assign integral_moved = saturate(signed'({2'b00, integral_next}) + move);
 
   assign word_next = saturate(signed'({2'b00, integral_moved}) + word_step);

@@ -311,8 +311,9 @@ module tb_pi_filter;
     load_codes(10, 880);
     up  = 1'b1;
     run = 1'b1;
-    while (coarse == 5'd10)
+    for (int n = 0; n < 100 && coarse == 5'd10; n++)
       cycles(1);
+    check("learning: first handover", int'(coarse), 11);
     up = 1'b0;
     cycles(100);
     for (int n = 0; n < 300; n++) begin
@@ -353,8 +354,9 @@ module tb_pi_filter;
     load_codes(10, 880);
     up  = 1'b1;
     run = 1'b1;
-    while (coarse == 5'd10)
+    for (int n = 0; n < 100 && coarse == 5'd10; n++)
       cycles(1);
+    check("gear 2: first handover", int'(coarse), 11);
     gear = 2'd2;
     up   = 1'b0;
     cycles(25);
