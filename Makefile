@@ -24,7 +24,7 @@ $(COSIM_DIR)/flebo_cosim.so: benches/cosim/flebo_cosim.sv benches/cosim/build.sh
 	benches/cosim/build.sh $(COSIM_DIR)
 
 # BENCHES
-loop-tt: measure
+loop-tt: measure model
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
 
 # The whole transistor loop at one corner, which sign-off replaces by the two-run form

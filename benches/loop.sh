@@ -433,7 +433,55 @@ settle_locked=$(figure locked settle/lock.txt)
 echo "locked = $(( settle_locked && count_ok && sign_ok ))"
 echo "settle_locked = $settle_locked"
 sed -n 's/^\(max_error_ps\|mean_error_ps\|freq_ppm\|fine_min\|fine_max\) /settle_\1 /p' settle/lock.txt
-echo "settle_ns = $(figure settle_ns settle/settle.txt || echo nan)"
+
+# MODEL AGAINST TRANSISTORS
+# The noiseless model repeats the settling run with the deck's own stand-in fit and logic build, and its detector
+# flips where the run's detector was seen to flip. One step rule in the measurement code judges both records.
+# The model's code and divider delays follow the deck's digital timing (d_cosim 10 ps, 1 ps gates and half of each
+# 15 ps bridge ramp). They move neither figure, since the logic acts only on the reference edge after a decision.
+agreement=ok
+(
+  cd settle
+  read -r tref_settle f0 kc kf c0 fc <<< "$(awk '{ for (i = 2; i <= NF; i++) { split($i, p, "="); v[p[1]] = p[2] } }
+    END { print v["tref"], v["dco_f0"], v["dco_kc"], v["dco_kf"], v["dco_c0"], v["dco_fc"] }' <(grep '^\.param' loop.sp))"
+  [ -n "$fc" ] || { echo "no stand-in fit in settle/loop.sp" >&2; exit 1; }
+  "$measure" step --file loop.dat --ref "$refv" --fb "$fbv" --vdd "$SIGNOFF_VDD" --from "$tref_settle" > step.txt
+  "$measure" detector --file loop.dat --ref "$refv" --fb "$fbv" --up 'v(up)' --vdd "$SIGNOFF_VDD" \
+    --from "$tref_settle" > detector.txt
+  cat > model.txt <<END
+ref.frequency_hz = $fref
+loop.n = $ndiv
+preset.step_ps = $step_ps
+preset.cycles = $run_cycles
+preset.preroll_ns = $(awk -v p=$preroll 'BEGIN { print p * 1e9 }')
+linear.f0_hz = $f0
+linear.band_hz = $kc
+linear.lsb_hz = $kf
+linear.band = $c0
+linear.fine = $fc
+linear.cell_lsb = 0.25
+pd.offset_ps = $(figure flip_ps detector.txt)
+pd.clk_to_q_ps = $(figure latency_ps detector.txt)
+dco.code_delay_ps = 18.5
+div.delay_ps = 8.5
+END
+  "$root/build/bin/flebo-model" preset --params model.txt --logic logic/plain/flebo_cosim.so > model_step.txt
+  for name in settle_ns excursion_ps overshoot_ps; do
+    "$measure" agree --model "$(figure "preset_$name" model_step.txt)" --transistors "$(figure "$name" step.txt)" |
+      sed "s/^error_pct/${name%_*}_error_pct/"
+  done > agreement.txt
+) &
+wait $! || {
+  agreement=failed
+  echo "the model could not be compared with the settling run; see settle/step.txt, detector.txt and model_step.txt" >&2
+}
+echo "settle_ns = $(figure settle_ns settle/step.txt || echo nan)"
+if [ "$agreement" = ok ]; then
+  sed -n 's/^\(excursion_ps\|overshoot_ps\) /settle_\1 /p' settle/step.txt
+  sed -n 's/^preset_\(settle_ns\|excursion_ps\|overshoot_ps\|limit_cycle_ps\) /model_\1 /p' settle/model_step.txt
+  sed -n 's/^\(flip_ps\|latency_ps\) /detector_\1 /p' settle/detector.txt
+  cat settle/agreement.txt
+fi
 echo "check_ratio_min = $ratio_min"
 echo "check_ratio_max = $ratio_max"
 echo "check_first_error_ps = $first_ps"
@@ -450,3 +498,4 @@ echo "kband_mhz = $(awk -v k="$kband" 'BEGIN { print k / 1e6 }')"
 echo "kp = $kp"
 echo "ki = $ki"
 echo "cpu_s = $(cat pre_*/preroll.log check.log settle/loop.log | awk '/Total analysis time/ { s += $NF } END { print s }')"
+[ "$agreement" = ok ] || exit 1

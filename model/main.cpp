@@ -7,16 +7,20 @@
 #include <vector>
 
 #include "logic_bench.hpp"
+#include "measure.hpp"
 #include "parameters.hpp"
+#include "preset.hpp"
 #include "runs.hpp"
 #include "waveform.hpp"
 
 using namespace flebo::model;
+namespace measure = flebo::measure;
 
 namespace {
 
 const char* const usage_text =
     "usage: flebo-model COMMAND --params FILE [--ratio N,...] [--tones MHZ,...] [--phases N] [--trace]\n"
+    "                   [--logic LIBRARY]\n"
     "                   [name=number]...\n"
     "\n"
     "  step       step_settle_ns step_excursion_ps step_overshoot_ps    noiseless 20 ps start error\n"
@@ -29,6 +33,7 @@ const char* const usage_text =
     "  loss       loss_drift_pct                                        output while the reference is missing\n"
     "  cpu        cpu_s_per_us\n"
     "  logic      failures refloss_periods refloss_drift_pct             self-checking bench of the logic\n"
+    "  preset     preset_settle_ns preset_excursion_ps                   the loop bench's settling run, --logic LIB\n"
     "  all        every figure above except warm, ramp and loss\n";
 
 class UsageError : public std::runtime_error {
@@ -74,6 +79,7 @@ struct Options {
     std::vector<double> tones{0.5e6, 1e6, 2e6, 3e6, 4e6, 5e6, 6e6, 8e6, 12e6, 20e6};
     int phases = 16;
     bool trace = false;
+    std::string library;
     std::vector<std::string> overrides;
 };
 
@@ -83,7 +89,8 @@ Options parse(int argc, char** argv)
         throw UsageError("no command");
     Options options;
     options.command = argv[1];
-    const std::vector<std::string> known{"step", "bandwidth", "jitter", "spur", "settle", "warm", "ramp", "loss", "cpu", "logic", "all", "help"};
+    const std::vector<std::string> known{"step", "bandwidth", "jitter", "spur", "settle", "warm", "ramp", "loss", "cpu", "logic", "preset",
+                                         "all", "help"};
     if (std::find(known.begin(), known.end(), options.command) == known.end())
         throw UsageError("unknown command " + options.command);
     if (options.command == "help")
@@ -98,6 +105,8 @@ Options parse(int argc, char** argv)
             const std::string value = argv[++i];
             if (word == "--params")
                 options.params = value;
+            else if (word == "--logic")
+                options.library = value;
             else if (word == "--ratio")
                 options.ratios = ratios_of(numbers(value, word));
             else if (word == "--tones") {
@@ -119,7 +128,32 @@ Options parse(int argc, char** argv)
     }
     if (options.params.empty())
         throw UsageError("option --params is required");
+    if (options.library.empty() == (options.command == "preset"))
+        throw UsageError("option --logic goes with the preset command, which needs it");
     return options;
+}
+
+// The settling run of the loop bench, judged by the measurement code's step rule
+void preset(const Options& options, const Parameters& parameters)
+{
+    const PresetRun run = preset_run(preset_settings(parameters, options.library));
+    const double period = 1.0 / parameters.get("ref.frequency_hz");
+    const measure::Window seen{run.reference.front() - 0.5 * period, run.reference.back() + 0.5 * period};
+    const measure::EdgeErrors errors = measure::edge_errors(run.reference, run.feedback,
+                                                            {run.reference.front(), run.reference.back()}, seen);
+    const measure::StepFigures result = measure::step_figures(errors);
+    figure("preset_band", run.band, 0);
+    figure("preset_fine", run.fine, 0);
+    figure("preset_kp", run.kp, 0);
+    figure("preset_edges", static_cast<double>(errors.time.size()), 0);
+    figure("preset_limit_cycle_ps", result.limit_cycle * 1e12, 3);
+    figure("preset_band_ps", result.band * 1e12, 3);
+    figure("preset_settle_ns", result.settle * 1e9, 3);
+    figure("preset_excursion_ps", result.excursion * 1e12, 3);
+    figure("preset_overshoot_ps", result.overshoot * 1e12, 3);
+    if (options.trace)
+        for (double error : errors.error)
+            figure("preset_error_ps", error * 1e12, 3);
 }
 
 void run(const Options& options, const Setup& setup)
@@ -264,8 +298,12 @@ int main(int argc, char** argv)
         Parameters parameters = Parameters::from_file(options.params);
         for (const std::string& assignment : options.overrides)
             parameters.set_text(assignment);
-        const Setup setup(parameters);
-        run(options, setup);
+        if (options.command == "preset") {
+            preset(options, parameters);
+        } else {
+            const Setup setup(parameters);
+            run(options, setup);
+        }
 
         // An override that no run read is most likely misspelt.
         const std::vector<std::string> unread = parameters.unread();

@@ -108,25 +108,14 @@ Start prepare(const Setup& setup, int ratio)
 
 StepResult step_response(const Setup& setup, int ratio, double step, int cycles)
 {
-    if (cycles < 62)
+    if (cycles < static_cast<int>(measure::step_limit_edges) + 11)
         throw ModelError("a step run needs at least 62 reference cycles, 51 edges of them for the limit cycle");
     const Start start = prepare(setup, ratio);
     const std::unique_ptr<Loop> loop = start_loop(setup, quiet(setup.loop), start, step, false);
     loop->run(cycles);
-    const Record& record = loop->record();
-    const measure::EdgeErrors errors = loop_errors(record, loop->reference_period());
-
-    StepResult result{};
-    const std::size_t count = errors.error.size();
-    for (std::size_t k = count - 51; k < count; ++k)
-        result.limit_cycle = std::max(result.limit_cycle, std::fabs(errors.error[k]));
-    const double band = std::max(3 * result.limit_cycle, 1 * ps);
-    result.settle = measure::settling_time(errors, band, record.closed, 10);
-    result.excursion = errors.max_abs;
-    result.errors = errors.error;
-    for (double error : errors.error)
-        result.overshoot = std::max(result.overshoot, step > 0 ? -error : error);
-    return result;
+    const measure::EdgeErrors errors = loop_errors(loop->record(), loop->reference_period());
+    const measure::StepFigures figures = measure::step_figures(errors);
+    return {figures.settle, figures.excursion, figures.overshoot, figures.limit_cycle, errors.error};
 }
 
 // LOOP RESPONSE

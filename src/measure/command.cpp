@@ -25,6 +25,10 @@ const char* const usage_text =
     "  halfperiod  --signal V                                period_ps high_min_pct low_min_pct half_min_pct\n"
     "  edges       --ref V --fb V [--band S --hold N]        edges max_error_ps mean_error_ps first_error_ps\n"
     "                                                        last_error_ps [settle_ns]\n"
+    "  step        --ref V --fb V                            step_edges limit_cycle_ps band_ps settle_ns\n"
+    "                                                        excursion_ps overshoot_ps\n"
+    "  detector    --ref V --fb V --up V                     flip_ps flip_gap_ps misfits decisions latency_ps\n"
+    "  agree       --model X --transistors X                 error_pct\n"
     "  ratio       --out V --fb V                            ratio_min ratio_max ratio_periods\n"
     "  power       --supply I[,I...]                         power_mw\n"
     "  code        --code V,... [--code-weights W,...] [--code-hold S]\n"
@@ -276,6 +280,61 @@ void edges(const Options& options, std::ostream& out)
     figure(out, "last_error_ps", errors.error.back() * 1e12, 3);
     if (options.has("band"))
         figure(out, "settle_ns", settling_time(errors, band, window.from, hold) * 1e9, 3);
+}
+
+// Edge errors of a phase step in the window, without the edges of the last half reference period,
+// whose feedback edge may come after the end of the run
+EdgeErrors step_errors(const Options& options, const Waveforms& record, double threshold)
+{
+    const Window window = window_of(options, record);
+    const std::vector<double> reference =
+        within(crossings(record.trace(options.text("ref")), threshold, Edge::rising), window);
+    if (reference.size() < 2)
+        throw MeasureError("fewer than two reference edges in the window");
+    const double half = 0.5 * (reference.back() - reference.front()) / static_cast<double>(reference.size() - 1);
+    std::vector<double> usable;
+    for (double t : reference)
+        if (t <= record.end() - half)
+            usable.push_back(t);
+    return edge_errors(usable, crossings(record.trace(options.text("fb")), threshold, Edge::rising),
+                       {usable.front(), usable.back()}, record_window(record.time));
+}
+
+void step(const Options& options, std::ostream& out)
+{
+    const double threshold = threshold_of(options);
+    const Waveforms record = read_wrdata(options.text("file"), {options.text("ref"), options.text("fb")});
+    const EdgeErrors errors = step_errors(options, record, threshold);
+    const StepFigures result = step_figures(errors);
+
+    figure(out, "step_edges", static_cast<double>(errors.time.size()), 0);
+    figure(out, "limit_cycle_ps", result.limit_cycle * 1e12, 3);
+    figure(out, "band_ps", result.band * 1e12, 3);
+    figure(out, "settle_ns", result.settle * 1e9, 3);
+    figure(out, "excursion_ps", result.excursion * 1e12, 3);
+    figure(out, "overshoot_ps", result.overshoot * 1e12, 3);
+}
+
+void detector(const Options& options, std::ostream& out)
+{
+    const double threshold = threshold_of(options);
+    const std::string up = options.text("up");
+    const Waveforms record = read_wrdata(options.text("file"), {options.text("ref"), options.text("fb"), up});
+    const EdgeErrors errors = step_errors(options, record, threshold);
+    const DetectorFit result =
+        fit_detector(errors, crossings(record.trace(options.text("ref")), threshold, Edge::falling), record.trace(up),
+                     threshold);
+
+    figure(out, "flip_ps", result.flip * 1e12, 3);
+    figure(out, "flip_gap_ps", result.gap * 1e12, 3);
+    figure(out, "misfits", static_cast<double>(result.misfits), 0);
+    figure(out, "decisions", static_cast<double>(result.decisions), 0);
+    figure(out, "latency_ps", result.latency * 1e12, 2);
+}
+
+void agree(const Options& options, std::ostream& out)
+{
+    figure(out, "error_pct", agreement_percent(options.number("model"), options.number("transistors")), 2);
 }
 
 void ratio(const Options& options, std::ostream& out)
@@ -634,6 +693,9 @@ int run_command(const std::vector<std::string>& args, std::ostream& out, std::os
             {"period", {with({"signal"}), period}},
             {"halfperiod", {with({"signal"}), halfperiod}},
             {"edges", {with({"ref", "fb", "band", "hold"}), edges}},
+            {"step", {with({"ref", "fb"}), step}},
+            {"detector", {with({"ref", "fb", "up"}), detector}},
+            {"agree", {{"model", "transistors"}, agree}},
             {"ratio", {with({"out", "fb"}), ratio}},
             {"power", {with({"supply"}), power}},
             {"code", {with({"code", "code-weights", "code-hold"}), code}},

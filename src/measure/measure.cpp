@@ -194,6 +194,109 @@ double settling_time(const EdgeErrors& errors, double band, double start, std::s
     return errors.time[settled] - start;
 }
 
+// STEP RESPONSE
+
+StepFigures step_figures(const EdgeErrors& errors)
+{
+    const std::size_t count = errors.error.size();
+    if (count < step_limit_edges || errors.time.size() != count)
+        throw MeasureError("a step response needs at least " + std::to_string(step_limit_edges) + " edges, got " +
+                           std::to_string(count));
+
+    StepFigures result{0.0, 0.0, 0.0, 0.0, 0.0};
+    for (std::size_t k = count - step_limit_edges; k < count; ++k)
+        result.limit_cycle = std::max(result.limit_cycle, std::fabs(errors.error[k]));
+    result.band = std::max(3 * result.limit_cycle, 1e-12);
+    result.settle = settling_time(errors, result.band, errors.time.front(), step_hold_edges);
+
+    const double sign = errors.error.front() < 0.0 ? -1.0 : 1.0;
+    for (double error : errors.error) {
+        result.excursion = std::max(result.excursion, std::fabs(error));
+        result.overshoot = std::max(result.overshoot, -sign * error);
+    }
+    return result;
+}
+
+double agreement_percent(double model, double transistors)
+{
+    if (!std::isfinite(model) || !std::isfinite(transistors))
+        throw MeasureError("agreement needs two finite figures");
+    if (!(transistors > 0.0) || model < 0.0)
+        throw MeasureError("agreement needs a positive transistor figure and a model figure of at least 0");
+    return 100.0 * std::fabs(model - transistors) / transistors;
+}
+
+// DETECTOR FIT
+
+namespace {
+
+double level_at(const Trace& trace, double t)
+{
+    const auto after = std::lower_bound(trace.time.begin(), trace.time.end(), t);
+    if (after == trace.time.begin() || after == trace.time.end())
+        throw MeasureError("no sample of up around " + ns(t));
+    const std::size_t i = static_cast<std::size_t>(after - trace.time.begin());
+    return interpolate(trace.time[i - 1], trace.value[i - 1], trace.time[i], trace.value[i], t);
+}
+
+}  // namespace
+
+DetectorFit fit_detector(const EdgeErrors& errors, const std::vector<double>& falling, const Trace& up,
+                         double threshold)
+{
+    const std::vector<double> rising_up = crossings(up, threshold, Edge::rising);
+    const std::vector<double> falling_up = crossings(up, threshold, Edge::falling);
+    std::vector<double> changes = rising_up;
+    changes.insert(changes.end(), falling_up.begin(), falling_up.end());
+    std::sort(changes.begin(), changes.end());
+
+    // DECISIONS AND LATENCY
+    std::vector<std::pair<double, bool>> decided;
+    double delay_sum = 0.0;
+    std::size_t delays = 0;
+    for (std::size_t k = 0; k + 1 < errors.time.size(); ++k) {
+        const double next = errors.time[k + 1];
+        decided.emplace_back(errors.error[k], level_at(up, next - 1e-12) > threshold);
+        const auto fall = std::upper_bound(falling.begin(), falling.end(), errors.time[k]);
+        if (fall == falling.end() || *fall >= next)
+            throw MeasureError("no falling reference edge between " + ns(errors.time[k]) + " and " + ns(next));
+        const auto change = std::upper_bound(changes.begin(), changes.end(), *fall);
+        if (change != changes.end() && *change < next) {
+            delay_sum += *change - *fall;
+            ++delays;
+        }
+    }
+    if (delays == 0)
+        throw MeasureError("up never changed after a falling reference edge, so the detector has no latency");
+
+    // FLIP POINT
+    std::sort(decided.begin(), decided.end());
+    const std::size_t n = decided.size();
+    std::size_t ups = 0;
+    for (const auto& entry : decided)
+        ups += entry.second;
+    if (ups == 0 || ups == n)
+        throw MeasureError("the detector decided " + std::string(ups ? "up" : "down") + " on every one of " +
+                           std::to_string(n) + " edges, so it has no flip point");
+
+    std::size_t best = 0;
+    std::size_t best_misfits = n + 1;
+    double best_gap = -INFINITY;
+    std::size_t ups_below = 0;
+    for (std::size_t split = 1; split < n; ++split) {
+        ups_below += decided[split - 1].second;
+        const std::size_t misfits = ups_below + (n - split) - (ups - ups_below);
+        const double gap = decided[split].first - decided[split - 1].first;
+        if (misfits < best_misfits || (misfits == best_misfits && gap > best_gap)) {
+            best = split;
+            best_misfits = misfits;
+            best_gap = gap;
+        }
+    }
+    return {0.5 * (decided[best - 1].first + decided[best].first), best_gap, best_misfits, n,
+            delay_sum / static_cast<double>(delays)};
+}
+
 // SUPPLY POWER
 
 double average_power(const Trace& current, double vdd, Window window)

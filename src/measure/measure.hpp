@@ -72,6 +72,45 @@ EdgeRatio edge_ratio(const std::vector<double>& fast, const std::vector<double>&
 
 double settling_time(const EdgeErrors& errors, double band, double start, std::size_t hold);
 
+// STEP RESPONSE
+
+// The settling run and the loop model judge a phase step by this one rule. The limit cycle is the
+// largest error over the last step_limit_edges edges, the band three times that and at least 1 ps,
+// and the step has settled from the first edge after which every error stays in the band, with at
+// least step_hold_edges of them. Times count from the first edge.
+constexpr std::size_t step_limit_edges = 51;
+constexpr std::size_t step_hold_edges = 10;
+
+struct StepFigures {
+    double limit_cycle;  // s
+    double band;         // s
+    double settle;       // s
+    double excursion;    // s, largest error of either sign, the step included
+    double overshoot;    // s, largest error against the sign of the first
+};
+
+StepFigures step_figures(const EdgeErrors& errors);
+
+// |model - transistors| / |transistors|, in percent
+double agreement_percent(double model, double transistors);
+
+// DETECTOR FIT
+
+// The decision of each reference edge is the level of up just before the next rising reference
+// edge, where the logic samples it. The flip point is placed in the middle of the widest gap that
+// splits the errors with the fewest decisions out of order. The latency is the mean delay from a
+// falling reference edge to a change of up within the same period.
+struct DetectorFit {
+    double flip;            // s, up when t_fb - t_ref exceeds it
+    double gap;             // s, between the errors either side of the flip point
+    std::size_t misfits;    // decisions on the wrong side of it
+    std::size_t decisions;
+    double latency;         // s
+};
+
+DetectorFit fit_detector(const EdgeErrors& errors, const std::vector<double>& falling, const Trace& up,
+                         double threshold);
+
 // SUPPLY POWER
 
 // ngspice reports the current of a voltage source as flowing into its positive node, so a

@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdint>
 #include <cstdio>
 #include <utility>
 
@@ -200,6 +201,51 @@ std::string edge_case(const std::vector<double>& errors_ps, double first_rise, d
                   {shifted(first_rise, 4 * ns, none, 20 * ps, end), shifted(first_rise, 4 * ns, errors, 20 * ps, end)});
 }
 
+// A phase step of the given errors, ending 2.5 ns after the last reference edge
+std::string step_case(const std::vector<double>& errors_ps)
+{
+    return edge_case(errors_ps, 2 * ns, 2 * ns + (errors_ps.size() - 1) * 4 * ns + 2.5 * ns);
+}
+
+// Step errors of 20 ps falling to a limit cycle of 0.5 ps with one error of 1 ps inside the last
+// 51 edges (at edge peak) and 2.9 ps just outside them (edge 8); the step settles at edge 5.
+std::vector<double> step_errors(std::size_t peak)
+{
+    std::vector<double> errors{20, 15, 10, 6, 3.5, -2};
+    for (std::size_t k = errors.size(); k < 60; ++k)
+        errors.push_back(k % 2 ? 0.5 : -0.5);
+    errors[8] = 2.9;
+    errors[peak] = -1;
+    return errors;
+}
+
+// Reference, feedback and the detector's up, which follows each decision (error above the flip
+// point, except at edge wrong) the given latency after the falling reference edge.
+std::string detector_case(const std::vector<double>& errors_ps, double flip_ps, double latency_ps,
+                          std::size_t wrong = SIZE_MAX)
+{
+    const double first = 2 * ns;
+    const double end = first + errors_ps.size() * 4 * ns + 1 * ns;
+    std::vector<double> errors, rising, falling;
+    bool level = false;
+    for (std::size_t k = 0; k < errors_ps.size(); ++k) {
+        errors.push_back(errors_ps[k] * ps);
+        const bool up = (errors_ps[k] > flip_ps) != (k == wrong);
+        if (up != level)
+            (up ? rising : falling).push_back(first + (k + 0.5) * 4 * ns + latency_ps * ps);
+        level = up;
+    }
+    const std::vector<double> none(errors.size(), 0.0);
+    return wrdata({"v(ref)", "v(fb)", "v(up)"},
+                  {shifted(first, 4 * ns, none, 20 * ps, end), shifted(first, 4 * ns, errors, 20 * ps, end),
+                   clock(rising, falling, 20 * ps, end)});
+}
+
+std::vector<double> detector_errors()
+{
+    return {20, 15, 10, 6, 3, 1, -0.5, 0.8, -0.3, 0.4, -0.6, 0.2, -0.9, 0.6, -0.4, 0.3, -0.7, 1.1};
+}
+
 std::string power_constant_case()
 {
     const double end = 10 * ns;
@@ -344,6 +390,23 @@ std::vector<CaseFile> generated()
         {"settle.dat", edge_case({20, 14, 9, 5.5, 2.5, -1.3, 3.5, 1, -2, 0.5, 1.2, -0.8, 0.3, -0.4, 0.6, -0.2,
                                   0.1, 0.4, -0.3},
                                  2 * ns, 78 * ns)},
+        {"step_a.dat", step_case(step_errors(9))},
+        {"step_b.dat", step_case(step_errors(59))},
+        {"step_early.dat", step_case([] {
+             std::vector<double> errors = step_errors(30);
+             for (double& error : errors)
+                 error = -error;
+             return errors;
+         }())},
+        {"detector.dat", detector_case(detector_errors(), 0.0, 30)},
+        {"detector_reversed.dat", detector_case([] {
+             std::vector<double> errors = detector_errors();
+             std::reverse(errors.begin(), errors.end());
+             return errors;
+         }(), 0.0, 30)},
+        {"detector_offset.dat", detector_case(detector_errors(), -0.55, 45)},
+        {"detector_misfit.dat", detector_case(detector_errors(), 0.0, 30, 7)},
+        {"detector_one_way.dat", detector_case({20, 15, 10, 6, 3, 2.5, 2, 1.5}, -5, 30)},
         {"power_constant.dat", power_constant_case()},
         {"power_pulse.dat", power_pulse_case()},
         {"code_a.dat", code_case({512, 300, 700, 120, 900, 450})},

@@ -278,6 +278,97 @@ void edge_cases()
     });
 }
 
+void step_cases()
+{
+    const std::vector<std::string> args{"--ref", "v(ref)", "--fb", "v(fb)", "--vdd", "0.7"};
+    for (const char* name : {"step_a.dat", "step_b.dat"})
+        test(std::string("step: limit cycle over the last 51 edges, ") + name, [&, name](Check& check) {
+            const Run result = run(plus({"step", "--file", path(name)}, args));
+            check.near("step_edges", figure(check, result, "step_edges"), 60, 0);
+            check.near("limit_cycle_ps", figure(check, result, "limit_cycle_ps"), 1.0, 1e-3);
+            check.near("band_ps", figure(check, result, "band_ps"), 3.0, 1e-3);
+            check.near("settle_ns", figure(check, result, "settle_ns"), 20.0, 1e-6);
+            check.near("excursion_ps", figure(check, result, "excursion_ps"), 20.0, 1e-3);
+            check.near("overshoot_ps", figure(check, result, "overshoot_ps"), 2.0, 1e-3);
+        });
+
+    test("step: an early step takes its overshoot with the other sign", [&](Check& check) {
+        const Run result = run(plus({"step", "--file", path("step_early.dat")}, args));
+        check.near("settle_ns", figure(check, result, "settle_ns"), 20.0, 1e-6);
+        check.near("excursion_ps", figure(check, result, "excursion_ps"), 20.0, 1e-3);
+        check.near("overshoot_ps", figure(check, result, "overshoot_ps"), 2.0, 1e-3);
+    });
+
+    test("step: counted from the first edge after --from", [&](Check& check) {
+        const Run result = run(plus({"step", "--file", path("step_a.dat"), "--from", "5e-9"}, args));
+        check.near("step_edges", figure(check, result, "step_edges"), 59, 0);
+        check.near("settle_ns", figure(check, result, "settle_ns"), 16.0, 1e-6);
+        check.near("excursion_ps", figure(check, result, "excursion_ps"), 15.0, 1e-3);
+    });
+
+    test("step fails: 19 edges are too few for the limit cycle", [&](Check& check) {
+        const Run result = run(plus({"step", "--file", path("settle.dat")}, args));
+        fails(check, result, 1, "at least 51 edges");
+        no_figures(check, result);
+    });
+
+    test("step fails: missing vector and garbled file", [&](Check& check) {
+        fails(check, run({"step", "--file", path("step_a.dat"), "--ref", "v(ref)", "--fb", "v(fbx)", "--vdd", "0.7"}), 1,
+              "no vector");
+        fails(check, run(plus({"step", "--file", path("no_header.dat")}, args)), 1, "");
+    });
+
+    const std::vector<std::string> detector{"--ref", "v(ref)", "--fb", "v(fb)", "--up", "v(up)", "--vdd", "0.7"};
+    for (const char* name : {"detector.dat", "detector_reversed.dat"})
+        test(std::string("detector: flip point between the nearest decisions, ") + name, [&, name](Check& check) {
+            const Run result = run(plus({"detector", "--file", path(name)}, detector));
+            check.near("flip_ps", figure(check, result, "flip_ps"), -0.05, 1e-3);
+            check.near("flip_gap_ps", figure(check, result, "flip_gap_ps"), 0.5, 1e-3);
+            check.near("misfits", figure(check, result, "misfits"), 0, 0);
+            check.near("decisions", figure(check, result, "decisions"), 17, 0);
+            check.near("latency_ps", figure(check, result, "latency_ps"), 30, 0.01);
+        });
+
+    test("detector: a flip point below zero and a longer latency", [&](Check& check) {
+        const Run result = run(plus({"detector", "--file", path("detector_offset.dat")}, detector));
+        check.near("flip_ps", figure(check, result, "flip_ps"), -0.55, 1e-3);
+        check.near("flip_gap_ps", figure(check, result, "flip_gap_ps"), 0.1, 1e-3);
+        check.near("latency_ps", figure(check, result, "latency_ps"), 45, 0.01);
+    });
+
+    test("detector: a decision out of order is counted, not hidden", [&](Check& check) {
+        const Run result = run(plus({"detector", "--file", path("detector_misfit.dat")}, detector));
+        check.near("flip_ps", figure(check, result, "flip_ps"), -0.05, 1e-3);
+        check.near("misfits", figure(check, result, "misfits"), 1, 0);
+    });
+
+    test("detector fails: every decision up", [&](Check& check) {
+        const Run result = run(plus({"detector", "--file", path("detector_one_way.dat")}, detector));
+        fails(check, result, 1, "no flip point");
+        no_figures(check, result);
+    });
+
+    test("detector fails: up never moves", [&](Check& check) {
+        const Run result = run({"detector", "--file", path("detector.dat"), "--ref", "v(ref)", "--fb", "v(fb)", "--up",
+                                "v(ref)", "--vdd", "0.7", "--threshold", "0.9"});
+        check.that(result.status == 1, "status " + std::to_string(result.status));
+        no_figures(check, result);
+    });
+
+    test("agree: the model 10 % either side of the transistors", [](Check& check) {
+        check.near("above", figure(check, run({"agree", "--model", "110", "--transistors", "100"}), "error_pct"), 10, 1e-9);
+        check.near("below", figure(check, run({"agree", "--model", "90", "--transistors", "100"}), "error_pct"), 10, 1e-9);
+        check.near("equal", figure(check, run({"agree", "--model", "88", "--transistors", "88"}), "error_pct"), 0, 0);
+    });
+
+    test("agree fails: zero or missing transistor figure, garbled model figure", [](Check& check) {
+        fails(check, run({"agree", "--model", "10", "--transistors", "0"}), 1, "positive transistor figure");
+        fails(check, run({"agree", "--model", "10"}), 2, "--transistors is required");
+        fails(check, run({"agree", "--model", "nan", "--transistors", "10"}), 2, "needs a number");
+        fails(check, run({"agree", "--model", "1O", "--transistors", "10"}), 2, "needs a number");
+    });
+}
+
 void power_cases()
 {
     test("power: constant 2 mA on uneven steps", [](Check& check) {
@@ -683,6 +774,7 @@ int main(int argc, char** argv)
     reader_cases();
     period_cases();
     edge_cases();
+    step_cases();
     power_cases();
     code_cases();
     lock_cases();

@@ -30,6 +30,7 @@ constexpr double ps = 1e-12;
 
 std::string case_directory;
 std::string binary;
+std::string fixed_logic;  // d_cosim library that holds band 15 and fine code 369
 flebo::testing::Tally tally;
 
 // CHECKS
@@ -650,16 +651,85 @@ void logic_bench_cases()
     });
 }
 
+// PRESET RUN
+
+std::string preset_text()
+{
+    return "ref.frequency_hz = 250e6\n"
+           "loop.n = 16\n"
+           "preset.step_ps = 20\n"
+           "preset.cycles = 62\n"
+           "preset.preroll_ns = 40\n"
+           "linear.f0_hz = 4e9\n"
+           "linear.band_hz = 100e6\n"
+           "linear.lsb_hz = 250e3\n"
+           "linear.band = 15\n"
+           "linear.fine = 361\n"
+           "linear.cell_lsb = 0.25\n"
+           "pd.offset_ps = 0\n"
+           "pd.clk_to_q_ps = 30\n"
+           "dco.code_delay_ps = 20\n"
+           "div.delay_ps = 8\n";
+}
+
+void preset_cases()
+{
+    // Fine code 369 lies 8 LSB above the centre, so the oscillator runs 2 MHz fast and every
+    // feedback period ends 4 ns (1 - 4 GHz / 4.002 GHz) early.
+    test("preset: the codes after reset and the drift of an open loop, edge by edge", [](Check& check) {
+        const Run result = run_binary("preset --params " + write_case("preset.txt", preset_text()) + " --logic " +
+                                      fixed_logic + " --trace");
+        check.that(result.status == 0, "status " + std::to_string(result.status) + ": " + result.errors);
+        const auto value = [&](const std::string& name, std::size_t k) {
+            const auto found = result.figures.find(name);
+            return found == result.figures.end() || found->second.size() <= k ? NAN : found->second[k];
+        };
+        const double drift = 4e-9 * (1 - 4e9 / 4.002e9) / ps;
+        check.near("preset_band", value("preset_band", 0), 15, 0);
+        check.near("preset_fine", value("preset_fine", 0), 369, 0);
+        check.near("preset_kp", value("preset_kp", 0), 0, 0);
+        check.near("preset_edges", value("preset_edges", 0), 62, 0);
+        for (std::size_t k : {0, 1, 10, 61})
+            check.near("error at edge " + std::to_string(k), value("preset_error_ps", k), 20 - k * drift, 2e-3);
+        check.near("preset_excursion_ps", value("preset_excursion_ps", 0), 61 * drift - 20, 2e-3);
+        check.near("preset_overshoot_ps", value("preset_overshoot_ps", 0), 61 * drift - 20, 2e-3);
+        check.near("preset_limit_cycle_ps", value("preset_limit_cycle_ps", 0), 61 * drift - 20, 2e-3);
+        check.near("preset_settle_ns", value("preset_settle_ns", 0), 0, 0);
+    });
+
+    test("preset fails: no library, a library that is not d_cosim, a missing parameter, --logic misplaced",
+         [](Check& check) {
+             const std::string path = write_case("preset.txt", preset_text());
+             Run result = run_binary("preset --params " + path + " --logic " + case_directory + "/no_such.so");
+             check.that(result.status == 1 && result.errors.find("cannot load") != std::string::npos,
+                        "missing library: " + result.errors);
+             result = run_binary("preset --params " + path + " --logic libm.so.6");
+             check.that(result.status == 1 && result.errors.find("no Cosim_setup") != std::string::npos,
+                        "not d_cosim: " + result.errors);
+             std::string text = preset_text();
+             text.erase(text.find("linear.lsb_hz"), text.find('\n', text.find("linear.lsb_hz")) - text.find("linear.lsb_hz") + 1);
+             result = run_binary("preset --params " + write_case("preset_short.txt", text) + " --logic " + fixed_logic);
+             check.that(result.status == 1 && result.errors.find("linear.lsb_hz") != std::string::npos,
+                        "missing parameter: " + result.errors);
+             check.that(run_binary("preset --params " + path).status == 2, "preset without --logic");
+             check.that(run_binary("step --params " + path + " --logic " + fixed_logic).status == 2, "--logic on step");
+             result = run_binary("preset --params " + path + " --logic " + fixed_logic + " preset.cycles=40");
+             check.that(result.status == 1 && result.errors.find("at least 62") != std::string::npos,
+                        "too few cycles: " + result.errors);
+         });
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
 {
-    if (argc != 3) {
-        std::cerr << "usage: model-test FLEBO_MODEL_BINARY CASE_DIRECTORY\n";
+    if (argc != 4) {
+        std::cerr << "usage: model-test FLEBO_MODEL_BINARY CASE_DIRECTORY FIXED_COSIM_LIBRARY\n";
         return 2;
     }
     binary = argv[1];
     case_directory = argv[2];
+    fixed_logic = argv[3];
 
     parameter_cases();
     dco_cases();
@@ -669,6 +739,7 @@ int main(int argc, char** argv)
     jitter_cases();
     loop_cases();
     logic_bench_cases();
+    preset_cases();
 
     std::cout << "model tests: " << tally.passed << " passed, " << tally.failed << " failed\n";
     return tally.failed == 0 ? 0 : 1;

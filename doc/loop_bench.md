@@ -25,6 +25,38 @@ locked is 1 only when the settling run locks and the ten transistor cycles show 
 
 The bridges first ran from vdd down to 0 so that the kit inverter restored each line's sense. A dac_bridge whose out_low lies above its out_high never ramps but steps its output at once, so every line inverter saw an ideal step. ngspice stopped on that deck with a time step too small, cause unrecorded, as the logic's outputs switched: at 170.9 ns in the whole deck at tt, at 0.538 ns in a pre-roll at ff, and at 16.6 ns in another ff pre-roll with a 10 ps d_cosim delay (run /tmp/runs/s11-loop-ff). With the complement taken by a d_inverter and a bridge from 0 to vdd, a scratch copy of the 0.538 ns deck ran its whole 3 ns at the old 5 ps delay (/tmp/s11_ramp), which is why we take the ideal steps as the cause. The d_cosim delay stays at 10 ps, above the 5 ps step limit, since at or under the step limit d_cosim may cut a step short to place an output.
 
+## Model agreement
+
+After both runs, the bench repeats the settling run in the loop model (`flebo-model preset`) and compares the two step responses. The model runs noiseless and takes everything from the settling run itself:
+
+- the stand-in's fit from the deck's own parameter line: 4.0 GHz at the interpolated fine code, the fine LSB, the band step and a proportional cell of a quarter LSB
+- the logic build of the run (logic/plain, the same RTL and -G values without the inverted outputs), which starts tracking from its reset codes and gains exactly as in ngspice, reference-loss hold included
+- the division ratio of 16, the 40 ns pre-roll and the first reference edge 20 ps ahead of the first feedback edge after it
+- the detector's flip point and latency, fitted to the run's own detector (`flebo-measure detector`), since the flip point sets the limit cycle and so the settling band
+
+One rule in the measurement code judges both records (`flebo-measure step` and the model's `preset` command): the limit cycle is the largest error over the last 51 edges, and the step has settled at the first edge after which every error stays within three times that (at least 1 ps), with at least 10 edges left in the band. Times count from the first reference edge's crossing, 10 ps after the start of the reference source that the full form still counts from. The agreement is |model - transistors| / transistors in percent.
+
+The excursion is the largest error of either sign, so in both records it is the first edge, the step itself. Its agreement only shows that both runs start from the same step (19.92 ps in the deck against 20.00 ps in the model at tt). The overshoot, the largest error against the step's sign, is what the loop makes of it, and it is printed beside the two rows.
+
+Replayed on the saved outputs of the whole CI run of commit b4556d1 (/tmp/ci4, the same figures from commit 878bc04 in /tmp/ci3) in /tmp/agree/replay, model against the settling run (schematic detector and code-line drivers, behavioural oscillator and dividers):
+
+| Figure | tt | ss |
+|---|---|---|
+| settle_ns, settling run and model | 108.0, 108.0 | 88.0, 88.0 |
+| excursion, settling run and model | 19.920, 20.000 ps | 19.903, 20.000 ps |
+| overshoot, settling run and model | 2.171, 2.088 ps | 4.112, 3.965 ps |
+| limit cycle, settling run and model | 1.652, 1.761 ps | 3.758, 3.611 ps |
+| detector flip point and latency (fitted) | 0.206 ps, 24.3 ps | -1.443 ps, 35.4 ps |
+| settle_error_pct | 0.00 | 0.00 |
+| excursion_error_pct | 0.40 | 0.49 |
+| overshoot_error_pct | 3.82 | 3.57 |
+
+Neither CI run has a settling run at ff, because the ff pre-roll stopped first (see Design failures, Closed loop). The whole form (`make loop-full`) does not run the comparison.
+
+The settling time moves by whole reference cycles, and the flip point moves it most. With the model bench's flip points of the detector block (-0.024 ps at tt, -1.65 ps at ss) the model read 104 and 88 ns, and with a flip point of 0 at ss it read 120 ns (model runs on the tt and ss replay folders). Code delays from 10 to 60 ps, a divider delay of 0 and a latency of 100 ps moved no figure.
+
+The printed kp and ki are those of the ten transistor cycles, which take the gains from the slope at the time they start. The settling run takes its own from its stand-in pre-rolls, so at tt it ran KP 21 (read from its logic build by the model) and KI 162 by the same rule, against the printed 22 and 170.
+
 ## Figures
 
 | Figure | Meaning |
@@ -32,7 +64,11 @@ The bridges first ran from vdd down to 0 so that the kit inverter restored each 
 | locked | every edge error within 5 ps, the output within 200 ppm of 4.0 GHz and the fine code off both ends over the last 50 reference cycles |
 | max_error_ps, mean_error_ps, freq_ppm, fine_min, fine_max | the same window |
 | power_mw | supply of every analog block and the buffer over the window (whole deck), or over the ten transistor cycles |
-| settle_ns | from the first reference edge until the error stays within three times the window's largest error (at least 1 ps) |
+| settle_ns | from the first reference edge until the error stays within three times the window's largest error (at least 1 ps), by the step rule above in the two-run form |
+| settle_excursion_ps, settle_overshoot_ps | the settling run's largest error of either sign, and against the step's sign |
+| model_settle_ns, model_excursion_ps, model_overshoot_ps, model_limit_cycle_ps | the same from the model's repeat of the settling run |
+| detector_flip_ps, detector_latency_ps | the detector as fitted to the settling run |
+| settle_error_pct, excursion_error_pct, overshoot_error_pct | model against the settling run, in percent of the settling run |
 | preset_ppm | the open-loop frequency over the 12 ns before the first reference edge |
 | check_ratio_min, check_ratio_max, check_first_error_ps, check_last_error_ps | the ten transistor cycles of the two-run form |
 | swept_fine, swept_ppm, fine_fit | the fine sweep's code, its pre-roll reading against 4.0 GHz, and the code that meets the target (two-run form) |

@@ -77,6 +77,17 @@ Parameters come from a file of `name = number` lines, one a line, with `#` start
 | `loop.settle_cycles` | periods | 16 | from the warm codes to the loop closing |
 | `noise.on`, `noise.seed` | | 1, 1 | noise sources on, and the seed of every random stream |
 
+The `preset` command reads only `ref.frequency_hz`, `loop.n`, `pd.offset_ps`, `pd.clk_to_q_ps`, `dco.code_delay_ps`, `div.delay_ps` (which also times the tap clock) and these, all required:
+
+| Name | Unit | Meaning |
+|---|---|---|
+| `preset.step_ps` | ps | feedback late at the first reference edge |
+| `preset.cycles` | periods | reference edges judged, at least 62 |
+| `preset.preroll_ns` | ns | the reference starts with the first feedback edge after this |
+| `linear.f0_hz`, `linear.band`, `linear.fine` | Hz, , LSB | frequency at the centre code |
+| `linear.band_hz`, `linear.lsb_hz` | Hz | one band and one fine LSB |
+| `linear.cell_lsb` | LSB | one proportional cell |
+
 Run lengths have defaults that the bench can override: `step.ps` (20), `step.cycles` (82), `bw.amplitude_ps` (0.75), `bw.settle_cycles` (2000), `bw.cycles` (200000), `jitter.settle_cycles` (2000), `jitter.cycles` (100000), `jitter.segment` (2^19 samples), `spur.settle_cycles` (2000), `spur.cycles` (20000), `settle.max_cycles` (10000), `settle.band_ps` (5), `settle.hold` (50), `ramp.settle_cycles` (2000), `loss.settle_cycles` (2000), `loss.cycles` (64) and `cpu.us` (10).
 
 ## Commands and figures
@@ -95,13 +106,15 @@ Figures are printed as `name = number`. Exit status 0 means every figure was mea
 | `loss` | `loss_drift_pct`, `loss_windows` |
 | `cpu` | `cpu_s_per_us` |
 | `logic` | a PASS or FAIL line for every check of the logic bench, then `checks`, `failures`, `outages`, `searches`, `lock_worst_us`, `relock_worst_us`, `refloss_periods`, `refloss_drift_pct` |
+| `preset` | `preset_band`, `preset_fine` (the codes after reset), `preset_kp` (cells of the bank when first on), `preset_edges`, `preset_limit_cycle_ps`, `preset_band_ps`, `preset_settle_ns`, `preset_excursion_ps`, `preset_overshoot_ps` |
 | `all` | step, bandwidth at N = 10, 13 and 16, jitter, spur, settle and cpu |
 
-`--ratio` gives the ratios (bandwidth defaults to 10, 13 and 16, settle to 10 to 16, jitter and spur to 16), `--tones` the modulation frequencies in MHz (0.5 to 20 MHz in ten steps by default) and `--phases` the start phases of the settle run (16). `--trace` adds `step_error_ps` for every edge of the step run.
+`--logic` names the d_cosim library that the `preset` command runs, and no other command takes it. `--ratio` gives the ratios (bandwidth defaults to 10, 13 and 16, settle to 10 to 16, jitter and spur to 16), `--tones` the modulation frequencies in MHz (0.5 to 20 MHz in ten steps by default) and `--phases` the start phases of the settle run (16). `--trace` adds `step_error_ps` for every edge of the step run, and `preset_error_ps` for every edge of the preset run.
 
 ### Definitions
 
-- **Step.** Noiseless, from the warm start with the feedback `step.ps` late. The edge errors t_fb - t_ref of every reference edge come from `edge_errors` in src/measure, as in the transistor loop bench. The limit cycle is the largest error over the last 50 cycles (51 edges), the settling band is three times that and at least 1 ps, and the settling time from the loop closing is `settling_time` with a hold of 10 edges. The excursion is the largest error of either sign, which includes the step itself, and the overshoot the largest error against the step's sign. The limit cycle, and so the band, depends on how long the run lasts, so `step.cycles` must match the transistor run. The default of 82 edges matches the loop bench's 80 cycles after its step, whose lock window holds the last 51 edges.
+- **Step.** Noiseless, from the warm start with the feedback `step.ps` late. The edge errors t_fb - t_ref of every reference edge come from `edge_errors` in src/measure, as in the transistor loop bench. `step_figures` in src/measure then gives the limit cycle over the last 51 edges, the settling band of three times that and at least 1 ps, the settling time from the loop closing with a hold of 10 edges, the excursion (the largest error of either sign, which includes the step itself) and the overshoot (the largest error against the first edge's sign). The limit cycle, and so the band, depends on how long the run lasts, so `step.cycles` must match the transistor run. The default of 82 edges matches the loop bench's 80 cycles after its step, whose lock window holds the last 51 edges.
+- **Preset run.** The loop bench's settling run, noiseless, in a small loop of its own rather than the blocks above. The oscillator is the stand-in's straight line, f = f0 + band_hz (band - band0) + lsb_hz (fine + dith + cell_lsb cells - fine0), with the phase carried across every code change. Dividers by N and by 8 (the tap clock, with j[2:0] held low as in the stand-in) count its edges, and both rise on the first. The logic is the bench's own d_cosim library of flebo_cosim, built with RESET_RUN and the run's codes and gains, because Verilator fixes those at build time. It is loaded with `dlopen` and driven through ngspice's co-simulation interface, one input change and one step at a time. The reference starts with the first feedback edge after the pre-roll, `preset.step_ps` ahead of it, so the logic sits in its reference-loss hold for its first cycles exactly as in the deck, and a run whose first edge misses the step by more than 0.01 ps fails. The detector decides up when the nearest feedback edge lies more than `pd.offset_ps` after the reference edge, and up follows `pd.clk_to_q_ps` after the falling reference edge. `step_figures` in src/measure judges the first `preset.cycles` edges, as it judges the transistor record.
 - **Bandwidth and phase margin.** Each tone runs its own loop with the noise on, the reference phase-modulated by `bw.amplitude_ps` at that tone (rounded to whole periods of the record). The loop's own noise keeps the sign detector linear. The modulation adds to the jitter that the detector sees and so lowers its gain, which is why it is small: at tt and N = 16 the crossover read 5.37 MHz with 0.75 ps, 5.06 MHz with 1.5 ps and 4.47 MHz with 3 ps. After `bw.settle_cycles`, the feedback's phase is correlated with the reference's over `bw.cycles`, which gives the closed-loop response H at the tone. G(s) = K (1 + s/w_z) e^(-s tau) / s^2 is fitted to all tones by least squares on G/(1 + G), and the crossover and margin are read from the fitted G. The bandwidth therefore never comes from the trim registers. The share of equal consecutive detector decisions is printed beside it for the gain trim's target.
 - **Random jitter.** At N = 16 (4.0 GHz) with every noise source on, the excess time of every DCO edge against 1/(N f_ref) gives a Welch spectrum (Hann window, half-overlapped segments of 2^19 samples, a straight line removed from each). It is integrated from 10 kHz to 125 MHz. The lowest bin is 7.6 kHz wide at 4 GHz. The parts come from each source's open-loop spectrum through the fitted loop of the same ratio, the DCO's through 1/(1 + G) and the detector's input noise through G/(1 + G). Whatever the total holds beyond them is printed as `jitter_other_ps`, which covers the bang-bang dither and the DSM. This is an estimate from device noise, and the reference is noiseless.
 - **Reference spur.** With the noise on and the file's detector offset, the output's rising edges over `spur.cycles` go to `spur_level` in src/measure at an offset of f_ref. The floor is the mean of the same reading at eight offsets within 0.8 % of f_ref. A spur within a few dB of its floor is a bound, not a level.
@@ -125,6 +138,8 @@ Figures are printed as `name = number`. Exit status 0 means every figure was mea
 
 - the logic bench's flag delay with an earlier flag to be left out, its hold drift over windows of 1 % fast and 0.5 % slow output in both orders, and both with missing records, which must fail
 - the loop hooks: no reference edge inside an outage, the flag within 4 periods, an outage that starts before the next edge due must fail, and a DCO offset moving the frequency by exactly its share
+
+- the preset run around a d_cosim library that holds band 15 and fine code 369 whatever its inputs (tests/model/fixed_cosim.cpp, built by `make model-test`), 8 LSB above the centre, whose edge errors must fall by 4 ns (1 - 4 GHz / 4.002 GHz) a cycle from the 20 ps step, and a missing library, a library without Cosim_setup, a missing parameter, too few cycles and a misplaced `--logic`, which must fail
 
 The spur measurement has its own tests in tests/measure.
 

@@ -38,6 +38,9 @@ By default `wrdata` prints nine significant digits, so near 1 us two time points
 | `period` | `--signal` | `period_ps`, `freq_ghz`, `periods` |
 | `halfperiod` | `--signal` | `period_ps`, `high_min_pct`, `low_min_pct`, `half_min_pct` |
 | `edges` | `--ref`, `--fb` | `edges`, `max_error_ps`, `mean_error_ps`, `first_error_ps`, `last_error_ps`, and `settle_ns` with `--band` |
+| `step` | `--ref`, `--fb` | `step_edges`, `limit_cycle_ps`, `band_ps`, `settle_ns`, `excursion_ps`, `overshoot_ps` |
+| `detector` | `--ref`, `--fb`, `--up` | `flip_ps`, `flip_gap_ps`, `misfits`, `decisions`, `latency_ps` |
+| `agree` | `--model`, `--transistors` | `error_pct` |
 | `ratio` | `--out`, `--fb` | `ratio_min`, `ratio_max`, `ratio_periods` |
 | `power` | `--supply`, `--vdd` | `power_mw` |
 | `code` | `--code`, `--vdd` | `code_min`, `code_max` |
@@ -46,7 +49,7 @@ By default `wrdata` prints nine significant digits, so near 1 us two time points
 | `phasenoise` | `--isf`, `--spectra`, `--sources`, `--carrier`, `--power` | `pn_100khz_dbc`, `pn_1mhz_dbc`, `pn_10mhz_dbc`, `pn_white_1mhz_dbc`, `pn_flicker_1mhz_dbc`, `fom_db`, `fom_white_db`, `white_rad2hz`, `flicker_rad2hz2`, `corner_khz`, `period_jitter_fs`, `jitter_highpass_ps`, `fit_error_pct`, and for each group `pn_GROUP_1mhz_dbc`, `share_GROUP_white_pct`, `share_GROUP_flicker_pct` |
 | `spur` | `--signal`, `--offset` | `spur_dbc`, `carrier_ghz`, `spur_periods` |
 
-Every command except `isf` and `phasenoise` also needs `--file`. Lists (`--supply`, `--code`) are separated by commas, and a comma inside parentheses stays in the name, as in `v(a,b)`. Code lines are listed MSB first.
+Every command except `isf`, `phasenoise` and `agree` also needs `--file`. Lists (`--supply`, `--code`) are separated by commas, and a comma inside parentheses stays in the name, as in `v(a,b)`. Code lines are listed MSB first.
 
 | Option | Unit | Default | Meaning |
 |---|---|---|---|
@@ -61,6 +64,8 @@ Every command except `isf` and `phasenoise` also needs `--file`. Lists (`--suppl
 | `--cycles` | reference cycles | 50 | length of the lock window |
 | `--target` | Hz | none | output frequency that `lock` judges against |
 | `--offset` | Hz | none | offset from the carrier at which `spur` reads the sideband |
+| `--up` | vector | none | the detector's output, high for a late feedback |
+| `--model`, `--transistors` | any unit | none | the two figures that `agree` compares |
 
 | Exit status | Meaning |
 |---|---|
@@ -78,6 +83,9 @@ Crossings are interpolated linearly between samples. A sample exactly at the thr
 - A high time runs from a rising crossing to the next falling one, and a low time from a falling crossing to the next rising one. Halves cut by the window ends are ignored. The shortest of each is given as a percentage of the mean period.
 - For each rising reference edge in the window, the nearest rising feedback edge gives the error t_fb - t_ref, positive when the feedback is late. `max_error_ps` is the largest magnitude and `mean_error_ps` the signed mean. When the nearest feedback edge is farther away than either end of the record, a nearer one could lie outside the record, so the edge fails rather than giving a wrong error.
 - The settling time runs from the start time to the first reference edge after which every error stays within the band. At least `--hold` in-band edges must follow that edge, or the series fails as unsettled, because a loop that only enters the band at the end of a run has not been shown to settle.
+- `step` judges a phase step by the rule that the loop model also uses (`step_figures`). It takes the reference edges in the window, without those of the last half reference period, whose feedback edge may fall after the end. The limit cycle is the largest error over the last 51 of them, the band three times that and at least 1 ps, and the settling time runs from the first edge to the first edge after which every error stays in the band, with at least 10 in-band edges after it. The excursion is the largest error of either sign, the step included, and the overshoot the largest error against the sign of the first error. Fewer than 51 edges fail.
+- `detector` reads, for each of the same edges but the last, the level of up 1 ps before the next rising reference edge, where the logic samples it, as the decision on that edge's error. The flip point lies in the middle of the gap between two neighbouring errors that leaves the fewest decisions on the wrong side (`misfits`), the widest such gap if several do. The latency is the mean time from a falling reference edge to the next change of up within the same period. A detector that decided only one way, or whose up never changed, fails.
+- `agree` gives |model - transistors| / transistors in percent. A transistor figure that is not positive, or a negative model figure, fails.
 - ngspice gives the current of a voltage source as flowing into its positive node, so a supply that delivers power reads negative. Power is vdd times the negated current, averaged over the window by the trapezoidal rule on the simulator's own time steps, with the window ends interpolated. A supply whose average power comes out negative fails, since that means a reversed source or the wrong vector. Several supplies are summed.
 - The spur level is read from the rising edges in the window. A least-squares line through the edge times gives the carrier period, and each edge's distance from the line gives its excess phase. The window is cut to a whole number of periods of the offset (at least four), and the Hann-windowed Fourier component of the excess phase at the offset gives the peak phase deviation b. A sinusoidal phase modulation puts J1(b)/J0(b) of the carrier into each first sideband, which is printed in dBc. A clock has no amplitude modulation at its edges, so only phase sidebands are seen.
 - A code bit is high above vdd/2. Bits that switch a few picoseconds apart give short false codes (0111111111 to 1000000000 can pass through 1111111111), so a code value counts only when it holds for `--code-hold`. A thermometer segment is given as a run of equal weights (64 for each ft line of the header).
@@ -121,6 +129,7 @@ The kick's phase is its time after the last rising crossing of the signal, avera
 `make measure-test` builds the tests in `tests/measure`, writes the waveform cases into `build/measure/cases/` and runs the tests on them. The cases are made afresh on every run and are not kept in the repository. All but one come from the generator in `tests/measure/cases.cpp`. The other (`ngspice_probe.dat`) is written by `ngspice -b` from the deck `tests/cases/measure/ngspice_probe.sp`, and a missing or failed ngspice run fails the target. The known answers are listed in the note beside that deck.
 
 The noise code has its own test binary (`tests/measure/test_noise.cpp`), which writes its small files into `build/measure/cases/noise/`. Its known answers are kicked sine waves whose phase steps follow h = 1e12 + 3e12 cos(2 pi x) rad/C (every step within 1 %, dc and rms within 2 %, and the opposite sign with the runs swapped), a white plus 1/f spectrum, a flat ISF of 1e12 rad/C on a white source of 1e-22 A^2/Hz (L(1 MHz) = -118.97 dBc/Hz), a cosine ISF that passes white but not 1/f noise, noise confined to the ISF's zero crossings, a stationary source with a pole at 10 MHz, the jitter of a/f^2 through a first-order high-pass, the figure of merit and the period jitter. Garbled, short, negative or missing spectra, kick lists, ISF files and source lists fail.
+The step cases are 60 edges from a 20 ps step to a limit cycle of 0.5 ps, with an error of 1 ps first and last among the last 51 edges and one of 2.9 ps just before them, the same step early, a later start, and 19 edges, a missing vector and a garbled file, which must fail. The detector cases are 18 errors decided about 0 ps in both orders and about -0.55 ps, with latencies of 30 and 45 ps, one decision out of order, and a detector that always says up or never moves, which must fail. `agree` is checked 10 % either side, and with a zero, missing or garbled figure.
 The ratio cases are a 4 GHz clock against a divided clock of 16 periods, against one that slips a period once (17), with the two swapped, and with a window that holds one feedback edge. The spur cases are a clock modulated at 250 MHz by 0.02 and 0.04 rad beside a larger tone at 62.5 MHz, read from a waveform file and from edge lists, with the two tones swapped, with random edge jitter, and with too short or unordered records.
 
 Every case prints a PASS or FAIL line, and any failure fails the target. The cases check the factor of 2 in the period, swapped edges, the sign of the edge error and of the supply current, the worst value in both orders, and every malformed file listed above.
