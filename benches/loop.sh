@@ -438,7 +438,7 @@ sed -n 's/^\(max_error_ps\|mean_error_ps\|freq_ppm\|fine_min\|fine_max\) /settle
 # The noiseless model repeats the settling run with the deck's own stand-in fit and logic build, and its detector
 # flips where the run's detector was seen to flip. One step rule in the measurement code judges both records.
 # The model's code and divider delays follow the deck's digital timing (d_cosim 10 ps, 1 ps gates and half of each
-# 15 ps bridge ramp). They move neither figure, since the logic acts only on the reference edge after a decision.
+# 15 ps bridge ramp). Code delays of 10 and 60 ps, or no divider delay, moved the step figures by under 0.01 ps.
 agreement=ok
 (
   cd settle

@@ -51,9 +51,9 @@ Replayed on the saved outputs of the whole CI run of commit b4556d1 (/tmp/ci4, t
 | excursion_error_pct | 0.40 | 0.49 |
 | overshoot_error_pct | 3.82 | 3.57 |
 
-Neither CI run has a settling run at ff, because the ff pre-roll stopped first (see Design failures, Closed loop). The whole form (`make loop-full`) does not run the comparison.
+The whole bench at tt, run on this tree (/tmp/agree/loop-tt, 51 minutes of wall time on a loaded machine), printed exactly the tt column. Neither CI run has a settling run at ff, because the ff pre-roll stopped first (see Design failures, Closed loop). The whole form (`make loop-full`) does not run the comparison.
 
-The settling time moves by whole reference cycles, and the flip point moves it most. With the model bench's flip points of the detector block (-0.024 ps at tt, -1.65 ps at ss) the model read 104 and 88 ns, and with a flip point of 0 at ss it read 120 ns (model runs on the tt and ss replay folders). Code delays from 10 to 60 ps, a divider delay of 0 and a latency of 100 ps moved no figure.
+The settling time moves by whole reference cycles, and the flip point moves it most. With the model bench's flip points of the detector block (-0.024 ps at tt, -1.65 ps at ss) the model read 104 and 88 ns, and with a flip point of 0 at ss it read 120 ns (model runs on the tt and ss replay folders). Code delays from 10 to 60 ps, a divider delay of 0 and a latency of 100 ps left the settling time where it was and moved the overshoot by less than 0.01 ps.
 
 The printed kp and ki are those of the ten transistor cycles, which take the gains from the slope at the time they start. The settling run takes its own from its stand-in pre-rolls, so at tt it ran KP 21 (read from its logic build by the model) and KI 162 by the same rule, against the printed 22 and 170.
 
