@@ -78,6 +78,10 @@ The dco_mismatch bench gives every one of the 499 devices of the header its own 
 
 The fine code is not monotonic at its segment boundaries. At code 64k the six lower bits (seven devices of 8 LSB and seven long devices) hand over to one segment of eight devices, and with 11 % current sigma a device the difference has a sigma of a few LSB. The loop model should take its fine DAC from the steps of this bench.
 
+Every 8-LSB carry of this header trades whole fins, and a fin carries 0.88 LSB of sigma, so the step at code 64k has a sigma of 3.4 LSB and those at bits 5 and 4 of 2.3 and 1.5 LSB. Nesting the segments makes the segment carries positive, but within the present lines and a header of about 900 devices no structure gives a monotonic code over the eight seeds with fair odds. The closest, a unary fin for every 8-LSB step decoded from fl5 to fl3 by switches in each fin's drain, reached -0.12 LSB with two seeds of eight reversing at the top code and -0.68 LSB with five at vddr 0.332 V. *Monotonic fine code under mismatch* has the analysis, the cost in CPU and the attempts.
+
+The bench reads the cell weights at the top code only. An l=390n cell there gives 0.84 LSB, because its cascode leaves it 0.13 V, while it gives 0.91 LSB at vddr 0.332 V and 0.99 LSB at the lowest code, so the steps near the lock point differ from the bench's (worst -5.95 LSB at vddr 0.332 V, scratch run /tmp/finedac/lowload).
+
 ## Sweep script
 
 benches/dco/sweep.sh runs the DCO and buffer through a list of codes in one transient and is the way to read the frequency of any code:

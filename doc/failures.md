@@ -22,6 +22,8 @@ Each entry gives what failed, its cause and the fix. Runs are schematic simulati
 - **Band readings on the lowest bands were unsettled.** With 4 ns a code, the two readings of a code differed by up to 4.3 % (ss) and 4.7 % (ff) of the band's width on the lowest bands, where the ring's 15 ohm into 60 pF settles with about 1.1 ns. The sweep now holds each code for 6 ns and the bench holds the readings to 2 % of their band's width.
 - **Fine settling read 7.5 ns at tt.** The frequency over 2 ns windows wanders by about 4 LSB at a 5 ps step limit, from the interpolation of the crossings, so a settled ring looked unsettled. The bench now judges the fine step on vddr averaged over eight whole ring periods, which gives 3.26 ns on the same run.
 - **Mismatch operating points did not converge.** With every line on an ideal source, gmin and source stepping both failed and one operating point took about 4 minutes, and a DC sweep over a code index stopped after its first point. The bench now solves one operating point a seed with every line on through a kit inverter and reads each cell's current from the device.
+- **Fine code reverses at its carries under mismatch.** With 15 mV on every device, each of the 15 segment carries trades eight fins for seven fins and seven l=390n cells, a step of 3.4 LSB sigma, and every one of the eight seeds reversed at one of them (worst -5.16 LSB, bench dco_mismatch at tt). Nested segments made every segment carry positive but moved the reversals to bit 5 inside the segments, lower bits built from 1-LSB cells left them at bits 5 to 3, and a unary fin for every 8-LSB step still trades one fin for seven l=390n cells 127 times a seed (worst -0.12 LSB, two seeds reversed). Not fixed: a monotonic code needs 1150 to 5000 header devices (see *Monotonic fine code under mismatch*).
+- **A shared cascode spoils the averaging of a group of l=390n cells.** At the top code these cells have only 0.13 V across them, so the threshold of the group's one cascode moves all of them together, and a group of 32 cells varied by 5.0 % where its cells alone give 1.9 % (bench dco_mismatch at tt, /tmp/finedac/a3). Not changed in the tree, where the largest such group is bit 2 with four cells.
 
 - **DCO sweep stopped at ff on a code step.** With the drain-switched header, the sweep stopped with a time step too small on the first all-lines fine step at 20 ns (plain trap), at 40 ns with gear and at 60 ns with a small trap damping (xmu = 0.4), each time naming the dco_en code-line inverter. A buffer on en did not help. Without the charge-compensation devices (PMOS with source and drain both on a code line) the sweep ran through at ff, so they were removed, and the sweep and the loop deck keep xmu = 0.4. The compensation is left to the equal-unit header.
 - **The DCO sweep stopped at ff when it started in a high band.** The step deck released the stopped ring from its operating point at 16:512. The ring takes about 0.35 ns to start, and meanwhile the whole header current (about 14 mA at ff) charged vddr from 0.331 to 0.405 V, so the ring started with ph0 at -0.2 V and ph4 0.21 V above vddr, twice the running boost. ngspice stopped at 0.389 ns in that start. A scratch copy cut to 1 ns stopped at the same time point with an ideal source and 2 kohm in place of the kit inverter on dco_en, so the inverter was not the cause. It ran through with a 4 ps step limit or with vddr started at 0.29 V, so the stop sat on a knife edge of that start. The band sweep, which starts in band 0, never stopped. The sweep now releases the ring in band 0 with the first code's fine lines and vddr at the first code's level, and once it runs, walks the coarse lines up one unit every 25 ps. The ff step deck then runs through (scratch run /tmp/runs/dcoff-s6ff), with vddr peaking at 0.377 V.
