@@ -8,8 +8,8 @@ Vdd_dac vdd_dac 0 PWL(0 0 20n {vdd})
 Vddr vddr 0 0.33
 
 * ENABLE
-* en follows vdd up and drops at 250 ns.
-Ven en_b 0 PWL(0 0 250n 0 250.02n {vdd})
+* en stays low through the supply ramp, rises at 40 ns and drops at 250 ns.
+Ven en_b 0 PWL(0 0 20n {vdd} 40n {vdd} 40.02n 0 250n 0 250.02n {vdd})
 Xien 0 vdd en_b en INVx1_ASAP7_75t_SL
 Cw_en en 0 {1f*wire*cscale}
 
@@ -33,6 +33,11 @@ Xdac vdd_dac vddr en on on on on on on on on on on on on on on on off off off of
 .control
 tran 10p 300n
 
+* HELD OFF THROUGH THE RAMP
+meas tran vbias_held find v(vbias) at=39n
+meas tran iheader_held avg i(vdd_dac) from=30n to=39n
+let iheader_held_ua = -iheader_held*1e6
+
 * RUNNING
 meas tran vbias_on find v(vbias) at=240n
 meas tran ibias avg i(vdd) from=200n to=240n
@@ -41,13 +46,16 @@ let ibias_ua = -ibias*1e6
 let pbias_uw = -ibias*v(vdd)[length(v(vdd))-1]*1e6
 let iheader_ma = -iheader*1e3
 let herr = abs(i(vdd_dac)/iheader-1)
-meas tran t_settle when herr=0.01 cross=last from=20n to=240n
-let settle_ns = t_settle*1e9-20
+meas tran t_settle when herr=0.01 cross=last from=40n to=240n
+let settle_ns = t_settle*1e9-40
+let verr = abs(v(vbias)-vbias_on)
+meas tran t_vbias when verr=1e-4 cross=last from=40n to=240n
+let vbias_settle_ns = t_vbias*1e9-40
 
 * DISABLED
 meas tran vbias_off find v(vbias) at=299n
 meas tran iheader_off avg i(vdd_dac) from=290n to=300n
 let iheader_off_ua = -iheader_off*1e6
-print vbias_on ibias_ua pbias_uw iheader_ma settle_ns vbias_off iheader_off_ua
+print vbias_held iheader_held_ua vbias_on ibias_ua pbias_uw iheader_ma settle_ns vbias_settle_ns vbias_off iheader_off_ua
 .endc
 .end

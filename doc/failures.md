@@ -26,7 +26,9 @@ Each entry gives what failed, its cause and the fix. Runs are schematic simulati
 - **DCO sweep stopped at ff on a code step.** With the drain-switched header, the sweep stopped with a time step too small on the first all-lines fine step at 20 ns (plain trap), at 40 ns with gear and at 60 ns with a small trap damping (xmu = 0.4), each time naming the dco_en code-line inverter. A buffer on en did not help. Without the charge-compensation devices (PMOS with source and drain both on a code line) the sweep ran through at ff, so they were removed, and the sweep and the loop deck keep xmu = 0.4. The compensation is left to the equal-unit header.
 - **The DCO sweep stopped at ff when it started in a high band.** The step deck released the stopped ring from its operating point at 16:512. The ring takes about 0.35 ns to start, and meanwhile the whole header current (about 14 mA at ff) charged vddr from 0.331 to 0.405 V, so the ring started with ph0 at -0.2 V and ph4 0.21 V above vddr, twice the running boost. ngspice stopped at 0.389 ns in that start. A scratch copy cut to 1 ns stopped at the same time point with an ideal source and 2 kohm in place of the kit inverter on dco_en, so the inverter was not the cause. It ran through with a 4 ps step limit or with vddr started at 0.29 V, so the stop sat on a knife edge of that start. The band sweep, which starts in band 0, never stopped. The sweep now releases the ring in band 0 with the first code's fine lines and vddr at the first code's level, and once it runs, walks the coarse lines up one unit every 25 ps. The ff step deck then runs through (scratch run /tmp/runs/dcoff-s6ff), with vddr peaking at 0.377 V.
 - **A slow walk to the first band lifted vbias at ss.** A first walk started from vddr at the level of band 0 and stepped a unit every 0.25 ns. It ran at ff, but at ss vddr rose about 60 mV with it, which lifted vbias by about 0.6 mV through the gate overlap of the header cells, and the bias reference took it back with about 10 ns. The fine step then read 5.61 ns with the fine lines walked as well and 5.47 ns with them held, against 4.87 ns from the old start (scratch runs /tmp/runs/dcoff-s3 and /tmp/runs/dcoff-s5). Starting vddr at the first code's level and walking a unit every 25 ps, quicker than vddr follows, leaves vbias within 0.03 mV of its final value by 6 ns, and the fine step reads 4.84 ns (scratch run /tmp/runs/dcoff-s6ss).
-- **Fine step settles in 4.87 ns at ss.** The step deck's fine step (17:480 to 17:543) must bring vddr, averaged over eight ring periods, within one LSB (7.4 uV) of its final value in 4 ns. In the ss run (/tmp/runs/main-dco-ss) the averaged vddr approaches with a time constant of 0.75 to 0.86 ns, the ring's 10.6 ohm into the 72 pF of decoupling at ss (0.44 ns at tt), and that exponential alone, extrapolated, would read about 4.3 ns by the bench's measure. On top of it the step lifts vbias by about 10 uV, which the bias reference returns over about 5 ns, and that keeps vddr 3 to 5 uV low from 2.5 to 5 ns and gives 4.87 ns. A scratch probe with 36 pF of decoupling cut the fast part (42 uV left after 1.4 ns against 94 uV) but read 5.17 ns against 5.61 ns on the same start, because the vbias tail then sets the figure (scratch runs /tmp/runs/dcoff-s4 and /tmp/runs/dcoff-s3). Not fixed: the tail is the bias reference's recovery, and the decoupling alone cannot meet the row.
+- **Fine step settles in 4.87 ns at ss.** The step deck's fine step (17:480 to 17:543) must bring vddr, averaged over eight ring periods, within one LSB (7.4 uV) of its final value in 4 ns. In the ss run (/tmp/runs/main-dco-ss) the averaged vddr approaches with a time constant of 0.75 to 0.86 ns, the ring's 10.6 ohm into the 72 pF of decoupling at ss (0.44 ns at tt), and that exponential alone, extrapolated, would read about 4.3 ns by the bench's measure. On top of it the step lifts vbias by about 10 uV, which the bias reference returns over about 5 ns, and that keeps vddr 3 to 5 uV low from 2.5 to 5 ns and gives 4.87 ns. A scratch probe with 36 pF of decoupling cut the fast part (42 uV left after 1.4 ns against 94 uV) but read 5.17 ns against 5.61 ns on the same start, because the vbias tail then sets the figure (scratch runs /tmp/runs/dcoff-s4 and /tmp/runs/dcoff-s3). The tail was the bias reference's recovery, and the decoupling alone cannot meet the row. With the scaled bias reference the step lifts vbias by about 6 uV, which is back within 1 uV about 2 ns later, and the fine step reads 4.12 ns at ss (run /tmp/bias/dco-ss, step deck). Still not met: vddr's own time constant now sets the figure.
+- **The scaled bias reference ran with en low.** Scaled to 0.77 mA a branch, the loop started by itself while vdd ramped and held vbias at 0.254 V with en low, so the header drew 7.3 mA (scratch run at tt, /tmp/bias/scratch). The 2-fin Nmen could not pull vbias up against Nm2. Nmen now has 32 fins, and until en rises vbias stays within 2.2, 8.1 and 1.2 mV of vdd at tt, ss and ff (bias bench, runs /tmp/bias/bias-C).
+- **A pair ratio of 32 moved the header current at ss.** It cut the vbias noise at 1 MHz from 4.61 to 3.61 nV/rtHz at tt against a ratio of 8, but with the resistor set for tt the header current came out 1.7 % low at ss and 1.0 % low at ff (scratch operating points, /tmp/bias/scratch). The reference uses a ratio of 16, within 0.7 % at all three corners.
 - **Sweeps that walk to a first code stop at ff.** The loop bench's fine sweep at ff walks the coarse lines from band 0 to 13:512 one unit every 25 ps, and stopped at 0.59 ns with a time step too small at the dco_en line's kit inverter (run /tmp/s/loopff2), as the model bench's operating sweep stops at ff at 0.95 ns. Short copies of the sweep at ff ran through the walk to 13:512 with 50, 100 and 250 ps a unit, but with 100 ps the walks to 4:0 and 8:0 stopped at 0.92 and 0.78 ns on the en_gate and dco_en inverters (/tmp/x3). With the three enable lines driven by DC sources through 2 kohm instead of kit inverters, the walks to 4:0, 8:0 and 13:512 at 25 ps stopped at the same times on the dco_en node itself, and 18:0 ran through (/tmp/x4). So the stop sits in the header's enable switch (1120 fins, gate on dco_en, source on vddr) while vddr moves at ff, -40 C, and not in the line driver. With 0.25 ns a unit the walks to 3:0, 4:0, 8:0, 9:0 and 13:512 ran (/tmp/x7, /tmp/x3), and the loop bench's fine sweep now walks at that rate. The DCO bench's band sweeps start in band 0 and do not walk, and its step deck's walk to 16:512 runs. The model bench's operating sweep still walks at 25 ps.
 
 ## Output buffer
@@ -110,7 +112,7 @@ Each entry gives what failed, its cause and the fix. Runs are schematic simulati
 - **With the resistor link an ff pre-roll stopped at 36 ps** (whole CI run of commit 6192b2b, /tmp/ci2), as the code lines first move from their operating-point levels to the preset after reset. A 0.2 ns scratch copy of that deck stopped at the same time with 20 kohm, 5 kohm, or 20 kohm with 0.05 fF across it, and ran through with the PMOS link back (/tmp/s11_36A, R5, C, N). The settling run at tt of the same CI run, with the resistor link and the stand-in's RC, stopped at 172.1 ns on a reference edge. The resistor stays because the PMOS stopped three decks in lock. At that time every code line sat at 0 in the operating point, since d_cosim holds its outputs at 0 until the logic first runs, and all of them moved to the preset at once about 30 ps later. The wrapper now sends each bit that is 1 after reset inverted and the deck restores it, so the operating point holds every line at its reset level and nothing moves after reset. The same 0.2 ns scratch deck then ran through with the resistor link (/tmp/s11_rl). The whole loop has not been run with it.
 - **The stand-in DCO summed its code lines through step functions.** Each line counted through u(v - vdd/2), and the 10 ps RC after the two sums filtered nothing, because the B sources drive their nodes directly. Each line now counts through a smoothstep over its swing, which keeps the weights and the frequency at the rails (a pre-roll at fine 367 read 3999.98 MHz with either form, scratch runs /tmp/loop/s_old and /tmp/loop/s_new). It did not cure the stops. The same scratch settling run stopped at 192.1 ns with the step functions and at 296.1 ns with the smoothstep, each a few ps after a reference edge while no code line moved.
 - **The settling run stopped where the time step grew to 5 ps at a reference edge.** The detector alone, driven by the loop's reference source (20 ps edges behind 50 ohm and 1 fF) and by 15 ps feedback ramps, stopped ngspice with a time step too small on one edge in 64 of 251 runs with the feedback ramp starting 9.5 to 4.5 ps before the reference (0.02 ps apart), and in a second window 7 to 8 ps after it (scratch folder /tmp/loop/bb). Every stop came 5.04 ps after a corner of the fbb ramp. From that corner the step doubled from 0.08 to 2.56 ps while the reference buffer's output fell, and the next step then failed at every size down to the minimum. Gear, gmin of 1e-10, trtol of 1, pure trap, no rshunt, a 5 or 200 kohm link, no link and an itl4 of 200 all still stopped. A step limit of 2 ps left no stop from -12 to +12 ps in 0.25 ps steps or in either window in 0.02 ps steps, and 3 ps none in the coarse sweep or the first window. A stop of the same kind ended the ten transistor cycles of the bench run at tt at 98.99 ns, 14.3 ps after a reference edge, and its settling run at 164.1 ns, 13.1 ps after one (/tmp/loop/tt1). The transistor deck keeps 5 ps because its preset is read at that step. Every loop deck therefore carries four pulse sources on nodes of their own that place a time point every 2 ps from 2 ps before to 30 ps after each reference edge, and with them the detector alone at 5 ps did not stop from -12 to +12 ps in 0.1 ps steps. With them the bench at tt ran both of its runs through and locked (/tmp/loop/tt2), and the settling deck of /tmp/loop/tt1, which had stopped at 164.1 ns, ran its 100 cycles to the same figures at 5 ps as at 2 ps (/tmp/loop/s_tt2_5p).
-- **The loop at tt started on a drifting DCO.** The pre-rolls read the frequency from 40 to 52 ns, but the bias reference was still settling, and the DCO was about 90 ppm slow over the first cycles of the loop. Not fixed yet; the low-noise bias reference settles in 25.6 ns at tt in its own bench.
+- **The loop at tt started on a drifting DCO.** The pre-rolls read the frequency from 40 to 52 ns, but the bias reference was still settling, and the DCO was about 90 ppm slow over the first cycles of the loop. The scaled bias reference brings vbias within 0.1 mV of its final value 4.5 ns after en rises at tt (bias bench, run /tmp/bias/bias-tt), and the loop bench has not been run with it yet.
 - **The ten transistor cycles at ss showed almost no correction** (bench loop at ss, two-run form). The error went from 4.5 to 3.9 ps although the detector said up from the first edge. The codes did not move until about 25 ns after the reference started, because the pre-roll runs without a reference and the logic sits in its reference-loss hold until its watchdog has seen the reference again. The run now lasts 18 cycles and judges the last ten.
 - **The dco bench stopped at ff on its own settling check.** With 6 ns a code, bands 23 to 25 read their two quarters up to 2.7 % of a band apart, over the 2 % check. Each code now holds 8 ns.
 - **The dco bench's step deck stopped at ff** at 0.389 ns with a time step too small at the dco_en line inverter, after its band sweep had run with 8 ns a code. It is the stop of R20 in the design review. The cause was the deck's start, and the fix is in the DCO sweep (see *Ring DCO, header and bias*).
@@ -138,7 +140,7 @@ Each entry gives what failed, its cause and the fix. Runs are schematic simulati
 - **The bench stopped on its first code search run.** The log check took the operating point's note of a singular matrix at the thermal node of the dither compensation device (Nqd, no self-heating) for an error. The check now looks only for errors, aborts and a step too small, and reads the last time point of every transient.
 - **Ring device fits failed by 98 %.** The varactors' gate current noise, measured in the gate because their source and drain are one node, rises as f^2 above about 100 MHz. It stays below 1e-25 A^2/Hz up to 10 GHz, four orders under the switching devices, so the ring spectra are now fitted up to 100 MHz, and a misfit is judged against the highest density the source shows over the cycle.
 - **A ring transient cost 7.3 s of CPU a simulated ns.** The output buffer took a third and the kit inverters on the code lines half of the rest at a 1 ps step. The bench leaves the buffer out, puts its 0.23 fF input load on ph0 and runs at a 2 ps step, which gave about 2.4 s a ns in a 5 ns trial at tt.
-- **Figure of merit -133.8 dB at tt against the plan's -146 dB.** The bias reference puts about 23 nV/rtHz on vbias at 1 MHz, which the header turns into 2 nA/rtHz of ring current. That is 99.8 % of the white and of the 1/f phase noise, while the ring and header devices alone give -161.3 dB. Not fixed in the circuits yet: the bias path needs about 12 dB less noise, and *Ring DCO phase noise* lists how.
+- **Figure of merit -133.8 dB at tt against the plan's -146 dB.** The bias reference puts about 23 nV/rtHz on vbias at 1 MHz, which the header turns into 2 nA/rtHz of ring current. That is 99.8 % of the white and of the 1/f phase noise, while the ring and header devices alone give -161.3 dB. The bias reference now carries 24 times the current with a pair ratio of 16 (see *Bias reference*), and *Ring DCO phase noise* has the figure it gives.
 - **The bench could not run on the equal-unit header.** It drove the binary lines of the first header. It now holds every code line of the new header at its level through 2 kohm, as the DCO sweep does, and its code search starts from band 15 with bands 2.3 % and 544 LSB apart instead of 3.5 % and 640 LSB. The new header made the ring transients 3.6 times slower (10.4 s of CPU a simulated ns at tt), so the run took 40 minutes of wall time on a loaded machine and the bench's time-out went from 60 to 90 minutes. The figure of merit at tt moved from -133.8 to -133.9 dB.
 
 ## Loop model

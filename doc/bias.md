@@ -1,0 +1,51 @@
+# Bias reference
+
+The bias reference sets vbias, the gate line of every header cell. It is a self-biased beta multiplier: an NMOS pair in weak inversion with a 16:1 fin ratio and a resistor under the wide device, and a PMOS mirror whose diode (Nm4) drives vbias. The diode is an LVT PMOS at l=40n with 8 uA a fin, the flavour, length and density of the header cells, so the header copies its current at a ratio of about 8 to 1 per fin. The current is n kT ln(16) / R, and its rise with temperature offsets the resistor corners, so it stays within 3 % over tt, ss and ff.
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 0.7 V supply and ground |
+| en | in | high runs the reference, low holds vbias at vdd so the header is off |
+| vbias | out | gate line of the header, about 1 pF of gate load |
+
+## Noise and power
+
+The header turns any noise on vbias into ring current at its whole transconductance, about 87 mS at tt, so the reference set 99.8 % of the DCO's phase noise in its first cut (32 uA a branch). The noise voltage on vbias falls with the square root of the branch current at a fixed vbias, so each branch now carries 0.77 mA, 24 times the first cut, with every fin count scaled to match. The pair ratio went from 8 to 16, which lowers the gain from the pair's own noise to vbias. The resistor was then set to 107.5 ohm to hold vbias at the first cut's level.
+
+We compared the options with `.noise` of v(vbias) on the bias bench's header at its operating point (scratch runs in /tmp/bias/scratch, schematic):
+
+| Bias reference | vbias noise at 10 kHz (nV/rtHz) | at 1 MHz (nV/rtHz) | Its power at tt (mW) |
+|---|---|---|---|
+| First cut, 32 uA a branch, ratio 8 | 129 | 22.6 | 0.045 |
+| Scaled by 24, ratio 8 | 26.4 | 4.61 | 1.08 |
+| Scaled by 24, ratio 16 (as built) | 23.5 | 4.00 | 1.07 |
+| Scaled by 24, ratio 32 | 22.0 | 3.61 | 1.07 |
+
+A ratio of 32 is quieter still, but its current departs from the first cut by 1.7 % at ss, which the header would follow, so we kept 16. Longer NMOS devices (l=80n) gave more noise, not less, at the same current. The figure of merit from the noise bench is in *Ring DCO phase noise*.
+
+## Start-up and enable
+
+With en low, Nmen holds vbias at vdd and Nms4 keeps the start-up path shut. Nmen has 32 fins because the loop can start by itself while vdd ramps, and it must then win over Nm2 (see the failures note). When en rises, st is high and pulls vbias into na through Nms3 and Nms4 until na trips Nms2. The mirror's 5.8 mS into the vbias load gives a time constant of about 0.3 ns, so the reference settles within a few ns and recovers from a code step of the header within about 2 ns.
+
+## Results
+
+All figures are schematic simulations with the wire loads at 1x. The bias bench (`signoff sim signoff/flebo.toml bias --corner C`) ramps vdd over 20 ns with en low, raises en at 40 ns and drops it at 250 ns. Its settling times count from the rising edge of en: the header current to within 1 % of its mean over 200 to 240 ns, and vbias to within 0.1 mV of its value at 240 ns.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Run | /tmp/bias/bias-tt | /tmp/bias/bias-ss | /tmp/bias/bias-ff |
+| vbias with en low, end of ramp (V) | 0.698 | 0.657 | 0.734 |
+| Header current with en low (uA) | 0.03 | 2.69 | 0.08 |
+| vbias running (V) | 0.23757 | 0.16188 | 0.29860 |
+| Bias current (mA) | 1.535 | 1.524 | 1.556 |
+| Bias power (mW) | 1.074 | 1.013 | 1.144 |
+| Header current (mA) | 12.491 | 11.432 | 13.057 |
+| Header current within 1 % (ns) | 3.41 | 4.05 | 2.44 |
+| vbias within 0.1 mV (ns) | 4.48 | 5.51 | 3.09 |
+| vbias 50 ns after en falls (V) | 0.699 | 0.658 | 0.734 |
+
+The header current moves by -0.05 % at tt, -0.43 % at ss and -0.63 % at ff against the first cut in the same bench (runs /tmp/bias/base-bias-C). The header current with en low is the leakage of the header cells at vbias near vdd (2.2 uA at ss in the first cut). In the old form of the bench, with en rising along with vdd, the first cut took 51.9, 65.5 and 33.7 ns from the end of the ramp to bring the header current within 1 %.
+
+At 0.665 V the bias current is 55 % above its tt value at ff, 125 C, and 35 % below it at ss, -40 C, against 57 % and 36 % for the first cut (scratch operating points in /tmp/bias/scratch).
+
+The dco bench's step deck at ss (run /tmp/bias/dco-ss) read 2.75 ns for the coarse step to settle within 0.1 % and 4.12 ns for the fine step to settle within one LSB, against 2.5 and 4.84 ns with the first cut. The fine step now lifts vbias by about 6 uV, and vbias is back within 1 uV about 2 ns after the step, so the bias reference no longer sets the figure. What is left is vddr's own time constant at ss (10.6 ohm of ring into 72 pF, about 0.8 ns). That run was stopped before its band sweeps ended, to free the cores for the noise bench, so its step figures come from the bench's own step analysis applied to the finished step deck in that folder, and the bench printed no figures.
