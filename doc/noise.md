@@ -16,34 +16,34 @@ The figure of merit is FOM = L(1 MHz) + 10 log10(P / 1 mW) - 20 log10(f0 / 1 MHz
 
 ## Results
 
-All figures come from the schematic and are estimates from device noise, as described above. The first column is the equal-unit header, in the run `signoff sim signoff/flebo.toml noise --corner tt --out /tmp/runs/ports-noise-tt`. The other three come from the first header, with binary coarse and fine codes, in runs `--out /tmp/runs/noise-C-3` (C = tt, ss, ff). That header's lines no longer exist, so those runs cannot be repeated. The ss and ff corners have not been run on the equal-unit header. The bench with its kicks split into three pairs and its search at 5 ps, run at tt (`--out /tmp/s/noise`), chose 15:417 at 4.007 GHz and read a figure of merit of -134.09 dB, -161.54 dB for the ring and header devices alone, -100.62 and -103.77 dBc/Hz at 1 MHz from the ring and the header devices, and the same shares, against the first column below. It took 926 s of wall time and 2897 s of CPU on a loaded machine.
+All figures come from the schematic and are estimates from device noise, as described above. The first column is the present tree, with the bias reference scaled to 0.77 mA a branch and a 16:1 pair (see *Bias reference*), in the run `signoff sim signoff/flebo.toml noise --corner tt --out /tmp/bias/noise-tt`. Its six kicked runs shared three cores of a loaded machine, which sets its CPU and wall time. In that run the bias reference's disable device Nmen had 2 fins, where the tree now has 32. It is off while en is high, and the run's header `.noise` deck gave the same spectrum within 0.001 % at 10 kHz, 1 MHz and 10 MHz with 32 fins (scratch run /tmp/bias/scratch/hdr). The second column is the equal-unit header with the first bias reference (32 uA a branch), in the run `--out /tmp/runs/ports-noise-tt`. The other three come from the first header, with binary coarse and fine codes, in runs `--out /tmp/runs/noise-C-3` (C = tt, ss, ff). That header's lines no longer exist, so those runs cannot be repeated. The ss and ff corners have not been run on the equal-unit header. The bench with its kicks split into three pairs and its search at 5 ps, run at tt (`--out /tmp/s/noise`), chose 15:417 at 4.007 GHz and read a figure of merit of -134.09 dB, -161.54 dB for the ring and header devices alone, -100.62 and -103.77 dBc/Hz at 1 MHz from the ring and the header devices, and the same shares, against the second column below. It took 926 s of wall time and 2897 s of CPU on a loaded machine.
 
-| Figure | tt | tt, binary header | ss, binary header | ff, binary header |
-|---|---|---|---|---|
-| Code (band, fine) | 15, 395 | 14, 663 | 19, 785 | 13, 430 |
-| Frequency (GHz) | 4.003 | 3.998 | 3.999 | 4.003 |
-| Ring and header power (mW) | 8.74 | 8.69 | 9.02 | 8.96 |
-| L at 100 kHz (dBc/Hz) | -45.4 | -45.3 | -52.2 | -44.3 |
-| L at 1 MHz (dBc/Hz) | -71.3 | -71.2 | -78.3 | -69.6 |
-| L at 10 MHz (dBc/Hz) | -93.8 | -93.7 | -101.4 | -91.2 |
-| Figure of merit (dB) | -133.9 | -133.8 | -140.8 | -132.1 |
-| Figure of merit, ring and header devices alone (dB) | -161.3 | -161.3 | -160.5 | -160.6 |
-| L at 1 MHz from the ring devices (dBc/Hz) | -100.4 | -100.4 | -99.5 | -100.8 |
-| L at 1 MHz from the header devices (dBc/Hz) | -103.6 | -103.5 | -103.2 | -101.4 |
-| L at 1 MHz from the bias reference (dBc/Hz) | -71.3 | -71.2 | -78.4 | -69.6 |
-| White coefficient (rad^2 Hz) | 1.01e5 | 1.03e5 | 1.90e4 | 1.63e5 |
-| Flicker coefficient (rad^2 Hz^2) | 4.81e10 | 4.88e10 | 1.02e10 | 5.77e10 |
-| 1/f^3 corner (kHz) | 474 | 474 | 537 | 355 |
-| Period jitter of the white part (fs rms) | 889 | 898 | 386 | 1126 |
-| DCO noise through a 4 MHz high-pass, 10 kHz to 125 MHz (ps rms) | 8.96 | 9.06 | 3.94 | 11.08 |
-| White share: ring, header, bias (%) | 0.17, 0.04, 99.79 | 0.16, 0.04, 99.80 | 1.05, 0.41, 98.53 | 0.10, 0.05, 99.85 |
-| Flicker share: ring, header, bias (%) | 0.03, 0.10, 99.87 | 0.03, 0.10, 99.87 | 0.21, 0.18, 99.61 | 0.02, 0.10, 99.88 |
-| Gamma rms (ph2, x, p, q) | 1.03, 0.27, 0.26, 0.12 | 1.02, 0.29, 0.26, 0.12 | 1.00, 0.18, 0.18, 0.11 | 1.01, 0.39, 0.31, 0.15 |
-| Gamma dc (ph2, x, p, q) | 0.41, 0.15, 0.21, 0.05 | 0.41, 0.15, 0.21, 0.05 | 0.34, 0.07, 0.13, 0.04 | 0.32, 0.25, 0.25, 0.04 |
-| ISF of vddr (rad/pC) | 1.20 | 1.20 | 0.75 | 1.41 |
-| Worst fit error (% of a source's peak) | 10.9 | 10.8 | 4.0 | 14.0 |
-| CPU, sum of the ngspice runs (s) | 4296 | 1234 | 1793 | 1176 |
-| Wall time with two runs side by side (s) | 2367 | 705 | 1090 | 713 |
+| Figure | tt, scaled bias | tt, first bias | tt, binary header | ss, binary header | ff, binary header |
+|---|---|---|---|---|---|
+| Code (band, fine) | 15, 418 | 15, 395 | 14, 663 | 19, 785 | 13, 430 |
+| Frequency (GHz) | 4.003 | 4.003 | 3.998 | 3.999 | 4.003 |
+| Ring and header power (mW) | 8.73 | 8.74 | 8.69 | 9.02 | 8.96 |
+| L at 100 kHz (dBc/Hz) | -60.2 | -45.4 | -45.3 | -52.2 | -44.3 |
+| L at 1 MHz (dBc/Hz) | -86.2 | -71.3 | -71.2 | -78.3 | -69.6 |
+| L at 10 MHz (dBc/Hz) | -107.8 | -93.8 | -93.7 | -101.4 | -91.2 |
+| Figure of merit (dB) | -148.85 | -133.9 | -133.8 | -140.8 | -132.1 |
+| Figure of merit, ring and header devices alone (dB) | -161.5 | -161.3 | -161.3 | -160.5 | -160.6 |
+| L at 1 MHz from the ring devices (dBc/Hz) | -100.6 | -100.4 | -100.4 | -99.5 | -100.8 |
+| L at 1 MHz from the header devices (dBc/Hz) | -103.7 | -103.6 | -103.5 | -103.2 | -101.4 |
+| L at 1 MHz from the bias reference (dBc/Hz) | -86.5 | -71.3 | -71.2 | -78.4 | -69.6 |
+| White coefficient (rad^2 Hz) | 3.20e3 | 1.01e5 | 1.03e5 | 1.90e4 | 1.63e5 |
+| Flicker coefficient (rad^2 Hz^2) | 1.59e9 | 4.81e10 | 4.88e10 | 1.02e10 | 5.77e10 |
+| 1/f^3 corner (kHz) | 497 | 474 | 474 | 537 | 355 |
+| Period jitter of the white part (fs rms) | 158 | 889 | 898 | 386 | 1126 |
+| DCO noise through a 4 MHz high-pass, 10 kHz to 125 MHz (ps rms) | 1.70 | 8.96 | 9.06 | 3.94 | 11.08 |
+| White share: ring, header, bias (%) | 5.14, 1.21, 93.65 | 0.17, 0.04, 99.79 | 0.16, 0.04, 99.80 | 1.05, 0.41, 98.53 | 0.10, 0.05, 99.85 |
+| Flicker share: ring, header, bias (%) | 0.65, 2.88, 96.47 | 0.03, 0.10, 99.87 | 0.03, 0.10, 99.87 | 0.21, 0.18, 99.61 | 0.02, 0.10, 99.88 |
+| Gamma rms (ph2, x, p, q) | 1.04, 0.25, 0.27, 0.12 | 1.03, 0.27, 0.26, 0.12 | 1.02, 0.29, 0.26, 0.12 | 1.00, 0.18, 0.18, 0.11 | 1.01, 0.39, 0.31, 0.15 |
+| Gamma dc (ph2, x, p, q) | 0.42, 0.14, 0.22, 0.05 | 0.41, 0.15, 0.21, 0.05 | 0.41, 0.15, 0.21, 0.05 | 0.34, 0.07, 0.13, 0.04 | 0.32, 0.25, 0.25, 0.04 |
+| ISF of vddr (rad/pC) | 1.18 | 1.20 | 1.20 | 0.75 | 1.41 |
+| Worst fit error (% of a source's peak) | 10.9 | 10.9 | 10.8 | 4.0 | 14.0 |
+| CPU, sum of the ngspice runs (s) | 9307 | 4296 | 1234 | 1793 | 1176 |
+| Wall time (s) | 2141 | 2367 | 705 | 1090 | 713 |
 
 At tt the equal-unit header moves no phase noise figure by more than 0.1 dB and no coefficient or jitter figure by more than 2 %. Its devices give the same share as the binary header's, and the bias reference still sets the phase noise.
 
@@ -63,17 +63,19 @@ With half the charge every ISF mean moves by under 0.6 %, while the rms values r
 
 ## Against the budget
 
-The ring as built, with its header and bias reference, misses the plan's budget of -146 dB: -133.9 dB at tt with the equal-unit header, and -133.8 dB at tt, -140.8 dB at ss and -132.1 dB at ff with the binary one. The DCO's own noise through a 4 MHz high-pass is 9.0 ps at tt against the 3.9 ps that the jitter budget gives it, so the jitter row would miss as built too.
+With the scaled bias reference the ring meets the plan's budget at tt: -148.85 dB against -146 dB, a margin of 2.85 dB (run /tmp/bias/noise-tt). The DCO's own noise through a 4 MHz high-pass is 1.70 ps against the 3.9 ps that the jitter budget gives it. The header with the bias reference now puts 0.36 nA/rtHz at 1 MHz and 0.30 nA/rtHz at 10 MHz into the ring, and the bias reference still carries 93.7 % of the white and 96.5 % of the 1/f phase noise. The reference takes 1.07 mW at tt in its own bench, against the plan's 0.1 mW for it, so the loop's power would rise from 8.82 mW by about 1.03 mW, still under the 12 mW row (not yet run on the whole loop). The ss and ff corners have not been run with the scaled reference.
 
-The ring is not the cause. Its devices and the header's give -161.3 dB at tt without the bias reference, 15 dB better than the budget (and -160.5 dB at ss and -160.6 dB at ff on the binary header). The bias reference carries 99.8 % of the white and 99.9 % of the 1/f phase noise at tt.
+With the first bias reference (32 uA a branch) the ring missed the budget: -133.9 dB at tt with the equal-unit header, and -133.8 dB at tt, -140.8 dB at ss and -132.1 dB at ff with the binary one. The DCO's own noise through a 4 MHz high-pass was 9.0 ps at tt.
+
+The ring was not the cause. Its devices and the header's give -161.3 dB at tt without the bias reference, 15 dB better than the budget (and -160.5 dB at ss and -160.6 dB at ff on the binary header). The first bias reference carried 99.8 % of the white and 99.9 % of the 1/f phase noise at tt.
 
 - The header with the bias reference puts 2.0 nA/rtHz at 1 MHz and 1.5 nA/rtHz at 10 MHz into a ring current of 12.5 mA (run ports-noise-tt, and the same on the binary header in noise-tt-3). The header alone puts 49 pA/rtHz at 1 MHz.
 - A separate `.noise` of the binary header's deck at tt (band 14, fine 200), with v(vbias) as its output, gave 23 nV/rtHz on vbias at 1 MHz and 17 nV/rtHz at 10 MHz. The ratio of the two spectra puts the header's transconductance at about 87 mS.
 - At 1.20 rad/pC on vddr, 2.0 nA/rtHz gives -71.2 dBc/Hz at 1 MHz.
 
-To meet -146 dB at 8.7 mW and 4.0 GHz, L(1 MHz) must reach -83.4 dBc/Hz. With the ring and header devices at -98.7 dBc/Hz, the bias reference may add at most -83.5 dBc/Hz, which is 12.2 dB below its present share at tt. The same cut is needed from 4 to 20 MHz, where the loop passes the DCO noise.
+To meet -146 dB at 8.7 mW and 4.0 GHz, L(1 MHz) must reach -83.4 dBc/Hz. With the ring and header devices at -98.7 dBc/Hz, the bias reference may add at most -83.5 dBc/Hz, which is 12.2 dB below the first reference's share at tt. The same cut is needed from 4 to 20 MHz, where the loop passes the DCO noise.
 
-We would not resize the ring. We would change the bias reference instead. To see how far that goes, we reran only the two header `.noise` decks of noise-tt-3, on the binary header, with edited copies of the bias reference in the run's own netlist, and combined them with that run's ISF and ring noise. Its beta multiplier was scaled by k in every fin count and by 1/k in its resistor, which keeps vbias within 0.02 mV of the original and so leaves the header as it was. These are scratch runs outside the bench (/tmp/runs/noise-bias-*), at tt only.
+We did not resize the ring and changed the bias reference instead. To see how far that goes, we reran only the two header `.noise` decks of noise-tt-3, on the binary header, with edited copies of the bias reference in the run's own netlist, and combined them with that run's ISF and ring noise. Its beta multiplier was scaled by k in every fin count and by 1/k in its resistor, which keeps vbias within 0.02 mV of the original and so leaves the header as it was. These are scratch runs outside the bench (/tmp/runs/noise-bias-*), at tt only.
 
 | Bias reference | Its power (mW) | L at 1 MHz (dBc/Hz) | Figure of merit (dB) | DCO noise through 4 MHz high-pass (ps) |
 |---|---|---|---|---|
@@ -85,13 +87,11 @@ We would not resize the ring. We would change the bias reference instead. To see
 | k = 24 | 1.08 | -84.8 | -147.5 | 2.00 |
 | k = 32 | 1.43 | -86.0 | -148.7 | 1.74 |
 
-The bias share falls by 10 log10(k), as its noise current into the ring scales with the mirror ratio for the same header current. A larger Cb alone does little at 1 MHz, which 20 pF barely reaches, and still leaves 6.2 ps. So the budget of -146 dB needs k of about 17, which costs about 0.7 mW over the plan's 0.1 mW for the bias, while k = 8 already brings the DCO's share of the jitter under the 3.9 ps it is given. We would therefore:
+The bias share falls by 10 log10(k), as its noise current into the ring scales with the mirror ratio for the same header current. A larger Cb alone does little at 1 MHz, which 20 pF barely reaches, and still leaves 6.2 ps. So the budget of -146 dB needs k of about 17, which costs about 0.7 mW over the plan's 0.1 mW for the bias. The tree takes k = 24 and raises the pair ratio from 8 to 16, which lowers the gain from the pair's own noise to vbias and gave 1.2 dB less noise on vbias at 1 MHz in a scratch `.noise` (see *Bias reference*). Start-up, enable and the corners are checked in the bias bench.
 
-- scale the bias reference by 8 to 16 and settle k against the power row (12 mW) and the jitter row together, checking its start-up and its corners, which these runs did not;
-- lengthen the header and bias mirror devices together if the 1/f share then matters, since both sit at l = 40 nm and must keep their ratio;
-- leave Cb at 1 pF unless the loop's jitter calls for the last 0.2 ps, because a larger Cb also slows the bias after a code step.
-
-With the bias noise down, the ring and header devices leave about 15 dB of margin, so the 8.5 mW of the ring and header could be revisited rather than raised.
+- Cb stays at 1 pF, because a larger Cb does little at 1 MHz and also slows the bias after a code step.
+- The header and bias mirror devices stay at l = 40 nm, since both must keep their ratio. The flicker share of the bias is 96.5 %, so lengthening them together is the next step if more margin is needed.
+- With the bias noise down, the ring and header devices leave about 15 dB of margin, so the 8.5 mW of the ring and header could be revisited rather than raised.
 
 ## Caveats
 

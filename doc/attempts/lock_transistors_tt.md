@@ -20,7 +20,7 @@ The row asks the whole transistor loop, preset from the loop bench's own DCO rea
 
 - Attempts 10 and 11 met the row in the two-run form at tt, attempt 11 in a whole CI run. The stops on reference edges came from the time stepping, not from the logic, the bridges or the balance of the StrongARM. The detector alone, driven like the loop deck, stopped ngspice where the step grew to 5 ps just as the reference buffer's output fell, and time points every 2 ps around each reference edge removed the stops from every run made since (see Design failures, Closed loop). The smoothstep in the stand-in oscillator only moved the settling run's stop. Not run yet with these sources: ss, ff and the whole form.
 - The stops with a time step too small and the cause unrecorded had two causes that attempt 7 brought out. First, the output bridges ran from vdd down to 0, and a dac_bridge with out_low above out_high steps its output at once, so every line inverter was driven by an ideal step; a scratch copy of the 0.538 ns ff pre-roll ran through once the complement was taken in the digital domain. Second, the stops that were left came 13 to 14 ps after a reference edge with the feedback edge at the same time, where the StrongARM decides near balance. A scratch settling deck that stopped there ran through with up held fixed, and with the always-on PMOS between pa and pb replaced by 20 kohm, but not with the link removed. The detector now has the resistor, with its data trim reset to 0.85 fF. Attempts 9 and 10 showed that the second kind came from the time step instead, and the link makes no difference to it.
-- Attempt 6 removed the binary carries and ran the loop from a preset interpolated between measured codes of the loop deck itself. Two things kept it from locking within its 100 cycles, and a third stopped it. The logic starts in its reference-loss hold, because the pre-roll has no reference, and acts only about six cycles after the reference starts. The bias reference was still settling after 40 ns, which moved the DCO by about 230 ppm between 31 to 43 ns and 43 to 66 ns, several proportional steps. And the proportional bank's step did not show as a slope of the error while up stayed high, so most of the correction came from the integral. The low-noise bias reference, which settles in 25.6 ns at tt in its own bench and recovers from a coarse step within 0.01 LSB in 8 ns, has been designed but not yet taken into the tree. The bank's weight in the running loop was not measured.
+- Attempt 6 removed the binary carries and ran the loop from a preset interpolated between measured codes of the loop deck itself. Two things kept it from locking within its 100 cycles, and a third stopped it. The logic starts in its reference-loss hold, because the pre-roll has no reference, and acts only about six cycles after the reference starts. The bias reference was still settling after 40 ns, which moved the DCO by about 230 ppm between 31 to 43 ns and 43 to 66 ns, several proportional steps. And the proportional bank's step did not show as a slope of the error while up stayed high, so most of the correction came from the integral. The bias reference in the tree now brings vbias within 0.1 mV of its final value 4.5 ns after en rises at tt in its own bench (run /tmp/bias/bias-tt), and the loop bench has not been run with it. The bank's weight in the running loop was not measured.
 - The stop in attempt 6 came at a d_cosim output event, like the stops of attempts 2 to 5. A pre-roll at ff (fine 533) stopped the same way at 0.538 ns, which takes a minute to reproduce. On that deck, a tenfold itl4, minbreak of 10 fs, gmin of 1e-10, reltol of 2e-3, gear integration, 2 ps adc_bridge delays and 20 ps dac_bridge edges did not help (gear and the 2 ps delays stopped at 36 ps, the first output event). With the d_cosim delay at 10 ps instead of 5 the deck ran through 3 ns. On the tt loop deck of attempt 6 (scratch copies run to 176 ns) a delay of 8 ps only moved the stop, to 158.9 ns, again just after a reference edge, so the delay is no cure. The copy with 10 ps had passed 55 minutes of CPU without a stop when this note was written, and its end is not recorded. The bench keeps 5 ps.
 
 - The loop's sign and gain are right in every run: the error falls at the rate of the designed proportional step (0.48 MHz, about 0.48 ps a cycle) less the integral's lag.
