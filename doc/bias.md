@@ -48,4 +48,4 @@ The header current moves by -0.05 % at tt, -0.43 % at ss and -0.63 % at ff again
 
 At 0.665 V the bias current is 55 % above its tt value at ff, 125 C, and 35 % below it at ss, -40 C, against 57 % and 36 % for the first cut (scratch operating points in /tmp/bias/scratch). Scratch copies of the bias bench's start-up at ss, -40 C brought vbias within 0.1 mV in 6.43 ns at 0.665 V and 5.77 ns at 0.735 V. At 0.735 V vbias settled at 0.28817 V against 0.28762 V for the first cut. A plain operating point of the deck with the present reference did not converge there (gmin and source stepping failed), so that comparison comes from the transient.
 
-The dco bench's step deck at ss (run /tmp/bias/dco-ss) read 2.75 ns for the coarse step to settle within 0.1 % and 4.12 ns for the fine step to settle within one LSB, against 2.5 and 4.84 ns with the first cut. The fine step now lifts vbias by about 6 uV, and vbias is back within 1 uV about 2 ns after the step, so the bias reference no longer sets the figure. What is left is vddr's own time constant at ss (10.6 ohm of ring into 72 pF, about 0.8 ns). That run was stopped before its band sweeps ended, to free the cores for the noise bench, so its step figures come from the bench's own step analysis applied to the finished step deck in that folder, and the bench printed no figures.
+The dco bench at ss (run /tmp/bias/dco-ss2) read 2.75 ns for the coarse step to settle within 0.1 % and 4.12 ns for the fine step to settle within one LSB, against 2.5 and 4.84 ns with the first cut. The fine step now lifts vbias by about 6 uV, and vbias is back within 1 uV about 2 ns after the step, so the bias reference no longer sets the figure. What is left is vddr's own time constant at ss (10.6 ohm of ring into 72 pF, about 0.8 ns). The same run read 2.009 to 4.441 GHz with 48.81 % worst overlap, so the range rows at ss hold with the new reference.

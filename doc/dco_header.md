@@ -40,7 +40,7 @@ All figures are schematic simulations with the wire loads at 1x and a 5 ps step 
 
 The tt rows come from the bench as it stood before the sweep's start walked the coarse lines (see *Sweep script*), with 6 ns a code. At ss the bench was stopped after its band sweep to free the machine for the model bench, so its step figures come from the committed sweep script running the same step deck outside sign-off against the same netlists, and its 2 ps reading from the older start. The ff rows are the first whole run of the bench at ff. It used 5069 s of CPU on a loaded machine, about 4100 s of it in the band sweep, and at ff the 2 ps reading of 16:512 lies 0.03 % below the 5 ps one where at tt it lies 0.10 % above.
 
-The fine step misses its 4 ns at ss. The ring's resistance into the decoupling (10.6 ohm into 72 pF at ss) gives vddr a time constant of about 0.8 ns, and the step lifts vbias by about 10 uV, which the bias reference returns over about 5 ns and which holds vddr half an LSB low until about 5 ns. The failures note has the probe. With the scaled bias reference (see *Bias reference*) vbias rises by about 6 uV and is back within 1 uV after about 2 ns, and the step deck at ss reads 2.75 ns for the coarse step and 4.12 ns for the fine step (run /tmp/bias/dco-ss, step deck only). The fine step still misses, now on vddr's own time constant.
+The fine step misses its 4 ns at ss. The ring's resistance into the decoupling (10.6 ohm into 72 pF at ss) gives vddr a time constant of about 0.8 ns, and the step lifts vbias by about 10 uV, which the bias reference returns over about 5 ns and which holds vddr half an LSB low until about 5 ns. The failures note has the probe. With the scaled bias reference (see *Bias reference*) vbias rises by about 6 uV and is back within 1 uV after about 2 ns, and the step deck at ss reads 2.75 ns for the coarse step and 4.12 ns for the fine step (bench dco at ss, run /tmp/bias/dco-ss2, which read 2.009 to 4.441 GHz with 48.81 % worst overlap). The fine step still misses, now on vddr's own time constant.
 
 The boost at the lowest code is smaller: ph0 swings from -0.082 to 0.338 V at tt around a vddr of 0.249 V, so 0.082 and 0.090 V beyond the rails (sweep.sh over codes 0:0, 15:512 and 31:1023 after a 20 ns warm-up, 6 ns a code, at each corner).
 
