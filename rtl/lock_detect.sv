@@ -29,6 +29,7 @@ module lock_detect #(
   logic       window_one_sided;
   logic       last_balanced;
   logic [4:0] one_sided_run;
+  logic       run_up;          // sign of the one-sided run
 
   assign ups_next         = ups + 5'(up);
   assign balance_end      = balance_cycle == 4'd15;
@@ -44,6 +45,7 @@ module lock_detect #(
       one_sided     <= 1'b0;
       last_balanced <= 1'b0;
       one_sided_run <= '0;
+      run_up        <= 1'b0;
     end else if (!enable) begin
       balance_cycle <= '0;
       ups           <= '0;
@@ -52,6 +54,7 @@ module lock_detect #(
       one_sided     <= 1'b0;
       last_balanced <= 1'b0;
       one_sided_run <= '0;
+      run_up        <= 1'b0;
     end else begin
       balance_cycle <= balance_cycle + 4'd1;
       window_end    <= balance_end;
@@ -60,8 +63,13 @@ module lock_detect #(
       if (balance_end) begin
         ups           <= '0;
         last_balanced <= window_balanced;
+        // A window of the other sign starts a new run, because a loop that
+        // swings through zero phase is still pulling in.
+        run_up <= ups_next[4];
         if (!window_one_sided)
           one_sided_run <= '0;
+        else if (one_sided_run != '0 && ups_next[4] != run_up)
+          one_sided_run <= 5'd1;
         else if (one_sided_run != '1)
           one_sided_run <= one_sided_run + 5'd1;
       end else begin

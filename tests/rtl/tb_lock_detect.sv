@@ -152,6 +152,22 @@ module tb_lock_detect;
     check("272 one-sided cycles drop lock", int'(locked), 0);
     check("loss pulse from a one-sided run", lost_pulses, 1);
 
+    // ONE-SIDED RUNS OF BOTH SIGNS
+    // 160 cycles late and then 160 early hold at most ten windows of each
+    // sign, which is a swing through zero phase and no loss.
+    pattern = 0;
+    restart_detector();
+    cycles(100);
+    check("locked before the swing", int'(locked), 1);
+    pattern = 1;
+    cycles(160);
+    pattern = 2;
+    cycles(160);
+    check("runs of both signs keep lock", int'(locked), 1);
+    check("no loss pulse from runs of both signs", lost_pulses, 0);
+    cycles(112);
+    check("the second sign's run alone drops lock", int'(locked), 0);
+
     // DISABLE
     pattern = 0;
     restart_detector();

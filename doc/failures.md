@@ -92,6 +92,8 @@ Each entry gives what failed, its cause and the fix. Runs are schematic simulati
 - **The band handover lost lock under temperature and supply ramps (model).** In the model's ramp runs with the 12 dB quieter DCO and the measured slopes, five of the eight ramps at N = 10 and 16 lost lock (run /tmp/handover/basecount). A handover from band 12 to 13 landed 78 LSB from where the integral settled, because the model's band steps differ by up to 70 LSB between neighbours and the calibrated step comes from one band. Gear 2 scales with the adapted KP (KP 10 gave 5 LSB of proportional step, and KP 4 only 2 LSB), so the loop slewed for about 230 cycles to 800 ps, swung back, and the lock detector saw 16 one-sided windows. At N = 10 with KP 4 the loop slipped cycles. The filter now learns each direction's band step from where the integral settles after a handover, and lands with two pairs of fixed gains that do not depend on KP. The same runs then held lock with 47 to 138 ps of edge error at worst (run /tmp/handover/final-count).
 - **The cold start in tb_flebo_ctrl slowed from 2.12 to 2.37 us with a trim one cycle shorter.** The words were unchanged, but the restart came one cycle earlier, and the acquisition's gears, which step on 16-cycle balance windows, took 161 cycles instead of 97. A copy whose trim waits that cycle locked at 2.12 us again. The cold start stays within 3 us and nothing was changed.
 
+- **Lock lost on a swing through zero phase.** The lock detector counted one-sided balance windows of either sign towards its 16-window loss rule, so a loop that slewed late for ten windows and then early for ten, as after a band handover, lost lock while it was pulling in. The model's ramp runs at the typical corner showed such drops at KP 32. The run now restarts at one window when the sign changes, as the rule intends, and tb_lock_detect holds 160 cycles late followed by 160 early without a loss and still drops lock on 272 cycles of one sign.
+
 ## Logic through the OpenROAD flow
 
 - **Yosys's ABC pass inside synth did not finish.** On the flattened logic (about 22,000 generic cells, 16,000 of them in the multipliers of gain_trim) it had run for over 13 minutes of CPU when it was stopped (run folder /tmp/runs/flow-try1). The flow's synthesis now skips that pass (`SYNTH_ARGS = -noabc`) and maps with the flow's own ABC script, and the whole synthesis took 2 minutes (run folder /tmp/runs/flow-synA).
