@@ -178,7 +178,8 @@ awk -v l="$latency" 'BEGIN { exit !(l > 0 && l < 1000) }' || { echo "up did not 
 # OPERATING BANDS
 # For N = 10, 13 and 16, the band whose middle lies nearest the target and the band above it, read at three fine
 # codes each. Band frequencies between the measured ones are interpolated in log frequency, as the model does.
-# The step between the bands of two ratios is up to four coarse units, so these codes hold 10 ns as well.
+# The step between the bands of two ratios is up to four coarse units, so these codes hold 10 ns as well. At ff the
+# ring's first edges after the release stopped ngspice at 5 ps, so the start of this sweep takes time points every 2 ps.
 operating=$(awk -v list="10 13 16" '$1 == "point" { f[$4, $5] = $6 * 1e9; if (!($4 in seen)) { seen[$4] = 1; b[++n] = $4 } }
   END {
     for (i = 1; i <= n; i++) for (j = i + 1; j <= n; j++) if (b[j] < b[i]) { t = b[i]; b[i] = b[j]; b[j] = t }
@@ -204,7 +205,7 @@ operating=$(awk -v list="10 13 16" '$1 == "point" { f[$4, $5] = $6 * 1e9; if (!(
   }' bands.txt | sort -n -u)
 codes=()
 for band in $operating; do codes+=("$band:0" "$band:512" "$band:1023"); done
-"$sweep" --step $step --agree 1e6 operating 20e-9 10e-9 "${codes[@]}" > operating.txt
+"$sweep" --step $step --agree 1e6 --start-step 2e-12 operating 20e-9 10e-9 "${codes[@]}" > operating.txt
 check_readings operating.txt
 
 # The band at N = 16, read at its middle code, carries the header's runs and the noise carrier.

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # Run the DCO and buffer through a list of codes in one transient:
-#   sweep.sh [--step LIMIT] [--agree PPM] [--walk STEP] NAME WARMUP SEGMENT BAND:FINE[:KP[:DITH]] ...
+#   sweep.sh [--step LIMIT] [--agree PPM] [--walk STEP] [--start-step LIMIT] NAME WARMUP SEGMENT BAND:FINE[:KP[:DITH]] ...
 # BAND is 0 to 31 coarse units, FINE 0 to 1023, KP the number of proportional cells on (0 to 32) and DITH 0 or 1.
 # The warm-up walks the coarse code up from band 0 to the first code, which then holds. Each code is read in the last
 # two quarters of its segment, and the run fails when the two readings differ by more than PPM of the frequency
@@ -17,15 +17,17 @@ measure=$root/build/bin/flebo-measure
 step=5e-12
 agree=300
 walk_step=25e-12
+start_step=
 while [ $# -gt 0 ]; do
   case $1 in
     --step) step=$2; shift 2 ;;
     --agree) agree=$2; shift 2 ;;
     --walk) walk_step=$2; shift 2 ;;
+    --start-step) start_step=$2; shift 2 ;;
     *) break ;;
   esac
 done
-[ $# -ge 4 ] || { echo "usage: sweep.sh [--step LIMIT] [--agree PPM] NAME WARMUP SEGMENT BAND:FINE[:KP[:DITH]] ..." >&2; exit 2; }
+[ $# -ge 4 ] || { echo "usage: sweep.sh [--step LIMIT] [--agree PPM] [--walk STEP] [--start-step LIMIT] NAME WARMUP SEGMENT BAND:FINE[:KP[:DITH]] ..." >&2; exit 2; }
 name=$1 warmup=$2 segment=$3
 shift 3
 codes=()
@@ -78,6 +80,16 @@ for ((c = 0; c <= band; c++)); do walk+=("$c:$fine:$kp:$dith"); done
 awk -v n=${#walk[@]} -v a=$walk_start -v d=$walk_step -v w="$warmup" 'BEGIN { exit !(a + n * d <= w / 2) }' ||
   { echo "the warm-up of $warmup s is too short for the walk to ${codes[0]}" >&2; exit 2; }
 
+# START STEP
+# At ff, -40 C ngspice stopped at a 5 ps limit in the ring's first edges, which come about 0.9 ns after the release
+# from the low bands, with or without the walk. --start-step puts a time point every LIMIT from the release until
+# 2.5 ns after the walk, and the codes are still read at the run's own limit.
+start_end=$(awk -v n=${#walk[@]} -v a=$walk_start -v d=$walk_step 'BEGIN { printf "%.6e", a + n * d + 2.5e-9 }')
+if [ -n "$start_step" ]; then
+  awk -v e="$start_end" -v w="$warmup" 'BEGIN { exit !(e <= w / 2) }' ||
+    { echo "the warm-up of $warmup s is too short for the start step up to $start_end s" >&2; exit 2; }
+fi
+
 # CODE SOURCES
 # Each line is driven from a PWL source through 2 kohm, about a kit inverter's output resistance; a kit inverter on
 # each of the 85 lines would double the CPU time of a sweep. Step j of the walk starts at walk_start + (j-1)*walk_step,
@@ -125,6 +137,12 @@ ports="dco_en ${lines[*]} vbias ph4 ph3 ph2 ph1 ph0"
   awk -v b="$band" -v f="$fine" 'BEGIN { printf ".param vring=%.3f\n", 0.23 + 0.0075 * (4.5 + 0.533 * b + 0.00098 * f) }'
   cat "$root/benches/dco/blocks.sp"
   for line in "${lines[@]}"; do source_line "$line"; done
+  if [ -n "$start_step" ]; then
+    echo "* time points over the start"
+    awk -v s="$start_step" -v e="$start_end" 'BEGIN {
+      printf "Vstart start 0 PULSE(0 1 0 %g %g %g %g %d)\n", s, s, s, 4 * s, int(e / (4 * s)) + 1 }'
+    echo "Rstart start 0 {1k*rscale}"
+  fi
   echo "Xdco vdco 0 $ports dco" | fold -s -w 118 | sed '2,$s/^/+ /'
   cat <<END
 * Trap with a little damping (xmu). It did not by itself cure the stop at ff on an all-lines code step,
@@ -177,6 +195,7 @@ awk -v t="$tstop" '$1 == "sweep_end_s" { if ($3 < t * (1 - 1e-6)) bad = 1; seen 
 
 # FIGURES A CODE
 echo "step_limit_s = $step"
+[ -z "$start_step" ] || echo "start_step_s = $start_step"
 k=0
 bad=0
 for code in "${codes[@]}"; do

@@ -82,6 +82,8 @@ The fine code is not monotonic at its segment boundaries. At code 64k the six lo
 
 benches/dco/sweep.sh runs the DCO and buffer through a list of codes in one transient and is the way to read the frequency of any code:
 
-    sweep.sh [--step LIMIT] [--agree PPM] NAME WARMUP SEGMENT BAND:FINE[:KP[:DITH]] ...
+    sweep.sh [--step LIMIT] [--agree PPM] [--walk STEP] [--start-step LIMIT] NAME WARMUP SEGMENT BAND:FINE[:KP[:DITH]] ...
 
-The transient starts from an operating point with the ring held at alternate levels, vddr near the running level of the first code, and every line at the first code except the coarse lines, which are low. Half a nanosecond after the release, when the ring runs, the coarse lines walk up to the first band one unit every 25 ps. A ring released in a high band cannot take the header current until it has started, and at ff that start stopped ngspice (see the failures note). Each code is read over the last two quarters of its segment, and the script fails when the two readings differ by more than PPM of the frequency (300 by default). The step limit is 5 ps unless given, and every output starts with the step limit that made it.
+The transient starts from an operating point with the ring held at alternate levels, vddr near the running level of the first code, and every line at the first code except the coarse lines, which are low. Half a nanosecond after the release the coarse lines walk up to the first band, one unit every 25 ps unless `--walk` gives another step. A ring released in a high band cannot take the header current until it has started, and at ff that start stopped ngspice (see the failures note). Each code is read over the last two quarters of its segment, and the script fails when the two readings differ by more than PPM of the frequency (300 by default). The step limit is 5 ps unless given, and every output starts with the step limit that made it.
+
+Released in band 0, the ring makes its first edge only about 0.8 ns later at tt and ss and 0.9 ns at ff, so a short walk ends before the ring runs. Meanwhile the header lifts vddr some 75 mV over its running level, and the first edges swing further beyond the rails than the running ring does. At ff, -40 C ngspice stopped in those edges at a 5 ps limit on some starts, with or without the walk. `--start-step LIMIT` places a time point every LIMIT from the release until 2.5 ns after the walk and prints `start_step_s` after the step limit. The readings keep the run's own limit. The model bench's operating sweep uses 2 ps, and the dco and loop benches run without it.

@@ -28,6 +28,7 @@ Each entry gives what failed, its cause and the fix. Runs are schematic simulati
 - **A slow walk to the first band lifted vbias at ss.** A first walk started from vddr at the level of band 0 and stepped a unit every 0.25 ns. It ran at ff, but at ss vddr rose about 60 mV with it, which lifted vbias by about 0.6 mV through the gate overlap of the header cells, and the bias reference took it back with about 10 ns. The fine step then read 5.61 ns with the fine lines walked as well and 5.47 ns with them held, against 4.87 ns from the old start (scratch runs /tmp/runs/dcoff-s3 and /tmp/runs/dcoff-s5). Starting vddr at the first code's level and walking a unit every 25 ps, quicker than vddr follows, leaves vbias within 0.03 mV of its final value by 6 ns, and the fine step reads 4.84 ns (scratch run /tmp/runs/dcoff-s6ss).
 - **Fine step settles in 4.87 ns at ss.** The step deck's fine step (17:480 to 17:543) must bring vddr, averaged over eight ring periods, within one LSB (7.4 uV) of its final value in 4 ns. In the ss run (/tmp/runs/main-dco-ss) the averaged vddr approaches with a time constant of 0.75 to 0.86 ns, the ring's 10.6 ohm into the 72 pF of decoupling at ss (0.44 ns at tt), and that exponential alone, extrapolated, would read about 4.3 ns by the bench's measure. On top of it the step lifts vbias by about 10 uV, which the bias reference returns over about 5 ns, and that keeps vddr 3 to 5 uV low from 2.5 to 5 ns and gives 4.87 ns. A scratch probe with 36 pF of decoupling cut the fast part (42 uV left after 1.4 ns against 94 uV) but read 5.17 ns against 5.61 ns on the same start, because the vbias tail then sets the figure (scratch runs /tmp/runs/dcoff-s4 and /tmp/runs/dcoff-s3). Not fixed: the tail is the bias reference's recovery, and the decoupling alone cannot meet the row.
 - **Sweeps that walk to a first code stop at ff.** The loop bench's fine sweep at ff walks the coarse lines from band 0 to 13:512 one unit every 25 ps, and stopped at 0.59 ns with a time step too small at the dco_en line's kit inverter (run /tmp/s/loopff2), as the model bench's operating sweep stops at ff at 0.95 ns. Short copies of the sweep at ff ran through the walk to 13:512 with 50, 100 and 250 ps a unit, but with 100 ps the walks to 4:0 and 8:0 stopped at 0.92 and 0.78 ns on the en_gate and dco_en inverters (/tmp/x3). With the three enable lines driven by DC sources through 2 kohm instead of kit inverters, the walks to 4:0, 8:0 and 13:512 at 25 ps stopped at the same times on the dco_en node itself, and 18:0 ran through (/tmp/x4). So the stop sits in the header's enable switch (1120 fins, gate on dco_en, source on vddr) while vddr moves at ff, -40 C, and not in the line driver. With 0.25 ns a unit the walks to 3:0, 4:0, 8:0, 9:0 and 13:512 ran (/tmp/x7, /tmp/x3), and the loop bench's fine sweep now walks at that rate. The DCO bench's band sweeps start in band 0 and do not walk, and its step deck's walk to 16:512 runs. The model bench's operating sweep still walks at 25 ps.
+- **The stop at ff lies in the ring's start, not in the walk.** The model bench's operating sweep at ff starts at 3:0 and stopped at 0.95 ns (whole CI run of commit b4556d1, /tmp/ci4), and a scratch copy stopped at the same time. With the walk held back until 2 ns, the same start stopped at 0.975 ns, and 8:0 at 0.785 ns, before any coarse line had moved. Released in band 0, the ring makes its first edge about 0.9 ns later at ff (0.8 ns at tt and ss in the same CI run), and meanwhile the header lifts vddr from 0.276 to 0.353 V. The first edges then take ph4 0.16 V above vddr and ph2 0.15 V below ground, and at a 5 ps limit ngspice failed to converge there on some starts. Of nine short starts at ff, 3:0, 4:0, 8:0 and 13:512 with the 25 ps walk and 3:0 and 8:0 without it stopped between 0.59 and 0.98 ns, while 2:0, 5:1023 and 16:512 ran (scratch runs /tmp/modelff/p1, b_* and t1_*). In these runs the node named was always inside the kit inverter on dco_en or en_gate, two lines that never switch, so it marks where the error showed rather than a cause. With a time point every 2 ps over the first 3 ns all nine ran (/tmp/modelff/g_*), and so did 3:0 and 8:0 without the walk at a 2 ps limit over the whole deck (/tmp/modelff/s2_*). The sweep script now takes `--start-step`, which places a time point every given step from the release until 2.5 ns after the walk, and the model bench's operating sweep uses 2 ps. Its codes are still read at 5 ps, and the dco and loop benches keep their starts. The operating sweep alone then ran at ff (/tmp/modelff/sweep_ff), and so did the whole model bench (/tmp/modelff/ff1). At tt the same sweep read every code within 276 ppm of the CI run of commit b4556d1, with vddr and power equal to five digits, while the two quarters of one code differed by up to 365 ppm in that run (/tmp/modelff/sweep_tt).
 
 ## Output buffer
 

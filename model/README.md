@@ -134,7 +134,7 @@ The model bench (`benches/model.sh`, bench `model`) measures at the signoff corn
 
 | Parameters | Block run |
 |---|---|
-| `dco.f.BAND.FINE` | two sweeps of benches/dco/sweep.sh at a 5 ps step limit, 6 ns a code after a 20 ns warm-up: every fourth band and band 31 at fine 0 and 1023, then for N = 10, 13 and 16 the band whose middle lies nearest the target and the band above it, at fine 0, 512 and 1023 |
+| `dco.f.BAND.FINE` | sweeps of benches/dco/sweep.sh at a 5 ps step limit, 10 ns a code after a 20 ns warm-up: every fourth band and band 31, one sweep at fine 0 and one at 1023, then for N = 10, 13 and 16 the band whose middle lies nearest the target and the band above it, at fine 0, 512 and 1023, with a time point every 2 ps over the start of that sweep |
 | `dco.cell_lsb` | operating points of the header into the dco_dac bench's ring-like load at the N = 16 band: 32 proportional cells against the band's mean fine LSB |
 | `dco.tau_ps` | the same header with its 32 proportional cells switched on, time to 63.2 % of the current step after 20 ns |
 | `dco.pn_white_rad2hz`, `dco.pn_flicker_rad2hz2` | `.noise` of the header and bias reference into vddr at fine 512 of that band, fitted as a + b/f from 100 kHz to 10 MHz and scaled by the band's frequency per ampere |
@@ -165,8 +165,28 @@ Figures from `signoff sim signoff/flebo.toml model --corner tt --out /tmp/runs/m
 | reference spur, worst over the flip points (at +2 ps), and its floor | -87.1 dBc, -79.4 dBc | at most -35 dBc |
 | CPU time of the bench, and wall time | 1832 s, 1941 s | |
 
-The bench has not given figures at ss or ff. At ss (`--out /tmp/runs/model2-ss1`) it stopped in its band sweep, because the four-unit coarse steps on the low bands had not settled within 6 ns: the two readings of 4:0 lay 4.3 % of the band apart, against 2 %. Its detector run had finished and gave a flip point of -1.65 ps, a hysteresis of 0.063 ps and a latency of 46.6 ps. It was not run at ff.
-
 The noise figures agree with the noise bench at tt (1.03e5 and 4.88e10 in its run noise-tt-3), which takes them from the ISF and the device noise of the whole ring.
 
 The DCO's noise sets every miss at tt. With 17 ps of jitter at the detector, the sign detector's gain is low and KP saturates at the 32 cells of the bank at N = 13 and 16, so adaptation cannot lift the crossover to its target there. At N = 10 the trimmed KP of 24 overshoots to 5.34 MHz. The noise also makes the balanced windows of acquisition rare, so the worst cold start took 4.80 us, against 2.37 us for the same ratio without noise over eight phases. The spur lies under its own noise floor and is a bound. We reran the model at tt with both noise coefficients 12 dB lower, the cut that the noise note asks of the bias reference (scratch run, not a row): the crossover read 3.27, 3.03 and 3.11 MHz with margins of 66.8, 63.4 and 64.5 degrees, the worst lock time over 56 cold starts was 2.69 us, and the jitter read 3.21 ps. Adaptation then holds the share of equal decisions at 0.861, the reset ADAPT_TARGET, which gives about 3.1 MHz rather than the 4 MHz that the register's reset value was chosen for. In the same scratch runs at N = 16, ADAPT_TARGET values of 3400, 3450, 3470 and 3490 gave 6.64, 4.54, 4.10 and 3.72 MHz with margins of 57.7 to 64.1 degrees, so about 3475 gives 4 MHz. The adaptation's dead band of 32 either side spans about 0.65 MHz either side there.
+
+At ss the bench first stopped in its band sweep (`--out /tmp/runs/model2-ss1`), because the four-unit coarse steps on the low bands had not settled within 6 ns: the two readings of 4:0 lay 4.3 % of the band apart, against 2 %. Its detector run had finished and gave a flip point of -1.65 ps, a hysteresis of 0.063 ps and a latency of 46.6 ps. Each code now holds 10 ns.
+
+At ff the operating sweep stopped in the ring's first edges after the release until its start took a time point every 2 ps (see the failures note). The whole bench then ran at ff (`signoff sim signoff/flebo.toml model --corner ff --out /tmp/modelff/ff1`), on the schematic block runs of that corner and the model. The operating sweep read every code's two quarters within 1.04 % of its band.
+
+| Figure | ff | Row |
+|---|---|---|
+| band of N = 16, frequency at fine 512 | 13, 3.9964 GHz | |
+| one proportional cell | 0.251 LSB | |
+| header time constant | 247 ps | |
+| DCO noise, white and flicker (rad^2 Hz, rad^2 Hz^2) | 1.52e5, 5.80e10 | |
+| detector flip point, hysteresis and latency | +0.88 ps, 0.125 ps, 22.4 ps | |
+| lock time, worst of 112 cold starts (N = 10 to 16) | 9.42 us at N = 11 | at most 3 us |
+| crossover at N = 10, 13, 16 | 4.70, 3.05, 2.13 MHz | 2.5 to 5 MHz |
+| phase margin at N = 10, 13, 16 | 66.9, 52.0, 47.9 degrees | at least 50 |
+| KP and KI after adaptation at N = 10, 13, 16 | 28 and 216, 32 and 247, 32 and 247 | |
+| equal consecutive decisions at N = 10, 13, 16 | 0.863, 0.883, 0.906 | |
+| random jitter at 4.0 GHz | 21.8 ps | at most 5 ps |
+| reference spur, worst over the flip points (at +1 ps), and its floor | -82.0 dBc, -77.0 dBc | at most -35 dBc |
+| CPU time of the bench, and wall time | 1833 s, 1413 s | |
+
+The jitter holds 16.7 ps from the DCO's white noise, 7.0 ps from its flicker noise, 0.11 ps from the detector and 12.3 ps beyond them, which the bang-bang dither and the DSM leave. The spur lies under its floor and is a bound.
