@@ -32,6 +32,7 @@ Each entry gives what failed, its cause and the fix. Runs are schematic simulati
 - **The scaled bias reference ran with en low.** Scaled to 0.77 mA a branch, the loop started by itself while vdd ramped and held vbias at 0.254 V with en low, so the header drew 7.3 mA (scratch run at tt, /tmp/bias/scratch). The 2-fin Nmen could not pull vbias up against Nm2. Nmen now has 32 fins, and until en rises vbias stays within 2.2, 8.1 and 1.2 mV of vdd at tt, ss and ff (bias bench, runs /tmp/bias/bias-C).
 - **A pair ratio of 32 moved the header current at ss.** It cut the vbias noise at 1 MHz from 4.61 to 3.61 nV/rtHz at tt against a ratio of 8, but with the resistor set for tt the header current came out 1.7 % low at ss and 1.0 % low at ff (scratch operating points, /tmp/bias/scratch). The reference uses a ratio of 16, within 0.7 % at all three corners.
 - **Sweeps that walk to a first code stop at ff.** The loop bench's fine sweep at ff walks the coarse lines from band 0 to 13:512 one unit every 25 ps, and stopped at 0.59 ns with a time step too small at the dco_en line's kit inverter (run /tmp/s/loopff2), as the model bench's operating sweep stops at ff at 0.95 ns. Short copies of the sweep at ff ran through the walk to 13:512 with 50, 100 and 250 ps a unit, but with 100 ps the walks to 4:0 and 8:0 stopped at 0.92 and 0.78 ns on the en_gate and dco_en inverters (/tmp/x3). With the three enable lines driven by DC sources through 2 kohm instead of kit inverters, the walks to 4:0, 8:0 and 13:512 at 25 ps stopped at the same times on the dco_en node itself, and 18:0 ran through (/tmp/x4). So the stop sits in the header's enable switch (1120 fins, gate on dco_en, source on vddr) while vddr moves at ff, -40 C, and not in the line driver. With 0.25 ns a unit the walks to 3:0, 4:0, 8:0, 9:0 and 13:512 ran (/tmp/x7, /tmp/x3), and the loop bench's fine sweep now walks at that rate. The DCO bench's band sweeps start in band 0 and do not walk, and its step deck's walk to 16:512 runs. The model bench's operating sweep still walks at 25 ps.
+- **The stop at ff lies in the ring's start, not in the walk.** The model bench's operating sweep at ff starts at 3:0 and stopped at 0.95 ns (whole CI run of commit b4556d1, /tmp/ci4), and a scratch copy stopped at the same time. With the walk held back until 2 ns, the same start stopped at 0.975 ns, and 8:0 at 0.785 ns, before any coarse line had moved. Released in band 0, the ring makes its first edge about 0.9 ns later at ff (0.8 ns at tt and ss in the same CI run), and meanwhile the header lifts vddr from 0.276 to 0.353 V. The first edges then take ph4 0.16 V above vddr and ph2 0.15 V below ground, and at a 5 ps limit ngspice failed to converge there on some starts. Of nine short starts at ff, 3:0, 4:0, 8:0 and 13:512 with the 25 ps walk and 3:0 and 8:0 without it stopped between 0.59 and 0.98 ns, while 2:0, 5:1023 and 16:512 ran (scratch runs /tmp/modelff/p1, b_* and t1_*). In these runs the node named was always inside the kit inverter on dco_en or en_gate, two lines that never switch, so it marks where the error showed rather than a cause. With a time point every 2 ps over the first 3 ns all nine ran (/tmp/modelff/g_*), and so did 3:0 and 8:0 without the walk at a 2 ps limit over the whole deck (/tmp/modelff/s2_*). The sweep script now takes `--start-step`, which places a time point every given step from the release until 2.5 ns after the walk, and the model bench's operating sweep uses 2 ps. Its codes are still read at 5 ps, and the dco and loop benches keep their starts. The operating sweep alone then ran at ff (/tmp/modelff/sweep_ff), and so did the whole model bench (/tmp/modelff/ff1). At tt the same sweep read every code within 276 ppm of the CI run of commit b4556d1, with vddr and power equal to five digits, while the two quarters of one code differed by up to 365 ppm in that run (/tmp/modelff/sweep_tt).
 
 ## Output buffer
 
