@@ -99,7 +99,7 @@ One reading of the plan alone and one of the first landed circuits, which ran th
      - blocker
      - A locked loop cannot change band, so a drift of about 22 C from mid-code ends lock.
      - Near either end of the fine range the filter steps coarse by one and moves the integral by the measured band step on the same edge, landing at least 128 LSB from the other end.
-     - tb_pi_filter checks both directions and the landing. tb_flebo_ctrl drifts the DCO by 4 % and keeps lock through a handover. The model runs with temperature and supply ramps are still to come.
+     - tb_pi_filter checks both directions, the landing, the fixed landing gains and the learned band steps, and tb_flebo_ctrl drifts the DCO by 4 % and keeps lock through a handover. The model bench measures the ring's temperature and supply slopes at its corner and runs temperature ramps of -40 to 125 C and back and supply ramps of 0.735 to 0.665 V and back at N = 10 and 16 (row handover_ramps). The logic bench runs the temperature ramp at the 0.11 % a degree of the plan. The first ramp runs lost lock where a handover landed up to 78 LSB off with gear 2 too weak at a low adapted KP, and where the lock detector counted one-sided windows of both signs as one run (see Design failures).
    * - R15
      - blocker
      - A plain four-stage Johnson tap can power up in an invalid cycle and give tap edges 2, 3 and 3 cycles apart.
@@ -129,7 +129,7 @@ One reading of the plan alone and one of the first landed circuits, which ran th
      - major
      - The dco sweep aborted at ff with a time step too small at the dco_en code-line inverter.
      - Start from a converged operating point with the code lines settled before the ring is released.
-     - The stop came from releasing a stopped ring in a high band, where the whole header current lifted vddr before the ring ran. Every sweep now releases the ring in band 0 and walks the coarse lines up once it runs, and the dco bench runs whole at ff (run /tmp/runs/dcoff-dco-ff). The model bench's operating sweep still stopped at 0.95 ns during that walk at ff in a CI run, so this row stays open.
+     - The stop came from releasing a stopped ring in a high band, where the whole header current lifted vddr before the ring ran. Every sweep now releases the ring in band 0 and walks the coarse lines up once it runs, and the dco bench runs whole at ff (run /tmp/runs/dcoff-dco-ff). The model bench's operating sweep still stopped at 0.95 ns at ff, in the ring's first edges after release rather than in the walk, and a time point every 2 ps over its start let the whole model bench run at ff (run /tmp/modelff/ff1).
    * - R21
      - major
      - The overlap at the coarse major carry read 10 % at tt from unsettled segments, where settled readings give 44 %.
