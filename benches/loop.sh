@@ -198,6 +198,10 @@ views_for() {
     tmax=5p
   elif [ -n "${standins// /}" ]; then
     tmax=2p
+  elif [ "${SIGNOFF_CORNER:-}" = ff ]; then
+    # At ff a step grown to 4 or 5 ps across a buffer or divider edge left ngspice failing every smaller step after
+    # it. A 3 ps limit adds about 7 % more time points to the whole deck.
+    tmax=3p
   else
     tmax=5p
   fi
