@@ -198,13 +198,13 @@ views_for() {
     tmax=5p
   elif [ -n "${standins// /}" ]; then
     tmax=2p
-  elif [ "${SIGNOFF_CORNER:-}" = ff ]; then
-    # At ff a step grown to 4 or 5 ps across a buffer or divider edge left ngspice failing every smaller step after
-    # it. A 3 ps limit adds about 7 % more time points to the whole deck.
-    tmax=3p
   else
     tmax=5p
   fi
+  # At ff a step grown to 4 or 5 ps across an edge of the buffer, the dividers or the detector left ngspice failing
+  # every smaller step after it. 3 ps added about 7 % more time points to the whole deck, and the settling run
+  # still ends before the ten transistor cycles.
+  if [ "${SIGNOFF_CORNER:-}" = ff ] && [ "$tmax" = 5p ]; then tmax=3p; fi
 }
 views_for
 

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # Preset band, fine code and DCO gain for a target frequency at the signoff corner: loop_dco.sh TARGET_HZ
-# Prints band, fine, kdco_hz, vbias_v and vddr_v, all read at the loop deck's 5 ps step limit.
+# Prints band, fine, kdco_hz, vbias_v and vddr_v, all read at a 5 ps step limit, that of the loop deck at tt and ss.
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 target=$1

@@ -118,7 +118,8 @@ Each entry gives what failed, its cause and the fix. Runs are schematic simulati
 - **The ss pre-roll's operating point failed** once every code line started at its reset level (whole-deck pre-roll at ss, run /tmp/s/loopss): gmin and source stepping failed. The detector's SR latch sat at mid-rail in the operating point (0.349 V on both outputs in a tt deck), so its output could settle on either side. With the latch set by an initial condition the same deck's operating point converged and ran 3 ns (/tmp/x6/ss). Every loop deck with the transistor detector now starts the latch set.
 - **A pre-roll with XSPICE at trtol 7 stopped at ff.** `set xtrtol=7` cut a tt pre-roll's CPU time by a third, but an ff pre-roll stopped at 2.55 ns with a time step too small (cause unrecorded), and the same deck at XSPICE's trtol of 1 ran past 3 ns (/tmp/x6/ffx and ff). The decks keep trtol 1.
 - **The settling run's stops come at one phase of the reference cycle.** A copy of the tt settling run that stopped at 164.116 ns (run /tmp/loop/tt1, smooth stand-in sums) stopped at the same time with XSPICE's trtol at 7, with the logic's reference taken through two kit inverters, and with a 30 ps d_cosim delay. With 20 ps bridge ramps on the stand-in DCO it stopped at 184.117 ns, with a 45 ps stand-in divider delay at 212.117 ns, with gear integration at 192.116 ns, with 25 ps reference edges at 132.12 ns, and with the logic's tap taken from the stand-in divider's digital output at 160.116 ns (/tmp/x5). Every stop lies 13 to 14 ps into a reference edge, where the reference, the stand-in's clk_loc and fb ramps and the StrongARM's evaluation overlap. A copy cut to end at 164.12 ns ran its last step from 164.116 ns to the end, so the failing step is the next one, which fits the stop at the reference edge below; the time points at every reference edge mend it.
-- **An ff pre-roll stopped at 20.6 ns.** In two whole CI runs (commits 878bc04 and b4556d1, /tmp/ci3 and /tmp/ci4) the ff pre-roll at fine 531 ran through and read 4000.75 MHz, and the next at fine 528 stopped at 20.6 ns with a time step too small (cause unrecorded). The pre-roll has no reference yet, so the time points at reference edges do not reach it. Not probed.
+- **An ff pre-roll stopped at 20.6 ns.** In two whole CI runs (commits 878bc04 and b4556d1, /tmp/ci3 and /tmp/ci4) the ff pre-roll at fine 531 ran through and read 4000.75 MHz, and the next at fine 528 stopped at 20.635 ns with a time step too small (cause unrecorded). The pre-roll has no reference yet, so the time points at reference edges do not reach it. A frozen copy stopped at the same time, with clk_loc just fallen, pout falling and the programmable counter switching, no code line moving, and the step grown to 4.1 ps (/tmp/loopff/frz/a). A scratch deck of the buffer, dividers and detector driven by a sine at ff stopped in every run at a 5 ps step limit (the buffer alone did not), in one of eight at 4 ps and in none of six at 3 ps, while at tt and ss it ran through at 5 ps (/tmp/loopff/div). The transistor loop deck now runs at a 3 ps limit at ff, which added 7 % more time points, and the frozen fine 528 pre-roll then ran its 52 ns (/tmp/loopff/frz/s3). tt and ss keep 5 ps.
+- **The ff settling run stopped at 186.116 ns** (loop bench at ff, /tmp/loopff/ff1) with a time step too small (cause unrecorded), on a falling reference edge with the stand-in's fb falling at the same time, where the time points at rising reference edges do not reach. With time points at both edges it stopped at 284.134 ns instead, 32 ps after a rising edge as up fell (/tmp/loopff/sfrz/f2). The settling deck at ff now runs at 3 ps like the transistor deck, and a copy of the stopped deck then locked (/tmp/loopff/sfrz/s3).
 
 ## Divider bench
 

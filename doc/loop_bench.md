@@ -2,9 +2,11 @@
 
 The loop bench (benches/loop.sh, bench loop) closes FLEBO's loop in ngspice at one corner, N = 16 at 4.0 GHz from a 250 MHz reference. The deck holds every analog block as transistors: the ring and header, the bias reference, the output buffer with its 20 fF spine, the 2/3 prescaler, the programmable counter, the Johnson tap and the StrongARM detector. The logic (flebo_ctrl) runs inside ngspice through d_cosim, built by vlnggen with RESET_RUN set, so it starts in tracking from its reset codes. Each of its 94 outputs is complemented by a d_inverter, ramped in 15 ps by a dac_bridge and restored by a kit INVx1 with a wire load, so every code line has a real edge. d_cosim holds its outputs at 0 until the logic first runs, so the logic is built twice: a first build run alone on its reset gives each output's level after reset, and the second sends the bits that are 1 inverted, which the deck restores with a d_buffer in place of the d_inverter. The operating point then holds every line at its reset level, and no line moves after reset. The reference is a 20 ps pulse source behind 50 ohm. Four pulse sources on nodes of their own place a time point every 2 ps from 2 ps before to 30 ps after each reference edge, because ngspice stopped with a time step too small where the step grew to 5 ps while the detector's reference buffer switched (see Design failures, Closed loop).
 
+The transistor deck and the settling deck run at a 5 ps step limit at tt and ss and at 3 ps at ff. At ff a step grown to 4 or 5 ps across an edge of the buffer, the dividers or the detector left ngspice unable to take any smaller step after it, which stopped a pre-roll at 20.6 ns with no reference edge near and the settling run at 186.1 ns (see Design failures, Closed loop). The 3 ps limit added about 7 % more time points to the ff transistor deck, and the ff settling deck took 3.4 s of CPU a simulated ns against 2.0 s at 5 ps. The sweeps stay at 5 ps, and at 3 ps the ff pre-roll at fine 528 read about 160 ppm below what the 5 ps readings predict (scratch run /tmp/loopff/frz/s3), so at ff the sweep's code carries that offset into the pre-roll search.
+
 ## Preset
 
-The loop must start within about one fine LSB of 4.0 GHz, because the noiseless proportional step holds only about 0.5 MHz. The bench therefore reads the DCO at the loop deck's own 5 ps step limit in three stages:
+The loop must start within about one fine LSB of 4.0 GHz, because the noiseless proportional step holds only about 0.5 MHz. The bench therefore reads the DCO in three stages, the two sweeps at a 5 ps step limit and the pre-rolls at the loop deck's own:
 
 1. A DCO sweep of every fourth band at fine code 512 picks the band whose interpolated frequency lies nearest the target. The readings of a four-unit step have not settled (up to 0.3 % apart at ss), which does not matter for the choice of a band, so this sweep checks its two readings to 1 %.
 2. A sweep of codes 512, 384, 512 and 640 in that band gives a first fine code and the slope. The first reading is still drifting with the bias (0.1 % high at tt in the CI run of 6192b2b, which read 384 first), so code 512 is read first and again, and its later reading counts; in a scratch run at tt the sweep's code moved from 340 to 361 (/tmp/s11_fine), against 367 to 368 that the pre-rolls found. If the code falls outside 160 to 863, the next band is taken, so the tracking handover at 128 and 896 stays out of reach.
@@ -55,3 +57,5 @@ The whole two-run bench at tt took 52 minutes of wall time in run /tmp/loop/tt2,
 | settling run, 100 cycles | 538 s (the deck of tt2 at 5 ps, scratch run /tmp/loop/s_tt2_5p) |
 
 Run tt2 took the settling run at a 2 ps step limit, which cost 206 to 214 s for its pre-rolls and 847 s for the loop and gave the same figures. The check run and the settling run go side by side, so the check run sets the end, and a corner takes about 50 minutes on one to four cores.
+
+At ff the bench took 50.4 minutes of wall time and 3651 s of CPU in run /tmp/loopff/ff1, with the settling run still at 5 ps. Its one pre-roll (fine 531) took 686.8 s of ngspice analysis and the ten transistor cycles 1793.6 s. The settling run at 3 ps took 1483 s in a scratch copy of that run's deck (/tmp/loopff/sfrz/s3), so the ten cycles still set the end.
