@@ -201,6 +201,10 @@ views_for() {
   else
     tmax=5p
   fi
+  # At ff a step grown to 4 or 5 ps across an edge of the buffer, the dividers or the detector left ngspice failing
+  # every smaller step after it. 3 ps added about 7 % more time points to the whole deck, and the settling run
+  # still ends before the ten transistor cycles.
+  if [ "${SIGNOFF_CORNER:-}" = ff ] && [ "$tmax" = 5p ]; then tmax=3p; fi
 }
 views_for
 
