@@ -353,7 +353,7 @@ read -r white flicker <<< "$(awk -v low="$f0" -v high="$f1023" -v lsb="$lsb_a" '
   echo "trim.fz_hz = 1.2e6"
   echo "trim.sigma_ps = 4"
   echo "logic.adapt = 1"
-  echo "logic.adapt_target = 3523"
+  echo "logic.adapt_target = 3460"
   echo "loop.cold = 1"
   echo "noise.seed = 1"
   echo "bw.settle_cycles = 40000"

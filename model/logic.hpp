@@ -22,7 +22,7 @@ struct TrimRegisters {
     int crossover_khz = 4000;
     int zero_khz = 1200;
     int sigma_j = 64;  // 1/16 ps
-    int adapt_target = 3523;  // equal consecutive decisions in 4096
+    int adapt_target = 3460;  // equal consecutive decisions in 4096
     bool adapt = true;
 };
 

@@ -551,13 +551,23 @@ module gain_trim #(
   // GAINS AND ADAPTATION
   // Once tracking, KP steps by an eighth towards the share of equal
   // consecutive decisions set in adapt_target, and KI follows it from the
-  // shared multiplier about 30 cycles later.
+  // shared multiplier about 30 cycles later. KP never adapts below a quarter
+  // of its calibrated value. Where the detector's own noise outweighs the
+  // DCO's, the share stays under the target at every KP and the adaptation
+  // would otherwise run KP down to one cell.
+  logic [5:0]  kp_floor;
   logic [11:0] adapt_cycle;
   logic [12:0] equal_pairs;
   logic        previous_up;
   logic [5:0]  kp_step;
   logic [12:0] adapt_high;
   logic [12:0] adapt_low;
+
+  function automatic logic [5:0] quarter(input logic [5:0] value);
+    logic [5:0] shifted;
+    shifted = value >> 2;
+    return (shifted == '0) ? 6'd1 : shifted;
+  endfunction
 
   assign kp_step    = (kp[5:3] == '0) ? 6'd1 : {3'd0, kp[5:3]};
   assign adapt_high = 13'(adapt_target) + 13'(ADAPT_DEADBAND);
@@ -569,6 +579,7 @@ module gain_trim #(
     if (!rst_n) begin
       kp          <= RESET_KP;
       ki          <= RESET_KI;
+      kp_floor    <= quarter(RESET_KP);
       adapt_cycle <= '0;
       equal_pairs <= '0;
       previous_up <= 1'b0;
@@ -576,11 +587,13 @@ module gain_trim #(
       previous_up <= up;
 
       if (load_gains) begin
-        kp <= load_kp;
-        ki <= load_ki;
+        kp       <= load_kp;
+        ki       <= load_ki;
+        kp_floor <= quarter(load_kp);
       end else if (gains_ready) begin
-        kp <= kp_trimmed;
-        ki <= ki_trimmed;
+        kp       <= kp_trimmed;
+        ki       <= ki_trimmed;
+        kp_floor <= quarter(kp_trimmed);
       end else if (ki_ready) begin
         ki <= ki_value;
       end
@@ -595,7 +608,7 @@ module gain_trim #(
           if (equal_pairs > adapt_high)
             kp <= (kp + kp_step > 6'd32) ? 6'd32 : kp + kp_step;
           else if (equal_pairs < adapt_low)
-            kp <= (kp <= kp_step) ? 6'd1 : kp - kp_step;
+            kp <= (kp < kp_floor + kp_step) ? kp_floor : kp - kp_step;
         end else if (adapt_cycle != '0 && up == previous_up) begin
           equal_pairs <= equal_pairs + 13'd1;
         end

@@ -87,7 +87,7 @@ module regs #(
       crossover       <= 13'd4000;
       zero            <= 13'd1200;
       sigma_j         <= 8'd64;
-      adapt_target    <= 12'd3523;
+      adapt_target    <= 12'd3460;
       warm_coarse     <= RESET_COARSE;
       warm_fine       <= RESET_FINE;
       warm_kp         <= RESET_KP;

@@ -106,7 +106,7 @@ module tb_regs;
     read_reg("CROSSOVER", 2, 4000);
     read_reg("ZERO", 3, 1200);
     read_reg("SIGMA_J", 4, 64);
-    read_reg("ADAPT_TARGET", 5, 3523);
+    read_reg("ADAPT_TARGET", 5, 3460);
     read_reg("WARM_COARSE", 6, 14);
     read_reg("WARM_FINE", 7, 181);
     read_reg("WARM_GAINS", 8, 170 * 64 + 22);

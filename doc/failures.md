@@ -95,6 +95,8 @@ Each entry gives what failed, its cause and the fix. Runs are schematic simulati
 
 - **Lock lost on a swing through zero phase.** The lock detector counted one-sided balance windows of either sign towards its 16-window loss rule, so a loop that slewed late for ten windows and then early for ten, as after a band handover, lost lock while it was pulling in. The model's ramp runs at the typical corner showed such drops at KP 32. The run now restarts at one window when the sign changes, as the rule intends, and tb_lock_detect holds 160 cycles late followed by 160 early without a loss and still drops lock on 272 cycles of one sign.
 
+- **Bandwidth collapsed with the low-noise bias reference.** With the DCO's noise cut by the new bias reference, the model bench read 2.2 to 2.4 MHz at tt and 0.8 to 1.3 MHz at ss (run /tmp/check/model-ss), where KP had adapted down to one or two cells. At ss the detector's own noise (0.5 ps in the model) outweighs the DCO's, so the share of equal consecutive decisions stays between 0.76 and 0.85 at every KP, under the target of 3523 in 4096, and the adaptation walked KP to one cell. KP now never adapts below a quarter of its calibrated value, and the reset value of ADAPT_TARGET is 3460. On the block fits of those runs the model then gives 3.0 to 3.1 MHz at tt, 3.0 to 3.5 MHz at ss and 4.0 to 4.1 MHz at ff, with 57 to 68 degrees.
+
 ## Logic through the OpenROAD flow
 
 - **Yosys's ABC pass inside synth did not finish.** On the flattened logic (about 22,000 generic cells, 16,000 of them in the multipliers of gain_trim) it had run for over 13 minutes of CPU when it was stopped (run folder /tmp/runs/flow-try1). The flow's synthesis now skips that pass (`SYNTH_ARGS = -noabc`) and maps with the flow's own ABC script, and the whole synthesis took 2 minutes (run folder /tmp/runs/flow-synA).

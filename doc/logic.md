@@ -152,7 +152,7 @@ The reset codes, gains and N, and RESET_RUN, are parameters.
 | 0x2 | CROSSOVER | [12:0] target crossover in kHz | read and write | 4000 |
 | 0x3 | ZERO | [12:0] target zero in kHz | read and write | 1200 |
 | 0x4 | SIGMA_J | [7:0] detector jitter in 1/16 ps | read and write | 64 |
-| 0x5 | ADAPT_TARGET | [11:0] equal consecutive decisions in 4096 | read and write | 3523 |
+| 0x5 | ADAPT_TARGET | [11:0] equal consecutive decisions in 4096 | read and write | 3460 |
 | 0x6 | WARM_COARSE | [4:0] | read and write | RESET_COARSE |
 | 0x7 | WARM_FINE | [9:0] | read and write | RESET_FINE |
 | 0x8 | WARM_GAINS | [5:0] KP, [15:6] KI | read and write | RESET_KP, RESET_KI |

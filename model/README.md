@@ -71,7 +71,7 @@ Parameters come from a file of `name = number` lines, one a line, with `#` start
 | `pd.clk_to_q_ps` | ps | required | falling reference edge to up |
 | `logic.kp`, `logic.ki` | register words | from the trim | loop gains, both or neither |
 | `trim.sigma_ps`, `trim.fu_hz`, `trim.fz_hz` | ps, Hz, Hz | required without `logic.kp` and for a cold start | trim targets, written to SIGMA_J, CROSSOVER and ZERO on a cold start, whose f_u and f_z also seed the loop fit |
-| `logic.adapt`, `logic.adapt_target` | , in 4096 | 1, 3523 | KP adaptation in tracking after a cold start, and its target |
+| `logic.adapt`, `logic.adapt_target` | , in 4096 | 1, 3460 | KP adaptation in tracking after a cold start, and its target |
 | `loop.cold` | | 0 | 1 starts every closed-loop run from reset with the logic's own calibration |
 | `loop.n` | | 16 | ratio for step, ramp, loss and cpu |
 | `loop.settle_cycles` | periods | 16 | from the warm codes to the loop closing |
@@ -158,7 +158,7 @@ The model bench (`benches/model.sh`, bench `model`) measures at the signoff corn
 
 The noise comes from the header and the bias reference alone. The noise bench gives those 99.8 % of the DCO's phase noise at tt, and the ring's own devices are left out. The code delay (40 ps), the divider and tap delays (45 and 40 ps) and the detector's input noise (0.5 ps) are assumed, since no block bench measures them yet.
 
-Every run starts cold with CROSSOVER, ZERO, SIGMA_J and ADAPT_TARGET at their reset values (4 MHz, 1.2 MHz, 4 ps, 3523) and adaptation on, so every corner runs at identical register values. Runs that measure the loop wait 40000 reference cycles after lock, which covers about ten adaptation windows. The bench prints `lock_time_us`, `ugb_mhz` and `pm_deg` at N = 10, 13 and 16, `jitter_ps` and `spur_dbc` for the rows. The spur is the worst of five model runs with the detector's flip point moved by -2, -1, 0, +1 and +2 ps. This stands in for the fixed-seed mismatch run of the detector, whose flip points spread over -1.25 to +0.57 ps at tt and whose CPU time (about 29 minutes) does not fit in this bench.
+Every run starts cold with CROSSOVER, ZERO, SIGMA_J and ADAPT_TARGET at their reset values (4 MHz, 1.2 MHz, 4 ps, 3460) and adaptation on, so every corner runs at identical register values. Runs that measure the loop wait 40000 reference cycles after lock, which covers about ten adaptation windows. The bench prints `lock_time_us`, `ugb_mhz` and `pm_deg` at N = 10, 13 and 16, `jitter_ps` and `spur_dbc` for the rows. The spur is the worst of five model runs with the detector's flip point moved by -2, -1, 0, +1 and +2 ps. This stands in for the fixed-seed mismatch run of the detector, whose flip points spread over -1.25 to +0.57 ps at tt and whose CPU time (about 29 minutes) does not fit in this bench.
 
 ## Results
 
