@@ -17,9 +17,9 @@ Xs3 ph2 ph3 vddr vss bsinv
 Xs4 ph3 ph4 vddr vss bsinv
 
 * SUPPLY DECOUPLING
-* 60 pF holds the ripple near 4 GHz under 1 mV, and a code step still makes
-* 90 % of its frequency change within 1.5 ns.
-Cdec vddr vss {60p*cscale}
+* 40 pF holds the ripple near 4 GHz under 1.5 mV, and a fine step settles to
+* one LSB within 4 ns at ss, where the ring is 10.6 ohm.
+Cdec vddr vss {40p*cscale}
 
 * WIRE LOADS
 Cw_vddr vddr vss {2f*wire*cscale}
