@@ -17,8 +17,8 @@ Xs3 ph2 ph3 vddr vss bsinv
 Xs4 ph3 ph4 vddr vss bsinv
 
 * SUPPLY DECOUPLING
-* 40 pF holds the ripple near 4 GHz under 1.5 mV, and a fine step settles to
-* one LSB within 4 ns at ss, where the ring is 10.6 ohm.
+* 40 pF rather than 60 pF, because the ring's 10.6 ohm at ss into 72 pF
+* held a fine step's settling past 4 ns.
 Cdec vddr vss {40p*cscale}
 
 * WIRE LOADS
