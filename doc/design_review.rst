@@ -108,8 +108,8 @@ One reading of the plan alone and one of the first landed circuits, which ran th
    * - R16
      - major
      - One stored sigma_j cannot hold 2.5 to 5 MHz over temperature, band and N.
-     - In tracking, gain_trim moves KP by an eighth towards a target share of equal consecutive decisions, and KI follows.
-     - tb_gain_trim checks the 4096-cycle window, the step and the dead band. In tb_flebo_ctrl, doubling the ring's period jitter takes KP from 12 to 20 with lock held. The target share for the real loop and the bandwidth rows at every corner with one set of registers are still to come with the model.
+     - In tracking, gain_trim moves KP by an eighth towards a target share of equal consecutive decisions, and KI follows. KP adapts no lower than a quarter of its calibrated value, because where the detector's own noise outweighs the DCO's the share stays under the target at every KP.
+     - tb_gain_trim checks the 4096-cycle window, the step, the dead band and the floor. In tb_flebo_ctrl, doubling the ring's period jitter takes KP from 12 to 20 with lock held. The model bench judges bandwidth and phase margin at N = 10, 13 and 16 at every corner from the same reset values of every register (ADAPT_TARGET 3460).
    * - R17
      - blocker
      - Single-device binary weights in the header break under 15 mV mismatch: the fine major carry moved by -101 to +100 LSB and 4 of 10 draws opened a gap between bands.
