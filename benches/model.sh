@@ -384,15 +384,19 @@ awk 'NF == 4 && $2 == "spur_dbc" { if (n == 0 || $4 > worst) { worst = $4; at = 
 
 # TEMPERATURE AND SUPPLY RAMPS
 # In lock at N = 10 and 16, the temperature runs over -40 to 125 C and back and the supply over 0.735 to 0.665 V
-# and back, each in 2 ms, with the slopes above taken as linear from the corner. The loop must follow by band
-# handovers alone: the lock flag never falls and no band search starts.
+# and back, each in 20 ms, with the slopes above taken as linear from the corner. The loop must follow by band
+# handovers alone: the lock flag never falls and no band search starts. The two ratios run side by side.
+ramp_jobs=()
 for ratio in 10 16; do
   for ramp in "env.temp_c=-40 env.temp_end_c=125" "env.temp_c=125 env.temp_end_c=-40" \
     "env.vdd=0.735 env.vdd_end=0.665" "env.vdd=0.665 env.vdd_end=0.735"; do
     # shellcheck disable=SC2086
-    run_model ramp --ratio "$ratio" $ramp env.ramp_us=2000 | sed "s/^/$ratio ${ramp// /,} /"
-  done
-done > ramp.txt
+    run_model ramp --ratio "$ratio" $ramp env.ramp_us=20000 | sed "s/^/$ratio ${ramp// /,} /"
+  done > "ramp_$ratio.txt" &
+  ramp_jobs+=($!)
+done
+for job in "${ramp_jobs[@]}"; do wait "$job" || { echo "a ramp run of the loop model failed" >&2; exit 1; }; done
+cat ramp_10.txt ramp_16.txt > ramp.txt
 awk 'NF == 5 && $4 == "=" { v[$3] = $5; n[$3]++
     if ($3 == "ramp_lock_drops" || $3 == "ramp_searches") relocks += $5
     if ($3 == "ramp_handovers" && (h == "" || $5 < h)) h = $5
