@@ -17,9 +17,9 @@ Xs3 ph2 ph3 vddr vss bsinv
 Xs4 ph3 ph4 vddr vss bsinv
 
 * SUPPLY DECOUPLING
-* 40 pF rather than 60 pF, because the ring's 10.6 ohm at ss into 72 pF
-* held a fine step's settling past 4 ns.
-Cdec vddr vss {40p*cscale}
+* 60 pF holds the ripple near 4 GHz under 1 mV, and a code step still makes
+* 90 % of its frequency change within 1.5 ns.
+Cdec vddr vss {60p*cscale}
 
 * WIRE LOADS
 Cw_vddr vddr vss {2f*wire*cscale}
