@@ -28,7 +28,7 @@ Each entry gives what failed, its cause and the fix. Runs are schematic simulati
 - **DCO sweep stopped at ff on a code step.** With the drain-switched header, the sweep stopped with a time step too small on the first all-lines fine step at 20 ns (plain trap), at 40 ns with gear and at 60 ns with a small trap damping (xmu = 0.4), each time naming the dco_en code-line inverter. A buffer on en did not help. Without the charge-compensation devices (PMOS with source and drain both on a code line) the sweep ran through at ff, so they were removed, and the sweep and the loop deck keep xmu = 0.4. The compensation is left to the equal-unit header.
 - **The DCO sweep stopped at ff when it started in a high band.** The step deck released the stopped ring from its operating point at 16:512. The ring takes about 0.35 ns to start, and meanwhile the whole header current (about 14 mA at ff) charged vddr from 0.331 to 0.405 V, so the ring started with ph0 at -0.2 V and ph4 0.21 V above vddr, twice the running boost. ngspice stopped at 0.389 ns in that start. A scratch copy cut to 1 ns stopped at the same time point with an ideal source and 2 kohm in place of the kit inverter on dco_en, so the inverter was not the cause. It ran through with a 4 ps step limit or with vddr started at 0.29 V, so the stop sat on a knife edge of that start. The band sweep, which starts in band 0, never stopped. The sweep now releases the ring in band 0 with the first code's fine lines and vddr at the first code's level, and once it runs, walks the coarse lines up one unit every 25 ps. The ff step deck then runs through (scratch run /tmp/runs/dcoff-s6ff), with vddr peaking at 0.377 V.
 - **A slow walk to the first band lifted vbias at ss.** A first walk started from vddr at the level of band 0 and stepped a unit every 0.25 ns. It ran at ff, but at ss vddr rose about 60 mV with it, which lifted vbias by about 0.6 mV through the gate overlap of the header cells, and the bias reference took it back with about 10 ns. The fine step then read 5.61 ns with the fine lines walked as well and 5.47 ns with them held, against 4.87 ns from the old start (scratch runs /tmp/runs/dcoff-s3 and /tmp/runs/dcoff-s5). Starting vddr at the first code's level and walking a unit every 25 ps, quicker than vddr follows, leaves vbias within 0.03 mV of its final value by 6 ns, and the fine step reads 4.84 ns (scratch run /tmp/runs/dcoff-s6ss).
-- **Fine step settles in 4.87 ns at ss.** The step deck's fine step (17:480 to 17:543) must bring vddr, averaged over eight ring periods, within one LSB (7.4 uV) of its final value in 4 ns. In the ss run (/tmp/runs/main-dco-ss) the averaged vddr approaches with a time constant of 0.75 to 0.86 ns, the ring's 10.6 ohm into the 72 pF of decoupling at ss (0.44 ns at tt), and that exponential alone, extrapolated, would read about 4.3 ns by the bench's measure. On top of it the step lifts vbias by about 10 uV, which the bias reference returns over about 5 ns, and that keeps vddr 3 to 5 uV low from 2.5 to 5 ns and gives 4.87 ns. A scratch probe with 36 pF of decoupling cut the fast part (42 uV left after 1.4 ns against 94 uV) but read 5.17 ns against 5.61 ns on the same start, because the vbias tail then sets the figure (scratch runs /tmp/runs/dcoff-s4 and /tmp/runs/dcoff-s3). The tail was the bias reference's recovery, and the decoupling alone cannot meet the row. With the scaled bias reference the step lifts vbias by about 6 uV, which is back within 1 uV about 2 ns later, and the fine step reads 4.12 ns at ss (bench dco at ss, run /tmp/bias/dco-ss2). Still not met: vddr's own time constant now sets the figure. The scaled bias reference later took the tail to about 2 ns (4.12 ns, run /tmp/bias/dco-ss2), and with 40 pF of decoupling in place of 60 pF the fine step reads 3.29 ns at ss (run /tmp/decap/dco-ss).
+- **Fine step settles in 4.87 ns at ss.** The step deck's fine step (17:480 to 17:543) must bring vddr, averaged over eight ring periods, within one LSB (7.4 uV) of its final value in 4 ns. In the ss run (/tmp/runs/main-dco-ss) the averaged vddr approaches with a time constant of 0.75 to 0.86 ns, the ring's 10.6 ohm into the 72 pF of decoupling at ss (0.44 ns at tt), and that exponential alone, extrapolated, would read about 4.3 ns by the bench's measure. On top of it the step lifts vbias by about 10 uV, which the bias reference returns over about 5 ns, and that keeps vddr 3 to 5 uV low from 2.5 to 5 ns and gives 4.87 ns. A scratch probe with 36 pF of decoupling cut the fast part (42 uV left after 1.4 ns against 94 uV) but read 5.17 ns against 5.61 ns on the same start, because the vbias tail then sets the figure (scratch runs /tmp/runs/dcoff-s4 and /tmp/runs/dcoff-s3). The tail was the bias reference's recovery, and the decoupling alone cannot meet the row. With the scaled bias reference the step lifts vbias by about 6 uV, which is back within 1 uV about 2 ns later, and the fine step reads 4.12 ns at ss (bench dco at ss, run /tmp/bias/dco-ss2). Still not met: vddr's own time constant now sets the figure. The scaled bias reference later took the tail to about 2 ns (4.12 ns, run /tmp/bias/dco-ss2), With 40 pF of decoupling in place of 60 pF the fine step read 3.29 ns at ss (run /tmp/decap/dco-ss), but the step deck's readings at ff then drifted by up to 369 ppm within a segment and failed the bench's 300 ppm check (whole CI run /tmp/ci6), so the decoupling is back at 60 pF and the row is open at 4.12 ns.
 - **The scaled bias reference ran with en low.** Scaled to 0.77 mA a branch, the loop started by itself while vdd ramped and held vbias at 0.254 V with en low, so the header drew 7.3 mA (scratch run at tt, /tmp/bias/scratch). The 2-fin Nmen could not pull vbias up against Nm2. Nmen now has 32 fins, and until en rises vbias stays within 2.2, 8.1 and 1.2 mV of vdd at tt, ss and ff (bias bench, runs /tmp/bias/bias-C).
 - **A pair ratio of 32 moved the header current at ss.** It cut the vbias noise at 1 MHz from 4.61 to 3.61 nV/rtHz at tt against a ratio of 8, but with the resistor set for tt the header current came out 1.7 % low at ss and 1.0 % low at ff (scratch operating points, /tmp/bias/scratch). The reference uses a ratio of 16, within 0.7 % at all three corners.
 - **Sweeps that walk to a first code stop at ff.** The loop bench's fine sweep at ff walks the coarse lines from band 0 to 13:512 one unit every 25 ps, and stopped at 0.59 ns with a time step too small at the dco_en line's kit inverter (run /tmp/s/loopff2), as the model bench's operating sweep stops at ff at 0.95 ns. Short copies of the sweep at ff ran through the walk to 13:512 with 50, 100 and 250 ps a unit, but with 100 ps the walks to 4:0 and 8:0 stopped at 0.92 and 0.78 ns on the en_gate and dco_en inverters (/tmp/x3). With the three enable lines driven by DC sources through 2 kohm instead of kit inverters, the walks to 4:0, 8:0 and 13:512 at 25 ps stopped at the same times on the dco_en node itself, and 18:0 ran through (/tmp/x4). So the stop sits in the header's enable switch (1120 fins, gate on dco_en, source on vddr) while vddr moves at ff, -40 C, and not in the line driver. With 0.25 ns a unit the walks to 3:0, 4:0, 8:0, 9:0 and 13:512 ran (/tmp/x7, /tmp/x3), and the loop bench's fine sweep now walks at that rate. The DCO bench's band sweeps start in band 0 and do not walk, and its step deck's walk to 16:512 runs. The model bench's operating sweep still walks at 25 ps.
