@@ -122,11 +122,9 @@ module pi_filter #(
   logic [12:0]                 sum_code;
   logic                        bank_on;
 
-  logic signed [SUM_WIDTH-1:0] integral_step;
-  logic signed [SUM_WIDTH-1:0] word_step;
-  logic [WIDTH-1:0]            integral_next;
   logic [WIDTH-1:0]            integral_moved;
   /* verilator lint_off UNUSEDSIGNAL */
+  logic [WIDTH-1:0]            integral_next;   // only its code is kept on a handover
   logic [WIDTH-1:0]            word_next;       // guard bits stay in the integral
   /* verilator lint_on UNUSEDSIGNAL */
   logic signed [SUM_WIDTH-1:0] rise_move;
@@ -134,30 +132,49 @@ module pi_filter #(
   logic                        step_up;
   logic                        step_down;
 
-  assign integral_step = up ? signed'(23'(ki_total)) : -signed'(23'(ki_total));
-  assign word_step     = (up ? signed'(23'(kp_total - 10'(kp_bank)) << 9) : '0) - signed'(23'(kp_total) << 8);
-  assign integral_next = saturate(signed'({2'b00, integral}) + integral_step);
+  function automatic logic [WIDTH-1:0] add_saturated(input logic [WIDTH-1:0] value,
+                                                     input logic signed [SUM_WIDTH-1:0] step);
+    return saturate(signed'({2'b00, value}) + step);
+  endfunction
 
   // BAND HANDOVER
   // Coarse moves one band and the integral moves by the band step on the
   // same edge, so the loop only sees the error of that estimate. Each
   // direction keeps its own step, because the two start from opposite ends
-  // of the fine curve. Both moves come straight from flops, so the path from
-  // up through step_up is no longer than it was with a single step.
+  // of the fine curve.
   logic [9:0] step_rise;
   logic [9:0] step_fall;
 
-  assign step_up   = handover_enable && integral_next[20:11] >= HANDOVER_HIGH && coarse_stage != 5'd31;
-  assign step_down = handover_enable && integral_next[20:11] < HANDOVER_LOW && coarse_stage != 5'd0;
   assign rise_move = -signed'({2'd0, step_rise, 11'd0});
   assign fall_move = signed'({2'd0, step_fall, 11'd0});
 
-  logic signed [SUM_WIDTH-1:0] move;
+  // LATE SELECT
+  // up arrives half a reference cycle before the edge that takes it, so both
+  // outcomes are formed from flops and up only selects between them.
+  logic [WIDTH-1:0]            next_if_up,  next_if_down;
+  logic                        rise_if_up,  rise_if_down;
+  logic                        fall_if_up,  fall_if_down;
+  logic [WIDTH-1:0]            moved_if_up, moved_if_down;
+  logic [WIDTH-1:0]            word_if_up,  word_if_down;
+  logic signed [SUM_WIDTH-1:0] half_step;
 
-  assign move           = step_up ? rise_move : step_down ? fall_move : '0;
-  assign integral_moved = saturate(signed'({2'b00, integral_next}) + move);
+  assign half_step     = -(signed'(23'(kp_total)) << 8);
+  assign next_if_up    = add_saturated(integral, signed'(23'(ki_total)));
+  assign next_if_down  = add_saturated(integral, -signed'(23'(ki_total)));
+  assign rise_if_up    = handover_enable && next_if_up[20:11] >= HANDOVER_HIGH && coarse_stage != 5'd31;
+  assign rise_if_down  = handover_enable && next_if_down[20:11] >= HANDOVER_HIGH && coarse_stage != 5'd31;
+  assign fall_if_up    = handover_enable && next_if_up[20:11] < HANDOVER_LOW && coarse_stage != 5'd0;
+  assign fall_if_down  = handover_enable && next_if_down[20:11] < HANDOVER_LOW && coarse_stage != 5'd0;
+  assign moved_if_up   = add_saturated(next_if_up, rise_if_up ? rise_move : fall_if_up ? fall_move : '0);
+  assign moved_if_down = add_saturated(next_if_down, rise_if_down ? rise_move : fall_if_down ? fall_move : '0);
+  assign word_if_up    = add_saturated(moved_if_up, (signed'(23'(kp_total - 10'(kp_bank))) << 9) + half_step);
+  assign word_if_down  = add_saturated(moved_if_down, half_step);
 
-  assign word_next = saturate(signed'({2'b00, integral_moved}) + word_step);
+  assign integral_next  = up ? next_if_up : next_if_down;
+  assign step_up        = up ? rise_if_up : rise_if_down;
+  assign step_down      = up ? fall_if_up : fall_if_down;
+  assign integral_moved = up ? moved_if_up : moved_if_down;
+  assign word_next      = up ? word_if_up : word_if_down;
 
   // BAND STEP LEARNING
   // The calibrated step is measured once, in one band and with a coarse
