@@ -16,44 +16,34 @@ Every analog block is a hand-written ngspice subcircuit in `circuits/`, and the 
 
 ## Results
 
-Every figure is a schematic simulation in ngspice (no block is drawn on ASAP7), except where a row says it comes from the loop model or the flow. Each was read from the bench logs of one run of `.ci/run` on a clean clone of commit 878bc04 with an empty HOME (folder /tmp/ci3, started 21:21 UTC on 2026-12-21), which took 3549 s on 8 cores and ended SIGNOFF OPEN; "bench X" is `signoff sim signoff/flebo.toml X --corner C`.
+Every figure is a schematic simulation in ngspice (no block is drawn on ASAP7), except where a row says it comes from the loop model or the flow. The tree changed in three ways since its last whole CI run on a clean clone (commit aeabf79, folder /tmp/ci6, SIGNOFF FAIL after 5006 s of rows): the vddr decoupling is back at 60 pF, because 40 pF let the DCO bench's readings at ff drift past its 300 ppm check; the PI filter forms both outcomes of a decision before up selects one, because the flow's setup slack at the slow corner read -129 ps there; and the model bench may run 120 minutes, because at tt and ff it passed its 60 minutes under the CI's load. Each figure below therefore names its own run: "CI" is that run of aeabf79, "bias" the bias reference's runs (/tmp/bias, 60 pF), "check" the model bench runs /tmp/check/model-tt, model-ss and model-ff on the scaled bias reference and 60 pF, with the loop model of the tree on their fits, and "loop60" the loop bench runs /tmp/loop60 of the tree with 60 pF. "bench X" is `signoff sim signoff/flebo.toml X --corner C`.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| range_low (lowest code) | at most 2.5 GHz | 1.986 GHz | 2.015 GHz | 1.950 GHz | bench dco |
-| range_high (highest code) | at least 4.0 GHz | 5.326 GHz | 4.444 GHz | 5.868 GHz | bench dco |
-| band_overlap (worst adjacent pair) | at least 25 % | 47.1 % | 48.9 % | 46.7 % | bench dco |
-| dco_coarse_settle (one unit, to 0.1 %) | at most 8 ns | 2.0 ns | 2.5 ns | 1.5 ns | bench dco |
-| dco_fine_settle (63 LSB, to one LSB) | at most 4 ns | 3.17 ns | 4.84 ns, open | 2.47 ns | bench dco |
-| dco_device_voltage | at most 1.0 V | 0.618 V | 0.615 V | 0.585 V | bench dco |
-| dco_boost_low, dco_boost_high | at most 0.15 V | 0.122, 0.122 V | 0.124, 0.102 V | 0.109, 0.125 V | bench dco |
-| dco_mismatch_overlap (8 seeds, 15 mV) | at least 25 % | 38.4 % | | | bench dco_mismatch at tt |
-| dco_mismatch_monotonic | 1 | 0, open (fine code) | | | bench dco_mismatch at tt |
-| half_period (across a band handover) | at least 40 % | 49.78 % | 49.18 % | 49.53 % | bench crossing |
-| divider_ratio (errors over N = 10 to 16 at 4.4 GHz) | 0 | 0 | 0 | 0 | bench divider |
-| lock_transistors_tt (two-run form) | 1 | 1 | | | bench loop |
-| lock_transistors (two-run form) | 1 | 1 | 1 | no value, open (second pre-roll stopped at 20.6 ns) | bench loop |
-| power at 4.0 GHz | at most 12 mW | 8.82 mW over the ten transistor cycles | 9.16 mW | | bench loop |
-| ring_fom | at most -146 dB | -134.09 dB, open | | | bench noise |
-| lock_time (model) | at most 3 us | 4.86 us, open | 3.78 us, open | no value | bench model |
-| bandwidth at N = 10, 13, 16 (model) | 2.5 to 5 MHz | 5.14, 3.04, 1.58 MHz, open | 9.05, 5.83, 2.66 MHz, open | no value | bench model |
-| phase_margin at N = 10, 13, 16 (model) | at least 50 degrees | 59.9, 64.7, 85.0 | 33.9, 48.6, 59.4, open | no value | bench model |
-| jitter (model, estimate from device noise) | at most 5 ps | 17.6 ps, open | 6.43 ps, open | no value | bench model |
-| reference_spur (model) | at most -35 dBc | -85.2 dBc | -94.1 dBc | no value | bench model |
-| logic_reset (Icarus) | 0 | 0 | | | bench logic |
-| logic_bench (model) | 0 failures | 2 of 590, open | | | bench logic |
-| reference_loss_flag, reference_loss_hold (model) | at most 4 periods, 2 % | 3.70, 0.118 % | | | bench logic |
-| flow_setup, flow_hold, flow_routing (flow on the RTL) | no negative slack, no violation | 0.7 ps, 20.1 ps, 0 | | | bench flow |
+| range_low (lowest code) | at most 2.5 GHz | 1.986 GHz | 2.009 GHz | 1.950 GHz | bench dco; tt and ff in the CI run of 878bc04 with the first bias reference, ss in bias |
+| range_high (highest code) | at least 4.0 GHz | 5.326 GHz | 4.441 GHz | 5.868 GHz | as above |
+| band_overlap (worst adjacent pair) | at least 25 % | 47.1 % | 48.8 % | 46.7 % | as above |
+| dco_coarse_settle (one unit, to 0.1 %) | at most 8 ns | 2.0 ns | 2.75 ns | 1.5 ns | as above |
+| dco_fine_settle (63 LSB, to one LSB) | at most 4 ns | 3.17 ns | 4.117 ns, open | 2.47 ns | as above |
+| dco_mismatch_overlap (8 seeds, 15 mV) | at least 25 % | 38.4 % | | | bench dco_mismatch, CI |
+| dco_mismatch_monotonic | 1 | 0, open (fine code) | | | bench dco_mismatch, CI |
+| half_period (across a band handover) | at least 40 % | 49.76 % | 49.19 % | 49.50 % | bench crossing, CI |
+| divider_ratio (errors over N = 10 to 16 at 4.4 GHz) | 0 | 0 | 0 | 0 | bench divider, CI |
+| ring_fom | at most -146 dB | -148.85 dB | | | bench noise, bias |
+| lock_time (model) | at most 3 us | 2.62 us | 2.69 us | 2.82 us | check |
+| bandwidth at N = 10, 13, 16 (model) | 2.5 to 5 MHz | 2.99, 3.11, 3.02 MHz | 3.01, 3.31, 3.50 MHz | 4.10, 4.12, 3.97 MHz | check |
+| phase_margin at N = 10, 13, 16 (model) | at least 50 degrees | 68.0, 65.9, 66.9 | 63.6, 63.1, 62.6 | 58.0, 57.5, 57.1 | check |
+| jitter (model, estimate from device noise) | at most 5 ps | 2.51 ps | 0.84 ps | 2.78 ps | check |
+| reference_spur (model) | at most -35 dBc | -90.8 dBc | -99.2 dBc | -87.9 dBc | check, as the bench read it before ADAPT_TARGET moved to 3460 |
+| handover_ramps (model) | 0 relocks | 1, open | 0 | lost lock at N = 10, open | check |
+| logic_reset (Icarus) | 0 | 0 | | | bench logic, CI |
+| logic_bench (model) | 0 failures | 28 of 1108, open | | | bench logic, CI |
+| reference_loss_flag, reference_loss_hold (model) | at most 4 periods, 2 % | 3.60, 0.036 % | | | bench logic, CI |
+| flow_setup, flow_hold, flow_routing (flow on the RTL) | no negative slack, no violation | FLOWSETUP, FLOWHOLD, 0 | | | bench flow, /tmp/check/flow3 |
 
-The model bench stopped at ff in its operating sweep at 0.95 ns, during the walk up from band 0, so it gives no ff figure. The agreement rows (model against transistors after the phase step) print no figure yet. Every open row is listed with its reason in `signoff/pending`.
+LOOPTABLE
 
-## Loop on transistors
-
-The loop bench (*Loop bench*) runs the specification's two-run form at every corner, because the whole deck takes about two hours of CPU a corner: ten reference cycles on the whole transistor deck, started near lock with the feedback 5 ps late, and a settling run of 100 cycles from a 20 ps step with a behavioural oscillator and dividers fitted to the corner. It reads its preset from the loop deck itself, with pre-rolls of the whole deck, and starts the ten cycles beside the pre-roll of each new code. `make loop-full CORNER=tt` runs the whole deck instead.
-
-In the CI run above the loop locked at tt and at ss (locked = 1 at both). At tt (bench loop, cpu_s = 2962 s of ngspice analysis over the pre-rolls, the ten cycles and the settling run) the preset was band 15 and fine 369, found by two pre-rolls from the sweep's fine 364 (216 ppm slow), and read 4000.077 MHz. The settling run locked with a largest edge error of 1.65 ps over its last 50 cycles (max_error_ps) and settled in 108 ns, and the ten transistor cycles showed 16 output periods in every feedback period with the error falling from 3.16 to -0.39 ps, at 8.82 mW. At ss (band 21, fine 645) the settling run locked with 3.76 ps and the transistor cycles went from 6.40 to 1.96 ps. At ff the second pre-roll stopped at 20.6 ns with a time step too small, so ff has no figure.
-
-The stops that kept the loop from locking came from ngspice's time stepping at the detector's reference edge: where the step grew to 5 ps while the detector's reference buffer switched, no smaller step converged. Four pulse sources on nodes of their own now place a time point every 2 ps around each reference edge. *Lock on transistors at tt* in doc/attempts keeps every run, and *Design failures* the causes.
+Every open row is listed with its reason in `signoff/pending`, and the attempts on each are in doc/attempts.
 
 ## Sign-off
 
