@@ -41,7 +41,20 @@ Every figure is a schematic simulation in ngspice (no block is drawn on ASAP7), 
 | reference_loss_flag, reference_loss_hold (model) | at most 4 periods, 2 % | 3.60, 0.036 % | | | bench logic, CI |
 | flow_setup, flow_hold, flow_routing (flow on the RTL) | no negative slack, no violation | FLOWSETUP, FLOWHOLD, 0 | | | bench flow, /tmp/check/flow3 |
 
-LOOPTABLE
+The loop bench's rows come from the CI run of aeabf79, whose DCO had 40 pF of decoupling. The loop bench has not been judged whole with the tree's 60 pF.
+
+| Row | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| lock_transistors_tt, lock_transistors (two-run form) | 1 | 0, open | 0, open | 1 | bench loop, CI |
+| power at 4.0 GHz | at most 12 mW | 9.84 mW over the ten transistor cycles | 10.12 mW | 10.19 mW | bench loop, CI |
+| agreement_settling (model against the settling run) | at most 20 % | 6.90 % | 6.67 % | 3.57 % | bench loop, CI |
+| agreement_excursion | at most 20 % | 0.40 % | 0.51 % | 0.32 % | bench loop, CI |
+
+## Loop on transistors
+
+The loop bench (*Loop bench*) runs the specification's two-run form at every corner, because the whole deck takes about two hours of CPU a corner: ten reference cycles on the whole transistor deck, started near lock with the feedback 5 ps late, and a settling run of 100 cycles from a 20 ps step with a behavioural oscillator and dividers fitted to the corner. It reads its preset from the loop deck itself, with pre-rolls of the whole deck, and starts the ten cycles beside the pre-roll of each new code. At ff both runs use a 3 ps step limit, where 5 ps stopped ngspice on the dividers' edges. The noiseless loop model repeats the settling run with the same preset, gains, stand-in fit and logic build, and the bench prints the agreement of settling time and peak excursion. `make loop-full CORNER=tt` runs the whole deck instead.
+
+In the CI run of aeabf79 the loop locked at ff, with a largest settling error of 1.80 ps and 16 output periods in every feedback period of the ten transistor cycles. At ss the settling run held a limit cycle of 5.6 ps against the row's 5 ps. At tt the ten cycles started only 2.33 ps late and corrected by 0.8 ps, under the 1 ps that the row asks. The whole transistor deck took 10925 s of CPU for 1 us of loop time at ss in that run, against about 0.016 s for the loop model's repeat of the settling run, a ratio of about 7e5. *Lock on transistors at tt* and *Lock on transistors* in doc/attempts keep every run, and *Design failures* the causes.
 
 Every open row is listed with its reason in `signoff/pending`, and the attempts on each are in doc/attempts.
 
@@ -49,7 +62,7 @@ Every open row is listed with its reason in `signoff/pending`, and the attempts 
 
 The project needs `signoff`, the sign-off tool installed on the design machines, and judges every figure with it: `signoff run signoff/flebo.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the open list in `signoff/pending`, which holds every row not met yet with its best figure and every part of the specification not built yet. `signoff/flebo.limits.toml` is the specification's locked limits file, copied unchanged.
 
-`.ci/run` is the CI script. It installs the compilers, builds everything from source, runs the tests, prints the open list and then runs the whole sign-off. Most of its time goes to the benches on the DCO deck, whose header alone holds some 500 BSIM-CMG devices, at every corner. To fit the CI's two hours on 8 cores, the benches run their independent transients side by side (the DCO bench's two band sweeps and step deck, the model bench's two band sweeps and detector runs, the divider's seven chain decks, the noise bench's three pairs of kicked runs), and the loop bench starts its ten transistor cycles beside its last pre-roll. Readings that no row needs are make targets: `make dco-limit CORNER=C` reads one code at a 2 ps step limit, and `make loop-full CORNER=C` runs the whole transistor loop. The whole CI took 3549 s on 8 cores in the run of *Results*, 3190 s of it in the specification's rows and 149 s in the planted faults.
+`.ci/run` is the CI script. It installs the compilers, builds everything from source, runs the tests, prints the open list and then runs the whole sign-off. Most of its time goes to the benches on the DCO deck, whose header alone holds some 500 BSIM-CMG devices, at every corner. To fit the CI's two hours on 8 cores, the benches run their independent transients side by side (the DCO bench's two band sweeps and step deck, the model bench's two band sweeps and detector runs, the divider's seven chain decks, the noise bench's three pairs of kicked runs), and the loop bench starts its ten transistor cycles beside its last pre-roll. Readings that no row needs are make targets: `make dco-limit CORNER=C` reads one code at a 2 ps step limit, and `make loop-full CORNER=C` runs the whole transistor loop. The CI run of aeabf79 in *Results* spent 5006 s on the rows and 176 s on the planted faults, on 8 cores.
 
 ## Use
 
