@@ -41,7 +41,7 @@ Every figure is a schematic simulation in ngspice (no block is drawn on ASAP7), 
 | reference_loss_flag, reference_loss_hold (model) | at most 4 periods, 2 % | 3.60, 0.036 % | | | bench logic, CI |
 | flow_setup, flow_hold, flow_routing (flow on the RTL) | no negative slack, no violation | 162 ps, 23.1 ps, 0 | | | bench flow, /tmp/check/flow3 |
 
-The loop bench's rows come from the CI run of aeabf79, whose DCO had 40 pF of decoupling. The loop bench has not been judged whole with the tree's 60 pF.
+The loop bench's rows come from the CI run of aeabf79, whose DCO had 40 pF of decoupling. With the tree's 60 pF the loop bench at ss stopped in its first pre-roll, whose transient operating point failed with a time step too small (run /tmp/loop60/ss), so this tree has no loop figure at ss.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|

@@ -136,6 +136,8 @@ Each entry gives what failed, its cause and the fix. Runs are schematic simulati
 - **An ff pre-roll stopped at 20.6 ns.** In two whole CI runs (commits 878bc04 and b4556d1, /tmp/ci3 and /tmp/ci4) the ff pre-roll at fine 531 ran through and read 4000.75 MHz, and the next at fine 528 stopped at 20.635 ns with a time step too small (cause unrecorded). The pre-roll has no reference yet, so the time points at reference edges do not reach it. A frozen copy stopped at the same time, with clk_loc just fallen, pout falling and the programmable counter switching, no code line moving, and the step grown to 4.1 ps (/tmp/loopff/frz/a). A scratch deck of the buffer, dividers and detector driven by a sine at ff stopped in every run at a 5 ps step limit (the buffer alone did not), in one of eight at 4 ps and in none of six at 3 ps, while at tt and ss it ran through at 5 ps (/tmp/loopff/div). The transistor loop deck now runs at a 3 ps limit at ff, which added 7 % more time points, and the frozen fine 528 pre-roll then ran its 52 ns (/tmp/loopff/frz/s3). tt and ss keep 5 ps.
 - **The ff settling run stopped at 186.116 ns** (loop bench at ff, /tmp/loopff/ff1) with a time step too small (cause unrecorded), on a falling reference edge with the stand-in's fb falling at the same time, where the time points at rising reference edges do not reach. With time points at both edges it stopped at 284.134 ns instead, 32 ps after a rising edge as up fell (/tmp/loopff/sfrz/f2). The settling deck at ff now runs at 3 ps like the transistor deck, and a copy of the stopped deck then locked (/tmp/loopff/sfrz/s3).
 
+- **ss pre-roll's operating point with the scaled bias reference and 60 pF.** The loop bench's first pre-roll at ss (band 21, fine 705) failed its transient operating point with a time step too small after source stepping failed (run /tmp/loop60/ss). The same bench with 40 pF of decoupling found its operating point at ss in the CI run of aeabf79. Not fixed yet.
+
 ## Divider bench
 
 - **Chain deck stopped at ff, -40 C.** Started from uic, the transient stopped at 5 ps with a time step too small on a clock node and singular-matrix warnings from the detector's trim capacitors (Nca and Ncb, whose drain, source and bulk share one node). From an operating point with a 1 Gohm shunt on every node it stopped at 25 ps on a clock driver's gate, fed through 200 ohm with no wire load. With 1 kohm and a wire load there it ran to the first reference edge and stopped at that edge with a 4 ps step limit, and with 2 ps it ran on. The chain deck now starts from the operating point with restart asserted, feeds each clock driver through 1 kohm with a wire load on its gate, and keeps a 2 ps limit.
