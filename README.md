@@ -41,11 +41,11 @@ Every figure is a schematic simulation in ngspice (no block is drawn on ASAP7), 
 | reference_loss_flag, reference_loss_hold (model) | at most 4 periods, 2 % | 3.60, 0.036 % | | | bench logic, CI |
 | flow_setup, flow_hold, flow_routing (flow on the RTL) | no negative slack, no violation | 162 ps, 23.1 ps, 0 | | | bench flow, /tmp/check/flow3 |
 
-The loop bench's rows come from the CI run of aeabf79, whose DCO had 40 pF of decoupling. With the tree's 60 pF the loop bench at ss stopped in its first pre-roll, whose transient operating point failed with a time step too small (run /tmp/loop60/ss), so this tree has no loop figure at ss.
+The loop bench's rows come from the CI run of aeabf79, whose DCO had 40 pF of decoupling. With the tree's 60 pF the loop locked at tt (run /tmp/loop60/tt: settling run 1.61 ps and settled in 112 ns, ten transistor cycles from 4.93 to 0.78 ps, 9.84 mW, agreement 3.57 % and 0.39 %), and the loop bench at ss stopped in its first pre-roll, whose transient operating point failed with a time step too small (run /tmp/loop60/ss), so this tree has no loop figure at ss.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| lock_transistors_tt, lock_transistors (two-run form) | 1 | 0, open | 0, open | 1 | bench loop, CI |
+| lock_transistors_tt, lock_transistors (two-run form) | 1 | 1 (loop60); 0 in CI | no value with 60 pF (loop60), open; 0 in CI | 1 (CI) | bench loop |
 | power at 4.0 GHz | at most 12 mW | 9.84 mW over the ten transistor cycles | 10.12 mW | 10.19 mW | bench loop, CI |
 | agreement_settling (model against the settling run) | at most 20 % | 6.90 % | 6.67 % | 3.57 % | bench loop, CI |
 | agreement_excursion | at most 20 % | 0.40 % | 0.51 % | 0.32 % | bench loop, CI |
