@@ -15,6 +15,8 @@ The row asks the whole transistor loop, preset from the loop bench's own DCO rea
 | 9 | two-run form with the stand-in's code lines counted through a smoothstep; band 15, the pre-roll at the sweep's code 360 read 3998.464 MHz (384 ppm slow), the second pre-roll at fine 369 read 4000.060 MHz (15 ppm fast) and was taken | loop bench at tt (run folder /tmp/loop/tt1) | both runs stopped with a time step too small, 13 to 15 ps after a reference edge: the ten transistor cycles at 98.99 ns (cycle 14), with 16 output periods in each of the 14 feedback periods and the error falling from 4.44 to 1.88 ps over the 7 judged edges it reached, and the settling run at 164.1 ns (cycle 31), so the bench gave no figure; scratch settling runs had stopped at 192.1 ns with the step functions and at 296.1 ns with the smoothstep |
 | 10 | as attempt 9 with four pulse sources that place a time point every 2 ps from 2 ps before to 30 ps after each reference edge, and the settling run at a 2 ps step limit; the same pre-rolls (fine 369, 15 ppm fast), a fitted code of 368.66, 177.33 kHz a LSB, 99.43 MHz a band, KP 22, KI 170 | loop bench at tt on a copy of the tree with these changes (run folder /tmp/loop/tt2) | locked = 1: the ten transistor cycles ran through with 16 output periods in every feedback period, the error falling from 4.25 to -0.02 ps over 11 edges, and 8.82 mW; the settling run locked with at most 1.765 ps and a mean of -0.117 ps of edge error, -0.6 ppm and fine codes 366 to 367 over the last 50 cycles, and settled in 108.01 ns; the tree keeps the settling run at 5 ps, and the same settling deck at 5 ps gave exactly these figures (scratch run /tmp/loop/s_tt2_5p) |
 | 11 | band 15, fine 369 from two pre-rolls (the sweep's fine 364 read 3999.136 MHz, fine 369 4000.077 MHz), the ten transistor cycles started beside the second pre-roll with the reference placed by the edges that the first predicted, the detector's SR latch set at the start, KP 22, KI 170 | whole CI run of commit 878bc04 (/tmp/ci3) | met: the settling run locked with a largest error of 1.65 ps and settled in 108 ns, and the ten transistor cycles showed 16 output periods in every feedback period with the error falling from 3.16 to -0.39 ps, at 8.82 mW; ss locked in the same run, and ff's second pre-roll stopped at 20.6 ns |
+| 12 | scaled bias reference, 40 pF of decoupling; band 15, fine 376 from three pre-rolls (the sweep's fine 369 read 300 ppm slow) | whole CI run of commit aeabf79 (/tmp/ci6) | missed: the settling run locked with 1.31 ps, but the ten transistor cycles started 2.33 ps late instead of 5, because the reference was placed by edges predicted 2.7 ps off, and corrected by 0.8 ps, under the 1 ps asked |
+| 13 | as attempt 12 with 60 pF of decoupling; band 15, fine 375 | loop bench at tt (run /tmp/loop60/tt) | met: settling run 1.61 ps and settled in 112 ns, ten transistor cycles from 4.93 to 0.78 ps with 16 output periods in every feedback period, 9.84 mW |
 
 ## Analysis
 
