@@ -385,7 +385,8 @@ awk 'NF == 4 && $2 == "spur_dbc" { if (n == 0 || $4 > worst) { worst = $4; at = 
 # TEMPERATURE AND SUPPLY RAMPS
 # In lock at N = 10 and 16, the temperature runs over -40 to 125 C and back and the supply over 0.735 to 0.665 V
 # and back, each in 20 ms, with the slopes above taken as linear from the corner. The loop must follow by band
-# handovers alone: the lock flag never falls and no band search starts. The two ratios run side by side.
+# handovers alone: every start locks, the lock flag never falls and no band search starts. The two ratios run side
+# by side.
 ramp_jobs=()
 for ratio in 10 16; do
   for ramp in "env.temp_c=-40 env.temp_end_c=125" "env.temp_c=125 env.temp_end_c=-40" \
@@ -398,12 +399,13 @@ done
 for job in "${ramp_jobs[@]}"; do wait "$job" || { echo "a ramp run of the loop model failed" >&2; exit 1; }; done
 cat ramp_10.txt ramp_16.txt > ramp.txt
 awk 'NF == 5 && $4 == "=" { v[$3] = $5; n[$3]++
-    if ($3 == "ramp_lock_drops" || $3 == "ramp_searches") relocks += $5
+    if ($3 == "ramp_lock_drops" || $3 == "ramp_searches" || $3 == "ramp_no_lock") relocks += $5
     if ($3 == "ramp_handovers" && (h == "" || $5 < h)) h = $5
     if ($3 == "ramp_window_cycles" && $5 > w) w = $5
     if ($3 == "ramp_max_error_ps" && $5 > e) e = $5 }
   END {
-    if (n["ramp_lock_drops"] != 8 || n["ramp_searches"] != 8 || n["ramp_handovers"] != 8 || n["ramp_window_cycles"] != 8) {
+    if (n["ramp_lock_drops"] != 8 || n["ramp_searches"] != 8 || n["ramp_handovers"] != 8 || n["ramp_window_cycles"] != 8 ||
+        n["ramp_no_lock"] != 8) {
       print "the ramp runs gave " n["ramp_lock_drops"] + 0 " of 8 results" > "/dev/stderr"; exit 1 }
     printf "ramp_relocks = %d\nramp_handovers_min = %d\nramp_window_cycles = %.4f\nramp_max_error_ps = %.3f\n", relocks, h, w, e
   }' ramp.txt >> model.txt

@@ -261,6 +261,7 @@ void run(const Options& options, const Setup& setup)
             figure("ramp_searches", result.searches, 0);
             figure("ramp_handovers", result.handovers, 0);
             figure("ramp_window_cycles", result.window_cycles, 4);
+            figure("ramp_no_lock", result.no_lock, 0);
         }
 
     if (command == "loss")

@@ -333,11 +333,20 @@ Ramp ramp(const Setup& setup, int ratio)
     const Start start = prepare(setup, ratio);
     const std::unique_ptr<Loop> loop = start_loop(setup, setup.loop, start, 0.0, false);
     loop->watch();
-    loop->run(cycles);
+
+    // A start where no band holds the target, as at the hot end of the fast corner, is a failed case
+    // of the ramp rather than an error of the run.
+    try {
+        loop->run(cycles);
+    } catch (const ModelError&) {
+        if (loop->record().locked >= 0.0)
+            throw;
+        return Ramp{0, 0, 0, 0, 0.0, 0, 0, 0, 0.0, 1};
+    }
     const Record& record = loop->record();
     const measure::EdgeErrors errors = loop_errors(record, loop->reference_period());
 
-    Ramp result{1 << 30, -1, 1 << 30, -1, 0.0, 0, 0, 0, 0.0};
+    Ramp result{1 << 30, -1, 1 << 30, -1, 0.0, 0, 0, 0, 0.0, 0};
     for (std::size_t k = 0; k < record.fine.size(); ++k) {
         result.fine_min = std::min(result.fine_min, record.fine[k]);
         result.fine_max = std::max(result.fine_max, record.fine[k]);

@@ -119,6 +119,7 @@ struct Ramp {
     int searches;          // reference edges in band search or gain measurement once closed
     int handovers;         // band changes in tracking
     double window_cycles;  // worst output-cycle error in a 32-period window, the lock detector's
+    int no_lock;           // 1 when the logic raised no lock flag at the ramp's start, every other figure 0
 };
 
 Ramp ramp(const Setup& setup, int ratio);

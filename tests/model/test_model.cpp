@@ -570,6 +570,16 @@ void loop_cases()
                    "worst lock time " + std::to_string(result.worst * 1e6) + " us");
     });
 
+    test("ramp: a start that no band can hold is a failed case, not an error", [](Check& check) {
+        Parameters parameters = typical();
+        parameters.set("loop.cold", 1);
+        parameters.set("dco.offset_ppm", 400000);
+        parameters.set("env.ramp_us", 10);
+        const Ramp result = ramp(Setup(parameters), 10);
+        check.that(result.no_lock == 1, "no_lock " + std::to_string(result.no_lock));
+        check.that(result.lock_drops == 0 && result.searches == 0 && result.handovers == 0, "other figures not 0");
+    });
+
     test("binary: step prints its figures", [](Check& check) {
         const Run result = run_binary("step --params " + write_case("typical.txt", typical_text()));
         check.that(result.status == 0, "status " + std::to_string(result.status) + ": " + result.errors);

@@ -102,7 +102,7 @@ Figures are printed as `name = number`. Exit status 0 means every figure was mea
 | `spur` | `spur_dbc`, `spur_floor_dbc` |
 | `settle` | `lock_cases`, `lock_failed`, and `lock_time_us`, `lock_worst_ratio`, `lock_worst_phase_ps` when any case locked |
 | `warm` | `warm_cases`, `warm_unsettled`, and `warm_settle_us`, `warm_worst_ratio`, `warm_worst_start_ps` when any case settled |
-| `ramp` | `ramp_fine_min`, `ramp_fine_max`, `ramp_band_min`, `ramp_band_max`, `ramp_max_error_ps`, `ramp_lock_drops` (falls of the lock flag once closed), `ramp_searches` (edges in band search or gain measurement once closed), `ramp_handovers` (band changes), `ramp_window_cycles` (worst output-cycle error over 32 reference periods, the lock detector's window); the loop keeps its noise in this run |
+| `ramp` | `ramp_fine_min`, `ramp_fine_max`, `ramp_band_min`, `ramp_band_max`, `ramp_max_error_ps`, `ramp_lock_drops` (falls of the lock flag once closed), `ramp_searches` (edges in band search or gain measurement once closed), `ramp_handovers` (band changes), `ramp_window_cycles` (worst output-cycle error over 32 reference periods, the lock detector's window), `ramp_no_lock` (1 when no lock flag rose at the ramp's start, every other figure then 0); the loop keeps its noise in this run |
 | `loss` | `loss_drift_pct`, `loss_windows` |
 | `cpu` | `cpu_s_per_us` |
 | `logic` | a PASS or FAIL line for every check of the logic bench, then `checks`, `failures`, `outages`, `searches`, `lock_worst_us`, `relock_worst_us`, `refloss_periods`, `refloss_drift_pct`, `edge_starts`, `gear_ratio_worst`, `handovers` |
