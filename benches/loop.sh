@@ -469,9 +469,7 @@ pd.clk_to_q_ps = $(figure latency_ps detector.txt)
 dco.code_delay_ps = 18.5
 div.delay_ps = 8.5
 END
-  TIMEFORMAT=%U
-  { time "$root/build/bin/flebo-model" preset --params model.txt --logic logic/plain/flebo_cosim.so > model_step.txt; } \
-    2> model_cpu.txt
+  "$root/build/bin/flebo-model" preset --params model.txt --logic logic/plain/flebo_cosim.so > model_step.txt
   for name in settle_ns excursion_ps overshoot_ps; do
     "$measure" agree --model "$(figure "preset_$name" model_step.txt)" --transistors "$(figure "$name" step.txt)" |
       sed "s/^error_pct/${name%_*}_error_pct/"
@@ -508,12 +506,15 @@ echo "cpu_s = $(cat pre_*/preroll.log check.log settle/loop.log | awk '/Total an
 # CPU FOR 1 US OF LOOP TIME
 # The whole transistor deck from the ten cycles' run, the model from its repeat of the settling run, both counted
 # from time zero of their own runs.
-awk -v deck="$(awk '$1 == "tran" { print $3 }' "check_$fine/check.sp")" -v run="$preroll" -v cycles="$run_cycles" \
-  -v model="$(tail -1 settle/model_cpu.txt 2>/dev/null)" \
+transistor_cpu=$(awk -v deck="$(awk '$1 == "tran" { print $3 }' "check_$fine/check.sp")" \
   -v spice="$(awk '/Total analysis time/ { print $NF }' check.log)" 'BEGIN {
     if (deck <= 0 || spice <= 0) { print "no CPU time or span for the ten cycles" > "/dev/stderr"; exit 1 }
-    t = spice / (deck * 1e6); printf "transistor_cpu_s_per_us = %.1f\n", t
-    span = run + cycles * 4e-9
-    if (model > 0) printf "model_cpu_s_per_us = %.4f\ncpu_ratio = %.0f\n", model / (span * 1e6), t / (model / (span * 1e6))
-  }' || exit 1
+    printf "%.1f", spice / (deck * 1e6)
+  }')
+echo "transistor_cpu_s_per_us = $transistor_cpu"
+if [ "$agreement" = ok ]; then
+  model_cpu=$(figure preset_cpu_s_per_us settle/model_step.txt)
+  echo "model_cpu_s_per_us = $model_cpu"
+  awk -v m="$model_cpu" -v t="$transistor_cpu" 'BEGIN { if (m > 0) printf "cpu_ratio = %.0f\n", t / m }'
+fi
 [ "$agreement" = ok ] || exit 1

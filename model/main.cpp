@@ -1,6 +1,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <ctime>
 #include <iostream>
 #include <sstream>
 #include <string>
@@ -136,7 +137,9 @@ Options parse(int argc, char** argv)
 // The settling run of the loop bench, judged by the measurement code's step rule
 void preset(const Options& options, const Parameters& parameters)
 {
+    const std::clock_t begin = std::clock();
     const PresetRun run = preset_run(preset_settings(parameters, options.library));
+    const double seconds = static_cast<double>(std::clock() - begin) / CLOCKS_PER_SEC;
     const double period = 1.0 / parameters.get("ref.frequency_hz");
     const measure::Window seen{run.reference.front() - 0.5 * period, run.reference.back() + 0.5 * period};
     const measure::EdgeErrors errors = measure::edge_errors(run.reference, run.feedback,
@@ -151,6 +154,7 @@ void preset(const Options& options, const Parameters& parameters)
     figure("preset_settle_ns", result.settle * 1e9, 3);
     figure("preset_excursion_ps", result.excursion * 1e12, 3);
     figure("preset_overshoot_ps", result.overshoot * 1e12, 3);
+    figure("preset_cpu_s_per_us", seconds / (run.reference.back() * 1e6), 6);
     if (options.trace)
         for (double error : errors.error)
             figure("preset_error_ps", error * 1e12, 3);

@@ -54,7 +54,7 @@ The loop bench's rows come from the CI run of aeabf79, whose DCO had 40 pF of de
 
 The loop bench (*Loop bench*) runs the specification's two-run form at every corner, because the whole deck takes about two hours of CPU a corner: ten reference cycles on the whole transistor deck, started near lock with the feedback 5 ps late, and a settling run of 100 cycles from a 20 ps step with a behavioural oscillator and dividers fitted to the corner. It reads its preset from the loop deck itself, with pre-rolls of the whole deck, and starts the ten cycles beside the pre-roll of each new code. At ff both runs use a 3 ps step limit, where 5 ps stopped ngspice on the dividers' edges. The noiseless loop model repeats the settling run with the same preset, gains, stand-in fit and logic build, and the bench prints the agreement of settling time and peak excursion. `make loop-full CORNER=tt` runs the whole deck instead.
 
-In the CI run of aeabf79 the loop locked at ff, with a largest settling error of 1.80 ps and 16 output periods in every feedback period of the ten transistor cycles. At ss the settling run held a limit cycle of 5.6 ps against the row's 5 ps. At tt the ten cycles started only 2.33 ps late and corrected by 0.8 ps, under the 1 ps that the row asks. The whole transistor deck took 10925 s of CPU for 1 us of loop time at ss in that run, against about 0.016 s for the loop model's repeat of the settling run, a ratio of about 7e5. *Lock on transistors at tt* and *Lock on transistors* in doc/attempts keep every run, and *Design failures* the causes.
+In the CI run of aeabf79 the loop locked at ff, with a largest settling error of 1.80 ps and 16 output periods in every feedback period of the ten transistor cycles. At ss the settling run held a limit cycle of 5.6 ps against the row's 5 ps. At tt the ten cycles started only 2.33 ps late and corrected by 0.8 ps, under the 1 ps that the row asks. The whole transistor deck took 10925 s of CPU for 1 us of loop time at ss in that run (transistor_cpu_s_per_us). The loop model's repeat of the settling run, timed by the model itself on the saved settling run of the tt loop bench run /tmp/agree/loop-tt, took 0.0047 s for 1 us against 13523 s for that run's transistor deck, a ratio of about 2.9e6; the bench prints both and their ratio as model_cpu_s_per_us and cpu_ratio. *Lock on transistors at tt* and *Lock on transistors* in doc/attempts keep every run, and *Design failures* the causes.
 
 Every open row is listed with its reason in `signoff/pending`, and the attempts on each are in doc/attempts.
 

@@ -106,7 +106,7 @@ Figures are printed as `name = number`. Exit status 0 means every figure was mea
 | `loss` | `loss_drift_pct`, `loss_windows` |
 | `cpu` | `cpu_s_per_us` |
 | `logic` | a PASS or FAIL line for every check of the logic bench, then `checks`, `failures`, `outages`, `searches`, `lock_worst_us`, `relock_worst_us`, `refloss_periods`, `refloss_drift_pct`, `edge_starts`, `gear_ratio_worst`, `handovers` |
-| `preset` | `preset_band`, `preset_fine` (the codes after reset), `preset_kp` (cells of the bank when first on), `preset_edges`, `preset_limit_cycle_ps`, `preset_band_ps`, `preset_settle_ns`, `preset_excursion_ps`, `preset_overshoot_ps` |
+| `preset` | `preset_band`, `preset_fine` (the codes after reset), `preset_kp` (cells of the bank when first on), `preset_edges`, `preset_limit_cycle_ps`, `preset_band_ps`, `preset_settle_ns`, `preset_excursion_ps`, `preset_overshoot_ps`, `preset_cpu_s_per_us` (the model's own CPU time over the simulated span from time zero) |
 | `all` | step, bandwidth at N = 10, 13 and 16, jitter, spur, settle and cpu |
 
 `--logic` names the d_cosim library that the `preset` command runs, and no other command takes it. `--ratio` gives the ratios (bandwidth defaults to 10, 13 and 16, settle to 10 to 16, jitter and spur to 16), `--tones` the modulation frequencies in MHz (0.5 to 20 MHz in ten steps by default) and `--phases` the start phases of the settle run (16). `--trace` adds `step_error_ps` for every edge of the step run, and `preset_error_ps` for every edge of the preset run.
