@@ -69,7 +69,7 @@ settle() {
   for ((k = 0; ; k++)); do
     t=$(awk -v a="$t0" -v k=$k 'BEGIN { printf "%.6e", a + k * 0.25e-9 }')
     awk -v t="$t" -v w="$window" -v e="$end" 'BEGIN { exit !(t + w <= e + 1e-15) }' || break
-    freq=$("$measure" period --file steps.dat --signal 'v(spine)' --vdd "$vdd" --from "$t" \
+    freq=$("$measure" period --file steps.dat --signal 'v(ph0)' --threshold "$ring_threshold" --from "$t" \
       --to "$(awk -v t="$t" -v w="$window" 'BEGIN { printf "%.6e", t + w }')" | awk '$1 == "freq_ghz" { print $3 * 1e9 }')
     [ -n "$freq" ] || { echo "no frequency in the window from $t s" >&2; exit 1; }
     if ! awk -v f="$freq" -v g="$final" -v d="$tolerance" 'BEGIN { exit !(f - g <= d && g - f <= d) }'; then last=$k; fi
@@ -113,6 +113,8 @@ f17=$(awk '$1 == "point" && $3 == 1 { print $6 * 1e9 }' steps.txt)
 f480=$(awk '$1 == "point" && $3 == 2 { print $6 * 1e9 }' steps.txt)
 f543=$(awk '$1 == "point" && $3 == 3 { print $6 * 1e9 }' steps.txt)
 lsb=$(awk -v a="$f480" -v b="$f543" 'BEGIN { printf "%.6e", (b - a) / 63 }')
+# read on stage 0 at half of band 17's vddr, as in the sweep
+ring_threshold=$(awk '$1 == "point" && $3 == 1 { printf "%.5f", $7 / 2 }' steps.txt)
 coarse_settle=$(settle 20e-9 "$f17" "$(awk -v f="$f17" 'BEGIN { print f * 1e-3 }')" 1e-9)
 read -r _ v480 <<< "$(vsettle 30e-9 1)"
 read -r _ v543 <<< "$(vsettle 40e-9 1)"

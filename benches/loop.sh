@@ -148,8 +148,10 @@ deck() {
       echo ".param dco_f0=$dco_f0 dco_kc=$dco_kc dco_kf=$dco_kf dco_c0=$dco_c0 dco_fc=$dco_fc"
     else
       echo ".include $root/circuits/dco.sp"
-      echo "* The ring starts from a kick, the bias and vddr at their running levels."
-      echo ".ic v(ph0)=0 v(ph1)=$vddr v(ph2)=0 v(ph3)=$vddr v(vbias)=$vbias v(xdco.vddr)=$vddr v(xbuf.x)={vdd/2}"
+      echo "* The ring starts from a kick, the bias and vddr at their running levels. The buffer's coupled node starts"
+      echo "* low, so clk_loc is low at the operating point: held at its trip point it left clk_loc at mid-rail, and at ss"
+      echo "* the operating point of the dividers behind it then failed to converge."
+      echo ".ic v(ph0)=0 v(ph1)=$vddr v(ph2)=0 v(ph3)=$vddr v(vbias)=$vbias v(xdco.vddr)=$vddr v(xbuf.x)=0"
     fi
     if [[ $standins != *" detector "* ]]; then
       echo "* The detector's SR latch starts set. Left to the operating point it sat at mid-rail, and at ss the"

@@ -202,10 +202,13 @@ for code in "${codes[@]}"; do
   IFS=: read -r band fine kp dith <<< "$code"
   read -r from middle to <<< "$(awk -v w="$warmup" -v s="$segment" -v k=$k 'BEGIN {
     end = (k == 0) ? w : w + k * s; printf "%.6e %.6e %.6e", end - 0.5 * s, end - 0.25 * s, end }')"
-  first=$("$measure" period --file "$name.dat" --signal 'v(spine)' --vdd "$vdd" --from "$from" --to "$middle" | awk '$1 == "freq_ghz" { print $3 }')
-  freq=$("$measure" period --file "$name.dat" --signal 'v(spine)' --vdd "$vdd" --from "$middle" --to "$to" | awk '$1 == "freq_ghz" { print $3 }')
-  power=$("$measure" power --file "$name.dat" --supply 'i(vdco)' --vdd "$vdd" --from "$middle" --to "$to" | awk '$1 == "power_mw" { print $3 }')
   levels=$(awk -v a="$middle" -v b="$to" 'NR == 1 { next } $1 >= a && $1 <= b { r += $3; v += $4; n++ } END { if (n) printf "%.5f %.5f", r / n, v / n }' "$name.dat")
+  # The ring node at half of vddr, not the spine: at ff and 5 ps the spine's fast edges read a period 0.5 ps off
+  # at random, 500 ppm over 2.5 ns, where stage 0 reads within 0.03 ps.
+  threshold=$(awk -v l="$levels" 'BEGIN { split(l, x, " "); printf "%.5f", x[1] / 2 }')
+  first=$("$measure" period --file "$name.dat" --signal 'v(ph0)' --threshold "$threshold" --from "$from" --to "$middle" | awk '$1 == "freq_ghz" { print $3 }')
+  freq=$("$measure" period --file "$name.dat" --signal 'v(ph0)' --threshold "$threshold" --from "$middle" --to "$to" | awk '$1 == "freq_ghz" { print $3 }')
+  power=$("$measure" power --file "$name.dat" --supply 'i(vdco)' --vdd "$vdd" --from "$middle" --to "$to" | awk '$1 == "power_mw" { print $3 }')
   swing=$(awk -v a="$middle" -v b="$to" 'NR == 1 { next } $1 >= a && $1 <= b { if (n == 0 || $6 < lo) lo = $6; if (n == 0 || $6 > hi) hi = $6; n++ }
     END { if (n) printf "%.5f %.5f", lo, hi }' "$name.dat")
   [ -n "$first" ] && [ -n "$freq" ] && [ -n "$power" ] && [ -n "$levels" ] && [ -n "$swing" ] || { echo "no figures for code $code" >&2; exit 1; }

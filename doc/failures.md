@@ -136,7 +136,8 @@ Each entry gives what failed, its cause and the fix. Runs are schematic simulati
 - **An ff pre-roll stopped at 20.6 ns.** In two whole CI runs (commits 878bc04 and b4556d1, /tmp/ci3 and /tmp/ci4) the ff pre-roll at fine 531 ran through and read 4000.75 MHz, and the next at fine 528 stopped at 20.635 ns with a time step too small (cause unrecorded). The pre-roll has no reference yet, so the time points at reference edges do not reach it. A frozen copy stopped at the same time, with clk_loc just fallen, pout falling and the programmable counter switching, no code line moving, and the step grown to 4.1 ps (/tmp/loopff/frz/a). A scratch deck of the buffer, dividers and detector driven by a sine at ff stopped in every run at a 5 ps step limit (the buffer alone did not), in one of eight at 4 ps and in none of six at 3 ps, while at tt and ss it ran through at 5 ps (/tmp/loopff/div). The transistor loop deck now runs at a 3 ps limit at ff, which added 7 % more time points, and the frozen fine 528 pre-roll then ran its 52 ns (/tmp/loopff/frz/s3). tt and ss keep 5 ps.
 - **The ff settling run stopped at 186.116 ns** (loop bench at ff, /tmp/loopff/ff1) with a time step too small (cause unrecorded), on a falling reference edge with the stand-in's fb falling at the same time, where the time points at rising reference edges do not reach. With time points at both edges it stopped at 284.134 ns instead, 32 ps after a rising edge as up fell (/tmp/loopff/sfrz/f2). The settling deck at ff now runs at 3 ps like the transistor deck, and a copy of the stopped deck then locked (/tmp/loopff/sfrz/s3).
 
-- **ss pre-roll's operating point with the scaled bias reference and 60 pF.** The loop bench's first pre-roll at ss (band 21, fine 705) failed its transient operating point with a time step too small after source stepping failed (run /tmp/loop60/ss). The same bench with 40 pF of decoupling found its operating point at ss in the CI run of aeabf79. Not fixed yet.
+- **ss pre-roll's operating point with the scaled bias reference and 60 pF.** The loop bench's first pre-roll at ss (band 21, fine 705) failed its transient operating point with a time step too small after source stepping failed (run /tmp/loop60/ss, and again in the CI run of 09201f9). The deck held the output buffer's coupled node x at the restorer's trip point, so clk_loc sat at mid-rail at the operating point and every TSPC node of the dividers and the tap behind it was undecided; the gmin steps reported singular matrices in the tap and the detector. A 200 ps copy of that pre-roll failed the same way, and two copies with x started at 0 and at 0.2 V found their operating point in 10 s (/tmp/s12/op_a to op_c). x now starts at 0, so clk_loc is low at the operating point. Rf brings x back to the trip point with its 1.9 ns time constant, long before the pre-roll's 40 ns window.
+- **The DCO sweep failed its agreement check at ff on the buffer's edges.** In the CI run of 09201f9 the step deck's first code (16:512) read 4.32881 and then 4.33026 GHz, 334 ppm apart against the sweep's 300 ppm (rerun /tmp/s12/dco-ff). Read in 2.5 ns windows, the spine's periods scattered by about 0.5 ps at random, 500 ppm over a window, while stage 0 of the ring read every period within 0.03 ps and the same windows within 15 ppm. The spine's 15 ps edges, sampled at a 5 ps step limit, place each crossing that far off; the ring itself does not drift. The sweep now reads each code on ph0 at half of its mean vddr, and the dco bench reads its coarse step the same way. The two readings of that code then agreed within 11 ppm (run /tmp/s12/dco-ff2).
 
 ## Divider bench
 

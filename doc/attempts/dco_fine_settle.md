@@ -14,3 +14,4 @@ The row asks the dco bench's fine step (17:480 to 17:543, 63 LSB) to bring vddr,
 - In attempt 1 the step lifted vbias by about 10 uV and the bias reference took about 5 ns to return it, which held vddr half an LSB low until about 5 ns. Attempt 2 showed that less decoupling only leaves the bias tail to set the figure.
 - In attempt 3 vbias rises by about 6 uV and is back within 1 uV about 2 ns after the step, so the bias no longer sets the figure. The remainder is vddr's time constant at ss, the ring's 10.6 ohm into 72 pF (about 0.8 ns), which alone extrapolated to about 4.3 ns in attempt 1. The coarse step read 2.75 ns in the same deck.
 - Attempt 4 takes the time constant down to about 0.5 ns at ss, and the row is met with the bias tail gone. In the same run the coarse step read 2.0 ns, the range 2.009 to 4.441 GHz, the overlap 48.8 % and the boost 0.124 V below vss and 0.102 V above vddr. In the whole CI run at ff, though, the first codes of the step deck were still rising 20 to 40 ns after the start, by up to 369 ppm between the two quarters of a segment. A copy of that step deck with 60 pF and otherwise the same (/tmp/ffstep/c60) read at most 122 ppm, against 369 ppm for its 40 pF twin (/tmp/ffstep/c40), so the decoupling went back to 60 pF and the row stays open at ss with attempt 3's 4.117 ns. Why the smaller decoupling lets the ring drift for tens of nanoseconds at ff has not been traced.
+- The ff drift that ended attempt 4 was later traced to the reading, not the ring. Read on the spine at a 5 ps step limit, the periods of a 2.5 ns window scattered by about 0.5 ps, while stage 0 of the ring read the same windows within 15 ppm (see *Design failures*, ring DCO). The sweep now reads every code on ph0. Attempt 4's decoupling has not been run again with that reading, so the row stays open at 4.117 ns until the rest of the specification is built.
