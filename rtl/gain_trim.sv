@@ -560,6 +560,7 @@ module gain_trim #(
   logic [12:0] equal_pairs;
   logic        previous_up;
   logic [5:0]  kp_step;
+  logic [6:0]  kp_raised;
   logic [12:0] adapt_high;
   logic [12:0] adapt_low;
 
@@ -570,6 +571,7 @@ module gain_trim #(
   endfunction
 
   assign kp_step    = (kp[5:3] == '0) ? 6'd1 : {3'd0, kp[5:3]};
+  assign kp_raised  = 7'(kp) + 7'(kp_step);
   assign adapt_high = 13'(adapt_target) + 13'(ADAPT_DEADBAND);
   assign adapt_low  = (adapt_target > 12'(ADAPT_DEADBAND)) ? 13'(adapt_target) - 13'(ADAPT_DEADBAND) : '0;
   assign kp_adapted = adapt && !load_gains && adapt_cycle == '1
@@ -606,7 +608,7 @@ module gain_trim #(
         if (adapt_cycle == '1) begin
           equal_pairs <= '0;
           if (equal_pairs > adapt_high)
-            kp <= (kp + kp_step > 6'd32) ? 6'd32 : kp + kp_step;
+            kp <= (kp_raised > 7'd32) ? 6'd32 : kp_raised[5:0];
           else if (equal_pairs < adapt_low)
             kp <= (kp < kp_floor + kp_step) ? kp_floor : kp - kp_step;
         end else if (adapt_cycle != '0 && up == previous_up) begin

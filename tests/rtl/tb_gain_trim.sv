@@ -37,6 +37,7 @@ module tb_gain_trim;
   int          failures     = 0;
   int          compared     = 0;
   int          outcomes [4] = '{0, 0, 0, 0};
+  int          high_kp [4]  = '{40, 56, 57, 63};
 
   gain_trim #(
     .RESET_KP (6'd16),
@@ -458,6 +459,26 @@ module tb_gain_trim;
     up = 1'b1;
     repeat (5000) @(negedge clk_ref);
     check("adapt off: KP held", int'(kp), 16);
+
+    // KP ABOVE THE BANK
+    // Only a WARM_GAINS write loads more than 32 cells. A step up from 57
+    // or more passes 63, and must stop at the bank's 32 cells.
+    foreach (high_kp[index]) begin
+      load_kp    = 6'(high_kp[index]);
+      load_ki    = 10'd124;
+      load_gains = 1'b1;
+      @(negedge clk_ref);
+      load_gains = 1'b0;
+      adapt      = 1'b1;
+      adapt_window(8);
+      adapt = 1'b0;
+      repeat (2) @(negedge clk_ref);
+      check($sformatf("adapt: KP up from %0d stops at the bank", high_kp[index]), int'(kp), 32);
+      repeat (30) @(negedge clk_ref);
+      check_near($sformatf("adapt: KI follows KP up from %0d", high_kp[index]), int'(ki),
+                 32 * 1200e3 * 256.0 * 2.0 * PI / FREF, 0.52);
+      compare($sformatf("adapt: words after KP up from %0d", high_kp[index]));
+    end
 
     // RANDOM TRIMS AGAINST THE REFERENCE
     // Windows of 64 to 80 cycles, as the frequency counter gives them.
@@ -899,12 +920,14 @@ module gain_trim_reference #(
   logic [12:0] equal_pairs;
   logic        previous_up;
   logic [5:0]  kp_step;
+  logic [6:0]  kp_raised;
   logic        recompute_ki;
   logic [12:0] adapt_high;
   logic [12:0] adapt_low;
   logic [5:0]  kp_trimmed;
 
   assign kp_step    = (kp[5:3] == '0) ? 6'd1 : {3'd0, kp[5:3]};
+  assign kp_raised  = 7'(kp) + 7'(kp_step);
   assign adapt_high = 13'(adapt_target) + 13'(ADAPT_DEADBAND);
   assign adapt_low  = (adapt_target > 12'(ADAPT_DEADBAND)) ? 13'(adapt_target) - 13'(ADAPT_DEADBAND) : '0;
   assign kp_trimmed = (kp_rounded > 15'd32) ? 6'd32 : (kp_rounded == '0) ? 6'd1 : kp_rounded[5:0];
@@ -939,7 +962,7 @@ module gain_trim_reference #(
         if (adapt_cycle == '1) begin
           equal_pairs <= '0;
           if (equal_pairs > adapt_high) begin
-            kp           <= (kp + kp_step > 6'd32) ? 6'd32 : kp + kp_step;
+            kp           <= (kp_raised > 7'd32) ? 6'd32 : kp_raised[5:0];
             recompute_ki <= 1'b1;
           end else if (equal_pairs < adapt_low) begin
             kp           <= (kp <= kp_step) ? 6'd1 : kp - kp_step;

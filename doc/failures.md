@@ -88,6 +88,7 @@ Each entry gives what failed, its cause and the fix. Runs are schematic simulati
 - **Lock lost in tracking at N = 16 with the DCO's noise alone (logic bench on the model, open).** With the temperature held at -40 C, N = 16 lost lock after 667 us with no handover (scratch run /tmp/logicbench/scratch-flat-cold). Runs of equal decisions grew beyond 512 KP/KI, about 66 cycles with KP held at the 32 cells of the bank, where the integral outruns the proportional path. The noise is 12 dB above its target in these parameters, as for the cold starts above.
 - **First codes up to 65 LSB off in the narrow upper bands (logic bench on the model, open).** The band edge sweep missed the 32 LSB rule in 35 of 128 band edges: at N = 10 in bands 14 to 31 and at N = 16 in bands 29 to 31 (run /tmp/logicbench/logic2). One count of a 64-cycle gain window moves the first code by 768 LSB over the count difference, which is 43 LSB at N = 16 in band 30, where the fine range spans about 2.3 %. The N = 16 misses lie at table scales of 0.74 to 0.79, at and just beyond the ss corner's 0.79. Longer gain windows would halve the error at the cost of 128 cycles of the lock time.
 - **A target on the top code of band 31 ends in the fail status (logic bench on the model, open).** With N f_ref exactly on the top code of the highest band, the interpolated first code lands past 1023 by its own error in 4 of 16 starts at each of N = 10 and 16, and with no band above, the logic gives up. The range rows keep every target well inside the range at every corner, so this only shows in the sweep.
+- **KP wrapped to 0 to 6 on an adaptation step up (found by reading gain_trim).** The step up summed KP and its eighth in the 6-bit word, so a KP of 57 to 63, which only a WARM_GAINS write can load, passed 63 and came back as 0 to 6 cells, with KI recomputed from it. The sum is now taken in 7 bits and stops at the bank's 32 cells, and tb_gain_trim steps up from 40, 56, 57 and 63 and expects 32 with KI following. KI itself is formed from a product and held to 1023, so it cannot wrap this way.
 - **Icarus printed sorry notes on the shared multiplier.** The operand select read slices of the product register inside always_comb. The slices are now continuous assigns.
 - **A cancelled trim handed its window to the next one (tb_gain_trim).** The testbench's counter was still counting the cancelled window when the next trim started, so that trim took an early count, and its done came 4 cycles after the reference's. The testbench now lets the window run out before it starts again.
 - **The band handover lost lock under temperature and supply ramps (model).** In the model's ramp runs with the 12 dB quieter DCO and the measured slopes, five of the eight ramps at N = 10 and 16 lost lock (run /tmp/handover/basecount). A handover from band 12 to 13 landed 78 LSB from where the integral settled, because the model's band steps differ by up to 70 LSB between neighbours and the calibrated step comes from one band. Gear 2 scales with the adapted KP (KP 10 gave 5 LSB of proportional step, and KP 4 only 2 LSB), so the loop slewed for about 230 cycles to 800 ps, swung back, and the lock detector saw 16 one-sided windows. At N = 10 with KP 4 the loop slipped cycles. The filter now learns each direction's band step from where the integral settles after a handover, and lands with two pairs of fixed gains that do not depend on KP. The same runs then held lock with 47 to 138 ps of edge error at worst (run /tmp/handover/final-count).
