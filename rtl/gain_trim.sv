@@ -274,6 +274,9 @@ module gain_trim #(
   logic signed [26:0] code_offset;
   logic signed [27:0] first_signed;
   logic [26:0]        step_size;
+  logic [23:0]        end_margin;    // one and a half counts in fine LSB
+  logic               range_bottom;
+  logic               range_top;
   logic               code_negative;
   logic [9:0]         ki_trimmed;
   logic [1:0]         code_result;
@@ -290,6 +293,9 @@ module gain_trim #(
   assign code_offset  = 27'((code_scaled + 39'sd2048) >>> 12);
   assign first_signed = 28'(code_offset) + 28'sd128;
   assign step_size    = 27'((product[39:0] + 40'd4096) >> 13);
+  assign end_margin   = ({reciprocal, 3'b000} + 24'(reciprocal)) >> 13;
+  assign range_bottom = band == 5'd0 && first_signed >= -signed'(28'(end_margin));
+  assign range_top    = band == 5'd31 && first_signed <= 28'sd1023 + signed'(28'(end_margin));
   assign gains_ready  = calc == CALC_STEP && multiply_done;
   assign ki_ready     = calc == CALC_KI && multiply_done && tracking_ki;
 
@@ -415,14 +421,17 @@ module gain_trim #(
             end
           end
 
+          // At the ends of the whole range there is no band to move to, so a
+          // code past the end by no more than its own count error is clamped.
+          // A target that no code reaches then fails in acquisition.
           CALC_CODE: begin
             if (multiply_done) begin
               calc <= CALC_NEXT;
               if (first_signed < 0) begin
-                code_result <= RESULT_BELOW;
+                code_result <= range_bottom ? RESULT_GOOD : RESULT_BELOW;
                 code_first  <= '0;
               end else if (first_signed > 28'sd1023) begin
-                code_result <= RESULT_ABOVE;
+                code_result <= range_top ? RESULT_GOOD : RESULT_ABOVE;
                 code_first  <= '1;
               end else begin
                 code_result <= RESULT_GOOD;

@@ -149,6 +149,7 @@ module tb_gain_trim;
   int    counts [3];
   int    count_index;
   int    seed = 7;
+  real   fixed_phase = -1.0;     // start phase of every window, random when negative
 
   function automatic real dco(input int band_code, input int fine_code);
     return base * (1.04 ** band_code) + gain * fine_code;
@@ -180,7 +181,7 @@ module tb_gain_trim;
           count = 12'(random_list[count_index]);
         end else begin
           exact  = cycles * dco(applied_coarse, applied_fine) / FREF;
-          phase  = $urandom(seed) % 1000 / 1000.0;
+          phase  = (fixed_phase >= 0.0) ? fixed_phase : $urandom(seed) % 1000 / 1000.0;
           seed   = seed + 1;
           repeat (cycles) @(posedge clk_ref);
           #0.1;
@@ -319,6 +320,45 @@ module tb_gain_trim;
              name, kp, kp_exact, ki, ki_exact, first_code, band_step, step_true);
   endtask
 
+  // A target at true_code, which may lie past either end of the band. The
+  // expected result and code come from the counts in double precision.
+  task automatic range_end_case(input int band_code, input int true_code);
+    real   span;
+    real   first_exact;
+    int    rounded;
+    int    margin;
+    int    want_result;
+    int    want_code;
+    string name;
+
+    name  = $sformatf("band %0d, target at code %0d", band_code, true_code);
+    ndiv  = 5'd16;
+    gain  = 250.0e3;
+    base  = (16.0 * FREF - gain * true_code) / (1.04 ** band_code);
+    trim(band_code);
+
+    span        = counts[1] - counts[0];
+    first_exact = 128.0 + (64.0 * 16.0 - counts[0]) * 768.0 / span;
+    rounded     = int'($floor(first_exact + 0.5));
+    margin      = 9 * int'($floor(1048576.0 / span)) / 8192;
+    if (rounded < 0) begin
+      want_result = (band_code == 0 && -rounded <= margin) ? 0 : 1;
+      want_code   = 0;
+    end else if (rounded > 1023) begin
+      want_result = (band_code == 31 && rounded - 1023 <= margin) ? 0 : 2;
+      want_code   = 1023;
+    end else begin
+      want_result = 0;
+      want_code   = rounded;
+    end
+    if (fixed_phase >= 0.0)
+      check({name, ": past the end"}, int'(rounded < 0 || rounded > 1023), 1);
+    check({name, ": result"}, int'(result), want_result);
+    check({name, ": first code"}, int'(first_code), want_code);
+    compare({name, ": words against the reference"});
+    $display("%s: interpolated code %0d, margin %0d LSB", name, rounded, margin);
+  endtask
+
   // Feeds decisions with a fixed run length for one adaptation window.
   task automatic adapt_window(input int run_length);
     for (int n = 0; n < 4096; n++) begin
@@ -411,6 +451,21 @@ module tb_gain_trim;
     trim(14);
     check("target over the band: result", int'(result), 2);
     compare("target over the band");
+
+    // ENDS OF THE RANGE
+    // Band 0 and band 31 have no band beyond them, so a code past the end by
+    // at most 1.5 counts is clamped there. One count is 15.6 LSB here. With
+    // the counts rounded, codes 12 LSB past an end always land past it.
+    fixed_phase = 0.5;
+    range_end_case(0, -12);
+    range_end_case(31, 1035);
+    range_end_case(14, -12);
+    range_end_case(14, 1035);
+    fixed_phase = -1.0;
+    range_end_case(0, 0);
+    range_end_case(0, -300);
+    range_end_case(31, 1023);
+    range_end_case(31, 1323);
     gain = 0.0;
     trim(14);
     check("no gain: result", int'(result), 3);
@@ -773,6 +828,7 @@ module gain_trim_reference #(
   logic [26:0]        step_size;
   logic [14:0]        kp_rounded;
   logic signed [27:0] first_signed;
+  logic signed [27:0] end_margin;    // 1.5 counts, 1152 / count_span LSB
 
   assign target_gap = signed'({4'd0, ndiv, 6'd0}) - signed'({3'd0, count_low});
   assign step_gap   = signed'({3'd0, count_next, 1'b0}) - signed'({3'd0, count_low, 1'b0})
@@ -801,6 +857,7 @@ module gain_trim_reference #(
                                           : 27'((step_scaled + 40'sd4096) >>> 13);
   assign kp_rounded   = 15'((kp_product + 47'h80000000) >> 32);
   assign first_signed = 28'(code_offset) + 28'sd128;
+  assign end_margin   = signed'(28'((28'(reciprocal) * 28'd9) >> 13));
 
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
@@ -889,10 +946,10 @@ module gain_trim_reference #(
           GAINS: begin
             state <= FINISH;
             if (first_signed < 0) begin
-              result     <= RESULT_BELOW;
+              result     <= (band == 5'd0 && -first_signed <= end_margin) ? RESULT_GOOD : RESULT_BELOW;
               first_code <= '0;
             end else if (first_signed > 28'sd1023) begin
-              result     <= RESULT_ABOVE;
+              result     <= (band == 5'd31 && first_signed - 28'sd1023 <= end_margin) ? RESULT_GOOD : RESULT_ABOVE;
               first_code <= '1;
             end else begin
               result     <= RESULT_GOOD;

@@ -87,7 +87,7 @@ Each entry gives what failed, its cause and the fix. Runs are schematic simulati
 - **The handover lands about 0.8 % off at N = 10 (logic bench on the model, open).** The band step is measured once, between the calibrated band and the next one up, and used for every handover in both directions. In the ramp at N = 10 the step came from bands 4 and 5 at -40 C, where the model's band 5 is interpolated between the measured bands 4 and 8, and the handover moved the integral by about 465 LSB where the measured bands 3 and 4 need about 540 (run /tmp/logicbench/logic2). With the DCO's noise at the typical parameters the loop held lock but left the lock window for a few microseconds. With both noise coefficients 12 dB lower, adaptation had taken KP down to 6, and the loop lost lock at that handover and relocked through a band search (scratch run /tmp/logicbench/scratch-lownoise). Not fixed. The measured pairs of bands 3 and 4 and of 15 and 16 both give about 540 LSB, so the interpolated band 5 rather than the header may set the error, and a table with the bands of the ramp measured would tell. If the header shows it too, a band step measured in the direction of the handover would remove most of the error.
 - **Lock lost in tracking at N = 16 with the DCO's noise alone (logic bench on the model, open).** With the temperature held at -40 C, N = 16 lost lock after 667 us with no handover (scratch run /tmp/logicbench/scratch-flat-cold). Runs of equal decisions grew beyond 512 KP/KI, about 66 cycles with KP held at the 32 cells of the bank, where the integral outruns the proportional path. The noise is 12 dB above its target in these parameters, as for the cold starts above.
 - **First codes up to 65 LSB off in the narrow upper bands (logic bench on the model, open).** The band edge sweep missed the 32 LSB rule in 35 of 128 band edges: at N = 10 in bands 14 to 31 and at N = 16 in bands 29 to 31 (run /tmp/logicbench/logic2). One count of a 64-cycle gain window moves the first code by 768 LSB over the count difference, which is 43 LSB at N = 16 in band 30, where the fine range spans about 2.3 %. The N = 16 misses lie at table scales of 0.74 to 0.79, at and just beyond the ss corner's 0.79. Longer gain windows would halve the error at the cost of 128 cycles of the lock time.
-- **A target on the top code of band 31 ends in the fail status (logic bench on the model, open).** With N f_ref exactly on the top code of the highest band, the interpolated first code lands past 1023 by its own error in 4 of 16 starts at each of N = 10 and 16, and with no band above, the logic gives up. The range rows keep every target well inside the range at every corner, so this only shows in the sweep.
+- **A target on the lowest or highest code of the whole range could end in the fail status (logic bench on the model).** A first code outside 0 to 1023 moves the trim one band, but band 0 has no band below and band 31 none above, so a target on the end code itself failed whenever the interpolated code came out past the end by its own count error. In run /tmp/logic12/run1 this ended one of 16 starts at the bottom of band 0 at N = 10 in the fail status, and the top of band 31 had done the same in earlier runs. The gain trim now clamps a code that lies past the end of band 0 or band 31 by at most 1.5 counts of its gain windows (1152 over the count difference, in LSB), which covers the 4/3 count that extrapolating from codes 128 and 896 to the end can add. A target that no code reaches is then left to acquisition, which times out, so it still ends in the fail status. tb_gain_trim checks the rule at both ends and that band 14 still moves. Run /tmp/logic12/run3 passed every start at the bottom of band 0 and every fail-status check but one, which is discussed with the logic bench's attempts.
 - **KP wrapped to 0 to 6 on an adaptation step up (found by reading gain_trim).** The step up summed KP and its eighth in the 6-bit word, so a KP of 57 to 63, which only a WARM_GAINS write can load, passed 63 and came back as 0 to 6 cells, with KI recomputed from it. The sum is now taken in 7 bits and stops at the bank's 32 cells, and tb_gain_trim steps up from 40, 56, 57 and 63 and expects 32 with KI following. KI itself is formed from a product and held to 1023, so it cannot wrap this way.
 - **Icarus printed sorry notes on the shared multiplier.** The operand select read slices of the product register inside always_comb. The slices are now continuous assigns.
 - **A cancelled trim handed its window to the next one (tb_gain_trim).** The testbench's counter was still counting the cancelled window when the next trim started, so that trim took an early count, and its done came 4 cycles after the reference's. The testbench now lets the window run out before it starts again.

@@ -53,7 +53,7 @@ The gain trim then counts 64 cycles at fine codes 128 and 896 in that band and a
 - KP = 8 Δf_p / K_DCO in cells of a quarter LSB, with Δf_p = 2π N f_ref f_u sin(PM0) σ_j / sqrt(2/π), PM0 = atan(f_u / f_z) and K_DCO = Δcount f_ref / (64 × 768)
 - KI = KP × 256 × 2π f_z / f_ref in steps of 1/2048 LSB, so the zero sits at f_z with the KP actually applied
 
-f_ref cancels out of KP, so the logic computes KP = 51951 N g σ_j / (2^28 Δcount), with g = f_u² / sqrt(f_u² + f_z²) in kHz and σ_j in 1/16 ps. A first code outside 0 to 1023 moves the band by one and measures again. A second miss, or no gain at all, ends the attempt.
+f_ref cancels out of KP, so the logic computes KP = 51951 N g σ_j / (2^28 Δcount), with g = f_u² / sqrt(f_u² + f_z²) in kHz and σ_j in 1/16 ps. A first code outside 0 to 1023 moves the band by one and measures again. A second miss, or no gain at all, ends the attempt. Band 0 and band 31 have no band beyond them, so there a code past the end by at most 1.5 counts (1152/Δcount LSB) is clamped to the end code, and a target beyond every code fails in acquisition instead.
 
 None of this arithmetic is needed within a cycle, so it shares one multiplier and one divider. The multiplier is 30 by 22 bits. It takes two bits of its second operand a cycle, with three times the first operand formed as the operands load, so every product takes 12 cycles. The divider is the 26-bit restoring divider of the divider module. The steps run while the windows count:
 
