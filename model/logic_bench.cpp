@@ -313,6 +313,15 @@ public:
               rise < 0.0 ? "no lock" : fixed((rise - back) / us, 3) + " us");
         if (rise < 0.0)
             rise = wait_lock(late_limit);
+
+        // The held clock stays on the spine, so the outage is no failed calibration.
+        double fail_at = -1.0;
+        for (const Watch::Flags& entry : loop_->watched().flags)
+            if (entry.time >= missing && entry.fail && fail_at < 0.0)
+                fail_at = entry.time;
+        check(label + ": fail flag down through the outage and the relock", fail_at < 0.0,
+              fail_at < 0.0 ? "" : "raised " + fixed((fail_at - missing) / us, 3) + " us after the first missing edge");
+
         if (rise >= 0.0) {
             result_.relock_worst = std::max(result_.relock_worst, rise - back);
             run_for(64 * period_);

@@ -161,6 +161,7 @@ module flebo_ctrl #(
     .clk_tap,
     .tap_rst_n,
     .tracking,
+    .gate_enabled (en_gate),
     .locked,
     .freeze,
     .no_reference,

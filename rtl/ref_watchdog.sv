@@ -10,6 +10,7 @@ module ref_watchdog #(
   input  logic clk_tap,
   input  logic tap_rst_n,
   input  logic tracking,               // reference domain, from a flop
+  input  logic gate_enabled,           // tap domain, en_gate
   output logic locked,                 // reference domain, cleared asynchronously
   output logic freeze,                 // reference domain, set asynchronously
   output logic no_reference,           // tap domain
@@ -73,13 +74,16 @@ module ref_watchdog #(
   end
 
   // START-UP TIMEOUT
+  // The gate is open without lock only while the codes are held through a
+  // reference loss from tracking. The spine still carries the held clock
+  // then, so the wait starts again when the gate closes for the relock.
   logic [TIMEOUT_WIDTH-1:0] wait_count;
 
   always_ff @(posedge clk_tap or negedge tap_rst_n) begin
     if (!tap_rst_n) begin
       wait_count <= '0;
       timeout    <= 1'b0;
-    end else if (locked_sync[1]) begin
+    end else if (locked_sync[1] || gate_enabled) begin
       wait_count <= '0;
       timeout    <= 1'b0;
     end else if (wait_count != '1) begin

@@ -8,6 +8,7 @@ module tb_ref_watchdog;
   logic        ref_level      = 1'b0;     // level held while the reference is stopped
   logic        rst_n          = 1'b1;
   logic        tracking       = 1'b0;
+  logic        gate_enabled   = 1'b0;
   logic [63:0] frequency_bits = $realtobits(4.0e9);
   logic        dco_clock, clk_tap;
   logic [3:0]  j;
@@ -36,6 +37,7 @@ module tb_ref_watchdog;
     .clk_tap      (clk_tap),
     .tap_rst_n    (tap_sync[1]),
     .tracking     (tracking),
+    .gate_enabled (gate_enabled),
     .locked       (locked),
     .freeze       (freeze),
     .no_reference (no_reference),
@@ -181,6 +183,33 @@ module tb_ref_watchdog;
       lose_reference($sformatf("N = 16, offset %0d", step), 4.0e9, 0.25 * step, 1'b0);
     end
     $display("worst flag time: %0.2f reference periods", worst_periods);
+
+    // LONG LOSS IN LOCK
+    // The held clock stays on the spine, so no timeout while the gate is
+    // open. Once it closes for the relock, 4095 tap cycles without a
+    // reference raise the timeout as at start-up. 500 MHz tap.
+    frequency_bits = $realtobits(4.0e9);
+    tracking       = 1'b1;
+    gate_enabled   = 1'b1;
+    run_clean("long loss", 64);
+    @(posedge clk_ref);
+    #0.5;
+    ref_level   = 1'b0;
+    ref_running = 1'b0;
+    #20000;
+    check("long loss, gate open: flag", int'(no_reference), 1);
+    check("long loss, gate open: no timeout after 20 us", int'(timeout), 0);
+    gate_enabled = 1'b0;
+    #8100;
+    check("long loss, gate closed: no timeout before 4095 tap cycles", int'(timeout), 0);
+    #100;
+    check("long loss, gate closed: timeout after 4095 tap cycles", int'(timeout), 1);
+    clk_ref     = 1'b0;
+    #1;
+    ref_running = 1'b1;
+    @(negedge freeze);
+    repeat (4) @(negedge clk_ref);
+    check("long loss: timeout cleared by lock", int'(timeout), 0);
 
     if (failures == 0) begin
       $display("tb_ref_watchdog: all checks passed");

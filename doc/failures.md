@@ -89,6 +89,7 @@ Each entry gives what failed, its cause and the fix. Runs are schematic simulati
 - **First codes up to 65 LSB off in the narrow upper bands (logic bench on the model, open).** The band edge sweep missed the 32 LSB rule in 35 of 128 band edges: at N = 10 in bands 14 to 31 and at N = 16 in bands 29 to 31 (run /tmp/logicbench/logic2). One count of a 64-cycle gain window moves the first code by 768 LSB over the count difference, which is 43 LSB at N = 16 in band 30, where the fine range spans about 2.3 %. The N = 16 misses lie at table scales of 0.74 to 0.79, at and just beyond the ss corner's 0.79. Longer gain windows would halve the error at the cost of 128 cycles of the lock time.
 - **A target on the lowest or highest code of the whole range could end in the fail status (logic bench on the model).** A first code outside 0 to 1023 moves the trim one band, but band 0 has no band below and band 31 none above, so a target on the end code itself failed whenever the interpolated code came out past the end by its own count error. In run /tmp/logic12/run1 this ended one of 16 starts at the bottom of band 0 at N = 10 in the fail status, and the top of band 31 had done the same in earlier runs. The gain trim now clamps a code that lies past the end of band 0 or band 31 by at most 1.5 counts of its gain windows (1152 over the count difference, in LSB), which covers the 4/3 count that extrapolating from codes 128 and 896 to the end can add. A target that no code reaches is then left to acquisition, which times out, so it still ends in the fail status. tb_gain_trim checks the rule at both ends and that band 14 still moves. Run /tmp/logic12/run3 passed every start at the bottom of band 0 and every fail-status check but one, which is discussed with the logic bench's attempts.
 - **KP wrapped to 0 to 6 on an adaptation step up (found by reading gain_trim).** The step up summed KP and its eighth in the 6-bit word, so a KP of 57 to 63, which only a WARM_GAINS write can load, passed 63 and came back as 0 to 6 cells, with KI recomputed from it. The sum is now taken in 7 bits and stops at the bank's 32 cells, and tb_gain_trim steps up from 40, 56, 57 and 63 and expects 32 with KI following. KI itself is formed from a product and held to 1023, so it cannot wrap this way.
+- **A long reference outage in tracking raised fail (logic bench on the model).** The start-up timeout counted tap cycles whenever the lock flag was down, and the flag falls with no_reference, so an outage from tracking raised fail while the gate stayed open and the spine carried the held clock. In the bench's 10 us outage fail rose after 8.20 us at N = 16, 8.75 us at N = 15 and 9.37 us at N = 14, and at N = 13 it rose 10.10 us in, during the relock (scratch copy of the tree without the fix, /tmp/logic12/oldwd). The timeout now also stops and clears while en_gate is high, so it counts from zero once the gate closes for the relock. tb_ref_watchdog holds a 20 us loss with the gate open and then times out 4095 tap cycles after the gate closes, and the logic bench checks fail at every outage (run /tmp/logic12/run4).
 - **Icarus printed sorry notes on the shared multiplier.** The operand select read slices of the product register inside always_comb. The slices are now continuous assigns.
 - **A cancelled trim handed its window to the next one (tb_gain_trim).** The testbench's counter was still counting the cancelled window when the next trim started, so that trim took an early count, and its done came 4 cycles after the reference's. The testbench now lets the window run out before it starts again.
 - **The band handover lost lock under temperature and supply ramps (model).** In the model's ramp runs with the 12 dB quieter DCO and the measured slopes, five of the eight ramps at N = 10 and 16 lost lock (run /tmp/handover/basecount). A handover from band 12 to 13 landed 78 LSB from where the integral settled, because the model's band steps differ by up to 70 LSB between neighbours and the calibrated step comes from one band. Gear 2 scales with the adapted KP (KP 10 gave 5 LSB of proportional step, and KP 4 only 2 LSB), so the loop slewed for about 230 cycles to 800 ps, swung back, and the lock detector saw 16 one-sided windows. At N = 10 with KP 4 the loop slipped cycles. The filter now learns each direction's band step from where the integral settles after a handover, and lands with two pairs of fixed gains that do not depend on KP. The same runs then held lock with 47 to 138 ps of edge error at worst (run /tmp/handover/final-count).

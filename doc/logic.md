@@ -103,6 +103,8 @@ The watchdog divides the reference by 2 and watches that toggle in the tap domai
 
 The lock flag is a reference-domain flop in the watchdog, because the watchdog's own tap-domain synchroniser samples it to choose between the two limits. The flop follows the sequencer's tracking flop, is cleared at once by whatever sets freeze, and rises on the first reference edge after freeze is released. The flag therefore drops with no_reference, with no reference edge needed, and stays down through the hold. A start-up timeout of 4095 tap cycles without lock raises fail from a tap flop, so both flags work with no reference at all.
 
+The timeout counts only while the lock flag is down and the gate is closed. A reference lost in tracking leaves the gate open and the held clock on the spine, and that is not a calibration that cannot succeed, so fail stays down however long the outage lasts and no_reference alone reports it. When the reference returns, the gate closes for the relock and the timeout starts again from zero, so a relock that brings no lock within 4095 tap cycles raises fail as at start-up. A reference lost before lock, with the gate closed, raises fail after the timeout as a missing reference from reset does. Without this rule an outage from tracking raised fail after 8.2 us at N = 16 and 10.1 us at N = 13, where the count ran on into the relock.
+
 en_gate comes from a tap-domain flop behind a two-flop synchroniser. The sequencer closes it before every band search, gain measurement and relock, waits until the closed state has come back into the reference domain, and opens it only in tracking. It stays open through a reference-loss hold.
 
 ## Events
@@ -110,7 +112,7 @@ en_gate comes from a tap-domain flop behind a two-flop synchroniser. The sequenc
 | Event | Path |
 |---|---|
 | reset | settle, band search, gain trim, restart, acquisition |
-| reference lost | hold with codes frozen; gate open if it was tracking |
+| reference lost | hold with codes frozen; gate open and fail held down if it was tracking |
 | reference back, loss of lock, write of N | gate closed, one 32-cycle frequency check, restart and acquisition; band search if the check is more than 3 cycles off |
 | warm start | gate closed, warm codes and gains loaded, then as above |
 | failed attempt (trim, acquisition over 1024 cycles, lock over 512) | band search again; after the second attempt the fail status |
@@ -223,7 +225,7 @@ Two temperature ramps close the bench, at N = 10 and 16. Each starts cold at -40
 | lock | lock flag within 3 us of reset, of the first reference edge after an outage, of a write of N, or of a warm start |
 | calibration | the chosen band holds N f_ref, the first code lies within 32 LSB of the code that the model's table gives, KP lies within 6 % and one cell of a double-precision trim from the table's gain, KI sets the zero with the KP applied |
 | frequency | mean output over 64 periods after lock within one cycle in 32 N of N f_ref |
-| reference loss | no_reference and freeze within 4 periods of the first missing edge, lock flag down from then to the return, gate held open, output within 2 % of N f_ref in every window of 8 periods, codes unchanged from the first missing edge until the sequencer leaves its hold |
+| reference loss | no_reference and freeze within 4 periods of the first missing edge, lock flag down from then to the return, gate held open, output within 2 % of N f_ref in every window of 8 periods, codes unchanged from the first missing edge until the sequencer leaves its hold, fail flag down through the outage and the relock |
 | warm start | starts in tracking, gate closed and lock flag down, then the frequency check and the restart without a band search for codes within the check, or a band search after the check for codes beyond it, with calibration and frequency as above |
 | calibration that cannot succeed | fail status and flag, lock flag never raised, gate closed, codes parked at band 16 and fine code 512; a warm start from the fail status must leave it and come back to it in the same way |
 | gears | after every cold start and warm start, and through each ramp, KP/KI of the gear in use at least 7.5 reference cycles (three times the latency of 2.5 cycles), at the first edge of acquisition or tracking and at every change of gear, KP or KI |

@@ -10,6 +10,7 @@ The row asks the self-checking logic bench on the model to fail no check. The be
 | 4 | the tree at commit 09201f9, unchanged | /tmp/logic12/run1 | 28 failed: 26 band edges whose first code lay more than 32 LSB off (worst 63 LSB at the top of band 31 at N = 10), one start at the bottom of band 0 at N = 10 that ended in the fail status, and the target on the top code of band 31 at N = 16 that locked where the bench expects the fail status |
 | 5 | KP stops at 32 on an adaptation step up from 57 or more | /tmp/logic12/run2 | 28 failed, the same checks, since no case of the bench loads a KP over 32 |
 | 6 | a code at most 1.5 counts past the end of band 0 or band 31 is clamped there | /tmp/logic12/run3 | 26 failed: the start at the bottom of band 0 now holds its target within 10 LSB, and all four starts on the top code of band 31 at N = 16 lock |
+| 7 | the start-up timeout stops while the gate is open, and every outage checks that fail stays down, 1171 checks | /tmp/logic12/run4 | 26 failed, the same band edges; the 63 new checks passed, and four of them failed on the tree without the fix (scratch copy /tmp/logic12/oldwd) |
 
 ## Analysis
 
