@@ -86,7 +86,7 @@ Each entry gives what failed, its cause and the fix. Runs are schematic simulati
 - **Gear 2 after a band handover lasted one balance window.** The sequencer put the loop in gear 2 at a handover but kept the balance flag of the window before, so the first balanced window after the step took it to gear 1. In the logic bench's temperature ramp at N = 10 (run /tmp/logicbench/run1) gear 2 lasted 11 cycles after the handover from band 3 to band 2, and the loop then spent about 8 us slipping cycles in gear 1 with the output up to 4.3 cycles off in a 32-period window. The count of balanced windows now starts again at a handover, the window that the handover falls in counts for nothing, and a handover on the same edge as a gear-down still sets gear 2. tb_sequencer checks all three. With the fix the N = 10 ramp still read 4.03 cycles (run /tmp/logicbench/logic2), because the band step itself is off (below).
 - **The handover lands about 0.8 % off at N = 10 (logic bench on the model, open).** The band step is measured once, between the calibrated band and the next one up, and used for every handover in both directions. In the ramp at N = 10 the step came from bands 4 and 5 at -40 C, where the model's band 5 is interpolated between the measured bands 4 and 8, and the handover moved the integral by about 465 LSB where the measured bands 3 and 4 need about 540 (run /tmp/logicbench/logic2). With the DCO's noise at the typical parameters the loop held lock but left the lock window for a few microseconds. With both noise coefficients 12 dB lower, adaptation had taken KP down to 6, and the loop lost lock at that handover and relocked through a band search (scratch run /tmp/logicbench/scratch-lownoise). Not fixed. The measured pairs of bands 3 and 4 and of 15 and 16 both give about 540 LSB, so the interpolated band 5 rather than the header may set the error, and a table with the bands of the ramp measured would tell. If the header shows it too, a band step measured in the direction of the handover would remove most of the error.
 - **Lock lost in tracking at N = 16 with the DCO's noise alone (logic bench on the model, open).** With the temperature held at -40 C, N = 16 lost lock after 667 us with no handover (scratch run /tmp/logicbench/scratch-flat-cold). Runs of equal decisions grew beyond 512 KP/KI, about 66 cycles with KP held at the 32 cells of the bank, where the integral outruns the proportional path. The noise is 12 dB above its target in these parameters, as for the cold starts above.
-- **First codes up to 65 LSB off in the narrow upper bands (logic bench on the model, open).** The band edge sweep missed the 32 LSB rule in 35 of 128 band edges: at N = 10 in bands 14 to 31 and at N = 16 in bands 29 to 31 (run /tmp/logicbench/logic2). One count of a 64-cycle gain window moves the first code by 768 LSB over the count difference, which is 43 LSB at N = 16 in band 30, where the fine range spans about 2.3 %. The N = 16 misses lie at table scales of 0.74 to 0.79, at and just beyond the ss corner's 0.79. Longer gain windows would halve the error at the cost of 128 cycles of the lock time.
+- **First codes up to 65 LSB off in the narrow upper bands (logic bench on the model, open).** The band edge sweep missed the 32 LSB rule in 35 of 128 band edges: at N = 10 in bands 14 to 31 and at N = 16 in bands 29 to 31 (run /tmp/logicbench/logic2), and in 26 in run /tmp/logic12/run3. One count of a 64-cycle gain window moves the first code by 768 LSB over the count difference, which is 43 LSB at N = 16 in band 30, where the fine range spans about 2.3 %. Every miss lies within one count of its target, and every such start locked within 2.88 us (scratch copy /tmp/logic12/scratch). The N = 16 misses lie at table scales of 0.74 to 0.79, at and just beyond the ss corner's 0.79. A fourth count of 96 or 127 cycles at the first code, only in narrow bands, removed most misses but took the cold start at a table scale of 0.79 to 3.03 and 3.16 us, so it was not kept (see the attempts note of logic_bench).
 - **A target on the lowest or highest code of the whole range could end in the fail status (logic bench on the model).** A first code outside 0 to 1023 moves the trim one band, but band 0 has no band below and band 31 none above, so a target on the end code itself failed whenever the interpolated code came out past the end by its own count error. In run /tmp/logic12/run1 this ended one of 16 starts at the bottom of band 0 at N = 10 in the fail status, and the top of band 31 had done the same in earlier runs. The gain trim now clamps a code that lies past the end of band 0 or band 31 by at most 1.5 counts of its gain windows (1152 over the count difference, in LSB), which covers the 4/3 count that extrapolating from codes 128 and 896 to the end can add. A target that no code reaches is then left to acquisition, which times out, so it still ends in the fail status. tb_gain_trim checks the rule at both ends and that band 14 still moves. Run /tmp/logic12/run3 passed every start at the bottom of band 0 and every fail-status check but one, which is discussed with the logic bench's attempts.
 - **KP wrapped to 0 to 6 on an adaptation step up (found by reading gain_trim).** The step up summed KP and its eighth in the 6-bit word, so a KP of 57 to 63, which only a WARM_GAINS write can load, passed 63 and came back as 0 to 6 cells, with KI recomputed from it. The sum is now taken in 7 bits and stops at the bank's 32 cells, and tb_gain_trim steps up from 40, 56, 57 and 63 and expects 32 with KI following. KI itself is formed from a product and held to 1023, so it cannot wrap this way.
 - **A long reference outage in tracking raised fail (logic bench on the model).** The start-up timeout counted tap cycles whenever the lock flag was down, and the flag falls with no_reference, so an outage from tracking raised fail while the gate stayed open and the spine carried the held clock. In the bench's 10 us outage fail rose after 8.20 us at N = 16, 8.75 us at N = 15 and 9.37 us at N = 14, and at N = 13 it rose 10.10 us in, during the relock (scratch copy of the tree without the fix, /tmp/logic12/oldwd). The timeout now also stops and clears while en_gate is high, so it counts from zero once the gate closes for the relock. tb_ref_watchdog holds a 20 us loss with the gate open and then times out 4095 tap cycles after the gate closes, and the logic bench checks fail at every outage (run /tmp/logic12/run4).
