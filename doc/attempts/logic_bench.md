@@ -17,8 +17,8 @@ The row asks the self-checking logic bench on the model to fail no check. The be
 ## Analysis
 
 - The cold starts and the warm start fail from the DCO's noise, which is 12 dB above its target in these parameters. With that noise 12 dB lower they pass (scratch run /tmp/logicbench/scratch-lownoise).
-- The first-code misses come from the resolution of the 64-cycle gain windows where the fine range is narrow. A scratch copy of attempt 6 that printed every band-edge start (/tmp/logic12/scratch, edges.err) shows it. Of 3532 starts that a band could hold, 70 landed more than 32 LSB off, every one of them within 0.97 counts of a 64-cycle window of its target, and every one where a count is worth 36.7 to 72.6 LSB (N = 10 at table scales of 0.47 to 0.63 and N = 16 at 0.75 to 0.79). No start missed where a count is worth 32 LSB or less. All 68 of them whose target lies off the end codes locked within 2.88 us, as did every other such start (2.95 us at worst).
+- The first-code misses come from the resolution of the 64-cycle gain windows where the fine range is narrow. A scratch copy of attempt 6 that printed every band-edge start (/tmp/logic12/scratch, edges.err) shows it. Of 3532 starts that a band could hold, 70 landed more than 32 LSB off, every one of them within 0.97 counts of a 64-cycle window of its target, and every one where a count is worth 36.7 to 72.6 LSB (N = 10 at table scales of 0.47 to 0.63 and N = 16 at 0.75 to 0.79). No start missed where a count is worth 32 LSB or less. The 68 of them whose target lies off the end codes all locked within 2.88 us, and every other start off the end codes within 2.95 us.
 - A count at N f_ref resolves one output cycle in 64 N. Where the fine LSB is 0.0022 % of the frequency (band 31 at N = 10 under a scale of 0.47), 32 LSB is 0.07 %, under the 0.156 % of one count, so no 64-cycle count can meet the rule there. Attempts 8 and 9 show that a longer count fixes most of these starts but pushes the lock time at a scale of 0.79 past 3 us, because N = 12 to 16 then land in narrow bands. The architecture sets the first code's accuracy as one count of the window (0.1 % at 4 GHz, about 20 LSB at its 200 kHz LSB), and acquisition pulls in a frequency error, not a code distance, so we keep the 64-cycle windows. The rule in LSB asks more than the lock time needs in the bands that only the sweep's scales reach. These starts stay in the bench as failures.
 - The fail-status check on the top code of band 31 at N = 16 expects fail for a target that the DCO reaches. At the sweep's share of 0 the bench scales the table so that N f_ref lies on the top code, and whether it calls the target beyond every band depends on rounding (4.8e-7 Hz under the target at N = 16, exactly on it at N = 10). The loop locks there, since the proportional bank adds its cells above the top fine code. The check stays as a failure.
-- A target on the lowest code of band 0 gets its first code but does not lock, because the proportional swing below the integral is cut off at code 0, so such a start ends in the fail status after its two attempts (starts at a share of 0 in edges.err, still in acquisition 3.5 us after reset). The bench's band-edge checks stop at the first acquisition edge and do not see this. Every range row keeps its targets far from that code.
+- A target on the lowest code of band 0 gets its first code but does not lock, because the proportional swing below the integral is cut off at code 0, so such a start ends in the fail status after its two attempts, 11.5 us after reset at N = 10 and 16 in the same scratch copy. The bench's band-edge checks stop at the first acquisition edge and do not see this. Every range row keeps its targets far from that code.
 - The handover at N = 10 lands about 0.8 % off, because one band step, measured upward from the calibrated band into the model's interpolated band 5, serves every handover. With the quieter DCO it loses lock there. Measured bands in the ramp's range would show whether the header has the error too.
