@@ -49,3 +49,31 @@ The header current moves by -0.05 % at tt, -0.43 % at ss and -0.63 % at ff again
 At 0.665 V the bias current is 55 % above its tt value at ff, 125 C, and 35 % below it at ss, -40 C, against 57 % and 36 % for the first cut (scratch operating points in /tmp/bias/scratch). Scratch copies of the bias bench's start-up at ss, -40 C brought vbias within 0.1 mV in 6.43 ns at 0.665 V and 5.77 ns at 0.735 V. At 0.735 V vbias settled at 0.28817 V against 0.28762 V for the first cut. A plain operating point of the deck with the present reference did not converge there (gmin and source stepping failed), so that comparison comes from the transient.
 
 The dco bench at ss (run /tmp/bias/dco-ss2) read 2.75 ns for the coarse step to settle within 0.1 % and 4.12 ns for the fine step to settle within one LSB, against 2.5 and 4.84 ns with the first cut. The fine step now lifts vbias by about 6 uV, and vbias is back within 1 uV about 2 ns after the step, so the bias reference no longer sets the figure. What is left is vddr's own time constant at ss (10.6 ohm of ring into 72 pF, about 0.8 ns). The same run read 2.009 to 4.441 GHz with 48.81 % worst overlap, so the range rows at ss hold with the new reference.
+
+## Planted fault
+
+The fault `bias_unscaled` (`tests/faults/bias_unscaled.patch`) puts the beta multiplier back at the first cut's devices and resistor (32 uA a branch, pair ratio 8), as when the cell is copied back from an older view after the scaled edit. We chose it over a single fin count left unscaled because it leaves the DC levels alone, so only a noise check can catch it. In scratch operating points of the header at band 15, fine 512 at tt (/tmp/fault12/scratch-noise, schematic), the patched reference held vbias at 0.23753 V against 0.23757 V and the header current at 12.588 against 12.584 mA, while the header's current noise at 1 MHz rose 31 times in power. A single slip moves vbias far enough for the range rows and the bias bench to see it first:
+
+| Device left at its first-cut fins | vbias (V) | Header current (mA) |
+|---|---|---|
+| None (as built) | 0.238 | 12.58 |
+| Nm3 and Nm4 at 4 | 0.080 | 22.19 |
+| Nm1 and Nm2 at 40 and 640 | 0.164 | 18.47 |
+| Nm4 at 4 | 0.011 | 23.04 |
+| Nm3 at 4 | 0.309 | 6.82 |
+
+The fault names the jitter row. Its check reruns the model bench at tt, ss and ff on a patched copy, which adds about an hour to CI, so the entry runs only with `--release`. The signoff fault check itself has not been run on it. The model bench at tt on a patched copy and on a clean copy of the same tree gave the figures below (`signoff sim signoff/flebo.toml model --corner tt`, runs /tmp/fault12/faulted-tt and /tmp/fault12/clean-tt, model on the schematic's block fits, each on two cores).
+
+| Figure | Clean | bias_unscaled |
+|---|---|---|
+| DCO white phase noise (rad^2 Hz) | 3.09e3 | 9.12e4 |
+| DCO flicker phase noise (rad^2 Hz^2) | 1.61e9 | 5.06e10 |
+| jitter, at most 5 ps | 2.43 ps | 17.76 ps, missed |
+| lock_time, at most 3 us | 2.75 us | 5.51 us, missed |
+| bandwidth at N = 10, 13, 16, 2.5 to 5 MHz | 3.11, 2.99, 3.07 MHz | 6.45, 3.40, 1.35 MHz, missed |
+| phase_margin at N = 10, 13, 16, at least 50 degrees | 66.5, 69.9, 66.1 | 60.5, 73.4, 83.4 |
+| reference_spur, at most -35 dBc | -91.4 dBc | -85.3 dBc |
+| handover_ramps, 0 relocks | 1 (open) | 6 |
+| Wall time, CPU time | 1032 s, 1516 s | 1220 s, 1795 s |
+
+With the first cut's noise the adaptation takes KP to the full bank of 32 cells at every ratio, against 3 to 10 cells on the clean copy. With KP held there the crossover spreads from 6.45 MHz at N = 10 to 1.35 MHz at N = 16, so bandwidth and lock time fail along with jitter.
