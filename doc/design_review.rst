@@ -104,7 +104,7 @@ One reading of the plan alone and one of the first landed circuits, which ran th
      - blocker
      - A plain four-stage Johnson tap can power up in an invalid cycle and give tap edges 2, 3 and 3 cycles apart.
      - The j1 stage takes j2 AND (j3 OR j1), which leaves the valid cycle alone and pulls every other state in within five clocks.
-     - The div8 bench starts from all 16 states (run at ss and ff). The divider bench at every corner is still to come.
+     - The div8 bench starts from all 16 states (run at ss and ff). The divider bench counts every N from 10 to 16 and the tap at every corner (row divider_ratio), and the planted fault div8_correction takes the correction term from the wrong output.
    * - R16
      - major
      - One stored sigma_j cannot hold 2.5 to 5 MHz over temperature, band and N.
@@ -124,7 +124,7 @@ One reading of the plan alone and one of the first landed circuits, which ran th
      - major
      - Gate-switched coarse cells kicked vbias by about 20 mV, so 5 ns sweep segments read unsettled frequencies.
      - Every cell switches in its drain with its gate on vbias, and every sweep checks its own settling.
-     - Every cell switches in its drain or steers its current. The sweep reads each code in two quarters of its segment and fails when they differ by more than 300 ppm, and the dco bench times a one-unit coarse step and a 63-LSB fine step (rows dco_coarse_settle and dco_fine_settle).
+     - Every cell switches in its drain or steers its current. The sweep reads each code in two quarters of its segment and fails when they differ by more than 300 ppm, read on ring stage 0 because the spine's fast edges at a 5 ps step scatter single periods by 0.5 ps, and the dco bench times a one-unit coarse step and a 63-LSB fine step (rows dco_coarse_settle and dco_fine_settle).
    * - R20
      - major
      - The dco sweep aborted at ff with a time step too small at the dco_en code-line inverter.
