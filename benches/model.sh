@@ -12,6 +12,23 @@ vdd=$SIGNOFF_VDD
 step=5e-12
 started=$SECONDS
 
+# SIMULATOR SLOTS
+# At most MODEL_SPICE_JOBS ngspice runs go at once (5 unless set), taken as tokens from a pipe. A run goes in a
+# subshell of its own, so its token comes back even when it exits on an error.
+slots=${MODEL_SPICE_JOBS:-5}
+[[ $slots =~ ^[1-9][0-9]*$ ]] || { echo "MODEL_SPICE_JOBS must be a positive count" >&2; exit 1; }
+mkfifo slots.fifo
+exec 3<> slots.fifo
+rm slots.fifo
+for ((slot = 0; slot < slots; slot++)); do echo >&3; done
+in_slot() {
+  local status=0
+  read -r -u 3
+  ( "$@" ) || status=$?
+  echo >&3
+  return "$status"
+}
+
 spice() {
   local deck=$1 log=${1%.sp}.log
   ngspice -b "$deck" > "$log" 2>&1 || { echo "ngspice failed on $deck" >&2; tail -5 "$log" >&2; exit 1; }
@@ -137,7 +154,7 @@ echo "detector_edge_hit = $&edge_hit"
 END
 } > detector.sp
 # The detector runs beside the band sweep below.
-spice detector.sp & detector_job=$!
+in_slot spice detector.sp & detector_job=$!
 
 # DCO BANDS
 # Every fourth band and the top one, up at fine 0 and again at fine 1023, the two sweeps side by side from band 0.
@@ -147,8 +164,8 @@ spice detector.sp & detector_job=$!
 bands=(0 4 8 12 16 20 24 28 31)
 low=() high=()
 for band in "${bands[@]}"; do low+=("$band:0"); high+=("$band:1023"); done
-"$sweep" --step $step --agree 1e6 bands_low 20e-9 10e-9 "${low[@]}" > bands_low.txt & low_job=$!
-"$sweep" --step $step --agree 1e6 bands_high 20e-9 10e-9 "${high[@]}" > bands_high.txt & high_job=$!
+in_slot "$sweep" --step $step --agree 1e6 bands_low 20e-9 10e-9 "${low[@]}" > bands_low.txt & low_job=$!
+in_slot "$sweep" --step $step --agree 1e6 bands_high 20e-9 10e-9 "${high[@]}" > bands_high.txt & high_job=$!
 wait "$low_job" || exit 1
 wait "$high_job" || exit 1
 cat bands_low.txt bands_high.txt > bands.txt
@@ -205,7 +222,7 @@ operating=$(awk -v list="10 13 16" '$1 == "point" { f[$4, $5] = $6 * 1e9; if (!(
   }' bands.txt | sort -n -u)
 codes=()
 for band in $operating; do codes+=("$band:0" "$band:512" "$band:1023"); done
-"$sweep" --step $step --agree 1e6 --start-step 2e-12 operating 20e-9 10e-9 "${codes[@]}" > operating.txt
+in_slot "$sweep" --step $step --agree 1e6 --start-step 2e-12 operating 20e-9 10e-9 "${codes[@]}" > operating.txt
 check_readings operating.txt
 
 # The band at N = 16, read at its middle code, carries the header's runs and the noise carrier.
@@ -226,9 +243,9 @@ sed "s/^\.temp .*/.temp $temp_shifted/" "$SIGNOFF_HEADER" > header_temp.spice
 sed "s/^\.param vdd=.*/.param vdd=$vdd_low/" "$SIGNOFF_HEADER" > header_vdd.spice
 grep -q "^\.temp $temp_shifted\$" header_temp.spice && grep -q "^\.param vdd=$vdd_low\$" header_vdd.spice ||
   { echo "the signoff header has no .temp or .param vdd line to change" >&2; exit 1; }
-"$sweep" --step $step --agree 1e6 slope_base 20e-9 10e-9 "$top_band:512" > slope_base.txt & base_job=$!
-SIGNOFF_HEADER=$PWD/header_temp.spice "$sweep" --step $step --agree 1e6 slope_temp 20e-9 10e-9 "$top_band:512" > slope_temp.txt & temp_job=$!
-SIGNOFF_HEADER=$PWD/header_vdd.spice SIGNOFF_VDD=$vdd_low "$sweep" --step $step --agree 1e6 slope_vdd 20e-9 10e-9 "$top_band:512" > slope_vdd.txt & vdd_job=$!
+in_slot "$sweep" --step $step --agree 1e6 slope_base 20e-9 10e-9 "$top_band:512" > slope_base.txt & base_job=$!
+SIGNOFF_HEADER=$PWD/header_temp.spice in_slot "$sweep" --step $step --agree 1e6 slope_temp 20e-9 10e-9 "$top_band:512" > slope_temp.txt & temp_job=$!
+SIGNOFF_HEADER=$PWD/header_vdd.spice SIGNOFF_VDD=$vdd_low in_slot "$sweep" --step $step --agree 1e6 slope_vdd 20e-9 10e-9 "$top_band:512" > slope_vdd.txt & vdd_job=$!
 
 # HEADER
 # The dco_dac bench's header and ring-like load, at the band of N = 16: the fine range and one proportional cell from
@@ -296,7 +313,7 @@ echo "header_tau_ps = \$&tau"
 .end
 END
 } > header.sp
-spice header.sp
+in_slot spice header.sp
 for job in "$base_job" "$temp_job" "$vdd_job"; do wait "$job" || exit 1; done
 reading() { awk '$1 == "point" { print $6 * 1e9 }' "$1" | tail -1; }
 read -r temp_slope vdd_slope <<< "$(awk -v b="$(reading slope_base.txt)" -v t="$(reading slope_temp.txt)" \
