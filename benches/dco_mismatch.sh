@@ -7,94 +7,14 @@ renice -n 10 $$ > /dev/null
 root=$PWD
 cd "${SIGNOFF_DIR:?run this through signoff}"
 
-seeds=(1 2 3 4 5 6 7 8)
-sigma=0.015                   # V, threshold sigma of every device
-
-# DEVICES
-# Full names of the devices of dco_dac as ngspice sees them under the instance xdac.
-devices=$(awk '
-  $1 == ".subckt" { sub_name = $2; next }
-  $1 == ".ends" { sub_name = ""; next }
-  sub_name != "" && toupper(substr($1, 1, 1)) == "N" { own[sub_name] = own[sub_name] " " tolower($1) }
-  sub_name == "dco_dac" && toupper(substr($1, 1, 1)) == "X" { inst[++n] = tolower($1); kind[n] = $NF }
-  END {
-    m = split(own["dco_dac"], top, " ")
-    for (i = 1; i <= m; i++) print "n.xdac." top[i]
-    for (j = 1; j <= n; j++) {
-      m = split(own[kind[j]], cell, " ")
-      if (m == 0) { print "no devices in " kind[j] > "/dev/stderr"; exit 1 }
-      for (i = 1; i <= m; i++) print "n.xdac." inst[j] "." cell[i]
-    }
-  }' "$root/circuits/dco_dac.sp")
-count=$(wc -l <<< "$devices")
-[ "$count" -gt 400 ] || { echo "only $count devices found in dco_dac" >&2; exit 1; }
+# shellcheck source=benches/mismatch.sh
+source "$root/benches/mismatch.sh"
 
 # DECK
-# One operating point a seed with every line on, into the ring-like load of the dco_dac bench. Each cell then carries
-# its own current, and every code is the sum of the cells that it turns on. The weights are taken at the top code,
-# where vddr is highest; a cell's current moves with vddr alike in every cell, so the ratios hold at other codes.
-cells=$(grep -E '\.nc[^.]*$' <<< "$devices")
-lines=()
-for ((i = 0; i < 31; i++)); do lines+=("ct$i"); done
-for ((i = 0; i < 15; i++)); do lines+=("ft$i"); done
-for i in 5 4 3 2 1 0; do lines+=("fl$i"); done
-lines+=(dith)
-for ((i = 0; i < 32; i++)); do lines+=("pp$i"); done
-{
-  echo "* DCO header mismatch"
-  echo ".include $SIGNOFF_HEADER"
-  echo ".include $SIGNOFF_NETLIST"
-  echo "Vdd vdd 0 {vdd}"
-  echo "Vdac vdd_dac 0 {vdd}"
-  echo "Ven_b en_b 0 0"
-  echo "Xl_en 0 vdd en_b en INVx1_ASAP7_75t_SL"
-  echo "Cw_en en 0 {1f*wire*cscale}"
-  echo "Xbias vdd 0 en vbias bias"
-  echo "Von_b on_b 0 0"
-  echo "Xl_on 0 vdd on_b on INVx1_ASAP7_75t_SL"
-  echo "Cw_on on 0 {1f*wire*cscale}"
-  echo "Xdac vdd_dac vddr en $(printf 'on %.0s' "${lines[@]}")vbias dco_dac" | fold -s -w 118 | sed '2,$s/^/+ /'
-  cat <<'END'
-Cw_vddr vddr 0 {2f*wire*cscale}
-Vmeas vddr vload 0
-Nload vload vload 0 0 nmos_slvt l=20n nfin=1500
-.option reltol=1e-6
-.control
-set num_threads=1
-END
-  for seed in 0 "${seeds[@]}"; do
-    # seed 0 is the nominal header
-    if [ "$seed" != 0 ]; then
-      awk -v seed="$seed" -v sigma="$sigma" '
-        # Park-Miller generator, exact in double precision, so every awk gives the same draws
-        function uniform() { state = (16807 * state) % 2147483647; return state / 2147483647 }
-        BEGIN { state = seed * 7919 % 2147483647; if (state == 0) state = 1; pi = atan2(0, -1) }
-        {
-          u1 = uniform(); u2 = uniform()
-          z = sqrt(-2 * log(u1)) * cos(2 * pi * u2)
-          printf "alter @%s[delvtrand]=%.6e\n", $1, sigma * z
-        }' <<< "$devices"
-    fi
-    echo "op"
-    while read -r cell; do
-      echo "let i_cell = -@$cell[ids]"
-      echo "echo \"cell $seed $cell \$&i_cell\""
-    done <<< "$cells"
-  done
-  echo ".endc"
-  echo ".end"
-} > mismatch.sp
-
-# Warnings go to their own file, since ngspice can print one in the middle of an echoed line.
-ngspice -b mismatch.sp > mismatch.log 2> mismatch.err || { echo "ngspice failed on mismatch.sp" >&2; tail -5 mismatch.err >&2; exit 1; }
-if grep -Eiq '^(error|fatal)|aborted|no such|not found' mismatch.log mismatch.err; then
-  echo "ngspice reported an error; see $PWD/mismatch.log and mismatch.err" >&2
-  grep -Ehi '^(error|fatal)|aborted|no such|not found' mismatch.log mismatch.err | head -3 >&2
-  exit 1
-fi
-expected=$(( (${#seeds[@]} + 1) * $(wc -l <<< "$cells") ))
-found=$(grep -c '^cell ' mismatch.log || true)
-[ "$found" -eq "$expected" ] || { echo "$found of $expected cell currents were read" >&2; exit 1; }
+# Every line on. The weights are taken at the top code, where vddr is highest; a cell's current moves with vddr
+# alike in every cell, so the ratios hold at other codes.
+header_mismatch_deck "$root" 31 > mismatch.sp
+header_mismatch_run mismatch
 
 # FIGURES
 # Weights in each seed: base, coarse units, fine segments, lower bits, dither and proportional cells. The overlap of
