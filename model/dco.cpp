@@ -215,6 +215,10 @@ DcoSettings dco_settings(const Parameters& parameters)
     if (!(settings.white_level > 0.0))
         throw ModelError("the DCO's white noise level must be positive");
     settings.noise = parameters.get_int("noise.on", 1) != 0;
+    settings.step = parameters.has("dco.step_lsb");
+    settings.step_lsb = parameters.get("dco.step_lsb", 1.0);
+    if (!std::isfinite(settings.step_lsb) || std::fabs(settings.step_lsb) > 64.0)
+        throw ModelError("dco.step_lsb must lie within -64 to 64 LSB");
     if (!(settings.tau > 0.0))
         throw ModelError("dco.tau_ps must be positive");
     if (settings.flicker_corner < 0.0)
@@ -237,7 +241,10 @@ double Dco::target() const
 {
     const double cell = settings_.cell_hz + settings_.cell_lsb * table_.gain(code_.band, code_.fine);
     const double cells = (code_.cells - settings_.table_cells) * cell;
-    const double hz = table_.frequency(code_.band, code_.fine + code_.dith) + cells;
+    const int position = code_.fine + code_.dith;
+    double hz = table_.frequency(code_.band, position) + cells;
+    if (step_code_ >= 0)
+        hz += table_.gain(code_.band, step_code_ - 0.5) * (position < step_code_ ? step_below_ : step_above_);
     return hz * (1 + settings_.offset) * (1 + settings_.temperature_slope * (temperature_ - settings_.table_temperature)) *
            (1 + settings_.supply_slope * (supply_ - settings_.table_supply));
 }
@@ -268,6 +275,16 @@ void Dco::set_environment(double t, double temperature, double supply)
 void Dco::set_offset(double t, double offset)
 {
     settings_.offset = offset;
+    retarget(t);
+}
+
+void Dco::place_step(double t, int code, double fraction)
+{
+    if (code < 1 || code > fine_top)
+        throw ModelError("the fine step cannot be placed at code " + std::to_string(code));
+    step_code_ = code;
+    step_below_ = fraction - 0.5 * settings_.step_lsb;
+    step_above_ = fraction + 0.5 * settings_.step_lsb - 1.0;
     retarget(t);
 }
 

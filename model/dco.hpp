@@ -88,6 +88,8 @@ struct DcoSettings {
     double white_level;         // D in L(f) = f0^2 D / f^2, s
     double flicker_corner;      // Hz, where the 1/f^3 part meets the 1/f^2 part
     bool noise;
+    bool step;                  // one fine step of step_lsb placed under the loop when it closes
+    double step_lsb;            // that step, in LSB of the local slope
 };
 
 DcoSettings dco_settings(const Parameters& parameters);
@@ -99,6 +101,9 @@ public:
     void set_code(double t, const DcoCode& code);
     void set_environment(double t, double temperature, double supply);
     void set_offset(double t, double offset);
+    // The step from code - 1 to code becomes step_lsb, in every band. The codes on either side move so that
+    // the frequency that fraction of an LSB above code - 1 on the table lies in the middle of the step.
+    void place_step(double t, int code, double fraction);
     double frequency(double t) const;  // noiseless, Hz
     double next_edge(double t);        // rising edge after the one at t
 
@@ -119,6 +124,9 @@ private:
     FlickerSource flicker_;
     int flicker_count_ = 0;
     double drift_ = 0.0;
+    int step_code_ = -1;
+    double step_below_ = 0.0;  // local LSB, codes under the step
+    double step_above_ = 0.0;
     std::mt19937_64 random_;
     std::normal_distribution<double> gauss_;
 };

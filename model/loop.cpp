@@ -94,6 +94,8 @@ Loop::Loop(const LoopSettings& settings, const DcoTable& table, int ratio, const
     cold_ = true;
     cold_start_ = cold;
     origin_ += cold.phase;
+    if (cold.from_reset && settings.dco.step)
+        throw ModelError("dco.step_lsb needs a loop that closes after lock, and this run records from reset");
     if (cold.from_reset) {
         closed_index_ = 0;
         record_.closed = reference_edge(0);
@@ -194,6 +196,8 @@ void Loop::reference_rise(double t)
             next += feedback_period;
         origin_ = next - start_error_ - static_cast<double>(k + 1) * period;
         closed_index_ = k + 1;
+        if (settings_.dco.step)
+            place_step(t);
     }
 
     schedule(t + 0.5 / settings_.reference.frequency, Kind::reference_fall);
@@ -237,6 +241,19 @@ void Loop::reference_fall(double t)
     schedule(t + detector.clock_to_q, Kind::up_change);
     logic_.reference(false);
     sample_logic(t);
+}
+
+// FINE STEP
+// The step goes where the DAC has dithered since the lock flag rose, with the mean of that span in its middle,
+// so the loop goes on tracking across it as long as it is positive.
+void Loop::place_step(double t)
+{
+    if (position_count_ == 0)
+        throw ModelError("no DCO edge between the lock flag and the loop closing to place the fine step");
+    const double position = position_sum_ / static_cast<double>(position_count_);
+    const double below = std::floor(position);
+    record_.step_code = static_cast<int>(below) + 1;
+    dco_.place_step(t, record_.step_code, position - below);
 }
 
 // LOGIC OUTPUTS
@@ -308,6 +325,10 @@ void Loop::dco_edge(double t)
 {
     if (keep_output_ && closed_index_ >= 0 && t >= record_.closed)
         record_.output.push_back(t);
+    if (settings_.dco.step && locked_index_ >= 0 && closed_index_ < 0) {
+        position_sum_ += applied_.fine + applied_.dith;
+        ++position_count_;
+    }
 
     // Johnson order 0000, 1000, 1100, 1110, 1111, 0111, 0011, 0001, with j3 as the tap clock
     johnson_ = ((johnson_ >> 1) | ((~johnson_ & 1) << 3)) & 0xF;

@@ -67,6 +67,7 @@ struct Record {
     std::vector<bool> decisions;     // detector's up, loop closed
     double closed = -1.0;            // first reference edge of the closed loop
     double locked = -1.0;            // first reference edge that finds the lock flag up
+    int step_code = -1;              // code above the placed fine step, when dco.step_lsb is given
 };
 
 // What the logic bench watches, from the loop closing: the status at every reference edge, and the
@@ -160,6 +161,7 @@ private:
     void schedule_next_reference(long next);
     void sample_logic(double t);
     void note(double t);
+    void place_step(double t);
     double reference_edge(long k) const;
     double ideal_edge(long k) const;
     bool reference_missing(long k) const;
@@ -193,6 +195,8 @@ private:
     long closed_index_ = -1;    // first edge of the closed loop
     long locked_index_ = -1;   // first edge that found the lock flag up
     double sample_time_ = 0.0;
+    double position_sum_ = 0.0;  // fine code and dither bit at every DCO edge from lock to the loop closing
+    long position_count_ = 0;
 
     // divider and tap
     int count_ = 0;

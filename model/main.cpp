@@ -202,6 +202,10 @@ void run(const Options& options, const Setup& setup)
             figure("bw_fit_residual", result.fit.residual, 4);
             figure("bw_kp", result.gains.kp, 0);
             figure("bw_ki", result.gains.ki, 0);
+            if (result.step_code >= 0) {
+                figure("bw_step_code", result.step_code, 0);
+                figure("bw_on_step", result.on_step, 4);
+            }
             for (const Tone& tone : result.tones) {
                 figure("bw_tone_mhz", tone.frequency * 1e-6, 4);
                 figure("bw_gain_db", 20 * std::log10(std::abs(tone.response)), 3);

@@ -137,6 +137,8 @@ Bandwidth bandwidth(const Setup& setup, int ratio, const std::vector<double>& to
     result.peaking = -INFINITY;
     long equal = 0;
     long pairs = 0;
+    long under_step = 0;
+    long edges = 0;
     for (double requested : tones) {
         // whole modulation periods in the measured record
         const double span = cycles * period;
@@ -160,6 +162,12 @@ Bandwidth bandwidth(const Setup& setup, int ratio, const std::vector<double>& to
         }
         for (std::size_t k = settle + 1; k < record.decisions.size(); ++k, ++pairs)
             equal += record.decisions[k] == record.decisions[k - 1];
+        if (record.step_code >= 0) {
+            if (result.step_code < 0)
+                result.step_code = record.step_code;
+            for (int k = settle; k < settle + cycles; ++k, ++edges)
+                under_step += record.fine[k] == record.step_code - 1;
+        }
 
         const Tone tone{frequency, tone_response(time, reference, feedback, frequency)};
         result.tones.push_back(tone);
@@ -169,6 +177,8 @@ Bandwidth bandwidth(const Setup& setup, int ratio, const std::vector<double>& to
     const LoopFit guess = loop_guess(parameters.get("trim.fu_hz", 4e6), parameters.get("trim.fz_hz", 1.2e6),
                                      2.5 * period);
     result.equal_share = static_cast<double>(equal) / static_cast<double>(pairs);
+    if (edges > 0)
+        result.on_step = static_cast<double>(under_step) / static_cast<double>(edges);
     result.fit = fit_loop(result.tones, guess);
     result.crossover = crossover(result.fit);
     result.margin = phase_margin(result.fit);

@@ -533,6 +533,25 @@ void loop_cases()
                                                              std::to_string(low.crossover));
     });
 
+    test("loop: a fine step of one LSB under the loop keeps its bandwidth, and one of four LSB takes margin", [](Check& check) {
+        Parameters plain = typical();
+        plain.set("bw.cycles", 40000);
+        Parameters unit = plain;
+        unit.set("dco.step_lsb", 1.0);
+        Parameters large = plain;
+        large.set("dco.step_lsb", 4.0);
+        const std::vector<double> tones{1e6, 2e6, 4e6, 6e6, 10e6};
+        const Bandwidth base = bandwidth(Setup(plain), 16, tones);
+        const Bandwidth same = bandwidth(Setup(unit), 16, tones);
+        const Bandwidth steep = bandwidth(Setup(large), 16, tones);
+        check.that(base.step_code < 0 && same.step_code > 0, "the step was placed without dco.step_lsb, or not with it");
+        check.near("crossover with a one-LSB step", same.crossover / base.crossover, 1.0, 0.1);
+        check.near("margin with a one-LSB step", same.margin, base.margin, 3.0);
+        check.that(steep.margin < base.margin - 10, "margin " + std::to_string(steep.margin) + " with four LSB against " +
+                                                        std::to_string(base.margin));
+        check.that(steep.on_step > 0.5, "the loop left the step, " + std::to_string(steep.on_step) + " of edges under it");
+    });
+
     test("loop jitter: the simulated total holds the DCO's parts through the fitted loop, and not twice them", [](Check& check) {
         Parameters parameters = typical();
         parameters.set("bw.cycles", 30000);
@@ -658,6 +677,29 @@ void logic_bench_cases()
         check.near("frequency share after 100 time constants", dco.frequency(100 * 300e-12) / before, 1.35, 1e-9);
         dco.set_offset(100 * 300e-12, -0.1);
         check.near("frequency share after a second move", dco.frequency(200 * 300e-12) / before, 0.9, 1e-9);
+    });
+
+    test("DCO: a placed fine step holds its size about the given point, in every band", [](Check& check) {
+        Parameters parameters = typical();
+        parameters.set("noise.on", 0);
+        parameters.set("dco.step_lsb", 4.5);
+        const DcoTable table(parameters);
+        Dco dco(table, dco_settings(parameters), 1);
+        for (int band : {8, 16}) {
+            const double lsb = table.gain(band, 499.5);
+            const double point = table.frequency(band, 499) + 0.25 * lsb;
+            dco.place_step(0.0, 500, 0.25);
+            dco.set_code(1e-9, DcoCode{band, 499, 0, 0});
+            const double below = dco.frequency(1e-9 + 100 * 300e-12);
+            dco.set_code(2e-9, DcoCode{band, 499, 1, 0});
+            const double above = dco.frequency(2e-9 + 100 * 300e-12);
+            dco.set_code(3e-9, DcoCode{band, 501, 0, 0});
+            const double next = dco.frequency(3e-9 + 100 * 300e-12);
+            check.near("step in LSB", (above - below) / lsb, 4.5, 1e-6);
+            check.near("middle of the step", 0.5 * (above + below), point, 1e-3);
+            check.near("code above the step", (next - above) / table.gain(band, 500.5), 1.0, 1e-6);
+        }
+        check.throws("code 0", "cannot be placed", [&] { dco.place_step(0.0, 0, 0.5); });
     });
 
     test("DCO: a temperature moves the whole table by its slope", [](Check& check) {

@@ -50,6 +50,7 @@ Parameters come from a file of `name = number` lines, one a line, with `#` start
 | `dco.f.BAND.FINE` | Hz | required | measured frequency of a code, at least two codes in every measured band |
 | `dco.gain_scale` | | 1 | scales every band's slope about its middle code, for sensitivity runs |
 | `dco.offset_ppm` | ppm | 0 | frequency error of the whole table in the run, so the warm codes miss their target as a transistor preset can |
+| `dco.step_lsb` | LSB | none | one fine step of this size, in LSB of the local slope, placed under the loop when it closes |
 | `dco.tau_ps` | ps | required | time constant of the frequency after a code change |
 | `dco.code_delay_ps` | ps | required | logic clock edge to the header |
 | `dco.cell_hz` or `dco.cell_lsb` | Hz, LSB | one required | one proportional cell, in Hz or as a share of the local fine LSB |
@@ -97,7 +98,7 @@ Figures are printed as `name = number`. Exit status 0 means every figure was mea
 | Command | Figures |
 |---|---|
 | `step` | `step_band`, `step_fine`, `step_kdco_khz`, `step_kp`, `step_ki` (the warm start), `step_settle_ns`, `step_excursion_ps`, `step_overshoot_ps`, `step_limit_cycle_ps` |
-| `bandwidth` | for each ratio: `ugb_mhz`, `pm_deg`, `bw_ratio`, `bw_peaking_db`, `bw_equal_share`, `bw_latency_ns`, `bw_fit_residual`, `bw_kp` and `bw_ki` (the logic's gains at the end of the last tone), and `bw_tone_mhz`, `bw_gain_db`, `bw_phase_deg`, `bw_fit_gain_db` for each tone |
+| `bandwidth` | for each ratio: `ugb_mhz`, `pm_deg`, `bw_ratio`, `bw_peaking_db`, `bw_equal_share`, `bw_latency_ns`, `bw_fit_residual`, `bw_kp` and `bw_ki` (the logic's gains at the end of the last tone), with `dco.step_lsb` also `bw_step_code` (the code above the step in the first tone) and `bw_on_step` (share of the measured edges with the fine code just under the step), and `bw_tone_mhz`, `bw_gain_db`, `bw_phase_deg`, `bw_fit_gain_db` for each tone |
 | `jitter` | `jitter_ps`, `jitter_dco_white_ps`, `jitter_dco_flicker_ps`, `jitter_detector_ps`, `jitter_other_ps` |
 | `spur` | `spur_dbc`, `spur_floor_dbc` |
 | `settle` | `lock_cases`, `lock_failed`, and `lock_time_us`, `lock_worst_ratio`, `lock_worst_phase_ps` when any case locked |
@@ -116,6 +117,7 @@ Figures are printed as `name = number`. Exit status 0 means every figure was mea
 - **Step.** Noiseless, from the warm start with the feedback `step.ps` late. The edge errors t_fb - t_ref of every reference edge come from `edge_errors` in src/measure, as in the transistor loop bench. `step_figures` in src/measure then gives the limit cycle over the last 51 edges, the settling band of three times that and at least 1 ps, the settling time from the loop closing with a hold of 10 edges, the excursion (the largest error of either sign, which includes the step itself) and the overshoot (the largest error against the first edge's sign). The limit cycle, and so the band, depends on how long the run lasts, so `step.cycles` must match the transistor run. The default of 82 edges matches the loop bench's 80 cycles after its step, whose lock window holds the last 51 edges.
 - **Preset run.** The loop bench's settling run, noiseless, in a small loop of its own rather than the blocks above. The oscillator is the stand-in's straight line, f = f0 + band_hz (band - band0) + lsb_hz (fine + dith + cell_lsb cells - fine0), with the phase carried across every code change. Dividers by N and by 8 (the tap clock, with j[2:0] held low as in the stand-in) count its edges, and both rise on the first. The logic is the bench's own d_cosim library of flebo_cosim, built with RESET_RUN and the run's codes and gains, because Verilator fixes those at build time. It is loaded with `dlopen` and driven through ngspice's co-simulation interface, one input change and one step at a time. The reference starts with the first feedback edge after the pre-roll, `preset.step_ps` ahead of it, so the logic sits in its reference-loss hold for its first cycles exactly as in the deck, and a run whose first edge misses the step by more than 0.01 ps fails. The detector decides up when the nearest feedback edge lies more than `pd.offset_ps` after the reference edge, and up follows `pd.clk_to_q_ps` after the falling reference edge. `step_figures` in src/measure judges the first `preset.cycles` edges, as it judges the transistor record.
 - **Bandwidth and phase margin.** Each tone runs its own loop with the noise on, the reference phase-modulated by `bw.amplitude_ps` at that tone (rounded to whole periods of the record). The loop's own noise keeps the sign detector linear. The modulation adds to the jitter that the detector sees and so lowers its gain, which is why it is small: at tt and N = 16 the crossover read 5.37 MHz with 0.75 ps, 5.06 MHz with 1.5 ps and 4.47 MHz with 3 ps. After `bw.settle_cycles`, the feedback's phase is correlated with the reference's over `bw.cycles`, which gives the closed-loop response H at the tone. G(s) = K (1 + s/w_z) e^(-s tau) / s^2 is fitted to all tones by least squares on G/(1 + G), and the crossover and margin are read from the fitted G. The bandwidth therefore never comes from the trim registers. The share of equal consecutive detector decisions is printed beside it for the gain trim's target.
+- **Fine step under the loop.** With `dco.step_lsb`, each tone's loop averages the fine code and dither bit over every DCO edge from the lock flag to the loop closing, and then places the step just above the integer part of that mean, in every band. The codes under the step move by (fraction - s/2) local LSB and those above it by (fraction + s/2 - 1), so the table's frequency at the mean lies in the middle of the step and the DSM goes on dithering across it. The integral path then sees s times its gain there, while the proportional cells keep the smooth slope, since they are separate current sources. A step of zero or below cannot hold the loop, which settles a few codes beside it, and `bw_on_step` then reads near zero. Runs that record from reset (settle) refuse the parameter.
 - **Random jitter.** At N = 16 (4.0 GHz) with every noise source on, the excess time of every DCO edge against 1/(N f_ref) gives a Welch spectrum (Hann window, half-overlapped segments of 2^19 samples, a straight line removed from each). It is integrated from 10 kHz to 125 MHz. The lowest bin is 7.6 kHz wide at 4 GHz. The parts come from each source's open-loop spectrum through the fitted loop of the same ratio, the DCO's through 1/(1 + G) and the detector's input noise through G/(1 + G). Whatever the total holds beyond them is printed as `jitter_other_ps`, which covers the bang-bang dither and the DSM. This is an estimate from device noise, and the reference is noiseless.
 - **Reference spur.** With the noise on and the file's detector offset, the output's rising edges over `spur.cycles` go to `spur_level` in src/measure at an offset of f_ref. The floor is the mean of the same reading at eight offsets within 0.8 % of f_ref. A spur within a few dB of its floor is a bound, not a level.
 - **Lock time.** Each case starts cold from reset with the noise on, and the logic calibrates itself. The reference phase is spread over one period, and the time runs from reset to the first reference edge that finds the flag up. A case that has not locked within `settle.max_cycles` counts as failed.
@@ -134,7 +136,8 @@ Figures are printed as `name = number`. Exit status 0 means every figure was mea
 - a sampled linear loop of known gains (crossover 2.5, 4 and 8 MHz, latency 2 and 3 cycles) measured through a noisy reference, whose fitted crossover must match the exact value within 3 % and its margin within 1.5 degrees, and a swapped reference and feedback that must not match
 - the crossover and margin of a known G(s) against their closed form
 - the integral of phase-noise profiles with 1/f^2, 1/f^3 and flat pieces, and Welch spectra of white time jitter and of a random walk against their known integrals
-- the closed loop pulling in a late and an early feedback, the measured bandwidth falling as the DCO noise rises, the simulated jitter between 1 and 1.5 times its linear parts through the fitted loop, the worst warm start found in both orders of the ratios, and cold starts at N = 10 and 16 that must all raise the lock flag within 1 to 3 us of reset.
+- a placed fine step of 4.5 LSB with the given point in its middle and the next step unchanged, in two bands, and a step at code 0 that must fail
+- the closed loop pulling in a late and an early feedback, the measured bandwidth falling as the DCO noise rises, a fine step of one LSB under the loop that keeps crossover and margin and one of four LSB that takes more than 10 degrees of margin, the simulated jitter between 1 and 1.5 times its linear parts through the fitted loop, the worst warm start found in both orders of the ratios, and cold starts at N = 10 and 16 that must all raise the lock flag within 1 to 3 us of reset.
 
 - the logic bench's flag delay with an earlier flag to be left out, its hold drift over windows of 1 % fast and 0.5 % slow output in both orders, and both with missing records, which must fail
 - the loop hooks: no reference edge inside an outage, the flag within 4 periods, an outage that starts before the next edge due must fail, and a DCO offset moving the frequency by exactly its share
