@@ -4,6 +4,8 @@ set -euo pipefail
 # The loop bench sets the CI's longest path, so this bench gives way to it when every core is busy.
 renice -n 10 $$ > /dev/null
 root=$PWD
+# shellcheck source=benches/mismatch.sh
+source "$root/benches/mismatch.sh"
 model=$root/build/bin/flebo-model
 [ -x "$model" ] || { echo "flebo-model is missing; run make model" >&2; exit 1; }
 cd "${SIGNOFF_DIR:?run this through signoff}"
@@ -13,10 +15,10 @@ step=5e-12
 started=$SECONDS
 
 # SIMULATOR SLOTS
-# At most MODEL_SPICE_JOBS ngspice runs go at once (5 unless set), taken as tokens from a pipe. A run goes in a
-# subshell of its own, so its token comes back even when it exits on an error.
-slots=${MODEL_SPICE_JOBS:-5}
-[[ $slots =~ ^[1-9][0-9]*$ ]] || { echo "MODEL_SPICE_JOBS must be a positive count" >&2; exit 1; }
+# At most MODEL_JOBS simulations (ngspice or the loop model, one thread each) go at once, 5 unless set, taken as
+# tokens from a pipe. A run goes in a subshell of its own, so its token comes back even when it exits on an error.
+slots=${MODEL_JOBS:-5}
+[[ $slots =~ ^[1-9][0-9]*$ ]] || { echo "MODEL_JOBS must be a positive count" >&2; exit 1; }
 mkfifo slots.fifo
 exec 3<> slots.fifo
 rm slots.fifo
@@ -27,6 +29,13 @@ in_slot() {
   ( "$@" ) || status=$?
   echo >&3
   return "$status"
+}
+
+# Takes its token before it returns and runs the job in the background, so the long runs on the critical path
+# start ahead of those queued behind them.
+start_in_slot() {
+  read -r -u 3
+  ( status=0; ( "$@" ) || status=$?; echo >&3; exit "$status" ) &
 }
 
 spice() {
@@ -154,7 +163,8 @@ echo "detector_edge_hit = $&edge_hit"
 END
 } > detector.sp
 # The detector runs beside the band sweep below.
-in_slot spice detector.sp & detector_job=$!
+start_in_slot spice detector.sp
+detector_job=$!
 
 # DCO BANDS
 # Every fourth band and the top one, up at fine 0 and again at fine 1023, the two sweeps side by side from band 0.
@@ -164,8 +174,26 @@ in_slot spice detector.sp & detector_job=$!
 bands=(0 4 8 12 16 20 24 28 31)
 low=() high=()
 for band in "${bands[@]}"; do low+=("$band:0"); high+=("$band:1023"); done
-in_slot "$sweep" --step $step --agree 1e6 bands_low 20e-9 10e-9 "${low[@]}" > bands_low.txt & low_job=$!
-in_slot "$sweep" --step $step --agree 1e6 bands_high 20e-9 10e-9 "${high[@]}" > bands_high.txt & high_job=$!
+start_in_slot "$sweep" --step $step --agree 1e6 bands_low 20e-9 10e-9 "${low[@]}" > bands_low.txt
+low_job=$!
+start_in_slot "$sweep" --step $step --agree 1e6 bands_high 20e-9 10e-9 "${high[@]}" > bands_high.txt
+high_job=$!
+
+# DETECTOR MISMATCH
+# The seeds of bench bbpd_mismatch, drawn by the same generator, in two chains beside the band sweeps. The spur
+# row takes the flip point of the seed with the largest untrimmed offset.
+detector_seed() {
+  bbpd_mismatch_deck "$1" > "seed$1.sp"
+  spice "seed$1.sp"
+}
+seed_chain() {
+  local seed
+  for seed in "$@"; do in_slot detector_seed "$seed" || return 1; done
+}
+seed_jobs=()
+seed_chain "${bbpd_seeds[@]:0:5}" & seed_jobs+=($!)
+seed_chain "${bbpd_seeds[@]:5}" & seed_jobs+=($!)
+
 wait "$low_job" || exit 1
 wait "$high_job" || exit 1
 cat bands_low.txt bands_high.txt > bands.txt
@@ -232,6 +260,12 @@ read -r top_band f0 f512 f1023 <<< "$(awk '$1 == "point" { f[$4, $5] = $6 * 1e9;
     printf "%d %.6e %.6e %.6e\n", best, f[best, 0], f[best, 512], f[best, 1023]
   }' operating.txt)"
 [ -n "$top_band" ] || { echo "no operating band for N = 16" >&2; exit 1; }
+
+# HEADER MISMATCH
+# The seeds of bench dco_mismatch at the band of N = 16, from the same generator and deck, beside the header runs
+# below.
+header_mismatch_deck "$root" "$top_band" > header_mismatch.sp
+in_slot header_mismatch_run header_mismatch & header_mismatch_job=$!
 
 # TEMPERATURE AND SUPPLY SLOPES
 # The code of N = 16 read alone at the corner, 20 C towards the middle of the range and 5 % below the supply, each
@@ -378,40 +412,83 @@ read -r white flicker <<< "$(awk -v low="$f0" -v high="$f1023" -v lsb="$lsb_a" '
   echo "spur.settle_cycles = 40000"
 } > params.txt
 
-# LOOP MODEL
-# Lock time over N = 10 to 16, bandwidth and margin at N = 10, 13 and 16, jitter and the step response, all from
-# cold starts at the same register values.
 run_model() { "$model" "$@" --params params.txt 2>> model.err || { echo "the loop model failed: $*" >&2; cat model.err >&2; exit 1; }; }
-run_model all | grep -v '^spur_' > model.txt
-
-# REFERENCE SPUR
-# The worst spur over detector flip points from 2 ps early to 2 ps late of the measured one. The fixed-seed mismatch
-# run of the detector (bench bbpd_mismatch) spread its flip points over -1.25 to +0.57 ps at tt, and costs about half
-# an hour of CPU, so this bench bounds its offset rather than rerunning it.
-for shift in -2 -1 0 1 2; do
-  offset=$(awk -v f="$flip" -v s="$shift" 'BEGIN { printf "%.4f", f + s }')
-  run_model spur "pd.offset_ps=$offset" | sed "s/^/$shift /"
-done > spur.txt
-awk 'NF == 4 && $2 == "spur_dbc" { if (n == 0 || $4 > worst) { worst = $4; at = $1 } n++ }
-  NF == 4 && $2 == "spur_floor_dbc" { floor[$1] = $4 }
-  END {
-    if (n != 5) { print "the spur was read at " n " of 5 offsets" > "/dev/stderr"; exit 1 }
-    printf "spur_dbc = %s\nspur_floor_dbc = %s\nspur_offset_shift_ps = %s\n", worst, floor[at], at
-  }' spur.txt >> model.txt
 
 # TEMPERATURE AND SUPPLY RAMPS
 # In lock at N = 10 and 16, the temperature runs over -40 to 125 C and back and the supply over 0.735 to 0.665 V
 # and back, each in 20 ms, with the slopes above taken as linear from the corner. The loop must follow by band
 # handovers alone: every start locks, the lock flag never falls and no band search starts. The two ratios run side
-# by side.
+# by side, and beside the runs below, since they take longest.
 ramp_jobs=()
 for ratio in 10 16; do
   for ramp in "env.temp_c=-40 env.temp_end_c=125" "env.temp_c=125 env.temp_end_c=-40" \
     "env.vdd=0.735 env.vdd_end=0.665" "env.vdd=0.665 env.vdd_end=0.735"; do
     # shellcheck disable=SC2086
-    run_model ramp --ratio "$ratio" $ramp env.ramp_us=20000 | sed "s/^/$ratio ${ramp// /,} /"
+    in_slot run_model ramp --ratio "$ratio" $ramp env.ramp_us=20000 | sed "s/^/$ratio ${ramp// /,} /"
   done > "ramp_$ratio.txt" &
   ramp_jobs+=($!)
+done
+
+# DETECTOR OFFSET
+for job in "${seed_jobs[@]}"; do wait "$job" || { echo "a detector mismatch seed failed" >&2; exit 1; }; done
+for seed in "${bbpd_seeds[@]}"; do
+  read -r seed_flip seed_hysteresis <<< "$(bbpd_mismatch_flip "$seed" "seed$seed.log")"
+  [ -n "$seed_hysteresis" ] || exit 1
+  echo "$seed $seed_flip $seed_hysteresis"
+done > detector_seeds.txt
+read -r offset_seed offset_flip offset_window <<< "$(awk '{ a = ($2 < 0) ? -$2 : $2
+    if (NR == 1 || a > worst) { worst = a; seed = $1; flip = $2; window = ($3 < 0) ? -$3 : $3 } }
+  END { if (NR != 10) exit 1; print seed, flip, window }' detector_seeds.txt)"
+[ -n "$offset_window" ] || { echo "the detector mismatch run gave no worst seed" >&2; exit 1; }
+
+# FINE STEPS
+# Steps of the fine code in each seed's own mean LSB over its 1023 codes, summed from the cells as the header
+# switches them. The largest and the smallest step over the seeds go to the loop model in turn.
+wait "$header_mismatch_job" || exit 1
+read -r step_max step_max_code step_max_seed step_min step_min_code step_min_seed <<< "$(awk '
+  $1 == "cell" && $2 != 0 {
+    s = $2; name = $3
+    if (!(s in seen)) { seen[s] = 1; order[++n] = s }
+    if (name ~ /\.xft[0-9]+\./) { split(name, p, "."); segment[s, substr(p[3], 4) + 0] += $4 }
+    else if (name ~ /^n\.xdac\.nc[0-5][a-d]?$/) bit[s, substr(name, length("n.xdac.nc") + 1, 1) + 0] += $4
+  }
+  END {
+    if (n != 8) exit 1
+    high = -1e9; low = 1e9
+    for (k = 1; k <= n; k++) {
+      s = order[k]; range = 0
+      for (j = 0; j < 15; j++) range += segment[s, j]
+      for (b = 0; b < 6; b++) range += bit[s, b]
+      previous = 0
+      for (f = 1; f < 1024; f++) {
+        value = 0
+        for (j = 0; j < int(f / 64); j++) value += segment[s, j]
+        for (b = 0; b < 6; b++) if (int(f / 2 ^ b) % 2) value += bit[s, b]
+        step = 1023 * (value - previous) / range
+        if (step > high) { high = step; high_code = f; high_seed = s }
+        if (step < low) { low = step; low_code = f; low_seed = s }
+        previous = value
+      }
+    }
+    printf "%.3f %d %s %.3f %d %s\n", high, high_code, high_seed, low, low_code, low_seed
+  }' header_mismatch.log)"
+[ -n "$step_min_seed" ] || { echo "the header mismatch run gave no fine steps" >&2; exit 1; }
+read -r step_worst step_worst_code <<< "$(awk -v a="$step_max" -v ac="$step_max_code" -v b="$step_min" -v bc="$step_min_code" \
+  'BEGIN { if (a - 1 >= 1 - b) print a, ac; else print b, bc }')"
+
+# LOOP MODEL
+# Lock time over N = 10 to 16, bandwidth and margin at N = 10, 13 and 16, jitter and the step response, all from
+# cold starts at the same register values. Bandwidth and margin are measured again with the largest and with the
+# smallest fine step under the loop, which the model places where the DAC dithers once the loop has locked. The
+# spur is read at the measured flip point and at the flip point of the worst seed. The runs go side by side.
+in_slot run_model all > model_all.txt & all_job=$!
+in_slot run_model bandwidth "dco.step_lsb=$step_max" > model_step_max.txt & step_max_job=$!
+in_slot run_model bandwidth "dco.step_lsb=$step_min" > model_step_min.txt & step_min_job=$!
+in_slot run_model spur > spur_nominal.txt & spur_nominal_job=$!
+in_slot run_model spur "pd.offset_ps=$offset_flip" "pd.window_ps=$offset_window" > spur_seed.txt & spur_seed_job=$!
+
+for job in "$all_job" "$step_max_job" "$step_min_job" "$spur_nominal_job" "$spur_seed_job"; do
+  wait "$job" || { echo "a run of the loop model failed" >&2; exit 1; }
 done
 for job in "${ramp_jobs[@]}"; do wait "$job" || { echo "a ramp run of the loop model failed" >&2; exit 1; }; done
 cat ramp_10.txt ramp_16.txt > ramp.txt
@@ -425,7 +502,29 @@ awk 'NF == 5 && $4 == "=" { v[$3] = $5; n[$3]++
         n["ramp_no_lock"] != 8) {
       print "the ramp runs gave " n["ramp_lock_drops"] + 0 " of 8 results" > "/dev/stderr"; exit 1 }
     printf "ramp_relocks = %d\nramp_handovers_min = %d\nramp_window_cycles = %.4f\nramp_max_error_ps = %.3f\n", relocks, h, w, e
-  }' ramp.txt >> model.txt
+  }' ramp.txt > ramp_figures.txt
+
+# REFERENCE SPUR
+# The worse of the two flip points.
+awk '$1 == "spur_dbc" { level[FILENAME] = $3; n++ } $1 == "spur_floor_dbc" { floor[FILENAME] = $3 }
+  END {
+    if (n != 2) { print "the spur was read at " n + 0 " of 2 flip points" > "/dev/stderr"; exit 1 }
+    worst = (level["spur_seed.txt"] > level["spur_nominal.txt"]) ? "spur_seed.txt" : "spur_nominal.txt"
+    printf "spur_dbc = %s\nspur_floor_dbc = %s\n", level[worst], floor[worst]
+    printf "spur_nominal_dbc = %s\nspur_seed_dbc = %s\n", level["spur_nominal.txt"], level["spur_seed.txt"]
+  }' spur_nominal.txt spur_seed.txt > spur.txt
+
+# FIGURES OF THE MODEL
+# The runs with a fine step keep their crossover and margin under the rows' names, so the rows hold them beside
+# those of the nominal table, and drop their tones.
+{
+  grep -v '^spur_' model_all.txt
+  for extreme in max min; do
+    grep -E '^(ugb_mhz|pm_deg|bw_ratio|bw_kp|bw_ki|bw_equal_share|bw_step_code|bw_on_step) ' "model_step_$extreme.txt" |
+      sed -E "s/^(bw_[a-z_]+) /\1_step_$extreme /"
+  done
+  cat spur.txt ramp_figures.txt
+} > model.txt
 
 # FIGURES
 echo "operating_band = $top_band"
@@ -439,6 +538,18 @@ echo "dco_flicker_rad2hz2 = $flicker"
 echo "detector_flip_ps = $flip"
 echo "detector_hysteresis_ps = $hysteresis"
 echo "detector_latency_ps = $latency"
+awk '{ printf "detector_flip_ps_seed%s = %s\n", $1, $2 }' detector_seeds.txt
+echo "detector_offset_worst_seed = $offset_seed"
+echo "detector_offset_worst_ps = $(awk -v f="$offset_flip" 'BEGIN { print (f < 0) ? -f : f }')"
+echo "spur_flip_seed_ps = $offset_flip"
+echo "fine_step_max_lsb = $step_max"
+echo "fine_step_max_code = $step_max_code"
+echo "fine_step_max_seed = $step_max_seed"
+echo "fine_step_min_lsb = $step_min"
+echo "fine_step_min_code = $step_min_code"
+echo "fine_step_min_seed = $step_min_seed"
+echo "fine_step_worst_lsb = $step_worst"
+echo "fine_step_worst_code = $step_worst_code"
 cat model.txt
 times > times.txt
 awk 'NR == 2 { split($1, u, /[ms]/); split($2, s, /[ms]/); printf "cpu_s = %.0f\n", u[1] * 60 + u[2] + s[1] * 60 + s[2] }' times.txt

@@ -62,7 +62,7 @@ Every open row is listed with its reason in `signoff/pending`, and the attempts 
 
 The project needs `signoff`, the sign-off tool installed on the design machines, and judges every figure with it: `signoff run signoff/flebo.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the open list in `signoff/pending`, which holds every row not met yet with its best figure and every part of the specification not built yet. `signoff/flebo.limits.toml` is the specification's locked limits file, copied unchanged.
 
-`.ci/run` is the CI script. It installs the compilers, builds everything from source, runs the tests, prints the open list and then runs the whole sign-off. Most of its time goes to the benches on the DCO deck, whose header alone holds some 500 BSIM-CMG devices, at every corner. To fit the CI's two hours on 8 cores, the benches run their independent transients side by side (the DCO bench's two band sweeps and step deck, the model bench's two band sweeps and detector runs, the divider's seven chain decks, the noise bench's three pairs of kicked runs), and the loop bench starts its ten transistor cycles beside its last pre-roll. Readings that no row needs are make targets: `make dco-limit CORNER=C` reads one code at a 2 ps step limit, and `make loop-full CORNER=C` runs the whole transistor loop. The CI run of aeabf79 in *Results* spent 5006 s on the rows and 176 s on the planted faults, on 8 cores.
+`.ci/run` is the CI script. It installs the compilers, builds everything from source, runs the tests, prints the open list and then runs the whole sign-off. Most of its time goes to the benches on the DCO deck, whose header alone holds some 500 BSIM-CMG devices, at every corner. To fit the CI's two hours on 8 cores, the benches run their independent transients side by side (the DCO bench's two band sweeps and step deck, the model bench's two band sweeps beside its detector run and the ten seeds of the detector's mismatch run, the divider's seven chain decks, the noise bench's three pairs of kicked runs), and the loop bench starts its ten transistor cycles beside its last pre-roll. Readings that no row needs are make targets: `make dco-limit CORNER=C` reads one code at a 2 ps step limit, and `make loop-full CORNER=C` runs the whole transistor loop. The CI run of aeabf79 in *Results* spent 5006 s on the rows and 176 s on the planted faults, on 8 cores.
 
 ## Use
 

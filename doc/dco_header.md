@@ -76,7 +76,7 @@ The dco_mismatch bench gives every one of the 499 devices of the header its own 
 | proportional bank, 32 cells | 7.28 to 7.70 LSB |
 | dither cell | 0.68 to 0.99 LSB |
 
-The fine code is not monotonic at its segment boundaries. At code 64k the six lower bits (seven devices of 8 LSB and seven long devices) hand over to one segment of eight devices, and with 11 % current sigma a device the difference has a sigma of a few LSB. The loop model should take its fine DAC from the steps of this bench.
+The fine code is not monotonic at its segment boundaries. At code 64k the six lower bits (seven devices of 8 LSB and seven long devices) hand over to one segment of eight devices, and with 11 % current sigma a device the difference has a sigma of a few LSB. The model bench runs the same seeds from the same generator and deck at the band of N = 16, and measures the loop's bandwidth and margin with the largest and with the smallest fine step placed under the loop.
 
 Every 8-LSB carry of this header trades whole fins, and a fin carries 0.88 LSB of sigma, so the step at code 64k has a sigma of 3.4 LSB and those at bits 5 and 4 of 2.3 and 1.5 LSB. Nesting the segments makes the segment carries positive, but within the present lines and a header of about 900 devices no structure gives a monotonic code over the eight seeds with fair odds. The closest, a unary fin for every 8-LSB step decoded from fl5 to fl3 by switches in each fin's drain, reached -0.12 LSB with two seeds of eight reversing at the top code and -0.68 LSB with five at vddr 0.332 V. *Monotonic fine code under mismatch* has the analysis, the cost in CPU and the attempts.
 

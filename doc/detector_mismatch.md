@@ -1,6 +1,6 @@
 # Detector mismatch
 
-ASAP7 ships no mismatch models, so the detector's offset comes from a command bench (`benches/bbpd_mismatch.sh`, bench `bbpd_mismatch`) that draws a threshold shift for every device of the bbpd cell. It prints the flip point for each seed and `offset_worst_ps`, the largest magnitude over the seeds. The loop model's reference_spur row is to take its untrimmed detector offset from that figure, once the model is built.
+ASAP7 ships no mismatch models, so the detector's offset comes from a command bench (`benches/bbpd_mismatch.sh`, bench `bbpd_mismatch`) that draws a threshold shift for every device of the bbpd cell. It prints the flip point for each seed and `offset_worst_ps`, the largest magnitude over the seeds. The model bench runs the same seeds at its own corner, from the same generator and deck (benches/mismatch.sh), and reads the reference_spur row at the flip point of the seed with the largest offset as well as at the measured one.
 
 ## Draws
 
@@ -28,3 +28,5 @@ Schematic run at tt, `signoff sim signoff/flebo.toml bbpd_mismatch --corner tt`.
 | 101 | -0.084 | 0.095 |
 
 The worst untrimmed offset is 1.245 ps (seed 53), and the ten flip points have a mean of -0.16 ps and a sample standard deviation of 0.53 ps. Without mismatch the detector bench gave -0.07 ps at tt, as the design failures note records; we did not rerun it. The run took 1730 s of CPU, 166 to 184 s a seed, while the machine ran about ten simulations at once. The bench has not been run at ss or ff.
+
+The model bench run /tmp/model12/tt drew the same seeds on the detector of its tree and read flip points of -0.651 to +1.075 ps (worst seed 11) around a measured +0.289 ps. The detector has changed since the table above, so the two sets differ.

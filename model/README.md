@@ -158,10 +158,16 @@ The model bench (`benches/model.sh`, bench `model`) measures at the signoff corn
 | `dco.pn_white_rad2hz`, `dco.pn_flicker_rad2hz2` | `.noise` of the header and bias reference into vddr at fine 512 of that band, fitted as a + b/f from 100 kHz to 10 MHz and scaled by the band's frequency per ampere |
 | `pd.offset_ps`, `pd.window_ps` | the bbpd cell driven as in the detector bench, flip point bisected in 9 steps from +-16 ps after a late and after an early decision, their mean and their difference |
 | `pd.clk_to_q_ps` | the same deck, falling reference edge to up at half supply behind a kit inverter, mean of a rising and a falling up |
+| `pd.offset_ps`, `pd.window_ps` of the second spur run | the ten seeds of bench bbpd_mismatch from the same generator and deck (benches/mismatch.sh), flip point bisected in 10 steps; the seed with the largest untrimmed offset gives its flip point and hysteresis |
+| `dco.step_lsb` of the two step runs | the eight seeds of bench dco_mismatch from the same generator and deck, at the band of N = 16 (its coarse units and every other line on); the largest and the smallest fine step over the seeds, in each seed's own mean LSB |
 
 The noise comes from the header and the bias reference alone. The noise bench gives those 99.8 % of the DCO's phase noise at tt, and the ring's own devices are left out. The code delay (40 ps), the divider and tap delays (45 and 40 ps) and the detector's input noise (0.5 ps) are assumed, since no block bench measures them yet.
 
-Every run starts cold with CROSSOVER, ZERO, SIGMA_J and ADAPT_TARGET at their reset values (4 MHz, 1.2 MHz, 4 ps, 3460) and adaptation on, so every corner runs at identical register values. Runs that measure the loop wait 40000 reference cycles after lock, which covers about ten adaptation windows. The bench prints `lock_time_us`, `ugb_mhz` and `pm_deg` at N = 10, 13 and 16, `jitter_ps` and `spur_dbc` for the rows. The spur is the worst of five model runs with the detector's flip point moved by -2, -1, 0, +1 and +2 ps. This stands in for the fixed-seed mismatch run of the detector, whose flip points spread over -1.25 to +0.57 ps at tt and whose CPU time (about 29 minutes) does not fit in this bench.
+Every run starts cold with CROSSOVER, ZERO, SIGMA_J and ADAPT_TARGET at their reset values (4 MHz, 1.2 MHz, 4 ps, 3460) and adaptation on, so every corner runs at identical register values. Runs that measure the loop wait 40000 reference cycles after lock, which covers about ten adaptation windows. The bench prints `lock_time_us`, `ugb_mhz` and `pm_deg` at N = 10, 13 and 16, `jitter_ps` and `spur_dbc` for the rows. Crossover and margin are measured three times at each ratio: on the nominal table, and in two `bandwidth` runs with the largest and with the smallest fine step of the header's mismatch run under the loop. All nine values go under the row's name, so each row holds every one of them. The other figures of the step runs end in `_step_max` and `_step_min`, and the steps themselves are printed as `fine_step_max_lsb`, `fine_step_min_lsb` with their codes and seeds, and `fine_step_worst_lsb` and `fine_step_worst_code` for the one farther from one LSB.
+
+The spur is the worse of two model runs, one at the measured flip point and one at the flip point of the detector mismatch seed with the largest untrimmed offset, with that seed's hysteresis as the window. The bench prints every seed's flip point, `detector_offset_worst_ps` and its seed, `spur_nominal_dbc` and `spur_seed_dbc`.
+
+The runs go side by side, at most `MODEL_JOBS` at once (5 unless set), each ngspice or model process holding one token of a pipe. The detector's ten seeds run in two chains beside the band sweeps, the header's mismatch run beside the header runs, and the model's ramps beside its other runs.
 
 ## Results
 
@@ -208,3 +214,28 @@ At ff the operating sweep stopped in the ring's first edges after the release un
 | CPU time of the bench, and wall time | 1833 s, 1413 s | |
 
 The jitter holds 16.7 ps from the DCO's white noise, 7.0 ps from its flicker noise, 0.11 ps from the detector and 12.3 ps beyond them, which the bang-bang dither and the DSM leave. The spur lies under its floor and is a bound.
+
+### Mismatch runs at tt
+
+Figures from `MODEL_JOBS=3 signoff sim signoff/flebo.toml model --corner tt --out /tmp/model12/tt` on commit 9a576da with the bench of this section, on the schematic block runs of that corner and the model.
+
+| Figure | tt | Row |
+|---|---|---|
+| detector flip points of the ten seeds | -0.651 to +1.075 ps | |
+| worst untrimmed offset | 1.075 ps (seed 11) | |
+| measured flip point | +0.289 ps | |
+| reference spur at the measured flip point and at seed 11's | -92.00 and -91.52 dBc, floor -93.80 dBc | at most -35 dBc |
+| largest and smallest fine step at band 15 | +8.79 LSB at code 832 (seed 8), -6.14 LSB at code 896 (seed 7) | |
+| crossover at N = 10, 13, 16, nominal table | 3.11, 2.99, 3.07 MHz | 2.5 to 5 MHz |
+| the same with the step of +8.79 LSB under the loop | 12.35, 11.44, 9.27 MHz | 2.5 to 5 MHz |
+| the same with the step of -6.14 LSB | 3.06, 3.06, 3.15 MHz | 2.5 to 5 MHz |
+| phase margin, nominal table | 66.5, 69.9, 66.1 degrees | at least 50 |
+| the same with the step of +8.79 LSB | 23.1, 22.9, 21.8 degrees | at least 50 |
+| the same with the step of -6.14 LSB | 67.2, 68.6, 66.3 degrees | at least 50 |
+| edges with the fine code just under the step, +8.79 and -6.14 LSB | 0.64 to 0.72, 0 | |
+| lock time, jitter | 2.75 us, 2.43 ps | at most 3 us, 5 ps |
+| CPU time of the bench, and wall time | 2199 s, 965 s | |
+
+The same bench before the mismatch runs (commit 104dabd, `--out /tmp/model12/before`, also with three jobs) took 1774 s of CPU and 1249 s of wall time, with the same block figures, bandwidth and margin as the nominal table above and a spur of -91.44 dBc. The ten detector seeds took about 60 s each and were done before the operating sweep, so they added no wall time. Other simulations shared the machine in both runs, so the wall times compare only roughly.
+
+The bandwidth and phase_margin rows miss at the largest fine step. On that step the integral path has 8.8 times its gain, the loop zero moves up past the crossover, and the adaptation takes KP to 27 to 32 cells, which raises the crossover further. The negative step cannot hold the loop, which settles a few codes beside it with its nominal figures. The attempts notes of bandwidth and phase_margin hold the runs.
