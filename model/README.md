@@ -217,7 +217,7 @@ The jitter holds 16.7 ps from the DCO's white noise, 7.0 ps from its flicker noi
 
 ### Mismatch runs at tt
 
-Figures from `MODEL_JOBS=3 signoff sim signoff/flebo.toml model --corner tt --out /tmp/model12/tt` on commit 9a576da with the bench of this section, on the schematic block runs of that corner and the model.
+Figures from `MODEL_JOBS=3 signoff sim signoff/flebo.toml model --corner tt --out /tmp/model12/tt` with the bench and model of commit 2a53270, on the schematic block runs of that corner and the model.
 
 | Figure | tt | Row |
 |---|---|---|

@@ -1,6 +1,6 @@
 # Bandwidth at the worst fine code
 
-The bandwidth row asks for a crossover of 2.5 to 5 MHz at every N, measured by the loop model at the worst fine code of the header's mismatch run. The model bench runs the eight seeds of bench dco_mismatch at the band of N = 16 and places the largest and the smallest fine step under the loop (`dco.step_lsb`). Every run below is a model run on the schematic block runs of the model bench at tt (/tmp/model12/tt, commit 9a576da of the bench).
+The bandwidth row asks for a crossover of 2.5 to 5 MHz at every N, measured by the loop model at the worst fine code of the header's mismatch run. The model bench runs the eight seeds of bench dco_mismatch at the band of N = 16 and places the largest and the smallest fine step under the loop (`dco.step_lsb`). Every run below is a model run on the schematic block runs of the model bench at tt (/tmp/model12/tt, the bench and model of commit 2a53270).
 
 | Attempt | Step under the loop | Run | Crossover at N = 10, 13, 16 |
 |---|---|---|---|
