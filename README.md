@@ -18,6 +18,8 @@ Every analog block is a hand-written ngspice subcircuit in `circuits/`, and the 
 
 Every figure is a schematic simulation in ngspice (no block is drawn on ASAP7), except where a row says it comes from the loop model or the flow. The tree changed in three ways since its last whole CI run on a clean clone (commit aeabf79, folder /tmp/ci6, SIGNOFF FAIL after 5006 s of rows): the vddr decoupling is back at 60 pF, because 40 pF let the DCO bench's readings at ff drift past its 300 ppm check; the PI filter forms both outcomes of a decision before up selects one, because the flow's setup slack at the slow corner read -129 ps there; and the model bench may run 120 minutes, because at tt and ff it passed its 60 minutes under the CI's load. Each figure below therefore names its own run: "CI" is that run of aeabf79, "bias" the bias reference's runs (/tmp/bias, 60 pF), "check" the model bench runs /tmp/check/model-tt, model-ss and model-ff on the scaled bias reference and 60 pF, with the loop model of the tree on their fits, and "loop60" the loop bench runs /tmp/loop60 of the tree with 60 pF. "bench X" is `signoff sim signoff/flebo.toml X --corner C`.
 
+Runs of the tree after that CI run, all schematic: the loop bench locked at every corner with 60 pF and the fixes of this tree (/tmp/s12/loop-tt: settling 1.58 ps, ten cycles from 5.46 to 1.26 ps, 9.84 mW, agreement 0 % and 0.39 %; /tmp/s12/loop-ss2: 4.59 ps, ten cycles from 4.66 to 0.07 ps, 10.10 mW, agreement 26.32 %, open, and 0.52 %; /tmp/s12/loop-ff: 1.90 ps, ten cycles from 5.59 to 2.00 ps, 10.19 mW, agreement 3.12 % and 0.31 %). The dco bench at ff read 1.939 to 5.848 GHz, 46.9 % overlap, 1.5 and 2.48 ns of coarse and fine settling (/tmp/s12/dco-ff2). The model bench at tt with the mismatch seeds (/tmp/model12/tt) met lock time (2.75 us), jitter (2.43 ps) and spur (-91.5 dBc), and missed bandwidth and margin on the largest fine step (12.35 MHz, 21.8 degrees), which the open list holds. The flow on the logic of this tree gave 188 ps of setup and 21.9 ps of hold slack with no routing violation (/tmp/s12/flow).
+
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | range_low (lowest code) | at most 2.5 GHz | 1.986 GHz | 2.009 GHz | 1.950 GHz | bench dco; tt and ff in the CI run of 878bc04 with the first bias reference, ss in bias |
