@@ -3,15 +3,19 @@
 SIGNOFF ?= signoff
 CONFIG  := signoff/flebo.toml
 
-.PHONY: all test loop-tt loop-full dco-tt dco-limit noise-tt flow signoff clean
+.PHONY: all test check-wires loop-tt loop-full dco-tt dco-limit noise-tt flow signoff clean
 
 all: measure model cosim-check
 
-test: rtl-lint rtl-test measure-test model-test
+test: rtl-lint rtl-test measure-test model-test check-wires
 
 include src/measure/measure.mk
 include tests/rtl/rtl.mk
 include model/model.mk
+
+# WIRE LOADS
+check-wires:
+	python3 tests/wire_loads.py circuits/*.sp
 
 # COSIM
 # The loop bench builds its own d_cosim library with the corner's preset codes;
