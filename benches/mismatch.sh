@@ -204,7 +204,9 @@ header_mismatch_deck() {
 Cw_vddr vddr 0 {2f*wire*cscale}
 Vmeas vddr vload 0
 Nload vload vload 0 0 nmos_slvt l=20n nfin=1500
-.option reltol=1e-6
+* KLU at a relative tolerance of 1e-6 finds no operating point at ff and -40 C. The sparse solver at the default
+* tolerance does, and reads every cell at tt within 0.2 pA of the tighter run.
+.option sparse
 .control
 set num_threads=1
 END
