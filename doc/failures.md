@@ -179,3 +179,4 @@ Runs are model runs at N = 16, either with the parameter set of the model's test
 - **The model bench stopped at ss in its band sweep.** Its first sweep steps four coarse units between codes and reads each code over the last two quarters of a 6 ns segment. At ss the two readings of 4:0, 8:0, 4:1023 and 0:1023 differed by 2.6 to 4.3 % of their band, against the 2 % that the dco bench allows (run /tmp/runs/model2-ss1). On the low bands vddr settles with about 1.1 ns at ss, and a four-unit step leaves about four times the error of the dco bench's one-unit steps. At tt every reading agreed. Both sweeps of the bench now hold each code 10 ns, and at ss the two readings of every code in the band sweep then agreed within 0.87 % of a band (run /tmp/runs/dcoff-model-ss). That run read 3.40 us to lock, crossovers of 8.97, 5.99 and 2.56 MHz with 33.9, 47.6 and 64.9 degrees at N = 10, 13 and 16, and 6.35 ps of jitter. Its header run gave the proportional bank a settling time of 6.1 ns against 0.94 ns at tt, which has not been probed.
 - **The ramp run missed a lock drop soon after the loop closed.** The watch keeps a flag entry only when a flag changes, and the count of drops skipped the entries from before closing, so it started from unlocked. A first drop after closing was then never counted. With the DCO noise of tt_params.txt, three of the eight ramps showed no drop while the edge error reached 4 to 7.7 ns in a relock (run /tmp/handover/final). The count now follows the flags from the start of the run and counts only the falls after closing, and the same runs show those drops (run /tmp/handover/final-count).
 - **Bandwidth and margin missed on the largest fine step of the mismatch run.** The model bench at tt placed the step of +8.79 LSB (code 832, seed 8 of the header mismatch at band 15) under the loop, and read crossovers of 12.35, 11.44 and 9.27 MHz with 23.1, 22.9 and 21.8 degrees at N = 10, 13 and 16 (run /tmp/model12/tt). The DSM dithers across the step, so the integral path has 8.8 times its gain there. Not fixed: the fine steps must stay near 2 LSB (see the attempts note of bandwidth).
+- **The model bench stopped at ff in its header mismatch run.** The deck's operating points, solved with KLU at a relative tolerance of 1e-6, failed at ff and -40 C for eight of the nine draws, with the matrix singular at the internal nodes of the balancing devices, and ngspice ended with an empty netlist (CI run of commit 0a32af6, and run /tmp/s13/model-ff). No tighter tolerance converged. The sparse solver at the default tolerance solved all nine draws at ff (run /tmp/s13/hm), and at tt it reads every cell within 0.2 pA of the run at 1e-6.
