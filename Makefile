@@ -3,7 +3,7 @@
 SIGNOFF ?= signoff
 CONFIG  := signoff/flebo.toml
 
-.PHONY: all test loop-tt loop-full dco-tt dco-limit noise-tt flow signoff clean
+.PHONY: all test loop-tt loop-full dco-tt dco-limit noise-tt flow wires signoff clean
 
 all: measure model cosim-check
 
@@ -47,6 +47,12 @@ noise-tt: measure
 # Synthesis to GDS in build/flow; prints the slack and routing figures.
 flow:
 	flow/run.sh
+
+# WIRE-LOAD STUDY
+# Every bench that a row reads, run again at each corner of its rows with wire = 2 and set against the sign-off
+# run in build/signoff/flebo. It writes doc/wire_loads.md, with WIRES_JOBS benches at once (3 unless set).
+wires: all
+	SIGNOFF=$(SIGNOFF) benches/wires.sh
 
 signoff: all
 	cat signoff/pending

@@ -75,7 +75,9 @@ The kit is found through `$PDK_ROOT` (ASAP7 models, BSIM-CMG OSDI and the standa
 | `make loop-tt` | builds the measurement tool and runs the closed loop on transistors at tt |
 | `make test` | lints the logic, runs its testbenches in Verilator and Icarus, and runs the measurement and model tests |
 
-Other targets: `make dco-tt` runs the DCO bench at tt, `make dco-limit CORNER=tt` the same bench with one code also read at a 2 ps step limit, `make loop-full CORNER=tt` the whole transistor loop in place of the two-run form (about two hours a corner), `make flow` takes the logic through the stock OpenROAD flow, and `make signoff` runs the whole sign-off.
+Other targets: `make dco-tt` runs the DCO bench at tt, `make dco-limit CORNER=tt` the same bench with one code also read at a 2 ps step limit, `make loop-full CORNER=tt` the whole transistor loop in place of the two-run form (about two hours a corner), `make flow` takes the logic through the stock OpenROAD flow, `make wires` runs the wire-load study, and `make signoff` runs the whole sign-off.
+
+The wire-load study (`make wires`, `benches/wires.sh`) needs a finished sign-off run in `build/signoff/flebo`. It runs every bench that a row reads again at each corner of that row with wire = 2, which doubles every stated wire load, three benches at a time (`WIRES_JOBS`) with the longest first. It then writes the note *Doubled wire loads* (`doc/wire_loads.md`), which gives each row's worst figure and margin at both loads and the model bench's KDCO, KP and KI at both, so the trim of the loop for the heavier loads can be read there. The logic and flow benches are not run again, because no wire load reaches them. A run that gives no value for a row makes the target fail once the file is written. The loop, DCO and model benches at three corners set the length of the study, which takes hours.
 
 ## Tree
 
