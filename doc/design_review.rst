@@ -144,4 +144,4 @@ One reading of the plan alone and one of the first landed circuits, which ran th
      - blocker
      - The landed loop bench did not lock at tt, because its preset came from unsettled readings at another step limit and an extrapolated slope, and a noiseless proportional step holds only about 0.5 MHz.
      - Refine the preset at the loop deck's own step limit on measured codes, with the gains from the same readings.
-     - In the whole form the loop bench runs three pre-rolls of the whole deck side by side and interpolates the code and the gains between the two measured codes that bracket 4.0 GHz. In the two-run form, which sign-off now runs at every corner, pre-rolls run one after another on measured codes until one reads within one fine LSB. With time points forced every 2 ps around each reference edge, where ngspice had stopped, the loop locked at tt and ss in the whole CI run of commit 878bc04 (preset fine 369 read 4000.077 MHz at tt), so lock_transistors_tt is met; ff stays open.
+     - In the whole form the loop bench runs three pre-rolls of the whole deck side by side and interpolates the code and the gains between the two measured codes that bracket 4.0 GHz. In the two-run form, which sign-off now runs at every corner, pre-rolls run one after another on measured codes until one reads within one fine LSB. With time points forced every 2 ps around each reference edge, where ngspice had stopped, the loop locked at tt, ss and ff in the whole CI run of commit 6770d17 (/tmp/ci13), so lock_transistors_tt and lock_transistors are met.
