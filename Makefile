@@ -3,7 +3,7 @@
 SIGNOFF ?= signoff
 CONFIG  := signoff/flebo.toml
 
-.PHONY: all test loop-tt loop-full dco-tt dco-limit noise-tt flow signoff clean
+.PHONY: all test loop-tt loop-full dco-tt dco-limit noise-tt crossings crossings-dco flow signoff clean
 
 all: measure model cosim-check
 
@@ -42,6 +42,17 @@ dco-limit: measure
 
 noise-tt: measure
 	$(SIGNOFF) sim $(CONFIG) noise --corner tt
+
+# CORNER CROSSINGS
+# Each block's shortest bench once at the crossings of the corner ranges, outside CI, written to doc/crossings.md.
+# CROSSINGS_JOBS (default 2) sets the runs at once and the cores they are pinned to; on two cores the block benches
+# take about 80 minutes. The dco bench runs at the fast-hot and slow-cold crossings under its own target, about
+# 15 minutes a run.
+crossings:
+	benches/crossings.sh blocks
+
+crossings-dco: measure
+	benches/crossings.sh dco
 
 # LOGIC THROUGH THE OPENROAD FLOW
 # Synthesis to GDS in build/flow; prints the slack and routing figures.
