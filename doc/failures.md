@@ -180,3 +180,9 @@ Runs are model runs at N = 16, either with the parameter set of the model's test
 - **The ramp run missed a lock drop soon after the loop closed.** The watch keeps a flag entry only when a flag changes, and the count of drops skipped the entries from before closing, so it started from unlocked. A first drop after closing was then never counted. With the DCO noise of tt_params.txt, three of the eight ramps showed no drop while the edge error reached 4 to 7.7 ns in a relock (run /tmp/handover/final). The count now follows the flags from the start of the run and counts only the falls after closing, and the same runs show those drops (run /tmp/handover/final-count).
 - **Bandwidth and margin missed on the largest fine step of the mismatch run.** The model bench at tt placed the step of +8.79 LSB (code 832, seed 8 of the header mismatch at band 15) under the loop, and read crossovers of 12.35, 11.44 and 9.27 MHz with 23.1, 22.9 and 21.8 degrees at N = 10, 13 and 16 (run /tmp/model12/tt). The DSM dithers across the step, so the integral path has 8.8 times its gain there. Not fixed: the fine steps must stay near 2 LSB (see the attempts note of bandwidth).
 - **The model bench stopped at ff in its header mismatch run.** The deck's operating points, solved with KLU at a relative tolerance of 1e-6, failed at ff and -40 C for eight of the nine draws, with the matrix singular at the internal nodes of the balancing devices, and ngspice ended with an empty netlist (CI run of commit 0a32af6, and run /tmp/s13/model-ff). No tighter tolerance converged. The sparse solver at the default tolerance solved all nine draws at ff (run /tmp/s13/hm), and at tt it reads every cell within 0.2 pA of the run at 1e-6.
+
+## Corner crossings
+
+- **No operating point at the slow, cold crossing.** At ss, -40 C and 0.665 V the ring bench's top code and the dco bench's upper band sweep found no operating point, with the matrix singular at internal nodes of the header's balancing devices during gmin stepping (doc/crossings.md). A copy of the ring deck with a 1 Gohm shunt on every node converged and read 4.28 GHz at the top code. Not mended yet.
+- **The dco_dac bench stopped at ff.** Its fine-step transient stopped at 5.0156 ns, just after the code step, with a time step too small at the enable line's kit inverter (doc/crossings.md). No row reads this bench. Not mended yet.
+- **The lowest code lies above 2.5 GHz at the fast, hot crossing.** At ff, 125 C and 0.665 V the dco bench reads 2.782 GHz on band 0 at fine 0 (doc/crossings.md), and the model's temperature ramp at ff runs off the bottom of the range at N = 10 (row handover_ramps). The base cell must come down without taking the top code under 4.0 GHz at ss. Not mended yet.
