@@ -53,7 +53,7 @@ Replayed on the saved outputs of the whole CI run of commit b4556d1 (/tmp/ci4, t
 | excursion_error_pct | 0.40 | 0.49 |
 | overshoot_error_pct | 3.82 | 3.57 |
 
-The whole bench at tt, run on this tree (/tmp/agree/loop-tt, 51 minutes of wall time on a loaded machine), printed exactly the tt column. Neither CI run has a settling run at ff, because the ff pre-roll stopped first (see Design failures, Closed loop). The whole form (`make loop-full`) does not run the comparison.
+The whole bench at tt, run on that tree (/tmp/agree/loop-tt, 51 minutes of wall time on a loaded machine), printed exactly the tt column. The bench has since dropped overshoot_error_pct, because a step that settles without overshoot leaves it undefined (wire-load study at tt, run /tmp/s13/wires-tt). Neither CI run has a settling run at ff, because the ff pre-roll stopped first (see Design failures, Closed loop). The whole form (`make loop-full`) does not run the comparison.
 
 The settling time moves by whole reference cycles, and the flip point moves it most. With the model bench's flip points of the detector block (-0.024 ps at tt, -1.65 ps at ss) the model read 104 and 88 ns, and with a flip point of 0 at ss it read 120 ns (model runs on the tt and ss replay folders). Code delays from 10 to 60 ps, a divider delay of 0 and a latency of 100 ps left the settling time where it was and moved the overshoot by less than 0.01 ps.
 
@@ -70,7 +70,7 @@ The printed kp and ki are those of the ten transistor cycles, which take the gai
 | settle_excursion_ps, settle_overshoot_ps | the settling run's largest error of either sign, and against the step's sign |
 | model_settle_ns, model_excursion_ps, model_overshoot_ps, model_limit_cycle_ps | the same from the model's repeat of the settling run |
 | detector_flip_ps, detector_latency_ps | the detector as fitted to the settling run |
-| settle_error_pct, excursion_error_pct, overshoot_error_pct | model against the settling run, in percent of the settling run |
+| settle_error_pct, excursion_error_pct | model against the settling run, in percent of the settling run; the overshoot of both runs is printed as settle_overshoot_ps and model_overshoot_ps, with no error, since a step that settles without overshoot reads 0 in each |
 | preset_ppm | the open-loop frequency over the 12 ns before the first reference edge |
 | check_ratio_min, check_ratio_max, check_first_error_ps, check_last_error_ps | the ten transistor cycles of the two-run form |
 | swept_fine, swept_ppm, fine_fit | the fine sweep's code, its pre-roll reading against 4.0 GHz, and the code that meets the target (two-run form) |
