@@ -141,6 +141,8 @@ Each entry gives what failed, its cause and the fix. Runs are schematic simulati
 - **ss pre-roll's operating point with the scaled bias reference and 60 pF.** The loop bench's first pre-roll at ss (band 21, fine 705) failed its transient operating point with a time step too small after source stepping failed (run /tmp/loop60/ss, and again in the CI run of 09201f9). The deck held the output buffer's coupled node x at the restorer's trip point, so clk_loc sat at mid-rail at the operating point and every TSPC node of the dividers and the tap behind it was undecided; the gmin steps reported singular matrices in the tap and the detector. A 200 ps copy of that pre-roll failed the same way, and two copies with x started at 0 and at 0.2 V found their operating point in 10 s (/tmp/s12/op_a to op_c). x now starts at 0, so clk_loc is low at the operating point. Rf brings x back to the trip point with its 1.9 ns time constant, long before the pre-roll's 40 ns window.
 - **The DCO sweep failed its agreement check at ff on the buffer's edges.** In the CI run of 09201f9 the step deck's first code (16:512) read 4.32881 and then 4.33026 GHz, 334 ppm apart against the sweep's 300 ppm (rerun /tmp/s12/dco-ff). Read in 2.5 ns windows, the spine's periods scattered by about 0.5 ps at random, 500 ppm over a window, while stage 0 of the ring read every period within 0.03 ps and the same windows within 15 ppm. The spine's 15 ps edges, sampled at a 5 ps step limit, place each crossing that far off; the ring itself does not drift. The sweep now reads each code on ph0 at half of its mean vddr, and the dco bench reads its coarse step the same way. The two readings of that code then agreed within 11 ppm (run /tmp/s12/dco-ff2).
 
+- **The loop bench stopped at wire = 2.** In the wire-load study at tt (run /tmp/s13/wires-tt) the loop locked, but both the settling run and the model settled without overshoot, and the comparison of overshoots, which no row reads, stopped the bench on a zero figure. The bench now compares only settling time and excursion, the two rows, and prints both overshoots.
+
 ## Divider bench
 
 - **Chain deck stopped at ff, -40 C.** Started from uic, the transient stopped at 5 ps with a time step too small on a clock node and singular-matrix warnings from the detector's trim capacitors (Nca and Ncb, whose drain, source and bulk share one node). From an operating point with a 1 Gohm shunt on every node it stopped at 25 ps on a clock driver's gate, fed through 200 ohm with no wire load. With 1 kohm and a wire load there it ran to the first reference edge and stopped at that edge with a 4 ps step limit, and with 2 ps it ran on. The chain deck now starts from the operating point with restart asserted, feeds each clock driver through 1 kohm with a wire load on its gate, and keeps a 2 ps limit.
@@ -186,4 +188,3 @@ Runs are model runs at N = 16, either with the parameter set of the model's test
 - **No operating point at the slow, cold crossing.** At ss, -40 C and 0.665 V the ring bench's top code and the dco bench's upper band sweep found no operating point, with the matrix singular at internal nodes of the header's balancing devices during gmin stepping (doc/crossings.md). A copy of the ring deck with a 1 Gohm shunt on every node converged and read 4.28 GHz at the top code. Not mended yet.
 - **The dco_dac bench stopped at ff.** Its fine-step transient stopped at 5.0156 ns, just after the code step, with a time step too small at the enable line's kit inverter (doc/crossings.md). No row reads this bench. Not mended yet.
 - **The lowest code lies above 2.5 GHz at the fast, hot crossing.** At ff, 125 C and 0.665 V the dco bench reads 2.782 GHz on band 0 at fine 0 (doc/crossings.md), and the model's temperature ramp at ff runs off the bottom of the range at N = 10 (row handover_ramps). The base cell must come down without taking the top code under 4.0 GHz at ss. Not mended yet.
-- **The loop bench stopped at wire = 2.** In the wire-load study at tt (run /tmp/s13/wires-tt) the loop locked, but both the settling run and the model settled without overshoot, and the comparison of overshoots, which no row reads, stopped the bench on a zero figure. The bench now compares only settling time and excursion, the two rows, and prints both overshoots.
