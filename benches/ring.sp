@@ -284,7 +284,9 @@ Xdco vdd_dco 0 en ct0 ct1 ct2 ct3 ct4 ct5 ct6 ct7 ct8 ct9 ct10 ct11 ct12 ct13 ct
 .ic v(ph0)=0 v(ph1)={vr0} v(ph2)=0 v(ph3)={vr0} v(xdco.vddr)={vr0}
 
 .csparam vsup={vdd}
-.option method=trap
+* At ss and -40 C the top code finds no operating point without a 1 Gohm shunt on every node, whose 1 nA a volt
+* is far below any current of the ring.
+.option method=trap rshunt=1e9
 
 .control
 

@@ -185,6 +185,6 @@ Runs are model runs at N = 16, either with the parameter set of the model's test
 
 ## Corner crossings
 
-- **No operating point at the slow, cold crossing.** At ss, -40 C and 0.665 V the ring bench's top code and the dco bench's upper band sweep found no operating point, with the matrix singular at internal nodes of the header's balancing devices during gmin stepping (doc/crossings.md). A copy of the ring deck with a 1 Gohm shunt on every node converged and read 4.28 GHz at the top code. Not mended yet.
+- **No operating point at the slow, cold crossing.** At ss, -40 C and 0.665 V the ring bench's top code and the dco bench's upper band sweep found no operating point, with the matrix singular at internal nodes of the header's balancing devices during gmin stepping (doc/crossings.md). The ring bench now puts a 1 Gohm shunt on every node, and at the slow, cold crossing it read 4.276 GHz at the top code (run /tmp/s13/ring-slowcold), while at tt it read 5.3135 GHz against 5.314 GHz without the shunt (run /tmp/s13/ring-tt). doc/crossings.md still shows the run before the fix.
 - **The dco_dac bench stopped at ff.** Its fine-step transient stopped at 5.0156 ns, just after the code step, with a time step too small at the enable line's kit inverter (doc/crossings.md). No row reads this bench. Not mended yet.
 - **The lowest code lies above 2.5 GHz at the fast, hot crossing.** At ff, 125 C and 0.665 V the dco bench reads 2.782 GHz on band 0 at fine 0 (doc/crossings.md), and the model's temperature ramp at ff runs off the bottom of the range at N = 10 (row handover_ramps). The base cell must come down without taking the top code under 4.0 GHz at ss. Not mended yet.
