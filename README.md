@@ -16,38 +16,38 @@ Every analog block is a hand-written ngspice subcircuit in `circuits/`, and the 
 
 ## Results
 
-Every figure is a schematic simulation in ngspice (no block is drawn on ASAP7), except where a row says it comes from the loop model or the flow. The figures below come from the whole CI run of commit 6770d17 on a clean clone (folder /tmp/ci13), which ended in SIGNOFF OPEN after 5164 s of rows and 166 s of planted faults on 8 cores. "bench X" is `signoff sim signoff/flebo.toml X --corner C`. Rows marked open are on the open list with their reasons.
+Every figure is a schematic simulation in ngspice (no block is drawn on ASAP7), except where a row says it comes from the loop model or the flow. The figures below come from the whole CI run of commit 6770d17 on a clean clone (folder /tmp/ci13), which ended in SIGNOFF OPEN after 5164 s of rows and 166 s of planted faults on 8 cores. "bench X" is `signoff sim signoff/flebo.toml X --corner C`. Rows marked open are on the open list with their reasons. The column "tt, wire = 2" comes from the wire-load study at tt with every stated wire load doubled (*Doubled wire loads*, runs /tmp/s13/wires-tt, schematic and model). The study has not been run at ss and ff yet, and the logic and flow benches, which no wire load reaches, are not rerun.
 
-| Row | Limit | tt | ss | ff | Bench |
-|---|---|---|---|---|---|
-| range_low (lowest code) | at most 2.5 GHz | 1.984 GHz | 2.009 GHz | 1.939 GHz | dco |
-| range_high (highest code) | at least 4.0 GHz | 5.326 GHz | 4.441 GHz | 5.848 GHz | dco |
-| band_overlap (worst adjacent pair) | at least 25 % | 47.47 % | 48.93 % | 46.9 % | dco |
-| dco_coarse_settle (one unit, to 0.1 %) | at most 8 ns | 2.0 ns | 2.5 ns | 1.5 ns | dco |
-| dco_fine_settle (63 LSB, to one LSB) | at most 4 ns | 3.21 ns | 4.117 ns, open | 2.48 ns | dco |
-| dco_device_voltage | at most 1 V | 0.618 V | 0.615 V | 0.584 V | dco |
-| dco_boost_low, dco_boost_high (beyond vss and vddr) | at most 0.15 V | 0.122, 0.122 V | 0.124, 0.102 V | 0.109, 0.125 V | dco |
-| dco_mismatch_overlap (8 seeds, 15 mV) | at least 25 % | 38.38 % | | | dco_mismatch |
-| dco_mismatch_monotonic | 1 | 0, open (fine code) | | | dco_mismatch |
-| half_period (across a band handover) | at least 40 % | 49.78 % | 49.19 % | 49.51 % | crossing |
-| divider_ratio (errors over N = 10 to 16 at 4.4 GHz) | 0 | 0 | 0 | 0 | divider |
-| ring_fom (estimate from device noise) | at most -146 dB | -148.85 dB | | | noise |
-| lock_time (model) | at most 3 us | 2.69 us | 2.69 us | 2.81 us | model |
-| bandwidth at N = 10, 13, 16, nominal table (model) | 2.5 to 5 MHz | 3.07, 2.95, 3.02 | 3.12, 3.33, 3.46 | 3.99, 4.12, 3.98 | model |
-| bandwidth on the largest fine step of the mismatch run (model) | 2.5 to 5 MHz | 12.31, 11.30, 9.46, open | 11.52, 10.01, 7.42, open | 6.90, 6.44, 5.97, open | model |
-| phase_margin at N = 10, 13, 16, nominal table (model) | at least 50 degrees | 65.8, 64.4, 66.5 | 63.7, 61.8, 62.4 | 58.0, 58.5, 58.6 | model |
-| phase_margin on the largest fine step (model) | at least 50 degrees | 24.9, 23.1, 24.4, open | 25.1, 37.3, 46.5, open | 9.5, 14.2, 18.6, open | model |
-| jitter (model, estimate from device noise) | at most 5 ps | 2.35 ps | 0.84 ps | 2.78 ps | model |
-| reference_spur (model, worst untrimmed detector offset) | at most -35 dBc | -91.7 dBc | -98.9 dBc | -88.0 dBc | model |
-| handover_ramps (model) | 0 | 0 | 0 | 385, open | model |
-| lock_transistors_tt, lock_transistors | 1 | 1 | 1 | 1 | loop |
-| power at 4.0 GHz (ten transistor cycles) | at most 12 mW | 9.84 mW | 10.10 mW | 10.19 mW | loop |
-| agreement_settling (model against the settling run) | at most 20 % | 0 % | 26.32 %, open | 3.12 % | loop |
-| agreement_excursion | at most 20 % | 0.39 % | 0.52 % | 0.31 % | loop |
-| logic_reset (Icarus) | 0 | 0 | | | logic |
-| logic_bench (model, typical parameters) | 0 failures | 26 of 1171, open | | | logic |
-| reference_loss_flag, reference_loss_hold (model) | at most 4 periods, 2 % | 3.60, 0.036 % | | | logic |
-| flow_setup, flow_hold, flow_routing (flow on the RTL) | no negative slack, no violation | 188 ps, 21.9 ps, 0 | | | flow |
+| Row | Limit | tt | ss | ff | tt, wire = 2 | Bench |
+|---|---|---|---|---|---|---|
+| range_low (lowest code) | at most 2.5 GHz | 1.984 GHz | 2.009 GHz | 1.939 GHz | 1.981 GHz | dco |
+| range_high (highest code) | at least 4.0 GHz | 5.326 GHz | 4.441 GHz | 5.848 GHz | 5.319 GHz | dco |
+| band_overlap (worst adjacent pair) | at least 25 % | 47.47 % | 48.93 % | 46.9 % | 47.92 % | dco |
+| dco_coarse_settle (one unit, to 0.1 %) | at most 8 ns | 2.0 ns | 2.5 ns | 1.5 ns | 2.0 ns | dco |
+| dco_fine_settle (63 LSB, to one LSB) | at most 4 ns | 3.21 ns | 4.117 ns, open | 2.48 ns | 3.04 ns | dco |
+| dco_device_voltage | at most 1 V | 0.618 V | 0.615 V | 0.584 V | 0.618 V | dco |
+| dco_boost_low, dco_boost_high (beyond vss and vddr) | at most 0.15 V | 0.122, 0.122 V | 0.124, 0.102 V | 0.109, 0.125 V | 0.122, 0.122 V | dco |
+| dco_mismatch_overlap (8 seeds, 15 mV) | at least 25 % | 38.38 % |  |  | 38.38 % | dco_mismatch |
+| dco_mismatch_monotonic | 1 | 0, open (fine code) |  |  | 0, open | dco_mismatch |
+| half_period (across a band handover) | at least 40 % | 49.78 % | 49.19 % | 49.51 % | 49.79 % | crossing |
+| divider_ratio (errors over N = 10 to 16 at 4.4 GHz) | 0 | 0 | 0 | 0 | 0 | divider |
+| ring_fom (estimate from device noise) | at most -146 dB | -148.85 dB |  |  | -148.83 dB | noise |
+| lock_time (model) | at most 3 us | 2.69 us | 2.69 us | 2.81 us | 2.75 us | model |
+| bandwidth at N = 10, 13, 16, nominal table (model) | 2.5 to 5 MHz | 3.07, 2.95, 3.02 | 3.12, 3.33, 3.46 | 3.99, 4.12, 3.98 | 3.17, 3.05, 2.95 | model |
+| bandwidth on the largest fine step of the mismatch run (model) | 2.5 to 5 MHz | 12.31, 11.30, 9.46, open | 11.52, 10.01, 7.42, open | 6.90, 6.44, 5.97, open | 12.15, 11.32, 9.35, open | model |
+| phase_margin at N = 10, 13, 16, nominal table (model) | at least 50 degrees | 65.8, 64.4, 66.5 | 63.7, 61.8, 62.4 | 58.0, 58.5, 58.6 | 67.9, 69.9, 65.3 | model |
+| phase_margin on the largest fine step (model) | at least 50 degrees | 24.9, 23.1, 24.4, open | 25.1, 37.3, 46.5, open | 9.5, 14.2, 18.6, open | 20.3, 22.7, 25.5, open | model |
+| jitter (model, estimate from device noise) | at most 5 ps | 2.35 ps | 0.84 ps | 2.78 ps | 2.36 ps | model |
+| reference_spur (model, worst untrimmed detector offset) | at most -35 dBc | -91.7 dBc | -98.9 dBc | -88.0 dBc | -94.0 dBc | model |
+| handover_ramps (model) | 0 | 0 | 0 | 385, open | 0 | model |
+| lock_transistors_tt, lock_transistors | 1 | 1 | 1 | 1 | 1 | loop |
+| power at 4.0 GHz (ten transistor cycles) | at most 12 mW | 9.84 mW | 10.10 mW | 10.19 mW | 9.89 mW | loop |
+| agreement_settling (model against the settling run) | at most 20 % | 0 % | 26.32 %, open | 3.12 % | 5.56 % | loop |
+| agreement_excursion | at most 20 % | 0.39 % | 0.52 % | 0.31 % | 0.66 % | loop |
+| logic_reset (Icarus) | 0 | 0 |  |  | not rerun | logic |
+| logic_bench (model, typical parameters) | 0 failures | 26 of 1171, open |  |  | not rerun | logic |
+| reference_loss_flag, reference_loss_hold (model) | at most 4 periods, 2 % | 3.60, 0.036 % |  |  | not rerun | logic |
+| flow_setup, flow_hold, flow_routing (flow on the RTL) | no negative slack, no violation | 188 ps, 21.9 ps, 0 |  |  | not rerun | flow |
 
 The bandwidth and margin rows hold on the nominal table and on the smallest fine step at every corner. They miss on the largest step of the header's mismatch run, where the integral path has that many times its gain. handover_ramps misses at ff because the ramp to 125 C runs the DCO off the bottom of its range at N = 10 (see the open item range_low_fast_hot).
 
