@@ -120,16 +120,7 @@ figures() {
 # LIMITS
 # Rows of the configuration and the limits file: figure, row, min, max, corners.
 limits() {
-  awk '
-    function flush() { if (figure != "") print figure "\t" row "\t" low "\t" high "\t" corners; figure = "" }
-    /^\[\[/ { flush(); inspec = ($0 ~ /^\[\[spec\]\]/); row = low = high = corners = ""; next }
-    !inspec { next }
-    /^name *=/ { row = $0; gsub(/^name *= *"|"$/, "", row) }
-    /^figure *=/ { figure = $0; gsub(/^figure *= *"|"$/, "", figure) }
-    /^min *=/ { low = $0; sub(/^min *= */, "", low) }
-    /^max *=/ { high = $0; sub(/^max *= */, "", high) }
-    /^corners *=/ { corners = $0; sub(/^corners *= */, "", corners); gsub(/[][" ]/, "", corners) }
-    END { flush() }' signoff/flebo.toml signoff/flebo.limits.toml
+  python3 benches/wires.py rows "$config"
 }
 
 # RUN RECORDS

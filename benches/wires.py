@@ -336,6 +336,12 @@ def table(study, base, out, doc, commit):
 
 
 def main(argv):
+    if len(argv) == 2 and argv[0] == "rows":
+        # figure, row, min, max and the row's own corners, a tab between, for benches/crossings.sh
+        for spec in load(argv[1]).get("spec", []):
+            print("\t".join([spec["figure"], spec["name"], str(spec.get("min", "")), str(spec.get("max", "")),
+                             ",".join(spec.get("corners", []))]))
+        return 0
     if len(argv) >= 4 and argv[0] == "plan":
         study = Study(*argv[1:4])
         for bench, corner in study.runs():
@@ -344,7 +350,7 @@ def main(argv):
     if len(argv) == 8 and argv[0] == "table":
         study = Study(*argv[1:4])
         return table(study, Path(argv[4]), Path(argv[5]), Path(argv[6]), argv[7])
-    sys.exit("usage: wires.py plan CONFIG BENCHES CORNERS | table CONFIG BENCHES CORNERS BASE OUT DOC COMMIT")
+    sys.exit("usage: wires.py rows CONFIG | plan CONFIG BENCHES CORNERS | table CONFIG BENCHES CORNERS BASE OUT DOC COMMIT")
 
 
 if __name__ == "__main__":
