@@ -55,7 +55,7 @@ The bandwidth and margin rows hold on the nominal table and on the smallest fine
 
 The loop bench (*Loop bench*) runs the specification's two-run form at every corner, because the whole deck takes about two hours of CPU a corner: ten reference cycles on the whole transistor deck, started near lock with the feedback 5 ps late, and a settling run of 100 cycles from a 20 ps step with a behavioural oscillator and dividers fitted to the corner. It reads its preset from the loop deck itself, with pre-rolls of the whole deck, and starts the ten cycles beside the pre-roll of each new code. At ff both runs use a 3 ps step limit, where 5 ps stopped ngspice on the dividers' edges. The noiseless loop model repeats the settling run with the same preset, gains, stand-in fit and logic build, and the bench prints the agreement of settling time and peak excursion. `make loop-full CORNER=tt` runs the whole deck instead.
 
-In the CI run of 6770d17 the loop locked at every corner. Over the ten transistor cycles the feedback error went from 5.46 to 1.26 ps at tt, from 4.66 to 0.07 ps at ss and from 5.59 to 2.00 ps at ff, with 16 output periods in every feedback period. The settling runs held their largest errors to 1.58, 4.59 and 1.90 ps. The whole transistor deck took 12908 s of CPU for 1 us of loop time at tt (transistor_cpu_s_per_us), and the model's repeat of the settling run took 0.0056 s, a ratio of about 2.3e6; the bench prints both and their ratio. *Lock on transistors at tt* and *Lock on transistors* in doc/attempts keep every run, and *Design failures* the causes.
+In the CI run of 6770d17 the loop locked at every corner. Over the ten transistor cycles the feedback error went from 5.46 to 1.26 ps at tt, from 4.66 to 0.07 ps at ss and from 5.59 to 2.00 ps at ff, with 16 output periods in every feedback period. The settling runs held their largest errors to 1.58, 4.59 and 1.90 ps. At tt the bench printed locked = 1, settle_max_error_ps = 1.579 and cpu_s = 3369 (schematic, CI run /tmp/ci13). The last loop bench run at tt is that of the wire-load study with every wire load doubled (run /tmp/s13/wires-tt/loop-tt, schematic, commit b569202): locked = 1, settle_max_error_ps = 4.062 and cpu_s = 2351. The whole transistor deck took 12908 s of CPU for 1 us of loop time at tt (transistor_cpu_s_per_us), and the model's repeat of the settling run took 0.0056 s, a ratio of about 2.3e6; the bench prints both and their ratio. *Lock on transistors at tt* and *Lock on transistors* in doc/attempts keep every run, and *Design failures* the causes.
 
 Every open row is listed with its reason in `signoff/pending`, and the attempts on each are in doc/attempts.
 
