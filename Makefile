@@ -3,11 +3,11 @@
 SIGNOFF ?= signoff
 CONFIG  := signoff/flebo.toml
 
-.PHONY: all test check-wires loop-tt loop-full dco-tt dco-limit noise-tt flow wires signoff clean crossings crossings-dco
+.PHONY: all test check-wires check-junctions loop-tt loop-full dco-tt dco-limit noise-tt flow wires signoff clean crossings crossings-dco
 
 all: measure model cosim-check
 
-test: rtl-lint rtl-test measure-test model-test check-wires
+test: rtl-lint rtl-test measure-test model-test check-wires check-junctions
 
 include src/measure/measure.mk
 include tests/rtl/rtl.mk
@@ -16,6 +16,13 @@ include model/model.mk
 # WIRE LOADS
 check-wires:
 	python3 tests/wire_loads.py circuits/*.sp
+
+# JUNCTIONS
+# Every device carries its junctions (see Junctions in doc/). The bare case must fail.
+check-junctions:
+	python3 tests/junctions.py tests/cases/junctions/good_device.sp
+	! python3 tests/junctions.py tests/cases/junctions/bare_device.sp > /dev/null
+	python3 tests/junctions.py circuits/*.sp
 
 # COSIM
 # The loop bench builds its own d_cosim library with the corner's preset codes;
