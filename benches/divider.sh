@@ -212,12 +212,18 @@ END
   echo ".end"
 } > tap.sp
 
-jobs=()
-for n in "${ratios[@]}"; do spice "chain_$n.sp" & jobs+=($!); done
-spice tap.sp & jobs+=($!)
-status=0
-for job in "${jobs[@]}"; do wait "$job" || status=1; done
-[ "$status" -eq 0 ] || exit 1
+# RUNS
+# The eight decks go side by side, at most DIVIDER_JOBS at once (all eight unless set), the longest first. A deck
+# that fails leaves a mark, since a status reaped by wait -n is not kept.
+slots=${DIVIDER_JOBS:-8}
+[[ $slots =~ ^[1-9][0-9]*$ ]] || { echo "DIVIDER_JOBS must be a positive count" >&2; exit 1; }
+rm -f ./*.failed
+for deck in tap "${ratios[@]/#/chain_}"; do
+  while [ "$(jobs -rp | wc -l)" -ge "$slots" ]; do wait -n || true; done
+  { (spice "$deck.sp") || touch "$deck.failed"; } &
+done
+wait
+if compgen -G '*.failed' > /dev/null; then exit 1; fi
 for n in "${ratios[@]}"; do cat "chain_$n.log"; done > chain.log
 for n in "${ratios[@]}"; do cat "chain_$n.cpu"; done | awk '{ u += $1; s += $2 } END { printf "%.3f %.3f\n", u, s }' > chain.cpu
 

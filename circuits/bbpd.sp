@@ -1,18 +1,18 @@
-.subckt bbpd vdd vss ref fb fbb up
+.subckt bbpd vdd vss ref fb fbb up fin_area=221e-18 fin_edge=68n
 
 * REFERENCE BUFFER
-Nrp clkb ref vdd vdd pmos_slvt l=20n nfin=4 ; 4 fins: 11 fins of clock gates with a 7 ps edge
-Nrn clkb ref vss vss nmos_slvt l=20n nfin=4 ; 4 fins: as above
+Nrp clkb ref vdd vdd pmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge} pdej={4*fin_edge} ; 4 fins: 11 fins of clock gates with a 7 ps edge
+Nrn clkb ref vss vss nmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge} pdej={4*fin_edge} ; 4 fins: as above
 
 * DATA BUFFERS
 * The trim load on ina and inb delays the data by the clock buffer plus the sense amplifier's
 * aperture (about 6 ps), so the decision flips at the pins' 50 % crossings. It is ideal capacitance
 * only. A gate-capacitor half (PMOS with drain, source and bulk on vdd) tracked the corners better,
 * but it stopped the loop deck with a time step too small at a reference edge.
-Nap ina fb vdd vdd pmos_slvt l=20n nfin=1 ; 1 fin: smallest, the trim sets the delay
-Nan ina fb vss vss nmos_slvt l=20n nfin=1 ; 1 fin: as above
-Nbp inb fbb vdd vdd pmos_slvt l=20n nfin=1 ; 1 fin: mirror of the fb side
-Nbn inb fbb vss vss nmos_slvt l=20n nfin=1 ; 1 fin: mirror of the fb side
+Nap ina fb vdd vdd pmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} ; 1 fin: smallest, the trim sets the delay
+Nan ina fb vss vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} ; 1 fin: as above
+Nbp inb fbb vdd vdd pmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} ; 1 fin: mirror of the fb side
+Nbn inb fbb vss vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} ; 1 fin: mirror of the fb side
 Ct_a ina vss {0.85f*cscale} ; flip point within -0.59 to +0.41 ps at tt
 Ct_b inb vss {0.85f*cscale} ; mirror of Ct_a
 
@@ -21,42 +21,42 @@ Ct_b inb vss {0.85f*cscale} ; mirror of Ct_a
 * and near balance both outputs can stall at mid-rail until the input changes again. The link was
 * an always-on PMOS, but at balance it sat at zero drain-source voltage, where the loop deck
 * stopped with a time step too small on reference edges in lock.
-Nt tail clkb vdd vdd pmos_slvt l=20n nfin=3 ; 3 fins: decision in about 25 ps
-Nia pa ina tail vdd pmos_slvt l=20n nfin=2 ; 2 fins: input pair, light load on the data buffers
-Nib pb inb tail vdd pmos_slvt l=20n nfin=2 ; 2 fins: as above
+Nt tail clkb vdd vdd pmos_slvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_edge} pdej={3*fin_edge} ; 3 fins: decision in about 25 ps
+Nia pa ina tail vdd pmos_slvt l=20n nfin=2 asej={2*fin_area/2} adej={2*fin_area/2} psej={2*fin_edge/2} pdej={2*fin_edge/2} ; 2 fins: input pair, light load on the data buffers
+Nib pb inb tail vdd pmos_slvt l=20n nfin=2 asej={2*fin_area/2} adej={2*fin_area/2} psej={2*fin_edge/2} pdej={2*fin_edge/2} ; 2 fins: as above
 Rsh pa pb {20k*rscale} ; weak link, the 1-fin PMOS's resistance with its source near 0.3 V
-Nxpa oa ob pa vdd pmos_slvt l=20n nfin=2 ; 2 fins: latch, matched to the input pair
-Nxpb ob oa pb vdd pmos_slvt l=20n nfin=2 ; 2 fins: as above
-Nxna oa ob vss vss nmos_slvt l=20n nfin=2 ; 2 fins: latch pull-down
-Nxnb ob oa vss vss nmos_slvt l=20n nfin=2 ; 2 fins: as above
-Nroa oa clkb vss vss nmos_slvt l=20n nfin=1 ; 1 fin: reset has the whole low phase
-Nrob ob clkb vss vss nmos_slvt l=20n nfin=1 ; 1 fin: as above
-Nrpa pa clkb vss vss nmos_slvt l=20n nfin=1 ; 1 fin: as above
-Nrpb pb clkb vss vss nmos_slvt l=20n nfin=1 ; 1 fin: as above
+Nxpa oa ob pa vdd pmos_slvt l=20n nfin=2 asej={2*fin_area/2} adej={2*fin_area} psej={2*fin_edge/2} pdej={2*fin_edge} ; 2 fins: latch, matched to the input pair
+Nxpb ob oa pb vdd pmos_slvt l=20n nfin=2 asej={2*fin_area/2} adej={2*fin_area} psej={2*fin_edge/2} pdej={2*fin_edge} ; 2 fins: as above
+Nxna oa ob vss vss nmos_slvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area/2} psej={2*fin_edge} pdej={2*fin_edge/2} ; 2 fins: latch pull-down
+Nxnb ob oa vss vss nmos_slvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area/2} psej={2*fin_edge} pdej={2*fin_edge/2} ; 2 fins: as above
+Nroa oa clkb vss vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area/2} psej={1*fin_edge} pdej={1*fin_edge/2} ; 1 fin: reset has the whole low phase
+Nrob ob clkb vss vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area/2} psej={1*fin_edge} pdej={1*fin_edge/2} ; 1 fin: as above
+Nrpa pa clkb vss vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} ; 1 fin: as above
+Nrpb pb clkb vss vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} ; 1 fin: as above
 
 * SR LATCH
-Nsa1 sa1 oa vdd vdd pmos_slvt l=20n nfin=2 ; 2 fins: stacked pull-up of the NOR
-Nsa2 qa qb sa1 vdd pmos_slvt l=20n nfin=2 ; 2 fins: as above
-Nsa3 qa oa vss vss nmos_slvt l=20n nfin=1 ; 1 fin: set input
-Nsa4 qa qb vss vss nmos_slvt l=20n nfin=1 ; 1 fin: feedback
-Nsb1 sb1 ob vdd vdd pmos_slvt l=20n nfin=2 ; 2 fins: mirror of the qa side
-Nsb2 qb qa sb1 vdd pmos_slvt l=20n nfin=2 ; 2 fins: mirror of the qa side
-Nsb3 qb ob vss vss nmos_slvt l=20n nfin=1 ; 1 fin: mirror of the qa side
-Nsb4 qb qa vss vss nmos_slvt l=20n nfin=1 ; 1 fin: mirror of the qa side
+Nsa1 sa1 oa vdd vdd pmos_slvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area/2} psej={2*fin_edge} pdej={2*fin_edge/2} ; 2 fins: stacked pull-up of the NOR
+Nsa2 qa qb sa1 vdd pmos_slvt l=20n nfin=2 asej={2*fin_area/2} adej={2*fin_area} psej={2*fin_edge/2} pdej={2*fin_edge} ; 2 fins: as above
+Nsa3 qa oa vss vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area/2} psej={1*fin_edge} pdej={1*fin_edge/2} ; 1 fin: set input
+Nsa4 qa qb vss vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area/2} psej={1*fin_edge} pdej={1*fin_edge/2} ; 1 fin: feedback
+Nsb1 sb1 ob vdd vdd pmos_slvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area/2} psej={2*fin_edge} pdej={2*fin_edge/2} ; 2 fins: mirror of the qa side
+Nsb2 qb qa sb1 vdd pmos_slvt l=20n nfin=2 asej={2*fin_area/2} adej={2*fin_area} psej={2*fin_edge/2} pdej={2*fin_edge} ; 2 fins: mirror of the qa side
+Nsb3 qb ob vss vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area/2} psej={1*fin_edge} pdej={1*fin_edge/2} ; 1 fin: mirror of the qa side
+Nsb4 qb qa vss vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area/2} psej={1*fin_edge} pdej={1*fin_edge/2} ; 1 fin: mirror of the qa side
 
 * RETIMING FLOP
 * TSPC on the rising edge of clkb, so up changes on the falling reference edge.
-Nf1 f1 qa vdd vdd pmos_lvt l=20n nfin=1 ; 1 fin LVT: dynamic nodes hold for 2 ns
-Nf2 x clkb f1 vdd pmos_lvt l=20n nfin=1 ; 1 fin LVT: as above
-Nf3 x qa vss vss nmos_lvt l=20n nfin=1 ; 1 fin LVT: as above
-Nf4 y clkb vdd vdd pmos_lvt l=20n nfin=1 ; 1 fin LVT: as above
-Nf5 y x f2 vss nmos_lvt l=20n nfin=1 ; 1 fin LVT: as above
-Nf6 f2 clkb vss vss nmos_lvt l=20n nfin=1 ; 1 fin LVT: as above
-Nf7 z y vdd vdd pmos_lvt l=20n nfin=1 ; 1 fin LVT: as above
-Nf8 z clkb f3 vss nmos_lvt l=20n nfin=1 ; 1 fin LVT: as above
-Nf9 f3 y vss vss nmos_lvt l=20n nfin=1 ; 1 fin LVT: as above
-Nop up z vdd vdd pmos_slvt l=20n nfin=2 ; 2 fins: 1 fF wire and one logic input
-Non up z vss vss nmos_slvt l=20n nfin=2 ; 2 fins: as above
+Nf1 f1 qa vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area/2} psej={1*fin_edge} pdej={1*fin_edge/2} ; 1 fin LVT: dynamic nodes hold for 2 ns
+Nf2 x clkb f1 vdd pmos_lvt l=20n nfin=1 asej={1*fin_area/2} adej={1*fin_area} psej={1*fin_edge/2} pdej={1*fin_edge} ; 1 fin LVT: as above
+Nf3 x qa vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} ; 1 fin LVT: as above
+Nf4 y clkb vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} ; 1 fin LVT: as above
+Nf5 y x f2 vss nmos_lvt l=20n nfin=1 asej={1*fin_area/2} adej={1*fin_area} psej={1*fin_edge/2} pdej={1*fin_edge} ; 1 fin LVT: as above
+Nf6 f2 clkb vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area/2} psej={1*fin_edge} pdej={1*fin_edge/2} ; 1 fin LVT: as above
+Nf7 z y vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} ; 1 fin LVT: as above
+Nf8 z clkb f3 vss nmos_lvt l=20n nfin=1 asej={1*fin_area/2} adej={1*fin_area} psej={1*fin_edge/2} pdej={1*fin_edge} ; 1 fin LVT: as above
+Nf9 f3 y vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area/2} psej={1*fin_edge} pdej={1*fin_edge/2} ; 1 fin LVT: as above
+Nop up z vdd vdd pmos_slvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge} ; 2 fins: 1 fF wire and one logic input
+Non up z vss vss nmos_slvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge} ; 2 fins: as above
 
 * WIRE LOADS
 Cw_clkb clkb vss {0.15f*wire*cscale}
