@@ -1,8 +1,10 @@
 bbpd decisions around the reference edge, flip point and supply power
 
 * TIMING
+.param fin_area=221e-18 fin_edge=68n
 .param per=4n t0=1n edge=20p width=1n
 .param o0=100p ; cycle 0 leaves a late decision behind
+.param lead=0 ; q0 to fb delay, measured first
 .param o1=-5p o2=5p o3=-2p o4=2p o5=-1p o6=1p o7=-0.5p o8=0.5p o9=0
 
 * SUPPLIES
@@ -17,30 +19,31 @@ Rref refs ref {200*rscale}
 Cw_ref ref 0 {1f*wire*cscale}
 
 * FEEDBACK PAIR
-Vfb fbs 0 PWL(0 0
-+ {t0+0*per+o0} 0 {t0+0*per+o0+edge} {vdd} {t0+0*per+o0+width} {vdd} {t0+0*per+o0+width+edge} 0
-+ {t0+1*per+o1} 0 {t0+1*per+o1+edge} {vdd} {t0+1*per+o1+width} {vdd} {t0+1*per+o1+width+edge} 0
-+ {t0+2*per+o2} 0 {t0+2*per+o2+edge} {vdd} {t0+2*per+o2+width} {vdd} {t0+2*per+o2+width+edge} 0
-+ {t0+3*per+o3} 0 {t0+3*per+o3+edge} {vdd} {t0+3*per+o3+width} {vdd} {t0+3*per+o3+width+edge} 0
-+ {t0+4*per+o4} 0 {t0+4*per+o4+edge} {vdd} {t0+4*per+o4+width} {vdd} {t0+4*per+o4+width+edge} 0
-+ {t0+5*per+o5} 0 {t0+5*per+o5+edge} {vdd} {t0+5*per+o5+width} {vdd} {t0+5*per+o5+width+edge} 0
-+ {t0+6*per+o6} 0 {t0+6*per+o6+edge} {vdd} {t0+6*per+o6+width} {vdd} {t0+6*per+o6+width+edge} 0
-+ {t0+7*per+o7} 0 {t0+7*per+o7+edge} {vdd} {t0+7*per+o7+width} {vdd} {t0+7*per+o7+width+edge} 0
-+ {t0+8*per+o8} 0 {t0+8*per+o8+edge} {vdd} {t0+8*per+o8+width} {vdd} {t0+8*per+o8+width+edge} 0
-+ {t0+9*per+o9} 0 {t0+9*per+o9+edge} {vdd} {t0+9*per+o9+width} {vdd} {t0+9*per+o9+width+edge} 0)
-Vfbb fbbs 0 PWL(0 {vdd}
-+ {t0+0*per+o0} {vdd} {t0+0*per+o0+edge} 0 {t0+0*per+o0+width} 0 {t0+0*per+o0+width+edge} {vdd}
-+ {t0+1*per+o1} {vdd} {t0+1*per+o1+edge} 0 {t0+1*per+o1+width} 0 {t0+1*per+o1+width+edge} {vdd}
-+ {t0+2*per+o2} {vdd} {t0+2*per+o2+edge} 0 {t0+2*per+o2+width} 0 {t0+2*per+o2+width+edge} {vdd}
-+ {t0+3*per+o3} {vdd} {t0+3*per+o3+edge} 0 {t0+3*per+o3+width} 0 {t0+3*per+o3+width+edge} {vdd}
-+ {t0+4*per+o4} {vdd} {t0+4*per+o4+edge} 0 {t0+4*per+o4+width} 0 {t0+4*per+o4+width+edge} {vdd}
-+ {t0+5*per+o5} {vdd} {t0+5*per+o5+edge} 0 {t0+5*per+o5+width} 0 {t0+5*per+o5+width+edge} {vdd}
-+ {t0+6*per+o6} {vdd} {t0+6*per+o6+edge} 0 {t0+6*per+o6+width} 0 {t0+6*per+o6+width+edge} {vdd}
-+ {t0+7*per+o7} {vdd} {t0+7*per+o7+edge} 0 {t0+7*per+o7+width} 0 {t0+7*per+o7+width+edge} {vdd}
-+ {t0+8*per+o8} {vdd} {t0+8*per+o8+edge} 0 {t0+8*per+o8+width} 0 {t0+8*per+o8+width+edge} {vdd}
-+ {t0+9*per+o9} {vdd} {t0+9*per+o9+edge} 0 {t0+9*per+o9+width} 0 {t0+9*per+o9+width+edge} {vdd})
-Rfb fbs fb {200*rscale}
-Rfbb fbbs fbb {200*rscale}
+* The pair comes from a copy of the programmable counter's output stage, driven from its q0 node, so fbb lags fb
+* as it does in the divider. The skew is read on fb.
+Vq0 q0s 0 PWL(0 0
++ {t0+0*per+o0-lead} 0 {t0+0*per+o0-lead+edge} {vdd} {t0+0*per+o0-lead+width} {vdd} {t0+0*per+o0-lead+width+edge} 0
++ {t0+1*per+o1-lead} 0 {t0+1*per+o1-lead+edge} {vdd} {t0+1*per+o1-lead+width} {vdd} {t0+1*per+o1-lead+width+edge} 0
++ {t0+2*per+o2-lead} 0 {t0+2*per+o2-lead+edge} {vdd} {t0+2*per+o2-lead+width} {vdd} {t0+2*per+o2-lead+width+edge} 0
++ {t0+3*per+o3-lead} 0 {t0+3*per+o3-lead+edge} {vdd} {t0+3*per+o3-lead+width} {vdd} {t0+3*per+o3-lead+width+edge} 0
++ {t0+4*per+o4-lead} 0 {t0+4*per+o4-lead+edge} {vdd} {t0+4*per+o4-lead+width} {vdd} {t0+4*per+o4-lead+width+edge} 0
++ {t0+5*per+o5-lead} 0 {t0+5*per+o5-lead+edge} {vdd} {t0+5*per+o5-lead+width} {vdd} {t0+5*per+o5-lead+width+edge} 0
++ {t0+6*per+o6-lead} 0 {t0+6*per+o6-lead+edge} {vdd} {t0+6*per+o6-lead+width} {vdd} {t0+6*per+o6-lead+width+edge} 0
++ {t0+7*per+o7-lead} 0 {t0+7*per+o7-lead+edge} {vdd} {t0+7*per+o7-lead+width} {vdd} {t0+7*per+o7-lead+width+edge} 0
++ {t0+8*per+o8-lead} 0 {t0+8*per+o8-lead+edge} {vdd} {t0+8*per+o8-lead+width} {vdd} {t0+8*per+o8-lead+width+edge} 0
++ {t0+9*per+o9-lead} 0 {t0+9*per+o9-lead+edge} {vdd} {t0+9*per+o9-lead+width} {vdd} {t0+9*per+o9-lead+width+edge} 0)
+Rq0 q0s q0 {200*rscale}
+Cw_q0 q0 0 {0.15f*wire*cscale}
+Np33 fb_n q0 vddl vddl pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge}
+Nn37 fb_n q0 0 0 nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge}
+Np34 fb fb_n vddl vddl pmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_edge} pdej={3*fin_edge}
+Nn38 fb fb_n 0 0 nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_edge} pdej={3*fin_edge}
+Np35 fbb_in 0 q0 vddl pmos_lvt l=20n nfin=1 asej={1*fin_area/2} adej={1*fin_area} psej={1*fin_edge/2} pdej={1*fin_edge}
+Nn39 fbb_in vddl q0 0 nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge}
+Np36 fbb fbb_in vddl vddl pmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_edge} pdej={3*fin_edge}
+Nn40 fbb fbb_in 0 0 nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_edge} pdej={3*fin_edge}
+Cw_fb_n fb_n 0 {0.15f*wire*cscale}
+Cw_fbb_in fbb_in 0 {0.15f*wire*cscale}
 Cw_fb fb 0 {1f*wire*cscale}
 Cw_fbb fbb 0 {1f*wire*cscale}
 
@@ -53,7 +56,7 @@ Xload 0 vddl up upb INVx1_ASAP7_75t_SL
 .csparam half={vdd/2}
 
 .control
-save v(vdd) i(vdd) v(ref) v(fb) v(up) v(xdut.oa) v(xdut.ob)
+save v(vdd) i(vdd) v(ref) v(q0) v(fb) v(up) v(xdut.oa) v(xdut.ob)
 set cases = ( warmup m5 p5 m2 p2 m1 p1 m0p5 p0p5 zero )
 let k = 1
 let wrong = 0
@@ -67,6 +70,21 @@ let skew_lo = 0
 let skew_hi = 0
 let flip_late = 0
 let flip_early = 0
+let bracketed = 1
+let lead = 0
+let lead_ps = 0
+
+* DRIVER DELAY
+* Every q0 edge is moved earlier by the delay of the counter's output stage, so the offsets land on fb.
+tran 0.1p 2n 0 1p
+meas tran tq0 when v(q0)=$&half rise=1
+meas tran tfb0 when v(fb)=$&half rise=1
+let lead = tfb0 - tq0
+let lead_ps = lead*1e12
+echo "q0_to_fb_ps = $&lead_ps"
+destroy all
+alterparam lead = $&lead
+reset
 
 * OFFSET SWEEP
 tran 0.1p 42n 0 1p
@@ -111,12 +129,12 @@ while pass le 2
   else
     alterparam o0 = -100p
   end
-  let lo = -3e-12
-  let hi = 3e-12
+  let lo = -16e-12
+  let hi = 16e-12
   let skew_lo = -99
   let skew_hi = 99
   let step = 0
-  while step lt 10
+  while step lt 12
     let mid = 0.5*(lo + hi)
     alterparam o1 = $&mid
     reset
@@ -140,6 +158,9 @@ while pass le 2
     destroy all
     let step = step + 1
   end
+  if (skew_lo lt -90) or (skew_hi gt 90)
+    let bracketed = 0
+  end
   if pass eq 1
     let flip_late = 0.5*(skew_lo + skew_hi)
   else
@@ -149,7 +170,13 @@ while pass le 2
 end
 let flip = 0.5*(flip_late + flip_early)
 let hysteresis = flip_late - flip_early
-echo "flip_ps = $&flip"
+* A flip outside the +-16 ps bracket gives no flip point.
+echo "bracketed = $&bracketed"
+if bracketed eq 0
+  echo "Error: the decision did not flip within +-16 ps"
+else
+  echo "flip_ps = $&flip"
+end
 echo "flip_after_late_ps = $&flip_late"
 echo "flip_after_early_ps = $&flip_early"
 echo "hysteresis_ps = $&hysteresis"

@@ -4,6 +4,7 @@ FLEBO divide-by-8 Johnson tap testbench
 * at ff and at ss -40 C. A 1 Gohm shunt on every node fixes it and moves a held node by under
 * 1 mV in half a clock period.
 .option method=trap rshunt=1e9
+.param fin_area=221e-18 fin_edge=68n
 .param tclk=250p
 .param s3=0 s2=0 s1=0 s0=0
 
@@ -12,14 +13,20 @@ Vdut vdut 0 {vdd}
 Vload vload 0 {vdd}
 
 * CLOCK
-* A kit inverter as the clock driver stalled the ff runs on its own parasitic nodes, so the
-* clock comes through a resistor. clk starts low and first rises half a period in.
-Vck ckin 0 PULSE(0 {vdd} {tclk/2} 20p 20p {tclk/2-20p} {tclk})
-Rck ckin clk {1k*rscale}
+* A copy of the output buffer's clk_loc driver (3-fin SLVT pair) behind 1 kohm, with the prescaler on the same
+* branch. A kit inverter as the driver stalled the ff runs on its own parasitic nodes. clk starts low and first
+* rises half a period in. Vpin reads the tap's own clock charge.
+Vck ckin 0 PULSE({vdd} 0 {tclk/2} 20p 20p {tclk/2-20p} {tclk})
+Rck ckin ckg {1k*rscale}
+Cw_ckg ckg 0 {0.15f*wire*cscale}
+Nckn clk ckg 0 0 nmos_slvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_edge} pdej={3*fin_edge}
+Nckp clk ckg vload vload pmos_slvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_edge} pdej={3*fin_edge}
 Cw_clk clk 0 {0.5f*wire*cscale}
+Xpre vload 0 clk 0 0 pout presc23
+Vpin clk clk_tap 0
 
 * DUT AND LOADS
-Xdut vdut 0 clk j3 j2 j1 j0 div8
+Xdut vdut 0 clk_tap j3 j2 j1 j0 div8
 Xl3 0 vload j3 y3 INVx1_ASAP7_75t_SL
 Xl2 0 vload j2 y2 INVx1_ASAP7_75t_SL
 Xl1 0 vload j1 y1 INVx1_ASAP7_75t_SL
@@ -206,12 +213,12 @@ while run lt 21
       let trise = (cycles - 3.5)*tclock
       let tfall = (cycles - 3)*tclock
       meas tran isupply avg i(vdut) from=$&tstart to=$&tlast
-      meas tran qclock integ i(vck) from=$&trise to=$&tfall
+      meas tran qclock integ i(vpin) from=$&trise to=$&tfall
       let power = -isupply*v(vdut)[0]*1e6
-      let cload = -qclock/v(vdut)[0]*1e15
+      let cload = qclock/v(vdut)[0]*1e15
     end
     echo "power_uw = $&power"
-    echo "clk_net_ff = $&cload"
+    echo "clk_pin_ff = $&cload"
   end
 
   let run = run + 1

@@ -1,148 +1,391 @@
 FLEBO output buffer testbench
 
-.option method=trap
-
-.param fclk=4g low=-0.1 high=0.43 toff=1
-.param period={1/fclk} edge={0.2/fclk} mid={(low+high)/2}
+.param fin_area=221e-18 fin_edge=68n
+.param c=15 f=512 d=0 k=0 toff=1
+* start value of vddr, from the header current of the code at tt
+.param vr0={0.23+0.0075*(4.5+0.533*c+0.00098*f)}
 
 * SUPPLIES
+* Vdd feeds the buffer alone. The bias, the code lines and the dividers are on vlogic.
 Vdd vdd 0 {vdd}
+Vdd_dco vdd_dco 0 {vdd}
 Vlogic vlogic 0 {vdd}
 
-* RING NODE
-* Each edge takes a fifth of the period, about two stage delays of the five-stage ring.
-* The wave starts at its mean on a rising edge, so the coupling capacitor begins charged as in steady state.
-Vring ring 0 PWL(0 {mid} {edge/2} {high} {period/2-edge/2} {high} {period/2+edge/2} {low}
-+ {period-edge/2} {low} {period} {mid}) r=0
-Rring ring in {300*rscale}
-Cw_in in 0 {0.5f*wire*cscale}
+* BIAS
+Xbias vlogic 0 en vbias bias
+
+* CODE LINES
+* Each line is a kit inverter whose input is the complement of the line.
+Ven en_b 0 0
+Xien 0 vlogic en_b en INVx1_ASAP7_75t_SL
+Cw_en en 0 {1f*wire*cscale}
+Vn_ct0 n_ct0 0 {vdd*(1-(0<c))}
+Vn_ct1 n_ct1 0 {vdd*(1-(1<c))}
+Vn_ct2 n_ct2 0 {vdd*(1-(2<c))}
+Vn_ct3 n_ct3 0 {vdd*(1-(3<c))}
+Vn_ct4 n_ct4 0 {vdd*(1-(4<c))}
+Vn_ct5 n_ct5 0 {vdd*(1-(5<c))}
+Vn_ct6 n_ct6 0 {vdd*(1-(6<c))}
+Vn_ct7 n_ct7 0 {vdd*(1-(7<c))}
+Vn_ct8 n_ct8 0 {vdd*(1-(8<c))}
+Vn_ct9 n_ct9 0 {vdd*(1-(9<c))}
+Vn_ct10 n_ct10 0 {vdd*(1-(10<c))}
+Vn_ct11 n_ct11 0 {vdd*(1-(11<c))}
+Vn_ct12 n_ct12 0 {vdd*(1-(12<c))}
+Vn_ct13 n_ct13 0 {vdd*(1-(13<c))}
+Vn_ct14 n_ct14 0 {vdd*(1-(14<c))}
+Vn_ct15 n_ct15 0 {vdd*(1-(15<c))}
+Vn_ct16 n_ct16 0 {vdd*(1-(16<c))}
+Vn_ct17 n_ct17 0 {vdd*(1-(17<c))}
+Vn_ct18 n_ct18 0 {vdd*(1-(18<c))}
+Vn_ct19 n_ct19 0 {vdd*(1-(19<c))}
+Vn_ct20 n_ct20 0 {vdd*(1-(20<c))}
+Vn_ct21 n_ct21 0 {vdd*(1-(21<c))}
+Vn_ct22 n_ct22 0 {vdd*(1-(22<c))}
+Vn_ct23 n_ct23 0 {vdd*(1-(23<c))}
+Vn_ct24 n_ct24 0 {vdd*(1-(24<c))}
+Vn_ct25 n_ct25 0 {vdd*(1-(25<c))}
+Vn_ct26 n_ct26 0 {vdd*(1-(26<c))}
+Vn_ct27 n_ct27 0 {vdd*(1-(27<c))}
+Vn_ct28 n_ct28 0 {vdd*(1-(28<c))}
+Vn_ct29 n_ct29 0 {vdd*(1-(29<c))}
+Vn_ct30 n_ct30 0 {vdd*(1-(30<c))}
+Vn_ft0 n_ft0 0 {vdd*(1-(0<floor(f/64)))}
+Vn_ft1 n_ft1 0 {vdd*(1-(1<floor(f/64)))}
+Vn_ft2 n_ft2 0 {vdd*(1-(2<floor(f/64)))}
+Vn_ft3 n_ft3 0 {vdd*(1-(3<floor(f/64)))}
+Vn_ft4 n_ft4 0 {vdd*(1-(4<floor(f/64)))}
+Vn_ft5 n_ft5 0 {vdd*(1-(5<floor(f/64)))}
+Vn_ft6 n_ft6 0 {vdd*(1-(6<floor(f/64)))}
+Vn_ft7 n_ft7 0 {vdd*(1-(7<floor(f/64)))}
+Vn_ft8 n_ft8 0 {vdd*(1-(8<floor(f/64)))}
+Vn_ft9 n_ft9 0 {vdd*(1-(9<floor(f/64)))}
+Vn_ft10 n_ft10 0 {vdd*(1-(10<floor(f/64)))}
+Vn_ft11 n_ft11 0 {vdd*(1-(11<floor(f/64)))}
+Vn_ft12 n_ft12 0 {vdd*(1-(12<floor(f/64)))}
+Vn_ft13 n_ft13 0 {vdd*(1-(13<floor(f/64)))}
+Vn_ft14 n_ft14 0 {vdd*(1-(14<floor(f/64)))}
+Vn_fl5 n_fl5 0 {vdd*(1-(floor(f/32)-2*floor(f/64)))}
+Vn_fl4 n_fl4 0 {vdd*(1-(floor(f/16)-2*floor(f/32)))}
+Vn_fl3 n_fl3 0 {vdd*(1-(floor(f/8)-2*floor(f/16)))}
+Vn_fl2 n_fl2 0 {vdd*(1-(floor(f/4)-2*floor(f/8)))}
+Vn_fl1 n_fl1 0 {vdd*(1-(floor(f/2)-2*floor(f/4)))}
+Vn_fl0 n_fl0 0 {vdd*(1-(floor(f/1)-2*floor(f/2)))}
+Vn_dith n_dith 0 {vdd*(1-d)}
+Vn_pp0 n_pp0 0 {vdd*(1-(0<k))}
+Vn_pp1 n_pp1 0 {vdd*(1-(1<k))}
+Vn_pp2 n_pp2 0 {vdd*(1-(2<k))}
+Vn_pp3 n_pp3 0 {vdd*(1-(3<k))}
+Vn_pp4 n_pp4 0 {vdd*(1-(4<k))}
+Vn_pp5 n_pp5 0 {vdd*(1-(5<k))}
+Vn_pp6 n_pp6 0 {vdd*(1-(6<k))}
+Vn_pp7 n_pp7 0 {vdd*(1-(7<k))}
+Vn_pp8 n_pp8 0 {vdd*(1-(8<k))}
+Vn_pp9 n_pp9 0 {vdd*(1-(9<k))}
+Vn_pp10 n_pp10 0 {vdd*(1-(10<k))}
+Vn_pp11 n_pp11 0 {vdd*(1-(11<k))}
+Vn_pp12 n_pp12 0 {vdd*(1-(12<k))}
+Vn_pp13 n_pp13 0 {vdd*(1-(13<k))}
+Vn_pp14 n_pp14 0 {vdd*(1-(14<k))}
+Vn_pp15 n_pp15 0 {vdd*(1-(15<k))}
+Vn_pp16 n_pp16 0 {vdd*(1-(16<k))}
+Vn_pp17 n_pp17 0 {vdd*(1-(17<k))}
+Vn_pp18 n_pp18 0 {vdd*(1-(18<k))}
+Vn_pp19 n_pp19 0 {vdd*(1-(19<k))}
+Vn_pp20 n_pp20 0 {vdd*(1-(20<k))}
+Vn_pp21 n_pp21 0 {vdd*(1-(21<k))}
+Vn_pp22 n_pp22 0 {vdd*(1-(22<k))}
+Vn_pp23 n_pp23 0 {vdd*(1-(23<k))}
+Vn_pp24 n_pp24 0 {vdd*(1-(24<k))}
+Vn_pp25 n_pp25 0 {vdd*(1-(25<k))}
+Vn_pp26 n_pp26 0 {vdd*(1-(26<k))}
+Vn_pp27 n_pp27 0 {vdd*(1-(27<k))}
+Vn_pp28 n_pp28 0 {vdd*(1-(28<k))}
+Vn_pp29 n_pp29 0 {vdd*(1-(29<k))}
+Vn_pp30 n_pp30 0 {vdd*(1-(30<k))}
+Vn_pp31 n_pp31 0 {vdd*(1-(31<k))}
+Xl_ct0 0 vlogic n_ct0 ct0 INVx1_ASAP7_75t_SL
+Xl_ct1 0 vlogic n_ct1 ct1 INVx1_ASAP7_75t_SL
+Xl_ct2 0 vlogic n_ct2 ct2 INVx1_ASAP7_75t_SL
+Xl_ct3 0 vlogic n_ct3 ct3 INVx1_ASAP7_75t_SL
+Xl_ct4 0 vlogic n_ct4 ct4 INVx1_ASAP7_75t_SL
+Xl_ct5 0 vlogic n_ct5 ct5 INVx1_ASAP7_75t_SL
+Xl_ct6 0 vlogic n_ct6 ct6 INVx1_ASAP7_75t_SL
+Xl_ct7 0 vlogic n_ct7 ct7 INVx1_ASAP7_75t_SL
+Xl_ct8 0 vlogic n_ct8 ct8 INVx1_ASAP7_75t_SL
+Xl_ct9 0 vlogic n_ct9 ct9 INVx1_ASAP7_75t_SL
+Xl_ct10 0 vlogic n_ct10 ct10 INVx1_ASAP7_75t_SL
+Xl_ct11 0 vlogic n_ct11 ct11 INVx1_ASAP7_75t_SL
+Xl_ct12 0 vlogic n_ct12 ct12 INVx1_ASAP7_75t_SL
+Xl_ct13 0 vlogic n_ct13 ct13 INVx1_ASAP7_75t_SL
+Xl_ct14 0 vlogic n_ct14 ct14 INVx1_ASAP7_75t_SL
+Xl_ct15 0 vlogic n_ct15 ct15 INVx1_ASAP7_75t_SL
+Xl_ct16 0 vlogic n_ct16 ct16 INVx1_ASAP7_75t_SL
+Xl_ct17 0 vlogic n_ct17 ct17 INVx1_ASAP7_75t_SL
+Xl_ct18 0 vlogic n_ct18 ct18 INVx1_ASAP7_75t_SL
+Xl_ct19 0 vlogic n_ct19 ct19 INVx1_ASAP7_75t_SL
+Xl_ct20 0 vlogic n_ct20 ct20 INVx1_ASAP7_75t_SL
+Xl_ct21 0 vlogic n_ct21 ct21 INVx1_ASAP7_75t_SL
+Xl_ct22 0 vlogic n_ct22 ct22 INVx1_ASAP7_75t_SL
+Xl_ct23 0 vlogic n_ct23 ct23 INVx1_ASAP7_75t_SL
+Xl_ct24 0 vlogic n_ct24 ct24 INVx1_ASAP7_75t_SL
+Xl_ct25 0 vlogic n_ct25 ct25 INVx1_ASAP7_75t_SL
+Xl_ct26 0 vlogic n_ct26 ct26 INVx1_ASAP7_75t_SL
+Xl_ct27 0 vlogic n_ct27 ct27 INVx1_ASAP7_75t_SL
+Xl_ct28 0 vlogic n_ct28 ct28 INVx1_ASAP7_75t_SL
+Xl_ct29 0 vlogic n_ct29 ct29 INVx1_ASAP7_75t_SL
+Xl_ct30 0 vlogic n_ct30 ct30 INVx1_ASAP7_75t_SL
+Xl_ft0 0 vlogic n_ft0 ft0 INVx1_ASAP7_75t_SL
+Xl_ft1 0 vlogic n_ft1 ft1 INVx1_ASAP7_75t_SL
+Xl_ft2 0 vlogic n_ft2 ft2 INVx1_ASAP7_75t_SL
+Xl_ft3 0 vlogic n_ft3 ft3 INVx1_ASAP7_75t_SL
+Xl_ft4 0 vlogic n_ft4 ft4 INVx1_ASAP7_75t_SL
+Xl_ft5 0 vlogic n_ft5 ft5 INVx1_ASAP7_75t_SL
+Xl_ft6 0 vlogic n_ft6 ft6 INVx1_ASAP7_75t_SL
+Xl_ft7 0 vlogic n_ft7 ft7 INVx1_ASAP7_75t_SL
+Xl_ft8 0 vlogic n_ft8 ft8 INVx1_ASAP7_75t_SL
+Xl_ft9 0 vlogic n_ft9 ft9 INVx1_ASAP7_75t_SL
+Xl_ft10 0 vlogic n_ft10 ft10 INVx1_ASAP7_75t_SL
+Xl_ft11 0 vlogic n_ft11 ft11 INVx1_ASAP7_75t_SL
+Xl_ft12 0 vlogic n_ft12 ft12 INVx1_ASAP7_75t_SL
+Xl_ft13 0 vlogic n_ft13 ft13 INVx1_ASAP7_75t_SL
+Xl_ft14 0 vlogic n_ft14 ft14 INVx1_ASAP7_75t_SL
+Xl_fl5 0 vlogic n_fl5 fl5 INVx1_ASAP7_75t_SL
+Xl_fl4 0 vlogic n_fl4 fl4 INVx1_ASAP7_75t_SL
+Xl_fl3 0 vlogic n_fl3 fl3 INVx1_ASAP7_75t_SL
+Xl_fl2 0 vlogic n_fl2 fl2 INVx1_ASAP7_75t_SL
+Xl_fl1 0 vlogic n_fl1 fl1 INVx1_ASAP7_75t_SL
+Xl_fl0 0 vlogic n_fl0 fl0 INVx1_ASAP7_75t_SL
+Xl_dith 0 vlogic n_dith dith INVx1_ASAP7_75t_SL
+Xl_pp0 0 vlogic n_pp0 pp0 INVx1_ASAP7_75t_SL
+Xl_pp1 0 vlogic n_pp1 pp1 INVx1_ASAP7_75t_SL
+Xl_pp2 0 vlogic n_pp2 pp2 INVx1_ASAP7_75t_SL
+Xl_pp3 0 vlogic n_pp3 pp3 INVx1_ASAP7_75t_SL
+Xl_pp4 0 vlogic n_pp4 pp4 INVx1_ASAP7_75t_SL
+Xl_pp5 0 vlogic n_pp5 pp5 INVx1_ASAP7_75t_SL
+Xl_pp6 0 vlogic n_pp6 pp6 INVx1_ASAP7_75t_SL
+Xl_pp7 0 vlogic n_pp7 pp7 INVx1_ASAP7_75t_SL
+Xl_pp8 0 vlogic n_pp8 pp8 INVx1_ASAP7_75t_SL
+Xl_pp9 0 vlogic n_pp9 pp9 INVx1_ASAP7_75t_SL
+Xl_pp10 0 vlogic n_pp10 pp10 INVx1_ASAP7_75t_SL
+Xl_pp11 0 vlogic n_pp11 pp11 INVx1_ASAP7_75t_SL
+Xl_pp12 0 vlogic n_pp12 pp12 INVx1_ASAP7_75t_SL
+Xl_pp13 0 vlogic n_pp13 pp13 INVx1_ASAP7_75t_SL
+Xl_pp14 0 vlogic n_pp14 pp14 INVx1_ASAP7_75t_SL
+Xl_pp15 0 vlogic n_pp15 pp15 INVx1_ASAP7_75t_SL
+Xl_pp16 0 vlogic n_pp16 pp16 INVx1_ASAP7_75t_SL
+Xl_pp17 0 vlogic n_pp17 pp17 INVx1_ASAP7_75t_SL
+Xl_pp18 0 vlogic n_pp18 pp18 INVx1_ASAP7_75t_SL
+Xl_pp19 0 vlogic n_pp19 pp19 INVx1_ASAP7_75t_SL
+Xl_pp20 0 vlogic n_pp20 pp20 INVx1_ASAP7_75t_SL
+Xl_pp21 0 vlogic n_pp21 pp21 INVx1_ASAP7_75t_SL
+Xl_pp22 0 vlogic n_pp22 pp22 INVx1_ASAP7_75t_SL
+Xl_pp23 0 vlogic n_pp23 pp23 INVx1_ASAP7_75t_SL
+Xl_pp24 0 vlogic n_pp24 pp24 INVx1_ASAP7_75t_SL
+Xl_pp25 0 vlogic n_pp25 pp25 INVx1_ASAP7_75t_SL
+Xl_pp26 0 vlogic n_pp26 pp26 INVx1_ASAP7_75t_SL
+Xl_pp27 0 vlogic n_pp27 pp27 INVx1_ASAP7_75t_SL
+Xl_pp28 0 vlogic n_pp28 pp28 INVx1_ASAP7_75t_SL
+Xl_pp29 0 vlogic n_pp29 pp29 INVx1_ASAP7_75t_SL
+Xl_pp30 0 vlogic n_pp30 pp30 INVx1_ASAP7_75t_SL
+Xl_pp31 0 vlogic n_pp31 pp31 INVx1_ASAP7_75t_SL
+Cw_ct0 ct0 0 {1f*wire*cscale}
+Cw_ct1 ct1 0 {1f*wire*cscale}
+Cw_ct2 ct2 0 {1f*wire*cscale}
+Cw_ct3 ct3 0 {1f*wire*cscale}
+Cw_ct4 ct4 0 {1f*wire*cscale}
+Cw_ct5 ct5 0 {1f*wire*cscale}
+Cw_ct6 ct6 0 {1f*wire*cscale}
+Cw_ct7 ct7 0 {1f*wire*cscale}
+Cw_ct8 ct8 0 {1f*wire*cscale}
+Cw_ct9 ct9 0 {1f*wire*cscale}
+Cw_ct10 ct10 0 {1f*wire*cscale}
+Cw_ct11 ct11 0 {1f*wire*cscale}
+Cw_ct12 ct12 0 {1f*wire*cscale}
+Cw_ct13 ct13 0 {1f*wire*cscale}
+Cw_ct14 ct14 0 {1f*wire*cscale}
+Cw_ct15 ct15 0 {1f*wire*cscale}
+Cw_ct16 ct16 0 {1f*wire*cscale}
+Cw_ct17 ct17 0 {1f*wire*cscale}
+Cw_ct18 ct18 0 {1f*wire*cscale}
+Cw_ct19 ct19 0 {1f*wire*cscale}
+Cw_ct20 ct20 0 {1f*wire*cscale}
+Cw_ct21 ct21 0 {1f*wire*cscale}
+Cw_ct22 ct22 0 {1f*wire*cscale}
+Cw_ct23 ct23 0 {1f*wire*cscale}
+Cw_ct24 ct24 0 {1f*wire*cscale}
+Cw_ct25 ct25 0 {1f*wire*cscale}
+Cw_ct26 ct26 0 {1f*wire*cscale}
+Cw_ct27 ct27 0 {1f*wire*cscale}
+Cw_ct28 ct28 0 {1f*wire*cscale}
+Cw_ct29 ct29 0 {1f*wire*cscale}
+Cw_ct30 ct30 0 {1f*wire*cscale}
+Cw_ft0 ft0 0 {1f*wire*cscale}
+Cw_ft1 ft1 0 {1f*wire*cscale}
+Cw_ft2 ft2 0 {1f*wire*cscale}
+Cw_ft3 ft3 0 {1f*wire*cscale}
+Cw_ft4 ft4 0 {1f*wire*cscale}
+Cw_ft5 ft5 0 {1f*wire*cscale}
+Cw_ft6 ft6 0 {1f*wire*cscale}
+Cw_ft7 ft7 0 {1f*wire*cscale}
+Cw_ft8 ft8 0 {1f*wire*cscale}
+Cw_ft9 ft9 0 {1f*wire*cscale}
+Cw_ft10 ft10 0 {1f*wire*cscale}
+Cw_ft11 ft11 0 {1f*wire*cscale}
+Cw_ft12 ft12 0 {1f*wire*cscale}
+Cw_ft13 ft13 0 {1f*wire*cscale}
+Cw_ft14 ft14 0 {1f*wire*cscale}
+Cw_fl5 fl5 0 {1f*wire*cscale}
+Cw_fl4 fl4 0 {1f*wire*cscale}
+Cw_fl3 fl3 0 {1f*wire*cscale}
+Cw_fl2 fl2 0 {1f*wire*cscale}
+Cw_fl1 fl1 0 {1f*wire*cscale}
+Cw_fl0 fl0 0 {1f*wire*cscale}
+Cw_dith dith 0 {1f*wire*cscale}
+Cw_pp0 pp0 0 {1f*wire*cscale}
+Cw_pp1 pp1 0 {1f*wire*cscale}
+Cw_pp2 pp2 0 {1f*wire*cscale}
+Cw_pp3 pp3 0 {1f*wire*cscale}
+Cw_pp4 pp4 0 {1f*wire*cscale}
+Cw_pp5 pp5 0 {1f*wire*cscale}
+Cw_pp6 pp6 0 {1f*wire*cscale}
+Cw_pp7 pp7 0 {1f*wire*cscale}
+Cw_pp8 pp8 0 {1f*wire*cscale}
+Cw_pp9 pp9 0 {1f*wire*cscale}
+Cw_pp10 pp10 0 {1f*wire*cscale}
+Cw_pp11 pp11 0 {1f*wire*cscale}
+Cw_pp12 pp12 0 {1f*wire*cscale}
+Cw_pp13 pp13 0 {1f*wire*cscale}
+Cw_pp14 pp14 0 {1f*wire*cscale}
+Cw_pp15 pp15 0 {1f*wire*cscale}
+Cw_pp16 pp16 0 {1f*wire*cscale}
+Cw_pp17 pp17 0 {1f*wire*cscale}
+Cw_pp18 pp18 0 {1f*wire*cscale}
+Cw_pp19 pp19 0 {1f*wire*cscale}
+Cw_pp20 pp20 0 {1f*wire*cscale}
+Cw_pp21 pp21 0 {1f*wire*cscale}
+Cw_pp22 pp22 0 {1f*wire*cscale}
+Cw_pp23 pp23 0 {1f*wire*cscale}
+Cw_pp24 pp24 0 {1f*wire*cscale}
+Cw_pp25 pp25 0 {1f*wire*cscale}
+Cw_pp26 pp26 0 {1f*wire*cscale}
+Cw_pp27 pp27 0 {1f*wire*cscale}
+Cw_pp28 pp28 0 {1f*wire*cscale}
+Cw_pp29 pp29 0 {1f*wire*cscale}
+Cw_pp30 pp30 0 {1f*wire*cscale}
+Cw_pp31 pp31 0 {1f*wire*cscale}
+
+* DCO
+.include circuits/dco.sp
+Xdco vdd_dco 0 en ct0 ct1 ct2 ct3 ct4 ct5 ct6 ct7 ct8 ct9 ct10 ct11 ct12 ct13 ct14 ct15 ct16 ct17 ct18 ct19 ct20 ct21
++ ct22 ct23 ct24 ct25 ct26 ct27 ct28 ct29 ct30 ft0 ft1 ft2 ft3 ft4 ft5 ft6 ft7 ft8 ft9 ft10 ft11 ft12 ft13 ft14 fl5 fl4
++ fl3 fl2 fl1 fl0 dith pp0 pp1 pp2 pp3 pp4 pp5 pp6 pp7 pp8 pp9 pp10 pp11 pp12 pp13 pp14 pp15 pp16 pp17 pp18 pp19 pp20
++ pp21 pp22 pp23 pp24 pp25 pp26 pp27 pp28 pp29 pp30 pp31 vbias ph4 ph3 ph2 ph1 ph0 dco
 
 * GATE ENABLE
-Ven en_b 0 PULSE({vdd} 0 20p 20p 20p {toff} 1)
-Rsrc en_b en_drv {200*rscale}
-Xen 0 vlogic en_drv en_gate INVx1_ASAP7_75t_SL
-Cw_en en_gate 0 {1f*wire*cscale}
+Vgate gate_b 0 PULSE({vdd} 0 20p 20p 20p {toff} 1)
+Rgate gate_b gate_drv {200*rscale}
+Xgate 0 vlogic gate_drv en_gate INVx1_ASAP7_75t_SL
+Cw_en_gate en_gate 0 {1f*wire*cscale}
 
-Xdut vdd 0 in en_gate clk_loc spine outbuf
+* BUFFER
+* The ring's own ph0 drives the buffer, so the levels and edges are those of the DCO at the corner.
+Xdut vdd 0 ph0 en_gate clk_loc spine outbuf
 
 * DIVIDER AND SPINE LOADS
-Cdiv clk_loc 0 {3f*cscale}
+* Both dividers run on clk_loc, the prescaler dividing by two. The spine is wire.
+Xpre vlogic 0 clk_loc 0 0 pout presc23
+Xtap vlogic 0 clk_loc j3 j2 j1 j0 div8
 Cspine spine 0 {20f*cscale}
 
-.csparam passive={cscale}
+* START
+* The ring starts from alternating levels. x starts low so that clk_loc is low at the operating point, where the
+* dividers' dynamic nodes would otherwise be undecided, and Rf brings it to the trip point within about 11 ns.
+.ic v(ph0)=0 v(ph1)={vr0} v(ph2)=0 v(ph3)={vr0} v(xdco.vddr)={vr0} v(xdut.x)=0
+
+.option method=trap rshunt=1e9
+.csparam vsup={vdd}
 .control
 set num_threads=1
 
 * CASES
-* Frequency and the extremes of ph0 at codes 0:0, 15:512 and 31:1023 of the DCO sweep at each corner
-* (schematic, 5 ps step limit). The corner is told apart by its passive scale.
+* Codes 0:0, 15:512 and 31:1023, the bottom, the middle near 4 GHz and the top of the DCO.
 foreach k 1 2 3
   if $k = 1
     set case = lo
-    set fc = 1.984e+09
-    set lo = -0.082
-    set hi = 0.338
-    if passive > 1.1
-      set fc = 2.013e+09
-      set lo = -0.076
-      set hi = 0.315
-    end
-    if passive < 0.9
-      set fc = 1.948e+09
-      set lo = -0.088
-      set hi = 0.341
-    end
+    alterparam c = 0
+    alterparam f = 0
   end
   if $k = 2
     set case = mid
-    set fc = 4.02e+09
-    set lo = -0.107
-    set hi = 0.433
-    if passive > 1.1
-      set fc = 3.61e+09
-      set lo = -0.11
-      set hi = 0.429
-    end
-    if passive < 0.9
-      set fc = 4.239e+09
-      set lo = -0.1
-      set hi = 0.425
-    end
+    alterparam c = 15
+    alterparam f = 512
   end
   if $k = 3
     set case = top
-    set fc = 5.292e+09
-    set lo = -0.125
-    set hi = 0.504
-    if passive > 1.1
-      set fc = 4.417e+09
-      set lo = -0.126
-      set hi = 0.497
-    end
-    if passive < 0.9
-      set fc = 5.855e+09
-      set lo = -0.112
-      set hi = 0.489
-    end
+    alterparam c = 31
+    alterparam f = 1023
   end
-
-  alterparam fclk = $fc
-  alterparam low = $lo
-  alterparam high = $hi
 
   * Scalars are kept in the const plot, where they outlive the next tran.
   setplot const
-  let per = 1/$fc
 
-  * Figures are taken from 8 ns on, when the duty cycle has settled to within 0.1 % of its final value.
-  let tm = per*ceil(8n/per)
-  let tstop = tm+4*per
+  * Figures are taken from 12 ns on, when the ring has settled and x is within 1 mV of the trip point.
+  let tm = 12n
+  let tstop = 15n
   alterparam toff = 1
 
-  * en_gate falls two cycles into the 4 GHz window
+  * en_gate falls two nanoseconds into the middle code's window
   if $k = 2
-    let tstop = tm+12*per
-    let toff = tm+2*per
+    let tstop = 17n
+    let toff = 14n
     alterparam toff = $&toff
   end
 
   reset
-  tran 0.5p $&tstop
+  tran 1p $&tstop 0 2p
 
-  let vh = 0.5*v(vdd)[0]
-  let vm = 0.5*($lo+$hi)
+  let vh = 0.5*vsup
+  meas tran inlow min v(ph0) from=$&tm to=$&tstop > /dev/null
+  meas tran inhigh max v(ph0) from=$&tm to=$&tstop > /dev/null
+  let vm = 0.5*(inlow+inhigh)
 
-  * duty cycle
+  * frequency and duty cycle
   meas tran sr when v(spine)=$&vh rise=1 td=$&tm > /dev/null
   meas tran sf when v(spine)=$&vh fall=1 td=$&sr > /dev/null
   meas tran sr2 when v(spine)=$&vh rise=2 td=$&tm > /dev/null
   meas tran lr when v(clk_loc)=$&vh rise=1 td=$&tm > /dev/null
   meas tran lf when v(clk_loc)=$&vh fall=1 td=$&lr > /dev/null
   meas tran lr2 when v(clk_loc)=$&vh rise=2 td=$&tm > /dev/null
+  let ghz = 1e-9/(lr2-lr)
   let spine_duty = 100*(sf-sr)/(sr2-sr)
   let loc_duty = 100*(lf-lr)/(lr2-lr)
 
   * delay
-  meas tran tin when v(in)=$&vm rise=1 td=$&tm > /dev/null
+  meas tran tin when v(ph0)=$&vm rise=1 td=$&tm > /dev/null
   meas tran tsp when v(spine)=$&vh rise=1 td=$&tin > /dev/null
   meas tran tloc when v(clk_loc)=$&vh rise=1 td=$&tin > /dev/null
   let spine_delay = 1e12*(tsp-tin)
   let loc_delay = 1e12*(tloc-tin)
 
-  * supply power
-  let tp = tm+2*per
-  meas tran iavg avg i(vdd) from=$&tm to=$&tp > /dev/null
+  * supply power over four whole periods
+  let tp = lr+4*(lr2-lr)
+  meas tran iavg avg i(vdd) from=$&lr to=$&tp > /dev/null
   let power = -1e6*iavg*v(vdd)[0]
 
   * input load
-  let ta = tm-0.25*per
-  let tb = tm+0.25*per
-  meas tran ina find v(in) at=$&ta > /dev/null
-  meas tran inb find v(in) at=$&tb > /dev/null
+  let per = lr2-lr
+  let ta = tin-0.25*per
+  let tb = tin+0.25*per
+  meas tran ina find v(ph0) at=$&ta > /dev/null
+  meas tran inb find v(ph0) at=$&tb > /dev/null
   meas tran xa find v(xdut.x) at=$&ta > /dev/null
   meas tran xb find v(xdut.x) at=$&tb > /dev/null
   let load = 1e15*@c.xdut.cc[capacitance]*(1-(xb-xa)/(inb-ina))
 
+  echo "ghz_$case = $&ghz"
+  echo "ph0_low_$case = $&inlow"
+  echo "ph0_high_$case = $&inhigh"
   echo "spine_duty_pct_$case = $&spine_duty"
   echo "clk_loc_duty_pct_$case = $&loc_duty"
   echo "delay_in_spine_ps_$case = $&spine_delay"
@@ -152,7 +395,7 @@ foreach k 1 2 3
 
   * gate closed
   if $k = 2
-    let tg = tm+8*per
+    let tg = toff+1n
     meas tran spine_peak max v(spine) from=$&tg to=$&tstop > /dev/null
     meas tran loc_high max v(clk_loc) from=$&tg to=$&tstop > /dev/null
     meas tran loc_low min v(clk_loc) from=$&tg to=$&tstop > /dev/null

@@ -1,6 +1,7 @@
 FLEBO feedback divider testbench
 
 .option method=trap
+.param fin_area=221e-18 fin_edge=68n
 .param tclk=227.27p
 .param b3=1 b2=0 b1=0 b0=0 sw=0
 .param trelease=1n tassert=1 tagain=2
@@ -11,11 +12,15 @@ Vaux vaux 0 {vdd}
 Vclk vclk 0 {vdd}
 
 * CLOCK
-* A 2-fin kit inverter stands in for the clk_loc driver. Ctap is the divide-by-8 clock input on the same branch.
+* A copy of the output buffer's clk_loc driver (3-fin SLVT pair) behind 1 kohm, with the divide-by-8 tap on the
+* same branch. The tap starts from zero on every node and settles into its cycle within five clocks.
 Vck ckin 0 PULSE({vdd} 0 {tclk/2} 20p 20p {tclk/2-20p} {tclk})
-Xck 0 vclk ckin clk INVx2_ASAP7_75t_SL
+Rck ckin ckg {1k*rscale}
+Cw_ckg ckg 0 {0.15f*wire*cscale}
+Nckn clk ckg 0 0 nmos_slvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_edge} pdej={3*fin_edge}
+Nckp clk ckg vclk vclk pmos_slvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_edge} pdej={3*fin_edge}
 Cw_clk clk 0 {0.5f*wire*cscale}
-Ctap clk 0 1.5f
+Xtap vaux 0 clk j3 j2 j1 j0 div8
 
 * DIVISOR
 V3 p3in 0 {vdd*(1-b3)}
@@ -45,9 +50,14 @@ Cw_restart restart 0 {1f*wire*cscale}
 Xpre vdut 0 clk mc restart pout presc23
 Xcount vdut 0 pout p3 p2 p1 p0 s restart mc fb fbb pcount
 
-* DETECTOR INPUT LOAD
-Cin_fb fb 0 1f
-Cin_fbb fbb 0 1f
+* DETECTOR
+* fb and fbb drive the detector itself, with its 250 MHz reference behind 50 ohm and a logic input on up.
+Vref refin 0 PULSE(0 {vdd} 0.5n 20p 20p 1.98n 4n)
+Rref refin ref {50*rscale}
+Cw_ref ref 0 {1f*wire*cscale}
+Xpd vaux 0 ref fb fbb up bbpd
+Xup 0 vaux up upl INVx1_ASAP7_75t_SL
+Cw_upl upl 0 {0.15f*wire*cscale}
 
 .control
 * Every transient uses uic because the TSPC outputs float at DC with their clock low, and the operating
@@ -163,7 +173,7 @@ echo "rerelease_edges_n13 = $&edges"
 echo "rerelease_ratio_n13 = $&ratio"
 
 * SUPPLY POWER AT N = 16 AND 4 GHZ
-* Vclk also feeds Ctap and the driver itself, so clock_uw is an upper bound for the clk pin.
+* Vclk feeds the clk_loc driver alone, so clock_uw is the clk_loc branch with both dividers on it.
 let tclock = 250e-12
 let n = 16
 let tstop = 1.4e-9 + (2*n + 1)*tclock

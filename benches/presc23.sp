@@ -1,6 +1,7 @@
 FLEBO 2/3 prescaler testbench
 
 .option method=trap
+.param fin_area=221e-18 fin_edge=68n
 .param tclk=227.27p
 .param modulus=0
 
@@ -9,11 +10,15 @@ Vdut vdut 0 {vdd}
 Vaux vaux 0 {vdd}
 
 * CLOCK
-* A 2-fin kit inverter stands in for the clk_loc driver. Ctap is the divide-by-8 clock input on the same branch.
+* A copy of the output buffer's clk_loc driver (3-fin SLVT pair) behind 1 kohm, with the divide-by-8 tap on the
+* same branch. The tap starts from zero on every node and settles into its cycle within five clocks.
 Vck ckin 0 PULSE({vdd} 0 {tclk/2} 20p 20p {tclk/2-20p} {tclk})
-Xck 0 vaux ckin clk INVx2_ASAP7_75t_SL
+Rck ckin ckg {1k*rscale}
+Cw_ckg ckg 0 {0.15f*wire*cscale}
+Nckn clk ckg 0 0 nmos_slvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_edge} pdej={3*fin_edge}
+Nckp clk ckg vaux vaux pmos_slvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_edge} pdej={3*fin_edge}
 Cw_clk clk 0 {0.5f*wire*cscale}
-Ctap clk 0 1.5f
+Xtap vaux 0 clk j3 j2 j1 j0 div8
 
 * CONTROLS
 Vmc mcin 0 {vdd*(1-modulus)}

@@ -6,15 +6,15 @@ Nrn clkb ref vss vss nmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} 
 
 * DATA BUFFERS
 * The trim load on ina and inb delays the data by the clock buffer plus the sense amplifier's
-* aperture (about 6 ps), so the decision flips at the pins' 50 % crossings. It is ideal capacitance
+* aperture (about 10 ps with junctions), so the decision flips at the pins' 50 % crossings. It is ideal capacitance
 * only. A gate-capacitor half (PMOS with drain, source and bulk on vdd) tracked the corners better,
 * but it stopped the loop deck with a time step too small at a reference edge.
 Nap ina fb vdd vdd pmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} ; 1 fin: smallest, the trim sets the delay
 Nan ina fb vss vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} ; 1 fin: as above
 Nbp inb fbb vdd vdd pmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} ; 1 fin: mirror of the fb side
 Nbn inb fbb vss vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} ; 1 fin: mirror of the fb side
-Ct_a ina vss {0.85f*cscale} ; flip point within -0.59 to +0.41 ps at tt
-Ct_b inb vss {0.85f*cscale} ; mirror of Ct_a
+Ct_a ina vss {1.52f*cscale} ; 0.85 fF flipped at +4.6 ps once the junctions were in, at -6.8 ps a fF
+Ct_b inb vss {1.52f*cscale} ; mirror of Ct_a
 
 * SENSE AMPLIFIER
 * Rsh links pa with pb. Without a link a side whose input turns off during evaluation floats,
