@@ -24,21 +24,20 @@ settle=8e-9                   # after the jump to the second boundary, which is 
 # Everything that depends on the header's code lines is in this section. codelines START:BAND:FINE ... writes, for a
 # line that changes between segments, a PWL source that holds its complement and switches in 10 ps at each start time
 # into the kit inverter that drives the line in the loop deck. A line that holds one level throughout is a DC source
-# through 2 kohm, about that inverter's output resistance, as in the DCO sweep, because 85 kit inverters would double
+# through 2 kohm, about that inverter's output resistance, as in the DCO sweep, because 190 kit inverters would double
 # the CPU time. The proportional bank and the dither cell stay off.
 lines=()
 for ((i = 0; i < 31; i++)); do lines+=("ct$i"); done
-for ((i = 0; i < 15; i++)); do lines+=("ft$i"); done
-for i in 5 4 3 2 1 0; do lines+=("fl$i"); done
+for ((i = 0; i < 127; i++)); do lines+=("fc$i"); done
 lines+=(dith)
 for ((i = 0; i < 32; i++)); do lines+=("pp$i"); done
 
-# level LINE BAND FINE gives 1 when the line is high
+# level LINE BAND FINE gives 1 when the line is high. A static code holds whole fine cells, fine[9:3], since the
+# three lower bits only reach the header through the dither.
 level() {
   case $1 in
     ct*) (( ${1#ct} < $2 )) && echo 1 || echo 0 ;;
-    ft*) (( ${1#ft} < $3 / 64 )) && echo 1 || echo 0 ;;
-    fl*) echo $(( ($3 >> ${1#fl}) & 1 )) ;;
+    fc*) (( ${1#fc} < $3 / 8 )) && echo 1 || echo 0 ;;
     *) echo 0 ;;
   esac
 }

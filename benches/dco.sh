@@ -25,10 +25,10 @@ low=() high=()
 for ((c = 0; c < 32; c++)); do low+=("$c:0"); high+=("$c:1023"); done
 "$sweep" --step 5e-12 --agree 1e6 bands_low 20e-9 8e-9 "${low[@]}" > bands_low.txt & low_job=$!
 "$sweep" --step 5e-12 --agree 1e6 bands_high 20e-9 8e-9 "${high[@]}" > bands_high.txt & high_job=$!
-# 16:512 through the warm-up, a coarse step to 17:512, then a fine step of 63 LSB from 17:480 to 17:543, which
-# switches one upper segment on and every lower bit but fl5.
+# 16:512 through the warm-up, a coarse step to 17:512, then a fine step of eight cells (64 LSB) from 17:480 to
+# 17:544.
 segment=10e-9
-"$sweep" --step 5e-12 steps 20e-9 "$segment" 16:512 17:512 17:480 17:543 > steps.txt & steps_job=$!
+"$sweep" --step 5e-12 steps 20e-9 "$segment" 16:512 17:512 17:480 17:544 > steps.txt & steps_job=$!
 status=0
 for job in $low_job $high_job $steps_job; do wait "$job" || status=1; done
 [ "$status" -eq 0 ] || { echo "a DCO sweep of this bench failed" >&2; exit 1; }
@@ -111,14 +111,14 @@ vsettle() {
 f16=$(awk '$1 == "point" && $3 == 0 { print $6 * 1e9 }' steps.txt)
 f17=$(awk '$1 == "point" && $3 == 1 { print $6 * 1e9 }' steps.txt)
 f480=$(awk '$1 == "point" && $3 == 2 { print $6 * 1e9 }' steps.txt)
-f543=$(awk '$1 == "point" && $3 == 3 { print $6 * 1e9 }' steps.txt)
-lsb=$(awk -v a="$f480" -v b="$f543" 'BEGIN { printf "%.6e", (b - a) / 63 }')
+f544=$(awk '$1 == "point" && $3 == 3 { print $6 * 1e9 }' steps.txt)
+lsb=$(awk -v a="$f480" -v b="$f544" 'BEGIN { printf "%.6e", (b - a) / 64 }')
 # read on stage 0 at half of band 17's vddr, as in the sweep
 ring_threshold=$(awk '$1 == "point" && $3 == 1 { printf "%.5f", $7 / 2 }' steps.txt)
 coarse_settle=$(settle 20e-9 "$f17" "$(awk -v f="$f17" 'BEGIN { print f * 1e-3 }')" 1e-9)
 read -r _ v480 <<< "$(vsettle 30e-9 1)"
-read -r _ v543 <<< "$(vsettle 40e-9 1)"
-read -r fine_settle _ <<< "$(vsettle 40e-9 "$(awk -v a="$v480" -v b="$v543" 'BEGIN { d = (b - a) / 63; print (d < 0) ? -d : d }')")"
+read -r _ v544 <<< "$(vsettle 40e-9 1)"
+read -r fine_settle _ <<< "$(vsettle 40e-9 "$(awk -v a="$v480" -v b="$v544" 'BEGIN { d = (b - a) / 64; print (d < 0) ? -d : d }')")"
 echo "coarse_step_pct = $(awk -v a="$f16" -v b="$f17" 'BEGIN { printf "%.3f", 100 * (b - a) / a }')"
 echo "coarse_settle_ns = $coarse_settle"
 echo "fine_lsb_khz = $(awk -v l="$lsb" 'BEGIN { printf "%.2f", l * 1e-3 }')"

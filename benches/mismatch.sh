@@ -154,7 +154,11 @@ header_devices() {
     $1 == ".subckt" { sub_name = $2; next }
     $1 == ".ends" { sub_name = ""; next }
     sub_name != "" && toupper(substr($1, 1, 1)) == "N" { own[sub_name] = own[sub_name] " " tolower($1) }
-    sub_name == "dco_dac" && toupper(substr($1, 1, 1)) == "X" { inst[++n] = tolower($1); kind[n] = $NF }
+    sub_name == "dco_dac" && toupper(substr($1, 1, 1)) == "X" {
+      sub(/;.*/, "")
+      for (k = NF; k > 1 && index($k, "="); k--) ;
+      inst[++n] = tolower($1); kind[n] = $k
+    }
     END {
       m = split(own["dco_dac"], top, " ")
       for (i = 1; i <= m; i++) print "n.xdac." top[i]
@@ -175,8 +179,7 @@ header_mismatch_deck() {
   [ "$(wc -l <<< "$devices")" -gt 400 ] || { echo "only $(wc -l <<< "$devices") devices found in dco_dac" >&2; return 1; }
   cells=$(grep -E '\.nc[^.]*$' <<< "$devices")
   for ((i = 0; i < 31; i++)); do lines+=("ct$i"); done
-  for ((i = 0; i < 15; i++)); do lines+=("ft$i"); done
-  for i in 5 4 3 2 1 0; do lines+=("fl$i"); done
+  for ((i = 0; i < 127; i++)); do lines+=("fc$i"); done
   lines+=(dith)
   for ((i = 0; i < 32; i++)); do lines+=("pp$i"); done
   for line in "${lines[@]}"; do
@@ -245,4 +248,50 @@ header_mismatch_run() {
   expected=$(grep -c '^let i_cell' "$name.sp")
   found=$(grep -c '^cell ' "$name.log" || true)
   [ "$found" -eq "$expected" ] || { echo "$found of $expected cell currents were read" >&2; return 1; }
+}
+
+# Weights of the header in each seed of a header mismatch log, seed 0 being the nominal header, as "SEED KIND INDEX
+# CURRENT" with KIND cell (fc0 to fc126), dith or unit (ct0 to ct30).
+header_weights() {
+  awk '
+    $1 == "cell" {
+      if ($4 !~ /^-?[0-9]/) { print "no current for " $3 > "/dev/stderr"; exit 1 }
+      n = split($3, p, ".")
+      if (p[3] ~ /^xfc[0-9]+$/ && p[n] == "nc") print $2, "cell", substr(p[3], 4), $4
+      else if (p[3] == "xdith" && p[n] == "nc") print $2, "dith", 0, $4
+      else if (p[3] ~ /^xct[0-9]+$/) unit[$2, substr(p[3], 4) + 0] += $4
+      if (!($2 in seen)) { seen[$2] = 1; order[++m] = $2 }
+    }
+    END { for (k = 1; k <= m; k++) for (c = 0; c < 31; c++) print order[k], "unit", c, unit[order[k], c] }' "$1"
+}
+
+# Fine steps of a header mismatch log in each seed's own mean LSB, fine 1023 being 127 cells and seven eighths of the
+# dither cell. A cell step is one cell turned on, the only step of fine[9:3]. A carry is the change of the dithered
+# mean from 8k+7 to 8k+8, where cell k comes on and the dither falls from seven eighths to none, the step of one LSB
+# that the loop sees at a cell boundary. Prints "step MAX CODE SEED MIN CODE SEED" and "carry MAX CODE SEED MIN CODE
+# SEED", CODE being the fine code that turns the cell on.
+header_fine_steps() {
+  header_weights "$1" | awk '
+    $1 == 0 { next }
+    $2 == "cell" { cell[$1, $3 + 0] = $4; seeds[$1] = 1 }
+    $2 == "dith" { dith[$1] = $4 }
+    END {
+      n = 0
+      for (s in seeds) {
+        n++; range = 7 / 8 * dith[s]
+        for (k = 0; k < 127; k++) { if (!((s, k) in cell)) { print "seed " s " lacks cell " k > "/dev/stderr"; exit 1 }; range += cell[s, k] }
+        lsb = range / 1023
+        for (k = 0; k < 127; k++) {
+          step = cell[s, k] / lsb; carry = (cell[s, k] - 7 / 8 * dith[s]) / lsb; code = 8 * (k + 1)
+          if (n == 1 && k == 0) { hi = lo = step; ch = cl = carry; hc = lc = chc = clc = code; hs = ls = chs = cls = s }
+          if (step > hi) { hi = step; hc = code; hs = s }
+          if (step < lo) { lo = step; lc = code; ls = s }
+          if (carry > ch) { ch = carry; chc = code; chs = s }
+          if (carry < cl) { cl = carry; clc = code; cls = s }
+        }
+      }
+      if (n == 0) { print "no seeds in the header mismatch log" > "/dev/stderr"; exit 1 }
+      printf "step %.3f %d %s %.3f %d %s\n", hi, hc, hs, lo, lc, ls
+      printf "carry %.3f %d %s %.3f %d %s\n", ch, chc, chs, cl, clc, cls
+    }'
 }

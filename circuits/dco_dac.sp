@@ -8,33 +8,30 @@ Nq on vbias on vdd pmos_lvt l=40n nfin=17 ; a quarter of the unit, the best bala
 Cw_d d vdd {0.15f*wire*cscale}
 .ends dco_dac_coarse
 
-.subckt dco_dac_fine vdd vddr vbias on
-Nc0 d vbias vdd vdd pmos_lvt l=40n nfin=1 ; 8 LSB, the smallest cell at l=40n
-Nc1 d vbias vdd vdd pmos_lvt l=40n nfin=1 ; as Nc0
-Nc2 d vbias vdd vdd pmos_lvt l=40n nfin=1 ; as Nc0
-Nc3 d vbias vdd vdd pmos_lvt l=40n nfin=1 ; as Nc0
-Nc4 d vbias vdd vdd pmos_lvt l=40n nfin=1 ; as Nc0
-Nc5 d vbias vdd vdd pmos_lvt l=40n nfin=1 ; as Nc0
-Nc6 d vbias vdd vdd pmos_lvt l=40n nfin=1 ; as Nc0
-Nc7 d vbias vdd vdd pmos_lvt l=40n nfin=1 ; as Nc0
-Ns d on vddr vddr nmos_slvt l=20n nfin=32 ; 4 fins per cell fin, under 40 mV across it on the top band at ss
-Nq on vbias on vdd pmos_lvt l=40n nfin=2 ; a quarter of the unit, as in the coarse unit
+.subckt dco_dac_cell vdd vddr vbias on fin_area=221e-18 fin_edge=68n
+Nc d vbias vdd vdd pmos_lvt l=40n nfin=1 asej={1*fin_area/2} adej={1*fin_area} psej={1*fin_edge/2} pdej={1*fin_edge} ; 8 LSB, the smallest cell at l=40n
+Ns d on vddr vddr nmos_slvt l=20n nfin=4 asej={4*fin_area/2} adej={4*fin_area} psej={4*fin_edge/2} pdej={4*fin_edge} ; 4 fins per cell fin, under 40 mV across it on the top band at ss
 Cw_d d vdd {0.15f*wire*cscale}
-.ends dco_dac_fine
+.ends dco_dac_cell
 
-.subckt dco_dac_prop vdd vddr vbias on
-Nc m vbias vdd vdd pmos_lvt l=1640n nfin=1 ; a quarter LSB, 1/32 of a fin at l=40n at every corner
-Nk d vddr m vdd pmos_slvt l=20n nfin=1 ; cascode on vddr, holds m so the steering edge never reaches vbias
-Ns d on vddr vddr nmos_slvt l=20n nfin=1 ; smallest switch
-Nd d on on vdd pmos_slvt l=20n nfin=1 ; dump to the line while it is low
+.subckt dco_dac_prop vdd vddr vbias on fin_area=221e-18 fin_edge=68n
+Nc m vbias vdd vdd pmos_lvt l=1640n nfin=1 asej={1*fin_area/2} adej={1*fin_area/2} psej={1*fin_edge/2} pdej={1*fin_edge/2} ; a quarter LSB, 1/32 of a fin at l=40n at every corner
+Nk d vddr m vdd pmos_slvt l=20n nfin=1 asej={1*fin_area/2} adej={1*fin_area/2} psej={1*fin_edge/2} pdej={1*fin_edge/2} ; cascode on vddr, holds m so the steering edge never reaches vbias
+Ns d on vddr vddr nmos_slvt l=20n nfin=1 asej={1*fin_area/2} adej={1*fin_area} psej={1*fin_edge/2} pdej={1*fin_edge} ; smallest switch
+Nd d on on vdd pmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area/2} psej={1*fin_edge} pdej={1*fin_edge/2} ; dump to the line while it is low
 Cw_m m vdd {0.15f*wire*cscale}
 Cw_d d vdd {0.15f*wire*cscale}
 .ends dco_dac_prop
 
 .subckt dco_dac vdd vddr en ct0 ct1 ct2 ct3 ct4 ct5 ct6 ct7 ct8 ct9 ct10 ct11 ct12 ct13 ct14 ct15 ct16 ct17 ct18 ct19
-+ ct20 ct21 ct22 ct23 ct24 ct25 ct26 ct27 ct28 ct29 ct30 ft0 ft1 ft2 ft3 ft4 ft5 ft6 ft7 ft8 ft9 ft10 ft11 ft12 ft13
-+ ft14 fl5 fl4 fl3 fl2 fl1 fl0 dith pp0 pp1 pp2 pp3 pp4 pp5 pp6 pp7 pp8 pp9 pp10 pp11 pp12 pp13 pp14 pp15 pp16 pp17 pp18
-+ pp19 pp20 pp21 pp22 pp23 pp24 pp25 pp26 pp27 pp28 pp29 pp30 pp31 vbias
++ ct20 ct21 ct22 ct23 ct24 ct25 ct26 ct27 ct28 ct29 ct30 fc0 fc1 fc2 fc3 fc4 fc5 fc6 fc7 fc8 fc9 fc10 fc11 fc12 fc13
++ fc14 fc15 fc16 fc17 fc18 fc19 fc20 fc21 fc22 fc23 fc24 fc25 fc26 fc27 fc28 fc29 fc30 fc31 fc32 fc33 fc34 fc35 fc36
++ fc37 fc38 fc39 fc40 fc41 fc42 fc43 fc44 fc45 fc46 fc47 fc48 fc49 fc50 fc51 fc52 fc53 fc54 fc55 fc56 fc57 fc58 fc59
++ fc60 fc61 fc62 fc63 fc64 fc65 fc66 fc67 fc68 fc69 fc70 fc71 fc72 fc73 fc74 fc75 fc76 fc77 fc78 fc79 fc80 fc81 fc82
++ fc83 fc84 fc85 fc86 fc87 fc88 fc89 fc90 fc91 fc92 fc93 fc94 fc95 fc96 fc97 fc98 fc99 fc100 fc101 fc102 fc103 fc104
++ fc105 fc106 fc107 fc108 fc109 fc110 fc111 fc112 fc113 fc114 fc115 fc116 fc117 fc118 fc119 fc120 fc121 fc122 fc123
++ fc124 fc125 fc126 dith pp0 pp1 pp2 pp3 pp4 pp5 pp6 pp7 pp8 pp9 pp10 pp11 pp12 pp13 pp14 pp15 pp16 pp17 pp18 pp19
++ pp20 pp21 pp22 pp23 pp24 pp25 pp26 pp27 pp28 pp29 pp30 pp31 vbias fin_area=221e-18 fin_edge=68n
 
 * BASE
 * Every cell keeps its gate on vbias and is switched in its drain, so no code
@@ -77,98 +74,176 @@ Xct28 vdd vddr vbias ct28 dco_dac_coarse
 Xct29 vdd vddr vbias ct29 dco_dac_coarse
 Xct30 vdd vddr vbias ct30 dco_dac_coarse
 
-* FINE, UPPER SEGMENTS
-* 15 equal units of 64 LSB in thermometer order, ft0 first, each eight cells
-* of 8 LSB.
-Xft0 vdd vddr vbias ft0 dco_dac_fine
-Xft1 vdd vddr vbias ft1 dco_dac_fine
-Xft2 vdd vddr vbias ft2 dco_dac_fine
-Xft3 vdd vddr vbias ft3 dco_dac_fine
-Xft4 vdd vddr vbias ft4 dco_dac_fine
-Xft5 vdd vddr vbias ft5 dco_dac_fine
-Xft6 vdd vddr vbias ft6 dco_dac_fine
-Xft7 vdd vddr vbias ft7 dco_dac_fine
-Xft8 vdd vddr vbias ft8 dco_dac_fine
-Xft9 vdd vddr vbias ft9 dco_dac_fine
-Xft10 vdd vddr vbias ft10 dco_dac_fine
-Xft11 vdd vddr vbias ft11 dco_dac_fine
-Xft12 vdd vddr vbias ft12 dco_dac_fine
-Xft13 vdd vddr vbias ft13 dco_dac_fine
-Xft14 vdd vddr vbias ft14 dco_dac_fine
+* FINE ARRAY
+* 127 equal cells of 8 LSB in thermometer order, fc0 first, each switched in its
+* own drain, so every step of the fine code turns exactly one more cell on.
+* The code's three lower bits reach the ring only through the dither cell.
+Xfc0 vdd vddr vbias fc0 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc1 vdd vddr vbias fc1 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc2 vdd vddr vbias fc2 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc3 vdd vddr vbias fc3 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc4 vdd vddr vbias fc4 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc5 vdd vddr vbias fc5 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc6 vdd vddr vbias fc6 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc7 vdd vddr vbias fc7 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc8 vdd vddr vbias fc8 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc9 vdd vddr vbias fc9 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc10 vdd vddr vbias fc10 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc11 vdd vddr vbias fc11 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc12 vdd vddr vbias fc12 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc13 vdd vddr vbias fc13 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc14 vdd vddr vbias fc14 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc15 vdd vddr vbias fc15 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc16 vdd vddr vbias fc16 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc17 vdd vddr vbias fc17 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc18 vdd vddr vbias fc18 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc19 vdd vddr vbias fc19 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc20 vdd vddr vbias fc20 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc21 vdd vddr vbias fc21 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc22 vdd vddr vbias fc22 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc23 vdd vddr vbias fc23 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc24 vdd vddr vbias fc24 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc25 vdd vddr vbias fc25 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc26 vdd vddr vbias fc26 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc27 vdd vddr vbias fc27 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc28 vdd vddr vbias fc28 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc29 vdd vddr vbias fc29 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc30 vdd vddr vbias fc30 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc31 vdd vddr vbias fc31 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc32 vdd vddr vbias fc32 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc33 vdd vddr vbias fc33 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc34 vdd vddr vbias fc34 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc35 vdd vddr vbias fc35 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc36 vdd vddr vbias fc36 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc37 vdd vddr vbias fc37 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc38 vdd vddr vbias fc38 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc39 vdd vddr vbias fc39 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc40 vdd vddr vbias fc40 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc41 vdd vddr vbias fc41 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc42 vdd vddr vbias fc42 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc43 vdd vddr vbias fc43 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc44 vdd vddr vbias fc44 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc45 vdd vddr vbias fc45 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc46 vdd vddr vbias fc46 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc47 vdd vddr vbias fc47 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc48 vdd vddr vbias fc48 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc49 vdd vddr vbias fc49 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc50 vdd vddr vbias fc50 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc51 vdd vddr vbias fc51 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc52 vdd vddr vbias fc52 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc53 vdd vddr vbias fc53 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc54 vdd vddr vbias fc54 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc55 vdd vddr vbias fc55 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc56 vdd vddr vbias fc56 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc57 vdd vddr vbias fc57 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc58 vdd vddr vbias fc58 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc59 vdd vddr vbias fc59 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc60 vdd vddr vbias fc60 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc61 vdd vddr vbias fc61 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc62 vdd vddr vbias fc62 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc63 vdd vddr vbias fc63 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc64 vdd vddr vbias fc64 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc65 vdd vddr vbias fc65 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc66 vdd vddr vbias fc66 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc67 vdd vddr vbias fc67 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc68 vdd vddr vbias fc68 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc69 vdd vddr vbias fc69 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc70 vdd vddr vbias fc70 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc71 vdd vddr vbias fc71 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc72 vdd vddr vbias fc72 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc73 vdd vddr vbias fc73 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc74 vdd vddr vbias fc74 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc75 vdd vddr vbias fc75 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc76 vdd vddr vbias fc76 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc77 vdd vddr vbias fc77 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc78 vdd vddr vbias fc78 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc79 vdd vddr vbias fc79 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc80 vdd vddr vbias fc80 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc81 vdd vddr vbias fc81 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc82 vdd vddr vbias fc82 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc83 vdd vddr vbias fc83 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc84 vdd vddr vbias fc84 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc85 vdd vddr vbias fc85 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc86 vdd vddr vbias fc86 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc87 vdd vddr vbias fc87 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc88 vdd vddr vbias fc88 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc89 vdd vddr vbias fc89 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc90 vdd vddr vbias fc90 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc91 vdd vddr vbias fc91 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc92 vdd vddr vbias fc92 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc93 vdd vddr vbias fc93 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc94 vdd vddr vbias fc94 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc95 vdd vddr vbias fc95 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc96 vdd vddr vbias fc96 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc97 vdd vddr vbias fc97 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc98 vdd vddr vbias fc98 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc99 vdd vddr vbias fc99 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc100 vdd vddr vbias fc100 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc101 vdd vddr vbias fc101 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc102 vdd vddr vbias fc102 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc103 vdd vddr vbias fc103 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc104 vdd vddr vbias fc104 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc105 vdd vddr vbias fc105 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc106 vdd vddr vbias fc106 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc107 vdd vddr vbias fc107 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc108 vdd vddr vbias fc108 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc109 vdd vddr vbias fc109 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc110 vdd vddr vbias fc110 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc111 vdd vddr vbias fc111 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc112 vdd vddr vbias fc112 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc113 vdd vddr vbias fc113 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc114 vdd vddr vbias fc114 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc115 vdd vddr vbias fc115 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc116 vdd vddr vbias fc116 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc117 vdd vddr vbias fc117 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc118 vdd vddr vbias fc118 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc119 vdd vddr vbias fc119 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc120 vdd vddr vbias fc120 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc121 vdd vddr vbias fc121 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc122 vdd vddr vbias fc122 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc123 vdd vddr vbias fc123 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc124 vdd vddr vbias fc124 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc125 vdd vddr vbias fc125 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
+Xfc126 vdd vddr vbias fc126 dco_dac_cell fin_area={fin_area} fin_edge={fin_edge}
 
-* FINE, LOWER BITS AND DITHER
-* These cells steer their current into their own line while it is low, so the
-* cell stays saturated and its drain moves only between vddr and a threshold
-* above ground. A drain-switched cell at l=390n would put about 40 times the
-* gate charge of a 40 nm fin on vbias at every edge.
-Nc5a d5 vbias vdd vdd pmos_lvt l=40n nfin=1 ; 8 LSB, the fine unit cell
-Nc5b d5 vbias vdd vdd pmos_lvt l=40n nfin=1 ; as Nc5a
-Nc5c d5 vbias vdd vdd pmos_lvt l=40n nfin=1 ; as Nc5a
-Nc5d d5 vbias vdd vdd pmos_lvt l=40n nfin=1 ; as Nc5a
-Ns5 d5 fl5 vddr vddr nmos_slvt l=20n nfin=16 ; 4 fins per cell fin, as the fine units
-Nd5 d5 fl5 fl5 vdd pmos_slvt l=20n nfin=4 ; dump, 1 fin per cell fin
-Nc4a d4 vbias vdd vdd pmos_lvt l=40n nfin=1 ; as Nc5a
-Nc4b d4 vbias vdd vdd pmos_lvt l=40n nfin=1 ; as Nc5a
-Ns4 d4 fl4 vddr vddr nmos_slvt l=20n nfin=8 ; as Ns5
-Nd4 d4 fl4 fl4 vdd pmos_slvt l=20n nfin=2 ; as Nd5
-Nc3 d3 vbias vdd vdd pmos_lvt l=40n nfin=1 ; as Nc5a
-Ns3 d3 fl3 vddr vddr nmos_slvt l=20n nfin=4 ; as Ns5
-Nd3 d3 fl3 fl3 vdd pmos_slvt l=20n nfin=1 ; as Nd5
-Nc2a m2 vbias vdd vdd pmos_lvt l=390n nfin=1 ; 1 LSB, an eighth of a fin at l=40n at every corner
-Nc2b m2 vbias vdd vdd pmos_lvt l=390n nfin=1 ; as Nc2a
-Nc2c m2 vbias vdd vdd pmos_lvt l=390n nfin=1 ; as Nc2a
-Nc2d m2 vbias vdd vdd pmos_lvt l=390n nfin=1 ; as Nc2a
-Nk2 d2 vddr m2 vdd pmos_slvt l=20n nfin=4 ; cascode on vddr, 1 fin per cell
-Ns2 d2 fl2 vddr vddr nmos_slvt l=20n nfin=2 ; 4 uA needs no more
-Nd2 d2 fl2 fl2 vdd pmos_slvt l=20n nfin=1 ; smallest dump
-Nc1a m1 vbias vdd vdd pmos_lvt l=390n nfin=1 ; as Nc2a
-Nc1b m1 vbias vdd vdd pmos_lvt l=390n nfin=1 ; as Nc2a
-Nk1 d1 vddr m1 vdd pmos_slvt l=20n nfin=2 ; as Nk2
-Ns1 d1 fl1 vddr vddr nmos_slvt l=20n nfin=1 ; smallest switch
-Nd1 d1 fl1 fl1 vdd pmos_slvt l=20n nfin=1 ; smallest dump
-Nc0 m0 vbias vdd vdd pmos_lvt l=390n nfin=1 ; as Nc2a
-Nk0 d0 vddr m0 vdd pmos_slvt l=20n nfin=1 ; as Nk2
-Ns0 d0 fl0 vddr vddr nmos_slvt l=20n nfin=1 ; smallest switch
-Nd0 d0 fl0 fl0 vdd pmos_slvt l=20n nfin=1 ; smallest dump
-Ncd md vbias vdd vdd pmos_lvt l=390n nfin=1 ; dither cell, equal to Nc0
-Nkd dd vddr md vdd pmos_slvt l=20n nfin=1 ; as Nk2
-Nsd dd dith vddr vddr nmos_slvt l=20n nfin=1 ; as Ns0
-Ndd dd dith dith vdd pmos_slvt l=20n nfin=1 ; as Nd0
+* DITHER
+Xdith vdd vddr vbias dith dco_dac_cell fin_area={fin_area} fin_edge={fin_edge} ; equal to a fine cell
 
 * PROPORTIONAL BANK
-* 32 equal cells of a quarter LSB, steered like the lower bits.
-Xpp0 vdd vddr vbias pp0 dco_dac_prop
-Xpp1 vdd vddr vbias pp1 dco_dac_prop
-Xpp2 vdd vddr vbias pp2 dco_dac_prop
-Xpp3 vdd vddr vbias pp3 dco_dac_prop
-Xpp4 vdd vddr vbias pp4 dco_dac_prop
-Xpp5 vdd vddr vbias pp5 dco_dac_prop
-Xpp6 vdd vddr vbias pp6 dco_dac_prop
-Xpp7 vdd vddr vbias pp7 dco_dac_prop
-Xpp8 vdd vddr vbias pp8 dco_dac_prop
-Xpp9 vdd vddr vbias pp9 dco_dac_prop
-Xpp10 vdd vddr vbias pp10 dco_dac_prop
-Xpp11 vdd vddr vbias pp11 dco_dac_prop
-Xpp12 vdd vddr vbias pp12 dco_dac_prop
-Xpp13 vdd vddr vbias pp13 dco_dac_prop
-Xpp14 vdd vddr vbias pp14 dco_dac_prop
-Xpp15 vdd vddr vbias pp15 dco_dac_prop
-Xpp16 vdd vddr vbias pp16 dco_dac_prop
-Xpp17 vdd vddr vbias pp17 dco_dac_prop
-Xpp18 vdd vddr vbias pp18 dco_dac_prop
-Xpp19 vdd vddr vbias pp19 dco_dac_prop
-Xpp20 vdd vddr vbias pp20 dco_dac_prop
-Xpp21 vdd vddr vbias pp21 dco_dac_prop
-Xpp22 vdd vddr vbias pp22 dco_dac_prop
-Xpp23 vdd vddr vbias pp23 dco_dac_prop
-Xpp24 vdd vddr vbias pp24 dco_dac_prop
-Xpp25 vdd vddr vbias pp25 dco_dac_prop
-Xpp26 vdd vddr vbias pp26 dco_dac_prop
-Xpp27 vdd vddr vbias pp27 dco_dac_prop
-Xpp28 vdd vddr vbias pp28 dco_dac_prop
-Xpp29 vdd vddr vbias pp29 dco_dac_prop
-Xpp30 vdd vddr vbias pp30 dco_dac_prop
-Xpp31 vdd vddr vbias pp31 dco_dac_prop
+* 32 equal cells of a quarter LSB, each steered into its own line while it is
+* low and held by a cascode on vddr.
+Xpp0 vdd vddr vbias pp0 dco_dac_prop fin_area={fin_area} fin_edge={fin_edge}
+Xpp1 vdd vddr vbias pp1 dco_dac_prop fin_area={fin_area} fin_edge={fin_edge}
+Xpp2 vdd vddr vbias pp2 dco_dac_prop fin_area={fin_area} fin_edge={fin_edge}
+Xpp3 vdd vddr vbias pp3 dco_dac_prop fin_area={fin_area} fin_edge={fin_edge}
+Xpp4 vdd vddr vbias pp4 dco_dac_prop fin_area={fin_area} fin_edge={fin_edge}
+Xpp5 vdd vddr vbias pp5 dco_dac_prop fin_area={fin_area} fin_edge={fin_edge}
+Xpp6 vdd vddr vbias pp6 dco_dac_prop fin_area={fin_area} fin_edge={fin_edge}
+Xpp7 vdd vddr vbias pp7 dco_dac_prop fin_area={fin_area} fin_edge={fin_edge}
+Xpp8 vdd vddr vbias pp8 dco_dac_prop fin_area={fin_area} fin_edge={fin_edge}
+Xpp9 vdd vddr vbias pp9 dco_dac_prop fin_area={fin_area} fin_edge={fin_edge}
+Xpp10 vdd vddr vbias pp10 dco_dac_prop fin_area={fin_area} fin_edge={fin_edge}
+Xpp11 vdd vddr vbias pp11 dco_dac_prop fin_area={fin_area} fin_edge={fin_edge}
+Xpp12 vdd vddr vbias pp12 dco_dac_prop fin_area={fin_area} fin_edge={fin_edge}
+Xpp13 vdd vddr vbias pp13 dco_dac_prop fin_area={fin_area} fin_edge={fin_edge}
+Xpp14 vdd vddr vbias pp14 dco_dac_prop fin_area={fin_area} fin_edge={fin_edge}
+Xpp15 vdd vddr vbias pp15 dco_dac_prop fin_area={fin_area} fin_edge={fin_edge}
+Xpp16 vdd vddr vbias pp16 dco_dac_prop fin_area={fin_area} fin_edge={fin_edge}
+Xpp17 vdd vddr vbias pp17 dco_dac_prop fin_area={fin_area} fin_edge={fin_edge}
+Xpp18 vdd vddr vbias pp18 dco_dac_prop fin_area={fin_area} fin_edge={fin_edge}
+Xpp19 vdd vddr vbias pp19 dco_dac_prop fin_area={fin_area} fin_edge={fin_edge}
+Xpp20 vdd vddr vbias pp20 dco_dac_prop fin_area={fin_area} fin_edge={fin_edge}
+Xpp21 vdd vddr vbias pp21 dco_dac_prop fin_area={fin_area} fin_edge={fin_edge}
+Xpp22 vdd vddr vbias pp22 dco_dac_prop fin_area={fin_area} fin_edge={fin_edge}
+Xpp23 vdd vddr vbias pp23 dco_dac_prop fin_area={fin_area} fin_edge={fin_edge}
+Xpp24 vdd vddr vbias pp24 dco_dac_prop fin_area={fin_area} fin_edge={fin_edge}
+Xpp25 vdd vddr vbias pp25 dco_dac_prop fin_area={fin_area} fin_edge={fin_edge}
+Xpp26 vdd vddr vbias pp26 dco_dac_prop fin_area={fin_area} fin_edge={fin_edge}
+Xpp27 vdd vddr vbias pp27 dco_dac_prop fin_area={fin_area} fin_edge={fin_edge}
+Xpp28 vdd vddr vbias pp28 dco_dac_prop fin_area={fin_area} fin_edge={fin_edge}
+Xpp29 vdd vddr vbias pp29 dco_dac_prop fin_area={fin_area} fin_edge={fin_edge}
+Xpp30 vdd vddr vbias pp30 dco_dac_prop fin_area={fin_area} fin_edge={fin_edge}
+Xpp31 vdd vddr vbias pp31 dco_dac_prop fin_area={fin_area} fin_edge={fin_edge}
 
 * BIAS DECOUPLING
 Cb vbias vdd {1p*cscale}
@@ -176,15 +251,4 @@ Cb vbias vdd {1p*cscale}
 * WIRE LOADS
 * No vss here, so the local loads return to vdd.
 Cw_den den vdd {0.15f*wire*cscale}
-Cw_d5 d5 vdd {0.15f*wire*cscale}
-Cw_d4 d4 vdd {0.15f*wire*cscale}
-Cw_d3 d3 vdd {0.15f*wire*cscale}
-Cw_m2 m2 vdd {0.15f*wire*cscale}
-Cw_d2 d2 vdd {0.15f*wire*cscale}
-Cw_m1 m1 vdd {0.15f*wire*cscale}
-Cw_d1 d1 vdd {0.15f*wire*cscale}
-Cw_m0 m0 vdd {0.15f*wire*cscale}
-Cw_d0 d0 vdd {0.15f*wire*cscale}
-Cw_md md vdd {0.15f*wire*cscale}
-Cw_dd dd vdd {0.15f*wire*cscale}
 .ends dco_dac

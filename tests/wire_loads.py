@@ -22,7 +22,7 @@ def bus(name, width):
 OUTSIDE_INPUTS = {
     "bbpd": ["ref", "fb", "fbb"],
     "bias": ["en"],
-    "dco": ["en", "vbias", "dith"] + bus("ct", 31) + bus("ft", 15) + bus("fl", 6) + bus("pp", 32),
+    "dco": ["en", "vbias", "dith"] + bus("ct", 31) + bus("fc", 127) + bus("pp", 32),
     "div8": ["clk"],
     "outbuf": ["in", "en_gate"],
     "pcount": ["pclk", "p3", "p2", "p1", "p0", "s", "restart"],

@@ -2,6 +2,8 @@
 # Run the DCO and buffer through a list of codes in one transient:
 #   sweep.sh [--step LIMIT] [--agree PPM] [--walk STEP] [--start-step LIMIT] NAME WARMUP SEGMENT BAND:FINE[:KP[:DITH]] ...
 # BAND is 0 to 31 coarse units, FINE 0 to 1023, KP the number of proportional cells on (0 to 32) and DITH 0 or 1.
+# FINE turns on fine[9:3] whole cells. Its three lower bits reach the header only through the dither, so a static code
+# drops them, and DITH = 1 holds the dither cell on as a 128th cell.
 # The warm-up walks the coarse code up from band 0 to the first code, which then holds. Each code is read in the last
 # two quarters of its segment, and the run fails when the two readings differ by more than PPM of the frequency
 # (default 300). Prints "step_limit_s = LIMIT", then for each code
@@ -51,8 +53,7 @@ level() {
   IFS=: read -r band fine kp dith <<< "$2"
   case $line in
     ct*) (( ${line#ct} < band )) && echo 1 || echo 0 ;;
-    ft*) (( ${line#ft} < fine / 64 )) && echo 1 || echo 0 ;;
-    fl*) echo $(( (fine >> ${line#fl}) & 1 )) ;;
+    fc*) (( ${line#fc} < fine / 8 )) && echo 1 || echo 0 ;;
     pp*) (( ${line#pp} < kp )) && echo 1 || echo 0 ;;
     dith) echo "$dith" ;;
   esac
@@ -60,8 +61,7 @@ level() {
 
 lines=()
 for ((i = 0; i < 31; i++)); do lines+=("ct$i"); done
-for ((i = 0; i < 15; i++)); do lines+=("ft$i"); done
-for i in 5 4 3 2 1 0; do lines+=("fl$i"); done
+for ((i = 0; i < 127; i++)); do lines+=("fc$i"); done
 lines+=(dith)
 for ((i = 0; i < 32; i++)); do lines+=("pp$i"); done
 
@@ -92,7 +92,7 @@ fi
 
 # CODE SOURCES
 # Each line is driven from a PWL source through 2 kohm, about a kit inverter's output resistance; a kit inverter on
-# each of the 85 lines would double the CPU time of a sweep. Step j of the walk starts at walk_start + (j-1)*walk_step,
+# each of the 190 lines would double the CPU time of a sweep. Step j of the walk starts at walk_start + (j-1)*walk_step,
 # segment k at warmup + (k-1)*segment, and a line that changes there switches in 20 ps.
 edge() {
   awk -v t="$1" -v a="$2" -v b="$3" -v v="$vdd" 'BEGIN { printf "%.6e %g %.6e %g", t, a * v, t + 20e-12, b * v }'

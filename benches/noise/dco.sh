@@ -7,21 +7,20 @@ declare -A stage_ports=([in]=ph1 [out]=ph2 [vddr]=xdco.vddr [vss]=0)
 
 # HEADER LINES
 # Every code line holds one level, so each is a DC source through 2 kohm, about the output resistance of the kit
-# inverter that drives it in the loop deck, as in the DCO sweep. 85 kit inverters would cost more CPU time than the
+# inverter that drives it in the loop deck, as in the DCO sweep. 190 kit inverters would cost more CPU time than the
 # ring. The enables keep their kit inverters. The proportional bank and the dither cell are off.
 code_ports=""
 for ((i = 0; i < 31; i++)); do code_ports+="ct$i "; done
-for ((i = 0; i < 15; i++)); do code_ports+="ft$i "; done
-for i in 5 4 3 2 1 0; do code_ports+="fl$i "; done
+for ((i = 0; i < 127; i++)); do code_ports+="fc$i "; done
 code_ports+="dith"
 for ((i = 0; i < 32; i++)); do code_ports+=" pp$i"; done
 
-# level LINE BAND FINE gives 1 when the line is high
+# level LINE BAND FINE gives 1 when the line is high. A static code holds whole fine cells, fine[9:3], since the
+# three lower bits only reach the header through the dither.
 code_level() {
   case $1 in
     ct*) (( ${1#ct} < $2 )) && echo 1 || echo 0 ;;
-    ft*) (( ${1#ft} < $3 / 64 )) && echo 1 || echo 0 ;;
-    fl*) echo $(( ($3 >> ${1#fl}) & 1 )) ;;
+    fc*) (( ${1#fc} < $3 / 8 )) && echo 1 || echo 0 ;;
     *) echo 0 ;;
   esac
 }
