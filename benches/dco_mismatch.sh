@@ -17,8 +17,8 @@ header_mismatch_deck "$root" 31 > mismatch.sp
 header_mismatch_run mismatch
 
 # FIGURES
-# Weights in each seed: coarse units, fine cells and the dither cell, in the seed's own mean LSB, fine 1023 being 127
-# cells and seven eighths of the dither. The overlap of bands c and c+1 is the fine range less unit c, as a share of
+# Weights in each seed: coarse units, fine cells and the 128th cell, in the seed's own mean LSB, fine 1023 being 127
+# cells and seven eighths of the 128th. The overlap of bands c and c+1 is the fine range less unit c, as a share of
 # the fine range. Every step of fine[9:3] turns one cell on, so the fine code is monotonic when every cell carries
 # current.
 header_weights mismatch.log > weights.txt
@@ -62,6 +62,7 @@ awk '
 
 # Cell steps and the carries at the cell boundaries, with the codes that turn the cell on
 header_fine_steps mismatch.log | awk '
+  $1 == "path" { printf "dith_path_ratio = %s\n", $2; next }
   { printf "fine_%s_max_lsb = %s\nfine_%s_max_code = %s\nfine_%s_max_seed = %s\n", $1, $2, $1, $3, $1, $4
     printf "fine_%s_min_lsb = %s\nfine_%s_min_code = %s\nfine_%s_min_seed = %s\n", $1, $5, $1, $6, $1, $7 }'
 

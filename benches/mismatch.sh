@@ -251,14 +251,14 @@ header_mismatch_run() {
 }
 
 # Weights of the header in each seed of a header mismatch log, seed 0 being the nominal header, as "SEED KIND INDEX
-# CURRENT" with KIND cell (fc0 to fc126), dith or unit (ct0 to ct30).
+# CURRENT" with KIND cell (fc0 to fc126), dith (the 128th cell, on through its dither path) or unit (ct0 to ct30).
 header_weights() {
   awk '
     $1 == "cell" {
       if ($4 !~ /^-?[0-9]/) { print "no current for " $3 > "/dev/stderr"; exit 1 }
       n = split($3, p, ".")
       if (p[3] ~ /^xfc[0-9]+$/ && p[n] == "nc") print $2, "cell", substr(p[3], 4), $4
-      else if (p[3] == "xdith" && p[n] == "nc") print $2, "dith", 0, $4
+      else if (p[3] == "ncd") print $2, "dith", 0, $4
       else if (p[3] ~ /^xct[0-9]+$/) unit[$2, substr(p[3], 4) + 0] += $4
       if (!($2 in seen)) { seen[$2] = 1; order[++m] = $2 }
     }
@@ -266,23 +266,29 @@ header_weights() {
 }
 
 # Fine steps of a header mismatch log in each seed's own mean LSB, fine 1023 being 127 cells and seven eighths of the
-# dither cell. A cell step is one cell turned on, the only step of fine[9:3]. A carry is the change of the dithered
-# mean from 8k+7 to 8k+8, where cell k comes on and the dither falls from seven eighths to none, the step of one LSB
-# that the loop sees at a cell boundary. Prints "step MAX CODE SEED MIN CODE SEED" and "carry MAX CODE SEED MIN CODE
-# SEED", CODE being the fine code that turns the cell on.
+# 128th. A step is one cell turned on by its line, the only step of fine[9:3]. A carry is the change of the dithered
+# mean from 8k+7 to 8k+8, where cell k goes from seven eighths through its dither path to its line, the step of one
+# LSB that the loop sees at a cell boundary. The deck reads only the 128th cell through that path, so a cell's
+# dither weight is its own current times the nominal header's ratio of the two paths. Prints "step MAX CODE SEED MIN
+# CODE SEED" and "carry MAX CODE SEED MIN CODE SEED", CODE being the fine code that turns the cell on, and
+# "path RATIO".
 header_fine_steps() {
   header_weights "$1" | awk '
-    $1 == 0 { next }
     $2 == "cell" { cell[$1, $3 + 0] = $4; seeds[$1] = 1 }
     $2 == "dith" { dith[$1] = $4 }
     END {
+      mean = 0
+      for (k = 0; k < 127; k++) mean += cell[0, k] / 127
+      if (!(0 in dith) || mean <= 0) { print "the nominal header is missing" > "/dev/stderr"; exit 1 }
+      ratio = dith[0] / mean
       n = 0
       for (s in seeds) {
+        if (s == 0) continue
         n++; range = 7 / 8 * dith[s]
         for (k = 0; k < 127; k++) { if (!((s, k) in cell)) { print "seed " s " lacks cell " k > "/dev/stderr"; exit 1 }; range += cell[s, k] }
         lsb = range / 1023
         for (k = 0; k < 127; k++) {
-          step = cell[s, k] / lsb; carry = (cell[s, k] - 7 / 8 * dith[s]) / lsb; code = 8 * (k + 1)
+          step = cell[s, k] / lsb; carry = cell[s, k] * (1 - 7 / 8 * ratio) / lsb; code = 8 * (k + 1)
           if (n == 1 && k == 0) { hi = lo = step; ch = cl = carry; hc = lc = chc = clc = code; hs = ls = chs = cls = s }
           if (step > hi) { hi = step; hc = code; hs = s }
           if (step < lo) { lo = step; lc = code; ls = s }
@@ -293,5 +299,6 @@ header_fine_steps() {
       if (n == 0) { print "no seeds in the header mismatch log" > "/dev/stderr"; exit 1 }
       printf "step %.3f %d %s %.3f %d %s\n", hi, hc, hs, lo, lc, ls
       printf "carry %.3f %d %s %.3f %d %s\n", ch, chc, chs, cl, clc, cls
+      printf "path %.4f\n", ratio
     }'
 }

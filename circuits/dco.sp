@@ -27,9 +27,9 @@ Xs3 ph2 ph3 vddr vss bsinv
 Xs4 ph3 ph4 vddr vss bsinv
 
 * SUPPLY DECOUPLING
-* 60 pF holds the ripple near 4 GHz under 1 mV, and a code step still makes
-* 90 % of its frequency change within 1.5 ns.
-Cdec vddr vss {60p*cscale}
+* 40 pF sets vddr's time constant with the ring near 0.5 ns at ss, so a fine step
+* settles within 4 ns, and holds the ripple near 4 GHz near 1.5 mV.
+Cdec vddr vss {40p*cscale}
 
 * WIRE LOADS
 Cw_vddr vddr vss {2f*wire*cscale}
