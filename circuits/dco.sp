@@ -27,8 +27,9 @@ Xs3 ph2 ph3 vddr vss bsinv
 Xs4 ph3 ph4 vddr vss bsinv
 
 * SUPPLY DECOUPLING
-* 40 pF sets vddr's time constant with the ring near 0.5 ns at ss, so a fine step
-* settles within 4 ns, and holds the ripple near 4 GHz near 1.5 mV.
+* 40 pF puts vddr's time constant with the ring near 0.5 ns at ss, so a fine step
+* settles within 4 ns. The ripple near 4 GHz rises from under 1 mV at 60 pF to
+* about 1.5 mV.
 Cdec vddr vss {40p*cscale}
 
 * WIRE LOADS
