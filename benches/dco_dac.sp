@@ -14,18 +14,19 @@ Xbias vdd 0 en vbias bias
 * CODE LINES
 * A line that switches in a step is driven as in the loop deck, by a kit
 * inverter whose input comes from another kit inverter, here fed by a source that
-* holds the line's level. The other lines are held through 2 kohm, about a kit
-* inverter's output resistance, as in the DCO sweep, since two kit inverters on
-* every line took the run at ff past 30 minutes. The code is b0, f0, k0, d0 until
-* ts and b1, f1, k1, d1 after it, and a static code holds fine[9:3] whole cells.
-Vs_ct0 s_ct0 0 {vdd*(0<b0)}
-Vs_ct1 s_ct1 0 {vdd*(1<b0)}
-Vs_ct2 s_ct2 0 {vdd*(2<b0)}
-Vs_ct3 s_ct3 0 {vdd*(3<b0)}
-Vs_ct4 s_ct4 0 {vdd*(4<b0)}
-Vs_ct5 s_ct5 0 {vdd*(5<b0)}
-Vs_ct6 s_ct6 0 {vdd*(6<b0)}
-Vs_ct7 s_ct7 0 {vdd*(7<b0)}
+* holds the line's level. The other lines keep only their own kit inverter, fed
+* with the complement, since two kit inverters on every line took the run at ff
+* past 30 minutes, and 2 kohm from a source in their place left no operating
+* point at ff. The code is b0, f0, k0, d0 until ts and b1, f1, k1, d1 after it,
+* and a static code holds fine[9:3] whole cells.
+Vn_ct0 n_ct0 0 {vdd*(1-(0<b0))}
+Vn_ct1 n_ct1 0 {vdd*(1-(1<b0))}
+Vn_ct2 n_ct2 0 {vdd*(1-(2<b0))}
+Vn_ct3 n_ct3 0 {vdd*(1-(3<b0))}
+Vn_ct4 n_ct4 0 {vdd*(1-(4<b0))}
+Vn_ct5 n_ct5 0 {vdd*(1-(5<b0))}
+Vn_ct6 n_ct6 0 {vdd*(1-(6<b0))}
+Vn_ct7 n_ct7 0 {vdd*(1-(7<b0))}
 Vs_ct8 s_ct8 0 PWL(0 {vdd*(8<b0)} {ts} {vdd*(8<b0)} {ts+10p} {vdd*(8<b1)})
 Vs_ct9 s_ct9 0 PWL(0 {vdd*(9<b0)} {ts} {vdd*(9<b0)} {ts+10p} {vdd*(9<b1)})
 Vs_ct10 s_ct10 0 PWL(0 {vdd*(10<b0)} {ts} {vdd*(10<b0)} {ts+10p} {vdd*(10<b1)})
@@ -42,73 +43,73 @@ Vs_ct20 s_ct20 0 PWL(0 {vdd*(20<b0)} {ts} {vdd*(20<b0)} {ts+10p} {vdd*(20<b1)})
 Vs_ct21 s_ct21 0 PWL(0 {vdd*(21<b0)} {ts} {vdd*(21<b0)} {ts+10p} {vdd*(21<b1)})
 Vs_ct22 s_ct22 0 PWL(0 {vdd*(22<b0)} {ts} {vdd*(22<b0)} {ts+10p} {vdd*(22<b1)})
 Vs_ct23 s_ct23 0 PWL(0 {vdd*(23<b0)} {ts} {vdd*(23<b0)} {ts+10p} {vdd*(23<b1)})
-Vs_ct24 s_ct24 0 {vdd*(24<b0)}
-Vs_ct25 s_ct25 0 {vdd*(25<b0)}
-Vs_ct26 s_ct26 0 {vdd*(26<b0)}
-Vs_ct27 s_ct27 0 {vdd*(27<b0)}
-Vs_ct28 s_ct28 0 {vdd*(28<b0)}
-Vs_ct29 s_ct29 0 {vdd*(29<b0)}
-Vs_ct30 s_ct30 0 {vdd*(30<b0)}
-Vs_fc0 s_fc0 0 {vdd*(0<floor(f0/8))}
-Vs_fc1 s_fc1 0 {vdd*(1<floor(f0/8))}
-Vs_fc2 s_fc2 0 {vdd*(2<floor(f0/8))}
-Vs_fc3 s_fc3 0 {vdd*(3<floor(f0/8))}
-Vs_fc4 s_fc4 0 {vdd*(4<floor(f0/8))}
-Vs_fc5 s_fc5 0 {vdd*(5<floor(f0/8))}
-Vs_fc6 s_fc6 0 {vdd*(6<floor(f0/8))}
-Vs_fc7 s_fc7 0 {vdd*(7<floor(f0/8))}
-Vs_fc8 s_fc8 0 {vdd*(8<floor(f0/8))}
-Vs_fc9 s_fc9 0 {vdd*(9<floor(f0/8))}
-Vs_fc10 s_fc10 0 {vdd*(10<floor(f0/8))}
-Vs_fc11 s_fc11 0 {vdd*(11<floor(f0/8))}
-Vs_fc12 s_fc12 0 {vdd*(12<floor(f0/8))}
-Vs_fc13 s_fc13 0 {vdd*(13<floor(f0/8))}
-Vs_fc14 s_fc14 0 {vdd*(14<floor(f0/8))}
-Vs_fc15 s_fc15 0 {vdd*(15<floor(f0/8))}
-Vs_fc16 s_fc16 0 {vdd*(16<floor(f0/8))}
-Vs_fc17 s_fc17 0 {vdd*(17<floor(f0/8))}
-Vs_fc18 s_fc18 0 {vdd*(18<floor(f0/8))}
-Vs_fc19 s_fc19 0 {vdd*(19<floor(f0/8))}
-Vs_fc20 s_fc20 0 {vdd*(20<floor(f0/8))}
-Vs_fc21 s_fc21 0 {vdd*(21<floor(f0/8))}
-Vs_fc22 s_fc22 0 {vdd*(22<floor(f0/8))}
-Vs_fc23 s_fc23 0 {vdd*(23<floor(f0/8))}
-Vs_fc24 s_fc24 0 {vdd*(24<floor(f0/8))}
-Vs_fc25 s_fc25 0 {vdd*(25<floor(f0/8))}
-Vs_fc26 s_fc26 0 {vdd*(26<floor(f0/8))}
-Vs_fc27 s_fc27 0 {vdd*(27<floor(f0/8))}
-Vs_fc28 s_fc28 0 {vdd*(28<floor(f0/8))}
-Vs_fc29 s_fc29 0 {vdd*(29<floor(f0/8))}
-Vs_fc30 s_fc30 0 {vdd*(30<floor(f0/8))}
-Vs_fc31 s_fc31 0 {vdd*(31<floor(f0/8))}
-Vs_fc32 s_fc32 0 {vdd*(32<floor(f0/8))}
-Vs_fc33 s_fc33 0 {vdd*(33<floor(f0/8))}
-Vs_fc34 s_fc34 0 {vdd*(34<floor(f0/8))}
-Vs_fc35 s_fc35 0 {vdd*(35<floor(f0/8))}
-Vs_fc36 s_fc36 0 {vdd*(36<floor(f0/8))}
-Vs_fc37 s_fc37 0 {vdd*(37<floor(f0/8))}
-Vs_fc38 s_fc38 0 {vdd*(38<floor(f0/8))}
-Vs_fc39 s_fc39 0 {vdd*(39<floor(f0/8))}
-Vs_fc40 s_fc40 0 {vdd*(40<floor(f0/8))}
-Vs_fc41 s_fc41 0 {vdd*(41<floor(f0/8))}
-Vs_fc42 s_fc42 0 {vdd*(42<floor(f0/8))}
-Vs_fc43 s_fc43 0 {vdd*(43<floor(f0/8))}
-Vs_fc44 s_fc44 0 {vdd*(44<floor(f0/8))}
-Vs_fc45 s_fc45 0 {vdd*(45<floor(f0/8))}
-Vs_fc46 s_fc46 0 {vdd*(46<floor(f0/8))}
-Vs_fc47 s_fc47 0 {vdd*(47<floor(f0/8))}
-Vs_fc48 s_fc48 0 {vdd*(48<floor(f0/8))}
-Vs_fc49 s_fc49 0 {vdd*(49<floor(f0/8))}
-Vs_fc50 s_fc50 0 {vdd*(50<floor(f0/8))}
-Vs_fc51 s_fc51 0 {vdd*(51<floor(f0/8))}
-Vs_fc52 s_fc52 0 {vdd*(52<floor(f0/8))}
-Vs_fc53 s_fc53 0 {vdd*(53<floor(f0/8))}
-Vs_fc54 s_fc54 0 {vdd*(54<floor(f0/8))}
-Vs_fc55 s_fc55 0 {vdd*(55<floor(f0/8))}
-Vs_fc56 s_fc56 0 {vdd*(56<floor(f0/8))}
-Vs_fc57 s_fc57 0 {vdd*(57<floor(f0/8))}
-Vs_fc58 s_fc58 0 {vdd*(58<floor(f0/8))}
-Vs_fc59 s_fc59 0 {vdd*(59<floor(f0/8))}
+Vn_ct24 n_ct24 0 {vdd*(1-(24<b0))}
+Vn_ct25 n_ct25 0 {vdd*(1-(25<b0))}
+Vn_ct26 n_ct26 0 {vdd*(1-(26<b0))}
+Vn_ct27 n_ct27 0 {vdd*(1-(27<b0))}
+Vn_ct28 n_ct28 0 {vdd*(1-(28<b0))}
+Vn_ct29 n_ct29 0 {vdd*(1-(29<b0))}
+Vn_ct30 n_ct30 0 {vdd*(1-(30<b0))}
+Vn_fc0 n_fc0 0 {vdd*(1-(0<floor(f0/8)))}
+Vn_fc1 n_fc1 0 {vdd*(1-(1<floor(f0/8)))}
+Vn_fc2 n_fc2 0 {vdd*(1-(2<floor(f0/8)))}
+Vn_fc3 n_fc3 0 {vdd*(1-(3<floor(f0/8)))}
+Vn_fc4 n_fc4 0 {vdd*(1-(4<floor(f0/8)))}
+Vn_fc5 n_fc5 0 {vdd*(1-(5<floor(f0/8)))}
+Vn_fc6 n_fc6 0 {vdd*(1-(6<floor(f0/8)))}
+Vn_fc7 n_fc7 0 {vdd*(1-(7<floor(f0/8)))}
+Vn_fc8 n_fc8 0 {vdd*(1-(8<floor(f0/8)))}
+Vn_fc9 n_fc9 0 {vdd*(1-(9<floor(f0/8)))}
+Vn_fc10 n_fc10 0 {vdd*(1-(10<floor(f0/8)))}
+Vn_fc11 n_fc11 0 {vdd*(1-(11<floor(f0/8)))}
+Vn_fc12 n_fc12 0 {vdd*(1-(12<floor(f0/8)))}
+Vn_fc13 n_fc13 0 {vdd*(1-(13<floor(f0/8)))}
+Vn_fc14 n_fc14 0 {vdd*(1-(14<floor(f0/8)))}
+Vn_fc15 n_fc15 0 {vdd*(1-(15<floor(f0/8)))}
+Vn_fc16 n_fc16 0 {vdd*(1-(16<floor(f0/8)))}
+Vn_fc17 n_fc17 0 {vdd*(1-(17<floor(f0/8)))}
+Vn_fc18 n_fc18 0 {vdd*(1-(18<floor(f0/8)))}
+Vn_fc19 n_fc19 0 {vdd*(1-(19<floor(f0/8)))}
+Vn_fc20 n_fc20 0 {vdd*(1-(20<floor(f0/8)))}
+Vn_fc21 n_fc21 0 {vdd*(1-(21<floor(f0/8)))}
+Vn_fc22 n_fc22 0 {vdd*(1-(22<floor(f0/8)))}
+Vn_fc23 n_fc23 0 {vdd*(1-(23<floor(f0/8)))}
+Vn_fc24 n_fc24 0 {vdd*(1-(24<floor(f0/8)))}
+Vn_fc25 n_fc25 0 {vdd*(1-(25<floor(f0/8)))}
+Vn_fc26 n_fc26 0 {vdd*(1-(26<floor(f0/8)))}
+Vn_fc27 n_fc27 0 {vdd*(1-(27<floor(f0/8)))}
+Vn_fc28 n_fc28 0 {vdd*(1-(28<floor(f0/8)))}
+Vn_fc29 n_fc29 0 {vdd*(1-(29<floor(f0/8)))}
+Vn_fc30 n_fc30 0 {vdd*(1-(30<floor(f0/8)))}
+Vn_fc31 n_fc31 0 {vdd*(1-(31<floor(f0/8)))}
+Vn_fc32 n_fc32 0 {vdd*(1-(32<floor(f0/8)))}
+Vn_fc33 n_fc33 0 {vdd*(1-(33<floor(f0/8)))}
+Vn_fc34 n_fc34 0 {vdd*(1-(34<floor(f0/8)))}
+Vn_fc35 n_fc35 0 {vdd*(1-(35<floor(f0/8)))}
+Vn_fc36 n_fc36 0 {vdd*(1-(36<floor(f0/8)))}
+Vn_fc37 n_fc37 0 {vdd*(1-(37<floor(f0/8)))}
+Vn_fc38 n_fc38 0 {vdd*(1-(38<floor(f0/8)))}
+Vn_fc39 n_fc39 0 {vdd*(1-(39<floor(f0/8)))}
+Vn_fc40 n_fc40 0 {vdd*(1-(40<floor(f0/8)))}
+Vn_fc41 n_fc41 0 {vdd*(1-(41<floor(f0/8)))}
+Vn_fc42 n_fc42 0 {vdd*(1-(42<floor(f0/8)))}
+Vn_fc43 n_fc43 0 {vdd*(1-(43<floor(f0/8)))}
+Vn_fc44 n_fc44 0 {vdd*(1-(44<floor(f0/8)))}
+Vn_fc45 n_fc45 0 {vdd*(1-(45<floor(f0/8)))}
+Vn_fc46 n_fc46 0 {vdd*(1-(46<floor(f0/8)))}
+Vn_fc47 n_fc47 0 {vdd*(1-(47<floor(f0/8)))}
+Vn_fc48 n_fc48 0 {vdd*(1-(48<floor(f0/8)))}
+Vn_fc49 n_fc49 0 {vdd*(1-(49<floor(f0/8)))}
+Vn_fc50 n_fc50 0 {vdd*(1-(50<floor(f0/8)))}
+Vn_fc51 n_fc51 0 {vdd*(1-(51<floor(f0/8)))}
+Vn_fc52 n_fc52 0 {vdd*(1-(52<floor(f0/8)))}
+Vn_fc53 n_fc53 0 {vdd*(1-(53<floor(f0/8)))}
+Vn_fc54 n_fc54 0 {vdd*(1-(54<floor(f0/8)))}
+Vn_fc55 n_fc55 0 {vdd*(1-(55<floor(f0/8)))}
+Vn_fc56 n_fc56 0 {vdd*(1-(56<floor(f0/8)))}
+Vn_fc57 n_fc57 0 {vdd*(1-(57<floor(f0/8)))}
+Vn_fc58 n_fc58 0 {vdd*(1-(58<floor(f0/8)))}
+Vn_fc59 n_fc59 0 {vdd*(1-(59<floor(f0/8)))}
 Vs_fc60 s_fc60 0 PWL(0 {vdd*(60<floor(f0/8))} {ts} {vdd*(60<floor(f0/8))} {ts+10p} {vdd*(60<floor(f1/8))})
 Vs_fc61 s_fc61 0 PWL(0 {vdd*(61<floor(f0/8))} {ts} {vdd*(61<floor(f0/8))} {ts+10p} {vdd*(61<floor(f1/8))})
 Vs_fc62 s_fc62 0 PWL(0 {vdd*(62<floor(f0/8))} {ts} {vdd*(62<floor(f0/8))} {ts+10p} {vdd*(62<floor(f1/8))})
@@ -117,65 +118,65 @@ Vs_fc64 s_fc64 0 PWL(0 {vdd*(64<floor(f0/8))} {ts} {vdd*(64<floor(f0/8))} {ts+10
 Vs_fc65 s_fc65 0 PWL(0 {vdd*(65<floor(f0/8))} {ts} {vdd*(65<floor(f0/8))} {ts+10p} {vdd*(65<floor(f1/8))})
 Vs_fc66 s_fc66 0 PWL(0 {vdd*(66<floor(f0/8))} {ts} {vdd*(66<floor(f0/8))} {ts+10p} {vdd*(66<floor(f1/8))})
 Vs_fc67 s_fc67 0 PWL(0 {vdd*(67<floor(f0/8))} {ts} {vdd*(67<floor(f0/8))} {ts+10p} {vdd*(67<floor(f1/8))})
-Vs_fc68 s_fc68 0 {vdd*(68<floor(f0/8))}
-Vs_fc69 s_fc69 0 {vdd*(69<floor(f0/8))}
-Vs_fc70 s_fc70 0 {vdd*(70<floor(f0/8))}
-Vs_fc71 s_fc71 0 {vdd*(71<floor(f0/8))}
-Vs_fc72 s_fc72 0 {vdd*(72<floor(f0/8))}
-Vs_fc73 s_fc73 0 {vdd*(73<floor(f0/8))}
-Vs_fc74 s_fc74 0 {vdd*(74<floor(f0/8))}
-Vs_fc75 s_fc75 0 {vdd*(75<floor(f0/8))}
-Vs_fc76 s_fc76 0 {vdd*(76<floor(f0/8))}
-Vs_fc77 s_fc77 0 {vdd*(77<floor(f0/8))}
-Vs_fc78 s_fc78 0 {vdd*(78<floor(f0/8))}
-Vs_fc79 s_fc79 0 {vdd*(79<floor(f0/8))}
-Vs_fc80 s_fc80 0 {vdd*(80<floor(f0/8))}
-Vs_fc81 s_fc81 0 {vdd*(81<floor(f0/8))}
-Vs_fc82 s_fc82 0 {vdd*(82<floor(f0/8))}
-Vs_fc83 s_fc83 0 {vdd*(83<floor(f0/8))}
-Vs_fc84 s_fc84 0 {vdd*(84<floor(f0/8))}
-Vs_fc85 s_fc85 0 {vdd*(85<floor(f0/8))}
-Vs_fc86 s_fc86 0 {vdd*(86<floor(f0/8))}
-Vs_fc87 s_fc87 0 {vdd*(87<floor(f0/8))}
-Vs_fc88 s_fc88 0 {vdd*(88<floor(f0/8))}
-Vs_fc89 s_fc89 0 {vdd*(89<floor(f0/8))}
-Vs_fc90 s_fc90 0 {vdd*(90<floor(f0/8))}
-Vs_fc91 s_fc91 0 {vdd*(91<floor(f0/8))}
-Vs_fc92 s_fc92 0 {vdd*(92<floor(f0/8))}
-Vs_fc93 s_fc93 0 {vdd*(93<floor(f0/8))}
-Vs_fc94 s_fc94 0 {vdd*(94<floor(f0/8))}
-Vs_fc95 s_fc95 0 {vdd*(95<floor(f0/8))}
-Vs_fc96 s_fc96 0 {vdd*(96<floor(f0/8))}
-Vs_fc97 s_fc97 0 {vdd*(97<floor(f0/8))}
-Vs_fc98 s_fc98 0 {vdd*(98<floor(f0/8))}
-Vs_fc99 s_fc99 0 {vdd*(99<floor(f0/8))}
-Vs_fc100 s_fc100 0 {vdd*(100<floor(f0/8))}
-Vs_fc101 s_fc101 0 {vdd*(101<floor(f0/8))}
-Vs_fc102 s_fc102 0 {vdd*(102<floor(f0/8))}
-Vs_fc103 s_fc103 0 {vdd*(103<floor(f0/8))}
-Vs_fc104 s_fc104 0 {vdd*(104<floor(f0/8))}
-Vs_fc105 s_fc105 0 {vdd*(105<floor(f0/8))}
-Vs_fc106 s_fc106 0 {vdd*(106<floor(f0/8))}
-Vs_fc107 s_fc107 0 {vdd*(107<floor(f0/8))}
-Vs_fc108 s_fc108 0 {vdd*(108<floor(f0/8))}
-Vs_fc109 s_fc109 0 {vdd*(109<floor(f0/8))}
-Vs_fc110 s_fc110 0 {vdd*(110<floor(f0/8))}
-Vs_fc111 s_fc111 0 {vdd*(111<floor(f0/8))}
-Vs_fc112 s_fc112 0 {vdd*(112<floor(f0/8))}
-Vs_fc113 s_fc113 0 {vdd*(113<floor(f0/8))}
-Vs_fc114 s_fc114 0 {vdd*(114<floor(f0/8))}
-Vs_fc115 s_fc115 0 {vdd*(115<floor(f0/8))}
-Vs_fc116 s_fc116 0 {vdd*(116<floor(f0/8))}
-Vs_fc117 s_fc117 0 {vdd*(117<floor(f0/8))}
-Vs_fc118 s_fc118 0 {vdd*(118<floor(f0/8))}
-Vs_fc119 s_fc119 0 {vdd*(119<floor(f0/8))}
-Vs_fc120 s_fc120 0 {vdd*(120<floor(f0/8))}
-Vs_fc121 s_fc121 0 {vdd*(121<floor(f0/8))}
-Vs_fc122 s_fc122 0 {vdd*(122<floor(f0/8))}
-Vs_fc123 s_fc123 0 {vdd*(123<floor(f0/8))}
-Vs_fc124 s_fc124 0 {vdd*(124<floor(f0/8))}
-Vs_fc125 s_fc125 0 {vdd*(125<floor(f0/8))}
-Vs_fc126 s_fc126 0 {vdd*(126<floor(f0/8))}
+Vn_fc68 n_fc68 0 {vdd*(1-(68<floor(f0/8)))}
+Vn_fc69 n_fc69 0 {vdd*(1-(69<floor(f0/8)))}
+Vn_fc70 n_fc70 0 {vdd*(1-(70<floor(f0/8)))}
+Vn_fc71 n_fc71 0 {vdd*(1-(71<floor(f0/8)))}
+Vn_fc72 n_fc72 0 {vdd*(1-(72<floor(f0/8)))}
+Vn_fc73 n_fc73 0 {vdd*(1-(73<floor(f0/8)))}
+Vn_fc74 n_fc74 0 {vdd*(1-(74<floor(f0/8)))}
+Vn_fc75 n_fc75 0 {vdd*(1-(75<floor(f0/8)))}
+Vn_fc76 n_fc76 0 {vdd*(1-(76<floor(f0/8)))}
+Vn_fc77 n_fc77 0 {vdd*(1-(77<floor(f0/8)))}
+Vn_fc78 n_fc78 0 {vdd*(1-(78<floor(f0/8)))}
+Vn_fc79 n_fc79 0 {vdd*(1-(79<floor(f0/8)))}
+Vn_fc80 n_fc80 0 {vdd*(1-(80<floor(f0/8)))}
+Vn_fc81 n_fc81 0 {vdd*(1-(81<floor(f0/8)))}
+Vn_fc82 n_fc82 0 {vdd*(1-(82<floor(f0/8)))}
+Vn_fc83 n_fc83 0 {vdd*(1-(83<floor(f0/8)))}
+Vn_fc84 n_fc84 0 {vdd*(1-(84<floor(f0/8)))}
+Vn_fc85 n_fc85 0 {vdd*(1-(85<floor(f0/8)))}
+Vn_fc86 n_fc86 0 {vdd*(1-(86<floor(f0/8)))}
+Vn_fc87 n_fc87 0 {vdd*(1-(87<floor(f0/8)))}
+Vn_fc88 n_fc88 0 {vdd*(1-(88<floor(f0/8)))}
+Vn_fc89 n_fc89 0 {vdd*(1-(89<floor(f0/8)))}
+Vn_fc90 n_fc90 0 {vdd*(1-(90<floor(f0/8)))}
+Vn_fc91 n_fc91 0 {vdd*(1-(91<floor(f0/8)))}
+Vn_fc92 n_fc92 0 {vdd*(1-(92<floor(f0/8)))}
+Vn_fc93 n_fc93 0 {vdd*(1-(93<floor(f0/8)))}
+Vn_fc94 n_fc94 0 {vdd*(1-(94<floor(f0/8)))}
+Vn_fc95 n_fc95 0 {vdd*(1-(95<floor(f0/8)))}
+Vn_fc96 n_fc96 0 {vdd*(1-(96<floor(f0/8)))}
+Vn_fc97 n_fc97 0 {vdd*(1-(97<floor(f0/8)))}
+Vn_fc98 n_fc98 0 {vdd*(1-(98<floor(f0/8)))}
+Vn_fc99 n_fc99 0 {vdd*(1-(99<floor(f0/8)))}
+Vn_fc100 n_fc100 0 {vdd*(1-(100<floor(f0/8)))}
+Vn_fc101 n_fc101 0 {vdd*(1-(101<floor(f0/8)))}
+Vn_fc102 n_fc102 0 {vdd*(1-(102<floor(f0/8)))}
+Vn_fc103 n_fc103 0 {vdd*(1-(103<floor(f0/8)))}
+Vn_fc104 n_fc104 0 {vdd*(1-(104<floor(f0/8)))}
+Vn_fc105 n_fc105 0 {vdd*(1-(105<floor(f0/8)))}
+Vn_fc106 n_fc106 0 {vdd*(1-(106<floor(f0/8)))}
+Vn_fc107 n_fc107 0 {vdd*(1-(107<floor(f0/8)))}
+Vn_fc108 n_fc108 0 {vdd*(1-(108<floor(f0/8)))}
+Vn_fc109 n_fc109 0 {vdd*(1-(109<floor(f0/8)))}
+Vn_fc110 n_fc110 0 {vdd*(1-(110<floor(f0/8)))}
+Vn_fc111 n_fc111 0 {vdd*(1-(111<floor(f0/8)))}
+Vn_fc112 n_fc112 0 {vdd*(1-(112<floor(f0/8)))}
+Vn_fc113 n_fc113 0 {vdd*(1-(113<floor(f0/8)))}
+Vn_fc114 n_fc114 0 {vdd*(1-(114<floor(f0/8)))}
+Vn_fc115 n_fc115 0 {vdd*(1-(115<floor(f0/8)))}
+Vn_fc116 n_fc116 0 {vdd*(1-(116<floor(f0/8)))}
+Vn_fc117 n_fc117 0 {vdd*(1-(117<floor(f0/8)))}
+Vn_fc118 n_fc118 0 {vdd*(1-(118<floor(f0/8)))}
+Vn_fc119 n_fc119 0 {vdd*(1-(119<floor(f0/8)))}
+Vn_fc120 n_fc120 0 {vdd*(1-(120<floor(f0/8)))}
+Vn_fc121 n_fc121 0 {vdd*(1-(121<floor(f0/8)))}
+Vn_fc122 n_fc122 0 {vdd*(1-(122<floor(f0/8)))}
+Vn_fc123 n_fc123 0 {vdd*(1-(123<floor(f0/8)))}
+Vn_fc124 n_fc124 0 {vdd*(1-(124<floor(f0/8)))}
+Vn_fc125 n_fc125 0 {vdd*(1-(125<floor(f0/8)))}
+Vn_fc126 n_fc126 0 {vdd*(1-(126<floor(f0/8)))}
 Vs_dith s_dith 0 PWL(0 {vdd*d0} {ts} {vdd*d0} {ts+10p} {vdd*d1})
 Vs_pp0 s_pp0 0 PWL(0 {vdd*(0<k0)} {ts} {vdd*(0<k0)} {ts+10p} {vdd*(0<k1)})
 Vs_pp1 s_pp1 0 PWL(0 {vdd*(1<k0)} {ts} {vdd*(1<k0)} {ts+10p} {vdd*(1<k1)})
@@ -209,14 +210,14 @@ Vs_pp28 s_pp28 0 PWL(0 {vdd*(28<k0)} {ts} {vdd*(28<k0)} {ts+10p} {vdd*(28<k1)})
 Vs_pp29 s_pp29 0 PWL(0 {vdd*(29<k0)} {ts} {vdd*(29<k0)} {ts+10p} {vdd*(29<k1)})
 Vs_pp30 s_pp30 0 PWL(0 {vdd*(30<k0)} {ts} {vdd*(30<k0)} {ts+10p} {vdd*(30<k1)})
 Vs_pp31 s_pp31 0 PWL(0 {vdd*(31<k0)} {ts} {vdd*(31<k0)} {ts+10p} {vdd*(31<k1)})
-Rs_ct0 s_ct0 ct0 {2k*rscale}
-Rs_ct1 s_ct1 ct1 {2k*rscale}
-Rs_ct2 s_ct2 ct2 {2k*rscale}
-Rs_ct3 s_ct3 ct3 {2k*rscale}
-Rs_ct4 s_ct4 ct4 {2k*rscale}
-Rs_ct5 s_ct5 ct5 {2k*rscale}
-Rs_ct6 s_ct6 ct6 {2k*rscale}
-Rs_ct7 s_ct7 ct7 {2k*rscale}
+Xl_ct0 0 vdd n_ct0 ct0 INVx1_ASAP7_75t_SL
+Xl_ct1 0 vdd n_ct1 ct1 INVx1_ASAP7_75t_SL
+Xl_ct2 0 vdd n_ct2 ct2 INVx1_ASAP7_75t_SL
+Xl_ct3 0 vdd n_ct3 ct3 INVx1_ASAP7_75t_SL
+Xl_ct4 0 vdd n_ct4 ct4 INVx1_ASAP7_75t_SL
+Xl_ct5 0 vdd n_ct5 ct5 INVx1_ASAP7_75t_SL
+Xl_ct6 0 vdd n_ct6 ct6 INVx1_ASAP7_75t_SL
+Xl_ct7 0 vdd n_ct7 ct7 INVx1_ASAP7_75t_SL
 Xa_ct8 0 vdd s_ct8 n_ct8 INVx1_ASAP7_75t_SL
 Xl_ct8 0 vdd n_ct8 ct8 INVx1_ASAP7_75t_SL
 Xa_ct9 0 vdd s_ct9 n_ct9 INVx1_ASAP7_75t_SL
@@ -249,73 +250,73 @@ Xa_ct22 0 vdd s_ct22 n_ct22 INVx1_ASAP7_75t_SL
 Xl_ct22 0 vdd n_ct22 ct22 INVx1_ASAP7_75t_SL
 Xa_ct23 0 vdd s_ct23 n_ct23 INVx1_ASAP7_75t_SL
 Xl_ct23 0 vdd n_ct23 ct23 INVx1_ASAP7_75t_SL
-Rs_ct24 s_ct24 ct24 {2k*rscale}
-Rs_ct25 s_ct25 ct25 {2k*rscale}
-Rs_ct26 s_ct26 ct26 {2k*rscale}
-Rs_ct27 s_ct27 ct27 {2k*rscale}
-Rs_ct28 s_ct28 ct28 {2k*rscale}
-Rs_ct29 s_ct29 ct29 {2k*rscale}
-Rs_ct30 s_ct30 ct30 {2k*rscale}
-Rs_fc0 s_fc0 fc0 {2k*rscale}
-Rs_fc1 s_fc1 fc1 {2k*rscale}
-Rs_fc2 s_fc2 fc2 {2k*rscale}
-Rs_fc3 s_fc3 fc3 {2k*rscale}
-Rs_fc4 s_fc4 fc4 {2k*rscale}
-Rs_fc5 s_fc5 fc5 {2k*rscale}
-Rs_fc6 s_fc6 fc6 {2k*rscale}
-Rs_fc7 s_fc7 fc7 {2k*rscale}
-Rs_fc8 s_fc8 fc8 {2k*rscale}
-Rs_fc9 s_fc9 fc9 {2k*rscale}
-Rs_fc10 s_fc10 fc10 {2k*rscale}
-Rs_fc11 s_fc11 fc11 {2k*rscale}
-Rs_fc12 s_fc12 fc12 {2k*rscale}
-Rs_fc13 s_fc13 fc13 {2k*rscale}
-Rs_fc14 s_fc14 fc14 {2k*rscale}
-Rs_fc15 s_fc15 fc15 {2k*rscale}
-Rs_fc16 s_fc16 fc16 {2k*rscale}
-Rs_fc17 s_fc17 fc17 {2k*rscale}
-Rs_fc18 s_fc18 fc18 {2k*rscale}
-Rs_fc19 s_fc19 fc19 {2k*rscale}
-Rs_fc20 s_fc20 fc20 {2k*rscale}
-Rs_fc21 s_fc21 fc21 {2k*rscale}
-Rs_fc22 s_fc22 fc22 {2k*rscale}
-Rs_fc23 s_fc23 fc23 {2k*rscale}
-Rs_fc24 s_fc24 fc24 {2k*rscale}
-Rs_fc25 s_fc25 fc25 {2k*rscale}
-Rs_fc26 s_fc26 fc26 {2k*rscale}
-Rs_fc27 s_fc27 fc27 {2k*rscale}
-Rs_fc28 s_fc28 fc28 {2k*rscale}
-Rs_fc29 s_fc29 fc29 {2k*rscale}
-Rs_fc30 s_fc30 fc30 {2k*rscale}
-Rs_fc31 s_fc31 fc31 {2k*rscale}
-Rs_fc32 s_fc32 fc32 {2k*rscale}
-Rs_fc33 s_fc33 fc33 {2k*rscale}
-Rs_fc34 s_fc34 fc34 {2k*rscale}
-Rs_fc35 s_fc35 fc35 {2k*rscale}
-Rs_fc36 s_fc36 fc36 {2k*rscale}
-Rs_fc37 s_fc37 fc37 {2k*rscale}
-Rs_fc38 s_fc38 fc38 {2k*rscale}
-Rs_fc39 s_fc39 fc39 {2k*rscale}
-Rs_fc40 s_fc40 fc40 {2k*rscale}
-Rs_fc41 s_fc41 fc41 {2k*rscale}
-Rs_fc42 s_fc42 fc42 {2k*rscale}
-Rs_fc43 s_fc43 fc43 {2k*rscale}
-Rs_fc44 s_fc44 fc44 {2k*rscale}
-Rs_fc45 s_fc45 fc45 {2k*rscale}
-Rs_fc46 s_fc46 fc46 {2k*rscale}
-Rs_fc47 s_fc47 fc47 {2k*rscale}
-Rs_fc48 s_fc48 fc48 {2k*rscale}
-Rs_fc49 s_fc49 fc49 {2k*rscale}
-Rs_fc50 s_fc50 fc50 {2k*rscale}
-Rs_fc51 s_fc51 fc51 {2k*rscale}
-Rs_fc52 s_fc52 fc52 {2k*rscale}
-Rs_fc53 s_fc53 fc53 {2k*rscale}
-Rs_fc54 s_fc54 fc54 {2k*rscale}
-Rs_fc55 s_fc55 fc55 {2k*rscale}
-Rs_fc56 s_fc56 fc56 {2k*rscale}
-Rs_fc57 s_fc57 fc57 {2k*rscale}
-Rs_fc58 s_fc58 fc58 {2k*rscale}
-Rs_fc59 s_fc59 fc59 {2k*rscale}
+Xl_ct24 0 vdd n_ct24 ct24 INVx1_ASAP7_75t_SL
+Xl_ct25 0 vdd n_ct25 ct25 INVx1_ASAP7_75t_SL
+Xl_ct26 0 vdd n_ct26 ct26 INVx1_ASAP7_75t_SL
+Xl_ct27 0 vdd n_ct27 ct27 INVx1_ASAP7_75t_SL
+Xl_ct28 0 vdd n_ct28 ct28 INVx1_ASAP7_75t_SL
+Xl_ct29 0 vdd n_ct29 ct29 INVx1_ASAP7_75t_SL
+Xl_ct30 0 vdd n_ct30 ct30 INVx1_ASAP7_75t_SL
+Xl_fc0 0 vdd n_fc0 fc0 INVx1_ASAP7_75t_SL
+Xl_fc1 0 vdd n_fc1 fc1 INVx1_ASAP7_75t_SL
+Xl_fc2 0 vdd n_fc2 fc2 INVx1_ASAP7_75t_SL
+Xl_fc3 0 vdd n_fc3 fc3 INVx1_ASAP7_75t_SL
+Xl_fc4 0 vdd n_fc4 fc4 INVx1_ASAP7_75t_SL
+Xl_fc5 0 vdd n_fc5 fc5 INVx1_ASAP7_75t_SL
+Xl_fc6 0 vdd n_fc6 fc6 INVx1_ASAP7_75t_SL
+Xl_fc7 0 vdd n_fc7 fc7 INVx1_ASAP7_75t_SL
+Xl_fc8 0 vdd n_fc8 fc8 INVx1_ASAP7_75t_SL
+Xl_fc9 0 vdd n_fc9 fc9 INVx1_ASAP7_75t_SL
+Xl_fc10 0 vdd n_fc10 fc10 INVx1_ASAP7_75t_SL
+Xl_fc11 0 vdd n_fc11 fc11 INVx1_ASAP7_75t_SL
+Xl_fc12 0 vdd n_fc12 fc12 INVx1_ASAP7_75t_SL
+Xl_fc13 0 vdd n_fc13 fc13 INVx1_ASAP7_75t_SL
+Xl_fc14 0 vdd n_fc14 fc14 INVx1_ASAP7_75t_SL
+Xl_fc15 0 vdd n_fc15 fc15 INVx1_ASAP7_75t_SL
+Xl_fc16 0 vdd n_fc16 fc16 INVx1_ASAP7_75t_SL
+Xl_fc17 0 vdd n_fc17 fc17 INVx1_ASAP7_75t_SL
+Xl_fc18 0 vdd n_fc18 fc18 INVx1_ASAP7_75t_SL
+Xl_fc19 0 vdd n_fc19 fc19 INVx1_ASAP7_75t_SL
+Xl_fc20 0 vdd n_fc20 fc20 INVx1_ASAP7_75t_SL
+Xl_fc21 0 vdd n_fc21 fc21 INVx1_ASAP7_75t_SL
+Xl_fc22 0 vdd n_fc22 fc22 INVx1_ASAP7_75t_SL
+Xl_fc23 0 vdd n_fc23 fc23 INVx1_ASAP7_75t_SL
+Xl_fc24 0 vdd n_fc24 fc24 INVx1_ASAP7_75t_SL
+Xl_fc25 0 vdd n_fc25 fc25 INVx1_ASAP7_75t_SL
+Xl_fc26 0 vdd n_fc26 fc26 INVx1_ASAP7_75t_SL
+Xl_fc27 0 vdd n_fc27 fc27 INVx1_ASAP7_75t_SL
+Xl_fc28 0 vdd n_fc28 fc28 INVx1_ASAP7_75t_SL
+Xl_fc29 0 vdd n_fc29 fc29 INVx1_ASAP7_75t_SL
+Xl_fc30 0 vdd n_fc30 fc30 INVx1_ASAP7_75t_SL
+Xl_fc31 0 vdd n_fc31 fc31 INVx1_ASAP7_75t_SL
+Xl_fc32 0 vdd n_fc32 fc32 INVx1_ASAP7_75t_SL
+Xl_fc33 0 vdd n_fc33 fc33 INVx1_ASAP7_75t_SL
+Xl_fc34 0 vdd n_fc34 fc34 INVx1_ASAP7_75t_SL
+Xl_fc35 0 vdd n_fc35 fc35 INVx1_ASAP7_75t_SL
+Xl_fc36 0 vdd n_fc36 fc36 INVx1_ASAP7_75t_SL
+Xl_fc37 0 vdd n_fc37 fc37 INVx1_ASAP7_75t_SL
+Xl_fc38 0 vdd n_fc38 fc38 INVx1_ASAP7_75t_SL
+Xl_fc39 0 vdd n_fc39 fc39 INVx1_ASAP7_75t_SL
+Xl_fc40 0 vdd n_fc40 fc40 INVx1_ASAP7_75t_SL
+Xl_fc41 0 vdd n_fc41 fc41 INVx1_ASAP7_75t_SL
+Xl_fc42 0 vdd n_fc42 fc42 INVx1_ASAP7_75t_SL
+Xl_fc43 0 vdd n_fc43 fc43 INVx1_ASAP7_75t_SL
+Xl_fc44 0 vdd n_fc44 fc44 INVx1_ASAP7_75t_SL
+Xl_fc45 0 vdd n_fc45 fc45 INVx1_ASAP7_75t_SL
+Xl_fc46 0 vdd n_fc46 fc46 INVx1_ASAP7_75t_SL
+Xl_fc47 0 vdd n_fc47 fc47 INVx1_ASAP7_75t_SL
+Xl_fc48 0 vdd n_fc48 fc48 INVx1_ASAP7_75t_SL
+Xl_fc49 0 vdd n_fc49 fc49 INVx1_ASAP7_75t_SL
+Xl_fc50 0 vdd n_fc50 fc50 INVx1_ASAP7_75t_SL
+Xl_fc51 0 vdd n_fc51 fc51 INVx1_ASAP7_75t_SL
+Xl_fc52 0 vdd n_fc52 fc52 INVx1_ASAP7_75t_SL
+Xl_fc53 0 vdd n_fc53 fc53 INVx1_ASAP7_75t_SL
+Xl_fc54 0 vdd n_fc54 fc54 INVx1_ASAP7_75t_SL
+Xl_fc55 0 vdd n_fc55 fc55 INVx1_ASAP7_75t_SL
+Xl_fc56 0 vdd n_fc56 fc56 INVx1_ASAP7_75t_SL
+Xl_fc57 0 vdd n_fc57 fc57 INVx1_ASAP7_75t_SL
+Xl_fc58 0 vdd n_fc58 fc58 INVx1_ASAP7_75t_SL
+Xl_fc59 0 vdd n_fc59 fc59 INVx1_ASAP7_75t_SL
 Xa_fc60 0 vdd s_fc60 n_fc60 INVx1_ASAP7_75t_SL
 Xl_fc60 0 vdd n_fc60 fc60 INVx1_ASAP7_75t_SL
 Xa_fc61 0 vdd s_fc61 n_fc61 INVx1_ASAP7_75t_SL
@@ -332,65 +333,65 @@ Xa_fc66 0 vdd s_fc66 n_fc66 INVx1_ASAP7_75t_SL
 Xl_fc66 0 vdd n_fc66 fc66 INVx1_ASAP7_75t_SL
 Xa_fc67 0 vdd s_fc67 n_fc67 INVx1_ASAP7_75t_SL
 Xl_fc67 0 vdd n_fc67 fc67 INVx1_ASAP7_75t_SL
-Rs_fc68 s_fc68 fc68 {2k*rscale}
-Rs_fc69 s_fc69 fc69 {2k*rscale}
-Rs_fc70 s_fc70 fc70 {2k*rscale}
-Rs_fc71 s_fc71 fc71 {2k*rscale}
-Rs_fc72 s_fc72 fc72 {2k*rscale}
-Rs_fc73 s_fc73 fc73 {2k*rscale}
-Rs_fc74 s_fc74 fc74 {2k*rscale}
-Rs_fc75 s_fc75 fc75 {2k*rscale}
-Rs_fc76 s_fc76 fc76 {2k*rscale}
-Rs_fc77 s_fc77 fc77 {2k*rscale}
-Rs_fc78 s_fc78 fc78 {2k*rscale}
-Rs_fc79 s_fc79 fc79 {2k*rscale}
-Rs_fc80 s_fc80 fc80 {2k*rscale}
-Rs_fc81 s_fc81 fc81 {2k*rscale}
-Rs_fc82 s_fc82 fc82 {2k*rscale}
-Rs_fc83 s_fc83 fc83 {2k*rscale}
-Rs_fc84 s_fc84 fc84 {2k*rscale}
-Rs_fc85 s_fc85 fc85 {2k*rscale}
-Rs_fc86 s_fc86 fc86 {2k*rscale}
-Rs_fc87 s_fc87 fc87 {2k*rscale}
-Rs_fc88 s_fc88 fc88 {2k*rscale}
-Rs_fc89 s_fc89 fc89 {2k*rscale}
-Rs_fc90 s_fc90 fc90 {2k*rscale}
-Rs_fc91 s_fc91 fc91 {2k*rscale}
-Rs_fc92 s_fc92 fc92 {2k*rscale}
-Rs_fc93 s_fc93 fc93 {2k*rscale}
-Rs_fc94 s_fc94 fc94 {2k*rscale}
-Rs_fc95 s_fc95 fc95 {2k*rscale}
-Rs_fc96 s_fc96 fc96 {2k*rscale}
-Rs_fc97 s_fc97 fc97 {2k*rscale}
-Rs_fc98 s_fc98 fc98 {2k*rscale}
-Rs_fc99 s_fc99 fc99 {2k*rscale}
-Rs_fc100 s_fc100 fc100 {2k*rscale}
-Rs_fc101 s_fc101 fc101 {2k*rscale}
-Rs_fc102 s_fc102 fc102 {2k*rscale}
-Rs_fc103 s_fc103 fc103 {2k*rscale}
-Rs_fc104 s_fc104 fc104 {2k*rscale}
-Rs_fc105 s_fc105 fc105 {2k*rscale}
-Rs_fc106 s_fc106 fc106 {2k*rscale}
-Rs_fc107 s_fc107 fc107 {2k*rscale}
-Rs_fc108 s_fc108 fc108 {2k*rscale}
-Rs_fc109 s_fc109 fc109 {2k*rscale}
-Rs_fc110 s_fc110 fc110 {2k*rscale}
-Rs_fc111 s_fc111 fc111 {2k*rscale}
-Rs_fc112 s_fc112 fc112 {2k*rscale}
-Rs_fc113 s_fc113 fc113 {2k*rscale}
-Rs_fc114 s_fc114 fc114 {2k*rscale}
-Rs_fc115 s_fc115 fc115 {2k*rscale}
-Rs_fc116 s_fc116 fc116 {2k*rscale}
-Rs_fc117 s_fc117 fc117 {2k*rscale}
-Rs_fc118 s_fc118 fc118 {2k*rscale}
-Rs_fc119 s_fc119 fc119 {2k*rscale}
-Rs_fc120 s_fc120 fc120 {2k*rscale}
-Rs_fc121 s_fc121 fc121 {2k*rscale}
-Rs_fc122 s_fc122 fc122 {2k*rscale}
-Rs_fc123 s_fc123 fc123 {2k*rscale}
-Rs_fc124 s_fc124 fc124 {2k*rscale}
-Rs_fc125 s_fc125 fc125 {2k*rscale}
-Rs_fc126 s_fc126 fc126 {2k*rscale}
+Xl_fc68 0 vdd n_fc68 fc68 INVx1_ASAP7_75t_SL
+Xl_fc69 0 vdd n_fc69 fc69 INVx1_ASAP7_75t_SL
+Xl_fc70 0 vdd n_fc70 fc70 INVx1_ASAP7_75t_SL
+Xl_fc71 0 vdd n_fc71 fc71 INVx1_ASAP7_75t_SL
+Xl_fc72 0 vdd n_fc72 fc72 INVx1_ASAP7_75t_SL
+Xl_fc73 0 vdd n_fc73 fc73 INVx1_ASAP7_75t_SL
+Xl_fc74 0 vdd n_fc74 fc74 INVx1_ASAP7_75t_SL
+Xl_fc75 0 vdd n_fc75 fc75 INVx1_ASAP7_75t_SL
+Xl_fc76 0 vdd n_fc76 fc76 INVx1_ASAP7_75t_SL
+Xl_fc77 0 vdd n_fc77 fc77 INVx1_ASAP7_75t_SL
+Xl_fc78 0 vdd n_fc78 fc78 INVx1_ASAP7_75t_SL
+Xl_fc79 0 vdd n_fc79 fc79 INVx1_ASAP7_75t_SL
+Xl_fc80 0 vdd n_fc80 fc80 INVx1_ASAP7_75t_SL
+Xl_fc81 0 vdd n_fc81 fc81 INVx1_ASAP7_75t_SL
+Xl_fc82 0 vdd n_fc82 fc82 INVx1_ASAP7_75t_SL
+Xl_fc83 0 vdd n_fc83 fc83 INVx1_ASAP7_75t_SL
+Xl_fc84 0 vdd n_fc84 fc84 INVx1_ASAP7_75t_SL
+Xl_fc85 0 vdd n_fc85 fc85 INVx1_ASAP7_75t_SL
+Xl_fc86 0 vdd n_fc86 fc86 INVx1_ASAP7_75t_SL
+Xl_fc87 0 vdd n_fc87 fc87 INVx1_ASAP7_75t_SL
+Xl_fc88 0 vdd n_fc88 fc88 INVx1_ASAP7_75t_SL
+Xl_fc89 0 vdd n_fc89 fc89 INVx1_ASAP7_75t_SL
+Xl_fc90 0 vdd n_fc90 fc90 INVx1_ASAP7_75t_SL
+Xl_fc91 0 vdd n_fc91 fc91 INVx1_ASAP7_75t_SL
+Xl_fc92 0 vdd n_fc92 fc92 INVx1_ASAP7_75t_SL
+Xl_fc93 0 vdd n_fc93 fc93 INVx1_ASAP7_75t_SL
+Xl_fc94 0 vdd n_fc94 fc94 INVx1_ASAP7_75t_SL
+Xl_fc95 0 vdd n_fc95 fc95 INVx1_ASAP7_75t_SL
+Xl_fc96 0 vdd n_fc96 fc96 INVx1_ASAP7_75t_SL
+Xl_fc97 0 vdd n_fc97 fc97 INVx1_ASAP7_75t_SL
+Xl_fc98 0 vdd n_fc98 fc98 INVx1_ASAP7_75t_SL
+Xl_fc99 0 vdd n_fc99 fc99 INVx1_ASAP7_75t_SL
+Xl_fc100 0 vdd n_fc100 fc100 INVx1_ASAP7_75t_SL
+Xl_fc101 0 vdd n_fc101 fc101 INVx1_ASAP7_75t_SL
+Xl_fc102 0 vdd n_fc102 fc102 INVx1_ASAP7_75t_SL
+Xl_fc103 0 vdd n_fc103 fc103 INVx1_ASAP7_75t_SL
+Xl_fc104 0 vdd n_fc104 fc104 INVx1_ASAP7_75t_SL
+Xl_fc105 0 vdd n_fc105 fc105 INVx1_ASAP7_75t_SL
+Xl_fc106 0 vdd n_fc106 fc106 INVx1_ASAP7_75t_SL
+Xl_fc107 0 vdd n_fc107 fc107 INVx1_ASAP7_75t_SL
+Xl_fc108 0 vdd n_fc108 fc108 INVx1_ASAP7_75t_SL
+Xl_fc109 0 vdd n_fc109 fc109 INVx1_ASAP7_75t_SL
+Xl_fc110 0 vdd n_fc110 fc110 INVx1_ASAP7_75t_SL
+Xl_fc111 0 vdd n_fc111 fc111 INVx1_ASAP7_75t_SL
+Xl_fc112 0 vdd n_fc112 fc112 INVx1_ASAP7_75t_SL
+Xl_fc113 0 vdd n_fc113 fc113 INVx1_ASAP7_75t_SL
+Xl_fc114 0 vdd n_fc114 fc114 INVx1_ASAP7_75t_SL
+Xl_fc115 0 vdd n_fc115 fc115 INVx1_ASAP7_75t_SL
+Xl_fc116 0 vdd n_fc116 fc116 INVx1_ASAP7_75t_SL
+Xl_fc117 0 vdd n_fc117 fc117 INVx1_ASAP7_75t_SL
+Xl_fc118 0 vdd n_fc118 fc118 INVx1_ASAP7_75t_SL
+Xl_fc119 0 vdd n_fc119 fc119 INVx1_ASAP7_75t_SL
+Xl_fc120 0 vdd n_fc120 fc120 INVx1_ASAP7_75t_SL
+Xl_fc121 0 vdd n_fc121 fc121 INVx1_ASAP7_75t_SL
+Xl_fc122 0 vdd n_fc122 fc122 INVx1_ASAP7_75t_SL
+Xl_fc123 0 vdd n_fc123 fc123 INVx1_ASAP7_75t_SL
+Xl_fc124 0 vdd n_fc124 fc124 INVx1_ASAP7_75t_SL
+Xl_fc125 0 vdd n_fc125 fc125 INVx1_ASAP7_75t_SL
+Xl_fc126 0 vdd n_fc126 fc126 INVx1_ASAP7_75t_SL
 Xa_dith 0 vdd s_dith n_dith INVx1_ASAP7_75t_SL
 Xl_dith 0 vdd n_dith dith INVx1_ASAP7_75t_SL
 Xa_pp0 0 vdd s_pp0 n_pp0 INVx1_ASAP7_75t_SL
