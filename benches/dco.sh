@@ -135,6 +135,61 @@ if [ "${DCO_STEP_LIMIT:-0}" = 1 ]; then
   echo "power_16_512_2ps_mw = $(awk '$1 == "point" { print $9 }' limit.txt)"
 fi
 
+# FULL-PERIMETER BOUND
+# The top code at tt with the full-perimeter junction bound on the top instance (fin_area=918e-18 fin_edge=122n),
+# beside fmax_ghz of the chosen geometry. No row reads it, and the other corners skip it to stay short. It runs after
+# the sweeps, so the bench never has more than three simulations at once. The deck reads the DCO's ports from its
+# subcircuit line and sets every coarse and fine line high and the dither and proportional lines low.
+if [ "${SIGNOFF_CORNER:-}" = tt ]; then
+  read -r -a dco_ports <<< "$(awk '$1 == ".subckt" && $2 == "dco" { on = 1; for (i = 3; i <= NF; i++) if ($i !~ /=/) printf "%s ", $i; next }
+    on && $1 == "+" { for (i = 2; i <= NF; i++) if ($i !~ /=/) printf "%s ", $i; next }
+    on { exit }' "$root/circuits/dco.sp")"
+  {
+    echo "* DCO top code with the full-perimeter junction bound"
+    echo ".include $SIGNOFF_HEADER"
+    echo ".include $SIGNOFF_NETLIST"
+    echo ".include $root/circuits/dco.sp"
+    echo ".param vring=0.395"
+    cat "$root/benches/dco/blocks.sp"
+    nodes=()
+    for port in "${dco_ports[@]:2}"; do
+      case $port in
+        en) nodes+=(dco_en) ;;
+        vbias | ph*) nodes+=("$port") ;;
+        *)
+          level=1
+          case $port in dith* | pp*) level=0 ;; esac
+          echo "Vs_$port s_$port 0 {$level*vdd}"
+          echo "Rs_$port s_$port $port {2k*rscale}"
+          echo "Cw_$port $port 0 {1f*wire*cscale}"
+          nodes+=("$port") ;;
+      esac
+    done
+    echo "Xdco vdco 0 ${nodes[*]} dco fin_area=918e-18 fin_edge=122n" | fold -s -w 118 | sed '2,$s/^/+ /'
+    cat <<END
+.option method=trap xmu=0.4 rshunt=1e9
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+tran 1p 16e-9 0 5e-12
+wrdata bound.dat v(xdco.vddr) v(ph0)
+.endc
+.end
+END
+  } > bound.sp
+  ngspice -b bound.sp > bound.log 2>&1 || { echo "ngspice failed on bound.sp" >&2; exit 1; }
+  if grep -Eiq '^(error|fatal)|aborted|timestep too small' bound.log; then
+    echo "the bound deck failed; see $PWD/bound.log" >&2; exit 1
+  fi
+  threshold=$(awk 'NR > 1 && $1 >= 12e-9 { v += $2; n++ } END { if (n) printf "%.5f", v / n / 2 }' bound.dat)
+  bound=$("$measure" period --file bound.dat --signal 'v(ph0)' --threshold "$threshold" --from 12e-9 --to 16e-9 |
+    awk '$1 == "freq_ghz" { print $3 }')
+  [ -n "$bound" ] || { echo "no frequency in the bound deck" >&2; exit 1; }
+  echo "fmax_bound_ghz = $bound"
+fi
+
 # CPU time of every simulation and measurement of this bench
 times > times.txt
 awk 'NR == 2 { split($1, u, /[ms]/); split($2, s, /[ms]/); printf "cpu_s = %.0f\n", u[1] * 60 + u[2] + s[1] * 60 + s[2] }' times.txt

@@ -1,33 +1,38 @@
-.subckt bsinv in out vddr vss
+.subckt bsinv in out vddr vss fin_area=221e-18 fin_edge=68n
 
 * FRONT INVERTER
-Nmp0 x in vddr vddr pmos_lvt l=20n nfin=985 ; 8 units of 123 fins, the unit set by 8.5 mW at 4 GHz for the ring and header
-Nmn0 x in vss vss nmos_lvt l=20n nfin=985 ; equal to Nmp0, so both kicks on x arrive together
+Nmp0 x in vddr vddr pmos_lvt l=20n nfin=985 asej={985*fin_area} adej={985*fin_area} psej={985*fin_edge} pdej={985*fin_edge} ; 8 units of 123 fins
+Nmn0 x in vss vss nmos_lvt l=20n nfin=985 asej={985*fin_area} adej={985*fin_area} psej={985*fin_edge} pdej={985*fin_edge} ; equal to Nmp0, so both kicks on x arrive together
 
 * BOOST VARACTORS
 * Each is inverted while its preset holds vddr across it. LVT fins leave
 * inversion near 0.3 V, which cuts the boost on the low bands and widens
 * the tuning range.
-Nmc1 x q x vddr pmos_lvt l=20n nfin=41400 ; about 2.7 pF, pulls out 0.1 V below vss near 4 GHz
-Nmc2 x p x vss nmos_lvt l=20n nfin=57000 ; 1.38 times Nmc1, which evens the two excursions at tt
+* The gate is on x and the shared diffusions are on q and p, so the
+* junctions sit on the boosted nodes, which move by the boost alone, and
+* not on x, which swings the whole of vddr at every edge. At l=150n a fin
+* carries four times the gate capacitance of a 20 nm fin for the same
+* junction.
+Nmc1 q x q vss nmos_lvt l=150n nfin=13800 asej={13800*fin_area/2} adej={13800*fin_area/2} psej={13800*fin_edge/2} pdej={13800*fin_edge/2} ; about 2.6 pF inverted, pulls out 0.1 V below vss on the top code at tt
+Nmc2 p x p vddr pmos_lvt l=150n nfin=10000 asej={10000*fin_area/2} adej={10000*fin_area/2} psej={10000*fin_edge/2} pdej={10000*fin_edge/2} ; 0.72 times Nmc1, which evens the two excursions at tt
 
 * OUTPUT SWITCHES
-Nmn2 out in q vss nmos_slvt l=20n nfin=491 ; 4 units, SLVT keeps the lowest band running at vddr = 0.23 V
-Nmp2 out in p vddr pmos_slvt l=20n nfin=491 ; equal to Nmn2
+Nmn2 out in q vss nmos_slvt l=20n nfin=491 asej={491*fin_area} adej={491*fin_area} psej={491*fin_edge} pdej={491*fin_edge} ; 4 units, SLVT keeps the lowest band running at vddr = 0.23 V
+Nmp2 out in p vddr pmos_slvt l=20n nfin=491 asej={491*fin_area} adej={491*fin_area} psej={491*fin_edge} pdej={491*fin_edge} ; equal to Nmn2
 
 * PRESETS
 * The x-gated pair refills each varactor in the opposite half-cycle and lets
 * go when x kicks it. The weaker out-gated pair keeps both levels defined
 * while the ring is stopped, so it starts from rest.
-Nmn1 q x vss vss nmos_slvt l=20n nfin=368 ; 3 units, the best low-supply margin at ff, -40 C in the sizing sweep
-Nmp1 p x vddr vddr pmos_slvt l=20n nfin=368 ; equal to Nmn1
-Nmn3 q out vss vss nmos_lvt l=20n nfin=246 ; 2 units, enough to start from rest without fighting the kick
-Nmp3 p out vddr vddr pmos_lvt l=20n nfin=246 ; equal to Nmn3
+Nmn1 q x vss vss nmos_slvt l=20n nfin=368 asej={368*fin_area} adej={368*fin_area} psej={368*fin_edge} pdej={368*fin_edge} ; 3 units, the best low-supply margin at ff, -40 C in the sizing sweep
+Nmp1 p x vddr vddr pmos_slvt l=20n nfin=368 asej={368*fin_area} adej={368*fin_area} psej={368*fin_edge} pdej={368*fin_edge} ; equal to Nmn1
+Nmn3 q out vss vss nmos_lvt l=20n nfin=246 asej={246*fin_area} adej={246*fin_area} psej={246*fin_edge} pdej={246*fin_edge} ; 2 units, enough to start from rest without fighting the kick
+Nmp3 p out vddr vddr pmos_lvt l=20n nfin=246 asej={246*fin_area} adej={246*fin_area} psej={246*fin_edge} pdej={246*fin_edge} ; equal to Nmn3
 
 * LOAD
-* The gate sits at vss, so only the overlap capacitance loads out and it
-* stays nearly linear over the whole swing.
-Nml out vss out vss nmos_slvt l=20n nfin=9840 ; 80 units, puts 4 GHz at 12 mA on the tt corner
+* The gate sits at vss, so overlap and junctions load out and it stays
+* nearly linear over the whole swing.
+Nml out vss out vss nmos_slvt l=20n nfin=1300 asej={1300*fin_area/2} adej={1300*fin_area/2} psej={1300*fin_edge/2} pdej={1300*fin_edge/2} ; about 70 fF with its junctions, sets the top code at 4.7 GHz at ss and -40 C
 
 * WIRE LOADS
 Cw_x x vss {0.15f*wire*cscale}

@@ -1,10 +1,10 @@
-.subckt dco_dac_coarse vdd vddr vbias on
-Nc0 d vbias vdd vdd pmos_lvt l=40n nfin=17 ; 17 fins: 31 units of 68 fins put the fine range at 1.88 steps
-Nc1 d vbias vdd vdd pmos_lvt l=40n nfin=17 ; as Nc0
-Nc2 d vbias vdd vdd pmos_lvt l=40n nfin=17 ; as Nc0
-Nc3 d vbias vdd vdd pmos_lvt l=40n nfin=17 ; as Nc0
-Ns d on vddr vddr nmos_slvt l=20n nfin=136 ; 2 fins per cell fin, the most one INVx1 line turns on within 1 ns
-Nq on vbias on vdd pmos_lvt l=40n nfin=17 ; a quarter of the unit, the best balance at tt
+.subckt dco_dac_coarse vdd vddr vbias on fin_area=221e-18 fin_edge=68n
+Nc0 d vbias vdd vdd pmos_lvt l=40n nfin=17 asej={17*fin_area} adej={17*fin_area} psej={17*fin_edge} pdej={17*fin_edge} ; 17 fins: 31 units of 68 fins put the fine range at 1.88 steps
+Nc1 d vbias vdd vdd pmos_lvt l=40n nfin=17 asej={17*fin_area} adej={17*fin_area} psej={17*fin_edge} pdej={17*fin_edge} ; as Nc0
+Nc2 d vbias vdd vdd pmos_lvt l=40n nfin=17 asej={17*fin_area} adej={17*fin_area} psej={17*fin_edge} pdej={17*fin_edge} ; as Nc0
+Nc3 d vbias vdd vdd pmos_lvt l=40n nfin=17 asej={17*fin_area} adej={17*fin_area} psej={17*fin_edge} pdej={17*fin_edge} ; as Nc0
+Ns d on vddr vddr nmos_slvt l=20n nfin=136 asej={136*fin_area} adej={136*fin_area} psej={136*fin_edge} pdej={136*fin_edge} ; 2 fins per cell fin, the most one INVx1 line turns on within 1 ns
+Nq on vbias on vdd pmos_lvt l=40n nfin=17 asej={17*fin_area/2} adej={17*fin_area/2} psej={17*fin_edge/2} pdej={17*fin_edge/2} ; a quarter of the unit, the best balance at tt
 Cw_d d vdd {0.15f*wire*cscale}
 .ends dco_dac_coarse
 
@@ -34,48 +34,48 @@ Cw_d d vdd {0.15f*wire*cscale}
 .subckt dco_dac vdd vddr en ct0 ct1 ct2 ct3 ct4 ct5 ct6 ct7 ct8 ct9 ct10 ct11 ct12 ct13 ct14 ct15 ct16 ct17 ct18 ct19
 + ct20 ct21 ct22 ct23 ct24 ct25 ct26 ct27 ct28 ct29 ct30 ft0 ft1 ft2 ft3 ft4 ft5 ft6 ft7 ft8 ft9 ft10 ft11 ft12 ft13
 + ft14 fl5 fl4 fl3 fl2 fl1 fl0 dith pp0 pp1 pp2 pp3 pp4 pp5 pp6 pp7 pp8 pp9 pp10 pp11 pp12 pp13 pp14 pp15 pp16 pp17 pp18
-+ pp19 pp20 pp21 pp22 pp23 pp24 pp25 pp26 pp27 pp28 pp29 pp30 pp31 vbias
++ pp19 pp20 pp21 pp22 pp23 pp24 pp25 pp26 pp27 pp28 pp29 pp30 pp31 vbias fin_area=221e-18 fin_edge=68n
 
 * BASE
 * Every cell keeps its gate on vbias and is switched in its drain, so no code
 * change moves gate charge onto vbias except what the drain swing couples.
-Ncen den vbias vdd vdd pmos_lvt l=40n nfin=560 ; puts the top code at 4.44 GHz at ss while the lowest stays at 1.95 GHz at ff
-Nsen den en vddr vddr nmos_slvt l=20n nfin=1120 ; 2 fins per cell fin as in the coarse units, since 8 coupled enough of vddr into en to stall its kit driver at ff
+Ncen den vbias vdd vdd pmos_lvt l=40n nfin=240 asej={240*fin_area} adej={240*fin_area} psej={240*fin_edge} pdej={240*fin_edge} ; puts the lowest code under 2.3 GHz at ff, 125 C and 0.665 V, where the bias current runs 55 % high
+Nsen den en vddr vddr nmos_slvt l=20n nfin=1120 asej={1120*fin_area} adej={1120*fin_area} psej={1120*fin_edge} pdej={1120*fin_edge} ; kept from the 560-fin base, since 8 coupled enough of vddr into en to stall its kit driver at ff
 
 * COARSE
 * 31 equal units in thermometer order, ct0 first. A unit is four cells with a
 * shared drain switch and a charge-compensation device on its line.
-Xct0 vdd vddr vbias ct0 dco_dac_coarse
-Xct1 vdd vddr vbias ct1 dco_dac_coarse
-Xct2 vdd vddr vbias ct2 dco_dac_coarse
-Xct3 vdd vddr vbias ct3 dco_dac_coarse
-Xct4 vdd vddr vbias ct4 dco_dac_coarse
-Xct5 vdd vddr vbias ct5 dco_dac_coarse
-Xct6 vdd vddr vbias ct6 dco_dac_coarse
-Xct7 vdd vddr vbias ct7 dco_dac_coarse
-Xct8 vdd vddr vbias ct8 dco_dac_coarse
-Xct9 vdd vddr vbias ct9 dco_dac_coarse
-Xct10 vdd vddr vbias ct10 dco_dac_coarse
-Xct11 vdd vddr vbias ct11 dco_dac_coarse
-Xct12 vdd vddr vbias ct12 dco_dac_coarse
-Xct13 vdd vddr vbias ct13 dco_dac_coarse
-Xct14 vdd vddr vbias ct14 dco_dac_coarse
-Xct15 vdd vddr vbias ct15 dco_dac_coarse
-Xct16 vdd vddr vbias ct16 dco_dac_coarse
-Xct17 vdd vddr vbias ct17 dco_dac_coarse
-Xct18 vdd vddr vbias ct18 dco_dac_coarse
-Xct19 vdd vddr vbias ct19 dco_dac_coarse
-Xct20 vdd vddr vbias ct20 dco_dac_coarse
-Xct21 vdd vddr vbias ct21 dco_dac_coarse
-Xct22 vdd vddr vbias ct22 dco_dac_coarse
-Xct23 vdd vddr vbias ct23 dco_dac_coarse
-Xct24 vdd vddr vbias ct24 dco_dac_coarse
-Xct25 vdd vddr vbias ct25 dco_dac_coarse
-Xct26 vdd vddr vbias ct26 dco_dac_coarse
-Xct27 vdd vddr vbias ct27 dco_dac_coarse
-Xct28 vdd vddr vbias ct28 dco_dac_coarse
-Xct29 vdd vddr vbias ct29 dco_dac_coarse
-Xct30 vdd vddr vbias ct30 dco_dac_coarse
+Xct0 vdd vddr vbias ct0 dco_dac_coarse fin_area={fin_area} fin_edge={fin_edge}
+Xct1 vdd vddr vbias ct1 dco_dac_coarse fin_area={fin_area} fin_edge={fin_edge}
+Xct2 vdd vddr vbias ct2 dco_dac_coarse fin_area={fin_area} fin_edge={fin_edge}
+Xct3 vdd vddr vbias ct3 dco_dac_coarse fin_area={fin_area} fin_edge={fin_edge}
+Xct4 vdd vddr vbias ct4 dco_dac_coarse fin_area={fin_area} fin_edge={fin_edge}
+Xct5 vdd vddr vbias ct5 dco_dac_coarse fin_area={fin_area} fin_edge={fin_edge}
+Xct6 vdd vddr vbias ct6 dco_dac_coarse fin_area={fin_area} fin_edge={fin_edge}
+Xct7 vdd vddr vbias ct7 dco_dac_coarse fin_area={fin_area} fin_edge={fin_edge}
+Xct8 vdd vddr vbias ct8 dco_dac_coarse fin_area={fin_area} fin_edge={fin_edge}
+Xct9 vdd vddr vbias ct9 dco_dac_coarse fin_area={fin_area} fin_edge={fin_edge}
+Xct10 vdd vddr vbias ct10 dco_dac_coarse fin_area={fin_area} fin_edge={fin_edge}
+Xct11 vdd vddr vbias ct11 dco_dac_coarse fin_area={fin_area} fin_edge={fin_edge}
+Xct12 vdd vddr vbias ct12 dco_dac_coarse fin_area={fin_area} fin_edge={fin_edge}
+Xct13 vdd vddr vbias ct13 dco_dac_coarse fin_area={fin_area} fin_edge={fin_edge}
+Xct14 vdd vddr vbias ct14 dco_dac_coarse fin_area={fin_area} fin_edge={fin_edge}
+Xct15 vdd vddr vbias ct15 dco_dac_coarse fin_area={fin_area} fin_edge={fin_edge}
+Xct16 vdd vddr vbias ct16 dco_dac_coarse fin_area={fin_area} fin_edge={fin_edge}
+Xct17 vdd vddr vbias ct17 dco_dac_coarse fin_area={fin_area} fin_edge={fin_edge}
+Xct18 vdd vddr vbias ct18 dco_dac_coarse fin_area={fin_area} fin_edge={fin_edge}
+Xct19 vdd vddr vbias ct19 dco_dac_coarse fin_area={fin_area} fin_edge={fin_edge}
+Xct20 vdd vddr vbias ct20 dco_dac_coarse fin_area={fin_area} fin_edge={fin_edge}
+Xct21 vdd vddr vbias ct21 dco_dac_coarse fin_area={fin_area} fin_edge={fin_edge}
+Xct22 vdd vddr vbias ct22 dco_dac_coarse fin_area={fin_area} fin_edge={fin_edge}
+Xct23 vdd vddr vbias ct23 dco_dac_coarse fin_area={fin_area} fin_edge={fin_edge}
+Xct24 vdd vddr vbias ct24 dco_dac_coarse fin_area={fin_area} fin_edge={fin_edge}
+Xct25 vdd vddr vbias ct25 dco_dac_coarse fin_area={fin_area} fin_edge={fin_edge}
+Xct26 vdd vddr vbias ct26 dco_dac_coarse fin_area={fin_area} fin_edge={fin_edge}
+Xct27 vdd vddr vbias ct27 dco_dac_coarse fin_area={fin_area} fin_edge={fin_edge}
+Xct28 vdd vddr vbias ct28 dco_dac_coarse fin_area={fin_area} fin_edge={fin_edge}
+Xct29 vdd vddr vbias ct29 dco_dac_coarse fin_area={fin_area} fin_edge={fin_edge}
+Xct30 vdd vddr vbias ct30 dco_dac_coarse fin_area={fin_area} fin_edge={fin_edge}
 
 * FINE, UPPER SEGMENTS
 * 15 equal units of 64 LSB in thermometer order, ft0 first, each eight cells

@@ -147,7 +147,9 @@ ports="dco_en ${lines[*]} vbias ph4 ph3 ph2 ph1 ph0"
   cat <<END
 * Trap with a little damping (xmu). It did not by itself cure the stop at ff on an all-lines code step,
 * which went away with the header's compensation devices, but it was kept in every deck since.
-.option method=trap xmu=0.4
+* At ss and -40 C the operating point was not found without a 1 Gohm shunt on every node, whose 1 nA a volt is far
+* below any current of the DCO.
+.option method=trap xmu=0.4 rshunt=1e9
 .control
 set num_threads=1
 set wr_singlescale
