@@ -5,7 +5,28 @@ bias reference into the DCO header, supply ramp and disable
 * can be read apart from the header current.
 Vdd vdd 0 PWL(0 0 20n {vdd})
 Vdd_dac vdd_dac 0 PWL(0 0 20n {vdd})
-Vddr vddr 0 0.33
+
+* RING
+* The header feeds the DCO's own ring and decoupling, so vddr sits at the
+* ring's level for the code at every corner.
+Xs0 ph4 ph0 vddr 0 bsinv
+Xs1 ph0 ph1 vddr 0 bsinv
+Xs2 ph1 ph2 vddr 0 bsinv
+Xs3 ph2 ph3 vddr 0 bsinv
+Xs4 ph3 ph4 vddr 0 bsinv
+Cdec vddr 0 {60p*cscale}
+Cw_vddr vddr 0 {2f*wire*cscale}
+Cw_ph0 ph0 0 {0.5f*wire*cscale}
+Cw_ph1 ph1 0 {0.5f*wire*cscale}
+Cw_ph2 ph2 0 {0.5f*wire*cscale}
+Cw_ph3 ph3 0 {0.5f*wire*cscale}
+Cw_ph4 ph4 0 {0.5f*wire*cscale}
+
+* START KICK
+* A ring released from rest keeps its five nodes together in simulation, so
+* 1 fF from a 50 ps step into ph0 just after the enable sets it going.
+Vkick kick 0 PWL(0 0 42n 0 42.05n {vdd})
+Ckick kick ph0 {1f*cscale}
 
 * ENABLE
 * en stays low through the supply ramp, rises at 40 ns and drops at 250 ns.
@@ -29,9 +50,10 @@ Xdac vdd_dac vddr en on on on on on on on on on on on on on on on off off off of
 + off off off on on on on on on on off off off off off off off off on on on on on on on off off off off off off off off
 + off off off off off off off off off off off off off off off off off off off off off off off off vbias dco_dac
 
-.option method=trap
+* a 1 Gohm shunt on every node, as in the ring bench
+.option method=trap rshunt=1e9
 .control
-tran 10p 300n
+tran 10p 300n 0 5p
 
 * HELD OFF THROUGH THE RAMP
 meas tran vbias_held find v(vbias) at=39n
@@ -42,6 +64,7 @@ let iheader_held_ua = -iheader_held*1e6
 meas tran vbias_on find v(vbias) at=240n
 meas tran ibias avg i(vdd) from=200n to=240n
 meas tran iheader avg i(vdd_dac) from=200n to=240n
+meas tran vddr_on avg v(vddr) from=200n to=240n
 let ibias_ua = -ibias*1e6
 let pbias_uw = -ibias*v(vdd)[length(v(vdd))-1]*1e6
 let iheader_ma = -iheader*1e3
@@ -56,6 +79,6 @@ let vbias_settle_ns = t_vbias*1e9-40
 meas tran vbias_off find v(vbias) at=299n
 meas tran iheader_off avg i(vdd_dac) from=290n to=300n
 let iheader_off_ua = -iheader_off*1e6
-print vbias_held iheader_held_ua vbias_on ibias_ua pbias_uw iheader_ma settle_ns vbias_settle_ns vbias_off iheader_off_ua
+print vbias_held iheader_held_ua vbias_on ibias_ua pbias_uw iheader_ma vddr_on settle_ns vbias_settle_ns vbias_off iheader_off_ua
 .endc
 .end

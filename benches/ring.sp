@@ -1,5 +1,7 @@
 ring DCO with its header and bias, static codes
 .param c=31 f=1023 d=0 k=0
+* junction geometry of the top instance, the chosen one until the bound is read
+.param fa=221e-18 fe=68n
 * start value of vddr, from the header current of the code at tt
 .param vr0={0.23+0.0075*(4.5+0.533*c+0.00098*f)}
 
@@ -276,12 +278,21 @@ Cw_pp31 pp31 0 {1f*wire*cscale}
 Xdco vdd_dco 0 en ct0 ct1 ct2 ct3 ct4 ct5 ct6 ct7 ct8 ct9 ct10 ct11 ct12 ct13 ct14 ct15 ct16 ct17 ct18 ct19 ct20 ct21
 + ct22 ct23 ct24 ct25 ct26 ct27 ct28 ct29 ct30 ft0 ft1 ft2 ft3 ft4 ft5 ft6 ft7 ft8 ft9 ft10 ft11 ft12 ft13 ft14 fl5 fl4
 + fl3 fl2 fl1 fl0 dith pp0 pp1 pp2 pp3 pp4 pp5 pp6 pp7 pp8 pp9 pp10 pp11 pp12 pp13 pp14 pp15 pp16 pp17 pp18 pp19 pp20
-+ pp21 pp22 pp23 pp24 pp25 pp26 pp27 pp28 pp29 pp30 pp31 vbias ph4 ph3 ph2 ph1 ph0 dco
++ pp21 pp22 pp23 pp24 pp25 pp26 pp27 pp28 pp29 pp30 pp31 vbias ph4 ph3 ph2 ph1 ph0 dco fin_area={fa} fin_edge={fe}
+
+* OUTPUT BUFFER
+* ph0 drives the buffer with its gate held open, the divider's input and the spine, as in the loop.
+Vn_en_gate n_en_gate 0 0
+Xl_en_gate 0 vdd n_en_gate en_gate INVx1_ASAP7_75t_SL
+Cw_en_gate en_gate 0 {1f*wire*cscale}
+Xbuf vdd 0 ph0 en_gate clk_loc spine outbuf
+Cdiv clk_loc 0 {3f*cscale}
+Cspine spine 0 {20f*cscale}
 
 * START
 * The ring starts from alternating levels and settles within 5 ns (10 ns on
 * the bottom code), so every figure is taken after that.
-.ic v(ph0)=0 v(ph1)={vr0} v(ph2)=0 v(ph3)={vr0} v(xdco.vddr)={vr0}
+.ic v(ph0)=0 v(ph1)={vr0} v(ph2)=0 v(ph3)={vr0} v(xdco.vddr)={vr0} v(xbuf.x)={vdd/2}
 
 .csparam vsup={vdd}
 * At ss and -40 C the top code finds no operating point without a 1 Gohm shunt on every node, whose 1 nA a volt
@@ -364,8 +375,8 @@ let vdev_top = (vdev_top+s17+abs(vdev_top-s17))/2
 print f_top_ghz vddr_top p_top_mw boost_low_top boost_high_top vdev_top
 
 * CODE NEAR 4 GHZ
-alterparam c=15
-alterparam f=512
+alterparam c=12
+alterparam f=768
 reset
 tran 2p 8.5n
 let vq = vsup/4
@@ -513,5 +524,19 @@ print f_bottom_ghz vddr_bottom p_bottom_mw boost_low_bottom boost_high_bottom vd
 let vdev_max = (tran1.vdev_top+tran2.vdev_mid+abs(tran1.vdev_top-tran2.vdev_mid))/2
 let vdev_max = (vdev_max+vdev_bottom+abs(vdev_max-vdev_bottom))/2
 print vdev_max
+
+* TOP CODE, FULL-PERIMETER BOUND
+* The same code with the bound geometry on the top instance. No row reads it.
+alterparam c=31
+alterparam f=1023
+alterparam fa=918e-18
+alterparam fe=122n
+reset
+tran 2p 10n
+let vq = vsup/4
+meas tran t1 when v(ph0)=vq td=6n rise=1
+meas tran t2 when v(ph0)=vq td=6n rise=5
+let fmax_bound_ghz = 4/(t2-t1)/1e9
+print fmax_bound_ghz
 .endc
 .end
