@@ -20,11 +20,11 @@ Xdac vdd vddr en ct0 ct1 ct2 ct3 ct4 ct5 ct6 ct7 ct8 ct9 ct10 ct11 ct12 ct13 ct1
 + pp23 pp24 pp25 pp26 pp27 pp28 pp29 pp30 pp31 vbias dco_dac fin_area={fin_area} fin_edge={fin_edge}
 
 * RING
-Xs0 ph4 ph0 vddr vss bsinv
-Xs1 ph0 ph1 vddr vss bsinv
-Xs2 ph1 ph2 vddr vss bsinv
-Xs3 ph2 ph3 vddr vss bsinv
-Xs4 ph3 ph4 vddr vss bsinv
+Xs0 ph4 ph0 vddr vss bsinv fin_area={fin_area} fin_edge={fin_edge}
+Xs1 ph0 ph1 vddr vss bsinv fin_area={fin_area} fin_edge={fin_edge}
+Xs2 ph1 ph2 vddr vss bsinv fin_area={fin_area} fin_edge={fin_edge}
+Xs3 ph2 ph3 vddr vss bsinv fin_area={fin_area} fin_edge={fin_edge}
+Xs4 ph3 ph4 vddr vss bsinv fin_area={fin_area} fin_edge={fin_edge}
 
 * SUPPLY DECOUPLING
 * 40 pF puts vddr's time constant with the ring near 0.5 ns at ss, so a fine step
