@@ -50,7 +50,7 @@ set_input_delay 0 -clock clk_ref [get_ports {rst_n j[*]}]
 # Codes and register reads land early in the reference cycle, and the dither
 # bit and the gate enable early in the tap cycle.
 set_output_delay [expr {$io_share * $ref_period}] -clock clk_ref \
-  [get_ports {ct[*] ft[*] fl[*] pp[*] p[*] s restart reg_rdata[*]}]
+  [get_ports {ct[*] fc[*] pp[*] p[*] s restart reg_rdata[*]}]
 set_output_delay [expr {$io_share * $tap_period}] -clock clk_tap [get_ports {dith en_gate}]
 
 # bias_en, dco_en, locked, fail and no_reference are levels that hold for many
@@ -101,9 +101,10 @@ set_false_path -hold -from [registers counter.rise_count*] -to [registers counte
 set_false_path -hold -from [registers counter.fall_count*] -to [registers counter.fall_sample*]
 
 # DITHER
-# frac enters the tap domain through one sample flop without a synchroniser. A
-# tap edge that meets a change takes one mixed word, which costs less than one
-# fine LSB for one tap cycle only if every bit settles within a tap period.
-set_max_delay $tap_period -ignore_clock_latency -from [registers filter.frac*] \
-  -to [registers dither.frac_sample*]
-set_false_path -hold -from [registers filter.frac*] -to [registers dither.frac_sample*]
+# fine[2:0] enters the tap domain through one sample flop without a
+# synchroniser. A tap edge that meets a change takes one mixed word, which
+# costs less than one fine cell for one tap cycle only if every bit settles
+# within a tap period.
+set_max_delay $tap_period -ignore_clock_latency -from [registers filter.fine*] \
+  -to [registers dither.fine_sample*]
+set_false_path -hold -from [registers filter.fine*] -to [registers dither.fine_sample*]

@@ -1,10 +1,10 @@
-// First-order delta-sigma dither of the fractional fine-code bits.
+// First-order delta-sigma dither of one fine cell by the three fine-code bits below the cells.
 module dsm (
   input  logic       clk_tap,
   input  logic       rst_n,
-  input  logic       enable,  // from the reference domain
-  input  logic [2:0] frac,    // from the reference domain
-  output logic       dith
+  input  logic       enable,    // from the reference domain
+  input  logic [2:0] fine_low,  // fine[2:0], from the reference domain
+  output logic       dith       // one more cell of 8 LSB
 );
 
   // ENABLE SYNCHRONISER
@@ -17,19 +17,23 @@ module dsm (
       enable_sync <= {enable_sync[0], enable};
   end
 
-  // FRACTION SAMPLE
-  // frac is sampled here with no synchroniser. A tap edge that meets a change
-  // of frac can take one mixed word, a dither error below one fine LSB for a
-  // single tap cycle, which the loop absorbs like any other phase step. The
-  // sample can go metastable, so it only feeds the accumulator and never the
-  // dither line itself.
-  logic [2:0] frac_sample;
+  // FINE SAMPLE
+  // dith adds one cell of 8 LSB, so over every 8 tap cycles it adds fine[2:0]
+  // LSB to the fine[9:3] cells of the code lines. fine_low is sampled here
+  // with no synchroniser. A tap edge that meets a change of fine_low can take
+  // one mixed word, a dither error below one cell for a single tap cycle,
+  // which the loop absorbs like any other phase step. The sample can go
+  // metastable, so it only feeds the accumulator and never the dither line
+  // itself. The cells move on the reference edge and the dither follows two
+  // tap cycles later, so a code that crosses a cell boundary is off by up to
+  // 7 LSB for those two cycles, a few femtoseconds of phase.
+  logic [2:0] fine_sample;
 
   always_ff @(posedge clk_tap or negedge rst_n) begin
     if (!rst_n)
-      frac_sample <= '0;
+      fine_sample <= '0;
     else
-      frac_sample <= frac;
+      fine_sample <= fine_low;
   end
 
   // ACCUMULATOR
@@ -37,7 +41,7 @@ module dsm (
   logic [2:0] sum;
   logic       carry;
 
-  assign {carry, sum} = {1'b0, accumulator} + {1'b0, frac_sample};
+  assign {carry, sum} = {1'b0, accumulator} + {1'b0, fine_sample};
 
   always_ff @(posedge clk_tap or negedge rst_n) begin
     if (!rst_n) begin

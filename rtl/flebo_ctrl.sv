@@ -19,9 +19,8 @@ module flebo_ctrl #(
   output logic        bias_en,
   output logic        dco_en,
   output logic [30:0] ct,           // coarse band, thermometer
-  output logic [14:0] ft,           // fine[9:6], thermometer
-  output logic [5:0]  fl,           // fine[5:0]
-  output logic        dith,
+  output logic [126:0] fc,          // fine[9:3], thermometer of 8-LSB cells
+  output logic        dith,         // one more cell, dithered by fine[2:0]
   output logic [31:0] pp,           // proportional bank
   output logic [3:0]  p,            // divider: N = 2P + S
   output logic        s,
@@ -328,8 +327,6 @@ module flebo_ctrl #(
   );
 
   // LOOP FILTER AND DITHER
-  logic [2:0] frac;
-
   pi_filter #(
     .RESET_COARSE (RESET_COARSE),
     .RESET_FINE   (RESET_FINE)
@@ -351,18 +348,16 @@ module flebo_ctrl #(
     .handover,
     .coarse,
     .fine,
-    .frac,
     .ct,
-    .ft,
-    .fl,
+    .fc,
     .pp
   );
 
   dsm dither (
     .clk_tap,
-    .rst_n  (tap_rst_n),
-    .enable (dither_enable),
-    .frac,
+    .rst_n    (tap_rst_n),
+    .enable   (dither_enable),
+    .fine_low (fine[2:0]),
     .dith
   );
 

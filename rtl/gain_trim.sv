@@ -46,6 +46,7 @@ module gain_trim #(
   localparam logic [1:0] RESULT_ABOVE   = 2'd2;
   localparam logic [1:0] RESULT_NO_GAIN = 2'd3;
 
+  // Trial codes are whole cells of 8 LSB, since the dither is off while they count.
   localparam logic [9:0] CODE_LOW  = 10'd128;
   localparam logic [9:0] CODE_HIGH = 10'd896;
   localparam logic [9:0] CODE_MID  = 10'd512;

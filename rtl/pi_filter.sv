@@ -19,17 +19,15 @@ module pi_filter #(
   input  logic [9:0]  band_step,        // fine LSB, 128 to 768, taken on every load
   output logic        handover,         // pulse
   output logic [4:0]  coarse,
-  output logic [9:0]  fine,
-  output logic [2:0]  frac,
+  output logic [9:0]  fine,             // fine[2:0] goes to the DSM
   output logic [30:0] ct,               // band b drives ct[b-1:0]
-  output logic [14:0] ft,               // fine[9:6] as 64-LSB units
-  output logic [5:0]  fl,
+  output logic [126:0] fc,              // fine[9:3] as cells of 8 LSB
   output logic [31:0] pp                // proportional bank
 );
 
   // WORD FORMAT
-  // The integral is fine[9:0], frac[2:0] and 8 guard bits, unsigned. Sums are
-  // formed two bits wider and signed so that both ends saturate.
+  // The integral is fine[9:0] and 11 guard bits, unsigned. Sums are formed two
+  // bits wider and signed so that both ends saturate.
   localparam int WIDTH = 21;
   localparam int SUM_WIDTH = WIDTH + 2;
   localparam logic signed [SUM_WIDTH-1:0] TOP = {2'b00, {WIDTH{1'b1}}};
@@ -66,8 +64,8 @@ module pi_filter #(
     return 31'((32'd1 << band) - 32'd1);
   endfunction
 
-  function automatic logic [14:0] fine_units(input logic [3:0] upper);
-    return 15'((16'd1 << upper) - 16'd1);
+  function automatic logic [126:0] fine_cells(input logic [6:0] upper);
+    return 127'((128'd1 << upper) - 128'd1);
   endfunction
 
   // GEARS
@@ -117,9 +115,11 @@ module pi_filter #(
   // proportional step goes into the code word while up. The word also carries
   // minus half the whole step at all times, so the DAC swings symmetrically
   // about the integral and a calibrated first code needs no correction.
+  // The word is rounded to a whole fine LSB, the finest step that the cells
+  // and the DSM set, so that truncation puts no offset under the integral.
   logic [WIDTH-1:0]            integral;
   logic [4:0]                  coarse_stage;
-  logic [12:0]                 sum_code;
+  logic [9:0]                  sum_code;
   logic                        bank_on;
 
   logic [WIDTH-1:0]            integral_moved;
@@ -156,9 +156,9 @@ module pi_filter #(
   logic                        fall_if_up,  fall_if_down;
   logic [WIDTH-1:0]            moved_if_up, moved_if_down;
   logic [WIDTH-1:0]            word_if_up,  word_if_down;
-  logic signed [SUM_WIDTH-1:0] half_step;
+  logic signed [SUM_WIDTH-1:0] half_step;       // and half an LSB to round the word
 
-  assign half_step     = -(signed'(23'(kp_total)) << 8);
+  assign half_step     = -(signed'(23'(kp_total)) << 8) + 23'sd1024;
   assign next_if_up    = add_saturated(integral, signed'(23'(ki_total)));
   assign next_if_down  = add_saturated(integral, -signed'(23'(ki_total)));
   assign rise_if_up    = handover_enable && next_if_up[20:11] >= HANDOVER_HIGH && coarse_stage != 5'd31;
@@ -235,7 +235,7 @@ module pi_filter #(
     if (!rst_n) begin
       integral     <= {RESET_FINE, 11'd0};
       coarse_stage <= RESET_COARSE;
-      sum_code     <= {RESET_FINE, 3'd0};
+      sum_code     <= RESET_FINE;
       bank_on      <= 1'b0;
       handover     <= 1'b0;
     end else if (!hold) begin
@@ -243,11 +243,11 @@ module pi_filter #(
       if (load) begin
         integral     <= {load_fine, 11'd0};
         coarse_stage <= load_coarse;
-        sum_code     <= {load_fine, 3'd0};
+        sum_code     <= load_fine;
         bank_on      <= 1'b0;
       end else if (run) begin
         integral     <= integral_moved;
-        sum_code     <= word_next[20:8];
+        sum_code     <= word_next[20:11];
         bank_on      <= up;
         handover     <= step_up || step_down;
         if (step_up)
@@ -263,30 +263,26 @@ module pi_filter #(
   // RETIMING STAGE
   // A load reaches the outputs on its own edge.
   logic [4:0]  coarse_source;
-  logic [12:0] code_source;
+  logic [9:0]  code_source;
   logic        bank_source;
 
 
   assign coarse_source = load ? load_coarse : coarse_stage;
-  assign code_source   = load ? {load_fine, 3'd0} : sum_code;
+  assign code_source   = load ? load_fine : sum_code;
   assign bank_source   = load ? 1'b0 : bank_on;
 
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
       coarse <= RESET_COARSE;
       fine   <= RESET_FINE;
-      frac   <= '0;
       ct     <= coarse_units(RESET_COARSE);
-      ft     <= fine_units(RESET_FINE[9:6]);
-      fl     <= RESET_FINE[5:0];
+      fc     <= fine_cells(RESET_FINE[9:3]);
       pp     <= '0;
     end else if (!hold) begin
       coarse <= coarse_source;
-      fine   <= code_source[12:3];
-      frac   <= code_source[2:0];
+      fine   <= code_source;
       ct     <= coarse_units(coarse_source);
-      ft     <= fine_units(code_source[12:9]);
-      fl     <= code_source[8:3];
+      fc     <= fine_cells(code_source[9:3]);
       pp     <= bank_source ? bank_units(kp_bank) : '0;
     end
   end

@@ -140,6 +140,12 @@ module sequencer #(
   // REGISTERED OUTPUTS
   // These leave the logic or cross into the tap domain, so they come
   // straight from flops and never carry a decoding glitch.
+  //
+  // The code lines hold fine[9:3] as whole cells, so every code that is not a
+  // whole cell needs the dither, also while checking, holding or overridden.
+  // It stops only for the band search and gain trim, whose trial codes (128,
+  // 512 and 896) are whole cells, so that their counts see the cells alone
+  // and the DSM starts them empty, and in power-down.
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
       dither_enable    <= 1'b0;
@@ -149,7 +155,7 @@ module sequencer #(
       tracking         <= 1'b0;
       calibration_fail <= 1'b0;
     end else begin
-      dither_enable    <= run;
+      dither_enable    <= state != SEARCH && state != TRIM && state != POWER_DOWN;
       restart          <= state == RESTART;
       power_on         <= state != POWER_DOWN;
       gate_request     <= state == TRACK || (state == HOLD && hold_open);

@@ -10,18 +10,27 @@ module flebo_cosim #(
   // Output bits sent inverted, so that every word reads 0 after reset (see OUTPUTS)
   parameter int unsigned FLIP_0       = 0,
   parameter int unsigned FLIP_1       = 0,
-  parameter int unsigned FLIP_2       = 0
+  parameter int unsigned FLIP_2       = 0,
+  parameter int unsigned FLIP_3       = 0,
+  parameter int unsigned FLIP_4       = 0,
+  parameter int unsigned FLIP_5       = 0,
+  parameter int unsigned FLIP_6       = 0
 ) (
   input  logic [7:0]  din,      // {j[3:0], up, clk_tap, clk_ref, rst_n}
   output logic [31:0] dout_0,   // pp[31:0]
   output logic [31:0] dout_1,   // {dith, ct[30:0]}
-  output logic [29:0] dout_2    // {en_gate, restart, s, p[3:0], dco_en, bias_en, ft[14:0], fl[5:0]}
+  output logic [31:0] dout_2,   // {en_gate, restart, s, p[3:0], dco_en, bias_en, fc[126:104]}
+  output logic [31:0] dout_3,   // fc[103:72]
+  output logic [31:0] dout_4,   // fc[71:40]
+  output logic [19:0] dout_5,   // fc[39:20]
+  output logic [19:0] dout_6    // fc[19:0]
 );
 
   // PORT WIDTHS
   // The ngspice shim handles ports of at most 32 bits, and vlnggen lists them
-  // by Verilator's size class before declaration order. All three outputs are
-  // 17 to 32 bits wide, so the deck sees them in the order declared here.
+  // by Verilator's size class before declaration order. Every output is 17 to
+  // 32 bits wide, so the deck sees them in the order declared here, and the
+  // last 40 fine lines are split in two halves to keep both in that class.
 
   // INPUTS
   // Every flop starts at 0 in this two-state model, and an input that is
@@ -40,8 +49,7 @@ module flebo_cosim #(
   logic        bias_en;
   logic        dco_en;
   logic [30:0] ct;
-  logic [14:0] ft;
-  logic [5:0]  fl;
+  logic [126:0] fc;
   logic        dith;
   logic [31:0] pp;
   logic [3:0]  p;
@@ -58,7 +66,11 @@ module flebo_cosim #(
   // already at its reset level instead of moving them all at once after reset.
   assign dout_0 = pp ^ FLIP_0;
   assign dout_1 = {dith, ct} ^ FLIP_1;
-  assign dout_2 = {en_gate, restart, s, p, dco_en, bias_en, ft, fl} ^ 30'(FLIP_2);
+  assign dout_2 = {en_gate, restart, s, p, dco_en, bias_en, fc[126:104]} ^ FLIP_2;
+  assign dout_3 = fc[103:72] ^ FLIP_3;
+  assign dout_4 = fc[71:40] ^ FLIP_4;
+  assign dout_5 = fc[39:20] ^ 20'(FLIP_5);
+  assign dout_6 = fc[19:0] ^ 20'(FLIP_6);
 
   flebo_ctrl #(
     .RESET_COARSE (5'(RESET_COARSE)),
@@ -80,8 +92,7 @@ module flebo_cosim #(
     .bias_en,
     .dco_en,
     .ct,
-    .ft,
-    .fl,
+    .fc,
     .dith,
     .pp,
     .p,

@@ -11,8 +11,7 @@ module reset_test;
   logic [15:0] reg_rdata;
   logic        bias_en, dco_en, dith, s, restart, en_gate, locked, fail, no_reference;
   logic [30:0] ct;
-  logic [14:0] ft;
-  logic [5:0]  fl;
+  logic [126:0] fc;
   logic [31:0] pp;
   logic [3:0]  p;
   logic [63:0] frequency_bits;
@@ -44,8 +43,7 @@ module reset_test;
     .bias_en      (bias_en),
     .dco_en       (dco_en),
     .ct           (ct),
-    .ft           (ft),
-    .fl           (fl),
+    .fc           (fc),
     .dith         (dith),
     .pp           (pp),
     .p            (p),
@@ -63,11 +61,11 @@ module reset_test;
   // UNKNOWN OUTPUTS
   // An output bit counts once if it is ever unknown at a sample after reset
   // is asserted. reg_rdata is read at every address at each sample.
-  logic [96:0] outputs_unknown = '0;
-  logic [15:0] rdata_unknown   = '0;
-  logic [96:0] outputs;
+  logic [202:0] outputs_unknown = '0;
+  logic [15:0]  rdata_unknown   = '0;
+  logic [202:0] outputs;
 
-  assign outputs = {bias_en, dco_en, ct, ft, fl, dith, pp, p, s, restart, en_gate, locked, fail, no_reference};
+  assign outputs = {bias_en, dco_en, ct, fc, dith, pp, p, s, restart, en_gate, locked, fail, no_reference};
 
   task automatic sample();
     for (int address = 0; address < 16; address++) begin
@@ -77,7 +75,7 @@ module reset_test;
         if (reg_rdata[bit_index] !== 1'b0 && reg_rdata[bit_index] !== 1'b1)
           rdata_unknown[bit_index] = 1'b1;
     end
-    for (int bit_index = 0; bit_index < 97; bit_index++)
+    for (int bit_index = 0; bit_index < 203; bit_index++)
       if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1)
         outputs_unknown[bit_index] = 1'b1;
   endtask

@@ -35,8 +35,7 @@ module tb_flebo_ctrl;
   logic [15:0] reg_rdata;
   logic        bias_en, dco_en, dith, s, restart, en_gate, locked, fail, no_reference;
   logic [30:0] ct;
-  logic [14:0] ft;
-  logic [5:0]  fl;
+  logic [126:0] fc;
   logic [31:0] pp;
   logic [3:0]  p;
   logic [63:0] frequency_bits = '0;
@@ -65,8 +64,7 @@ module tb_flebo_ctrl;
     .bias_en      (bias_en),
     .dco_en       (dco_en),
     .ct           (ct),
-    .ft           (ft),
-    .fl           (fl),
+    .fc           (fc),
     .dith         (dith),
     .pp           (pp),
     .p            (p),
@@ -93,9 +91,9 @@ module tb_flebo_ctrl;
   end
 
   // DCO
-  // Bands 4 % apart, a fine range of 1.8 band steps with a slight bow, one
-  // fine LSB for dith and a quarter LSB for each proportional cell. drift
-  // scales the whole curve, as temperature would.
+  // Bands 4 % apart, a fine range of 1.8 band steps with a slight bow, cells
+  // of 8 fine LSB for fc and dith and a quarter LSB for each proportional
+  // cell. drift scales the whole curve, as temperature would.
   real base  = 4.0e9 / (1.04 ** 15);
   real drift = 1.0;
 
@@ -108,8 +106,8 @@ module tb_flebo_ctrl;
   real code_now;
   real frequency_now;
 
-  always @(ct, ft, fl, dith, pp, dco_en, base, drift) begin
-    code_now      = 64.0 * $countones(ft) + fl + dith + 0.25 * $countones(pp);
+  always @(ct, fc, dith, pp, dco_en, base, drift) begin
+    code_now      = 8.0 * ($countones(fc) + dith) + 0.25 * $countones(pp);
     frequency_now = dco_en ? dco_frequency($countones(ct), code_now) : 0.0;
     frequency_bits = $realtobits(frequency_now);
   end
@@ -181,12 +179,12 @@ module tb_flebo_ctrl;
   // Output bits that are X or Z. Each bit is tested on its own, because
   // Icarus 13 gave $isunknown of 1 on a wide concatenation of known bits.
   function automatic int unknown_outputs();
-    logic [112:0] outputs;
+    logic [218:0] outputs;
     int           count;
-    outputs = {reg_rdata, bias_en, dco_en, ct, ft, fl, dith, pp, p, s, restart, en_gate, locked, fail,
+    outputs = {reg_rdata, bias_en, dco_en, ct, fc, dith, pp, p, s, restart, en_gate, locked, fail,
                no_reference};
     count = 0;
-    for (int bit_index = 0; bit_index < 113; bit_index++)
+    for (int bit_index = 0; bit_index < 219; bit_index++)
       if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1)
         count++;
     return count;
@@ -434,7 +432,7 @@ module tb_flebo_ctrl;
     check("never locked", lock_seen, 0);
     check("gate never opened", gate_seen, 0);
     check("coarse parked at the reset band", $countones(ct), 16);
-    check("fine parked at the reset code", 64 * $countones(ft) + int'(fl), 512);
+    check("fine parked at the reset code", 8 * $countones(fc), 512);
     check("fail holds", int'(fail), 1);
 
     // COLD START WITH JITTER

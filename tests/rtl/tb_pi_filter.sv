@@ -23,10 +23,8 @@ module tb_pi_filter;
   logic        handover;
   logic [4:0]  coarse;
   logic [9:0]  fine;
-  logic [2:0]  frac;
   logic [30:0] ct;
-  logic [14:0] ft;
-  logic [5:0]  fl;
+  logic [126:0] fc;
   logic [31:0] pp;
   int          failures        = 0;
 
@@ -51,10 +49,8 @@ module tb_pi_filter;
     .handover        (handover),
     .coarse          (coarse),
     .fine            (fine),
-    .frac            (frac),
     .ct              (ct),
-    .ft              (ft),
-    .fl              (fl),
+    .fc              (fc),
     .pp              (pp)
   );
 
@@ -74,16 +70,14 @@ module tb_pi_filter;
 
   // The thermometer lines must always agree with the binary codes.
   task automatic check_lines(input string name);
-    int units;
-    units = $countones(ft);
     check({name, ": ct is a thermometer of coarse"}, int'(ct == 31'((32'd1 << coarse) - 1)), 1);
-    check({name, ": ft is a thermometer of fine[9:6]"}, int'(ft == 15'((32'd1 << units) - 1)), 1);
-    check({name, ": ft and fl rebuild fine"}, 64 * units + int'(fl), int'(fine));
+    check({name, ": fc is a thermometer"}, int'(fc == 127'((128'd1 << $countones(fc)) - 1)), 1);
+    check({name, ": fc holds fine[9:3] cells"}, $countones(fc), int'(fine[9:3]));
   endtask
 
-  // fine and frac as one number of 1/8 LSB
+  // The code word in fine LSB. The three bits below the cells go to the DSM.
   function automatic int word();
-    return 8 * int'(fine) + int'(frac);
+    return int'(fine);
   endfunction
 
   task automatic cycles(input int count);
@@ -139,7 +133,7 @@ module tb_pi_filter;
     ki = 10'd256;
     up = 1'b1;
     cycles(4);
-    check("run low holds the code", word(), 2400);
+    check("run low holds the code", word(), 300);
     check("run low keeps the bank off", int'(pp), 0);
 
     // LOAD
@@ -151,10 +145,16 @@ module tb_pi_filter;
     check_lines("load 0/63");
     load_codes(31, 64);
     check_lines("load 31/64");
+    load_codes(5, 1023);
+    check("load 5/1023: every fine line on", int'(&fc), 1);
+    check_lines("load 5/1023");
+    load_codes(5, 7);
+    check_lines("load 5/7");
 
     // PROPORTIONAL BANK
     // KP cells while up, none while down, and the word KP/8 LSB under the
-    // integral, so the DAC swings by KP/8 LSB either side of it.
+    // integral, so the DAC swings by KP/8 LSB either side of it. The word is
+    // rounded to whole LSB: 5/8 under 500 reads 499 and 3/8 under it 500.
     kp = 6'd5;
     ki = 10'd0;
     load_codes(16, 500);
@@ -162,11 +162,16 @@ module tb_pi_filter;
     run = 1'b1;
     cycles(3);
     check("bank up is KP cells", int'(pp), 32'h1f);
-    check("word KP/8 LSB under the integral, up", word(), 3995);
+    check("word KP/8 LSB under the integral, up", word(), 499);
     up = 1'b0;
     cycles(3);
     check("bank down is empty", int'(pp), 0);
-    check("word KP/8 LSB under the integral, down", word(), 3995);
+    check("word KP/8 LSB under the integral, down", word(), 499);
+    kp = 6'd3;
+    cycles(3);
+    check("word 3/8 LSB under the integral rounds up", word(), 500);
+    check_lines("word 500");
+    kp = 6'd5;
     kp = 6'd40;
     up = 1'b1;
     cycles(3);
@@ -196,30 +201,31 @@ module tb_pi_filter;
     ki = 10'd256;
     load_codes(16, 500);
     run_up(8, after);
-    check("integral 8 cycles of +1/8, less KP/8", after, 4000);
+    check("integral 8 cycles of +1/8, less KP/8", after, 500);
     load_codes(16, 500);
     ki = 10'd3;
-    run_up(682, after);
-    check("guard bits 682 x 3/2048, less KP/8", after, 3999);
+    run_up(341, after);
+    check("guard bits 341 x 3/2048, less KP/8, rounded", after, 499);
     run_up(1, after);
-    check("guard bits 683 x 3/2048, less KP/8", after, 4000);
+    check("guard bits 342 x 3/2048, less KP/8, rounded", after, 500);
 
     // GEARS
     // Each gear's KP/KI ratio, taken from the outputs: KI from the slope of
-    // the word, KP from the word and the bank with the last decision up, both
-    // in 1/8 LSB. The ratio is the proportional step either side of the
-    // integral over the integral step, in cycles, and must be at least 3
-    // times the 2.5-cycle latency.
+    // the word, KP from the word and the bank with the last decision up. The
+    // runs are 16 and 48 cycles long, so every term of the word is a whole
+    // LSB and its rounding is exact. The ratio is the proportional step
+    // either side of the integral over the integral step, in cycles, and must
+    // be at least 3 times the 2.5-cycle latency.
     kp = 6'd16;
     ki = 10'd128;
     for (int g = 0; g < 4; g++) begin
       gear = g[1:0];
       load_codes(16, 400);
-      run_up(8, short_word);
+      run_up(16, short_word);
       load_codes(16, 400);
-      run_up(40, long_word);
-      ki_effective = (long_word - short_word) * 8;
-      kp_total     = short_word + 2 * 16 - 3200 - ki_effective / 32;
+      run_up(48, long_word);
+      ki_effective = (long_word - short_word) * 64;
+      kp_total     = 8 * (short_word - 400 - ki_effective / 128) + 2 * 16;
       check($sformatf("gear %0d: KI step in 1/2048 LSB", g), ki_effective, (g == 0) ? 128 : (g == 1) ? 512 : (g == 2) ? 2048 : 4096);
       check($sformatf("gear %0d: KP step in 1/8 LSB", g), kp_total, 16 << g);
       check($sformatf("gear %0d: KP/KI of at least 7.5 cycles", g), int'(256 * kp_total >= 7.5 * ki_effective), 1);
@@ -235,11 +241,11 @@ module tb_pi_filter;
         ki      = 10'(8 * kp_cells_list[n]);
         landing = stage[1:0];
         load_codes(16, 400);
-        run_up(8, short_word);
+        run_up(16, short_word);
         load_codes(16, 400);
-        run_up(40, long_word);
-        ki_effective = (long_word - short_word) * 8;
-        kp_total     = short_word + 2 * int'(kp) - 3200 - ki_effective / 32;
+        run_up(48, long_word);
+        ki_effective = (long_word - short_word) * 64;
+        kp_total     = 8 * (short_word - 400 - ki_effective / 128) + 2 * int'(kp);
         check($sformatf("landing %0d, KP %0d: KI step in 1/2048 LSB", stage, kp), ki_effective, (stage == 2) ? 8192 : 1024);
         check($sformatf("landing %0d, KP %0d: KP step in 1/8 LSB", stage, kp), kp_total, (stage == 2) ? 512 : 128);
       end
@@ -253,14 +259,14 @@ module tb_pi_filter;
     kp   = 6'd4;
     ki   = 10'd1000;
     load_codes(16, 400);
-    run_up(8, short_word);
+    run_up(16, short_word);
     load_codes(16, 400);
-    run_up(40, long_word);
-    check("KI held to KP/8", (long_word - short_word) * 8, 128);
+    run_up(48, long_word);
+    check("KI held to KP/8", (long_word - short_word) * 64, 128);
     kp = 6'd0;
     load_codes(16, 400);
-    run_up(8, short_word);
-    check("no integral with KP = 0", short_word, 3200);
+    run_up(16, short_word);
+    check("no integral with KP = 0", short_word, 400);
 
     // HANDOVER UP
     // Near the top, coarse steps up and the integral drops by the band step
@@ -325,7 +331,7 @@ module tb_pi_filter;
       previous = word();
       cycles(1);
     end
-    jump = (previous - word()) / 8;
+    jump = previous - word();
     check("learned rise: coarse", int'(coarse), 12);
     check("learned rise: integral drops by the settled step", int'(jump >= 348 && jump <= 351), 1);
     up = 1'b0;
@@ -333,7 +339,7 @@ module tb_pi_filter;
       previous = word();
       cycles(1);
     end
-    jump = (word() - previous) / 8;
+    jump = word() - previous;
     check("fall keeps the calibrated step", int'(jump >= 299 && jump <= 301), 1);
     run = 1'b0;
     load_codes(10, 880);
@@ -344,7 +350,7 @@ module tb_pi_filter;
       cycles(1);
     end
     run  = 1'b0;
-    jump = (previous - word()) / 8;
+    jump = previous - word();
     check("a load restores the calibrated step", int'(jump >= 299 && jump <= 301), 1);
 
     // NO LEARNING ABOVE GEAR 0
@@ -371,7 +377,7 @@ module tb_pi_filter;
     end
     run  = 1'b0;
     gear = 2'd0;
-    jump = (previous - word()) / 8;
+    jump = previous - word();
     check("no learning in gear 2", int'(jump >= 297 && jump <= 299), 1);
     cycles(2);
 
@@ -385,7 +391,7 @@ module tb_pi_filter;
     load_codes(31, 880);
     run_up(300, after);
     check("no handover from the top band", int'(coarse), 31);
-    check("top band saturates, KP/8 under the top", int'(fine), 1019);
+    check("top band saturates, KP/8 under the top, rounded", int'(fine), 1020);
     handover_enable = 1'b0;
 
     // HOLD
@@ -417,7 +423,8 @@ module tb_pi_filter;
     gear = 2'd3;
     load_codes(16, 1023);
     run_up(10, after);
-    check("top end", after, 8191);
+    check("top end", after, 1023);
+    check_lines("top end");
     load_codes(16, 0);
     up  = 1'b0;
     run = 1'b1;
@@ -425,6 +432,7 @@ module tb_pi_filter;
     run = 1'b0;
     cycles(1);
     check("bottom end", word(), 0);
+    check("bottom end: every fine line off", int'(fc == '0), 1);
     gear = 2'd0;
 
     // LOAD OVER RUN
@@ -436,7 +444,7 @@ module tb_pi_filter;
     cycles(1);
     load        = 1'b0;
     run         = 1'b0;
-    check("load wins over run", word(), 5600);
+    check("load wins over run", word(), 700);
     check("load clears the bank", int'(pp), 0);
 
     if (failures == 0) begin

@@ -9,8 +9,7 @@ module tb_preset;
   logic [15:0] reg_rdata;
   logic        bias_en, dco_en, dith, s, restart, en_gate, locked, fail, no_reference;
   logic [30:0] ct;
-  logic [14:0] ft;
-  logic [5:0]  fl;
+  logic [126:0] fc;
   logic [31:0] pp;
   logic [3:0]  p;
   logic [63:0] frequency_bits = '0;
@@ -39,8 +38,7 @@ module tb_preset;
     .bias_en      (bias_en),
     .dco_en       (dco_en),
     .ct           (ct),
-    .ft           (ft),
-    .fl           (fl),
+    .fc           (fc),
     .dith         (dith),
     .pp           (pp),
     .p            (p),
@@ -57,8 +55,8 @@ module tb_preset;
   real base = 4.0e9 / (1.04 ** 15);
   real code_now;
 
-  always @(ct, ft, fl, dith, pp, dco_en) begin
-    code_now       = 64.0 * $countones(ft) + fl + dith + 0.25 * $countones(pp);
+  always @(ct, fc, dith, pp, dco_en) begin
+    code_now       = 8.0 * ($countones(fc) + dith) + 0.25 * $countones(pp);
     frequency_bits = $realtobits(dco_en ? base * (1.04 ** $countones(ct))
                                           * (1.0 + 0.072 * (code_now - 512.0) / 1024.0) : 0.0);
   end
@@ -112,7 +110,7 @@ module tb_preset;
     #0.005 rst_n = 1'b0;
     #0.025 rst_n = 1'b1;
     #40;
-    check("pre-roll: codes at the preset", int'($countones(ct) == 15 && 64 * $countones(ft) + int'(fl) == 512), 1);
+    check("pre-roll: codes at the preset", int'($countones(ct) == 15 && 8 * $countones(fc) == 512), 1);
     check("pre-roll: divider released", int'(restart), 0);
     check("pre-roll: no_reference", int'(no_reference), 1);
     check("pre-roll: gate closed", int'(en_gate), 0);
@@ -143,7 +141,7 @@ module tb_preset;
     repeat (72) begin
       @(negedge clk_ref);
       if (!locked) unlocked_cycles++;
-      if (64 * $countones(ft) + int'(fl) != 512 || $countones(pp) != 0) codes_moved = 1;
+      if (8 * $countones(fc) != 512 || $countones(pp) != 0) codes_moved = 1;
     end
     check("loop running", codes_moved, 1);
     check("lock held", unlocked_cycles, 0);

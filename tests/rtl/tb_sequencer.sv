@@ -106,6 +106,24 @@ module tb_sequencer;
     if (restart) restart_cycles++;
   end
 
+  // DITHER BY STATE
+  // Cycles with the dither on and off in each state, counted once the state
+  // has held for a cycle since the last edge or reset, because the enable is
+  // registered and resets off.
+  int         dither_on[16];
+  int         dither_off[16];
+  logic [3:0] state_before = 4'hf;
+
+  always @(negedge clk_ref) begin
+    if (rst_n && state == state_before) begin
+      if (dither_enable)
+        dither_on[state]++;
+      else
+        dither_off[state]++;
+    end
+    state_before <= rst_n ? state : 4'hf;
+  end
+
   // HELPERS
   task automatic check(input string name, input int got, input int want);
     if (got == want) begin
@@ -400,6 +418,21 @@ module tb_sequencer;
     expect_state("search again after the return", SEARCH, 20);
     cycles(1);
     check("a new search start", search_starts, 1);
+
+    // DITHER
+    // Every code that is not a whole cell needs the dither, so it only stops
+    // for the calibration's trial codes and in power-down.
+    check("dither off in the band search", dither_on[SEARCH], 0);
+    check("dither off in the gain trim", dither_on[TRIM], 0);
+    check("dither off in power-down", dither_on[POWER_DOWN], 0);
+    check("states with the dither off were visited", int'(dither_off[SEARCH] > 0 && dither_off[TRIM] > 0
+                                                           && dither_off[POWER_DOWN] > 0), 1);
+    foreach (dither_off[code]) begin
+      if (code != SEARCH && code != TRIM && code != POWER_DOWN && dither_on[code] + dither_off[code] > 0)
+        check($sformatf("dither on in state %0d", code), dither_off[code], 0);
+    end
+    check("dither on in the check, hold, override and tracking",
+          int'(dither_on[CHECK] > 0 && dither_on[HOLD] > 0 && dither_on[OVERRIDE] > 0 && dither_on[TRACK] > 0), 1);
 
     if (failures == 0) begin
       $display("tb_sequencer: all checks passed");

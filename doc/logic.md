@@ -14,7 +14,7 @@ Two clocks run it. The reference domain (250 MHz) holds the registers, the seque
 | gain_trim | DCO gain, first fine code, band step, KP and KI, and KP adaptation in tracking |
 | divider | sequential divider, shared by the two divisions of gain_trim |
 | pi_filter | integral path, proportional bank, gears, band handover, retimed thermometer codes |
-| dsm | first-order 3-bit delta-sigma on the fractional bits, on the tap clock |
+| dsm | first-order 3-bit delta-sigma of one fine cell by fine[2:0], on the tap clock |
 | lock_detect | lock and loss of lock from the frequency count and the detector balance |
 | ref_watchdog | reference loss, freeze of the codes and the start-up timeout |
 | out_gate | en_gate for the ICG cell in the output buffer |
@@ -69,7 +69,7 @@ In tracking, gain_trim counts equal consecutive decisions over 4096 reference cy
 
 ## Loop filter
 
-The integral word has 10 integer, 3 DSM and 8 guard bits. The detector's decision is taken on the rising edge after its retiming flop, and the codes leave a retiming stage on the next edge, so the latency from the sampling edge is 2 reference cycles. The proportional bank has 32 equal cells of a quarter LSB. The first KP cells are on while up is high, and all are off otherwise. The thermometer lines ct, ft and pp come straight from the retiming flops.
+The integral word has 10 integer and 11 guard bits. The code word is rounded to a whole fine LSB. The header's fine array has 127 equal cells of 8 LSB in thermometer order, driven by fc from fine[9:3], and one more cell on dith, which the DSM switches so that it adds fine[2:0] LSB on average over 8 tap cycles. No binary carry sits under the integral path, so every step of the code moves whole cells. The detector's decision is taken on the rising edge after its retiming flop, and the codes leave a retiming stage on the next edge, so the latency from the sampling edge is 2 reference cycles. The proportional bank has 32 equal cells of a quarter LSB. The first KP cells are on while up is high, and all are off otherwise. The thermometer lines ct, fc and pp come straight from the retiming flops.
 
 | Gear | KP | KI | KP/KI with the trimmed gains |
 |---|---|---|---|
@@ -78,7 +78,9 @@ The integral word has 10 integer, 3 DSM and 8 guard bits. The detector's decisio
 | 1 | 2 KP | 4 KI | 16.6 cycles |
 | 0 | KP | KI | 33.2 cycles |
 
-The dither samples frac on the tap clock with a single flop and no synchroniser. A tap edge that meets a change of frac can take one mixed word, an error under one fine LSB for one tap cycle. The accumulator and a second flop follow the sample, and dith comes from that second flop, so a metastable sample never reaches the header's dither line. A change of frac reaches dith after two tap cycles, which is 4 ns at N = 16 and 6.4 ns at N = 10. Only the three fractional bits take this path.
+The dither samples fine[2:0] on the tap clock with a single flop and no synchroniser. A tap edge that meets a change of those bits can take one mixed word, an error under one cell for one tap cycle. The accumulator and a second flop follow the sample, and dith comes from that second flop, so a metastable sample never reaches the header's dither line. A change of fine[2:0] reaches dith after two tap cycles, which is 4 ns at N = 16 and 6.4 ns at N = 10, so a code that crosses a cell boundary is up to 7 LSB off for that time. Only those three bits take this path.
+
+The dither runs in every state except the band search, the gain trim and power-down. The trial codes of the search and the trim (512, then 128, 896 and 512) are whole cells, so their counts see the cells alone and the gain is measured across exactly 96 cells. Every other code, from the first code of a trim to a warm, override or reset code, needs the dither to be set to one LSB, so it also runs in the frequency check, in a hold and during a handover.
 
 The bank carries KP cells in every gear and the rest of a geared proportional step goes into the code word. The word also sits half the whole step under the integral, so the DAC swings by KP/8 LSB (times the gear's factor) either side of the integral and the calibrated first code holds without correction. KI is held to at most KP_total × 32, so KP/KI never falls below 8 cycles whatever the registers hold. Acquisition starts in gear 3. Two balanced 16-cycle windows in a row (4 to 12 decisions up) take the loop down a gear, and three one-sided windows in a row take it up again while it is still acquiring. One balanced window is not enough, because a loop slewing through zero phase gives one on its way past. Tracking never gears up, because random jitter alone gives one-sided windows there.
 
@@ -134,9 +136,8 @@ In fail the codes are parked at the reset band and fine code, and lock is never 
 | reg_rdata | out | 16 | read data, combinational from the address |
 | bias_en, dco_en | out | 1 | bias reference and ring enables |
 | ct | out | 31 | coarse band b as ct[b-1:0] high |
-| ft | out | 15 | fine[9:6] as units of 64 LSB |
-| fl | out | 6 | fine[5:0] |
-| dith | out | 1 | dither unit of one fine LSB |
+| fc | out | 127 | fine[9:3] as cells of 8 LSB, fc[k] high when fine[9:3] > k |
+| dith | out | 1 | one more cell of 8 LSB, dithered by fine[2:0] |
 | pp | out | 32 | proportional bank |
 | p, s | out | 4, 1 | divider ratio N = 2P + S |
 | restart | out | 1 | divider restart, held until the tap leaves reset |
@@ -280,4 +281,4 @@ The signoff fault check itself has not been run on either, because it also rerun
 
 ## What the loop model needs
 
-The model runs the Verilated flebo_ctrl with the ports above, clk_tap equal to j[3], and j stepping once per output cycle in the order 0000, 1000, 1100, 1110, 1111, 0111, 0011, 0001. It reads ct, ft, fl, dith and pp as the header does: one band per ct line, 64 LSB per ft line, fl binary, one LSB for dith and a quarter LSB per pp cell. It must restart its divider while restart is high and count N output cycles from the falling edge. It writes CROSSOVER, ZERO, SIGMA_J and ADAPT_TARGET through the register port, and the exact ADAPT_TARGET for 4 MHz has to come from its own runs.
+The model runs the Verilated flebo_ctrl with the ports above, clk_tap equal to j[3], and j stepping once per output cycle in the order 0000, 1000, 1100, 1110, 1111, 0111, 0011, 0001. It reads ct, fc, dith and pp as the header does: one band per ct line, 8 LSB per fc line and for dith, and a quarter LSB per pp cell. It must restart its divider while restart is high and count N output cycles from the falling edge. It writes CROSSOVER, ZERO, SIGMA_J and ADAPT_TARGET through the register port, and the exact ADAPT_TARGET for 4 MHz has to come from its own runs.
