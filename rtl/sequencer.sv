@@ -145,10 +145,12 @@ module sequencer #(
   // whole cell needs the dither, also while checking, holding or overridden.
   // It stops only for the band search and gain trim, whose trial codes (128,
   // 512 and 896) are whole cells, so that their counts see the cells alone
-  // and the DSM starts them empty, and in power-down.
+  // and the DSM starts them empty, and in power-down. It is on from reset,
+  // because a preset start runs at its reset code with no reference edge to
+  // clock this flop.
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
-      dither_enable    <= 1'b0;
+      dither_enable    <= 1'b1;
       restart          <= 1'b0;
       power_on         <= 1'b1;
       gate_request     <= 1'b0;

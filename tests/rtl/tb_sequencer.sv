@@ -34,7 +34,7 @@ module tb_sequencer;
 
   logic        search_start, trim_start, cancel, count_start, load, load_gains, run, handover_enable;
   logic        adapt, lock_enable, dither_enable, restart, power_on, gate_request, locked, calibration_fail;
-  logic        preset_locked, preset_run;
+  logic        preset_locked, preset_run, preset_dither;
   logic [4:0]  trim_band, load_coarse;
   logic [9:0]  load_fine;
   logic [6:0]  count_window;
@@ -85,7 +85,7 @@ module tb_sequencer;
     .count_start (), .count_window (), .count_done (1'b0), .count ('0),
     .load (), .load_coarse (), .load_fine (), .load_gains (), .run (preset_run), .gear (), .landing (),
     .handover_enable (), .adapt (), .lock_enable (), .window_end (1'b0), .balanced (1'b0), .one_sided (1'b0),
-    .lock_found (1'b0), .lock_lost (1'b0), .handover (1'b0), .dither_enable (), .restart (),
+    .lock_found (1'b0), .lock_lost (1'b0), .handover (1'b0), .dither_enable (preset_dither), .restart (),
     .power_on (), .gate_request (), .gate_open (1'b0), .tracking (preset_locked),
     .calibration_fail (), .state_code (preset_state)
   );
@@ -108,8 +108,7 @@ module tb_sequencer;
 
   // DITHER BY STATE
   // Cycles with the dither on and off in each state, counted once the state
-  // has held for a cycle since the last edge or reset, because the enable is
-  // registered and resets off.
+  // has held for a cycle, because the enable is registered.
   int         dither_on[16];
   int         dither_off[16];
   logic [3:0] state_before = 4'hf;
@@ -208,6 +207,7 @@ module tb_sequencer;
     check("settle waits for the reference", int'(state), SETTLE);
     check("preset waits for the reference", int'(preset_state), PRESET);
     check("preset loop held", int'(preset_run), 0);
+    check("preset dither on without a reference edge", int'(preset_dither), 1);
     freeze = 1'b0;
     cycles(2);
     check("preset tracks at once", int'(preset_state), TRACK);

@@ -80,7 +80,7 @@ The integral word has 10 integer and 11 guard bits. The code word is rounded to 
 
 The dither samples fine[2:0] on the tap clock with a single flop and no synchroniser. A tap edge that meets a change of those bits can take one mixed word, an error under one cell for one tap cycle. The accumulator and a second flop follow the sample, and dith comes from that second flop, so a metastable sample never reaches the header's dither line. A change of fine[2:0] reaches dith after two tap cycles, which is 4 ns at N = 16 and 6.4 ns at N = 10, so a code that crosses a cell boundary is up to 7 LSB off for that time. Only those three bits take this path.
 
-The dither runs in every state except the band search, the gain trim and power-down. The trial codes of the search and the trim (512, then 128, 896 and 512) are whole cells, so their counts see the cells alone and the gain is measured across exactly 96 cells. Every other code, from the first code of a trim to a warm, override or reset code, needs the dither to be set to one LSB, so it also runs in the frequency check, in a hold and during a handover.
+The dither runs in every state except the band search, the gain trim and power-down. The trial codes of the search and the trim (512, then 128, 896 and 512) are whole cells, so their counts see the cells alone and the gain is measured across exactly 96 cells. Every other code, from the first code of a trim to a warm, override or reset code, needs the dither to be set to one LSB, so it also runs in the frequency check, in a hold and during a handover. Its enable is on from reset, because a preset start (RESET_RUN) runs at its reset code before any reference edge has clocked the sequencer.
 
 The bank carries KP cells in every gear and the rest of a geared proportional step goes into the code word. The word also sits half the whole step under the integral, so the DAC swings by KP/8 LSB (times the gear's factor) either side of the integral and the calibrated first code holds without correction. KI is held to at most KP_total × 32, so KP/KI never falls below 8 cycles whatever the registers hold. Acquisition starts in gear 3. Two balanced 16-cycle windows in a row (4 to 12 decisions up) take the loop down a gear, and three one-sided windows in a row take it up again while it is still acquiring. One balanced window is not enough, because a loop slewing through zero phase gives one on its way past. Tracking never gears up, because random jitter alone gives one-sided windows there.
 
