@@ -68,12 +68,29 @@ logic() {
   local gains=(-GRESET_RUN=1 -GRESET_COARSE="$band" -GRESET_FINE="$1" -GRESET_KP="$kp" -GRESET_KI="$ki" -GRESET_N=$ndiv)
   "$root/benches/cosim/build.sh" logic/plain "${gains[@]}" >&2
   reset_levels logic/plain > logic/levels.txt
-  read -r flip0 flip1 flip2 <<< "$(awk '{ b[NR] = $1 } END {
-    for (w = 0; w < 3; w++) { v = 0; lo = 32 * w + 1; hi = (w == 2) ? NR : lo + 31
-      for (i = lo; i <= hi; i++) v = v * 2 + b[i]; printf "%d ", v }
-    print "" }' logic/levels.txt)"
-  "$root/benches/cosim/build.sh" logic "${gains[@]}" -GFLIP_0="$flip0" -GFLIP_1="$flip1" -GFLIP_2="$flip2" >&2
+  local flips=() word=0 flip
+  for flip in $(awk -v widths="${word_widths[*]}" '{ b[NR] = $1 } END {
+    n = split(widths, width, " "); i = 0
+    for (w = 1; w <= n; w++) { v = 0; for (k = 0; k < width[w]; k++) v = v * 2 + b[++i]; printf "%d\n", v }
+    if (i != NR) exit 1 }' logic/levels.txt); do
+    flips+=(-GFLIP_$word="$flip")
+    word=$((word + 1))
+  done
+  [ "${#flips[@]}" -eq "${#word_widths[@]}" ] || { echo "the reset levels do not fill the wrapper's output words" >&2; exit 1; }
+  "$root/benches/cosim/build.sh" logic "${gains[@]}" "${flips[@]}" >&2
   ln -sf logic/flebo_cosim.so flebo_cosim.so
+}
+
+# One dac_bridge a wrapper word: bridges NAME DIGITAL ANALOG, with the names of two arrays in the order of outputs[].
+# ngspice 45 stopped on a dac_bridge of 200 lines (a realloc of -2147483648 bytes) and ran one of 199.
+bridges() {
+  local -n from=$2 to=$3
+  local first=0 word
+  for word in "${!word_widths[@]}"; do
+    echo "$1_$word [${from[*]:first:word_widths[word]}] [${to[*]:first:word_widths[word]}] bridge_out" |
+      fold -s -w 118 | sed '2,$s/^/+ /'
+    first=$((first + word_widths[word]))
+  done
 }
 
 # Output levels after reset of the library in folder $1, one line each in the order of outputs[], with no clock
@@ -88,7 +105,7 @@ reset_levels() {
     echo ".model bridge_in adc_bridge in_low=0.35 in_high=0.35 rise_delay=1p fall_delay=1p"
     echo "alogic [dj3 dj2 dj1 dj0 dup dtap dref drst] [${digital[*]}] logic" | fold -s -w 118 | sed '2,$s/^/+ /'
     echo ".model logic d_cosim simulation=\"$folder/flebo_cosim.so\" delay=10p"
-    echo "adac [${digital[*]}] [${analog[*]}] bridge_out" | fold -s -w 118 | sed '2,$s/^/+ /'
+    bridges adac digital analog
     echo ".model bridge_out dac_bridge out_low=0 out_high=1 t_rise=1p t_fall=1p"
     for line in "${outputs[@]}"; do echo "Ra_$line a_$line 0 1meg"; done
     echo ".control"
@@ -103,15 +120,15 @@ reset_levels() {
 }
 
 # LOGIC AND CODE LINES
-# The wrapper's three output words, each MSB first: pp[31:0], {dith, ct[30:0]} and
-# {en_gate, restart, s, p[3:0], dco_en, bias_en, ft[14:0], fl[5:0]}.
+# The wrapper's seven output words, each MSB first, read as one list: pp[31:0], {dith, ct[30:0]},
+# {en_gate, restart, s, p[3:0], dco_en, bias_en, fc[126:104]}, then fc[103:0] in words of 32, 32, 20 and 20.
+word_widths=(32 32 32 32 32 20 20)
 outputs=()
 for ((i = 31; i >= 0; i--)); do outputs+=("pp$i"); done
 outputs+=(dith)
 for ((i = 30; i >= 0; i--)); do outputs+=("ct$i"); done
 outputs+=(en_gate restart s p3 p2 p1 p0 dco_en bias_en)
-for ((i = 14; i >= 0; i--)); do outputs+=("ft$i"); done
-for ((i = 5; i >= 0; i--)); do outputs+=("fl$i"); done
+for ((i = 126; i >= 0; i--)); do outputs+=("fc$i"); done
 
 code_lines() {
   local digital=() complement=() inverted=() line
@@ -126,14 +143,13 @@ code_lines() {
   done
   echo '.model complement d_inverter rise_delay=1p fall_delay=1p'
   echo '.model restore d_buffer rise_delay=1p fall_delay=1p'
-  echo "adac_out [${complement[*]}] [${inverted[*]}] bridge_out" | fold -s -w 118 | sed '2,$s/^/+ /'
+  bridges adac_out complement inverted
   for line in "${outputs[@]}"; do echo "Xl_$line n_$line $line vddi 0 codeline"; done
 }
 
-# fine code lines for the lock measurement, MSB first, and their weights
+# fine cell lines for the lock measurement and their weights in LSB; dith moves at the tap rate and is left out
 fine_lines=() fine_weights=()
-for ((i = 14; i >= 0; i--)); do fine_lines+=("v(ft$i)"); fine_weights+=(64); done
-for ((i = 5; i >= 0; i--)); do fine_lines+=("v(fl$i)"); fine_weights+=($((1 << i))); done
+for ((i = 126; i >= 0; i--)); do fine_lines+=("v(fc$i)"); fine_weights+=(8); done
 
 # DECK
 deck() {
@@ -228,7 +244,10 @@ read -r kp ki <<< "$(gains "$kdco")"
 # tref a pre-roll is the loop run at its code. Three codes run side by side around the sweep's estimate, and the
 # code that meets the target is interpolated between the two measured codes that bracket it, since the sweep runs
 # another deck. Their feedback edges, interpolated the same way, place the reference.
-tpre=$(awk -v p=$preroll 'BEGIN { print p + 12e-9 }')
+# The frequency is read over 64.5 output cycles at the target, so that the dither of the fine cell, which repeats
+# every 8 tap cycles, averages out. The 12 ns window used before could leave up to 1.3 LSB of it.
+read_to=$(awk -v p=$preroll -v f="$ftarget" 'BEGIN { printf "%.6e", p + 64.5 / f }')
+tpre=$(awk -v t="$read_to" 'BEGIN { print t + 1e-9 }')
 vt=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
 preroll_at() {
   mkdir -p "pre_$1"
@@ -237,7 +256,7 @@ preroll_at() {
     logic "$1"
     deck preroll 1 "$tpre"
     spice preroll.sp
-    "$measure" period --file preroll.dat --signal 'v(clk_loc)' --vdd "$SIGNOFF_VDD" --from "$preroll" |
+    "$measure" period --file preroll.dat --signal 'v(clk_loc)' --vdd "$SIGNOFF_VDD" --from "$preroll" --to "$read_to" |
       awk '$1 == "freq_ghz" { printf "%.6f\n", $3 * 1e9 }' > freq.txt
     [ -s freq.txt ] || { echo "no DCO frequency in the pre-roll at fine $1" >&2; exit 1; }
     awk -v vt="$vt" 'NR == 1 { for (i = 1; i <= NF; i++) if ($i == "v(fb)") c = i; next }
@@ -264,9 +283,10 @@ predict_fb() {
   fi
 }
 
-# The code that meets the target, its gains, and the feedback edge that places the reference
+# The code that meets the target, its gains, and the feedback edge that places the reference. LOOP_JOBS caps the
+# pre-rolls that run at once (3 unless set), which changes only the wall time.
 preset() {
-  local center=$fine spread=24 bracket="" round code pid pids
+  local center=$fine spread=24 bracket="" round code pid pids jobs=${LOOP_JOBS:-3}
   for round in 1 2 3; do
     pids=()
     for code in $((center - spread)) "$center" $((center + spread)); do
@@ -274,6 +294,10 @@ preset() {
       [ -s "pre_$code/freq.txt" ] && continue
       preroll_at "$code" &
       pids+=($!)
+      if [ "${#pids[@]}" -ge "$jobs" ]; then
+        wait "${pids[0]}" || { echo "a pre-roll failed" >&2; exit 1; }
+        pids=("${pids[@]:1}")
+      fi
     done
     for pid in "${pids[@]}"; do wait "$pid" || { echo "a pre-roll failed" >&2; exit 1; }; done
     for folder in pre_*; do echo "${folder#pre_} $(cat "$folder/freq.txt")"; done | sort -n > prerolls.txt
