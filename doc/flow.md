@@ -20,7 +20,7 @@ Times are in ps, as the ASAP7 libraries give them.
 | clk_ref | clk_ref | 4000 ps | 250 MHz reference |
 | clk_tap | clk_tap | 1250 ps | j3 of the divide-by-8 tap with the DCO at 6.4 GHz, above the 6.19 GHz that the dco bench read on the top band at ff |
 
-Every delay is derated by 5 % (1.05 late, 0.95 early), clock trees included. The register port gets 20 % of the reference period on each side. up is launched by the detector's retiming flop on the falling reference edge, so its input delay is 100 ps after that edge, an allowance for the flop and its wire. The code lines (ct, ft, fl, pp), p, s, restart and reg_rdata must arrive 20 % of the reference period before the next edge, and dith and en_gate 20 % of the tap period before theirs. bias_en, dco_en, locked, fail and no_reference are levels that are read asynchronously and get no output delay. The flow reports them as five unconstrained endpoints.
+Every delay is derated by 5 % (1.05 late, 0.95 early), clock trees included. The register port gets 20 % of the reference period on each side. up is launched by the detector's retiming flop on the falling reference edge, so its input delay is 100 ps after that edge, an allowance for the flop and its wire. The code lines (ct, fc, pp), p, s, restart and reg_rdata must arrive 20 % of the reference period before the next edge, and dith and en_gate 20 % of the tap period before theirs. bias_en, dco_en, locked, fail and no_reference are levels that are read asynchronously and get no output delay. The flow reports them as five unconstrained endpoints.
 
 The two clocks are asynchronous, but they are not declared as clock groups. Each crossing is declared on its own cells, so a crossing that the RTL does not synchronise is still timed and shows up as a violation:
 
@@ -37,11 +37,11 @@ The two clocks are asynchronous, but they are not declared as clock groups. Each
 | STATUS flags | clk_tap | reg_rdata | false path |
 | Johnson state | j | counter.j_sample | false path |
 | tap counts | counter.rise_count, counter.fall_count | counter.rise_sample, counter.fall_sample | max delay of 312.5 ps with clock latency, no hold check |
-| fractional bits | filter.frac | dither.frac_sample | max delay of 1250 ps without clock latency, no hold check |
+| bits below the fine cells | filter.fine | dither.fine_sample | max delay of 1250 ps without clock latency, no hold check |
 
 The tap counts are not synchronised in the usual sense. The frequency counter reads a counter only when the sampled Johnson state shows that it has been at rest for two output cycles, so the count must reach its sample flop within two output cycles of its tap edge, tap clock tree included. At 6.4 GHz that is 312.5 ps. The next change of that counter comes at least three output cycles after the last phase that reads it, so a hold check across the clocks would say nothing.
 
-frac enters the tap domain through one sample flop with no synchroniser. The dsm module accepts one mixed word when a tap edge meets a change, which is an error below one fine LSB for one tap cycle, but only while all three bits settle within one tap period. The max delay holds them to that.
+fine[2:0] enters the tap domain through one sample flop with no synchroniser. The dsm module accepts one mixed word when a tap edge meets a change, which is an error below one fine cell for one tap cycle, but only while all three bits settle within one tap period. The max delay holds them to that. The pattern filter.fine also names the seven upper bits, which have no path to the sample flop.
 
 The lock flag's clear from no_reference can end at any time against the reference clock. Its D input is tracking && !freeze, and freeze stays high for two more reference edges after no_reference falls, so the flop's input and output are both low when the clear ends, and no recovery check is needed there.
 
