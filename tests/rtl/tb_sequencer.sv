@@ -34,7 +34,7 @@ module tb_sequencer;
 
   logic        search_start, trim_start, cancel, count_start, load, load_gains, run, handover_enable;
   logic        adapt, lock_enable, dither_enable, restart, power_on, gate_request, locked, calibration_fail;
-  logic        preset_locked, preset_run;
+  logic        preset_locked, preset_run, preset_dither;
   logic [4:0]  trim_band, load_coarse;
   logic [9:0]  load_fine;
   logic [6:0]  count_window;
@@ -85,7 +85,7 @@ module tb_sequencer;
     .count_start (), .count_window (), .count_done (1'b0), .count ('0),
     .load (), .load_coarse (), .load_fine (), .load_gains (), .run (preset_run), .gear (), .landing (),
     .handover_enable (), .adapt (), .lock_enable (), .window_end (1'b0), .balanced (1'b0), .one_sided (1'b0),
-    .lock_found (1'b0), .lock_lost (1'b0), .handover (1'b0), .dither_enable (), .restart (),
+    .lock_found (1'b0), .lock_lost (1'b0), .handover (1'b0), .dither_enable (preset_dither), .restart (),
     .power_on (), .gate_request (), .gate_open (1'b0), .tracking (preset_locked),
     .calibration_fail (), .state_code (preset_state)
   );
@@ -104,6 +104,23 @@ module tb_sequencer;
     if (search_start) search_starts++;
     if (trim_start) trim_starts++;
     if (restart) restart_cycles++;
+  end
+
+  // DITHER BY STATE
+  // Cycles with the dither on and off in each state, counted once the state
+  // has held for a cycle, because the enable is registered.
+  int         dither_on[16];
+  int         dither_off[16];
+  logic [3:0] state_before = 4'hf;
+
+  always @(negedge clk_ref) begin
+    if (rst_n && state == state_before) begin
+      if (dither_enable)
+        dither_on[state]++;
+      else
+        dither_off[state]++;
+    end
+    state_before <= rst_n ? state : 4'hf;
   end
 
   // HELPERS
@@ -190,6 +207,7 @@ module tb_sequencer;
     check("settle waits for the reference", int'(state), SETTLE);
     check("preset waits for the reference", int'(preset_state), PRESET);
     check("preset loop held", int'(preset_run), 0);
+    check("preset dither on without a reference edge", int'(preset_dither), 1);
     freeze = 1'b0;
     cycles(2);
     check("preset tracks at once", int'(preset_state), TRACK);
@@ -400,6 +418,21 @@ module tb_sequencer;
     expect_state("search again after the return", SEARCH, 20);
     cycles(1);
     check("a new search start", search_starts, 1);
+
+    // DITHER
+    // Every code that is not a whole cell needs the dither, so it only stops
+    // for the calibration's trial codes and in power-down.
+    check("dither off in the band search", dither_on[SEARCH], 0);
+    check("dither off in the gain trim", dither_on[TRIM], 0);
+    check("dither off in power-down", dither_on[POWER_DOWN], 0);
+    check("states with the dither off were visited", int'(dither_off[SEARCH] > 0 && dither_off[TRIM] > 0
+                                                           && dither_off[POWER_DOWN] > 0), 1);
+    foreach (dither_off[code]) begin
+      if (code != SEARCH && code != TRIM && code != POWER_DOWN && dither_on[code] + dither_off[code] > 0)
+        check($sformatf("dither on in state %0d", code), dither_off[code], 0);
+    end
+    check("dither on in the check, hold, override and tracking",
+          int'(dither_on[CHECK] > 0 && dither_on[HOLD] > 0 && dither_on[OVERRIDE] > 0 && dither_on[TRACK] > 0), 1);
 
     if (failures == 0) begin
       $display("tb_sequencer: all checks passed");
