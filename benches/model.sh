@@ -167,13 +167,14 @@ start_in_slot spice detector.sp
 detector_job=$!
 
 # DCO BANDS
-# Every fourth band and the top one, up at fine 0 and again at fine 1023, the two sweeps side by side from band 0.
+# Every fourth band and the top one, up at fine 0 and again at fine 1016 (all 127 cells, the dither off), the two
+# sweeps side by side from band 0.
 # The bands between are interpolated by the model. The two readings of a code are held to 2 % of its band as in the
 # dco bench. Each step is four coarse units, and at ss 6 ns a code left the low bands 2.6 to 4.3 % of a band apart,
 # so each code holds 10 ns.
 bands=(0 4 8 12 16 20 24 28 31)
 low=() high=()
-for band in "${bands[@]}"; do low+=("$band:0"); high+=("$band:1023"); done
+for band in "${bands[@]}"; do low+=("$band:0"); high+=("$band:1016"); done
 start_in_slot "$sweep" --step $step --agree 1e6 bands_low 20e-9 10e-9 "${low[@]}" > bands_low.txt
 low_job=$!
 start_in_slot "$sweep" --step $step --agree 1e6 bands_high 20e-9 10e-9 "${high[@]}" > bands_high.txt
@@ -204,8 +205,8 @@ check_readings() {
       if (n == 0) { print "no codes read" > "/dev/stderr"; exit 1 }
       for (k = 0; k < n; k++) {
         b = band[k]
-        if (!((b, 0) in lo) || !((b, 1023) in lo)) continue
-        width = lo[b, 1023] - lo[b, 0]
+        if (!((b, 0) in lo) || !((b, 1016) in lo)) continue
+        width = lo[b, 1016] - lo[b, 0]
         share = 100 * (g[k] - f[k]) / width; if (share < 0) share = -share
         if (share > 2) { printf "code %d:%d read %s GHz and then %s GHz, %.1f %% of its band apart\n", b, fine[k], g[k], f[k], share > "/dev/stderr"; bad = 1 }
       }
@@ -230,11 +231,11 @@ operating=$(awk -v list="10 13 16" '$1 == "point" { f[$4, $5] = $6 * 1e9; if (!(
     for (i = 1; i <= n; i++) for (j = i + 1; j <= n; j++) if (b[j] < b[i]) { t = b[i]; b[i] = b[j]; b[j] = t }
     for (c = 0; c < 32; c++) {
       for (i = 1; i < n && b[i + 1] < c; i++) ;
-      if (c == b[i]) { low = f[c, 0]; high = f[c, 1023] }
+      if (c == b[i]) { low = f[c, 0]; high = f[c, 1016] }
       else {
         s = (c - b[i]) / (b[i + 1] - b[i])
         low = exp((1 - s) * log(f[b[i], 0]) + s * log(f[b[i + 1], 0]))
-        high = exp((1 - s) * log(f[b[i], 1023]) + s * log(f[b[i + 1], 1023]))
+        high = exp((1 - s) * log(f[b[i], 1016]) + s * log(f[b[i + 1], 1016]))
       }
       middle[c] = sqrt(low * high)
     }
@@ -249,15 +250,15 @@ operating=$(awk -v list="10 13 16" '$1 == "point" { f[$4, $5] = $6 * 1e9; if (!(
     }
   }' bands.txt | sort -n -u)
 codes=()
-for band in $operating; do codes+=("$band:0" "$band:512" "$band:1023"); done
+for band in $operating; do codes+=("$band:0" "$band:512" "$band:1016"); done
 in_slot "$sweep" --step $step --agree 1e6 --start-step 2e-12 operating 20e-9 10e-9 "${codes[@]}" > operating.txt
 check_readings operating.txt
 
 # The band at N = 16, read at its middle code, carries the header's runs and the noise carrier.
-read -r top_band f0 f512 f1023 <<< "$(awk '$1 == "point" { f[$4, $5] = $6 * 1e9; b[$4] = 1 }
+read -r top_band f0 f512 f1016 <<< "$(awk '$1 == "point" { f[$4, $5] = $6 * 1e9; b[$4] = 1 }
   END {
     for (c in b) { d = log(f[c, 512] / 4e9); if (d < 0) d = -d; if (best == "" || d < bestd) { best = c; bestd = d } }
-    printf "%d %.6e %.6e %.6e\n", best, f[best, 0], f[best, 512], f[best, 1023]
+    printf "%d %.6e %.6e %.6e\n", best, f[best, 0], f[best, 512], f[best, 1016]
   }' operating.txt)"
 [ -n "$top_band" ] || { echo "no operating band for N = 16" >&2; exit 1; }
 
@@ -282,15 +283,51 @@ SIGNOFF_HEADER=$PWD/header_temp.spice in_slot "$sweep" --step $step --agree 1e6 
 SIGNOFF_HEADER=$PWD/header_vdd.spice SIGNOFF_VDD=$vdd_low in_slot "$sweep" --step $step --agree 1e6 slope_vdd 20e-9 10e-9 "$top_band:512" > slope_vdd.txt & vdd_job=$!
 
 # HEADER
-# The dco_dac bench's header and ring-like load, at the band of N = 16: the fine range and one proportional cell from
-# operating points, the current noise into vddr from .noise, and the settling of the proportional bank's 32 cells
-# switched on at 2 ns. Its control block is our own.
+# The header into the dco_dac bench's ring-like load, at the band of N = 16: the fine range and one proportional cell
+# from operating points, the current noise into vddr from .noise, and the settling of the proportional bank's 32 cells
+# switched on at 2 ns. Every line is driven by a kit inverter from a source that holds the code b0, f0, k0, d0 until ts
+# and b1, f1, k1, d1 after it, as in the dco_dac bench, with f0 and f1 turning on their whole cells.
+header_code_lines() {
+  local name count line level0 level1 ports=""
+  for name in ct fc dith pp; do
+    case $name in ct) count=31 ;; fc) count=127 ;; dith) count=1 ;; pp) count=32 ;; esac
+    for ((i = 0; i < count; i++)); do
+      line=$name$i
+      case $name in
+        ct) level0="($i<b0)" level1="($i<b1)" ;;
+        fc) level0="($i<floor(f0/8))" level1="($i<floor(f1/8))" ;;
+        dith) line=dith level0=d0 level1=d1 ;;
+        pp) level0="($i<k0)" level1="($i<k1)" ;;
+      esac
+      echo "Vn_$line n_$line 0 PWL(0 {vdd*(1-$level0)} {ts} {vdd*(1-$level0)} {ts+10p} {vdd*(1-$level1)})"
+      echo "Xl_$line 0 vdd n_$line $line INVx1_ASAP7_75t_SL"
+      echo "Cw_$line $line 0 {1f*wire*cscale}"
+      ports+="$line "
+    done
+  done
+  echo "Xdac vdd_dac vddr en ${ports}vbias dco_dac" | fold -s -w 118 | sed '2,$s/^/+ /'
+}
 {
   echo "* FLEBO header runs for the loop model"
   echo ".include $SIGNOFF_HEADER"
   echo ".include $SIGNOFF_NETLIST"
-  sed -n '2,/^\.control/p' "$root/benches/dco_dac.sp" | sed '$d'
+  cat <<'END'
+.param b0=0 f0=0 k0=0 d0=0 b1=0 f1=0 k1=0 d1=0 ts=1
+Vdd vdd 0 {vdd}
+Vdd_dac vdd_dac 0 {vdd}
+Ven_b en_b 0 0
+Xl_en 0 vdd en_b en INVx1_ASAP7_75t_SL
+Cw_en en 0 {1f*wire*cscale}
+Xbias vdd 0 en vbias bias
+END
+  header_code_lines
   cat <<END
+* the dco_dac bench's ring-like load and the DCO's own decoupling
+Cw_vddr vddr 0 {2f*wire*cscale}
+Vmeas vddr vload 0
+Nload vload vload 0 0 nmos_slvt l=20n nfin=1500
+Cdec vddr 0 {60p*cscale}
+.option method=trap
 Hconv inoise 0 Vmeas 1
 Vnin nin 0 dc 0 ac 1
 Rnin nin 0 {1k*rscale}
@@ -305,7 +342,7 @@ alterparam f0=0
 reset
 op
 let i_low = i(vmeas)
-alterparam f0=1023
+alterparam f0=1016
 reset
 op
 let i_high = i(vmeas)
@@ -338,7 +375,7 @@ let i_tau = i_start + 0.6321*(i_end - i_start)
 meas tran t_tau when i_load=\$&i_tau cross=1
 let tau = (t_tau - 2n)*1e12
 setplot const
-let lsb_a = (op2.i_high - op1.i_low)/1023
+let lsb_a = (op2.i_high - op1.i_low)/1016
 let cell_lsb = (op4.i_cells - op3.i_mid)/32/lsb_a
 print lsb_a
 echo "header_cell_lsb = \$&cell_lsb"
@@ -363,13 +400,13 @@ tau_ps=$(figure header_tau_ps header.log)
 
 # Frequency per ampere into vddr over the band's whole fine range, and the current noise fitted as a + b/f from
 # 100 kHz to 10 MHz, where the loop passes the DCO's noise. S_phi = (K a)/f^2 + (K b)/f^3 with K in Hz per A squared.
-read -r white flicker <<< "$(awk -v low="$f0" -v high="$f1023" -v lsb="$lsb_a" 'NR > 1 && $1 >= 1e5 && $1 <= 1e7 {
+read -r white flicker <<< "$(awk -v low="$f0" -v high="$f1016" -v lsb="$lsb_a" 'NR > 1 && $1 >= 1e5 && $1 <= 1e7 {
     x = 1 / $1; w = 1 / ($2 * $2); n++; sw += w; sx += w * x; sxx += w * x * x; sy += w * $2; sxy += w * x * $2 }
   END {
     if (n < 10) { print "too few noise points" > "/dev/stderr"; exit 1 }
     d = sw * sxx - sx * sx; b = (sw * sxy - sx * sy) / d; a = (sy - b * sx) / sw
     if (a <= 0 || b < 0) { printf "the header noise fit failed (a %g, b %g)\n", a, b > "/dev/stderr"; exit 1 }
-    k = (high - low) / (1023 * lsb)
+    k = (high - low) / (1016 * lsb)
     printf "%.6e %.6e\n", k * k * a, k * k * b
   }' header_noise.txt)"
 
@@ -442,52 +479,57 @@ read -r offset_seed offset_flip offset_window <<< "$(awk '{ a = ($2 < 0) ? -$2 :
 [ -n "$offset_window" ] || { echo "the detector mismatch run gave no worst seed" >&2; exit 1; }
 
 # FINE STEPS
-# Steps of the fine code in each seed's own mean LSB over its 1023 codes, summed from the cells as the header
-# switches them. The largest and the smallest step over the seeds go to the loop model in turn.
+# Cell steps and carries over the seeds, in each seed's own mean LSB, read from the log as bench dco_mismatch reads
+# it. A carry is the step of one LSB at a cell boundary, from 8k + 7 (k cells and the dithered cell for seven eighths
+# of the time) to 8k + 8 (k + 1 cells), and so the step that the loop sees there. The seed of each of the four
+# extremes goes to the loop model whole, every fine cell and its dithered cell, with the extreme's cell at the boundary
+# under the loop.
 wait "$header_mismatch_job" || exit 1
-read -r step_max step_max_code step_max_seed step_min step_min_code step_min_seed <<< "$(awk '
-  $1 == "cell" && $2 != 0 {
-    s = $2; name = $3
-    if (!(s in seen)) { seen[s] = 1; order[++n] = s }
-    if (name ~ /\.xft[0-9]+\./) { split(name, p, "."); segment[s, substr(p[3], 4) + 0] += $4 }
-    else if (name ~ /^n\.xdac\.nc[0-5][a-d]?$/) bit[s, substr(name, length("n.xdac.nc") + 1, 1) + 0] += $4
-  }
-  END {
-    if (n != 8) exit 1
-    high = -1e9; low = 1e9
-    for (k = 1; k <= n; k++) {
-      s = order[k]; range = 0
-      for (j = 0; j < 15; j++) range += segment[s, j]
-      for (b = 0; b < 6; b++) range += bit[s, b]
-      previous = 0
-      for (f = 1; f < 1024; f++) {
-        value = 0
-        for (j = 0; j < int(f / 64); j++) value += segment[s, j]
-        for (b = 0; b < 6; b++) if (int(f / 2 ^ b) % 2) value += bit[s, b]
-        step = 1023 * (value - previous) / range
-        if (step > high) { high = step; high_code = f; high_seed = s }
-        if (step < low) { low = step; low_code = f; low_seed = s }
-        previous = value
-      }
-    }
-    printf "%.3f %d %s %.3f %d %s\n", high, high_code, high_seed, low, low_code, low_seed
-  }' header_mismatch.log)"
-[ -n "$step_min_seed" ] || { echo "the header mismatch run gave no fine steps" >&2; exit 1; }
-read -r step_worst step_worst_code <<< "$(awk -v a="$step_max" -v ac="$step_max_code" -v b="$step_min" -v bc="$step_min_code" \
-  'BEGIN { if (a - 1 >= 1 - b) print a, ac; else print b, bc }')"
+header_weights header_mismatch.log > header_weights.txt
+header_fine_steps header_mismatch.log > fine_steps.txt
+read -r _ step_max step_max_code step_max_seed step_min step_min_code step_min_seed < <(grep '^step ' fine_steps.txt)
+read -r _ carry_max carry_max_code carry_max_seed carry_min carry_min_code carry_min_seed < <(grep '^carry ' fine_steps.txt)
+[ -n "$step_min_seed" ] && [ -n "$carry_min_seed" ] || { echo "the header mismatch run gave no fine steps" >&2; exit 1; }
+read -r carry_worst carry_worst_code <<< "$(awk -v a="$carry_max" -v ac="$carry_max_code" -v b="$carry_min" \
+  -v bc="$carry_min_code" 'BEGIN { if (a - 1 >= 1 - b) print a, ac; else print b, bc }')"
+
+# Overrides of one seed: its cells and dithered cell in its own mean LSB, and the cell that CODE turns on
+seed_cells() {
+  awk -v seed="$1" -v cell=$(($2 / 8 - 1)) '
+    $1 == seed && $2 == "cell" { c[$3 + 0] = $4; n++ }
+    $1 == seed && $2 == "dith" { d = $4 }
+    END {
+      if (n != 127 || d == "") { print "seed " seed " lacks fine cells" > "/dev/stderr"; exit 1 }
+      range = 7 / 8 * d
+      for (k = 0; k < 127; k++) range += c[k]
+      for (k = 0; k < 127; k++) printf "dco.fine_cell_lsb.%d=%.5f\n", k, 1023 * c[k] / range
+      printf "dco.dith_cell_lsb=%.5f\ndco.step_cell=%d\n", 1023 * d / range, cell
+    }' header_weights.txt
+}
+mapfile -t step_max_cells < <(seed_cells "$step_max_seed" "$step_max_code")
+mapfile -t step_min_cells < <(seed_cells "$step_min_seed" "$step_min_code")
+mapfile -t carry_max_cells < <(seed_cells "$carry_max_seed" "$carry_max_code")
+mapfile -t carry_min_cells < <(seed_cells "$carry_min_seed" "$carry_min_code")
+for count in ${#step_max_cells[@]} ${#step_min_cells[@]} ${#carry_max_cells[@]} ${#carry_min_cells[@]}; do
+  [ "$count" -eq 129 ] || { echo "a mismatch seed gave $count of 129 fine cell overrides" >&2; exit 1; }
+done
 
 # LOOP MODEL
 # Lock time over N = 10 to 16, bandwidth and margin at N = 10, 13 and 16, jitter and the step response, all from
-# cold starts at the same register values. Bandwidth and margin are measured again with the largest and with the
-# smallest fine step under the loop, which the model places where the DAC dithers once the loop has locked. The
-# spur is read at the measured flip point and at the flip point of the worst seed. The runs go side by side.
+# cold starts at the same register values. Bandwidth and margin are measured again with the seeds of the largest and
+# the smallest cell and of the largest and the smallest carry, each with its cell's boundary placed where the DAC
+# dithers once the loop has locked. The spur is read at the measured flip point and at the flip point of the worst
+# seed. The runs go side by side.
 in_slot run_model all > model_all.txt & all_job=$!
-in_slot run_model bandwidth "dco.step_lsb=$step_max" > model_step_max.txt & step_max_job=$!
-in_slot run_model bandwidth "dco.step_lsb=$step_min" > model_step_min.txt & step_min_job=$!
+in_slot run_model bandwidth "${step_max_cells[@]}" > model_step_max.txt & step_max_job=$!
+in_slot run_model bandwidth "${step_min_cells[@]}" > model_step_min.txt & step_min_job=$!
+in_slot run_model bandwidth "${carry_max_cells[@]}" > model_carry_max.txt & carry_max_job=$!
+in_slot run_model bandwidth "${carry_min_cells[@]}" > model_carry_min.txt & carry_min_job=$!
 in_slot run_model spur > spur_nominal.txt & spur_nominal_job=$!
 in_slot run_model spur "pd.offset_ps=$offset_flip" "pd.window_ps=$offset_window" > spur_seed.txt & spur_seed_job=$!
 
-for job in "$all_job" "$step_max_job" "$step_min_job" "$spur_nominal_job" "$spur_seed_job"; do
+for job in "$all_job" "$step_max_job" "$step_min_job" "$carry_max_job" "$carry_min_job" "$spur_nominal_job" \
+  "$spur_seed_job"; do
   wait "$job" || { echo "a run of the loop model failed" >&2; exit 1; }
 done
 for job in "${ramp_jobs[@]}"; do wait "$job" || { echo "a ramp run of the loop model failed" >&2; exit 1; }; done
@@ -515,13 +557,13 @@ awk '$1 == "spur_dbc" { level[FILENAME] = $3; n++ } $1 == "spur_floor_dbc" { flo
   }' spur_nominal.txt spur_seed.txt > spur.txt
 
 # FIGURES OF THE MODEL
-# The runs with a fine step keep their crossover and margin under the rows' names, so the rows hold them beside
+# The runs with a mismatch seed keep their crossover and margin under the rows' names, so the rows hold them beside
 # those of the nominal table, and drop their tones.
 {
   grep -v '^spur_' model_all.txt
-  for extreme in max min; do
-    grep -E '^(ugb_mhz|pm_deg|bw_ratio|bw_kp|bw_ki|bw_equal_share|bw_step_code|bw_on_step) ' "model_step_$extreme.txt" |
-      sed -E "s/^(bw_[a-z_]+) /\1_step_$extreme /"
+  for extreme in step_max step_min carry_max carry_min; do
+    grep -E '^(ugb_mhz|pm_deg|bw_ratio|bw_kp|bw_ki|bw_equal_share|bw_step_code|bw_on_step) ' "model_$extreme.txt" |
+      sed -E "s/^(bw_[a-z_]+) /\1_$extreme /"
   done
   cat spur.txt ramp_figures.txt
 } > model.txt
@@ -542,14 +584,14 @@ awk '{ printf "detector_flip_ps_seed%s = %s\n", $1, $2 }' detector_seeds.txt
 echo "detector_offset_worst_seed = $offset_seed"
 echo "detector_offset_worst_ps = $(awk -v f="$offset_flip" 'BEGIN { print (f < 0) ? -f : f }')"
 echo "spur_flip_seed_ps = $offset_flip"
-echo "fine_step_max_lsb = $step_max"
-echo "fine_step_max_code = $step_max_code"
-echo "fine_step_max_seed = $step_max_seed"
-echo "fine_step_min_lsb = $step_min"
-echo "fine_step_min_code = $step_min_code"
-echo "fine_step_min_seed = $step_min_seed"
-echo "fine_step_worst_lsb = $step_worst"
-echo "fine_step_worst_code = $step_worst_code"
+for extreme in step_max step_min carry_max carry_min; do
+  echo "fine_${extreme}_lsb = ${!extreme}"
+  code=${extreme}_code seed=${extreme}_seed
+  echo "fine_${extreme}_code = ${!code}"
+  echo "fine_${extreme}_seed = ${!seed}"
+done
+echo "fine_carry_worst_lsb = $carry_worst"
+echo "fine_carry_worst_code = $carry_worst_code"
 cat model.txt
 times > times.txt
 awk 'NR == 2 { split($1, u, /[ms]/); split($2, s, /[ms]/); printf "cpu_s = %.0f\n", u[1] * 60 + u[2] + s[1] * 60 + s[2] }' times.txt

@@ -9,11 +9,17 @@
 
 namespace flebo::model {
 
-// What the header sees: coarse units on, the fine code, the DSM bit and the proportional cells on.
+// FINE ARRAY
+// The fine code is a unary array of equal cells in thermometer order, and the DSM switches one more cell.
+constexpr int fine_cells = 127;
+constexpr int fine_cell_lsb = 8;
+
+// What the header sees: coarse units on, the fine cells on (in LSB), the dithered cell and the proportional
+// cells on.
 struct DcoCode {
     int band = 0;
-    int fine = 0;
-    int dith = 0;
+    int fine = 0;   // LSB, 8 for every fine cell on
+    int dith = 0;   // the dithered cell, another 8 LSB
     int cells = 0;
 
     bool operator==(const DcoCode& other) const
@@ -25,7 +31,7 @@ struct DcoCode {
 
 // CODE TO FREQUENCY
 
-// Measured codes (dco.f.BAND.FINE = Hz). Within a band the curve is a monotone cubic through the
+// Measured codes (dco.f.BAND.FINE = Hz), FINE in LSB of the cells on. Within a band the curve is a monotone cubic through the
 // measured codes, so the local gain follows the measurement rather than one slope. A band with no
 // measured code is interpolated in log frequency between the nearest measured bands.
 class DcoTable {
@@ -88,8 +94,11 @@ struct DcoSettings {
     double white_level;         // D in L(f) = f0^2 D / f^2, s
     double flicker_corner;      // Hz, where the 1/f^3 part meets the 1/f^2 part
     bool noise;
-    bool step;                  // one fine step of step_lsb placed under the loop when it closes
-    double step_lsb;            // that step, in LSB of the local slope
+    std::vector<double> fine_cell;  // LSB, each cell of the fine array in thermometer order
+    double dith_cell;               // LSB, the dithered cell
+    bool step;                  // a cell boundary placed under the loop when it closes
+    double step_lsb;            // the step of the fine code there, when no cell of the array is named
+    int step_cell;              // or this cell of the array, -1 for none
 };
 
 DcoSettings dco_settings(const Parameters& parameters);
@@ -101,9 +110,13 @@ public:
     void set_code(double t, const DcoCode& code);
     void set_environment(double t, double temperature, double supply);
     void set_offset(double t, double offset);
-    // The step from code - 1 to code becomes step_lsb, in every band. The codes on either side move so that
-    // the frequency that fraction of an LSB above code - 1 on the table lies in the middle of the step.
-    void place_step(double t, int code, double fraction);
+    // Places a cell boundary at the table position given, in every band, and returns the code above it. The
+    // boundary is the one nearest the position, and the whole array moves so that the position lies in the
+    // middle of the step from the code under it (the cell below with the dithered cell on for 7/8 of the time)
+    // to the code above it (the next cell on). That cell is step_cell of the array, or a cell sized so that
+    // the step is step_lsb.
+    int place_step(double t, double position);
+    double position(const DcoCode& code) const;  // table position in LSB
     double frequency(double t) const;  // noiseless, Hz
     double next_edge(double t);        // rising edge after the one at t
 
@@ -112,6 +125,7 @@ public:
 private:
     double target() const;
     void retarget(double t);
+    void build(const std::vector<double>& cells);
 
     const DcoTable& table_;
     DcoSettings settings_;
@@ -124,9 +138,8 @@ private:
     FlickerSource flicker_;
     int flicker_count_ = 0;
     double drift_ = 0.0;
-    int step_code_ = -1;
-    double step_below_ = 0.0;  // local LSB, codes under the step
-    double step_above_ = 0.0;
+    std::vector<double> prefix_;  // LSB, the first k cells of the array
+    double position_offset_ = 0.0;
     std::mt19937_64 random_;
     std::normal_distribution<double> gauss_;
 };

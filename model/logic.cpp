@@ -34,14 +34,20 @@ int ones(std::uint32_t word)
 
 }  // namespace
 
-DcoCode segmented_code(std::uint32_t coarse_units, std::uint32_t fine_units, std::uint32_t fine_low, bool dith,
-                       std::uint32_t cells)
+DcoCode header_code(std::uint32_t coarse_units, const std::array<std::uint32_t, 4>& fine_lines, bool dith,
+                    std::uint32_t cells)
 {
-    if (coarse_units >> 31 || fine_units >> 15 || fine_low >> 6)
-        throw ModelError("a segmented code has bits beyond its port");
+    if (coarse_units >> 31 || fine_lines[3] >> 31)
+        throw ModelError("a header code has bits beyond its port");
+    int on = 0;
+    for (std::uint32_t word : fine_lines)
+        on += ones(word);
+    for (int k = 0; k < fine_cells; ++k)
+        if (((fine_lines[k / 32] >> (k % 32)) & 1) != (k < on ? 1u : 0u))
+            throw ModelError("the fine cells are not in thermometer order (" + std::to_string(on) + " on)");
     DcoCode code;
     code.band = ones(coarse_units);
-    code.fine = 64 * ones(fine_units) + static_cast<int>(fine_low);
+    code.fine = fine_cell_lsb * on;
     code.dith = dith ? 1 : 0;
     code.cells = ones(cells);
     return code;
@@ -150,7 +156,8 @@ void Logic::recalibrate(bool adapt)
 LogicOutputs Logic::outputs() const
 {
     LogicOutputs result;
-    result.code = segmented_code(top_->ct, top_->ft, top_->fl, top_->dith != 0, top_->pp);
+    const std::array<std::uint32_t, 4> fine{top_->fc[0], top_->fc[1], top_->fc[2], top_->fc[3]};
+    result.code = header_code(top_->ct, fine, top_->dith != 0, top_->pp);
     result.ratio = 2 * top_->p + top_->s;
     result.restart = top_->restart != 0;
     result.locked = top_->locked != 0;

@@ -1,5 +1,6 @@
 #pragma once
 
+#include <array>
 #include <cstdint>
 #include <deque>
 #include <memory>
@@ -50,11 +51,12 @@ constexpr int settle = 0, close = 1, search = 2, trim = 3, check = 4, restart = 
               track = 8, hold = 9, fail = 10, override = 11, preset = 12, warm = 13, power_down = 14;
 }
 
-// Header code from segmented ports: 31 equal coarse units, 15 fine units of 64 LSB beside six binary
-// fine bits, the DSM bit and the proportional cells. Every unit is equal, so only the count of ones
-// matters. Bits beyond a port's width are an error.
-DcoCode segmented_code(std::uint32_t coarse_units, std::uint32_t fine_units, std::uint32_t fine_low, bool dith,
-                       std::uint32_t cells);
+// Header code from its ports: 31 equal coarse units, 127 fine cells of 8 LSB (fc, four words from bit 0),
+// the dithered cell and the proportional cells. The coarse units and proportional cells count wherever they
+// lie. The fine cells carry their own mismatch, so they must be in thermometer order from fc0. Bits beyond a
+// port's width are an error.
+DcoCode header_code(std::uint32_t coarse_units, const std::array<std::uint32_t, 4>& fine_lines, bool dith,
+                    std::uint32_t cells);
 
 // The only place that knows the ports and registers of flebo_ctrl. When the logic's ports change,
 // this adapter changes and the loop around it does not.

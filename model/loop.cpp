@@ -196,9 +196,9 @@ void Loop::reference_rise(double t)
             next += feedback_period;
         origin_ = next - start_error_ - static_cast<double>(k + 1) * period;
         closed_index_ = k + 1;
-        if (settings_.dco.step)
-            place_step(t);
     }
+    if (settings_.dco.step && record_.step_code < 0 && closed_index_ >= 0 && k + 1 == closed_index_ + settings_.step_cycles)
+        place_step(t);
 
     schedule(t + 0.5 / settings_.reference.frequency, Kind::reference_fall);
     schedule_next_reference(k + 1);
@@ -244,16 +244,15 @@ void Loop::reference_fall(double t)
 }
 
 // FINE STEP
-// The step goes where the DAC has dithered since the lock flag rose, with the mean of that span in its middle,
-// so the loop goes on tracking across it as long as it is positive.
+// The cell boundary goes where the DAC has dithered since the lock flag rose, with the mean of that span in
+// the middle of its step, so the loop goes on tracking across it as long as the step is positive. A boundary
+// must land within a fraction of a cell of the loop's own position, which a span of 16 cycles after the flag
+// does not give, so a run can let the closed loop dither for step_cycles first and average over those alone.
 void Loop::place_step(double t)
 {
     if (position_count_ == 0)
         throw ModelError("no DCO edge between the lock flag and the loop closing to place the fine step");
-    const double position = position_sum_ / static_cast<double>(position_count_);
-    const double below = std::floor(position);
-    record_.step_code = static_cast<int>(below) + 1;
-    dco_.place_step(t, record_.step_code, position - below);
+    record_.step_code = dco_.place_step(t, position_sum_ / static_cast<double>(position_count_));
 }
 
 // LOGIC OUTPUTS
@@ -325,8 +324,9 @@ void Loop::dco_edge(double t)
 {
     if (keep_output_ && closed_index_ >= 0 && t >= record_.closed)
         record_.output.push_back(t);
-    if (settings_.dco.step && locked_index_ >= 0 && closed_index_ < 0) {
-        position_sum_ += applied_.fine + applied_.dith;
+    const bool averaging = settings_.step_cycles > 0 ? closed_index_ >= 0 && t >= record_.closed : locked_index_ >= 0;
+    if (settings_.dco.step && averaging && record_.step_code < 0) {
+        position_sum_ += dco_.position(applied_);
         ++position_count_;
     }
 

@@ -50,6 +50,7 @@ struct LoopSettings {
     double tap_delay;      // s, DCO edge to the tap clock
     double code_delay;     // s, logic clock edge to the header
     int settle_cycles;     // reference cycles from warm load to loop closing
+    int step_cycles = 0;   // closed reference cycles before a cell boundary is placed
     std::uint64_t seed;
 };
 
@@ -62,12 +63,12 @@ struct Record {
     std::vector<double> ideal;       // the same edges without step and modulation
     std::vector<double> feedback;    // rising fb edges
     std::vector<double> output;      // rising DCO edges, when asked for
-    std::vector<int> fine;           // fine code at each reference edge
+    std::vector<int> fine;           // fine cells on at each reference edge, in LSB
     std::vector<int> band;
     std::vector<bool> decisions;     // detector's up, loop closed
     double closed = -1.0;            // first reference edge of the closed loop
     double locked = -1.0;            // first reference edge that finds the lock flag up
-    int step_code = -1;              // code above the placed fine step, when dco.step_lsb is given
+    int step_code = -1;              // code above the placed cell boundary, with dco.step_lsb or dco.step_cell
 };
 
 // What the logic bench watches, from the loop closing: the status at every reference edge, and the
@@ -195,7 +196,7 @@ private:
     long closed_index_ = -1;    // first edge of the closed loop
     long locked_index_ = -1;   // first edge that found the lock flag up
     double sample_time_ = 0.0;
-    double position_sum_ = 0.0;  // fine code and dither bit at every DCO edge from lock to the loop closing
+    double position_sum_ = 0.0;  // table position at every DCO edge before the placement
     long position_count_ = 0;
 
     // divider and tap

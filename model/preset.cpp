@@ -2,11 +2,14 @@
 
 #include <dlfcn.h>
 
+#include <array>
 #include <cmath>
+#include <cstdint>
 #include <deque>
 #include <initializer_list>
 #include <queue>
 
+#include "logic.hpp"
 #include "ngspice/cmtypes.h"
 #include "ngspice/cosim.h"
 
@@ -17,10 +20,11 @@ namespace {
 constexpr double ps = 1e-12;
 
 // PORTS OF FLEBO_COSIM
-// Inputs {j[3:0], up, clk_tap, clk_ref, rst_n} and outputs pp[31:0], {dith, ct[30:0]} and
-// {en_gate, restart, s, p[3:0], dco_en, bias_en, ft[14:0], fl[5:0]}, each word MSB first.
+// Inputs {j[3:0], up, clk_tap, clk_ref, rst_n} and outputs pp[31:0], {dith, ct[30:0]},
+// {en_gate, restart, s, p[3:0], dco_en, bias_en, fc[126:104]}, fc[103:72], fc[71:40], fc[39:20] and fc[19:0],
+// each word MSB first, so fc[k] is output 199 - k.
 constexpr unsigned input_count = 8;
-constexpr unsigned output_count = 94;
+constexpr unsigned output_count = 200;
 constexpr unsigned input_j3 = 0;
 constexpr unsigned input_up = 4;
 constexpr unsigned input_tap = 5;
@@ -29,8 +33,7 @@ constexpr unsigned input_reset = 7;
 constexpr unsigned output_pp = 0;     // 32 lines
 constexpr unsigned output_dith = 32;
 constexpr unsigned output_ct = 33;    // 31 lines
-constexpr unsigned output_ft = 73;    // 15 lines
-constexpr unsigned output_fl = 88;    // 6 lines, binary
+constexpr unsigned output_fc0 = 199;  // 127 lines, down from here
 
 struct Code {
     int band = 0;
@@ -96,12 +99,13 @@ public:
 
     Code code() const
     {
+        std::array<std::uint32_t, 4> fine{};
+        for (unsigned k = 0; k < fine_cells; ++k)
+            fine[k / 32] |= static_cast<std::uint32_t>(outputs_[output_fc0 - k]) << (k % 32);
+        const DcoCode header = header_code(0, fine, false, 0);
         Code code;
         code.band = ones(output_ct, 31);
-        int low = 0;
-        for (unsigned k = output_fl; k < output_fl + 6; ++k)
-            low = 2 * low + outputs_[k];
-        code.fine = 64 * ones(output_ft, 15) + low;
+        code.fine = header.fine;
         code.dith = outputs_[output_dith];
         code.cells = ones(output_pp, 32);
         return code;
@@ -123,7 +127,7 @@ public:
     {
         const PresetSettings& s = settings_;
         return s.f0 + s.band_hz * (code.band - s.center_band) +
-               s.lsb_hz * (code.fine + code.dith + s.cell_lsb * code.cells - s.center_fine);
+               s.lsb_hz * (code.fine + fine_cell_lsb * code.dith + s.cell_lsb * code.cells - s.center_fine);
     }
 
     void set(double t, const Code& code)

@@ -19,7 +19,7 @@ struct PresetSettings {
     int cycles;                 // reference edges judged
     double preroll;             // s, the first reference edge comes with the first feedback edge after this
 
-    // f = f0 + band_hz (band - center_band) + lsb_hz (fine + dith + cell_lsb cells - center_fine)
+    // f = f0 + band_hz (band - center_band) + lsb_hz (fine + 8 dith + cell_lsb cells - center_fine)
     double f0;
     double band_hz;
     double lsb_hz;

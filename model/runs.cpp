@@ -147,6 +147,7 @@ Bandwidth bandwidth(const Setup& setup, int ratio, const std::vector<double>& to
         LoopSettings settings = setup.loop;
         settings.reference.amplitude = amplitude;
         settings.reference.modulation = frequency;
+        settings.step_cycles = settle / 2;
         const std::unique_ptr<Loop> loop = start_loop(setup, settings, start, 0.0, false);
         loop->run(settle + cycles + 2);
         result.gains = loop->gains();
@@ -166,7 +167,7 @@ Bandwidth bandwidth(const Setup& setup, int ratio, const std::vector<double>& to
             if (result.step_code < 0)
                 result.step_code = record.step_code;
             for (int k = settle; k < settle + cycles; ++k, ++edges)
-                under_step += record.fine[k] == record.step_code - 1;
+                under_step += record.fine[k] == record.step_code - fine_cell_lsb;
         }
 
         const Tone tone{frequency, tone_response(time, reference, feedback, frequency)};

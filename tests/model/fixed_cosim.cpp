@@ -7,8 +7,8 @@ bool sent = false;
 
 void accept(co_info*, unsigned int, Digital_t*) {}
 
-// Band 15 and fine code 369 from the first step on, whatever the inputs, so a preset run around
-// this library is an open loop of known drift.
+// Band 15, 45 fine cells and the dithered cell from the first step on, whatever the inputs, so a preset
+// run around this library is an open loop of known drift. ct[k] is output 63 - k and fc[k] 199 - k.
 void step(co_info* info)
 {
     if (sent)
@@ -17,11 +17,9 @@ void step(co_info* info)
     Digital_t one{ONE, STRONG};
     for (unsigned ct = 0; ct < 15; ++ct)
         info->out_fn(info, 63 - ct, &one);
-    for (unsigned ft = 0; ft < 5; ++ft)
-        info->out_fn(info, 87 - ft, &one);
-    const unsigned fine_low[] = {0, 4, 5};  // 49
-    for (unsigned fl : fine_low)
-        info->out_fn(info, 93 - fl, &one);
+    for (unsigned fc = 0; fc < 45; ++fc)
+        info->out_fn(info, 199 - fc, &one);
+    info->out_fn(info, 32, &one);
 }
 
 }  // namespace
@@ -29,7 +27,7 @@ void step(co_info* info)
 extern "C" void Cosim_setup(co_info* info)
 {
     info->in_count = 8;
-    info->out_count = 94;
+    info->out_count = 200;
     info->inout_count = 0;
     info->step = step;
     info->in_fn = accept;

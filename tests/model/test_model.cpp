@@ -30,7 +30,7 @@ constexpr double ps = 1e-12;
 
 std::string case_directory;
 std::string binary;
-std::string fixed_logic;  // d_cosim library that holds band 15 and fine code 369
+std::string fixed_logic;  // d_cosim library that holds band 15, 45 fine cells and the dithered cell
 flebo::testing::Tally tally;
 
 // CHECKS
@@ -286,19 +286,22 @@ void noise_form_cases()
 
 void adapter_cases()
 {
-    test("segmented code: units counted wherever they lie, binary lower bits, ports bounded", [](Check& check) {
-        const DcoCode code = segmented_code(0x000FFFFF, 0x007F, 33, true, 0x0001FFFF);
+    test("header code: units counted wherever they lie, fine cells in thermometer order, ports bounded", [](Check& check) {
+        const DcoCode code = header_code(0x000FFFFF, {0xFFFFFFFF, 0x0000003F, 0, 0}, true, 0x0001FFFF);
         check.that(code.band == 20, "band " + std::to_string(code.band) + ", expected 20");
-        check.that(code.fine == 7 * 64 + 33, "fine " + std::to_string(code.fine) + ", expected 481");
+        check.that(code.fine == 38 * 8, "fine " + std::to_string(code.fine) + ", expected 304");
         check.that(code.dith == 1 && code.cells == 17, "dith or cells wrong");
-        const DcoCode scattered = segmented_code(0x40000001, 0x4001, 0, false, 0x80000000);
-        check.that(scattered.band == 2 && scattered.fine == 128 && scattered.cells == 1, "scattered units miscounted");
-        check.throws("coarse bit 31", "beyond its port", [] { segmented_code(0x80000000, 0, 0, false, 0); });
-        check.throws("fine unit 15", "beyond its port", [] { segmented_code(0, 0x8000, 0, false, 0); });
-        check.throws("fine low bit 6", "beyond its port", [] { segmented_code(0, 0, 64, false, 0); });
+        const DcoCode scattered = header_code(0x40000001, {0, 0, 0, 0}, false, 0x80000000);
+        check.that(scattered.band == 2 && scattered.fine == 0 && scattered.cells == 1, "scattered units miscounted");
+        const DcoCode full = header_code(0, {0xFFFFFFFF, 0xFFFFFFFF, 0xFFFFFFFF, 0x7FFFFFFF}, false, 0);
+        check.that(full.fine == 1016, "every fine cell on reads " + std::to_string(full.fine) + ", expected 1016");
+        check.throws("coarse bit 31", "beyond its port", [] { header_code(0x80000000, {0, 0, 0, 0}, false, 0); });
+        check.throws("fine line 127", "beyond its port", [] { header_code(0, {0, 0, 0, 0x80000000}, false, 0); });
+        check.throws("a gap in the fine lines", "thermometer order", [] { header_code(0, {0xFFFFFFFB, 0, 0, 0}, false, 0); });
+        check.throws("a fine line past the ones", "thermometer order", [] { header_code(0, {0x0000000F, 1, 0, 0}, false, 0); });
     });
 
-    test("DCO: proportional cells move the frequency from the table's own count, dith by one LSB", [](Check& check) {
+    test("DCO: proportional cells move the frequency from the table's own count, dith by one cell", [](Check& check) {
         Parameters parameters = typical();
         parameters.set("dco.cell_hz", 50e3);
         parameters.set("dco.table_cells", 16);
@@ -316,7 +319,7 @@ void adapter_cases()
         code.cells = 16;
         code.dith = 1;
         dco.set_code(2e-9, code);
-        check.near("dith", dco.frequency(2e-9 + 50 * settings.tau) - base, table.frequency(16, 501) - table.frequency(16, 500),
+        check.near("dith", dco.frequency(2e-9 + 50 * settings.tau) - base, table.frequency(16, 508) - table.frequency(16, 500),
                    1e-3);
 
         parameters.set("dco.offset_ppm", -115);
@@ -679,27 +682,64 @@ void logic_bench_cases()
         check.near("frequency share after a second move", dco.frequency(200 * 300e-12) / before, 0.9, 1e-9);
     });
 
-    test("DCO: a placed fine step holds its size about the given point, in every band", [](Check& check) {
+    // Code 8k + 7 holds k cells and the dithered cell for 7/8 of the time, and code 8k + 8 holds k + 1 cells.
+    test("DCO: a placed cell boundary holds its step about the given point, in every band", [](Check& check) {
         Parameters parameters = typical();
         parameters.set("noise.on", 0);
         parameters.set("dco.step_lsb", 4.5);
+        parameters.set("dco.dith_cell_lsb", 7.0);
         const DcoTable table(parameters);
         Dco dco(table, dco_settings(parameters), 1);
+        check.near("step code", dco.place_step(0.0, 503.75), 504, 0);
+        const double low = dco.position(DcoCode{0, 496, 0, 0});
+        const double below = low + 7.0 / 8.0 * (dco.position(DcoCode{0, 496, 1, 0}) - low);
+        const double above = dco.position(DcoCode{0, 504, 0, 0});
+        check.near("step in LSB", above - below, 4.5, 1e-9);
+        check.near("middle of the step", 0.5 * (above + below), 503.75, 1e-9);
+        check.near("dithered cell", dco.position(DcoCode{0, 504, 1, 0}) - above, 7.0, 1e-9);
+        check.near("next cell", dco.position(DcoCode{0, 512, 0, 0}) - above, 8.0, 1e-9);
+        check.near("cell below", low - dco.position(DcoCode{0, 488, 0, 0}), 8.0, 1e-9);
         for (int band : {8, 16}) {
-            const double lsb = table.gain(band, 499.5);
-            const double point = table.frequency(band, 499) + 0.25 * lsb;
-            dco.place_step(0.0, 500, 0.25);
-            dco.set_code(1e-9, DcoCode{band, 499, 0, 0});
-            const double below = dco.frequency(1e-9 + 100 * 300e-12);
-            dco.set_code(2e-9, DcoCode{band, 499, 1, 0});
-            const double above = dco.frequency(2e-9 + 100 * 300e-12);
-            dco.set_code(3e-9, DcoCode{band, 501, 0, 0});
-            const double next = dco.frequency(3e-9 + 100 * 300e-12);
-            check.near("step in LSB", (above - below) / lsb, 4.5, 1e-6);
-            check.near("middle of the step", 0.5 * (above + below), point, 1e-3);
-            check.near("code above the step", (next - above) / table.gain(band, 500.5), 1.0, 1e-6);
+            dco.set_code(1e-9, DcoCode{band, 504, 0, 0});
+            check.near("frequency from the table", dco.frequency(1e-9 + 100 * 300e-12), table.frequency(band, above), 1e-3);
         }
-        check.throws("code 0", "cannot be placed", [&] { dco.place_step(0.0, 0, 0.5); });
+        check.throws("position 2", "no cell boundary", [&] { dco.place_step(0.0, 2.0); });
+    });
+
+    test("DCO: fine cells from a mismatch run, and one of them placed under the loop", [](Check& check) {
+        Parameters parameters = typical();
+        parameters.set("noise.on", 0);
+        for (int cell = 0; cell < 127; ++cell)
+            parameters.set("dco.fine_cell_lsb." + std::to_string(cell), 8.0 + 0.01 * cell);
+        parameters.set("dco.dith_cell_lsb", 8.5);
+        const DcoTable table(parameters);
+        const Dco fixed(table, dco_settings(parameters), 1);
+        check.near("ten cells", fixed.position(DcoCode{0, 80, 0, 0}), 80 + 0.01 * 45, 1e-9);
+        check.near("ten cells and the dithered one", fixed.position(DcoCode{0, 80, 1, 0}), 88.5 + 0.01 * 45, 1e-9);
+
+        parameters.set("dco.step_cell", 100);
+        Dco placed(table, dco_settings(parameters), 1);
+        check.near("nominal before the placement", placed.position(DcoCode{0, 80, 0, 0}), 80, 1e-9);
+        check.near("step code", placed.place_step(0.0, 300.0), 304, 0);
+        const double below = placed.position(DcoCode{0, 296, 0, 0}) + 7.0 / 8.0 * 8.5;
+        const double above = placed.position(DcoCode{0, 304, 0, 0});
+        check.near("step of cell 100", above - below, 9.0 - 7.0 / 8.0 * 8.5, 1e-9);
+        check.near("middle of the step", 0.5 * (above + below), 300.0, 1e-9);
+        check.near("cell 101 above it", placed.position(DcoCode{0, 312, 0, 0}) - above, 9.01, 1e-9);
+        check.near("nominal past the end of the array", placed.position(DcoCode{0, 520, 0, 0}) - placed.position(DcoCode{0, 512, 0, 0}),
+                   8.0, 1e-9);
+
+        check.throws("cell 127", "dco.fine_cell_lsb.CELL", [&] {
+            Parameters bad = typical();
+            bad.set("dco.fine_cell_lsb.127", 8.0);
+            dco_settings(bad);
+        });
+        check.throws("both placements", "at most one of", [&] {
+            Parameters bad = typical();
+            bad.set("dco.step_lsb", 2.0);
+            bad.set("dco.step_cell", 3);
+            dco_settings(bad);
+        });
     });
 
     test("DCO: a temperature moves the whole table by its slope", [](Check& check) {
@@ -729,7 +769,7 @@ std::string preset_text()
            "linear.band_hz = 100e6\n"
            "linear.lsb_hz = 250e3\n"
            "linear.band = 15\n"
-           "linear.fine = 361\n"
+           "linear.fine = 360\n"
            "linear.cell_lsb = 0.25\n"
            "pd.offset_ps = 0\n"
            "pd.clk_to_q_ps = 30\n"
@@ -739,8 +779,8 @@ std::string preset_text()
 
 void preset_cases()
 {
-    // Fine code 369 lies 8 LSB above the centre, so the oscillator runs 2 MHz fast and every
-    // feedback period ends 4 ns (1 - 4 GHz / 4.002 GHz) early.
+    // 45 cells (fine 360) and the dithered cell lie 8 LSB above the centre, so the oscillator runs 2 MHz fast
+    // and every feedback period ends 4 ns (1 - 4 GHz / 4.002 GHz) early.
     test("preset: the codes after reset and the drift of an open loop, edge by edge", [](Check& check) {
         const Run result = run_binary("preset --params " + write_case("preset.txt", preset_text()) + " --logic " +
                                       fixed_logic + " --trace");
@@ -751,7 +791,7 @@ void preset_cases()
         };
         const double drift = 4e-9 * (1 - 4e9 / 4.002e9) / ps;
         check.near("preset_band", value("preset_band", 0), 15, 0);
-        check.near("preset_fine", value("preset_fine", 0), 369, 0);
+        check.near("preset_fine", value("preset_fine", 0), 360, 0);
         check.near("preset_kp", value("preset_kp", 0), 0, 0);
         check.near("preset_edges", value("preset_edges", 0), 62, 0);
         for (std::size_t k : {0, 1, 10, 61})
