@@ -480,22 +480,24 @@ read -r offset_seed offset_flip offset_window <<< "$(awk '{ a = ($2 < 0) ? -$2 :
 
 # FINE STEPS
 # Cell steps and carries over the seeds, in each seed's own mean LSB, read from the log as bench dco_mismatch reads
-# it. A carry is the step of one LSB at a cell boundary, from 8k + 7 (k cells and the dithered cell for seven eighths
-# of the time) to 8k + 8 (k + 1 cells), and so the step that the loop sees there. The seed of each of the four
-# extremes goes to the loop model whole, every fine cell and its dithered cell, with the extreme's cell at the boundary
-# under the loop.
+# it. A carry is the step of one LSB at a cell boundary, from 8k + 7 (cell k through its dither path for seven eighths
+# of the time) to 8k + 8 (cell k on its line). Each is one cell's current times a ratio common to every cell, so the
+# seeds of the largest and the smallest cell also hold the largest and the smallest carry of nearly the same size.
+# These two seeds go to the loop model whole, every cell and the ratio of the two paths, with the extreme's cell
+# placed under the loop.
 wait "$header_mismatch_job" || exit 1
 header_weights header_mismatch.log > header_weights.txt
 header_fine_steps header_mismatch.log > fine_steps.txt
 read -r _ step_max step_max_code step_max_seed step_min step_min_code step_min_seed < <(grep '^step ' fine_steps.txt)
 read -r _ carry_max carry_max_code carry_max_seed carry_min carry_min_code carry_min_seed < <(grep '^carry ' fine_steps.txt)
-[ -n "$step_min_seed" ] && [ -n "$carry_min_seed" ] || { echo "the header mismatch run gave no fine steps" >&2; exit 1; }
-read -r carry_worst carry_worst_code <<< "$(awk -v a="$carry_max" -v ac="$carry_max_code" -v b="$carry_min" \
-  -v bc="$carry_min_code" 'BEGIN { if (a - 1 >= 1 - b) print a, ac; else print b, bc }')"
+read -r _ path_ratio < <(grep '^path ' fine_steps.txt)
+[ -n "$step_min_seed" ] && [ -n "$carry_min_seed" ] && [ -n "$path_ratio" ] ||
+  { echo "the header mismatch run gave no fine steps" >&2; exit 1; }
 
-# Overrides of one seed: its cells and dithered cell in its own mean LSB, and the cell that CODE turns on
+# Overrides of one seed: its 127 cells and the 128th, which the deck reads through its dither path, in the seed's own
+# mean LSB, the ratio of the two paths, and the cell that CODE turns on
 seed_cells() {
-  awk -v seed="$1" -v cell=$(($2 / 8 - 1)) '
+  awk -v seed="$1" -v cell=$(($2 / 8 - 1)) -v ratio="$path_ratio" '
     $1 == seed && $2 == "cell" { c[$3 + 0] = $4; n++ }
     $1 == seed && $2 == "dith" { d = $4 }
     END {
@@ -503,33 +505,28 @@ seed_cells() {
       range = 7 / 8 * d
       for (k = 0; k < 127; k++) range += c[k]
       for (k = 0; k < 127; k++) printf "dco.fine_cell_lsb.%d=%.5f\n", k, 1023 * c[k] / range
-      printf "dco.dith_cell_lsb=%.5f\ndco.step_cell=%d\n", 1023 * d / range, cell
+      printf "dco.fine_cell_lsb.127=%.5f\n", 1023 * d / ratio / range
+      printf "dco.dith_path_ratio=%s\ndco.step_cell=%d\n", ratio, cell
     }' header_weights.txt
 }
 mapfile -t step_max_cells < <(seed_cells "$step_max_seed" "$step_max_code")
 mapfile -t step_min_cells < <(seed_cells "$step_min_seed" "$step_min_code")
-mapfile -t carry_max_cells < <(seed_cells "$carry_max_seed" "$carry_max_code")
-mapfile -t carry_min_cells < <(seed_cells "$carry_min_seed" "$carry_min_code")
-for count in ${#step_max_cells[@]} ${#step_min_cells[@]} ${#carry_max_cells[@]} ${#carry_min_cells[@]}; do
-  [ "$count" -eq 129 ] || { echo "a mismatch seed gave $count of 129 fine cell overrides" >&2; exit 1; }
+for count in ${#step_max_cells[@]} ${#step_min_cells[@]}; do
+  [ "$count" -eq 130 ] || { echo "a mismatch seed gave $count of 130 fine cell overrides" >&2; exit 1; }
 done
 
 # LOOP MODEL
 # Lock time over N = 10 to 16, bandwidth and margin at N = 10, 13 and 16, jitter and the step response, all from
 # cold starts at the same register values. Bandwidth and margin are measured again with the seeds of the largest and
-# the smallest cell and of the largest and the smallest carry, each with its cell's boundary placed where the DAC
-# dithers once the loop has locked. The spur is read at the measured flip point and at the flip point of the worst
-# seed. The runs go side by side.
+# the smallest cell, each with that cell placed where the DAC dithers once the loop has locked. The spur is read at
+# the measured flip point and at the flip point of the worst seed. The runs go side by side.
 in_slot run_model all > model_all.txt & all_job=$!
 in_slot run_model bandwidth "${step_max_cells[@]}" > model_step_max.txt & step_max_job=$!
 in_slot run_model bandwidth "${step_min_cells[@]}" > model_step_min.txt & step_min_job=$!
-in_slot run_model bandwidth "${carry_max_cells[@]}" > model_carry_max.txt & carry_max_job=$!
-in_slot run_model bandwidth "${carry_min_cells[@]}" > model_carry_min.txt & carry_min_job=$!
 in_slot run_model spur > spur_nominal.txt & spur_nominal_job=$!
 in_slot run_model spur "pd.offset_ps=$offset_flip" "pd.window_ps=$offset_window" > spur_seed.txt & spur_seed_job=$!
 
-for job in "$all_job" "$step_max_job" "$step_min_job" "$carry_max_job" "$carry_min_job" "$spur_nominal_job" \
-  "$spur_seed_job"; do
+for job in "$all_job" "$step_max_job" "$step_min_job" "$spur_nominal_job" "$spur_seed_job"; do
   wait "$job" || { echo "a run of the loop model failed" >&2; exit 1; }
 done
 for job in "${ramp_jobs[@]}"; do wait "$job" || { echo "a ramp run of the loop model failed" >&2; exit 1; }; done
@@ -561,7 +558,7 @@ awk '$1 == "spur_dbc" { level[FILENAME] = $3; n++ } $1 == "spur_floor_dbc" { flo
 # those of the nominal table, and drop their tones.
 {
   grep -v '^spur_' model_all.txt
-  for extreme in step_max step_min carry_max carry_min; do
+  for extreme in step_max step_min; do
     grep -E '^(ugb_mhz|pm_deg|bw_ratio|bw_kp|bw_ki|bw_equal_share|bw_step_code|bw_on_step) ' "model_$extreme.txt" |
       sed -E "s/^(bw_[a-z_]+) /\1_$extreme /"
   done
@@ -590,8 +587,7 @@ for extreme in step_max step_min carry_max carry_min; do
   echo "fine_${extreme}_code = ${!code}"
   echo "fine_${extreme}_seed = ${!seed}"
 done
-echo "fine_carry_worst_lsb = $carry_worst"
-echo "fine_carry_worst_code = $carry_worst_code"
+echo "dith_path_ratio = $path_ratio"
 cat model.txt
 times > times.txt
 awk 'NR == 2 { split($1, u, /[ms]/); split($2, s, /[ms]/); printf "cpu_s = %.0f\n", u[1] * 60 + u[2] + s[1] * 60 + s[2] }' times.txt

@@ -12,7 +12,7 @@ namespace {
 
 constexpr double pi = 3.14159265358979323846;
 constexpr int fine_top = 1023;
-constexpr int position_top = (fine_cells + 1) * fine_cell_lsb;  // every cell and the dithered one
+constexpr int position_top = array_cells * fine_cell_lsb;
 
 }  // namespace
 
@@ -218,28 +218,28 @@ DcoSettings dco_settings(const Parameters& parameters)
     settings.noise = parameters.get_int("noise.on", 1) != 0;
 
     // Fine cells of a mismatch run, each in its own run's mean LSB. A cell not given is nominal.
-    settings.fine_cell.assign(fine_cells, fine_cell_lsb);
+    settings.fine_cell.assign(array_cells, fine_cell_lsb);
     for (const std::string& name : parameters.names_with("dco.fine_cell_lsb.")) {
         int cell = -1;
         char tail = 0;
-        if (std::sscanf(name.c_str(), "dco.fine_cell_lsb.%d%c", &cell, &tail) != 1 || cell < 0 || cell >= fine_cells)
-            throw ModelError(name + " does not name a fine cell as dco.fine_cell_lsb.CELL with CELL 0 to 126");
+        if (std::sscanf(name.c_str(), "dco.fine_cell_lsb.%d%c", &cell, &tail) != 1 || cell < 0 || cell >= array_cells)
+            throw ModelError(name + " does not name a fine cell as dco.fine_cell_lsb.CELL with CELL 0 to 127");
         settings.fine_cell[cell] = parameters.get(name);
         if (!(settings.fine_cell[cell] > 0.0) || settings.fine_cell[cell] > 4.0 * fine_cell_lsb)
             throw ModelError(name + " must lie above 0 and at most 32 LSB");
     }
-    settings.dith_cell = parameters.get("dco.dith_cell_lsb", fine_cell_lsb);
-    if (!(settings.dith_cell > 0.0) || settings.dith_cell > 4.0 * fine_cell_lsb)
-        throw ModelError("dco.dith_cell_lsb must lie above 0 and at most 32 LSB");
+    settings.dith_ratio = parameters.get("dco.dith_path_ratio", 1.0);
+    if (!(settings.dith_ratio > 0.5 && settings.dith_ratio < 1.5))
+        throw ModelError("dco.dith_path_ratio must lie within 0.5 to 1.5");
     if (parameters.has("dco.step_lsb") && parameters.has("dco.step_cell"))
         throw ModelError("give at most one of dco.step_lsb and dco.step_cell");
     settings.step = parameters.has("dco.step_lsb") || parameters.has("dco.step_cell");
     settings.step_lsb = parameters.get("dco.step_lsb", 1.0);
     settings.step_cell = parameters.get_int("dco.step_cell", -1);
-    if (!std::isfinite(settings.step_lsb) || std::fabs(settings.step_lsb) > 24.0)
-        throw ModelError("dco.step_lsb must lie within -24 to 24 LSB");
-    if (parameters.has("dco.step_cell") && (settings.step_cell < 0 || settings.step_cell >= fine_cells))
-        throw ModelError("dco.step_cell must name a cell 0 to 126");
+    if (!(settings.step_lsb > 0.0 && settings.step_lsb <= 4.0))
+        throw ModelError("dco.step_lsb must lie above 0 and at most 4 LSB");
+    if (parameters.has("dco.step_cell") && (settings.step_cell < 0 || settings.step_cell >= array_cells))
+        throw ModelError("dco.step_cell must name a cell 0 to 127");
     if (!(settings.tau > 0.0))
         throw ModelError("dco.tau_ps must be positive");
     if (settings.flicker_corner < 0.0)
@@ -256,29 +256,25 @@ Dco::Dco(const DcoTable& table, const DcoSettings& settings, std::uint64_t seed)
       flicker_(2 * settings.white_level * settings.flicker_corner, seed ^ 0x9e3779b97f4a7c15ULL),
       random_(seed)
 {
-    // A run that places a boundary keeps the nominal array until then.
-    build(settings.step ? std::vector<double>(fine_cells, fine_cell_lsb) : settings.fine_cell);
+    // A run that places a cell keeps the nominal array until then.
+    build(settings.step ? std::vector<double>(array_cells, fine_cell_lsb) : settings.fine_cell);
 }
 
 void Dco::build(const std::vector<double>& cells)
 {
-    prefix_.assign(fine_cells + 1, 0.0);
-    for (int k = 0; k < fine_cells; ++k)
+    prefix_.assign(array_cells + 1, 0.0);
+    for (int k = 0; k < array_cells; ++k)
         prefix_[k + 1] = prefix_[k] + cells[k];
 }
 
-// Cells on in thermometer order. A code between whole cells, which only a test gives, takes that share of the
-// next cell.
+// Cells on in thermometer order, and the next one through its dither path. A code between whole cells, which
+// only a test gives, takes that share of the next cell.
 double Dco::position(const DcoCode& code) const
 {
     const int on = std::clamp(code.fine / fine_cell_lsb, 0, fine_cells);
-    double position = prefix_[on] + code.dith * settings_.dith_cell + position_offset_;
+    const double next = prefix_[on + 1] - prefix_[on];
     const int rest = code.fine - on * fine_cell_lsb;
-    if (rest != 0) {
-        const double next = on < fine_cells ? prefix_[on + 1] - prefix_[on] : fine_cell_lsb;
-        position += rest * next / fine_cell_lsb;
-    }
-    return position;
+    return prefix_[on] + code.dith * settings_.dith_ratio * next + rest * next / fine_cell_lsb + position_offset_;
 }
 
 double Dco::target() const
@@ -319,29 +315,27 @@ void Dco::set_offset(double t, double offset)
     retarget(t);
 }
 
-// Cell k switches on from code 8k + 7 to 8k + 8. Array cells that the move takes past either end are nominal.
+// Cell k is dithered from code 8k to 8k + 7 and fully on from 8k + 8. Array cells that the move takes past
+// either end are nominal.
 int Dco::place_step(double t, double at)
 {
-    if (!(at >= 0.5 * fine_cell_lsb && at <= fine_top - 0.5 * fine_cell_lsb))
-        throw ModelError("no cell boundary can be placed at fine position " + std::to_string(at));
-    const int boundary = std::clamp(static_cast<int>(std::lround((at - 7.5) / fine_cell_lsb)), 0, fine_cells - 1);
-    std::vector<double> cells(fine_cells, fine_cell_lsb);
+    if (!(at >= 0.0 && at < fine_cells * fine_cell_lsb))
+        throw ModelError("no fine cell can be placed at fine position " + std::to_string(at));
+    const int placed = std::clamp(static_cast<int>(std::floor(at / fine_cell_lsb)), 0, fine_cells - 1);
+    std::vector<double> cells(array_cells, fine_cell_lsb);
     if (settings_.step_cell >= 0) {
-        const int shift = settings_.step_cell - boundary;
-        for (int k = 0; k < fine_cells; ++k)
-            if (k + shift >= 0 && k + shift < fine_cells)
+        const int shift = settings_.step_cell - placed;
+        for (int k = 0; k < array_cells; ++k)
+            if (k + shift >= 0 && k + shift < array_cells)
                 cells[k] = settings_.fine_cell[k + shift];
     } else {
         cells = settings_.fine_cell;
-        cells[boundary] = settings_.step_lsb + 7.0 / 8.0 * settings_.dith_cell;
+        cells[placed] = fine_cell_lsb * settings_.step_lsb / settings_.dith_ratio;
     }
     build(cells);
-    position_offset_ = 0.0;
-    const double below = prefix_[boundary] + 7.0 / 8.0 * settings_.dith_cell;
-    const double above = prefix_[boundary + 1];
-    position_offset_ = at - 0.5 * (below + above);
+    position_offset_ = at - prefix_[placed] - 0.5 * cells[placed];
     retarget(t);
-    return (boundary + 1) * fine_cell_lsb;
+    return placed * fine_cell_lsb;
 }
 
 double Dco::frequency(double t) const

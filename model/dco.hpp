@@ -10,16 +10,18 @@
 namespace flebo::model {
 
 // FINE ARRAY
-// The fine code is a unary array of equal cells in thermometer order, and the DSM switches one more cell.
+// The fine code is a unary array of equal cells in thermometer order, one a line, and the DSM switches the next
+// cell through its own dither path. A 128th cell has only that path.
 constexpr int fine_cells = 127;
+constexpr int array_cells = 128;
 constexpr int fine_cell_lsb = 8;
 
-// What the header sees: coarse units on, the fine cells on (in LSB), the dithered cell and the proportional
+// What the header sees: coarse units on, the fine cells on (in LSB), the dither bit and the proportional
 // cells on.
 struct DcoCode {
     int band = 0;
     int fine = 0;   // LSB, 8 for every fine cell on
-    int dith = 0;   // the dithered cell, another 8 LSB
+    int dith = 0;   // the next cell through its dither path
     int cells = 0;
 
     bool operator==(const DcoCode& other) const
@@ -94,10 +96,10 @@ struct DcoSettings {
     double white_level;         // D in L(f) = f0^2 D / f^2, s
     double flicker_corner;      // Hz, where the 1/f^3 part meets the 1/f^2 part
     bool noise;
-    std::vector<double> fine_cell;  // LSB, each cell of the fine array in thermometer order
-    double dith_cell;               // LSB, the dithered cell
-    bool step;                  // a cell boundary placed under the loop when it closes
-    double step_lsb;            // the step of the fine code there, when no cell of the array is named
+    std::vector<double> fine_cell;  // LSB, each cell of the fine array in thermometer order, the 128th last
+    double dith_ratio;              // a cell's current through its dither path over that through its line
+    bool step;                  // a cell placed under the loop once it has locked
+    double step_lsb;            // the step of the fine code on that cell, when no cell of the array is named
     int step_cell;              // or this cell of the array, -1 for none
 };
 
@@ -110,11 +112,9 @@ public:
     void set_code(double t, const DcoCode& code);
     void set_environment(double t, double temperature, double supply);
     void set_offset(double t, double offset);
-    // Places a cell boundary at the table position given, in every band, and returns the code above it. The
-    // boundary is the one nearest the position, and the whole array moves so that the position lies in the
-    // middle of the step from the code under it (the cell below with the dithered cell on for 7/8 of the time)
-    // to the code above it (the next cell on). That cell is step_cell of the array, or a cell sized so that
-    // the step is step_lsb.
+    // Places a cell under the table position given, in every band, and returns the first code that dithers
+    // it. The cell is step_cell of the array, or one sized so that each LSB on it is step_lsb, and the whole
+    // array moves so that the position lies in the middle of that cell.
     int place_step(double t, double position);
     double position(const DcoCode& code) const;  // table position in LSB
     double frequency(double t) const;  // noiseless, Hz

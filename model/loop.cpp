@@ -244,10 +244,10 @@ void Loop::reference_fall(double t)
 }
 
 // FINE STEP
-// The cell boundary goes where the DAC has dithered since the lock flag rose, with the mean of that span in
-// the middle of its step, so the loop goes on tracking across it as long as the step is positive. A boundary
-// must land within a fraction of a cell of the loop's own position, which a span of 16 cycles after the flag
-// does not give, so a run can let the closed loop dither for step_cycles first and average over those alone.
+// The cell goes where the DAC has dithered since the lock flag rose, with the mean of that span in its middle.
+// It must land within a fraction of a cell of the loop's own position, which a span of 16 cycles after the
+// flag does not give, so a run can let the closed loop dither for step_cycles first and average over those
+// alone.
 void Loop::place_step(double t)
 {
     if (position_count_ == 0)

@@ -50,7 +50,7 @@ struct LoopSettings {
     double tap_delay;      // s, DCO edge to the tap clock
     double code_delay;     // s, logic clock edge to the header
     int settle_cycles;     // reference cycles from warm load to loop closing
-    int step_cycles = 0;   // closed reference cycles before a cell boundary is placed
+    int step_cycles = 0;   // closed reference cycles before a fine cell is placed
     std::uint64_t seed;
 };
 
@@ -68,7 +68,7 @@ struct Record {
     std::vector<bool> decisions;     // detector's up, loop closed
     double closed = -1.0;            // first reference edge of the closed loop
     double locked = -1.0;            // first reference edge that finds the lock flag up
-    int step_code = -1;              // code above the placed cell boundary, with dco.step_lsb or dco.step_cell
+    int step_code = -1;              // first code that dithers the placed cell, with dco.step_lsb or dco.step_cell
 };
 
 // What the logic bench watches, from the loop closing: the status at every reference edge, and the

@@ -167,7 +167,7 @@ Bandwidth bandwidth(const Setup& setup, int ratio, const std::vector<double>& to
             if (result.step_code < 0)
                 result.step_code = record.step_code;
             for (int k = settle; k < settle + cycles; ++k, ++edges)
-                under_step += record.fine[k] == record.step_code - fine_cell_lsb;
+                under_step += record.fine[k] == record.step_code;
         }
 
         const Tone tone{frequency, tone_response(time, reference, feedback, frequency)};

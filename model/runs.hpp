@@ -59,8 +59,8 @@ struct Bandwidth {
     double peaking;    // dB, largest measured closed-loop gain
     double equal_share;  // consecutive detector decisions that agree, over every tone
     Gains gains;         // the logic's KP and KI at the end of the last tone
-    int step_code = -1;  // code above the cell boundary that the first tone placed, with dco.step_lsb or dco.step_cell
-    double on_step = 0.0;  // measured reference edges with the fine cells just under the boundary, over every tone
+    int step_code = -1;  // first code that dithers the cell that the first tone placed, with dco.step_lsb or dco.step_cell
+    double on_step = 0.0;  // measured reference edges that dither the placed cell, over every tone
 };
 
 Bandwidth bandwidth(const Setup& setup, int ratio, const std::vector<double>& tones);

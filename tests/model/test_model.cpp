@@ -682,56 +682,59 @@ void logic_bench_cases()
         check.near("frequency share after a second move", dco.frequency(200 * 300e-12) / before, 0.9, 1e-9);
     });
 
-    // Code 8k + 7 holds k cells and the dithered cell for 7/8 of the time, and code 8k + 8 holds k + 1 cells.
-    test("DCO: a placed cell boundary holds its step about the given point, in every band", [](Check& check) {
+    // Code 8k + f holds k cells and cell k through its dither path for f/8 of the time.
+    test("DCO: a placed fine cell holds its step about the given point, in every band", [](Check& check) {
         Parameters parameters = typical();
         parameters.set("noise.on", 0);
-        parameters.set("dco.step_lsb", 4.5);
-        parameters.set("dco.dith_cell_lsb", 7.0);
+        parameters.set("dco.step_lsb", 2.5);
+        parameters.set("dco.dith_path_ratio", 0.9);
         const DcoTable table(parameters);
         Dco dco(table, dco_settings(parameters), 1);
-        check.near("step code", dco.place_step(0.0, 503.75), 504, 0);
+        check.near("first code on the cell", dco.place_step(0.0, 503.75), 496, 0);
         const double low = dco.position(DcoCode{0, 496, 0, 0});
-        const double below = low + 7.0 / 8.0 * (dco.position(DcoCode{0, 496, 1, 0}) - low);
-        const double above = dco.position(DcoCode{0, 504, 0, 0});
-        check.near("step in LSB", above - below, 4.5, 1e-9);
-        check.near("middle of the step", 0.5 * (above + below), 503.75, 1e-9);
-        check.near("dithered cell", dco.position(DcoCode{0, 504, 1, 0}) - above, 7.0, 1e-9);
-        check.near("next cell", dco.position(DcoCode{0, 512, 0, 0}) - above, 8.0, 1e-9);
+        const double high = dco.position(DcoCode{0, 504, 0, 0});
+        check.near("each LSB through the dither path", dco.position(DcoCode{0, 496, 1, 0}) - low, 8 * 2.5, 1e-9);
+        check.near("the cell on its line", high - low, 8 * 2.5 / 0.9, 1e-9);
+        check.near("middle of the cell", 0.5 * (low + high), 503.75, 1e-9);
+        check.near("cell above", dco.position(DcoCode{0, 512, 0, 0}) - high, 8.0, 1e-9);
+        check.near("dither of the cell above", dco.position(DcoCode{0, 504, 1, 0}) - high, 0.9 * 8.0, 1e-9);
         check.near("cell below", low - dco.position(DcoCode{0, 488, 0, 0}), 8.0, 1e-9);
         for (int band : {8, 16}) {
             dco.set_code(1e-9, DcoCode{band, 504, 0, 0});
-            check.near("frequency from the table", dco.frequency(1e-9 + 100 * 300e-12), table.frequency(band, above), 1e-3);
+            check.near("frequency from the table", dco.frequency(1e-9 + 100 * 300e-12), table.frequency(band, high), 1e-3);
         }
-        check.throws("position 2", "no cell boundary", [&] { dco.place_step(0.0, 2.0); });
+        check.throws("position beyond the cells", "no fine cell", [&] { dco.place_step(0.0, 1020.0); });
     });
 
     test("DCO: fine cells from a mismatch run, and one of them placed under the loop", [](Check& check) {
         Parameters parameters = typical();
         parameters.set("noise.on", 0);
-        for (int cell = 0; cell < 127; ++cell)
+        for (int cell = 0; cell < 128; ++cell)
             parameters.set("dco.fine_cell_lsb." + std::to_string(cell), 8.0 + 0.01 * cell);
-        parameters.set("dco.dith_cell_lsb", 8.5);
+        parameters.set("dco.dith_path_ratio", 1.1);
         const DcoTable table(parameters);
         const Dco fixed(table, dco_settings(parameters), 1);
         check.near("ten cells", fixed.position(DcoCode{0, 80, 0, 0}), 80 + 0.01 * 45, 1e-9);
-        check.near("ten cells and the dithered one", fixed.position(DcoCode{0, 80, 1, 0}), 88.5 + 0.01 * 45, 1e-9);
+        check.near("ten cells and the next one dithered", fixed.position(DcoCode{0, 80, 1, 0}), 80 + 0.01 * 45 + 1.1 * 8.1,
+                   1e-9);
+        check.near("every line and the 128th cell", fixed.position(DcoCode{0, 1016, 1, 0}) - fixed.position(DcoCode{0, 1016, 0, 0}),
+                   1.1 * 9.27, 1e-9);
 
         parameters.set("dco.step_cell", 100);
         Dco placed(table, dco_settings(parameters), 1);
         check.near("nominal before the placement", placed.position(DcoCode{0, 80, 0, 0}), 80, 1e-9);
-        check.near("step code", placed.place_step(0.0, 300.0), 304, 0);
-        const double below = placed.position(DcoCode{0, 296, 0, 0}) + 7.0 / 8.0 * 8.5;
-        const double above = placed.position(DcoCode{0, 304, 0, 0});
-        check.near("step of cell 100", above - below, 9.0 - 7.0 / 8.0 * 8.5, 1e-9);
-        check.near("middle of the step", 0.5 * (above + below), 300.0, 1e-9);
-        check.near("cell 101 above it", placed.position(DcoCode{0, 312, 0, 0}) - above, 9.01, 1e-9);
-        check.near("nominal past the end of the array", placed.position(DcoCode{0, 520, 0, 0}) - placed.position(DcoCode{0, 512, 0, 0}),
+        check.near("first code on the cell", placed.place_step(0.0, 300.0), 296, 0);
+        const double low = placed.position(DcoCode{0, 296, 0, 0});
+        const double high = placed.position(DcoCode{0, 304, 0, 0});
+        check.near("cell 100", high - low, 9.0, 1e-9);
+        check.near("middle of the cell", 0.5 * (low + high), 300.0, 1e-9);
+        check.near("cell 101 above it", placed.position(DcoCode{0, 312, 0, 0}) - high, 9.01, 1e-9);
+        check.near("nominal past the end of the array", placed.position(DcoCode{0, 536, 0, 0}) - placed.position(DcoCode{0, 528, 0, 0}),
                    8.0, 1e-9);
 
-        check.throws("cell 127", "dco.fine_cell_lsb.CELL", [&] {
+        check.throws("cell 128", "dco.fine_cell_lsb.CELL", [&] {
             Parameters bad = typical();
-            bad.set("dco.fine_cell_lsb.127", 8.0);
+            bad.set("dco.fine_cell_lsb.128", 8.0);
             dco_settings(bad);
         });
         check.throws("both placements", "at most one of", [&] {
