@@ -177,10 +177,10 @@ STATUS reads the tap-domain flags directly, so it can be read with no reference.
 | tb_freq_count | counts against the exact cycle count from 2.3 to 7 GHz, windows of 16, 32 and 64, the sampling phase swept, tap 60 ps behind j | every count within one cycle |
 | tb_band_search | targets within 1 % of the bottom and top of six bands at N = 10 and 16, window phase moved | nearer band every time, first code within 21 LSB of the true code |
 | tb_gain_trim | KP, KI, first code and band step against a double-precision calculation from the same counts, seven cases; out of range and no gain; adaptation steps. The first datapath runs beside the shared one as a reference: 2000 random trims (registers over their whole range, counts near a real trim, anywhere in 12 bits or around the no-gain limit, windows of 64 to 80 cycles), 100 trims cancelled before their last count and followed by another, 40 adaptations from loaded gains, and 100 trims repeated with windows of 0 to 6 cycles | every word within rounding; 2352 sets of words equal to the reference's, and the same words with short windows; windows and trial codes in the same cycles; done 0 to 12 cycles before the reference's |
-| tb_pi_filter | bank, latency of 2 cycles, guard bits, each gear's KP/KI (32, 16, 8, 8 cycles), both landing gains at KP = 4 and 32, KI limit, handover both ways, a learned step up of 350 LSB against a calibrated 300 while the step down keeps 300, the calibrated step back after a load, no learning in gear 2, hold, saturation | pass |
+| tb_pi_filter | bank, the code word rounded to whole LSB both ways, fc as a thermometer of fine[9:3] from 0 to 127 cells, latency of 2 cycles, guard bits, each gear's KP/KI (32, 16, 8, 8 cycles), both landing gains at KP = 4 and 32, KI limit, handover both ways, a learned step up of 350 LSB against a calibrated 300 while the step down keeps 300, the calibrated step back after a load, no learning in gear 2, hold, saturation | pass |
 | tb_ref_watchdog | flag, freeze and lock flag after the first missing edge at N = 10, 13 and 16, no false flag at 7 GHz, release on a reference edge, lock flag back one edge after the release, timeout | 3.78 reference periods at worst |
-| tb_lock_detect, tb_out_gate, tb_regs, tb_divider, tb_dsm, tb_sequencer | the module's own rules, every sequencer path in the events table | pass |
-| tb_flebo_ctrl | cold start, write of N, reference loss and return, warm start, an outage inside a band-search window, a 4 % drift one way and 8 % back through three handovers, KP adaptation with ring period jitter of 0.4 and 0.8 ps, a cold start with jitter, a DCO range above the target, the reference held low from reset, gate closed in every search and acquisition | lock 2.37 us after reset (2.69 us with 0.4 ps of period jitter), relocks 0.77 to 2.48 us, output held at 2.5000 GHz against 2.4990 GHz in lock, KP from 13 to 20 when the jitter doubles, fail status 3.1 us after a recalibration that cannot succeed (Icarus) |
+| tb_lock_detect, tb_out_gate, tb_regs, tb_divider, tb_dsm, tb_sequencer | the module's own rules, every sequencer path in the events table, the dither off only in the band search, the gain trim and power-down and on from reset | pass |
+| tb_flebo_ctrl | cold start, write of N, reference loss and return, warm start, an outage inside a band-search window, a 4 % drift one way and 8 % back through three handovers, KP adaptation with ring period jitter of 0.4 and 0.8 ps, a cold start with jitter, a DCO range above the target, the reference held low from reset, gate closed in every search and acquisition | lock 2.37 us after reset (2.69 us with 0.4 ps of period jitter), relocks 0.83 to 2.67 us, output held at 2.4995 GHz against 2.5000 GHz in lock, KP from 13 to 22 when the jitter doubles, fail status 3.1 us after a recalibration that cannot succeed (Icarus, with the 8-LSB fine cells and their dither) |
 | tb_preset | RESET_RUN start as in the transistor loop deck: 40 ns pre-roll without reference, then the reference 20 ps ahead of the feedback | lock raised within 8 cycles, phase held within 2 ps after 80 cycles, on the behavioural DCO's 1 ps edge grid |
 
 The Icarus reset test (benches/logic_reset.sh) counts output bits ever unknown after reset, once with both clocks running and once with the reference held low from reset. It gave 0 (bench logic, signoff sim run /tmp/runs/logic-bench-tt1). With the reference held low, no_reference and fail were both set and the gate stayed closed.
