@@ -14,7 +14,7 @@ Two clocks run it. The reference domain (250 MHz) holds the registers, the seque
 | gain_trim | DCO gain, first fine code, band step, KP and KI, and KP adaptation in tracking |
 | divider | sequential divider, shared by the two divisions of gain_trim |
 | pi_filter | integral path, proportional bank, gears, band handover, retimed thermometer codes |
-| dsm | first-order 3-bit delta-sigma on the fractional bits, on the tap clock |
+| dsm | first-order 3-bit delta-sigma of one fine cell by fine[2:0], on the tap clock |
 | lock_detect | lock and loss of lock from the frequency count and the detector balance |
 | ref_watchdog | reference loss, freeze of the codes and the start-up timeout |
 | out_gate | en_gate for the ICG cell in the output buffer |
@@ -69,7 +69,7 @@ In tracking, gain_trim counts equal consecutive decisions over 4096 reference cy
 
 ## Loop filter
 
-The integral word has 10 integer, 3 DSM and 8 guard bits. The detector's decision is taken on the rising edge after its retiming flop, and the codes leave a retiming stage on the next edge, so the latency from the sampling edge is 2 reference cycles. The proportional bank has 32 equal cells of a quarter LSB. The first KP cells are on while up is high, and all are off otherwise. The thermometer lines ct, ft and pp come straight from the retiming flops.
+The integral word has 10 integer and 11 guard bits. The code word is rounded to a whole fine LSB. The header's fine array has 127 equal cells of 8 LSB in thermometer order, driven by fc from fine[9:3], and one more cell on dith, which the DSM switches so that it adds fine[2:0] LSB on average over 8 tap cycles. No binary carry sits under the integral path, so every step of the code moves whole cells. The detector's decision is taken on the rising edge after its retiming flop, and the codes leave a retiming stage on the next edge, so the latency from the sampling edge is 2 reference cycles. The proportional bank has 32 equal cells of a quarter LSB. The first KP cells are on while up is high, and all are off otherwise. The thermometer lines ct, fc and pp come straight from the retiming flops.
 
 | Gear | KP | KI | KP/KI with the trimmed gains |
 |---|---|---|---|
@@ -78,7 +78,9 @@ The integral word has 10 integer, 3 DSM and 8 guard bits. The detector's decisio
 | 1 | 2 KP | 4 KI | 16.6 cycles |
 | 0 | KP | KI | 33.2 cycles |
 
-The dither samples frac on the tap clock with a single flop and no synchroniser. A tap edge that meets a change of frac can take one mixed word, an error under one fine LSB for one tap cycle. The accumulator and a second flop follow the sample, and dith comes from that second flop, so a metastable sample never reaches the header's dither line. A change of frac reaches dith after two tap cycles, which is 4 ns at N = 16 and 6.4 ns at N = 10. Only the three fractional bits take this path.
+The dither samples fine[2:0] on the tap clock with a single flop and no synchroniser. A tap edge that meets a change of those bits can take one mixed word, an error under one cell for one tap cycle. The accumulator and a second flop follow the sample, and dith comes from that second flop, so a metastable sample never reaches the header's dither line. A change of fine[2:0] reaches dith after two tap cycles, which is 4 ns at N = 16 and 6.4 ns at N = 10, so a code that crosses a cell boundary is up to 7 LSB off for that time. Only those three bits take this path.
+
+The dither runs in every state except the band search, the gain trim and power-down. The trial codes of the search and the trim (512, then 128, 896 and 512) are whole cells, so their counts see the cells alone and the gain is measured across exactly 96 cells. Every other code, from the first code of a trim to a warm, override or reset code, needs the dither to be set to one LSB, so it also runs in the frequency check, in a hold and during a handover. Its enable is on from reset, because a preset start (RESET_RUN) runs at its reset code before any reference edge has clocked the sequencer.
 
 The bank carries KP cells in every gear and the rest of a geared proportional step goes into the code word. The word also sits half the whole step under the integral, so the DAC swings by KP/8 LSB (times the gear's factor) either side of the integral and the calibrated first code holds without correction. KI is held to at most KP_total × 32, so KP/KI never falls below 8 cycles whatever the registers hold. Acquisition starts in gear 3. Two balanced 16-cycle windows in a row (4 to 12 decisions up) take the loop down a gear, and three one-sided windows in a row take it up again while it is still acquiring. One balanced window is not enough, because a loop slewing through zero phase gives one on its way past. Tracking never gears up, because random jitter alone gives one-sided windows there.
 
@@ -134,9 +136,8 @@ In fail the codes are parked at the reset band and fine code, and lock is never 
 | reg_rdata | out | 16 | read data, combinational from the address |
 | bias_en, dco_en | out | 1 | bias reference and ring enables |
 | ct | out | 31 | coarse band b as ct[b-1:0] high |
-| ft | out | 15 | fine[9:6] as units of 64 LSB |
-| fl | out | 6 | fine[5:0] |
-| dith | out | 1 | dither unit of one fine LSB |
+| fc | out | 127 | fine[9:3] as cells of 8 LSB, fc[k] high when fine[9:3] > k |
+| dith | out | 1 | one more cell of 8 LSB, dithered by fine[2:0] |
 | pp | out | 32 | proportional bank |
 | p, s | out | 4, 1 | divider ratio N = 2P + S |
 | restart | out | 1 | divider restart, held until the tap leaves reset |
@@ -176,10 +177,10 @@ STATUS reads the tap-domain flags directly, so it can be read with no reference.
 | tb_freq_count | counts against the exact cycle count from 2.3 to 7 GHz, windows of 16, 32 and 64, the sampling phase swept, tap 60 ps behind j | every count within one cycle |
 | tb_band_search | targets within 1 % of the bottom and top of six bands at N = 10 and 16, window phase moved | nearer band every time, first code within 21 LSB of the true code |
 | tb_gain_trim | KP, KI, first code and band step against a double-precision calculation from the same counts, seven cases; out of range and no gain; adaptation steps. The first datapath runs beside the shared one as a reference: 2000 random trims (registers over their whole range, counts near a real trim, anywhere in 12 bits or around the no-gain limit, windows of 64 to 80 cycles), 100 trims cancelled before their last count and followed by another, 40 adaptations from loaded gains, and 100 trims repeated with windows of 0 to 6 cycles | every word within rounding; 2352 sets of words equal to the reference's, and the same words with short windows; windows and trial codes in the same cycles; done 0 to 12 cycles before the reference's |
-| tb_pi_filter | bank, latency of 2 cycles, guard bits, each gear's KP/KI (32, 16, 8, 8 cycles), both landing gains at KP = 4 and 32, KI limit, handover both ways, a learned step up of 350 LSB against a calibrated 300 while the step down keeps 300, the calibrated step back after a load, no learning in gear 2, hold, saturation | pass |
+| tb_pi_filter | bank, the code word rounded to whole LSB both ways, fc as a thermometer of fine[9:3] from 0 to 127 cells, latency of 2 cycles, guard bits, each gear's KP/KI (32, 16, 8, 8 cycles), both landing gains at KP = 4 and 32, KI limit, handover both ways, a learned step up of 350 LSB against a calibrated 300 while the step down keeps 300, the calibrated step back after a load, no learning in gear 2, hold, saturation | pass |
 | tb_ref_watchdog | flag, freeze and lock flag after the first missing edge at N = 10, 13 and 16, no false flag at 7 GHz, release on a reference edge, lock flag back one edge after the release, timeout | 3.78 reference periods at worst |
-| tb_lock_detect, tb_out_gate, tb_regs, tb_divider, tb_dsm, tb_sequencer | the module's own rules, every sequencer path in the events table | pass |
-| tb_flebo_ctrl | cold start, write of N, reference loss and return, warm start, an outage inside a band-search window, a 4 % drift one way and 8 % back through three handovers, KP adaptation with ring period jitter of 0.4 and 0.8 ps, a cold start with jitter, a DCO range above the target, the reference held low from reset, gate closed in every search and acquisition | lock 2.37 us after reset (2.69 us with 0.4 ps of period jitter), relocks 0.77 to 2.48 us, output held at 2.5000 GHz against 2.4990 GHz in lock, KP from 13 to 20 when the jitter doubles, fail status 3.1 us after a recalibration that cannot succeed (Icarus) |
+| tb_lock_detect, tb_out_gate, tb_regs, tb_divider, tb_dsm, tb_sequencer | the module's own rules, every sequencer path in the events table, the dither off only in the band search, the gain trim and power-down and on from reset | pass |
+| tb_flebo_ctrl | cold start, write of N, reference loss and return, warm start, an outage inside a band-search window, a 4 % drift one way and 8 % back through three handovers, KP adaptation with ring period jitter of 0.4 and 0.8 ps, a cold start with jitter, a DCO range above the target, the reference held low from reset, gate closed in every search and acquisition | lock 2.37 us after reset (2.69 us with 0.4 ps of period jitter), relocks 0.83 to 2.67 us, output held at 2.4995 GHz against 2.5000 GHz in lock, KP from 13 to 22 when the jitter doubles, fail status 3.1 us after a recalibration that cannot succeed (Icarus, with the 8-LSB fine cells and their dither) |
 | tb_preset | RESET_RUN start as in the transistor loop deck: 40 ns pre-roll without reference, then the reference 20 ps ahead of the feedback | lock raised within 8 cycles, phase held within 2 ps after 80 cycles, on the behavioural DCO's 1 ps edge grid |
 
 The Icarus reset test (benches/logic_reset.sh) counts output bits ever unknown after reset, once with both clocks running and once with the reference held low from reset. It gave 0 (bench logic, signoff sim run /tmp/runs/logic-bench-tt1). With the reference held low, no_reference and fail were both set and the gate stayed closed.
@@ -280,4 +281,4 @@ The signoff fault check itself has not been run on either, because it also rerun
 
 ## What the loop model needs
 
-The model runs the Verilated flebo_ctrl with the ports above, clk_tap equal to j[3], and j stepping once per output cycle in the order 0000, 1000, 1100, 1110, 1111, 0111, 0011, 0001. It reads ct, ft, fl, dith and pp as the header does: one band per ct line, 64 LSB per ft line, fl binary, one LSB for dith and a quarter LSB per pp cell. It must restart its divider while restart is high and count N output cycles from the falling edge. It writes CROSSOVER, ZERO, SIGMA_J and ADAPT_TARGET through the register port, and the exact ADAPT_TARGET for 4 MHz has to come from its own runs.
+The model runs the Verilated flebo_ctrl with the ports above, clk_tap equal to j[3], and j stepping once per output cycle in the order 0000, 1000, 1100, 1110, 1111, 0111, 0011, 0001. It reads ct, fc, dith and pp as the header does: one band per ct line, 8 LSB per fc line and for dith, and a quarter LSB per pp cell. It must restart its divider while restart is high and count N output cycles from the falling edge. It writes CROSSOVER, ZERO, SIGMA_J and ADAPT_TARGET through the register port, and the exact ADAPT_TARGET for 4 MHz has to come from its own runs.
