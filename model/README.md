@@ -12,13 +12,13 @@ flebo-model bandwidth --params tt.txt --ratio 10,13,16 bw.cycles=200000
 Every block is a small class, and events pass between them through one time-ordered queue. The events are DCO edges, the divider's feedback edges, tap edges, reference edges, the detector's retimed output and code changes at the header.
 
 - **Reference.** Edge k lies at t0 + k T, plus an optional phase step, a sinusoidal phase modulation, and a run of missing edges. The reference is taken as noiseless.
-- **DCO.** The frequency comes from a table of measured codes. Within a band, a monotone cubic passes through the measured points, so the local gain follows the measurement rather than one slope. A band with no measured code is interpolated in log frequency between its neighbours. The table is read at the fine array's position: the sum of the fine cells on, 8 LSB each unless a mismatch run gives them, plus the dithered cell while the DSM holds it on. Each proportional cell adds `dco.cell_hz`, or `dco.cell_lsb` of the local fine LSB. After a code change the frequency moves to its new value with a first-order response of time constant `dco.tau_ps`. Temperature and supply scale the whole table by linear slopes, and both can ramp during a run.
+- **DCO.** The frequency comes from a table of measured codes. Within a band, a monotone cubic passes through the measured points, so the local gain follows the measurement rather than one slope. A band with no measured code is interpolated in log frequency between its neighbours. The table is read at the fine array's position: the sum of the fine cells on, 8 LSB each unless a mismatch run gives them, plus the next cell through its dither path while the DSM holds dith high. Each proportional cell adds `dco.cell_hz`, or `dco.cell_lsb` of the local fine LSB. After a code change the frequency moves to its new value with a first-order response of time constant `dco.tau_ps`. Temperature and supply scale the whole table by linear slopes, and both can ramp during a run.
 - **DCO noise.** White frequency noise gives L(f) = f0^2 D / f^2, and each cycle gets an independent period error of variance D T. Flicker frequency noise, with its 1/f^3 corner at `dco.pn_flicker_corner_hz`, is a sum of first-order processes spaced three to a decade from 1 kHz to 100 MHz, updated every eight cycles. Both are seeded.
 - **Divider and tap.** The divider counts DCO edges and gives a feedback edge every N = 2P + S of them, a fixed delay after the DCO edge. It reads P and S at each wrap, holds its count at zero while restart is asserted and counts N output cycles from restart falling. The Johnson tap steps j[3:0] on every DCO edge in the order 0000, 1000, 1100, 1110, 1111, 0111, 0011, 0001, and j3 is the tap clock, all a fixed delay after the DCO edge.
 - **Detector.** On each rising reference edge the detector compares the nearest feedback edge with the reference. It decides up when t_fb - t_ref exceeds its flip point (`pd.offset_ps`), adds its own input noise first, and tosses a seeded coin inside its metastable window. The decision reaches the logic `pd.clk_to_q_ps` after the falling reference edge, as the retiming flop gives it.
 - **Logic.** flebo_ctrl runs on the reference and tap clocks. Its code outputs reach the DCO `dco.code_delay_ps` after the clock edge. The DSM is the RTL's own.
 
-`model/logic.cpp` is the only file that knows the logic's ports and registers. It reads the header code as the header does: one band per ct line, one fine cell per fc line, the dithered cell on dith and one proportional cell per pp line. Coarse units and proportional cells are equal, so only their count matters. The fine cells can carry their own mismatch, so the fc lines must be in thermometer order from fc0, and a run stops when they are not.
+`model/logic.cpp` is the only file that knows the logic's ports and registers. It reads the header code as the header does: one band per ct line, one fine cell per fc line, the next cell's dither path on dith and one proportional cell per pp line. Coarse units and proportional cells are equal, so only their count matters. The fine cells can carry their own mismatch, so the fc lines must be in thermometer order from fc0, and a run stops when they are not.
 
 ## Starts
 
@@ -50,10 +50,10 @@ Parameters come from a file of `name = number` lines, one a line, with `#` start
 | `dco.f.BAND.FINE` | Hz | required | measured frequency of a code with FINE/8 whole cells on and the dither off, at least two codes in every measured band |
 | `dco.gain_scale` | | 1 | scales every band's slope about its middle code, for sensitivity runs |
 | `dco.offset_ppm` | ppm | 0 | frequency error of the whole table in the run, so the warm codes miss their target as a transistor preset can |
-| `dco.fine_cell_lsb.CELL` | LSB | 8 | fine cell 0 to 126 of a mismatch run, in that run's mean LSB |
-| `dco.dith_cell_lsb` | LSB | 8 | the dithered cell, in the same LSB |
-| `dco.step_lsb` | LSB | none | a cell boundary placed under the loop when it closes, with this step of the fine code across it |
-| `dco.step_cell` | | none | or the boundary of this cell of the array, placed there with the whole array |
+| `dco.fine_cell_lsb.CELL` | LSB | 8 | fine cell 0 to 127 of a mismatch run, in that run's mean LSB, the 128th only reached through its dither path |
+| `dco.dith_path_ratio` | | 1 | a cell's current through its dither path over that through its line |
+| `dco.step_lsb` | LSB | none | a fine cell placed under the loop once it has locked, with this step of the fine code on it |
+| `dco.step_cell` | | none | or this cell of the array, placed there with the whole array |
 | `dco.tau_ps` | ps | required | time constant of the frequency after a code change |
 | `dco.code_delay_ps` | ps | required | logic clock edge to the header |
 | `dco.cell_hz` or `dco.cell_lsb` | Hz, LSB | one required | one proportional cell, in Hz or as a share of the local fine LSB |
@@ -101,7 +101,7 @@ Figures are printed as `name = number`. Exit status 0 means every figure was mea
 | Command | Figures |
 |---|---|
 | `step` | `step_band`, `step_fine`, `step_kdco_khz`, `step_kp`, `step_ki` (the warm start), `step_settle_ns`, `step_excursion_ps`, `step_overshoot_ps`, `step_limit_cycle_ps` |
-| `bandwidth` | for each ratio: `ugb_mhz`, `pm_deg`, `bw_ratio`, `bw_peaking_db`, `bw_equal_share`, `bw_latency_ns`, `bw_fit_residual`, `bw_kp` and `bw_ki` (the logic's gains at the end of the last tone), with `dco.step_lsb` or `dco.step_cell` also `bw_step_code` (the code above the boundary in the first tone) and `bw_on_step` (share of the measured edges with the fine cells just under the boundary), and `bw_tone_mhz`, `bw_gain_db`, `bw_phase_deg`, `bw_fit_gain_db` for each tone |
+| `bandwidth` | for each ratio: `ugb_mhz`, `pm_deg`, `bw_ratio`, `bw_peaking_db`, `bw_equal_share`, `bw_latency_ns`, `bw_fit_residual`, `bw_kp` and `bw_ki` (the logic's gains at the end of the last tone), with `dco.step_lsb` or `dco.step_cell` also `bw_step_code` (the first code that dithers the placed cell in the first tone) and `bw_on_step` (share of the measured edges that dither the placed cell), and `bw_tone_mhz`, `bw_gain_db`, `bw_phase_deg`, `bw_fit_gain_db` for each tone |
 | `jitter` | `jitter_ps`, `jitter_dco_white_ps`, `jitter_dco_flicker_ps`, `jitter_detector_ps`, `jitter_other_ps` |
 | `spur` | `spur_dbc`, `spur_floor_dbc` |
 | `settle` | `lock_cases`, `lock_failed`, and `lock_time_us`, `lock_worst_ratio`, `lock_worst_phase_ps` when any case locked |
@@ -120,7 +120,7 @@ Figures are printed as `name = number`. Exit status 0 means every figure was mea
 - **Step.** Noiseless, from the warm start with the feedback `step.ps` late. The edge errors t_fb - t_ref of every reference edge come from `edge_errors` in src/measure, as in the transistor loop bench. `step_figures` in src/measure then gives the limit cycle over the last 51 edges, the settling band of three times that and at least 1 ps, the settling time from the loop closing with a hold of 10 edges, the excursion (the largest error of either sign, which includes the step itself) and the overshoot (the largest error against the first edge's sign). The limit cycle, and so the band, depends on how long the run lasts, so `step.cycles` must match the transistor run. The default of 82 edges matches the loop bench's 80 cycles after its step, whose lock window holds the last 51 edges.
 - **Preset run.** The loop bench's settling run, noiseless, in a small loop of its own rather than the blocks above. The oscillator is the stand-in's straight line, f = f0 + band_hz (band - band0) + lsb_hz (fine + 8 dith + cell_lsb cells - fine0), with fine 8 LSB for every fine cell on, with the phase carried across every code change. Dividers by N and by 8 (the tap clock, with j[2:0] held low as in the stand-in) count its edges, and both rise on the first. The logic is the bench's own d_cosim library of flebo_cosim, built with RESET_RUN and the run's codes and gains, because Verilator fixes those at build time. It is loaded with `dlopen` and driven through ngspice's co-simulation interface, one input change and one step at a time. The reference starts with the first feedback edge after the pre-roll, `preset.step_ps` ahead of it, so the logic sits in its reference-loss hold for its first cycles exactly as in the deck, and a run whose first edge misses the step by more than 0.01 ps fails. The detector decides up when the nearest feedback edge lies more than `pd.offset_ps` after the reference edge, and up follows `pd.clk_to_q_ps` after the falling reference edge. `step_figures` in src/measure judges the first `preset.cycles` edges, as it judges the transistor record.
 - **Bandwidth and phase margin.** Each tone runs its own loop with the noise on, the reference phase-modulated by `bw.amplitude_ps` at that tone (rounded to whole periods of the record). The loop's own noise keeps the sign detector linear. The modulation adds to the jitter that the detector sees and so lowers its gain, which is why it is small: at tt and N = 16 the crossover read 5.37 MHz with 0.75 ps, 5.06 MHz with 1.5 ps and 4.47 MHz with 3 ps. After `bw.settle_cycles`, the feedback's phase is correlated with the reference's over `bw.cycles`, which gives the closed-loop response H at the tone. G(s) = K (1 + s/w_z) e^(-s tau) / s^2 is fitted to all tones by least squares on G/(1 + G), and the crossover and margin are read from the fitted G. The bandwidth therefore never comes from the trim registers. The share of equal consecutive detector decisions is printed beside it for the gain trim's target.
-- **Fine step under the loop.** Code 8k + 7 holds k fine cells and the dithered cell for seven eighths of the time, and code 8k + 8 holds k + 1 cells, so the step of one LSB at each cell boundary (the carry) is cell k less 7/8 of the dithered cell. Inside a cell each LSB is 1/8 of the dithered cell. With `dco.step_lsb` or `dco.step_cell`, each tone's loop runs on nominal cells until it has locked, averages the table position over every DCO edge from the lock flag to the loop closing, and then places the cell boundary nearest that mean under it, in every band. With `dco.step_cell` the whole array moves so that the named cell switches at that boundary, and cells moved past either end of the array are nominal. With `dco.step_lsb` the cell there is sized to give that carry. The array is then offset so that the mean lies in the middle of the carry, and the DSM goes on dithering across it. The integral path sees the carry as its gain there, while the proportional cells keep the smooth slope, since they are separate current sources. A carry of zero or below cannot hold the loop, which settles beside it. Runs that record from reset (settle) refuse both parameters.
+- **Fine step under the loop.** Code 8k + f holds k fine cells and cell k through its dither path for f/8 of the time, and code 8k + 8 holds cell k on its line. Each LSB on cell k is therefore r/8 of that cell, with r the ratio of its two paths (`dco.dith_path_ratio`), and the carry from 8k + 7 to 8k + 8 is (1 - 7r/8) of it. With `dco.step_lsb` or `dco.step_cell`, each tone's loop runs on nominal cells, lets the closed loop dither for half of `bw.settle_cycles`, averages the table position over every DCO edge of that span, and then places a cell under that mean, in every band. With `dco.step_cell` the whole array moves so that the named cell lies there, and cells moved past either end of the array are nominal. With `dco.step_lsb` the cell there is sized so that each LSB on it is that step. The array is then offset so that the mean lies in the middle of the cell. The integral path sees the cell's step as its gain there, while the proportional cells keep the smooth slope, since they are separate current sources. Runs that record from reset (settle) refuse both parameters.
 - **Random jitter.** At N = 16 (4.0 GHz) with every noise source on, the excess time of every DCO edge against 1/(N f_ref) gives a Welch spectrum (Hann window, half-overlapped segments of 2^19 samples, a straight line removed from each). It is integrated from 10 kHz to 125 MHz. The lowest bin is 7.6 kHz wide at 4 GHz. The parts come from each source's open-loop spectrum through the fitted loop of the same ratio, the DCO's through 1/(1 + G) and the detector's input noise through G/(1 + G). Whatever the total holds beyond them is printed as `jitter_other_ps`, which covers the bang-bang dither and the DSM. This is an estimate from device noise, and the reference is noiseless.
 - **Reference spur.** With the noise on and the file's detector offset, the output's rising edges over `spur.cycles` go to `spur_level` in src/measure at an offset of f_ref. The floor is the mean of the same reading at eight offsets within 0.8 % of f_ref. A spur within a few dB of its floor is a bound, not a level.
 - **Lock time.** Each case starts cold from reset with the noise on, and the logic calibrates itself. The reference phase is spread over one period, and the time runs from reset to the first reference edge that finds the flag up. A case that has not locked within `settle.max_cycles` counts as failed.
@@ -135,18 +135,20 @@ Figures are printed as `name = number`. Exit status 0 means every figure was mea
 - parameter files that are missing, empty, garbled (a letter in a number, nan, two numbers, no equals sign, a bad name, a name twice), a missing block figure, a bad table entry, and a misspelt override, each of which must fail with its message
 - the table through its measured codes and between them, a band interpolated from its neighbours, and the preset within half an LSB of its target
 - the free-running DCO's phase spectrum within 1 dB of its white and flicker levels in three bands
-- the header adapter (coarse units and proportional cells counted wherever they lie, the fine lines in thermometer order, bits beyond a port), proportional cells in Hz and in LSB of the local slope (one form required), and the dithered cell
-- a placed cell boundary of 4.5 LSB with the given point in the middle of its carry, the dithered cell and the cells on either side as given, in two bands, and a position below the first boundary that must fail
-- fine cells of a mismatch run summed in thermometer order with the dithered cell, nominal until placed, a named cell's carry placed about the given point with its neighbour and the cells past the array's end, a cell beyond 126 and both placements at once, which must fail
+- the header adapter (coarse units and proportional cells counted wherever they lie, the fine lines in thermometer order, bits beyond a port), proportional cells in Hz and in LSB of the local slope (one form required), and the dither of one cell
+- a placed fine cell of 2.5 LSB a step with the given point in its middle, its dither path and line at a path ratio of 0.9 and the cells on either side as given, in two bands, and a position beyond the cells that must fail
+- fine cells of a mismatch run summed in thermometer order with the next cell's dither path and the 128th cell, nominal until placed, a named cell placed about the given point with its neighbour and the cells past the array's end, a cell beyond 127 and both placements at once, which must fail
 - a sampled linear loop of known gains (crossover 2.5, 4 and 8 MHz, latency 2 and 3 cycles) measured through a noisy reference, whose fitted crossover must match the exact value within 3 % and its margin within 1.5 degrees, and a swapped reference and feedback that must not match
 - the crossover and margin of a known G(s) against their closed form
 - the integral of phase-noise profiles with 1/f^2, 1/f^3 and flat pieces, and Welch spectra of white time jitter and of a random walk against their known integrals
-- the closed loop pulling in a late and an early feedback, the measured bandwidth falling as the DCO noise rises, a fine step of one LSB under the loop that keeps crossover and margin and one of four LSB that takes more than 10 degrees of margin, the simulated jitter between 1 and 1.5 times its linear parts through the fitted loop, the worst warm start found in both orders of the ratios, and cold starts at N = 10 and 16 that must all raise the lock flag within 1 to 3 us of reset.
+- the closed loop pulling in a late and an early feedback, the measured bandwidth falling as the DCO noise rises, a fine cell of one LSB a step under the loop that keeps crossover and margin and one of four LSB that takes more than 10 degrees of margin and holds the loop on it for over half the edges, the simulated jitter between 1 and 1.5 times its linear parts through the fitted loop, the worst warm start found in both orders of the ratios, and cold starts at N = 10 and 16 that must all raise the lock flag within 1 to 3 us of reset.
 
 - the logic bench's flag delay with an earlier flag to be left out, its hold drift over windows of 1 % fast and 0.5 % slow output in both orders, and both with missing records, which must fail
 - the loop hooks: no reference edge inside an outage, the flag within 4 periods, an outage that starts before the next edge due must fail, and a DCO offset moving the frequency by exactly its share
 
 - the preset run around a d_cosim library that holds band 15, 45 fine cells and the dithered cell whatever its inputs (tests/model/fixed_cosim.cpp, built by `make model-test`), 8 LSB above the centre, whose edge errors must fall by 4 ns (1 - 4 GHz / 4.002 GHz) a cycle from the 20 ps step, and a missing library, a library without Cosim_setup, a missing parameter, too few cycles and a misplaced `--logic`, which must fail
+
+One case misses at present and stays in. The late 20 ps step reads an excursion of 21.62 ps against 20 +- 1 ps, because the DSM now dithers a whole cell of 8 LSB and the noiseless limit cycle at the typical parameters rose from 1.72 to 2.03 ps (step run on the same case file before and after the unary code).
 
 The spur measurement has its own tests in tests/measure.
 
@@ -163,11 +165,11 @@ The model bench (`benches/model.sh`, bench `model`) measures at the signoff corn
 | `pd.offset_ps`, `pd.window_ps` | the bbpd cell driven as in the detector bench, flip point bisected in 9 steps from +-16 ps after a late and after an early decision, their mean and their difference |
 | `pd.clk_to_q_ps` | the same deck, falling reference edge to up at half supply behind a kit inverter, mean of a rising and a falling up |
 | `pd.offset_ps`, `pd.window_ps` of the second spur run | the ten seeds of bench bbpd_mismatch from the same generator and deck (benches/mismatch.sh), flip point bisected in 10 steps; the seed with the largest untrimmed offset gives its flip point and hysteresis |
-| `dco.fine_cell_lsb.CELL`, `dco.dith_cell_lsb` and `dco.step_cell` of the four mismatch runs | the eight seeds of bench dco_mismatch from the same generator and deck, at the band of N = 16 (its coarse units and every other line on), read as that bench reads them: in each seed's own mean LSB (fine 1023 being 127 cells and 7/8 of the dithered cell), the seeds of the largest and the smallest cell and of the largest and the smallest carry, each with every cell, its dithered cell and the extreme's cell |
+| `dco.fine_cell_lsb.CELL`, `dco.dith_path_ratio` and `dco.step_cell` of the two mismatch runs | the eight seeds of bench dco_mismatch from the same generator and deck, at the band of N = 16 (its coarse units and every other line on), read as that bench reads them: in each seed's own mean LSB (fine 1023 being 127 cells and 7/8 of the 128th), the seeds of the largest and the smallest cell, each with its 127 cells, its 128th cell (read through the dither path and divided by the nominal header's ratio of the two paths), that ratio and the extreme's cell |
 
 The noise comes from the header and the bias reference alone. The noise bench gives those 99.8 % of the DCO's phase noise at tt, and the ring's own devices are left out. The code delay (40 ps), the divider and tap delays (45 and 40 ps) and the detector's input noise (0.5 ps) are assumed, since no block bench measures them yet.
 
-Every run starts cold with CROSSOVER, ZERO, SIGMA_J and ADAPT_TARGET at their reset values (4 MHz, 1.2 MHz, 4 ps, 3460) and adaptation on, so every corner runs at identical register values. Runs that measure the loop wait 40000 reference cycles after lock, which covers about ten adaptation windows. The bench prints `lock_time_us`, `ugb_mhz` and `pm_deg` at N = 10, 13 and 16, `jitter_ps` and `spur_dbc` for the rows. Crossover and margin are measured five times at each ratio: on the nominal table, and in four `bandwidth` runs on the header's mismatch seeds, with the boundary of the largest cell, the smallest cell, the largest carry and the smallest carry under the loop. All fifteen values go under the row's name, so each row holds every one of them. The other figures of these runs end in `_step_max`, `_step_min`, `_carry_max` and `_carry_min`. The cells and carries themselves are printed as `fine_step_max_lsb`, `fine_step_min_lsb`, `fine_carry_max_lsb` and `fine_carry_min_lsb`, each with the code that turns its cell on and its seed, and `fine_carry_worst_lsb` and `fine_carry_worst_code` give the carry farther from one LSB.
+Every run starts cold with CROSSOVER, ZERO, SIGMA_J and ADAPT_TARGET at their reset values (4 MHz, 1.2 MHz, 4 ps, 3460) and adaptation on, so every corner runs at identical register values. Runs that measure the loop wait 40000 reference cycles after lock, which covers about ten adaptation windows. The bench prints `lock_time_us`, `ugb_mhz` and `pm_deg` at N = 10, 13 and 16, `jitter_ps` and `spur_dbc` for the rows. Crossover and margin are measured three times at each ratio: on the nominal table, and in two `bandwidth` runs on the header's mismatch seeds, with the largest and with the smallest cell under the loop. All nine values go under the row's name, so each row holds every one of them. The other figures of these runs end in `_step_max` and `_step_min`. The cells are printed as `fine_step_max_lsb` and `fine_step_min_lsb`, and the carries at the cell boundaries as `fine_carry_max_lsb` and `fine_carry_min_lsb`, each with the code that turns its cell on and its seed, and `dith_path_ratio` gives the ratio of the two paths. A carry is a cell's current times a factor common to every cell, so the seeds of the extreme cells also hold the extreme carries.
 
 The spur is the worse of two model runs, one at the measured flip point and one at the flip point of the detector mismatch seed with the largest untrimmed offset, with that seed's hysteresis as the window. The bench prints every seed's flip point, `detector_offset_worst_ps` and its seed, `spur_nominal_dbc` and `spur_seed_dbc`.
 
