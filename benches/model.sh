@@ -287,6 +287,9 @@ SIGNOFF_HEADER=$PWD/header_vdd.spice SIGNOFF_VDD=$vdd_low in_slot "$sweep" --ste
 # from operating points, the current noise into vddr from .noise, and the settling of the proportional bank's 32 cells
 # switched on at 2 ns. Every line is driven by a kit inverter from a source that holds the code b0, f0, k0, d0 until ts
 # and b1, f1, k1, d1 after it, as in the dco_dac bench, with f0 and f1 turning on their whole cells.
+# The decoupling of vddr is read from the DCO itself, since the time constant scales with it.
+decoupling=$(awk 'tolower($1) == "cdec" && $2 == "vddr" { print $4 }' "$root/circuits/dco.sp")
+[ -n "$decoupling" ] || { echo "no decoupling of vddr in circuits/dco.sp" >&2; exit 1; }
 header_code_lines() {
   local name count line level0 level1 ports=""
   for name in ct fc dith pp; do
@@ -326,7 +329,7 @@ END
 Cw_vddr vddr 0 {2f*wire*cscale}
 Vmeas vddr vload 0
 Nload vload vload 0 0 nmos_slvt l=20n nfin=1500
-Cdec vddr 0 {60p*cscale}
+Cdec vddr 0 $decoupling
 .option method=trap
 Hconv inoise 0 Vmeas 1
 Vnin nin 0 dc 0 ac 1
