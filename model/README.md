@@ -177,6 +177,32 @@ The runs go side by side, at most `MODEL_JOBS` at once (5 unless set), each ngsp
 
 ## Results
 
+### Unary fine code at tt
+
+Figures from `MODEL_JOBS=1 signoff sim signoff/flebo.toml model --corner tt --out /tmp/model/model-tt` with the bench and model of commit 195d8fd, on the schematic block runs of that corner and the model. The block runs went one at a time. Once they were done, three more tokens were put into the run's slot pipe, so four model runs went at once. The header runs of that commit still loaded vddr with the 60 pF of the earlier DCO, so the time constant below is that of 60 pF; the DCO now has 40 pF, which the bench reads from commit 606fe93 on.
+
+| Figure | tt | Row |
+|---|---|---|
+| band of N = 16, frequency at fine 512 | 15, 4.0256 GHz | |
+| one proportional cell, header time constant | 0.246 LSB, 580 ps | |
+| DCO noise, white and flicker (rad^2 Hz, rad^2 Hz^2) | 3.10e3, 1.62e9 | |
+| largest and smallest fine cell over the eight seeds | 11.42 LSB (code 184, seed 1), 5.32 LSB (code 264, seed 5) | |
+| largest and smallest carry, ratio of the dither path | 1.470 and 0.685 LSB (same cells), 0.9957 | |
+| lock time, worst of 112 cold starts | 2.69 us at N = 11 | at most 3 us |
+| crossover at N = 10, 13, 16, nominal table | 4.12, 2.75, 2.90 MHz | 2.5 to 5 MHz |
+| the same with the largest cell under the loop | 2.81, 3.57, 3.40 MHz | 2.5 to 5 MHz |
+| the same with the smallest cell | 2.57, 2.64, 2.75 MHz | 2.5 to 5 MHz |
+| phase margin, nominal table | 56.6, 68.9, 66.1 degrees | at least 50 |
+| the same with the largest cell | 47.4, 57.7, 59.2 degrees | at least 50 |
+| the same with the smallest cell | 72.1, 72.3, 70.7 degrees | at least 50 |
+| KP and KI after adaptation at N = 10, 13, 16 | 4 and 31, 6 and 46, 10 and 77 | |
+| random jitter at 4.0 GHz (DCO white, flicker, detector, rest) | 2.43 ps (1.82, 0.85, 0.11, 1.36) | at most 5 ps |
+| reference spur, worst over the flip points, and its floor | -73.35 dBc, -92.64 dBc | at most -35 dBc |
+| falls of the lock flag in the ramps at N = 10 and 16 | 14 and 0 | 0 |
+| CPU time of the bench, and wall time | 4142 s, 4055 s | |
+
+The handover_ramps row misses at N = 10, where every ramp loses lock at least once and slips a whole reference period (4.04 ns worst error, 10.1 output cycles in the lock window). The DSM dithers a whole cell of 8 LSB on the tap clock, which at N = 10 in the low bands moves the feedback edge by up to about 3 ps a tap cycle. The adaptation reads that pattern as a fast loop and takes KP down to 3 to 4 cells, and the loop then slips. The phase_margin row misses at N = 10 with the largest cell under the loop. The spur now stands 19 dB above its floor, a tone of the dither pattern, where the segmented code left it under its floor.
+
 Figures from `signoff sim signoff/flebo.toml model --corner tt --out /tmp/runs/model2-tt3`, on the schematic block runs of that corner and the model.
 
 | Figure | tt | Row |
