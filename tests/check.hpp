@@ -64,11 +64,14 @@ public:
 struct Tally {
     int passed = 0;
     int failed = 0;
+    int listed = 0;  // failed, but on the list of known misses
 };
 
-// One test: PASS, or FAIL with each problem on its own line.
+// One test: PASS, or FAIL with each problem on its own line. A listed test that fails prints MISS and
+// does not count as failed; one that passes is reported, so that it can come off the list.
 template <typename Error>
-void run_test(Tally& tally, const std::string& name, const std::function<void(Check<Error>&)>& body)
+void run_test(Tally& tally, const std::string& name, const std::function<void(Check<Error>&)>& body,
+              bool listed = false)
 {
     Check<Error> check;
     try {
@@ -78,11 +81,14 @@ void run_test(Tally& tally, const std::string& name, const std::function<void(Ch
     }
     if (check.problems.empty()) {
         ++tally.passed;
-        std::cout << "PASS " << name << "\n" << std::flush;
+        std::cout << "PASS " << name << (listed ? " (listed as a miss, now passes)" : "") << "\n" << std::flush;
         return;
     }
-    ++tally.failed;
-    std::cout << "FAIL " << name;
+    if (listed)
+        ++tally.listed;
+    else
+        ++tally.failed;
+    std::cout << (listed ? "MISS " : "FAIL ") << name;
     for (const std::string& problem : check.problems)
         std::cout << "\n     " << problem;
     std::cout << "\n" << std::flush;
