@@ -47,8 +47,12 @@ Xioff 0 vdd hi off INVx1_ASAP7_75t_SL
 Cw_on on 0 {1f*wire*cscale}
 Cw_off off 0 {1f*wire*cscale}
 Xdac vdd_dac vddr en on on on on on on on on on on on on on on on off off off off off off off off off off off off off
-+ off off off on on on on on on on off off off off off off off off on on on on on on on off off off off off off off off
-+ off off off off off off off off off off off off off off off off off off off off off off off off vbias dco_dac
++ off off off on on on on on on on on on on on on on on on on on on on on on on on on on on on on on on on on on on on
++ on on on on on on on on on on on on on on on on on on on on on off off off off off off off off off off off off off
++ off off off off off off off off off off off off off off off off off off off off off off off off off off off off off
++ off off off off off off off off off off off off off off off off off off off off off off on on on on on on on on off
++ off off off off off off off off off off off off off off off off off off off off off off off off off off off off off
++ off off vbias dco_dac
 
 * a 1 Gohm shunt on every node, as in the ring bench
 .option method=trap rshunt=1e9

@@ -27,8 +27,11 @@ Cw_on on 0 {1f*wire*cscale}
 Cw_up up 0 {1f*wire*cscale}
 Cw_off off 0 {1f*wire*cscale}
 Xdac vdd vddr en on on on on on on on on on on on on up up up up up up up up up up up up up up up up up up up on on on
-+ on on on on on on on on on up up up up up up up up up off off off off off off off off off off off off off off off
-+ off off off off off off off off off off off off off off off off off off vbias dco_dac
++ on on on on on on on on on on on on on on on on on on on on on on on on on on on on on on on on on on on on on on on
++ on on on on on on on on on on on on on on on on on on on on on on on on on on on on on on on on on on on on on on on
++ on on on on on on on on on on on on on on on up up up up up up up up up up up up up up up up up up up up up up up up
++ up up up up up up up off off off off off off off off off off off off off off off off off off off off off off off off
++ off off off off off off off off off vbias dco_dac
 Cdec vddr 0 {60p*cscale}
 Cw_vddr vddr 0 {2f*wire*cscale}
 

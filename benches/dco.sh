@@ -19,12 +19,13 @@ figure() { awk -v n="$1" '$1 == n && $2 == "=" { v = $3 } END { if (v == "") exi
 # codes is one coarse unit and neither sweep walks to its first code. At ff a walk up from band 0 has stopped ngspice.
 # On the low bands vddr settles with about 1.1 ns (15 ohm of ring into 60 pF at ss), so the two readings of a code are
 # held to 2 % of the width of its band rather than to a fixed share of its frequency. At ff 6 ns a code left bands 23
-# to 25 up to 2.7 % apart, so each code holds 8 ns.
+# to 25 up to 2.7 % apart, so each code held 8 ns, and at the slow, cold crossing the low bands' small current left
+# band 1 2.3 % apart after 8 ns, so each code now holds 10 ns.
 # The two sweeps and the step deck below run side by side.
 low=() high=()
 for ((c = 0; c < 32; c++)); do low+=("$c:0"); high+=("$c:1023"); done
-"$sweep" --step 5e-12 --agree 1e6 bands_low 20e-9 8e-9 "${low[@]}" > bands_low.txt & low_job=$!
-"$sweep" --step 5e-12 --agree 1e6 bands_high 20e-9 8e-9 "${high[@]}" > bands_high.txt & high_job=$!
+"$sweep" --step 5e-12 --agree 1e6 bands_low 20e-9 10e-9 "${low[@]}" > bands_low.txt & low_job=$!
+"$sweep" --step 5e-12 --agree 1e6 bands_high 20e-9 10e-9 "${high[@]}" > bands_high.txt & high_job=$!
 # 16:512 through the warm-up, a coarse step to 17:512, then a fine step of eight cells (64 LSB) from 17:480 to
 # 17:544.
 segment=10e-9
