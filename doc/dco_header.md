@@ -1,26 +1,26 @@
 # DCO header
 
-The header is a current DAC from vdd into vddr, the supply of the five-stage ring. Every cell is an LVT PMOS at l=40n, twice the minimum length, with its gate on vbias from the bias reference at about 7.7 uA a fin (tt). No cell ever switches its gate. The coarse units and fine segments switch in the drain through an SLVT NMOS to vddr, and each line carries a PMOS with its gate on vbias that returns the charge the cell's channel gives up as it turns on. The small cells steer their current into their own line while it is low, so they stay saturated and their drains move by a fraction of the supply.
+The header is a current DAC from vdd into vddr, the supply of the five-stage ring. Every cell is an LVT PMOS at l=40n, twice the minimum length, with its gate on vbias from the bias reference at about 7.7 uA a fin (tt). No cell ever switches its gate. The base, the coarse units and the fine cells switch in the drain through an SLVT NMOS to vddr, and each coarse line carries a PMOS with its gate on vbias that returns the charge the cell's channel gives up as it turns on. The proportional cells steer their current into their own line while it is low, so they stay saturated and their drains move by a fraction of the supply. Every device carries its junctions (see *Junctions*).
 
-Every weight of 8 LSB or more is built from the same 1-fin cell, and each coarse unit from four 17-fin cells, so 15 mV of threshold mismatch on a device (about 11 % of its current) averages over at least four devices in every band step and over eight in every fine segment.
+Every weight of the integral path is built from the same 1-fin cell, and each coarse unit from four 17-fin cells, so 15 mV of threshold mismatch on a device (about 11 % of its current) averages over four devices in every band step, and every fine step is one cell.
 
 ## Cells
 
 | Lines | Weight | Cells | Switching |
 |---|---|---|---|
-| en | base, 560 fins | one device | drain switch |
+| en | base, 240 fins | one device | drain switch |
 | ct0 to ct30 | one band, 68 fins | 4 x 17 fins | drain switch and compensation, thermometer |
-| ft0 to ft14 | 64 LSB | 8 x 1 fin | drain switch and compensation, thermometer |
-| fl5, fl4, fl3 | 32, 16, 8 LSB | 4, 2, 1 x 1 fin | steered into the line |
-| fl2, fl1, fl0 | 4, 2, 1 LSB | 4, 2, 1 x 1 fin at l=390n | steered, cascode on vddr |
-| dith | 1 LSB | 1 fin at l=390n | steered, cascode on vddr |
+| fc0 to fc126 | 8 LSB | 1 fin | drain switch, thermometer |
+| dith | 8 LSB | the next fine cell, or a 128th cell | dither path of that cell |
 | pp0 to pp31 | a quarter LSB each | 1 fin at l=1640n | steered, cascode on vddr |
 
-A high line turns its cell on. Band b has ct0 to ct(b-1) high, and fine code f has ft0 to ft(f/64 - 1) high with its six lower bits on fl5 to fl0. The LSB is an eighth of a 40 nm fin. The 1-LSB cells hold that ratio within 3 % at tt, ss and ff because their current scales with length at the same gate voltage, while a proportional cell reads 0.25 LSB at tt and ff and 0.29 LSB at ss. The fine range is 1023 LSB, 1.88 coarse units.
+A high line turns its cell on. Band b has ct0 to ct(b-1) high, and fine code f has fc0 to fc(f/8 - 1) high. The LSB is an eighth of a 40 nm fin, so the fine array steps in whole cells of 8 LSB and the three lower bits of the code reach the header only through the dither. The fine range is 1024 LSB, 1.88 coarse units.
 
-We steer the small cells rather than switch them because a drain-switched cell at l=390n or l=1640n carries tens of times the gate charge of a 40 nm fin, and vbias multiplies any charge it takes by the whole header transconductance. A cell that is off dumps its current through a diode-connected SLVT PMOS into its own line, which the line driver sinks. Even then the drain swing coupled through the gate overlap, and the proportional step of 32 cells read only a fifth of its value 4 ns after the edge (see the failures note). The cascodes on the long cells hold their drains at a threshold above vddr, which brings the step to about 80 % of its value after 4 ns and 89 % after 8 ns at tt.
+The 3-bit delta-sigma modulator in the logic puts dith high for f mod 8 of every eight tap cycles. dith does not switch a cell of its own. Each fine cell has a second path from its drain to a shared node (tap), through a PMOS gated by its own line and an NMOS gated by the line below, and one switch on dith joins tap to vddr. Only the next cell, the lowest one whose line is low, has both of those devices on, so dith adds exactly the cell that the next whole step of the code turns on. A separate dither cell would leave a carry of one cell less seven eighths of another at every cell boundary, a step of 1.2 LSB sigma, which the mismatch run reversed at -3.59 LSB. A 128th cell has only the dither path, for the codes with every line high. The dither path carries 0.992 of the drain switch's current at the top code at tt, so the step at a cell boundary is about one LSB.
 
-The base cell sets the lowest band and is sized so that the top code reaches 4.4 GHz at ss while the lowest code stays under 2.3 GHz at ff. Its switch has 2 fins per cell fin like the coarse units, because 8 coupled enough of a vddr step into en to stall its kit driver at ff.
+We steer the proportional cells rather than switch them because a drain-switched cell at l=1640n carries tens of times the gate charge of a 40 nm fin, and vbias multiplies any charge it takes by the whole header transconductance. A cell that is off dumps its current through a diode-connected SLVT PMOS into its own line, which the line driver sinks. The cascodes hold their drains at a threshold above vddr, which brings the proportional step to about 80 % of its value after 4 ns and 89 % after 8 ns at tt.
+
+The base cell sets the lowest band and is sized so that the lowest code stays under 2.3 GHz at the fast, hot crossing (ff, 125 C, 0.665 V), where the bias current runs 55 % high, while the top code reaches 4.4 GHz at the slow, cold crossing. Its switch has 2 fins per cell fin like the coarse units, because 8 coupled enough of a vddr step into en to stall its kit driver at ff.
 
 ## Results
 
@@ -63,24 +63,21 @@ An LSB of header current is about 40 ppm of frequency near 4 GHz. A one-unit ste
 
 ## Mismatch
 
-The dco_mismatch bench gives every one of the 499 devices of the header its own delvtrand, drawn for eight named seeds from a normal distribution of 15 mV sigma, and reads every cell's current at the top code into the ring-like load. Codes are sums of the cells that they turn on. The overlap and steps are in header current, which maps to frequency through a slope that is the same for two neighbouring codes.
+The dco_mismatch bench gives every device of the header its own delvtrand, drawn for eight named seeds from a normal distribution of 15 mV sigma, and reads every cell's current at the top code into the ring-like load. Codes are sums of the cells that they turn on, and the dithered code adds the next cell through its dither path. The overlap and steps are in header current, which maps to frequency through a slope that is the same for two neighbouring codes.
 
-| Figure (tt, 8 seeds) | Value |
+| Figure (tt, 8 seeds, run /tmp/fine/mm-tt4 of commit ddb352a, schematic) | Value |
 |---|---|
-| nominal fine range (coarse units) | 1.911 |
-| worst overlap of adjacent bands | 38.4 % (seed 4, band 3) |
+| nominal fine range (coarse units) | 1.913 |
+| worst overlap of adjacent bands | 38.17 % (seed 4, band 8) |
 | every band above the one below | yes |
-| every fine step positive | no |
-| worst fine step | -5.16 LSB at code 896 (seed 7) |
-| largest fine step | 9.04 LSB at code 832 (seed 8) |
-| proportional bank, 32 cells | 7.28 to 7.70 LSB |
-| dither cell | 0.68 to 0.99 LSB |
+| every fine step positive | yes |
+| smallest and largest step of one cell | 5.370 LSB (code 264, seed 5), 11.273 LSB (code 184, seed 1) |
+| smallest and largest step at a cell boundary of the dithered code | 0.707 LSB (code 264, seed 5), 1.485 LSB (code 184, seed 1) |
+| dither path against the drain switch | 0.9923 |
+| 128th cell | 7.51 to 8.04 LSB |
+| proportional bank, 32 cells | 7.29 to 7.68 LSB |
 
-The fine code is not monotonic at its segment boundaries. At code 64k the six lower bits (seven devices of 8 LSB and seven long devices) hand over to one segment of eight devices, and with 11 % current sigma a device the difference has a sigma of a few LSB. The model bench runs the same seeds from the same generator and deck at the band of N = 16, and measures the loop's bandwidth and margin with the largest and with the smallest fine step placed under the loop.
-
-Every 8-LSB carry of this header trades whole fins, and a fin carries 0.88 LSB of sigma, so the step at code 64k has a sigma of 3.4 LSB and those at bits 5 and 4 of 2.3 and 1.5 LSB. Nesting the segments makes the segment carries positive, but within the present lines and a header of about 900 devices no structure gives a monotonic code over the eight seeds with fair odds. The closest, a unary fin for every 8-LSB step decoded from fl5 to fl3 by switches in each fin's drain, reached -0.12 LSB with two seeds of eight reversing at the top code and -0.68 LSB with five at vddr 0.332 V. *Monotonic fine code under mismatch* has the analysis, the cost in CPU and the attempts.
-
-The bench reads the cell weights at the top code only. An l=390n cell there gives 0.84 LSB, because its cascode leaves it 0.13 V, while it gives 0.91 LSB at vddr 0.332 V and 0.99 LSB at the lowest code, so the steps near the lock point differ from the bench's (worst -5.95 LSB at vddr 0.332 V, scratch run /tmp/finedac/lowload).
+Every step of the integral's word moves one cell, so the code is monotonic by construction and the local gain stays within 0.67 to 1.41 times its mean over the eight seeds. The model bench runs the same seeds from the same generator and deck at the band of N = 16, and measures the loop's bandwidth and margin with the largest and with the smallest cell placed under the loop.
 
 ## Sweep script
 

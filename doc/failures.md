@@ -185,6 +185,24 @@ Runs are model runs at N = 16, either with the parameter set of the model's test
 
 ## Corner crossings
 
-- **No operating point at the slow, cold crossing.** At ss, -40 C and 0.665 V the ring bench's top code and the dco bench's upper band sweep found no operating point, with the matrix singular at internal nodes of the header's balancing devices during gmin stepping (doc/crossings.md). The ring bench now puts a 1 Gohm shunt on every node, and at the slow, cold crossing it read 4.276 GHz at the top code (run /tmp/s13/ring-slowcold), while at tt it read 5.3135 GHz against 5.314 GHz without the shunt (run /tmp/s13/ring-tt). doc/crossings.md still shows the run before the fix.
+- **No operating point at the slow, cold crossing.** At ss, -40 C and 0.665 V the ring bench's top code and the dco bench's upper band sweep found no operating point, with the matrix singular at internal nodes of the header's balancing devices during gmin stepping (doc/crossings.md). The ring bench now puts a 1 Gohm shunt on every node, and at the slow, cold crossing it read 4.276 GHz at the top code (run /tmp/s13/ring-slowcold), while at tt it read 5.3135 GHz against 5.314 GHz without the shunt (run /tmp/s13/ring-tt). doc/crossings.md still shows the run before the fix. The DCO sweep now has the same 1 Gohm shunt on every node as the ring bench, and the dco bench found its operating point there (run /tmp/ring/dco2-slow_cold).
 - **The dco_dac bench stopped at ff.** Its fine-step transient stopped at 5.0156 ns, just after the code step, with a time step too small at the enable line's kit inverter (doc/crossings.md). No row reads this bench. Not mended yet.
-- **The lowest code lies above 2.5 GHz at the fast, hot crossing.** At ff, 125 C and 0.665 V the dco bench reads 2.782 GHz on band 0 at fine 0 (doc/crossings.md), and the model's temperature ramp at ff runs off the bottom of the range at N = 10 (row handover_ramps). The base cell must come down without taking the top code under 4.0 GHz at ss. Not mended yet.
+- **The lowest code lies above 2.5 GHz at the fast, hot crossing.** At ff, 125 C and 0.665 V the dco bench reads 2.782 GHz on band 0 at fine 0 (doc/crossings.md), and the model's temperature ramp at ff runs off the bottom of the range at N = 10 (row handover_ramps). The base cell must come down without taking the top code under 4.0 GHz at ss. The base cell went from 560 to 240 fins with the junctions in, and the lowest code there reads 2.169 GHz (dco bench, run /tmp/ring/dco2-fast_hot, commit aecca22), under the plan's 2.3 GHz.
+
+## Junctions and the unary fine array
+
+- **With junctions the ring ran at a third of its speed.** On the old sizes, with the chosen geometry on every device, a quick deck of the ring read the top code at 1.617 GHz and 13.9 mW at tt (scratch run /tmp/ring/x/t0), and the ring bench did not see eight periods in 3 ns. The varactors held 3.35 pF of junction on x, which swings the whole of vddr at every edge, and the load device 0.33 pF on out. The varactors now have their gate on x and their shared diffusions on q and p, which move by the boost alone, at l=100n, where a fin carries about three times the gate capacitance of a 20 nm fin for the same junction, and the load went from 9840 to 800 fins.
+- **The ring stalled on band 0 at the fast, hot crossing with varactors at l=150n.** The ring sat at its mid-level while vddr rose to 0.5 V (dco bench, run /tmp/ring/dco-fast_hot, commit cb1eb41). A quick deck with 15 pF of decoupling had started and hid it. At l=100n the ring starts from 0.264 V and from 0.35 V with 48 pF.
+- **Varactors at l=80n lost the operating point.** With 23200 and 16800 fins the slow, cold band sweep found no operating point, and with 23000 fins the ff step deck stopped at 0.295 ns with a time step too small on the dco_en driver. The final sizes pass the operating point and the first 0.3 ns of all three sweep decks at tt, ss, ff and both crossings (scratch runs /tmp/ring/st), but the margin is numerical and a later resize can trip it again.
+- **SLVT varactors over-boosted at ff.** They reached 0.164 V below vss on the top code at ff, over the 0.15 V row, and band 0 did not start within 12 ns at the fast, hot crossing. The varactors stay LVT.
+- **Band 1 read 2.3 % of its band apart at the slow, cold crossing.** With 8 ns a code the two readings of code 1:0 were 1.136 and 1.144 GHz (dco bench, run /tmp/ring/dco2-slow_cold), because vddr settles slowly at the small current of the low bands there. Each band code now holds 10 ns.
+- **A separate dither cell reversed the dithered code.** With the 3-bit modulator on its own 8-LSB cell, the step from code 8k+7 to 8k+8 is one cell less seven eighths of another, and the mismatch run gave -3.59 to +4.38 LSB there (run /tmp/fine/mm-tt1). dith now switches the next cell of the array through a path of its own.
+- **A dither path of 2 fins carried 0.96 of a cell.** The carries at cell boundaries then spread from 0.85 to 1.79 LSB (run /tmp/fine/mm-tt2). Paths of 4 fins and an 8-fin switch on dith bring it to 0.992.
+- **The header bench misread its own variables.** ngspice read `$i_fine-` as a variable name, which garbled the step figures (runs /tmp/fine/dac-tt1 and dac-ff1). Every operator now has a space before it.
+- **The header bench at ff runs past 30 minutes.** With two kit inverters on each of the 191 lines the fine-step transient was cut off by the bench's time-out (run /tmp/fine/dac-ff2). Holding the lines that never switch through 2 kohm, or through one inverter, lost the operating point at ff (runs /tmp/fine/dac-ff3 and dac-ff4), so every line keeps two inverters and the bench's time-out is 90 minutes. No run has finished at ff yet.
+- **The detector's flip point moved to +4.55 ps at tt with junctions.** About 0.27 fF of drain junction on clkb slowed the clock path, so the 0.85 fF trim no longer matched it (bbpd bench, run /tmp/blocks/bbpd_tt1). Bisections at 0.6 to 1.35 fF gave about -6.8 ps a fF, and 1.52 fF reads -0.04 ps at tt. At ss the same trim reads -6.33 ps and at ff +2.27 ps, outside the old ±3 ps bracket, because the trim scales with the passives while the delay follows the devices. The bench's bracket is now ±16 ps and it fails when the decision never flips inside it.
+- **A d_cosim bridge of 200 lines crashed ngspice.** The levels deck stopped with "realloc: can't allocate -2147483648 bytes" when one dac_bridge took every output. Each wrapper word now has its own bridge.
+- **A preset start would have sat on whole cells.** The dither enable reset low, and no reference edge clocks the sequencer through the pre-roll, so the preset's lower three bits never reached the header. The enable now resets high.
+- **The pre-roll's 12 ns window did not average the dither.** At fine 515 it read 0.45 LSB off against 0.08 LSB over 64.5 output cycles (stand-in check, run /tmp/logic/dith515). The pre-roll now reads over 64.5 output cycles.
+- **The loop loses lock in the temperature ramp at N = 10 (model, open).** The modulator dithers a whole cell of 8 LSB on the tap clock, which at N = 10 runs only 1.25 cycles a reference cycle, so the dither puts a fixed pattern of about 1.5 to 2.7 ps on the detector against about 0.3 ps of proportional step. The adaptation reads the pattern as a fast loop and takes KP down to 3 to 5 cells, and the integral then slews too slowly for the ramp (model bench at tt, run /tmp/model/model-tt, 14 lock drops at N = 10; logic bench, run /tmp/logic/logic-bench). A scratch copy with the dither's weight cut to 1 LSB held lock through the ramp. Not fixed.
+- **The model placed a cell under a biased loop position.** It averaged the loop's position over the 16 cycles after the lock flag, where the lock transient still moves it, and a nominal cell held the loop for only 2.8 % of its edges. It now averages over half of the settling window of the closed loop.
