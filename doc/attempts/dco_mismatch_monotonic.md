@@ -70,3 +70,7 @@ Each attempt ran bench dco_mismatch at tt on a copy of the tree with the header'
 - Its groups of 1-LSB cells also shrank the fine range to 1.61 coarse units, below the 1.8 that *FLEBO architecture* (Analog blocks) sets, and the worst overlap fell to 27.5 %.
 - On the dco_dac bench attempt 2 left 23.6 LSB of error 4 ns after the 480 to 543 fine step, against -0.19 for the present header, because its groups switch in the drain on the bit lines, which carry no compensation. Its nominal 511 to 512 carry read 0.15 LSB where the spare cell alone should give about 1, so a group does not pass the same current through both of its paths. The mismatch bench turns every line on and cannot see that.
 - Attempt 4 keeps the lines and turns on exactly one more fin at every 8-LSB step, so the only carries left are the 127 fin carries, each a fin against the seven l=390n cells of bits 2 to 0 (0.93 LSB sigma, 2.1 LSB nominal at the top code). Six of the eight seeds were monotonic. The Monte Carlo gives a seed a 63 % chance of a reversal at the top-code weights and 94 % at vddr 0.332 V (/tmp/finedac/analysis/a4mc.py), so six clean seeds were fortunate and the structure cannot meet the row. Its nominal operating point did not converge (gmin stepping, source stepping and the transient op all failed) while the eight seeds did, so the bench gave no figure, and the steps above come from the seeds' currents summed the bench's way. A second nominal operating point appended to the deck failed the same way (/tmp/finedac/a4nom), and so did the nominal operating points of the dco_dac bench, which was stopped after 779 s of CPU with no figure (/tmp/finedac/cpu/dac_a4), so its settling is not known. With the load widened to 2200 fins (vddr 0.329 to 0.335 V, /tmp/finedac/lowload) every operating point converged, and five of the eight seeds reversed, worst -0.68 LSB at code 104 (seed 7).
+
+## Met by the unary array
+
+The fine code is now a unary array of 127 one-fin cells with the dither on the next cell (see *DCO header*). Every step of the integral's word is one cell, and the mismatch run reads every fine step positive over the eight seeds, 5.370 to 11.273 LSB a cell and 0.707 to 1.485 LSB at a cell boundary of the dithered code, with 38.17 % worst overlap (bench dco_mismatch at tt, run /tmp/fine/mm-tt4 of commit ddb352a, header currents). The header grew from about 500 to about 830 devices.
