@@ -1,10 +1,10 @@
 # FLEBO
 
-FLEBO is the core clock PLL of a many-core accelerator. It is an integer-N digital bang-bang PLL on ASAP7 at 0.7 V that multiplies a 250 MHz reference by N = 10 to 16 to give 2.5 to 4.0 GHz on a 20 fF clock spine. Its oscillator is a five-stage ring of bootstrapped inverters whose boost capacitors are FinFET gate varactors, after *A Low Supply Voltage All-Digital Phase-Locked Loop With a Bootstrapped and Forward Interpolation Digitally Controlled Oscillator* (Section II). A current-DAC header of equal unit cells tunes the ring: 31 thermometer coarse units, a 10-bit fine code as 15 thermometer segments of 64 LSB and six steered binary bits, a one-LSB dither cell driven by a 3-bit delta-sigma modulator, and a bank of 32 quarter-LSB cells for the proportional path. A sense-amplifier bang-bang detector compares the reference with the divided clock. The logic calibrates the DCO from reset (band search, gain trim), closes the loop with a PI filter, follows drift across bands, detects lock and reference loss and gates the output.
+FLEBO is the core clock PLL of a many-core accelerator. It is an integer-N digital bang-bang PLL on ASAP7 at 0.7 V that multiplies a 250 MHz reference by N = 10 to 16 to give 2.5 to 4.0 GHz on a 20 fF clock spine. Its oscillator is a five-stage ring of bootstrapped inverters whose boost capacitors are FinFET gate varactors, after *A Low Supply Voltage All-Digital Phase-Locked Loop With a Bootstrapped and Forward Interpolation Digitally Controlled Oscillator* (Section II). A current-DAC header of equal unit cells tunes the ring: 31 thermometer coarse units, a fine array of 127 equal cells of 8 LSB in thermometer order, whose next cell a 3-bit delta-sigma modulator dithers for the three lower bits of the 10-bit fine code, and a bank of 32 quarter-LSB cells for the proportional path. Every device carries its source and drain junctions (see *Junctions*). A sense-amplifier bang-bang detector compares the reference with the divided clock. The logic calibrates the DCO from reset (band search, gain trim), closes the loop with a PI filter, follows drift across bands, detects lock and reference loss and gates the output.
 
 ```
-ref_in ─► BBPD (StrongARM, SR latch, retiming flop) ─ up ─► logic: PI filter ─► ft[14:0], fl[5:0] ────┐
-            ▲ fb, fbb                                        │         └─ frac ─► DSM ─► dith ───────┤
+ref_in ─► BBPD (StrongARM, SR latch, retiming flop) ─ up ─► logic: PI filter ─► fc[126:0] ─────────────┐
+            ▲ fb, fbb                                        │         └─ fine[2:0] ► DSM ► dith ────┤
             │                                                ├─ ct[30:0] ────────────────────────────┤
             │                                                └─ pp[31:0] (proportional bank) ────────┤
   pcount ◄─ 2/3 prescaler ◄─┐                                                                        ▼
@@ -12,7 +12,7 @@ ref_in ─► BBPD (StrongARM, SR latch, retiming flop) ─ up ─► logic: PI 
        (to the logic)                          └─► ICG (en_gate) ─► spine driver ─► 20 fF
 ```
 
-Every analog block is a hand-written ngspice subcircuit in `circuits/`, and the logic is SystemVerilog in `rtl/`. In the loop deck the logic runs inside ngspice through d_cosim, and every one of its 94 outputs reaches its line through a kit inverter. The loop model in `model/` runs the same logic, Verilated, in an event-driven C++17 simulation of the loop.
+Every analog block is a hand-written ngspice subcircuit in `circuits/`, and the logic is SystemVerilog in `rtl/`. In the loop deck the logic runs inside ngspice through d_cosim, and every one of its 200 outputs reaches its line through a kit inverter. The loop model in `model/` runs the same logic, Verilated, in an event-driven C++17 simulation of the loop.
 
 ## Results
 
