@@ -37,6 +37,18 @@ Schematic runs of the bench as committed, `signoff sim signoff/flebo.toml divide
 
 The last rows are the crossings of the corner ranges, run once outside CI. The restart latency varies by under 0.001 clock over N in every run. The CPU times were taken while the machine ran about ten simulations at once.
 
+With every device carrying its junctions (see *Junctions*) the divider still reads no error at every corner and at both crossings (schematic runs of commit 1e028b8, one deck at a time, runs in /tmp/blocks). No device was resized: the junctions add 0.07 to 0.2 fF on a divider node. The prescaler divides by 2 and by 3 at 4.4 and 7 GHz at ss with 28.3 ps from clk to pout, and the tap toggles at 10 GHz at every corner.
+
+| Corner | Run | ratio_errors | Restart latency (clocks) | CPU, chain and tap (s) |
+|---|---|---|---|---|
+| tt | div_tt1 | 0 | 1.987 | 205.6, 64.7 |
+| ss | div_ss2 | 0 | 2.108 | 207, 59.8 |
+| ff | div_ff1 | 0 | 1.913 | 186.3, 60.8 |
+| ff, 125 C, 0.665 V | div_ffhot1 | 0 | 1.961 | 192.9, 63.9 |
+| ss, -40 C, 0.665 V | div_sscold1 | 0 | 2.053 | 198.2, 55.8 |
+
+The block benches of the prescaler, the counter and the tap now load each block with its real neighbour: the tap on the prescaler's clock, a copy of the buffer's clk_loc driver on both, and the detector on the counter's fb and fbb.
+
 ## Planted fault
 
 The fault `div8_correction` (`tests/faults/div8_correction.patch`) gives two devices of the j1 stage the gate j2 in place of j3, a slip of copying the j2 stage. The stage then takes plain j2, and the tap keeps an invalid cycle that it never leaves. The signoff fault check reruns the whole bench at every corner on a patched copy (`signoff run signoff/flebo.toml --only faults -j 2`). There, 8 of the 16 start states (2, 4, 5, 6, 9, 10, 11 and 13, the ones that a plain Johnson counter never brings into its cycle) gave 96 wrong periods at tt, ss and ff, while the chain deck counted no error. The same check then starts a clean run of every row, which includes the whole loop at each corner, and that run was stopped, so the check has not given its own verdict here.
