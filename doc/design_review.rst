@@ -145,3 +145,43 @@ One reading of the plan alone and one of the first landed circuits, which ran th
      - The landed loop bench did not lock at tt, because its preset came from unsettled readings at another step limit and an extrapolated slope, and a noiseless proportional step holds only about 0.5 MHz.
      - Refine the preset at the loop deck's own step limit on measured codes, with the gains from the same readings.
      - In the whole form the loop bench runs three pre-rolls of the whole deck side by side and interpolates the code and the gains between the two measured codes that bracket 4.0 GHz. In the two-run form, which sign-off now runs at every corner, pre-rolls run one after another on measured codes until one reads within one fine LSB. With time points forced every 2 ps around each reference edge, where ngspice had stopped, the loop locked at tt, ss and ff in the whole CI run of commit 6770d17 (/tmp/ci13), so lock_transistors_tt and lock_transistors are met.
+
+Third round
+-----------
+
+A review of the design against its sign-off run, which reran block benches at the crossings and the model on cases it had not been tuned on. The table keeps the rows taken with the junctions and the unary fine array. The other rows of that round (R27 to R34, R36 and R37) are open, and their rows or parts stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 25 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R24
+     - blocker
+     - No device carried junction capacitance. The cards run with bulkmod = 1, whose diodes scale with asej, adej, psej and pdej, and these default to zero. With 0.02 fF a fin on each terminal of the ring stage alone a review run read the top code at 1.48 GHz instead of 5.31 GHz.
+     - One per-fin geometry from the tt card and the 54 nm gate pitch (221e-18 m2 and 68 nm of edge a fin, shared diffusions halved), written once in *Junctions* with its reason, and carried by every device in circuits/ through fin_area and fin_edge. The ring and dco benches also read the top code at tt with the full-perimeter bound (918e-18 m2 and 122 nm a fin).
+     - ``make check-junctions`` (part of ``make test``) fails on any device without its four values, and on its bare case. Every bench ran again with junctions. The dco bench prints fmax_bound_ghz at tt, which no row judges: 4.899 GHz against 5.923 GHz with the chosen geometry (run /tmp/ring/dco2-tt, schematic).
+   * - R25
+     - blocker
+     - The lowest code read 2.782 GHz at the fast, hot crossing (ff, 125 C, 0.665 V), and the dco bench found no operating point at the slow, cold crossing (ss, -40 C, 0.665 V).
+     - The range is set at the crossings. The base cell went from 560 to 240 fins, the ring stage was resized for its junctions, and the DCO sweep carries a 1 Gohm shunt on every node, as the ring bench does.
+     - Rows range_low_fast_hot (at most 2.3 GHz) and range_high_slow_cold (at least 4.4 GHz) of the dco bench, with at settings. The model's temperature ramp at ff (row handover_ramps).
+   * - R26
+     - blocker
+     - The header's segment carries stepped from -5 to +9 LSB under mismatch, which took the bandwidth to 12 MHz and the margin to 22 degrees with the integral path dithered across one.
+     - The fine code is a unary array of 127 one-fin cells in thermometer order, each with its own drain switch, and the 3-bit delta-sigma modulator dithers the next cell through a path of its own, so every step of the code is one cell and the dithered code has no carry of two cells. The zero stays at 1.2 MHz. The logic, the d_cosim wrapper, the loop deck, the DCO sweep and the model follow the new lines.
+     - Row dco_mismatch_monotonic (every fine step positive over eight seeds: 5.37 to 11.27 LSB a cell, run /tmp/fine/mm-tt4). The model bench's bandwidth and phase_margin rows with the largest and smallest cell of that run under the loop at every corner. tb_pi_filter and tb_dsm check the thermometer lines and the dither.
+   * - R35
+     - blocker
+     - Junctions could take the ring and header over the power row, slow the top code at the slow, cold crossing and slow the TSPC dividers.
+     - The budgets were taken again with junctions before resizing. The varactors have their gate on x and their shared diffusions on the boosted nodes, at l=100n, and the load device went from 9840 to 800 fins, so each node holds its capacitance with fewer fins. The dividers needed no change.
+     - Row power at tt (loop bench). Rows range_high at ss and range_high_slow_cold. Row divider_ratio at every corner, and the divider bench at both crossings (no error, runs in /tmp/blocks).
+   * - R38
+     - minor
+     - Several block benches stood in for their neighbours: no buffer on ph0 in the ring bench, plain capacitors in the prescaler and counter benches, a stimulus chosen by the capacitor scale in the buffer bench, and vddr from an ideal source in the ring-stage and bias benches.
+     - Each block bench loads its block with its next stage, scales every capacitor with cscale, and takes its stimulus from the real neighbour: the ring's own ph0 for the buffer, the header and ring for vddr, the clk_loc driver and the sibling divider for the dividers, and the counter's output stage for the detector.
+     - The block benches at tt, and the divider bench at every corner and both crossings (runs in /tmp/blocks and /tmp/ring).
