@@ -14,18 +14,35 @@ vdd=$SIGNOFF_VDD
 # value of name = number in a file
 figure() { awk -v n="$1" '$1 == n && $2 == "=" { v = $3 } END { if (v == "") exit 1; print v }' "$2"; }
 
+# ENDS OF THE RANGE
+# At the crossings of the corner ranges only the two ends of the range are judged (benches/dco.sh ends), each code in
+# its own transient from band 0. The whole bench runs there under make crossings-dco. At the slow, cold crossing the
+# low bands' small current left band 1 2.3 % of its band apart after 8 ns, so the ends hold 10 ns and are held to
+# 1000 ppm, about 2 % of the width of band 0.
+if [ "${1:-}" = ends ]; then
+  "$sweep" --step 5e-12 --agree 1000 ends_low 20e-9 10e-9 0:0 > ends_low.txt & low_job=$!
+  "$sweep" --step 5e-12 --agree 1000 ends_high 20e-9 10e-9 31:1023 > ends_high.txt & high_job=$!
+  status=0
+  for job in $low_job $high_job; do wait "$job" || status=1; done
+  [ "$status" -eq 0 ] || { echo "a DCO sweep of this bench failed" >&2; exit 1; }
+  echo "fmin_ghz = $(awk '$1 == "point" { print $6 }' ends_low.txt)"
+  echo "fmax_ghz = $(awk '$1 == "point" { print $6 }' ends_high.txt)"
+  times > times.txt
+  awk 'NR == 2 { split($1, u, /[ms]/); split($2, s, /[ms]/); printf "cpu_s = %.0f\n", u[1] * 60 + u[2] + s[1] * 60 + s[2] }' times.txt
+  exit 0
+fi
+
 # BANDS
 # Up the bands at fine 0 and again at fine 1023, each in its own transient from band 0, so every change between
 # codes is one coarse unit and neither sweep walks to its first code. At ff a walk up from band 0 has stopped ngspice.
 # On the low bands vddr settles with about 1.1 ns (15 ohm of ring into 60 pF at ss), so the two readings of a code are
 # held to 2 % of the width of its band rather than to a fixed share of its frequency. At ff 6 ns a code left bands 23
-# to 25 up to 2.7 % apart, so each code held 8 ns, and at the slow, cold crossing the low bands' small current left
-# band 1 2.3 % apart after 8 ns, so each code now holds 10 ns.
+# to 25 up to 2.7 % apart, so each code holds 8 ns.
 # The two sweeps and the step deck below run side by side.
 low=() high=()
 for ((c = 0; c < 32; c++)); do low+=("$c:0"); high+=("$c:1023"); done
-"$sweep" --step 5e-12 --agree 1e6 bands_low 20e-9 10e-9 "${low[@]}" > bands_low.txt & low_job=$!
-"$sweep" --step 5e-12 --agree 1e6 bands_high 20e-9 10e-9 "${high[@]}" > bands_high.txt & high_job=$!
+"$sweep" --step 5e-12 --agree 1e6 bands_low 20e-9 8e-9 "${low[@]}" > bands_low.txt & low_job=$!
+"$sweep" --step 5e-12 --agree 1e6 bands_high 20e-9 8e-9 "${high[@]}" > bands_high.txt & high_job=$!
 # 16:512 through the warm-up, a coarse step to 17:512, then a fine step of eight cells (64 LSB) from 17:480 to
 # 17:544.
 segment=10e-9
