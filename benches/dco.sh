@@ -20,8 +20,8 @@ figure() { awk -v n="$1" '$1 == n && $2 == "=" { v = $3 } END { if (v == "") exi
 # low bands' small current left band 1 2.3 % of its band apart after 8 ns, so the ends hold 10 ns and are held to
 # 1000 ppm, about 2 % of the width of band 0.
 if [ "${1:-}" = ends ]; then
-  "$sweep" --step 5e-12 --agree 1000 ends_low 20e-9 10e-9 0:0 > ends_low.txt & low_job=$!
-  "$sweep" --step 5e-12 --agree 1000 ends_high 20e-9 10e-9 31:1023 > ends_high.txt & high_job=$!
+  "$sweep" --step 5e-12 --start-step 2e-12 --agree 1000 ends_low 20e-9 10e-9 0:0 > ends_low.txt & low_job=$!
+  "$sweep" --step 5e-12 --start-step 2e-12 --agree 1000 ends_high 20e-9 10e-9 31:1023 > ends_high.txt & high_job=$!
   status=0
   for job in $low_job $high_job; do wait "$job" || status=1; done
   [ "$status" -eq 0 ] || { echo "a DCO sweep of this bench failed" >&2; exit 1; }
@@ -38,15 +38,16 @@ fi
 # On the low bands vddr settles with about 1.1 ns (15 ohm of ring into 60 pF at ss), so the two readings of a code are
 # held to 2 % of the width of its band rather than to a fixed share of its frequency. At ff 6 ns a code left bands 23
 # to 25 up to 2.7 % apart, so each code holds 8 ns.
-# The two sweeps and the step deck below run side by side.
+# The two sweeps and the step deck below run side by side. Each takes time points every 2 ps through the ring's start,
+# since at ff the step deck and the upper sweep stopped at 0.34 ns on the enable line's driver at a 5 ps limit.
 low=() high=()
 for ((c = 0; c < 32; c++)); do low+=("$c:0"); high+=("$c:1023"); done
-"$sweep" --step 5e-12 --agree 1e6 bands_low 20e-9 8e-9 "${low[@]}" > bands_low.txt & low_job=$!
-"$sweep" --step 5e-12 --agree 1e6 bands_high 20e-9 8e-9 "${high[@]}" > bands_high.txt & high_job=$!
+"$sweep" --step 5e-12 --start-step 2e-12 --agree 1e6 bands_low 20e-9 8e-9 "${low[@]}" > bands_low.txt & low_job=$!
+"$sweep" --step 5e-12 --start-step 2e-12 --agree 1e6 bands_high 20e-9 8e-9 "${high[@]}" > bands_high.txt & high_job=$!
 # 16:512 through the warm-up, a coarse step to 17:512, then a fine step of eight cells (64 LSB) from 17:480 to
 # 17:544.
 segment=10e-9
-"$sweep" --step 5e-12 steps 20e-9 "$segment" 16:512 17:512 17:480 17:544 > steps.txt & steps_job=$!
+"$sweep" --step 5e-12 --start-step 2e-12 steps 20e-9 "$segment" 16:512 17:512 17:480 17:544 > steps.txt & steps_job=$!
 status=0
 for job in $low_job $high_job $steps_job; do wait "$job" || status=1; done
 [ "$status" -eq 0 ] || { echo "a DCO sweep of this bench failed" >&2; exit 1; }
