@@ -12,7 +12,9 @@ target=$1
 codes=()
 for ((c = 0; c < 32; c += 4)); do codes+=("$c:512"); done
 codes+=("31:512")
-"$root/benches/dco/sweep.sh" --start-step 2e-12 --agree 10000 bands 20e-9 6e-9 "${codes[@]}" > bands.txt
+start=()
+[ "${SIGNOFF_CORNER:-}" = ff ] && start=(--start-step 2e-12)
+"$root/benches/dco/sweep.sh" "${start[@]}" --agree 10000 bands 20e-9 6e-9 "${codes[@]}" > bands.txt
 band=$(awk -v t="$target" 'BEGIN { n = 0 } $1 == "point" { c[n] = $4; f[n] = $6 * 1e9; n++ }
   END {
     best = -1
@@ -30,10 +32,11 @@ band=$(awk -v t="$target" 'BEGIN { n = 0 } $1 == "point" { c[n] = $4; f[n] = $6 
 # counts. The check is 2000 ppm: these readings only centre the loop deck's own pre-rolls. The walk to the band takes
 # 0.25 ns a unit, because at ff the default 25 ps walk to 13:512 stopped ngspice at the header's enable switch. Both
 # sweeps take time points every 2 ps through the ring's start, since at ff the fine sweep of band 11 stopped at
-# 0.44 ns on the enable line's driver; the walk to a band above 28 is too long for the warm-up to hold that.
+# 0.44 ns on the enable line's driver; the walk to a band above 28 is too long for the warm-up to hold that. tt and
+# ss keep the plain start, on which their presets were read.
 fine_code() {
   local start=()
-  (( $1 <= 28 )) && start=(--start-step 2e-12)
+  [ "${SIGNOFF_CORNER:-}" = ff ] && (( $1 <= 28 )) && start=(--start-step 2e-12)
   "$root/benches/dco/sweep.sh" "${start[@]}" --agree 2000 --walk 250e-12 "fine$1" 20e-9 8e-9 "$1:512" "$1:384" "$1:512" "$1:640" > "fine$1.txt" ||
     { echo "the fine sweep of band $1 failed" >&2; echo none; return; }
   awk -v t="$target" '$1 == "point" { f[$5] = $6 * 1e9; r = $7; v = $8 }

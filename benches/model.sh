@@ -175,9 +175,9 @@ detector_job=$!
 bands=(0 4 8 12 16 20 24 28 31)
 low=() high=()
 for band in "${bands[@]}"; do low+=("$band:0"); high+=("$band:1016"); done
-start_in_slot "$sweep" --step $step --start-step 2e-12 --agree 1e6 bands_low 20e-9 10e-9 "${low[@]}" > bands_low.txt
+start_in_slot "$sweep" --step $step --agree 1e6 bands_low 20e-9 10e-9 "${low[@]}" > bands_low.txt
 low_job=$!
-start_in_slot "$sweep" --step $step --start-step 2e-12 --agree 1e6 bands_high 20e-9 10e-9 "${high[@]}" > bands_high.txt
+start_in_slot "$sweep" --step $step --agree 1e6 bands_high 20e-9 10e-9 "${high[@]}" > bands_high.txt
 high_job=$!
 
 # DETECTOR MISMATCH
