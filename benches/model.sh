@@ -278,9 +278,13 @@ sed "s/^\.temp .*/.temp $temp_shifted/" "$SIGNOFF_HEADER" > header_temp.spice
 sed "s/^\.param vdd=.*/.param vdd=$vdd_low/" "$SIGNOFF_HEADER" > header_vdd.spice
 grep -q "^\.temp $temp_shifted\$" header_temp.spice && grep -q "^\.param vdd=$vdd_low\$" header_vdd.spice ||
   { echo "the signoff header has no .temp or .param vdd line to change" >&2; exit 1; }
-in_slot "$sweep" --step $step --agree 1e6 slope_base 20e-9 10e-9 "$top_band:512" > slope_base.txt & base_job=$!
-SIGNOFF_HEADER=$PWD/header_temp.spice in_slot "$sweep" --step $step --agree 1e6 slope_temp 20e-9 10e-9 "$top_band:512" > slope_temp.txt & temp_job=$!
-SIGNOFF_HEADER=$PWD/header_vdd.spice SIGNOFF_VDD=$vdd_low in_slot "$sweep" --step $step --agree 1e6 slope_vdd 20e-9 10e-9 "$top_band:512" > slope_vdd.txt & vdd_job=$!
+# At ff the base sweep stopped at 0.44 ns on the enable line's driver, so there the three take the 2 ps start as the
+# operating sweep does.
+start=()
+[ "$SIGNOFF_CORNER" = ff ] && start=(--start-step 2e-12)
+in_slot "$sweep" --step $step "${start[@]}" --agree 1e6 slope_base 20e-9 10e-9 "$top_band:512" > slope_base.txt & base_job=$!
+SIGNOFF_HEADER=$PWD/header_temp.spice in_slot "$sweep" --step $step "${start[@]}" --agree 1e6 slope_temp 20e-9 10e-9 "$top_band:512" > slope_temp.txt & temp_job=$!
+SIGNOFF_HEADER=$PWD/header_vdd.spice SIGNOFF_VDD=$vdd_low in_slot "$sweep" --step $step "${start[@]}" --agree 1e6 slope_vdd 20e-9 10e-9 "$top_band:512" > slope_vdd.txt & vdd_job=$!
 
 # HEADER
 # The header into the dco_dac bench's ring-like load, at the band of N = 16: the fine range and one proportional cell
