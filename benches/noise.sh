@@ -181,11 +181,13 @@ echo "noise bench: band $band fine $fine, $freq Hz, $SECONDS s so far" >&2
 # the cycle. The noise current is read in the drain, or in the gate where source and drain are one node (varactors,
 # load). Each fixture's source and drain nodes name the ISF nodes that its current leaves and enters.
 # Ring spectra are fitted up to 100 MHz only. Above that the gate noise of the varactors rises as f^2, but stays
-# below 1e-25 A^2/Hz up to 10 GHz, four orders under the switching devices.
+# below 1e-25 A^2/Hz up to 10 GHz, four orders under the switching devices. The junction geometry's parameters come
+# from the stage's subcircuit line, since the fixtures stand outside it.
 awk -v points=$bias_points -v sources=sources.txt -v fixtures=ring_fixtures.sp -v runs=ring_runs.sp '
   FNR == NR && FNR == 1 { for (i = 1; i <= NF; i++) column[$i] = i; next }
   FNR == NR { m = FNR - 2; phase[m] = $1; for (c in column) volt[m, c] = $column[c]; next }
-  /^\.subckt/ || /^\.ends/ || !/^N/ { next }
+  /^\.subckt/ { for (i = 3; i <= NF; i++) if ($i ~ /^fin_(area|edge)=/) printf ".param %s\n", $i > fixtures; next }
+  /^\.ends/ || !/^N/ { next }
   {
     sub(/;.*/, ""); name = tolower($1); d = $2; g = $3; s = $4; b = $5
     params = $6; for (i = 7; i <= NF; i++) params = params " " $i
