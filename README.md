@@ -16,46 +16,50 @@ Every analog block is a hand-written ngspice subcircuit in `circuits/`, and the 
 
 ## Results
 
-Every figure is a schematic simulation in ngspice (no block is drawn on ASAP7), except where a row says it comes from the loop model or the flow. The figures below come from the whole CI run of commit 6770d17 on a clean clone (folder /tmp/ci13), which ended in SIGNOFF OPEN after 5164 s of rows and 166 s of planted faults on 8 cores. "bench X" is `signoff sim signoff/flebo.toml X --corner C`. Rows marked open are on the open list with their reasons. The column "tt, wire = 2" comes from the wire-load study at tt with every stated wire load doubled (*Doubled wire loads*, runs /tmp/s13/wires-tt, schematic and model). The study has not been run at ss and ff yet, and the logic and flow benches, which no wire load reaches, are not rerun.
+Every figure is a schematic simulation in ngspice (no block is drawn on ASAP7), except where a row says it comes from the loop model or the flow. The figures come from the whole CI run of commit 397caa5 on a clean clone (folder /tmp/ci14), the first on the design with junctions and the unary fine array, unless a cell names another run. That run ended in SIGNOFF FAIL, because at ff the DCO sweeps of the dco, loop and model benches stopped in the ring's start, and its folder was measured, not judged. The sweeps now take time points every 2 ps through that start at ff, and the dco bench at ff (run /tmp/s14/dco-ff), the loop bench at ff (run /tmp/s14/loop-ff) and the model bench at ff (run /tmp/s14/model-ff) were run again one at a time on the tree that carries that change. The range rows at the crossings come from the bench dco_ends (runs /tmp/s14/ends-ffhot and ends-sscold). "bench X" is `signoff sim signoff/flebo.toml X --corner C`. Rows marked open are on the open list with their reasons. The wire-load study has not been run on this design.
 
-| Row | Limit | tt | ss | ff | tt, wire = 2 | Bench |
-|---|---|---|---|---|---|---|
-| range_low (lowest code) | at most 2.5 GHz | 1.984 GHz | 2.009 GHz | 1.939 GHz | 1.981 GHz | dco |
-| range_high (highest code) | at least 4.0 GHz | 5.326 GHz | 4.441 GHz | 5.848 GHz | 5.319 GHz | dco |
-| band_overlap (worst adjacent pair) | at least 25 % | 47.47 % | 48.93 % | 46.9 % | 47.92 % | dco |
-| dco_coarse_settle (one unit, to 0.1 %) | at most 8 ns | 2.0 ns | 2.5 ns | 1.5 ns | 2.0 ns | dco |
-| dco_fine_settle (63 LSB, to one LSB) | at most 4 ns | 3.21 ns | 4.117 ns, open | 2.48 ns | 3.04 ns | dco |
-| dco_device_voltage | at most 1 V | 0.618 V | 0.615 V | 0.584 V | 0.618 V | dco |
-| dco_boost_low, dco_boost_high (beyond vss and vddr) | at most 0.15 V | 0.122, 0.122 V | 0.124, 0.102 V | 0.109, 0.125 V | 0.122, 0.122 V | dco |
-| dco_mismatch_overlap (8 seeds, 15 mV) | at least 25 % | 38.38 % |  |  | 38.38 % | dco_mismatch |
-| dco_mismatch_monotonic | 1 | 0, open (fine code) |  |  | 0, open | dco_mismatch |
-| half_period (across a band handover) | at least 40 % | 49.78 % | 49.19 % | 49.51 % | 49.79 % | crossing |
-| divider_ratio (errors over N = 10 to 16 at 4.4 GHz) | 0 | 0 | 0 | 0 | 0 | divider |
-| ring_fom (estimate from device noise) | at most -146 dB | -148.85 dB |  |  | -148.83 dB | noise |
-| lock_time (model) | at most 3 us | 2.69 us | 2.69 us | 2.81 us | 2.75 us | model |
-| bandwidth at N = 10, 13, 16, nominal table (model) | 2.5 to 5 MHz | 3.07, 2.95, 3.02 | 3.12, 3.33, 3.46 | 3.99, 4.12, 3.98 | 3.17, 3.05, 2.95 | model |
-| bandwidth on the largest fine step of the mismatch run (model) | 2.5 to 5 MHz | 12.31, 11.30, 9.46, open | 11.52, 10.01, 7.42, open | 6.90, 6.44, 5.97, open | 12.15, 11.32, 9.35, open | model |
-| phase_margin at N = 10, 13, 16, nominal table (model) | at least 50 degrees | 65.8, 64.4, 66.5 | 63.7, 61.8, 62.4 | 58.0, 58.5, 58.6 | 67.9, 69.9, 65.3 | model |
-| phase_margin on the largest fine step (model) | at least 50 degrees | 24.9, 23.1, 24.4, open | 25.1, 37.3, 46.5, open | 9.5, 14.2, 18.6, open | 20.3, 22.7, 25.5, open | model |
-| jitter (model, estimate from device noise) | at most 5 ps | 2.35 ps | 0.84 ps | 2.78 ps | 2.36 ps | model |
-| reference_spur (model, worst untrimmed detector offset) | at most -35 dBc | -91.7 dBc | -98.9 dBc | -88.0 dBc | -94.0 dBc | model |
-| handover_ramps (model) | 0 | 0 | 0 | 385, open | 0 | model |
-| lock_transistors_tt, lock_transistors | 1 | 1 | 1 | 1 | 1 | loop |
-| power at 4.0 GHz (ten transistor cycles) | at most 12 mW | 9.84 mW | 10.10 mW | 10.19 mW | 9.89 mW | loop |
-| agreement_settling (model against the settling run) | at most 20 % | 0 % | 26.32 %, open | 3.12 % | 5.56 % | loop |
-| agreement_excursion | at most 20 % | 0.39 % | 0.52 % | 0.31 % | 0.66 % | loop |
-| logic_reset (Icarus) | 0 | 0 |  |  | not rerun | logic |
-| logic_bench (model, typical parameters) | 0 failures | 26 of 1171, open |  |  | not rerun | logic |
-| reference_loss_flag, reference_loss_hold (model) | at most 4 periods, 2 % | 3.60, 0.036 % |  |  | not rerun | logic |
-| flow_setup, flow_hold, flow_routing (flow on the RTL) | no negative slack, no violation | 188 ps, 21.9 ps, 0 |  |  | not rerun | flow |
+| Row | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| range_low (lowest code) | at most 2.5 GHz | 1.430 GHz | 1.523 GHz | 1.356 GHz | dco |
+| range_high (highest code) | at least 4.0 GHz | 5.922 GHz | 4.837 GHz | 6.733 GHz | dco |
+| range_low_fast_hot (ff, 125 C, 0.665 V) | at most 2.3 GHz | | | 2.169 GHz | dco_ends |
+| range_high_slow_cold (ss, -40 C, 0.665 V) | at least 4.4 GHz | | 4.818 GHz | | dco_ends |
+| top code at tt with the full-perimeter junction bound (no row) | | 4.899 GHz | | | dco |
+| band_overlap (worst adjacent pair) | at least 25 % | 47.19 % | 48.85 % | 46.66 % | dco |
+| dco_coarse_settle (one unit, to 0.1 %) | at most 8 ns | 1.75 ns | 2.0 ns | 1.25 ns | dco |
+| dco_fine_settle (eight cells, to one LSB) | at most 4 ns | 2.391 ns | 3.162 ns | 1.825 ns | dco |
+| dco_device_voltage | at most 1 V | 0.579 V | 0.589 V | 0.541 V | dco |
+| dco_boost_low, dco_boost_high (beyond vss and vddr) | at most 0.15 V | 0.107, 0.106 V | 0.097, 0.111 V | 0.118, 0.074 V | dco |
+| dco_mismatch_overlap (8 seeds, 15 mV) | at least 25 % | 37.75 % | | | dco_mismatch |
+| dco_mismatch_monotonic | 1 | 1 (cells 5.35 to 11.31 LSB) | | | dco_mismatch |
+| half_period (across a band handover) | at least 40 % | 49.67 % | 48.69 % | 49.29 % | crossing |
+| divider_ratio (errors over N = 10 to 16 at 4.4 GHz) | 0 | 0 | 0 | 0 | divider |
+| ring_fom (estimate from device noise) | at most -146 dB | -150.29 dB (rerun of the bench's last step by hand, see below) | | | noise |
+| lock_time (model) | at most 3 us | 2.75 us | 2.75 us | run /tmp/s14/model-ff | model |
+| bandwidth at N = 10, 13, 16, nominal table (model) | 2.5 to 5 MHz | 2.18, 3.08, 2.89, open | 3.49, 3.13, 3.72 | run /tmp/s14/model-ff | model |
+| bandwidth with the largest and smallest cell (model) | 2.5 to 5 MHz | 1.97 to 3.98, open | 3.08 to 4.28 | run /tmp/s14/model-ff | model |
+| phase_margin at N = 10, 13, 16, nominal table (model) | at least 50 degrees | 52.7, 61.3, 66.3 | 35.6, 58.9, 61.0, open | run /tmp/s14/model-ff | model |
+| phase_margin with the largest and smallest cell (model) | at least 50 degrees | 51.8 to 73.2 | 34.8 to 65.5, open | run /tmp/s14/model-ff | model |
+| jitter (model, estimate from device noise) | at most 5 ps | 2.54 ps | 1.07 ps | run /tmp/s14/model-ff | model |
+| reference_spur (model, worst untrimmed detector offset) | at most -35 dBc | -70.7 dBc | -82.5 dBc | run /tmp/s14/model-ff | model |
+| handover_ramps (model) | 0 | 2765, open | 10, open | run /tmp/s14/model-ff | model |
+| lock_transistors_tt, lock_transistors | 1 | TBD | 0, open | TBD | loop |
+| power at 4.0 GHz (ten transistor cycles) | at most 12 mW | TBD | 7.89 mW | TBD | loop |
+| agreement_settling, agreement_excursion | at most 20 % | TBD | no figure, open | TBD | loop |
+| logic_reset (Icarus) | 0 | 0 | | | logic |
+| logic_bench (model, typical parameters) | 0 failures | 27 of 1171, open | | | logic |
+| reference_loss_flag, reference_loss_hold (model) | at most 4 periods, 2 % | 3.80, 0.032 % | | | logic |
+| flow_setup, flow_hold, flow_routing (flow on the RTL) | no negative slack, no violation | 205 ps, 22.5 ps, 0 | | | flow |
 
-The bandwidth and margin rows hold on the nominal table and on the smallest fine step at every corner. They miss on the largest step of the header's mismatch run, where the integral path has that many times its gain. handover_ramps misses at ff because the ramp to 125 C runs the DCO off the bottom of its range at N = 10 (see the open item range_low_fast_hot).
+The CI run's noise bench stopped on its ring fixtures, which lacked the junction geometry's parameters. The bench now writes them, and its last step, run by hand on a copy of that run's folder with the mended fixtures (folder /tmp/s14/noise-rest), reads a figure of merit of -150.29 dB at 4.002 GHz and 6.20 mW, an estimate from device noise in which the bias reference gives 91 % of the white and 96 % of the flicker noise at 1 MHz.
+
+With junctions the ring's varactors have their gate on x and their shared diffusions on the boosted nodes at l=100n, and the load device has 800 fins in place of 9840 (see *Junctions* and the design review's third round). The fine code is a unary array, so every fine step is one cell, and the mismatch run reads every step positive. The loop rows that miss all miss at N = 10, where the modulator dithers a whole 8-LSB cell with only 1.25 tap cycles a reference cycle. That pattern reaches the detector at 1.5 to 2.7 ps, and the gain adaptation reads it as a fast loop and takes KP down, so the bandwidth falls under 2.5 MHz at tt, the margin under 50 degrees at ss and the temperature ramps lose lock.
 
 ## Loop on transistors
 
-The loop bench (*Loop bench*) runs the specification's two-run form at every corner, because the whole deck takes about two hours of CPU a corner: ten reference cycles on the whole transistor deck, started near lock with the feedback 5 ps late, and a settling run of 100 cycles from a 20 ps step with a behavioural oscillator and dividers fitted to the corner. It reads its preset from the loop deck itself, with pre-rolls of the whole deck, and starts the ten cycles beside the pre-roll of each new code. At ff both runs use a 3 ps step limit, where 5 ps stopped ngspice on the dividers' edges. The noiseless loop model repeats the settling run with the same preset, gains, stand-in fit and logic build, and the bench prints the agreement of settling time and peak excursion. `make loop-full CORNER=tt` runs the whole deck instead.
+The loop bench (*Loop bench*) runs the specification's two-run form at every corner, because the whole deck takes hours of CPU a corner: ten reference cycles on the whole transistor deck, started near lock with the feedback 5 ps late, and a settling run of 100 cycles from a 20 ps step with a behavioural oscillator and dividers fitted to the corner. It reads its preset from the loop deck itself, with pre-rolls of the whole deck, and starts the ten cycles beside the pre-roll of each new code. The noiseless loop model repeats the settling run with the same preset, gains, stand-in fit and logic build, and the bench prints the agreement of settling time and peak excursion. `make loop-full CORNER=tt` runs the whole deck instead.
 
-In the CI run of 6770d17 the loop locked at every corner. Over the ten transistor cycles the feedback error went from 5.46 to 1.26 ps at tt, from 4.66 to 0.07 ps at ss and from 5.59 to 2.00 ps at ff, with 16 output periods in every feedback period. The settling runs held their largest errors to 1.58, 4.59 and 1.90 ps. At tt the bench printed locked = 1, settle_max_error_ps = 1.579 and cpu_s = 3369 (schematic, CI run /tmp/ci13). The last loop bench run at tt is that of the wire-load study with every wire load doubled (run /tmp/s13/wires-tt/loop-tt, schematic, commit b569202): locked = 1, settle_max_error_ps = 4.062 and cpu_s = 2351. The whole transistor deck took 12908 s of CPU for 1 us of loop time at tt (transistor_cpu_s_per_us), and the model's repeat of the settling run took 0.0056 s, a ratio of about 2.3e6; the bench prints both and their ratio. *Lock on transistors at tt* and *Lock on transistors* in doc/attempts keep every run, and *Design failures* the causes.
+TBD
 
 Every open row is listed with its reason in `signoff/pending`, and the attempts on each are in doc/attempts.
 

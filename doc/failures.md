@@ -206,3 +206,6 @@ Runs are model runs at N = 16, either with the parameter set of the model's test
 - **The pre-roll's 12 ns window did not average the dither.** At fine 515 it read 0.45 LSB off against 0.08 LSB over 64.5 output cycles (stand-in check, run /tmp/logic/dith515). The pre-roll now reads over 64.5 output cycles.
 - **The loop loses lock in the temperature ramp at N = 10 (model, open).** The modulator dithers a whole cell of 8 LSB on the tap clock, which at N = 10 runs only 1.25 cycles a reference cycle, so the dither puts a fixed pattern of about 1.5 to 2.7 ps on the detector against about 0.3 ps of proportional step. The adaptation reads the pattern as a fast loop and takes KP down to 3 to 5 cells, and the integral then slews too slowly for the ramp (model bench at tt, run /tmp/model/model-tt, 14 lock drops at N = 10; logic bench, run /tmp/logic/logic-bench). A scratch copy with the dither's weight cut to 1 LSB held lock through the ramp. Not fixed.
 - **The model placed a cell under a biased loop position.** It averaged the loop's position over the 16 cycles after the lock flag, where the lock transient still moves it, and a nominal cell held the loop for only 2.8 % of its edges. It now averages over half of the settling window of the closed loop.
+- **The DCO sweeps stopped in the ring's start at ff.** In the CI run of commit 397caa5 (/tmp/ci14) the dco bench's step deck and upper band sweep, the loop bench's fine sweep of band 11 and the model bench's slope sweep all stopped at 0.34 to 0.44 ns with a time step too small on the enable line's kit driver, as the ring started from rest on the resized stage. A scratch step deck stopped the same way with the plain start and ran through with time points every 2 ps over the start (runs /tmp/s14/st0 and st1). The dco bench now takes that start at every corner, and the loop and model benches take it at ff, where it was needed, so their tt and ss readings stay those of the CI run. The dco bench then met every row at ff (run /tmp/s14/dco-ff).
+- **The noise bench's ring fixtures lost the junction geometry.** The bench copies each device of the ring stage into a fixture outside the subcircuit, where fin_area and fin_edge are undefined, and ngspice stopped on them (CI run /tmp/ci14). The fixtures now carry the two parameters from the stage's subcircuit line.
+- **The settling run at ss did not lock (open).** With the unary array and the resized ring, the behavioural settling run at ss held a mean error of -6.94 ps over its 100 cycles with the fine code inside one cell, while the ten transistor cycles corrected from 5.20 to 0.73 ps (CI run /tmp/ci14). The cause is not found yet. The settling run's stand-in DCO counts the dither as one more cell at the tap clock, and at ss the proportional bank reads 0.29 LSB a cell against 0.25 at tt.

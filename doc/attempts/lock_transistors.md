@@ -17,3 +17,10 @@ The row asks the transistor loop to lock at every corner. The loop bench judges 
 - Fine 531 read 643 kHz (161 ppm, about three LSB) lower at 3 ps in attempt 3 than at 5 ps in attempt 2. The DCO sweep still reads at 5 ps at every corner, so at ff its code carries that offset, which the pre-roll search takes up. Here it brought the sweep's code within one LSB of the target.
 - With attempt 3's ten transistor cycles and attempt 4's settling run, both from the same pre-roll and the same decks as the tree now writes at ff, the two-run form reads locked = 1 at ff. The whole bench has not been run at ff with the settling run at 3 ps.
 - The settling run at ff stopped twice at 5 ps near the detector's edges: at a falling reference edge, which the time points at rising edges do not cover, and 32 ps after a rising edge, just past them, as up fell. At 3 ps neither stop came, and the settling deck took 3.4 s of CPU a simulated ns against 2.0 s at 5 ps, and it still ends before the ten transistor cycles (1794 s).
+
+## On the design with junctions and the unary fine array
+
+| Attempt | Change | Run | Result |
+|---|---|---|---|
+| 1 | the resized ring with junctions, the unary fine array and its dither on the next cell | whole CI run of commit 397caa5 (/tmp/ci14) | tt: see the README; ss: the ten transistor cycles counted 16 periods in every feedback period and went from 5.20 to 0.73 ps, but the settling run held -6.94 ps of mean error and never locked; ff: the loop's fine sweep stopped in the ring's start |
+| 2 | the loop's sweeps at ff take time points every 2 ps over the ring's start | loop bench at ff (run /tmp/s14/loop-ff) | see the README |
