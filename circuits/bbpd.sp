@@ -6,15 +6,19 @@ Nrn clkb ref vss vss nmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} 
 
 * DATA BUFFERS
 * The trim load on ina and inb delays the data by the clock buffer plus the sense amplifier's
-* aperture (about 10 ps with junctions), so the decision flips at the pins' 50 % crossings. It is ideal capacitance
-* only. A gate-capacitor half (PMOS with drain, source and bulk on vdd) tracked the corners better,
-* but it stopped the loop deck with a time step too small at a reference edge.
+* aperture (about 10 ps with junctions), so the decision flips at the pins' 50 % crossings. The load is the gate of a
+* dummy inverter, so it follows the devices as the clock buffer and the aperture do: 1.52 fF of ideal capacitance
+* flipped at -0.04 ps at tt but -6.33 ps at ss and +2.27 ps at ff, the 13-fin gate at +0.62, -0.44 and -0.03 ps.
+* A gate-capacitor half (PMOS with drain, source and bulk on vdd) stopped the loop deck with a time step too small
+* at a reference edge, so the dummy is a whole inverter whose output swings.
 Nap ina fb vdd vdd pmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} ; 1 fin: smallest, the trim sets the delay
 Nan ina fb vss vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} ; 1 fin: as above
 Nbp inb fbb vdd vdd pmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} ; 1 fin: mirror of the fb side
 Nbn inb fbb vss vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} ; 1 fin: mirror of the fb side
-Ct_a ina vss {1.52f*cscale} ; 0.85 fF flipped at +4.6 ps once the junctions were in, at -6.8 ps a fF
-Ct_b inb vss {1.52f*cscale} ; mirror of Ct_a
+Ndap da ina vdd vdd pmos_slvt l=20n nfin=13 asej={13*fin_area} adej={13*fin_area} psej={13*fin_edge} pdej={13*fin_edge} ; 13 fins: trim, about 0.72 ps a fin at tt; 13 reads +0.62 ps and 14 -0.22 ps
+Ndan da ina vss vss nmos_slvt l=20n nfin=13 asej={13*fin_area} adej={13*fin_area} psej={13*fin_edge} pdej={13*fin_edge} ; 13 fins: the other half of the trim inverter
+Ndbp db inb vdd vdd pmos_slvt l=20n nfin=13 asej={13*fin_area} adej={13*fin_area} psej={13*fin_edge} pdej={13*fin_edge} ; 13 fins: mirror of the ina trim
+Ndbn db inb vss vss nmos_slvt l=20n nfin=13 asej={13*fin_area} adej={13*fin_area} psej={13*fin_edge} pdej={13*fin_edge} ; 13 fins: as above
 
 * SENSE AMPLIFIER
 * Rsh links pa with pb. Without a link a side whose input turns off during evaluation floats,
@@ -62,6 +66,8 @@ Non up z vss vss nmos_slvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej
 Cw_clkb clkb vss {0.15f*wire*cscale}
 Cw_ina ina vss {0.15f*wire*cscale}
 Cw_inb inb vss {0.15f*wire*cscale}
+Cw_da da vss {0.15f*wire*cscale}
+Cw_db db vss {0.15f*wire*cscale}
 Cw_tail tail vss {0.15f*wire*cscale}
 Cw_pa pa vss {0.15f*wire*cscale}
 Cw_pb pb vss {0.15f*wire*cscale}
