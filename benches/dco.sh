@@ -33,25 +33,32 @@ if [ "${1:-}" = ends ]; then
 fi
 
 # BANDS
-# Up the bands at fine 0 and again at fine 1023, each in its own transient from band 0, so every change between
-# codes is one coarse unit and neither sweep walks to its first code. At ff a walk up from band 0 has stopped ngspice.
+# Up the bands at fine 0 and again at fine 1023, each end in two transients, so every change between codes is one
+# coarse unit. The upper halves walk from band 0 to band 16 in the warm-up, as the step deck does to its first code.
 # On the low bands vddr settles with about 1.1 ns (15 ohm of ring into 60 pF at ss), so the two readings of a code are
 # held to 2 % of the width of its band rather than to a fixed share of its frequency. At ff 6 ns a code left bands 23
 # to 25 up to 2.7 % apart, so each code holds 8 ns.
-# The two sweeps and the step deck below run side by side. Each takes time points every 2 ps through the ring's start,
-# since at ff the step deck and the upper sweep stopped at 0.34 ns on the enable line's driver at a 5 ps limit.
-low=() high=()
-for ((c = 0; c < 32; c++)); do low+=("$c:0"); high+=("$c:1023"); done
-"$sweep" --step 5e-12 --start-step 2e-12 --agree 1e6 bands_low 20e-9 8e-9 "${low[@]}" > bands_low.txt & low_job=$!
-"$sweep" --step 5e-12 --start-step 2e-12 --agree 1e6 bands_high 20e-9 8e-9 "${high[@]}" > bands_high.txt & high_job=$!
+# Each end of the fine code is swept in two halves, bands 0 to 15 and 16 to 31, so that the model bench, which reads
+# the same four sweeps (see the sweep script's shared results), has its band table after a sweep of 16 codes. The four
+# sweeps and the step deck below run side by side. Each takes time points every 2 ps through the ring's start, since
+# at ff the step deck and the upper sweep stopped at 0.34 ns on the enable line's driver at a 5 ps limit.
+band_jobs=()
+for half in 0 16; do
+  for end in 0 1023; do
+    codes=()
+    for ((c = half; c < half + 16; c++)); do codes+=("$c:$end"); done
+    "$sweep" --step 5e-12 --start-step 2e-12 --agree 1e6 "bands_${end}_$half" 20e-9 8e-9 "${codes[@]}" > "bands_${end}_$half.txt" &
+    band_jobs+=($!)
+  done
+done
 # 16:512 through the warm-up, a coarse step to 17:512, then a fine step of eight cells (64 LSB) from 17:480 to
 # 17:544.
 segment=10e-9
 "$sweep" --step 5e-12 --start-step 2e-12 steps 20e-9 "$segment" 16:512 17:512 17:480 17:544 > steps.txt & steps_job=$!
 status=0
-for job in $low_job $high_job $steps_job; do wait "$job" || status=1; done
+for job in "${band_jobs[@]}" $steps_job; do wait "$job" || status=1; done
 [ "$status" -eq 0 ] || { echo "a DCO sweep of this bench failed" >&2; exit 1; }
-cat bands_low.txt bands_high.txt > bands.txt
+cat bands_0_0.txt bands_0_16.txt bands_1023_0.txt bands_1023_16.txt > bands.txt
 
 awk '$1 == "point" { f[$4, $5] = $6; g[$4, $5] = $10 }
   END {

@@ -167,18 +167,19 @@ start_in_slot spice detector.sp
 detector_job=$!
 
 # DCO BANDS
-# Every fourth band and the top one, up at fine 0 and again at fine 1016 (all 127 cells, the dither off), the two
-# sweeps side by side from band 0.
-# The bands between are interpolated by the model. The two readings of a code are held to 2 % of its band as in the
-# dco bench. Each step is four coarse units, and at ss 6 ns a code left the low bands 2.6 to 4.3 % of a band apart,
-# so each code holds 10 ns.
-bands=(0 4 8 12 16 20 24 28 31)
-low=() high=()
-for band in "${bands[@]}"; do low+=("$band:0"); high+=("$band:1016"); done
-start_in_slot "$sweep" --step $step --agree 1e6 bands_low 20e-9 10e-9 "${low[@]}" > bands_low.txt
-low_job=$!
-start_in_slot "$sweep" --step $step --agree 1e6 bands_high 20e-9 10e-9 "${high[@]}" > bands_high.txt
-high_job=$!
+# Every band at fine 0 and at fine 1023, in the dco bench's four sweeps with its settings, so the two benches of a
+# corner share one run of each (see the sweep script's shared results). A static sweep drops the three bits below the
+# cells, so code 1023 reads the 127 cells of code 1016, and the table takes it as 1016. The two readings of a code are
+# held to 2 % of its band as in the dco bench.
+band_jobs=()
+for half in 0 16; do
+  for end in 0 1023; do
+    codes=()
+    for ((c = half; c < half + 16; c++)); do codes+=("$c:$end"); done
+    start_in_slot "$sweep" --step $step --start-step 2e-12 --agree 1e6 "bands_${end}_$half" 20e-9 8e-9 "${codes[@]}" > "bands_${end}_$half.txt"
+    band_jobs+=($!)
+  done
+done
 
 # DETECTOR MISMATCH
 # The seeds of bench bbpd_mismatch, drawn by the same generator, in two chains beside the band sweeps. The spur
@@ -195,9 +196,9 @@ seed_jobs=()
 seed_chain "${bbpd_seeds[@]:0:5}" & seed_jobs+=($!)
 seed_chain "${bbpd_seeds[@]:5}" & seed_jobs+=($!)
 
-wait "$low_job" || exit 1
-wait "$high_job" || exit 1
-cat bands_low.txt bands_high.txt > bands.txt
+for job in "${band_jobs[@]}"; do wait "$job" || exit 1; done
+cat bands_0_0.txt bands_0_16.txt bands_1023_0.txt bands_1023_16.txt |
+  awk '$1 == "point" && $5 == 1023 { $5 = 1016 } { print }' > bands.txt
 
 check_readings() {
   awk '$1 == "point" { f[n] = $6; g[n] = $10; band[n] = $4; fine[n] = $5; lo[$4, $5] = $6; n++ }
@@ -223,8 +224,9 @@ awk -v l="$latency" 'BEGIN { exit !(l > 0 && l < 1000) }' || { echo "up did not 
 
 # OPERATING BANDS
 # For N = 10, 13 and 16, the band whose middle lies nearest the target and the band above it, read at three fine
-# codes each. Band frequencies between the measured ones are interpolated in log frequency, as the model does.
-# The step between the bands of two ratios is up to four coarse units, so these codes hold 10 ns as well. At ff the
+# codes each. The band table holds every band; the awk below would interpolate in log frequency between measured
+# bands, as the model does, if one were missing. The step between the bands of two ratios is up to four coarse units,
+# and the one-unit steps of the band sweeps settle in 8 ns where these need 10 ns. At ff the
 # ring's first edges after the release stopped ngspice at 5 ps, so the start of this sweep takes time points every 2 ps.
 operating=$(awk -v list="10 13 16" '$1 == "point" { f[$4, $5] = $6 * 1e9; if (!($4 in seen)) { seen[$4] = 1; b[++n] = $4 } }
   END {

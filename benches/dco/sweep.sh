@@ -186,6 +186,26 @@ echo "sweep_device_v = \$&device_v"
 END
 } > "$name.sp"
 
+# SHARED RESULTS
+# The dco and model benches of a corner ask for the same band sweeps. A sweep's output and exit status are kept under
+# build/sweeps/KEY, where KEY (deck_key.py) hashes what the deck simulates, so a second bench that asks for the same
+# deck at the same corner, from any run folder, reads the first one's figures and links its waveform and log. A lock
+# makes it wait while the first one runs. A sweep that ngspice did not finish leaves nothing behind, and CI starts
+# from an empty build folder.
+shared=$root/build/sweeps
+mkdir -p "$shared"
+key=$(python3 "$root/benches/dco/deck_key.py" "$name.sp" "$name") || { echo "no key for $name.sp" >&2; exit 1; }
+exec 9> "$shared/$key.lock"
+flock 9
+if [ -f "$shared/$key/status" ]; then
+  ln -sf "$(cat "$shared/$key/folder")/$(cat "$shared/$key/name").dat" "$name.dat"
+  ln -sf "$(cat "$shared/$key/folder")/$(cat "$shared/$key/name").log" "$name.log"
+  cat "$shared/$key/output"
+  echo "sweep $name: the run of $(cat "$shared/$key/folder")/$(cat "$shared/$key/name").sp, shared" >&2
+  [ "$(cat "$shared/$key/status")" = 0 ] || echo "the shared sweep did not pass its own checks" >&2
+  exit "$(cat "$shared/$key/status")"
+fi
+
 ngspice -b "$name.sp" > "$name.log" 2>&1 || { echo "ngspice failed on $name.sp" >&2; exit 1; }
 if grep -Eiq '^(error|fatal)|aborted|timestep too small| failed!' "$name.log"; then
   echo "the DCO sweep $name failed; see $PWD/$name.log" >&2
@@ -196,6 +216,7 @@ awk -v t="$tstop" '$1 == "sweep_end_s" { if ($3 < t * (1 - 1e-6)) bad = 1; seen 
   END { exit !(seen && !bad) }' "$name.log" || { echo "the DCO sweep $name stopped before $tstop s" >&2; exit 1; }
 
 # FIGURES A CODE
+figures() {
 echo "step_limit_s = $step"
 [ -z "$start_step" ] || echo "start_step_s = $start_step"
 k=0
@@ -222,4 +243,16 @@ for code in "${codes[@]}"; do
   k=$((k + 1))
 done
 grep -E '^sweep_(boost_low_v|boost_high_v|device_v) = ' "$name.log"
-exit $bad
+return $bad
+}
+status=0
+figures > "$name.figures" || status=$?
+mkdir -p "$shared/$key.new"
+cp "$name.figures" "$shared/$key.new/output"
+echo "$PWD" > "$shared/$key.new/folder"
+echo "$name" > "$shared/$key.new/name"
+echo "$status" > "$shared/$key.new/status"
+rm -rf "$shared/$key"
+mv "$shared/$key.new" "$shared/$key"
+cat "$name.figures"
+exit $status

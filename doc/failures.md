@@ -209,3 +209,4 @@ Runs are model runs at N = 16, either with the parameter set of the model's test
 - **The DCO sweeps stopped in the ring's start at ff.** In the CI run of commit 397caa5 (/tmp/ci14) the dco bench's step deck and upper band sweep, the loop bench's fine sweep of band 11 and the model bench's slope sweep all stopped at 0.34 to 0.44 ns with a time step too small on the enable line's kit driver, as the ring started from rest on the resized stage. A scratch step deck stopped the same way with the plain start and ran through with time points every 2 ps over the start (runs /tmp/s14/st0 and st1). The dco bench now takes that start at every corner, and the loop and model benches take it at ff, where it was needed, so their tt and ss readings stay those of the CI run. The dco bench then met every row at ff (run /tmp/s14/dco-ff).
 - **The noise bench's ring fixtures lost the junction geometry.** The bench copies each device of the ring stage into a fixture outside the subcircuit, where fin_area and fin_edge are undefined, and ngspice stopped on them (CI run /tmp/ci14). The fixtures now carry the two parameters from the stage's subcircuit line.
 - **The settling run at ss did not lock (open).** With the unary array and the resized ring, the behavioural settling run at ss held a mean error of -6.94 ps over its 100 cycles with the fine code inside one cell, while the ten transistor cycles corrected from 5.20 to 0.73 ps (CI run /tmp/ci14). The cause is not found yet. The settling run's stand-in DCO counts the dither as one more cell at the tap clock, and at ss the proportional bank reads 0.29 LSB a cell against 0.25 at tt.
+- **An ideal trim left the detector 6.33 ps off at ss.** The 1.52 fF trim capacitors scale with the passives while the clock buffer and the sense amplifier's aperture follow the devices, so the flip point read -0.04 ps at tt, -6.33 ps at ss and +2.27 ps at ff (see above), and the settling run at ss sat near that offset (next note). The trim is now the gate of a 13-fin dummy inverter a side, whose output swings freely, so it follows the devices: +0.62, -0.44 and -0.03 ps at tt, ss and ff (bbpd bench, runs /tmp/det/run_k13_tt, run_k13_ss and run_k13_ff, schematic). 14 fins read -0.22, -1.55 and -0.73 ps (runs /tmp/det/run_k14_*), and 4 to 10 fins gave about 0.72 ps a fin at tt. A whole inverter was taken rather than a gate-capacitor half, whose fixed drain stopped the loop deck before (see Bang-bang detector).
