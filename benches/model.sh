@@ -200,8 +200,11 @@ for job in "${band_jobs[@]}"; do wait "$job" || exit 1; done
 cat bands_0_0.txt bands_0_16.txt bands_1023_0.txt bands_1023_16.txt |
   awk '$1 == "point" && $5 == 1023 { $5 = 1016 } { print }' > bands.txt
 
+# check_readings FILE: each code of FILE read twice within 2 % of the width of its band in the band table
 check_readings() {
-  awk '$1 == "point" { f[n] = $6; g[n] = $10; band[n] = $4; fine[n] = $5; lo[$4, $5] = $6; n++ }
+  awk 'FNR == NR && $1 == "point" { lo[$4, $5] = $6; next }
+    FNR == NR { next }
+    $1 == "point" { f[n] = $6; g[n] = $10; band[n] = $4; fine[n] = $5; n++ }
     END {
       if (n == 0) { print "no codes read" > "/dev/stderr"; exit 1 }
       for (k = 0; k < n; k++) {
@@ -212,7 +215,7 @@ check_readings() {
         if (share > 2) { printf "code %d:%d read %s GHz and then %s GHz, %.1f %% of its band apart\n", b, fine[k], g[k], f[k], share > "/dev/stderr"; bad = 1 }
       }
       exit bad
-    }' "$1"
+    }' bands.txt "$1"
 }
 check_readings bands.txt
 wait "$detector_job" || exit 1
@@ -223,11 +226,12 @@ awk -v l="$latency" 'BEGIN { exit !(l > 0 && l < 1000) }' || { echo "up did not 
 [ "$(figure detector_edge_hit detector.log)" = 0 ] || { echo "the flip point lies outside +-16 ps" >&2; exit 1; }
 
 # OPERATING BANDS
-# For N = 10, 13 and 16, the band whose middle lies nearest the target and the band above it, read at three fine
-# codes each. The band table holds every band; the awk below would interpolate in log frequency between measured
-# bands, as the model does, if one were missing. The step between the bands of two ratios is up to four coarse units,
-# and the one-unit steps of the band sweeps settle in 8 ns where these need 10 ns. At ff the
-# ring's first edges after the release stopped ngspice at 5 ps, so the start of this sweep takes time points every 2 ps.
+# For N = 10, 13 and 16, the band whose middle lies nearest the target and the band above it, read at the middle
+# fine code, which with the table's two ends gives the bow of the band's fine curve. The band table holds every band;
+# the awk below would interpolate in log frequency between measured bands, as the model does, if one were missing.
+# The step between the bands of two ratios is up to four coarse units, so these codes hold 10 ns where the one-unit
+# steps of the band sweeps settle in 8 ns. At ff the ring's first edges after the release stopped ngspice at 5 ps, so
+# the start of this sweep takes time points every 2 ps.
 operating=$(awk -v list="10 13 16" '$1 == "point" { f[$4, $5] = $6 * 1e9; if (!($4 in seen)) { seen[$4] = 1; b[++n] = $4 } }
   END {
     for (i = 1; i <= n; i++) for (j = i + 1; j <= n; j++) if (b[j] < b[i]) { t = b[i]; b[i] = b[j]; b[j] = t }
@@ -252,16 +256,16 @@ operating=$(awk -v list="10 13 16" '$1 == "point" { f[$4, $5] = $6 * 1e9; if (!(
     }
   }' bands.txt | sort -n -u)
 codes=()
-for band in $operating; do codes+=("$band:0" "$band:512" "$band:1016"); done
+for band in $operating; do codes+=("$band:512"); done
 in_slot "$sweep" --step $step --agree 1e6 --start-step 2e-12 operating 20e-9 10e-9 "${codes[@]}" > operating.txt
 check_readings operating.txt
 
 # The band at N = 16, read at its middle code, carries the header's runs and the noise carrier.
-read -r top_band f0 f512 f1016 <<< "$(awk '$1 == "point" { f[$4, $5] = $6 * 1e9; b[$4] = 1 }
+read -r top_band f0 f512 f1016 <<< "$(awk '$1 == "point" { f[$4, $5] = $6 * 1e9; if ($5 == 512) b[$4] = 1 }
   END {
     for (c in b) { d = log(f[c, 512] / 4e9); if (d < 0) d = -d; if (best == "" || d < bestd) { best = c; bestd = d } }
     printf "%d %.6e %.6e %.6e\n", best, f[best, 0], f[best, 512], f[best, 1016]
-  }' operating.txt)"
+  }' bands.txt operating.txt)"
 [ -n "$top_band" ] || { echo "no operating band for N = 16" >&2; exit 1; }
 
 # HEADER MISMATCH
@@ -423,7 +427,7 @@ read -r white flicker <<< "$(awk -v low="$f0" -v high="$f1016" -v lsb="$lsb_a" '
 {
   echo "# block runs at $SIGNOFF_CORNER, $vdd V, $SIGNOFF_TEMP C"
   echo "ref.frequency_hz = 250e6"
-  # a code read in both sweeps keeps the operating sweep's reading
+  # the band table's two ends of every band and the operating sweep's middle codes
   awk '$1 == "point" { f["dco.f." $4 "." $5] = $6 * 1e9 } END { for (k in f) printf "%s = %.6e\n", k, f[k] }' \
     bands.txt operating.txt | sort -t. -k3,3n -k4,4n
   echo "dco.tau_ps = $tau_ps"
