@@ -24,7 +24,7 @@ The base cell sets the lowest band and is sized so that the lowest code stays un
 
 ## Results
 
-All figures are schematic simulations with the wire loads at 1x and a 5 ps step limit unless a column says otherwise. "dco" is `signoff sim signoff/flebo.toml dco --corner C`. Its band sweep runs every band at both ends of the fine code, one coarse unit a step, and reads each code over two quarters of its segment, which must agree within 2 % of the band's width. The step deck runs 16:512 through the warm-up, a coarse step to 17:512 and a fine step from 17:480 to 17:543. The runs below took the sweep as one transient, up at fine 0 and then down at fine 1023, and read 16:512 at a 2 ps limit in a third deck. The bench now runs two sweeps up from band 0, one at fine 0 and one at fine 1023, and the step deck side by side, each from its own warm-up, to shorten the CI, so neither sweep walks to its first code. The 2 ps reading runs only under `make dco-limit CORNER=C`. At ff the split bench read 1.9497 to 5.8679 GHz with 46.68 % worst overlap (band 25), the same boosts and settling as below, in 1497 s of wall time and 2703 s of CPU (run /tmp/s/dcoff).
+All figures are schematic simulations with the wire loads at 1x and a 5 ps step limit unless a column says otherwise. "dco" is `signoff sim signoff/flebo.toml dco --corner C`. Its band sweep runs every band at both ends of the fine code, one coarse unit a step, and reads each code over two quarters of its segment, which must agree within 2 % of the band's width. The step deck runs 16:512 through the warm-up, a coarse step to 17:512 and a fine step from 17:480 to 17:543. The runs below took the sweep as one transient, up at fine 0 and then down at fine 1023, and read 16:512 at a 2 ps limit in a third deck. The bench then ran two sweeps up from band 0, one at fine 0 and one at fine 1023, and the step deck side by side, each from its own warm-up. From commit 6f2b6c2 each end is swept in two halves (bands 0 to 15 and 16 to 31, the upper halves walking to band 16 in their warm-up), and the model bench of the same corner reads these four sweeps as its band table: the sweep script keeps each finished sweep under build/sweeps, keyed by a hash of what its deck simulates, and a second bench that asks for the same deck waits for it and reads its figures instead of running it again. The 2 ps reading runs only under `make dco-limit CORNER=C`. At ff the split bench read 1.9497 to 5.8679 GHz with 46.68 % worst overlap (band 25), the same boosts and settling as below, in 1497 s of wall time and 2703 s of CPU (run /tmp/s/dcoff).
 
 | Corner | Run | Lowest code (GHz) | Top code (GHz) | Worst overlap (%) | Least fine range (steps) | Reading spread (% of a band) | Boost below vss (V) | Boost above vddr (V) | Largest stage voltage (V) |
 |---|---|---|---|---|---|---|---|---|---|

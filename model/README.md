@@ -158,7 +158,7 @@ The model bench (`benches/model.sh`, bench `model`) measures at the signoff corn
 
 | Parameters | Block run |
 |---|---|
-| `dco.f.BAND.FINE` | sweeps of benches/dco/sweep.sh at a 5 ps step limit, 10 ns a code after a 20 ns warm-up: every fourth band and band 31, one sweep at fine 0 and one at 1016 (every fine cell on, the dither off), then for N = 10, 13 and 16 the band whose middle lies nearest the target and the band above it, at fine 0, 512 and 1016, with a time point every 2 ps over the start of that sweep |
+| `dco.f.BAND.FINE` | sweeps of benches/dco/sweep.sh at a 5 ps step limit with a time point every 2 ps over the start: the dco bench's four band sweeps, shared with it, 8 ns a code after a 20 ns warm-up, every band at fine 0 and at fine 1023, which a static sweep reads as the 127 cells of code 1016 and the table takes as 1016; then for N = 10, 13 and 16 the band whose middle lies nearest the target and the band above it at fine 512, 10 ns a code |
 | `dco.cell_lsb` | operating points of the header into the dco_dac bench's ring-like load at the N = 16 band, each line driven by a kit inverter: 32 proportional cells against the band's mean fine LSB over its 127 cells |
 | `dco.tau_ps` | the same header with its 32 proportional cells switched on, time to 63.2 % of the current step after 20 ns |
 | `dco.pn_white_rad2hz`, `dco.pn_flicker_rad2hz2` | `.noise` of the header and bias reference into vddr at fine 512 of that band, fitted as a + b/f from 100 kHz to 10 MHz and scaled by the band's frequency per ampere |
