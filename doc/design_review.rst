@@ -149,7 +149,7 @@ One reading of the plan alone and one of the first landed circuits, which ran th
 Third round
 -----------
 
-A review of the design against its sign-off run, which reran block benches at the crossings and the model on cases it had not been tuned on. The table keeps the rows taken with the junctions and the unary fine array. The other rows of that round (R27 to R34, R36 and R37) are open, and their rows or parts stand in signoff/pending.
+A review of the design against its sign-off run, which reran block benches at the crossings and the model on cases it had not been tuned on. The table keeps the rows taken with the junctions and the unary fine array. The other rows of that round (R27 to R33, R36 and R37) are open, and their rows or parts stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -175,6 +175,11 @@ A review of the design against its sign-off run, which reran block benches at th
      - The header's segment carries stepped from -5 to +9 LSB under mismatch, which took the bandwidth to 12 MHz and the margin to 22 degrees with the integral path dithered across one.
      - The fine code is a unary array of 127 one-fin cells in thermometer order, each with its own drain switch, and the 3-bit delta-sigma modulator dithers the next cell through a path of its own, so every step of the code is one cell and the dithered code has no carry of two cells. The zero stays at 1.2 MHz. The logic, the d_cosim wrapper, the loop deck, the DCO sweep and the model follow the new lines.
      - Row dco_mismatch_monotonic (every fine step positive over eight seeds: 5.37 to 11.27 LSB a cell, run /tmp/fine/mm-tt4). The model bench's bandwidth and phase_margin rows with the largest and smallest cell of that run under the loop at every corner. tb_pi_filter and tb_dsm check the thermometer lines and the dither.
+   * - R34
+     - minor
+     - The detector's trim was ideal capacitance that scales with the passives while the delay that it trims follows the devices: with junctions, 1.52 fF read -0.04 ps at tt, -6.33 ps at ss and +2.27 ps at ff, and the settling run at ss sat near that offset and never locked. The bbpd bench drove an ideal complementary fb and fbb, and its bisection had no bracket check.
+     - The trim is the gate of a 13-fin dummy inverter a side, whose output swings freely, so it follows the devices. The bbpd bench takes fb and fbb from a copy of the programmable counter's output stage, and its bisection runs over ±16 ps and fails when the decision never flips inside it.
+     - The bbpd bench at every corner: +0.62, -0.44 and -0.03 ps (runs /tmp/det/run_k13_tt, run_k13_ss and run_k13_ff, schematic). The model bench bisects the flip point at its own corner and reads the spur row at the worst mismatch seed as well.
    * - R35
      - blocker
      - Junctions could take the ring and header over the power row, slow the top code at the slow, cold crossing and slow the TSPC dividers.
