@@ -3,8 +3,8 @@
 # nearest 4.0 GHz and 2.5 GHz. Prints half_period_pct, the shortest spine half-period in any crossing window as a
 # share of the mean period in that window.
 set -euo pipefail
-# The loop bench sets the CI's longest path, so this bench gives way to it when every core is busy.
-renice -n 10 $$ > /dev/null
+# No renice: the sign-off starts the loop bench only when a bench ahead of it in the row order ends, so this one
+# must not wait behind the niced benches.
 root=$PWD
 measure=$root/build/bin/flebo-measure
 [ -x "$measure" ] || { echo "flebo-measure is missing; run make measure" >&2; exit 1; }
@@ -115,7 +115,7 @@ Cspine spine 0 {20f*cscale}
 .ic v(ph0)=0 v(ph1)={vdd} v(ph2)=0 v(ph3)={vdd} v(xbuf.x)={vdd/2} $preset
 
 * At ff, -40 C the DCO sweep's deck, with a 5 ps step limit, stopped on the dco_en line driver. 2 ps runs on.
-.option method=trap
+.option method=trap klu
 .control
 set num_threads=1
 set wr_singlescale

@@ -193,7 +193,7 @@ if [ "${SIGNOFF_CORNER:-}" = tt ]; then
     done
     echo "Xdco vdco 0 ${nodes[*]} dco fin_area=918e-18 fin_edge=122n" | fold -s -w 118 | sed '2,$s/^/+ /'
     cat <<END
-.option method=trap xmu=0.4 rshunt=1e9
+.option method=trap xmu=0.4 rshunt=1e9 klu
 .control
 set num_threads=1
 set wr_singlescale

@@ -185,7 +185,7 @@ deck() {
     cat <<END
 * Trap with a little damping (xmu). It did not by itself cure the stop at ff on an all-lines code step,
 * which went away with the header's compensation devices, but it was kept in every deck since.
-.option method=trap rshunt=1e9 xmu=0.4
+.option method=trap rshunt=1e9 xmu=0.4 klu
 .control
 set num_threads=1
 set wr_singlescale

@@ -51,7 +51,7 @@ transient() {
     [ -z "$kicks" ] || cat "$kicks"
     echo ".ic v(ph0)=0 v(ph1)={vdd} v(ph2)=0 v(ph3)={vdd} v(${stage_ports[vddr]})=$ic_vddr v(vbias)=$ic_vbias"
     cat <<END
-.option method=trap
+.option method=trap klu
 .control
 set num_threads=1
 set wr_singlescale
