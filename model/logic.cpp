@@ -18,6 +18,7 @@ constexpr int address_warm_coarse = 0x6;
 constexpr int address_warm_fine = 0x7;
 constexpr int address_warm_gains = 0x8;
 constexpr int address_status = 0xA;
+constexpr int address_codes = 0xB;
 constexpr int address_gains = 0xC;
 
 constexpr int control_warm = 0x2;
@@ -181,6 +182,15 @@ LogicStatus Logic::status()
     const int word = read(address_status);
     const Gains now = gains();
     return {(word >> 4) & 0xF, (word >> 8) & 0x3, now.kp, now.ki};
+}
+
+DcoCode Logic::codes()
+{
+    const int word = read(address_codes);
+    DcoCode code;
+    code.band = word & 0x1F;
+    code.fine = (word >> 5) & 0x3FF;
+    return code;
 }
 
 Gains Logic::gains()

@@ -83,6 +83,7 @@ public:
 
     LogicOutputs outputs() const;
     LogicStatus status();
+    DcoCode codes();  // band and whole fine code from CODES, without cells or dither
     Gains gains();
     int state();
     int gear();

@@ -25,6 +25,19 @@ constexpr double ring_slope = 0.0011;    // per C at a fixed code, where the par
 constexpr double cold_c = -40.0;
 constexpr double hot_c = 125.0;
 constexpr int ramp_settle = 10000;       // reference periods in lock before the ramp, over two adaptation windows
+constexpr int count_window = 64;         // reference cycles of a gain-trim window
+constexpr double count_limit = 1.5;      // counts of that window, first code against N f_ref
+constexpr double report_limit = 6 * us;  // a band-edge start that misses 3 us is followed this far for its report
+constexpr double late_start = 3 * us;    // reference held low from reset at ratio 10
+
+// The band edges scale the table so that N f_ref lies on an edge, which rounding can leave a few
+// parts in 1e16 outside it, so every frequency comparison allows a part in 1e9.
+constexpr double rounding = 1e-9;
+
+bool holds(double low, double target, double high)
+{
+    return low * (1 - rounding) <= target && target <= high * (1 + rounding);
+}
 
 std::string fixed(double value, int decimals)
 {
@@ -83,7 +96,8 @@ struct FirstCode {
     double low = 0.0;    // Hz, the band's range in this run
     double high = 0.0;
     bool holds = false;
-    double error = 0.0;  // LSB from the table's code
+    double error = 0.0;   // LSB from the table's code
+    double counts = 0.0;  // frequency at the first code less N f_ref, in counts of a gain-trim window
     LogicStatus status{};
 };
 
@@ -180,13 +194,15 @@ public:
         if (k == 0 || k >= edges.size())
             return first;
         first.found = true;
-        first.code = code_at(edges[k].time);
+        first.code = edges[k].word;
         first.status = edges[k].status;
-        const double target = ratio_ * setup_.loop.reference.frequency;
+        const double reference = setup_.loop.reference.frequency;
+        const double target = ratio_ * reference;
         const double scale = 1 + offset_;
         first.low = setup_.table.frequency(first.code.band, 0) * scale;
         first.high = setup_.table.frequency(first.code.band, 1023) * scale;
-        first.holds = first.low <= target && target <= first.high;
+        first.holds = holds(first.low, target, first.high);
+        first.counts = (setup_.table.frequency(first.code.band, first.code.fine) * scale - target) * count_window / reference;
 
         double lo = 0.0, hi = 1023.0;
         for (int step = 0; step < 40; ++step) {
@@ -211,8 +227,9 @@ public:
         const double scale = 1 + offset_;
         check(label + ": band holds the target", first.holds,
               "band " + std::to_string(code.band) + ", " + fixed(first.low / 1e9, 4) + " to " + fixed(first.high / 1e9, 4) + " GHz");
-        check(label + ": first code within 32 LSB of the table's code", first.holds && std::fabs(first.error) <= 32,
-              "code " + std::to_string(code.fine) + ", " + fixed(first.error, 1) + " LSB off");
+        check(label + ": first code within 1.5 counts of the 64-cycle window", first.holds && std::fabs(first.counts) <= count_limit,
+              "code " + std::to_string(code.fine) + ", " + fixed(first.counts, 2) + " counts, " + fixed(first.error, 1) +
+                  " LSB from the table's code");
 
         const TrimRegisters trim = trim_registers(setup_.parameters);
         const double crossover = trim.crossover_khz * 1e3;
@@ -713,9 +730,9 @@ namespace {
 // TARGETS AT THE BAND EDGES
 
 // The table is scaled so that N f_ref lies a share away from one edge of one band, and each cold start
-// is judged at its first acquisition edge. The phase of the reference, and so of every counting
-// window, steps by a quarter of an output cycle at the target from one start to the next. A target
-// beyond the whole range must end in the fail status instead.
+// is judged at its first acquisition edge and at its lock flag. The phase of the reference, and so of
+// every counting window, steps by a quarter of an output cycle at the target from one start to the
+// next. A target beyond the whole range must end in the fail status instead.
 void band_edges(const Setup& setup, LogicBenchResult& result, int ratio)
 {
     namespace s = sequencer_state;
@@ -728,9 +745,9 @@ void band_edges(const Setup& setup, LogicBenchResult& result, int ratio)
         for (const int edge : {0, 1023}) {
             const std::string name = "band edges at ratio " + std::to_string(ratio) + ", " +
                                      (edge == 0 ? "bottom" : "top") + " of band " + std::to_string(band);
-            int starts = 0, wrong = 0, far = 0, beyond = 0, unfailed = 0, low_band = 99, high_band = -1;
-            double worst = 0.0;
-            std::string worst_at = "none", first_wrong, first_unfailed;
+            int starts = 0, wrong = 0, far = 0, late = 0, beyond = 0, unfailed = 0, low_band = 99, high_band = -1;
+            double worst = 0.0, worst_lsb = 0.0, slowest = 0.0;
+            std::string worst_at = "none", first_wrong, first_late, first_unfailed;
             for (const double share : shares)
                 for (int step = 0; step < phases; ++step) {
                     const double phase = std::fmod(step * (ratio + 1.0) / (phases * ratio), 1.0);
@@ -738,8 +755,8 @@ void band_edges(const Setup& setup, LogicBenchResult& result, int ratio)
                     const std::string where = percent(share) + " and phase " + fixed(phase, 3);
                     bool reachable = false;
                     for (int other = table.lowest_band(); other <= table.highest_band(); ++other)
-                        reachable = reachable || (table.frequency(other, 0) * scale <= target &&
-                                                  target <= table.frequency(other, 1023) * scale);
+                        reachable = reachable || holds(table.frequency(other, 0) * scale, target,
+                                                       table.frequency(other, 1023) * scale);
 
                     LogicBenchResult scratch;
                     Scenario scenario(setup, scratch, name, ratio, phase, scale - 1 - setup.loop.dco.offset);
@@ -759,6 +776,7 @@ void band_edges(const Setup& setup, LogicBenchResult& result, int ratio)
                         continue;
                     }
 
+                    // FIRST CODE
                     ++starts;
                     scenario.run_until([&] { return running(scenario.state()) || scenario.state() == s::fail; }, 40 * us);
                     const FirstCode first = scenario.first_code();
@@ -770,16 +788,26 @@ void band_edges(const Setup& setup, LogicBenchResult& result, int ratio)
                                           (first.found ? "band " + std::to_string(first.code.band) + ", " +
                                                              fixed(first.low / 1e9, 4) + " to " + fixed(first.high / 1e9, 4) + " GHz"
                                                        : state_name(scenario.state()) + " without acquisition");
-                        continue;
+                    } else {
+                        low_band = std::min(low_band, first.code.band);
+                        high_band = std::max(high_band, first.code.band);
+                        if (std::fabs(first.counts) > count_limit)
+                            ++far;
+                        if (std::fabs(first.counts) >= std::fabs(worst)) {
+                            worst = first.counts;
+                            worst_lsb = first.error;
+                            worst_at = where;
+                        }
                     }
-                    low_band = std::min(low_band, first.code.band);
-                    high_band = std::max(high_band, first.code.band);
-                    if (std::fabs(first.error) > 32)
-                        ++far;
-                    if (std::fabs(first.error) >= std::fabs(worst)) {
-                        worst = first.error;
-                        worst_at = where;
-                    }
+
+                    // LOCK
+                    const double rise = scenario.wait_lock(report_limit - scenario.now());
+                    if (rise >= 0.0 && rise <= relock_limit)
+                        slowest = std::max(slowest, rise);
+                    else if (late++ == 0)
+                        first_late = ", first at " + where + ": " +
+                                     (rise < 0.0 ? "no lock within 6 us, " + state_name(scenario.state())
+                                                 : "lock at " + fixed(rise / us, 3) + " us");
                 }
 
             const std::string count = " of " + std::to_string(starts) + " starts";
@@ -788,9 +816,12 @@ void band_edges(const Setup& setup, LogicBenchResult& result, int ratio)
                                          wrong == 0 ? std::to_string(starts) + " starts, bands " + std::to_string(low_band) +
                                                           " to " + std::to_string(high_band)
                                                     : std::to_string(wrong) + count + " missed" + first_wrong});
-                result.checks.push_back({name + ": first code within 32 LSB of the table's code", far == 0,
-                                         std::to_string(far) + count + " beyond, worst " + fixed(worst, 1) +
-                                             " LSB at " + worst_at});
+                result.checks.push_back({name + ": first code within 1.5 counts of the 64-cycle window", far == 0,
+                                         std::to_string(far) + count + " beyond, worst " + fixed(worst, 2) + " counts (" +
+                                             fixed(worst_lsb, 1) + " LSB) at " + worst_at});
+                result.checks.push_back({name + ": every start locks within 3 us of reset", late == 0,
+                                         late == 0 ? std::to_string(starts) + " starts, slowest " + fixed(slowest / us, 3) + " us"
+                                                   : std::to_string(late) + count + " late" + first_late});
             }
             if (beyond > 0)
                 result.checks.push_back({name + ": fail status with the target beyond every band", unfailed == 0,
@@ -874,6 +905,36 @@ LogicBenchResult logic_bench(const Setup& setup)
                        rise < 0.0 ? "no lock" : fixed((rise - back) / us, 3) + " us");
         scenario.run_for(64 * period);
         scenario.check("fail cleared in lock", !scenario.outputs().fail, "");
+        scenario.finish();
+    }
+
+    // REFERENCE FROM 3 US AFTER RESET
+    // The register writes wait for reference edges that arrive, so N must reach 10 although the
+    // reset value is 16, and the start-up timeout must not have run out before lock.
+    {
+        Scenario scenario(setup, result, "reference from 3 us after reset at ratio 10", 10, 0.5);
+        const int missing = static_cast<int>(std::lround(late_start / period));
+        scenario.loop().drop_reference(0, missing);
+        scenario.run_for(0.2 * us);
+        scenario.check("no_reference within 0.2 us of reset", scenario.outputs().no_reference, "");
+        const double back = scenario.loop().ideal_reference(missing);
+        scenario.loop().advance(back - 0.25 * period);
+        bool touched = false;
+        for (const Watch::Flags& entry : scenario.loop().watched().flags)
+            touched = touched || entry.en_gate || entry.locked;
+        scenario.check("gate and lock flag down without a reference", !touched, "");
+        const double rise = scenario.wait_lock(relock_limit);
+        scenario.check("lock within 3 us of the first reference edge", rise >= 0.0,
+                       rise < 0.0 ? "no lock" : fixed((rise - back) / us, 3) + " us");
+        scenario.check("divider at ratio 10", scenario.outputs().ratio == 10, "N " + std::to_string(scenario.outputs().ratio));
+        if (rise >= 0.0) {
+            scenario.calibration("after the late reference");
+            scenario.frequency_after_lock("after the late reference", rise);
+        }
+        bool failed = false;
+        for (const Watch::Flags& entry : scenario.loop().watched().flags)
+            failed = failed || entry.fail;
+        scenario.check("fail flag never raised", !failed, "");
         scenario.finish();
     }
 

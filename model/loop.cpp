@@ -9,7 +9,7 @@ namespace {
 
 constexpr double pi = 3.14159265358979323846;
 constexpr double ps = 1e-12;
-constexpr long configure_edge = 4;  // reference edges before the first register write
+constexpr long configure_edge = 4;  // reference edges that arrive before the first register write
 constexpr long warm_edge = 40;      // after the sequencer's 32 settling cycles, which ignore register events
 constexpr long lock_limit = 10000;  // reference edges from reset to the lock flag
 
@@ -152,7 +152,7 @@ void Loop::reference_rise(double t)
     sample_logic(t);
     sample_time_ = t;
     if (watching_ && closed_index_ >= 0 && k >= closed_index_)
-        watch_.edges.push_back({t, k, logic_.status(), logic_.outputs().ratio});
+        watch_.edges.push_back({t, k, logic_.status(), logic_.outputs().ratio, logic_.codes()});
 
     // RECORD
     if (closed_index_ >= 0 && k >= closed_index_) {
@@ -169,16 +169,18 @@ void Loop::reference_rise(double t)
     }
 
     // START
-    // The register writes wait for the reset synchronisers. Once the lock flag has been up for the
-    // settling cycles, the reference is moved so that its next edge leads the feedback by the start
-    // error, as the transistor bench starts, and the record starts on that edge.
-    if (k == configure_edge) {
+    // The register writes wait for the reset synchronisers, which only reference edges that arrive
+    // can clear. Once the lock flag has been up for the settling cycles, the reference is moved so
+    // that its next edge leads the feedback by the start error, as the transistor bench starts, and
+    // the record starts on that edge.
+    const long arrival = arrived_++;
+    if (arrival == configure_edge) {
         if (cold_)
             logic_.start_cold(ratio_, cold_start_.trim);
         else
             logic_.configure(ratio_, gains_, preset_);
     }
-    if (!cold_ && k == warm_edge)
+    if (!cold_ && arrival == warm_edge)
         logic_.warm_start();
     if (record_.locked < 0.0 && logic_.outputs().locked) {
         record_.locked = t;

@@ -80,6 +80,7 @@ struct Watch {
         long index;
         LogicStatus status;
         int ratio;
+        DcoCode word;  // CODES, so the fine code keeps its three dithered bits
     };
     struct Flags {
         double time;
@@ -192,6 +193,7 @@ private:
 
     // reference
     long reference_index_ = 0;
+    long arrived_ = 0;          // reference edges that have come, the writes count these
     double origin_ = 0.0;
     long closed_index_ = -1;    // first edge of the closed loop
     long locked_index_ = -1;   // first edge that found the lock flag up

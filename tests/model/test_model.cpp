@@ -678,6 +678,23 @@ void logic_bench_cases()
         check.that(periods > 0.0 && periods < 4.0, "flag " + std::to_string(periods) + " periods after the first missing edge");
     });
 
+    // The reference held low for 3 us from reset. N is written on the fifth edge that arrives, so the
+    // divider keeps its reset ratio until the reference starts and takes 10 soon after.
+    test("loop hooks: register writes go out on reference edges that arrive", [](Check& check) {
+        const Parameters parameters = typical();
+        const Setup setup(parameters);
+        const long missing = 750;
+        Loop loop(setup.loop, setup.table, 10, ColdStart{trim_registers(parameters), 0.0, true}, 0.0, false);
+        loop.watch();
+        loop.drop_reference(0, missing);
+        loop.advance(loop.ideal_reference(missing) - 1e-9);
+        const int before = loop.logic().outputs().ratio;
+        check.that(before == 16, "N " + std::to_string(before) + " before the first edge, expected the reset value 16");
+        loop.advance(loop.ideal_reference(missing + 8));
+        const int after = loop.logic().outputs().ratio;
+        check.that(after == 10, "N " + std::to_string(after) + " eight edges after the reference started");
+    });
+
     test("DCO: an offset moves the whole table by that share", [](Check& check) {
         Parameters parameters = typical();
         parameters.set("noise.on", 0);
