@@ -40,3 +40,42 @@ module dco_model (
   assign clk_tap = j[3];
 
 endmodule
+
+// The same DCO following the code lines of flebo_ctrl. Bands lie 4 % apart and the
+// fine range spans 1.8 band steps with a slight bow, in cells of 8 fine LSB for fc
+// and dith and a quarter LSB for each proportional cell.
+module dco_codes (
+  input  logic         dco_en,
+  input  logic [30:0]  ct,
+  input  logic [126:0] fc,
+  input  logic         dith,
+  input  logic [31:0]  pp,
+  output logic         clock,
+  output logic [3:0]   j,
+  output logic         clk_tap
+);
+  timeunit 1ns;
+  timeprecision 1ps;
+
+  localparam real BASE = 4.0e9 / (1.04 ** 15);
+
+  real         code;
+  real         x;
+  logic [63:0] frequency_bits = '0;
+
+  always @(dco_en, ct, fc, dith, pp) begin
+    code = 8.0 * ($countones(fc) + dith) + 0.25 * $countones(pp);
+    x    = (code - 512.0) / 1024.0;
+    frequency_bits = (dco_en === 1'b1)
+                     ? $realtobits(BASE * (1.04 ** $countones(ct)) * (1.0 + 0.072 * x + 0.004 * x * x))
+                     : '0;
+  end
+
+  dco_model ring (
+    .frequency_bits (frequency_bits),
+    .clock          (clock),
+    .j              (j),
+    .clk_tap        (clk_tap)
+  );
+
+endmodule

@@ -1,4 +1,4 @@
-// Reset test: every output of the loop logic must be known from reset on, with and without a reference.
+// Reset test: every output of the loop logic must be known on every edge from reset on.
 module reset_test;
   timeunit 1ns;
   timeprecision 1ps;
@@ -14,22 +14,13 @@ module reset_test;
   logic [126:0] fc;
   logic [31:0] pp;
   logic [3:0]  p;
-  logic [63:0] frequency_bits;
   logic        dco_clock, clk_tap;
   logic [3:0]  j;
+  int          failures = 0;
 
   // Inputs other than the clocks are driven known from time zero, as the
   // chip's own pins would be. The ring runs from the preset band as soon as
   // dco_en is high, so its tap clock needs no reference.
-  assign frequency_bits = (dco_en === 1'b1) ? $realtobits(3.2e9) : '0;
-
-  dco_model dco (
-    .frequency_bits (frequency_bits),
-    .clock          (dco_clock),
-    .j              (j),
-    .clk_tap        (clk_tap)
-  );
-
   flebo_ctrl dut (
     .clk_ref      (clk_ref),
     .rst_n        (rst_n),
@@ -55,67 +46,131 @@ module reset_test;
     .no_reference (no_reference)
   );
 
-  always #2 if (ref_running) clk_ref = !clk_ref; else clk_ref = 1'b0;
-  always @(negedge clk_ref) up <= !up;
+  dco_codes dco (
+    .dco_en  (dco_en),
+    .ct      (ct),
+    .fc      (fc),
+    .dith    (dith),
+    .pp      (pp),
+    .clock   (dco_clock),
+    .j       (j),
+    .clk_tap (clk_tap)
+  );
+
+  // REFERENCE
+  always #2 if (ref_running || clk_ref) clk_ref = !clk_ref;
+
+  // DIVIDER
+  int   divider_count = 0;
+  logic fb            = 1'b0;
+
+  always @(posedge dco_clock) begin
+    if (restart !== 1'b0) begin
+      divider_count <= 0;
+      fb            <= 1'b0;
+    end else begin
+      divider_count <= (divider_count + 1) % (2 * int'(p) + int'(s));
+      fb            <= ((divider_count + 1) % (2 * int'(p) + int'(s))) < int'(p);
+    end
+  end
+
+  // DETECTOR
+  logic sampled = 1'b0;
+  always @(posedge clk_ref) sampled <= !fb;
+  always @(negedge clk_ref) up <= sampled;
 
   // UNKNOWN OUTPUTS
-  // An output bit counts once if it is ever unknown at a sample after reset
-  // is asserted. reg_rdata is read at every address at each sample.
+  // Every output bit is tested 1 ps after every edge of the reference, the
+  // tap clock and reset, and counts once if it is ever unknown. reg_rdata
+  // moves to the next address after each test, so every address is read.
+  // Each bit is tested on its own, because Icarus 13 gave $isunknown of 1 on
+  // a wide concatenation of known bits.
+  logic         checking        = 1'b0;
   logic [202:0] outputs_unknown = '0;
   logic [15:0]  rdata_unknown   = '0;
   logic [202:0] outputs;
+  int           samples         = 0;
 
   assign outputs = {bias_en, dco_en, ct, fc, dith, pp, p, s, restart, en_gate, locked, fail, no_reference};
 
-  task automatic sample();
-    for (int address = 0; address < 16; address++) begin
-      reg_addr = address[3:0];
-      #0.01;
+  always @(clk_ref, clk_tap, rst_n) begin
+    if (checking) begin
+      #0.001;
       for (int bit_index = 0; bit_index < 16; bit_index++)
         if (reg_rdata[bit_index] !== 1'b0 && reg_rdata[bit_index] !== 1'b1)
           rdata_unknown[bit_index] = 1'b1;
+      for (int bit_index = 0; bit_index < 203; bit_index++)
+        if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1)
+          outputs_unknown[bit_index] = 1'b1;
+      reg_addr = reg_addr + 4'd1;
+      samples++;
     end
-    for (int bit_index = 0; bit_index < 203; bit_index++)
-      if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1)
-        outputs_unknown[bit_index] = 1'b1;
+  end
+
+  // HELPERS
+  task automatic check(input string name, input logic condition);
+    if (condition === 1'b1)
+      $display("# PASS %s", name);
+    else begin
+      $display("FAIL %s", name);
+      failures++;
+    end
   endtask
 
-  task automatic run_sampled(input int samples, input real spacing);
-    repeat (samples) begin
-      #(spacing);
-      sample();
+  task automatic wait_lock(input string name, input real limit_ns);
+    real started;
+    started = $realtime;
+    fork
+      wait (locked === 1'b1);
+      #(limit_ns);
+    join_any
+    disable fork;
+    if (locked === 1'b1)
+      $display("# PASS %s: lock after %0.3f us", name, ($realtime - started) / 1000.0);
+    else begin
+      $display("FAIL %s: no lock within %0.1f us", name, limit_ns / 1000.0);
+      failures++;
     end
   endtask
 
-  int unknowns_running;
-  int unknowns_no_reference;
   int unknowns;
 
   initial begin
-    // REFERENCE RUNNING
+    // COLD START
     // Reset falls after time zero and is released with both clocks running.
     ref_running = 1'b1;
-    #1 rst_n = 1'b0;
-    run_sampled(10, 2.0);
-    rst_n = 1'b1;
-    run_sampled(200, 10.0);
-    unknowns_running = $countones(outputs_unknown) + $countones(rdata_unknown);
-    $display("# reference running: %0d unknown output bits", unknowns_running);
+    #1 checking = 1'b1;
+    rst_n = 1'b0;
+    #20 rst_n = 1'b1;
+    wait_lock("cold start at N = 16", 4000.0);
+    #200;
+
+    // RESET IN LOCK
+    // Asserted between clock edges, so the asynchronous reset alone clears the
+    // gate and the flags.
+    #1.337 rst_n = 1'b0;
+    #0.1;
+    check("gate closed and lock flag down at once in reset", !en_gate && !locked);
+    #20 rst_n = 1'b1;
+    wait_lock("relock after a reset in lock", 4000.0);
+    #200;
 
     // REFERENCE HELD LOW FROM RESET
-    // Long enough for the start-up timeout, 4095 tap cycles at 400 MHz.
-    outputs_unknown = '0;
-    rdata_unknown   = '0;
-    ref_running     = 1'b0;
+    // Long enough for the start-up timeout, 4095 tap cycles at 520 MHz.
+    ref_running = 1'b0;
     #10 rst_n = 1'b0;
-    run_sampled(10, 2.0);
-    rst_n = 1'b1;
-    run_sampled(120, 100.0);
-    unknowns_no_reference = $countones(outputs_unknown) + $countones(rdata_unknown);
-    $display("# reference held low: %0d unknown output bits, no_reference %b, fail %b, en_gate %b, lock %b",
-             unknowns_no_reference, no_reference, fail, en_gate, locked);
+    #20 rst_n = 1'b1;
+    #9000;
+    check("no_reference without a reference", no_reference);
+    check("fail from the start-up timeout", fail);
+    check("gate closed and lock flag down without a reference", !en_gate && !locked);
 
-    unknowns = unknowns_running + unknowns_no_reference;
+    checking = 1'b0;
+    #1;
+    unknowns = $countones(outputs_unknown) + $countones(rdata_unknown);
+    $display("# %0d edges tested, %0d output bits ever unknown", samples, unknowns);
+    if (failures > 0)
+      $display("FAIL %0d checks failed", failures);
     $display("reset_unknowns = %0d", unknowns);
     $finish;
   end
