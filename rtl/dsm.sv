@@ -18,15 +18,19 @@ module dsm (
   end
 
   // FINE SAMPLE
-  // dith adds one cell of 8 LSB, so over every 8 tap cycles it adds fine[2:0]
-  // LSB to the fine[9:3] cells of the code lines. fine_low is sampled here
-  // with no synchroniser. A tap edge that meets a change of fine_low can take
-  // one mixed word, a dither error below one cell for a single tap cycle,
-  // which the loop absorbs like any other phase step. The sample can go
-  // metastable, so it only feeds the accumulator and never the dither line
-  // itself. The cells move on the reference edge and the dither follows two
-  // tap cycles later, so a code that crosses a cell boundary is off by up to
-  // 7 LSB for those two cycles, a few femtoseconds of phase.
+  // dith switches one more cell of 8 LSB for the tap cycle after each carry,
+  // so with fine_low held it is high on exactly fine_low of every 8 tap
+  // cycles, fine_low LSB on average. fine_low comes from the reference domain
+  // with no synchroniser. A tap edge that meets a change of it can take one
+  // mixed word, and the accumulator keeps the error as a phase step of under
+  // 8 LSB for one tap cycle. fine_sample feeds only the adder, so a metastable
+  // sample has a whole tap cycle to settle before dith takes the carry.
+  //
+  // The fc cells move on the reference edge, but dith follows new fine_low
+  // bits only from the second tap edge after it, one to two tap cycles later.
+  // Until then the code is off by the change of fine[2:0], which is 7 LSB when
+  // a one-LSB step crosses a cell boundary, a phase step of several ps at
+  // 2.5 GHz that the loop has to absorb.
   logic [2:0] fine_sample;
 
   always_ff @(posedge clk_tap or negedge rst_n) begin
