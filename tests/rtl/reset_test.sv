@@ -142,7 +142,7 @@ module reset_test;
     #1 checking = 1'b1;
     rst_n = 1'b0;
     #20 rst_n = 1'b1;
-    wait_lock("cold start at N = 16", 4000.0);
+    wait_lock("cold start at N = 16", 3000.0);
     #200;
 
     // RESET IN LOCK
@@ -152,7 +152,7 @@ module reset_test;
     #0.1;
     check("gate closed and lock flag down at once in reset", !en_gate && !locked);
     #20 rst_n = 1'b1;
-    wait_lock("relock after a reset in lock", 4000.0);
+    wait_lock("relock after a reset in lock", 3000.0);
     #200;
 
     // REFERENCE HELD LOW FROM RESET
