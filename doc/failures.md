@@ -86,7 +86,7 @@ Each entry gives what failed, its cause and the fix. Runs are schematic simulati
 - **Gear 2 after a band handover lasted one balance window.** The sequencer put the loop in gear 2 at a handover but kept the balance flag of the window before, so the first balanced window after the step took it to gear 1. In the logic bench's temperature ramp at N = 10 (run /tmp/logicbench/run1) gear 2 lasted 11 cycles after the handover from band 3 to band 2, and the loop then spent about 8 us slipping cycles in gear 1 with the output up to 4.3 cycles off in a 32-period window. The count of balanced windows now starts again at a handover, the window that the handover falls in counts for nothing, and a handover on the same edge as a gear-down still sets gear 2. tb_sequencer checks all three. With the fix the N = 10 ramp still read 4.03 cycles (run /tmp/logicbench/logic2), because the band step itself is off (below).
 - **The handover lands about 0.8 % off at N = 10 (logic bench on the model, open).** The band step is measured once, between the calibrated band and the next one up, and used for every handover in both directions. In the ramp at N = 10 the step came from bands 4 and 5 at -40 C, where the model's band 5 is interpolated between the measured bands 4 and 8, and the handover moved the integral by about 465 LSB where the measured bands 3 and 4 need about 540 (run /tmp/logicbench/logic2). With the DCO's noise at the typical parameters the loop held lock but left the lock window for a few microseconds. With both noise coefficients 12 dB lower, adaptation had taken KP down to 6, and the loop lost lock at that handover and relocked through a band search (scratch run /tmp/logicbench/scratch-lownoise). Not fixed. The measured pairs of bands 3 and 4 and of 15 and 16 both give about 540 LSB, so the interpolated band 5 rather than the header may set the error, and a table with the bands of the ramp measured would tell. If the header shows it too, a band step measured in the direction of the handover would remove most of the error.
 - **Lock lost in tracking at N = 16 with the DCO's noise alone (logic bench on the model, open).** With the temperature held at -40 C, N = 16 lost lock after 667 us with no handover (scratch run /tmp/logicbench/scratch-flat-cold). Runs of equal decisions grew beyond 512 KP/KI, about 66 cycles with KP held at the 32 cells of the bank, where the integral outruns the proportional path. The noise is 12 dB above its target in these parameters, as for the cold starts above.
-- **First codes up to 65 LSB off in the narrow upper bands (logic bench on the model, open).** The band edge sweep missed the 32 LSB rule in 35 of 128 band edges: at N = 10 in bands 14 to 31 and at N = 16 in bands 29 to 31 (run /tmp/logicbench/logic2), and in 26 in run /tmp/logic12/run3. One count of a 64-cycle gain window moves the first code by 768 LSB over the count difference, which is 43 LSB at N = 16 in band 30, where the fine range spans about 2.3 %. Every miss lies within one count of its target, and every such start locked within 2.88 us (scratch copy /tmp/logic12/scratch). The N = 16 misses lie at table scales of 0.74 to 0.79, at and just beyond the ss corner's 0.79. A fourth count of 96 or 127 cycles at the first code, only in narrow bands, removed most misses but took the cold start at a table scale of 0.79 to 3.03 and 3.16 us, so it was not kept (see the attempts note of logic_bench).
+- **First codes up to 65 LSB off in the narrow upper bands (logic bench on the model).** The band edge sweep missed a 32 LSB rule in 35 of 128 band edges (run /tmp/logicbench/logic2) and in 25 in the CI run /tmp/ci13. The rule was unsound (design review, R33): one count of a 64-cycle gain window moves the first code by 768 LSB over the count difference, which is 37 to 73 LSB in the narrow upper bands, so the misses came from the measurement itself. The bench now judges the first code by the table's frequency there, within 1.5 counts of N f_ref, and no start in those bands misses (run /tmp/wt-logicbench-runs/logic-final). A fourth count of 96 or 127 cycles at the first code had removed most of the LSB misses but took the cold start at a table scale of 0.79 to 3.03 and 3.16 us, so it was not kept (see the attempts note of logic_bench).
 - **A target on the lowest or highest code of the whole range could end in the fail status (logic bench on the model).** A first code outside 0 to 1023 moves the trim one band, but band 0 has no band below and band 31 none above, so a target on the end code itself failed whenever the interpolated code came out past the end by its own count error. In run /tmp/logic12/run1 this ended one of 16 starts at the bottom of band 0 at N = 10 in the fail status, and the top of band 31 had done the same in earlier runs. The gain trim now clamps a code that lies past the end of band 0 or band 31 by at most 1.5 counts of its gain windows (1152 over the count difference, in LSB), which covers the 4/3 count that extrapolating from codes 128 and 896 to the end can add. A target that no code reaches is then left to acquisition, which times out, so it still ends in the fail status. tb_gain_trim checks the rule at both ends and that band 14 still moves. Run /tmp/logic12/run3 passed every start at the bottom of band 0 and every fail-status check but one, which is discussed with the logic bench's attempts.
 - **KP wrapped to 0 to 6 on an adaptation step up (found by reading gain_trim).** The step up summed KP and its eighth in the 6-bit word, so a KP of 57 to 63, which only a WARM_GAINS write can load, passed 63 and came back as 0 to 6 cells, with KI recomputed from it. The sum is now taken in 7 bits and stops at the bank's 32 cells, and tb_gain_trim steps up from 40, 56, 57 and 63 and expects 32 with KI following. KI itself is formed from a product and held to 1023, so it cannot wrap this way.
 - **A long reference outage in tracking raised fail (logic bench on the model).** The start-up timeout counted tap cycles whenever the lock flag was down, and the flag falls with no_reference, so an outage from tracking raised fail while the gate stayed open and the spine carried the held clock. In the bench's 10 us outage fail rose after 8.20 us at N = 16, 8.75 us at N = 15 and 9.37 us at N = 14, and at N = 13 it rose 10.10 us in, during the relock (scratch copy of the tree without the fix, /tmp/logic12/oldwd). The timeout now also stops and clears while en_gate is high, so it counts from zero once the gate closes for the relock. tb_ref_watchdog holds a 20 us loss with the gate open and then times out 4095 tap cycles after the gate closes, and the logic bench checks fail at every outage (run /tmp/logic12/run4).
@@ -98,6 +98,10 @@ Each entry gives what failed, its cause and the fix. Runs are schematic simulati
 - **Lock lost on a swing through zero phase.** The lock detector counted one-sided balance windows of either sign towards its 16-window loss rule, so a loop that slewed late for ten windows and then early for ten, as after a band handover, lost lock while it was pulling in. The model's ramp runs at the typical corner showed such drops at KP 32. The run now restarts at one window when the sign changes, as the rule intends, and tb_lock_detect holds 160 cycles late followed by 160 early without a loss and still drops lock on 272 cycles of one sign.
 
 - **Bandwidth collapsed with the low-noise bias reference.** With the DCO's noise cut by the new bias reference, the model bench read 2.2 to 2.4 MHz at tt and 0.8 to 1.3 MHz at ss (run /tmp/check/model-ss), where KP had adapted down to one or two cells. At ss the detector's own noise (0.5 ps in the model) outweighs the DCO's, so the share of equal consecutive decisions stays between 0.76 and 0.85 at every KP, under the target of 3523 in 4096, and the adaptation walked KP to one cell. KP now never adapts below a quarter of its calibrated value, and the reset value of ADAPT_TARGET is 3460. On the block fits of those runs the model then gives 3.0 to 3.1 MHz at tt, 3.0 to 3.5 MHz at ss and 4.0 to 4.1 MHz at ff, with 57 to 68 degrees.
+
+- **A target on the end code of the whole range never locks (logic bench on the model, open).** In run /tmp/wt-logicbench-runs/logic-final the 4 starts with N f_ref exactly on fine 0 of band 0 or fine 1023 of band 31, at N = 10 and 16, had no lock 6 us after reset and were in a second band search. Earlier runs judged these starts only at their first code, or called some of them unreachable through a rounding of the scaled table (design review, R33), so the missing lock went unseen. At the top of band 31 (scratch copy of one start, /tmp/wt-logicbench-runs/scratch) the first code was clamped to 1023 as intended, but in gear 3 the code word sat at 1023 on up decisions and about 40 LSB inside it on down decisions, so the mean frequency could reach the target only with nearly every decision up. The balance windows stayed one-sided, acquisition never geared down, and after 1024 cycles the attempt went back to the band search. Not fixed. A target within half of the geared proportional step of an end code needs the filter to keep its swing symmetric there, for example by holding the integral that far inside the end, which has not been tried. The range rows at the crossings keep real targets well inside the ends, so only the sweep, which scales the table onto each end, reaches these cases.
+- **A first code 1.56 counts off at the bottom of band 4 at N = 16 (logic bench on the model, open).** One of 28 starts (target 0.2 % below band 4, in band 3, phase 0.797) took code 536 where the table gives 521, 1.56 counts against the 1.5 of the bench (run /tmp/wt-logicbench-runs/logic-final). The trim interpolates linearly between the counts at codes 128 and 896, and at that target the bow of band 3's fine curve alone puts the linear code 0.69 counts off (6.5 LSB, from the model's table at a scale of 1.53). The two counts add up to one more count of quantisation. The scale lies beyond the 0.79 to 1.24 that the corners give, and the start locked within 3 us. Not fixed. The search's count at code 512 of the same band could give the interpolation a second-order term.
+- **Lock lost in the temperature ramp at N = 10 (logic bench on the model, open).** In run /tmp/wt-logicbench-runs/logic-final the lock flag fell 910.1 us into the ramp from -40 to 125 C, in tracking and 160 us after the last handover (band 2 to 1), and the loop came back through the frequency check, restart and acquisition within 0.7 us, without a band search. A scratch copy of the ramp (/tmp/wt-logicbench-runs/scratch) showed KP adapted down to its floor of 3 cells with KI 23. The integral then moves at most 0.011 LSB a cycle while the ramp needs about 0.006, so about three decisions in four must go one way. Balance windows with more than 12 of 16 decisions up become common, and a run of 16 of them trips the loss rule. The ramp at N = 16 and the earlier runs before the unary fine array held lock. Not fixed. The floor of the adaptation, or a KI that keeps its calibrated value when KP falls, would give the integral more slew.
 
 ## Logic through the OpenROAD flow
 
