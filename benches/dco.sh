@@ -3,8 +3,8 @@
 # voltage across a ring device, and the settling of a coarse and a fine step. DCO_STEP_LIMIT=1 (make dco-limit) also
 # reads one code at a 2 ps step limit.
 set -euo pipefail
-# The loop bench sets the CI's longest path, so this bench gives way to it when every core is busy.
-renice -n 10 $$ > /dev/null
+# No renice: the model bench of the corner waits for this bench's band sweeps, and the sign-off starts the loop
+# bench at ff only when one of the benches ahead of it in the row order ends.
 root=$PWD
 measure=$root/build/bin/flebo-measure
 cd "${SIGNOFF_DIR:?run this through signoff}"
