@@ -16,7 +16,7 @@ Every analog block is a hand-written ngspice subcircuit in `circuits/`, and the 
 
 ## Results
 
-Every figure is a schematic simulation in ngspice (no block is drawn on ASAP7), except where a row says it comes from the loop model or the flow. The figures come from the whole CI run of commit 397caa5 on a clean clone (folder /tmp/ci14), the first on the design with junctions and the unary fine array, unless a cell names another run. That run ended in SIGNOFF FAIL, because at ff the DCO sweeps of the dco, loop and model benches stopped in the ring's start, and its folder was measured, not judged. The sweeps now take time points every 2 ps through that start at ff, and the dco bench at ff (run /tmp/s14/dco-ff), the loop bench at ff (run /tmp/s14/loop-ff) and the model bench at ff (run /tmp/s14/model-ff) were run again one at a time on the tree that carries that change. The range rows at the crossings come from the bench dco_ends (runs /tmp/s14/ends-ffhot and ends-sscold). "bench X" is `signoff sim signoff/flebo.toml X --corner C`. Rows marked open are on the open list with their reasons. The wire-load study has not been run on this design.
+Every figure is a schematic simulation in ngspice (no block is drawn on ASAP7), except where a row says it comes from the loop model or the flow. The figures come from the whole CI run of commit 7996f6b on a clean clone (folder /tmp/ci16), the first with the detector's trim that follows the devices, the KLU solver on the transient decks and the band sweeps shared between the dco and model benches. "bench X" is `signoff sim signoff/flebo.toml X --corner C`. Rows marked open are on the open list with their reasons. The wire-load study has not been run on this design.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -25,41 +25,39 @@ Every figure is a schematic simulation in ngspice (no block is drawn on ASAP7), 
 | range_low_fast_hot (ff, 125 C, 0.665 V) | at most 2.3 GHz | | | 2.169 GHz | dco_ends |
 | range_high_slow_cold (ss, -40 C, 0.665 V) | at least 4.4 GHz | | 4.818 GHz | | dco_ends |
 | top code at tt with the full-perimeter junction bound (no row) | | 4.899 GHz | | | dco |
-| band_overlap (worst adjacent pair) | at least 25 % | 47.19 % | 48.85 % | 46.66 % | dco |
+| band_overlap (worst adjacent pair) | at least 25 % | 47.32 % | 48.85 % | 46.80 % | dco |
 | dco_coarse_settle (one unit, to 0.1 %) | at most 8 ns | 1.75 ns | 2.0 ns | 1.25 ns | dco |
-| dco_fine_settle (eight cells, to one LSB) | at most 4 ns | 2.391 ns | 3.162 ns | 1.825 ns | dco |
+| dco_fine_settle (eight cells, to one LSB) | at most 4 ns | 2.405 ns | 3.172 ns | 1.825 ns | dco |
 | dco_device_voltage | at most 1 V | 0.579 V | 0.589 V | 0.541 V | dco |
 | dco_boost_low, dco_boost_high (beyond vss and vddr) | at most 0.15 V | 0.107, 0.106 V | 0.097, 0.111 V | 0.118, 0.074 V | dco |
 | dco_mismatch_overlap (8 seeds, 15 mV) | at least 25 % | 37.75 % | | | dco_mismatch |
-| dco_mismatch_monotonic | 1 | 1 (cells 5.35 to 11.31 LSB) | | | dco_mismatch |
+| dco_mismatch_monotonic | 1 | 1 (cells 5.3 to 11.3 LSB) | | | dco_mismatch |
 | half_period (across a band handover) | at least 40 % | 49.67 % | 48.69 % | 49.29 % | crossing |
 | divider_ratio (errors over N = 10 to 16 at 4.4 GHz) | 0 | 0 | 0 | 0 | divider |
-| ring_fom (estimate from device noise) | at most -146 dB | -150.29 dB (rerun of the bench's last step by hand, see below) | | | noise |
-| lock_time (model) | at most 3 us | 2.75 us | 2.75 us | run /tmp/s14/model-ff | model |
-| bandwidth at N = 10, 13, 16, nominal table (model) | 2.5 to 5 MHz | 2.18, 3.08, 2.89, open | 3.49, 3.13, 3.72 | run /tmp/s14/model-ff | model |
-| bandwidth with the largest and smallest cell (model) | 2.5 to 5 MHz | 1.97 to 3.98, open | 3.08 to 4.28 | run /tmp/s14/model-ff | model |
-| phase_margin at N = 10, 13, 16, nominal table (model) | at least 50 degrees | 52.7, 61.3, 66.3 | 35.6, 58.9, 61.0, open | run /tmp/s14/model-ff | model |
-| phase_margin with the largest and smallest cell (model) | at least 50 degrees | 51.8 to 73.2 | 34.8 to 65.5, open | run /tmp/s14/model-ff | model |
-| jitter (model, estimate from device noise) | at most 5 ps | 2.54 ps | 1.07 ps | run /tmp/s14/model-ff | model |
-| reference_spur (model, worst untrimmed detector offset) | at most -35 dBc | -70.7 dBc | -82.5 dBc | run /tmp/s14/model-ff | model |
-| handover_ramps (model) | 0 | 2765, open | 10, open | run /tmp/s14/model-ff | model |
-| lock_transistors_tt, lock_transistors | 1 | TBD | 0, open | TBD | loop |
-| power at 4.0 GHz (ten transistor cycles) | at most 12 mW | TBD | 7.89 mW | TBD | loop |
-| agreement_settling, agreement_excursion | at most 20 % | TBD | no figure, open | TBD | loop |
+| ring_fom (estimate from device noise) | at most -146 dB | -150.29 dB | | | noise |
+| lock_time (model) | at most 3 us | 2.69 us | 2.69 us | 2.56 us | model |
+| bandwidth at N = 10, 13, 16, nominal table (model) | 2.5 to 5 MHz | 2.41, 3.37, 2.91, open | 3.28, 3.13, 3.55 | 2.63, 2.35, 3.86, open | model |
+| bandwidth with the largest and smallest cell (model) | 2.5 to 5 MHz | 2.48 to 4.15, open | 3.06 to 4.32 | 1.07 to 4.95, open | model |
+| phase_margin at N = 10, 13, 16, nominal table (model) | at least 50 degrees | 72.1, 58.8, 65.9 | 42.3, 53.5, 61.2, open | 45.9, 68.0, 65.3, open | model |
+| phase_margin with the largest and smallest cell (model) | at least 50 degrees | 46.8 to 70.7, open | 34.6 to 65.9, open | 35.9 to 73.3, open | model |
+| jitter (model, estimate from device noise) | at most 5 ps | 2.72 ps | 1.07 ps | 2.98 ps | model |
+| reference_spur (model, worst untrimmed detector offset) | at most -35 dBc | -70.2 dBc | -78.3 dBc | -63.0 dBc | model |
+| handover_ramps (model) | 0 | 2041, open | 8, open | 3124, open | model |
+| lock_transistors_tt, lock_transistors | 1 | 0, open | 1 | LOOPFF_LOCK | loop |
+| power at 4.0 GHz (ten transistor cycles) | at most 12 mW | 7.32 mW | 7.89 mW | LOOPFF_POWER | loop |
+| agreement_settling, agreement_excursion | at most 20 % | no figure, open | 3.57 %, 0.43 % | LOOPFF_AGREE | loop |
 | logic_reset (Icarus) | 0 | 0 | | | logic |
-| logic_bench (model, typical parameters) | 0 failures | 27 of 1171, open | | | logic |
+| logic_bench (model, typical parameters) | 0 failures | 7 of 1312, open | | | logic |
 | reference_loss_flag, reference_loss_hold (model) | at most 4 periods, 2 % | 3.80, 0.032 % | | | logic |
 | flow_setup, flow_hold, flow_routing (flow on the RTL) | no negative slack, no violation | 205 ps, 22.5 ps, 0 | | | flow |
 
-The CI run's noise bench stopped on its ring fixtures, which lacked the junction geometry's parameters. The bench now writes them, and its last step, run by hand on a copy of that run's folder with the mended fixtures (folder /tmp/s14/noise-rest), reads a figure of merit of -150.29 dB at 4.002 GHz and 6.20 mW, an estimate from device noise in which the bias reference gives 91 % of the white and 96 % of the flicker noise at 1 MHz.
-
-With junctions the ring's varactors have their gate on x and their shared diffusions on the boosted nodes at l=100n, and the load device has 800 fins in place of 9840 (see *Junctions* and the design review's third round). The fine code is a unary array, so every fine step is one cell, and the mismatch run reads every step positive. The loop rows that miss all miss at N = 10, where the modulator dithers a whole 8-LSB cell with only 1.25 tap cycles a reference cycle. That pattern reaches the detector at 1.5 to 2.7 ps, and the gain adaptation reads it as a fast loop and takes KP down, so the bandwidth falls under 2.5 MHz at tt, the margin under 50 degrees at ss and the temperature ramps lose lock.
+The noise bench's figure of merit is an estimate from device noise at 4.002 GHz and 6.20 mW, in which the bias reference gives 91 % of the white and 96 % of the flicker noise at 1 MHz. The detector's trim is the gate of a dummy inverter, so its flip point follows the devices (+0.62, -0.44 and -0.03 ps at tt, ss and ff in the bbpd bench), and the settling run at ss now locks. The model rows that miss all miss at N = 10 or with the largest cell of the mismatch run, where the modulator dithers a whole 8-LSB cell with only 1.25 tap cycles a reference cycle at N = 10. That pattern reaches the detector at 1.5 to 2.7 ps, and the gain adaptation reads it as a fast loop and takes KP down, so the bandwidth falls under 2.5 MHz, the margin under 50 degrees and the temperature ramps lose lock.
 
 ## Loop on transistors
 
 The loop bench (*Loop bench*) runs the specification's two-run form at every corner, because the whole deck takes hours of CPU a corner: ten reference cycles on the whole transistor deck, started near lock with the feedback 5 ps late, and a settling run of 100 cycles from a 20 ps step with a behavioural oscillator and dividers fitted to the corner. It reads its preset from the loop deck itself, with pre-rolls of the whole deck, and starts the ten cycles beside the pre-roll of each new code. The noiseless loop model repeats the settling run with the same preset, gains, stand-in fit and logic build, and the bench prints the agreement of settling time and peak excursion. `make loop-full CORNER=tt` runs the whole deck instead.
 
-TBD
+LOOP_TEXT
 
 Every open row is listed with its reason in `signoff/pending`, and the attempts on each are in doc/attempts.
 
@@ -67,7 +65,7 @@ Every open row is listed with its reason in `signoff/pending`, and the attempts 
 
 The project needs `signoff`, the sign-off tool installed on the design machines, and judges every figure with it: `signoff run signoff/flebo.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the open list in `signoff/pending`, which holds every row not met yet with its best figure and every part of the specification not built yet. `signoff/flebo.limits.toml` is the specification's locked limits file, copied unchanged.
 
-`.ci/run` is the CI script. It installs the compilers, builds everything from source, runs the tests, prints the open list and then runs the whole sign-off. Most of its time goes to the benches on the DCO deck, whose header alone holds some 500 BSIM-CMG devices, at every corner. To fit the CI's time on 8 cores, the benches run their independent transients side by side (the DCO bench's four band sweeps and step deck, the model bench's detector run beside the ten seeds of the detector's mismatch run, the divider's seven chain decks, the noise bench's three pairs of kicked runs), the dco and model benches of a corner share one run of each band sweep (the sweep script keeps finished sweeps under build/sweeps, keyed by what their deck simulates), and the loop bench starts its ten transistor cycles beside its last pre-roll. The transient decks of the DCO, loop, crossing and noise benches use the KLU solver, which read a DCO sweep within 1e-7 of the sparse solver at tt for three quarters of its CPU time (scratch runs /tmp/sharetest/st5e-12 and klu); the .noise runs and the header's mismatch operating points keep the sparse solver, with which they converge. Readings that no row needs are make targets: `make dco-limit CORNER=C` reads one code at a 2 ps step limit, and `make loop-full CORNER=C` runs the whole transistor loop. The CI run of 6770d17 in *Results* spent 5164 s on the rows and 166 s on the four planted faults, on 8 cores. The planted fault bias_unscaled reruns the model bench at every corner, so it runs only with `--release` (see *Bias reference*).
+`.ci/run` is the CI script. It installs the compilers, builds everything from source, runs the tests, prints the open list and then runs the whole sign-off. Most of its time goes to the benches on the DCO deck, whose header alone holds some 500 BSIM-CMG devices, at every corner. To fit the CI's time on 8 cores, the benches run their independent transients side by side (the DCO bench's four band sweeps and step deck, the model bench's detector run beside the ten seeds of the detector's mismatch run, the divider's seven chain decks, the noise bench's three pairs of kicked runs), the dco and model benches of a corner share one run of each band sweep (the sweep script keeps finished sweeps under build/sweeps, keyed by what their deck simulates), and the loop bench starts its ten transistor cycles beside its last pre-roll. The transient decks of the DCO, loop, crossing and noise benches use the KLU solver, which read a DCO sweep within 1e-7 of the sparse solver at tt for three quarters of its CPU time (scratch runs /tmp/sharetest/st5e-12 and klu); the .noise runs and the header's mismatch operating points keep the sparse solver, with which they converge. Readings that no row needs are make targets: `make dco-limit CORNER=C` reads one code at a 2 ps step limit, and `make loop-full CORNER=C` runs the whole transistor loop. The CI run of 7996f6b in *Results* took about 150 minutes on 8 cores, over the CI's 100 (see the open list). The planted fault bias_unscaled reruns the model bench at every corner, so it runs only with `--release` (see *Bias reference*).
 
 ## Use
 
