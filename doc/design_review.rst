@@ -169,12 +169,12 @@ A review of the design against its sign-off run, which reran block benches at th
      - blocker
      - The lowest code read 2.782 GHz at the fast, hot crossing (ff, 125 C, 0.665 V), and the dco bench found no operating point at the slow, cold crossing (ss, -40 C, 0.665 V).
      - The range is set at the crossings. The base cell went from 560 to 240 fins, the ring stage was resized for its junctions, and the DCO sweep carries a 1 Gohm shunt on every node, as the ring bench does.
-     - Rows range_low_fast_hot (at most 2.3 GHz) and range_high_slow_cold (at least 4.4 GHz) of the dco bench, with at settings. The model's temperature ramp at ff (row handover_ramps).
+     - Rows range_low_fast_hot (at most 2.3 GHz) and range_high_slow_cold (at least 4.4 GHz) of the bench dco_ends, with at settings: 2.169 and 4.818 GHz in the CI run /tmp/ci16 (schematic). The model's temperature ramp at ff (row handover_ramps, open).
    * - R26
      - blocker
      - The header's segment carries stepped from -5 to +9 LSB under mismatch, which took the bandwidth to 12 MHz and the margin to 22 degrees with the integral path dithered across one.
      - The fine code is a unary array of 127 one-fin cells in thermometer order, each with its own drain switch, and the 3-bit delta-sigma modulator dithers the next cell through a path of its own, so every step of the code is one cell and the dithered code has no carry of two cells. The zero stays at 1.2 MHz. The logic, the d_cosim wrapper, the loop deck, the DCO sweep and the model follow the new lines.
-     - Row dco_mismatch_monotonic (every fine step positive over eight seeds: 5.37 to 11.27 LSB a cell, run /tmp/fine/mm-tt4). The model bench's bandwidth and phase_margin rows with the largest and smallest cell of that run under the loop at every corner. tb_pi_filter and tb_dsm check the thermometer lines and the dither.
+     - Row dco_mismatch_monotonic (every fine step positive over eight seeds: 5.3 to 11.3 LSB a cell in the CI run /tmp/ci16, schematic). The model bench's bandwidth and phase_margin rows with the largest and smallest cell of that run under the loop at every corner. tb_pi_filter and tb_dsm check the thermometer lines and the dither.
    * - R34
      - minor
      - The detector's trim was ideal capacitance that scales with the passives while the delay that it trims follows the devices: with junctions, 1.52 fF read -0.04 ps at tt, -6.33 ps at ss and +2.27 ps at ff, and the settling run at ss sat near that offset and never locked. The bbpd bench drove an ideal complementary fb and fbb, and its bisection had no bracket check.
@@ -184,7 +184,7 @@ A review of the design against its sign-off run, which reran block benches at th
      - blocker
      - Junctions could take the ring and header over the power row, slow the top code at the slow, cold crossing and slow the TSPC dividers.
      - The budgets were taken again with junctions before resizing. The varactors have their gate on x and their shared diffusions on the boosted nodes, at l=100n, and the load device went from 9840 to 800 fins, so each node holds its capacitance with fewer fins. The dividers needed no change.
-     - Row power at tt (loop bench). Rows range_high at ss and range_high_slow_cold. Row divider_ratio at every corner, and the divider bench at both crossings (no error, runs in /tmp/blocks).
+     - Row power at tt (loop bench, 7.32 mW in the CI run /tmp/ci16). Rows range_high at ss and range_high_slow_cold. Row divider_ratio at every corner, and the divider bench at both crossings (no error, runs in /tmp/blocks).
    * - R38
      - minor
      - Several block benches stood in for their neighbours: no buffer on ph0 in the ring bench, plain capacitors in the prescaler and counter benches, a stimulus chosen by the capacitor scale in the buffer bench, and vddr from an ideal source in the ring-stage and bias benches.

@@ -43,9 +43,9 @@ Every figure is a schematic simulation in ngspice (no block is drawn on ASAP7), 
 | jitter (model, estimate from device noise) | at most 5 ps | 2.72 ps | 1.07 ps | 2.98 ps | model |
 | reference_spur (model, worst untrimmed detector offset) | at most -35 dBc | -70.2 dBc | -78.3 dBc | -63.0 dBc | model |
 | handover_ramps (model) | 0 | 2041, open | 8, open | 3124, open | model |
-| lock_transistors_tt, lock_transistors | 1 | 0, open | 1 | LOOPFF_LOCK | loop |
-| power at 4.0 GHz (ten transistor cycles) | at most 12 mW | 7.32 mW | 7.89 mW | LOOPFF_POWER | loop |
-| agreement_settling, agreement_excursion | at most 20 % | no figure, open | 3.57 %, 0.43 % | LOOPFF_AGREE | loop |
+| lock_transistors_tt, lock_transistors | 1 | 0, open | 1 | 0, open | loop |
+| power at 4.0 GHz (ten transistor cycles) | at most 12 mW | 7.32 mW | 7.89 mW | 7.43 mW | loop |
+| agreement_settling, agreement_excursion | at most 20 % | no figure, open | 3.57 %, 0.43 % | 10.00 %, 0.20 % | loop |
 | logic_reset (Icarus) | 0 | 0 | | | logic |
 | logic_bench (model, typical parameters) | 0 failures | 7 of 1312, open | | | logic |
 | reference_loss_flag, reference_loss_hold (model) | at most 4 periods, 2 % | 3.80, 0.032 % | | | logic |
@@ -57,7 +57,7 @@ The noise bench's figure of merit is an estimate from device noise at 4.002 GHz 
 
 The loop bench (*Loop bench*) runs the specification's two-run form at every corner, because the whole deck takes hours of CPU a corner: ten reference cycles on the whole transistor deck, started near lock with the feedback 5 ps late, and a settling run of 100 cycles from a 20 ps step with a behavioural oscillator and dividers fitted to the corner. It reads its preset from the loop deck itself, with pre-rolls of the whole deck, and starts the ten cycles beside the pre-roll of each new code. The noiseless loop model repeats the settling run with the same preset, gains, stand-in fit and logic build, and the bench prints the agreement of settling time and peak excursion. `make loop-full CORNER=tt` runs the whole deck instead.
 
-LOOP_TEXT
+In the CI run /tmp/ci16 the ten transistor cycles counted 16 output periods in every feedback period at every corner and pulled the late feedback in: from 3.60 to 1.20 ps at tt, 5.05 to 0.65 ps at ss and 5.39 to 4.66 ps at ff, where the correction falls short of the bench's 1 ps sign rule. The settling run locked at ss (largest error 2.37 ps, the model within 3.6 % on settling time). At tt it held a sawtooth of about 40 cycles between +0.7 and -9.7 ps with the fine code inside one cell, where the CI run of commit 397caa5 had locked with the detector's ideal trim, and at ff its largest error was 5.33 ps against the lock rule's 5 ps. The cause at tt is not found yet (see Design failures). The loop bench took 5570 to 6540 s of CPU a corner.
 
 Every open row is listed with its reason in `signoff/pending`, and the attempts on each are in doc/attempts.
 

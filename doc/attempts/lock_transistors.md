@@ -23,4 +23,5 @@ The row asks the transistor loop to lock at every corner. The loop bench judges 
 | Attempt | Change | Run | Result |
 |---|---|---|---|
 | 1 | the resized ring with junctions, the unary fine array and its dither on the next cell | whole CI run of commit 397caa5 (/tmp/ci14) | tt: see the README; ss: the ten transistor cycles counted 16 periods in every feedback period and went from 5.20 to 0.73 ps, but the settling run held -6.94 ps of mean error and never locked; ff: the loop's fine sweep stopped in the ring's start |
-| 2 | the loop's sweeps at ff take time points every 2 ps over the ring's start | loop bench at ff (run /tmp/s14/loop-ff) | see the README |
+| 2 | the loop's sweeps at ff take time points every 2 ps over the ring's start | loop bench at ff (run /tmp/s14/loop-ff) | no figure: the run was stopped with the machine |
+| 3 | the detector's trim follows the devices (13-fin dummy inverter a side), KLU on the transient decks | whole CI run of commit 7996f6b (/tmp/ci16) | ss met: settling run 2.37 ps largest, ten cycles 5.05 to 0.65 ps; tt missed: settling run held a 40-cycle sawtooth from +0.7 to -9.7 ps, ten cycles 3.60 to 1.20 ps; ff missed: settling run 5.33 ps largest (mean -2.75 ps), ten cycles 5.39 to 4.66 ps |

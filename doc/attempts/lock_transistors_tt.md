@@ -17,6 +17,7 @@ The row asks the whole transistor loop, preset from the loop bench's own DCO rea
 | 11 | band 15, fine 369 from two pre-rolls (the sweep's fine 364 read 3999.136 MHz, fine 369 4000.077 MHz), the ten transistor cycles started beside the second pre-roll with the reference placed by the edges that the first predicted, the detector's SR latch set at the start, KP 22, KI 170 | whole CI run of commit 878bc04 (/tmp/ci3) | met: the settling run locked with a largest error of 1.65 ps and settled in 108 ns, and the ten transistor cycles showed 16 output periods in every feedback period with the error falling from 3.16 to -0.39 ps, at 8.82 mW; ss locked in the same run, and ff's second pre-roll stopped at 20.6 ns |
 | 12 | scaled bias reference, 40 pF of decoupling; band 15, fine 376 from three pre-rolls (the sweep's fine 369 read 300 ppm slow) | whole CI run of commit aeabf79 (/tmp/ci6) | missed: the settling run locked with 1.31 ps, but the ten transistor cycles started 2.33 ps late instead of 5, because the reference was placed by edges predicted 2.7 ps off, and corrected by 0.8 ps, under the 1 ps asked |
 | 13 | as attempt 12 with 60 pF of decoupling; band 15, fine 375 | loop bench at tt (run /tmp/loop60/tt) | met: settling run 1.61 ps and settled in 112 ns, ten transistor cycles from 4.93 to 0.78 ps with 16 output periods in every feedback period, 9.84 mW |
+| 14 | unary fine array, junctions, the detector's trim as a 13-fin dummy inverter a side, KLU on the transient decks; band 12, fine 707 from two pre-rolls (the sweep's fine 690 read 1062 ppm slow), KP 15, KI 116 | whole CI run of commit 7996f6b (/tmp/ci16) | missed: the settling run held a sawtooth of about 40 cycles between +0.7 and -9.7 ps (mean -3.03 ps) with the fine code between 704 and 711; the ten transistor cycles went from 3.60 to 1.20 ps with 16 periods in every feedback period, at 7.32 mW |
 
 ## Analysis
 
