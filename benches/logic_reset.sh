@@ -23,15 +23,17 @@ vvp -n "$dir/reset_test.vvp" > "$dir/reset_test.log" 2>&1 || {
   exit 1
 }
 
-# The run must end at its own $finish with exactly one figure line, and a check that failed (no lock,
-# or no flag without a reference) leaves the figure unread, since the edges it covered are not those asked for.
+# The run must end at its own $finish with exactly one figure line.
 grep -q 'finish called' "$dir/reset_test.log" || { echo "the reset test did not reach its end" >&2; exit 1; }
 figures=$(grep -Ec '^reset_unknowns = [0-9]+$' "$dir/reset_test.log" || true)
 [ "$figures" -eq 1 ] || { echo "expected one reset_unknowns line, found $figures" >&2; exit 1; }
+# An unknown output fails the row by itself, whatever checks it also broke; a failed check with no unknown output
+# leaves the run's coverage short, so the bench stops.
+unknowns=$(awk '$1 == "reset_unknowns" { print $3 }' "$dir/reset_test.log")
 if grep -q '^FAIL' "$dir/reset_test.log"; then
   grep '^FAIL' "$dir/reset_test.log" >&2
   echo "the reset test failed a check; see $dir/reset_test.log" >&2
-  exit 1
+  [ "$unknowns" -gt 0 ] || exit 1
 fi
 grep '^#' "$dir/reset_test.log"
 grep '^reset_unknowns = ' "$dir/reset_test.log"
