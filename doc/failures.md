@@ -215,4 +215,4 @@ Runs are model runs at N = 16, either with the parameter set of the model's test
 - **The settling run at ss did not lock.** With the unary array and the resized ring, the behavioural settling run at ss held a mean error of -6.94 ps over its 100 cycles with the fine code inside one cell, while the ten transistor cycles corrected from 5.20 to 0.73 ps (CI run /tmp/ci14). The detector's flip point at ss was -6.33 ps with the ideal trim (next note). With the trim that follows the devices the settling run at ss locked, with a largest error of 2.374 ps and a mean of -0.581 ps (CI run /tmp/ci16 of commit 7996f6b).
 - **An ideal trim left the detector 6.33 ps off at ss.** The 1.52 fF trim capacitors scale with the passives while the clock buffer and the sense amplifier's aperture follow the devices, so the flip point read -0.04 ps at tt, -6.33 ps at ss and +2.27 ps at ff (see above), and the settling run at ss sat near that offset (next note). The trim is now the gate of a 13-fin dummy inverter a side, whose output swings freely, so it follows the devices: +0.62, -0.44 and -0.03 ps at tt, ss and ff (bbpd bench, runs /tmp/det/run_k13_tt, run_k13_ss and run_k13_ff, schematic). 14 fins read -0.22, -1.55 and -0.73 ps (runs /tmp/det/run_k14_*), and 4 to 10 fins gave about 0.72 ps a fin at tt. A whole inverter was taken rather than a gate-capacitor half, whose fixed drain stopped the loop deck before (see Bang-bang detector).
 - **The settling run at tt stopped locking (open).** In the CI run of commit 7996f6b (/tmp/ci16) the behavioural settling run at tt held a sawtooth of about 40 cycles: the error rose by 0.54 ps a cycle for some 20 cycles, then fell by 2.5 ps a cycle for four, between +0.7 and -9.7 ps (mean -3.03 ps, 2.86 ppm), with all 88 cells of the lock point's cell on and the dither line at 7/8, at 0 or once in two tap cycles, so the fine code stayed between 704 and 711 and never reached the next cell. The ten transistor cycles at tt counted 16 in every period and corrected from 3.60 to 1.20 ps, and at ss the same deck locked. In the CI run of commit 397caa5 (/tmp/ci14), with the ideal trim of the detector and the sparse solver, tt locked. The loop saw the new detector flip at -0.735 ps at tt. The cause is not found yet.
-- **The CI run took about 150 minutes.** The sign-off runs eight bench runs at once in the order of the rows, so the loop bench at ff waits until a dco or model bench ends, and the dco bench, niced, was starved by the loop's transistor decks and a helper's runs, while the model bench waited for its band sweeps (CI run /tmp/ci16). The benches used about 3450 to 4400 s of CPU a corner for dco, 5570 to 6540 s for the loop, about 950 s for the crossing bench and 2390 s for the flow. The shared band sweeps, the KLU solver on the transient decks, 16 kicks a node in the noise bench and normal priority for the crossing and dco benches cut the CPU and the wait, but the whole run still needs more than 100 minutes of 8 cores (open, see the open list).
+- **The CI run took 157 minutes.** The sign-off runs eight bench runs at once in the order of the rows, so the loop bench at ff waits until a dco or model bench ends, and the dco bench, niced, was starved by the loop's transistor decks and a helper's runs, while the model bench waited for its band sweeps (CI run /tmp/ci16). The benches used about 3450 to 4400 s of CPU a corner for dco, 5570 to 6540 s for the loop, about 950 s for the crossing bench and 2390 s for the flow. The shared band sweeps, the KLU solver on the transient decks, 16 kicks a node in the noise bench and normal priority for the crossing and dco benches cut the CPU and the wait, but the whole run still needs more than 100 minutes of 8 cores (open, see the open list).

@@ -38,6 +38,8 @@ After both runs, the bench repeats the settling run in the loop model (`flebo-mo
 
 One rule in the measurement code judges both records (`flebo-measure step` and the model's `preset` command): the limit cycle is the largest error over the last 51 edges, and the step has settled at the first edge after which every error stays within three times that (at least 1 ps), with at least 10 edges left in the band. Times count from the first reference edge's crossing, 10 ps after the start of the reference source that the full form still counts from. The agreement is |model - transistors| / transistors in percent.
 
+When the settling run never settles there is no settling time to compare, so the bench prints no agreement figures, says so, and the two agreement rows fail for want of a figure while the rows of the ten cycles are still judged. The CI run /tmp/ci16 stopped the whole bench at tt in that case, which also left the power row without its figure.
+
 The excursion is the largest error of either sign, so in both records it is the first edge, the step itself. Its agreement only shows that both runs start from the same step (19.92 ps in the deck against 20.00 ps in the model at tt). The overshoot, the largest error against the step's sign, is what the loop makes of it, and it is printed beside the two rows.
 
 Replayed on the saved outputs of the whole CI run of commit b4556d1 (/tmp/ci4, the same figures from commit 878bc04 in /tmp/ci3) in /tmp/agree/replay, model against the settling run (schematic detector and code-line drivers, behavioural oscillator and dividers):
