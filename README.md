@@ -44,7 +44,7 @@ Every figure is a schematic simulation in ngspice (no block is drawn on ASAP7), 
 | reference_spur (model, worst untrimmed detector offset) | at most -35 dBc | -70.2 dBc | -78.3 dBc | -63.0 dBc | model |
 | handover_ramps (model) | 0 | 2041, open | 8, open | 3124, open | model |
 | lock_transistors_tt, lock_transistors | 1 | 0, open | 1 | 0, open | loop |
-| power at 4.0 GHz (ten transistor cycles) | at most 12 mW | 7.32 mW | 7.89 mW | 7.43 mW | loop |
+| power at 4.0 GHz (ten transistor cycles) | at most 12 mW | 7.32 mW, printed before the bench stopped on the agreement, so the run judged no figure | 7.89 mW | 7.43 mW | loop |
 | agreement_settling, agreement_excursion | at most 20 % | no figure, open | 3.57 %, 0.43 % | 10.00 %, 0.20 % | loop |
 | logic_reset (Icarus) | 0 | 0 | | | logic |
 | logic_bench (model, typical parameters) | 0 failures | 7 of 1312, open | | | logic |
