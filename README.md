@@ -16,7 +16,7 @@ Every analog block is a hand-written ngspice subcircuit in `circuits/`, and the 
 
 ## Results
 
-Every figure is a schematic simulation in ngspice (no block is drawn on ASAP7), except where a row says it comes from the loop model or the flow. The figures come from the whole CI run of commit 7996f6b on a clean clone (folder /tmp/ci16), the first with the detector's trim that follows the devices, the KLU solver on the transient decks and the band sweeps shared between the dco and model benches. "bench X" is `signoff sim signoff/flebo.toml X --corner C`. Rows marked open are on the open list with their reasons. The wire-load study has not been run on this design.
+Every figure is a schematic simulation in ngspice (no block is drawn on ASAP7), except where a row says it comes from the loop model or the flow. The figures come from the whole CI run of commit 7996f6b on a clean clone (folder /tmp/ci16), the first with the detector's trim that follows the devices, the KLU solver on the transient decks and the band sweeps shared between the dco and model benches. That run ended in SIGNOFF FAIL: the loop bench stopped at tt when its settling run did not lock, which left the power row without a verdict, and the reset test exited on the planted reset fault instead of reporting its unknown output. Both benches have been mended since, and the open list matches the run's other misses. "bench X" is `signoff sim signoff/flebo.toml X --corner C`. Rows marked open are on the open list with their reasons. The wire-load study has not been run on this design.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
