@@ -168,6 +168,22 @@ public:
 
     // CASES
 
+    // The reference returns after it was held low from reset: the gate and the lock flag stayed down
+    // meanwhile, and the loop locks within 3 us of the first edge. Returns the lock flag's rise.
+    double reference_returns(int missing)
+    {
+        const double back = loop_->ideal_reference(missing);
+        loop_->advance(back - 0.25 * period_);
+        bool touched = false;
+        for (const Watch::Flags& entry : loop_->watched().flags)
+            touched = touched || entry.en_gate || entry.locked;
+        check("gate and lock flag down without a reference", !touched, "");
+        const double rise = wait_lock(relock_limit);
+        check("lock within 3 us of the first reference edge", rise >= 0.0,
+              rise < 0.0 ? "no lock" : fixed((rise - back) / us, 3) + " us");
+        return rise;
+    }
+
     void cold_start()
     {
         const double rise = wait_lock(relock_limit + late_limit);
@@ -894,15 +910,7 @@ LogicBenchResult logic_bench(const Setup& setup)
         scenario.run_until([&] { return scenario.outputs().fail; }, 11 * us);
         scenario.check("fail from the start-up timeout without a reference", scenario.outputs().fail,
                        fixed(scenario.now() / us, 3) + " us");
-        const double back = scenario.loop().ideal_reference(missing);
-        scenario.loop().advance(back - 0.25 * period);
-        bool touched = false;
-        for (const Watch::Flags& entry : scenario.loop().watched().flags)
-            touched = touched || entry.en_gate || entry.locked;
-        scenario.check("gate and lock flag down without a reference", !touched, "");
-        const double rise = scenario.wait_lock(relock_limit);
-        scenario.check("lock within 3 us of the first reference edge", rise >= 0.0,
-                       rise < 0.0 ? "no lock" : fixed((rise - back) / us, 3) + " us");
+        scenario.reference_returns(missing);
         scenario.run_for(64 * period);
         scenario.check("fail cleared in lock", !scenario.outputs().fail, "");
         scenario.finish();
@@ -917,15 +925,7 @@ LogicBenchResult logic_bench(const Setup& setup)
         scenario.loop().drop_reference(0, missing);
         scenario.run_for(0.2 * us);
         scenario.check("no_reference within 0.2 us of reset", scenario.outputs().no_reference, "");
-        const double back = scenario.loop().ideal_reference(missing);
-        scenario.loop().advance(back - 0.25 * period);
-        bool touched = false;
-        for (const Watch::Flags& entry : scenario.loop().watched().flags)
-            touched = touched || entry.en_gate || entry.locked;
-        scenario.check("gate and lock flag down without a reference", !touched, "");
-        const double rise = scenario.wait_lock(relock_limit);
-        scenario.check("lock within 3 us of the first reference edge", rise >= 0.0,
-                       rise < 0.0 ? "no lock" : fixed((rise - back) / us, 3) + " us");
+        const double rise = scenario.reference_returns(missing);
         scenario.check("divider at ratio 10", scenario.outputs().ratio == 10, "N " + std::to_string(scenario.outputs().ratio));
         if (rise >= 0.0) {
             scenario.calibration("after the late reference");
