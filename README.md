@@ -57,7 +57,7 @@ The noise bench's figure of merit is an estimate from device noise at 4.002 GHz 
 
 The loop bench (*Loop bench*) runs the specification's two-run form at every corner, because the whole deck takes hours of CPU a corner: ten reference cycles on the whole transistor deck, started near lock with the feedback 5 ps late, and a settling run of 100 cycles from a 20 ps step with a behavioural oscillator and dividers fitted to the corner. It reads its preset from the loop deck itself, with pre-rolls of the whole deck, and starts the ten cycles beside the pre-roll of each new code. The noiseless loop model repeats the settling run with the same preset, gains, stand-in fit and logic build, and the bench prints the agreement of settling time and peak excursion. `make loop-full CORNER=tt` runs the whole deck instead.
 
-In the CI run /tmp/ci16 the ten transistor cycles counted 16 output periods in every feedback period at every corner and pulled the late feedback in: from 3.60 to 1.20 ps at tt, 5.05 to 0.65 ps at ss and 5.39 to 4.66 ps at ff, where the correction falls short of the bench's 1 ps sign rule. The settling run locked at ss (largest error 2.37 ps, the model within 3.6 % on settling time). At tt it held a sawtooth of about 40 cycles between +0.7 and -9.7 ps with the fine code inside one cell, where the CI run of commit 397caa5 had locked with the detector's ideal trim, and at ff its largest error was 5.33 ps against the lock rule's 5 ps. The cause at tt is not found yet (see Design failures). The loop bench took 5570 to 6540 s of CPU a corner.
+In the CI run /tmp/ci16 the ten transistor cycles counted 16 output periods in every feedback period at every corner and pulled the late feedback in: from 3.60 to 1.20 ps at tt, 5.05 to 0.65 ps at ss and 5.39 to 4.66 ps at ff, where the correction falls short of the bench's 1 ps sign rule. The settling run locked at ss (largest error 2.37 ps, the model within 3.6 % on settling time). At tt it held a sawtooth of about 40 cycles between +0.7 and -9.7 ps with the fine code inside one cell, where the CI run of commit 397caa5 had locked with the detector's ideal trim, and at ff its largest error was 5.33 ps against the lock rule's 5 ps. The cause at tt is not found yet (see Design failures). At tt the bench printed locked = 0, settle_max_error_ps = 9.677 and cpu_s = 6540 (schematic, settling run on behavioural oscillator and dividers); at ss locked = 1, 2.374 ps and 5571 s; at ff locked = 0, 5.326 ps.
 
 Every open row is listed with its reason in `signoff/pending`, and the attempts on each are in doc/attempts.
 
