@@ -76,9 +76,10 @@ flow:
 wires: all
 	SIGNOFF=$(SIGNOFF) benches/wires.sh
 
+# Every bench run starts at once, and benches/core.sh gives their simulations the machine's cores (see .ci/run).
 signoff: all
 	cat signoff/pending
-	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run -j 32 $(CONFIG)
 
 clean:
 	rm -rf build

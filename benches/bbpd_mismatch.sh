@@ -12,7 +12,7 @@ source "$root/benches/mismatch.sh"
 spice() {
   local deck=$1 log=${1%.sp}.log
   local TIMEFORMAT='%3U %3S'
-  { time ngspice -b "$deck" > "$log" 2>&1; } 2> "${deck%.sp}.cpu" || { echo "ngspice failed on $deck" >&2; tail -5 "$log" >&2; exit 1; }
+  { time "$root/benches/core.sh" ngspice -b "$deck" > "$log" 2>&1; } 2> "${deck%.sp}.cpu" || { echo "ngspice failed on $deck" >&2; tail -5 "$log" >&2; exit 1; }
   if grep -Eiq '^(error|fatal)|simulation\(s\) aborted|timestep too small| failed!$' "$log"; then
     echo "ngspice reported an error in $deck" >&2; grep -Ei '^(error|fatal)|aborted|too small| failed!$' "$log" | head -3 >&2; exit 1
   fi

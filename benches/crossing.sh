@@ -3,8 +3,6 @@
 # nearest 4.0 GHz and 2.5 GHz. Prints half_period_pct, the shortest spine half-period in any crossing window as a
 # share of the mean period in that window.
 set -euo pipefail
-# No renice: the sign-off starts the loop bench only when a bench ahead of it in the row order ends, so this one
-# must not wait behind the niced benches.
 root=$PWD
 measure=$root/build/bin/flebo-measure
 [ -x "$measure" ] || { echo "flebo-measure is missing; run make measure" >&2; exit 1; }
@@ -134,7 +132,7 @@ END
 spice() {
   local name=$1
   local TIMEFORMAT='%3U %3S'
-  { time ngspice -b "$name.sp" > "$name.log" 2>&1; } 2> "$name.cpu" \
+  { time "$root/benches/core.sh" ngspice -b "$name.sp" > "$name.log" 2>&1; } 2> "$name.cpu" \
     || { echo "ngspice failed on $name.sp" >&2; tail -5 "$name.log" >&2; exit 1; }
   if grep -Eiq '^(error|fatal)|simulation\(s\) aborted|timestep too small' "$name.log"; then
     echo "ngspice reported an error in $name.sp" >&2; grep -Ei '^(error|fatal)|aborted|too small' "$name.log" | head -3 >&2; exit 1

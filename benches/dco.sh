@@ -3,8 +3,7 @@
 # voltage across a ring device, and the settling of a coarse and a fine step. DCO_STEP_LIMIT=1 (make dco-limit) also
 # reads one code at a 2 ps step limit.
 set -euo pipefail
-# No renice: the model bench of the corner waits for this bench's band sweeps, and the sign-off starts the loop
-# bench at ff only when one of the benches ahead of it in the row order ends.
+# No renice: the model bench of the corner waits for this bench's band sweeps.
 root=$PWD
 measure=$root/build/bin/flebo-measure
 cd "${SIGNOFF_DIR:?run this through signoff}"
@@ -15,8 +14,9 @@ vdd=$SIGNOFF_VDD
 figure() { awk -v n="$1" '$1 == n && $2 == "=" { v = $3 } END { if (v == "") exit 1; print v }' "$2"; }
 
 # ENDS OF THE RANGE
-# At the crossings of the corner ranges only the two ends of the range are judged (benches/dco.sh ends), each code in
-# its own transient from band 0. The whole bench runs there under make crossings-dco. At the slow, cold crossing the
+# At the slow, cold crossing only the top of the range is judged (benches/dco.sh ends), each end in its own transient
+# from band 0, and the bottom at the fast, hot crossing comes from the lock bench's band sweep. The whole bench runs
+# at both crossings under make crossings-dco. At the slow, cold crossing the
 # low bands' small current left band 1 2.3 % of its band apart after 8 ns, so the ends hold 10 ns and are held to
 # 1000 ppm, about 2 % of the width of band 0.
 if [ "${1:-}" = ends ]; then
@@ -36,8 +36,9 @@ fi
 # Up the bands at fine 0 and again at fine 1023, each end in two transients, so every change between codes is one
 # coarse unit. The upper halves walk from band 0 to band 16 in the warm-up, as the step deck does to its first code.
 # On the low bands vddr settles with about 1.1 ns (15 ohm of ring into 60 pF at ss), so the two readings of a code are
-# held to 2 % of the width of its band rather than to a fixed share of its frequency. At ff 6 ns a code left bands 23
-# to 25 up to 2.7 % apart, so each code holds 8 ns.
+# held to 2 % of the width of its band rather than to a fixed share of its frequency. A code of the lower half holds
+# 8 ns: at 6 ns band 1 at fine 0 and ss read 1.2 % of its band apart. The upper half settles faster and holds 6 ns,
+# with its readings within 0.6 % of their band at ff.
 # Each end of the fine code is swept in two halves, bands 0 to 15 and 16 to 31, so that the model bench, which reads
 # the same four sweeps (see the sweep script's shared results), has its band table after a sweep of 16 codes. The four
 # sweeps and the step deck below run side by side. Each takes time points every 2 ps through the ring's start, since
@@ -47,7 +48,9 @@ for half in 0 16; do
   for end in 0 1023; do
     codes=()
     for ((c = half; c < half + 16; c++)); do codes+=("$c:$end"); done
-    "$sweep" --step 5e-12 --start-step 2e-12 --agree 1e6 "bands_${end}_$half" 20e-9 8e-9 "${codes[@]}" > "bands_${end}_$half.txt" &
+    band_segment=8e-9
+    [ "$half" = 0 ] || band_segment=6e-9
+    "$sweep" --step 5e-12 --start-step 2e-12 --agree 1e6 "bands_${end}_$half" 20e-9 "$band_segment" "${codes[@]}" > "bands_${end}_$half.txt" &
     band_jobs+=($!)
   done
 done
@@ -205,7 +208,7 @@ wrdata bound.dat v(xdco.vddr) v(ph0)
 .end
 END
   } > bound.sp
-  ngspice -b bound.sp > bound.log 2>&1 || { echo "ngspice failed on bound.sp" >&2; exit 1; }
+  "$root/benches/core.sh" ngspice -b bound.sp > bound.log 2>&1 || { echo "ngspice failed on bound.sp" >&2; exit 1; }
   if grep -Eiq '^(error|fatal)|aborted|timestep too small' bound.log; then
     echo "the bound deck failed; see $PWD/bound.log" >&2; exit 1
   fi

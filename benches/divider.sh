@@ -4,6 +4,7 @@
 set -euo pipefail
 # The loop bench sets the CI's longest path, so this bench gives way to it when every core is busy.
 renice -n 10 $$ > /dev/null
+root=$PWD
 cd "${SIGNOFF_DIR:?run this through signoff}"
 
 fclk=4.4e9
@@ -21,7 +22,7 @@ tap_stop=$(awk -v t="$tclk" -v s=$settle -v p=$tap_periods 'BEGIN { printf "%.6e
 spice() {
   local deck=$1 log=${1%.sp}.log
   local TIMEFORMAT='%3U %3S'
-  { time ngspice -b "$deck" > "$log" 2>&1; } 2> "${deck%.sp}.cpu" || { echo "ngspice failed on $deck" >&2; tail -5 "$log" >&2; exit 1; }
+  { time "$root/benches/core.sh" ngspice -b "$deck" > "$log" 2>&1; } 2> "${deck%.sp}.cpu" || { echo "ngspice failed on $deck" >&2; tail -5 "$log" >&2; exit 1; }
   # A measure that finds no edge is a reading of -1, not an error of the run.
   if grep -Ev '^Error: measure |^ meas tran .* failed!$' "$log" | grep -Ei '^(error|fatal)|simulation\(s\) aborted|timestep too small' > /dev/null; then
     echo "ngspice reported an error in $deck" >&2; grep -Ei '^(error|fatal)|aborted|too small' "$log" | head -3 >&2; exit 1

@@ -5,6 +5,8 @@ set -euo pipefail
 
 root=$PWD
 dir=${SIGNOFF_DIR:?run this through signoff}
+# Its runs one after another set the CI's longest path, so they take the next free core (see benches/core.sh).
+export CORE_PRIORITY=first
 measure=$root/build/bin/flebo-measure
 [ -x "$measure" ] || { echo "flebo-measure is missing; run make measure" >&2; exit 1; }
 standins=" $* "
@@ -32,12 +34,12 @@ run_cycles=${LOOP_CYCLES:-100}
 check_cycles=10               # transistor cycles of the two-run form, judged after the hold below
 check_hold_cycles=8           # the logic leaves its reference-loss hold a few cycles after the reference starts
 check_step_ps=5
-preroll=40e-9            # the bias settles from the ring's start kick in about 40 ns
+preroll=40e-9            # from 20 ns, the logic still held its codes 16 cycles after the reference started
 
 # ngspice, one thread, with its log checked
 spice() {
   local deck=$1
-  ngspice -b "$deck" > "${deck%.sp}.log" 2>&1 || { echo "ngspice failed on $deck" >&2; tail -5 "${deck%.sp}.log" >&2; exit 1; }
+  "$root/benches/core.sh" ngspice -b "$deck" > "${deck%.sp}.log" 2>&1 || { echo "ngspice failed on $deck" >&2; tail -5 "${deck%.sp}.log" >&2; exit 1; }
   if grep -Eiq '^(error|fatal)|simulation\(s\) aborted|timestep too small' "${deck%.sp}.log"; then
     echo "ngspice reported an error in $deck" >&2; grep -Ei '^(error|fatal)|aborted|too small' "${deck%.sp}.log" | head -3 >&2; exit 1
   fi
@@ -114,7 +116,7 @@ reset_levels() {
     echo ".endc"
     echo ".end"
   } > "$folder/levels.sp"
-  ngspice -b "$folder/levels.sp" > "$folder/levels.log" 2>&1 || { echo "ngspice failed on $folder/levels.sp" >&2; exit 1; }
+  "$root/benches/core.sh" ngspice -b "$folder/levels.sp" > "$folder/levels.log" 2>&1 || { echo "ngspice failed on $folder/levels.sp" >&2; exit 1; }
   awk -v n=${#outputs[@]} 'END { if (NF != 2 * n) exit 1; for (i = 2; i <= NF; i += 2) print ($i > 0.5) ? 1 : 0 }' "$folder/levels.dat" ||
     { echo "no output levels after reset in $folder/levels.dat" >&2; exit 1; }
 }
@@ -136,15 +138,23 @@ code_lines() {
   echo "alogic [dj3 dj2 dj1 dj0 dup dtap dref drst] [${digital[*]}] logic" | fold -s -w 118 | sed '2,$s/^/+ /'
   # A delay no longer than the 5 ps step limit lets d_cosim cut steps short to place an output.
   echo '.model logic d_cosim simulation="./flebo_cosim.so" delay=10p'
-  # A dac_bridge with out_low above out_high steps at once instead of ramping, so the kit inverter's complement is
-  # taken in the digital domain, where a line whose bit comes inverted (level 1 after reset) takes a buffer instead.
-  paste -d ' ' <(printf '%s\n' "${outputs[@]}") logic/levels.txt | while read -r line level; do
-    if [ "$level" = 1 ]; then echo "abuf_$line d_$line c_$line restore"; else echo "ainv_$line d_$line c_$line complement"; fi
-  done
   echo '.model complement d_inverter rise_delay=1p fall_delay=1p'
   echo '.model restore d_buffer rise_delay=1p fall_delay=1p'
-  bridges adac_out complement inverted
-  for line in "${outputs[@]}"; do echo "Xl_$line n_$line $line vddi 0 codeline"; done
+  # A dac_bridge with out_low above out_high steps at once instead of ramping, so the kit inverter's complement is
+  # taken in the digital domain, where a line whose bit comes inverted (level 1 after reset) takes a buffer instead.
+  # A behavioural DCO reads the bridges straight, without the kit inverters, which took most of the settling run's
+  # CPU time, so there only a line whose bit comes inverted is complemented.
+  local direct=0
+  [[ $standins == *" dco "* ]] && direct=1
+  paste -d ' ' <(printf '%s\n' "${outputs[@]}") logic/levels.txt | while read -r line level; do
+    if [ "$level" = "$direct" ]; then echo "ainv_$line d_$line c_$line complement"; else echo "abuf_$line d_$line c_$line restore"; fi
+  done
+  if [ "$direct" = 1 ]; then
+    bridges adac_out complement outputs
+  else
+    bridges adac_out complement inverted
+    for line in "${outputs[@]}"; do echo "Xl_$line n_$line $line vddi 0 codeline"; done
+  fi
 }
 
 # fine cell lines for the lock measurement and their weights in LSB; dith moves at the tap rate and is left out
@@ -191,6 +201,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
+* Only the written vectors are kept: with every node kept, the settling run at ss held 6.9 GB and was killed
+* when the memory ran out.
+save $views v(ref) v(fb) v(clk_loc) v(spine) i(vana) ${fine_lines[*]} v(dith) v(pp0) v(up) $supply_views
 tran 1p $tstop 0 $tmax
 wrdata $name.dat $views v(ref) v(fb) v(clk_loc) v(spine) i(vana) ${fine_lines[*]} v(dith) v(pp0) v(up) $supply_views
 rusage time

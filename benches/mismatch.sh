@@ -239,7 +239,7 @@ END
 # file, since ngspice can print one in the middle of an echoed line.
 header_mismatch_run() {
   local name=$1 expected found
-  ngspice -b "$name.sp" > "$name.log" 2> "$name.err" || { echo "ngspice failed on $name.sp" >&2; tail -5 "$name.err" >&2; return 1; }
+  "$root/benches/core.sh" ngspice -b "$name.sp" > "$name.log" 2> "$name.err" || { echo "ngspice failed on $name.sp" >&2; tail -5 "$name.err" >&2; return 1; }
   if grep -Eiq '^(error|fatal)|aborted|no such|not found' "$name.log" "$name.err"; then
     echo "ngspice reported an error; see $PWD/$name.log and $name.err" >&2
     grep -Ehi '^(error|fatal)|aborted|no such|not found' "$name.log" "$name.err" | head -3 >&2

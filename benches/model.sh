@@ -1,8 +1,12 @@
 #!/usr/bin/env bash
-# Loop model at the signoff corner, from the block runs that it needs.
+# Loop model at the signoff corner, from the block runs that it needs. With "lock" (bench model_lock) only the
+# cold-start lock time, from the band table, the detector and the header.
 set -euo pipefail
-# The loop bench sets the CI's longest path, so this bench gives way to it when every core is busy.
-renice -n 10 $$ > /dev/null
+mode=${1:-all}
+case $mode in all | lock) ;; *) echo "usage: model.sh [lock]" >&2; exit 2 ;; esac
+# The loop bench sets the CI's longest path, so this bench gives way to it when every core is busy. The lock
+# setting keeps normal priority, because at low priority it ran past its hour behind the loop benches.
+[ "$mode" = all ] && renice -n 10 $$ > /dev/null
 root=$PWD
 # shellcheck source=benches/mismatch.sh
 source "$root/benches/mismatch.sh"
@@ -40,7 +44,7 @@ start_in_slot() {
 
 spice() {
   local deck=$1 log=${1%.sp}.log
-  ngspice -b "$deck" > "$log" 2>&1 || { echo "ngspice failed on $deck" >&2; tail -5 "$log" >&2; exit 1; }
+  "$root/benches/core.sh" ngspice -b "$deck" > "$log" 2>&1 || { echo "ngspice failed on $deck" >&2; tail -5 "$log" >&2; exit 1; }
   if grep -Eiq '^(error|fatal)|simulation\(s\) aborted|timestep too small| failed!$|no such|not found' "$log"; then
     echo "ngspice reported an error in $deck" >&2
     grep -Ei '^(error|fatal)|aborted|too small| failed!$|no such|not found' "$log" | head -3 >&2
@@ -171,15 +175,32 @@ detector_job=$!
 # corner share one run of each (see the sweep script's shared results). A static sweep drops the three bits below the
 # cells, so code 1023 reads the 127 cells of code 1016, and the table takes it as 1016. The two readings of a code are
 # held to 2 % of its band as in the dco bench.
+# The lock runs need only the bands that a search for N = 10 to 16 can try. It starts at band 16 and never goes
+# above a band that counts over the target, so bands 0 to 16 do wherever band 16 runs above 4.0 GHz at fine 0,
+# which is checked below.
 band_jobs=()
-for half in 0 16; do
+band_files=()
+if [ "$mode" = lock ]; then
   for end in 0 1023; do
     codes=()
-    for ((c = half; c < half + 16; c++)); do codes+=("$c:$end"); done
-    start_in_slot "$sweep" --step $step --start-step 2e-12 --agree 1e6 "bands_${end}_$half" 20e-9 8e-9 "${codes[@]}" > "bands_${end}_$half.txt"
+    for ((c = 0; c <= 16; c++)); do codes+=("$c:$end"); done
+    start_in_slot "$sweep" --step $step --start-step 2e-12 --agree 1e6 "bands_${end}_low" 20e-9 8e-9 "${codes[@]}" > "bands_${end}_low.txt"
     band_jobs+=($!)
+    band_files+=("bands_${end}_low.txt")
   done
-done
+else
+  for half in 0 16; do
+    for end in 0 1023; do
+      codes=()
+      for ((c = half; c < half + 16; c++)); do codes+=("$c:$end"); done
+      band_segment=8e-9
+      [ "$half" = 0 ] || band_segment=6e-9
+      start_in_slot "$sweep" --step $step --start-step 2e-12 --agree 1e6 "bands_${end}_$half" 20e-9 "$band_segment" "${codes[@]}" > "bands_${end}_$half.txt"
+      band_jobs+=($!)
+    done
+  done
+  band_files=(bands_0_0.txt bands_0_16.txt bands_1023_0.txt bands_1023_16.txt)
+fi
 
 # DETECTOR MISMATCH
 # The seeds of bench bbpd_mismatch, drawn by the same generator, in two chains beside the band sweeps. The spur
@@ -193,12 +214,17 @@ seed_chain() {
   for seed in "$@"; do in_slot detector_seed "$seed" || return 1; done
 }
 seed_jobs=()
-seed_chain "${bbpd_seeds[@]:0:5}" & seed_jobs+=($!)
-seed_chain "${bbpd_seeds[@]:5}" & seed_jobs+=($!)
+if [ "$mode" = all ]; then
+  seed_chain "${bbpd_seeds[@]:0:5}" & seed_jobs+=($!)
+  seed_chain "${bbpd_seeds[@]:5}" & seed_jobs+=($!)
+fi
 
 for job in "${band_jobs[@]}"; do wait "$job" || exit 1; done
-cat bands_0_0.txt bands_0_16.txt bands_1023_0.txt bands_1023_16.txt |
-  awk '$1 == "point" && $5 == 1023 { $5 = 1016 } { print }' > bands.txt
+cat "${band_files[@]}" | awk '$1 == "point" && $5 == 1023 { $5 = 1016 } { print }' > bands.txt
+if [ "$mode" = lock ]; then
+  awk '$1 == "point" && $4 == 16 && $5 == 0 { f = $6 } END { exit !(f > 4.0) }' bands.txt ||
+    { echo "band 16 does not run above 4.0 GHz at fine 0, so a search can leave the bands read" >&2; exit 1; }
+fi
 
 # check_readings FILE: each code of FILE read twice within 2 % of the width of its band in the band table
 check_readings() {
@@ -235,7 +261,7 @@ awk -v l="$latency" 'BEGIN { exit !(l > 0 && l < 1000) }' || { echo "up did not 
 operating=$(awk -v list="10 13 16" '$1 == "point" { f[$4, $5] = $6 * 1e9; if (!($4 in seen)) { seen[$4] = 1; b[++n] = $4 } }
   END {
     for (i = 1; i <= n; i++) for (j = i + 1; j <= n; j++) if (b[j] < b[i]) { t = b[i]; b[i] = b[j]; b[j] = t }
-    for (c = 0; c < 32; c++) {
+    for (c = b[1]; c <= b[n]; c++) {
       for (i = 1; i < n && b[i + 1] < c; i++) ;
       if (c == b[i]) { low = f[c, 0]; high = f[c, 1016] }
       else {
@@ -248,7 +274,7 @@ operating=$(awk -v list="10 13 16" '$1 == "point" { f[$4, $5] = $6 * 1e9; if (!(
     m = split(list, ratios, " ")
     for (r = 1; r <= m; r++) {
       target = ratios[r] * 250e6; best = -1
-      for (c = 0; c < 31; c++) {
+      for (c = b[1]; c < b[n]; c++) {
         d = log(middle[c] / target); if (d < 0) d = -d
         if (best < 0 || d < bestd) { best = c; bestd = d }
       }
@@ -268,29 +294,31 @@ read -r top_band f0 f512 f1016 <<< "$(awk '$1 == "point" { f[$4, $5] = $6 * 1e9;
   }' bands.txt operating.txt)"
 [ -n "$top_band" ] || { echo "no operating band for N = 16" >&2; exit 1; }
 
-# HEADER MISMATCH
-# The seeds of bench dco_mismatch at the band of N = 16, from the same generator and deck, beside the header runs
-# below.
-header_mismatch_deck "$root" "$top_band" > header_mismatch.sp
-in_slot header_mismatch_run header_mismatch & header_mismatch_job=$!
+if [ "$mode" = all ]; then
+  # HEADER MISMATCH
+  # The seeds of bench dco_mismatch at the band of N = 16, from the same generator and deck, beside the header runs
+  # below.
+  header_mismatch_deck "$root" "$top_band" > header_mismatch.sp
+  in_slot header_mismatch_run header_mismatch & header_mismatch_job=$!
 
-# TEMPERATURE AND SUPPLY SLOPES
-# The code of N = 16 read alone at the corner, 20 C towards the middle of the range and 5 % below the supply, each
-# from the signoff header with one line changed. The three run beside the header runs below.
-temp=$SIGNOFF_TEMP
-temp_shifted=$(awk -v t="$temp" 'BEGIN { print (t > 42.5) ? t - 20 : t + 20 }')
-vdd_low=$(awk -v v="$vdd" 'BEGIN { printf "%.4f", 0.95 * v }')
-sed "s/^\.temp .*/.temp $temp_shifted/" "$SIGNOFF_HEADER" > header_temp.spice
-sed "s/^\.param vdd=.*/.param vdd=$vdd_low/" "$SIGNOFF_HEADER" > header_vdd.spice
-grep -q "^\.temp $temp_shifted\$" header_temp.spice && grep -q "^\.param vdd=$vdd_low\$" header_vdd.spice ||
-  { echo "the signoff header has no .temp or .param vdd line to change" >&2; exit 1; }
-# At ff the base sweep stopped at 0.44 ns on the enable line's driver, so there the three take the 2 ps start as the
-# operating sweep does.
-start=()
-[ "$SIGNOFF_CORNER" = ff ] && start=(--start-step 2e-12)
-in_slot "$sweep" --step $step "${start[@]}" --agree 1e6 slope_base 20e-9 10e-9 "$top_band:512" > slope_base.txt & base_job=$!
-SIGNOFF_HEADER=$PWD/header_temp.spice in_slot "$sweep" --step $step "${start[@]}" --agree 1e6 slope_temp 20e-9 10e-9 "$top_band:512" > slope_temp.txt & temp_job=$!
-SIGNOFF_HEADER=$PWD/header_vdd.spice SIGNOFF_VDD=$vdd_low in_slot "$sweep" --step $step "${start[@]}" --agree 1e6 slope_vdd 20e-9 10e-9 "$top_band:512" > slope_vdd.txt & vdd_job=$!
+  # TEMPERATURE AND SUPPLY SLOPES
+  # The code of N = 16 read alone at the corner, 20 C towards the middle of the range and 5 % below the supply, each
+  # from the signoff header with one line changed. The three run beside the header runs below.
+  temp=$SIGNOFF_TEMP
+  temp_shifted=$(awk -v t="$temp" 'BEGIN { print (t > 42.5) ? t - 20 : t + 20 }')
+  vdd_low=$(awk -v v="$vdd" 'BEGIN { printf "%.4f", 0.95 * v }')
+  sed "s/^\.temp .*/.temp $temp_shifted/" "$SIGNOFF_HEADER" > header_temp.spice
+  sed "s/^\.param vdd=.*/.param vdd=$vdd_low/" "$SIGNOFF_HEADER" > header_vdd.spice
+  grep -q "^\.temp $temp_shifted\$" header_temp.spice && grep -q "^\.param vdd=$vdd_low\$" header_vdd.spice ||
+    { echo "the signoff header has no .temp or .param vdd line to change" >&2; exit 1; }
+  # At ff the base sweep stopped at 0.44 ns on the enable line's driver, so there the three take the 2 ps start as the
+  # operating sweep does.
+  start=()
+  [ "$SIGNOFF_CORNER" = ff ] && start=(--start-step 2e-12)
+  in_slot "$sweep" --step $step "${start[@]}" --agree 1e6 slope_base 20e-9 10e-9 "$top_band:512" > slope_base.txt & base_job=$!
+  SIGNOFF_HEADER=$PWD/header_temp.spice in_slot "$sweep" --step $step "${start[@]}" --agree 1e6 slope_temp 20e-9 10e-9 "$top_band:512" > slope_temp.txt & temp_job=$!
+  SIGNOFF_HEADER=$PWD/header_vdd.spice SIGNOFF_VDD=$vdd_low in_slot "$sweep" --step $step "${start[@]}" --agree 1e6 slope_vdd 20e-9 10e-9 "$top_band:512" > slope_vdd.txt & vdd_job=$!
+fi
 
 # HEADER
 # The header into the dco_dac bench's ring-like load, at the band of N = 16: the fine range and one proportional cell
@@ -398,14 +426,16 @@ echo "header_tau_ps = \$&tau"
 END
 } > header.sp
 in_slot spice header.sp
-for job in "$base_job" "$temp_job" "$vdd_job"; do wait "$job" || exit 1; done
-reading() { awk '$1 == "point" { print $6 * 1e9 }' "$1" | tail -1; }
-read -r temp_slope vdd_slope <<< "$(awk -v b="$(reading slope_base.txt)" -v t="$(reading slope_temp.txt)" \
-  -v u="$(reading slope_vdd.txt)" -v t0="$temp" -v t1="$temp_shifted" -v v0="$vdd" -v v1="$vdd_low" 'BEGIN {
-    if (b <= 0 || t <= 0 || u <= 0) { print "a slope run read no frequency" > "/dev/stderr"; exit 1 }
-    printf "%.6e %.6e\n", (t / b - 1) / (t1 - t0), (u / b - 1) / (v1 - v0)
-  }')"
-[ -n "$vdd_slope" ] || { echo "no temperature or supply slope" >&2; exit 1; }
+if [ "$mode" = all ]; then
+  for job in "$base_job" "$temp_job" "$vdd_job"; do wait "$job" || exit 1; done
+  reading() { awk '$1 == "point" { print $6 * 1e9 }' "$1" | tail -1; }
+  read -r temp_slope vdd_slope <<< "$(awk -v b="$(reading slope_base.txt)" -v t="$(reading slope_temp.txt)" \
+    -v u="$(reading slope_vdd.txt)" -v t0="$temp" -v t1="$temp_shifted" -v v0="$vdd" -v v1="$vdd_low" 'BEGIN {
+      if (b <= 0 || t <= 0 || u <= 0) { print "a slope run read no frequency" > "/dev/stderr"; exit 1 }
+      printf "%.6e %.6e\n", (t / b - 1) / (t1 - t0), (u / b - 1) / (v1 - v0)
+    }')"
+  [ -n "$vdd_slope" ] || { echo "no temperature or supply slope" >&2; exit 1; }
+fi
 lsb_a=$(awk '$1 == "lsb_a" && $2 == "=" { print $3 }' header.log)
 cell_lsb=$(figure header_cell_lsb header.log)
 tau_ps=$(figure header_tau_ps header.log)
@@ -435,8 +465,10 @@ read -r white flicker <<< "$(awk -v low="$f0" -v high="$f1016" -v lsb="$lsb_a" '
   echo "dco.table_cells = 0"
   echo "dco.table_temp_c = $SIGNOFF_TEMP"
   echo "dco.table_vdd = $vdd"
-  echo "dco.temp_slope_per_c = $temp_slope"
-  echo "dco.vdd_slope_per_v = $vdd_slope"
+  if [ "$mode" = all ]; then
+    echo "dco.temp_slope_per_c = $temp_slope"
+    echo "dco.vdd_slope_per_v = $vdd_slope"
+  fi
   echo "dco.pn_carrier_hz = $f512"
   echo "dco.pn_white_rad2hz = $white"
   echo "dco.pn_flicker_rad2hz2 = $flicker"
@@ -462,7 +494,51 @@ read -r white flicker <<< "$(awk -v low="$f0" -v high="$f1016" -v lsb="$lsb_a" '
   echo "spur.settle_cycles = 40000"
 } > params.txt
 
-run_model() { "$model" "$@" --params params.txt 2>> model.err || { echo "the loop model failed: $*" >&2; cat model.err >&2; exit 1; }; }
+run_model() { "$root/benches/core.sh" "$model" "$@" --params params.txt 2>> model.err || { echo "the loop model failed: $*" >&2; cat model.err >&2; exit 1; }; }
+
+# LOCK TIME
+# Cold starts over N = 10 to 16 and 16 start phases with noise seeds 1 to 6. Seed 1 is the parameter file's own, so
+# the run of every figure below holds it. A case that never locks counts as the run's whole length, so the figure
+# cannot pass on the cases that did lock.
+lock_seeds=(1 2 3 4 5 6)
+[ "$mode" = all ] && lock_seeds=(2 3 4 5 6)
+lock_jobs=()
+for seed in "${lock_seeds[@]}"; do
+  in_slot run_model settle "noise.seed=$seed" > "settle_seed$seed.txt" & lock_jobs+=($!)
+done
+lock_figures() {
+  awk -v cycles="$(awk '$1 == "settle.max_cycles" { print $3 }' params.txt)" '
+    $1 == "lock_cases" { cases[FILENAME] = $3 } $1 == "lock_failed" { failed[FILENAME] = $3 }
+    $1 == "lock_time_us" { time[FILENAME] = $3 }
+    END {
+      if (cycles == "") cycles = 10000
+      for (file in cases) {
+        seed = file; sub(/^settle_seed/, "", seed); sub(/\.txt$/, "", seed)
+        if (file == "model_all.txt") seed = 1
+        t = (failed[file] > 0 || !(file in time)) ? cycles / 250 : time[file]
+        printf "lock_time_us_seed%d = %.4f\n", seed, t
+        if (worst == "" || t > worst) worst = t
+        lost += failed[file]; n++
+      }
+      if (n != 6) { print "lock time read for " n + 0 " of 6 seeds" > "/dev/stderr"; exit 1 }
+      printf "lock_time_us = %.4f\nlock_failed = %d\n", worst, lost
+    }' "$@"
+}
+
+if [ "$mode" = lock ]; then
+  for job in "${lock_jobs[@]}"; do wait "$job" || { echo "a lock run of the loop model failed" >&2; exit 1; }; done
+  echo "fmin_ghz = $(awk '$1 == "point" && $4 == 0 && $5 == 0 { print $6 }' bands.txt)"
+  awk '$1 == "point" { printf "band_%d_fine_%d_ghz = %s\n", $4, $5, $6 }' operating.txt
+  echo "header_cell_lsb = $cell_lsb"
+  echo "header_tau_ps = $tau_ps"
+  echo "detector_flip_ps = $flip"
+  echo "detector_latency_ps = $latency"
+  lock_figures settle_seed*.txt
+  times > times.txt
+  awk 'NR == 2 { split($1, u, /[ms]/); split($2, s, /[ms]/); printf "cpu_s = %.0f\n", u[1] * 60 + u[2] + s[1] * 60 + s[2] }' times.txt
+  echo "wall_s = $((SECONDS - started))"
+  exit 0
+fi
 
 # TEMPERATURE AND SUPPLY RAMPS
 # In lock at N = 10 and 16, the temperature runs over -40 to 125 C and back and the supply over 0.735 to 0.665 V
@@ -543,6 +619,7 @@ for job in "$all_job" "$step_max_job" "$step_min_job" "$spur_nominal_job" "$spur
   wait "$job" || { echo "a run of the loop model failed" >&2; exit 1; }
 done
 for job in "${ramp_jobs[@]}"; do wait "$job" || { echo "a ramp run of the loop model failed" >&2; exit 1; }; done
+for job in "${lock_jobs[@]}"; do wait "$job" || { echo "a lock run of the loop model failed" >&2; exit 1; }; done
 cat ramp_10.txt ramp_16.txt > ramp.txt
 awk 'NF == 5 && $4 == "=" { v[$3] = $5; n[$3]++
     if ($3 == "ramp_lock_drops" || $3 == "ramp_searches" || $3 == "ramp_no_lock") relocks += $5
@@ -570,7 +647,8 @@ awk '$1 == "spur_dbc" { level[FILENAME] = $3; n++ } $1 == "spur_floor_dbc" { flo
 # The runs with a mismatch seed keep their crossover and margin under the rows' names, so the rows hold them beside
 # those of the nominal table, and drop their tones.
 {
-  grep -v '^spur_' model_all.txt
+  grep -Ev '^(spur_|lock_time_us |lock_failed )' model_all.txt
+  lock_figures model_all.txt settle_seed*.txt
   for extreme in step_max step_min; do
     grep -E '^(ugb_mhz|pm_deg|bw_ratio|bw_kp|bw_ki|bw_equal_share|bw_step_code|bw_on_step) ' "model_$extreme.txt" |
       sed -E "s/^(bw_[a-z_]+) /\1_$extreme /"

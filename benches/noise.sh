@@ -28,7 +28,7 @@ vdd=$SIGNOFF_VDD
 # ngspice, one thread, with its log and its last time point checked
 spice() {
   local deck=$1 tstop=${2:-}
-  ngspice -b "$deck" > "${deck%.sp}.log" 2>&1 || { echo "ngspice failed on $deck" >&2; tail -5 "${deck%.sp}.log" >&2; return 1; }
+  "$root/benches/core.sh" ngspice -b "$deck" > "${deck%.sp}.log" 2>&1 || { echo "ngspice failed on $deck" >&2; tail -5 "${deck%.sp}.log" >&2; return 1; }
   if grep -Eiq '^(error|fatal)|simulation\(s\) aborted|timestep too small' "${deck%.sp}.log"; then
     echo "ngspice reported an error in $deck" >&2; grep -Ei '^(error|fatal)|aborted|too small' "${deck%.sp}.log" | head -3 >&2
     return 1
@@ -40,8 +40,11 @@ spice() {
 
 # TRANSIENT DECK
 # transient NAME BAND FINE TSTOP [KICK SOURCES]; the ring starts from alternating levels, vddr and vbias from ic_*.
+# The deck keeps only the vectors that it writes: a 4 ns piece of a kicked run wrote the same file and took 19 % less
+# CPU time than with every vector kept.
 transient() {
   local name=$1 band=$2 fine=$3 tstop=$4 kicks=${5:-} step=${6:-$tmax}
+  local vectors="v(${stage_ports[out]}) v(${stage_ports[in]}) v($stage.x) v($stage.p) v($stage.q) v(${stage_ports[vddr]}) v(vbias) i(vdco)"
   {
     echo "* ring DCO noise bench, $name"
     echo ".include $SIGNOFF_HEADER"
@@ -57,8 +60,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
+save $vectors
 tran 1p $tstop 0 $step
-wrdata $name.dat v(${stage_ports[out]}) v(${stage_ports[in]}) v($stage.x) v($stage.p) v($stage.q) v(${stage_ports[vddr]}) v(vbias) i(vdco)
+wrdata $name.dat $vectors
 rusage time
 .endc
 .end

@@ -169,7 +169,7 @@ A review of the design against its sign-off run, which reran block benches at th
      - blocker
      - The lowest code read 2.782 GHz at the fast, hot crossing (ff, 125 C, 0.665 V), and the dco bench found no operating point at the slow, cold crossing (ss, -40 C, 0.665 V).
      - The range is set at the crossings. The base cell went from 560 to 240 fins, the ring stage was resized for its junctions, and the DCO sweep carries a 1 Gohm shunt on every node, as the ring bench does.
-     - Rows range_low_fast_hot (at most 2.3 GHz) and range_high_slow_cold (at least 4.4 GHz) of the bench dco_ends, with at settings: 2.169 and 4.818 GHz in the CI run /tmp/ci16 (schematic). The model's temperature ramp at ff (row handover_ramps, open).
+     - Rows range_low_fast_hot (at most 2.3 GHz, band sweep of the bench model_lock) and range_high_slow_cold (at least 4.4 GHz, bench dco_ends), with at settings: 2.169 and 4.818 GHz in the CI run /tmp/ci16 (schematic). The model's temperature ramp at ff (row handover_ramps, open).
    * - R26
      - blocker
      - The header's segment carries stepped from -5 to +9 LSB under mismatch, which took the bandwidth to 12 MHz and the margin to 22 degrees with the integral path dithered across one.
@@ -190,3 +190,8 @@ A review of the design against its sign-off run, which reran block benches at th
      - Several block benches stood in for their neighbours: no buffer on ph0 in the ring bench, plain capacitors in the prescaler and counter benches, a stimulus chosen by the capacitor scale in the buffer bench, and vddr from an ideal source in the ring-stage and bias benches.
      - Each block bench loads its block with its next stage, scales every capacitor with cscale, and takes its stimulus from the real neighbour: the ring's own ph0 for the buffer, the header and ring for vddr, the clk_loc driver and the sibling divider for the dividers, and the counter's output stage for the detector.
      - The block benches at tt, and the divider bench at every corner and both crossings (runs in /tmp/blocks and /tmp/ring).
+   * - R39
+     - major
+     - At ff, 125 C, 0.665 V the first code missed band 0's bow by 15 LSB; cold starts took 3.3 us.
+     - The trim reads code 512 first, then the half holding the target.
+     - Row lock_time_fast_hot; tb_gain_trim's bowed bands.

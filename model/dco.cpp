@@ -190,8 +190,11 @@ DcoSettings dco_settings(const Parameters& parameters)
     settings.table_cells = parameters.get_int("dco.table_cells", 0);
     settings.table_temperature = parameters.get("dco.table_temp_c");
     settings.table_supply = parameters.get("dco.table_vdd");
-    settings.temperature_slope = parameters.get("dco.temp_slope_per_c");
-    settings.supply_slope = parameters.get("dco.vdd_slope_per_v");
+    // A run that stays at the table's temperature and supply needs neither slope.
+    settings.temperature_known = parameters.has("dco.temp_slope_per_c");
+    settings.supply_known = parameters.has("dco.vdd_slope_per_v");
+    settings.temperature_slope = parameters.get("dco.temp_slope_per_c", 0.0);
+    settings.supply_slope = parameters.get("dco.vdd_slope_per_v", 0.0);
     settings.offset = parameters.get("dco.offset_ppm", 0.0) * 1e-6;
 
     // L(f) = f0^2 D / f^2 for white frequency noise. The level comes either as L at one offset or as
@@ -304,6 +307,10 @@ void Dco::set_code(double t, const DcoCode& code)
 
 void Dco::set_environment(double t, double temperature, double supply)
 {
+    if (temperature != settings_.table_temperature && !settings_.temperature_known)
+        throw ModelError("a run away from the table's temperature needs dco.temp_slope_per_c");
+    if (supply != settings_.table_supply && !settings_.supply_known)
+        throw ModelError("a run away from the table's supply needs dco.vdd_slope_per_v");
     temperature_ = temperature;
     supply_ = supply;
     retarget(t);

@@ -92,6 +92,8 @@ struct DcoSettings {
     double table_supply;        // V
     double temperature_slope;   // per C, fractional
     double supply_slope;        // per V, fractional
+    bool temperature_known;     // slope measured
+    bool supply_known;
     double offset;              // fractional error of the table in this run, against the presets
     double white_level;         // D in L(f) = f0^2 D / f^2, s
     double flicker_corner;      // Hz, where the 1/f^3 part meets the 1/f^2 part

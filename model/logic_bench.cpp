@@ -251,7 +251,9 @@ public:
         const double crossover = trim.crossover_khz * 1e3;
         const double zero = trim.zero_khz * 1e3;
         const double sigma = trim.sigma_j / 16.0 * 1e-12;
-        const double gain = (setup_.table.frequency(code.band, 896) - setup_.table.frequency(code.band, 128)) * scale / 768;
+        const double middle = setup_.table.frequency(code.band, 512);
+        const double end = setup_.table.frequency(code.band, middle > target / scale ? 128 : 896);
+        const double gain = std::fabs(end - middle) * scale / 384;
         const double step_hz = 2 * pi * target * crossover * std::sin(std::atan2(crossover, zero)) * sigma / std::sqrt(2 / pi);
         const double kp = 8 * step_hz / gain;
         const LogicStatus status = first.status;
@@ -973,8 +975,10 @@ LogicBenchResult logic_bench(const Setup& setup)
         throw ModelError("logic.ramp_us must be at least 10");
     for (const int ratio : {10, 16}) {
         LoopSettings settings = setup.loop;
-        if (settings.dco.temperature_slope == 0.0)
+        if (settings.dco.temperature_slope == 0.0) {
             settings.dco.temperature_slope = ring_slope;
+            settings.dco.temperature_known = true;
+        }
         settings.environment.temperature = cold_c;
         settings.environment.ramp = 0.0;
         Scenario scenario(setup, result, "temperature ramp at ratio " + std::to_string(ratio), ratio, 0.4, settings);

@@ -51,9 +51,13 @@ module gain_trim #(
   localparam logic [9:0] CODE_HIGH = 10'd896;
   localparam logic [9:0] CODE_MID  = 10'd512;
 
-  // KP = KP_SCALE * N * g * sigma_j / (count difference), over 2**28, with g
-  // the crossover times sin(PM0) in kHz: 8 * 2 pi * sqrt(pi/2) * 64 windows
-  // * 768 codes * 1e3 Hz/kHz * 1e-12/16 s per sigma_j LSB.
+  // The fine curve bows by up to 2 % of a band, so the band is measured at
+  // its middle code first and then at the end of the half that holds the
+  // target. The first code and the gain come from that half alone.
+  //
+  // KP = KP_SCALE * N * g * sigma_j / (count span) / 2**29, with g the
+  // crossover times sin(PM0) in kHz and KP_SCALE = 8 * 2 pi * sqrt(pi/2)
+  // * 64 windows * 384 codes * 1e3 Hz/kHz * 1e-12/16 s per sigma_j LSB * 2**29.
   localparam logic [15:0] KP_SCALE = 16'd51951;
   // KI = KP * zero * KI_SCALE / 2**24, with 256 * 2 pi * 1e3 / 250 MHz.
   localparam logic [16:0] KI_SCALE = 17'd107945;
@@ -62,22 +66,25 @@ module gain_trim #(
   typedef enum logic [2:0] {IDLE, SETTLE, COUNT, ARITHMETIC, FINISH} state_t;
 
   state_t      state;
-  logic [1:0]  point;                // 0: low code, 1: high code, 2: next band
+  logic [1:0]  point;                // 0: middle code, 1: end of the half, 2: next band
   logic [2:0]  settle;
-  logic [11:0] count_low;
-  logic [11:0] count_high;
+  logic [11:0] count_mid;
+  logic [11:0] count_side;
   logic [11:0] count_next;
+  logic        lower_half;           // target under the middle code's count
   logic [4:0]  next_band;
-  logic [12:0] count_span;           // high minus low code, 64 cycles
+  logic [12:0] count_span;           // 384 codes of the half, 64 cycles
   logic        no_gain;
   logic        trim_start;
+  logic [11:0] target_count;
 
   assign next_band    = (band == 5'd31) ? 5'd30 : band + 5'd1;
   assign busy         = state != IDLE;
   assign count_start  = state == SETTLE && settle == '0;
   assign count_window = count_start ? 7'd64 : 7'd0;
-  assign count_span   = 13'(count_high) - 13'(count_low);
-  assign no_gain      = count_span[12] || count_span < 13'd4;
+  assign count_span   = lower_half ? 13'(count_mid) - 13'(count_side) : 13'(count_side) - 13'(count_mid);
+  assign no_gain      = count_span[12] || count_span < 13'd2;
+  assign target_count = {1'b0, ndiv, 6'd0};
   assign trim_start   = start && !busy && !cancel;
 
   // SHARED MULTIPLIER
@@ -224,11 +231,11 @@ module gain_trim #(
   );
 
   // OPERANDS
-  // 768 / 2**20 = 3 / 2**12 and 384 / 2**20 = 3 / 2**13, so the code and step
-  // products are three times a count gap by the reciprocal. The gap goes in as
-  // its magnitude and the code product takes its sign back afterwards.
-  logic signed [14:0] target_gap;    // N * 64 less the low-code count
-  logic signed [15:0] step_gap;      // twice (next band less low code) less the span
+  // 384 / 2**20 = 3 / 2**13, so the code and step products are three times a
+  // count gap by the reciprocal. The gap goes in as its magnitude and the code
+  // product takes its sign back afterwards.
+  logic signed [14:0] target_gap;    // N * 64 less the middle code's count
+  logic signed [15:0] step_gap;      // next band less the middle code
   logic signed [15:0] gap;
   logic [15:0]        gap_magnitude;
   logic [16:0]        gap_tripled;
@@ -236,9 +243,8 @@ module gain_trim #(
   logic [5:0]         kp_trimmed;
   logic [5:0]         kp_for_ki;
 
-  assign target_gap    = signed'({4'd0, ndiv, 6'd0}) - signed'({3'd0, count_low});
-  assign step_gap      = signed'({3'd0, count_next, 1'b0}) - signed'({3'd0, count_low, 1'b0})
-                         - signed'({3'd0, count_span});
+  assign target_gap    = signed'({4'd0, ndiv, 6'd0}) - signed'({3'd0, count_mid});
+  assign step_gap      = signed'({4'd0, count_next}) - signed'({4'd0, count_mid});
   assign gap           = (calc == CALC_STEP) ? step_gap : 16'(target_gap);
   assign gap_magnitude = gap[15] ? 16'(-gap) : gap;
   assign gap_tripled   = {1'b0, gap_magnitude} + {gap_magnitude, 1'b0};
@@ -275,7 +281,7 @@ module gain_trim #(
   logic signed [26:0] code_offset;
   logic signed [27:0] first_signed;
   logic [26:0]        step_size;
-  logic [23:0]        end_margin;    // one and a half counts in fine LSB
+  logic [23:0]        end_margin;    // five thirds of a count in fine LSB, 640 / span
   logic               range_bottom;
   logic               range_top;
   logic               code_negative;
@@ -287,14 +293,14 @@ module gain_trim #(
   logic               ki_pending;
   logic               kp_adapted;
 
-  assign kp_rounded   = (product[47:0] + 48'h80000000) >> 32;
+  assign kp_rounded   = (product[47:0] + 48'h100000000) >> 33;
   assign ki_whole     = 12'((product[35:0] + 36'd8388608) >> 24);
   assign ki_value     = (ki_whole > 12'd1023) ? 10'd1023 : ki_whole[9:0];
   assign code_scaled  = code_negative ? -signed'(product[38:0]) : signed'(product[38:0]);
-  assign code_offset  = 27'((code_scaled + 39'sd2048) >>> 12);
-  assign first_signed = 28'(code_offset) + 28'sd128;
+  assign code_offset  = 27'((code_scaled + 39'sd4096) >>> 13);
+  assign first_signed = 28'(code_offset) + 28'sd512;
   assign step_size    = 27'((product[39:0] + 40'd4096) >> 13);
-  assign end_margin   = ({reciprocal, 3'b000} + 24'(reciprocal)) >> 13;
+  assign end_margin   = ({reciprocal, 2'b00} + 24'(reciprocal)) >> 13;
   assign range_bottom = band == 5'd0 && first_signed >= -signed'(28'(end_margin));
   assign range_top    = band == 5'd31 && first_signed <= 28'sd1023 + signed'(28'(end_margin));
   assign gains_ready  = calc == CALC_STEP && multiply_done;
@@ -471,9 +477,10 @@ module gain_trim #(
       state           <= IDLE;
       point           <= '0;
       settle          <= '0;
-      count_low       <= '0;
-      count_high      <= '0;
+      count_mid       <= '0;
+      count_side      <= '0;
       count_next      <= '0;
+      lower_half      <= 1'b0;
       apply           <= 1'b0;
       coarse          <= '0;
       fine            <= '0;
@@ -495,7 +502,7 @@ module gain_trim #(
               point      <= 2'd0;
               settle     <= 3'(SETTLE_CYCLES);
               coarse     <= band;
-              fine       <= CODE_LOW;
+              fine       <= CODE_MID;
               apply      <= 1'b1;
             end
           end
@@ -512,14 +519,15 @@ module gain_trim #(
               settle <= 3'(SETTLE_CYCLES);
               case (point)
                 2'd0: begin
-                  count_low <= count;
-                  fine      <= CODE_HIGH;
-                  point     <= 2'd1;
-                  apply     <= 1'b1;
-                  state     <= SETTLE;
+                  count_mid  <= count;
+                  lower_half <= target_count < count;
+                  fine       <= (target_count < count) ? CODE_LOW : CODE_HIGH;
+                  point      <= 2'd1;
+                  apply      <= 1'b1;
+                  state      <= SETTLE;
                 end
                 2'd1: begin
-                  count_high <= count;
+                  count_side <= count;
                   coarse     <= next_band;
                   fine       <= CODE_MID;
                   point      <= 2'd2;

@@ -156,6 +156,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
+* only what is written or measured below, to hold the memory of a long sweep
+save v(spine) v(xdco.vddr) v(vbias) i(vdco) v(ph0) v(ph4) v(xdco.xs0.x) v(xdco.xs0.p) v(xdco.xs0.q)
 tran 1p $tstop 0 $step
 wrdata $name.dat v(spine) v(xdco.vddr) v(vbias) i(vdco) v(ph0)
 meas tran ph_low min v(ph0) from=$warmup to=$tstop
@@ -207,7 +209,7 @@ if [ -f "$shared/$key/status" ]; then
   exit "$(cat "$shared/$key/status")"
 fi
 
-ngspice -b "$name.sp" > "$name.log" 2>&1 || { echo "ngspice failed on $name.sp" >&2; exit 1; }
+"$root/benches/core.sh" ngspice -b "$name.sp" > "$name.log" 2>&1 || { echo "ngspice failed on $name.sp" >&2; exit 1; }
 if grep -Eiq '^(error|fatal)|aborted|timestep too small| failed!' "$name.log"; then
   echo "the DCO sweep $name failed; see $PWD/$name.log" >&2
   grep -Ei '^(error|fatal)|aborted|too small| failed!' "$name.log" | head -3 >&2

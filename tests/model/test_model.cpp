@@ -337,6 +337,20 @@ void adapter_cases()
         check.near("offset ppm", (slow.frequency(0.0) / base - 1) * 1e6, -115, 1e-6);
     });
 
+    test("DCO: a table without slopes runs at its own temperature and supply and refuses any other", [](Check& check) {
+        std::string text = typical_text();
+        for (const std::string line : {"dco.temp_slope_per_c = 0.0011\n", "dco.vdd_slope_per_v = 1.2\n"})
+            text.erase(text.find(line), line.size());
+        const Parameters bare = Parameters::from_file(write_case("no_slopes.txt", text));
+        const DcoTable table(bare);
+        Dco dco(table, dco_settings(bare), 1);
+        dco.set_code(0.0, DcoCode{16, 500, 0, 0});
+        dco.set_environment(1e-9, 25, 0.7);
+        check.near("at the table", dco.frequency(1e-9), table.frequency(16, 500), 1e-3);
+        check.throws("hotter", "dco.temp_slope_per_c", [&] { dco.set_environment(2e-9, 45, 0.7); });
+        check.throws("lower supply", "dco.vdd_slope_per_v", [&] { dco.set_environment(2e-9, 25, 0.665); });
+    });
+
     test("DCO: a cell given in LSB follows the local slope, and exactly one form is required", [](Check& check) {
         check.throws("both forms", "exactly one of", [&] {
             Parameters both = typical();

@@ -139,10 +139,12 @@ module tb_gain_trim;
   always #2 clk_ref = !clk_ref;
 
   // DCO AND COUNTER
-  // A linear DCO, f = base * 1.04**band + gain * code, counted like the real
-  // counter: the floor of the cycles in the window plus a start phase.
+  // f = base * 1.04**band + gain * code, with a bow that peaks at code 512,
+  // counted like the real counter: the floor of the cycles in the window
+  // plus a start phase.
   real   base;
   real   gain;
+  real   bow = 0.0;              // Hz at code 512 over the line through codes 0 and 1024
   real   phase;
   int    applied_coarse;
   int    applied_fine;
@@ -151,8 +153,12 @@ module tb_gain_trim;
   int    seed = 7;
   real   fixed_phase = -1.0;     // start phase of every window, random when negative
 
+  function automatic real bow_at(input real fine_code);
+    return bow * fine_code * (1024.0 - fine_code) / (512.0 * 512.0);
+  endfunction
+
   function automatic real dco(input int band_code, input int fine_code);
-    return base * (1.04 ** band_code) + gain * fine_code;
+    return base * (1.04 ** band_code) + gain * fine_code + bow_at(real'(fine_code));
   endfunction
 
   always @(posedge clk_ref) begin
@@ -263,6 +269,12 @@ module tb_gain_trim;
     end
   endtask
 
+  // Counts of the half that holds the target: the middle code first, then
+  // the end of the lower half when the target lies under it.
+  function automatic real half_span(input int target_count);
+    return (target_count < counts[0]) ? counts[0] - counts[1] : counts[1] - counts[0];
+  endfunction
+
   // One known-answer case. The DCO is placed so that the target lies at
   // true_code in band_code. The expected words are worked out here in double
   // precision from the counts that the trim itself was given.
@@ -291,11 +303,11 @@ module tb_gain_trim;
     base      = (target - gain * true_code) / (1.04 ** band_code);
     trim(band_code);
 
-    span          = counts[1] - counts[0];
-    measured_gain = span * FREF / (64.0 * 768.0);
-    first_exact   = 128.0 + (64.0 * ratio - counts[0]) * 768.0 / span;
+    span          = half_span(64 * ratio);
+    measured_gain = span * FREF / (64.0 * 384.0);
+    first_exact   = 512.0 + (64.0 * ratio - counts[0]) * 384.0 / span;
     // the top band is measured against the band below it
-    step_exact    = (2.0 * (counts[2] - counts[0]) - span) * 384.0 / span;
+    step_exact    = (counts[2] - counts[0]) * 384.0 / span;
     step_exact    = (step_exact < 0.0) ? -step_exact : step_exact;
     step_true     = (band_code == 31) ? (dco(31, 512) - dco(30, 512)) / gain
                                       : (dco(band_code + 1, 512) - dco(band_code, 512)) / gain;
@@ -320,6 +332,39 @@ module tb_gain_trim;
              name, kp, kp_exact, ki, ki_exact, first_code, band_step, step_true);
   endtask
 
+  // A band whose fine curve bows as at the bottom of the range at fast, hot
+  // and low supply, where the line through codes 128 and 896 misses the code
+  // of the target by about two counts. The counts are rounded, so the first
+  // code must land within one count of the true code.
+  task automatic bowed_case(input int ratio, input real lsb_hz, input real bow_hz, input int true_code);
+    real   target;
+    real   one_count;
+    real   chord_code;
+    string name;
+
+    name        = $sformatf("bowed band, N = %0d, target at code %0d", ratio, true_code);
+    ndiv        = ratio[4:0];
+    crossover   = 13'd4000;
+    zero        = 13'd1200;
+    sigma_j     = 8'd64;
+    target      = ratio * FREF;
+    gain        = lsb_hz;
+    bow         = bow_hz;
+    base        = target - gain * true_code - bow_at(real'(true_code));
+    fixed_phase = 0.5;
+    trim(0);
+    one_count   = FREF / 64.0 / (gain + bow * (1024.0 - 2.0 * true_code) / (512.0 * 512.0));
+    chord_code  = 128.0 + (target - dco(0, 128)) * 768.0 / (dco(0, 896) - dco(0, 128));
+    check({name, ": result"}, int'(result), 0);
+    check_near({name, ": first code within one count of the true code"}, int'(first_code), real'(true_code), one_count);
+    check({name, ": the line through 128 and 896 misses by more than a count"},
+          int'(chord_code - true_code > one_count || true_code - chord_code > one_count), 1);
+    compare({name, ": words against the reference"});
+    $display("%s: first %0d, one count %0.1f LSB, the line's code %0.1f", name, first_code, one_count, chord_code);
+    bow         = 0.0;
+    fixed_phase = -1.0;
+  endtask
+
   // A target at true_code, which may lie past either end of the band. The
   // expected result and code come from the counts in double precision.
   task automatic range_end_case(input int band_code, input int true_code);
@@ -337,10 +382,10 @@ module tb_gain_trim;
     base  = (16.0 * FREF - gain * true_code) / (1.04 ** band_code);
     trim(band_code);
 
-    span        = counts[1] - counts[0];
-    first_exact = 128.0 + (64.0 * 16.0 - counts[0]) * 768.0 / span;
+    span        = half_span(64 * 16);
+    first_exact = 512.0 + (64.0 * 16.0 - counts[0]) * 384.0 / span;
     rounded     = int'($floor(first_exact + 0.5));
-    margin      = 9 * int'($floor(1048576.0 / span)) / 8192;
+    margin      = 5 * int'($floor(1048576.0 / span)) / 8192;
     if (rounded < 0) begin
       want_result = (band_code == 0 && -rounded <= margin) ? 0 : 1;
       want_code   = 0;
@@ -392,7 +437,7 @@ module tb_gain_trim;
   endfunction
 
   // Counts near a real trim, anywhere in 12 bits, or with a span around the
-  // no-gain limit of 4.
+  // no-gain limit of 2.
   task automatic draw_case();
     int low;
     ndiv      = 5'((draw(0, 3) == 0) ? draw(0, 31) : draw(10, 16));
@@ -440,6 +485,10 @@ module tb_gain_trim;
     trim_case(16, 210.0e3, 5.0, 4000, 1200, 31, 512);
     trim_case(10, 120.0e3, 6.0, 4000, 1200, 0, 400);
 
+    // BOWED BANDS
+    bowed_case(10, 516.0e3, 15.5e6, 560);
+    bowed_case(10, 516.0e3, 15.5e6, 330);
+
     // OUT OF RANGE AND NO GAIN
     ndiv = 5'd16;
     gain = 250.0e3;
@@ -454,7 +503,7 @@ module tb_gain_trim;
 
     // ENDS OF THE RANGE
     // Band 0 and band 31 have no band beyond them, so a code past the end by
-    // at most 1.5 counts is clamped there. One count is 15.6 LSB here. With
+    // at most 5/3 count is clamped there. One count is 15.6 LSB here. With
     // the counts rounded, codes 12 LSB past an end always land past it.
     fixed_phase = 0.5;
     range_end_case(0, -12);
@@ -681,9 +730,9 @@ module gain_trim_reference #(
   localparam logic [9:0] CODE_HIGH = 10'd896;
   localparam logic [9:0] CODE_MID  = 10'd512;
 
-  // KP = KP_SCALE * N * g * sigma_j / (count difference), over 2**28, with g
-  // the crossover times sin(PM0) in kHz: 8 * 2 pi * sqrt(pi/2) * 64 windows
-  // * 768 codes * 1e3 Hz/kHz * 1e-12/16 s per sigma_j LSB.
+  // KP = KP_SCALE * N * g * sigma_j / (count span) / 2**29, with g the
+  // crossover times sin(PM0) in kHz and KP_SCALE = 8 * 2 pi * sqrt(pi/2)
+  // * 64 windows * 384 codes * 1e3 Hz/kHz * 1e-12/16 s per sigma_j LSB * 2**29.
   localparam logic [15:0] KP_SCALE = 16'd51951;
   // KI = KP * zero * KI_SCALE / 2**24, with 256 * 2 pi * 1e3 / 250 MHz.
   localparam logic [16:0] KI_SCALE = 17'd107945;
@@ -775,11 +824,12 @@ module gain_trim_reference #(
   typedef enum logic [2:0] {IDLE, SETTLE, COUNT, RECIPROCAL, PRODUCTS, GAINS, FINISH} state_t;
 
   state_t      state;
-  logic [1:0]  point;                // 0: low code, 1: high code, 2: next band
+  logic [1:0]  point;                // 0: middle code, 1: end of the half, 2: next band
   logic [2:0]  settle;
-  logic [11:0] count_low;
-  logic [11:0] count_high;
+  logic [11:0] count_mid;
+  logic [11:0] count_side;
   logic [11:0] count_next;
+  logic        lower_half;
   logic [4:0]  next_band;
 
   assign next_band    = (band == 5'd31) ? 5'd30 : band + 5'd1;
@@ -788,13 +838,13 @@ module gain_trim_reference #(
   assign count_window = count_start ? 7'd64 : 7'd0;
 
   // RECIPROCAL OF THE GAIN
-  logic [12:0] count_span;           // high minus low code, 64 cycles
+  logic [12:0] count_span;           // 384 codes of the half, 64 cycles
   logic        reciprocal_start;
   logic        reciprocal_busy;
   logic        reciprocal_done;
   logic [20:0] reciprocal;           // 2**20 / count_span
 
-  assign count_span = 13'(count_high) - 13'(count_low);
+  assign count_span = lower_half ? 13'(count_mid) - 13'(count_side) : 13'(count_side) - 13'(count_mid);
 
   divider #(
     .WIDTH         (21),
@@ -811,12 +861,12 @@ module gain_trim_reference #(
   );
 
   // PRODUCTS
-  // 768 / 2**20 = 3 / 2**12 and 384 / 2**20 = 3 / 2**13, so the code and
-  // step products need only a multiply by the reciprocal. Each wide product
+  // 384 / 2**20 = 3 / 2**13, so the code and step products need only a
+  // multiply by the reciprocal. Each wide product
   // has a register of its own to keep the paths short, and their inputs are
   // steady long before the gains are taken.
-  logic signed [14:0] target_gap;    // N * 64 less the low-code count
-  logic signed [15:0] step_gap;      // twice (next band less low code) less the span
+  logic signed [14:0] target_gap;    // N * 64 less the middle code's count
+  logic signed [15:0] step_gap;      // next band less the middle code
   logic signed [36:0] code_product;
   logic signed [37:0] step_product;
   logic [25:0]        kp_operand;
@@ -828,11 +878,10 @@ module gain_trim_reference #(
   logic [26:0]        step_size;
   logic [14:0]        kp_rounded;
   logic signed [27:0] first_signed;
-  logic signed [27:0] end_margin;    // 1.5 counts, 1152 / count_span LSB
+  logic signed [27:0] end_margin;    // 5/3 count, 640 / count_span LSB
 
-  assign target_gap = signed'({4'd0, ndiv, 6'd0}) - signed'({3'd0, count_low});
-  assign step_gap   = signed'({3'd0, count_next, 1'b0}) - signed'({3'd0, count_low, 1'b0})
-                      - signed'({3'd0, count_span});
+  assign target_gap = signed'({4'd0, ndiv, 6'd0}) - signed'({3'd0, count_mid});
+  assign step_gap   = signed'({4'd0, count_next}) - signed'({4'd0, count_mid});
 
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
@@ -852,21 +901,22 @@ module gain_trim_reference #(
 
   assign code_scaled  = 39'(code_product) * 39'sd3;
   assign step_scaled  = 40'(step_product) * 40'sd3;
-  assign code_offset  = 27'((code_scaled + 39'sd2048) >>> 12);
+  assign code_offset  = 27'((code_scaled + 39'sd4096) >>> 13);
   assign step_size    = (step_scaled < 0) ? 27'((-step_scaled + 40'sd4096) >>> 13)
                                           : 27'((step_scaled + 40'sd4096) >>> 13);
-  assign kp_rounded   = 15'((kp_product + 47'h80000000) >> 32);
-  assign first_signed = 28'(code_offset) + 28'sd128;
-  assign end_margin   = signed'(28'((28'(reciprocal) * 28'd9) >> 13));
+  assign kp_rounded   = 15'((kp_product + 47'h100000000) >> 33);
+  assign first_signed = 28'(code_offset) + 28'sd512;
+  assign end_margin   = signed'(28'((28'(reciprocal) * 28'd5) >> 13));
 
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
       state            <= IDLE;
       point            <= '0;
       settle           <= '0;
-      count_low        <= '0;
-      count_high       <= '0;
+      count_mid        <= '0;
+      count_side       <= '0;
       count_next       <= '0;
+      lower_half       <= 1'b0;
       apply            <= 1'b0;
       coarse           <= '0;
       fine             <= '0;
@@ -890,7 +940,7 @@ module gain_trim_reference #(
               point      <= 2'd0;
               settle     <= 3'(SETTLE_CYCLES);
               coarse     <= band;
-              fine       <= CODE_LOW;
+              fine       <= CODE_MID;
               apply      <= 1'b1;
             end
           end
@@ -907,14 +957,15 @@ module gain_trim_reference #(
               settle <= 3'(SETTLE_CYCLES);
               case (point)
                 2'd0: begin
-                  count_low <= count;
-                  fine      <= CODE_HIGH;
-                  point     <= 2'd1;
-                  apply     <= 1'b1;
-                  state     <= SETTLE;
+                  count_mid  <= count;
+                  lower_half <= count > 12'(64 * int'(ndiv));
+                  fine       <= (count > 12'(64 * int'(ndiv))) ? CODE_LOW : CODE_HIGH;
+                  point      <= 2'd1;
+                  apply      <= 1'b1;
+                  state      <= SETTLE;
                 end
                 2'd1: begin
-                  count_high <= count;
+                  count_side <= count;
                   coarse     <= next_band;
                   fine       <= CODE_MID;
                   point      <= 2'd2;
@@ -930,7 +981,7 @@ module gain_trim_reference #(
           end
 
           RECIPROCAL: begin
-            if (count_span[12] || count_span < 13'd4) begin
+            if (count_span[12] || count_span < 13'd2) begin
               result <= RESULT_NO_GAIN;
               state  <= FINISH;
             end else if (!reciprocal_busy && !reciprocal_start && !reciprocal_done) begin

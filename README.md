@@ -16,13 +16,13 @@ Every analog block is a hand-written ngspice subcircuit in `circuits/`, and the 
 
 ## Results
 
-Every figure is a schematic simulation in ngspice (no block is drawn on ASAP7), except where a row says it comes from the loop model or the flow. The figures come from the whole CI run of commit 7996f6b on a clean clone (folder /tmp/ci16), the first with the detector's trim that follows the devices, the KLU solver on the transient decks and the band sweeps shared between the dco and model benches. That run ended in SIGNOFF FAIL: the loop bench stopped at tt when its settling run did not lock, which left the power row without a verdict, and the reset test exited on the planted reset fault instead of reporting its unknown output. Both benches have been mended since, and the open list matches the run's other misses. "bench X" is `signoff sim signoff/flebo.toml X --corner C`. Rows marked open are on the open list with their reasons. The wire-load study has not been run on this design.
+Every figure is a schematic simulation in ngspice (no block is drawn on ASAP7), except where a row says it comes from the loop model or the flow. The figures come from the whole CI run of commit 9240ede on a clean clone (folder /tmp/ci22), the first with the gain trim that reads the half of the band holding the target and with every simulation on a core of its own (see *Sign-off*). That run ended in SIGNOFF OPEN: every miss is on the open list. Every transistor figure in the table equals that of the CI run of commit 7996f6b (/tmp/ci16), read row by row; the rows of the model and the flow moved with the trim. "bench X" is `signoff sim signoff/flebo.toml X --corner C`. Rows marked open are on the open list with their reasons. The wire-load study has not been run on this design.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
 | range_low (lowest code) | at most 2.5 GHz | 1.430 GHz | 1.523 GHz | 1.356 GHz | dco |
 | range_high (highest code) | at least 4.0 GHz | 5.922 GHz | 4.837 GHz | 6.733 GHz | dco |
-| range_low_fast_hot (ff, 125 C, 0.665 V) | at most 2.3 GHz | | | 2.169 GHz | dco_ends |
+| range_low_fast_hot (ff, 125 C, 0.665 V) | at most 2.3 GHz | | | 2.169 GHz | model_lock |
 | range_high_slow_cold (ss, -40 C, 0.665 V) | at least 4.4 GHz | | 4.818 GHz | | dco_ends |
 | top code at tt with the full-perimeter junction bound (no row) | | 4.899 GHz | | | dco |
 | band_overlap (worst adjacent pair) | at least 25 % | 47.32 % | 48.85 % | 46.80 % | dco |
@@ -35,29 +35,30 @@ Every figure is a schematic simulation in ngspice (no block is drawn on ASAP7), 
 | half_period (across a band handover) | at least 40 % | 49.67 % | 48.69 % | 49.29 % | crossing |
 | divider_ratio (errors over N = 10 to 16 at 4.4 GHz) | 0 | 0 | 0 | 0 | divider |
 | ring_fom (estimate from device noise) | at most -146 dB | -150.29 dB | | | noise |
-| lock_time (model) | at most 3 us | 2.69 us | 2.69 us | 2.56 us | model |
-| bandwidth at N = 10, 13, 16, nominal table (model) | 2.5 to 5 MHz | 2.41, 3.37, 2.91, open | 3.28, 3.13, 3.55 | 2.63, 2.35, 3.86, open | model |
-| bandwidth with the largest and smallest cell (model) | 2.5 to 5 MHz | 2.48 to 4.15, open | 3.06 to 4.32 | 1.07 to 4.95, open | model |
-| phase_margin at N = 10, 13, 16, nominal table (model) | at least 50 degrees | 72.1, 58.8, 65.9 | 42.3, 53.5, 61.2, open | 45.9, 68.0, 65.3, open | model |
-| phase_margin with the largest and smallest cell (model) | at least 50 degrees | 46.8 to 70.7, open | 34.6 to 65.9, open | 35.9 to 73.3, open | model |
-| jitter (model, estimate from device noise) | at most 5 ps | 2.72 ps | 1.07 ps | 2.98 ps | model |
-| reference_spur (model, worst untrimmed detector offset) | at most -35 dBc | -70.2 dBc | -78.3 dBc | -63.0 dBc | model |
-| handover_ramps (model) | 0 | 2041, open | 8, open | 3124, open | model |
+| lock_time (model, worst of noise seeds 1 to 6) | at most 3 us | 2.82 us | 2.82 us | 2.69 us | model |
+| lock_time_fast_hot (model, ff, 125 C, 0.665 V, noise seeds 1 to 6) | at most 3 us | | | 2.75 us | model_lock |
+| bandwidth at N = 10, 13, 16, nominal table (model) | 2.5 to 5 MHz | 2.99, 3.31, 2.92 | 3.19, 3.10, 3.55 | 2.68, 2.35, 3.43, open | model |
+| bandwidth with the largest and smallest cell (model) | 2.5 to 5 MHz | 2.38 to 4.07, open | 2.98 to 4.16 | 1.79 to 4.72, open | model |
+| phase_margin at N = 10, 13, 16, nominal table (model) | at least 50 degrees | 69.2, 59.5, 65.8 | 42.4, 53.6, 62.0, open | 44.2, 65.3, 65.3, open | model |
+| phase_margin with the largest and smallest cell (model) | at least 50 degrees | 44.0 to 71.7, open | 35.6 to 66.1, open | 51.2 to 72.7 | model |
+| jitter (model, estimate from device noise) | at most 5 ps | 2.73 ps | 1.07 ps | 2.94 ps | model |
+| reference_spur (model, worst untrimmed detector offset) | at most -35 dBc | -67.7 dBc | -77.6 dBc | -61.5 dBc | model |
+| handover_ramps (model) | 0 | 2754, open | 11, open | 3853, open | model |
 | lock_transistors_tt, lock_transistors | 1 | 0, open | 1 | 0, open | loop |
-| power at 4.0 GHz (ten transistor cycles) | at most 12 mW | 7.32 mW, printed before the bench stopped on the agreement, so the run judged no figure | 7.89 mW | 7.43 mW | loop |
+| power at 4.0 GHz (ten transistor cycles) | at most 12 mW | 7.32 mW | 7.89 mW | 7.43 mW | loop |
 | agreement_settling, agreement_excursion | at most 20 % | no figure, open | 3.57 %, 0.43 % | 10.00 %, 0.20 % | loop |
 | logic_reset (Icarus) | 0 | 0 | | | logic |
-| logic_bench (model, typical parameters) | 0 failures | 7 of 1312, open | | | logic |
-| reference_loss_flag, reference_loss_hold (model) | at most 4 periods, 2 % | 3.80, 0.032 % | | | logic |
-| flow_setup, flow_hold, flow_routing (flow on the RTL) | no negative slack, no violation | 205 ps, 22.5 ps, 0 | | | flow |
+| logic_bench (model, typical parameters) | 0 failures | 6 of 1312, open | | | logic |
+| reference_loss_flag, reference_loss_hold (model) | at most 4 periods, 2 % | 3.80, 0.035 % | | | logic |
+| flow_setup, flow_hold, flow_routing (flow on the RTL) | no negative slack, no violation | 159 ps, 23.4 ps, 0 | | | flow |
 
-The noise bench's figure of merit is an estimate from device noise at 4.002 GHz and 6.20 mW, in which the bias reference gives 91 % of the white and 96 % of the flicker noise at 1 MHz. The detector's trim is the gate of a dummy inverter, so its flip point follows the devices (+0.62, -0.44 and -0.03 ps at tt, ss and ff in the bbpd bench), and the settling run at ss now locks. The model rows that miss all miss at N = 10 or with the largest cell of the mismatch run, where the modulator dithers a whole 8-LSB cell with only 1.25 tap cycles a reference cycle at N = 10. That pattern reaches the detector at 1.5 to 2.7 ps, and the gain adaptation reads it as a fast loop and takes KP down, so the bandwidth falls under 2.5 MHz, the margin under 50 degrees and the temperature ramps lose lock.
+The noise bench's figure of merit is an estimate from device noise at 4.002 GHz and 6.20 mW, in which the bias reference gives 91 % of the white and 96 % of the flicker noise at 1 MHz. The detector's trim is the gate of a dummy inverter, so its flip point follows the devices (+0.62, -0.44 and -0.03 ps at tt, ss and ff in the bbpd bench), and the settling run at ss now locks. Except the bandwidth at N = 13 at ff (2.35 MHz on the nominal table), the model rows that miss all miss at N = 10, on the nominal table or with the largest cell of the mismatch run, where the modulator dithers a whole 8-LSB cell with only 1.25 tap cycles a reference cycle. That pattern reaches the detector at 1.5 to 2.7 ps, and the gain adaptation reads it as a fast loop and takes KP down, so the bandwidth falls under 2.5 MHz, the margin under 50 degrees and the temperature ramps lose lock.
 
 ## Loop on transistors
 
 The loop bench (*Loop bench*) runs the specification's two-run form at every corner, because the whole deck takes hours of CPU a corner: ten reference cycles on the whole transistor deck, started near lock with the feedback 5 ps late, and a settling run of 100 cycles from a 20 ps step with a behavioural oscillator and dividers fitted to the corner. It reads its preset from the loop deck itself, with pre-rolls of the whole deck, and starts the ten cycles beside the pre-roll of each new code. The noiseless loop model repeats the settling run with the same preset, gains, stand-in fit and logic build, and the bench prints the agreement of settling time and peak excursion. `make loop-full CORNER=tt` runs the whole deck instead.
 
-In the CI run /tmp/ci16 the ten transistor cycles counted 16 output periods in every feedback period at every corner and pulled the late feedback in: from 3.60 to 1.20 ps at tt, 5.05 to 0.65 ps at ss and 5.39 to 4.66 ps at ff, where the correction falls short of the bench's 1 ps sign rule. The settling run locked at ss (largest error 2.37 ps, the model within 3.6 % on settling time). At tt it held a sawtooth of about 40 cycles between +0.7 and -9.7 ps with the fine code inside one cell, where the CI run of commit 397caa5 had locked with the detector's ideal trim, and at ff its largest error was 5.33 ps against the lock rule's 5 ps. The cause at tt is not found yet (see Design failures). At tt the bench printed locked = 0, settle_max_error_ps = 9.677 and cpu_s = 6540 (schematic, settling run on behavioural oscillator and dividers); at ss locked = 1, 2.374 ps and 5571 s; at ff locked = 0, 5.326 ps.
+In the CI runs /tmp/ci16 and /tmp/ci22, with the same figures, the ten transistor cycles counted 16 output periods in every feedback period at every corner and pulled the late feedback in: from 3.60 to 1.20 ps at tt, 5.05 to 0.65 ps at ss and 5.39 to 4.66 ps at ff, where the correction falls short of the bench's 1 ps sign rule. The settling run locked at ss (largest error 2.37 ps, the model within 3.6 % on settling time). At tt it held a sawtooth of about 40 cycles between +0.7 and -9.7 ps with the fine code inside one cell, where the CI run of commit 397caa5 had locked with the detector's ideal trim, and at ff its largest error was 5.33 ps against the lock rule's 5 ps. The cause at tt is not found yet (see Design failures). At tt the bench printed locked = 0 and settle_max_error_ps = 9.677 (schematic, settling run on behavioural oscillator and dividers); at ss locked = 1 and 2.374 ps; at ff locked = 0 and 5.326 ps. Its cpu_s figure adds ngspice's 'Total analysis time', which counts wall time: 6258 s at tt and 5407 s at ss in /tmp/ci22.
 
 Every open row is listed with its reason in `signoff/pending`, and the attempts on each are in doc/attempts.
 
@@ -65,7 +66,7 @@ Every open row is listed with its reason in `signoff/pending`, and the attempts 
 
 The project needs `signoff`, the sign-off tool installed on the design machines, and judges every figure with it: `signoff run signoff/flebo.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the open list in `signoff/pending`, which holds every row not met yet with its best figure and every part of the specification not built yet. `signoff/flebo.limits.toml` is the specification's locked limits file, copied unchanged.
 
-`.ci/run` is the CI script. It installs the compilers, builds everything from source, runs the tests, prints the open list and then runs the whole sign-off. Most of its time goes to the benches on the DCO deck, whose header alone holds some 500 BSIM-CMG devices, at every corner. To fit the CI's time on 8 cores, the benches run their independent transients side by side (the DCO bench's four band sweeps and step deck, the model bench's detector run beside the ten seeds of the detector's mismatch run, the divider's seven chain decks, the noise bench's three pairs of kicked runs), the dco and model benches of a corner share one run of each band sweep (the sweep script keeps finished sweeps under build/sweeps, keyed by what their deck simulates), and the loop bench starts its ten transistor cycles beside its last pre-roll. The transient decks of the DCO, loop, crossing and noise benches use the KLU solver, which read a DCO sweep within 1e-7 of the sparse solver at tt for three quarters of its CPU time (scratch runs /tmp/sharetest/st5e-12 and klu); the .noise runs and the header's mismatch operating points keep the sparse solver, with which they converge. Readings that no row needs are make targets: `make dco-limit CORNER=C` reads one code at a 2 ps step limit, and `make loop-full CORNER=C` runs the whole transistor loop. The CI run of 7996f6b in *Results* took 157 minutes on 8 cores, over the CI's 100 (see the open list). The planted fault bias_unscaled reruns the model bench at every corner, so it runs only with `--release` (see *Bias reference*).
+`.ci/run` is the CI script. It installs the compilers, builds everything from source, runs the tests, prints the open list and then runs the whole sign-off. Most of its time goes to the benches on the DCO deck, whose header alone holds some 500 BSIM-CMG devices, at every corner. To fit the CI's time on 8 cores, the benches run their independent transients side by side (the DCO bench's four band sweeps and step deck, the model bench's detector run beside the ten seeds of the detector's mismatch run, the divider's seven chain decks, the noise bench's three pairs of kicked runs), the dco and model benches of a corner share one run of each band sweep (the sweep script keeps finished sweeps under build/sweeps, keyed by what their deck simulates), and the loop bench starts its ten transistor cycles beside its last pre-roll. The transient decks of the DCO, loop, crossing and noise benches use the KLU solver, which read a DCO sweep within 1e-7 of the sparse solver at tt for three quarters of its CPU time (scratch runs /tmp/sharetest/st5e-12 and klu); the .noise runs and the header's mismatch operating points keep the sparse solver, with which they converge. Readings that no row needs are make targets: `make dco-limit CORNER=C` reads one code at a 2 ps step limit, and `make loop-full CORNER=C` runs the whole transistor loop. Every simulation takes one of the machine's cores through `benches/core.sh`, which logs each one's wall and CPU time in build/cores/usage.log, so at most 8 run at once across the benches, and the loop bench's runs, whose chain sets the longest path, go ahead of any other waiting run: 34 runs side by side on 8 cores had cost a DCO deck 40 % more CPU time. The sign-off is given 32 cores (`signoff run -j 32`), so that it starts every bench run at once and leaves the machine's cores to core.sh. Given the machine's 8 it had started the loop bench's three runs 13th to 15th, 37 to 42 minutes into the CI run of 9240ede (/tmp/ci22), which took 147 minutes. The settling run's behavioural oscillator reads the code bridges without the kit inverters, which had taken most of its CPU time. The CI run of 67f7e8b (/tmp/ci23) took 111 minutes on 8 cores, still over the CI's 100 (see the open list). The planted fault bias_unscaled reruns the model bench at every corner, so it runs only with `--release` (see *Bias reference*).
 
 ## Use
 

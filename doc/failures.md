@@ -100,7 +100,8 @@ Each entry gives what failed, its cause and the fix. Runs are schematic simulati
 - **Bandwidth collapsed with the low-noise bias reference.** With the DCO's noise cut by the new bias reference, the model bench read 2.2 to 2.4 MHz at tt and 0.8 to 1.3 MHz at ss (run /tmp/check/model-ss), where KP had adapted down to one or two cells. At ss the detector's own noise (0.5 ps in the model) outweighs the DCO's, so the share of equal consecutive decisions stays between 0.76 and 0.85 at every KP, under the target of 3523 in 4096, and the adaptation walked KP to one cell. KP now never adapts below a quarter of its calibrated value, and the reset value of ADAPT_TARGET is 3460. On the block fits of those runs the model then gives 3.0 to 3.1 MHz at tt, 3.0 to 3.5 MHz at ss and 4.0 to 4.1 MHz at ff, with 57 to 68 degrees.
 
 - **A target on the end code of the whole range never locks (logic bench on the model, open).** In run /tmp/wt-logicbench-runs/logic-final the 4 starts with N f_ref exactly on fine 0 of band 0 or fine 1023 of band 31, at N = 10 and 16, had no lock 6 us after reset and were in a second band search. Earlier runs judged these starts only at their first code, or called some of them unreachable through a rounding of the scaled table (design review, R33), so the missing lock went unseen. At the top of band 31 (scratch copy of one start, /tmp/wt-logicbench-runs/scratch) the first code was clamped to 1023 as intended, but in gear 3 the code word sat at 1023 on up decisions and about 40 LSB inside it on down decisions, so the mean frequency could reach the target only with nearly every decision up. The balance windows stayed one-sided, acquisition never geared down, and after 1024 cycles the attempt went back to the band search. Not fixed. A target within half of the geared proportional step of an end code needs the filter to keep its swing symmetric there, for example by holding the integral that far inside the end, which has not been tried. The range rows at the crossings keep real targets well inside the ends, so only the sweep, which scales the table onto each end, reaches these cases.
-- **A first code 1.56 counts off at the bottom of band 4 at N = 16 (logic bench on the model, open).** One of 28 starts (target 0.2 % below band 4, in band 3, phase 0.797) took code 536 where the table gives 521, 1.56 counts against the 1.5 of the bench (run /tmp/wt-logicbench-runs/logic-final). The trim interpolates linearly between the counts at codes 128 and 896, and at that target the bow of band 3's fine curve alone puts the linear code 0.69 counts off (6.5 LSB, from the model's table at a scale of 1.53). The two counts add up to one more count of quantisation. The scale lies beyond the 0.79 to 1.24 that the corners give, and the start locked within 3 us. Not fixed. The search's count at code 512 of the same band could give the interpolation a second-order term.
+- **A first code 1.56 counts off at the bottom of band 4 at N = 16 (logic bench on the model).** One of 28 starts (target 0.2 % below band 4, in band 3, phase 0.797) took code 536 where the table gives 521, 1.56 counts against the 1.5 of the bench (run /tmp/wt-logicbench-runs/logic-final). The trim interpolated linearly between the counts at codes 128 and 896, and at that target the bow of band 3's fine curve alone put the linear code 0.69 counts off (6.5 LSB, from the model's table at a scale of 1.53). Fixed by the trim that reads the half of the band holding the target (next case). The worst first code of the band-edge starts is now 1.13 counts (bench logic, run /tmp/w20/logic-a).
+- **Cold starts took 3.3 us at the fast, hot, low-supply crossing (model).** At ff, 125 C and 0.665 V, 2.5 GHz falls in band 0, where vddr sits lowest and the fine curve bows most: 2.169, 2.482 and 2.760 GHz at fine 0, 512 and 1016 (bench model_lock, run /tmp/w20/lock-ffhot-a, schematic). The trim placed the first code on the line through its counts at codes 128 and 896, about 15 LSB high, and band 0's high gain gives the smallest KP and KI of any band, so acquisition slewed that error out slowly. On that run's parameter file the earlier trim locked in 3.33 to 3.39 us at N = 10 over noise seeds 1 to 6 (the model of commit 82a0dce, run by hand with the two slopes set to zero, which a run at the table's own temperature and supply never reads). No bench had measured lock time at that crossing, since the model bench runs only at tt, ss and ff. The trim now counts code 512 first, then code 128 or 896 on the side of the target, and takes the first code and the gain from that half, still in three windows. The same file then gives 2.56 to 2.75 us, and the bench model_lock judges it as row lock_time_fast_hot. The gain from a half band carries twice the relative quantisation of a whole one (about 2.3 % rms at N = 16 at tt, from 17.7 counts across the half), and the extrapolation to the ends of the fine range can now add 5/3 count, so the clamp at the ends of the whole range covers 5/3 count.
 - **Lock lost in the temperature ramp at N = 10 (logic bench on the model, open).** In run /tmp/wt-logicbench-runs/logic-final the lock flag fell 910.1 us into the ramp from -40 to 125 C, in tracking and 160 us after the last handover (band 2 to 1), and the loop came back through the frequency check, restart and acquisition within 0.7 us, without a band search. A scratch copy of the ramp (/tmp/wt-logicbench-runs/scratch) showed KP adapted down to its floor of 3 cells with KI 23. The integral then moves at most 0.011 LSB a cycle while the ramp needs about 0.006, so about three decisions in four must go one way. Balance windows with more than 12 of 16 decisions up become common, and a run of 16 of them trips the loss rule. The ramp at N = 16 and the earlier runs before the unary fine array held lock. Not fixed. The floor of the adaptation, or a KI that keeps its calibrated value when KP falls, would give the integral more slew.
 
 ## Logic through the OpenROAD flow
@@ -167,6 +168,7 @@ Each entry gives what failed, its cause and the fix. Runs are schematic simulati
 - **A ring transient cost 7.3 s of CPU a simulated ns.** The output buffer took a third and the kit inverters on the code lines half of the rest at a 1 ps step. The bench leaves the buffer out, puts its 0.23 fF input load on ph0 and runs at a 2 ps step, which gave about 2.4 s a ns in a 5 ns trial at tt.
 - **Figure of merit -133.8 dB at tt against the plan's -146 dB.** The bias reference puts about 23 nV/rtHz on vbias at 1 MHz, which the header turns into 2 nA/rtHz of ring current. That is 99.8 % of the white and of the 1/f phase noise, while the ring and header devices alone give -161.3 dB. The bias reference now carries 24 times the current with a pair ratio of 16 (see *Bias reference*), and *Ring DCO phase noise* has the figure it gives.
 - **The bench could not run on the equal-unit header.** It drove the binary lines of the first header. It now holds every code line of the new header at its level through 2 kohm, as the DCO sweep does, and its code search starts from band 15 with bands 2.3 % and 544 LSB apart instead of 3.5 % and 640 LSB. The new header made the ring transients 3.6 times slower (10.4 s of CPU a simulated ns at tt), so the run took 40 minutes of wall time on a loaded machine and the bench's time-out went from 60 to 90 minutes. The figure of merit at tt moved from -133.8 to -133.9 dB.
+- **The settling run at ss was killed when the memory ran out** (whole CI run of commit aa29582, /tmp/ci20). Its ngspice kept every node and branch of the deck and reached 6.9 GB while the tt and ff loop benches, the model benches and the noise bench ran beside it on 24 GB, so lock_transistors had no figure at ss. The loop decks and the DCO sweeps now keep only the vectors that they write or measure. A 20 ns copy of that settling run wrote the same file to the last digit with 50 MB instead of 411 MB (run /tmp/w20/settletest).
 
 ## Loop model
 
@@ -186,6 +188,7 @@ Runs are model runs at N = 16, either with the parameter set of the model's test
 - **The ramp run missed a lock drop soon after the loop closed.** The watch keeps a flag entry only when a flag changes, and the count of drops skipped the entries from before closing, so it started from unlocked. A first drop after closing was then never counted. With the DCO noise of tt_params.txt, three of the eight ramps showed no drop while the edge error reached 4 to 7.7 ns in a relock (run /tmp/handover/final). The count now follows the flags from the start of the run and counts only the falls after closing, and the same runs show those drops (run /tmp/handover/final-count).
 - **Bandwidth and margin missed on the largest fine step of the mismatch run.** The model bench at tt placed the step of +8.79 LSB (code 832, seed 8 of the header mismatch at band 15) under the loop, and read crossovers of 12.35, 11.44 and 9.27 MHz with 23.1, 22.9 and 21.8 degrees at N = 10, 13 and 16 (run /tmp/model12/tt). The DSM dithers across the step, so the integral path has 8.8 times its gain there. Not fixed: the fine steps must stay near 2 LSB (see the attempts note of bandwidth).
 - **The model bench stopped at ff in its header mismatch run.** The deck's operating points, solved with KLU at a relative tolerance of 1e-6, failed at ff and -40 C for eight of the nine draws, with the matrix singular at the internal nodes of the balancing devices, and ngspice ended with an empty netlist (CI run of commit 0a32af6, and run /tmp/s13/model-ff). No tighter tolerance converged. The sparse solver at the default tolerance solved all nine draws at ff (run /tmp/s13/hm), and at tt it reads every cell within 0.2 pA of the run at 1e-6.
+- **The lock bench ran out of time in CI** (whole CI run of commit aa29582, /tmp/ci20). It started at low priority, as the model bench does, once the loop benches had the machine, and its two band sweeps had not finished after its 60 minutes, so range_low_fast_hot and lock_time_fast_hot had no figure. It now keeps normal priority and has 120 minutes. Alone it took 21 minutes (run /tmp/w20/lock-ffhot-a).
 
 ## Corner crossings
 
@@ -216,3 +219,5 @@ Runs are model runs at N = 16, either with the parameter set of the model's test
 - **An ideal trim left the detector 6.33 ps off at ss.** The 1.52 fF trim capacitors scale with the passives while the clock buffer and the sense amplifier's aperture follow the devices, so the flip point read -0.04 ps at tt, -6.33 ps at ss and +2.27 ps at ff (see above), and the settling run at ss sat near that offset (next note). The trim is now the gate of a 13-fin dummy inverter a side, whose output swings freely, so it follows the devices: +0.62, -0.44 and -0.03 ps at tt, ss and ff (bbpd bench, runs /tmp/det/run_k13_tt, run_k13_ss and run_k13_ff, schematic). 14 fins read -0.22, -1.55 and -0.73 ps (runs /tmp/det/run_k14_*), and 4 to 10 fins gave about 0.72 ps a fin at tt. A whole inverter was taken rather than a gate-capacitor half, whose fixed drain stopped the loop deck before (see Bang-bang detector).
 - **The settling run at tt stopped locking (open).** In the CI run of commit 7996f6b (/tmp/ci16) the behavioural settling run at tt held a sawtooth of about 40 cycles: the error rose by 0.54 ps a cycle for some 20 cycles, then fell by 2.5 ps a cycle for four, between +0.7 and -9.7 ps (mean -3.03 ps, 2.86 ppm), with all 88 cells of the lock point's cell on and the dither line at 7/8, at 0 or once in two tap cycles, so the fine code stayed between 704 and 711 and never reached the next cell. The ten transistor cycles at tt counted 16 in every period and corrected from 3.60 to 1.20 ps, and at ss the same deck locked. In the CI run of commit 397caa5 (/tmp/ci14), with the ideal trim of the detector and the sparse solver, tt locked. The loop saw the new detector flip at -0.735 ps at tt. The cause is not found yet.
 - **The CI run took 157 minutes.** The sign-off runs eight bench runs at once in the order of the rows, so the loop bench at ff waits until a dco or model bench ends, and the dco bench, niced, was starved by the loop's transistor decks and a helper's runs, while the model bench waited for its band sweeps (CI run /tmp/ci16). The benches used about 3450 to 4400 s of CPU a corner for dco, 5570 to 6540 s for the loop, about 950 s for the crossing bench and 2390 s for the flow. The shared band sweeps, the KLU solver on the transient decks, 16 kicks a node in the noise bench and normal priority for the crossing and dco benches cut the CPU and the wait, but the whole run still needs more than 100 minutes of 8 cores (open, see the open list).
+- **The CI run of commit 187a9b8 did not finish within the 120 minutes that the landing allows.** With the lock bench added it passed that limit on the landing machine. Each bench starts its own runs side by side, so about 34 simulations shared the 8 cores while the dco, crossing and divider benches ran, and a deck of the DCO then took 40 % more CPU time than with 8 at once (24 copies: 14.1 s each, 8 copies: 11.3 s, one: 10.0 s; the divider bench used 478 s of CPU at tt in CI run /tmp/ci20 and 279 s alone). The ngspice log's 'Total analysis time' is wall time, so the noise bench's 20590 s there was mostly waiting: two copies of one deck on one core read 27 s each against 15 s alone. Every simulation now takes one of the machine's cores through benches/core.sh, the loop bench's runs first, and the noise bench's kicked runs keep only the vectors that they write (19 % less CPU time on a 4 ns piece). The CI run of commit 9240ede (/tmp/ci22) then took 147 minutes on 8 cores with the same transistor figures, against 157 for /tmp/ci16 with less work; the loop bench at ff, which starts 37 minutes in, ended it (open, see the open list).
+- **The CI run of commit 534fe9b did not finish within the landing's 120 minutes.** The sign-off starts as many bench runs as the machine has cores, in the order of the locked rows, so the loop bench's three runs came 13th to 15th and started 37 to 42 minutes into CI run /tmp/ci22, and its chain at ff then took 101 minutes: the band and fine sweeps 19, two pre-rolls 37, and the settling run (36 minutes, most of it in the 191 kit inverters that drove the code lines into the behavioural oscillator) beside the ten transistor cycles (39). The CI now starts every bench run at once (`signoff run -j 32`), while benches/core.sh still gives one simulation a core. The behavioural oscillator reads the code bridges directly: the settling run at ff took 186 s of CPU instead of 2139 s of analysis, and replayed on the fits of /tmp/ci22 it gave that run's figures at every corner within 0.03 points of agreement (scratch /tmp/s23/replay). The upper halves of the DCO band sweeps hold 6 ns a code. Pre-rolls of 20 ns were tried and dropped (see Loop bench). In the CI run of commit 67f7e8b (/tmp/ci23) the loop bench at ff started with the sign-off, but with eight simulations at once its first pre-roll took 19.8 s of CPU a simulated ns (1129 s for 57 ns) against 15.0 s alone (554 s for the 37 ns of a 20 ns pre-roll), and a DCO band sweep took 918 s against 654 to 787 s alone, so the run took 111 minutes (6639 s), under the landing's 120 but over the 100 asked (open, see the open list). Niced benches fare worse while the flow runs its two threads outside benches/core.sh: a divider chain deck held its core for 340 s and got 39 s of CPU.

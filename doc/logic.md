@@ -21,7 +21,7 @@ Two clocks run it. The reference domain (250 MHz) holds the registers, the seque
 
 ## Start-up
 
-After reset the sequencer waits 32 reference cycles for the bias and the ring, closes the gate, searches the band, trims the gains, restarts the divider on a reference edge and acquires lock in falling gears. The plan budgets 538 cycles (2.15 us). A cold start in the closed-loop testbench took 589, 2.37 us against the 3 us of the lock_time row.
+After reset the sequencer waits 32 reference cycles for the bias and the ring, closes the gate, searches the band, trims the gains, restarts the divider on a reference edge and acquires lock in falling gears. The plan budgets 538 cycles (2.15 us). A cold start in the closed-loop testbench (tb_flebo_ctrl, Icarus) took 528 cycles, 2.11 us against the 3 us of the lock_time row.
 
 | Step | Planned cycles | Cold start in tb_flebo_ctrl |
 |---|---|---|
@@ -46,14 +46,14 @@ Each tap edge steps one of two counters, the rising one on j3 rising and the fal
 
 The search measures the band under trial at fine code 512 for 16 cycles on bits 4 to 2 and for 32 cycles on bits 1 and 0, keeping the largest band below the target. The band just above the result was always the last one rejected, so both neighbours of the target have a count, and the search ends on the one whose mid-code count is nearer.
 
-The gain trim then counts 64 cycles at fine codes 128 and 896 in that band and at code 512 in the next band up (band 30 for band 31). With Δcount the count difference of the two codes and T = 64 N:
+The gain trim then counts 64 cycles at fine code 512 in that band, then at code 128 if the target lies under that count and at code 896 if not, and last at code 512 in the next band up (band 30 for band 31). The fine curve bows, most in the low bands where vddr is lowest. At fast devices, 125 C and 0.665 V a line through codes 128 and 896 of band 0 passes 8.7 MHz under code 512, which put the first code for 2.5 GHz 15 LSB high. The first code and the gain therefore come from the half of the band that holds the target. With Δcount the count difference across that half (384 codes) and T = 64 N:
 
-- first code = 128 + (T - count at 128) × 768 / Δcount
-- band step = |2 (count of the next band - count at 128) - Δcount| × 384 / Δcount, valid from 128 to 768 LSB
-- KP = 8 Δf_p / K_DCO in cells of a quarter LSB, with Δf_p = 2π N f_ref f_u sin(PM0) σ_j / sqrt(2/π), PM0 = atan(f_u / f_z) and K_DCO = Δcount f_ref / (64 × 768)
+- first code = 512 + (T - count at 512) × 384 / Δcount
+- band step = |count of the next band - count at 512| × 384 / Δcount, valid from 128 to 768 LSB
+- KP = 8 Δf_p / K_DCO in cells of a quarter LSB, with Δf_p = 2π N f_ref f_u sin(PM0) σ_j / sqrt(2/π), PM0 = atan(f_u / f_z) and K_DCO = Δcount f_ref / (64 × 384)
 - KI = KP × 256 × 2π f_z / f_ref in steps of 1/2048 LSB, so the zero sits at f_z with the KP actually applied
 
-f_ref cancels out of KP, so the logic computes KP = 51951 N g σ_j / (2^28 Δcount), with g = f_u² / sqrt(f_u² + f_z²) in kHz and σ_j in 1/16 ps. A first code outside 0 to 1023 moves the band by one and measures again. A second miss, or no gain at all, ends the attempt. Band 0 and band 31 have no band beyond them, so there a code past the end by at most 1.5 counts (1152/Δcount LSB) is clamped to the end code, and a target beyond every code fails in acquisition instead.
+f_ref cancels out of KP, so the logic computes KP = 51951 N g σ_j / (2^29 Δcount), with g = f_u² / sqrt(f_u² + f_z²) in kHz and σ_j in 1/16 ps. K_DCO is the slope of the half that the loop will run in, not the mean over the band. A first code outside 0 to 1023 moves the band by one and measures again. A second miss, or no gain at all (Δcount under 2), ends the attempt. Band 0 and band 31 have no band beyond them, so there a code past the end by at most 5/3 count (640/Δcount LSB) is clamped to the end code, and a target beyond every code fails in acquisition instead.
 
 None of this arithmetic is needed within a cycle, so it shares one multiplier and one divider. The multiplier is 30 by 22 bits. It takes two bits of its second operand a cycle, with three times the first operand formed as the operands load, so every product takes 12 cycles. The divider is the 26-bit restoring divider of the divider module. The steps run while the windows count:
 
@@ -80,7 +80,7 @@ The integral word has 10 integer and 11 guard bits. The code word is rounded to 
 
 The dither samples fine[2:0] on the tap clock with a single flop and no synchroniser. A tap edge that meets a change of those bits can take one mixed word, and the accumulator keeps the error as a phase step of under one cell for one tap cycle. The sample feeds only the accumulator's adder, and dith is a second flop that takes the carry, so a metastable sample has a whole tap cycle to settle before it reaches the header's dither line. The fc cells move on the reference edge, but dith follows new fine[2:0] bits only from the second tap edge after it, one to two tap cycles later (up to 4 ns at N = 16 and 6.4 ns at N = 10). Until then the code is off by the change of fine[2:0], which is 7 LSB when a one-LSB step crosses a cell boundary. In the model's typical table (tests/cases/logic/tt_params.txt) one LSB is 182 kHz at 4 GHz and 280 kHz at 2.5 GHz, so such a crossing is a phase step of up to 1.3 ps at N = 16 and 5.0 ps at N = 10, which the loop absorbs like any other disturbance. These are figures of the table, not of a run. Only those three bits take this path.
 
-The dither runs in every state except the band search, the gain trim and power-down. The trial codes of the search and the trim (512, then 128, 896 and 512) are whole cells, so their counts see the cells alone and the gain is measured across exactly 96 cells. Every other code, from the first code of a trim to a warm, override or reset code, needs the dither to be set to one LSB, so it also runs in the frequency check, in a hold and during a handover. Its enable is on from reset, because a preset start (RESET_RUN) runs at its reset code before any reference edge has clocked the sequencer.
+The dither runs in every state except the band search, the gain trim and power-down. The trial codes of the search and the trim (512, then 512, 128 or 896, and 512) are whole cells, so their counts see the cells alone and the gain is measured across exactly 48 cells. Every other code, from the first code of a trim to a warm, override or reset code, needs the dither to be set to one LSB, so it also runs in the frequency check, in a hold and during a handover. Its enable is on from reset, because a preset start (RESET_RUN) runs at its reset code before any reference edge has clocked the sequencer.
 
 The bank carries KP cells in every gear and the rest of a geared proportional step goes into the code word. The word also sits half the whole step under the integral, so the DAC swings by KP/8 LSB (times the gear's factor) either side of the integral and the calibrated first code holds without correction. KI is held to at most KP_total × 32, so KP/KI never falls below 8 cycles whatever the registers hold. Acquisition starts in gear 3. Two balanced 16-cycle windows in a row (4 to 12 decisions up) take the loop down a gear, and three one-sided windows in a row take it up again while it is still acquiring. One balanced window is not enough, because a loop slewing through zero phase gives one on its way past. Tracking never gears up, because random jitter alone gives one-sided windows there.
 
@@ -176,16 +176,16 @@ STATUS reads the tap-domain flags directly, so it can be read with no reference.
 |---|---|---|
 | tb_freq_count | counts against the exact cycle count from 2.3 to 7 GHz, windows of 16, 32 and 64, the sampling phase swept, tap 60 ps behind j | every count within one cycle |
 | tb_band_search | targets within 1 % of the bottom and top of six bands at N = 10 and 16, window phase moved | nearer band every time, first code within 21 LSB of the true code |
-| tb_gain_trim | KP, KI, first code and band step against a double-precision calculation from the same counts, seven cases; out of range and no gain; adaptation steps. The first datapath runs beside the shared one as a reference: 2000 random trims (registers over their whole range, counts near a real trim, anywhere in 12 bits or around the no-gain limit, windows of 64 to 80 cycles), 100 trims cancelled before their last count and followed by another, 40 adaptations from loaded gains, and 100 trims repeated with windows of 0 to 6 cycles | every word within rounding; 2352 sets of words equal to the reference's, and the same words with short windows; windows and trial codes in the same cycles; done 0 to 12 cycles before the reference's |
+| tb_gain_trim | KP, KI, first code and band step against a double-precision calculation from the same counts, seven cases; two bands bowed as band 0 at the fast, hot crossing, with the target in either half; out of range and no gain; adaptation steps. The first datapath runs beside the shared one as a reference: 2000 random trims (registers over their whole range, counts near a real trim, anywhere in 12 bits or around the no-gain limit, windows of 64 to 80 cycles), 100 trims cancelled before their last count and followed by another, 40 adaptations from loaded gains, and 100 trims repeated with windows of 0 to 6 cycles | every word within rounding, the first code on a bowed band within one count of the true code; 2366 sets of words equal to the reference's, and the same words with short windows; windows and trial codes in the same cycles; done 0 to 12 cycles before the reference's |
 | tb_pi_filter | bank, the code word rounded to whole LSB both ways, fc as a thermometer of fine[9:3] from 0 to 127 cells, latency of 2 cycles, guard bits, each gear's KP/KI (32, 16, 8, 8 cycles), both landing gains at KP = 4 and 32, KI limit, handover both ways, a learned step up of 350 LSB against a calibrated 300 while the step down keeps 300, the calibrated step back after a load, no learning in gear 2, hold, saturation | pass |
 | tb_ref_watchdog | flag, freeze and lock flag after the first missing edge at N = 10, 13 and 16, no false flag at 7 GHz, release on a reference edge, lock flag back one edge after the release, timeout | 3.78 reference periods at worst |
 | tb_lock_detect, tb_out_gate, tb_regs, tb_divider, tb_dsm, tb_sequencer | the module's own rules, every sequencer path in the events table, the dither off only in the band search, the gain trim and power-down and on from reset | pass |
-| tb_flebo_ctrl | cold start, write of N, reference loss and return, warm start, an outage inside a band-search window, a 4 % drift one way and 8 % back through three handovers, KP adaptation with ring period jitter of 0.4 and 0.8 ps, a cold start with jitter, a DCO range above the target, the reference held low from reset, gate closed in every search and acquisition | lock 2.37 us after reset (2.69 us with 0.4 ps of period jitter), relocks 0.83 to 2.67 us, output held at 2.4995 GHz against 2.5000 GHz in lock, KP from 13 to 22 when the jitter doubles, fail status 3.1 us after a recalibration that cannot succeed (Icarus, with the 8-LSB fine cells and their dither) |
+| tb_flebo_ctrl | cold start, write of N, reference loss and return, warm start, an outage inside a band-search window, a 4 % drift one way and 8 % back through three handovers, KP adaptation with ring period jitter of 0.4 and 0.8 ps, a cold start with jitter, a DCO range above the target, the reference held low from reset, gate closed in every search and acquisition | lock 2.11 us after reset (2.30 us with 0.4 ps of period jitter), relocks 1.03 to 2.41 us, output held at 2.5000 GHz against 2.4990 GHz in lock, KP from 13 to 22 when the jitter doubles, fail status 3.1 us after a recalibration that cannot succeed (Icarus, with the 8-LSB fine cells and their dither) |
 | tb_preset | RESET_RUN start as in the transistor loop deck: 40 ns pre-roll without reference, then the reference 20 ps ahead of the feedback | lock raised within 8 cycles, phase held within 2 ps after 80 cycles, on the behavioural DCO's 1 ps edge grid |
 
 The Icarus reset test (benches/logic_reset.sh) closes the logic around the code-following DCO model (dco_codes in tests/rtl/dco_model.sv, with the band curve of tb_flebo_ctrl), a divider and a detector. It starts cold at N = 16 and locks, asserts reset in lock between clock edges and locks again, and then holds the reference low from reset for 9 us. Every output bit, and reg_rdata at an address that steps after each test, is tested 1 ps after every edge of the reference, the tap clock and reset, and a bit counts once if it is ever unknown. The test also requires lock within 3 us after both releases of reset, the gate closed and the lock flag down at once in reset, and no_reference, fail and a closed gate without a reference. A failed check stops the bench, because reset_unknowns would then not cover the edges it names.
 
-In bench logic run /tmp/wt-logicbench-runs/logic-final (commit d2fda3e) the test covered 16848 edges with 0 unknown output bits, and locked 2.301 us after reset and 2.239 us after the reset in lock. These are Icarus figures of the RTL around behavioural models, not figures of the loop model or a schematic.
+In bench logic run /tmp/w20/logic-a the test covered 16959 edges with 0 unknown output bits, and locked 2.109 us after reset and 2.495 us after the reset in lock. These are Icarus figures of the RTL around behavioural models, not figures of the loop model or a schematic.
 
 ### Band handover on the model
 
@@ -238,21 +238,21 @@ Two temperature ramps close the bench, at N = 10 and 16. Each starts cold at -40
 | reference from 3 us after reset | no_reference within 0.2 us, gate and lock flag down until the reference starts, lock within 3 us of its first edge, the divider at N = 10, calibration and frequency as above, fail never raised |
 | gate | closed at every reference edge of every band search and gain measurement, and of every other state but tracking, hold and the closing itself; while open, every reference period of output within 2 % of the frequency locked before it opened |
 
-The first code interpolates two counts, each within one count of the truth, so it lies within one count inside codes 128 to 896 and within 4/3 count at the ends of the fine range. The 1.5-count bar covers that and leaves a sixth of a count for the bow of the fine curve. One count is 37 to 73 LSB in the narrow upper bands, so a bar in LSB cannot serve every band.
+The first code interpolates two counts, each within one count of the truth, so it lies within one count from code 128 to code 896. Beyond them it extrapolates its half by up to a third, and at the ends of the fine range the worst case is 5/3 count, past the bench's 1.5-count bar. One count is 37 to 73 LSB in the narrow upper bands, so a bar in LSB cannot serve every band.
 
 The geared KP/KI is read from STATUS and GAINS with the gear rule of the filter. The proportional step is KP_g/8 LSB either side of the integral and the integral step KI_g/2048 LSB, so KP/KI in reference cycles is 256 KP_g/KI_g, with KP_g = KP shifted left by the gear and KI_g = KI shifted left by 0, 2, 4 or 5 bits and held to 32 KP_g.
 
-The bench prints failures (failed checks), refloss_periods (worst time from the first missing edge to the flag, with the codes frozen), refloss_drift_pct (worst window of the held output against N f_ref), edge_starts, gear_ratio_worst (lowest geared KP/KI seen, in cycles) and handovers (band changes under the ramps). A failed check stays in the count. The results below come from benches/logic.sh in run /tmp/wt-logicbench-runs/logic-final (commit d2fda3e, SIGNOFF_DIR set to that folder), on the model with the typical parameters:
+The bench prints failures (failed checks), refloss_periods (worst time from the first missing edge to the flag, with the codes frozen), refloss_drift_pct (worst window of the held output against N f_ref), edge_starts, gear_ratio_worst (lowest geared KP/KI seen, in cycles) and handovers (band changes under the ramps). A failed check stays in the count. The results below come from bench logic in run /tmp/w20/logic-a (`signoff sim signoff/flebo.toml logic`, the logic and model of commit edadad1), on the model with the typical parameters:
 
 | Figure | Result | Row |
 |---|---|---|
-| checks, failed | 1312, 7 | logic_bench, at most 0 |
+| checks, failed | 1312, 6 | logic_bench, at most 0 |
 | reference outages in lock, band searches | 63, 40 | |
 | flag after the first missing edge, worst | 3.80 periods | reference_loss_flag, at most 4 |
-| held output against N f_ref, worst | 0.032 % | reference_loss_hold, at most 2 % |
-| slowest cold start that locked, slowest relock | 2.63 us, 2.69 us | |
-| cold starts at band edges, reachable, locked within 3 us | 3584, 3536, 3520 (slowest 2.94 us) | |
-| first code of a band-edge start, worst | 1.56 counts | |
+| held output against N f_ref, worst | 0.035 % | reference_loss_hold, at most 2 % |
+| slowest cold start that locked, slowest relock | 2.56 us, 2.56 us | |
+| cold starts at band edges, reachable, locked within 3 us | 3584, 3536, 3520 (slowest 2.95 us) | |
+| first code of a band-edge start, worst | 1.13 counts | |
 | lowest KP/KI of a gear | 8.21 cycles | |
 | band changes under the two ramps | 21 | |
 | reset test, unknown output bits | 0 | logic_reset, at most 0 |
@@ -260,8 +260,7 @@ The bench prints failures (failed checks), refloss_periods (worst time from the 
 | Failed checks | Count | Cause |
 |---|---|---|
 | start on the end code of the whole range locks within 3 us (bottom of band 0 and top of band 31, N = 10 and 16) | 4 | in each, the 4 starts with the target exactly on the end code never lock: the geared proportional step can only swing inward, acquisition sees one-sided windows and ends in a new band search |
-| first code within 1.5 counts, bottom of band 4 at N = 16 | 1 | 1 of 28 starts at 1.56 counts, from the bow of band 3's fine curve at a table scale of 1.53 |
-| temperature ramp at N = 10, lock flag held and tracking at every edge | 2 | lock lost in tracking at 910.1 us into the ramp, with KP adapted to its floor of 3 cells, and regained through the frequency check without a band search |
+| temperature ramp at N = 10, lock flag held and tracking at every edge | 2 | lock lost in tracking at 746.2 us into the ramp, with KP adapted to its floor, and regained through the frequency check without a band search |
 
 Every other check passed, among them every cold start, warm start, write of N, reference loss, gate and gear check, the late reference at N = 10 and the fail status for targets beyond every band. With the first code judged in counts, the narrow upper bands no longer miss. *Design failures* (Logic) gives each open case.
 

@@ -59,7 +59,7 @@ Parameters come from a file of `name = number` lines, one a line, with `#` start
 | `dco.cell_hz` or `dco.cell_lsb` | Hz, LSB | one required | one proportional cell, in Hz or as a share of the local fine LSB |
 | `dco.table_cells` | cells | 0 | proportional cells on while the table was read |
 | `dco.table_temp_c`, `dco.table_vdd` | C, V | required | conditions of the table |
-| `dco.temp_slope_per_c`, `dco.vdd_slope_per_v` | 1/C, 1/V | required | fractional frequency change |
+| `dco.temp_slope_per_c`, `dco.vdd_slope_per_v` | 1/C, 1/V | required for a run away from `dco.table_temp_c` or `dco.table_vdd` | fractional frequency change |
 | `dco.pn_carrier_hz` | Hz | required | carrier at which the noise levels were read |
 | `dco.pn_white_dbc`, `dco.pn_offset_hz` | dBc/Hz, Hz | one form required | white-noise part of L(f) at one offset |
 | `dco.pn_white_rad2hz` | rad^2 Hz | one form required | the same as the noise bench gives it, S_phi = white/f^2 |
@@ -154,7 +154,7 @@ The spur measurement has its own tests in tests/measure.
 
 ## Model bench
 
-The model bench (`benches/model.sh`, bench `model`) measures at the signoff corner every block figure that the model needs, writes `params.txt` in its own run folder and runs the model there. Nothing is shared with another bench.
+The model bench (`benches/model.sh`, bench `model`) measures at the signoff corner every block figure that the model needs, writes `params.txt` in its own run folder and runs the model there. Only the band sweeps are shared, with the dco bench of the same corner.
 
 | Parameters | Block run |
 |---|---|
@@ -169,9 +169,11 @@ The model bench (`benches/model.sh`, bench `model`) measures at the signoff corn
 
 The noise comes from the header and the bias reference alone. The noise bench gives those 99.8 % of the DCO's phase noise at tt, and the ring's own devices are left out. The code delay (40 ps), the divider and tap delays (45 and 40 ps) and the detector's input noise (0.5 ps) are assumed, since no block bench measures them yet.
 
-Every run starts cold with CROSSOVER, ZERO, SIGMA_J and ADAPT_TARGET at their reset values (4 MHz, 1.2 MHz, 4 ps, 3460) and adaptation on, so every corner runs at identical register values. Runs that measure the loop wait 40000 reference cycles after lock, which covers about ten adaptation windows. The bench prints `lock_time_us`, `ugb_mhz` and `pm_deg` at N = 10, 13 and 16, `jitter_ps` and `spur_dbc` for the rows. Crossover and margin are measured three times at each ratio: on the nominal table, and in two `bandwidth` runs on the header's mismatch seeds, with the largest and with the smallest cell under the loop. All nine values go under the row's name, so each row holds every one of them. The other figures of these runs end in `_step_max` and `_step_min`. The cells are printed as `fine_step_max_lsb` and `fine_step_min_lsb`, and the carries at the cell boundaries as `fine_carry_max_lsb` and `fine_carry_min_lsb`, each with the code that turns its cell on and its seed, and `dith_path_ratio` gives the ratio of the two paths. A carry is a cell's current times a factor common to every cell, so the seeds of the extreme cells also hold the extreme carries.
+Every run starts cold with CROSSOVER, ZERO, SIGMA_J and ADAPT_TARGET at their reset values (4 MHz, 1.2 MHz, 4 ps, 3460) and adaptation on, so every corner runs at identical register values. Runs that measure the loop wait 40000 reference cycles after lock, which covers about ten adaptation windows. The bench prints `lock_time_us`, `ugb_mhz` and `pm_deg` at N = 10, 13 and 16, `jitter_ps` and `spur_dbc` for the rows. `lock_time_us` is the worst of 112 cold starts (N = 10 to 16, 16 start phases) for each of the noise seeds 1 to 6, printed one a seed as `lock_time_us_seedK`. A start that never locks counts as the run's whole 40 us. Crossover and margin are measured three times at each ratio: on the nominal table, and in two `bandwidth` runs on the header's mismatch seeds, with the largest and with the smallest cell under the loop. All nine values go under the row's name, so each row holds every one of them. The other figures of these runs end in `_step_max` and `_step_min`. The cells are printed as `fine_step_max_lsb` and `fine_step_min_lsb`, and the carries at the cell boundaries as `fine_carry_max_lsb` and `fine_carry_min_lsb`, each with the code that turns its cell on and its seed, and `dith_path_ratio` gives the ratio of the two paths. A carry is a cell's current times a factor common to every cell, so the seeds of the extreme cells also hold the extreme carries.
 
 The spur is the worse of two model runs, one at the measured flip point and one at the flip point of the detector mismatch seed with the largest untrimmed offset, with that seed's hysteresis as the window. The bench prints every seed's flip point, `detector_offset_worst_ps` and its seed, `spur_nominal_dbc` and `spur_seed_dbc`.
+
+With `lock` (bench `model_lock`) the bench measures only what the cold starts need: two band sweeps of bands 0 to 16 at fine 0 and 1023, which every search for N = 10 to 16 stays within wherever band 16 runs above 4.0 GHz at fine 0 (the bench fails otherwise), the operating sweep, the detector and the header. It writes no temperature or supply slope, so its parameter file serves only runs at its own corner, and it prints `lock_time_us` as above and `fmin_ghz`, the lowest code of the band sweep. Sign-off runs it at ff, 125 C and 0.665 V, where 2.5 GHz falls in band 0.
 
 The runs go side by side, at most `MODEL_JOBS` at once (5 unless set), each ngspice or model process holding one token of a pipe. The detector's ten seeds run in two chains beside the band sweeps, the header's mismatch run beside the header runs, and the model's ramps beside its other runs.
 
