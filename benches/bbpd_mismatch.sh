@@ -19,10 +19,11 @@ spice() {
 }
 
 # SEEDS
+# The model bench at tt runs the same seeds, and whichever bench comes first runs each (see shared_run).
 worst=0
 for seed in "${bbpd_seeds[@]}"; do
   bbpd_mismatch_deck "$seed" > "seed$seed.sp"
-  spice "seed$seed.sp"
+  shared_run spice "seed$seed.sp" || exit 1
   read -r flip hysteresis <<< "$(bbpd_mismatch_flip "$seed" "seed$seed.log")"
   [ -n "$hysteresis" ] || exit 1
   echo "flip_ps_seed$seed = $flip"
@@ -30,4 +31,5 @@ for seed in "${bbpd_seeds[@]}"; do
   worst=$(awk -v a="$flip" -v w="$worst" 'BEGIN { a = (a < 0) ? -a : a; print (a > w) ? a : w }')
 done
 echo "offset_worst_ps = $worst"
-echo "cpu_s = $(cat seed*.cpu | awk '{ s += $1 + $2 } END { print s }')"
+# CPU time of the seeds that this bench ran itself
+echo "cpu_s = $(cat /dev/null seed*.cpu 2> /dev/null | awk '{ s += $1 + $2 } END { print s + 0 }')"

@@ -33,24 +33,13 @@ if [ "${1:-}" = ends ]; then
 fi
 
 # BANDS
-# Up the bands at fine 0 and again at fine 1023, each end in two transients, so every change between codes is one
-# coarse unit. The upper halves walk from band 0 to band 16 in the warm-up, as the step deck does to its first code.
-# On the low bands vddr settles with about 1.1 ns (15 ohm of ring into 60 pF at ss), so the two readings of a code are
-# held to 2 % of the width of its band rather than to a fixed share of its frequency. A code of the lower half holds
-# 8 ns: at 6 ns band 1 at fine 0 and ss read 1.2 % of its band apart. The upper half settles faster and holds 6 ns,
-# with its readings within 0.6 % of their band at ff.
-# Each end of the fine code is swept in two halves, bands 0 to 15 and 16 to 31, so that the model bench, which reads
-# the same four sweeps (see the sweep script's shared results), has its band table after a sweep of 16 codes. The four
-# sweeps and the step deck below run side by side. Each takes time points every 2 ps through the ring's start, since
-# at ff the step deck and the upper sweep stopped at 0.34 ns on the enable line's driver at a 5 ps limit.
+# Up the bands at fine 0 and again at fine 1023, each end in two halves (benches/dco/bands.sh), so every change between
+# codes is one coarse unit and the model and loop benches, which read the same four sweeps, have their band tables
+# after a sweep of 16 codes. The four sweeps and the step deck below run side by side.
 band_jobs=()
 for half in 0 16; do
   for end in 0 1023; do
-    codes=()
-    for ((c = half; c < half + 16; c++)); do codes+=("$c:$end"); done
-    band_segment=8e-9
-    [ "$half" = 0 ] || band_segment=6e-9
-    "$sweep" --step 5e-12 --start-step 2e-12 --agree 1e6 "bands_${end}_$half" 20e-9 "$band_segment" "${codes[@]}" > "bands_${end}_$half.txt" &
+    "$root/benches/dco/bands.sh" "$end" "$half" > "bands_${end}_$half.txt" &
     band_jobs+=($!)
   done
 done

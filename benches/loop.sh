@@ -58,8 +58,7 @@ else
   band=$(figure band dco_point.txt); fine=$(figure fine dco_point.txt); kdco=$(figure kdco_hz dco_point.txt)
   vbias=$(figure vbias_v dco_point.txt); vddr=$(figure vddr_v dco_point.txt)
   # band spacing next to the chosen band, for a fitted stand-in
-  kband=$(awk -v b="$band" 'BEGIN { n = 0 } $1 == "point" { c[n] = $4; f[n] = $6 * 1e9; n++ }
-    END { k = 0; while (k < n - 2 && c[k + 1] < b) k++; printf "%.6e", (f[k + 1] - f[k]) / (c[k + 1] - c[k]) }' bands.txt)
+  kband=$(figure kband_hz dco_point.txt)
 fi
 
 # LOGIC
@@ -67,6 +66,7 @@ fi
 # output after reset. The second sends those that are 1 inverted, and the deck restores them, so the operating point
 # already holds every code line at its reset level (see code_lines).
 logic() {
+  line_code=$1
   local gains=(-GRESET_RUN=1 -GRESET_COARSE="$band" -GRESET_FINE="$1" -GRESET_KP="$kp" -GRESET_KI="$ki" -GRESET_N=$ndiv)
   "$root/benches/cosim/build.sh" logic/plain "${gains[@]}" >&2
   reset_levels logic/plain > logic/levels.txt
@@ -144,17 +144,50 @@ code_lines() {
   # taken in the digital domain, where a line whose bit comes inverted (level 1 after reset) takes a buffer instead.
   # A behavioural DCO reads the bridges straight, without the kit inverters, which took most of the settling run's
   # CPU time, so there only a line whose bit comes inverted is complemented.
-  local direct=0
+  local direct=0 targets=() lines=() line_level=() i want
   [[ $standins == *" dco "* ]] && direct=1
-  paste -d ' ' <(printf '%s\n' "${outputs[@]}") logic/levels.txt | while read -r line level; do
-    if [ "$level" = "$direct" ]; then echo "ainv_$line d_$line c_$line complement"; else echo "abuf_$line d_$line c_$line restore"; fi
+  mapfile -t line_level < logic/levels.txt
+  [ "${#line_level[@]}" -eq "${#outputs[@]}" ] || { echo "logic/levels.txt does not hold every output" >&2; exit 1; }
+  for ((i = 0; i < ${#outputs[@]}; i++)); do
+    line=${outputs[i]}
+    if [ "$direct" = 1 ]; then
+      targets+=("$line")
+    elif kit_driven "$line"; then
+      targets+=("n_$line"); lines+=("$line")
+    else
+      targets+=("r_$line")
+    fi
+    # a line that reads the bridge straight is complemented where its bit comes inverted, one behind a kit inverter
+    # where it does not
+    if [ "${targets[i]}" = "n_$line" ]; then want=0; else want=1; fi
+    if [ "${line_level[i]}" = "$want" ]; then echo "ainv_$line d_$line c_$line complement"; else echo "abuf_$line d_$line c_$line restore"; fi
   done
-  if [ "$direct" = 1 ]; then
-    bridges adac_out complement outputs
-  else
-    bridges adac_out complement inverted
-    for line in "${outputs[@]}"; do echo "Xl_$line n_$line $line vddi 0 codeline"; done
-  fi
+  bridges adac_out complement targets
+  for line in "${lines[@]}"; do echo "Xl_$line n_$line $line vddi 0 codeline"; done
+  # A line that holds its level through the run is driven from its bridge through 2 kohm, about a kit inverter's
+  # output resistance, with the same wire load, as in the DCO sweeps.
+  for ((i = 0; i < ${#outputs[@]}; i++)); do
+    [ "${targets[i]}" = "r_${outputs[i]}" ] || continue
+    echo "Rl_${outputs[i]} r_${outputs[i]} ${outputs[i]} {2k*rscale}"
+    echo "Cw_${outputs[i]} ${outputs[i]} 0 {1f*wire*cscale}"
+  done
+}
+
+# KIT DRIVERS
+# In the whole form every code line has its kit inverter. In the two-run form the transistor decks start from the
+# code that the pre-rolls measure and run 18 reference cycles, in which the band and most of the thermometer hold
+# still, while the 191 kit inverters took a third of the CPU time of the whole deck (the settling run at ff took 2139 s
+# with them and 186 s without). There a kit inverter drives only the lines that can move or that carry control:
+# the proportional cells, the dither, the fine cells within five cells (40 LSB) of the code's boundary, and the
+# enables, restart and divider lines. The bench reports any other fine line that moved (check_bridged_moves).
+cell_reach=5
+kit_driven() {
+  [ "$form" = two-run ] || return 0
+  case $1 in
+    ct*) return 1 ;;
+    fc*) local cell=${1#fc}; (( (cell - line_code / 8)**2 <= cell_reach**2 )) ;;
+    *) return 0 ;;
+  esac
 }
 
 # fine cell lines for the lock measurement and their weights in LSB; dith moves at the tap rate and is left out
@@ -257,11 +290,19 @@ read -r kp ki <<< "$(gains "$kdco")"
 # tref a pre-roll is the loop run at its code. Three codes run side by side around the sweep's estimate, and the
 # code that meets the target is interpolated between the two measured codes that bracket it, since the sweep runs
 # another deck. Their feedback edges, interpolated the same way, place the reference.
-# The frequency is read over 64.5 output cycles at the target, so that the dither of the fine cell, which repeats
-# every 8 tap cycles, averages out. The 12 ns window used before could leave up to 1.3 LSB of it.
-read_to=$(awk -v p=$preroll -v f="$ftarget" 'BEGIN { printf "%.6e", p + 64.5 / f }')
+# The frequency is read over 64.5 output cycles at the target from 16 ns, so that the dither of the fine cell, which
+# repeats every 8 tap cycles (64 output cycles, four feedback periods at N = 16), averages out. The 12 ns window used
+# before could leave up to 1.3 LSB of it. Every 64-cycle window from 12 ns on read within 3 ppm of the one at 40 ns
+# in the pre-rolls of CI run /tmp/ci22, so the pre-roll stops 1 ns after its window, and the feedback edges up to
+# 10 ns after the reference's start are carried on from the measured ones by whole dither periods: each edge lies one
+# period of 64 output cycles, measured over the edges after 12 ns, after the edge four feedback periods before it. The
+# closed-loop decks still run their own 40 ns before the reference, which the logic needs (see preroll above).
+read_from=16e-9
+read_to=$(awk -v p=$read_from -v f="$ftarget" 'BEGIN { printf "%.6e", p + 64.5 / f }')
 tpre=$(awk -v t="$read_to" 'BEGIN { print t + 1e-9 }')
 vt=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
+group=$((64 / ndiv))
+[ $((group * ndiv)) -eq 64 ] || { echo "the dither period is not a whole number of feedback periods at N = $ndiv" >&2; exit 2; }
 preroll_at() {
   mkdir -p "pre_$1"
   (
@@ -269,12 +310,21 @@ preroll_at() {
     logic "$1"
     deck preroll 1 "$tpre"
     spice preroll.sp
-    "$measure" period --file preroll.dat --signal 'v(clk_loc)' --vdd "$SIGNOFF_VDD" --from "$preroll" --to "$read_to" |
+    "$measure" period --file preroll.dat --signal 'v(clk_loc)' --vdd "$SIGNOFF_VDD" --from "$read_from" --to "$read_to" |
       awk '$1 == "freq_ghz" { printf "%.6f\n", $3 * 1e9 }' > freq.txt
     [ -s freq.txt ] || { echo "no DCO frequency in the pre-roll at fine $1" >&2; exit 1; }
     awk -v vt="$vt" 'NR == 1 { for (i = 1; i <= NF; i++) if ($i == "v(fb)") c = i; next }
       prev != "" && prev < vt && $c >= vt { printf "%.6e\n", pt + ($1 - pt) * (vt - prev) / ($c - prev) }
-      { prev = $c; pt = $1 }' preroll.dat > fb_edges.txt
+      { prev = $c; pt = $1 }' preroll.dat > fb_measured.txt
+    awk -v g=$group -v from=12e-9 -v until="$(awk -v p=$preroll 'BEGIN { print p + 10e-9 }')" '
+      { t[++n] = $1 }
+      END {
+        k = 0; while (n - g * (k + 1) >= 1 && t[n - g * (k + 1)] >= from) k++
+        if (k < 1) { print "fewer than one dither period of feedback edges after " from " s" > "/dev/stderr"; exit 1 }
+        period = (t[n] - t[n - g * k]) / k
+        for (i = 1; i <= n; i++) printf "%.6e\n", t[i]
+        while (t[n] < until) { n++; t[n] = t[n - g] + period; printf "%.6e\n", t[n] }
+      }' fb_measured.txt > fb_edges.txt
   )
 }
 
@@ -469,6 +519,11 @@ ln -sf "check_$fine/check.log" check.log
 "$measure" power --file check.dat --supply 'i(vana)' --vdd "$SIGNOFF_VDD" --from "$check_from" > check_power.txt
 read -r ratio_min ratio_max first_ps last_ps <<< "$(figure ratio_min ratio.txt) $(figure ratio_max ratio.txt) \
   $(figure first_error_ps check_edges.txt) $(figure last_error_ps check_edges.txt)"
+# fine lines without a kit inverter that moved in the ten cycles' run
+bridged_moves=$(awk -v code="$fine" -v reach=$cell_reach -v half="$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')" '
+  NR == 1 { for (i = 1; i <= NF; i++) if ($i ~ /^v\(fc[0-9]+\)$/) { cell = substr($i, 5) + 0; if ((cell - int(code / 8))^2 > reach^2) watch[i] = 1 }; next }
+  { for (i in watch) { if (!(i in lo) || $i < lo[i]) lo[i] = $i; if (!(i in hi) || $i > hi[i]) hi[i] = $i } }
+  END { n = 0; for (i in watch) if (hi[i] - lo[i] > half) n++; print n }' check.dat)
 count_ok=$(( ratio_min == ndiv && ratio_max == ndiv ))
 sign_ok=$(awk -v a="$first_ps" -v b="$last_ps" 'BEGIN { print (a > 0 && a - b > 1) ? 1 : 0 }')
 settle_locked=$(figure locked settle/lock.txt)
@@ -531,6 +586,7 @@ echo "check_ratio_max = $ratio_max"
 echo "check_first_error_ps = $first_ps"
 echo "check_last_error_ps = $last_ps"
 echo "check_edges = $(figure edges check_edges.txt)"
+echo "check_bridged_moves = $bridged_moves"
 cat check_power.txt
 echo "band = $band"
 echo "fine_preset = $fine"

@@ -1,5 +1,29 @@
 # Threshold mismatch draws and decks of the detector and the DAC header, sourced by the benches bbpd_mismatch,
-# dco_mismatch and model so that every bench draws the same devices from the same seeds.
+# dco_mismatch and model so that every bench draws the same devices from the same seeds, and the runs that two benches
+# share.
+
+# SHARED RUNS
+# shared_run RUN DECK: RUN DECK, with RUN the bench's own ngspice function, unless a bench of the same build has run the
+# same simulation, whose log is then linked in. The model bench at tt and bench bbpd_mismatch run the same ten
+# detector seeds. The key hashes what the deck simulates, as for the band sweeps (benches/dco/deck_key.py), and the
+# finished runs are kept beside those under build/sweeps. A lock makes the second bench wait for the first; a run
+# that failed leaves nothing behind, so the second runs it again and fails on its own.
+shared_run() {
+  local run=$1 deck=$2 key store=$root/build/sweeps
+  key=$(python3 "$root/benches/dco/deck_key.py" "$deck" "$(basename "${deck%.sp}")") || { echo "no key for $deck" >&2; return 1; }
+  mkdir -p "$store" || return 1
+  (
+    exec 8> "$store/$key.lock"
+    flock 8
+    if [ -f "$store/$key/log" ]; then
+      ln -sf "$(cat "$store/$key/log")" "${deck%.sp}.log"
+      echo "$deck: the run of $(cat "$store/$key/log"), shared" >&2
+      exit 0
+    fi
+    ( "$run" "$deck" ) || exit 1
+    mkdir -p "$store/$key.new" && echo "$PWD/${deck%.sp}.log" > "$store/$key.new/log" && mv "$store/$key.new" "$store/$key"
+  )
+}
 
 # DETECTOR
 bbpd_seeds=(11 23 37 41 53 67 79 83 97 101)

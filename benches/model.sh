@@ -171,8 +171,8 @@ start_in_slot spice detector.sp
 detector_job=$!
 
 # DCO BANDS
-# Every band at fine 0 and at fine 1023, in the dco bench's four sweeps with its settings, so the two benches of a
-# corner share one run of each (see the sweep script's shared results). A static sweep drops the three bits below the
+# Every band at fine 0 and at fine 1023, in the four sweeps of benches/dco/bands.sh, which the dco and loop benches of
+# the corner share. A static sweep drops the three bits below the
 # cells, so code 1023 reads the 127 cells of code 1016, and the table takes it as 1016. The two readings of a code are
 # held to 2 % of its band as in the dco bench.
 # The lock runs need only the bands that a search for N = 10 to 16 can try. It starts at band 16 and never goes
@@ -191,11 +191,7 @@ if [ "$mode" = lock ]; then
 else
   for half in 0 16; do
     for end in 0 1023; do
-      codes=()
-      for ((c = half; c < half + 16; c++)); do codes+=("$c:$end"); done
-      band_segment=8e-9
-      [ "$half" = 0 ] || band_segment=6e-9
-      start_in_slot "$sweep" --step $step --start-step 2e-12 --agree 1e6 "bands_${end}_$half" 20e-9 "$band_segment" "${codes[@]}" > "bands_${end}_$half.txt"
+      start_in_slot "$root/benches/dco/bands.sh" "$end" "$half" > "bands_${end}_$half.txt"
       band_jobs+=($!)
     done
   done
@@ -203,11 +199,12 @@ else
 fi
 
 # DETECTOR MISMATCH
-# The seeds of bench bbpd_mismatch, drawn by the same generator, in two chains beside the band sweeps. The spur
+# The seeds of bench bbpd_mismatch, drawn by the same generator, in two chains beside the band sweeps; at tt the two
+# benches share each run (see shared_run). The spur
 # row takes the flip point of the seed with the largest untrimmed offset.
 detector_seed() {
   bbpd_mismatch_deck "$1" > "seed$1.sp"
-  spice "seed$1.sp"
+  shared_run spice "seed$1.sp"
 }
 seed_chain() {
   local seed

@@ -1,6 +1,6 @@
 # Loop bench
 
-The loop bench (benches/loop.sh, bench loop) closes FLEBO's loop in ngspice at one corner, N = 16 at 4.0 GHz from a 250 MHz reference. The deck holds every analog block as transistors: the ring and header, the bias reference, the output buffer with its 20 fF spine, the 2/3 prescaler, the programmable counter, the Johnson tap and the StrongARM detector. The logic (flebo_ctrl) runs inside ngspice through d_cosim, built by vlnggen with RESET_RUN set, so it starts in tracking from its reset codes. Each of its 200 outputs (the 127 fine lines among them) is complemented by a d_inverter, ramped in 15 ps by a dac_bridge and restored by a kit INVx1 with a wire load, so every code line has a real edge. Where the oscillator is behavioural (the settling run and the stand-in benches), it reads the bridges directly, since there is no header to drive and the 191 kit inverters took most of the settling run's CPU time. There is one dac_bridge for each of the wrapper's seven output words, because ngspice 45 stopped on a dac_bridge of 200 lines with a realloc of -2147483648 bytes and ran one of 199. d_cosim holds its outputs at 0 until the logic first runs, so the logic is built twice: a first build run alone on its reset gives each output's level after reset, and the second sends the bits that are 1 inverted, which the deck restores with a d_buffer in place of the d_inverter. The operating point then holds every line at its reset level, and no line moves after reset. The reference is a 20 ps pulse source behind 50 ohm. Four pulse sources on nodes of their own place a time point every 2 ps from 2 ps before to 30 ps after each reference edge, because ngspice stopped with a time step too small where the step grew to 5 ps while the detector's reference buffer switched (see Design failures, Closed loop).
+The loop bench (benches/loop.sh, bench loop) closes FLEBO's loop in ngspice at one corner, N = 16 at 4.0 GHz from a 250 MHz reference. The deck holds every analog block as transistors: the ring and header, the bias reference, the output buffer with its 20 fF spine, the 2/3 prescaler, the programmable counter, the Johnson tap and the StrongARM detector. The logic (flebo_ctrl) runs inside ngspice through d_cosim, built by vlnggen with RESET_RUN set, so it starts in tracking from its reset codes. Each of its 200 outputs (the 127 fine lines among them) is complemented by a d_inverter, ramped in 15 ps by a dac_bridge and restored by a kit INVx1 with a wire load, so every code line has a real edge. Where the oscillator is behavioural (the settling run and the stand-in benches), it reads the bridges directly, since there is no header to drive and the 191 kit inverters took most of the settling run's CPU time. In the transistor decks of the two-run form (the pre-rolls and the ten transistor cycles), which start at the measured code and run 18 reference cycles, a kit inverter drives only the lines that can move or carry control: the 32 proportional cells, the dither, the fine cells within five cells (40 LSB) of the code's thermometer boundary, and the enables, restart and divider lines. Each other line, the 31 coarse lines and the rest of the fine cells, holds its level through the run and is driven from its bridge through 2 kohm, about a kit inverter's output resistance, with the same 1 fF wire load, as in the DCO sweeps. The bench prints check_bridged_moves, the count of those fine lines that moved in the ten cycles' run. The whole form keeps a kit inverter on every line. There is one dac_bridge for each of the wrapper's seven output words, because ngspice 45 stopped on a dac_bridge of 200 lines with a realloc of -2147483648 bytes and ran one of 199. d_cosim holds its outputs at 0 until the logic first runs, so the logic is built twice: a first build run alone on its reset gives each output's level after reset, and the second sends the bits that are 1 inverted, which the deck restores with a d_buffer in place of the d_inverter. The operating point then holds every line at its reset level, and no line moves after reset. The reference is a 20 ps pulse source behind 50 ohm. Four pulse sources on nodes of their own place a time point every 2 ps from 2 ps before to 30 ps after each reference edge, because ngspice stopped with a time step too small where the step grew to 5 ps while the detector's reference buffer switched (see Design failures, Closed loop).
 
 The transistor deck and the settling deck run at a 5 ps step limit at tt and ss and at 3 ps at ff. At ff a step grown to 4 or 5 ps across an edge of the buffer, the dividers or the detector left ngspice unable to take any smaller step after it, which stopped a pre-roll at 20.6 ns with no reference edge near and the settling run at 186.1 ns (see Design failures, Closed loop). The 3 ps limit added about 7 % more time points to the ff transistor deck, and the ff settling deck took 3.4 s of CPU a simulated ns against 2.0 s at 5 ps. The sweeps stay at 5 ps, and at 3 ps the ff pre-roll at fine 528 read about 160 ppm below what the 5 ps readings predict (scratch run /tmp/loopff/frz/s3), so at ff the sweep's code carries that offset into the pre-roll search.
 
@@ -8,13 +8,13 @@ The transistor deck and the settling deck run at a 5 ps step limit at tt and ss 
 
 The loop must start within about one fine LSB of 4.0 GHz, because the noiseless proportional step holds only about 0.5 MHz. The bench therefore reads the DCO in three stages, the two sweeps at a 5 ps step limit and the pre-rolls at the loop deck's own:
 
-1. A DCO sweep of every fourth band at fine code 512 picks the band whose interpolated frequency lies nearest the target. The readings of a four-unit step have not settled (up to 0.3 % apart at ss), which does not matter for the choice of a band, so this sweep checks its two readings to 1 %.
+1. The band table of the corner, every band at fine 0 and 1023 from the band sweeps that the dco and model benches of the corner also read (one run of each is shared), picks the band whose middle, the geometric mean of its two ends, lies nearest the target. The upper half of the bands is read first, and the lower half only when the target lies below the middle of band 16.
 2. A sweep of codes 512, 384, 512 and 640 in that band gives a first fine code and the slope. The first reading is still drifting with the bias (0.1 % high at tt in the CI run of 6192b2b, which read 384 first), so code 512 is read first and again, and its later reading counts; in a scratch run at tt the sweep's code moved from 340 to 361 (/tmp/s11_fine), against 367 to 368 that the pre-rolls found. If the code falls outside 160 to 863, the next band is taken, so the tracking handover at 128 and 896 stays out of reach.
 3. In the whole form, three pre-rolls of the whole loop deck run side by side, open loop, at the first code and 24 LSB either side. The reference starts only after them, and the gains act only from the first reference edge, so up to that edge a pre-roll is the loop run at its code. The code that meets the target is interpolated between the two measured codes that bracket it, and the loop's KP and KI come from the slope between those two. The first feedback edge after 40 ns, interpolated the same way, places the first reference edge 20 ps ahead of it. LOOP_JOBS caps the pre-rolls that run at once (3 unless set), which changes only the wall time; with LOOP_JOBS=1 the two-run form never runs more than two ngspice processes.
 
 The two-run form runs its pre-rolls one after another, from the fine sweep's code. Each next code is the one that the last two measured codes (the first with the sweep's slope) put on the target, and the search stops at the first pre-roll that reads within one fine LSB of 4.0 GHz, at most three. Both runs take that code. The ten transistor cycles at a new code start beside its pre-roll, with the reference 5 ps ahead of the feedback edge that the measured pre-rolls predict for that code (interpolated between two measured codes, or the one measured code's edges scaled by the frequency ratio), and a check at a code that the search passes over is stopped. When the first code lands, the check takes that pre-roll's own feedback edge. This saves a whole pre-roll stage on the bench's longest path, which sets the CI's run time at ff. The sweep's code read 72 ppm slow at tt and 61 ppm fast at ss in earlier runs (/tmp/runs/s11-loop-tt3, /tmp/runs/main-loop-ss), but 1240 ppm slow at tt in a whole CI run of commit 6192b2b (/tmp/ci2), after the sweep's start changed and its first reading at code 384 lay 0.1 % high, so a single pre-roll with the sweep's slope cannot be trusted to place the code.
 
-The pre-rolls read the frequency over 64.5 output cycles at the target from 40 ns (16.1 ns at 4.0 GHz) and last 1 ns longer. The fine code's three low bits reach the header only through the dither of one 8-LSB cell, which repeats every 8 tap cycles (64 output cycles), and the 12 ns window used before could leave up to 1.3 LSB of it in the reading. The logic's dither is on from reset, so a pre-roll runs at its whole code although no reference edge has reached the sequencer. In the pre-rolls of CI run /tmp/ci22 (tt, ss and ff), every 64-cycle window that started 12 ns or more after the ring's release read within 3 ppm of the last one, so the bias has settled long before 40 ns. The pre-roll keeps 40 ns for the logic: in a run of the bench at tt with 20 ns pre-rolls (scratch folder build/signoff/loop_tt), the logic held its codes until the 16th reference edge, at 83 ns, so the ten transistor cycles saw only the hold and the error rose from 6.6 to 9.8 ps, while with the reference from 43 ns the loop moves the code from about the 8th edge.
+The pre-rolls read the frequency over 64.5 output cycles at the target from 16 ns (16.1 ns at 4.0 GHz) and last 1 ns longer. The feedback edges after the pre-roll's end, up to 10 ns after 40 ns, where the closed-loop decks start their reference, are carried on from the simulated ones by whole dither periods: an edge lies one period of 64 output cycles, measured over the edges after 12 ns, after the edge four feedback periods before it, so the dither's pattern within a period is kept. The fine code's three low bits reach the header only through the dither of one 8-LSB cell, which repeats every 8 tap cycles (64 output cycles), and the 12 ns window used before could leave up to 1.3 LSB of it in the reading. The logic's dither is on from reset, so a pre-roll runs at its whole code although no reference edge has reached the sequencer. In the pre-rolls of CI run /tmp/ci22 (tt, ss and ff), every 64-cycle window that started 12 ns or more after the ring's release read within 3 ppm of the last one, so the bias has settled long before 40 ns. The closed-loop decks keep 40 ns before the reference for the logic: in a run of the bench at tt with 20 ns pre-rolls (scratch folder build/signoff/loop_tt), the logic held its codes until the 16th reference edge, at 83 ns, so the ten transistor cycles saw only the hold and the error rose from 6.6 to 9.8 ps, while with the reference from 43 ns the loop moves the code from about the 8th edge.
 
 ## Forms
 
