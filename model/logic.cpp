@@ -1,5 +1,7 @@
 #include "logic.hpp"
 
+#include <algorithm>
+
 #include "Vflebo_ctrl.h"
 #include "verilated.h"
 
@@ -27,10 +29,7 @@ constexpr int control_adapt = 0x8;
 
 int ones(std::uint32_t word)
 {
-    int count = 0;
-    for (; word != 0; word &= word - 1)
-        ++count;
-    return count;
+    return __builtin_popcount(word);
 }
 
 }  // namespace
@@ -43,9 +42,13 @@ DcoCode header_code(std::uint32_t coarse_units, const std::array<std::uint32_t, 
     int on = 0;
     for (std::uint32_t word : fine_lines)
         on += ones(word);
-    for (int k = 0; k < fine_cells; ++k)
-        if (((fine_lines[k / 32] >> (k % 32)) & 1) != (k < on ? 1u : 0u))
+    // Cell k is on exactly when k < on: word w holds cells 32w to 32w + 31, its lowest min(max(on - 32w, 0), 32) on.
+    for (int w = 0; w < 4; ++w) {
+        const int lit = std::min(std::max(on - 32 * w, 0), 32);
+        const std::uint32_t thermometer = lit == 32 ? ~std::uint32_t{0} : (std::uint32_t{1} << lit) - 1;
+        if (fine_lines[w] != thermometer)
             throw ModelError("the fine cells are not in thermometer order (" + std::to_string(on) + " on)");
+    }
     DcoCode code;
     code.band = ones(coarse_units);
     code.fine = fine_cell_lsb * on;
