@@ -75,6 +75,7 @@ The printed kp and ki are those of the ten transistor cycles, which take the gai
 | settle_error_pct, excursion_error_pct | model against the settling run, in percent of the settling run; the overshoot of both runs is printed as settle_overshoot_ps and model_overshoot_ps, with no error, since a step that settles without overshoot reads 0 in each |
 | preset_ppm | the open-loop frequency over the 12 ns before the first reference edge |
 | check_ratio_min, check_ratio_max, check_first_error_ps, check_last_error_ps | the ten transistor cycles of the two-run form |
+| check_bridged_moves | fine lines without a kit inverter (more than five cells from the code's boundary) that moved in the ten transistor cycles' run |
 | swept_fine, swept_ppm, fine_fit | the fine sweep's code, its pre-roll reading against 4.0 GHz, and the code that meets the target (two-run form) |
 | band, fine_preset, kdco_khz, kp, ki, cpu_s | the preset, the gains and the CPU time of the pre-roll and the closed-loop runs |
 
