@@ -12,7 +12,7 @@ ref_in ─► BBPD (StrongARM, SR latch, retiming flop) ─ up ─► logic: PI 
        (to the logic)                          └─► ICG (en_gate) ─► spine driver ─► 20 fF
 ```
 
-Every analog block is a hand-written ngspice subcircuit in `circuits/`, and the logic is SystemVerilog in `rtl/`. In the loop deck the logic runs inside ngspice through d_cosim, and every one of its 200 outputs reaches its line through a kit inverter. The loop model in `model/` runs the same logic, Verilated, in an event-driven C++17 simulation of the loop.
+Every analog block is a hand-written ngspice subcircuit in `circuits/`, and the logic is SystemVerilog in `rtl/`. In the loop deck the logic runs inside ngspice through d_cosim, and each of its 200 outputs that can move in the run, or carries control, reaches its line through a kit inverter (every one in the whole form; see *Loop bench*). The loop model in `model/` runs the same logic, Verilated, in an event-driven C++17 simulation of the loop.
 
 ## Results
 

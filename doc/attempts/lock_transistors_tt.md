@@ -18,6 +18,7 @@ The row asks the whole transistor loop, preset from the loop bench's own DCO rea
 | 12 | scaled bias reference, 40 pF of decoupling; band 15, fine 376 from three pre-rolls (the sweep's fine 369 read 300 ppm slow) | whole CI run of commit aeabf79 (/tmp/ci6) | missed: the settling run locked with 1.31 ps, but the ten transistor cycles started 2.33 ps late instead of 5, because the reference was placed by edges predicted 2.7 ps off, and corrected by 0.8 ps, under the 1 ps asked |
 | 13 | as attempt 12 with 60 pF of decoupling; band 15, fine 375 | loop bench at tt (run /tmp/loop60/tt) | met: settling run 1.61 ps and settled in 112 ns, ten transistor cycles from 4.93 to 0.78 ps with 16 output periods in every feedback period, 9.84 mW |
 | 14 | unary fine array, junctions, the detector's trim as a 13-fin dummy inverter a side, KLU on the transient decks; band 12, fine 707 from two pre-rolls (the sweep's fine 690 read 1062 ppm slow), KP 15, KI 116 | whole CI run of commit 7996f6b (/tmp/ci16) | missed: the settling run held a sawtooth of about 40 cycles between +0.7 and -9.7 ps (mean -3.03 ps) with the fine code between 704 and 711; the ten transistor cycles went from 3.60 to 1.20 ps with 16 periods in every feedback period, at 7.32 mW |
+| 15 | as attempt 14, with the bench's CI-time changes: the band from the shared band sweeps, pre-rolls read from 16 ns, and kit inverters only on the code lines that can move; band 12, fine 706 from two pre-rolls (the sweep's fine 690 read 1055 ppm slow, fine 706 3999.837 MHz, so the code that meets 4.0 GHz is 706.64), KP 15, KI 116 | loop bench at tt (scratch run /tmp/s24/loop-tt of commit 3ce7f20) | missed: the settling run locked (largest error 2.962 ps, settled in 88 ns, agreement 9.09 and 0.31 %), but in the ten transistor cycles the error went from 8.23 to 9.62 ps: the preset lies 0.64 LSB slow, the reference-loss hold let 1.3 ps of drift build before the first judged edge, and over the ten cycles the logic turned on one proportional cell and held the fine code, so the error followed the drift; fine 707 (attempt 14) lies about 0.4 LSB fast by this run's readings, so there the drift ran the other way, which may be why the error fell from 3.60 to 1.20 ps (not rerun) |
 
 ## Analysis
 
