@@ -34,7 +34,7 @@ fi
 
 # BANDS
 # Up the bands at fine 0 and again at fine 1023, each end in two halves (benches/dco/bands.sh), so every change between
-# codes is one coarse unit and the model and loop benches, which read the same four sweeps, have their band tables
+# codes is one coarse unit and the model bench, which reads the same four sweeps, has its band table
 # after a sweep of 16 codes. The four sweeps and the step deck below run side by side.
 band_jobs=()
 for half in 0 16; do

@@ -58,7 +58,8 @@ else
   band=$(figure band dco_point.txt); fine=$(figure fine dco_point.txt); kdco=$(figure kdco_hz dco_point.txt)
   vbias=$(figure vbias_v dco_point.txt); vddr=$(figure vddr_v dco_point.txt)
   # band spacing next to the chosen band, for a fitted stand-in
-  kband=$(figure kband_hz dco_point.txt)
+  kband=$(awk -v b="$band" 'BEGIN { n = 0 } $1 == "point" { c[n] = $4; f[n] = $6 * 1e9; n++ }
+    END { k = 0; while (k < n - 2 && c[k + 1] < b) k++; printf "%.6e", (f[k + 1] - f[k]) / (c[k + 1] - c[k]) }' bands.txt)
 fi
 
 # LOGIC

@@ -1,46 +1,37 @@
 #!/usr/bin/env bash
 # Preset band, fine code and DCO gain for a target frequency at the signoff corner: loop_dco.sh TARGET_HZ
-# Prints band, fine, kdco_hz, vbias_v, vddr_v and kband_hz (the step of a band's middle next to the chosen band), all
-# read at a 5 ps step limit, that of the loop deck at tt and ss.
+# Prints band, fine, kdco_hz, vbias_v and vddr_v, all read at a 5 ps step limit, that of the loop deck at tt and ss.
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 target=$1
 
 # BANDS
-# The band table of the corner, from the sweeps of benches/dco/bands.sh that the dco and model benches of the corner
-# also read, so the three benches share one run of each: every band at fine 0 and 1023 (a static sweep reads the 127
-# cells of 1016 at 1023). The band whose middle, the geometric mean of its two ends, lies nearest the target is
-# taken, as the model bench takes its operating bands. The upper bands come first; the lower half is read only when
-# the target lies below the middle of band 16.
-band_table() {
-  local jobs=() half end job status=0
-  for half in "$@"; do
-    for end in 0 1023; do
-      "$root/benches/dco/bands.sh" "$end" "$half" > "bands_${end}_$half.txt" & jobs+=($!)
-    done
-  done
-  for job in "${jobs[@]}"; do wait "$job" || status=1; done
-  [ "$status" -eq 0 ] || { echo "a band sweep failed" >&2; exit 1; }
-  cat bands_*_*.txt | awk '$1 == "point" { print $4, $5, $6 * 1e9 }' | sort -n -k 1,1 -k 2,2 > bands.txt
-}
-# middle(band) for every band with both ends read: "band middle_hz"
-middles() { awk '{ f[$1, $2] = $3; b[$1] = 1 } END { for (c in b) if ((c, 0) in f && (c, 1023) in f) printf "%d %.6e\n", c, sqrt(f[c, 0] * f[c, 1023]) }' bands.txt | sort -n; }
-band_table 16
-if ! awk -v t="$target" '$1 == 16 { exit !($2 <= t) }' <(middles); then band_table 0; fi
-read -r band kband <<< "$(middles | awk -v t="$target" '{ c[n] = $1; m[n] = $2; n++ }
+# Every fourth band at mid code; the band whose interpolated mid frequency lies nearest the target is taken.
+# A step of four units has not settled to 300 ppm in 6 ns (at ss not to 3000), which does not matter for the
+# choice of a band.
+codes=()
+for ((c = 0; c < 32; c += 4)); do codes+=("$c:512"); done
+codes+=("31:512")
+start=()
+[ "${SIGNOFF_CORNER:-}" = ff ] && start=(--start-step 2e-12)
+"$root/benches/dco/sweep.sh" "${start[@]}" --agree 10000 bands 20e-9 6e-9 "${codes[@]}" > bands.txt
+band=$(awk -v t="$target" 'BEGIN { n = 0 } $1 == "point" { c[n] = $4; f[n] = $6 * 1e9; n++ }
   END {
-    for (i = 0; i < n; i++) { d = log(m[i] / t); if (d < 0) d = -d; if (i == 0 || d < best) { best = d; k = i } }
-    lo = (k > 0) ? k - 1 : k; hi = (k < n - 1) ? k + 1 : k
-    printf "%d %.6e\n", c[k], (m[hi] - m[lo]) / (c[hi] - c[lo]) }')"
-[ -n "$kband" ] || { echo "no band table" >&2; exit 1; }
+    best = -1
+    for (b = 0; b < 32; b++) {
+      k = 0; while (k < n - 2 && c[k + 1] < b) k++
+      m = f[k] + (f[k + 1] - f[k]) * (b - c[k]) / (c[k + 1] - c[k])
+      if (best < 0 || (m - t)^2 < (mbest - t)^2) { best = b; mbest = m }
+    }
+    print best }' bands.txt)
 
 # FINE CODE AND GAIN
 # Three measured codes in the chosen band; the slope of the two that bracket the target is the DCO gain there.
 # The first code read is still drifting by some hundred ppm after the 20 ns warm-up, as the bias settles (0.1 %
 # at tt after the walk up from band 0), so code 512 is read first and again after 384, and its later reading
 # counts. The check is 2000 ppm: these readings only centre the loop deck's own pre-rolls. The walk to the band takes
-# 0.25 ns a unit, because at ff the default 25 ps walk to 13:512 stopped ngspice at the header's enable switch. At ff
-# the sweep takes time points every 2 ps through the ring's start, since there the fine sweep of band 11 stopped at
+# 0.25 ns a unit, because at ff the default 25 ps walk to 13:512 stopped ngspice at the header's enable switch. Both
+# sweeps take time points every 2 ps through the ring's start, since at ff the fine sweep of band 11 stopped at
 # 0.44 ns on the enable line's driver; the walk to a band above 28 is too long for the warm-up to hold that. tt and
 # ss keep the plain start, on which their presets were read.
 fine_code() {
@@ -70,4 +61,3 @@ echo "fine = $fine"
 echo "kdco_hz = $kdco"
 echo "vbias_v = $vbias"
 echo "vddr_v = $vddr"
-echo "kband_hz = $kband"

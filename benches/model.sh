@@ -171,8 +171,8 @@ start_in_slot spice detector.sp
 detector_job=$!
 
 # DCO BANDS
-# Every band at fine 0 and at fine 1023, in the four sweeps of benches/dco/bands.sh, which the dco and loop benches of
-# the corner share. A static sweep drops the three bits below the
+# Every band at fine 0 and at fine 1023, in the four sweeps of benches/dco/bands.sh, which the dco bench of the corner
+# shares. A static sweep drops the three bits below the
 # cells, so code 1023 reads the 127 cells of code 1016, and the table takes it as 1016. The two readings of a code are
 # held to 2 % of its band as in the dco bench.
 # The lock runs need only the bands that a search for N = 10 to 16 can try. It starts at band 16 and never goes

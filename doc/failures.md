@@ -221,5 +221,4 @@ Runs are model runs at N = 16, either with the parameter set of the model's test
 - **The CI run took 157 minutes.** The sign-off runs eight bench runs at once in the order of the rows, so the loop bench at ff waits until a dco or model bench ends, and the dco bench, niced, was starved by the loop's transistor decks and a helper's runs, while the model bench waited for its band sweeps (CI run /tmp/ci16). The benches used about 3450 to 4400 s of CPU a corner for dco, 5570 to 6540 s for the loop, about 950 s for the crossing bench and 2390 s for the flow. The shared band sweeps, the KLU solver on the transient decks, 16 kicks a node in the noise bench and normal priority for the crossing and dco benches cut the CPU and the wait, but the whole run still needs more than 100 minutes of 8 cores (open, see the open list).
 - **The CI run of commit 187a9b8 did not finish within the 120 minutes that the landing allows.** With the lock bench added it passed that limit on the landing machine. Each bench starts its own runs side by side, so about 34 simulations shared the 8 cores while the dco, crossing and divider benches ran, and a deck of the DCO then took 40 % more CPU time than with 8 at once (24 copies: 14.1 s each, 8 copies: 11.3 s, one: 10.0 s; the divider bench used 478 s of CPU at tt in CI run /tmp/ci20 and 279 s alone). The ngspice log's 'Total analysis time' is wall time, so the noise bench's 20590 s there was mostly waiting: two copies of one deck on one core read 27 s each against 15 s alone. Every simulation now takes one of the machine's cores through benches/core.sh, the loop bench's runs first, and the noise bench's kicked runs keep only the vectors that they write (19 % less CPU time on a 4 ns piece). The CI run of commit 9240ede (/tmp/ci22) then took 147 minutes on 8 cores with the same transistor figures, against 157 for /tmp/ci16 with less work; the loop bench at ff, which starts 37 minutes in, ended it (open, see the open list).
 - **The CI run of commit 534fe9b did not finish within the landing's 120 minutes.** The sign-off starts as many bench runs as the machine has cores, in the order of the locked rows, so the loop bench's three runs came 13th to 15th and started 37 to 42 minutes into CI run /tmp/ci22, and its chain at ff then took 101 minutes: the band and fine sweeps 19, two pre-rolls 37, and the settling run (36 minutes, most of it in the 191 kit inverters that drove the code lines into the behavioural oscillator) beside the ten transistor cycles (39). The CI now starts every bench run at once (`signoff run -j 32`), while benches/core.sh still gives one simulation a core. The behavioural oscillator reads the code bridges directly: the settling run at ff took 186 s of CPU instead of 2139 s of analysis, and replayed on the fits of /tmp/ci22 it gave that run's figures at every corner within 0.03 points of agreement (scratch /tmp/s23/replay). The upper halves of the DCO band sweeps hold 6 ns a code. Pre-rolls of 20 ns were tried and dropped (see Loop bench). In the CI run of commit 67f7e8b (/tmp/ci23) the loop bench at ff started with the sign-off, but with eight simulations at once its first pre-roll took 19.8 s of CPU a simulated ns (1129 s for 57 ns) against 15.0 s alone (554 s for the 37 ns of a 20 ns pre-roll), and a DCO band sweep took 918 s against 654 to 787 s alone, so the run took 111 minutes (6639 s), under the landing's 120 but over the 100 asked (open, see the open list). Niced benches fare worse while the flow runs its two threads outside benches/core.sh: a divider chain deck held its core for 340 s and got 39 s of CPU.
-- **The landing stopped the CI run of the tree of commit 67f7e8b at 120 minutes.** That tree took 111 minutes here (/tmp/ci23), so the landing machine ran it at least 8 % slower. The benches needed more CPU time than 100 minutes of 8 cores. The loop bench now takes its band from the band sweeps that the dco and model benches of the corner already run, instead of a sweep of its own; its pre-rolls read their frequency from 16 ns and stop 1 ns after the reading, with the feedback edges up to 50 ns carried on by whole dither periods (the closed-loop decks keep their 40 ns before the reference); and its transistor decks keep a kit inverter only on the lines that can move or carry control, which took a 6 ns pre-roll at ss from 111.5 s to 86.9 s of analysis (scratch decks /tmp/s24/ab). The model bench at tt and bench bbpd_mismatch share the runs of the ten detector seeds. In the loop model, the header code's thermometer check tested each of 127 cells bit by bit and took half of a ramp run's CPU time; it now compares whole words, with the same outputs.
-- **A band table read twice in one folder stopped the loop bench.** The loop bench first read bands 16 to 31 and then asked for all four band sweeps again when the target lay below band 16; the shared result of a sweep that had run in the same folder was linked onto itself, and `ln` failed (scratch runs /tmp/s24/loop-tt and loop-ff, first try). The second read now asks only for the lower half.
+- **The landing stopped the CI run of the tree of commit 67f7e8b at 120 minutes.** That tree took 111 minutes here (/tmp/ci23), so the landing machine ran it at least 8 % slower. The benches needed more CPU time than 100 minutes of 8 cores. The loop bench's pre-rolls read their frequency from 16 ns and stop 1 ns after the reading, with the feedback edges up to 50 ns carried on by whole dither periods (the closed-loop decks keep their 40 ns before the reference); and its transistor decks keep a kit inverter only on the lines that can move or carry control, which took a 6 ns pre-roll at ss from 111.5 s to 86.9 s of analysis (scratch decks /tmp/s24/ab). A band choice from the band sweeps that the dco and model benches share, in place of the loop bench's own sweep, was tried and dropped: at tt and ff the target lies in the lower half of the bands, and the loop bench waited for that sweep of 148 ns, which took 31 minutes in CI run /tmp/ci24, since the dco bench's runs of the shared sweeps, which held their locks, waited about an hour for a core among some thirty other waiting runs. The band sweeps now take the next free core, as the loop bench's runs do. The model bench at tt and bench bbpd_mismatch share the runs of the ten detector seeds. In the loop model, the header code's thermometer check tested each of 127 cells bit by bit and took half of a ramp run's CPU time; it now compares whole words, with the same outputs.

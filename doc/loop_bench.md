@@ -8,7 +8,7 @@ The transistor deck and the settling deck run at a 5 ps step limit at tt and ss 
 
 The loop must start within about one fine LSB of 4.0 GHz, because the noiseless proportional step holds only about 0.5 MHz. The bench therefore reads the DCO in three stages, the two sweeps at a 5 ps step limit and the pre-rolls at the loop deck's own:
 
-1. The band table of the corner, every band at fine 0 and 1023 from the band sweeps that the dco and model benches of the corner also read (one run of each is shared), picks the band whose middle, the geometric mean of its two ends, lies nearest the target. The upper half of the bands is read first, and the lower half only when the target lies below the middle of band 16.
+1. A DCO sweep of every fourth band at fine code 512 picks the band whose interpolated frequency lies nearest the target. The readings of a four-unit step have not settled (up to 0.3 % apart at ss), which does not matter for the choice of a band, so this sweep checks its two readings to 1 %. The bench runs this sweep of 74 ns itself rather than wait for the band sweeps that the dco and model benches share: at tt and ff the target lies in the lower half of the bands, whose sweep of 148 ns took 31 minutes of a CI run (/tmp/ci24).
 2. A sweep of codes 512, 384, 512 and 640 in that band gives a first fine code and the slope. The first reading is still drifting with the bias (0.1 % high at tt in the CI run of 6192b2b, which read 384 first), so code 512 is read first and again, and its later reading counts; in a scratch run at tt the sweep's code moved from 340 to 361 (/tmp/s11_fine), against 367 to 368 that the pre-rolls found. If the code falls outside 160 to 863, the next band is taken, so the tracking handover at 128 and 896 stays out of reach.
 3. In the whole form, three pre-rolls of the whole loop deck run side by side, open loop, at the first code and 24 LSB either side. The reference starts only after them, and the gains act only from the first reference edge, so up to that edge a pre-roll is the loop run at its code. The code that meets the target is interpolated between the two measured codes that bracket it, and the loop's KP and KI come from the slope between those two. The first feedback edge after 40 ns, interpolated the same way, places the first reference edge 20 ps ahead of it. LOOP_JOBS caps the pre-rolls that run at once (3 unless set), which changes only the wall time; with LOOP_JOBS=1 the two-run form never runs more than two ngspice processes.
 
