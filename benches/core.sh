@@ -5,36 +5,44 @@
 # (24 copies side by side on 8 cores: 14.1 s each; 8 copies: 11.3 s; one: 10.0 s). Through this script at most one
 # command a core runs at a time, across every bench that shares the project's build folder. A command waits for a
 # free core by polling, every 2 s, one lock file a core in build/cores, counting the online cores (not nproc, which
-# reads one under signoff's OMP_NUM_THREADS). With CORE_PRIORITY=first (the loop bench, whose runs one after another
-# set the CI's longest path) a waiting command goes ahead of every other waiting one.
+# reads one under signoff's OMP_NUM_THREADS). A waiting command goes ahead of every waiting command of a lower rank:
+# CORE_PRIORITY=first (the loop bench, whose runs one after another set the CI's longest path) ranks above
+# CORE_PRIORITY=next (runs that other benches wait for, such as the shared band sweeps), which ranks above the rest.
 # The command does not inherit the lock, so a killed wrapper frees its core at once.
 set -uo pipefail
 [ $# -gt 0 ] || { echo "usage: core.sh COMMAND [ARGS]" >&2; exit 2; }
 dir=$(cd "$(dirname "$0")/.." && pwd)/build/cores
 mkdir -p "$dir" || exit 1
 cores=$(getconf _NPROCESSORS_ONLN) || exit 1
-first=0
-[ "${CORE_PRIORITY:-}" = first ] && first=1
+rank=0
+case ${CORE_PRIORITY:-} in
+  first) rank=2 ;;
+  next) rank=1 ;;
+  "") ;;
+  *) echo "core.sh: CORE_PRIORITY must be first, next or unset" >&2; exit 2 ;;
+esac
 mark=""
-if [ "$first" = 1 ]; then
-  mark=$dir/first.$$
+if [ "$rank" -gt 0 ]; then
+  mark=$dir/rank$rank.$$
   : > "$mark" || exit 1
   trap 'rm -f "$mark"' EXIT
 fi
 
-# true while a command of the first rank is waiting; a mark whose process is gone is removed
-first_waiting() {
-  local file pid found=1
-  for file in "$dir"/first.*; do
-    [ -e "$file" ] || continue
-    pid=${file##*.}
-    if kill -0 "$pid" 2> /dev/null; then found=0; else rm -f "$file"; fi
+# true while a command of a higher rank than this one is waiting; a mark whose process is gone is removed
+higher_waiting() {
+  local file pid found=1 r
+  for ((r = rank + 1; r <= 2; r++)); do
+    for file in "$dir"/rank$r.*; do
+      [ -e "$file" ] || continue
+      pid=${file##*.}
+      if kill -0 "$pid" 2> /dev/null; then found=0; else rm -f "$file"; fi
+    done
   done
   return $found
 }
 
 while :; do
-  if [ "$first" = 1 ] || ! first_waiting; then
+  if ! higher_waiting; then
     for ((k = 0; k < cores; k++)); do
       exec {fd}>> "$dir/core$k" || exit 1
       if flock -n "$fd"; then

@@ -14,9 +14,9 @@ set -euo pipefail
   { echo "usage: bands.sh 0|1023 0|16" >&2; exit 2; }
 end=$1 half=$2
 # The model bench waits for these sweeps and the dco bench holds their shared results' locks while they wait for a
-# core, so they take the next free core, as the loop bench's runs do (see benches/core.sh). In CI run /tmp/ci24 the
+# core, so they take the next free core after the loop bench's runs (see benches/core.sh). In CI run /tmp/ci24 the
 # dco bench's band sweeps at every corner waited an hour for a core among some thirty other waiting runs.
-export CORE_PRIORITY=first
+export CORE_PRIORITY=next
 codes=()
 for ((c = half; c < half + 16; c++)); do codes+=("$c:$end"); done
 segment=8e-9

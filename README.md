@@ -66,7 +66,7 @@ Every open row is listed with its reason in `signoff/pending`, and the attempts 
 
 The project needs `signoff`, the sign-off tool installed on the design machines, and judges every figure with it: `signoff run signoff/flebo.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the open list in `signoff/pending`, which holds every row not met yet with its best figure and every part of the specification not built yet. `signoff/flebo.limits.toml` is the specification's locked limits file, copied unchanged.
 
-`.ci/run` is the CI script. It installs the compilers, builds everything from source, runs the tests, prints the open list and then runs the whole sign-off. Most of its time goes to the benches on the DCO deck, whose header alone holds some 500 BSIM-CMG devices, at every corner. To fit the CI's time on 8 cores, the benches run their independent transients side by side (the DCO bench's four band sweeps and step deck, the model bench's detector run beside the ten seeds of the detector's mismatch run, the divider's seven chain decks, the noise bench's three pairs of kicked runs), the dco and model benches of a corner share one run of each band sweep (the sweep script keeps finished sweeps under build/sweeps, keyed by what their deck simulates), the model bench at tt and bench bbpd_mismatch share the runs of the detector's ten mismatch seeds the same way, and the loop bench starts its ten transistor cycles beside its last pre-roll. The loop bench's pre-rolls read their frequency from 16 ns and stop 1 ns after the reading, and in its transistor decks a kit inverter drives only the code lines that can move in the run or carry control (see *Loop bench*). The transient decks of the DCO, loop, crossing and noise benches use the KLU solver, which read a DCO sweep within 1e-7 of the sparse solver at tt for three quarters of its CPU time (scratch runs /tmp/sharetest/st5e-12 and klu); the .noise runs and the header's mismatch operating points keep the sparse solver, with which they converge. Readings that no row needs are make targets: `make dco-limit CORNER=C` reads one code at a 2 ps step limit, and `make loop-full CORNER=C` runs the whole transistor loop. Every simulation takes one of the machine's cores through `benches/core.sh`, which logs each one's wall and CPU time in build/cores/usage.log, so at most 8 run at once across the benches, and the loop bench's runs, whose chain sets the longest path, go ahead of any other waiting run: 34 runs side by side on 8 cores had cost a DCO deck 40 % more CPU time. The sign-off is given 32 cores (`signoff run -j 32`), so that it starts every bench run at once and leaves the machine's cores to core.sh. Given the machine's 8 it had started the loop bench's three runs 13th to 15th, 37 to 42 minutes into the CI run of 9240ede (/tmp/ci22), which took 147 minutes. The settling run's behavioural oscillator reads the code bridges without the kit inverters, which had taken most of its CPU time. The CI run of 67f7e8b (/tmp/ci23) took 111 minutes on 8 cores, still over the CI's 100 (see the open list). The planted fault bias_unscaled reruns the model bench at every corner, so it runs only with `--release` (see *Bias reference*).
+`.ci/run` is the CI script. It installs the compilers, builds everything from source, runs the tests, prints the open list and then runs the whole sign-off. Most of its time goes to the benches on the DCO deck, whose header alone holds some 500 BSIM-CMG devices, at every corner. To fit the CI's time on 8 cores, the benches run their independent transients side by side (the DCO bench's four band sweeps and step deck, the model bench's detector run beside the ten seeds of the detector's mismatch run, the divider's seven chain decks, the noise bench's three pairs of kicked runs), the dco and model benches of a corner share one run of each band sweep (the sweep script keeps finished sweeps under build/sweeps, keyed by what their deck simulates), the model bench at tt and bench bbpd_mismatch share the runs of the detector's ten mismatch seeds the same way, and the loop bench starts its ten transistor cycles beside its last pre-roll. The loop bench's pre-rolls read their frequency from 16 ns and stop 1 ns after the reading, and in its transistor decks a kit inverter drives only the code lines that can move in the run or carry control (see *Loop bench*). The transient decks of the DCO, loop, crossing and noise benches use the KLU solver, which read a DCO sweep within 1e-7 of the sparse solver at tt for three quarters of its CPU time (scratch runs /tmp/sharetest/st5e-12 and klu); the .noise runs and the header's mismatch operating points keep the sparse solver, with which they converge. Readings that no row needs are make targets: `make dco-limit CORNER=C` reads one code at a 2 ps step limit, and `make loop-full CORNER=C` runs the whole transistor loop. Every simulation takes one of the machine's cores through `benches/core.sh`, which logs each one's wall and CPU time in build/cores/usage.log, so at most 8 run at once across the benches, and the loop bench's runs, whose chain sets the longest path, go ahead of any other waiting run, and the shared band sweeps, which the model bench waits for, ahead of the rest: 34 runs side by side on 8 cores had cost a DCO deck 40 % more CPU time. The sign-off is given 32 cores (`signoff run -j 32`), so that it starts every bench run at once and leaves the machine's cores to core.sh. Given the machine's 8 it had started the loop bench's three runs 13th to 15th, 37 to 42 minutes into the CI run of 9240ede (/tmp/ci22), which took 147 minutes. The settling run's behavioural oscillator reads the code bridges without the kit inverters, which had taken most of its CPU time. The CI run of 67f7e8b (/tmp/ci23) took 111 minutes on 8 cores, still over the CI's 100 (see the open list). The planted fault bias_unscaled reruns the model bench at every corner, so it runs only with `--release` (see *Bias reference*).
 
 ## Use
 
