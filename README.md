@@ -44,13 +44,15 @@ Every figure is a schematic simulation in ngspice (no block is drawn on ASAP7), 
 | jitter (model, estimate from device noise) | at most 5 ps | 2.73 ps | 1.07 ps | 2.94 ps | model |
 | reference_spur (model, worst untrimmed detector offset) | at most -35 dBc | -67.7 dBc | -77.6 dBc | -61.5 dBc | model |
 | handover_ramps (model) | 0 | 2754, open | 11, open | 3853, open | model |
-| lock_transistors_tt, lock_transistors | 1 | 0, open | 1 | 0, open | loop |
-| power at 4.0 GHz (ten transistor cycles) | at most 12 mW | 7.32 mW | 7.89 mW | 7.43 mW | loop |
-| agreement_settling, agreement_excursion | at most 20 % | no figure, open | 3.57 %, 0.43 % | 10.00 %, 0.20 % | loop |
+| lock_transistors_tt, lock_transistors (see below) | 1 | 0, open | 1 | 0, open | loop |
+| power at 4.0 GHz (ten transistor cycles, see below) | at most 12 mW | 7.317 mW | 7.891 mW | 7.430 mW | loop |
+| agreement_settling, agreement_excursion (see below) | at most 20 % | 9.09 %, 0.31 % | 3.70 %, 0.45 % | 0.00 %, 0.18 % | loop |
 | logic_reset (Icarus) | 0 | 0 | | | logic |
 | logic_bench (model, typical parameters) | 0 failures | 6 of 1312, open | | | logic |
 | reference_loss_flag, reference_loss_hold (model) | at most 4 periods, 2 % | 3.80, 0.035 % | | | logic |
 | flow_setup, flow_hold, flow_routing (flow on the RTL) | no negative slack, no violation | 159 ps, 23.4 ps, 0 | | | flow |
+
+The loop rows marked "see below" come from the loop bench's scratch runs of commit 3ce7f20 at each corner (/tmp/s24/loop-tt, loop-ss and loop-ff, schematic), since the bench's changes for CI time moved its preset at tt from fine 707 to 706; the runs of commit 85ff410 (/tmp/s24/fin-tt, fin-ss and fin-ff) read the same pre-roll frequencies and codes. The settling run now locks at every corner (largest error 2.962, 2.059 and 4.646 ps); the ten transistor cycles went from 8.23 to 9.62 ps at tt, 4.97 to -0.77 ps at ss and 5.52 to 4.90 ps at ff, with 16 output periods in every feedback period.
 
 The noise bench's figure of merit is an estimate from device noise at 4.002 GHz and 6.20 mW, in which the bias reference gives 91 % of the white and 96 % of the flicker noise at 1 MHz. The detector's trim is the gate of a dummy inverter, so its flip point follows the devices (+0.62, -0.44 and -0.03 ps at tt, ss and ff in the bbpd bench), and the settling run at ss now locks. Except the bandwidth at N = 13 at ff (2.35 MHz on the nominal table), the model rows that miss all miss at N = 10, on the nominal table or with the largest cell of the mismatch run, where the modulator dithers a whole 8-LSB cell with only 1.25 tap cycles a reference cycle. That pattern reaches the detector at 1.5 to 2.7 ps, and the gain adaptation reads it as a fast loop and takes KP down, so the bandwidth falls under 2.5 MHz, the margin under 50 degrees and the temperature ramps lose lock.
 
@@ -66,7 +68,7 @@ Every open row is listed with its reason in `signoff/pending`, and the attempts 
 
 The project needs `signoff`, the sign-off tool installed on the design machines, and judges every figure with it: `signoff run signoff/flebo.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the open list in `signoff/pending`, which holds every row not met yet with its best figure and every part of the specification not built yet. `signoff/flebo.limits.toml` is the specification's locked limits file, copied unchanged.
 
-`.ci/run` is the CI script. It installs the compilers, builds everything from source, runs the tests, prints the open list and then runs the whole sign-off. Most of its time goes to the benches on the DCO deck, whose header alone holds some 500 BSIM-CMG devices, at every corner. To fit the CI's time on 8 cores, the benches run their independent transients side by side (the DCO bench's four band sweeps and step deck, the model bench's detector run beside the ten seeds of the detector's mismatch run, the divider's seven chain decks, the noise bench's three pairs of kicked runs), the dco and model benches of a corner share one run of each band sweep (the sweep script keeps finished sweeps under build/sweeps, keyed by what their deck simulates), the model bench at tt and bench bbpd_mismatch share the runs of the detector's ten mismatch seeds the same way, and the loop bench starts its ten transistor cycles beside its last pre-roll. The loop bench's pre-rolls read their frequency from 16 ns and stop 1 ns after the reading, and in its transistor decks a kit inverter drives only the code lines that can move in the run or carry control (see *Loop bench*). The transient decks of the DCO, loop, crossing and noise benches use the KLU solver, which read a DCO sweep within 1e-7 of the sparse solver at tt for three quarters of its CPU time (scratch runs /tmp/sharetest/st5e-12 and klu); the .noise runs and the header's mismatch operating points keep the sparse solver, with which they converge. Readings that no row needs are make targets: `make dco-limit CORNER=C` reads one code at a 2 ps step limit, and `make loop-full CORNER=C` runs the whole transistor loop. Every simulation takes one of the machine's cores through `benches/core.sh`, which logs each one's wall and CPU time in build/cores/usage.log, so at most 8 run at once across the benches, and the loop bench's runs, whose chain sets the longest path, go ahead of any other waiting run, and the shared band sweeps, which the model bench waits for, ahead of the rest: 34 runs side by side on 8 cores had cost a DCO deck 40 % more CPU time. The sign-off is given 32 cores (`signoff run -j 32`), so that it starts every bench run at once and leaves the machine's cores to core.sh. Given the machine's 8 it had started the loop bench's three runs 13th to 15th, 37 to 42 minutes into the CI run of 9240ede (/tmp/ci22), which took 147 minutes. The settling run's behavioural oscillator reads the code bridges without the kit inverters, which had taken most of its CPU time. The CI run of 67f7e8b (/tmp/ci23) took 111 minutes on 8 cores, still over the CI's 100 (see the open list). The planted fault bias_unscaled reruns the model bench at every corner, so it runs only with `--release` (see *Bias reference*).
+`.ci/run` is the CI script. It installs the compilers, builds everything from source, runs the tests, prints the open list and then runs the whole sign-off. Most of its time goes to the benches on the DCO deck, whose header alone holds some 500 BSIM-CMG devices, at every corner. To fit the CI's time on 8 cores, the benches run their independent transients side by side (the DCO bench's four band sweeps and step deck, the model bench's detector run beside the ten seeds of the detector's mismatch run, the divider's seven chain decks, the noise bench's three pairs of kicked runs), the dco and model benches of a corner share one run of each band sweep (the sweep script keeps finished sweeps under build/sweeps, keyed by what their deck simulates), the model bench at tt and bench bbpd_mismatch share the runs of the detector's ten mismatch seeds the same way, and the loop bench starts its ten transistor cycles beside its last pre-roll. The loop bench's pre-rolls read their frequency from 16 ns and stop 1 ns after the reading, and in its transistor decks a kit inverter drives only the code lines that can move in the run or carry control (see *Loop bench*). The transient decks of the DCO, loop, crossing and noise benches use the KLU solver, which read a DCO sweep within 1e-7 of the sparse solver at tt for three quarters of its CPU time (scratch runs /tmp/sharetest/st5e-12 and klu); the .noise runs and the header's mismatch operating points keep the sparse solver, with which they converge. Readings that no row needs are make targets: `make dco-limit CORNER=C` reads one code at a 2 ps step limit, and `make loop-full CORNER=C` runs the whole transistor loop. Every simulation takes one of the machine's cores through `benches/core.sh`, which logs each one's wall and CPU time in build/cores/usage.log, so at most 8 run at once across the benches, and the loop bench's runs, whose chain sets the longest path, go ahead of any other waiting run, and the shared band sweeps, which the model bench waits for, ahead of the rest: 34 runs side by side on 8 cores had cost a DCO deck 40 % more CPU time. The sign-off is given 32 cores (`signoff run -j 32`), so that it starts every bench run at once and leaves the machine's cores to core.sh. Given the machine's 8 it had started the loop bench's three runs 13th to 15th, 37 to 42 minutes into the CI run of 9240ede (/tmp/ci22), which took 147 minutes. The settling run's behavioural oscillator reads the code bridges without the kit inverters, which had taken most of its CPU time. The CI run of 67f7e8b (/tmp/ci23) took 111 minutes on 8 cores, still over the CI's 100, and the landing stopped its run of that tree at 120 minutes; no whole CI run of the present tree has finished here (see the open list and the attempts on CI time). The planted fault bias_unscaled reruns the model bench at every corner, so it runs only with `--release` (see *Bias reference*).
 
 ## Use
 
