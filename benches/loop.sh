@@ -134,8 +134,8 @@ outputs+=(en_gate restart s p3 p2 p1 p0 dco_en bias_en)
 for ((i = 126; i >= 0; i--)); do outputs+=("fc$i"); done
 
 code_lines() {
-  local digital=() complement=() inverted=() line
-  for line in "${outputs[@]}"; do digital+=("d_$line"); complement+=("c_$line"); inverted+=("n_$line"); done
+  local digital=() complement=() line
+  for line in "${outputs[@]}"; do digital+=("d_$line"); complement+=("c_$line"); done
   echo "alogic [dj3 dj2 dj1 dj0 dup dtap dref drst] [${digital[*]}] logic" | fold -s -w 118 | sed '2,$s/^/+ /'
   # A delay no longer than the 5 ps step limit lets d_cosim cut steps short to place an output.
   echo '.model logic d_cosim simulation="./flebo_cosim.so" delay=10p'
