@@ -41,7 +41,8 @@ level() {
 }
 
 codelines() {
-  local line value out previous segment start band fine changed
+  local line value out previous segment start band fine changed held=() word count
+  local -A wave=() fixed=() drive=()
   for line in "${lines[@]}"; do
     out="" previous="" changed=0
     for segment in "$@"; do
@@ -56,13 +57,23 @@ codelines() {
       fi
       previous=$value
     done
-    if [ $changed -eq 1 ]; then
-      echo "Vn_$line n_$line 0 PWL($out)"
+    if [ $changed -eq 1 ]; then wave[$line]=$out; else held+=("$line=$previous"); fixed[$line]=$previous; fi
+  done
+  # the equal header cells on the lines that hold run merged (benches/dco/merge.py), and a line that carries a merged
+  # group's gates is driven as that many lines
+  python3 "$root/benches/dco/merge.py" "$root/circuits/dco_dac.sp" "$root/circuits/dco.sp" "$merged" "${held[@]}" \
+    > "${merged%.sp}.txt" || { echo "no merged header for $merged" >&2; exit 1; }
+  while read -r word line count; do
+    [ "$word" = drive ] && drive[$line]=$count
+  done < "${merged%.sp}.txt"
+  for line in "${lines[@]}"; do
+    if [ -n "${wave[$line]:-}" ]; then
+      echo "Vn_$line n_$line 0 PWL(${wave[$line]})"
       echo "Xl_$line n_$line $line vddi 0 codeline"
     else
-      echo "Vs_$line s_$line 0 {$previous*vdd}"
-      echo "Rs_$line s_$line $line {2k*rscale}"
-      echo "Cw_$line $line 0 {1f*wire*cscale}"
+      echo "Vs_$line s_$line 0 {${fixed[$line]}*vdd}"
+      echo "Rs_$line s_$line $line {2k*rscale/${drive[$line]:-1}}"
+      echo "Cw_$line $line 0 {${drive[$line]:-1}*1f*wire*cscale}"
     fi
   done
   echo "Xdco vdd 0 dco_en ${lines[*]} vbias ph4 ph3 ph2 ph1 ph0 dco" | fold -s -w 118 | sed '2,$s/^/+ /'
@@ -74,6 +85,7 @@ codelines() {
 deck() {
   local name=$1 tstop=$2 preset=$3
   shift 3
+  merged=$PWD/$name.dco.sp
   echo "* FLEBO band crossing, $name"
   echo ".include $SIGNOFF_HEADER"
   echo ".include $SIGNOFF_NETLIST"
@@ -102,7 +114,7 @@ END
 
 * BIAS AND OUTPUT BUFFER
 * Cloc is the clock pin charge of the prescaler and the divide-by-8 tap on clk_loc.
-.include $root/circuits/dco.sp
+.include $merged
 Xbias vdd 0 bias_en vbias bias
 Xbuf vdd 0 ph0 en_gate clk_loc spine outbuf
 Cloc clk_loc 0 {2.9f*cscale}
@@ -138,6 +150,7 @@ spice() {
     echo "ngspice reported an error in $name.sp" >&2; grep -Ei '^(error|fatal)|aborted|too small' "$name.log" | head -3 >&2; exit 1
   fi
   grep -q '^run_complete = 1' "$name.log" || { echo "the transient of $name.sp stopped before its end" >&2; exit 1; }
+  "$root/benches/dat_times.sh" "$name.dat"
 }
 
 # value of a column of NAME.dat at the last row before a time

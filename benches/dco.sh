@@ -162,11 +162,25 @@ if [ "${SIGNOFF_CORNER:-}" = tt ]; then
   read -r -a dco_ports <<< "$(awk '$1 == ".subckt" && $2 == "dco" { on = 1; for (i = 3; i <= NF; i++) if ($i !~ /=/) printf "%s ", $i; next }
     on && $1 == "+" { for (i = 2; i <= NF; i++) if ($i !~ /=/) printf "%s ", $i; next }
     on { exit }' "$root/circuits/dco.sp")"
+  # every line holds, so the header's equal cells run merged (benches/dco/merge.py)
+  held=()
+  for port in "${dco_ports[@]:2}"; do
+    case $port in
+      ct* | fc*) held+=("$port=1") ;;
+      dith | pp*) held+=("$port=0") ;;
+    esac
+  done
+  python3 "$root/benches/dco/merge.py" "$root/circuits/dco_dac.sp" "$root/circuits/dco.sp" "$PWD/bound.dco.sp" \
+    "${held[@]}" > bound.merge.txt || { echo "no merged header for the bound deck" >&2; exit 1; }
+  declare -A drive=()
+  while read -r word line count; do
+    [ "$word" = drive ] && drive[$line]=$count
+  done < bound.merge.txt
   {
     echo "* DCO top code with the full-perimeter junction bound"
     echo ".include $SIGNOFF_HEADER"
     echo ".include $SIGNOFF_NETLIST"
-    echo ".include $root/circuits/dco.sp"
+    echo ".include $PWD/bound.dco.sp"
     echo ".param vring=0.395"
     cat "$root/benches/dco/blocks.sp"
     nodes=()
@@ -178,8 +192,8 @@ if [ "${SIGNOFF_CORNER:-}" = tt ]; then
           level=1
           case $port in dith* | pp*) level=0 ;; esac
           echo "Vs_$port s_$port 0 {$level*vdd}"
-          echo "Rs_$port s_$port $port {2k*rscale}"
-          echo "Cw_$port $port 0 {1f*wire*cscale}"
+          echo "Rs_$port s_$port $port {2k*rscale/${drive[$port]:-1}}"
+          echo "Cw_$port $port 0 {${drive[$port]:-1}*1f*wire*cscale}"
           nodes+=("$port") ;;
       esac
     done

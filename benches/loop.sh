@@ -43,6 +43,7 @@ spice() {
   if grep -Eiq '^(error|fatal)|simulation\(s\) aborted|timestep too small' "${deck%.sp}.log"; then
     echo "ngspice reported an error in $deck" >&2; grep -Ei '^(error|fatal)|aborted|too small' "${deck%.sp}.log" | head -3 >&2; exit 1
   fi
+  [ ! -s "${deck%.sp}.dat" ] || "$root/benches/dat_times.sh" "${deck%.sp}.dat"
 }
 
 # value of name = number in a file
@@ -146,6 +147,7 @@ code_lines() {
   # A behavioural DCO reads the bridges straight, without the kit inverters, which took most of the settling run's
   # CPU time, so there only a line whose bit comes inverted is complemented.
   local direct=0 targets=() lines=() line_level=() i want
+  local -A drive=()
   [[ $standins == *" dco "* ]] && direct=1
   mapfile -t line_level < logic/levels.txt
   [ "${#line_level[@]}" -eq "${#outputs[@]}" ] || { echo "logic/levels.txt does not hold every output" >&2; exit 1; }
@@ -164,13 +166,41 @@ code_lines() {
     if [ "${line_level[i]}" = "$want" ]; then echo "ainv_$line d_$line c_$line complement"; else echo "abuf_$line d_$line c_$line restore"; fi
   done
   bridges adac_out complement targets
+  # A transistor DCO whose lines partly hold takes the header with the equal cells on those lines merged
+  # (benches/dco/merge.py); the lines that hold are written, and the bench fails if one of them moves.
+  held_views=""
+  if [ "$direct" = 0 ]; then
+    if [ "$form" = two-run ]; then
+      local held=()
+      for ((i = 0; i < ${#outputs[@]}; i++)); do
+        [ "${targets[i]}" = "r_${outputs[i]}" ] || continue
+        held+=("${outputs[i]}=${line_level[i]}")
+        [[ ${outputs[i]} == fc* ]] || held_views="$held_views v(${outputs[i]})"
+      done
+      python3 "$root/benches/dco/merge.py" "$root/circuits/dco_dac.sp" "$root/circuits/dco.sp" "$PWD/dco_run.sp" \
+        "${held[@]}" > merge.txt || { echo "no merged header in $PWD" >&2; exit 1; }
+      echo ".include $PWD/dco_run.sp"
+      # a line that carries a merged group's gates is driven as that many lines
+      local word count
+      while read -r word line count; do
+        [ "$word" = drive ] && drive[$line]=$count
+      done < merge.txt
+    else
+      echo ".include $root/circuits/dco.sp"
+    fi
+  fi
   for line in "${lines[@]}"; do echo "Xl_$line n_$line $line vddi 0 codeline"; done
   # A line that holds its level through the run is driven from its bridge through 2 kohm, about a kit inverter's
   # output resistance, with the same wire load, as in the DCO sweeps.
   for ((i = 0; i < ${#outputs[@]}; i++)); do
     [ "${targets[i]}" = "r_${outputs[i]}" ] || continue
-    echo "Rl_${outputs[i]} r_${outputs[i]} ${outputs[i]} {2k*rscale}"
-    echo "Cw_${outputs[i]} ${outputs[i]} 0 {1f*wire*cscale}"
+    if [ -n "${drive[${outputs[i]}]:-}" ]; then
+      echo "Rl_${outputs[i]} r_${outputs[i]} ${outputs[i]} {2k*rscale/${drive[${outputs[i]}]}}"
+      echo "Cw_${outputs[i]} ${outputs[i]} 0 {${drive[${outputs[i]}]}*1f*wire*cscale}"
+    else
+      echo "Rl_${outputs[i]} r_${outputs[i]} ${outputs[i]} {2k*rscale}"
+      echo "Cw_${outputs[i]} ${outputs[i]} 0 {1f*wire*cscale}"
+    fi
   done
 }
 
@@ -180,7 +210,8 @@ code_lines() {
 # still, while the 191 kit inverters took a third of the CPU time of the whole deck (the settling run at ff took 2139 s
 # with them and 186 s without). There a kit inverter drives only the lines that can move or that carry control:
 # the proportional cells, the dither, the fine cells within five cells (40 LSB) of the code's boundary, and the
-# enables, restart and divider lines. The bench reports any other fine line that moved (check_bridged_moves).
+# enables, restart and divider lines. The other lines hold, so the equal header cells on them run merged (see
+# code_lines); the bench reports any held line that moved (check_bridged_moves) and fails on one.
 cell_reach=5
 kit_driven() {
   [ "$form" = two-run ] || return 0
@@ -207,7 +238,7 @@ deck() {
     if [[ $standins == *" dco "* ]]; then
       echo ".param dco_f0=$dco_f0 dco_kc=$dco_kc dco_kf=$dco_kf dco_c0=$dco_c0 dco_fc=$dco_fc"
     else
-      echo ".include $root/circuits/dco.sp"
+      echo "* The DCO's subcircuits come with the code lines below."
       echo "* The ring starts from a kick, the bias and vddr at their running levels. The buffer's coupled node starts"
       echo "* low, so clk_loc is low at the operating point: held at its trip point it left clk_loc at mid-rail, and at ss"
       echo "* the operating point of the dividers behind it then failed to converge."
@@ -237,9 +268,9 @@ set wr_vecnames
 set numdgt=12
 * Only the written vectors are kept: with every node kept, the settling run at ss held 6.9 GB and was killed
 * when the memory ran out.
-save $views v(ref) v(fb) v(clk_loc) v(spine) i(vana) ${fine_lines[*]} v(dith) v(pp0) v(up) $supply_views
+save $views v(ref) v(fb) v(clk_loc) v(spine) i(vana) ${fine_lines[*]} v(dith) v(pp0) v(up) $supply_views$held_views
 tran 1p $tstop 0 $tmax
-wrdata $name.dat $views v(ref) v(fb) v(clk_loc) v(spine) i(vana) ${fine_lines[*]} v(dith) v(pp0) v(up) $supply_views
+wrdata $name.dat $views v(ref) v(fb) v(clk_loc) v(spine) i(vana) ${fine_lines[*]} v(dith) v(pp0) v(up) $supply_views$held_views
 rusage time
 .endc
 .end
@@ -520,9 +551,14 @@ ln -sf "check_$fine/check.log" check.log
 "$measure" power --file check.dat --supply 'i(vana)' --vdd "$SIGNOFF_VDD" --from "$check_from" > check_power.txt
 read -r ratio_min ratio_max first_ps last_ps <<< "$(figure ratio_min ratio.txt) $(figure ratio_max ratio.txt) \
   $(figure first_error_ps check_edges.txt) $(figure last_error_ps check_edges.txt)"
-# fine lines without a kit inverter that moved in the ten cycles' run
+# lines without a kit inverter (band lines and fine lines beyond the reach) that moved in the ten cycles' run
 bridged_moves=$(awk -v code="$fine" -v reach=$cell_reach -v half="$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')" '
-  NR == 1 { for (i = 1; i <= NF; i++) if ($i ~ /^v\(fc[0-9]+\)$/) { cell = substr($i, 5) + 0; if ((cell - int(code / 8))^2 > reach^2) watch[i] = 1 }; next }
+  NR == 1 { for (i = 1; i <= NF; i++) {
+      if ($i ~ /^v\(fc[0-9]+\)$/) { cell = substr($i, 5) + 0; if ((cell - int(code / 8))^2 > reach^2) watch[i] = 1 }
+      if ($i ~ /^v\(ct[0-9]+\)$/) watch[i] = 1 }
+    for (i in watch) watched++
+    if (watched < 100) { print "the check record holds too few held lines" > "/dev/stderr"; exit 1 }
+    next }
   { for (i in watch) { if (!(i in lo) || $i < lo[i]) lo[i] = $i; if (!(i in hi) || $i > hi[i]) hi[i] = $i } }
   END { n = 0; for (i in watch) if (hi[i] - lo[i] > half) n++; print n }' check.dat)
 count_ok=$(( ratio_min == ndiv && ratio_max == ndiv ))
@@ -614,6 +650,8 @@ if [ "$agreement" = ok ]; then
   echo "model_cpu_s_per_us = $model_cpu"
   awk -v m="$model_cpu" -v t="$transistor_cpu" 'BEGIN { if (m > 0) printf "cpu_ratio = %.0f\n", t / m }'
 fi
+# The merged header answers none of the held lines, so a run in which one moved does not stand.
+[ "$bridged_moves" = 0 ] || { echo "$bridged_moves held code lines moved in the ten cycles' run, whose header merged their cells" >&2; exit 1; }
 # A settling run that never settles gives the comparison no settling time, so the agreement rows get no figure and
 # fail, while the rows of the ten cycles are still judged. Any other failure of the comparison stops the bench.
 if [ "$agreement" != ok ]; then

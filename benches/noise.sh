@@ -35,6 +35,7 @@ spice() {
   fi
   if [ -n "$tstop" ]; then
     awk -v s="$tstop" 'END { if (!($1 >= s * (1 - 1e-6))) { print "the run stopped at " $1 " s of " s > "/dev/stderr"; exit 1 } }' "${deck%.sp}.dat"
+    "$root/benches/dat_times.sh" "${deck%.sp}.dat" || return 1
   fi
 }
 
@@ -45,11 +46,22 @@ spice() {
 transient() {
   local name=$1 band=$2 fine=$3 tstop=$4 kicks=${5:-} step=${6:-$tmax}
   local vectors="v(${stage_ports[out]}) v(${stage_ports[in]}) v($stage.x) v($stage.p) v($stage.q) v(${stage_ports[vddr]}) v(vbias) i(vdco)"
+  # every code line holds, so the equal header cells run merged (benches/dco/merge.py)
+  local held=() line
+  for line in $code_ports; do held+=("$line=$(code_level "$line" "$band" "$fine")"); done
+  python3 "$root/benches/dco/merge.py" "$root/circuits/dco_dac.sp" "$root/circuits/dco.sp" "$PWD/$name.dco.sp" \
+    "${held[@]}" > "$name.merge.txt" || { echo "no merged header for $name" >&2; return 1; }
+  # a line that carries a merged group's gates is driven as that many lines (see code_lines)
+  local word count
+  line_drive=()
+  while read -r word line count; do
+    [ "$word" = drive ] && line_drive[$line]=$count
+  done < "$name.merge.txt"
   {
     echo "* ring DCO noise bench, $name"
     echo ".include $SIGNOFF_HEADER"
     echo ".include $SIGNOFF_NETLIST"
-    echo ".include $root/circuits/dco.sp"
+    echo ".include $PWD/$name.dco.sp"
     dco_lines "$band" "$fine"
     [ -z "$kicks" ] || cat "$kicks"
     echo ".ic v(ph0)=0 v(ph1)={vdd} v(ph2)=0 v(ph3)={vdd} v(${stage_ports[vddr]})=$ic_vddr v(vbias)=$ic_vbias"
@@ -68,6 +80,7 @@ rusage time
 .end
 END
   } > "$name.sp"
+  line_drive=()
 }
 
 # mean of a column over the last 8 ns

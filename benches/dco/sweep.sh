@@ -122,16 +122,41 @@ source_line() {
     k=$((k + 1))
   done
   if [ $changed -eq 1 ]; then echo "Vs_$line s_$line 0 PWL($out)"; else echo "Vs_$line s_$line 0 {$previous*vdd}"; fi
-  echo "Rs_$line s_$line $line {2k*rscale}"
-  echo "Cw_$line $line 0 {1f*wire*cscale}"
+  if [ -n "${drive[$line]:-}" ]; then
+    echo "Rs_$line s_$line $line {2k*rscale/${drive[$line]}}"
+    echo "Cw_$line $line 0 {${drive[$line]}*1f*wire*cscale}"
+  else
+    echo "Rs_$line s_$line $line {2k*rscale}"
+    echo "Cw_$line $line 0 {1f*wire*cscale}"
+  fi
 }
+
+# HELD LINES
+# Header cells whose lines hold one level through the whole run, and whose nodes are then the same, run as one
+# instance with the devices multiplied, and a line that carries a merged group's gates is driven as that many lines
+# (benches/dco/merge.py, which says how it was checked). The instances before and after are in NAME.merge.txt.
+held=()
+for line in "${lines[@]}"; do
+  first=$(level "$line" "${walk[0]}")
+  same=1
+  for code in "${walk[@]}" "${codes[@]}"; do
+    [ "$(level "$line" "$code")" = "$first" ] || { same=0; break; }
+  done
+  [ $same -eq 0 ] || held+=("$line=$first")
+done
+python3 "$root/benches/dco/merge.py" "$root/circuits/dco_dac.sp" "$root/circuits/dco.sp" "$PWD/$name.dco.sp" \
+  "${held[@]}" > "$name.merge.txt" || { echo "no merged header for $name" >&2; exit 1; }
+declare -A drive=()
+while read -r word line count; do
+  [ "$word" = drive ] && drive[$line]=$count
+done < "$name.merge.txt"
 
 ports="dco_en ${lines[*]} vbias ph4 ph3 ph2 ph1 ph0"
 {
   echo "* DCO sweep $name"
   echo ".include $SIGNOFF_HEADER"
   echo ".include $SIGNOFF_NETLIST"
-  echo ".include $root/circuits/dco.sp"
+  echo ".include $PWD/$name.dco.sp"
   # vddr of the first code, from the header current into the ring at tt
   IFS=: read -r band fine kp dith <<< "${codes[0]}"
   awk -v b="$band" -v f="$fine" 'BEGIN { printf ".param vring=%.3f\n", 0.23 + 0.0075 * (4.5 + 0.533 * b + 0.00098 * f) }'
@@ -217,6 +242,7 @@ if grep -Eiq '^(error|fatal)|aborted|timestep too small| failed!' "$name.log"; t
 fi
 awk -v t="$tstop" '$1 == "sweep_end_s" { if ($3 < t * (1 - 1e-6)) bad = 1; seen = 1 }
   END { exit !(seen && !bad) }' "$name.log" || { echo "the DCO sweep $name stopped before $tstop s" >&2; exit 1; }
+"$root/benches/dat_times.sh" "$name.dat"
 
 # FIGURES A CODE
 figures() {

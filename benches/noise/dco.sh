@@ -25,6 +25,8 @@ code_level() {
   esac
 }
 
+# line_drive[LINE] = COUNT drives LINE as COUNT lines, where it carries the gates of a merged group of header cells
+declare -A line_drive=()
 code_lines() {
   local band=$1 fine=$2 line
   echo ".subckt noise_codeline in out vddi vss"
@@ -37,8 +39,13 @@ code_lines() {
   done
   for line in $code_ports; do
     echo "Vs_$line s_$line 0 {$(code_level "$line" "$band" "$fine")*vdd}"
-    echo "Rs_$line s_$line $line {2k*rscale}"
-    echo "Cw_$line $line 0 {1f*wire*cscale}"
+    if [ -n "${line_drive[$line]:-}" ]; then
+      echo "Rs_$line s_$line $line {2k*rscale/${line_drive[$line]}}"
+      echo "Cw_$line $line 0 {${line_drive[$line]}*1f*wire*cscale}"
+    else
+      echo "Rs_$line s_$line $line {2k*rscale}"
+      echo "Cw_$line $line 0 {1f*wire*cscale}"
+    fi
   done
 }
 

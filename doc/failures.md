@@ -222,3 +222,5 @@ Runs are model runs at N = 16, either with the parameter set of the model's test
 - **The CI run of commit 187a9b8 did not finish within the 120 minutes that the landing allows.** With the lock bench added it passed that limit on the landing machine. Each bench starts its own runs side by side, so about 34 simulations shared the 8 cores while the dco, crossing and divider benches ran, and a deck of the DCO then took 40 % more CPU time than with 8 at once (24 copies: 14.1 s each, 8 copies: 11.3 s, one: 10.0 s; the divider bench used 478 s of CPU at tt in CI run /tmp/ci20 and 279 s alone). The ngspice log's 'Total analysis time' is wall time, so the noise bench's 20590 s there was mostly waiting: two copies of one deck on one core read 27 s each against 15 s alone. Every simulation now takes one of the machine's cores through benches/core.sh, the loop bench's runs first, and the noise bench's kicked runs keep only the vectors that they write (19 % less CPU time on a 4 ns piece). The CI run of commit 9240ede (/tmp/ci22) then took 147 minutes on 8 cores with the same transistor figures, against 157 for /tmp/ci16 with less work; the loop bench at ff, which starts 37 minutes in, ended it (open, see the open list).
 - **The CI run of commit 534fe9b did not finish within the landing's 120 minutes.** The sign-off starts as many bench runs as the machine has cores, in the order of the locked rows, so the loop bench's three runs came 13th to 15th and started 37 to 42 minutes into CI run /tmp/ci22, and its chain at ff then took 101 minutes: the band and fine sweeps 19, two pre-rolls 37, and the settling run (36 minutes, most of it in the 191 kit inverters that drove the code lines into the behavioural oscillator) beside the ten transistor cycles (39). The CI now starts every bench run at once (`signoff run -j 32`), while benches/core.sh still gives one simulation a core. The behavioural oscillator reads the code bridges directly: the settling run at ff took 186 s of CPU instead of 2139 s of analysis, and replayed on the fits of /tmp/ci22 it gave that run's figures at every corner within 0.03 points of agreement (scratch /tmp/s23/replay). The upper halves of the DCO band sweeps hold 6 ns a code. Pre-rolls of 20 ns were tried and dropped (see Loop bench). In the CI run of commit 67f7e8b (/tmp/ci23) the loop bench at ff started with the sign-off, but with eight simulations at once its first pre-roll took 19.8 s of CPU a simulated ns (1129 s for 57 ns) against 15.0 s alone (554 s for the 37 ns of a 20 ns pre-roll), and a DCO band sweep took 918 s against 654 to 787 s alone, so the run took 111 minutes (6639 s), under the landing's 120 but over the 100 asked (open, see the open list). Niced benches fare worse while the flow runs its two threads outside benches/core.sh: a divider chain deck held its core for 340 s and got 39 s of CPU.
 - **The landing stopped the CI run of the tree of commit 67f7e8b at 120 minutes.** That tree took 111 minutes here (/tmp/ci23), so the landing machine ran it at least 8 % slower. The benches needed more CPU time than 100 minutes of 8 cores. The loop bench's pre-rolls read their frequency from 16 ns and stop 1 ns after the reading, with the feedback edges up to 50 ns carried on by whole dither periods (the closed-loop decks keep their 40 ns before the reference); and its transistor decks keep a kit inverter only on the lines that can move or carry control, which took a 6 ns pre-roll at ss from 111.5 s to 86.9 s of analysis (scratch decks /tmp/s24/ab). A band choice from the band sweeps that the dco and model benches share, in place of the loop bench's own sweep, was tried and dropped: at tt and ff the target lies in the lower half of the bands, and the loop bench waited for that sweep of 148 ns, which took 31 minutes in CI run /tmp/ci24, since the dco bench's runs of the shared sweeps, which held their locks, waited about an hour for a core among some thirty other waiting runs. The band sweeps now take the next free core, as the loop bench's runs do. The model bench at tt and bench bbpd_mismatch share the runs of the ten detector seeds. In the loop model, the header code's thermometer check tested each of 127 cells bit by bit and took half of a ramp run's CPU time; it now compares whole words, with the same outputs.
+- **The landing stopped the CI run of the tree of commit e3091a4 at 120 minutes.** No whole run of that tree had finished here. Its benches still needed about 900 minutes of CPU (the loop bench alone 81 to 110 a corner in scratch runs /tmp/s24/loop-tt, loop-ss and loop-ff), most of it in the DCO's header, whose 824 devices and 190 cells every deck of the DCO simulated whole while most of its lines held still. The DCO decks of the dco, model, loop, crossing and noise benches now run the header cells whose lines hold through a run as one instance a group, with the devices multiplied (benches/dco/merge.py): the first 28 ns of the tt band sweep at fine 1023 took 63 s against 345 s, and read within 3.3 ppm of the whole header once both decks drop their 1 Gohm shunts (scratch decks /tmp/s25/mt).
+- **A merged fine sweep's record repeated its last time.** ngspice ended the loop bench's fine sweep of band 17 at ss with a step of under 1e-20 s onto its stop time, which the record's 13 digits printed as the time before it, and the measurement reader refused the file (scratch run /tmp/s25/loop-ss). The benches now drop the earlier of two rows that print the same time (benches/dat_times.sh) before they read a record.
