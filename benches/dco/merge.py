@@ -20,20 +20,9 @@ shunts the whole header reads 36 ppm lower than without them, since its 500 inte
 merged header, with fewer nodes, 2 ppm."""
 import sys
 
+from deck_key import logical_lines  # continuation lines joined, comments dropped
+
 CELL_PREFIX = "dco_dac_"
-
-
-def logical_lines(path):
-    """The file's lines with continuation lines joined; comment lines kept as they are."""
-    lines = []
-    with open(path) as handle:
-        for raw in handle:
-            line = raw.rstrip("\n")
-            if line.startswith("+") and lines:
-                lines[-1] += " " + line[1:].strip()
-            else:
-                lines.append(line)
-    return lines
 
 
 def subcircuits(lines):
