@@ -124,14 +124,16 @@ Cspine spine 0 {20f*cscale}
 * The ring starts from a kick after the operating point.
 .ic v(ph0)=0 v(ph1)={vdd} v(ph2)=0 v(ph3)={vdd} v(xbuf.x)={vdd/2} $preset
 
-* At ff, -40 C the DCO sweep's deck, with a 5 ps step limit, stopped on the dco_en line driver. 2 ps runs on.
+* At ff, -40 C the DCO sweep's deck, with a 5 ps step limit, stopped on the dco_en line driver. 2 ps ran on, and so
+* does 3 ps, whose half-periods read within 0.04 points of those at 2 ps at every corner with about 40 % less CPU time
+* (scratch runs /tmp/s25/cross-tt, cross-ss and cross-ff against CI run /tmp/ci25).
 .option method=trap klu
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-tran 1p $tstop 0 2p
+tran 1p $tstop 0 3p
 let complete = time[length(time) - 1] ge 0.999*$tstop
 echo "run_complete = \$&complete"
 wrdata $name.dat v(spine) v(xdco.vddr) v(vbias)

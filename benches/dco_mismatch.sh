@@ -2,8 +2,9 @@
 # Header under threshold mismatch at the signoff corner, for each named seed. Every device of dco_dac gets its own
 # delvtrand.
 set -euo pipefail
-# The loop bench sets the CI's longest path, so this bench gives way to it when every core is busy.
-renice -n 10 $$ > /dev/null
+# One short run that no other bench waits for, but at nice 10 and the lowest rank it had no core after 60 minutes in
+# CI run /tmp/ci25, so it keeps normal priority and takes the next free core after the loop bench's runs.
+export CORE_PRIORITY=next
 root=$PWD
 cd "${SIGNOFF_DIR:?run this through signoff}"
 

@@ -55,6 +55,10 @@ bbpd_mismatch_cell() {
 # The detector bench's timing: a 250 MHz reference and a fb pair from 200 ohm sources with 20 ps edges. Cycle 0
 # leaves a late or an early decision, and the skew of cycle 1 is bisected on the decision read at the third
 # reference edge. Both supplies ramp up, since the operating point does not converge with them up.
+# The transients take a 3 ps step limit, where the detector bench and the model bench's nominal detector take 1 ps:
+# seeds 11, 67 and 97 at tt read flip points 0.078, -0.033 and -0.017 ps from their 1 ps figures (0.969, -1.786 and
+# -1.831 ps) in a third of the CPU time (scratch decks /tmp/s25/seed), and the seeds feed only the reference spur,
+# through the largest offset.
 bbpd_mismatch_deck() {
   local seed=$1
   echo "* FLEBO detector mismatch, seed $seed"
@@ -122,7 +126,7 @@ while pass le 2
     let mid = 0.5*(lo + hi)
     alterparam o1 = \$&mid
     reset
-    tran 0.1p 9.5n 0 1p
+    tran 0.1p 9.5n 0 3p
     meas tran tref when v(ref)=\$&half rise=2
     meas tran tfb when v(fb)=\$&half rise=2
     meas tran vup find v(up) when v(ref)=\$&half rise=3

@@ -4,9 +4,10 @@
 set -euo pipefail
 mode=${1:-all}
 case $mode in all | lock) ;; *) echo "usage: model.sh [lock]" >&2; exit 2 ;; esac
-# The loop bench sets the CI's longest path, so this bench gives way to it when every core is busy. The lock
-# setting keeps normal priority, because at low priority it ran past its hour behind the loop benches.
-[ "$mode" = all ] && renice -n 10 $$ > /dev/null
+# Its chain of block runs and then model runs ended last in CI run /tmp/ci25, when the bench ran at nice 10 and its
+# simulations, holding their cores, got a small share of the CPU beside the flow's threads. It now keeps normal
+# priority and takes the next free core after the loop bench's runs (see benches/core.sh), as the band sweeps do.
+export CORE_PRIORITY=next
 root=$PWD
 # shellcheck source=benches/mismatch.sh
 source "$root/benches/mismatch.sh"

@@ -16,7 +16,7 @@ Every analog block is a hand-written ngspice subcircuit in `circuits/`, and the 
 
 ## Results
 
-Every figure is a schematic simulation in ngspice (no block is drawn on ASAP7), except where a row says it comes from the loop model or the flow. The figures come from the whole CI run of commit 9240ede on a clean clone (folder /tmp/ci22), the first with the gain trim that reads the half of the band holding the target and with every simulation on a core of its own (see *Sign-off*). That run ended in SIGNOFF OPEN: every miss is on the open list. Every transistor figure in the table equals that of the CI run of commit 7996f6b (/tmp/ci16), read row by row; the rows of the model and the flow moved with the trim. "bench X" is `signoff sim signoff/flebo.toml X --corner C`. Rows marked open are on the open list with their reasons. The wire-load study has not been run on this design.
+Every figure is a schematic simulation in ngspice (no block is drawn on ASAP7), except where a row says it comes from the loop model or the flow. The figures come from the whole CI run of commit 9240ede on a clean clone (folder /tmp/ci22), the first with the gain trim that reads the half of the band holding the target and with every simulation on a core of its own (see *Sign-off*). That run ended in SIGNOFF OPEN: every miss is on the open list. Every transistor figure in the table equals that of the CI run of commit 7996f6b (/tmp/ci16), read row by row; the rows of the model and the flow moved with the trim. "bench X" is `signoff sim signoff/flebo.toml X --corner C`. Rows marked open are on the open list with their reasons. The wire-load study has not been run on this design. In the CI run of commit 0b5460b (/tmp/ci25), whose DCO decks merge the header's held cells, the dco rows read the same to the digits given except band_overlap, which the table gives from that run.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -25,14 +25,14 @@ Every figure is a schematic simulation in ngspice (no block is drawn on ASAP7), 
 | range_low_fast_hot (ff, 125 C, 0.665 V) | at most 2.3 GHz | | | 2.169 GHz | model_lock |
 | range_high_slow_cold (ss, -40 C, 0.665 V) | at least 4.4 GHz | | 4.818 GHz | | dco_ends |
 | top code at tt with the full-perimeter junction bound (no row) | | 4.899 GHz | | | dco |
-| band_overlap (worst adjacent pair) | at least 25 % | 47.32 % | 48.85 % | 46.80 % | dco |
+| band_overlap (worst adjacent pair, CI run /tmp/ci25) | at least 25 % | 47.15 % | 48.87 % | 46.28 % | dco |
 | dco_coarse_settle (one unit, to 0.1 %) | at most 8 ns | 1.75 ns | 2.0 ns | 1.25 ns | dco |
 | dco_fine_settle (eight cells, to one LSB) | at most 4 ns | 2.405 ns | 3.172 ns | 1.825 ns | dco |
 | dco_device_voltage | at most 1 V | 0.579 V | 0.589 V | 0.541 V | dco |
 | dco_boost_low, dco_boost_high (beyond vss and vddr) | at most 0.15 V | 0.107, 0.106 V | 0.097, 0.111 V | 0.118, 0.074 V | dco |
 | dco_mismatch_overlap (8 seeds, 15 mV) | at least 25 % | 37.75 % | | | dco_mismatch |
 | dco_mismatch_monotonic | 1 | 1 (cells 5.3 to 11.3 LSB) | | | dco_mismatch |
-| half_period (across a band handover) | at least 40 % | 49.67 % | 48.69 % | 49.29 % | crossing |
+| half_period (across a band handover; 3 ps step, scratch runs /tmp/s25/cross-tt, cross-ss and cross-ff) | at least 40 % | 49.65 % | 48.70 % | 49.25 % | crossing |
 | divider_ratio (errors over N = 10 to 16 at 4.4 GHz) | 0 | 0 | 0 | 0 | divider |
 | ring_fom (estimate from device noise) | at most -146 dB | -150.29 dB | | | noise |
 | lock_time (model, worst of noise seeds 1 to 6) | at most 3 us | 2.82 us | 2.82 us | 2.69 us | model |
@@ -44,15 +44,15 @@ Every figure is a schematic simulation in ngspice (no block is drawn on ASAP7), 
 | jitter (model, estimate from device noise) | at most 5 ps | 2.73 ps | 1.07 ps | 2.94 ps | model |
 | reference_spur (model, worst untrimmed detector offset) | at most -35 dBc | -67.7 dBc | -77.6 dBc | -61.5 dBc | model |
 | handover_ramps (model) | 0 | 2754, open | 11, open | 3853, open | model |
-| lock_transistors_tt, lock_transistors (see below) | 1 | 0, open | 1 | 0, open | loop |
-| power at 4.0 GHz (ten transistor cycles, see below) | at most 12 mW | 7.317 mW | 7.891 mW | 7.430 mW | loop |
-| agreement_settling, agreement_excursion (see below) | at most 20 % | 9.09 %, 0.31 % | 3.70 %, 0.45 % | 0.00 %, 0.18 % | loop |
+| lock_transistors_tt, lock_transistors (see below) | 1 | 0, open | 1 | 1 | loop |
+| power at 4.0 GHz (ten transistor cycles, see below) | at most 12 mW | 7.317 mW | 7.890 mW | 7.429 mW | loop |
+| agreement_settling, agreement_excursion (see below) | at most 20 % | no figure, open | 8.70 %, 0.39 % | 6.90 %, 0.22 % | loop |
 | logic_reset (Icarus) | 0 | 0 | | | logic |
 | logic_bench (model, typical parameters) | 0 failures | 6 of 1312, open | | | logic |
 | reference_loss_flag, reference_loss_hold (model) | at most 4 periods, 2 % | 3.80, 0.035 % | | | logic |
 | flow_setup, flow_hold, flow_routing (flow on the RTL) | no negative slack, no violation | 159 ps, 23.4 ps, 0 | | | flow |
 
-The loop rows marked "see below" come from the loop bench's scratch runs of commit 3ce7f20 at each corner (/tmp/s24/loop-tt, loop-ss and loop-ff, schematic), since the bench's changes for CI time moved its preset at tt from fine 707 to 706; the runs of commit 85ff410 (/tmp/s24/fin-tt, fin-ss and fin-ff) read the same pre-roll frequencies and codes. The settling run now locks at every corner (largest error 2.962, 2.059 and 4.646 ps); the ten transistor cycles went from 8.23 to 9.62 ps at tt, 4.97 to -0.77 ps at ss and 5.52 to 4.90 ps at ff, with 16 output periods in every feedback period.
+The loop rows marked "see below" come from the CI run /tmp/ci25 of commit 0b5460b (loop bench, schematic, the header's held cells merged). The ten transistor cycles counted 16 output periods in every feedback period at every corner and went from 7.951 to 8.792 ps at tt (preset fine 706, so the sign rule fails), 5.881 to 2.224 ps at ss (preset 713) and 5.100 to 4.032 ps at ff (preset 513). The settling run locked at ss and ff (largest error 2.812 and 3.206 ps) and at tt held a sawtooth (largest error 8.947 ps, fine code held at 704), so the agreement rows have no figure at tt. The scratch runs of commit 3ce7f20 (/tmp/s24/loop-tt, loop-ss and loop-ff, whole header) had read the same presets with the settling run locked at every corner (2.962, 2.059 and 4.646 ps, agreement at tt 9.09 % and 0.31 %) and the ten cycles from 8.23 to 9.62 ps at tt, 4.97 to -0.77 ps at ss and 5.52 to 4.90 ps at ff.
 
 The noise bench's figure of merit is an estimate from device noise at 4.002 GHz and 6.20 mW, in which the bias reference gives 91 % of the white and 96 % of the flicker noise at 1 MHz. The detector's trim is the gate of a dummy inverter, so its flip point follows the devices (+0.62, -0.44 and -0.03 ps at tt, ss and ff in the bbpd bench), and the settling run at ss now locks. Except the bandwidth at N = 13 at ff (2.35 MHz on the nominal table), the model rows that miss all miss at N = 10, on the nominal table or with the largest cell of the mismatch run, where the modulator dithers a whole 8-LSB cell with only 1.25 tap cycles a reference cycle. That pattern reaches the detector at 1.5 to 2.7 ps, and the gain adaptation reads it as a fast loop and takes KP down, so the bandwidth falls under 2.5 MHz, the margin under 50 degrees and the temperature ramps lose lock.
 
@@ -68,7 +68,7 @@ Every open row is listed with its reason in `signoff/pending`, and the attempts 
 
 The project needs `signoff`, the sign-off tool installed on the design machines, and judges every figure with it: `signoff run signoff/flebo.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the open list in `signoff/pending`, which holds every row not met yet with its best figure and every part of the specification not built yet. `signoff/flebo.limits.toml` is the specification's locked limits file, copied unchanged.
 
-`.ci/run` is the CI script. It installs the compilers, builds everything from source, runs the tests, prints the open list and then runs the whole sign-off. Most of its time goes to the benches on the DCO deck, whose header alone holds some 500 BSIM-CMG devices, at every corner. To fit the CI's time on 8 cores, the benches run their independent transients side by side (the DCO bench's four band sweeps and step deck, the model bench's detector run beside the ten seeds of the detector's mismatch run, the divider's seven chain decks, the noise bench's three pairs of kicked runs), the dco and model benches of a corner share one run of each band sweep (the sweep script keeps finished sweeps under build/sweeps, keyed by what their deck simulates), the model bench at tt and bench bbpd_mismatch share the runs of the detector's ten mismatch seeds the same way, and the loop bench starts its ten transistor cycles beside its last pre-roll. The loop bench's pre-rolls read their frequency from 16 ns and stop 1 ns after the reading, and in its transistor decks a kit inverter drives only the code lines that can move in the run or carry control (see *Loop bench*). The transient decks of the DCO, loop, crossing and noise benches use the KLU solver, which read a DCO sweep within 1e-7 of the sparse solver at tt for three quarters of its CPU time (scratch runs /tmp/sharetest/st5e-12 and klu); the .noise runs and the header's mismatch operating points keep the sparse solver, with which they converge. Readings that no row needs are make targets: `make dco-limit CORNER=C` reads one code at a 2 ps step limit, and `make loop-full CORNER=C` runs the whole transistor loop. Every simulation takes one of the machine's cores through `benches/core.sh`, which logs each one's wall and CPU time in build/cores/usage.log, so at most 8 run at once across the benches, and the loop bench's runs, whose chain sets the longest path, go ahead of any other waiting run, and the shared band sweeps, which the model bench waits for, ahead of the rest: 34 runs side by side on 8 cores had cost a DCO deck 40 % more CPU time. The sign-off is given 32 cores (`signoff run -j 32`), so that it starts every bench run at once and leaves the machine's cores to core.sh. Given the machine's 8 it had started the loop bench's three runs 13th to 15th, 37 to 42 minutes into the CI run of 9240ede (/tmp/ci22), which took 147 minutes. The settling run's behavioural oscillator reads the code bridges without the kit inverters, which had taken most of its CPU time. The CI run of 67f7e8b (/tmp/ci23) took 111 minutes on 8 cores, still over the CI's 100, and the landing stopped its run of that tree at 120 minutes; no whole CI run of the present tree has finished here (see the open list and the attempts on CI time). The planted fault bias_unscaled reruns the model bench at every corner, so it runs only with `--release` (see *Bias reference*).
+`.ci/run` is the CI script. It installs the compilers, builds everything from source, runs the tests, prints the open list and then runs the whole sign-off. Most of its time goes to the benches on the DCO deck at every corner, whose header holds 824 BSIM-CMG devices in 190 cells. In every transient deck of the DCO except the mismatch runs, the header cells whose lines hold through the run, and whose nodes are then the same, run as one instance a group with their devices multiplied, and the line that carries a group's gates is driven as that many lines (`benches/dco/merge.py`): on the first 28 ns of the tt band sweep at fine 1023 that took 63 s of CPU against 345 s, and read 3.3 ppm under the whole header at the same power once both decks dropped their 1 Gohm shunts (scratch decks /tmp/s25/mt). The loop bench fails if a held line moves. To fit the CI's time on 8 cores, the benches run their independent transients side by side (the DCO bench's four band sweeps and step deck, the model bench's detector run beside the ten seeds of the detector's mismatch run, the divider's seven chain decks, the noise bench's three pairs of kicked runs), the dco and model benches of a corner share one run of each band sweep (the sweep script keeps finished sweeps under build/sweeps, keyed by what their deck simulates), the model bench at tt and bench bbpd_mismatch share the runs of the detector's ten mismatch seeds the same way, and the loop bench starts its ten transistor cycles beside its last pre-roll. The loop bench's pre-rolls read their frequency from 16 ns and stop 1 ns after the reading, and in its transistor decks a kit inverter drives only the code lines that can move in the run or carry control (see *Loop bench*). The transient decks of the DCO, loop, crossing and noise benches use the KLU solver, which read a DCO sweep within 1e-7 of the sparse solver at tt for three quarters of its CPU time (scratch runs /tmp/sharetest/st5e-12 and klu); the .noise runs and the header's mismatch operating points keep the sparse solver, with which they converge. Readings that no row needs are make targets: `make dco-limit CORNER=C` reads one code at a 2 ps step limit, and `make loop-full CORNER=C` runs the whole transistor loop. Every simulation takes one of the machine's cores through `benches/core.sh`, which logs each one's wall and CPU time in build/cores/usage.log, so at most 8 run at once across the benches, and the loop bench's runs, whose chain sets the longest path, go ahead of any other waiting run, and the shared band sweeps, which the model bench waits for, ahead of the rest: 34 runs side by side on 8 cores had cost a DCO deck 40 % more CPU time. The sign-off is given 32 cores (`signoff run -j 32`), so that it starts every bench run at once and leaves the machine's cores to core.sh. Given the machine's 8 it had started the loop bench's three runs 13th to 15th, 37 to 42 minutes into the CI run of 9240ede (/tmp/ci22), which took 147 minutes. The settling run's behavioural oscillator reads the code bridges without the kit inverters, which had taken most of its CPU time. The CI run of 67f7e8b (/tmp/ci23) took 111 minutes on 8 cores, and the landing stopped its run of that tree at 120 minutes. The CI run of 0b5460b (/tmp/ci25), the first with the merged header, took 104 minutes, and two short benches timed out there while they waited for a core; since then the model bench and those two take the next free core after the loop bench's runs, the detector's mismatch seeds run at a 3 ps step and the crossing bench at 3 ps (see the open list and the attempts on CI time). The planted fault bias_unscaled reruns the model bench at every corner, so it runs only with `--release` (see *Bias reference*).
 
 ## Use
 

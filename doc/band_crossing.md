@@ -23,7 +23,7 @@ b is the boundary near 4.0 GHz and c the one near 2.5 GHz.
 
 The loop filter hands over when its integral reaches 896 or falls below 128, and moves the integral by the measured band step on the same edge. The bench moves the fine code by 544 LSB, the nominal band step of the header (a coarse unit of 68 fins against an LSB of an eighth of a fin). With the thermometer coarse code every handover switches one coarse line, and the fine code switches eight fine segments and five lower bits with it (ft5 to ft12 and fl4 to fl0 turn off on the way up, and ft2 to ft9 and fl4 to fl0 turn on on the way down).
 
-A line that switches anywhere in the deck is driven by a kit INVx1 from a PWL source that holds its complement and switches in 10 ps, with 1 fF on the line, as in the loop deck. A line that holds one level throughout is a DC source through 2 kohm with the same 1 fF, as in the DCO sweep, because a kit inverter on each of the 85 lines would double the CPU time. The proportional bank and the dither cell stay off. The step limit is 2 ps.
+A line that switches anywhere in the deck is driven by a kit INVx1 from a PWL source that holds its complement and switches in 10 ps, with 1 fF on the line, as in the loop deck. A line that holds one level throughout is a DC source through 2 kohm with the same 1 fF, as in the DCO sweep, because a kit inverter on each of the 85 lines would double the CPU time, and equal header cells on such lines run as one instance a group, the line that carries a group's gates driven as that many lines (benches/dco/merge.py). The proportional bank and the dither cell stay off. The step limit is 3 ps: at 2 ps, which the start at ff, -40 C once needed, the half-periods read within 0.04 points of those at 3 ps at every corner (scratch runs /tmp/s25/cross-tt, cross-ss and cross-ff against CI run /tmp/ci25).
 
 `flebo-measure halfperiod` reads v(spine) in four windows, each from 1 ns before a handover to the end of the code after it, and gives the shortest high or low time as a share of the mean period in the window. `half_period_pct` is the smallest of the four.
 

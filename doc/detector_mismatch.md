@@ -8,7 +8,7 @@ For each seed the script copies the bbpd cell out of the signoff netlist under a
 
 ## Flip point
 
-The deck follows the detector bench: a 250 MHz reference from a 200 ohm source and the fb pair from 200 ohm sources, all with 20 ps edges, and a kit INVx1 on up. Cycle 0 leaves a late or an early decision behind, and the skew of cycle 1 is bisected in 10 steps from +-16 ps on the decision read at the next reference edge. The skew is measured at the pins. The flip point is the mean of the two histories, and their difference is the hysteresis. A seed whose flip point lies outside the bracket fails the bench.
+The deck follows the detector bench: a 250 MHz reference from a 200 ohm source and the fb pair from 200 ohm sources, all with 20 ps edges, and a kit INVx1 on up. Cycle 0 leaves a late or an early decision behind, and the skew of cycle 1 is bisected in 10 steps from +-16 ps on the decision read at the next reference edge. The transients take a 3 ps step limit, against 1 ps in the detector bench: seeds 11, 67 and 97 at tt read flip points within 0.08 ps of their 1 ps figures in a third of the CPU time (scratch decks /tmp/s25/seed). The figures below come from 1 ps decks, in the runs that they name. The skew is measured at the pins. The flip point is the mean of the two histories, and their difference is the hysteresis. A seed whose flip point lies outside the bracket fails the bench.
 
 ## Results
 

@@ -224,3 +224,4 @@ Runs are model runs at N = 16, either with the parameter set of the model's test
 - **The landing stopped the CI run of the tree of commit 67f7e8b at 120 minutes.** That tree took 111 minutes here (/tmp/ci23), so the landing machine ran it at least 8 % slower. The benches needed more CPU time than 100 minutes of 8 cores. The loop bench's pre-rolls read their frequency from 16 ns and stop 1 ns after the reading, with the feedback edges up to 50 ns carried on by whole dither periods (the closed-loop decks keep their 40 ns before the reference); and its transistor decks keep a kit inverter only on the lines that can move or carry control, which took a 6 ns pre-roll at ss from 111.5 s to 86.9 s of analysis (scratch decks /tmp/s24/ab). A band choice from the band sweeps that the dco and model benches share, in place of the loop bench's own sweep, was tried and dropped: at tt and ff the target lies in the lower half of the bands, and the loop bench waited for that sweep of 148 ns, which took 31 minutes in CI run /tmp/ci24, since the dco bench's runs of the shared sweeps, which held their locks, waited about an hour for a core among some thirty other waiting runs. The band sweeps now take the next free core, as the loop bench's runs do. The model bench at tt and bench bbpd_mismatch share the runs of the ten detector seeds. In the loop model, the header code's thermometer check tested each of 127 cells bit by bit and took half of a ramp run's CPU time; it now compares whole words, with the same outputs.
 - **The landing stopped the CI run of the tree of commit e3091a4 at 120 minutes.** No whole run of that tree had finished here. Its benches still needed about 900 minutes of CPU (the loop bench alone 81 to 110 a corner in scratch runs /tmp/s24/loop-tt, loop-ss and loop-ff), most of it in the DCO's header, whose 824 devices and 190 cells every deck of the DCO simulated whole while most of its lines held still. The DCO decks of the dco, model, loop, crossing and noise benches now run the header cells whose lines hold through a run as one instance a group, with the devices multiplied (benches/dco/merge.py): the first 28 ns of the tt band sweep at fine 1023 took 63 s against 345 s, and read within 3.3 ppm of the whole header once both decks drop their 1 Gohm shunts (scratch decks /tmp/s25/mt).
 - **A merged fine sweep's record repeated its last time.** ngspice ended the loop bench's fine sweep of band 17 at ss with a step of under 1e-20 s onto its stop time, which the record's 13 digits printed as the time before it, and the measurement reader refused the file (scratch run /tmp/s25/loop-ss). The benches now drop the earlier of two rows that print the same time (benches/dat_times.sh) before they read a record.
+- **Two short benches timed out waiting for a core.** In CI run /tmp/ci25 of commit 0b5460b the dco_ends and dco_mismatch benches, with time-outs of 60 minutes, got no core in that time: every bench run starts with the sign-off, and theirs waited at the lowest rank, dco_mismatch at nice 10, behind some thirty others. Both now take the next free core after the loop bench's runs, and every bench's time-out covers the whole CI.

@@ -1,6 +1,6 @@
 # Loop bench
 
-The loop bench (benches/loop.sh, bench loop) closes FLEBO's loop in ngspice at one corner, N = 16 at 4.0 GHz from a 250 MHz reference. The deck holds every analog block as transistors: the ring and header, the bias reference, the output buffer with its 20 fF spine, the 2/3 prescaler, the programmable counter, the Johnson tap and the StrongARM detector. The logic (flebo_ctrl) runs inside ngspice through d_cosim, built by vlnggen with RESET_RUN set, so it starts in tracking from its reset codes. Each of its 200 outputs (the 127 fine lines among them) is complemented by a d_inverter, ramped in 15 ps by a dac_bridge and restored by a kit INVx1 with a wire load, so every code line has a real edge. Where the oscillator is behavioural (the settling run and the stand-in benches), it reads the bridges directly, since there is no header to drive and the 191 kit inverters took most of the settling run's CPU time. In the transistor decks of the two-run form (the pre-rolls and the ten transistor cycles), which start at the measured code and run 18 reference cycles, a kit inverter drives only the lines that can move or carry control: the 32 proportional cells, the dither, the fine cells within five cells (40 LSB) of the code's thermometer boundary, and the enables, restart and divider lines. Each other line, the 31 coarse lines and the rest of the fine cells, holds its level through the run and is driven from its bridge through 2 kohm, about a kit inverter's output resistance, with the same 1 fF wire load, as in the DCO sweeps. The bench prints check_bridged_moves, the count of those fine lines that moved in the ten cycles' run. The whole form keeps a kit inverter on every line. There is one dac_bridge for each of the wrapper's seven output words, because ngspice 45 stopped on a dac_bridge of 200 lines with a realloc of -2147483648 bytes and ran one of 199. d_cosim holds its outputs at 0 until the logic first runs, so the logic is built twice: a first build run alone on its reset gives each output's level after reset, and the second sends the bits that are 1 inverted, which the deck restores with a d_buffer in place of the d_inverter. The operating point then holds every line at its reset level, and no line moves after reset. The reference is a 20 ps pulse source behind 50 ohm. Four pulse sources on nodes of their own place a time point every 2 ps from 2 ps before to 30 ps after each reference edge, because ngspice stopped with a time step too small where the step grew to 5 ps while the detector's reference buffer switched (see Design failures, Closed loop).
+The loop bench (benches/loop.sh, bench loop) closes FLEBO's loop in ngspice at one corner, N = 16 at 4.0 GHz from a 250 MHz reference. The deck holds every analog block as transistors: the ring and header, the bias reference, the output buffer with its 20 fF spine, the 2/3 prescaler, the programmable counter, the Johnson tap and the StrongARM detector. The logic (flebo_ctrl) runs inside ngspice through d_cosim, built by vlnggen with RESET_RUN set, so it starts in tracking from its reset codes. Each of its 200 outputs (the 127 fine lines among them) is complemented by a d_inverter, ramped in 15 ps by a dac_bridge and restored by a kit INVx1 with a wire load, so every code line has a real edge. Where the oscillator is behavioural (the settling run and the stand-in benches), it reads the bridges directly, since there is no header to drive and the 191 kit inverters took most of the settling run's CPU time. In the transistor decks of the two-run form (the pre-rolls and the ten transistor cycles), which start at the measured code and run 18 reference cycles, a kit inverter drives only the lines that can move or carry control: the 32 proportional cells, the dither, the fine cells within five cells (40 LSB) of the code's thermometer boundary, and the enables, restart and divider lines. Each other line, the 31 coarse lines and the rest of the fine cells, holds its level through the run and is driven from its bridge through 2 kohm, about a kit inverter's output resistance, with the same 1 fF wire load, as in the DCO sweeps. The header cells on those lines that are equal once each line is read as its level run as one instance a group with their devices multiplied, and the line that carries a group's gates is driven as that many lines (benches/dco/merge.py, as in every DCO deck but the mismatch runs): at ss a pre-roll then took 333 s and 375 s of analysis against 464 to 550 s, and the ten cycles' run locked (scratch run /tmp/s25/loop-ss2). The bench prints check_bridged_moves, the count of held lines (coarse, and fine beyond the reach) that moved in the ten cycles' run, and fails when it is not 0, since the merged header does not follow them. The whole form keeps a kit inverter on every line. There is one dac_bridge for each of the wrapper's seven output words, because ngspice 45 stopped on a dac_bridge of 200 lines with a realloc of -2147483648 bytes and ran one of 199. d_cosim holds its outputs at 0 until the logic first runs, so the logic is built twice: a first build run alone on its reset gives each output's level after reset, and the second sends the bits that are 1 inverted, which the deck restores with a d_buffer in place of the d_inverter. The operating point then holds every line at its reset level, and no line moves after reset. The reference is a 20 ps pulse source behind 50 ohm. Four pulse sources on nodes of their own place a time point every 2 ps from 2 ps before to 30 ps after each reference edge, because ngspice stopped with a time step too small where the step grew to 5 ps while the detector's reference buffer switched (see Design failures, Closed loop).
 
 The transistor deck and the settling deck run at a 5 ps step limit at tt and ss and at 3 ps at ff. At ff a step grown to 4 or 5 ps across an edge of the buffer, the dividers or the detector left ngspice unable to take any smaller step after it, which stopped a pre-roll at 20.6 ns with no reference edge near and the settling run at 186.1 ns (see Design failures, Closed loop). The 3 ps limit added about 7 % more time points to the ff transistor deck, and the ff settling deck took 3.4 s of CPU a simulated ns against 2.0 s at 5 ps. The sweeps stay at 5 ps, and at 3 ps the ff pre-roll at fine 528 read about 160 ppm below what the 5 ps readings predict (scratch run /tmp/loopff/frz/s3), so at ff the sweep's code carries that offset into the pre-roll search.
 
@@ -75,7 +75,7 @@ The printed kp and ki are those of the ten transistor cycles, which take the gai
 | settle_error_pct, excursion_error_pct | model against the settling run, in percent of the settling run; the overshoot of both runs is printed as settle_overshoot_ps and model_overshoot_ps, with no error, since a step that settles without overshoot reads 0 in each |
 | preset_ppm | the open-loop frequency over the 12 ns before the first reference edge |
 | check_ratio_min, check_ratio_max, check_first_error_ps, check_last_error_ps | the ten transistor cycles of the two-run form |
-| check_bridged_moves | fine lines without a kit inverter (more than five cells from the code's boundary) that moved in the ten transistor cycles' run |
+| check_bridged_moves | held lines without a kit inverter (coarse lines, and fine lines more than five cells from the code's boundary) that moved in the ten transistor cycles' run; the bench fails unless it is 0 |
 | swept_fine, swept_ppm, fine_fit | the fine sweep's code, its pre-roll reading against 4.0 GHz, and the code that meets the target (two-run form) |
 | band, fine_preset, kdco_khz, kp, ki, cpu_s | the preset, the gains and the CPU time of the pre-roll and the closed-loop runs |
 

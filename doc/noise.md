@@ -6,7 +6,7 @@ The noise bench (bench `noise`, `benches/noise.sh`) estimates the phase noise of
 
 The bench runs in three steps at the signoff corner.
 
-- **Code.** Short transients (20 ns each, at most seven, at a 5 ps step limit) find a band and fine code within 0.25 % of 4.0 GHz. The band is chosen at mid fine code, then the fine code by secant steps. Every header code line is a DC source through 2 kohm with its 1 fF wire load, as in the DCO sweep, and the proportional bank and the dither cell are off. The enables keep their kit inverters.
+- **Code.** Short transients (20 ns each, at most seven, at a 5 ps step limit) find a band and fine code within 0.25 % of 4.0 GHz. The band is chosen at mid fine code, then the fine code by secant steps. Every header code line is a DC source through 2 kohm with its 1 fF wire load, as in the DCO sweep, and the proportional bank and the dither cell are off. As in the DCO sweep, equal header cells on lines at one level run as one instance a group (benches/dco/merge.py), the line that carries a group's gates driven as that many lines. The enables keep their kit inverters.
 - **Impulse sensitivity.** Pairs of transients at that code, with a 2 ps step limit, differ only in the sign of their charge kicks of 5 fC, each a 2 ps current pulse, about 1 % of q_max on a ring node. Stage 2 is probed: its output (ph2), the front inverter node (x) and both boost nodes (p, q) get 16 kicks each, 6 cycles apart and stepping through the cycle (24 until the CI run of commit 6f2b6c2, which cut the kicked runs' CPU by a third; the ISF between kicks is interpolated), and vddr gets 8 kicks 16 cycles apart. The kicks are split into three groups (ph2 and x, p and q, vddr), and the three pairs run side by side from the same start, so they share the phase origin set before the first kick. The two runs of a pair match up to their first kick, and the growth of their timing difference across each kick gives that kick's phase step. Using both signs cancels the even-order part of the response. The runs in *Results* kicked every node in one pair of transients.
 - **Device noise.** Each of the 11 devices of stage 2 is copied into a fixture for each of 24 bias points of the cycle, with every terminal held by a source at its voltage from the transient, and `.noise` gives its noise current (in the drain, or in the gate where source and drain are one node, as in the varactors and the load). The header is run through `.noise` up to 1 GHz with vddr held at its running level, once with the bias reference and once with a noiseless vbias at the bias reference's own operating point. The difference is the bias reference's share. These runs use the default sparse solver.
 
