@@ -68,7 +68,7 @@ Every open row is listed with its reason in `signoff/pending`, and the attempts 
 
 The project needs `signoff`, the sign-off tool installed on the design machines, and judges every figure with it: `signoff run signoff/flebo.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the open list in `signoff/pending`, which holds every row not met yet with its best figure and every part of the specification not built yet. `signoff/flebo.limits.toml` is the specification's locked limits file, copied unchanged.
 
-`.ci/run` is the CI script. It installs the compilers, builds everything from source, runs the tests, prints the open list and then runs the whole sign-off. Most of its time goes to the benches on the DCO deck at every corner, whose header holds 824 BSIM-CMG devices in 190 cells. In every transient deck of the DCO except the mismatch runs, the header cells whose lines hold through the run, and whose nodes are then the same, run as one instance a group with their devices multiplied, and the line that carries a group's gates is driven as that many lines (`benches/dco/merge.py`): on the first 28 ns of the tt band sweep at fine 1023 that took 63 s of CPU against 345 s, and read 3.3 ppm under the whole header at the same power once both decks dropped their 1 Gohm shunts (scratch decks /tmp/s25/mt). The loop bench fails if a held line moves. To fit the CI's time on 8 cores, the benches run their independent transients side by side (the DCO bench's four band sweeps and step deck, the model bench's detector run beside the ten seeds of the detector's mismatch run, the divider's seven chain decks, the noise bench's three pairs of kicked runs), the dco and model benches of a corner share one run of each band sweep (the sweep script keeps finished sweeps under build/sweeps, keyed by what their deck simulates), the model bench at tt and bench bbpd_mismatch share the runs of the detector's ten mismatch seeds the same way, and the loop bench starts its ten transistor cycles beside its last pre-roll. The loop bench's pre-rolls read their frequency from 16 ns and stop 1 ns after the reading, and in its transistor decks a kit inverter drives only the code lines that can move in the run or carry control (see *Loop bench*). The transient decks of the DCO, loop, crossing and noise benches use the KLU solver, which read a DCO sweep within 1e-7 of the sparse solver at tt for three quarters of its CPU time (scratch runs /tmp/sharetest/st5e-12 and klu); the .noise runs and the header's mismatch operating points keep the sparse solver, with which they converge. Readings that no row needs are make targets: `make dco-limit CORNER=C` reads one code at a 2 ps step limit, and `make loop-full CORNER=C` runs the whole transistor loop. Every simulation takes one of the machine's cores through `benches/core.sh`, which logs each one's wall and CPU time in build/cores/usage.log, so at most 8 run at once across the benches, and the loop bench's runs, whose chain sets the longest path, go ahead of any other waiting run, and the shared band sweeps, which the model bench waits for, ahead of the rest: 34 runs side by side on 8 cores had cost a DCO deck 40 % more CPU time. The sign-off is given 32 cores (`signoff run -j 32`), so that it starts every bench run at once and leaves the machine's cores to core.sh. Given the machine's 8 it had started the loop bench's three runs 13th to 15th, 37 to 42 minutes into the CI run of 9240ede (/tmp/ci22), which took 147 minutes. The settling run's behavioural oscillator reads the code bridges without the kit inverters, which had taken most of its CPU time. The CI run of 67f7e8b (/tmp/ci23) took 111 minutes on 8 cores, and the landing stopped its run of that tree at 120 minutes. The CI run of 0b5460b (/tmp/ci25), the first with the merged header, took 104 minutes, and two short benches timed out there while they waited for a core; since then the model bench and those two take the next free core after the loop bench's runs, the detector's mismatch seeds run at a 3 ps step and the crossing bench at 3 ps (see the open list and the attempts on CI time). The planted fault bias_unscaled reruns the model bench at every corner, so it runs only with `--release` (see *Bias reference*).
+`.ci/run` is the CI script. It installs the compilers, builds everything from source, runs the tests, prints the open list and then runs the whole sign-off. Most of its time goes to the benches on the DCO deck at every corner, whose header holds 824 BSIM-CMG devices in 190 cells. In every transient deck of the DCO except the mismatch runs, the header cells whose lines hold through the run, and whose nodes are then the same, run as one instance a group with their devices multiplied, and the line that carries a group's gates is driven as that many lines (`benches/dco/merge.py`): on the first 28 ns of the tt band sweep at fine 1023 that took 63 s of CPU against 345 s, and read 3.3 ppm under the whole header at the same power once both decks dropped their 1 Gohm shunts (scratch decks /tmp/s25/mt). The loop bench fails if a held line moves. To fit the CI's time on 8 cores, the benches run their independent transients side by side (the DCO bench's four band sweeps and step deck, the model bench's detector run beside the ten seeds of the detector's mismatch run, the divider's seven chain decks, the noise bench's three pairs of kicked runs), the dco and model benches of a corner share one run of each band sweep (the sweep script keeps finished sweeps under build/sweeps, keyed by what their deck simulates), the model bench at tt and bench bbpd_mismatch share the runs of the detector's ten mismatch seeds the same way, and the loop bench starts its ten transistor cycles beside its last pre-roll. The loop bench's pre-rolls read their frequency from 16 ns and stop 1 ns after the reading, and in its transistor decks a kit inverter drives only the code lines that can move in the run or carry control (see *Loop bench*). The transient decks of the DCO, loop, crossing and noise benches use the KLU solver, which read a DCO sweep within 1e-7 of the sparse solver at tt for three quarters of its CPU time (scratch runs /tmp/sharetest/st5e-12 and klu); the .noise runs and the header's mismatch operating points keep the sparse solver, with which they converge. Readings that no row needs are make targets: `make dco-limit CORNER=C` reads one code at a 2 ps step limit, and `make loop-full CORNER=C` runs the whole transistor loop. Every simulation takes one of the machine's cores through `benches/core.sh`, which logs each one's wall and CPU time in build/cores/usage.log, so at most 8 run at once across the benches, and the loop bench's runs, whose chain sets the longest path, go ahead of any other waiting run, and the shared band sweeps, which the model bench waits for, ahead of the rest: 34 runs side by side on 8 cores had cost a DCO deck 40 % more CPU time. The sign-off is given 32 cores (`signoff run -j 32`), so that it starts every bench run at once and leaves the machine's cores to core.sh. Given the machine's 8 it had started the loop bench's three runs 13th to 15th, 37 to 42 minutes into the CI run of 9240ede (/tmp/ci22), which took 147 minutes. The settling run's behavioural oscillator reads the code bridges without the kit inverters, which had taken most of its CPU time. The CI run of 67f7e8b (/tmp/ci23) took 111 minutes on 8 cores, and the landing stopped its run of that tree at 120 minutes. The CI run of 0b5460b (/tmp/ci25), the first with the merged header, took 104 minutes, and two short benches timed out there while they waited for a core; since then the model bench and those two take the next free core after the loop bench's runs, the detector's mismatch seeds run at a 3 ps step and the crossing bench at 3 ps, and the CI run of f682cea (/tmp/ci26) took 92 minutes and ended SIGNOFF OPEN (see the open list and the attempts on CI time). The planted fault bias_unscaled reruns the model bench at every corner, so it runs only with `--release` (see *Bias reference*).
 
 ## Use
 

@@ -10,7 +10,7 @@ The CI must finish within 100 minutes on 8 cores, and the landing stops it at 12
 | 4 | the loop bench's pre-rolls read from 16 ns and stop 1 ns after their reading; kit inverters only on the code lines that can move or carry control in its transistor decks (a 6 ns pre-roll at ss: 86.9 s of analysis against 111.5 s); its band chosen from the band sweeps that the dco and model benches share; the model bench at tt and bench bbpd_mismatch share the ten detector seeds; the loop model's header-code check by whole words (a ramp run 2 to 3 times faster, same outputs) | commit 420036e (/tmp/ci24), stopped by hand after 73 minutes | the dco bench's runs of the shared band sweeps held their locks while they waited about an hour for a core among some thirty waiting runs, so at 70 minutes the loop benches at tt and ff, whose target lies in the lower half of the bands, had not begun their fine sweeps; 56 simulations had ended, with 357 minutes of CPU (build/cores/usage.log of that run) |
 | 5 | as attempt 4, with the loop bench's own band sweep again and a middle rank in benches/core.sh (CORE_PRIORITY=next) that puts the shared band sweeps ahead of every waiting run but the loop bench's | commit 85ff410 and the documents after it | no whole CI run in this session: the loop bench ran at every corner on its own (scratch runs /tmp/s24/fin-tt, fin-ss and fin-ff), and the landing's run is the first of the whole tree |
 | 6 | the header cells whose lines hold through a run merged into one instance a group in every DCO deck but the mismatch runs (benches/dco/merge.py); rows whose times print alike dropped from each record | commit 0b5460b (/tmp/ci25) | 104 minutes (6249 s), of which the sign-off's rows 91; 534 minutes of CPU in the simulations (against about 900 before) and 96 in the flow; the loop bench ended 63 minutes into the rows at every corner (its chain at ss 36 minutes alone, scratch run /tmp/s25/loop-ss2, against 81); the model benches, at nice 10 and given a small share of the CPU beside the flow's threads, ended last; the dco_ends and dco_mismatch benches timed out at 60 minutes before their runs had a core, and the run ended SIGNOFF FAIL on them and on the agreement rows at tt (the settling run at tt did not lock) |
-| 7 | as attempt 6, with the detector's mismatch seeds at a 3 ps step (three seeds at tt within 0.08 ps of their 1 ps flip points, a third of the CPU), the crossing bench at 3 ps, the model, dco_ends and dco_mismatch benches at normal priority on the middle rank of benches/core.sh, and every bench's time-out at 150 minutes or more | the commit after f392383 | see the open list |
+| 7 | as attempt 6, with the detector's mismatch seeds at a 3 ps step (three seeds at tt within 0.08 ps of their 1 ps flip points, a third of the CPU), the crossing bench at 3 ps, the model, dco_ends and dco_mismatch benches at normal priority on the middle rank of benches/core.sh, and every bench's time-out at 150 minutes or more | commit f682cea (/tmp/ci26) | 92 minutes (5517 s), SIGNOFF OPEN with every miss on the open list; the rows took 77 minutes and the planted faults 7; the three crossing benches, at the lowest rank, ended last |
 
 ## Analysis
 
