@@ -98,7 +98,7 @@ def main():
             sys.exit("merge.py: %s is not a port of dco_dac" % line)
 
     # group the instances of the cell subcircuits
-    groups, order, body = {}, [], []
+    groups, body = {}, []
     for line in cells["dco_dac"][1:-1]:
         words = line.split(";")[0].split()
         if not words or not words[0][0] in "Xx":
