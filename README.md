@@ -52,7 +52,7 @@ Every figure is a schematic simulation in ngspice (no block is drawn on ASAP7), 
 | reference_loss_flag, reference_loss_hold (model) | at most 4 periods, 2 % | 3.80, 0.035 % | | | logic |
 | flow_setup, flow_hold, flow_routing (flow on the RTL) | no negative slack, no violation | 159 ps, 23.4 ps, 0 | | | flow |
 
-The loop rows marked "see below" come from the CI run /tmp/ci25 of commit 0b5460b (loop bench, schematic, the header's held cells merged). The ten transistor cycles counted 16 output periods in every feedback period at every corner and went from 7.951 to 8.792 ps at tt (preset fine 706, so the sign rule fails), 5.881 to 2.224 ps at ss (preset 713) and 5.100 to 4.032 ps at ff (preset 513). The settling run locked at ss and ff (largest error 2.812 and 3.206 ps) and at tt held a sawtooth (largest error 8.947 ps, fine code held at 704), so the agreement rows have no figure at tt. The scratch runs of commit 3ce7f20 (/tmp/s24/loop-tt, loop-ss and loop-ff, whole header) had read the same presets with the settling run locked at every corner (2.962, 2.059 and 4.646 ps, agreement at tt 9.09 % and 0.31 %) and the ten cycles from 8.23 to 9.62 ps at tt, 4.97 to -0.77 ps at ss and 5.52 to 4.90 ps at ff.
+The loop rows marked "see below" come from the CI run /tmp/ci25 of commit 0b5460b (loop bench, schematic, the header's held cells merged). The ten transistor cycles counted 16 output periods in every feedback period at every corner and went from 7.951 to 8.792 ps at tt (preset fine 706, so the sign rule fails), 5.881 to 2.224 ps at ss (preset 713) and 5.100 to 4.032 ps at ff (preset 513). The settling run locked at ss and ff (largest error 2.812 and 3.206 ps) and at tt held a sawtooth (largest error 8.947 ps, fine code held at 704), so the agreement rows have no figure at tt. The last run of the loop bench at tt, in the CI run /tmp/ci26 of commit f682cea, printed the same: locked = 0, settle_max_error_ps = 8.947 and cpu_s = 3172.98 (ngspice's analysis time summed over the bench's transistor and settling decks, which counts wall time). The scratch runs of commit 3ce7f20 (/tmp/s24/loop-tt, loop-ss and loop-ff, whole header) had read the same presets with the settling run locked at every corner (2.962, 2.059 and 4.646 ps, agreement at tt 9.09 % and 0.31 %) and the ten cycles from 8.23 to 9.62 ps at tt, 4.97 to -0.77 ps at ss and 5.52 to 4.90 ps at ff.
 
 The noise bench's figure of merit is an estimate from device noise at 4.002 GHz and 6.20 mW, in which the bias reference gives 91 % of the white and 96 % of the flicker noise at 1 MHz. The detector's trim is the gate of a dummy inverter, so its flip point follows the devices (+0.62, -0.44 and -0.03 ps at tt, ss and ff in the bbpd bench), and the settling run at ss now locks. Except the bandwidth at N = 13 at ff (2.35 MHz on the nominal table), the model rows that miss all miss at N = 10, on the nominal table or with the largest cell of the mismatch run, where the modulator dithers a whole 8-LSB cell with only 1.25 tap cycles a reference cycle. That pattern reaches the detector at 1.5 to 2.7 ps, and the gain adaptation reads it as a fast loop and takes KP down, so the bandwidth falls under 2.5 MHz, the margin under 50 degrees and the temperature ramps lose lock.
 
